@@ -1,0 +1,3 @@
+* ob_fill_1: one site of rails, wells and implants; no devices.
+.SUBCKT ob_fill_1 VGND VNB VPB VPWR
+.ENDS

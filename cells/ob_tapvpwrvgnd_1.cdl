@@ -1,0 +1,3 @@
+* ob_tapvpwrvgnd_1: n-tap to VPWR, p-tap to VGND; no devices.
+.SUBCKT ob_tapvpwrvgnd_1 VGND VPWR
+.ENDS

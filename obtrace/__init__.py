@@ -1,0 +1,1 @@
+"""Obtrace: SKY130 standard cells synthesised from hand-written CDL netlists."""

@@ -1,0 +1,220 @@
+"""The one rule table: SKY130 rules the cells rely on, and the Obtrace template built from them.
+
+Every coordinate the generator draws is computed from the names in this module; no other module of
+the package holds a numeric coordinate (tests/test_rules_only.py enforces it).  Units are micrometres.
+Rule names follow the kit's own decks (Magic sky130A.tech, sky130A.lydrc, sky130A_mr.drc); the values
+were read from those files (../shared/kit-notes.md, part A section 6).
+"""
+
+from dataclasses import dataclass
+
+# ---------------------------------------------------------------------------------------------
+# Manufacturing grid
+grid = 0.005  # x.1b
+dbu = 0.001  # GDS database unit (1 nm)
+
+# ---------------------------------------------------------------------------------------------
+# Kit rules
+diff_width = 0.15  # difftap.1
+diff_space = 0.27  # difftap.3 (diff to diff, tap to tap, non-butting diff to tap)
+gate_width_min = 0.42  # difftap.2
+gate_width_min_nfet_stdcell = 0.36  # difftap.2 inside areaid.standardc (nfet only here)
+ndiff_nwell_space = 0.34  # difftap.9
+nwell_enclose_pdiff = 0.18  # difftap.8
+nwell_enclose_ntap = 0.18  # difftap.10
+ptap_nwell_space = 0.13  # difftap.11
+tap_area_min = 0.07011  # nsd.10b / psd.10b
+
+poly_width = 0.15  # poly.1a (also the drawn gate length L)
+poly_space = 0.21  # poly.2
+poly_diff_space = 0.075  # poly.4
+diff_extend_gate = 0.25  # poly.7
+poly_endcap = 0.13  # poly.8
+
+licon_size = 0.17  # licon.1
+licon_space = 0.17  # licon.2
+diff_enclose_licon = 0.04  # licon.5a
+diff_enclose_licon_one_dir = 0.06  # licon.5c
+tap_enclose_licon_one_dir = 0.12  # licon.7
+poly_enclose_licon = 0.05  # licon.8
+poly_enclose_licon_one_dir = 0.08  # licon.8a
+licon_gate_space = 0.055  # licon.11 (0.05 inside 81/4; the larger value is kept as margin)
+poly_licon_diff_space = 0.19  # licon.14
+poly_licon_pdiff_space = 0.235  # licon.9 + psdm.5a
+npc_enclose_poly_licon = 0.10  # licon.15
+diff_licon_npc_space = 0.09  # licon.13
+
+li_width = 0.17  # li.1
+li_space = 0.17  # li.3
+li_enclose_licon_one_dir = 0.08  # li.5
+li_area_min = 0.0561  # li.6
+
+mcon_size = 0.17  # ct.1
+mcon_space = 0.19  # ct.2
+met1_width = 0.14  # m1.1
+met1_space = 0.14  # m1.2
+met1_enclose_mcon = 0.03  # m1.4
+met1_enclose_mcon_one_dir = 0.06  # m1.5
+met1_area_min = 0.083  # m1.6
+
+nwell_width = 0.84  # nwell.1
+nwell_space = 1.27  # nwell.2a
+implant_width = 0.38  # nsd.1 / psd.1
+implant_space = 0.38  # nsd.2 / psd.2
+implant_enclose_diff = 0.125  # nsd.5a / psd.5a
+implant_area_min = 0.265  # nsd.10a / psd.10a
+npc_width = 0.27  # npc.1
+npc_space = 0.27  # npc.2
+npc_gate_space = 0.09  # npc.4
+hvtp_width = 0.38  # hvtp.1
+hvtp_enclose_gate = 0.18  # hvtp.3
+latchup_tap_distance = 15.0  # LU.2 / LU.3
+tapcell_distance = 14.0  # tap pitch used by the block flow (ORFS sky130hs tapcell.tcl), under LU.2/3
+
+# ---------------------------------------------------------------------------------------------
+# Devices
+gate_length = poly_width
+nfet_model = "nfet_01v8"
+pfet_model = "pfet_01v8_hvt"
+kit_prefix = "sky130_fd_pr__"
+# Magic names a standard-cell nfet narrower than difftap.2's 0.42 'special_nfet_01v8'.
+nfet_stdcell_model = "special_nfet_01v8"
+
+# ---------------------------------------------------------------------------------------------
+# GDS layers (layer, datatype), from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYER = {
+    "nwell": (64, 20),
+    "nwell_label": (64, 5),
+    "nwell_pin": (64, 16),
+    "pwell_label": (64, 59),
+    "pwell_pin": (122, 16),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "li1_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "stdc": (81, 4),  # areaid.standardc
+    "boundary": (235, 4),  # prBoundary
+}
+
+
+def snap(v: float) -> float:
+    """Round to the manufacturing grid."""
+    return round(round(v / grid) * grid, 4)
+
+
+def snap_up(v: float) -> float:
+    n = v / grid
+    return round((int(n) + (1 if n - int(n) > 1e-6 else 0)) * grid, 4)
+
+
+# ---------------------------------------------------------------------------------------------
+# The template.  Rows are mirrored in Y on alternate rows, sharing the rail; every feature that is not
+# meant to merge with a neighbour keeps half its spacing rule from the cell edge.
+@dataclass(frozen=True)
+class Template:
+    site_name: str
+    site_width: float
+    met1_pitch: float
+    met1_tracks: int
+    height: float
+    rail_width: float
+    # li1 pin tracks run vertically at x = site_width/2 + k * site_width
+    li_track_offset: float
+    met1_track_offset: float
+    # rows of the template (y of lower or upper edges)
+    tap_half: float  # taps straddle the rail: |y - rail| <= tap_half
+    tap_half_x: float  # half width of a tap in x
+    tap_implant_half: float  # the tap implant straddles the rail: |y - rail| <= tap_implant_half
+    ndiff_bottom: float
+    ndiff_top_max: float
+    gate_contact_y: float
+    pdiff_bottom_min: float
+    pdiff_top: float
+    well_edge: float  # nwell, implant and hvtp edge between the N and P halves
+    nwell_top: float
+    nwell_overhang: float  # nwell past the left and right cell edges (ntap enclosure)
+    npc_bottom: float
+    npc_top: float
+    diff_edge_margin: float  # diff to the left/right cell edge
+    poly_edge_margin: float
+    li_edge_margin: float
+    gate_pitch: float
+
+
+def _template() -> Template:
+    site_width = 0.48
+    met1_pitch = 0.37
+    met1_tracks = 9
+    height = snap(met1_pitch * met1_tracks)  # 3.33
+    rail_width = site_width  # equals the pdn followpin width of the block flow
+
+    # Taps straddle the rail so that two tap cells may abut (tap to tap difftap.3 in x) and a
+    # mirrored row sharing the rail sees only tap, never diffusion, within difftap.3.
+    tap_half_x = snap(site_width / 2 - diff_space / 2)
+    tap_half = snap(licon_size / 2 + tap_enclose_licon_one_dir)
+    tap_implant_half = snap_up(max(tap_half + implant_enclose_diff,
+                                   implant_area_min / site_width / 2))
+    ndiff_bottom = snap_up(max(tap_half + diff_space, tap_implant_half + implant_enclose_diff))
+
+    # Gate contacts sit on the middle met1 track below the well edge, so that an input pin on li1
+    # covers a met1 track crossing.
+    gate_contact_y = snap(met1_pitch / 2 + 3 * met1_pitch)
+    ndiff_top_max = snap(gate_contact_y - licon_size / 2 - poly_licon_diff_space)
+    pdiff_bottom_min = snap_up(gate_contact_y + licon_size / 2 + poly_licon_pdiff_space)
+    pdiff_top = snap(height - ndiff_bottom)
+
+    well_lo = ndiff_top_max + ndiff_nwell_space
+    well_hi = pdiff_bottom_min - nwell_enclose_pdiff
+    well_edge = snap((well_lo + well_hi) / 2)
+    nwell_top = snap_up(height + tap_half + nwell_enclose_ntap)
+    nwell_overhang = snap_up(max(0.0, nwell_enclose_ntap - (site_width / 2 - tap_half_x)))
+
+    npc_half = max(licon_size / 2 + npc_enclose_poly_licon, npc_width / 2)
+    npc_bottom = snap(gate_contact_y - npc_half)
+    npc_top = snap(gate_contact_y + npc_half)
+
+    return Template(
+        site_name="obcore",
+        site_width=site_width,
+        met1_pitch=met1_pitch,
+        met1_tracks=met1_tracks,
+        height=height,
+        rail_width=rail_width,
+        li_track_offset=snap(site_width / 2),
+        met1_track_offset=snap(met1_pitch / 2),
+        tap_half=tap_half,
+        tap_half_x=tap_half_x,
+        tap_implant_half=tap_implant_half,
+        ndiff_bottom=ndiff_bottom,
+        ndiff_top_max=ndiff_top_max,
+        gate_contact_y=gate_contact_y,
+        pdiff_bottom_min=pdiff_bottom_min,
+        pdiff_top=pdiff_top,
+        well_edge=well_edge,
+        nwell_top=nwell_top,
+        nwell_overhang=nwell_overhang,
+        npc_bottom=npc_bottom,
+        npc_top=npc_top,
+        diff_edge_margin=snap_up(diff_space / 2),
+        poly_edge_margin=snap_up(poly_space / 2),
+        li_edge_margin=snap_up(li_space / 2),
+        gate_pitch=site_width,
+    )
+
+
+T = _template()
+
+# Largest device widths that fit the template: the folding heights.
+nfet_fold_width = round(T.ndiff_top_max - T.ndiff_bottom, 4)
+pfet_fold_width = round(T.pdiff_top - T.pdiff_bottom_min, 4)
