@@ -12,6 +12,8 @@ from dataclasses import dataclass
 # Manufacturing grid
 grid = 0.005  # x.1b
 dbu = 0.001  # GDS database unit (1 nm)
+gds_unit = 1e-6  # user unit of the GDS files: 1 um
+gds_precision = 1e-9  # database unit in metres
 
 # ---------------------------------------------------------------------------------------------
 # Kit rules
@@ -178,7 +180,10 @@ def _template() -> Template:
     well_hi = pdiff_bottom_min - nwell_enclose_pdiff
     well_edge = snap((well_lo + well_hi) / 2)
     nwell_top = snap_up(height + tap_half + nwell_enclose_ntap)
-    nwell_overhang = snap_up(max(0.0, nwell_enclose_ntap - (site_width / 2 - tap_half_x)))
+    # past the cell edges: enough to enclose the tap (difftap.10), and to give a lone one-site cell
+    # a legal nwell (nwell.1)
+    nwell_overhang = snap_up(max(nwell_enclose_ntap - (site_width / 2 - tap_half_x),
+                                 (nwell_width - site_width) / 2))
 
     npc_half = max(licon_size / 2 + npc_enclose_poly_licon, npc_width / 2)
     npc_bottom = snap(gate_contact_y - npc_half)

@@ -1,0 +1,43 @@
+# Obtrace: `make` sets up the environment and builds every cell and view into build/;
+# `make test` runs every test.  Sign-off steps run one cell by hand: make drc CELL=ob_inv_1
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+OBTRACE := $(VENV)/bin/obtrace
+LIBNAME := obtrace_sc
+LIBDIR := lib/$(LIBNAME)
+BUILD := build
+CELLS_DIR := $(BUILD)/cells
+# central cells first: the order CI and the views follow
+CELLS := ob_inv_1 ob_tapvpwrvgnd_1 ob_fill_1
+CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
+CELL ?= ob_inv_1
+export OMP_NUM_THREADS := 1
+export TMPDIR ?= /tmp
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+.PHONY: all env cells lef test
+all: env cells lef lib verilog
+
+env: $(VENV)/.installed
+
+cells: $(VENV)/.installed
+	$(OBTRACE) build $(CDL) --out $(CELLS_DIR)
+
+# the library LEF (SITE + every macro) is committed; `make test` regenerates and compares it
+lef: $(VENV)/.installed
+	$(OBTRACE) lef $(CDL) --out $(BUILD)/$(LIBNAME).lef
+
+-include signoff/signoff.mk
+-include char/char.mk
+-include block/block.mk
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -q tests

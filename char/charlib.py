@@ -1,0 +1,256 @@
+"""Characterise the library at one corner with ngspice and write its Liberty file.
+
+    python char/charlib.py tt_025C_1v80 --out lib/obtrace_sc [--run build/char/tt_025C_1v80]
+
+Per cell, ONE ngspice session loads the kit models once and measures every point of every arc by
+'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
+input state for leakage with 'op'.  A library of one logic cell is therefore one session per corner.
+
+Conventions (also written into the Liberty header):
+- input ramps are linear; the table slew is the 20-80 % time (slew_derate_from_library 1.0), so the
+  full 0-100 % ramp is slew / 0.6;
+- delays between the 50 % points of input and output; output transitions 80-20 % / 20-80 %;
+- input pin capacitance = charge drawn from the input source over one ramp and its hold, / VDD, at the
+  reference point (slew SLEWS[REF[0]], load LOADS[REF[1]]);
+- leakage power = -sum(V*I) over all sources (VPWR, VPB and the inputs) from an operating point, per
+  input state; cell_leakage_power is the mean over the states.
+"""
+
+import argparse
+import itertools
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cellspec  # noqa: E402
+import libfile  # noqa: E402
+import netlists  # noqa: E402
+import spice  # noqa: E402
+from obtrace.errors import ObtraceError  # noqa: E402
+from obtrace.rules import T  # noqa: E402
+
+REPO = netlists.REPO
+# table indices for a 1x cell: geometric steps of about x3.5
+SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]  # ns, 20-80 %
+LOADS = [0.0005, 0.0016, 0.005, 0.016, 0.05]  # pF
+REF = (2, 2)  # 0.15 ns, 5 fF: input capacitance, Verilog specify delays, model_vs_spice arc
+SLEW_LO, SLEW_HI = 0.2, 0.8
+START = 0.05  # ns before the first ramp
+SETTLE_NS = 0.4  # fixed part of the hold after a ramp ...
+SETTLE_NS_PER_FF = 0.12  # ... plus this per fF of load (ss 125C needs about 0.06)
+RAIL_MARGIN = 0.02  # output must be within 2 % of VDD of its rail at the end of each hold
+LIB_NAME = "obtrace_sc"
+
+
+def ramp_ns(slew):
+    return slew / (SLEW_HI - SLEW_LO)
+
+
+def point_timing(slew, load):
+    """(ramp, hold, tstop, tmax) in ns for one point: ramp up at START, hold, ramp down, hold."""
+    ramp = ramp_ns(slew)
+    hold = ramp + SETTLE_NS + SETTLE_NS_PER_FF * load * 1e3
+    tstop = START + 2 * (ramp + hold)
+    tmax = min(max(ramp / 20, 0.0005), 0.01)
+    return tuple(round(v, 6) for v in (ramp, hold, tstop, tmax))
+
+
+def node(pin):
+    return f"n_{pin.lower()}"
+
+
+def cell_deck(cell, corner_name, netlist):
+    """Deck lines for one cell at one corner and the list of what each RES key means."""
+    _, _, vdd = spice.corner(corner_name)
+    pins = netlists.subckt_pins(netlist, cell.name)
+    conn = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
+    conn.update({p: node(p) for p in list(cell.inputs) + list(cell.outputs)})
+    missing = [p for p in pins if p not in conn]
+    unused = [p for p in conn if p not in pins and p in list(cell.inputs) + list(cell.outputs)]
+    if missing or unused:
+        raise ObtraceError(f"{cell.name}: netlist pins {pins} do not match cellspec "
+                           f"(extra {missing}, missing {unused})")
+    lines = [f"* obtrace characterisation {cell.name} {corner_name}"] + spice.header(corner_name, netlist)
+    lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}")  # by name (Magic's order differs)
+    lines += [f"Vvpwr vpwr 0 {vdd}", f"Vvpb vpb 0 {vdd}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0"]
+    for p in cell.inputs:
+        lines.append(f"V{p.lower()} {node(p)} 0 pulse(0 0 0 1n 1n 1n 10n)")
+    for p in cell.outputs:
+        lines.append(f"C{p.lower()} {node(p)} 0 {LOADS[0]}p")
+    lines += [".control", "set num_threads=1"]
+
+    def static(values):
+        return [f"alter @v{p.lower()}[pulse] = [ {v * vdd} {v * vdd} 0 1n 1n 1n 10n ]"
+                for p, v in values.items()]
+
+    for a, arc in enumerate(cell.arcs):
+        if arc.kind != "combinational":
+            raise ObtraceError(f"{cell.name}: arc kind {arc.kind} is not implemented yet")
+        side = dict(arc.side)
+        others = {p: side[p] for p in cell.inputs if p != arc.related}
+        lines += static(others)
+        out_up = "fall" if arc.sense == "negative_unate" else "rise"  # output edge at input rise
+        out_dn = "rise" if out_up == "fall" else "fall"
+        r, o = node(arc.related), node(arc.pin)
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                ramp, hold, tstop, tmax = point_timing(slew, load)
+                t_up_end = START + ramp + hold
+                lines += [
+                    f"alter @v{arc.related.lower()}[pulse] = [ 0 {vdd} {START}n {ramp}n {ramp}n "
+                    f"{hold}n {10 * tstop}n ]",
+                    f"alter c{arc.pin.lower()} {load}p",
+                    f"tran {tmax}n {tstop}n 0 {tmax}n",
+                ]
+                lines += _edge_meas("d1", "s1", r, o, "rise", out_up, vdd)
+                lines += _edge_meas("d2", "s2", r, o, "fall", out_dn, vdd)
+                lines += [
+                    f"meas tran q1 integ i(v{arc.related.lower()}) from={START}n to={t_up_end}n",
+                    f"meas tran q2 integ i(v{arc.related.lower()}) from={t_up_end}n to={tstop}n",
+                    f"meas tran e1 find v({o}) at={t_up_end}n",
+                    f"meas tran e2 find v({o}) at={round(tstop - tmax, 6)}n",
+                    f"echo RES a{a}_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2",
+                ]
+    # leakage: every input state, one operating point each
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for k, state in enumerate(states):
+        values = dict(zip(cell.inputs, state))
+        lines += static(values)
+        lines.append("op")
+        terms = ["v(vpwr)*i(vvpwr)", "v(vpb)*i(vvpb)"]
+        terms += [f"v({node(p)})*i(v{p.lower()})" for p in cell.inputs]
+        lines += [f"let pleak = -({' + '.join(terms)})", f"echo RES leak{k} $&pleak"]
+    lines += ["quit", ".endc"]
+    return lines, states
+
+
+def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):
+    lo, mid, hi = SLEW_LO * vdd, 0.5 * vdd, SLEW_HI * vdd
+    first, second = (hi, lo) if out_edge == "fall" else (lo, hi)
+    return [
+        f"meas tran {dname} trig v({r}) val={mid} {in_edge}=1 targ v({o}) val={mid} {out_edge}=1",
+        f"meas tran {sname} trig v({o}) val={first} {out_edge}=1 targ v({o}) val={second} {out_edge}=1",
+    ]
+
+
+def characterise_cell(cell, corner_name, run_dir, source="auto"):
+    """Measured data of one logic cell (see libfile.write for the layout)."""
+    _, _, vdd = spice.corner(corner_name)
+    netlist, described = netlists.netlist_for(cell.name, "C", run_dir, source)
+    netlists.check_floating(netlist)
+    lines, states = cell_deck(cell, corner_name, netlist)
+    res = spice.run_deck(run_dir, f"{cell.name}.sp", lines)
+    data = {"netlist": described, "timing": {}, "caps": {}, "leakage": []}
+    for a, arc in enumerate(cell.arcs):
+        t = {k: [[None] * len(LOADS) for _ in SLEWS] for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        up = "cell_fall" if arc.sense == "negative_unate" else "cell_rise"
+        dn = "cell_rise" if up == "cell_fall" else "cell_fall"
+        for i, j in itertools.product(range(len(SLEWS)), range(len(LOADS))):
+            key = f"a{a}_{i}_{j}"
+            vals = res.get(key)
+            if not vals or len(vals) != 8:
+                raise ObtraceError(f"{cell.name} {corner_name}: no result for {key} (see {cell.name}.log)")
+            d1, s1, d2, s2, q1, q2, e1, e2 = vals
+            # the output must have reached its rail before the next ramp: else the hold is too short
+            want1 = 0.0 if up == "cell_fall" else vdd
+            want2 = vdd - want1
+            if abs(e1 - want1) > RAIL_MARGIN * vdd or abs(e2 - want2) > RAIL_MARGIN * vdd:
+                raise ObtraceError(f"{cell.name} {corner_name} {key}: output not settled "
+                                   f"({e1:.3f} V, {e2:.3f} V)")
+            t[up][i][j] = d1 * 1e9
+            t[up.replace("cell_", "") + "_transition"][i][j] = s1 * 1e9
+            t[dn][i][j] = d2 * 1e9
+            t[dn.replace("cell_", "") + "_transition"][i][j] = s2 * 1e9
+            if (i, j) == REF:
+                # charge in pC / V = pF; q1 < 0 while the source charges the gate
+                c = data["caps"].setdefault(arc.related, {"rise": [], "fall": []})
+                c["rise"].append(-q1 / vdd * 1e12)
+                c["fall"].append(q2 / vdd * 1e12)
+        data["timing"][(arc.related, arc.pin)] = (arc, t)
+    for k, state in enumerate(states):
+        when = "&".join(p if v else f"!{p}" for p, v in zip(cell.inputs, state))
+        data["leakage"].append((when, res[f"leak{k}"][0] * 1e9))  # W -> nW
+    return data
+
+
+def cell_area(cell):
+    """(area um2, where it came from): the LEF SIZE once build/cells/<cell>.lef exists."""
+    lef = REPO / "build" / "cells" / f"{cell.name}.lef"
+    if lef.exists():
+        in_macro = False
+        for line in lef.read_text().splitlines():
+            w = line.split()
+            if len(w) >= 2 and w[0] == "MACRO":
+                in_macro = w[1] == cell.name
+            if in_macro and len(w) >= 4 and w[0] == "SIZE" and w[2] == "BY":
+                return float(w[1]) * float(w[3]), f"build/cells/{cell.name}.lef"
+    return cell.sites * T.site_width * T.height, "cellspec sites (no LEF yet)"
+
+
+def characterise(corner_name, out_dir, run_dir, cells=None, source="auto"):
+    spice.corner(corner_name)
+    out_dir, run_dir = Path(out_dir), Path(run_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    names = cells or cellspec.ORDER
+    measured, timings = {}, {}
+    for name in names:
+        cell = cellspec.CELLS[name]
+        area, area_from = cell_area(cell)
+        t0 = time.monotonic()
+        data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
+        if not cell.physical_only:
+            data = characterise_cell(cell, corner_name, run_dir / name, source)
+        data["area"], data["area_from"] = area, area_from
+        measured[name] = data
+        timings[name] = time.monotonic() - t0
+    lib = out_dir / f"{LIB_NAME}__{corner_name}.lib"
+    lib.write_text(libfile.write(LIB_NAME, corner_name, measured, names))
+    write_report(run_dir / "report.md", corner_name, lib, measured, timings)
+    return lib
+
+
+def write_report(path, corner_name, lib, measured, timings):
+    rows = ["| cell | netlist | area um2 | session s | cell_rise ref ns | cell_fall ref ns | cap A rise/fall fF |"
+            " leakage nW |", "|---|---|---|---|---|---|---|---|"]
+    for name, d in measured.items():
+        rise = fall = cap = "-"
+        for (rel, pin), (arc, t) in d["timing"].items():
+            rise = f"{t['cell_rise'][REF[0]][REF[1]]:.4f}"
+            fall = f"{t['cell_fall'][REF[0]][REF[1]]:.4f}"
+        for pin, c in d["caps"].items():
+            cap = f"{sum(c['rise']) / len(c['rise']) * 1e3:.3f} / {sum(c['fall']) / len(c['fall']) * 1e3:.3f}"
+        leak = sum(v for _, v in d["leakage"]) / len(d["leakage"]) if d["leakage"] else 0.0
+        rows.append(f"| {name} | {d['netlist']} | {d['area']:.4f} | {timings[name]:.1f} | {rise} | {fall} | "
+                    f"{cap} | {leak:.4g} |")
+    text = [f"# Characterisation {corner_name}", "",
+            f"Liberty: {netlists._rel(lib)}; reference point slew {SLEWS[REF[0]]} ns, load "
+            f"{LOADS[REF[1]] * 1e3:g} fF; total {sum(timings.values()):.1f} s.", ""] + rows
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("corner", choices=list(spice.CORNERS))
+    ap.add_argument("--out", default=str(REPO / "lib" / LIB_NAME))
+    ap.add_argument("--run", default=None, help="run folder (default build/char/<corner>)")
+    ap.add_argument("--cells", nargs="*", default=None)
+    ap.add_argument("--netlist", default="auto", help="auto | pex | cdl (default auto)")
+    args = ap.parse_args(argv)
+    run_dir = Path(args.run) if args.run else REPO / "build" / "char" / args.corner
+    try:
+        t0 = time.monotonic()
+        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist)
+        print(f"{netlists._rel(lib)}: {args.corner} in {time.monotonic() - t0:.1f} s "
+              f"(report {netlists._rel(run_dir / 'report.md')})")
+    except ObtraceError as err:
+        print(f"charlib: {err}", file=sys.stderr)
+        return err.exit_code
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

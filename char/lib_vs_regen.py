@@ -1,0 +1,75 @@
+"""Regenerate the Liberty (and the Verilog made from it) in build/ and compare with the committed files.
+
+Tolerances (libfile.py): every timing table value passes if within 1 % OR within 0.5 ps of the committed
+value; pin capacitances if within 1 % OR 0.01 fF; leakage powers if within 1 % OR 1 pW.  Everything else
+(table indices, area, functions, pins, arcs, attributes) must be identical, and the regenerated Verilog
+must be byte-identical to the committed one.
+
+    python char/lib_vs_regen.py [CORNER ...]                 regenerate and compare (exit 0 = agree)
+    python char/lib_vs_regen.py --regen FILE --committed FILE   compare two files only
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import charlib  # noqa: E402
+import libfile  # noqa: E402
+import spice  # noqa: E402
+import verilog  # noqa: E402
+from obtrace.errors import ObtraceError  # noqa: E402
+
+REPO = charlib.REPO
+LIBDIR = REPO / "lib" / charlib.LIB_NAME
+REGEN = REPO / "build" / "char" / "regen"
+
+
+def compare_files(committed, regen):
+    try:
+        misses = libfile.compare(libfile.read(committed), libfile.read(regen))
+    except (ValueError, IndexError) as err:
+        misses = [f"cannot parse: {err}"]
+    name = Path(committed).name
+    print(("FAIL " if misses else "PASS ") + f"{name}: {len(misses)} value(s) off")
+    for m in misses[:40]:
+        print("  " + m)
+    return not misses
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("corners", nargs="*")
+    ap.add_argument("--regen", help="compare this file instead of regenerating")
+    ap.add_argument("--committed", help="committed file to compare against (with --regen)")
+    args = ap.parse_args(argv)
+    if args.regen:
+        if not args.committed:
+            ap.error("--regen needs --committed")
+        return 0 if compare_files(args.committed, args.regen) else 1
+    ok = True
+    try:
+        for c in args.corners or spice.CI_CORNERS:
+            committed = LIBDIR / f"{charlib.LIB_NAME}__{c}.lib"
+            if not committed.exists():
+                print(f"FAIL {committed.name}: no committed file")
+                ok = False
+                continue
+            regen = charlib.characterise(c, REGEN, REGEN / c)
+            ok &= compare_files(committed, regen)
+            if c == "tt_025C_1v80":
+                v = verilog.write(regen, REGEN / f"{charlib.LIB_NAME}.v")
+                committed_v = LIBDIR / v.name
+                same = committed_v.exists() and v.read_text() == committed_v.read_text()
+                print(("PASS " if same else "FAIL ") + f"{v.name}: regenerated model "
+                      + ("identical" if same else "differs"))
+                ok &= same
+    except ObtraceError as err:
+        print(f"lib_vs_regen: {err}", file=sys.stderr)
+        return err.exit_code
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

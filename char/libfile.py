@@ -1,0 +1,307 @@
+"""Liberty text: writer for our library, a small reader for the subset we write, and the comparison
+used by lib_vs_regen.py."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cellspec  # noqa: E402
+import spice  # noqa: E402
+
+TEMPLATE = "obtrace_del_5x5"
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint")
+
+
+def _n(v, digits=6):
+    """Fixed-point text with trailing zeros removed (0.000500 -> 0.0005)."""
+    s = f"{v:.{digits}f}".rstrip("0")
+    return s + "0" if s.endswith(".") else s
+
+
+def _list(vals, digits):
+    return ", ".join(_n(v, digits) for v in vals)
+
+
+def write(lib_name, corner_name, measured, order):
+    """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
+    caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
+    import charlib  # indices and conventions live with the measurement
+
+    section, temp, vdd = spice.corner(corner_name)
+    slews, loads = charlib.SLEWS, charlib.LOADS
+    lo, hi = int(charlib.SLEW_LO * 100), int(charlib.SLEW_HI * 100)
+    L = []
+    L += ["/* Obtrace standard cells, corner " + corner_name + ": written by char/charlib.py, do not edit.",
+          f"   ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {section}, "
+          f"{temp:g} C, {vdd:g} V.",
+          f"   Delays 50 % to 50 %; transitions {lo}-{hi} % with slew_derate_from_library 1 (tables hold "
+          f"measured {lo}-{hi} % times); linear input ramps.",
+          f"   Input capacitance from the input charge at slew {slews[charlib.REF[0]]:g} ns, "
+          f"load {loads[charlib.REF[1]]:g} pF.  Leakage: operating point per input state."]
+    for name in order:
+        d = measured[name]
+        L.append(f"   {name}: netlist {d['netlist']}; area from {d['area_from']}.")
+    L.append("*/")
+    L += [f"library ({lib_name}) {{",
+          "  technology (cmos);",
+          "  delay_model : table_lookup;",
+          "  time_unit : \"1ns\";",
+          "  voltage_unit : \"1V\";",
+          "  current_unit : \"1mA\";",
+          "  pulling_resistance_unit : \"1kohm\";",
+          "  leakage_power_unit : \"1nW\";",
+          "  capacitive_load_unit (1, pf);",
+          f"  nom_process : 1;",
+          f"  nom_temperature : {temp:g};",
+          f"  nom_voltage : {vdd:g};",
+          f"  operating_conditions ({corner_name}) {{",
+          "    process : 1;",
+          f"    temperature : {temp:g};",
+          f"    voltage : {vdd:g};",
+          "  }",
+          f"  default_operating_conditions : {corner_name};",
+          f"  voltage_map (VPWR, {vdd:g});",
+          "  voltage_map (VGND, 0);",
+          f"  voltage_map (VPB, {vdd:g});",
+          "  voltage_map (VNB, 0);",
+          "  input_threshold_pct_rise : 50;",
+          "  input_threshold_pct_fall : 50;",
+          "  output_threshold_pct_rise : 50;",
+          "  output_threshold_pct_fall : 50;",
+          f"  slew_lower_threshold_pct_rise : {lo};",
+          f"  slew_lower_threshold_pct_fall : {lo};",
+          f"  slew_upper_threshold_pct_rise : {hi};",
+          f"  slew_upper_threshold_pct_fall : {hi};",
+          "  slew_derate_from_library : 1;",
+          f"  default_max_transition : {_n(slews[-1])};",
+          "  default_fanout_load : 1;",
+          "  default_input_pin_cap : 0;",
+          "  default_output_pin_cap : 0;",
+          "  default_inout_pin_cap : 0;",
+          "  default_cell_leakage_power : 0;",
+          "  default_leakage_power_density : 0;",
+          f"  lu_table_template ({TEMPLATE}) {{",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f"    index_1 (\"{_list(slews, 6)}\");",
+          f"    index_2 (\"{_list(loads, 7)}\");",
+          "  }"]
+    for name in order:
+        L += _cell(cellspec.CELLS[name], measured[name], slews, loads)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def _cell(cell, d, slews, loads):
+    L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
+    if d["leakage"]:
+        mean = sum(v for _, v in d["leakage"]) / len(d["leakage"])
+        L.append(f"    cell_leakage_power : {_n(mean, 6)};")
+        for when, v in d["leakage"]:
+            L += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {_n(v, 6)};", "    }"]
+    for pg in cell.pg_pins:
+        L += [f"    pg_pin ({pg}) {{", f"      pg_type : {cellspec.PG_TYPE[pg]};", f"      voltage_name : {pg};"]
+        if pg in cellspec.BIAS_OF and cellspec.BIAS_OF[pg] in cell.pg_pins:
+            L.append(f"      related_bias_pin : {cellspec.BIAS_OF[pg]};")
+        if pg in ("VPB", "VNB"):
+            L.append("      physical_connection : device_layer;")
+        L.append("    }")
+    for p in cell.inputs:
+        c = d["caps"][p]
+        rise, fall = sum(c["rise"]) / len(c["rise"]), sum(c["fall"]) / len(c["fall"])
+        L += [f"    pin ({p}) {{", "      direction : input;",
+              f"      capacitance : {_n((rise + fall) / 2, 7)};",
+              f"      rise_capacitance : {_n(rise, 7)};",
+              f"      fall_capacitance : {_n(fall, 7)};",
+              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+    for p, function in cell.outputs.items():
+        L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
+              f"      max_capacitance : {_n(loads[-1], 7)};",
+              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        for (rel, pin), (arc, t) in d["timing"].items():
+            if pin != p:
+                continue
+            L += ["      timing () {", f"        related_pin : \"{rel}\";",
+                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                rows = ", \\\n            ".join(f"\"{_list(r, 6)}\"" for r in t[key])
+                L += [f"        {key} ({TEMPLATE}) {{",
+                      f"          index_1 (\"{_list(slews, 6)}\");",
+                      f"          index_2 (\"{_list(loads, 7)}\");",
+                      f"          values ({rows});", "        }"]
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+# ------------------------------------------------------------------------------------------------
+# Reader: groups name (args) { ... }, simple attributes name : value ; and complex ones name (args) ;
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+class Group:
+    def __init__(self, name, args):
+        self.name, self.args, self.items = name, args, []
+
+    def __repr__(self):
+        return f"{self.name}({', '.join(self.args)})"
+
+    def groups(self, name=None):
+        return [g for g in self.items if isinstance(g, Group) and (name is None or g.name == name)]
+
+    def attr(self, name):
+        for it in self.items:
+            if not isinstance(it, Group) and it[1] == name:
+                return it[2]
+        return None
+
+
+def _tokens(text):
+    out = []
+    for m in TOKEN.finditer(text):
+        tok = m.group(0)
+        if tok.isspace() or tok.startswith("/*") or tok == "\\\n":
+            continue
+        out.append(tok)
+    return out
+
+
+def parse(text):
+    toks = _tokens(text)
+    pos = 0
+
+    def unq(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    def statement(parent):
+        nonlocal pos
+        name = toks[pos]
+        pos += 1
+        if toks[pos] == ":":
+            value = toks[pos + 1]
+            pos += 2
+            if toks[pos] == ";":
+                pos += 1
+            parent.items.append(("simple", name, unq(value)))
+            return
+        if toks[pos] != "(":
+            raise ValueError(f"liberty: expected ':' or '(' after {name}")
+        pos += 1
+        args = []
+        while toks[pos] != ")":
+            if toks[pos] != ",":
+                args.append(unq(toks[pos]))
+            pos += 1
+        pos += 1
+        if pos < len(toks) and toks[pos] == "{":
+            pos += 1
+            g = Group(name, args)
+            while toks[pos] != "}":
+                statement(g)
+            pos += 1
+            parent.items.append(g)
+        else:
+            if pos < len(toks) and toks[pos] == ";":
+                pos += 1
+            parent.items.append(("complex", name, args))
+
+    top = Group("<file>", [])
+    while pos < len(toks):
+        statement(top)
+    libs = top.groups("library")
+    if len(libs) != 1:
+        raise ValueError("liberty: expected one library group")
+    return libs[0]
+
+
+def read(path):
+    return parse(Path(path).read_text())
+
+
+def numbers(args):
+    out = []
+    for a in args:
+        out += [float(x) for x in a.replace(",", " ").split()]
+    return out
+
+
+def table(lib, cell, pin, related, key):
+    """values of one timing table as a list of rows."""
+    c = [g for g in lib.groups("cell") if g.args == [cell]][0]
+    p = [g for g in c.groups("pin") if g.args == [pin]][0]
+    for t in p.groups("timing"):
+        if t.attr("related_pin") == related:
+            g = t.groups(key)[0]
+            for it in g.items:
+                if not isinstance(it, Group) and it[1] == "values":
+                    return [numbers([row]) for row in it[2]]
+    raise KeyError(f"{cell}/{pin} {key} from {related}")
+
+
+# ------------------------------------------------------------------------------------------------
+# Comparison.  Tolerances: a value passes if within REL of the reference OR within the absolute
+# bound of its kind.  Anything not listed (indices, area, functions, names) must match exactly.
+REL = 0.01
+ABS_TIME = 0.0005  # ns (0.5 ps)
+ABS_CAP = 0.00001  # pF (0.01 fF)
+ABS_LEAK = 0.001  # nW (1 pW)
+CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def compare(ref, new):
+    """List of differences between two parsed libraries (empty = agree)."""
+    misses = []
+    _cmp_group(ref, new, "", None, misses)
+    return misses
+
+
+def _within(a, b, abs_tol):
+    return abs(a - b) <= abs_tol or abs(a - b) <= REL * abs(a)
+
+
+def _cmp_group(a, b, path, kind, misses):
+    here = f"{path}/{a.name}({','.join(a.args)})" if a.name != "library" else a.name
+    if a.name != b.name or a.args != b.args:
+        misses.append(f"{here}: group differs ({b!r})")
+        return
+    if a.name in TIME_TABLES:
+        kind = "time"
+    elif a.name == "leakage_power":
+        kind = "leak"
+    if len(a.items) != len(b.items):
+        misses.append(f"{here}: {len(a.items)} items vs {len(b.items)}")
+        return
+    for x, y in zip(a.items, b.items):
+        if isinstance(x, Group) or isinstance(y, Group):
+            if isinstance(x, Group) and isinstance(y, Group):
+                _cmp_group(x, y, here, kind, misses)
+            else:
+                misses.append(f"{here}: {x!r} vs {y!r}")
+            continue
+        name = x[1]
+        if x[0] != y[0] or name != y[1]:
+            misses.append(f"{here}: {name} vs {y[1]}")
+            continue
+        tol = None
+        if kind == "time" and name == "values":
+            tol = ABS_TIME
+        elif name in CAP_ATTRS:
+            tol = ABS_CAP
+        elif name == "cell_leakage_power" or (kind == "leak" and name == "value"):
+            tol = ABS_LEAK
+        if tol is None:
+            if x[2] != y[2]:
+                misses.append(f"{here}/{name}: {x[2]} vs {y[2]}")
+            continue
+        va = numbers(x[2]) if isinstance(x[2], list) else [float(x[2])]
+        vb = numbers(y[2]) if isinstance(y[2], list) else [float(y[2])]
+        if len(va) != len(vb):
+            misses.append(f"{here}/{name}: {len(va)} values vs {len(vb)}")
+            continue
+        for k, (u, v) in enumerate(zip(va, vb)):
+            if not _within(u, v, tol):
+                misses.append(f"{here}/{name}[{k}]: committed {u:g}, regenerated {v:g}")

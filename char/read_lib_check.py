@@ -1,0 +1,127 @@
+"""Read each Liberty file with OpenSTA (read_liberty) and Yosys (read_liberty -lib); fail on any
+Warning or Error in either log, or if either tool loaded a number of cells other than the library's.
+
+Both tools skip attribute NAMES they do not know without a word (measured: 'bogus_attr : 7;' in a cell
+passes both), so this script also rejects any group or attribute name outside KNOWN below; add a
+name there only after checking it in the Liberty reference.
+
+    python char/read_lib_check.py [LIB ...] [--run build/char/libcheck]     (exit 0 = all clean)
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cellspec  # noqa: E402
+import libfile  # noqa: E402
+import spice  # noqa: E402
+from obtrace.errors import ObtraceError  # noqa: E402
+from obtrace.tools import run  # noqa: E402
+
+REPO = Path(__file__).resolve().parent.parent
+LIBDIR = REPO / "lib" / "obtrace_sc"
+
+KNOWN = {
+    # library level
+    "library", "technology", "delay_model", "time_unit", "voltage_unit", "current_unit",
+    "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit", "nom_process",
+    "nom_temperature", "nom_voltage", "operating_conditions", "process", "temperature", "voltage",
+    "default_operating_conditions", "voltage_map", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition", "default_fanout_load", "default_input_pin_cap",
+    "default_output_pin_cap", "default_inout_pin_cap", "default_cell_leakage_power",
+    "default_leakage_power_density", "lu_table_template", "variable_1", "variable_2", "index_1", "index_2",
+    # cell level
+    "cell", "area", "cell_leakage_power", "leakage_power", "when", "value", "pg_pin", "pg_type",
+    "voltage_name", "related_bias_pin", "physical_connection", "pin", "direction", "capacitance",
+    "rise_capacitance", "fall_capacitance", "related_power_pin", "related_ground_pin", "function",
+    "max_capacitance", "timing", "related_pin", "timing_sense", "timing_type", "cell_rise", "cell_fall",
+    "rise_transition", "fall_transition", "values",
+    # sequential cells (latches, clock gates) to come
+    "latch", "enable", "data_in", "clear", "preset", "clock", "min_pulse_width_high", "min_pulse_width_low",
+    "rise_constraint", "fall_constraint", "statetable", "table", "state_function", "internal_node",
+    "clock_gating_integrated_cell", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin",
+}
+
+
+def names_check(path):
+    """Unknown group/attribute names, or a parse failure, as a list of messages."""
+    try:
+        lib = libfile.read(path)
+    except (ValueError, IndexError) as err:
+        return [f"{Path(path).name}: cannot parse ({err})"]
+    bad = []
+
+    def walk(g):
+        if g.name not in KNOWN:
+            bad.append(f"{Path(path).name}: unknown group {g.name}")
+        for it in g.items:
+            if isinstance(it, libfile.Group):
+                walk(it)
+            elif it[1] not in KNOWN:
+                bad.append(f"{Path(path).name}: unknown attribute {it[1]} in {g.name}({','.join(g.args)})")
+
+    walk(lib)
+    return bad
+
+
+def log_problems(text):
+    # tools print absolute paths; messages name repo files relative to the repo
+    return [l.strip().replace(f"{REPO}/", "") for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
+
+
+def check(path, run_dir):
+    path = Path(path).resolve()
+    want = len(cellspec.ORDER)
+    problems = names_check(path)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    stem = path.stem
+    tcl = run_dir / f"{stem}.sta.tcl"
+    tcl.write_text(f'read_liberty "{path}"\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    sta = run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], cwd=run_dir, log=run_dir / f"{stem}.sta.log",
+              check=False)
+    out = sta.stdout + sta.stderr
+    problems += [f"sta: {l}" for l in log_problems(out)]
+    m = re.search(r"^CELLS (\d+)", out, re.M)
+    if not m or int(m.group(1)) != want:
+        problems.append(f"sta: loaded {m.group(1) if m else 'no'} cells, expected {want}")
+    ys = run(["yosys", "-p", f"read_liberty -lib {path}"], cwd=run_dir, log=run_dir / f"{stem}.yosys.log",
+             check=False)
+    out = ys.stdout + ys.stderr
+    problems += [f"yosys: {l}" for l in log_problems(out)]
+    m = re.search(r"Imported (\d+) cell types", out)
+    if not m or int(m.group(1)) != want:
+        problems.append(f"yosys: imported {m.group(1) if m else 'no'} cells, expected {want}")
+    return problems
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("libs", nargs="*")
+    ap.add_argument("--run", default=str(REPO / "build" / "char" / "libcheck"))
+    args = ap.parse_args(argv)
+    libs = args.libs or [LIBDIR / f"obtrace_sc__{c}.lib" for c in spice.CI_CORNERS]
+    failed = 0
+    try:
+        for lib in libs:
+            if not Path(lib).exists():
+                print(f"FAIL {lib}: not found")
+                failed += 1
+                continue
+            problems = check(lib, Path(args.run))
+            print(("FAIL " if problems else "PASS ") + Path(lib).name)
+            for p in problems:
+                print("  " + p)
+            failed += bool(problems)
+    except ObtraceError as err:
+        print(f"read_lib_check: {err}", file=sys.stderr)
+        return err.exit_code
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+"""Assemble a cell: the template layers around the placed and routed devices, or a tap or fill cell.
+
+cdl -> fold -> order -> place -> route -> pins -> (this) -> gds / lef
+"""
+
+from dataclasses import dataclass, field
+
+from . import cdl, fold, order, place, route, rules
+from .geom import Rect, centred, square
+from .pins import Pin, make_pins, rail_shapes
+from .rules import T
+
+
+@dataclass
+class Cell:
+    name: str
+    role: str
+    width: float
+    shapes: list  # Rect, drawing layers
+    pins: list  # Pin
+    labels: list = field(default_factory=list)  # (text, layer key, x, y)
+    pin_shapes: list = field(default_factory=list)  # Rect on pin-purpose layers
+    gate_area: dict = field(default_factory=dict)  # input pin -> um^2 of gate it drives
+    diff_area: dict = field(default_factory=dict)  # output pin -> um^2 of diffusion on it
+
+
+def _directions(sub):
+    on_diff = {n for d in sub.devices for n in (d.drain, d.source)}
+    return {p: ("OUTPUT" if p in on_diff else "INPUT") for p in sub.pins}
+
+
+def _frame(width, has_p, has_contacts):
+    """Template layers every row cell shares: boundary, well, implant bands, rails."""
+    h = T.height
+    s = [
+        Rect("stdc", 0, 0, width, h),
+        Rect("nwell", -T.nwell_overhang, T.well_edge, width + T.nwell_overhang, T.nwell_top),
+        Rect("nsdm", 0, T.tap_implant_half, width, T.well_edge),
+        Rect("psdm", 0, T.well_edge, width, h - T.tap_implant_half),
+    ]
+    if has_p:
+        s.append(Rect("hvtp", 0, T.well_edge, width, h))
+    if has_contacts:
+        s.append(Rect("npc", 0, T.npc_bottom, width, T.npc_top))
+    for rails in rail_shapes(width).values():
+        s += rails
+    return s
+
+
+def _body_labels(width):
+    """VPB on the nwell, VNB on the p substrate (kit-notes A.3: labels that make body ports)."""
+    pin_shapes = [
+        Rect("nwell_pin", 0, T.well_edge, width, T.height, "VPB"),
+        Rect("pwell_pin", 0, 0, width, T.well_edge, "VNB"),
+    ]
+    labels = [("VPB", "nwell_label", width / 2, (T.well_edge + T.height) / 2),
+              ("VNB", "pwell_label", width / 2, T.well_edge / 2)]
+    return pin_shapes, labels
+
+
+def _pin_marks(pins):
+    """Pin shapes on the /16 purpose, with the text on them (Magic makes ports from these)."""
+    shapes, labels = [], []
+    for p in pins:
+        layer = {"li1": "li1_pin", "met1": "met1_pin"}
+        for r in p.shapes:
+            shapes.append(r.on(layer[r.layer], p.name))
+        if p.shapes:
+            x, y = p.access if p.access else ((p.shapes[0].x0 + p.shapes[0].x1) / 2,
+                                              (p.shapes[0].y0 + p.shapes[0].y1) / 2)
+            labels.append((p.name, layer[p.shapes[0].layer], x, y))
+    return shapes, labels
+
+
+def _tap_column(x, y, net, kind):
+    """A tap straddling a rail: tap diffusion, its licon, li1 pad and mcon onto the rail."""
+    tap = centred("tap", x, y, T.tap_half_x, T.tap_half, net)
+    implant = "psdm" if kind == "P" else "nsdm"
+    imp = Rect(implant, 0, y - T.tap_implant_half, 2 * x, y + T.tap_implant_half)
+    licon = square("licon", x, y, rules.licon_size, net)
+    li = centred("li1", x, y, rules.li_width / 2,
+                 rules.licon_size / 2 + rules.li_enclose_licon_one_dir, net)
+    mcon = square("mcon", x, y, rules.mcon_size, net)
+    return [tap, imp, licon, li, mcon]
+
+
+def build(path) -> Cell:
+    sub = cdl.parse(path)
+    if sub.role != "logic":
+        return _physical(sub)
+    fingers = fold.fold(sub)
+    stacks = order.order(fingers)
+    placement = place.place(sub, stacks)
+    routing = route.route(placement, sub)
+    pins = make_pins(sub, routing, placement.width, _directions(sub))
+    has_p = any(g.kind == "P" for g in placement.gates)
+    shapes = _frame(placement.width, has_p, bool(routing.pad_x))
+    shapes += placement.diff
+    shapes += routing.shapes
+    pin_shapes, labels = _pin_marks(pins)
+    body_shapes, body_labels = _body_labels(placement.width)
+    gate_area, diff_area = _antenna(sub, fingers, placement)
+    return Cell(sub.name, "logic", placement.width, shapes, pins, labels + body_labels,
+                pin_shapes + body_shapes, gate_area, diff_area)
+
+
+def _antenna(sub, fingers, placement):
+    """LEF antenna areas: gate area on each input, drain diffusion area on each output."""
+    gate_area, diff_area = {}, {}
+    for f in fingers:
+        if f.gate in sub.pins:
+            gate_area[f.gate] = round(gate_area.get(f.gate, 0) + f.w * rules.gate_length, 6)
+    for node in placement.nodes:
+        if node.net not in sub.pins or node.net in ("VPWR", "VGND"):
+            continue
+        row = [g for g in placement.gates if g.kind == node.kind]
+        strip = [d for d in placement.diff if d.x0 <= node.x <= d.x1 and d.y0 <= node.y0 <= d.y1]
+        left = max([g.x + rules.poly_width / 2 for g in row if g.x < node.x]
+                   + [min(d.x0 for d in strip)])
+        right = min([g.x - rules.poly_width / 2 for g in row if g.x > node.x]
+                    + [max(d.x1 for d in strip)])
+        area = (right - left) * (node.y1 - node.y0)
+        diff_area[node.net] = round(diff_area.get(node.net, 0) + area, 6)
+    return gate_area, diff_area
+
+
+def _physical(sub) -> Cell:
+    width = T.site_width
+    shapes = _frame(width, False, False)
+    labels, pin_shapes = [], []
+    if sub.role == "tap":
+        x = width / 2
+        shapes += _tap_column(x, 0, "VGND", "P")
+        shapes += _tap_column(x, T.height, "VPWR", "N")
+    pins = [Pin(n, "INOUT", "POWER" if n in ("VPWR", "VPB") else "GROUND",
+                rail_shapes(width)[n] if n in ("VPWR", "VGND") else []) for n in sub.pins]
+    pin_shapes, labels = _pin_marks(pins)
+    if "VPB" in sub.pins:
+        body_shapes, body_labels = _body_labels(width)
+        pin_shapes += body_shapes
+        labels += body_labels
+    return Cell(sub.name, sub.role, width, shapes, pins, labels, pin_shapes)

@@ -1,0 +1,58 @@
+"""Command line: obtrace build CDL --out DIR | obtrace order CDL | obtrace lef CDL... --out FILE"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cdl, fold, gds, lef, order
+from .cell import build
+from .errors import ObtraceError
+
+
+def _build(args):
+    out = Path(args.out)
+    cells = [build(p) for p in args.cdl]  # every cell is built in memory before anything is written
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        g = gds.write(cell, out)
+        l = lef.write(cell, out)
+        print(f"{cell.name}: {cell.width:.2f} x {lef.T.height:.2f} um -> {g} {l}")
+
+
+def _order(args):
+    sub = cdl.parse(args.cdl)
+    print(json.dumps(order.as_json(order.order(fold.fold(sub)))))
+
+
+def _lef(args):
+    cells = [build(p) for p in args.cdl]
+    lef.write_text(lef.library_text(cells), args.out)
+    print(f"{len(cells)} cells -> {args.out}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="obtrace")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="CDL -> GDS and LEF")
+    b.add_argument("cdl", nargs="+")
+    b.add_argument("--out", required=True)
+    b.set_defaults(func=_build)
+    o = sub.add_parser("order", help="print the Euler-path order of the P and N stacks as JSON")
+    o.add_argument("cdl")
+    o.set_defaults(func=_order)
+    lib = sub.add_parser("lef", help="one library LEF of several cells")
+    lib.add_argument("cdl", nargs="+")
+    lib.add_argument("--out", required=True)
+    lib.set_defaults(func=_lef)
+    args = ap.parse_args(argv)
+    try:
+        args.func(args)
+    except ObtraceError as err:
+        print(f"obtrace: error: {err}", file=sys.stderr)
+        return err.exit_code
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+"""Write the LEF abstract of a cell: SITE, pins on li1 and met1, obstructions, antenna areas."""
+
+import os
+from pathlib import Path
+
+from .rules import T
+
+CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+OBS_LAYERS = ("li1", "met1")
+
+
+def _num(v):
+    return f"{v:.3f}"
+
+
+def _rect(r):
+    return f"        RECT {_num(r.x0)} {_num(r.y0)} {_num(r.x1)} {_num(r.y1)} ;"
+
+
+def site_text():
+    return "\n".join([
+        f"SITE {T.site_name}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {_num(T.site_width)} BY {_num(T.height)} ;",
+        f"END {T.site_name}",
+    ])
+
+
+def macro_text(cell):
+    out = [
+        f"MACRO {cell.name}",
+        f"  CLASS {CLASS[cell.role]} ;",
+        f"  FOREIGN {cell.name} ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  SIZE {_num(cell.width)} BY {_num(T.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {T.site_name} ;",
+    ]
+    pin_rects = set()
+    for pin in sorted(cell.pins, key=lambda p: p.name):
+        out.append(f"  PIN {pin.name}")
+        if pin.name in cell.gate_area:
+            out.append(f"    ANTENNAGATEAREA {cell.gate_area[pin.name]:.4f} ;")
+        if pin.name in cell.diff_area:
+            out.append(f"    ANTENNADIFFAREA {cell.diff_area[pin.name]:.4f} ;")
+        out.append(f"    DIRECTION {pin.direction} ;")
+        out.append(f"    USE {pin.use} ;")
+        if pin.use != "SIGNAL" and pin.shapes:
+            out.append("    SHAPE ABUTMENT ;")
+        if pin.shapes:
+            out.append("    PORT")
+            for layer in OBS_LAYERS:
+                rects = [r for r in pin.shapes if r.layer == layer]
+                if rects:
+                    out.append(f"      LAYER {layer} ;")
+                    out += [_rect(r) for r in sorted(rects, key=lambda r: (r.x0, r.y0))]
+                    pin_rects.update(rects)
+            out.append("    END")
+        out.append(f"  END {pin.name}")
+    obs = [r for r in cell.shapes if r.layer in OBS_LAYERS and r not in pin_rects
+           and r.net not in ("VPWR", "VGND")]
+    if obs:
+        out.append("  OBS")
+        for layer in OBS_LAYERS:
+            rects = sorted((r for r in obs if r.layer == layer), key=lambda r: (r.x0, r.y0))
+            if rects:
+                out.append(f"      LAYER {layer} ;")
+                out += [_rect(r) for r in rects]
+        out.append("  END")
+    out.append(f"END {cell.name}")
+    return "\n".join(out)
+
+
+def header():
+    return "\n".join(['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+                      'UNITS', '  DATABASE MICRONS 1000 ;', 'END UNITS'])
+
+
+def cell_text(cell):
+    """A stand-alone LEF for one cell: the SITE is repeated so the file reads on its own."""
+    return "\n".join([header(), "", site_text(), "", macro_text(cell), "", "END LIBRARY", ""])
+
+
+def library_text(cells):
+    body = [header(), "", site_text(), ""]
+    for cell in cells:
+        body += [macro_text(cell), ""]
+    body.append("END LIBRARY")
+    return "\n".join(body) + "\n"
+
+
+def write_text(text, path) -> Path:
+    path = Path(path)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
+def write(cell, out_dir) -> Path:
+    return write_text(cell_text(cell), Path(out_dir) / f"{cell.name}.lef")

@@ -1,0 +1,89 @@
+"""Pins on the track grid: every signal pin holds an mcon-sized spot on li1 at a crossing of a li1
+track (x = site/2 + k*site) and a met1 track (y = pitch/2 + k*pitch), where the router lands a via."""
+
+from dataclasses import dataclass
+
+from . import rules
+from .geom import Rect, spacing
+from .route import RouteError
+from .rules import T
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str  # INPUT, OUTPUT, INOUT
+    use: str  # SIGNAL, POWER, GROUND
+    shapes: list  # Rect on li1 or met1
+    access: tuple = ()  # (x, y) of the on-grid via spot, signal pins only
+
+
+def li_tracks(width):
+    n = int(round(width / T.site_width))
+    return [rules.snap(T.li_track_offset + k * T.site_width) for k in range(n)]
+
+
+def met1_tracks():
+    # the outer tracks lie under the rails
+    return [rules.snap(T.met1_track_offset + k * T.met1_pitch) for k in range(1, T.met1_tracks - 1)]
+
+
+def _spot(x, y):
+    h = rules.mcon_size / 2
+    return Rect("li1", x - h, y - h, x + h, y + h)
+
+
+def _covered(spot, rects):
+    return any(r.contains(spot) for r in rects)
+
+
+def rail_shapes(width):
+    h = T.rail_width / 2
+    return {
+        "VGND": [Rect("met1", 0, -h, width, h, "VGND")],
+        "VPWR": [Rect("met1", 0, T.height - h, width, T.height + h, "VPWR")],
+    }
+
+
+def make_pins(sub, routing, width, directions):
+    """Return the pin list; widens a pin's li1 onto the nearest track where needed."""
+    pins = []
+    for name in sub.pins:
+        if name in ("VPWR", "VGND"):
+            use = "POWER" if name == "VPWR" else "GROUND"
+            pins.append(Pin(name, "INOUT", use, rail_shapes(width)[name]))
+            continue
+        if name in ("VPB", "VNB"):
+            # body pins: the wells, tied to the rails by tap cells; no routable shape
+            pins.append(Pin(name, "INOUT", "POWER" if name == "VPB" else "GROUND", []))
+            continue
+        li = routing.on("li1", name)
+        if not li:
+            raise RouteError(sub.name, f"pin {name} has no li1 shape")
+        access = _access(sub.name, name, li, routing, width)
+        pins.append(Pin(name, directions[name], "SIGNAL", routing.on("li1", name), access))
+    return pins
+
+
+def _access(cell, name, li, routing, width):
+    others = [s for s in routing.shapes if s.layer == "li1" and s.net != name]
+    for y in met1_tracks():
+        for x in li_tracks(width):
+            if _covered(_spot(x, y), li):
+                return (x, y)
+    # widen a piece of the pin onto the nearest li1 track beside it
+    for piece in sorted(li, key=lambda r: (r.x0, r.y0)):
+        for x in sorted(li_tracks(width), key=lambda t: abs(t - (piece.x0 + piece.x1) / 2)):
+            for y in met1_tracks():
+                if not (piece.y0 <= y - rules.mcon_size / 2 and piece.y1 >= y + rules.mcon_size / 2):
+                    continue
+                h = rules.li_width / 2
+                add = Rect("li1", min(piece.x0, x - h), piece.y0, max(piece.x1, x + h), piece.y1,
+                           name)
+                if add.x0 < T.li_edge_margin - 1e-9 or add.x1 > width - T.li_edge_margin + 1e-9:
+                    continue
+                if all(spacing(add, o) >= rules.li_space - 1e-9 for o in others):
+                    routing.shapes.remove(piece)
+                    routing.shapes.append(add)
+                    return (x, y)
+    raise RouteError(cell, f"pin {name} cannot reach a li1/met1 track crossing")

@@ -1,0 +1,167 @@
+"""Place the ordered stacks in gate columns and draw diffusion, gates and diffusion contacts.
+
+Gate column k sits at x = (k + 1) * gate_pitch, between two li1 tracks; a contact shared by two gates of
+one diffusion run sits on the track between them.  A diffusion break costs one empty column, which keeps
+difftap.3 between the two runs.  The N row is bottom-aligned on the template's ndiff edge and the P row
+top-aligned on its pdiff edge, so that the rails see the same diffusion edge in every cell.
+"""
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .geom import Rect
+from .rules import T
+
+
+@dataclass
+class Gate:
+    kind: str
+    net: str
+    column: int
+    x: float
+    y0: float  # diffusion under the gate
+    y1: float
+    finger: object
+
+
+@dataclass
+class Node:
+    """A diffusion node between (or beside) gates; contacted when its net goes anywhere else."""
+
+    kind: str
+    net: str
+    x: float
+    y0: float  # where its contacts may go
+    y1: float
+    contacted: bool = False
+    licons: list = field(default_factory=list)  # Rect on 'licon'
+
+
+@dataclass
+class Placement:
+    name: str
+    width: float
+    columns: int
+    gates: list
+    nodes: list
+    diff: list  # Rect on 'diff'
+
+
+def _row_y(kind, w):
+    if kind == "N":
+        return T.ndiff_bottom, rules.snap(T.ndiff_bottom + w)
+    return rules.snap(T.pdiff_top - w), T.pdiff_top
+
+
+def _row_columns(stack, start=0):
+    """Column index of each item: runs in sequence, one empty column between runs."""
+    cols, col = [], start
+    for i, item in enumerate(stack.items):
+        if i and stack.items[i - 1].right != item.left:
+            col += 1  # diffusion break
+        cols.append(col)
+        col += 1
+    return cols
+
+
+def _align(stacks):
+    """Shift the shorter row so that most gate columns carry the same net in P and N."""
+    n_cols = _row_columns(stacks["N"])
+    p_cols = _row_columns(stacks["P"])
+    n_at = {c: it.finger.gate for c, it in zip(n_cols, stacks["N"].items)}
+    p_at = {c: it.finger.gate for c, it in zip(p_cols, stacks["P"].items)}
+    span = max(n_cols + p_cols, default=-1) + 1
+    best = None
+    for shift in range(-span, span + 1):
+        shared = sum(1 for c, g in p_at.items() if n_at.get(c + shift) == g)
+        clash = sum(1 for c, g in p_at.items() if c + shift in n_at and n_at[c + shift] != g)
+        lo = min(list(n_at) + [c + shift for c in p_at])
+        hi = max(list(n_at) + [c + shift for c in p_at])
+        key = (clash, -shared, hi - lo, abs(shift))
+        if best is None or key < best[0]:
+            best = (key, shift, lo)
+    _, shift, lo = best
+    return [c - lo for c in n_cols], [c + shift - lo for c in p_cols]
+
+
+def _contact_offset():
+    # end contact centre from its gate centre: half gate, licon.11, half licon
+    return rules.snap(rules.poly_width / 2 + rules.licon_gate_space + rules.licon_size / 2)
+
+
+def _diff_reach(wider: bool, contacted: bool):
+    """How far a finger's diffusion reaches past its gate centre on one side."""
+    if contacted:
+        return rules.snap(_contact_offset() + rules.licon_size / 2 + rules.diff_enclose_licon)
+    if wider:  # a wider finger keeps poly.7 across the step
+        return rules.snap(rules.poly_width / 2 + rules.diff_extend_gate)
+    return rules.snap(T.gate_pitch / 2)
+
+
+def _licons(x, y0, y1):
+    """A column of licons centred in [y0, y1] with licon.5c vertically."""
+    room = y1 - y0 - 2 * rules.diff_enclose_licon_one_dir
+    pitch = rules.licon_size + rules.licon_space
+    n = int((room + rules.licon_space) / pitch + 1e-9)
+    if n < 1:
+        raise ValueError(f"no room for a licon between y={y0} and y={y1}")
+    stack = n * rules.licon_size + (n - 1) * rules.licon_space
+    y = rules.snap((y0 + y1) / 2 - stack / 2)
+    out = []
+    for _ in range(n):
+        out.append(Rect("licon", x - rules.licon_size / 2, y, x + rules.licon_size / 2,
+                        y + rules.licon_size))
+        y = rules.snap(y + pitch)
+    return out
+
+
+def place(sub, stacks) -> Placement:
+    n_cols, p_cols = _align(stacks)
+    columns = max(n_cols + p_cols, default=-1) + 1
+    width = rules.snap(T.gate_pitch * (columns + 1))
+    # nets that must leave the diffusion: pins, rails, gates, or more than one diffusion node
+    gate_nets = {f.finger.gate for k in "NP" for f in stacks[k].items}
+    node_count = {}
+    for kind in "NP":
+        for run in stacks[kind].segments():
+            for net in [run[0].left] + [it.right for it in run]:
+                node_count[net] = node_count.get(net, 0) + 1
+
+    def needs_contact(net):
+        return net in sub.pins or net in gate_nets or node_count.get(net, 0) > 1
+
+    gates, nodes, diff = [], [], []
+    for kind, cols in (("N", n_cols), ("P", p_cols)):
+        items = stacks[kind].items
+        for idx, (item, col) in enumerate(zip(items, cols)):
+            x = rules.snap(T.gate_pitch * (col + 1))
+            y0, y1 = _row_y(kind, item.finger.w)
+            gates.append(Gate(kind, item.finger.gate, col, x, y0, y1, item.finger))
+            prev = items[idx - 1] if idx and cols[idx - 1] == col - 1 else None
+            nxt = items[idx + 1] if idx + 1 < len(items) and cols[idx + 1] == col + 1 else None
+            left_contact = prev is None or needs_contact(item.left)
+            right_contact = nxt is None or needs_contact(item.right)
+            if prev is None:
+                reach_l = _diff_reach(False, True)
+            else:
+                reach_l = _diff_reach(item.finger.w > prev.finger.w, False)
+            if nxt is None:
+                reach_r = _diff_reach(False, True)
+            else:
+                reach_r = _diff_reach(item.finger.w > nxt.finger.w, False)
+            diff.append(Rect("diff", x - reach_l, y0, x + reach_r, y1, ""))
+            # the node on the left of this gate (the right one is added by the next gate or the end)
+            if prev is None:
+                nodes.append(Node(kind, item.left, rules.snap(x - _contact_offset()), y0, y1,
+                                  left_contact))
+            else:
+                py0, py1 = _row_y(kind, prev.finger.w)
+                nodes.append(Node(kind, item.left, rules.snap(x - T.gate_pitch / 2),
+                                  max(y0, py0), min(y1, py1), left_contact))
+            if nxt is None:
+                nodes.append(Node(kind, item.right, rules.snap(x + _contact_offset()), y0, y1,
+                                  right_contact))
+    for node in nodes:
+        if node.contacted:
+            node.licons = _licons(node.x, node.y0, node.y1)
+    return Placement(sub.name, width, columns, gates, nodes, diff)

@@ -1,0 +1,237 @@
+"""Test arrangements for DRC: each cell between two taps, and an abutment array of all cells.
+
+    .venv/bin/python signoff/arrays.py CELLDIR --tap TAPCELL --out OUTDIR [--cells A B ...] [--array NAME]
+
+CELLDIR holds one cell per file, <cell>.gds, top cell <cell>, whose 81/4 (areaid.standardc) box is the
+cell boundary.  Written to OUTDIR:
+  <cell>_tapped.gds   top cell <cell>_tapped = TAP | CELL | TAP, for every cell given;
+  NAME.gds            top cell NAME (default abut_array): two rows, row 1 mirrored in Y on top of row 0
+                      so that both share the VPWR rail (kit-notes A.0).  The row is a de Bruijn walk:
+                      every cell is a left and a right neighbour of every cell, itself included.  Tap
+                      cells end the row and are inserted so that no point of any cell is farther than
+                      rules.tapcell_distance (14 um) from a tap in its row.
+Output is deterministic (fixed GDS timestamp, cells in a fixed order).  Exit 1 if a cell has no 81/4
+box, the heights differ, or the array misses a neighbour pair (self-check).
+"""
+
+import argparse
+import datetime
+import sys
+from pathlib import Path
+
+import gdstk
+
+import common
+from obtrace import rules
+from obtrace.errors import InputError
+
+STAMP = datetime.datetime(2000, 1, 1)  # fixed, so that two runs give identical bytes
+STDC = rules.LAYER["stdc"]
+
+
+class Cells:
+    """Cell GDS files read once; the cell, its 81/4 box, and all its subcells."""
+
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.cells = {}  # name -> (gdstk.Cell, (x0, y0, x1, y1))
+        self.owner = {}  # any cell name -> file it came from, to catch clashing subcell names
+
+    def get(self, name):
+        if name in self.cells:
+            return self.cells[name]
+        path = self.folder / f"{name}.gds"
+        if not path.exists():
+            raise InputError(common.show(path), None, "no such cell file")
+        lib = gdstk.read_gds(str(path))
+        by_name = {c.name: c for c in lib.cells}
+        if name not in by_name:
+            raise InputError(common.show(path), None, f"no cell named {name}")
+        cell = by_name[name]
+        for c in [cell] + list(cell.dependencies(True)):
+            if c.name in self.owner and self.owner[c.name] != path:
+                raise InputError(common.show(path), None,
+                                 f"cell {c.name} also defined in {common.show(self.owner[c.name])}")
+            self.owner[c.name] = path
+        polys = cell.get_polygons(layer=STDC[0], datatype=STDC[1])
+        if not polys:
+            raise InputError(common.show(path), None, f"{name} has no {STDC[0]}/{STDC[1]} box")
+        xs = [x for p in polys for x, _ in p.points]
+        ys = [y for p in polys for _, y in p.points]
+        box = (min(xs), min(ys), max(xs), max(ys))
+        self.cells[name] = (cell, box)
+        return self.cells[name]
+
+    def width(self, name):
+        b = self.get(name)[1]
+        return round(b[2] - b[0], 4)
+
+    def height(self, name):
+        b = self.get(name)[1]
+        return round(b[3] - b[1], 4)
+
+    def all_cells(self, names):
+        seen = {}
+        for n in names:
+            cell = self.get(n)[0]
+            for c in [cell] + sorted(cell.dependencies(True), key=lambda c: c.name):
+                seen.setdefault(c.name, c)
+        return list(seen.values())
+
+
+def place(top: gdstk.Cell, cells: Cells, name, x, row, height):
+    """Put cell `name` with its 81/4 lower-left at (x, row*height); odd rows mirrored in Y."""
+    cell, (x0, y0, _, _) = cells.get(name)
+    if row % 2 == 0:
+        top.add(gdstk.Reference(cell, (x - x0, row * height - y0)))
+    else:
+        # x_reflection maps y -> -y: the box [y0, y0+H] lands on [row*H, (row+1)*H]
+        top.add(gdstk.Reference(cell, (x - x0, (row + 1) * height + y0), x_reflection=True))
+
+
+def write(path: Path, cells: Cells, top: gdstk.Cell, names):
+    lib = gdstk.Library("signoff", unit=1e-6, precision=1e-9)
+    for c in cells.all_cells(names):
+        lib.add(c)
+    lib.add(top)
+    lib.write_gds(str(path), timestamp=STAMP)
+
+
+def tapped(cells: Cells, cell, tap, out: Path):
+    h = cells.height(cell)
+    top = gdstk.Cell(f"{cell}_tapped")
+    x = 0.0
+    for n in (tap, cell, tap):
+        place(top, cells, n, x, 0, h)
+        x = round(x + cells.width(n), 4)
+    path = out / f"{cell}_tapped.gds"
+    write(path, cells, top, [tap, cell])
+    return path
+
+
+def de_bruijn(n):
+    """Cyclic sequence over 0..n-1 of length n*n holding every ordered pair once (FKM algorithm)."""
+    a = [0] * 3
+    seq = []
+
+    def db(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, n):
+                a[t] = j
+                db(t + 1, t)
+
+    db(1, 1)
+    return seq
+
+
+def row_sequence(names, tap, width, limit):
+    """Row of cell names: every ordered pair of `names` adjacent somewhere, taps at both ends and
+    often enough that every run of non-tap cells is at most 2*limit long."""
+    if len(names) == 1:
+        walk = [names[0], names[0]]
+    else:
+        cyc = [names[i] for i in de_bruijn(len(names))]
+        start = cyc.index(tap) if tap in cyc else 0
+        cyc = cyc[start:] + cyc[:start]
+        walk = cyc + [cyc[0]]
+    pending = list(zip(walk, walk[1:]))
+    seq = [tap]
+    run = 0.0
+    broken = []
+    # walk the pairs; a tap inserted between a and b breaks the pair, which is walked again later
+    for i, (a, b) in enumerate(pending):
+        if i == 0 and a != tap:
+            seq.append(a)
+            run += width(a)
+        if b == tap:
+            seq.append(b)
+            run = 0.0
+            continue
+        if run + width(b) > 2 * limit:
+            if seq[-1] != tap:
+                seq.append(tap)
+                broken.append((a, b))
+            run = 0.0
+        seq.append(b)
+        run += width(b)
+    for a, b in broken:
+        if seq[-1] != tap:
+            seq.append(tap)
+        seq += [a, b]
+        if width(a) + width(b) > 2 * limit:
+            raise InputError("arrays", None, f"{a}+{b} wider than twice the tap distance")
+    if seq[-1] != tap:
+        seq.append(tap)
+    return seq
+
+
+def check_row(seq, names, tap, width, limit):
+    """Self-check of the row: (missing pairs, worst distance from a cell point to a tap)."""
+    have = set(zip(seq, seq[1:]))
+    missing = [(a, b) for a in names for b in names if (a, b) not in have]
+    worst, run = 0.0, 0.0
+    for n in seq + [tap]:
+        if n == tap:
+            worst = max(worst, run / 2)
+            run = 0.0
+        else:
+            run += width(n)
+    ends_ok = seq[0] == tap and seq[-1] == tap
+    return missing, round(worst, 4), ends_ok
+
+
+def array(cells: Cells, names, tap, out: Path, name):
+    h = cells.height(names[0])
+    seq = row_sequence(names, tap, cells.width, rules.tapcell_distance)
+    missing, worst, ends_ok = check_row(seq, names, tap, cells.width, rules.tapcell_distance)
+    top = gdstk.Cell(name)
+    for row in (0, 1):
+        x = 0.0
+        for n in seq:
+            place(top, cells, n, x, row, h)
+            x = round(x + cells.width(n), 4)
+    path = out / f"{name}.gds"
+    write(path, cells, top, sorted(set(seq)))
+    return path, seq, missing, worst, ends_ok
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("celldir", type=Path)
+    ap.add_argument("--tap", required=True, help="tap cell name (CELLDIR/<tap>.gds)")
+    ap.add_argument("--out", required=True, type=Path)
+    ap.add_argument("--cells", nargs="+", help="cells (default: every CELLDIR/*.gds)")
+    ap.add_argument("--array", default="abut_array", help="name of the array cell and file")
+    args = ap.parse_args()
+
+    names = args.cells or sorted(p.stem for p in args.celldir.glob("*.gds"))
+    if not names:
+        raise InputError(common.show(args.celldir), None, "no cell GDS files")
+    cells = Cells(args.celldir)
+    heights = {n: cells.height(n) for n in names + [args.tap]}
+    if len(set(heights.values())) != 1:
+        raise InputError(common.show(args.celldir), None, f"row heights differ: {heights}")
+    args.out.mkdir(parents=True, exist_ok=True)
+
+    for n in names:
+        p = tapped(cells, n, args.tap, args.out)
+        print(f"wrote {common.show(p)}")
+    p, seq, missing, worst, ends_ok = array(cells, names, args.tap, args.out, args.array)
+    print(f"wrote {common.show(p)}: 2 rows x {len(seq)} cells: {' '.join(seq)}")
+    npairs = len(names) ** 2
+    print(f"neighbour pairs {npairs - len(missing)}/{npairs}; farthest cell point from a tap "
+          f"{worst} um (limit {rules.tapcell_distance}); taps at row ends: {'yes' if ends_ok else 'NO'}")
+    if missing or worst > rules.tapcell_distance or not ends_ok:
+        print(f"arrays: FAIL missing pairs {missing}")
+        return 1
+    print("arrays: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    common.main_wrap(main)

@@ -1,0 +1,110 @@
+"""Shared plumbing of the sign-off scripts: run folders, tool calls, report naming, report parsing.
+
+The scripts in signoff/ import this module as `common` (their own folder is on sys.path when run as
+`python signoff/<script>.py`).  It also puts the repository on sys.path, so scripts run under
+$PYTHON_EXE (which has klayout.db but not the obtrace package installed) still find obtrace.kit.
+"""
+
+import os
+import re
+import shutil
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from obtrace import kit, tools  # noqa: E402
+from obtrace.errors import ObtraceError  # noqa: E402
+
+MARK = ".signoff_run"  # a run folder we made; only such a folder is ever emptied
+
+
+def show(path) -> str:
+    """A path as reports and messages may name it: repo-relative, $PDK_ROOT/..., $FLOW_HOME/...
+
+    Anything else (a pytest tmp folder) is named by its last two parts, never absolutely.
+    """
+    p = Path(path).resolve()
+    bases = [(REPO, "")]
+    for var in ("PDK_ROOT", "FLOW_HOME"):
+        if os.environ.get(var):
+            bases.append((Path(os.environ[var]).resolve(), f"${var}/"))
+    for base, prefix in bases:
+        try:
+            return prefix + str(p.relative_to(base))
+        except ValueError:
+            pass
+    return str(Path(*p.parts[-2:])) if len(p.parts) > 1 else p.name
+
+
+def scrub(text: str) -> str:
+    """Replace the machine paths of the kit, flow and repo in free text (tool messages)."""
+    for var in ("PDK_ROOT", "FLOW_HOME"):
+        if os.environ.get(var):
+            text = text.replace(str(Path(os.environ[var]).resolve()), f"${var}")
+            text = text.replace(os.environ[var].rstrip("/"), f"${var}")
+    return text.replace(str(REPO) + "/", "")
+
+
+def run_dir(path) -> Path:
+    """A fresh run folder.  An earlier run folder of ours is emptied; a foreign non-empty one is refused."""
+    d = Path(path).resolve()
+    if d.exists():
+        if (d / MARK).exists():
+            shutil.rmtree(d)
+        elif any(d.iterdir()):
+            raise ObtraceError(f"{show(d)}: not empty and not a sign-off run folder; give another --run")
+    d.mkdir(parents=True, exist_ok=True)
+    (d / MARK).write_text("made by signoff/; emptied at the next run\n")
+    return d
+
+
+def magic(script: str, cwd: Path, env: dict, log: Path):
+    """Run a Tcl script of signoff/ in Magic with the kit rcfile; the cwd is the run folder.
+
+    Magic exits 0 even on errors; callers read their verdict from the log."""
+    rc = kit.magicrc()
+    return tools.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, HERE / script],
+                     cwd=cwd, env=env, log=log, check=False)
+
+
+def read_log(path: Path) -> str:
+    return Path(path).read_text(errors="replace")
+
+
+def lyrdb_counts(path: Path):
+    """{category: [count, first location]} from a KLayout marker database (items counted one by one)."""
+    root = ET.parse(path).getroot()
+    out = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        val = item.find("values/value")
+        loc = first_point(val.text if val is not None and val.text else "")
+        if cat not in out:
+            out[cat] = [0, loc]
+        out[cat][0] += 1
+    return out
+
+
+def first_point(text: str) -> str:
+    m = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", text)
+    return f"({float(m.group(1)):.3f}, {float(m.group(2)):.3f})" if m else ""
+
+
+def md_table(header, rows) -> str:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+def main_wrap(fn):
+    """Run fn(); an ObtraceError (nokit, tool missing, bad input) prints one line and exits non-zero."""
+    try:
+        sys.exit(fn())
+    except ObtraceError as err:
+        print(scrub(str(err)), file=sys.stderr)
+        sys.exit(getattr(err, "exit_code", 2))

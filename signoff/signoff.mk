@@ -1,0 +1,48 @@
+# Cell sign-off targets; included from the top Makefile (paths are relative to the repository root).
+#   make drc  CELL=ob_inv_1   DRC of the cell tapped (TAP|CELL|TAP) and of the abutment array of all cells
+#   make lvs  CELL=ob_inv_1   Magic extraction of the cell alone vs cells/<CELL>.cdl, netgen
+#   make pex  CELL=ob_inv_1   C and RC netlists for ngspice
+#   make xor  CELL=ob_inv_1   XOR against every hd and hs kit cell (fails below 0.05)
+#   make lefcheck CELL=...    LEF pins inside their labelled GDS shapes, SIZE, SITE
+#   make signoff CELL=...     all of the above
+# Reports: build/signoff/<step>/<name>/*.md.  Inputs: build/cells/<cell>.gds and .lef (make cells).
+
+SIGNOFF_PY    ?= .venv/bin/python
+PYTHON_EXE    ?= python3
+SIGNOFF_CELLS ?= build/cells
+SIGNOFF_OUT   ?= build/signoff
+SIGNOFF_TAP   ?= ob_tapvpwrvgnd_1
+SIGNOFF_ARRAY ?= ob_array
+
+.PHONY: drc lvs pex xor lefcheck signoff signoff-cell-given
+
+signoff-cell-given:
+	@test -n "$(CELL)" || { echo "give CELL=<cell>, e.g. make drc CELL=ob_inv_1"; exit 2; }
+	@test -f $(SIGNOFF_CELLS)/$(CELL).gds || { echo "$(SIGNOFF_CELLS)/$(CELL).gds missing: run make cells"; exit 2; }
+
+# Both arrangements are checked even if the first fails; the target fails if either does.
+drc: signoff-cell-given
+	$(SIGNOFF_PY) signoff/arrays.py $(SIGNOFF_CELLS) --tap $(SIGNOFF_TAP) --out $(SIGNOFF_OUT)/arrays \
+	    --array $(SIGNOFF_ARRAY)
+	@rc=0; \
+	$(SIGNOFF_PY) signoff/drc.py $(SIGNOFF_OUT)/arrays/$(CELL)_tapped.gds $(CELL)_tapped \
+	    --run $(SIGNOFF_OUT)/drc/$(CELL)_tapped || rc=1; \
+	$(SIGNOFF_PY) signoff/drc.py $(SIGNOFF_OUT)/arrays/$(SIGNOFF_ARRAY).gds $(SIGNOFF_ARRAY) \
+	    --run $(SIGNOFF_OUT)/drc/$(SIGNOFF_ARRAY) || rc=1; \
+	exit $$rc
+
+lvs: signoff-cell-given
+	$(SIGNOFF_PY) signoff/lvs.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --cdl cells/$(CELL).cdl \
+	    --run $(SIGNOFF_OUT)/lvs/$(CELL)
+
+pex: signoff-cell-given
+	$(SIGNOFF_PY) signoff/pex.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --run $(SIGNOFF_OUT)/pex/$(CELL)
+
+xor: signoff-cell-given
+	$(PYTHON_EXE) signoff/xor_vs_kit.py $(SIGNOFF_CELLS)/$(CELL).gds $(CELL) --md $(SIGNOFF_OUT)/xor/$(CELL).md
+
+lefcheck: signoff-cell-given
+	$(SIGNOFF_PY) signoff/lef_vs_gds.py $(SIGNOFF_CELLS)/$(CELL).lef $(SIGNOFF_CELLS)/$(CELL).gds
+
+signoff: signoff-cell-given
+	@rc=0; for t in drc lvs pex xor lefcheck; do $(MAKE) --no-print-directory $$t CELL=$(CELL) || rc=1; done; exit $$rc

@@ -1,0 +1,125 @@
+"""XOR of one cell against every cell of the kit libraries: proof that the cell is not a kit copy.
+
+    $PYTHON_EXE signoff/xor_vs_kit.py GDS CELL [KIT.gds ...] [--top N] [--md FILE]
+
+(KLayout Python: needs klayout.db; started under another Python it re-runs itself under $PYTHON_EXE.)
+Kit libraries default to $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds and
+$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds.
+For each kit cell the layers 65/20 (diff), 66/20 (poly), 67/20 (li1), 68/20 (met1) of both cells are
+flattened and aligned at the lower-left of their 81/4 box (cell bbox if there is none); our cell is
+tried in 4 orientations (R0, MX, MY, R180).  score = sum of area(A xor B) / sum of (area A + area B)
+over the 4 layers: 0 = identical, 1 = nothing shared (kit-notes A.5).
+Prints (and with --md writes) a Markdown table of the nearest kit cells; exit 1 if any kit cell scores
+below 0.05 (a kit latch variant derived from another scored 0.047; a moved copy 0.0037).
+"""
+
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    exe = os.environ.get("PYTHON_EXE")
+    if exe and not os.environ.get("SIGNOFF_REEXEC"):  # a venv python may be a symlink to the same binary
+        os.environ["SIGNOFF_REEXEC"] = "1"
+        os.execv(exe, [exe] + sys.argv)
+    sys.exit("tool not found: klayout.db (set PYTHON_EXE to a Python that has the klayout module)")
+
+import argparse
+from pathlib import Path
+
+import common
+from obtrace import kit
+from obtrace.errors import InputError
+
+LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]
+STDC = (81, 4)
+LIMIT = 0.05
+ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+
+
+def layer_regions(layout, cell):
+    """[Region per layer], aligned so the 81/4 box (else the bbox) has its lower-left at 0,0."""
+    li = layout.find_layer(*STDC)
+    box = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
+    if box.empty():
+        box = cell.bbox()
+    out = []
+    for ly in LAYERS:
+        i = layout.find_layer(*ly)
+        r = db.Region(cell.begin_shapes_rec(i)) if i is not None else db.Region()
+        out.append(r.merged())
+    return out, box
+
+
+def shift(regions, box, t):
+    """Regions under orientation t, moved so the transformed box starts at the origin."""
+    tb = box.transformed(t)
+    move = db.Trans(-tb.left, -tb.bottom)
+    return [r.transformed(t).transformed(move) for r in regions]
+
+
+def score(a, b):
+    x = sum((ra ^ rb).area() for ra, rb in zip(a, b))
+    s = sum(ra.area() + rb.area() for ra, rb in zip(a, b))
+    return x / s if s else 0.0
+
+
+def default_kits():
+    return [kit.kit_file("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"),
+            kit.flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("gds", type=Path)
+    ap.add_argument("cell")
+    ap.add_argument("kits", nargs="*", type=Path)
+    ap.add_argument("--top", type=int, default=5)
+    ap.add_argument("--md", type=Path, help="also write the Markdown report here")
+    args = ap.parse_args()
+    kits = args.kits or default_kits()
+
+    ours = db.Layout()
+    ours.read(str(args.gds))
+    cell = ours.cell(args.cell)
+    if cell is None:
+        raise InputError(common.show(args.gds), None, f"no cell {args.cell}")
+    regs, box = layer_regions(ours, cell)
+    if sum(r.area() for r in regs) == 0:
+        raise InputError(common.show(args.gds), None, f"{args.cell} has nothing on 65/66/67/68 /20")
+    variants = {name: shift(regs, box, db.Trans(t, 0, 0)) for name, t in ORIENT.items()}
+
+    results = []  # (score, kit cell, library, orientation)
+    for lib in kits:
+        if not lib.exists():
+            raise InputError(common.show(lib), None, "kit library not found")
+        ly = db.Layout()
+        ly.read(str(lib))
+        if abs(ly.dbu - ours.dbu) > 1e-12:
+            raise InputError(common.show(lib), None, f"dbu {ly.dbu} differs from ours {ours.dbu}")
+        for kc in ly.each_cell():
+            kr, kb = layer_regions(ly, kc)
+            kr = shift(kr, kb, db.Trans())
+            best = min((score(v, kr), o) for o, v in variants.items())
+            results.append((best[0], kc.name, Path(lib).name, best[1]))
+    results.sort()
+    low = [r for r in results if r[0] < LIMIT]
+    rows = [(n, lib, o, f"{s:.4f}") for s, n, lib, o in results[:max(args.top, len(low))]]
+    ok = not low
+    md = (f"# XOR {args.cell} against the kit\n\n"
+          f"{len(results)} kit cells from {', '.join(common.show(k) for k in kits)}; layers "
+          f"{', '.join(f'{a}/{b}' for a, b in LAYERS)}; aligned at the 81/4 lower-left; R0/MX/MY/R180.\n\n"
+          + common.md_table(["kit cell", "library", "orientation", "score"], rows)
+          + f"\nVerdict: **{'PASS' if ok else 'FAIL'}** ({len(low)} kit cells below {LIMIT})\n")
+    print(md)
+    if args.md:
+        args.md.parent.mkdir(parents=True, exist_ok=True)
+        args.md.write_text(md)
+    s, n, lib, o = results[0]
+    print(f"xor {args.cell}: nearest {n} ({o}) score {s:.4f} -> {'PASS' if ok else 'FAIL'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    common.main_wrap(main)
