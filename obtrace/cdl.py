@@ -49,7 +49,7 @@ def _number(text, path, lineno, key):
     if t.endswith("u"):
         t = t[:-1]
     elif t.endswith("n"):
-        t, per_um = t[:-1], 1000
+        t, per_um = t[:-1], rules.nm_per_um
     try:
         return round(float(t) / per_um, 6)
     except ValueError:

@@ -33,15 +33,15 @@ def _frame(width, has_p, has_contacts):
     """Template layers every row cell shares: boundary, well, implant bands, rails."""
     h = T.height
     s = [
-        Rect("stdc", 0, 0, width, h),
+        Rect("stdc", rules.origin, rules.vgnd_rail_y, width, h),
         Rect("nwell", -T.nwell_overhang, T.well_edge, width + T.nwell_overhang, T.nwell_top),
-        Rect("nsdm", 0, T.tap_implant_half, width, T.well_edge),
-        Rect("psdm", 0, T.well_edge, width, h - T.tap_implant_half),
+        Rect("nsdm", rules.origin, T.tap_implant_half, width, T.well_edge),
+        Rect("psdm", rules.origin, T.well_edge, width, h - T.tap_implant_half),
     ]
     if has_p:
-        s.append(Rect("hvtp", 0, T.well_edge, width, h))
+        s.append(Rect("hvtp", rules.origin, T.well_edge, width, h))
     if has_contacts:
-        s.append(Rect("npc", 0, T.npc_bottom, width, T.npc_top))
+        s.append(Rect("npc", rules.origin, T.npc_bottom, width, T.npc_top))
     for rails in rail_shapes(width).values():
         s += rails
     return s
@@ -50,8 +50,8 @@ def _frame(width, has_p, has_contacts):
 def _body_labels(width):
     """VPB on the nwell, VNB on the p substrate (kit-notes A.3: labels that make body ports)."""
     pin_shapes = [
-        Rect("nwell_pin", 0, T.well_edge, width, T.height, "VPB"),
-        Rect("pwell_pin", 0, 0, width, T.well_edge, "VNB"),
+        Rect("nwell_pin", rules.origin, T.well_edge, width, T.height, "VPB"),
+        Rect("pwell_pin", rules.origin, rules.origin, width, T.well_edge, "VNB"),
     ]
     labels = [("VPB", "nwell_label", width / 2, (T.well_edge + T.height) / 2),
               ("VNB", "pwell_label", width / 2, T.well_edge / 2)]
@@ -76,7 +76,7 @@ def _tap_column(x, y, net, kind):
     """A tap straddling a rail: tap diffusion, its licon, li1 pad and mcon onto the rail."""
     tap = centred("tap", x, y, T.tap_half_x, T.tap_half, net)
     implant = "psdm" if kind == "P" else "nsdm"
-    imp = Rect(implant, 0, y - T.tap_implant_half, 2 * x, y + T.tap_implant_half)
+    imp = Rect(implant, rules.origin, y - T.tap_implant_half, 2 * x, y + T.tap_implant_half)
     licon = square("licon", x, y, rules.licon_size, net)
     li = centred("li1", x, y, rules.li_width / 2,
                  rules.licon_size / 2 + rules.li_enclose_licon_one_dir, net)
@@ -130,7 +130,7 @@ def _physical(sub) -> Cell:
     labels, pin_shapes = [], []
     if sub.role == "tap":
         x = width / 2
-        shapes += _tap_column(x, 0, "VGND", "P")
+        shapes += _tap_column(x, rules.vgnd_rail_y, "VGND", "P")
         shapes += _tap_column(x, T.height, "VPWR", "N")
     pins = [Pin(n, "INOUT", "POWER" if n in ("VPWR", "VPB") else "GROUND",
                 rail_shapes(width)[n] if n in ("VPWR", "VGND") else []) for n in sub.pins]

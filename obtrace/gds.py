@@ -9,7 +9,7 @@ import gdstk
 from . import rules
 
 # A fixed date in the GDS header: the output must not depend on when it was built.
-STAMP = datetime.datetime(2026, 1, 1)
+STAMP = datetime.datetime.fromisoformat("2026-01-01")
 LIBNAME = "obtrace_sc"
 
 

@@ -1,5 +1,6 @@
 """Rectangles on named layers, the only shape the generator draws."""
 
+import math
 from dataclasses import dataclass
 
 from . import rules
@@ -55,7 +56,7 @@ def y_gap(a: Rect, b: Rect) -> float:
 def spacing(a: Rect, b: Rect) -> float:
     """Euclidean distance between two rectangles (0 when they touch or overlap)."""
     dx, dy = max(0.0, x_gap(a, b)), max(0.0, y_gap(a, b))
-    return round((dx * dx + dy * dy) ** 0.5, 4)
+    return round(math.hypot(dx, dy), 4)
 
 
 def merge(rects):

@@ -40,8 +40,8 @@ def _covered(spot, rects):
 def rail_shapes(width):
     h = T.rail_width / 2
     return {
-        "VGND": [Rect("met1", 0, -h, width, h, "VGND")],
-        "VPWR": [Rect("met1", 0, T.height - h, width, T.height + h, "VPWR")],
+        "VGND": [Rect("met1", rules.origin, -h, width, h, "VGND")],
+        "VPWR": [Rect("met1", rules.origin, T.height - h, width, T.height + h, "VPWR")],
     }
 
 

@@ -118,7 +118,7 @@ def route(placement, sub) -> Routing:
             if node.net != rail:
                 raise RouteError(cell, f"{node.net} on the {node.kind} diffusion at x={node.x}: "
                                        f"the template ties {node.kind} sources to {rail} only")
-            y_rail = 0 if node.kind == "N" else T.height
+            y_rail = rules.vgnd_rail_y if node.kind == "N" else T.height
             li = Rect("li1", li.x0, min(li.y0, y_rail - rules.mcon_size / 2), li.x1,
                       max(li.y1, y_rail + rules.mcon_size / 2), rail)
             r.shapes.append(square("mcon", node.x, y_rail, rules.mcon_size, rail))
@@ -130,7 +130,7 @@ def route(placement, sub) -> Routing:
     pads = {col: _pad_candidates(col, x, columns, placement.width)
             for col, (net, x) in columns.items()}
     cols = sorted(pads)
-    best = None
+    best, last_error = None, None
     for choice in product(*(pads[c] for c in cols)):
         trial = list(li_fixed)
         pad_x = dict(zip(cols, choice))
@@ -140,19 +140,25 @@ def route(placement, sub) -> Routing:
         if not _clear(trial, trial, rules.li_space):
             continue
         li, met1_nets = _channel(placement, trial, signal_nets)
+        li = merge(li)
+        met1 = []
+        try:
+            for net in met1_nets:
+                met1 += _met1(cell, net, li, met1)
+        except RouteError as err:
+            last_error = err
+            continue
         cost = (len(met1_nets), sum(abs(pad_x[c] - columns[c][1]) for c in cols))
         if best is None or cost < best[0]:
-            best = (cost, pad_x, li, met1_nets)
+            best = (cost, pad_x, li, met1)
     if best is None:
-        raise RouteError(cell, "no placement of the gate contacts keeps li.3")
-    _, pad_x, li, met1_nets = best
+        raise last_error or RouteError(cell, "no placement of the gate contacts keeps li.3")
+    _, pad_x, li, met1 = best
     r.pad_x = pad_x
     for c in cols:
         net, x = columns[c]
         r.shapes += [s for s in _pad_shapes(net, x, pad_x[c]) if s.layer != "li1"]
-    r.shapes += merge(li)
-    for net in met1_nets:
-        r.shapes += _met1(cell, net, r)
+    r.shapes += li + met1
     return r
 
 
@@ -162,7 +168,12 @@ def _channel(placement, li, nets):
     y_hi = T.gate_contact_y + half_li
     shapes = list(li)
     met1 = []
-    for net in nets:
+
+    def span(net):  # short connections first: a straight drain strip before a long gate link
+        xs = [v for s in shapes if s.net == net for v in (s.x0, s.x1)]
+        return (max(xs) - min(xs), net)
+
+    for net in sorted(nets, key=span):
         mine = [s for s in shapes if s.net == net]
         if len(_groups(mine)) <= 1:
             continue
@@ -192,11 +203,10 @@ def _groups(shapes):
     return groups
 
 
-def _met1(cell, net, r):
+def _met1(cell, net, li, used):
     """Join the li1 groups of a net on the lowest free met1 track inside the rails."""
-    mine = r.on("li1", net)
-    groups = _groups(mine)
-    used = [s for s in r.shapes if s.layer == "met1"]
+    groups = _groups([s for s in li if s.net == net])
+    used = [s for s in used if s.layer == "met1"]
     half_m1 = rules.mcon_size / 2 + rules.met1_enclose_mcon
     end = rules.mcon_size / 2 + rules.met1_enclose_mcon_one_dir
     for k in range(1, T.met1_tracks - 1):

@@ -14,6 +14,9 @@ grid = 0.005  # x.1b
 dbu = 0.001  # GDS database unit (1 nm)
 gds_unit = 1e-6  # user unit of the GDS files: 1 um
 gds_precision = 1e-9  # database unit in metres
+nm_per_um = 1000
+origin = 0.0  # every cell has its lower-left corner at the origin
+vgnd_rail_y = origin  # the rails run along the bottom and top cell edges
 
 # ---------------------------------------------------------------------------------------------
 # Kit rules
