@@ -5,7 +5,7 @@
 NAME defaults to the single top cell of GDS; the LEF MACRO of that name is checked:
 - every PIN RECT/POLYGON lies inside the union of the GDS shapes (drawing and pin purpose) of the same
   layer that carry that pin's label (a label on the layer's label or pin purpose, at or inside the shape);
-- every PIN has at least one shape;
+- every signal PIN has at least one shape (a PORT-less supply/body pin is only noted);
 - SIZE equals the 81/4 box (LEF geometry is taken relative to the box lower-left, shifted by ORIGIN);
 - a SITE is given;
 - every pin label in the GDS (label and pin purposes) has a LEF PIN.
@@ -50,7 +50,7 @@ def parse_lef(path: Path, cell: str):
         i += 1
     if macro is None:
         raise InputError(common.show(path), None, f"no MACRO {cell}")
-    info = {"size": None, "site": None, "origin": (0.0, 0.0), "pins": {}}
+    info = {"size": None, "site": None, "origin": (0.0, 0.0), "pins": {}, "use": {}}
     i = macro + 2
     pin, layer, depth = None, None, []
 
@@ -97,6 +97,7 @@ def parse_lef(path: Path, cell: str):
             if t == "PIN":
                 pin = toks[i + 1]
                 info["pins"].setdefault(pin, [])
+                info["use"][pin] = "SIGNAL"
                 i += 2
                 continue
             if t == "OBS":
@@ -104,6 +105,11 @@ def parse_lef(path: Path, cell: str):
                 i += 1
                 continue
         if pin is not None:
+            if t == "USE" and not depth:
+                w, k = stmt(i + 1)
+                info["use"][pin] = w[0] if w else "SIGNAL"
+                i = k
+                continue
             if t == "PORT":
                 depth.append("PORT")
                 i += 1
@@ -149,7 +155,7 @@ def main():
         cell = tops[0]
     name = cell.name
     lef = parse_lef(args.lef, name)
-    miss = []
+    miss, notes = [], []
 
     stdc = cell.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])
     if not stdc:
@@ -175,7 +181,12 @@ def main():
 
     for pin, shapes in sorted(lef["pins"].items()):
         if not shapes:
-            miss.append(f"PIN {pin}: no PORT shape")
+            # LEF allows a PORT-less pin; a router cannot reach a signal pin without one.  Supply and
+            # body pins are joined by global_connect, so there it is only noted.
+            if lef["use"].get(pin) in ("POWER", "GROUND"):
+                notes.append(f"PIN {pin} (USE {lef['use'][pin]}): no PORT shape (allowed for supply/body pins)")
+            else:
+                miss.append(f"PIN {pin}: no PORT shape")
         for layer, pts, line in shapes:
             where = f"PIN {pin} {layer} " + " ".join(f"{x:g} {y:g}" for x, y in (pts[0], pts[2] if len(pts) == 4 else pts[-1]))
             if layer not in LAYERS:
@@ -203,6 +214,8 @@ def main():
                 bb = gdstk.Polygon([q for r in rest for q in r.points]).bounding_box() if rest else None
                 miss.append(f"{where} (LEF line {line}): {out:.4f} um2 outside the {layer} shapes labelled "
                             f"{pin}" + (f", near ({bb[0][0]:.3f}, {bb[0][1]:.3f})" if bb else ""))
+    for m in notes:
+        print(f"  note: {m}")
     for m in miss:
         print(f"  {m}")
     ok = not miss

@@ -66,7 +66,7 @@ def netgen_verdict(out: Path, js: Path, cell: str):
     why = []
     finals = re.findall(r"^Final result:.*$", text, re.M)
     if not finals or finals[-1].strip() != FINAL_OK:
-        why.append(f"final result: {finals[-1].strip() if finals else 'missing'}")
+        why.append(finals[-1].strip() if finals else "no 'Final result' line")
     if PROP_ERR in text:
         why.append("property errors")
     data = json.loads(js.read_text())

@@ -2,13 +2,13 @@
 #   make drc  CELL=ob_inv_1   DRC of the cell tapped (TAP|CELL|TAP) and of the abutment array of all cells
 #   make lvs  CELL=ob_inv_1   Magic extraction of the cell alone vs cells/<CELL>.cdl, netgen
 #   make pex  CELL=ob_inv_1   C and RC netlists for ngspice
-#   make xor  CELL=ob_inv_1   XOR against every hd and hs kit cell (fails below 0.05)
+#   make xor  CELL=ob_inv_1   XOR against every hd and hs kit cell (fails below 0.05); needs
+#                             $PYTHON_EXE (a Python with klayout.db), which the script re-runs under
 #   make lefcheck CELL=...    LEF pins inside their labelled GDS shapes, SIZE, SITE
 #   make signoff CELL=...     all of the above
 # Reports: build/signoff/<step>/<name>/*.md.  Inputs: build/cells/<cell>.gds and .lef (make cells).
 
 SIGNOFF_PY    ?= .venv/bin/python
-PYTHON_EXE    ?= python3
 SIGNOFF_CELLS ?= build/cells
 SIGNOFF_OUT   ?= build/signoff
 SIGNOFF_TAP   ?= ob_tapvpwrvgnd_1
@@ -39,7 +39,7 @@ pex: signoff-cell-given
 	$(SIGNOFF_PY) signoff/pex.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --run $(SIGNOFF_OUT)/pex/$(CELL)
 
 xor: signoff-cell-given
-	$(PYTHON_EXE) signoff/xor_vs_kit.py $(SIGNOFF_CELLS)/$(CELL).gds $(CELL) --md $(SIGNOFF_OUT)/xor/$(CELL).md
+	$(SIGNOFF_PY) signoff/xor_vs_kit.py $(SIGNOFF_CELLS)/$(CELL).gds $(CELL) --md $(SIGNOFF_OUT)/xor/$(CELL).md
 
 lefcheck: signoff-cell-given
 	$(SIGNOFF_PY) signoff/lef_vs_gds.py $(SIGNOFF_CELLS)/$(CELL).lef $(SIGNOFF_CELLS)/$(CELL).gds

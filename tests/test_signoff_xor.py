@@ -1,0 +1,62 @@
+"""XOR against the kit: an hs kit cell copied, mirrored and moved is found (score < 0.05, exit 1, the
+right kit cell and orientation named); a cell drawn independently passes.
+
+The hs cell is copied into tmp at test time.  Needs $PDK_ROOT (hd) and $FLOW_HOME (hs), and a Python with
+klayout.db in $PYTHON_EXE; without the kit the test fails with 'nokit'.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+from obtrace import kit
+
+REPO = Path(__file__).resolve().parents[1]
+SCRIPT = REPO / "signoff" / "xor_vs_kit.py"
+HS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
+KITCELL = "sky130_fd_sc_hs__dlxtp_1"
+
+
+def xor(gds, cell, md):
+    kit.pdk_root()  # 'nokit' if the kit is missing
+    r = subprocess.run([sys.executable, str(SCRIPT), str(gds), cell, "--md", str(md), "--top", "3"],
+                       capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+def test_mirrored_moved_kit_copy_fails(tmp_path):
+    lib = gdstk.read_gds(str(kit.flow_home() / HS))
+    src = [c for c in lib.cells if c.name == KITCELL][0]
+    # our "cell": the kit latch mirrored left-right (MY) and moved, box and all, under a new name
+    ours = gdstk.Cell("ob_copy")
+    ours.add(gdstk.Reference(src, (7.31, -2.22), rotation=3.141592653589793, x_reflection=True))
+    flat = gdstk.Library()
+    flat.add(ours.flatten())
+    flat.write_gds(str(tmp_path / "copy.gds"))
+    rc, text = xor(tmp_path / "copy.gds", "ob_copy", tmp_path / "copy.md")
+    assert rc == 1, text
+    md = (tmp_path / "copy.md").read_text()
+    row = re.search(rf"^\| {KITCELL} \| sky130_fd_sc_hs.gds \| (\w+) \| ([0-9.]+) \|$", md, re.M)
+    assert row, md
+    assert row.group(1) == "MY" and float(row.group(2)) < 0.05
+    assert "**FAIL**" in md
+
+
+def test_independent_cell_passes(tmp_path):
+    c = gdstk.Cell("ob_own")
+    c.add(gdstk.rectangle((0, 0), (1.44, 3.33), layer=81, datatype=4))
+    c.add(gdstk.rectangle((0, -0.24), (1.44, 0.24), layer=68, datatype=20))
+    c.add(gdstk.rectangle((0, 3.09), (1.44, 3.57), layer=68, datatype=20))
+    for k in range(3):  # three diagonal li1 and diff bars: nothing a kit cell has
+        x = 0.2 + 0.4 * k
+        c.add(gdstk.rectangle((x, 0.5 + 0.6 * k), (x + 0.17, 1.7 + 0.6 * k), layer=67, datatype=20))
+        c.add(gdstk.rectangle((x, 2.6 - 0.6 * k), (x + 0.3, 2.9 - 0.6 * k), layer=65, datatype=20))
+    lib = gdstk.Library()
+    lib.add(c)
+    lib.write_gds(str(tmp_path / "own.gds"))
+    rc, text = xor(tmp_path / "own.gds", "ob_own", tmp_path / "own.md")
+    assert rc == 0, text
+    assert "**PASS**" in (tmp_path / "own.md").read_text()
