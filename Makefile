@@ -23,17 +23,23 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: all env cells lef test
-all: env cells lef lib verilog
+.PHONY: all env cells lef update-lib test
+all: env cells lef lib
 
 env: $(VENV)/.installed
 
 cells: $(VENV)/.installed
 	$(OBTRACE) build $(CDL) --out $(CELLS_DIR)
 
-# the library LEF (SITE + every macro) is committed; `make test` regenerates and compares it
+# The library views are built into build/obtrace_sc/; the committed copies in lib/obtrace_sc/ are
+# what a release ships, and `make test` regenerates each view and compares it with them.
 lef: $(VENV)/.installed
-	$(OBTRACE) lef $(CDL) --out $(BUILD)/$(LIBNAME).lef
+	mkdir -p $(BUILD)/$(LIBNAME)
+	$(OBTRACE) lef $(CDL) --out $(BUILD)/$(LIBNAME)/$(LIBNAME).lef
+
+update-lib: lef lib
+	cp $(BUILD)/$(LIBNAME)/$(LIBNAME).lef $(BUILD)/$(LIBNAME)/$(LIBNAME)__*.lib \
+	   $(BUILD)/$(LIBNAME)/$(LIBNAME).v $(LIBDIR)/
 
 -include signoff/signoff.mk
 -include char/char.mk

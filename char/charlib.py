@@ -1,6 +1,6 @@
 """Characterise the library at one corner with ngspice and write its Liberty file.
 
-    python char/charlib.py tt_025C_1v80 --out lib/obtrace_sc [--run build/char/tt_025C_1v80]
+    python char/charlib.py tt_025C_1v80 --out build/obtrace_sc [--run build/char/tt_025C_1v80]
 
 Per cell, ONE ngspice session loads the kit models once and measures every point of every arc by
 'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
@@ -12,8 +12,8 @@ Conventions (also written into the Liberty header):
 - delays between the 50 % points of input and output; output transitions 80-20 % / 20-80 %;
 - input pin capacitance = charge drawn from the input source over one ramp and its hold, / VDD, at the
   reference point (slew SLEWS[REF[0]], load LOADS[REF[1]]);
-- leakage power = -sum(V*I) over all sources (VPWR, VPB and the inputs) from an operating point, per
-  input state; cell_leakage_power is the mean over the states.
+- leakage power = -sum(V*I) over all sources (VPWR, VPB and the inputs) from an operating point with
+  gmin lowered to LEAK_GMIN, per input state; cell_leakage_power is the mean over the states.
 """
 
 import argparse
@@ -28,6 +28,7 @@ import cellspec  # noqa: E402
 import libfile  # noqa: E402
 import netlists  # noqa: E402
 import spice  # noqa: E402
+from obtrace import kit  # noqa: E402
 from obtrace.errors import ObtraceError  # noqa: E402
 from obtrace.rules import T  # noqa: E402
 
@@ -42,6 +43,8 @@ SETTLE_NS = 0.4  # fixed part of the hold after a ramp ...
 SETTLE_NS_PER_FF = 0.12  # ... plus this per fF of load (ss 125C needs about 0.06)
 RAIL_MARGIN = 0.02  # output must be within 2 % of VDD of its rail at the end of each hold
 LIB_NAME = "obtrace_sc"
+EXTRACT = "RC"  # the tables come from the netlist with resistance and capacitance: the cell as drawn
+LEAK_GMIN = 1e-17  # S, for the leakage operating points only
 
 
 def ramp_ns(slew):
@@ -68,7 +71,7 @@ def cell_deck(cell, corner_name, netlist):
     conn = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
     conn.update({p: node(p) for p in list(cell.inputs) + list(cell.outputs)})
     missing = [p for p in pins if p not in conn]
-    unused = [p for p in conn if p not in pins and p in list(cell.inputs) + list(cell.outputs)]
+    unused = [p for p in list(cell.inputs) + list(cell.outputs) + list(cell.pg_pins) if p not in pins]
     if missing or unused:
         raise ObtraceError(f"{cell.name}: netlist pins {pins} do not match cellspec "
                            f"(extra {missing}, missing {unused})")
@@ -113,7 +116,9 @@ def cell_deck(cell, corner_name, netlist):
                     f"meas tran e2 find v({o}) at={round(tstop - tmax, 6)}n",
                     f"echo RES a{a}_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2",
                 ]
-    # leakage: every input state, one operating point each
+    # leakage: every input state, one operating point each.  The default gmin (1e-12 S across each
+    # junction) alone draws about 1.8 pA at 1.8 V, more than the tt leakage of a 1x cell; lower it here.
+    lines.append(f"option gmin={LEAK_GMIN}")
     states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     for k, state in enumerate(states):
         values = dict(zip(cell.inputs, state))
@@ -135,14 +140,21 @@ def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):
     ]
 
 
-def characterise_cell(cell, corner_name, run_dir, source="auto"):
+def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None):
     """Measured data of one logic cell (see libfile.write for the layout)."""
-    _, _, vdd = spice.corner(corner_name)
-    netlist, described = netlists.netlist_for(cell.name, "C", run_dir, source)
+    netlist, described = netlists.netlist_for(cell.name, extract or EXTRACT, run_dir, source)
     netlists.check_floating(netlist)
     lines, states = cell_deck(cell, corner_name, netlist)
     res = spice.run_deck(run_dir, f"{cell.name}.sp", lines)
-    data = {"netlist": described, "timing": {}, "caps": {}, "leakage": []}
+    data = from_results(cell, corner_name, res, states)
+    data["netlist"] = described
+    return data
+
+
+def from_results(cell, corner_name, res, states):
+    """Tables, capacitances and leakages from the RES values of one session."""
+    _, _, vdd = spice.corner(corner_name)
+    data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
     for a, arc in enumerate(cell.arcs):
         t = {k: [[None] * len(LOADS) for _ in SLEWS] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -172,6 +184,8 @@ def characterise_cell(cell, corner_name, run_dir, source="auto"):
         data["timing"][(arc.related, arc.pin)] = (arc, t)
     for k, state in enumerate(states):
         when = "&".join(p if v else f"!{p}" for p, v in zip(cell.inputs, state))
+        if len(res.get(f"leak{k}", [])) != 1:
+            raise ObtraceError(f"{cell.name} {corner_name}: no leakage result for {when}")
         data["leakage"].append((when, res[f"leak{k}"][0] * 1e9))  # W -> nW
     return data
 
@@ -190,8 +204,9 @@ def cell_area(cell):
     return cell.sites * T.site_width * T.height, "cellspec sites (no LEF yet)"
 
 
-def characterise(corner_name, out_dir, run_dir, cells=None, source="auto"):
+def characterise(corner_name, out_dir, run_dir, cells=None, source="pex"):
     spice.corner(corner_name)
+    kit.spice_lib()  # 'nokit' before anything is written
     out_dir, run_dir = Path(out_dir), Path(run_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -235,10 +250,10 @@ def write_report(path, corner_name, lib, measured, timings):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("corner", choices=list(spice.CORNERS))
-    ap.add_argument("--out", default=str(REPO / "lib" / LIB_NAME))
+    ap.add_argument("--out", default=str(REPO / "build" / LIB_NAME))
     ap.add_argument("--run", default=None, help="run folder (default build/char/<corner>)")
     ap.add_argument("--cells", nargs="*", default=None)
-    ap.add_argument("--netlist", default="auto", help="auto | pex | cdl (default auto)")
+    ap.add_argument("--netlist", default="pex", help="pex (extract build/cells/<cell>.gds) or a netlist file")
     args = ap.parse_args(argv)
     run_dir = Path(args.run) if args.run else REPO / "build" / "char" / args.corner
     try:

@@ -7,7 +7,7 @@ For tt_025C_1v80 and ss_125C_1v60, one ngspice session each (models loaded once)
      5 fF load): cell_rise and cell_fall must lie within 5 % or 2 ps of the Liberty table value (the
      table comes from the C-extracted netlist, so this also bounds the effect of wire resistance).
 
-    python char/model_vs_spice.py CELL [--verilog FILE] [--libdir DIR] [--netlist auto|pex|cdl|FILE]
+    python char/model_vs_spice.py CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE]
 """
 
 import argparse
@@ -23,6 +23,7 @@ import charlib  # noqa: E402
 import libfile  # noqa: E402
 import netlists  # noqa: E402
 import spice  # noqa: E402
+from obtrace import kit  # noqa: E402
 from obtrace.errors import ObtraceError  # noqa: E402
 from obtrace.tools import run  # noqa: E402
 
@@ -42,6 +43,9 @@ def bench(cell, corner_name, netlist):
     pins = netlists.subckt_pins(netlist, cell.name)
     conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     conn.update({p: f"s_{p.lower()}" for p in list(cell.inputs) + list(cell.outputs)})
+    want = list(cell.inputs) + list(cell.outputs) + list(cell.pg_pins)
+    if sorted(pins) != sorted(want):
+        raise ObtraceError(f"{cell.name}: netlist pins {pins} are not the cell's {want}")
     lines = [f"* model_vs_spice {cell.name} {corner_name}"] + spice.header(corner_name, netlist)
     lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}")
     lines.append(f"Vdd vpwr 0 {vdd}")
@@ -105,7 +109,9 @@ def verilog_values(cell, model, run_dir):
 
 
 def check(cell_name, model, libdir, source, run_root):
+    """({'vectors': bool, 'arc': bool}, report lines)."""
     cell = cellspec.CELLS[cell_name]
+    kit.spice_lib()  # 'nokit' before anything is run
     run_root.mkdir(parents=True, exist_ok=True)
     netlist, described = netlists.netlist_for(cell.name, "RC", run_root, source)
     netlists.check_floating(netlist)
@@ -118,7 +124,7 @@ def check(cell_name, model, libdir, source, run_root):
     if not Path(model).exists():
         raise ObtraceError(f"{netlists._rel(model)} not found: run 'make lib' first")
     vl = verilog_values(cell, model, run_root)
-    rows, ok = [], True
+    rows, ok = [], {"vectors": True, "arc": True}
     for corner_name in CORNERS:
         _, _, vdd = spice.corner(corner_name)
         res = spice.run_deck(run_root / corner_name, "bench.sp", bench(cell, corner_name, netlist))
@@ -129,7 +135,7 @@ def check(cell_name, model, libdir, source, run_root):
             for p, v in zip(cell.outputs, volts):
                 lvl = "1" if v >= LOGIC_HI * vdd else "0" if v <= LOGIC_LO * vdd else "x"
                 good = lvl != "x" and lvl == vl[k][p]
-                ok &= good
+                ok["vectors"] &= good
                 ins = " ".join(f"{q}={x}" for q, x in vec.items())
                 rows.append(f"| {corner_name} | {ins} | {p} | {v:.3f} V = {lvl} | {vl[k][p]} | "
                             f"{'ok' if good else 'MISMATCH'} |")
@@ -144,8 +150,8 @@ def check(cell_name, model, libdir, source, run_root):
             for key, val in ((up, sim[0] * 1e9), (dn, sim[1] * 1e9)):
                 tab = libfile.table(lib, cell.name, arc.pin, arc.related, key)[charlib.REF[0]][charlib.REF[1]]
                 good = abs(val - tab) <= max(ARC_REL * abs(tab), ARC_ABS)
-                ok &= good
-                rows.append(f"| {corner_name} | {arc.related}->{arc.pin} {key} | RC bench {val * 1e3:.1f} ps | "
+                ok["arc"] &= good
+                rows.append(f"| {corner_name} | {arc.related}->{arc.pin} {key} | bench {val * 1e3:.1f} ps | "
                             f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
     report = [f"# model_vs_spice {cell.name}", "",
               f"Netlist: {described}.  Model: {netlists._rel(model)}.  Arc point: slew "
@@ -162,7 +168,7 @@ def main(argv=None):
     ap.add_argument("cell", choices=[c for c in cellspec.ORDER if not cellspec.CELLS[c].physical_only])
     ap.add_argument("--verilog", default=str(REPO / "lib" / charlib.LIB_NAME / f"{charlib.LIB_NAME}.v"))
     ap.add_argument("--libdir", default=str(REPO / "lib" / charlib.LIB_NAME))
-    ap.add_argument("--netlist", default="auto")
+    ap.add_argument("--netlist", default="pex")
     ap.add_argument("--run", default=None, help="run folder (default build/char/modelcheck/<cell>)")
     args = ap.parse_args(argv)
     run_root = Path(args.run) if args.run else REPO / "build" / "char" / "modelcheck" / args.cell
@@ -172,8 +178,9 @@ def main(argv=None):
         print(f"model_vs_spice: {err}", file=sys.stderr)
         return err.exit_code
     print("\n".join(report[2:]))
-    print(("PASS" if ok else "FAIL") + f" model_vs_spice {args.cell}")
-    return 0 if ok else 1
+    for part, good in ok.items():
+        print(("PASS" if good else "FAIL") + f" model_vs_spice {args.cell} {part}")
+    return 0 if all(ok.values()) else 1
 
 
 if __name__ == "__main__":

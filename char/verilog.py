@@ -1,7 +1,7 @@
 """Write the Verilog models of the library: one behavioural module per cell, with a specify block
 whose delays are the tt Liberty's cell_rise / cell_fall at the reference point (charlib.REF).
 
-    python char/verilog.py [--lib lib/obtrace_sc/obtrace_sc__tt_025C_1v80.lib] [--out lib/obtrace_sc/obtrace_sc.v]
+    python char/verilog.py [--lib build/obtrace_sc/obtrace_sc__tt_025C_1v80.lib] [--out build/obtrace_sc/obtrace_sc.v]
 """
 
 import argparse
@@ -15,8 +15,8 @@ import charlib  # noqa: E402
 import libfile  # noqa: E402
 
 REPO = charlib.REPO
-DEFAULT_LIB = REPO / "lib" / charlib.LIB_NAME / f"{charlib.LIB_NAME}__tt_025C_1v80.lib"
-DEFAULT_OUT = REPO / "lib" / charlib.LIB_NAME / f"{charlib.LIB_NAME}.v"
+DEFAULT_LIB = REPO / "build" / charlib.LIB_NAME / f"{charlib.LIB_NAME}__tt_025C_1v80.lib"
+DEFAULT_OUT = REPO / "build" / charlib.LIB_NAME / f"{charlib.LIB_NAME}.v"
 
 
 def module(cell, lib):

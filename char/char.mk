@@ -1,0 +1,37 @@
+# Characterisation and timing views (char/), included by the top Makefile.
+#   make lib                 Liberty for the CI corners (tt 25 C 1.80 V, ss 125 C 1.60 V) + Verilog,
+#                            into build/obtrace_sc/ (`make update-lib` copies them into lib/obtrace_sc/)
+#   make temp                adds ff -40 C 1.95 V and ss -40 C 1.60 V
+#   make libcheck            OpenSTA/Yosys read both CI libs clean; regenerated libs agree with lib/
+#   make modelcheck CELL=..  Verilog model and Liberty against ngspice on the RC-extracted cell
+# One ngspice session per cell and corner; `make -j2 lib` runs the two corners side by side.
+CHAR_PY ?= $(if $(PY),$(PY),.venv/bin/python)
+CHAR_LIBDIR := build/obtrace_sc
+CHAR_CI := tt_025C_1v80 ss_125C_1v60
+CHAR_TEMP := ff_n40C_1v95 ss_n40C_1v60
+
+.PHONY: lib temp verilog libcheck libcheck-read modelcheck
+
+lib: $(addprefix char-corner-,$(CHAR_CI))
+	$(CHAR_PY) char/verilog.py
+
+verilog: char-corner-tt_025C_1v80
+	$(CHAR_PY) char/verilog.py
+
+temp: $(addprefix char-corner-,$(CHAR_TEMP))
+	$(CHAR_PY) char/read_lib_check.py $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_TEMP))) \
+	  --run build/char/libcheck-temp
+
+char-corner-%: cells
+	$(CHAR_PY) char/charlib.py $* --out $(CHAR_LIBDIR)
+
+libcheck: libcheck-read $(addprefix char-regen-,$(CHAR_CI))
+
+libcheck-read:
+	$(CHAR_PY) char/read_lib_check.py
+
+char-regen-%:
+	$(CHAR_PY) char/lib_vs_regen.py $*
+
+modelcheck:
+	$(CHAR_PY) char/model_vs_spice.py $(or $(CELL),ob_inv_1)

@@ -1,0 +1,124 @@
+"""The committed Liberty files: regenerated from ngspice they agree with lib/ (a copy with one delay
+halved does not); OpenSTA and Yosys read them clean (a syntax error, an unknown attribute or a bad
+value does not pass); a hold too short for the output to settle stops the characterisation.
+Needs the kit: without it, 'nokit'."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from obtrace import kit
+
+REPO = Path(__file__).resolve().parents[1]
+CHAR = REPO / "char"
+sys.path.insert(0, str(CHAR))
+import charlib  # noqa: E402
+import libfile  # noqa: E402
+import read_lib_check  # noqa: E402
+
+RUN = REPO / "build" / "tests" / "char" / "lib"
+LIBDIR = REPO / "lib" / "obtrace_sc"
+TT = LIBDIR / "obtrace_sc__tt_025C_1v80.lib"
+SS = LIBDIR / "obtrace_sc__ss_125C_1v60.lib"
+
+
+@pytest.fixture(scope="module")
+def run_dir():
+    kit.pdk_root()  # raises 'nokit: ...' without the kit
+    if RUN.exists():
+        shutil.rmtree(RUN)
+    RUN.mkdir(parents=True)
+    return RUN
+
+
+def script(name, *args):
+    return subprocess.run([sys.executable, str(CHAR / name), *map(str, args)], capture_output=True, text=True,
+                          cwd=REPO)
+
+
+def planted(run_dir, name, old, new, count=1):
+    text = TT.read_text()
+    assert old in text, old
+    out = run_dir / name
+    out.write_text(text.replace(old, new, count))
+    return out
+
+
+def test_regenerated_libs_agree_with_committed(run_dir):
+    r = script("lib_vs_regen.py")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.count("PASS") == 3  # two corners and the Verilog
+
+
+def test_one_halved_delay_fails(run_dir):
+    lib = libfile.read(TT)
+    ref = charlib.REF
+    value = libfile.table(lib, "ob_inv_1", "Y", "A", "cell_fall")[ref[0]][ref[1]]
+    text = TT.read_text()
+    block = text[text.index("cell_fall ("):]
+    row = re.findall(r'"([^"]*)"', block[block.index("values"):])[ref[0]]
+    cells = row.split(", ")
+    assert float(cells[ref[1]]) == value
+    cells[ref[1]] = libfile._n(value / 2)
+    bad = run_dir / "halved.lib"
+    bad.write_text(text[:len(text) - len(block)] + block.replace(row, ", ".join(cells), 1))
+    r = script("lib_vs_regen.py", "--committed", TT, "--regen", bad)
+    assert r.returncode == 1, r.stdout
+    assert "FAIL" in r.stdout and "cell_fall" in r.stdout and "1 value(s) off" in r.stdout
+    same = script("lib_vs_regen.py", "--committed", TT, "--regen", TT)
+    assert same.returncode == 0, same.stdout
+
+
+def test_committed_libs_read_clean(run_dir):
+    r = script("read_lib_check.py", TT, SS, "--run", run_dir / "clean")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.count("PASS") == 2
+
+
+@pytest.mark.parametrize("tag, old, new, says", [
+    ("syntax", "area : ", "area  ", "syntax error"),
+    ("unknown_attr", "    area : ", "    bogus_attr : 7;\n    area : ", "unknown attribute bogus_attr"),
+    ("bad_sense", "timing_sense : negative_unate", "timing_sense : negative_unatx", "Warning"),
+    ("bad_related", 'related_pin : "A"', 'related_pin : "B"', "Warning"),
+])
+def test_damaged_lib_fails_read_check(run_dir, tag, old, new, says):
+    bad = planted(run_dir, f"{tag}.lib", old, new)
+    r = script("read_lib_check.py", bad, "--run", run_dir / tag)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert says in r.stdout, r.stdout
+
+
+def test_names_check_alone_catches_unknown_attribute(run_dir):
+    # OpenSTA and Yosys both ignore it (measured): only our name list stops it
+    bad = planted(run_dir, "unknown_only.lib", "    area : ", "    bogus_attr : 7;\n    area : ")
+    problems = read_lib_check.check(bad, run_dir / "unknown_only")
+    assert problems and all(p.startswith("unknown_only.lib: unknown attribute") for p in problems), problems
+
+
+def test_unsettled_or_missing_point_is_refused():
+    # results as one session echoes them: a0_<slew>_<load> = d1 s1 d2 s2 q1 q2 e1 e2, leak<k>
+    cell = charlib.cellspec.CELLS["ob_inv_1"]
+    states = [(0,), (1,)]
+    good = {f"a0_{i}_{j}": [2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.0, 1.8]
+            for i in range(len(charlib.SLEWS)) for j in range(len(charlib.LOADS))}
+    good.update(leak0=[1e-12], leak1=[2e-12])
+    data = charlib.from_results(cell, "tt_025C_1v80", good, states)
+    assert data["timing"][("A", "Y")][1]["cell_fall"][0][0] == pytest.approx(0.02)
+    assert data["caps"]["A"]["rise"] == [pytest.approx(0.002)]
+    # Y still at 0.5 V when A falls again: the hold was too short for this point
+    unsettled = dict(good, a0_4_4=[2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.5, 1.8])
+    with pytest.raises(Exception, match="a0_4_4: output not settled"):
+        charlib.from_results(cell, "tt_025C_1v80", unsettled, states)
+    missing = {k: v for k, v in good.items() if k != "a0_2_3"}
+    with pytest.raises(Exception, match="no result for a0_2_3"):
+        charlib.from_results(cell, "tt_025C_1v80", missing, states)
+
+
+def test_nokit_is_reported(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert charlib.main(["tt_025C_1v80", "--out", str(RUN / "nokit"), "--run", str(RUN / "nokit_run")]) == 3
+    assert "nokit" in capsys.readouterr().err

@@ -1,0 +1,51 @@
+"""Every sign-off step on the spine cells, as built from their CDL: DRC in both tools on the cell
+between taps and in the abutment array, LVS against the hand CDL, LEF against GDS, XOR against the kit."""
+
+import re
+
+import pytest
+
+from conftest import SPINE, signoff
+
+
+def drc_totals(md):
+    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
+
+
+@pytest.fixture(scope="module")
+def arrays(spine_cells, tmp_path_factory):
+    out = tmp_path_factory.mktemp("arrays")
+    r = signoff("arrays.py", spine_cells, "--tap", "ob_tapvpwrvgnd_1", "--out", out,
+                "--cells", *SPINE, "--array", "ob_array")
+    assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
+    return out
+
+
+@pytest.mark.parametrize("top", ["ob_inv_1_tapped", "ob_array"])
+def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
+    r = signoff("drc.py", arrays / f"{top}.gds", top, "--run", tmp_path / "drc")
+    totals = drc_totals(tmp_path / "drc" / "drc.md")
+    assert totals == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("cell", SPINE)
+def test_lvs_matches_hand_cdl(spine_cells, tmp_path, cell):
+    r = signoff("lvs.py", cell, "--gds", spine_cells / f"{cell}.gds", "--cdl",
+                f"cells/{cell}.cdl", "--run", tmp_path / "lvs")
+    assert r.returncode == 0 and "PASS" in (tmp_path / "lvs" / "lvs.md").read_text(), r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("cell", SPINE)
+def test_lef_pins_on_their_gds_shapes(spine_cells, cell):
+    r = signoff("lef_vs_gds.py", spine_cells / f"{cell}.lef", spine_cells / f"{cell}.gds")
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("cell", SPINE)
+def test_no_kit_cell_equals_ours(spine_cells, tmp_path, cell):
+    md = tmp_path / f"{cell}_xor.md"
+    r = signoff("xor_vs_kit.py", spine_cells / f"{cell}.gds", cell, "--md", md)
+    assert r.returncode == 0, r.stdout + r.stderr
+    text = md.read_text()
+    assert "| kit cell | library | orientation | score |" in text and "Verdict: **PASS**" in text
