@@ -45,5 +45,5 @@ update-lib: lef lib
 -include char/char.mk
 -include block/block.mk
 
-test: $(VENV)/.installed
+test: cells lef
 	$(PY) -m pytest -q tests

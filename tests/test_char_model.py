@@ -33,7 +33,7 @@ def run_dir():
 
 @pytest.fixture(scope="module")
 def committed(run_dir):
-    return model_vs_spice.check("ob_inv_1", MODEL, LIBDIR, "auto", run_dir / "committed")
+    return model_vs_spice.check("ob_inv_1", MODEL, LIBDIR, "pex", run_dir / "committed")
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +55,7 @@ def damaged(run_dir):
 
         lib = re.sub(r"(cell_(?:rise|fall) \(\w+\) \{.*?values )(\(.*?\);)", halve, lib, flags=re.S)
         (libdir / name).write_text(lib)
-    return model_vs_spice.check("ob_inv_1", model, libdir, "auto", run_dir / "damaged")
+    return model_vs_spice.check("ob_inv_1", model, libdir, "pex", run_dir / "damaged")
 
 
 def test_vectors_agree_with_model(committed):
