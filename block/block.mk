@@ -3,8 +3,10 @@
 # (make cells) and lib/obtrace_sc/obtrace_sc__tt_025C_1v80.lib; writes build/block/report.md.
 BLOCK_PYTHON ?= .venv/bin/python
 BLOCK_RUN ?= build/block
-BLOCK_DEPS ?=
+BLOCK_DEPS ?= cells
+# development only, e.g. --lib <stand-in .lib>
+BLOCK_ARGS ?=
 
 .PHONY: block
 block: $(BLOCK_DEPS)
-	$(BLOCK_PYTHON) block/run_block.py --run $(BLOCK_RUN)
+	$(BLOCK_PYTHON) block/run_block.py --run $(BLOCK_RUN) $(BLOCK_ARGS)

@@ -29,7 +29,7 @@ def _directions(sub):
     return {p: ("OUTPUT" if p in on_diff else "INPUT") for p in sub.pins}
 
 
-def _frame(width, has_p, has_contacts):
+def _frame(width, has_contacts):
     """Template layers every row cell shares: boundary, well, implant bands, rails."""
     h = T.height
     s = [
@@ -38,8 +38,8 @@ def _frame(width, has_p, has_contacts):
         Rect("nsdm", rules.origin, T.tap_implant_half, width, T.well_edge),
         Rect("psdm", rules.origin, T.well_edge, width, h - T.tap_implant_half),
     ]
-    if has_p:
-        s.append(Rect("hvtp", rules.origin, T.well_edge, width, h))
+    # hvtp in every cell, device or not, so that the band never meets a neighbour's at a corner
+    s.append(Rect("hvtp", rules.origin, T.well_edge, width, h))
     if has_contacts:
         s.append(Rect("npc", rules.origin, T.npc_bottom, width, T.npc_top))
     for rails in rail_shapes(width).values():
@@ -93,8 +93,7 @@ def build(path) -> Cell:
     placement = place.place(sub, stacks)
     routing = route.route(placement, sub)
     pins = make_pins(sub, routing, placement.width, _directions(sub))
-    has_p = any(g.kind == "P" for g in placement.gates)
-    shapes = _frame(placement.width, has_p, bool(routing.pad_x))
+    shapes = _frame(placement.width, bool(routing.pad_x))
     shapes += placement.diff
     shapes += routing.shapes
     pin_shapes, labels = _pin_marks(pins)
@@ -126,7 +125,7 @@ def _antenna(sub, fingers, placement):
 
 def _physical(sub) -> Cell:
     width = T.site_width
-    shapes = _frame(width, False, False)
+    shapes = _frame(width, False)
     labels, pin_shapes = [], []
     if sub.role == "tap":
         x = width / 2

@@ -58,8 +58,7 @@ def macro_text(cell):
                     pin_rects.update(rects)
             out.append("    END")
         out.append(f"  END {pin.name}")
-    obs = [r for r in cell.shapes if r.layer in OBS_LAYERS and r not in pin_rects
-           and r.net not in ("VPWR", "VGND")]
+    obs = [r for r in cell.shapes if r.layer in OBS_LAYERS and r not in pin_rects]
     if obs:
         out.append("  OBS")
         for layer in OBS_LAYERS:

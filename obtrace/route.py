@@ -35,6 +35,11 @@ pad_half_h = max(rules.licon_size / 2 + rules.li_enclose_licon_one_dir,
                  rules.li_area_min / rules.li_width / 2)
 
 
+def _nearest_track(x):
+    k = round((x - T.li_track_offset) / T.site_width)
+    return rules.snap(T.li_track_offset + k * T.site_width)
+
+
 def _li_over_licons(node):
     y0 = min(c.y0 for c in node.licons) - rules.li_enclose_licon_one_dir
     y1 = max(c.y1 for c in node.licons) + rules.li_enclose_licon_one_dir
@@ -119,9 +124,14 @@ def route(placement, sub) -> Routing:
                 raise RouteError(cell, f"{node.net} on the {node.kind} diffusion at x={node.x}: "
                                        f"the template ties {node.kind} sources to {rail} only")
             y_rail = rules.vgnd_rail_y if node.kind == "N" else T.height
-            li = Rect("li1", li.x0, min(li.y0, y_rail - rules.mcon_size / 2), li.x1,
-                      max(li.y1, y_rail + rules.mcon_size / 2), rail)
-            r.shapes.append(square("mcon", node.x, y_rail, rules.mcon_size, rail))
+            # every cell puts its rail contacts on the li1 track grid, so that contacts of the
+            # rows above and below either coincide or keep ct.2 across the shared rail
+            x_mcon = _nearest_track(node.x)
+            h = rules.mcon_size / 2
+            li = Rect("li1", li.x0, min(li.y0, y_rail - h), li.x1, max(li.y1, y_rail + h), rail)
+            li_fixed.append(Rect("li1", min(li.x0, x_mcon - h), y_rail - h,
+                                 max(li.x1, x_mcon + h), y_rail + h, rail))
+            r.shapes.append(square("mcon", x_mcon, y_rail, rules.mcon_size, rail))
         li_fixed.append(li)
 
     # signal nets: terminals on the diffusion, and gate columns

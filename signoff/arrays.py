@@ -5,8 +5,9 @@
 CELLDIR holds one cell per file, <cell>.gds, top cell <cell>, whose 81/4 (areaid.standardc) box is the
 cell boundary.  Written to OUTDIR:
   <cell>_tapped.gds   top cell <cell>_tapped = TAP | CELL | TAP, for every cell given;
-  NAME.gds            top cell NAME (default abut_array): two rows, row 1 mirrored in Y on top of row 0
-                      so that both share the VPWR rail (kit-notes A.0).  The row is a de Bruijn walk:
+  NAME.gds            top cell NAME (default abut_array): three rows, row 1 mirrored in Y on top of row
+                      0 so that both share the VPWR rail (kit-notes A.0), row 2 sharing VGND with row
+                      1; row 1 runs in reverse order.  The row is a de Bruijn walk:
                       every cell is a left and a right neighbour of every cell, itself included.  Tap
                       cells end the row and are inserted so that no point of any cell is farther than
                       rules.tapcell_distance (14 um) from a tap in its row.
@@ -190,9 +191,11 @@ def array(cells: Cells, names, tap, out: Path, name):
     seq = row_sequence(names, tap, cells.width, rules.tapcell_distance)
     missing, worst, ends_ok = check_row(seq, names, tap, cells.width, rules.tapcell_distance)
     top = gdstk.Cell(name)
-    for row in (0, 1):
+    # row 1 is mirrored and reversed, so that other cells face each other across both shared rails
+    # (VPWR between rows 0 and 1, VGND between rows 1 and 2) than along the rows
+    for row, order in enumerate((seq, seq[::-1], seq)):
         x = 0.0
-        for n in seq:
+        for n in order:
             place(top, cells, n, x, row, h)
             x = round(x + cells.width(n), 4)
     path = out / f"{name}.gds"

@@ -62,6 +62,13 @@ MACRO ob_inv_1
         RECT 0.610 0.580 0.805 2.800 ;
     END
   END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.155 -0.085 0.350 0.085 ;
+        RECT 0.155 3.245 0.350 3.415 ;
+        RECT 0.180 -0.085 0.350 0.910 ;
+        RECT 0.180 1.790 0.350 3.415 ;
+  END
 END ob_inv_1
 
 MACRO ob_tapvpwrvgnd_1
@@ -89,6 +96,11 @@ MACRO ob_tapvpwrvgnd_1
         RECT 0.000 3.090 0.480 3.570 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.155 -0.165 0.325 0.165 ;
+        RECT 0.155 3.165 0.325 3.495 ;
+  END
 END ob_tapvpwrvgnd_1
 
 MACRO ob_fill_1

@@ -18,7 +18,7 @@ module ob_inv_1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.122, 0.084);
+    (A => Y) = (0.122, 0.083);
   endspecify
 endmodule
 `endcelldefine

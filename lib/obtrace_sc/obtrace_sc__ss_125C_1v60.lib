@@ -83,9 +83,9 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0024914;
-      rise_capacitance : 0.0024902;
-      fall_capacitance : 0.0024926;
+      capacitance : 0.0024919;
+      rise_capacitance : 0.0024907;
+      fall_capacitance : 0.0024931;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -102,38 +102,38 @@ library (obtrace_sc) {
         cell_rise (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.033295, 0.044167, 0.076214, 0.177927, 0.491156", \
-            "0.046178, 0.057093, 0.089575, 0.191837, 0.505357", \
-            "0.089947, 0.105879, 0.141133, 0.243644, 0.557723", \
-            "0.168948, 0.202603, 0.274636, 0.411197, 0.725381", \
-            "0.297424, 0.360762, 0.500551, 0.767641, 1.20584");
+          values ("0.03329, 0.04416, 0.076202, 0.177898, 0.491075", \
+            "0.046174, 0.057087, 0.089564, 0.191808, 0.505277", \
+            "0.089942, 0.105873, 0.141123, 0.243617, 0.557644", \
+            "0.168942, 0.202594, 0.274623, 0.411173, 0.725306", \
+            "0.297415, 0.36075, 0.500533, 0.767607, 1.20577");
         }
         rise_transition (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.028017, 0.042412, 0.087037, 0.231464, 0.677856", \
-            "0.028042, 0.04241, 0.08706, 0.231475, 0.677868", \
-            "0.049839, 0.05915, 0.092631, 0.231557, 0.677883", \
-            "0.104913, 0.123745, 0.16497, 0.265369, 0.677894", \
-            "0.209263, 0.247979, 0.328629, 0.478299, 0.788357");
+          values ("0.028012, 0.042405, 0.087023, 0.231428, 0.677751", \
+            "0.028036, 0.042403, 0.087046, 0.231439, 0.677762", \
+            "0.049834, 0.059145, 0.092618, 0.231521, 0.677776", \
+            "0.104909, 0.123738, 0.16496, 0.265339, 0.677789", \
+            "0.209256, 0.24797, 0.328615, 0.478269, 0.788274");
         }
         cell_fall (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.026881, 0.034866, 0.058396, 0.133091, 0.36315", \
-            "0.038119, 0.046325, 0.070339, 0.145473, 0.375732", \
-            "0.068601, 0.083027, 0.115093, 0.191362, 0.422037", \
-            "0.112353, 0.141028, 0.204277, 0.329237, 0.57041", \
-            "0.155117, 0.208643, 0.327312, 0.560378, 0.960723");
+          values ("0.026877, 0.03486, 0.058386, 0.133068, 0.363086", \
+            "0.038116, 0.04632, 0.07033, 0.14545, 0.375668", \
+            "0.068596, 0.083021, 0.115084, 0.19134, 0.421974", \
+            "0.112346, 0.141019, 0.204262, 0.329212, 0.570349", \
+            "0.155106, 0.208629, 0.32729, 0.560339, 0.96065");
         }
         fall_transition (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.019193, 0.029217, 0.060306, 0.160987, 0.472236", \
-            "0.019964, 0.029265, 0.060349, 0.161004, 0.472243", \
-            "0.040937, 0.050041, 0.072044, 0.161522, 0.472257", \
-            "0.087059, 0.103808, 0.14109, 0.220079, 0.478776", \
-            "0.181092, 0.212772, 0.280557, 0.413646, 0.662029");
+          values ("0.019189, 0.029212, 0.060294, 0.160958, 0.47215", \
+            "0.01996, 0.02926, 0.060338, 0.160975, 0.472157", \
+            "0.040935, 0.050037, 0.072037, 0.161495, 0.472168", \
+            "0.087053, 0.103802, 0.14108, 0.220059, 0.478696", \
+            "0.181085, 0.212762, 0.28054, 0.413617, 0.66197");
         }
       }
     }

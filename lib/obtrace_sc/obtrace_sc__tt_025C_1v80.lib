@@ -83,9 +83,9 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0025168;
-      rise_capacitance : 0.0025175;
-      fall_capacitance : 0.0025162;
+      capacitance : 0.0025174;
+      rise_capacitance : 0.002518;
+      fall_capacitance : 0.0025167;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -102,38 +102,38 @@ library (obtrace_sc) {
         cell_rise (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.025426, 0.033952, 0.058847, 0.137274, 0.378317", \
-            "0.03833, 0.046659, 0.071668, 0.150603, 0.391999", \
-            "0.075694, 0.090283, 0.121939, 0.200765, 0.442556", \
-            "0.146048, 0.17464, 0.237072, 0.358523, 0.605121", \
-            "0.28013, 0.329461, 0.442181, 0.668187, 1.05471");
+          values ("0.025421, 0.033946, 0.058837, 0.137249, 0.378246", \
+            "0.038327, 0.046654, 0.071658, 0.150578, 0.391928", \
+            "0.075689, 0.090277, 0.12193, 0.200741, 0.442487", \
+            "0.146041, 0.174631, 0.237058, 0.358498, 0.605055", \
+            "0.280121, 0.329449, 0.44216, 0.668149, 1.05464");
         }
         rise_transition (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.020601, 0.031767, 0.066361, 0.178293, 0.524219", \
-            "0.021915, 0.031869, 0.066392, 0.178299, 0.524231", \
-            "0.043916, 0.053236, 0.077073, 0.178503, 0.524231", \
-            "0.089001, 0.106791, 0.145347, 0.227806, 0.527357", \
-            "0.172729, 0.20616, 0.279925, 0.419926, 0.678456");
+          values ("0.020597, 0.031761, 0.066349, 0.17826, 0.524125", \
+            "0.021911, 0.031863, 0.06638, 0.178266, 0.524137", \
+            "0.043912, 0.053231, 0.077062, 0.17847, 0.524139", \
+            "0.088996, 0.106785, 0.145336, 0.227783, 0.527266", \
+            "0.172722, 0.20615, 0.27991, 0.419897, 0.678387");
         }
         cell_fall (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.017961, 0.023222, 0.038575, 0.08708, 0.236326", \
-            "0.027725, 0.03384, 0.049411, 0.098207, 0.247604", \
-            "0.043363, 0.055808, 0.083503, 0.139737, 0.289215", \
-            "0.051982, 0.075982, 0.12931, 0.235574, 0.423363", \
-            "0.016905, 0.059433, 0.155336, 0.348593, 0.687328");
+          values ("0.017957, 0.023218, 0.038567, 0.08706, 0.236271", \
+            "0.027721, 0.033836, 0.049403, 0.098187, 0.247549", \
+            "0.043357, 0.055801, 0.083492, 0.139718, 0.289161", \
+            "0.051973, 0.07597, 0.129293, 0.235545, 0.423311", \
+            "0.016892, 0.059416, 0.15531, 0.348548, 0.687244");
         }
         fall_transition (obtrace_del_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
-          values ("0.01188, 0.018346, 0.038371, 0.103233, 0.303737", \
-            "0.015625, 0.020567, 0.038571, 0.103252, 0.303746", \
-            "0.034889, 0.042926, 0.060377, 0.110273, 0.303828", \
-            "0.074042, 0.088835, 0.121167, 0.18711, 0.336581", \
-            "0.153359, 0.180096, 0.238936, 0.35469, 0.562788");
+          values ("0.011877, 0.018342, 0.038361, 0.103207, 0.30366", \
+            "0.015623, 0.020564, 0.038562, 0.103226, 0.303669", \
+            "0.034887, 0.042922, 0.060367, 0.110251, 0.303751", \
+            "0.074037, 0.088829, 0.121155, 0.18709, 0.336518", \
+            "0.153352, 0.180086, 0.238918, 0.354658, 0.562726");
         }
       }
     }
