@@ -26,10 +26,13 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(REPO / "signoff"))
 
 from obtrace import kit, rules, tools  # noqa: E402
 from obtrace.errors import InputError, ObtraceError  # noqa: E402
-import lvs_verdict  # noqa: E402
+
+import cdl2spice  # noqa: E402  (signoff/: the same CDL reading and verdict as the cell LVS)
+import lvs  # noqa: E402
 
 TOP = "ob_chain"
 CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
@@ -139,7 +142,8 @@ def netgen(steps, name, run: Path, layout, cells, verilog, report):
            "SETUP": str(kit.netgen_setup()), "REPORT": report}
     steps.tool(name, ["netgen", "-batch", "source", HERE / "netgen_lvs.tcl"],
                run / f"{name.replace(' ', '_')}.log", cwd=report.parent, env=env)
-    return lvs_verdict.verdict(report, TOP)
+    why = lvs.netgen_verdict(report, report.with_suffix(".json"), TOP)
+    return not why, why
 
 
 def main():
@@ -224,11 +228,7 @@ def main():
                          env={"GDS": str(gds), "TOP": TOP, "OUT": "layout.spice"})
     if "MAGIC_EXT_DONE" not in log or not (lvs / "layout.spice").exists():
         raise ObtraceError(f"magic extraction failed: {rel(run / 'magic_ext.log')}")
-    rc, log = steps.tool("cells spice", [sys.executable, HERE / "cells_spice.py",
-                                         lvs / "cells.spice"] +
-                         [args.cdl / f"{c}.cdl" for c in CELLS], run / "cells_spice.log")
-    if rc:
-        raise ObtraceError(f"cell SPICE failed: {rel(run / 'cells_spice.log')}")
+    (lvs / "cells.spice").write_text(cdl2spice.library([args.cdl / f"{c}.cdl" for c in CELLS]))
     lvs_ok, lvs_why = netgen(steps, "netgen", run, "layout.spice", "cells.spice",
                              str(run / f"{TOP}_lvs.v"), lvs / "lvs.rpt")
 

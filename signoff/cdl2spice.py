@@ -103,6 +103,18 @@ def convert(path: Path, cell: str, stdcell=True):
     return text, ports, ndev
 
 
+def library(paths, stdcell=True) -> str:
+    """Every cell of the given one-cell CDL files, as one SPICE file (the block's LVS reference)."""
+    parts = []
+    for path in paths:
+        names = [s.split()[1] for _, s in logical_lines(path)
+                 if s.lower().startswith(".subckt") and len(s.split()) > 1]
+        if len(names) != 1:
+            raise InputError(common.show(path), None, f"expected one .SUBCKT, found {len(names)}")
+        parts.append(convert(path, names[0], stdcell)[0])
+    return "".join(parts)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cdl", type=Path)

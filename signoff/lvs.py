@@ -62,6 +62,10 @@ def spice_subckt(path: Path, cell: str):
 
 def netgen_verdict(out: Path, js: Path, cell: str):
     """List of failure reasons (empty = pass) from netgen's report and json."""
+    if not out.exists():
+        return ["no netgen report", "no 'Final result' line"]
+    if not js.exists():
+        return ["no netgen json"]
     text = out.read_text(errors="replace")
     why = []
     finals = re.findall(r"^Final result:.*$", text, re.M)

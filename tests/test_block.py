@@ -19,7 +19,8 @@ from obtrace.errors import InputError, ObtraceError
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "block"))
-import lvs_verdict  # noqa: E402
+sys.path.insert(0, str(REPO / "signoff"))
+import lvs  # noqa: E402
 import run_block  # noqa: E402
 
 RUN = REPO / "build" / "test_block"
@@ -83,10 +84,8 @@ def test_lvs_property_error_fails(tmp_path):
     # 'Circuits match uniquely.' with a device width changed: the strict verdict must still fail
     flow()
     spice = (RUN / "lvs" / "cells.spice").read_text()
-    bad, n = re.subn(r"(sky130_fd_pr__nfet_01v8 \S*)w=([\d.]+)", r"\1w=9.99", spice, count=1)
-    if not n:
-        bad, n = re.subn(r" w=([\d.]+)", " w=9.99", spice, count=1)
-    assert n
+    bad, n = re.subn(r"(sky130_fd_pr__nfet_01v8 )w=([\d.]+)", r"\1w=9.99", spice, count=1)
+    assert n == 1
     (RUN / "lvs" / "cells_bad_w.spice").write_text(bad)
     ok, why = _netgen(tmp_path, RUN / "ob_chain_lvs.v", "cells_bad_w.spice")
     text = (tmp_path / "lvs.rpt").read_text()
@@ -95,8 +94,8 @@ def test_lvs_property_error_fails(tmp_path):
 
 
 def test_lvs_verdict_needs_report(tmp_path):
-    ok, why = lvs_verdict.verdict(tmp_path / "none.rpt", "ob_chain")
-    assert not ok and "no 'Final result' line" in why
+    why = lvs.netgen_verdict(tmp_path / "none.rpt", tmp_path / "none.json", "ob_chain")
+    assert "no 'Final result' line" in why
 
 
 def test_drc_injected_met1(tmp_path):
