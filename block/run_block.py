@@ -156,7 +156,7 @@ def main():
     ap.add_argument("--cdl", type=Path, default=REPO / "cells", help="folder of <cell>.cdl")
     args = ap.parse_args()
 
-    pdk = kit.pdk_root()
+    kit.pdk_root()  # nokit before anything runs
     flow = kit.flow_home()
     for tool in ("yosys", "openroad", "klayout", "magic", "netgen"):
         tools.which(tool)

@@ -54,7 +54,7 @@ def write(lib_name, corner_name, measured, order):
           "  pulling_resistance_unit : \"1kohm\";",
           "  leakage_power_unit : \"1nW\";",
           "  capacitive_load_unit (1, pf);",
-          f"  nom_process : 1;",
+          "  nom_process : 1;",
           f"  nom_temperature : {temp:g};",
           f"  nom_voltage : {vdd:g};",
           f"  operating_conditions ({corner_name}) {{",

@@ -86,14 +86,14 @@ def bench(cell, corner_name, netlist):
 def verilog_values(cell, model, run_dir):
     """{vector index: {output: 0/1/x}} from iverilog on the model."""
     vecs = vectors(cell)
-    tb = [f"`timescale 1ns / 1ps", "module tb;"]
+    tb = ["`timescale 1ns / 1ps", "module tb;"]
     tb += [f"  reg {p};" for p in cell.inputs] + [f"  wire {p};" for p in cell.outputs]
     ports = ", ".join(f".{p}({p})" for p in list(cell.outputs) + list(cell.inputs))
     tb += [f"  {cell.name} dut ({ports});", "  initial begin"]
     for k, vec in enumerate(vecs):
         tb += [f"    {p} = 1'b{v};" for p, v in vec.items()]
         tb.append("    #10;")
-        tb.append(f"    $display(\"VEC {k}" + "".join(f" %b" for _ in cell.outputs) + "\""
+        tb.append(f"    $display(\"VEC {k}" + " %b" * len(cell.outputs) + "\""
                   + "".join(f", {p}" for p in cell.outputs) + ");")
     tb += ["    $finish;", "  end", "endmodule", ""]
     (run_dir / "tb.v").write_text("\n".join(tb))

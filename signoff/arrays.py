@@ -17,7 +17,6 @@ box, the heights differ, or the array misses a neighbour pair (self-check).
 
 import argparse
 import datetime
-import sys
 from pathlib import Path
 
 import gdstk

@@ -15,7 +15,6 @@ Any element other than M is refused with the file and line.
 """
 
 import argparse
-import sys
 from pathlib import Path
 
 import common

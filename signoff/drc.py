@@ -9,7 +9,6 @@ totals and exits 1 unless Magic, mr and lydrc all report 0.  Counts come from th
 
 import argparse
 import re
-import sys
 from pathlib import Path
 
 import common

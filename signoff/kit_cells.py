@@ -7,7 +7,6 @@ never into the repository.
 """
 
 import argparse
-import sys
 from pathlib import Path
 
 import gdstk

@@ -1,6 +1,4 @@
-"""The kit's two KLayout DRC decks on one GDS (kit-notes A.2).
-
-    .venv/bin/python signoff/klayout_drc.py GDS TOP --run DIR
+"""The kit's two KLayout DRC decks on one GDS (kit-notes A.2); signoff/drc.py runs them beside Magic.
 
 mr:    $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc with feol, beol and offgrid on (each is off
        by default, and with all off the deck checks nothing), one thread.
@@ -8,12 +6,9 @@ lydrc: a copy of sky130A.lydrc made in DIR with FEOL switched on and threads(1) 
        file; no -rd variable changes them).  It has no top-cell variable, so the GDS must have one top cell.
 Reports are written to absolute paths in DIR (a relative report path lands next to the input GDS).
 Counts are read item by item from the .lyrdb files; klayout exits 0 with or without violations.
-Exit 1 unless both totals are 0.
 """
 
-import argparse
 import re
-import sys
 from pathlib import Path
 
 import gdstk
@@ -70,26 +65,3 @@ def run_decks(gds: Path, top: str, run: Path):
                 raise ObtraceError(f"klayout mr: {missing} not run (log: {common.show(log)})")
         result[deck] = common.lyrdb_counts(report)
     return result
-
-
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("gds", type=Path)
-    ap.add_argument("top")
-    ap.add_argument("--run", required=True, type=Path)
-    args = ap.parse_args()
-    run = common.run_dir(args.run)
-    res = run_decks(args.gds, args.top, run)
-    bad = 0
-    for deck, counts in res.items():
-        total = sum(c for c, _ in counts.values())
-        bad += total
-        for rule, (n, at) in sorted(counts.items()):
-            print(f"KLAYOUT_DRC_RULE {deck} {n} {rule} {at}")
-        print(f"KLAYOUT_DRC_TOTAL {deck} {total}")
-    print(f"klayout drc {args.top}: {'PASS' if bad == 0 else 'FAIL'}")
-    return 0 if bad == 0 else 1
-
-
-if __name__ == "__main__":
-    common.main_wrap(main)

@@ -13,7 +13,6 @@ Prints one line per miss naming pin and rect; exit 1 on any miss.
 """
 
 import argparse
-import sys
 from pathlib import Path
 
 import gdstk

@@ -14,7 +14,6 @@ Writes DIR/lvs.md; exit 1 on FAIL.
 import argparse
 import json
 import re
-import sys
 from pathlib import Path
 
 import cdl2spice

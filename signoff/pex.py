@@ -11,7 +11,6 @@ Exit 1 if a netlist is missing, has no .subckt CELL, still has a '**FLOATING' ta
 
 import argparse
 import re
-import sys
 from pathlib import Path
 
 import common

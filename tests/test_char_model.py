@@ -14,7 +14,6 @@ from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "char"))
-import charlib  # noqa: E402
 import model_vs_spice  # noqa: E402
 
 RUN = REPO / "build" / "tests" / "char" / "model"

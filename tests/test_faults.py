@@ -1,7 +1,6 @@
 """Planted faults on damaged copies of our own cells, each beside the check that must catch it.
 (The LEF pin fault is in test_signoff_lef.py, the Liberty delay fault in test_char_*.py.)"""
 
-import os
 import re
 import shutil
 import subprocess

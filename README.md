@@ -1,0 +1,86 @@
+# Obtrace
+
+SKY130 standard cells synthesised from hand-written CDL netlists, with every view a library
+maintainer ships: GDS and LEF from the generator, Liberty from our own ngspice runs on the extracted
+layout, Verilog with specify blocks read from that Liberty, and sign-off reports.  Kit: sky130A under
+`$PDK_ROOT` only.
+
+This release holds the spine: `ob_inv_1`, `ob_tapvpwrvgnd_1` and `ob_fill_1`, each through every
+sign-off step, and a block placed and routed by OpenROAD on our own SITE.
+
+## Two commands
+
+```
+make          # creates .venv, builds every cell and view into build/
+make test     # runs every test (what .ci/run calls)
+```
+
+A fresh machine needs only what the machine notes list (Python 3.11, Magic, netgen, KLayout, ngspice,
+Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
+the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
+
+On this machine (2026-12-16; 8 cores, but every step runs on one thread): `make` on a fresh clone
+takes about 40 s and `make test` about 3 min 30 s.  CI (`.ci/run`) runs `make test`, then prints
+the list of figures not yet met, `tests/unmet.toml`.
+
+## What is where
+
+| path | what |
+|---|---|
+| `cells/*.cdl` | the hand-written netlists (the source of truth for every view and for LVS) |
+| `obtrace/rules.py` | the one rule table: kit rules by name, and the template built from them |
+| `obtrace/` | `cdl` -> `fold` -> `order` -> `place` -> `route` -> `pins` -> `cell` -> `gds` / `lef` |
+| `signoff/` | DRC, LVS, PEX, XOR against the kit, LEF against GDS, test arrangements |
+| `char/` | characterisation (Liberty), Verilog models, Liberty and model checks |
+| `block/` | the routed block: Yosys, OpenROAD, KLayout merge, DRC, LVS |
+| `lib/obtrace_sc/` | the committed views: library LEF, Liberty (tt, ss), Verilog |
+| `tests/` | pytest; `tests/cases/` our own test inputs, `tests/fixtures/` inputs taken from elsewhere |
+
+`make update-lib` copies the views built in `build/obtrace_sc/` into `lib/obtrace_sc/`; `make test`
+regenerates each view and fails when the committed copy differs (LEF exactly; Liberty within 1 % or
+0.5 ps per value; Verilog exactly).
+
+## Commands a maintainer runs by hand
+
+```
+.venv/bin/obtrace build cells/ob_inv_1.cdl --out DIR   # DIR/ob_inv_1.gds and DIR/ob_inv_1.lef
+.venv/bin/obtrace order cells/ob_inv_1.cdl            # Euler-path order of the P and N stacks, JSON
+make drc CELL=ob_inv_1        # Magic drc(full) + sky130A_mr.drc + sky130A.lydrc (FEOL on): the cell
+                              # between two taps, and the three-row abutment array of all cells
+make lvs CELL=ob_inv_1        # Magic extraction vs cells/ob_inv_1.cdl in netgen, strict verdict
+make pex CELL=ob_inv_1        # C and RC (extresist) netlists
+make xor CELL=ob_inv_1        # XOR of diff/poly/li1/met1 against every hd and hs kit cell
+make lefcheck CELL=ob_inv_1   # every LEF pin on its labelled GDS shape
+make lib                      # Liberty tt 25 C 1.80 V and ss 125 C 1.60 V, and the Verilog
+make temp                     # adds ff -40 C 1.95 V and ss -40 C 1.60 V
+make libcheck                 # OpenSTA and Yosys read the Liberty with no warning; regeneration agrees
+make modelcheck CELL=ob_inv_1 # Verilog model vs ngspice on the RC-extracted cell, and one arc
+make block                    # the routed block and its report, build/block/report.md
+```
+
+Reports are short Markdown tables under `build/` (`build/signoff/<step>/`, `build/char/<corner>/`,
+`build/block/report.md`).
+
+## Template (numbers in `obtrace/rules.py`)
+
+Rows 3.33 um (9 met1 pitches of 0.37 um); SITE `obcore` 0.48 um wide; VPWR/VGND met1 rails 0.48 um
+wide on the cell edges; signal pins on li1 holding a via spot at a li1-track / met1-track crossing;
+nwell, implant and hvtp edges at fixed heights; taps straddle the rails in the separate tap cell;
+areaid.standardc (81/4) over every cell; gate contacts in one row inside a fixed npc band; rail
+contacts on the li1 track grid so that mirrored rows sharing a rail agree.  Devices: nfet_01v8 and
+pfet_01v8_hvt, L 0.15 um.
+
+## Tool versions used
+
+| tool | version |
+|---|---|
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| ngspice | 45 |
+| Yosys | 0.69 |
+| OpenROAD | 26Q2 |
+| OpenSTA | 3.1.0 |
+| Icarus Verilog | 13.0 |
+| Python | 3.11.7 (gdstk 1.0.2, networkx 3.6.1, pytest 8.3.4) |
+| sky130A kit | `$PDK_ROOT/sky130A` (sky130_fd_pr models through libs.tech/combined/sky130.lib.spice) |
