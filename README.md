@@ -19,8 +19,8 @@ A fresh machine needs only what the machine notes list (Python 3.11, Magic, netg
 Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
-On this machine (2026-12-16; 8 cores, but every step runs on one thread): `make` on a fresh clone
-takes about 40 s and `make test` about 3 min 30 s.  CI (`.ci/run`) runs `make test`, then prints
+On this machine (2026-12-16; every step runs on one thread): `make` on a fresh clone takes about
+30 s, and `make test` about 2 min 50 s (also when pinned to 2 cores).  CI (`.ci/run`) runs `make test`, then prints
 the list of figures not yet met, `tests/unmet.toml`.
 
 ## What is where
