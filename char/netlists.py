@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 from obtrace.errors import InputError, ObtraceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "signoff"))
+import common  # noqa: E402  (signoff/: one reader of .subckt lines)
 from obtrace.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
@@ -16,19 +19,8 @@ PREFIX = "sky130_fd_pr__"
 
 
 def subckt_pins(path: Path, cell: str) -> list:
-    """Pin names of `.subckt cell ...` in a SPICE file, joining + continuation lines."""
-    text = Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise InputError(path, 0, f"no .subckt {cell}")
+    """Pin names of `.subckt cell ...` in a SPICE file, in the file's order."""
+    return common.spice_subckt(Path(path), cell)[0]
 
 
 def _rel(path) -> str:

@@ -108,3 +108,27 @@ def main_wrap(fn):
     except ObtraceError as err:
         print(scrub(str(err)), file=sys.stderr)
         sys.exit(getattr(err, "exit_code", 2))
+
+
+def spice_subckt(path: Path, cell: str):
+    """(ports, element lines) of CELL in a SPICE netlist (Magic's port order, + lines joined)."""
+    ports, elems, inside = None, [], False
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for s in lines:
+        w = s.split()
+        if not w or s.startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and w[1] == cell:
+            ports, inside = w[2:], True
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            elems.append(s)
+    if ports is None:
+        raise ObtraceError(f"{show(path)}: no .subckt {cell}")
+    return ports, elems

@@ -35,30 +35,6 @@ def extract(gds: Path, cell: str, run: Path) -> Path:
     return out
 
 
-def spice_subckt(path: Path, cell: str):
-    """(ports, element lines) of CELL in a Magic netlist."""
-    ports, elems, inside = None, [], False
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for s in lines:
-        w = s.split()
-        if not w or s.startswith("*"):
-            continue
-        if w[0].lower() == ".subckt" and w[1] == cell:
-            ports, inside = w[2:], True
-        elif w[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            elems.append(s)
-    if ports is None:
-        raise ObtraceError(f"{common.show(path)}: no .subckt {cell}")
-    return ports, elems
-
-
 def netgen_verdict(out: Path, js: Path, cell: str):
     """List of failure reasons (empty = pass) from netgen's report and json."""
     if not out.exists():
@@ -109,7 +85,7 @@ def main():
     ref = run / f"{cell}_ref.spice"
     ref.write_text(ref_text)
     ext = extract(args.gds, cell, run)
-    ext_ports, ext_elems = spice_subckt(ext, cell)
+    ext_ports, ext_elems = common.spice_subckt(ext, cell)
 
     rows = [("layout", common.show(args.gds), " ".join(ext_ports), len(ext_elems)),
             ("schematic", common.show(args.cdl), " ".join(ref_ports), ref_ndev)]

@@ -14,7 +14,6 @@ import re
 from pathlib import Path
 
 import common
-from lvs import spice_subckt
 from obtrace.errors import ObtraceError
 
 UNIT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}  # to fF
@@ -29,7 +28,7 @@ def farads_ff(v: str) -> float:
 
 
 def summary(path: Path, cell: str):
-    ports, elems = spice_subckt(path, cell)
+    ports, elems = common.spice_subckt(path, cell)
     caps = [e.split() for e in elems if e[0] in "Cc"]
     res = [e for e in elems if e[0] in "Rr"]
     devs = [e for e in elems if e[0] in "XxMm"]

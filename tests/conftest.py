@@ -1,6 +1,7 @@
 """Shared fixtures.  CI order (DEVELOPERS.md): central cells first, then the routed block, then
 sequential arcs, then other cells; pytest_collection_modifyitems keeps that order."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,17 @@ def pytest_collection_modifyitems(items):
                 return i
         return len(ORDER)
     items.sort(key=rank)  # stable: keeps file order inside a group
+
+
+def fresh_run(path: Path) -> Path:
+    """An emptied run folder under build/tests, once the kit is known to be there."""
+    from obtrace import kit
+
+    kit.pdk_root()  # raises 'nokit: ...' without the kit
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
 
 
 def signoff(script, *args, env=None):

@@ -4,14 +4,14 @@ value does not pass); a hold too short for the output to settle stops the charac
 Needs the kit: without it, 'nokit'."""
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from obtrace import kit
+from conftest import fresh_run
+
 
 REPO = Path(__file__).resolve().parents[1]
 CHAR = REPO / "char"
@@ -28,11 +28,7 @@ SS = LIBDIR / "obtrace_sc__ss_125C_1v60.lib"
 
 @pytest.fixture(scope="module")
 def run_dir():
-    kit.pdk_root()  # raises 'nokit: ...' without the kit
-    if RUN.exists():
-        shutil.rmtree(RUN)
-    RUN.mkdir(parents=True)
-    return RUN
+    return fresh_run(RUN)
 
 
 def script(name, *args):

@@ -4,13 +4,13 @@ every vector at tt and ss, and the standalone bench of A->Y at the reference poi
 Needs the kit: without it, 'nokit'."""
 
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-from obtrace import kit
+from conftest import fresh_run
+
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "char"))
@@ -23,11 +23,7 @@ MODEL = LIBDIR / "obtrace_sc.v"
 
 @pytest.fixture(scope="module")
 def run_dir():
-    kit.pdk_root()  # raises 'nokit: ...' without the kit
-    if RUN.exists():
-        shutil.rmtree(RUN)
-    RUN.mkdir(parents=True)
-    return RUN
+    return fresh_run(RUN)
 
 
 @pytest.fixture(scope="module")
