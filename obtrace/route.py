@@ -31,6 +31,7 @@ class Routing:
 
 
 half_li = rules.li_width / 2
+pad_poly_half_w = rules.licon_size / 2 + rules.poly_enclose_licon  # licon.8 across the gate
 pad_half_h = max(rules.licon_size / 2 + rules.li_enclose_licon_one_dir,
                  rules.li_area_min / rules.li_width / 2)
 
@@ -72,10 +73,9 @@ def _poly(placement, cell):
 def _pad_shapes(net, x_gate, x_pad):
     y = T.gate_contact_y
     licon = square("licon", x_pad, y, rules.licon_size, net)
-    poly_half_w = rules.licon_size / 2 + rules.poly_enclose_licon
     poly_half_h = rules.licon_size / 2 + rules.poly_enclose_licon_one_dir
-    x0 = min(x_gate - rules.poly_width / 2, x_pad - poly_half_w)
-    x1 = max(x_gate + rules.poly_width / 2, x_pad + poly_half_w)
+    x0 = min(x_gate - rules.poly_width / 2, x_pad - pad_poly_half_w)
+    x1 = max(x_gate + rules.poly_width / 2, x_pad + pad_poly_half_w)
     poly = Rect("poly", x0, y - poly_half_h, x1, y + poly_half_h, net)
     li = centred("li1", x_pad, y, half_li, pad_half_h, net)
     return [poly, licon, li]
@@ -84,17 +84,16 @@ def _pad_shapes(net, x_gate, x_pad):
 def _pad_candidates(col, x_gate, columns, width):
     """Contact on the gate, else on the track beside it where no other gate is in poly.2 reach."""
     out = [x_gate]
-    poly_half_w = rules.licon_size / 2 + rules.poly_enclose_licon
     for side in (-1, 1):
         x = rules.snap(x_gate + side * T.gate_pitch / 2)
         neighbour = columns.get(col + side)
         if neighbour is not None:
-            gap = abs(neighbour[1] - x) - rules.poly_width / 2 - poly_half_w
+            gap = abs(neighbour[1] - x) - rules.poly_width / 2 - pad_poly_half_w
             if gap < rules.poly_space - 1e-9:
                 continue
-        if x - poly_half_w < T.poly_edge_margin - 1e-9:
+        if x - pad_poly_half_w < T.poly_edge_margin - 1e-9:
             continue
-        if x + poly_half_w > width - T.poly_edge_margin + 1e-9:
+        if x + pad_poly_half_w > width - T.poly_edge_margin + 1e-9:
             continue
         out.append(x)
     return out
