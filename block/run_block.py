@@ -116,10 +116,13 @@ def check_no_assign(netlist: Path):
 def drc_totals(drc_md: Path) -> dict:
     """{tool: violations} from signoff/drc.py's drc.md; all three tools must be there."""
     text = drc_md.read_text() if drc_md.exists() else ""
-    totals = {t: int(n) for t, n in re.findall(r"^\| (\w+) \| (\d+) \|$", text, re.M)}
-    if set(totals) != {"magic", "mr", "lydrc"}:
+    rows = dict(re.findall(r"^\| (magic|mr|lydrc) \| (\d+|not counted) \|$", text, re.M))
+    if set(rows) != {"magic", "mr", "lydrc"}:
         raise ObtraceError(f"DRC gave no totals for magic, mr and lydrc: {rel(drc_md)}")
-    return totals
+    uncounted = sorted(t for t, n in rows.items() if not n.isdigit())
+    if uncounted:
+        raise ObtraceError(f"DRC run of {', '.join(uncounted)} did not count (reasons in {rel(drc_md)})")
+    return {t: int(n) for t, n in rows.items()}
 
 
 def plant_fault(netlist: Path, out: Path) -> str:

@@ -90,6 +90,11 @@ def lyrdb_counts(path: Path):
     return out
 
 
+def lyrdb_categories(path: Path) -> set:
+    """Names of every rule category a KLayout marker database holds, violations or not."""
+    return {(c.findtext("name") or "").strip().strip("'") for c in ET.parse(path).getroot().iter("category")}
+
+
 def first_point(text: str) -> str:
     m = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", text)
     return f"({float(m.group(1)):.3f}, {float(m.group(2)):.3f})" if m else ""

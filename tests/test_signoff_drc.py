@@ -1,4 +1,5 @@
-"""DRC sign-off: a 0.10 x 0.10 um met1 square fails Magic and the mr deck; the clean arrangement passes.
+"""DRC sign-off: a 0.10 x 0.10 um met1 square fails Magic and the mr deck; the clean arrangement passes;
+a KLayout deck that stops half-way, or that runs to its end without checking, is a failed check, not 0.
 
 Kit cells are copied into tmp at test time (never committed).  Without the kit the tests fail with
 'nokit' (obtrace.kit).
@@ -10,6 +11,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import pytest
 
 from obtrace import kit
 
@@ -17,6 +19,7 @@ REPO = Path(__file__).resolve().parents[1]
 SIGNOFF = REPO / "signoff"
 sys.path.insert(0, str(SIGNOFF))
 import arrays  # noqa: E402
+import klayout_drc  # noqa: E402
 
 HD = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -29,8 +32,9 @@ def script(name, *args, cwd=None):
 
 
 def totals(md: Path):
-    """{tool: total} from the first table of drc.md."""
-    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
+    """{tool: total} from the first table of drc.md ('not counted' for a run that does not count)."""
+    return {t: (int(n) if n.isdigit() else n)
+            for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+|not counted) \|$", md.read_text(), re.M)}
 
 
 def tapped_inv(tmp_path):
@@ -43,11 +47,19 @@ def tapped_inv(tmp_path):
     return tmp_path / "arr" / f"{INV}_tapped.gds"
 
 
-def test_clean_tapped_cell_passes_both_tools(tmp_path):
-    gds = tapped_inv(tmp_path)
-    r = script("drc.py", gds, f"{INV}_tapped", "--run", tmp_path / "run")
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """The tapped kit inverter and its DRC run folder (every tool clean)."""
+    tmp = tmp_path_factory.mktemp("clean")
+    gds = tapped_inv(tmp)
+    r = script("drc.py", gds, f"{INV}_tapped", "--run", tmp / "run")
+    return gds, tmp / "run", r
+
+
+def test_clean_tapped_cell_passes_both_tools(clean):
+    gds, run, r = clean
     assert r.returncode == 0, r.stdout + r.stderr
-    assert totals(tmp_path / "run" / "drc.md") == {"magic": 0, "mr": 0, "lydrc": 0}
+    assert totals(run / "drc.md") == {"magic": 0, "mr": 0, "lydrc": 0}
 
 
 def test_small_met1_square_fails_magic_and_mr(tmp_path):
@@ -87,3 +99,91 @@ def test_array_row_covers_every_pair_and_check_catches_a_gap():
     assert arrays.check_row(seq[:i] + seq[i + 1:], names, "t", width, 14.0)[0]
     assert not arrays.check_row(seq[:-1], names, "t", width, 14.0)[2]
     assert arrays.check_row(["t"] + ["b"] * 4 + ["t"], names, "t", width, 14.0)[1] > 14.0
+
+
+def test_kit_decks_have_the_sections_the_switches_turn_on():
+    # both decks: FEOL in two blocks, BEOL, OFFGRID; each block writes rules outside nested switches
+    for deck, rel in klayout_drc.KIT_DECKS.items():
+        text = kit.kit_file(rel).read_text()
+        if deck == "lydrc":
+            text, on = klayout_drc.lydrc_switches(text)
+            assert on == {"FEOL", "BEOL", "OFFGRID"}
+        blocks = klayout_drc.section_blocks(text)
+        assert [b.section for b in blocks] == ["FEOL", "BEOL", "FEOL", "OFFGRID"], deck
+        assert all(len(b.rules) > 3 for b in blocks), [(b.section, len(b.rules)) for b in blocks]
+        assert "difftap.3" in blocks[0].rules and "m1.1" in blocks[1].rules
+
+
+def damaged_deck(tmp_path, deck, old, new, name):
+    text = kit.kit_file(klayout_drc.KIT_DECKS[deck]).read_text()
+    bad = text.replace(old, new)
+    assert bad != text, f"the damage did not apply to {deck}"
+    path = tmp_path / name
+    path.write_text(bad)
+    return path
+
+
+# Each damaged copy of a deck, run on a clean tapped cell, must make the DRC fail with the reason in
+# drc.md (before, a deck that raised half-way or checked nothing was read as '0').
+DAMAGED = [
+    ("mr", 'log("START: 65/20 (diff)")', 'log("START: 65/20 (diff)")\nraise "planted: stops half-way"',
+     "raise.drc", ["klayout exited 1", "planted: stops half-way", "FEOL: 0 of 2 blocks", "last line"]),
+    ("lydrc", 'info("BEOL section")', 'info("BEOL section")\nraise "planted: stops half-way"',
+     "raise.lydrc", ["klayout exited 1", "planted: stops half-way", "BEOL: 0 of 1 blocks"]),
+    # switches spelt in a way the copy does not understand: every section off, an empty report, exit 0
+    ("mr", '$feol  == "1"        || $feol == "true"', '$feol == "on"', "feol_ignored.drc",
+     ["FEOL: 0 of 2 blocks ran to their end"]),
+    ("mr", '$offgrid == "1"      || $offgrid == "true"', '$offgrid == "on"', "offgrid_ignored.drc",
+     ["OFFGRID: 0 of 1 blocks ran to their end"]),
+]
+
+
+@pytest.mark.parametrize("deck, old, new, name, says", DAMAGED, ids=[d[3] for d in DAMAGED])
+def test_damaged_deck_is_a_failed_check(clean, tmp_path, deck, old, new, name, says):
+    gds = clean[0]
+    bad = damaged_deck(tmp_path, deck, old, new, name)
+    run = tmp_path / "run"
+    r = script("drc.py", gds, f"{INV}_tapped", "--run", run, "--deck", f"{deck}={bad}")
+    assert r.returncode == 1, r.stdout + r.stderr
+    md = (run / "drc.md").read_text()
+    t = totals(run / "drc.md")
+    other = "lydrc" if deck == "mr" else "mr"
+    assert t == {"magic": 0, deck: "not counted", other: 0}, md
+    for text in says:
+        assert text in md, md
+    assert "**FAIL**" in md
+
+
+def test_deck_that_writes_an_empty_report_is_a_failed_check(clean, tmp_path):
+    # a copy whose rule lines are gone: it runs to its end and writes a report with nothing in it
+    text = kit.kit_file(klayout_drc.KIT_DECKS["mr"]).read_text()
+    bad = tmp_path / "no_rules.drc"
+    bad.write_text("\n".join(s for s in text.splitlines() if ".output(" not in s) + "\n")
+    gds = clean[0]
+    r = script("drc.py", gds, f"{INV}_tapped", "--run", tmp_path / "run", "--deck", f"mr={bad}")
+    assert r.returncode == 1, r.stdout + r.stderr
+    md = (tmp_path / "run" / "drc.md").read_text()
+    assert totals(tmp_path / "run" / "drc.md")["mr"] == "not counted", md
+    assert "block of" in md and "writes no rule" in md
+
+
+def test_report_missing_a_rule_is_a_failed_check(clean):
+    # the verdict alone, on the clean run: it counts; with one rule's category gone from its report, or
+    # without the deck's last marker in its log, it does not
+    gds, run, r = clean
+    report = run / f"{INV}_tapped_mr.lyrdb"
+    blocks = klayout_drc.section_blocks(kit.kit_file(klayout_drc.KIT_DECKS["mr"]).read_text())
+    log = (run / "klayout_mr.log").read_text()
+    done = subprocess.CompletedProcess([], 0)
+    assert klayout_drc.verdict(done, log, blocks, report) == ([], {})
+    cut = report.read_text().replace("<name>difftap.3</name>", "<name>renamed</name>", 1)
+    assert "renamed" in cut
+    (run / "cut.lyrdb").write_text(cut)
+    why = klayout_drc.verdict(done, log, blocks, run / "cut.lyrdb")[0]
+    assert len(why) == 1 and "missing from the report (first difftap.3)" in why[0], why
+    why = klayout_drc.verdict(done, log.replace("OBTRACE_END DECK", ""), blocks, report)[0]
+    assert why == ["the deck did not reach its last line"], why
+    why = klayout_drc.verdict(subprocess.CompletedProcess([], 1), log, blocks, report)[0]
+    assert why == ["klayout exited 1"], why
+    why = klayout_drc.verdict(done, log + "ERROR: something\n", blocks, report)[0]
+    assert why == ["log: ERROR: something"], why
