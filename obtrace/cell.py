@@ -53,8 +53,8 @@ def _body_labels(width):
         Rect("nwell_pin", rules.origin, T.well_edge, width, T.height, "VPB"),
         Rect("pwell_pin", rules.origin, rules.origin, width, T.well_edge, "VNB"),
     ]
-    labels = [("VPB", "nwell_label", width / 2, (T.well_edge + T.height) / 2),
-              ("VNB", "pwell_label", width / 2, T.well_edge / 2)]
+    labels = [("VPB", "nwell_label", width / 2, T.nwell_label_y),
+              ("VNB", "pwell_label", width / 2, T.sub_label_y)]
     return pin_shapes, labels
 
 

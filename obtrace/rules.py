@@ -151,6 +151,8 @@ class Template:
     nwell_overhang: float  # nwell past the left and right cell edges (ntap enclosure)
     npc_bottom: float
     npc_top: float
+    nwell_label_y: float  # the VPB label (and the n-well probe of sign-off), on the n-well
+    sub_label_y: float  # the VNB label (and the substrate probe), on the p substrate
     diff_edge_margin: float  # diff to the left/right cell edge
     poly_edge_margin: float
     li_edge_margin: float
@@ -214,6 +216,8 @@ def _template() -> Template:
         nwell_overhang=nwell_overhang,
         npc_bottom=npc_bottom,
         npc_top=npc_top,
+        nwell_label_y=snap((well_edge + height) / 2),
+        sub_label_y=snap(well_edge / 2),
         diff_edge_margin=snap_up(diff_space / 2),
         poly_edge_margin=snap_up(poly_space / 2),
         li_edge_margin=snap_up(li_space / 2),

@@ -8,6 +8,9 @@ Verdict (kit-notes A.3; netgen exits 0 on any result):  PASS only if lvs.out has
   AND badnets and badelements are empty in every circuit.
 For a CDL without devices (tap, fill) netgen does not check ("no elements"); the verdict is then the
 extracted .subckt port set equal to the CDL port set, and zero extracted devices.  The report says so.
+Every cell, with or without devices, must also pass the checks of probes.py on a second extraction of
+a probed copy: rails whole from edge to edge, n-well and substrate on their ports (a tap ties them to
+VPWR and VGND), and for a cell without devices every node on exactly one port.
 Writes DIR/lvs.md; exit 1 on FAIL.
 """
 
@@ -18,6 +21,7 @@ from pathlib import Path
 
 import cdl2spice
 import common
+import probes
 from obtrace import kit, tools
 from obtrace.errors import ObtraceError
 
@@ -35,8 +39,9 @@ def extract(gds: Path, cell: str, run: Path) -> Path:
     return out
 
 
-def netgen_verdict(out: Path, js: Path, cell: str):
-    """List of failure reasons (empty = pass) from netgen's report and json."""
+def netgen_verdict(out: Path, js: Path, cell: str, ports=None):
+    """List of failure reasons (empty = pass) from netgen's report and json.  With ports (the
+    schematic's), each must be among the pins netgen matched."""
     if not out.exists():
         return ["no netgen report", "no 'Final result' line"]
     if not js.exists():
@@ -62,11 +67,16 @@ def netgen_verdict(out: Path, js: Path, cell: str):
             why.append(f"{name}: property mismatches")
     for c in top:
         a, b = c.get("pins", [[], []])
+        if not a:
+            why.append("netgen compared no pins")
         if len(a) != len(b):
             why.append(f"pin lists differ in length ({len(a)} vs {len(b)})")
         for p, q in zip(a, b):
             if NOPIN in (p, q) or p.lower() != q.lower():
                 why.append(f"pin {p} <-> {q}")
+        unseen = sorted({p.lower() for p in ports or []} - {p.lower() for p in a})
+        if unseen:
+            why.append(f"ports not among netgen's pins: {' '.join(unseen)}")
     return why
 
 
@@ -104,11 +114,16 @@ def main():
                    kit.netgen_setup(), out.name, "-json"], cwd=run, log=run / "netgen.log", check=False)
         if not out.exists() or not (run / "lvs.json").exists():
             raise ObtraceError(f"netgen wrote no report (log: {common.show(run / 'netgen.log')})")
-        why = netgen_verdict(out, run / "lvs.json", cell)
+        why = netgen_verdict(out, run / "lvs.json", cell, ref_ports)
+    probed = probes.run(args.gds, cell, ref_ndev > 0, run, extract)
+    why += [f"{name}: {found}" for name, good, found in probed if not good]
 
     ok = not why
     md = [f"# LVS {cell}\n", f"Method: {method}.\n",
           common.md_table(["side", "file", "ports", "devices"], rows),
+          "Connections in the extraction of a probed copy (signoff/probes.py):\n",
+          common.md_table(["check", "result", "found"],
+                          [(name, "ok" if good else "FAIL", found) for name, good, found in probed]),
           ("" if ok else "Failures:\n\n" + "\n".join(f"- {w}" for w in why) + "\n"),
           f"Verdict: **{'PASS' if ok else 'FAIL'}**\n"]
     (run / "lvs.md").write_text("\n".join(md))

@@ -1,42 +1,51 @@
 """Planted faults on damaged copies of our own cells, each beside the check that must catch it.
-(The LEF pin fault is in test_signoff_lef.py, the Liberty delay fault in test_char_*.py.)"""
+(The LEF pin fault is in test_signoff_lef.py, the Liberty delay fault in test_char_*.py.)
+A tap or fill cell has no device, so netgen checks nothing in it: its damaged copies (a tap contact
+removed, a rail cut or one grid short) must fail the probe checks of cell LVS (signoff/probes.py)."""
 
+import os
 import re
 import shutil
 import subprocess
 import sys
 
 import gdstk
+import pytest
 
 from conftest import REPO, SPINE, signoff
 from obtrace import rules
 
 
-def test_rule_table_spacing_cut_is_caught_by_both_drc_tools(tmp_path):
-    # a damaged copy of the package whose diffusion spacing is cut below difftap.3
+def test_rule_table_spacing_cut_is_caught_by_both_drc_tools(spine_cells, tmp_path):
+    # a damaged copy of the package whose diffusion spacing is one grid under difftap.3 (0.27 um): the
+    # N diffusion of ob_inv_1 moves one grid closer to the rail, and the p-tap of a tap cell in the
+    # mirrored row that shares the rail is then 0.265 um from it
     pkg = tmp_path / "pkg"
     shutil.copytree(REPO / "obtrace", pkg / "obtrace")
     table = pkg / "obtrace" / "rules.py"
     text = table.read_text()
-    cut = re.sub(r"^diff_space = 0\.27 ", "diff_space = 0.17 ", text, flags=re.M)
+    cut = re.sub(r"^diff_space = 0\.27 ", "diff_space = 0.265 ", text, flags=re.M)
     assert cut != text, "the planted fault did not apply"
     table.write_text(cut)
     cells = tmp_path / "cells"
-    code = ("import sys; sys.path.insert(0, sys.argv[1]); import obtrace.cli, obtrace.rules as r; "
-            "assert r.__file__.startswith(sys.argv[1]), r.__file__; assert r.diff_space == 0.17; "
+    code = ("import sys, obtrace.cli, obtrace.rules as r; "
+            "assert r.__file__.startswith(sys.argv[1]), r.__file__; assert r.diff_space == 0.265; "
             "sys.exit(obtrace.cli.main(sys.argv[2:]))")
     subprocess.run([sys.executable, "-c", code, str(pkg), "build",
                     *[str(REPO / "cells" / f"{c}.cdl") for c in SPINE], "--out", str(cells)],
-                   check=True, capture_output=True)
+                   check=True, capture_output=True, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(pkg)))
+    changed = [c for c in SPINE if (cells / f"{c}.gds").read_bytes() != (spine_cells / f"{c}.gds").read_bytes()]
+    assert "ob_inv_1" in changed, "the damaged rule table drew the same layout"
     r = signoff("arrays.py", cells, "--tap", "ob_tapvpwrvgnd_1", "--out", tmp_path / "arr",
                 "--cells", *SPINE, "--array", "ob_array")
     assert r.returncode == 0, r.stderr
     r = signoff("drc.py", tmp_path / "arr" / "ob_array.gds", "ob_array", "--run", tmp_path / "drc")
     md = (tmp_path / "drc" / "drc.md").read_text()
-    totals = {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md, re.M)}
-    assert r.returncode == 1
-    assert totals["magic"] > 0 and totals["mr"] > 0 and totals["lydrc"] > 0, md
-    assert "diff/tap.3" in md and "difftap.3" in md
+    assert r.returncode == 1, md
+    # each tool, on its own row, names the diffusion spacing rule
+    assert re.search(r"^\| magic \| [^|]*\(diff/tap\.3\) \| [1-9]", md, re.M), md
+    assert re.search(r"^\| mr \| difftap\.3 \| [1-9]", md, re.M), md
+    assert re.search(r"^\| lydrc \| difftap\.3 \| [1-9]", md, re.M), md
 
 
 def _without_only_contact(src, dst, x, y):
@@ -70,3 +79,77 @@ def test_only_contact_of_a_node_removed_is_caught_by_lvs(spine_cells, tmp_path):
                 "--run", tmp_path / "bad")
     assert r.returncode == 1, r.stdout + r.stderr
     assert "FAIL" in (tmp_path / "bad" / "lvs.md").read_text()
+
+
+def _damaged(src, dst, remove, add=()):
+    """Copy of a one-cell GDS without the shapes remove(layer pair, bbox) picks, plus rectangles add."""
+    lib = gdstk.read_gds(str(src))
+    cell = lib.top_level()[0]
+    hit = [p for p in cell.polygons if remove((p.layer, p.datatype), p.bounding_box())]
+    assert hit, "the planted fault removed nothing"
+    cell.remove(*hit)
+    for layer, (x0, y0), (x1, y1) in add:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=rules.LAYER[layer][0], datatype=rules.LAYER[layer][1]))
+    lib.write_gds(str(dst))
+
+
+def _at(layer, x, y):
+    """A picker for the shape of layer (a rules.LAYER key) centred on (x, y)."""
+    def pick(ld, box):
+        (x0, y0), (x1, y1) = box
+        return (ld == rules.LAYER[layer] and abs((x0 + x1) / 2 - x) < rules.grid
+                and abs((y0 + y1) / 2 - y) < rules.grid)
+    return pick
+
+
+def _rail(rail):
+    """A picker for the rail's met1 drawing and pin shapes."""
+    y = rules.T.height if rail == "VPWR" else rules.vgnd_rail_y
+    return lambda ld, box: (ld in (rules.LAYER["met1"], rules.LAYER["met1_pin"])
+                            and box[0][1] < y < box[1][1])
+
+
+def _tap_contact(layer, net):
+    from obtrace.cell import build
+
+    tap = build(REPO / "cells" / "ob_tapvpwrvgnd_1.cdl")
+    c = [r for r in tap.shapes if r.layer == layer and r.net == net]
+    assert len(c) == 1, (layer, net, c)
+    return _at(layer, (c[0].x0 + c[0].x1) / 2, (c[0].y0 + c[0].y1) / 2)
+
+
+def _rail_pieces(rail, pieces):
+    h = rules.T.rail_width / 2
+    y = rules.T.height if rail == "VPWR" else rules.vgnd_rail_y
+    return [(layer, (x0, y - h), (x1, y + h)) for x0, x1 in pieces for layer in ("met1", "met1_pin")]
+
+
+W = rules.T.site_width
+G = rules.grid
+# (cell, damage, what cell LVS must report)
+DEVICELESS_FAULTS = {
+    "tap_ntap_mcon": ("ob_tapvpwrvgnd_1", lambda: (_tap_contact("mcon", "VPWR"), ()), "probe_nwell on VPWR"),
+    "tap_ntap_licon": ("ob_tapvpwrvgnd_1", lambda: (_tap_contact("licon", "VPWR"), ()), "probe_nwell on VPWR"),
+    "tap_ptap_mcon": ("ob_tapvpwrvgnd_1", lambda: (_tap_contact("mcon", "VGND"), ()), "probe_sub on VGND"),
+    "tap_ptap_licon": ("ob_tapvpwrvgnd_1", lambda: (_tap_contact("licon", "VGND"), ()), "probe_sub on VGND"),
+    # VPWR in two pieces with a gap right of its label: every shape is there, the rail is not whole
+    "fill_vpwr_cut": ("ob_fill_1", lambda: (_rail("VPWR"), _rail_pieces("VPWR", [(0, 0.6 * W), (0.7 * W, W)])),
+                      "rail VPWR edge to edge"),
+    # VGND one grid short of the right edge: a gap of 5 nm to the neighbour in a row
+    "fill_vgnd_short": ("ob_fill_1", lambda: (_rail("VGND"), _rail_pieces("VGND", [(0, W - G)])),
+                        "rail VGND edge to edge"),
+}
+
+
+@pytest.mark.parametrize("fault", DEVICELESS_FAULTS)
+def test_deviceless_cell_fault_fails_cell_lvs(spine_cells, tmp_path, fault):
+    cell, damage, says = DEVICELESS_FAULTS[fault]
+    remove, add = damage()
+    bad = tmp_path / f"{cell}.gds"
+    _damaged(spine_cells / f"{cell}.gds", bad, remove, add)
+    r = signoff("lvs.py", cell, "--gds", bad, "--cdl", REPO / "cells" / f"{cell}.cdl", "--run", tmp_path / "lvs")
+    md = (tmp_path / "lvs" / "lvs.md").read_text()
+    assert r.returncode == 1, md
+    assert f"| {says} | FAIL |" in md, md
+    # the port and device comparison alone would have passed: this is what only the probes see
+    assert "\n- ports:" not in md and "extracted devices, expected 0" not in md, md

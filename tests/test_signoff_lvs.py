@@ -4,6 +4,7 @@ changed W and a renamed pin each fail; a device-less cell with a wrong port fail
 The reference CDL is the kit's own, copied and edited at test time.  Without the kit: 'nokit'.
 """
 
+import json
 import re
 import subprocess
 import sys
@@ -18,6 +19,7 @@ REPO = Path(__file__).resolve().parents[1]
 SIGNOFF = REPO / "signoff"
 sys.path.insert(0, str(SIGNOFF))
 import cdl2spice  # noqa: E402
+import lvs as lvs_script  # noqa: E402
 
 HD = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 HD_CDL = "libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
@@ -136,3 +138,18 @@ def test_pex_writes_c_and_rc_without_floating_tags(tmp_path, cells):
     # a GDS without the cell gives no netlist and a failure
     r = script("pex.py", "nosuchcell", "--gds", cells / f"{LATCH}.gds", "--run", tmp_path / "pex2")
     assert r.returncode == 1 and "no netlist" in r.stdout
+
+
+def test_netgen_verdict_needs_the_pins_compared(tmp_path):
+    # a report that says 'match' but compared no pin, or left a schematic port out, is no pass
+    out, js = tmp_path / "lvs.out", tmp_path / "lvs.json"
+    out.write_text("Final result: Circuits match uniquely.\n")
+
+    def verdict(pins, ports):
+        js.write_text(json.dumps([{"name": ["c", "c"], "badnets": [], "badelements": [], "pins": pins}]))
+        return lvs_script.netgen_verdict(out, js, "c", ports)
+
+    both = [["A", "Y"], ["A", "Y"]]
+    assert verdict(both, ["A", "Y"]) == []
+    assert verdict([[], []], ["A", "Y"]) == ["netgen compared no pins", "ports not among netgen's pins: a y"]
+    assert verdict(both, ["A", "B", "Y"]) == ["ports not among netgen's pins: b"]

@@ -29,11 +29,24 @@ def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
     assert r.returncode == 0
 
 
+# the probe checks each cell must show passed (signoff/probes.py): rails, wells, and for the cells
+# without devices the nodes
+PROBES = {"ob_inv_1": ["probe_nwell on VPB", "probe_sub on VNB"],
+          "ob_tapvpwrvgnd_1": ["probe_nwell on VPWR", "probe_sub on VGND", "no device extracted",
+                               "every node holds one port"],
+          "ob_fill_1": ["probe_nwell on VPB", "probe_sub on VNB", "no device extracted",
+                        "every node holds one port"]}
+
+
 @pytest.mark.parametrize("cell", SPINE)
 def test_lvs_matches_hand_cdl(spine_cells, tmp_path, cell):
     r = signoff("lvs.py", cell, "--gds", spine_cells / f"{cell}.gds", "--cdl",
                 f"cells/{cell}.cdl", "--run", tmp_path / "lvs")
-    assert r.returncode == 0 and "PASS" in (tmp_path / "lvs" / "lvs.md").read_text(), r.stdout + r.stderr
+    md = (tmp_path / "lvs" / "lvs.md").read_text()
+    assert r.returncode == 0 and "Verdict: **PASS**" in md, r.stdout + r.stderr
+    rows = re.findall(r"^\| ([^|]+) \| (ok|FAIL) \|", md, re.M)
+    want = ["rail VGND edge to edge", "rail VPWR edge to edge"] + PROBES[cell]
+    assert sorted(rows) == sorted((w, "ok") for w in want), md
 
 
 @pytest.mark.parametrize("cell", SPINE)
