@@ -1,9 +1,10 @@
 """Regenerate the Liberty (and the Verilog made from it) in build/ and compare with the committed files.
 
 Tolerances (libfile.py): every timing table value passes if within 1 % OR within 0.5 ps of the committed
-value; pin capacitances if within 1 % OR 0.01 fF; leakage powers if within 1 % OR 1 pW.  Everything else
-(table indices, area, functions, pins, arcs, attributes) must be identical, and the regenerated Verilog
-must be byte-identical to the committed one.
+value; pin capacitances if within 1 % OR 0.01 fF; leakage powers (cell_leakage_power and each
+leakage_power value) if within 1 % OR 0.1 fW, far below the smallest committed leakage (0.13 pW, tt),
+so for leakage 1 % is the bound.  Everything else (table indices, area, functions, pins, arcs,
+attributes) must be identical, and the regenerated Verilog must be byte-identical to the committed one.
 
     python char/lib_vs_regen.py [CORNER ...]                 regenerate and compare (exit 0 = agree)
     python char/lib_vs_regen.py --regen FILE --committed FILE   compare two files only

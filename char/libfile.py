@@ -13,6 +13,9 @@ import spice  # noqa: E402
 TEMPLATE = "obtrace_del_5x5"
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
+# Leakage in nW with 9 decimals (steps of 1e-9 nW): the smallest value, 0.000129 nW (tt, ob_inv_1 "!A"),
+# then rounds by at most 4e-6 of itself; 6 decimals rounded it by up to 0.4 %, most of the 1 % tolerance.
+LEAK_DIGITS = 9
 
 
 def _n(v, digits=6):
@@ -99,9 +102,10 @@ def _cell(cell, d, slews, loads):
     L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
     if d["leakage"]:
         mean = sum(v for _, v in d["leakage"]) / len(d["leakage"])
-        L.append(f"    cell_leakage_power : {_n(mean, 6)};")
+        L.append(f"    cell_leakage_power : {_n(mean, LEAK_DIGITS)};")
         for when, v in d["leakage"]:
-            L += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {_n(v, 6)};", "    }"]
+            L += ["    leakage_power () {", f"      when : \"{when}\";",
+                  f"      value : {_n(v, LEAK_DIGITS)};", "    }"]
     for pg in cell.pg_pins:
         L += [f"    pg_pin ({pg}) {{", f"      pg_type : {cellspec.PG_TYPE[pg]};", f"      voltage_name : {pg};"]
         if pg in cellspec.BIAS_OF and cellspec.BIAS_OF[pg] in cell.pg_pins:
@@ -248,7 +252,9 @@ def table(lib, cell, pin, related, key):
 REL = 0.01
 ABS_TIME = 0.0005  # ns (0.5 ps)
 ABS_CAP = 0.00001  # pF (0.01 fF)
-ABS_LEAK = 0.001  # nW (1 pW)
+# nW (0.1 fW): far below the smallest committed leakage, 0.000129 nW (tt; ss 0.0195 nW), so 1 % rules
+# every committed value; it only spares a leakage near 0 nW, and is 200 x the printed step (1e-9 nW).
+ABS_LEAK = 1e-7
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 

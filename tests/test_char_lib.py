@@ -1,7 +1,8 @@
 """The committed Liberty files: regenerated from ngspice they agree with lib/ (a copy with one delay
-halved does not); OpenSTA and Yosys read them clean (a syntax error, an unknown attribute or a bad
-value does not pass); a hold too short for the output to settle stops the characterisation.
-Needs the kit: without it, 'nokit'."""
+halved does not; each tolerance of the comparison holds just inside its limits and not just past them,
+relative and absolute, for timing, capacitance and leakage); OpenSTA and Yosys read them clean (a syntax
+error, an unknown attribute or a bad value does not pass); a hold too short for the output to settle
+stops the characterisation.  Needs the kit: without it, 'nokit'."""
 
 import re
 import subprocess
@@ -67,6 +68,88 @@ def test_one_halved_delay_fails(run_dir):
     assert "FAIL" in r.stdout and "cell_fall" in r.stdout and "1 value(s) off" in r.stdout
     same = script("lib_vs_regen.py", "--committed", TT, "--regen", TT)
     assert same.returncode == 0, same.stdout
+
+
+# One toleranced value of each kind in the TT file: anchors found in turn, then the k-th number after the
+# last.  Each committed value is large enough that its 1 % exceeds the absolute bound of its kind.
+NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
+SPOTS = {  # kind: (anchors, k, absolute bound, where the miss is reported)
+    # ob_inv_1 A->Y, slowest slew and largest load, ~1 ns
+    "time": (("cell_rise (", "values ("), 24, libfile.ABS_TIME, "/cell_rise(obtrace_del_5x5)/values[24]"),
+    "cap": (("pin (A)", "rise_capacitance : "), 0, libfile.ABS_CAP, "/pin(A)/rise_capacitance[0]"),  # ~2.5 fF
+    # ob_inv_1 "!A", the smallest committed leakage, ~0.13 pW
+    "leak": (('when : "!A"', "value : "), 0, libfile.ABS_LEAK, "/leakage_power()/value[0]"),
+    "cell_leak": (("cell (ob_inv_1)", "cell_leakage_power : "), 0, libfile.ABS_LEAK,
+                  "/cell(ob_inv_1)/cell_leakage_power[0]"),
+}
+
+
+def spot(kind):
+    """TT text and the match of the number at SPOTS[kind]."""
+    anchors, k = SPOTS[kind][:2]
+    text = TT.read_text()
+    pos = 0
+    for a in anchors:
+        pos = text.index(a, pos) + len(a)
+    return text, list(NUMBER.finditer(text, pos))[k]
+
+
+def committed_value(kind):
+    return float(spot(kind)[1].group())
+
+
+def set_number(run_dir, name, kind, value):
+    """A copy of TT in run_dir with the number at SPOTS[kind] set to value."""
+    text, m = spot(kind)
+    out = run_dir / name
+    out.write_text(text[:m.start()] + repr(value) + text[m.end():])
+    return out
+
+
+@pytest.mark.parametrize("kind", SPOTS)
+@pytest.mark.parametrize("bound, x, agrees", [
+    ("rel", 1.011, False), ("rel", 0.989, False), ("rel", 1.009, True), ("rel", 0.991, True),
+    ("abs", 1.1, False), ("abs", -1.1, False), ("abs", 0.9, True), ("abs", -0.9, True),
+])
+def test_each_tolerance_at_its_limits(run_dir, kind, bound, x, agrees):
+    # rel: the committed value times x; abs: a committed 0 (no relative room) against x times the bound
+    tol = SPOTS[kind][2]
+    tag = f"{kind}_{bound}_{x}"
+    if bound == "rel":
+        committed, old = TT, committed_value(kind)
+        assert libfile.REL * old > tol, (kind, old)  # so the relative bound is the one being tested
+        regen = set_number(run_dir, f"{tag}.lib", kind, old * x)
+    else:
+        committed = set_number(run_dir, f"{tag}_committed.lib", kind, 0.0)
+        regen = set_number(run_dir, f"{tag}.lib", kind, x * tol)
+    misses = libfile.compare(libfile.read(committed), libfile.read(regen))
+    if agrees:
+        assert misses == [], misses
+    else:
+        assert len(misses) == 1 and SPOTS[kind][3] + ":" in misses[0], misses
+
+
+def test_leakage_times_7_7_fails(run_dir):
+    # passed under the old 1 pW leakage bound, which was larger than the value itself
+    bad = set_number(run_dir, "leak_x7.7.lib", "leak", committed_value("leak") * 7.7)
+    r = script("lib_vs_regen.py", "--committed", TT, "--regen", bad)
+    assert r.returncode == 1, r.stdout
+    assert "leakage_power" in r.stdout and "1 value(s) off" in r.stdout, r.stdout
+
+
+def test_leakage_printed_and_bounded_finely():
+    # for every committed leakage, 1 % is the bound (the floor is far below it) and the printed step
+    # (10**-LEAK_DIGITS nW) is far below 1 %
+    seen = 0
+    for lib_path in (TT, SS):
+        lib = libfile.read(lib_path)
+        for c in lib.groups("cell"):
+            leaks = [g.attr("value") for g in c.groups("leakage_power")] + [c.attr("cell_leakage_power")]
+            for v in (float(x) for x in leaks if x is not None):
+                assert libfile.ABS_LEAK <= libfile.REL * v / 10, (lib_path.name, c.args, v)
+                assert 10 ** -libfile.LEAK_DIGITS <= libfile.REL * v / 100, (lib_path.name, c.args, v)
+                seen += 1
+    assert seen >= 6  # ob_inv_1: two states and the cell value, in each corner
 
 
 def test_committed_libs_read_clean(run_dir):

@@ -52,14 +52,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.023034;
+    cell_leakage_power : 0.02303375;
     leakage_power () {
       when : "!A";
-      value : 0.019519;
+      value : 0.0195186;
     }
     leakage_power () {
       when : "A";
-      value : 0.026549;
+      value : 0.0265489;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

@@ -52,14 +52,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.001389;
+    cell_leakage_power : 0.001389335;
     leakage_power () {
       when : "!A";
-      value : 0.000129;
+      value : 0.000129371;
     }
     leakage_power () {
       when : "A";
-      value : 0.002649;
+      value : 0.0026493;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
