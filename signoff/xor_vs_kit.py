@@ -6,9 +6,15 @@
 Kit libraries default to $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds and
 $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds.
 For each kit cell the layers 65/20 (diff), 66/20 (poly), 67/20 (li1), 68/20 (met1) of both cells are
-flattened and aligned at the lower-left of their 81/4 box (cell bbox if there is none); our cell is
-tried in 4 orientations (R0, MX, MY, R180).  score = sum of area(A xor B) / sum of (area A + area B)
-over the 4 layers: 0 = identical, 1 = nothing shared (kit-notes A.5).
+flattened; our cell is tried in 4 orientations (R0, MX, MY, R180).  Each cell, once oriented, is aligned
+at the lower-left of the bounding box of its drawn devices, diff and poly, and not at its 81/4 box: a
+kit copy whose 81/4 box was widened by a site then still lands on the kit cell (aligned on 81/4 it
+scored 0.29 and passed).  A cell with no diff or poly (taps, fills, decaps drawn with li1/met1 only)
+is aligned on the bounding box of the 4 compared layers, and one with none of them on its 81/4 box.
+Every kit cell is compared whatever its width: the extra width of a padded copy adds no XOR area,
+a cell of another width adds its unmatched content.
+score = sum of area(A xor B) / sum of (area A + area B) over the 4 layers: 0 = identical, 1 = nothing
+shared (kit-notes A.5).
 Prints (and with --md writes) a Markdown table of the nearest kit cells; exit 1 if any kit cell scores
 below 0.05 (a kit latch variant derived from another scored 0.047; a moved copy 0.0037).
 """
@@ -33,17 +39,16 @@ from obtrace import kit
 from obtrace.errors import InputError
 
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]
+DEVICES = 2  # LAYERS[:2], diff and poly: the anchor, as padding the 81/4 box moves nothing there
 STDC = (81, 4)
 LIMIT = 0.05
 ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 
 
 def layer_regions(layout, cell):
-    """[Region per layer], aligned so the 81/4 box (else the bbox) has its lower-left at 0,0."""
+    """[merged Region per layer] of the flattened cell, and its 81/4 box (empty if it has none)."""
     li = layout.find_layer(*STDC)
     box = db.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
-    if box.empty():
-        box = cell.bbox()
     out = []
     for ly in LAYERS:
         i = layout.find_layer(*ly)
@@ -52,11 +57,30 @@ def layer_regions(layout, cell):
     return out, box
 
 
-def shift(regions, box, t):
-    """Regions under orientation t, moved so the transformed box starts at the origin."""
-    tb = box.transformed(t)
-    move = db.Trans(-tb.left, -tb.bottom)
-    return [r.transformed(t).transformed(move) for r in regions]
+def anchor(regions, box):
+    """Box whose lower-left is the cell's origin for the XOR: diff+poly, else all 4 layers, else 81/4."""
+    for rs in (regions[:DEVICES], regions):
+        b = db.Box()
+        for r in rs:
+            b += r.bbox()
+        if not b.empty():
+            return b
+    return box
+
+
+def place(regions, box, t):
+    """Regions under orientation t, moved so that their anchor box starts at 0,0."""
+    regions = [r.transformed(t) for r in regions]
+    a = anchor(regions, box.transformed(t))
+    if a.empty():
+        return regions
+    move = db.Trans(-a.left, -a.bottom)
+    return [r.transformed(move) for r in regions]
+
+
+def kit_cells(layout):
+    """[(name, placed regions)] of every cell of a kit library, computed once per library."""
+    return [(kc.name, place(*layer_regions(layout, kc), db.Trans())) for kc in layout.each_cell()]
 
 
 def score(a, b):
@@ -88,7 +112,7 @@ def main():
     regs, box = layer_regions(ours, cell)
     if sum(r.area() for r in regs) == 0:
         raise InputError(common.show(args.gds), None, f"{args.cell} has nothing on 65/66/67/68 /20")
-    variants = {name: shift(regs, box, db.Trans(t, 0, 0)) for name, t in ORIENT.items()}
+    variants = {name: place(regs, box, db.Trans(t, 0, 0)) for name, t in ORIENT.items()}
 
     results = []  # (score, kit cell, library, orientation)
     for lib in kits:
@@ -98,18 +122,17 @@ def main():
         ly.read(str(lib))
         if abs(ly.dbu - ours.dbu) > 1e-12:
             raise InputError(common.show(lib), None, f"dbu {ly.dbu} differs from ours {ours.dbu}")
-        for kc in ly.each_cell():
-            kr, kb = layer_regions(ly, kc)
-            kr = shift(kr, kb, db.Trans())
+        for name, kr in kit_cells(ly):
             best = min((score(v, kr), o) for o, v in variants.items())
-            results.append((best[0], kc.name, Path(lib).name, best[1]))
+            results.append((best[0], name, Path(lib).name, best[1]))
     results.sort()
     low = [r for r in results if r[0] < LIMIT]
     rows = [(n, lib, o, f"{s:.4f}") for s, n, lib, o in results[:max(args.top, len(low))]]
     ok = not low
     md = (f"# XOR {args.cell} against the kit\n\n"
           f"{len(results)} kit cells from {', '.join(common.show(k) for k in kits)}; layers "
-          f"{', '.join(f'{a}/{b}' for a, b in LAYERS)}; aligned at the 81/4 lower-left; R0/MX/MY/R180.\n\n"
+          f"{', '.join(f'{a}/{b}' for a, b in LAYERS)}; R0/MX/MY/R180, each aligned at the lower-left of "
+          f"its diff+poly (no diff/poly: of the 4 layers, then of 81/4).\n\n"
           + common.md_table(["kit cell", "library", "orientation", "score"], rows)
           + f"\nVerdict: **{'PASS' if ok else 'FAIL'}** ({len(low)} kit cells below {LIMIT})\n")
     print(md)
