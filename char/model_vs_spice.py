@@ -4,8 +4,10 @@ For tt_025C_1v80 and ss_125C_1v60, one ngspice session each (models loaded once)
   1. every input vector: operating point of the RC netlist; each output must be a logic level
      (<= 10 % or >= 90 % of VDD) equal to what the Verilog model gives under iverilog;
   2. a standalone bench of the first arc at the reference point (charlib.REF: 0.15 ns 20-80 % slew,
-     5 fF load): cell_rise and cell_fall must lie within 5 % or 2 ps of the Liberty table value (the
-     table comes from the C-extracted netlist, so this also bounds the effect of wire resistance).
+     5 fF load): cell_rise and cell_fall must lie within 5 % or 2 ps of the Liberty table value.  The
+     table comes from the same RC-extracted netlist, so this is a self-consistency check of the tables
+     on the same netlist, by a deck written apart from charlib's; an independent re-simulation of every
+     Liberty entry type comes with the latch views.
 
     python char/model_vs_spice.py CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE]
 """
@@ -49,17 +51,19 @@ def bench(cell, corner_name, netlist):
     lines = [f"* model_vs_spice {cell.name} {corner_name}"] + spice.header(corner_name, netlist)
     lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}")
     lines.append(f"Vdd vpwr 0 {vdd}")
-    arc = cell.arcs[0] if cell.arcs else None
+    if not cell.arcs:
+        raise ObtraceError(f"{cell.name}: no arc to check against the Liberty")
+    arc = cell.arcs[0]
     slew, load = charlib.SLEWS[charlib.REF[0]], charlib.LOADS[charlib.REF[1]]
     ramp = slew / 0.6  # 20-80 % of a linear ramp is 60 % of it
     t0, hold = 0.1, 2.0  # ns; 2 ns settles a 5 fF load at every corner
     for p in cell.inputs:
-        if arc and p == arc.related:
+        if p == arc.related:
             pts = [(0, 0), (t0, 0), (t0 + ramp, vdd), (t0 + ramp + hold, vdd), (t0 + 2 * ramp + hold, 0)]
             pwl = " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
             lines.append(f"Vin_{p.lower()} s_{p.lower()} 0 pwl({pwl})")
         else:
-            level = dict(arc.side).get(p, 0) * vdd if arc else 0
+            level = dict(arc.side).get(p, 0) * vdd
             lines.append(f"Vin_{p.lower()} s_{p.lower()} 0 {level}")
     for p in cell.outputs:
         lines.append(f"Cload_{p.lower()} s_{p.lower()} 0 {load}p")
@@ -69,16 +73,15 @@ def bench(cell, corner_name, netlist):
             lines.append(f"alter vin_{p.lower()} dc = {v * vdd}")
         lines.append("op")
         lines.append(f"echo RES vec{k} " + " ".join(f"$&v(s_{p.lower()})" for p in cell.outputs))
-    if arc:
-        # the operating point before the transient must see the pwl's start value again
-        lines += [f"alter vin_{p.lower()} dc = 0" for p in cell.inputs if p == arc.related]
-        lines.append(f"tran 0.5p {2 * t0 + 2 * ramp + 2 * hold}n 0 0.5p")
-        r, o, mid = f"s_{arc.related.lower()}", f"s_{arc.pin.lower()}", vdd / 2
-        up = "fall" if arc.sense == "negative_unate" else "rise"
-        dn = "rise" if up == "fall" else "fall"
-        lines += [f"meas tran dup trig v({r}) val={mid} rise=1 targ v({o}) val={mid} {up}=1",
-                  f"meas tran ddn trig v({r}) val={mid} fall=1 targ v({o}) val={mid} {dn}=1",
-                  "echo RES arc $&dup $&ddn"]
+    # the operating point before the transient must see the pwl's start value again
+    lines += [f"alter vin_{p.lower()} dc = 0" for p in cell.inputs if p == arc.related]
+    lines.append(f"tran 0.5p {2 * t0 + 2 * ramp + 2 * hold}n 0 0.5p")
+    r, o, mid = f"s_{arc.related.lower()}", f"s_{arc.pin.lower()}", vdd / 2
+    up = "fall" if arc.sense == "negative_unate" else "rise"
+    dn = "rise" if up == "fall" else "fall"
+    lines += [f"meas tran dup trig v({r}) val={mid} rise=1 targ v({o}) val={mid} {up}=1",
+              f"meas tran ddn trig v({r}) val={mid} fall=1 targ v({o}) val={mid} {dn}=1",
+              "echo RES arc $&dup $&ddn"]
     lines += ["quit", ".endc"]
     return lines
 
@@ -139,20 +142,19 @@ def check(cell_name, model, libdir, source, run_root):
                 ins = " ".join(f"{q}={x}" for q, x in vec.items())
                 rows.append(f"| {corner_name} | {ins} | {p} | {v:.3f} V = {lvl} | {vl[k][p]} | "
                             f"{'ok' if good else 'MISMATCH'} |")
-        if cell.arcs:
-            arc = cell.arcs[0]
-            lib = libs[corner_name]
-            sim = res.get("arc")
-            if not sim or len(sim) != 2:
-                raise ObtraceError(f"{corner_name}: arc bench gave no result")
-            up = "cell_fall" if arc.sense == "negative_unate" else "cell_rise"
-            dn = "cell_rise" if up == "cell_fall" else "cell_fall"
-            for key, val in ((up, sim[0] * 1e9), (dn, sim[1] * 1e9)):
-                tab = libfile.table(lib, cell.name, arc.pin, arc.related, key)[charlib.REF[0]][charlib.REF[1]]
-                good = abs(val - tab) <= max(ARC_REL * abs(tab), ARC_ABS)
-                ok["arc"] &= good
-                rows.append(f"| {corner_name} | {arc.related}->{arc.pin} {key} | bench {val * 1e3:.1f} ps | "
-                            f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
+        arc = cell.arcs[0]  # bench() refuses a cell without one
+        sim = res.get("arc")
+        if not sim or len(sim) != 2:
+            raise ObtraceError(f"{corner_name}: arc bench gave no result")
+        up = "cell_fall" if arc.sense == "negative_unate" else "cell_rise"
+        dn = "cell_rise" if up == "cell_fall" else "cell_fall"
+        for key, val in ((up, sim[0] * 1e9), (dn, sim[1] * 1e9)):
+            tab = libfile.table(libs[corner_name], cell.name, arc.pin, arc.related, key)
+            tab = tab[charlib.REF[0]][charlib.REF[1]]
+            good = abs(val - tab) <= max(ARC_REL * abs(tab), ARC_ABS)
+            ok["arc"] &= good
+            rows.append(f"| {corner_name} | {arc.related}->{arc.pin} {key} | bench {val * 1e3:.1f} ps | "
+                        f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
     report = [f"# model_vs_spice {cell.name}", "",
               f"Netlist: {described}.  Model: {netlists._rel(model)}.  Arc point: slew "
               f"{charlib.SLEWS[charlib.REF[0]]:g} ns, load {charlib.LOADS[charlib.REF[1]] * 1e3:g} fF; "

@@ -7,7 +7,7 @@ NAME defaults to the single top cell of GDS; the LEF MACRO of that name is check
   layer that carry that pin's label (a label on the layer's label or pin purpose, at or inside the shape);
 - every signal PIN has at least one shape (a PORT-less supply/body pin is only noted);
 - SIZE equals the 81/4 box (LEF geometry is taken relative to the box lower-left, shifted by ORIGIN);
-- a SITE is given;
+- a SITE is given, and the MACRO has at least one PIN;
 - every pin label in the GDS (label and pin purposes) has a LEF PIN.
 Prints one line per miss naming pin and rect; exit 1 on any miss.
 """
@@ -178,6 +178,8 @@ def main():
         if p not in lef["pins"]:
             miss.append(f"GDS pin label {p} has no LEF PIN")
 
+    if not lef["pins"]:
+        miss.append(f"MACRO {name} has no PIN")
     for pin, shapes in sorted(lef["pins"].items()):
         if not shapes:
             # LEF allows a PORT-less pin; a router cannot reach a signal pin without one.  Supply and

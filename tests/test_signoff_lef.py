@@ -106,3 +106,21 @@ def test_gds_label_without_lef_pin_fails(tmp_path):
 def test_signal_pin_without_port_fails(tmp_path):
     rc, out = check(tmp_path, drop_port(lef_text(), "A"))
     assert rc == 1 and "PIN A: no PORT shape" in out
+
+
+def test_macro_without_pins_fails(tmp_path):
+    # nothing to compare must not read as agreement
+    lef = lef_text()
+    head, rest = lef.split("  PIN A\n", 1)
+    no_pins = head + "  OBS" + rest.split("  OBS", 1)[1]
+    assert "PIN" not in no_pins
+    gds = tmp_path / "c.gds"
+    c = gdstk.Cell(CELL)
+    c.add(gdstk.rectangle((0, 0), (0.96, 3.33), layer=81, datatype=4))
+    lib = gdstk.Library()
+    lib.add(c)
+    lib.write_gds(str(gds))
+    (tmp_path / "c.lef").write_text(no_pins)
+    r = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "c.lef"), str(gds)],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and f"MACRO {CELL} has no PIN" in r.stdout, r.stdout + r.stderr

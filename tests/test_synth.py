@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from conftest import SPINE
 from obtrace import cdl, fold, order, rules
 from obtrace.cell import build
 
@@ -69,6 +70,7 @@ def test_cells_on_the_site_grid():
 
 def test_signal_pins_on_track_crossings():
     cell = build(ROOT / "cells/ob_inv_1.cdl")
+    checked = []
     for pin in cell.pins:
         if pin.use != "SIGNAL":
             continue
@@ -76,6 +78,8 @@ def test_signal_pins_on_track_crossings():
         kx = (x - rules.T.li_track_offset) / rules.T.site_width
         ky = (y - rules.T.met1_track_offset) / rules.T.met1_pitch
         assert abs(kx - round(kx)) < 1e-9 and abs(ky - round(ky)) < 1e-9, pin.name
+        checked.append(pin.name)
+    assert sorted(checked) == ["A", "Y"]  # the check saw every signal pin of the inverter
 
 
 def test_cases_build(tmp_path):
@@ -85,12 +89,14 @@ def test_cases_build(tmp_path):
 
 
 def test_two_builds_are_byte_identical(tmp_path):
-    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")]
+    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in SPINE]
     for d in ("a", "b"):
         subprocess.run(OBTRACE + ["build", *cdls, "--out", str(tmp_path / d)], check=True,
                        capture_output=True)
-    for f in sorted((tmp_path / "a").iterdir()):
-        assert f.read_bytes() == (tmp_path / "b" / f.name).read_bytes(), f.name
+    built = sorted(f.name for f in (tmp_path / "a").iterdir())
+    assert built == sorted(f"{c}.{ext}" for c in SPINE for ext in ("gds", "lef")), built
+    for name in built:
+        assert (tmp_path / "a" / name).read_bytes() == (tmp_path / "b" / name).read_bytes(), name
 
 
 def test_committed_library_lef_is_regenerated(tmp_path):
