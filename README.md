@@ -37,8 +37,9 @@ the list of figures not yet met, `tests/unmet.toml`.
 | `tests/` | pytest; `tests/cases/` our own test inputs, `tests/fixtures/` inputs taken from elsewhere |
 
 `make update-lib` copies the views built in `build/obtrace_sc/` into `lib/obtrace_sc/`; `make test`
-regenerates each view and fails when the committed copy differs (LEF exactly; Liberty within 1 % or
-0.5 ps per value; Verilog exactly).
+regenerates each view and fails when the committed copy differs (LEF exactly; Liberty within 1 % per
+value, or within 0.5 ps for a timing-table value, 0.01 fF for a capacitance, 0.1 fW for a leakage;
+everything else in the Liberty exactly; Verilog exactly).
 
 ## Commands a maintainer runs by hand
 
@@ -47,9 +48,11 @@ regenerates each view and fails when the committed copy differs (LEF exactly; Li
 .venv/bin/obtrace order cells/ob_inv_1.cdl            # Euler-path order of the P and N stacks, JSON
 make drc CELL=ob_inv_1        # Magic drc(full) + sky130A_mr.drc + sky130A.lydrc (FEOL on): the cell
                               # between two taps, and the three-row abutment array of all cells
-make lvs CELL=ob_inv_1        # Magic extraction vs cells/ob_inv_1.cdl in netgen, strict verdict
+make lvs CELL=ob_inv_1        # Magic extraction vs cells/ob_inv_1.cdl in netgen, strict verdict, and
+                              # the probe checks on a second extraction (see below)
 make pex CELL=ob_inv_1        # C and RC (extresist) netlists
-make xor CELL=ob_inv_1        # XOR of diff/poly/li1/met1 against every hd and hs kit cell
+make xor CELL=ob_inv_1        # XOR of diff/poly/li1/met1 against every hd and hs kit cell, aligned on
+                              # the drawn diff+poly in four orientations (not on the 81/4 box)
 make lefcheck CELL=ob_inv_1   # every LEF pin on its labelled GDS shape
 make lib                      # Liberty tt 25 C 1.80 V and ss 125 C 1.60 V, and the Verilog
 make temp                     # adds ff -40 C 1.95 V and ss -40 C 1.60 V
@@ -57,6 +60,15 @@ make libcheck                 # OpenSTA and Yosys read the Liberty with no warni
 make modelcheck CELL=ob_inv_1 # Verilog model vs ngspice on the RC-extracted cell, and one arc
 make block                    # the routed block and its report, build/block/report.md
 ```
+
+A DRC run counts only if it ran to its end: Magic printed its total; KLayout exited 0 with no error in
+its log, every section the switches turn on logged the end marker that `signoff/klayout_drc.py` adds to
+its run-time copy of the deck, and the report holds every rule those sections always write.  Otherwise
+`drc.md` says "not counted" and why, and the step fails.  netgen checks nothing in a cell without
+devices, nor where a rail ends, so `make lvs` also extracts a copy of the cell with text-only probe
+labels (`signoff/probes.py`): each rail one node from edge to edge, the n-well on VPB (on VPWR in the
+tap) and the substrate on VNB (VGND), and in a tap or fill no device and no node without exactly one
+port.
 
 Reports are short Markdown tables under `build/` (`build/signoff/<step>/`, `build/char/<corner>/`,
 `build/block/report.md`).
