@@ -31,7 +31,7 @@ BODY = {"probe_nwell": ("nwell_label", T.nwell_label_y, ("VPB", "VPWR")),
 
 
 def probed_copy(gds: Path, cell: str, out: Path):
-    """Write the cell with the probe labels added; return {probe: (x, y)}."""
+    """Write the cell with the probe labels added."""
     lib = gdstk.read_gds(str(gds))
     found = [c for c in lib.cells if c.name == cell]
     if not found:
@@ -55,7 +55,6 @@ def probed_copy(gds: Path, cell: str, out: Path):
         layer, texttype = rules.LAYER[key]
         top.add(gdstk.Label(probe, (rules.snap(x), rules.snap(y)), layer=layer, texttype=texttype))
     lib.write_gds(str(out))
-    return at
 
 
 def read_ext(path: Path):
