@@ -114,13 +114,5 @@ def test_macro_without_pins_fails(tmp_path):
     head, rest = lef.split("  PIN A\n", 1)
     no_pins = head + "  OBS" + rest.split("  OBS", 1)[1]
     assert "PIN" not in no_pins
-    gds = tmp_path / "c.gds"
-    c = gdstk.Cell(CELL)
-    c.add(gdstk.rectangle((0, 0), (0.96, 3.33), layer=81, datatype=4))
-    lib = gdstk.Library()
-    lib.add(c)
-    lib.write_gds(str(gds))
-    (tmp_path / "c.lef").write_text(no_pins)
-    r = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "c.lef"), str(gds)],
-                       capture_output=True, text=True)
-    assert r.returncode == 1 and f"MACRO {CELL} has no PIN" in r.stdout, r.stdout + r.stderr
+    rc, out = check(tmp_path, no_pins)
+    assert rc == 1 and f"MACRO {CELL} has no PIN" in out, out
