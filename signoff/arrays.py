@@ -26,7 +26,6 @@ from obtrace import rules
 from obtrace.errors import InputError
 
 STAMP = datetime.datetime(2000, 1, 1)  # fixed, so that two runs give identical bytes
-STDC = rules.LAYER["stdc"]
 
 
 class Cells:
@@ -53,13 +52,7 @@ class Cells:
                 raise InputError(common.show(path), None,
                                  f"cell {c.name} also defined in {common.show(self.owner[c.name])}")
             self.owner[c.name] = path
-        polys = cell.get_polygons(layer=STDC[0], datatype=STDC[1])
-        if not polys:
-            raise InputError(common.show(path), None, f"{name} has no {STDC[0]}/{STDC[1]} box")
-        xs = [x for p in polys for x, _ in p.points]
-        ys = [y for p in polys for _, y in p.points]
-        box = (min(xs), min(ys), max(xs), max(ys))
-        self.cells[name] = (cell, box)
+        self.cells[name] = (cell, common.stdc_box(cell, path))
         return self.cells[name]
 
     def width(self, name):

@@ -18,7 +18,7 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 from obtrace import kit, tools  # noqa: E402
-from obtrace.errors import ObtraceError  # noqa: E402
+from obtrace.errors import InputError, ObtraceError  # noqa: E402
 
 MARK = ".signoff_run"  # a run folder we made; only such a folder is ever emptied
 
@@ -88,6 +88,19 @@ def lyrdb_counts(path: Path):
             out[cat] = [0, loc]
         out[cat][0] += 1
     return out
+
+
+def stdc_box(cell, path) -> tuple:
+    """(x0, y0, x1, y1) of a gdstk cell's areaid.standardc (81/4) shapes: the cell boundary.
+    path names the GDS in the error when the cell has none."""
+    from obtrace import rules
+
+    polys = cell.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])
+    if not polys:
+        raise InputError(show(path), None, f"{cell.name} has no 81/4 box (areaid.standardc)")
+    xs = [x for p in polys for x, _ in p.points]
+    ys = [y for p in polys for _, y in p.points]
+    return min(xs), min(ys), max(xs), max(ys)
 
 
 def lyrdb_categories(path: Path) -> set:

@@ -18,7 +18,6 @@ from pathlib import Path
 import gdstk
 
 import common
-from obtrace import rules
 from obtrace.errors import InputError
 
 # LEF layer -> (GDS shape layers, GDS label layers)
@@ -156,13 +155,8 @@ def main():
     lef = parse_lef(args.lef, name)
     miss, notes = [], []
 
-    stdc = cell.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])
-    if not stdc:
-        raise InputError(common.show(args.gds), None, f"{name} has no 81/4 box")
-    xs = [x for p in stdc for x, _ in p.points]
-    ys = [y for p in stdc for _, y in p.points]
-    bx0, by0 = min(xs), min(ys)
-    bw, bh = round(max(xs) - bx0, 4), round(max(ys) - by0, 4)
+    bx0, by0, bx1, by1 = common.stdc_box(cell, args.gds)
+    bw, bh = round(bx1 - bx0, 4), round(by1 - by0, 4)
     if lef["size"] is None:
         miss.append("SIZE missing")
     elif abs(lef["size"][0] - bw) > 1e-6 or abs(lef["size"][1] - bh) > 1e-6:

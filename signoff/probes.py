@@ -13,7 +13,7 @@ Checks:
   wells    every cell: the n-well is on VPB's node (VPWR's if the cell has no VPB port, as a tap
            ties it), the substrate on VNB's (VGND's);
   nodes    a cell without devices: every node holds exactly one port (no floating piece, no two ports
-           shorted), and the extraction has no device.
+           shorted).  (That it extracts no device lvs.py checks on its own netlist.)
 """
 
 from pathlib import Path
@@ -37,13 +37,7 @@ def probed_copy(gds: Path, cell: str, out: Path):
     if not found:
         raise InputError(common.show(gds), None, f"no cell {cell}")
     top = found[0]
-    box = top.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])
-    if not box:
-        raise InputError(common.show(gds), None, f"{cell} has no 81/4 box to put the probes on")
-    x0 = min(x for p in box for x, _ in p.points)
-    x1 = max(x for p in box for x, _ in p.points)
-    y0 = min(y for p in box for _, y in p.points)
-    y1 = max(y for p in box for _, y in p.points)
+    x0, y0, x1, y1 = common.stdc_box(top, gds)
     at = {}
     for rail, side in RAILS.items():
         y = y0 if side == "bottom" else y1
@@ -58,8 +52,8 @@ def probed_copy(gds: Path, cell: str, out: Path):
 
 
 def read_ext(path: Path):
-    """(ports, nodes, equivalent name pairs, device count) of a flat Magic .ext file."""
-    ports, nodes, equiv, devices = [], [], [], 0
+    """(ports, nodes, equivalent name pairs) of a flat Magic .ext file."""
+    ports, nodes, equiv = [], [], []
     for line in path.read_text().splitlines():
         w = line.split()
         if not w:
@@ -70,9 +64,7 @@ def read_ext(path: Path):
             nodes.append(w[1].strip('"'))
         elif w[0] == "equiv":
             equiv.append((w[1].strip('"'), w[2].strip('"')))
-        elif w[0] in ("device", "fet"):
-            devices += 1
-    return ports, nodes, equiv, devices
+    return ports, nodes, equiv
 
 
 def node_of(nodes, equiv):
@@ -93,7 +85,7 @@ def node_of(nodes, equiv):
 
 def check(ext: Path, has_devices: bool):
     """[(check, ok, what was found)] from the .ext of the probed copy."""
-    ports, nodes, equiv, devices = read_ext(ext)
+    ports, nodes, equiv = read_ext(ext)
     ports = [p for p in ports if not p.startswith("probe_")]  # a probe on a pin shape is no port of ours
     node = node_of(nodes, equiv)
     members = {}
@@ -116,7 +108,6 @@ def check(ext: Path, has_devices: bool):
         ok = owner is not None and probe in node and node[probe] == node.get(owner)
         rows.append((f"{probe} on {owner or ' / '.join(owners)}", ok, f"{probe} {where(probe)}"))
     if not has_devices:
-        rows.append(("no device extracted", devices == 0, f"{devices} devices"))
         for root, names in sorted(members.items()):
             held = sorted(names & set(ports))
             if len(held) != 1:

@@ -32,10 +32,8 @@ def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
 # the probe checks each cell must show passed (signoff/probes.py): rails, wells, and for the cells
 # without devices the nodes
 PROBES = {"ob_inv_1": ["probe_nwell on VPB", "probe_sub on VNB"],
-          "ob_tapvpwrvgnd_1": ["probe_nwell on VPWR", "probe_sub on VGND", "no device extracted",
-                               "every node holds one port"],
-          "ob_fill_1": ["probe_nwell on VPB", "probe_sub on VNB", "no device extracted",
-                        "every node holds one port"]}
+          "ob_tapvpwrvgnd_1": ["probe_nwell on VPWR", "probe_sub on VGND", "every node holds one port"],
+          "ob_fill_1": ["probe_nwell on VPB", "probe_sub on VNB", "every node holds one port"]}
 
 
 @pytest.mark.parametrize("cell", SPINE)
