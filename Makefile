@@ -13,6 +13,8 @@ CELLS_DIR := $(BUILD)/cells
 # central cells first: the order CI and the views follow
 CELLS := ob_inv_1 ob_tapvpwrvgnd_1 ob_fill_1
 CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
+# the synthesiser's test inputs (not library cells): make cases builds them beside the cells
+CASES_CDL := $(sort $(wildcard tests/cases/ob_*.cdl))
 CELL ?= ob_inv_1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
@@ -23,13 +25,19 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: all env cells lef update-lib test
-all: env cells lef lib
+.PHONY: all env cells cases widths lef update-lib test
+all: env cells cases lef lib
 
 env: $(VENV)/.installed
 
 cells: $(VENV)/.installed
 	$(OBTRACE) build $(CDL) --out $(CELLS_DIR)
+
+cases: $(VENV)/.installed
+	$(OBTRACE) build $(CASES_CDL) --out $(CELLS_DIR)
+
+widths: $(VENV)/.installed
+	$(PY) -m obtrace.widths $(CASES_CDL) --out tests/cases/widths.md
 
 # The library views are built into build/obtrace_sc/; the committed copies in lib/obtrace_sc/ are
 # what a release ships, and `make test` regenerates each view and compares it with them.

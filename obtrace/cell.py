@@ -89,11 +89,10 @@ def build(path) -> Cell:
     if sub.role != "logic":
         return _physical(sub)
     fingers = fold.fold(sub)
-    stacks = order.order(fingers)
-    placement = place.place(sub, stacks)
-    routing = route.route(placement, sub)
+    arrangement = order.arrange(fingers)
+    placement, routing = _place_and_route(sub, arrangement)
     pins = make_pins(sub, routing, placement.width, _directions(sub))
-    shapes = _frame(placement.width, bool(routing.pad_x))
+    shapes = _frame(placement.width, bool(routing.pads))
     shapes += placement.diff
     shapes += routing.shapes
     pin_shapes, labels = _pin_marks(pins)
@@ -101,6 +100,45 @@ def build(path) -> Cell:
     gate_area, diff_area = _antenna(sub, fingers, placement)
     return Cell(sub.name, "logic", placement.width, shapes, pins, labels + body_labels,
                 pin_shapes + body_shapes, gate_area, diff_area)
+
+
+def _place_and_route(sub, arrangement):
+    """Place at the arrangement's columns; where the router fails, insert one empty column and
+    retry, up to rules.route_widen_tries columns.  At each width the places tried are the li1
+    tracks holding most of the spots still shared (rules.route_widen_places of them, best first);
+    the best of them is kept for the next column.  The last failure names the net and the spot."""
+    cols = arrangement.cols
+    placement = place.place(sub, arrangement.stacks, cols)
+    try:
+        return placement, route.route(placement, sub)
+    except route.RouteError as err:
+        failure = err
+    for _ in range(rules.route_widen_tries):
+        places = _widen_places(failure.hot, placement.columns)
+        if not places:
+            break
+        tried = []
+        for at in places:
+            wider = place.widen(cols, at)
+            trial = place.place(sub, arrangement.stacks, wider)
+            try:
+                return trial, route.route(trial, sub)
+            except route.RouteError as err:
+                tried.append((wider, trial, err))
+        cols, placement, failure = tried[0]
+    raise failure
+
+
+def _widen_places(hot, columns):
+    """Columns before which an empty one may go, best first: the li1 tracks (k sits left of
+    column k) with most shared spots within a site, inside the cell where it has room."""
+    tracks = [round((x - T.li_track_offset) / T.site_width) for x in hot]
+    count = {}
+    for k in tracks:
+        for j in (k - 1, k, k + 1):
+            count[j] = count.get(j, 0) + (2 if j == k else 1)
+    inner = [k for k in count if 1 <= k <= columns - 1] or ([columns] if hot else [])
+    return sorted(inner, key=lambda k: (-count.get(k, 0), k))[:rules.route_widen_places]
 
 
 def _antenna(sub, fingers, placement):

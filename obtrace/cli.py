@@ -22,7 +22,7 @@ def _build(args):
 
 def _order(args):
     sub = cdl.parse(args.cdl)
-    print(json.dumps(order.as_json(order.order(fold.fold(sub)))))
+    print(json.dumps(order.as_json(order.arrange(fold.fold(sub)))))
 
 
 def _lef(args):
@@ -38,7 +38,7 @@ def main(argv=None):
     b.add_argument("cdl", nargs="+")
     b.add_argument("--out", required=True)
     b.set_defaults(func=_build)
-    o = sub.add_parser("order", help="print the Euler-path order of the P and N stacks as JSON")
+    o = sub.add_parser("order", help="print the order of the P and N rows and their columns as JSON")
     o.add_argument("cdl")
     o.set_defaults(func=_order)
     lib = sub.add_parser("lef", help="one library LEF of several cells")

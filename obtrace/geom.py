@@ -62,14 +62,21 @@ def spacing(a: Rect, b: Rect) -> float:
 def merge(rects):
     """Merge rectangles of one layer and net that line up edge to edge or overlap along one axis,
     and drop those inside another; the result draws the same area with fewer pieces."""
-    out = list(dict.fromkeys(rects))
+    groups = {}
+    for r in dict.fromkeys(rects):
+        groups.setdefault((r.layer, r.net), []).append(r)
+    out = []
+    for group in groups.values():
+        out += _merge_group(group)
+    return sorted(out, key=lambda r: (r.layer, r.net, r.x0, r.y0, r.x1, r.y1))
+
+
+def _merge_group(out):
     changed = True
     while changed:
         changed = False
         for i, a in enumerate(out):
             for b in out[i + 1:]:
-                if (a.layer, a.net) != (b.layer, b.net):
-                    continue
                 m = None
                 if a.contains(b):
                     m = a
@@ -85,4 +92,4 @@ def merge(rects):
                     break
             if changed:
                 break
-    return sorted(out, key=lambda r: (r.layer, r.net, r.x0, r.y0, r.x1, r.y1))
+    return out

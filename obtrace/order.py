@@ -1,16 +1,29 @@
-"""Order the fingers of each stack (P and N) along one diffusion strip: Euler paths.
+"""Order the fingers of each stack (P and N) along one diffusion strip, and the two rows together.
 
 Nets are vertices and fingers are edges of a multigraph; an Euler path walks every finger once, and
 two fingers next to each other share the diffusion net between them.  Where no single path exists the
 walk is cut into the fewest paths (one per pair of odd vertices beyond the first, and one per extra
-connected part); each cut is a diffusion break.
+connected part); each cut is a diffusion break, which costs one empty gate column.
+
+The rows are then ordered together (`arrange`).  Model: each row is any sequence of its fingers with
+the row's minimum number of breaks; the rows sit on one column grid with an integer offset.  Among
+all such arrangements the one kept has the fewest columns, then the most columns whose N and P gates
+carry the same net (one poly strip, one contact), then the most li1 tracks where the N and P
+diffusion nodes carry the same net (a straight li1 wire between the rows).  A column whose N and P
+gates carry different nets is a split column: legal only where its P finger and the P fingers
+sharing diffusion with it are at most rules.pfet_split_width wide (route.py contacts its P gate
+above the N gate's pad).
 """
 
 from dataclasses import dataclass
 
 import networkx as nx
 
+from . import rules
+
 BREAK_NODE = "__break__"
+RAIL_NETS = ("VPWR", "VGND")
+TOL = 1e-9
 
 
 @dataclass(frozen=True)
@@ -69,20 +82,258 @@ def _euler_cover(fingers):
     return paths
 
 
+def _breaks(items):
+    return sum(1 for a, b in zip(items, items[1:]) if a.right != b.left)
+
+
 def order_stack(fingers, kind) -> Stack:
     mine = [f for f in fingers if f.kind == kind]
     if not mine:
         return Stack(kind, [], 0)
     paths = _euler_cover(mine)
     items = [p for path in paths for p in path]
-    breaks = sum(1 for a, b in zip(items, items[1:]) if a.right != b.left)
-    return Stack(kind, items, breaks)
+    return Stack(kind, items, _breaks(items))
+
+
+# ---------------------------------------------------------------------------------------------
+# Every sequence of a row with its minimum breaks (up to a count)
+
+def _paths_needed(fingers):
+    """Fewest paths covering the fingers: per connected part, max(1, odd vertices / 2)."""
+    parent = {}
+
+    def find(v):
+        while parent.setdefault(v, v) != v:
+            parent[v] = parent[parent[v]]
+            v = parent[v]
+        return v
+
+    degree = {}
+    for f in fingers:
+        parent[find(f.drain)] = find(f.source)
+        for v in (f.drain, f.source):
+            degree[v] = degree.get(v, 0) + 1
+    odd = {}
+    for v, d in degree.items():
+        odd[find(v)] = odd.get(find(v), 0) + d % 2
+    return sum(max(1, n // 2) for n in odd.values())
+
+
+def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.order_search_steps):
+    """Distinct sequences (tuples of Placed) of the row with its minimum breaks, first `limit` found
+    in a fixed order.  Fingers of one device are interchangeable, so sequences that differ only by
+    which finger of a device stands where count once."""
+    mine = sorted((f for f in fingers if f.kind == kind), key=lambda f: f.name)
+    if not mine:
+        return [()]
+    best = order_stack(mine, kind).breaks
+    found, seen = [], set()
+    budget = [steps]
+
+    def signature(seq):
+        return tuple((p.finger.device, p.finger.gate, p.left, p.right) for p in seq)
+
+    def walk(seq, rest, breaks):
+        if len(found) >= limit or budget[0] <= 0:
+            return
+        budget[0] -= 1
+        if not rest:
+            sig = signature(seq)
+            if sig not in seen:
+                seen.add(sig)
+                found.append(tuple(seq))
+            return
+        end = seq[-1].right if seq else None
+        options, tried = [], set()
+        for i, f in enumerate(rest):
+            for left, right in ((f.drain, f.source), (f.source, f.drain)):
+                key = (f.device, f.gate, left, right)
+                if key in tried:
+                    continue
+                tried.add(key)
+                options.append((0 if end is None or left == end else 1, i, left, right))
+        for cost, i, left, right in sorted(options):
+            remaining = rest[:i] + rest[i + 1:]
+            lower = _paths_needed(remaining) - 1 if remaining else 0
+            if breaks + cost + lower > best:
+                continue
+            walk(seq + [Placed(rest[i], left, right)], remaining, breaks + cost)
+
+    walk([], mine, 0)
+    if not found:  # the search ran out of steps: the Euler cover is always a minimum
+        found.append(tuple(order_stack(mine, kind).items))
+    return found
+
+
+def row_columns(items, start=0):
+    """Column of each item: runs in sequence, one empty column between runs."""
+    cols, col = [], start
+    for i, item in enumerate(items):
+        if i and items[i - 1].right != item.left:
+            col += 1  # diffusion break
+        cols.append(col)
+        col += 1
+    return cols
+
+
+# ---------------------------------------------------------------------------------------------
+# The two rows together
+
+@dataclass
+class Arrangement:
+    stacks: dict  # 'N' / 'P' -> Stack (the chosen sequences)
+    cols: dict  # 'N' / 'P' -> column of each item
+    columns: int
+    aligned: int
+    split: int
+
+
+class _Row:
+    """A sequence and what the arrangement needs of it, indexed by column."""
+
+    def __init__(self, items):
+        self.items = items
+        self.cols = row_columns(items)
+        self.length = (self.cols[-1] + 1) if items else 0
+        self.gate = {c: it.finger.gate for c, it in zip(self.cols, items)}
+        # nets on the li1 track left of each column (track c sits left of column c)
+        self.track = {}
+        for c, it in zip(self.cols, items):
+            self.track.setdefault(c, it.left)
+            self.track[c + 1] = it.right
+        # where each net reaches, in half columns: node k at 2k, the gate of column c at 2c + 1
+        self.span = {}
+        for c, it in zip(self.cols, items):
+            for net, pos in ((it.left, 2 * c), (it.finger.gate, 2 * c + 1), (it.right, 2 * c + 2)):
+                if net in RAIL_NETS:
+                    continue
+                lo, hi = self.span.get(net, (pos, pos))
+                self.span[net] = (min(lo, pos), max(hi, pos))
+        narrow = {c: it.finger.w <= rules.pfet_split_width + TOL for c, it in zip(self.cols, items)}
+        self.split_ok = {}
+        for i, c in enumerate(self.cols):
+            ok = narrow[c]
+            if i and self.cols[i - 1] == c - 1:
+                ok = ok and narrow[c - 1]
+            if i + 1 < len(items) and self.cols[i + 1] == c + 1:
+                ok = ok and narrow[c + 1]
+            self.split_ok[c] = ok
+
+
+def _aligned(n, p, shift):
+    """Columns with the same gate net in both rows, or None if a split column is illegal, with the
+    P row moved right by `shift` columns."""
+    aligned = 0
+    for c, g in p.gate.items():
+        other = n.gate.get(c + shift)
+        if other is None:
+            continue
+        if other == g:
+            aligned += 1
+        elif not p.split_ok[c]:
+            return None
+    return aligned
+
+
+def _density(n, p, shift):
+    """(most nets crossing one li1 track, their sum over the tracks): each net spans from its
+    leftmost to its rightmost gate or diffusion node; the rails do not count."""
+    spans = dict(n.span)
+    for net, (lo, hi) in p.span.items():
+        lo, hi = lo + 2 * shift, hi + 2 * shift
+        if net in spans:
+            a, b = spans[net]
+            spans[net] = (min(a, lo), max(b, hi))
+        else:
+            spans[net] = (lo, hi)
+    if not spans:
+        return 0, 0
+    first = min(lo for lo, _ in spans.values())
+    last = max(hi for _, hi in spans.values())
+    count = [0] * (last - first + 1)
+    for lo, hi in spans.values():
+        for k in range(lo - first + 1, hi - first + 1):
+            count[k - 1] += 1
+    return max(count), sum(count)
+
+
+def _shared(n, p, shift):
+    return sum(1 for c, net in p.track.items() if n.track.get(c + shift) == net)
+
+
+def _group(rows, key):
+    groups = {}
+    for r in rows:
+        groups.setdefault(key(r), []).append(r)
+    return list(groups.values())
+
+
+def arrangements(fingers, count=1):
+    """The `count` best arrangements, best first (see the module docstring for the order)."""
+    n_rows = [_Row(s) for s in row_sequences(fingers, "N")]
+    p_rows = [_Row(s) for s in row_sequences(fingers, "P")]
+    n_len, p_len = n_rows[0].length, p_rows[0].length  # every sequence of a row has its length
+    if not n_len or not p_len:
+        shift_sets = [[0]]
+    else:
+        # fewest columns first: the shorter row inside the longer; then one more column at a time
+        lo, hi = min(0, n_len - p_len), max(0, n_len - p_len)
+        shift_sets = [[s for s in range(lo - k, hi + k + 1) if s in (lo - k, hi + k) or k == 0]
+                      for k in range(0, max(n_len, p_len) + 1)]
+    # sequences with the same gate pattern score the same: pair the patterns, then the sequences
+    n_groups = _group(n_rows, lambda r: tuple(sorted(r.gate.items())))
+    p_groups = _group(p_rows, lambda r: (tuple(sorted(r.gate.items())), tuple(sorted(r.split_ok.items()))))
+    for shifts in shift_sets:
+        best, tied = None, []
+        for ng in n_groups:
+            for pg in p_groups:
+                for shift in shifts:
+                    a = _aligned(ng[0], pg[0], shift)
+                    if a is None:
+                        continue
+                    if best is None or a > best:
+                        best, tied = a, []
+                    if a == best:
+                        tied.append((ng, pg, shift))
+        if best is not None:
+            break
+    # among those: the lowest net density across the cell (the horizontal tracks the router needs),
+    # then the most straight N-to-P tracks; a fixed count of pairs is looked at
+    scored, looked = [], 0
+    for ng, pg, shift in tied:
+        for n in ng:
+            for p in pg:
+                if looked >= rules.order_pair_limit:
+                    break
+                scored.append(((_density(n, p, shift), -_shared(n, p, shift), abs(shift), looked),
+                               n, p, shift))
+                looked += 1
+    scored.sort(key=lambda t: t[0])
+    return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
+
+
+def _arrangement(n, p, shift, both, aligned):
+    lo = min(0, shift) if both else 0
+    n_cols = [c - lo for c in n.cols]
+    p_cols = [c + shift - lo for c in p.cols]
+    stacks = {"N": Stack("N", list(n.items), _breaks(n.items)),
+              "P": Stack("P", list(p.items), _breaks(p.items))}
+    columns = max(n_cols + p_cols) + 1
+    overlap = len(set(n_cols) & set(p_cols))
+    return Arrangement(stacks, {"N": n_cols, "P": p_cols}, columns, aligned, overlap - aligned)
+
+
+def arrange(fingers) -> Arrangement:
+    return arrangements(fingers)[0]
 
 
 def order(fingers):
-    return {"P": order_stack(fingers, "P"), "N": order_stack(fingers, "N")}
+    return arrange(fingers).stacks
 
 
-def as_json(stacks):
-    return {kind: {"order": [p.finger.name for p in stacks[kind].items],
-                   "breaks": stacks[kind].breaks} for kind in ("P", "N")}
+def as_json(arr):
+    out = {kind: {"order": [p.finger.name for p in arr.stacks[kind].items],
+                  "breaks": arr.stacks[kind].breaks} for kind in ("P", "N")}
+    out["columns"] = arr.columns
+    out["aligned"] = arr.aligned
+    return out

@@ -4,7 +4,7 @@ track (x = site/2 + k*site) and a met1 track (y = pitch/2 + k*pitch), where the 
 from dataclasses import dataclass
 
 from . import rules
-from .geom import Rect, spacing
+from .geom import Rect
 from .route import RouteError
 from .rules import T
 
@@ -46,7 +46,7 @@ def rail_shapes(width):
 
 
 def make_pins(sub, routing, width, directions):
-    """Return the pin list; widens a pin's li1 onto the nearest track where needed."""
+    """Return the pin list; every signal pin has the via spot the router kept free for it."""
     pins = []
     for name in sub.pins:
         if name in ("VPWR", "VGND"):
@@ -60,30 +60,8 @@ def make_pins(sub, routing, width, directions):
         li = routing.on("li1", name)
         if not li:
             raise RouteError(sub.name, f"pin {name} has no li1 shape")
-        access = _access(sub.name, name, li, routing, width)
-        pins.append(Pin(name, directions[name], "SIGNAL", routing.on("li1", name), access))
+        access = routing.access.get(name)
+        if access is None or not _covered(_spot(*access), li):
+            raise RouteError(sub.name, f"pin {name} has no li1/met1 track crossing")
+        pins.append(Pin(name, directions[name], "SIGNAL", li, access))
     return pins
-
-
-def _access(cell, name, li, routing, width):
-    others = [s for s in routing.shapes if s.layer == "li1" and s.net != name]
-    for y in met1_tracks():
-        for x in li_tracks(width):
-            if _covered(_spot(x, y), li):
-                return (x, y)
-    # widen a piece of the pin onto the nearest li1 track beside it
-    for piece in sorted(li, key=lambda r: (r.x0, r.y0)):
-        for x in sorted(li_tracks(width), key=lambda t: abs(t - (piece.x0 + piece.x1) / 2)):
-            for y in met1_tracks():
-                if not (piece.y0 <= y - rules.mcon_size / 2 and piece.y1 >= y + rules.mcon_size / 2):
-                    continue
-                h = rules.li_width / 2
-                add = Rect("li1", min(piece.x0, x - h), piece.y0, max(piece.x1, x + h), piece.y1,
-                           name)
-                if add.x0 < T.li_edge_margin - 1e-9 or add.x1 > width - T.li_edge_margin + 1e-9:
-                    continue
-                if all(spacing(add, o) >= rules.li_space - 1e-9 for o in others):
-                    routing.shapes.remove(piece)
-                    routing.shapes.append(add)
-                    return (x, y)
-    raise RouteError(cell, f"pin {name} cannot reach a li1/met1 track crossing")

@@ -2,7 +2,8 @@
 
 Gate column k sits at x = (k + 1) * gate_pitch, between two li1 tracks; a contact shared by two gates of
 one diffusion run sits on the track between them.  A diffusion break costs one empty column, which keeps
-difftap.3 between the two runs.  The N row is bottom-aligned on the template's ndiff edge and the P row
+difftap.3 between the two runs.  The columns come from order.arrange; a cell widened by the router
+has an empty column inside a run, whose shared node then spans two tracks.  The N row is bottom-aligned on the template's ndiff edge and the P row
 top-aligned on its pdiff edge, so that the rails see the same diffusion edge in every cell.
 """
 
@@ -53,37 +54,6 @@ def _row_y(kind, w):
     return rules.snap(T.pdiff_top - w), T.pdiff_top
 
 
-def _row_columns(stack, start=0):
-    """Column index of each item: runs in sequence, one empty column between runs."""
-    cols, col = [], start
-    for i, item in enumerate(stack.items):
-        if i and stack.items[i - 1].right != item.left:
-            col += 1  # diffusion break
-        cols.append(col)
-        col += 1
-    return cols
-
-
-def _align(stacks):
-    """Shift the shorter row so that most gate columns carry the same net in P and N."""
-    n_cols = _row_columns(stacks["N"])
-    p_cols = _row_columns(stacks["P"])
-    n_at = {c: it.finger.gate for c, it in zip(n_cols, stacks["N"].items)}
-    p_at = {c: it.finger.gate for c, it in zip(p_cols, stacks["P"].items)}
-    span = max(n_cols + p_cols, default=-1) + 1
-    best = None
-    for shift in range(-span, span + 1):
-        shared = sum(1 for c, g in p_at.items() if n_at.get(c + shift) == g)
-        clash = sum(1 for c, g in p_at.items() if c + shift in n_at and n_at[c + shift] != g)
-        lo = min(list(n_at) + [c + shift for c in p_at])
-        hi = max(list(n_at) + [c + shift for c in p_at])
-        key = (clash, -shared, hi - lo, abs(shift))
-        if best is None or key < best[0]:
-            best = (key, shift, lo)
-    _, shift, lo = best
-    return [c - lo for c in n_cols], [c + shift - lo for c in p_cols]
-
-
 def _contact_offset():
     # end contact centre from its gate centre: half gate, licon.11, half licon
     return rules.snap(rules.poly_width / 2 + rules.licon_gate_space + rules.licon_size / 2)
@@ -115,9 +85,15 @@ def _licons(x, y0, y1):
     return out
 
 
-def place(sub, stacks) -> Placement:
-    n_cols, p_cols = _align(stacks)
-    columns = max(n_cols + p_cols, default=-1) + 1
+def widen(cols, at):
+    """The arrangement's columns with one empty column inserted before column `at` in both rows.
+    A run of shared diffusion that crosses it keeps its diffusion: its node spans two tracks."""
+    return {kind: [c + 1 if c >= at else c for c in cs] for kind, cs in cols.items()}
+
+
+def place(sub, stacks, cols) -> Placement:
+    """Gates, diffusion and diffusion contacts of the two rows, at the arrangement's columns."""
+    columns = max(cols["N"] + cols["P"], default=-1) + 1
     width = rules.snap(T.gate_pitch * (columns + 1))
     # nets that must leave the diffusion: pins, rails, gates, or more than one diffusion node
     gate_nets = {f.finger.gate for k in "NP" for f in stacks[k].items}
@@ -131,36 +107,47 @@ def place(sub, stacks) -> Placement:
         return net in sub.pins or net in gate_nets or node_count.get(net, 0) > 1
 
     gates, nodes, diff = [], [], []
-    for kind, cols in (("N", n_cols), ("P", p_cols)):
-        items = stacks[kind].items
-        for idx, (item, col) in enumerate(zip(items, cols)):
-            x = rules.snap(T.gate_pitch * (col + 1))
+    pitch = T.gate_pitch
+    for kind in "NP":
+        items, kcols = stacks[kind].items, cols[kind]
+        for idx, (item, col) in enumerate(zip(items, kcols)):
+            x = rules.snap(pitch * (col + 1))
             y0, y1 = _row_y(kind, item.finger.w)
             gates.append(Gate(kind, item.finger.gate, col, x, y0, y1, item.finger))
-            prev = items[idx - 1] if idx and cols[idx - 1] == col - 1 else None
-            nxt = items[idx + 1] if idx + 1 < len(items) and cols[idx + 1] == col + 1 else None
-            left_contact = prev is None or needs_contact(item.left)
-            right_contact = nxt is None or needs_contact(item.right)
+            prev = items[idx - 1] if idx and items[idx - 1].right == item.left else None
+            nxt = items[idx + 1] if idx + 1 < len(items) and items[idx + 1].left == item.right else None
+            gap_l = col - kcols[idx - 1] if prev else 0
+            gap_r = kcols[idx + 1] - col if nxt else 0
             if prev is None:
                 reach_l = _diff_reach(False, True)
+            elif gap_l > 1:  # a widened node: the diffusion runs on to the empty column
+                reach_l = pitch
             else:
                 reach_l = _diff_reach(item.finger.w > prev.finger.w, False)
             if nxt is None:
                 reach_r = _diff_reach(False, True)
+            elif gap_r > 1:
+                reach_r = pitch
             else:
                 reach_r = _diff_reach(item.finger.w > nxt.finger.w, False)
             diff.append(Rect("diff", x - reach_l, y0, x + reach_r, y1, ""))
-            # the node on the left of this gate (the right one is added by the next gate or the end)
+            # the node(s) on the left of this gate (the right end node is added by the last gate)
             if prev is None:
                 nodes.append(Node(kind, item.left, rules.snap(x - _contact_offset()), y0, y1,
-                                  left_contact))
+                                  True))
+            elif gap_l > 1:  # two tracks, one beside each gate, both contacted if either is
+                px = rules.snap(pitch * (kcols[idx - 1] + 1))
+                py0, py1 = _row_y(kind, prev.finger.w)
+                contact = needs_contact(item.left)
+                nodes.append(Node(kind, item.left, rules.snap(px + pitch / 2), py0, py1, contact))
+                nodes.append(Node(kind, item.left, rules.snap(x - pitch / 2), y0, y1, contact))
             else:
                 py0, py1 = _row_y(kind, prev.finger.w)
-                nodes.append(Node(kind, item.left, rules.snap(x - T.gate_pitch / 2),
-                                  max(y0, py0), min(y1, py1), left_contact))
+                nodes.append(Node(kind, item.left, rules.snap(x - pitch / 2),
+                                  max(y0, py0), min(y1, py1), needs_contact(item.left)))
             if nxt is None:
                 nodes.append(Node(kind, item.right, rules.snap(x + _contact_offset()), y0, y1,
-                                  right_contact))
+                                  True))
     for node in nodes:
         if node.contacted:
             node.licons = _licons(node.x, node.y0, node.y1)

@@ -156,6 +156,7 @@ class Template:
     diff_edge_margin: float  # diff to the left/right cell edge
     poly_edge_margin: float
     li_edge_margin: float
+    npc_edge_margin: float
     gate_pitch: float
 
 
@@ -221,6 +222,7 @@ def _template() -> Template:
         diff_edge_margin=snap_up(diff_space / 2),
         poly_edge_margin=snap_up(poly_space / 2),
         li_edge_margin=snap_up(li_space / 2),
+        npc_edge_margin=snap_up(npc_space / 2),
         gate_pitch=site_width,
     )
 
@@ -230,3 +232,42 @@ T = _template()
 # Largest device widths that fit the template: the folding heights.
 nfet_fold_width = round(T.ndiff_top_max - T.ndiff_bottom, 4)
 pfet_fold_width = round(T.pdiff_top - T.pdiff_bottom_min, 4)
+
+# ---------------------------------------------------------------------------------------------
+# Gate contacts.  A pad is a licon on poly with its li1, centred on a met1 track (a routing level)
+# either on its gate column or on the li1 track beside it.  Poly pads are licon.8 wide across and
+# licon.8a long, li1 pads li.5 long and tall enough for li.6.
+pad_poly_half_w = snap_up(licon_size / 2 + poly_enclose_licon)  # licon.8
+pad_poly_half_h = snap_up(licon_size / 2 + poly_enclose_licon_one_dir)  # licon.8a
+pad_li_half_h = snap_up(max(licon_size / 2 + li_enclose_licon_one_dir,
+                            li_area_min / li_width / 2))  # li.5, li.6
+routing_levels = tuple(snap(T.met1_track_offset + k * T.met1_pitch)
+                       for k in range(1, T.met1_tracks - 1))  # inside the rails
+# A split column (N and P gates on different nets) contacts its N gate on the common contact row
+# and its P gate on the lowest level whose poly pad keeps poly.2 from the N pad; the P finger must
+# then end licon.9 + psdm.5a above that pad, which bounds its width (and its neighbours' in the row).
+split_pad_y = min(y for y in routing_levels
+                  if y - pad_poly_half_h >= T.gate_contact_y + pad_poly_half_h + poly_space - 1e-9)
+pfet_split_width = snap(T.pdiff_top - (split_pad_y + licon_size / 2 + poly_licon_pdiff_space))
+
+# ---------------------------------------------------------------------------------------------
+# The in-cell router (obtrace/route.py): PathFinder-style negotiated congestion on a grid of li1
+# (li1 tracks x met1 levels), met1 on the same grid and mcon between them.  Costs are per um of
+# wire and per via; met1 costs more than li1 so that it is used only where li1 is blocked.
+route_li_cost = 1.0
+route_met1_cost = 4.0
+route_mcon_cost = 1.5
+route_step_cost = 0.05  # every node and edge: what present sharing and history multiply
+route_pad_jog_cost = 0.3  # a gate pad on the li1 track beside its gate rather than on the gate
+route_pad_level_cost = 1.0  # per um of pad height away from the common contact row
+route_iterations = 40  # rip-up and reroute rounds before a cell is widened
+route_present_first = 0.5  # cost of sharing a resource with one other net, first round
+route_present_growth = 1.3  # ... multiplied every round
+route_history_step = 0.5  # cost added to a resource for every round it stays shared
+route_widen_tries = 8  # columns added one at a time before the router gives up
+route_widen_places = 2  # places tried for each added column
+
+# Ordering: row sequences kept per row, and search steps per row (counts, never time)
+order_sequence_limit = 400
+order_search_steps = 200000
+order_pair_limit = 4000

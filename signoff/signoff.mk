@@ -1,6 +1,7 @@
 # Cell sign-off targets; included from the top Makefile (paths are relative to the repository root).
 #   make drc  CELL=ob_inv_1   DRC of the cell tapped (TAP|CELL|TAP) and of the abutment array of all cells
-#   make lvs  CELL=ob_inv_1   Magic extraction of the cell alone vs cells/<CELL>.cdl, netgen
+#   make lvs  CELL=ob_inv_1   Magic extraction of the cell alone vs cells/<CELL>.cdl (or
+#                             tests/cases/<CELL>.cdl for a test case built by make cases), netgen
 #   make pex  CELL=ob_inv_1   C and RC netlists for ngspice
 #   make xor  CELL=ob_inv_1   XOR against every hd and hs kit cell (fails below 0.05); needs
 #                             $PYTHON_EXE (a Python with klayout.db), which the script re-runs under
@@ -31,8 +32,11 @@ drc: signoff-cell-given
 	    --run $(SIGNOFF_OUT)/drc/$(SIGNOFF_ARRAY) || rc=1; \
 	exit $$rc
 
+# the hand CDL: a library cell's, or a test case's (make cases builds those into build/cells)
+CELL_CDL = $(firstword $(wildcard cells/$(CELL).cdl tests/cases/$(CELL).cdl))
+
 lvs: signoff-cell-given
-	$(SIGNOFF_PY) signoff/lvs.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --cdl cells/$(CELL).cdl \
+	$(SIGNOFF_PY) signoff/lvs.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --cdl $(CELL_CDL) \
 	    --run $(SIGNOFF_OUT)/lvs/$(CELL)
 
 pex: signoff-cell-given

@@ -10,8 +10,9 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 SPINE = ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
-ORDER = ["test_rules_only", "test_synth", "test_bad_input", "test_spine_signoff", "test_faults",
-         "test_signoff_", "test_block", "test_char_", "test_kit"]
+ORDER = ["test_rules_only", "test_synth", "test_order_columns", "test_bad_input", "test_spine_signoff",
+         "test_faults", "test_signoff_", "test_block", "test_char_", "test_kit", "test_cases_",
+         "test_drc_limits", "test_lvs_limits"]
 
 
 def pytest_collection_modifyitems(items):
@@ -33,6 +34,28 @@ def fresh_run(path: Path) -> Path:
         shutil.rmtree(path)
     path.mkdir(parents=True)
     return path
+
+
+def damaged_build(tmp, rule, value, cdls, out):
+    """Build `cdls` into `out` with a copy of the package whose rule table sets `rule` to `value`
+    (a planted fault: the generator draws what the damaged table says).  Returns out."""
+    import os
+    import re
+
+    pkg = tmp / f"pkg_{rule}"
+    shutil.copytree(REPO / "obtrace", pkg / "obtrace")
+    table = pkg / "obtrace" / "rules.py"
+    text = table.read_text()
+    cut = re.sub(rf"^{rule} = [0-9.]+ ", f"{rule} = {value} ", text, flags=re.M)
+    assert cut != text, f"the planted fault {rule} = {value} did not apply"
+    table.write_text(cut)
+    code = ("import sys, obtrace.cli, obtrace.rules as r; "
+            "assert r.__file__.startswith(sys.argv[1]), r.__file__; "
+            f"assert r.{rule} == {value}, r.{rule}; "
+            "sys.exit(obtrace.cli.main(sys.argv[2:]))")
+    subprocess.run([sys.executable, "-c", code, str(pkg), "build", *map(str, cdls), "--out", str(out)],
+                   check=True, capture_output=True, cwd=tmp, env=dict(os.environ, PYTHONPATH=str(pkg)))
+    return out
 
 
 def signoff(script, *args, env=None):

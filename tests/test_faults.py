@@ -3,16 +3,12 @@
 A tap or fill cell has no device, so netgen checks nothing in it: its damaged copies (a tap contact
 removed, a rail cut or one grid short) must fail the probe checks of cell LVS (signoff/probes.py)."""
 
-import os
 import re
-import shutil
-import subprocess
-import sys
 
 import gdstk
 import pytest
 
-from conftest import REPO, SPINE, signoff
+from conftest import REPO, SPINE, damaged_build, signoff
 from obtrace import rules
 
 
@@ -20,20 +16,8 @@ def test_rule_table_spacing_cut_is_caught_by_both_drc_tools(spine_cells, tmp_pat
     # a damaged copy of the package whose diffusion spacing is one grid under difftap.3 (0.27 um): the
     # N diffusion of ob_inv_1 moves one grid closer to the rail, and the p-tap of a tap cell in the
     # mirrored row that shares the rail is then 0.265 um from it
-    pkg = tmp_path / "pkg"
-    shutil.copytree(REPO / "obtrace", pkg / "obtrace")
-    table = pkg / "obtrace" / "rules.py"
-    text = table.read_text()
-    cut = re.sub(r"^diff_space = 0\.27 ", "diff_space = 0.265 ", text, flags=re.M)
-    assert cut != text, "the planted fault did not apply"
-    table.write_text(cut)
-    cells = tmp_path / "cells"
-    code = ("import sys, obtrace.cli, obtrace.rules as r; "
-            "assert r.__file__.startswith(sys.argv[1]), r.__file__; assert r.diff_space == 0.265; "
-            "sys.exit(obtrace.cli.main(sys.argv[2:]))")
-    subprocess.run([sys.executable, "-c", code, str(pkg), "build",
-                    *[str(REPO / "cells" / f"{c}.cdl") for c in SPINE], "--out", str(cells)],
-                   check=True, capture_output=True, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(pkg)))
+    cells = damaged_build(tmp_path, "diff_space", 0.265,
+                          [REPO / "cells" / f"{c}.cdl" for c in SPINE], tmp_path / "cells")
     changed = [c for c in SPINE if (cells / f"{c}.gds").read_bytes() != (spine_cells / f"{c}.gds").read_bytes()]
     assert "ob_inv_1" in changed, "the damaged rule table drew the same layout"
     r = signoff("arrays.py", cells, "--tap", "ob_tapvpwrvgnd_1", "--out", tmp_path / "arr",

@@ -1,9 +1,12 @@
 """The synthesiser stages on the spine cells and on small cases."""
 
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 from conftest import SPINE
 from obtrace import cdl, fold, order, rules
@@ -21,7 +24,8 @@ def run_order(path):
 
 def test_order_inverter():
     assert run_order(ROOT / "cells/ob_inv_1.cdl") == {
-        "P": {"order": ["MMP0"], "breaks": 0}, "N": {"order": ["MMN0"], "breaks": 0}}
+        "P": {"order": ["MMP0"], "breaks": 0}, "N": {"order": ["MMN0"], "breaks": 0},
+        "columns": 1, "aligned": 1}
 
 
 def test_order_nand2_shares_diffusion():
@@ -105,3 +109,54 @@ def test_committed_library_lef_is_regenerated(tmp_path):
     subprocess.run(OBTRACE + ["lef", *cdls, "--out", str(out)], check=True, capture_output=True)
     committed = ROOT / "lib/obtrace_sc/obtrace_sc.lef"
     assert out.read_text() == committed.read_text(), "run `make lef` and commit lib/obtrace_sc/"
+
+
+def test_split_columns_are_two_poly_pieces_with_their_own_contacts():
+    """ob_mux2_case needs columns whose nfet and pfet gates differ (S / S_B): each is drawn as two
+    poly pieces of their own nets, each with a licon, poly.2 apart, the P pad above the N pad."""
+    from obtrace import cell as cell_mod
+
+    sub = cdl.parse(CASES / "ob_mux2_case.cdl")
+    arr = order.arrange(fold.fold(sub))
+    assert arr.split > 0
+    placement, routing = cell_mod._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
+    gates = {}
+    for g in placement.gates:
+        gates.setdefault(g.x, {})[g.kind] = g.net
+    split = [x for x, g in gates.items() if len(g) == 2 and g["N"] != g["P"]]
+    assert split
+    poly = routing.on("poly")
+    licon = routing.on("licon")
+    for x in split:
+        n_net, p_net = gates[x]["N"], gates[x]["P"]
+        here = [r for r in poly if r.x0 <= x <= r.x1]
+        assert {r.net for r in here} >= {n_net, p_net}, (x, here)
+        lo = max(r.y1 for r in here if r.net == n_net)
+        hi = min(r.y0 for r in here if r.net == p_net)
+        assert hi - lo >= rules.poly_space - 1e-9, (x, lo, hi)
+        for net in (n_net, p_net):
+            assert any(c.net == net and any(p.net == net and p.contains(c) for p in poly) for c in licon), net
+
+
+def test_folded_fingers_share_their_contacts():
+    """The AND2 x4 output devices are folded into four fingers each; every neighbour in a row shares
+    its diffusion node (no break), so n fingers of a device have n + 1 diffusion nodes, not 2n."""
+    fingers = fold.fold(cdl.parse(CASES / "ob_and2_4_case.cdl"))
+    assert sum(1 for f in fingers if f.device == "MMN2") == 4
+    arr = order.arrange(fingers)
+    for kind in "NP":
+        items = arr.stacks[kind].items
+        assert arr.stacks[kind].breaks == 0
+        assert all(a.right == b.left for a, b in zip(items, items[1:]))
+
+
+def test_router_failure_names_the_net_and_the_spot(monkeypatch):
+    from obtrace.route import RouteError
+
+    # no widening and one round: the flip-flop cannot route, and the message says where
+    monkeypatch.setattr(rules, "route_widen_tries", 0)
+    monkeypatch.setattr(rules, "route_iterations", 1)
+    with pytest.raises(RouteError) as err:
+        build(CASES / "ob_dff_case.cdl")
+    text = str(err.value)
+    assert re.search(r"ob_dff_case: cannot route: net \S+ .* at x=\d+\.\d{3} y=\d+\.\d{3}$", text), text

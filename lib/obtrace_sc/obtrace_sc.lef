@@ -59,7 +59,9 @@ MACRO ob_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.610 0.580 0.805 2.800 ;
+        RECT 0.610 0.580 0.805 1.010 ;
+        RECT 0.610 1.580 0.805 2.800 ;
+        RECT 0.635 0.840 0.805 1.750 ;
     END
   END Y
   OBS

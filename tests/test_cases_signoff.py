@@ -1,0 +1,172 @@
+"""The synthesiser on netlists it has never seen: every test case of tests/cases is built and signed off
+like a library cell (Magic and both KLayout decks at zero between taps and in a mirrored array that
+mixes the cases with the inverter, tap and fill; strict LVS against its CDL), built twice
+byte-identical, its pins reachable by the block router, and its width reported in widths.md."""
+
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import REPO, SPINE, signoff
+from obtrace import rules
+from obtrace.cell import build
+from obtrace.geom import Rect
+from obtrace.route import _gap
+from obtrace.rules import T
+
+CASES_DIR = REPO / "tests" / "cases"
+CASES = sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl"))
+# issue 6, item 6: the functions the synthesiser must draw at least
+REQUIRED = {"ob_nand2_case", "ob_nor2_case", "ob_nand3_case", "ob_aoi21_case", "ob_oai22_case",
+            "ob_mux2_case", "ob_c2mos_latch_case", "ob_dff_case", "ob_and2_4_case"}
+OBTRACE = [sys.executable, "-m", "obtrace.cli"]
+
+
+def _build(out):
+    cdls = [str(REPO / "cells" / f"{c}.cdl") for c in SPINE] + [str(CASES_DIR / f"{c}.cdl") for c in CASES]
+    r = subprocess.run(OBTRACE + ["build", *cdls, "--out", str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def case_cells(tmp_path_factory):
+    return _build(tmp_path_factory.mktemp("case_cells"))
+
+
+def test_the_required_cases_are_there():
+    assert REQUIRED <= set(CASES), REQUIRED - set(CASES)
+    assert max(len(_devices(c)) for c in CASES) <= 24
+
+
+def _devices(case):
+    from obtrace import cdl
+    return cdl.parse(CASES_DIR / f"{case}.cdl").devices
+
+
+def test_two_builds_are_byte_identical(case_cells, tmp_path):
+    again = _build(tmp_path / "again")
+    for case in CASES:
+        for ext in ("gds", "lef"):
+            a, b = case_cells / f"{case}.{ext}", again / f"{case}.{ext}"
+            assert a.read_bytes() == b.read_bytes(), f"{case}.{ext} differs between two builds"
+
+
+@pytest.fixture(scope="module")
+def arrays(case_cells, tmp_path_factory):
+    out = tmp_path_factory.mktemp("case_arrays")
+    r = signoff("arrays.py", case_cells, "--tap", "ob_tapvpwrvgnd_1", "--out", out,
+                "--cells", *SPINE, *CASES, "--array", "ob_case_array")
+    assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
+    return out
+
+
+def drc_totals(md):
+    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
+
+
+@pytest.mark.parametrize("top", [f"{c}_tapped" for c in CASES] + ["ob_case_array"])
+def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
+    r = signoff("drc.py", arrays / f"{top}.gds", top, "--run", tmp_path / "drc")
+    totals = drc_totals(tmp_path / "drc" / "drc.md")
+    assert totals == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
+    assert r.returncode == 0
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_lvs_matches_the_case_cdl(case_cells, tmp_path, case):
+    r = signoff("lvs.py", case, "--gds", case_cells / f"{case}.gds", "--cdl", CASES_DIR / f"{case}.cdl",
+                "--run", tmp_path / "lvs")
+    md = (tmp_path / "lvs" / "lvs.md").read_text()
+    assert r.returncode == 0 and "Verdict: **PASS**" in md, r.stdout + r.stderr
+
+
+# ---------------------------------------------------------------------------------------------
+# Pin access: the block router lands an mcon and a minimal met1 on every signal pin at the spot the
+# cell names, on a li1 track x met1 track crossing, clear of every met1 of the cell (rails included)
+
+def landing(x, y):
+    """mcon plus met1 enclosing it by m1.5 all round (0.29 um square, over m1.6's area)."""
+    h = rules.mcon_size / 2 + rules.met1_enclose_mcon_one_dir
+    return Rect("met1", x - h, y - h, x + h, y + h)
+
+
+def access_faults(cell):
+    """Reasons a signal pin of `cell` has no usable access spot (empty: all good)."""
+    why = []
+    met1 = [r for r in cell.shapes if r.layer == "met1"]
+    for pin in cell.pins:
+        if pin.use != "SIGNAL":
+            continue
+        if not pin.access:
+            why.append(f"{pin.name}: no access spot")
+            continue
+        x, y = pin.access
+        kx = (x - T.li_track_offset) / T.site_width
+        ky = (y - T.met1_track_offset) / T.met1_pitch
+        if abs(kx - round(kx)) > 1e-6 or abs(ky - round(ky)) > 1e-6:
+            why.append(f"{pin.name}: ({x}, {y}) is not a li1 x met1 track crossing")
+        h = rules.mcon_size / 2
+        mcon = Rect("li1", x - h, y - h, x + h, y + h)
+        if not any(s.contains(mcon) for s in pin.shapes):
+            why.append(f"{pin.name}: the mcon at ({x}, {y}) is not on the pin's li1")
+        land = landing(x, y)
+        if land.width * land.height < rules.met1_area_min - 1e-9:
+            why.append(f"{pin.name}: landing under m1.6")
+        close = [m for m in met1 if _gap(land, m) < rules.met1_space - 1e-9]
+        if close:
+            why.append(f"{pin.name}: landing at ({x}, {y}) within m1.2 of met1 {close[0]}")
+    return why
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_every_signal_pin_has_a_landing_spot(case):
+    cell = build(CASES_DIR / f"{case}.cdl")
+    signal = [p.name for p in cell.pins if p.use == "SIGNAL"]
+    assert signal, "the check saw no signal pin"
+    assert access_faults(cell) == []
+
+
+def test_a_met1_beside_the_spot_is_caught():
+    cell = build(CASES_DIR / "ob_nand2_case.cdl")
+    pin = next(p for p in cell.pins if p.use == "SIGNAL")
+    x, y = pin.access
+    land = landing(x, y)
+    # a met1 wire one grid closer than m1.2 to the landing, above it
+    gap = rules.met1_space - rules.grid
+    cell.shapes.append(Rect("met1", land.x0, land.y1 + gap, land.x1, land.y1 + gap + rules.met1_width))
+    assert any(f"{pin.name}: landing" in w for w in access_faults(cell))
+    cell.shapes[-1] = Rect("met1", land.x0, land.y1 + rules.met1_space, land.x1,
+                           land.y1 + rules.met1_space + rules.met1_width)
+    assert access_faults(cell) == []
+
+
+# ---------------------------------------------------------------------------------------------
+
+def test_widths_report_is_current():
+    from obtrace import widths
+
+    now = widths.text([CASES_DIR / f"{c}.cdl" for c in CASES])
+    committed = (CASES_DIR / "widths.md").read_text()
+    assert now == committed, "run `make widths` and commit tests/cases/widths.md"
+
+
+def test_make_lvs_and_drc_take_a_case_from_the_cell_folder(case_cells, tmp_path):
+    # a cell folder as make cases leaves it (the spine and one case: make drc arrays all it finds)
+    case = "ob_aoi21_case"
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for c in (*SPINE, case):
+        for ext in ("gds", "lef"):
+            shutil.copy(case_cells / f"{c}.{ext}", folder)
+    for target in ("lvs", "drc"):
+        r = subprocess.run(["make", "--no-print-directory", target, f"CELL={case}",
+                            f"SIGNOFF_CELLS={folder}", f"SIGNOFF_OUT={tmp_path}",
+                            f"SIGNOFF_PY={sys.executable}"],
+                           cwd=REPO, capture_output=True, text=True)
+        assert r.returncode == 0, target + "\n" + r.stdout[-3000:] + r.stderr[-3000:]
+    assert "Verdict: **PASS**" in (tmp_path / "lvs" / case / "lvs.md").read_text()
+    assert drc_totals(tmp_path / "drc" / f"{case}_tapped" / "drc.md") == {"magic": 0, "mr": 0, "lydrc": 0}

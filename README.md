@@ -30,7 +30,7 @@ the list of figures not yet met, `tests/unmet.toml`.
 |---|---|
 | `cells/*.cdl` | the hand-written netlists (the source of truth for every view and for LVS) |
 | `obtrace/rules.py` | the one rule table: kit rules by name, and the template built from them |
-| `obtrace/` | `cdl` -> `fold` -> `order` -> `place` -> `route` -> `pins` -> `cell` -> `gds` / `lef` |
+| `obtrace/` | `cdl` -> `fold` -> `order` -> `place` -> `route` -> `pins` -> `cell` -> `gds` / `lef`; `widths` |
 | `signoff/` | DRC, LVS, PEX, XOR against the kit, LEF against GDS, test arrangements |
 | `char/` | characterisation (Liberty), Verilog models, Liberty and model checks |
 | `block/` | the routed block: Yosys, OpenROAD, KLayout merge, DRC, LVS |
@@ -46,7 +46,7 @@ everything else in the Liberty exactly; Verilog exactly).
 
 ```
 .venv/bin/obtrace build cells/ob_inv_1.cdl --out DIR   # DIR/ob_inv_1.gds and DIR/ob_inv_1.lef
-.venv/bin/obtrace order cells/ob_inv_1.cdl            # Euler-path order of the P and N stacks, JSON
+.venv/bin/obtrace order cells/ob_inv_1.cdl            # order of the P and N rows and their columns, JSON
 make drc CELL=ob_inv_1        # Magic drc(full) + sky130A_mr.drc + sky130A.lydrc (FEOL on): the cell
                               # between two taps, and the three-row abutment array of all cells
 make lvs CELL=ob_inv_1        # Magic extraction vs cells/ob_inv_1.cdl in netgen, strict verdict, and
@@ -74,12 +74,42 @@ port.
 Reports are short Markdown tables under `build/` (`build/signoff/<step>/`, `build/char/<corner>/`,
 `build/block/report.md`).
 
+## The synthesiser
+
+`obtrace build` turns any CDL of nfet_01v8 / pfet_01v8_hvt devices into a cell; nothing in it is
+specific to a cell.
+
+1. **Fold** devices taller than the template's diffusion into equal on-grid fingers.
+2. **Order** (`obtrace order CDL`, JSON with `columns` and `aligned`): every sequence of each row with
+   its minimum of diffusion breaks (Euler paths; a search by count), then the two rows together: fewest
+   gate columns, then most columns with the same input on both halves (one poly strip), then the lowest
+   net density across the cell, then the most straight N-to-P tracks.  A column whose N and P gates
+   differ is a split column, legal only where its pfet and the pfets sharing its diffusion are at most
+   `pfet_split_width` (0.50 um) wide: its P gate is contacted one routing level above the N gate's pad.
+3. **Place**: gate columns on the site edges, diffusion contacts on the li1 tracks between them.
+4. **Route** (`obtrace/route.py`): a networkx grid of li1 (on the tracks and over the gate columns),
+   met1 and mcon at the met1 track levels, the diffusion contacts and every legal gate pad (on the gate
+   or jogged beside it, tall or wide li1).  Every node and edge carries its shapes; shapes closer than
+   their layer's rule conflict.  Negotiated congestion (PathFinder: present sharing and history, a
+   fixed number of rounds, fixed tie-breaks); li1 costs less than met1.  Slots of one net narrower than
+   the spacing rule are filled.  A cell that does not route gets one empty column at its most shared
+   track and is routed again, up to `route_widen_tries`; the last failure names the net and the spot.
+5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
+   fit there without coming within m1.2 of any met1 of the cell.
+
+Test inputs in `tests/cases/` (NAND2, NOR2, NAND3, AOI21, OAI22, a TG mux, a C2MOS latch, a TG
+master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI like cells: both DRC
+tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
+`make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
+Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).
+
 ## Template (numbers in `obtrace/rules.py`)
 
 Rows 3.33 um (9 met1 pitches of 0.37 um); SITE `obcore` 0.48 um wide; VPWR/VGND met1 rails 0.48 um
 wide on the cell edges; signal pins on li1 holding a via spot at a li1-track / met1-track crossing;
 nwell, implant and hvtp edges at fixed heights; taps straddle the rails in the separate tap cell;
-areaid.standardc (81/4) over every cell; gate contacts in one row inside a fixed npc band; rail
+areaid.standardc (81/4) over every cell; gate contacts on the routing levels (the common row inside
+a fixed npc band, others in their own npc); rail
 contacts on the li1 track grid so that mirrored rows sharing a rail agree.  Devices: nfet_01v8 and
 pfet_01v8_hvt, L 0.15 um.
 
