@@ -101,7 +101,9 @@ Test inputs in `tests/cases/` (NAND2, NOR2, NAND3, AOI21, OAI22, a TG mux, a C2M
 master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI like cells: both DRC
 tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
 `make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
-Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).
+Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).  Building the largest,
+`ob_dff_case` (22 devices, 20 sites), takes 7.1 s (median of 5 by farm-bench on one core; the aim of
+2 s is in the unmet list); the others take under 2 s (the TG mux 1.8 s).
 
 ## Template (numbers in `obtrace/rules.py`)
 
