@@ -160,3 +160,14 @@ def test_router_failure_names_the_net_and_the_spot(monkeypatch):
         build(CASES / "ob_dff_case.cdl")
     text = str(err.value)
     assert re.search(r"ob_dff_case: cannot route: net \S+ .* at x=\d+\.\d{3} y=\d+\.\d{3}$", text), text
+
+
+@pytest.mark.parametrize("w, columns", [(rules.pfet_split_width, 1),
+                                        (round(rules.pfet_split_width + rules.grid, 3), 2)])
+def test_split_column_width_limit(w, columns):
+    """An nfet and a pfet of different gates share a column (a split column) only if the pfet is at
+    most pfet_split_width wide: at the limit they do, one grid wider they go side by side."""
+    fingers = [fold.Finger("MN", "MN", "N", "Y", "A", "VGND", 0.42, rules.nfet_model),
+               fold.Finger("MP", "MP", "P", "Z", "B", "VPWR", w, rules.pfet_model)]
+    arr = order.arrange(fingers)
+    assert (arr.columns, arr.split) == (columns, 2 - columns)
