@@ -6,7 +6,9 @@ layout, Verilog with specify blocks read from that Liberty, and sign-off reports
 `$PDK_ROOT` only.
 
 This release holds the spine: `ob_inv_1`, `ob_tapvpwrvgnd_1` and `ob_fill_1`, each through every
-sign-off step, and a block placed and routed by OpenROAD on our own SITE.
+sign-off step, and a block placed and routed by OpenROAD on our own SITE.  The synthesiser draws
+general cells (gates, transmission-gate muxes and latches, a flip-flop: `tests/cases/`), each signed
+off in CI; the library's latches and clock gate come next (`tests/unmet.toml`).
 
 ## Two commands
 
