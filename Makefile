@@ -11,7 +11,7 @@ LIBDIR := lib/$(LIBNAME)
 BUILD := build
 CELLS_DIR := $(BUILD)/cells
 # central cells first: the order CI and the views follow
-CELLS := ob_inv_1 ob_tapvpwrvgnd_1 ob_fill_1
+CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1 ob_tapvpwrvgnd_1 ob_fill_1
 CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
 # the synthesiser's test inputs (not library cells): make cases builds them beside the cells
 CASES_CDL := $(sort $(wildcard tests/cases/ob_*.cdl))
@@ -25,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: all env cells cases widths lef update-lib test
+.PHONY: all env cells cases widths area lef update-lib test
 all: env cells cases lef lib
 
 env: $(VENV)/.installed
@@ -38,6 +38,11 @@ cases: $(VENV)/.installed
 
 widths: $(VENV)/.installed
 	$(PY) -m obtrace.widths $(CASES_CDL) --out tests/cases/widths.md
+
+# the library cells' widths beside the kit's (committed: lib/obtrace_sc/area.md)
+area: cells
+	$(PY) -m obtrace.widths --area $(addprefix $(CELLS_DIR)/,$(addsuffix .lef,$(CELLS))) \
+	    --out $(LIBDIR)/area.md
 
 # The library views are built into build/obtrace_sc/; the committed copies in lib/obtrace_sc/ are
 # what a release ships, and `make test` regenerates each view and compares it with them.

@@ -36,6 +36,9 @@ import lvs  # noqa: E402
 
 TOP = "ob_chain"
 CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
+# every cell drawn is in the LEF OpenROAD reads, so that a new cell's abstract is seen to break
+# nothing in the block, though the chain uses CELLS only
+LEF_CELLS = CELLS + ["ob_dlxtp_1", "ob_dlxtn_1"]
 LIB_NAME = "obtrace_sc"
 OR_SEED = 1
 MARK = ".block_run"
@@ -164,6 +167,7 @@ def main():
     for tool in ("yosys", "openroad", "klayout", "magic", "netgen"):
         tools.which(tool)
     needed = [args.cells / f"{c}.{ext}" for c in CELLS for ext in ("lef", "gds")]
+    needed += [args.cells / f"{c}.lef" for c in LEF_CELLS]
     needed += [args.lib] + [args.cdl / f"{c}.cdl" for c in CELLS]
     missing = [rel(p) for p in needed if not p.exists()]
     if missing:
@@ -179,7 +183,7 @@ def main():
         shutil.copy(hs / f, run / f)
     shutil.copy(hs / "lef" / "sky130_fd_sc_hs.tlef", run / "sky130_fd_sc_hs.tlef")
     shutil.copy(flow / "platforms" / "sky130hd" / "sky130hd.lyt", run / "sky130hd.lyt")
-    merged_cell_lef([args.cells / f"{c}.lef" for c in CELLS], run / f"{LIB_NAME}.lef")
+    merged_cell_lef([args.cells / f"{c}.lef" for c in LEF_CELLS], run / f"{LIB_NAME}.lef")
 
     # 1. Yosys
     syn = run / f"{TOP}_syn.v"

@@ -89,8 +89,7 @@ def build(path) -> Cell:
     if sub.role != "logic":
         return _physical(sub)
     fingers = fold.fold(sub)
-    arrangement = order.arrange(fingers)
-    placement, routing = _place_and_route(sub, arrangement)
+    placement, routing = _narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
     pins = make_pins(sub, routing, placement.width, _directions(sub))
     shapes = _frame(placement.width, bool(routing.pads))
     shapes += placement.diff
@@ -102,30 +101,66 @@ def build(path) -> Cell:
                 pin_shapes + body_shapes, gate_area, diff_area)
 
 
-def _place_and_route(sub, arrangement):
+def _narrowest(sub, arrangements):
+    """The narrowest cell among the best arrangements (the first of equal width), every routing
+    attempt counted against rules.route_attempts: a later arrangement is only routed at widths
+    below the best so far.  If none routes, the first arrangement's last failure is raised."""
+    budget = [rules.route_attempts]
+    best, first_failure = None, None
+    for arrangement in arrangements:
+        limit = rules.route_widen_tries
+        if best is not None:
+            limit = best[0].columns - arrangement.columns - 1
+            if limit < 0:
+                continue
+        try:
+            found = _place_and_route(sub, arrangement, limit, budget)
+        except route.RouteError as err:
+            first_failure = first_failure or err
+            continue
+        if best is None or found[0].columns < best[0].columns:
+            best = found
+        if budget[0] <= 0:
+            break
+    if best is None:
+        raise first_failure
+    return best
+
+
+def _place_and_route(sub, arrangement, limit=None, budget=None):
     """Place at the arrangement's columns; where the router fails, insert one empty column and
-    retry, up to rules.route_widen_tries columns.  At each width the places tried are the li1
-    tracks holding most of the spots still shared (rules.route_widen_places of them, best first);
-    the best of them is kept for the next column.  The last failure names the net and the spot."""
-    cols = arrangement.cols
-    placement = place.place(sub, arrangement.stacks, cols)
-    try:
+    retry, up to `limit` columns (rules.route_widen_tries).  At each width the places tried are the
+    li1 tracks holding most of the spots still shared (rules.route_widen_places of them, best
+    first); the best of them is kept for the next column.  Each routing spends one of `budget`
+    (a one-item list), when given.  The last failure names the net and the spot."""
+    limit = rules.route_widen_tries if limit is None else limit
+    budget = [rules.route_attempts] if budget is None else budget
+
+    def attempt(cols):
+        placement = place.place(sub, arrangement.stacks, cols)
+        budget[0] -= 1
         return placement, route.route(placement, sub)
+
+    cols = arrangement.cols
+    try:
+        return attempt(cols)
     except route.RouteError as err:
-        failure = err
-    for _ in range(rules.route_widen_tries):
-        places = _widen_places(failure.hot, placement.columns)
-        if not places:
+        failure, columns = err, max(cols["N"] + cols["P"]) + 1
+    for _ in range(limit):
+        places = _widen_places(failure.hot, columns)
+        if not places or budget[0] <= 0:
             break
         tried = []
         for at in places:
+            if budget[0] <= 0:
+                break
             wider = place.widen(cols, at)
-            trial = place.place(sub, arrangement.stacks, wider)
             try:
-                return trial, route.route(trial, sub)
+                return attempt(wider)
             except route.RouteError as err:
-                tried.append((wider, trial, err))
-        cols, placement, failure = tried[0]
+                tried.append((wider, err))
+        cols, failure = tried[0]
+        columns += 1
     raise failure
 
 

@@ -4,7 +4,7 @@ track (x = site/2 + k*site) and a met1 track (y = pitch/2 + k*pitch), where the 
 from dataclasses import dataclass
 
 from . import rules
-from .geom import Rect
+from .geom import Rect, x_gap, y_gap
 from .route import RouteError
 from .rules import T
 
@@ -63,5 +63,22 @@ def make_pins(sub, routing, width, directions):
         access = routing.access.get(name)
         if access is None or not _covered(_spot(*access), li):
             raise RouteError(sub.name, f"pin {name} has no li1/met1 track crossing")
-        pins.append(Pin(name, directions[name], "SIGNAL", li, access))
+        # the pin is the li1 piece under its via spot; li1 of the net joined only through met1
+        # inside the cell is an obstruction, not a second place to connect
+        pins.append(Pin(name, directions[name], "SIGNAL", _piece_at(li, _spot(*access)), access))
     return pins
+
+
+def _piece_at(rects, spot):
+    """The rectangles of `rects` connected (touching) to the one that covers `spot`."""
+    piece = [next(r for r in rects if r.contains(spot))]
+    rest = [r for r in rects if r is not piece[0]]
+    grown = True
+    while grown:
+        grown = False
+        for r in list(rest):
+            if any(x_gap(r, q) <= 0 and y_gap(r, q) <= 0 for q in piece):
+                piece.append(r)
+                rest.remove(r)
+                grown = True
+    return sorted(piece, key=lambda r: (r.x0, r.y0, r.x1, r.y1))

@@ -266,6 +266,8 @@ route_present_growth = 1.3  # ... multiplied every round
 route_history_step = 0.5  # cost added to a resource for every round it stays shared
 route_widen_tries = 8  # columns added one at a time before the router gives up
 route_widen_places = 2  # places tried for each added column
+route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
+route_attempts = 24  # ... within this many routings in all
 
 # Ordering: row sequences kept per row, and search steps per row (counts, never time)
 order_sequence_limit = 400

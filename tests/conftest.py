@@ -10,6 +10,8 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 SPINE = ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
+# the central cells drawn so far, in the order of the Makefile's CELLS (and of the library LEF)
+CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 ORDER = ["test_rules_only", "test_synth", "test_order_columns", "test_bad_input", "test_spine_signoff",
          "test_faults", "test_signoff_", "test_block", "test_char_", "test_kit", "test_cases_",
          "test_drc_limits", "test_lvs_limits"]
@@ -65,9 +67,9 @@ def signoff(script, *args, env=None):
 
 @pytest.fixture(scope="session")
 def spine_cells(tmp_path_factory):
-    """The spine cells built fresh from their CDL into a test folder."""
+    """The central cells built fresh from their CDL into a test folder."""
     out = tmp_path_factory.mktemp("cells")
-    cdls = [str(REPO / "cells" / f"{c}.cdl") for c in SPINE]
+    cdls = [str(REPO / "cells" / f"{c}.cdl") for c in CENTRAL]
     subprocess.run([sys.executable, "-m", "obtrace.cli", "build", *cdls, "--out", str(out)],
                    check=True, capture_output=True)
     return out

@@ -137,3 +137,52 @@ def test_deviceless_cell_fault_fails_cell_lvs(spine_cells, tmp_path, fault):
     assert f"| {says} | FAIL |" in md, md
     # the port and device comparison alone would have passed: this is what only the probes see
     assert "\n- ports:" not in md and "extracted devices, expected 0" not in md, md
+
+
+# ---------------------------------------------------------------------------------------------
+# The latches: faults of the layout only (the CDL unchanged) that cell LVS must catch
+
+def _lvs_fails(cell, gds, tmp_path):
+    r = signoff("lvs.py", cell, "--gds", gds, "--cdl", REPO / "cells" / f"{cell}.cdl", "--run", tmp_path / "lvs")
+    md = (tmp_path / "lvs" / "lvs.md").read_text()
+    return r.returncode == 1 and "Verdict: **FAIL**" in md, md
+
+
+@pytest.mark.parametrize("cell, enable", [("ob_dlxtp_1", "GATE"), ("ob_dlxtn_1", "GATE_N")])
+def test_latch_with_d_and_its_enable_swapped_in_the_labels_fails_lvs(spine_cells, tmp_path, cell, enable):
+    bad = tmp_path / f"{cell}.gds"
+    r = signoff("relabel.py", spine_cells / f"{cell}.gds", bad, "D", enable)
+    assert r.returncode == 0, r.stdout + r.stderr
+    failed, md = _lvs_fails(cell, bad, tmp_path)
+    assert failed, md
+
+
+@pytest.mark.parametrize("cell", ["ob_dlxtp_1", "ob_dlxtn_1"])
+def test_latch_feedback_node_cut_in_the_layout_fails_lvs(spine_cells, tmp_path, cell):
+    """Every li1, mcon and met1 of the feedback node FB removed but the li1 over its own contacts:
+    the feedback inverter's drains and the feedback gate are then apart."""
+    from obtrace.cell import build
+
+    drawn = build(REPO / "cells" / f"{cell}.cdl")
+    fb = [r for r in drawn.shapes if r.net == "FB" and r.layer in ("li1", "mcon", "met1")]
+    licons = [r for r in drawn.shapes if r.net == "FB" and r.layer == "licon"]
+    assert fb and len({r.x0 for r in licons}) >= 2, "FB must have contacts in more than one place"
+    boxes = {(r.layer, r.x0, r.y0, r.x1, r.y1) for r in fb}
+
+    def is_fb(ld, box):
+        (x0, y0), (x1, y1) = box
+        key = next((k for k, v in rules.LAYER.items() if v == ld), None)
+        return any(b[0] == key and all(abs(a - c) < rules.grid / 2 for a, c in zip(b[1:], (x0, y0, x1, y1)))
+                   for b in boxes)
+
+    # li1 back over each column of FB contacts only (li.5 above and below the licons)
+    strips = {}
+    for c in licons:
+        lo, hi = strips.get(c.x0, (c.y0, c.y1))
+        strips[c.x0] = (min(lo, c.y0), max(hi, c.y1))
+    e = rules.li_enclose_licon_one_dir
+    add = [("li1", (x0, lo - e), (x0 + rules.licon_size, hi + e)) for x0, (lo, hi) in strips.items()]
+    bad = tmp_path / f"{cell}.gds"
+    _damaged(spine_cells / f"{cell}.gds", bad, is_fb, add)
+    failed, md = _lvs_fails(cell, bad, tmp_path)
+    assert failed, md

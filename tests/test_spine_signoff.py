@@ -1,11 +1,12 @@
-"""Every sign-off step on the spine cells, as built from their CDL: DRC in both tools on the cell
-between taps and in the abutment array, LVS against the hand CDL, LEF against GDS, XOR against the kit."""
+"""Every sign-off step on the central cells drawn so far (the spine and the two latches), as built
+from their CDL: DRC in both tools on each cell between taps and in one mirrored abutment array of them
+all, LVS against the hand CDL, LEF against GDS, XOR against every hd and hs kit cell."""
 
 import re
 
 import pytest
 
-from conftest import SPINE, signoff
+from conftest import CENTRAL, signoff
 
 
 def drc_totals(md):
@@ -16,12 +17,12 @@ def drc_totals(md):
 def arrays(spine_cells, tmp_path_factory):
     out = tmp_path_factory.mktemp("arrays")
     r = signoff("arrays.py", spine_cells, "--tap", "ob_tapvpwrvgnd_1", "--out", out,
-                "--cells", *SPINE, "--array", "ob_array")
+                "--cells", *CENTRAL, "--array", "ob_array")
     assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
     return out
 
 
-@pytest.mark.parametrize("top", ["ob_inv_1_tapped", "ob_array"])
+@pytest.mark.parametrize("top", [f"{c}_tapped" for c in CENTRAL if "tap" not in c] + ["ob_array"])
 def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
     r = signoff("drc.py", arrays / f"{top}.gds", top, "--run", tmp_path / "drc")
     totals = drc_totals(tmp_path / "drc" / "drc.md")
@@ -32,11 +33,13 @@ def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
 # the probe checks each cell must show passed (signoff/probes.py): rails, wells, and for the cells
 # without devices the nodes
 PROBES = {"ob_inv_1": ["probe_nwell on VPB", "probe_sub on VNB"],
+          "ob_dlxtp_1": ["probe_nwell on VPB", "probe_sub on VNB"],
+          "ob_dlxtn_1": ["probe_nwell on VPB", "probe_sub on VNB"],
           "ob_tapvpwrvgnd_1": ["probe_nwell on VPWR", "probe_sub on VGND", "every node holds one port"],
           "ob_fill_1": ["probe_nwell on VPB", "probe_sub on VNB", "every node holds one port"]}
 
 
-@pytest.mark.parametrize("cell", SPINE)
+@pytest.mark.parametrize("cell", CENTRAL)
 def test_lvs_matches_hand_cdl(spine_cells, tmp_path, cell):
     r = signoff("lvs.py", cell, "--gds", spine_cells / f"{cell}.gds", "--cdl",
                 f"cells/{cell}.cdl", "--run", tmp_path / "lvs")
@@ -47,13 +50,13 @@ def test_lvs_matches_hand_cdl(spine_cells, tmp_path, cell):
     assert sorted(rows) == sorted((w, "ok") for w in want), md
 
 
-@pytest.mark.parametrize("cell", SPINE)
+@pytest.mark.parametrize("cell", CENTRAL)
 def test_lef_pins_on_their_gds_shapes(spine_cells, cell):
     r = signoff("lef_vs_gds.py", spine_cells / f"{cell}.lef", spine_cells / f"{cell}.gds")
     assert r.returncode == 0, r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("cell", SPINE)
+@pytest.mark.parametrize("cell", CENTRAL)
 def test_no_kit_cell_equals_ours(spine_cells, tmp_path, cell):
     md = tmp_path / f"{cell}_xor.md"
     r = signoff("xor_vs_kit.py", spine_cells / f"{cell}.gds", cell, "--md", md)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import SPINE
+from conftest import CENTRAL
 from obtrace import cdl, fold, order, rules
 from obtrace.cell import build
 
@@ -64,7 +64,7 @@ def test_fold_to_template_height():
 
 
 def test_cells_on_the_site_grid():
-    for name in ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"):
+    for name in CENTRAL:
         cell = build(ROOT / "cells" / f"{name}.cdl")
         sites = cell.width / rules.T.site_width
         assert abs(sites - round(sites)) < 1e-9, name
@@ -93,18 +93,18 @@ def test_cases_build(tmp_path):
 
 
 def test_two_builds_are_byte_identical(tmp_path):
-    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in SPINE]
+    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in CENTRAL]
     for d in ("a", "b"):
         subprocess.run(OBTRACE + ["build", *cdls, "--out", str(tmp_path / d)], check=True,
                        capture_output=True)
     built = sorted(f.name for f in (tmp_path / "a").iterdir())
-    assert built == sorted(f"{c}.{ext}" for c in SPINE for ext in ("gds", "lef")), built
+    assert built == sorted(f"{c}.{ext}" for c in CENTRAL for ext in ("gds", "lef")), built
     for name in built:
         assert (tmp_path / "a" / name).read_bytes() == (tmp_path / "b" / name).read_bytes(), name
 
 
 def test_committed_library_lef_is_regenerated(tmp_path):
-    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")]
+    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in CENTRAL]
     out = tmp_path / "obtrace_sc.lef"
     subprocess.run(OBTRACE + ["lef", *cdls, "--out", str(out)], check=True, capture_output=True)
     committed = ROOT / "lib/obtrace_sc/obtrace_sc.lef"
@@ -171,3 +171,20 @@ def test_split_column_width_limit(w, columns):
                fold.Finger("MP", "MP", "P", "Z", "B", "VPWR", w, rules.pfet_model)]
     arr = order.arrange(fingers)
     assert (arr.columns, arr.split) == (columns, 2 - columns)
+
+
+def test_area_report_is_current(spine_cells):
+    """lib/obtrace_sc/area.md from the central cells as built now; the latches within 13 sites."""
+    from obtrace import widths
+
+    now = widths.area_text([spine_cells / f"{c}.lef" for c in CENTRAL])
+    assert now == (ROOT / "lib/obtrace_sc/area.md").read_text(), "run `make area` and commit lib/obtrace_sc/area.md"
+    # a latch over the target is a row of the unmet list, and a row there means it is over
+    unmet = (ROOT / "tests/unmet.toml").read_text()
+    for latch in ("ob_dlxtp_1", "ob_dlxtn_1"):
+        sites = int(re.search(rf"^\| {latch} \| (\d+) \|", now, re.M).group(1))
+        listed = re.search(rf'^figure = "{latch} layout', unmet, re.M) is not None
+        assert listed == (sites > LATCH_SITES), f"{latch}: {sites} sites, target {LATCH_SITES}, unmet row: {listed}"
+
+
+LATCH_SITES = 13  # issue 7: each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14)

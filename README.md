@@ -5,10 +5,12 @@ maintainer ships: GDS and LEF from the generator, Liberty from our own ngspice r
 layout, Verilog with specify blocks read from that Liberty, and sign-off reports.  Kit: sky130A under
 `$PDK_ROOT` only.
 
-This release holds the spine: `ob_inv_1`, `ob_tapvpwrvgnd_1` and `ob_fill_1`, each through every
-sign-off step, and a block placed and routed by OpenROAD on our own SITE.  The synthesiser draws
-general cells (gates, transmission-gate muxes and latches, a flip-flop: `tests/cases/`), each signed
-off in CI; the library's latches and clock gate come next (`tests/unmet.toml`).
+This release holds five of the six central cells: `ob_inv_1`, `ob_tapvpwrvgnd_1` and `ob_fill_1`
+with every view, and the transmission-gate latches `ob_dlxtp_1` (13 sites; hs 16) and `ob_dlxtn_1`
+(12 sites; hs 14) drawn and through every layout check (DRC, LVS, XOR, LEF; their Liberty and margins
+are next), and a block placed and routed by OpenROAD on our own SITE.  The synthesiser also draws
+general cells (gates, muxes, latches, a flip-flop: `tests/cases/`), each signed off in CI.  What is
+not met yet: `tests/unmet.toml`.  Areas beside the kit's: `lib/obtrace_sc/area.md` (`make area`).
 
 ## Two commands
 
@@ -36,7 +38,7 @@ the list of figures not yet met, `tests/unmet.toml`.
 | `signoff/` | DRC, LVS, PEX, XOR against the kit, LEF against GDS, test arrangements |
 | `char/` | characterisation (Liberty), Verilog models, Liberty and model checks |
 | `block/` | the routed block: Yosys, OpenROAD, KLayout merge, DRC, LVS |
-| `lib/obtrace_sc/` | the committed views: library LEF, Liberty (tt, ss), Verilog |
+| `lib/obtrace_sc/` | the committed views: library LEF, Liberty (tt, ss), Verilog; `area.md` |
 | `tests/` | pytest; `tests/cases/` our own test inputs, `tests/fixtures/` inputs taken from elsewhere |
 
 `make update-lib` copies the views built in `build/obtrace_sc/` into `lib/obtrace_sc/`; `make test`
@@ -96,6 +98,8 @@ specific to a cell.
    fixed number of rounds, fixed tie-breaks); li1 costs less than met1.  Slots of one net narrower than
    the spacing rule are filled.  A cell that does not route gets one empty column at its most shared
    track and is routed again, up to `route_widen_tries`; the last failure names the net and the spot.
+   The `route_arrangements` best arrangements are routed this way within `route_attempts` routings
+   (a later one only at a width below the best so far), and the narrowest cell is kept.
 5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
    fit there without coming within m1.2 of any met1 of the cell.
 
@@ -104,8 +108,9 @@ master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI li
 tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
 `make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
 Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).  Building the largest,
-`ob_dff_case` (22 devices, 20 sites), takes 7.1 s (median of 5 by farm-bench on one core; the aim of
-2 s is in the unmet list); the others take under 2 s (the TG mux 1.8 s).
+`ob_dff_case` (22 devices, 20 sites), takes 18.9 s (median of 3 by farm-bench on one core; the aim of
+2 s is in the unmet list); the TG mux 5.6 s, the latches 9.3 s (ob_dlxtp_1) and 7.8 s, the gates
+under 1.5 s.
 
 ## Template (numbers in `obtrace/rules.py`)
 
