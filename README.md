@@ -24,7 +24,7 @@ Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayou
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
 On this machine (2026-12-16; every step runs on one thread): `make` on a fresh clone takes about
-45 s (the test cases included), and `make test` about 6 min (median 6 min 13 s of three runs by
+85 s (the test cases included), and `make test` about 11 min (median 10 min 49 s of three runs by
 farm-bench on a fresh clone pinned to 2 cores).  CI (`.ci/run`) runs `make test`, then prints
 the list of figures not yet met, `tests/unmet.toml`.
 
