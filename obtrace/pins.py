@@ -18,16 +18,6 @@ class Pin:
     access: tuple = ()  # (x, y) of the on-grid via spot, signal pins only
 
 
-def li_tracks(width):
-    n = int(round(width / T.site_width))
-    return [rules.snap(T.li_track_offset + k * T.site_width) for k in range(n)]
-
-
-def met1_tracks():
-    # the outer tracks lie under the rails
-    return [rules.snap(T.met1_track_offset + k * T.met1_pitch) for k in range(1, T.met1_tracks - 1)]
-
-
 def _spot(x, y):
     h = rules.mcon_size / 2
     return Rect("li1", x - h, y - h, x + h, y + h)

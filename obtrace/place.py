@@ -3,8 +3,9 @@
 Gate column k sits at x = (k + 1) * gate_pitch, between two li1 tracks; a contact shared by two gates of
 one diffusion run sits on the track between them.  A diffusion break costs one empty column, which keeps
 difftap.3 between the two runs.  The columns come from order.arrange; a cell widened by the router
-has an empty column inside a run, whose shared node then spans two tracks.  The N row is bottom-aligned on the template's ndiff edge and the P row
-top-aligned on its pdiff edge, so that the rails see the same diffusion edge in every cell.
+has an empty column inside a run, whose shared node then spans two tracks.  The N row is
+bottom-aligned on the template's ndiff edge and the P row top-aligned on its pdiff edge, so that the
+rails see the same diffusion edge in every cell.
 """
 
 from dataclasses import dataclass, field

@@ -180,6 +180,8 @@ class Grid:
         self.levels = rules.routing_levels
         self.li, self.m1, self.access = {}, {}, {}
         self.contact_v, self.pad_v = [], defaultdict(list)
+        # each diffusion rectangle and its row, for the pads' rules to diffusion
+        self.diffs = [(d, "N" if d.y1 <= T.well_edge else "P") for d in placement.diff]
         self._build_grid()
         for net, strip, track in contacts:
             self._contact(net, strip, track)
@@ -301,7 +303,7 @@ class Grid:
         # the diffusion: licon.14 / licon.9+psdm.5a to the licon, poly.4 to the pad poly; a strip
         # extension continues its own gate, so its own diffusion is not field poly's business
         own = (pc.y0 + rules.poly_endcap, pc.y1 - rules.poly_endcap)
-        for d, kind in self._diffs():
+        for d, kind in self.diffs:
             space = rules.poly_licon_diff_space if kind == "N" else rules.poly_licon_pdiff_space
             if _gap(licon, d) < space - TOL:
                 return None
@@ -325,14 +327,6 @@ class Grid:
                         return None
         return shapes
 
-    def _diffs(self):
-        if not hasattr(self, "_diff_cache"):
-            out = []
-            for d in self.placement.diff:
-                kind = "N" if d.y1 <= T.well_edge else "P"
-                out.append((d, kind))
-            self._diff_cache = out
-        return self._diff_cache
 
     # -- relations ------------------------------------------------------------------------------
     def _constrain(self):
@@ -447,12 +441,11 @@ class Router:
         self.near_n = [0] * n
         self.notch_n = [0] * n
         self.base = [r.cost + rules.route_step_cost for r in grid.res]
-        self.allowed = [r.allowed for r in grid.res]
         self.adj = {v: sorted((u, d["res"]) for u, d in grid.graph.adj[v].items())
                     for v in grid.graph.nodes}
         self.leaf = [r.leaf for r in grid.res]
         # which resources each net may use at all (fixed shapes of other nets rule the rest out)
-        self.usable = {net: [a is None or a == net for a in self.allowed] for net in nets}
+        self.usable = {net: [r.allowed is None or r.allowed == net for r in grid.res] for net in nets}
 
     def _use(self, rid, net, step):
         if step > 0:
@@ -472,8 +465,7 @@ class Router:
     def cost(self, rid, net):
         if rid is None:
             return 0.0
-        a = self.allowed[rid]
-        if a is False or (a is not None and a != net):
+        if not self.usable[net][rid]:
             return INF
         share = self.near_n[rid] - self.near[rid].get(net, 0) + self.notch_n[rid]
         return (self.base[rid] + self.hist[rid]) * (1 + self.present * share)

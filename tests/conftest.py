@@ -60,6 +60,13 @@ def damaged_build(tmp, rule, value, cdls, out):
     return out
 
 
+def drc_totals(md):
+    """Totals per tool from a drc.md written by signoff/drc.py."""
+    import re
+
+    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
+
+
 def signoff(script, *args, env=None):
     return subprocess.run([sys.executable, str(REPO / "signoff" / script), *map(str, args)],
                           capture_output=True, text=True, env=env)

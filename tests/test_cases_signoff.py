@@ -3,14 +3,13 @@ like a library cell (Magic and both KLayout decks at zero between taps and in a 
 mixes the cases with the inverter, tap and fill; strict LVS against its CDL), built twice
 byte-identical, its pins reachable by the block router, and its width reported in widths.md."""
 
-import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import REPO, SPINE, signoff
+from conftest import REPO, SPINE, drc_totals, signoff
 from obtrace import rules
 from obtrace.cell import build
 from obtrace.geom import Rect
@@ -62,10 +61,6 @@ def arrays(case_cells, tmp_path_factory):
                 "--cells", *SPINE, *CASES, "--array", "ob_case_array")
     assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
     return out
-
-
-def drc_totals(md):
-    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
 
 
 @pytest.mark.parametrize("top", [f"{c}_tapped" for c in CASES] + ["ob_case_array"])

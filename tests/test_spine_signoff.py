@@ -6,11 +6,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, signoff
-
-
-def drc_totals(md):
-    return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
+from conftest import CENTRAL, drc_totals, signoff
 
 
 @pytest.fixture(scope="module")
