@@ -9,4 +9,4 @@ BLOCK_ARGS ?=
 
 .PHONY: block
 block: $(BLOCK_DEPS)
-	$(BLOCK_PYTHON) block/run_block.py --run $(BLOCK_RUN) $(BLOCK_ARGS)
+	$(BLOCK_PYTHON) -m block.run_block --run $(BLOCK_RUN) $(BLOCK_ARGS)

@@ -1,6 +1,6 @@
 """The routed block: ob_chain from RTL to a merged GDS, DRC-clean and LVS-checked, with a report.
 
-    .venv/bin/python block/run_block.py [--run build/block]
+    python -m block.run_block [--run build/block]
 
 Steps (each timed, with its peak memory): Yosys, OpenROAD (block/pnr.tcl), KLayout merge
 (block/def2gds.py), DRC (signoff/drc.py: Magic full + both kit KLayout decks), Magic extraction,
@@ -22,17 +22,12 @@ import sys
 import time
 from pathlib import Path
 
+from obtrace import kit, rules, tools
+from obtrace.errors import InputError, ObtraceError
+from signoff import cdl2spice, lvs  # the same CDL reading and verdict as the cell LVS
+
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
-sys.path.insert(0, str(REPO))
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(REPO / "signoff"))
-
-from obtrace import kit, rules, tools  # noqa: E402
-from obtrace.errors import InputError, ObtraceError  # noqa: E402
-
-import cdl2spice  # noqa: E402  (signoff/: the same CDL reading and verdict as the cell LVS)
-import lvs  # noqa: E402
 
 TOP = "ob_chain"
 CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
@@ -222,7 +217,7 @@ def main():
         raise ObtraceError(f"GDS merge failed: {rel(run / 'def2gds.log')}")
 
     # 4. DRC: Magic drc(full), sky130A_mr.drc (feol, beol, offgrid), sky130A.lydrc with FEOL on
-    rc, log = steps.tool("drc", [sys.executable, REPO / "signoff" / "drc.py", gds, TOP,
+    rc, log = steps.tool("drc", [sys.executable, "-m", "signoff.drc", gds, TOP,
                                  "--run", run / "drc"], run / "drc.log", cwd=REPO)
     totals = drc_totals(run / "drc" / "drc.md")
 

@@ -13,25 +13,25 @@ CHAR_TEMP := ff_n40C_1v95 ss_n40C_1v60
 .PHONY: lib temp verilog libcheck libcheck-read modelcheck
 
 lib: $(addprefix char-corner-,$(CHAR_CI))
-	$(CHAR_PY) char/verilog.py
+	$(CHAR_PY) -m char.verilog
 
 verilog: char-corner-tt_025C_1v80
-	$(CHAR_PY) char/verilog.py
+	$(CHAR_PY) -m char.verilog
 
 temp: $(addprefix char-corner-,$(CHAR_TEMP))
-	$(CHAR_PY) char/read_lib_check.py $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_TEMP))) \
+	$(CHAR_PY) -m char.read_lib_check $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_TEMP))) \
 	  --run build/char/libcheck-temp
 
 char-corner-%: cells
-	$(CHAR_PY) char/charlib.py $* --out $(CHAR_LIBDIR)
+	$(CHAR_PY) -m char.charlib $* --out $(CHAR_LIBDIR)
 
 libcheck: libcheck-read $(addprefix char-regen-,$(CHAR_CI))
 
 libcheck-read:
-	$(CHAR_PY) char/read_lib_check.py
+	$(CHAR_PY) -m char.read_lib_check
 
 char-regen-%:
-	$(CHAR_PY) char/lib_vs_regen.py $*
+	$(CHAR_PY) -m char.lib_vs_regen $*
 
 modelcheck:
-	$(CHAR_PY) char/model_vs_spice.py $(or $(CELL),ob_inv_1)
+	$(CHAR_PY) -m char.model_vs_spice $(or $(CELL),ob_inv_1)

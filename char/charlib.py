@@ -1,6 +1,6 @@
 """Characterise the library at one corner with ngspice and write its Liberty file.
 
-    python char/charlib.py tt_025C_1v80 --out build/obtrace_sc [--run build/char/tt_025C_1v80]
+    python -m char.charlib tt_025C_1v80 --out build/obtrace_sc [--run build/char/tt_025C_1v80]
 
 Per cell, ONE ngspice session loads the kit models once and measures every point of every arc by
 'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
@@ -22,15 +22,10 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import cellspec  # noqa: E402
-import libfile  # noqa: E402
-import netlists  # noqa: E402
-import spice  # noqa: E402
-from obtrace import kit  # noqa: E402
-from obtrace.errors import ObtraceError  # noqa: E402
-from obtrace.rules import T  # noqa: E402
+from char import cellspec, libfile, netlists, spice
+from obtrace import kit
+from obtrace.errors import ObtraceError
+from obtrace.rules import T
 
 REPO = netlists.REPO
 # table indices for a 1x cell: geometric steps of about x3.5

@@ -6,21 +6,16 @@ leakage_power value) if within 1 % OR 0.1 fW, far below the smallest committed l
 so for leakage 1 % is the bound.  Everything else (table indices, area, functions, pins, arcs,
 attributes) must be identical, and the regenerated Verilog must be byte-identical to the committed one.
 
-    python char/lib_vs_regen.py [CORNER ...]                 regenerate and compare (exit 0 = agree)
-    python char/lib_vs_regen.py --regen FILE --committed FILE   compare two files only
+    python -m char.lib_vs_regen [CORNER ...]                 regenerate and compare (exit 0 = agree)
+    python -m char.lib_vs_regen --regen FILE --committed FILE   compare two files only
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import charlib  # noqa: E402
-import libfile  # noqa: E402
-import spice  # noqa: E402
-import verilog  # noqa: E402
-from obtrace.errors import ObtraceError  # noqa: E402
+from char import charlib, libfile, spice, verilog
+from obtrace.errors import ObtraceError
 
 REPO = charlib.REPO
 LIBDIR = REPO / "lib" / charlib.LIB_NAME

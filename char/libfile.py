@@ -2,13 +2,9 @@
 used by lib_vs_regen.py."""
 
 import re
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import cellspec  # noqa: E402
-import spice  # noqa: E402
+from char import cellspec, spice
 
 TEMPLATE = "obtrace_del_5x5"
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -31,7 +27,7 @@ def _list(vals, digits):
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
-    import charlib  # indices and conventions live with the measurement
+    from char import charlib  # indices and conventions live with the measurement
 
     section, temp, vdd = spice.corner(corner_name)
     slews, loads = charlib.SLEWS, charlib.LOADS

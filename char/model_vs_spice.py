@@ -9,7 +9,7 @@ For tt_025C_1v80 and ss_125C_1v60, one ngspice session each (models loaded once)
      on the same netlist, by a deck written apart from charlib's; an independent re-simulation of every
      Liberty entry type comes with the latch views.
 
-    python char/model_vs_spice.py CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE]
+    python -m char.model_vs_spice CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE]
 """
 
 import argparse
@@ -18,16 +18,10 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import cellspec  # noqa: E402
-import charlib  # noqa: E402
-import libfile  # noqa: E402
-import netlists  # noqa: E402
-import spice  # noqa: E402
-from obtrace import kit  # noqa: E402
-from obtrace.errors import ObtraceError  # noqa: E402
-from obtrace.tools import run  # noqa: E402
+from char import cellspec, charlib, libfile, netlists, spice
+from obtrace import kit
+from obtrace.errors import ObtraceError
+from obtrace.tools import run
 
 REPO = charlib.REPO
 CORNERS = ["tt_025C_1v80", "ss_125C_1v60"]

@@ -10,8 +10,7 @@ from pathlib import Path
 
 from obtrace.errors import InputError, ObtraceError
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "signoff"))
-import common  # noqa: E402  (signoff/: one reader of .subckt lines)
+from signoff import common  # one reader of .subckt lines
 from obtrace.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
@@ -33,12 +32,9 @@ def _rel(path) -> str:
 def pex_netlist(cell: str, mode: str, run_dir: Path) -> Path:
     """<cell>_<mode>.spice from signoff/pex.py run on build/cells/<cell>.gds."""
     gds = REPO / "build" / "cells" / f"{cell}.gds"
-    script = REPO / "signoff" / "pex.py"
-    if not script.exists():
-        raise ObtraceError(f"{_rel(gds)} exists but signoff/pex.py does not: cannot extract")
     pex_dir = run_dir / "pex"
     pex_dir.mkdir(parents=True, exist_ok=True)
-    run([sys.executable, script, cell, "--gds", gds, "--run", pex_dir], log=pex_dir / "pex.log")
+    run([sys.executable, "-m", "signoff.pex", cell, "--gds", gds, "--run", pex_dir], log=pex_dir / "pex.log")
     out = pex_dir / f"{cell}_{mode}.spice"
     if not out.exists():
         raise ObtraceError(f"signoff/pex.py wrote no {cell}_{mode}.spice (log: {_rel(pex_dir / 'pex.log')})")

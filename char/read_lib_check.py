@@ -5,7 +5,7 @@ Both tools skip attribute NAMES they do not know without a word (measured: 'bogu
 passes both), so this script also rejects any group or attribute name outside KNOWN below; add a
 name there only after checking it in the Liberty reference.
 
-    python char/read_lib_check.py [LIB ...] [--run build/char/libcheck]     (exit 0 = all clean)
+    python -m char.read_lib_check [LIB ...] [--run build/char/libcheck]     (exit 0 = all clean)
 """
 
 import argparse
@@ -13,13 +13,9 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import cellspec  # noqa: E402
-import libfile  # noqa: E402
-import spice  # noqa: E402
-from obtrace.errors import ObtraceError  # noqa: E402
-from obtrace.tools import run  # noqa: E402
+from char import cellspec, libfile, spice
+from obtrace.errors import ObtraceError
+from obtrace.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
 LIBDIR = REPO / "lib" / "obtrace_sc"

@@ -1,18 +1,14 @@
 """Write the Verilog models of the library: one behavioural module per cell, with a specify block
 whose delays are the tt Liberty's cell_rise / cell_fall at the reference point (charlib.REF).
 
-    python char/verilog.py [--lib build/obtrace_sc/obtrace_sc__tt_025C_1v80.lib] [--out build/obtrace_sc/obtrace_sc.v]
+    python -m char.verilog [--lib build/obtrace_sc/obtrace_sc__tt_025C_1v80.lib] [--out build/obtrace_sc/obtrace_sc.v]
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import cellspec  # noqa: E402
-import charlib  # noqa: E402
-import libfile  # noqa: E402
+from char import cellspec, charlib, libfile
 
 REPO = charlib.REPO
 DEFAULT_LIB = REPO / "build" / charlib.LIB_NAME / f"{charlib.LIB_NAME}__tt_025C_1v80.lib"

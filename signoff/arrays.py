@@ -1,6 +1,6 @@
 """Test arrangements for DRC: each cell between two taps, and an abutment array of all cells.
 
-    .venv/bin/python signoff/arrays.py CELLDIR --tap TAPCELL --out OUTDIR [--cells A B ...] [--array NAME]
+    python -m signoff.arrays CELLDIR --tap TAPCELL --out OUTDIR [--cells A B ...] [--array NAME]
 
 CELLDIR holds one cell per file, <cell>.gds, top cell <cell>, whose 81/4 (areaid.standardc) box is the
 cell boundary.  Written to OUTDIR:
@@ -21,7 +21,7 @@ from pathlib import Path
 
 import gdstk
 
-import common
+from signoff import common
 from obtrace import rules
 from obtrace.errors import InputError
 

@@ -1,6 +1,6 @@
 """One subcircuit of a hand (or kit) CDL, rewritten as the SPICE netgen compares with Magic's netlist.
 
-    .venv/bin/python signoff/cdl2spice.py CDL CELL OUT [--no-stdcell]
+    python -m signoff.cdl2spice CDL CELL OUT [--no-stdcell]
 
 - `+` continuation lines are joined; only CELL's .SUBCKT ... .ENDS is kept.
 - Each MOS line `M<n> d g s b <model> W= L= [m=]` becomes `XM<n> d g s b sky130_fd_pr__<model> w= l= [m=]`
@@ -17,7 +17,7 @@ Any element other than M is refused with the file and line.
 import argparse
 from pathlib import Path
 
-import common
+from signoff import common
 from obtrace import rules
 from obtrace.errors import InputError
 

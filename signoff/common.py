@@ -1,8 +1,8 @@
 """Shared plumbing of the sign-off scripts: run folders, tool calls, report naming, report parsing.
 
-The scripts in signoff/ import this module as `common` (their own folder is on sys.path when run as
-`python signoff/<script>.py`).  It also puts the repository on sys.path, so scripts run under
-$PYTHON_EXE (which has klayout.db but not the obtrace package installed) still find obtrace.kit.
+The scripts in signoff/ are modules of the `signoff` package, installed with the project and run as
+`python -m signoff.<script>`.  xor_vs_kit re-runs itself under $PYTHON_EXE (klayout.db) with the
+repository in PYTHONPATH, so that Python finds the packages without installing them.
 """
 
 import os
@@ -12,13 +12,11 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from obtrace import kit, tools
+from obtrace.errors import InputError, ObtraceError
+
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
-if str(REPO) not in sys.path:
-    sys.path.insert(0, str(REPO))
-
-from obtrace import kit, tools  # noqa: E402
-from obtrace.errors import InputError, ObtraceError  # noqa: E402
 
 MARK = ".signoff_run"  # a run folder we made; only such a folder is ever emptied
 

@@ -1,6 +1,6 @@
 """DRC of one GDS top cell with Magic (full style) and both kit KLayout decks.
 
-    .venv/bin/python signoff/drc.py GDS TOP --run DIR [--deck mr=FILE] [--deck lydrc=FILE]
+    python -m signoff.drc GDS TOP --run DIR [--deck mr=FILE] [--deck lydrc=FILE]
 
 Writes DIR/drc.md: per tool the total, or why the tool's run does not count, and per rule the violation
 count and the first location (um).  Prints the totals and exits 1 unless Magic, mr and lydrc all ran to
@@ -13,9 +13,8 @@ import argparse
 import re
 from pathlib import Path
 
-import common
-import klayout_drc
-from klayout_drc import DeckRun
+from signoff import common, klayout_drc
+from signoff.klayout_drc import DeckRun
 
 
 def magic_drc(gds: Path, top: str, run: Path) -> DeckRun:

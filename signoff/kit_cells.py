@@ -1,6 +1,6 @@
 """Copy cells out of a library GDS into one file per cell, for checking the sign-off scripts on kit cells.
 
-    .venv/bin/python signoff/kit_cells.py LIB.gds OUTDIR CELL [CELL ...]
+    python -m signoff.kit_cells LIB.gds OUTDIR CELL [CELL ...]
 
 Writes OUTDIR/<CELL>.gds (the cell and its subcells).  Kit cells go to build/ or a tmp folder only;
 never into the repository.
@@ -11,8 +11,8 @@ from pathlib import Path
 
 import gdstk
 
-import common
-from arrays import STAMP
+from signoff import common
+from signoff.arrays import STAMP
 from obtrace.errors import InputError
 
 

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import gdstk
 
-import common
+from signoff import common
 from obtrace import kit, tools
 from obtrace.errors import InputError, ObtraceError
 

@@ -1,6 +1,6 @@
 """Check a cell's LEF against its GDS.
 
-    .venv/bin/python signoff/lef_vs_gds.py LEF GDS [--cell NAME]
+    python -m signoff.lef_vs_gds LEF GDS [--cell NAME]
 
 NAME defaults to the single top cell of GDS; the LEF MACRO of that name is checked:
 - every PIN RECT/POLYGON lies inside the union of the GDS shapes (drawing and pin purpose) of the same
@@ -17,7 +17,7 @@ from pathlib import Path
 
 import gdstk
 
-import common
+from signoff import common
 from obtrace.errors import InputError
 
 # LEF layer -> (GDS shape layers, GDS label layers)

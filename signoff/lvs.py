@@ -1,6 +1,6 @@
 """LVS of one cell: Magic extraction of the cell alone from GDS against its CDL, compared by netgen.
 
-    .venv/bin/python signoff/lvs.py CELL --gds G --cdl C --run DIR [--no-stdcell]
+    python -m signoff.lvs CELL --gds G --cdl C --run DIR [--no-stdcell]
 
 Verdict (kit-notes A.3; netgen exits 0 on any result):  PASS only if lvs.out has
   'Final result: Circuits match uniquely.'  AND no 'Property errors were found.'
@@ -19,9 +19,7 @@ import json
 import re
 from pathlib import Path
 
-import cdl2spice
-import common
-import probes
+from signoff import cdl2spice, common, probes
 from obtrace import kit, tools
 from obtrace.errors import ObtraceError
 

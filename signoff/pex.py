@@ -1,6 +1,6 @@
 """Parasitic extraction of one cell alone: C-only and RC (extresist) netlists for ngspice.
 
-    .venv/bin/python signoff/pex.py CELL --gds G --run DIR
+    python -m signoff.pex CELL --gds G --run DIR
 
 Writes DIR/<CELL>_C.spice and DIR/<CELL>_RC.spice (Magic scratch files in DIR/C and DIR/RC) and
 DIR/pex.md with the port list and the device, R and C counts.  The netlists carry bare um numbers
@@ -13,7 +13,7 @@ import argparse
 import re
 from pathlib import Path
 
-import common
+from signoff import common
 from obtrace.errors import ObtraceError
 
 UNIT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}  # to fF

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import gdstk
 
-import common
+from signoff import common
 from obtrace import rules
 from obtrace.errors import InputError, ObtraceError
 from obtrace.rules import T

@@ -1,6 +1,6 @@
 """Copy of a one-cell GDS with the texts of two pin labels swapped; every shape is kept.
 
-    .venv/bin/python signoff/relabel.py IN.gds OUT.gds NAME1 NAME2
+    python -m signoff.relabel IN.gds OUT.gds NAME1 NAME2
 
 Every text of the cell that reads NAME1 then reads NAME2 and the other way round: the texts on the
 label purpose (/5) and on the pin purpose (/16) alike, wherever they stand.  Drawing and pin shapes are
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import gdstk
 
-import common
+from signoff import common
 from obtrace.errors import InputError
 
 

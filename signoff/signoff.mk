@@ -23,12 +23,12 @@ signoff-cell-given:
 
 # Both arrangements are checked even if the first fails; the target fails if either does.
 drc: signoff-cell-given
-	$(SIGNOFF_PY) signoff/arrays.py $(SIGNOFF_CELLS) --tap $(SIGNOFF_TAP) --out $(SIGNOFF_OUT)/arrays \
+	$(SIGNOFF_PY) -m signoff.arrays $(SIGNOFF_CELLS) --tap $(SIGNOFF_TAP) --out $(SIGNOFF_OUT)/arrays \
 	    --array $(SIGNOFF_ARRAY)
 	@rc=0; \
-	$(SIGNOFF_PY) signoff/drc.py $(SIGNOFF_OUT)/arrays/$(CELL)_tapped.gds $(CELL)_tapped \
+	$(SIGNOFF_PY) -m signoff.drc $(SIGNOFF_OUT)/arrays/$(CELL)_tapped.gds $(CELL)_tapped \
 	    --run $(SIGNOFF_OUT)/drc/$(CELL)_tapped || rc=1; \
-	$(SIGNOFF_PY) signoff/drc.py $(SIGNOFF_OUT)/arrays/$(SIGNOFF_ARRAY).gds $(SIGNOFF_ARRAY) \
+	$(SIGNOFF_PY) -m signoff.drc $(SIGNOFF_OUT)/arrays/$(SIGNOFF_ARRAY).gds $(SIGNOFF_ARRAY) \
 	    --run $(SIGNOFF_OUT)/drc/$(SIGNOFF_ARRAY) || rc=1; \
 	exit $$rc
 
@@ -36,17 +36,17 @@ drc: signoff-cell-given
 CELL_CDL = $(firstword $(wildcard cells/$(CELL).cdl tests/cases/$(CELL).cdl))
 
 lvs: signoff-cell-given
-	$(SIGNOFF_PY) signoff/lvs.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --cdl $(CELL_CDL) \
+	$(SIGNOFF_PY) -m signoff.lvs $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --cdl $(CELL_CDL) \
 	    --run $(SIGNOFF_OUT)/lvs/$(CELL)
 
 pex: signoff-cell-given
-	$(SIGNOFF_PY) signoff/pex.py $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --run $(SIGNOFF_OUT)/pex/$(CELL)
+	$(SIGNOFF_PY) -m signoff.pex $(CELL) --gds $(SIGNOFF_CELLS)/$(CELL).gds --run $(SIGNOFF_OUT)/pex/$(CELL)
 
 xor: signoff-cell-given
-	$(SIGNOFF_PY) signoff/xor_vs_kit.py $(SIGNOFF_CELLS)/$(CELL).gds $(CELL) --md $(SIGNOFF_OUT)/xor/$(CELL).md
+	$(SIGNOFF_PY) -m signoff.xor_vs_kit $(SIGNOFF_CELLS)/$(CELL).gds $(CELL) --md $(SIGNOFF_OUT)/xor/$(CELL).md
 
 lefcheck: signoff-cell-given
-	$(SIGNOFF_PY) signoff/lef_vs_gds.py $(SIGNOFF_CELLS)/$(CELL).lef $(SIGNOFF_CELLS)/$(CELL).gds
+	$(SIGNOFF_PY) -m signoff.lef_vs_gds $(SIGNOFF_CELLS)/$(CELL).lef $(SIGNOFF_CELLS)/$(CELL).gds
 
 signoff: signoff-cell-given
 	@rc=0; for t in drc lvs pex xor lefcheck; do $(MAKE) --no-print-directory $$t CELL=$(CELL) || rc=1; done; exit $$rc

@@ -1,6 +1,6 @@
 """XOR of one cell against every cell of the kit libraries: proof that the cell is not a kit copy.
 
-    $PYTHON_EXE signoff/xor_vs_kit.py GDS CELL [KIT.gds ...] [--top N] [--md FILE]
+    python -m signoff.xor_vs_kit GDS CELL [KIT.gds ...] [--top N] [--md FILE]
 
 (KLayout Python: needs klayout.db; started under another Python it re-runs itself under $PYTHON_EXE.)
 Kit libraries default to $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds and
@@ -28,13 +28,16 @@ except ImportError:
     exe = os.environ.get("PYTHON_EXE")
     if exe and not os.environ.get("SIGNOFF_REEXEC"):  # a venv python may be a symlink to the same binary
         os.environ["SIGNOFF_REEXEC"] = "1"
-        os.execv(exe, [exe] + sys.argv)
+        # that Python has klayout but not our packages: it finds them in the checkout
+        repo = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [repo, os.environ.get("PYTHONPATH")]))
+        os.execv(exe, [exe, "-m", "signoff.xor_vs_kit"] + sys.argv[1:])
     sys.exit("tool not found: klayout.db (set PYTHON_EXE to a Python that has the klayout module)")
 
 import argparse
 from pathlib import Path
 
-import common
+from signoff import common
 from obtrace import kit
 from obtrace.errors import InputError
 

@@ -68,7 +68,7 @@ def drc_totals(md):
 
 
 def signoff(script, *args, env=None):
-    return subprocess.run([sys.executable, str(REPO / "signoff" / script), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "signoff." + script.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True, env=env)
 
 

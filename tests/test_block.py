@@ -18,10 +18,8 @@ from obtrace import kit
 from obtrace.errors import InputError, ObtraceError
 
 REPO = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(REPO / "block"))
-sys.path.insert(0, str(REPO / "signoff"))
-import lvs  # noqa: E402
-import run_block  # noqa: E402
+from signoff import lvs
+from block import run_block
 
 RUN = REPO / "build" / "test_block"
 CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
@@ -29,7 +27,7 @@ CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
 
 @functools.lru_cache(maxsize=None)
 def _flow():
-    proc = subprocess.run([sys.executable, REPO / "block" / "run_block.py", "--run", RUN],
+    proc = subprocess.run([sys.executable, "-m", "block.run_block", "--run", RUN],
                           cwd=REPO, capture_output=True, text=True)
     report = RUN / "report.md"
     assert report.exists(), f"no report; run_block said: {proc.stderr[-800:]}"
@@ -110,7 +108,7 @@ def test_drc_injected_met1(tmp_path):
     script.write_text(inject.replace("sys.argv[1]", repr(str(RUN / "ob_chain.gds")))
                       .replace("sys.argv[2]", repr(str(bad))))
     subprocess.run(["klayout", "-b", "-r", script], check=True, capture_output=True)
-    subprocess.run([sys.executable, REPO / "signoff" / "drc.py", bad, "ob_chain",
+    subprocess.run([sys.executable, "-m", "signoff.drc", bad, "ob_chain",
                     "--run", tmp_path / "drc"], cwd=REPO, capture_output=True)
     totals = run_block.drc_totals(tmp_path / "drc" / "drc.md")
     assert all(n > 0 for n in totals.values()), totals

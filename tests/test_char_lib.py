@@ -15,11 +15,7 @@ from conftest import fresh_run
 
 
 REPO = Path(__file__).resolve().parents[1]
-CHAR = REPO / "char"
-sys.path.insert(0, str(CHAR))
-import charlib  # noqa: E402
-import libfile  # noqa: E402
-import read_lib_check  # noqa: E402
+from char import charlib, libfile, read_lib_check
 
 RUN = REPO / "build" / "tests" / "char" / "lib"
 LIBDIR = REPO / "lib" / "obtrace_sc"
@@ -33,7 +29,7 @@ def run_dir():
 
 
 def script(name, *args):
-    return subprocess.run([sys.executable, str(CHAR / name), *map(str, args)], capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "char." + name.removesuffix(".py"), *map(str, args)], capture_output=True, text=True,
                           cwd=REPO)
 
 

@@ -13,8 +13,7 @@ from conftest import fresh_run
 
 
 REPO = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPO / "char"))
-import model_vs_spice  # noqa: E402
+from char import model_vs_spice
 
 RUN = REPO / "build" / "tests" / "char" / "model"
 LIBDIR = REPO / "lib" / "obtrace_sc"

@@ -1,18 +1,12 @@
 """Characterisation helpers that need no kit: cell descriptions, CDL conversion, pin-by-name hookup,
 the Liberty reader and the comparison tolerances."""
 
-import sys
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPO / "char"))
-import cellspec  # noqa: E402
-import charlib  # noqa: E402
-import libfile  # noqa: E402
-import netlists  # noqa: E402
-import spice  # noqa: E402
+from char import cellspec, charlib, libfile, netlists, spice
 
 RUN = REPO / "build" / "tests" / "char" / "units"
 

@@ -16,10 +16,7 @@ import pytest
 from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
-SIGNOFF = REPO / "signoff"
-sys.path.insert(0, str(SIGNOFF))
-import arrays  # noqa: E402
-import klayout_drc  # noqa: E402
+from signoff import arrays, klayout_drc
 
 HD = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -27,7 +24,7 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 def script(name, *args, cwd=None):
-    return subprocess.run([sys.executable, str(SIGNOFF / name), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "signoff." + name.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True, cwd=cwd)
 
 

@@ -16,10 +16,8 @@ import pytest
 from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
-SIGNOFF = REPO / "signoff"
-sys.path.insert(0, str(SIGNOFF))
-import cdl2spice  # noqa: E402
-import lvs as lvs_script  # noqa: E402
+from signoff import cdl2spice
+from signoff import lvs as lvs_script
 
 HD = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 HD_CDL = "libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
@@ -28,7 +26,7 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 def script(name, *args):
-    return subprocess.run([sys.executable, str(SIGNOFF / name), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "signoff." + name.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True)
 
 

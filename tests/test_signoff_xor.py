@@ -17,7 +17,6 @@ import pytest
 from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "signoff" / "xor_vs_kit.py"
 HS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 KITCELL = "sky130_fd_sc_hs__dlxtp_1"
 SITE = 0.48  # hs site width
@@ -26,7 +25,7 @@ BOUNDARY = [(81, 4), (235, 4), (236, 0)]  # areaid.standardc and the boundary la
 
 def xor(gds, cell, md):
     kit.pdk_root()  # 'nokit' if the kit is missing
-    r = subprocess.run([sys.executable, str(SCRIPT), str(gds), cell, "--md", str(md), "--top", "3"],
+    r = subprocess.run([sys.executable, "-m", "signoff.xor_vs_kit", str(gds), cell, "--md", str(md), "--top", "3"],
                        capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 

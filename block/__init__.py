@@ -1,0 +1,1 @@
+"""The routed block: synthesis, OpenROAD place and route on our SITE, merged DRC and LVS."""

@@ -1,0 +1,1 @@
+"""Characterisation and timing views: ngspice runs on the extracted cells, Liberty and Verilog."""
