@@ -2,9 +2,10 @@
 the Liberty writer and the Verilog writer know about a cell's behaviour comes from here.
 
 A combinational arc is measured with one ramp up and one ramp down on `related` while every other
-input sits at its `side` value.  Sequential cells (latches, clock gates) will add arcs of other
-`kind`s (setup/hold, clocked) and a state description; only 'combinational' is implemented now, and
-charlib.py stops with a clear error on any other kind.
+input sits at its `side` value.  A latch (cell.latch set) is characterised by char/latchchar.py from
+its Latch description: D->Q while transparent (combinational, positive_unate), enable->Q at the
+opening edge (rising_edge / falling_edge, non_unate), D setup and hold against the closing edge, the
+enable's min_pulse_width, input and internal power and leakage per state.  Clock gates come later.
 """
 
 from dataclasses import dataclass, field
@@ -20,6 +21,25 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Latch:
+    data: str  # data input, Liberty data_in
+    enable: str  # enable pin (a clock: 'clock : true')
+    active: int  # 1: transparent while the enable is high (Liberty enable "GATE"); 0: while low ("!GATE_N")
+
+    @property
+    def opening(self):  # the enable edge that makes the latch transparent
+        return "rise" if self.active else "fall"
+
+    @property
+    def closing(self):  # the enable edge that captures D: setup and hold are measured against it
+        return "fall" if self.active else "rise"
+
+    @property
+    def enable_function(self):
+        return self.enable if self.active else f"!{self.enable}"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple = ()
@@ -28,6 +48,7 @@ class Cell:
     pg_pins: tuple = ("VPWR", "VGND", "VPB", "VNB")
     sites: int = 1  # width in sites; used for area only until the cell's LEF exists
     physical_only: bool = False
+    latch: Latch = None  # set for a latch: its state IQ / IQ_N, Q = IQ
 
 
 CELLS = {
@@ -38,12 +59,26 @@ CELLS = {
         arcs=(Arc(related="A", pin="Y", sense="negative_unate"),),
         sites=2,
     ),
+    "ob_dlxtp_1": Cell(
+        name="ob_dlxtp_1",
+        inputs=("D", "GATE"),
+        outputs={"Q": "IQ"},
+        latch=Latch(data="D", enable="GATE", active=1),
+        sites=13,
+    ),
+    "ob_dlxtn_1": Cell(
+        name="ob_dlxtn_1",
+        inputs=("D", "GATE_N"),
+        outputs={"Q": "IQ"},
+        latch=Latch(data="D", enable="GATE_N", active=0),
+        sites=12,
+    ),
     "ob_tapvpwrvgnd_1": Cell(name="ob_tapvpwrvgnd_1", pg_pins=("VPWR", "VGND"), physical_only=True),
     "ob_fill_1": Cell(name="ob_fill_1", physical_only=True),
 }
 
 # The order cells appear in the Liberty and Verilog files.
-ORDER = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
+ORDER = ["ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
 
 PG_TYPE = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}

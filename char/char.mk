@@ -4,11 +4,13 @@
 #   make temp                adds ff -40 C 1.95 V and ss -40 C 1.60 V
 #   make libcheck            OpenSTA/Yosys read both CI libs clean; regenerated libs agree with lib/
 #   make modelcheck CELL=..  Verilog model and Liberty against ngspice on the RC-extracted cell
-# One ngspice session per cell and corner; `make -j2 lib` runs the two corners side by side.
+# One ngspice session per cell and corner, CHAR_JOBS of them side by side.
 CHAR_PY ?= $(if $(PY),$(PY),.venv/bin/python)
 CHAR_LIBDIR := build/obtrace_sc
 CHAR_CI := tt_025C_1v80 ss_125C_1v60
 CHAR_TEMP := ff_n40C_1v95 ss_n40C_1v60
+# cells measured side by side within a corner (one ngspice thread each): the two latches dominate
+CHAR_JOBS ?= 2
 
 .PHONY: lib temp verilog libcheck libcheck-read modelcheck
 
@@ -23,7 +25,7 @@ temp: $(addprefix char-corner-,$(CHAR_TEMP))
 	  --run build/char/libcheck-temp
 
 char-corner-%: cells
-	$(CHAR_PY) -m char.charlib $* --out $(CHAR_LIBDIR)
+	$(CHAR_PY) -m char.charlib $* --out $(CHAR_LIBDIR) --jobs $(CHAR_JOBS)
 
 libcheck: libcheck-read $(addprefix char-regen-,$(CHAR_CI))
 

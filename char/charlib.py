@@ -2,9 +2,10 @@
 
     python -m char.charlib tt_025C_1v80 --out build/obtrace_sc [--run build/char/tt_025C_1v80]
 
-Per cell, ONE ngspice session loads the kit models once and measures every point of every arc by
-'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
-input state for leakage with 'op'.  A library of one logic cell is therefore one session per corner.
+Per cell and corner, ONE ngspice session loads the kit models once and measures every point of every
+arc by 'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
+input state for leakage with 'op'.  Latches are measured by char/latchchar.py, also in one session per
+cell and corner.  --jobs N runs N cells' sessions side by side, one thread each.
 
 Conventions (also written into the Liberty header):
 - input ramps are linear; the table slew is the 20-80 % time (slew_derate_from_library 1.0), so the
@@ -17,9 +18,11 @@ Conventions (also written into the Liberty header):
 """
 
 import argparse
+import functools
 import itertools
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import cellspec, libfile, netlists, spice
@@ -146,6 +149,16 @@ def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None):
     return data
 
 
+def characterise_latch(cell, corner_name, run_dir, source="pex"):
+    """Measured data of one latch (char/latchchar.py), on the same extracted netlist as a logic cell."""
+    from char import latchchar  # it builds on this module's conventions
+
+    netlist, described = netlists.netlist_for(cell.name, EXTRACT, run_dir, source)
+    data = latchchar.measure(cell, corner_name, netlist, run_dir)
+    data["netlist"] = described
+    return data
+
+
 def from_results(cell, corner_name, res, states):
     """Tables, capacitances and leakages from the RES values of one session."""
     _, _, vdd = spice.corner(corner_name)
@@ -199,24 +212,35 @@ def cell_area(cell):
     return cell.sites * T.site_width * T.height, "cellspec sites (no LEF yet)"
 
 
-def characterise(corner_name, out_dir, run_dir, cells=None, source="pex"):
+def _measure_one(name, corner_name, run_dir, source):
+    """(data, seconds) of one cell: its own run folder and ngspice session."""
+    cell = cellspec.CELLS[name]
+    t0 = time.monotonic()
+    data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
+    if cell.latch:
+        data = characterise_latch(cell, corner_name, run_dir / name, source)
+    elif not cell.physical_only:
+        data = characterise_cell(cell, corner_name, run_dir / name, source)
+    data["area"], data["area_from"] = cell_area(cell)
+    return data, time.monotonic() - t0
+
+
+def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1):
+    """Write the corner's Liberty file; `jobs` cells are measured side by side (one ngspice each)."""
     spice.corner(corner_name)
     kit.spice_lib()  # 'nokit' before anything is written
     out_dir, run_dir = Path(out_dir), Path(run_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     run_dir.mkdir(parents=True, exist_ok=True)
     names = cells or cellspec.ORDER
-    measured, timings = {}, {}
-    for name in names:
-        cell = cellspec.CELLS[name]
-        area, area_from = cell_area(cell)
-        t0 = time.monotonic()
-        data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
-        if not cell.physical_only:
-            data = characterise_cell(cell, corner_name, run_dir / name, source)
-        data["area"], data["area_from"] = area, area_from
-        measured[name] = data
-        timings[name] = time.monotonic() - t0
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            one = functools.partial(_measure_one, corner_name=corner_name, run_dir=run_dir, source=source)
+            done = dict(zip(names, pool.map(one, names)))
+    else:
+        done = {name: _measure_one(name, corner_name, run_dir, source) for name in names}
+    measured = {name: done[name][0] for name in names}
+    timings = {name: done[name][1] for name in names}
     lib = out_dir / f"{LIB_NAME}__{corner_name}.lib"
     lib.write_text(libfile.write(LIB_NAME, corner_name, measured, names))
     write_report(run_dir / "report.md", corner_name, lib, measured, timings)
@@ -224,21 +248,19 @@ def characterise(corner_name, out_dir, run_dir, cells=None, source="pex"):
 
 
 def write_report(path, corner_name, lib, measured, timings):
-    rows = ["| cell | netlist | area um2 | session s | cell_rise ref ns | cell_fall ref ns | cap A rise/fall fF |"
-            " leakage nW |", "|---|---|---|---|---|---|---|---|"]
+    rows = ["| cell | netlist | area um2 | session s | arc: cell_rise / cell_fall at ref, ns | input cap rise / fall, fF |"
+            " leakage nW |", "|---|---|---|---|---|---|---|"]
+    i, j = REF
     for name, d in measured.items():
-        rise = fall = cap = "-"
-        for (rel, pin), (arc, t) in d["timing"].items():
-            rise = f"{t['cell_rise'][REF[0]][REF[1]]:.4f}"
-            fall = f"{t['cell_fall'][REF[0]][REF[1]]:.4f}"
-        for pin, c in d["caps"].items():
-            cap = f"{sum(c['rise']) / len(c['rise']) * 1e3:.3f} / {sum(c['fall']) / len(c['fall']) * 1e3:.3f}"
+        arcs = "; ".join(f"{rel}->{pin} {t['cell_rise'][i][j]:.4f} / {t['cell_fall'][i][j]:.4f}"
+                         for (rel, pin), (arc, t) in d["timing"].items()) or "-"
+        caps = "; ".join(f"{pin} {sum(c['rise']) / len(c['rise']) * 1e3:.3f} / {sum(c['fall']) / len(c['fall']) * 1e3:.3f}"
+                         for pin, c in d["caps"].items()) or "-"
         leak = sum(v for _, v in d["leakage"]) / len(d["leakage"]) if d["leakage"] else 0.0
-        rows.append(f"| {name} | {d['netlist']} | {d['area']:.4f} | {timings[name]:.1f} | {rise} | {fall} | "
-                    f"{cap} | {leak:.4g} |")
+        rows.append(f"| {name} | {d['netlist']} | {d['area']:.4f} | {timings[name]:.1f} | {arcs} | {caps} | {leak:.4g} |")
     text = [f"# Characterisation {corner_name}", "",
             f"Liberty: {netlists._rel(lib)}; reference point slew {SLEWS[REF[0]]} ns, load "
-            f"{LOADS[REF[1]] * 1e3:g} fF; total {sum(timings.values()):.1f} s.", ""] + rows
+            f"{LOADS[REF[1]] * 1e3:g} fF; sessions {sum(timings.values()):.1f} s in all.", ""] + rows
     Path(path).write_text("\n".join(text) + "\n")
 
 
@@ -249,11 +271,12 @@ def main(argv=None):
     ap.add_argument("--run", default=None, help="run folder (default build/char/<corner>)")
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--netlist", default="pex", help="pex (extract build/cells/<cell>.gds) or a netlist file")
+    ap.add_argument("--jobs", type=int, default=1, help="cells measured side by side (one ngspice thread each)")
     args = ap.parse_args(argv)
     run_dir = Path(args.run) if args.run else REPO / "build" / "char" / args.corner
     try:
         t0 = time.monotonic()
-        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist)
+        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist, args.jobs)
         print(f"{netlists._rel(lib)}: {args.corner} in {time.monotonic() - t0:.1f} s "
               f"(report {netlists._rel(run_dir / 'report.md')})")
     except ObtraceError as err:

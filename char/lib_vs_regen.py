@@ -39,6 +39,7 @@ def main(argv=None):
     ap.add_argument("corners", nargs="*")
     ap.add_argument("--regen", help="compare this file instead of regenerating")
     ap.add_argument("--committed", help="committed file to compare against (with --regen)")
+    ap.add_argument("--jobs", type=int, default=2, help="cells characterised side by side (the two latches)")
     args = ap.parse_args(argv)
     if args.regen:
         if not args.committed:
@@ -52,7 +53,7 @@ def main(argv=None):
                 print(f"FAIL {committed.name}: no committed file")
                 ok = False
                 continue
-            regen = charlib.characterise(c, REGEN, REGEN / c)
+            regen = charlib.characterise(c, REGEN, REGEN / c, jobs=args.jobs)
             ok &= compare_files(committed, regen)
             if c == "tt_025C_1v80":
                 v = verilog.write(regen, REGEN / f"{charlib.LIB_NAME}.v")

@@ -7,6 +7,12 @@ from pathlib import Path
 from char import cellspec, spice
 
 TEMPLATE = "obtrace_del_5x5"
+CON_TEMPLATE = "obtrace_con_3x3"
+PWR_TEMPLATE = "obtrace_pwr_5x5"
+PWR_IN_TEMPLATE = "obtrace_pwr_5"
+# Internal energy in pJ with 9 decimals: the smallest, D rising with the latch closed, is ~6e-5 pJ
+POWER_DIGITS = 9
+POWER_TABLES = ("rise_power", "fall_power")
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 # Leakage in nW with 9 decimals (steps of 1e-9 nW): the smallest value, 0.000129 nW (tt, ob_inv_1 "!A"),
@@ -27,7 +33,7 @@ def _list(vals, digits):
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
-    from char import charlib  # indices and conventions live with the measurement
+    from char import charlib, latchchar  # indices and conventions live with the measurement
 
     section, temp, vdd = spice.corner(corner_name)
     slews, loads = charlib.SLEWS, charlib.LOADS
@@ -40,6 +46,19 @@ def write(lib_name, corner_name, measured, order):
           f"measured {lo}-{hi} % times); linear input ramps.",
           f"   Input capacitance from the input charge at slew {slews[charlib.REF[0]]:g} ns, "
           f"load {loads[charlib.REF[1]]:g} pF.  Leakage: operating point per input state."]
+    if any(cellspec.CELLS[n].latch for n in order):
+        L += [f"   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
+              f"   edge), Q load {_n(latchchar.CON_LOAD)} pF, found by {latchchar.BISECT_STEPS} halvings of a window.  Setup passes "
+              f"when Q reaches the",
+              f"   new value and crosses 50 % within {_n(latchchar.DEGRADE)} x the transparent D->Q delay; hold "
+              f"passes while Q stays",
+              f"   within {_n(latchchar.RAIL * 100)} % of VDD of its rail.  min_pulse_width: narrowest enable "
+              f"pulse (50-50 %, slew",
+              f"   {_n(latchchar.MPW_SLEW)} ns) that writes either value, the larger of the two.  Internal "
+              f"energy (pJ) from VPWR+VPB:",
+              "   output rising less C_load*VDD^2; input pins with the output unchanged.  Leakage of a latch: "
+              "each state",
+              "   reached by a transient and averaged while settled (gear integration)."]
     for name in order:
         d = measured[name]
         L.append(f"   {name}: netlist {d['netlist']}; area from {d['area_from']}.")
@@ -88,20 +107,53 @@ def write(lib_name, corner_name, measured, order):
           f"    index_1 (\"{_list(slews, 6)}\");",
           f"    index_2 (\"{_list(loads, 7)}\");",
           "  }"]
+    if any(cellspec.CELLS[n].latch for n in order):
+        con = latchchar.CON_SLEWS
+        L += [f"  lu_table_template ({CON_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f"    index_1 (\"{_list(con, 6)}\");",
+              f"    index_2 (\"{_list(con, 6)}\");",
+              "  }",
+              f"  power_lut_template ({PWR_TEMPLATE}) {{",
+              "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;",
+              f"    index_1 (\"{_list(slews, 6)}\");",
+              f"    index_2 (\"{_list(loads, 7)}\");",
+              "  }",
+              f"  power_lut_template ({PWR_IN_TEMPLATE}) {{",
+              "    variable_1 : input_transition_time;",
+              f"    index_1 (\"{_list(slews, 6)}\");",
+              "  }"]
     for name in order:
-        L += _cell(cellspec.CELLS[name], measured[name], slews, loads)
+        cell = cellspec.CELLS[name]
+        if cell.latch:
+            L += _latch_cell(cell, measured[name], slews, loads)
+        else:
+            L += _cell(cell, measured[name], slews, loads)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
-def _cell(cell, d, slews, loads):
-    L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
+def _tables(L, indent, key, template, rows, index_1, index_2=None, digits=6):
+    pad = " " * indent
+    body = ", \\\n".join(f"{pad}    \"{_list(r, digits)}\"" for r in rows)
+    L += [f"{pad}{key} ({template}) {{", f"{pad}  index_1 (\"{_list(index_1, 6)}\");"]
+    if index_2 is not None:
+        L.append(f"{pad}  index_2 (\"{_list(index_2, 7 if template in (TEMPLATE, PWR_TEMPLATE) else 6)}\");")
+    L += [f"{pad}  values ( \\", body + ");", f"{pad}}}"]
+
+
+def _leakage(d, L):
     if d["leakage"]:
         mean = sum(v for _, v in d["leakage"]) / len(d["leakage"])
         L.append(f"    cell_leakage_power : {_n(mean, LEAK_DIGITS)};")
         for when, v in d["leakage"]:
             L += ["    leakage_power () {", f"      when : \"{when}\";",
                   f"      value : {_n(v, LEAK_DIGITS)};", "    }"]
+
+
+def _pg_pins(cell, L):
     for pg in cell.pg_pins:
         L += [f"    pg_pin ({pg}) {{", f"      pg_type : {cellspec.PG_TYPE[pg]};", f"      voltage_name : {pg};"]
         if pg in cellspec.BIAS_OF and cellspec.BIAS_OF[pg] in cell.pg_pins:
@@ -109,14 +161,86 @@ def _cell(cell, d, slews, loads):
         if pg in ("VPB", "VNB"):
             L.append("      physical_connection : device_layer;")
         L.append("    }")
+
+
+def _input_pin(p, d, L, clock=False):
+    c = d["caps"][p]
+    rise, fall = sum(c["rise"]) / len(c["rise"]), sum(c["fall"]) / len(c["fall"])
+    L += [f"    pin ({p}) {{", "      direction : input;"]
+    if clock:
+        L.append("      clock : true;")
+    L += [f"      capacitance : {_n((rise + fall) / 2, 7)};",
+          f"      rise_capacitance : {_n(rise, 7)};",
+          f"      fall_capacitance : {_n(fall, 7)};",
+          "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+
+
+def _latch_cell(cell, d, slews, loads):
+    """A latch: latch group, D with its power and setup/hold, the enable (a clock) with its power and
+    min_pulse_width, Q with D->Q and enable->Q arcs and their power (layout: char/latchchar.py)."""
+    from char import latchchar
+
+    lt = cell.latch
+    q = next(iter(cell.outputs))
+    L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
+    _leakage(d, L)
+    L += [f"    latch (\"IQ\",\"IQ_N\") {{", f"      data_in : \"{lt.data}\";",
+          f"      enable : \"{lt.enable_function}\";", "    }"]
+    _pg_pins(cell, L)
+    con = latchchar.CON_SLEWS
+    # D: power with the latch closed, then setup and hold against the closing edge
+    _input_pin(lt.data, d, L)
+    for (pin, rel, when), tabs in d["power"].items():
+        if pin == lt.data and rel is None:
+            L += ["      internal_power () {", f"        when : \"{when}\";"]
+            for key in ("rise_power", "fall_power"):
+                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
+            L.append("      }")
+    for (pin, rel, ttype), tabs in d["constraints"].items():
+        L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {ttype};"]
+        for key in ("rise_constraint", "fall_constraint"):
+            _tables(L, 8, key, CON_TEMPLATE, tabs[key], con, con)
+        L.append("      }")
+    L.append("    }")
+    # the enable
+    _input_pin(lt.enable, d, L, clock=True)
+    for (pin, rel, when), tabs in d["power"].items():
+        if pin == lt.enable:
+            L += ["      internal_power () {", f"        when : \"{when}\";"]
+            for key in ("rise_power", "fall_power"):
+                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
+            L.append("      }")
+    mpw = d["mpw"]
+    key = "rise_constraint" if mpw["edge"] == "rise" else "fall_constraint"
+    L += ["      timing () {", f"        related_pin : \"{lt.enable}\";", "        timing_type : min_pulse_width;",
+          f"        {key} (scalar) {{", f"          values (\"{_n(mpw['value'])}\");", "        }", "      }", "    }"]
+    # Q
+    L += [f"    pin ({q}) {{", "      direction : output;", f"      function : \"{cell.outputs[q]}\";",
+          f"      max_capacitance : {_n(loads[-1], 7)};",
+          "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    for (pin, rel, when), tabs in d["power"].items():
+        if pin == q:
+            L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
+            for key in ("rise_power", "fall_power"):
+                _tables(L, 8, key, PWR_TEMPLATE, tabs[key], slews, loads, digits=POWER_DIGITS)
+            L.append("      }")
+    for (rel, pin), (arc, tabs) in d["timing"].items():
+        L += ["      timing () {", f"        related_pin : \"{rel}\";",
+              f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            _tables(L, 8, key, TEMPLATE, tabs[key], slews, loads)
+        L.append("      }")
+    L += ["    }", "  }"]
+    return L
+
+
+def _cell(cell, d, slews, loads):
+    L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
+    _leakage(d, L)
+    _pg_pins(cell, L)
     for p in cell.inputs:
-        c = d["caps"][p]
-        rise, fall = sum(c["rise"]) / len(c["rise"]), sum(c["fall"]) / len(c["fall"])
-        L += [f"    pin ({p}) {{", "      direction : input;",
-              f"      capacitance : {_n((rise + fall) / 2, 7)};",
-              f"      rise_capacitance : {_n(rise, 7)};",
-              f"      fall_capacitance : {_n(fall, 7)};",
-              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+        _input_pin(p, d, L)
+        L.append("    }")
     for p, function in cell.outputs.items():
         L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
               f"      max_capacitance : {_n(loads[-1], 7)};",
@@ -127,11 +251,7 @@ def _cell(cell, d, slews, loads):
             L += ["      timing () {", f"        related_pin : \"{rel}\";",
                   f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                rows = ", \\\n            ".join(f"\"{_list(r, 6)}\"" for r in t[key])
-                L += [f"        {key} ({TEMPLATE}) {{",
-                      f"          index_1 (\"{_list(slews, 6)}\");",
-                      f"          index_2 (\"{_list(loads, 7)}\");",
-                      f"          values ({rows});", "        }"]
+                _tables(L, 8, key, TEMPLATE, t[key], slews, loads)
             L.append("      }")
         L.append("    }")
     L.append("  }")
@@ -251,6 +371,9 @@ ABS_CAP = 0.00001  # pF (0.01 fF)
 # nW (0.1 fW): far below the smallest committed leakage, 0.000129 nW (tt; ss 0.0195 nW), so 1 % rules
 # every committed value; it only spares a leakage near 0 nW, and is 200 x the printed step (1e-9 nW).
 ABS_LEAK = 1e-7
+# pJ (0.01 fJ): a sixth of the smallest internal energy, D rising with the latch closed (~0.06 fJ, tt),
+# whose 1 % is far smaller; every energy above 1 fJ is held to 1 %.
+ABS_ENERGY = 1e-5
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
@@ -274,6 +397,8 @@ def _cmp_group(a, b, path, kind, misses):
         kind = "time"
     elif a.name == "leakage_power":
         kind = "leak"
+    elif a.name in POWER_TABLES:
+        kind = "power"
     if len(a.items) != len(b.items):
         misses.append(f"{here}: {len(a.items)} items vs {len(b.items)}")
         return
@@ -291,6 +416,8 @@ def _cmp_group(a, b, path, kind, misses):
         tol = None
         if kind == "time" and name == "values":
             tol = ABS_TIME
+        elif kind == "power" and name == "values":
+            tol = ABS_ENERGY
         elif name in CAP_ATTRS:
             tol = ABS_CAP
         elif name == "cell_leakage_power" or (kind == "leak" and name == "value"):

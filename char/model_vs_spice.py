@@ -1,15 +1,28 @@
 """The Verilog model and the Liberty against ngspice on the RC-extracted netlist of one cell.
 
-For tt_025C_1v80 and ss_125C_1v60, one ngspice session each (models loaded once):
+For tt_025C_1v80 and ss_125C_1v60, one ngspice session each (models loaded once).
+
+Combinational cell (ob_inv_1):
   1. every input vector: operating point of the RC netlist; each output must be a logic level
      (<= 10 % or >= 90 % of VDD) equal to what the Verilog model gives under iverilog;
   2. a standalone bench of the first arc at the reference point (charlib.REF: 0.15 ns 20-80 % slew,
      5 fF load): cell_rise and cell_fall must lie within 5 % or 2 ps of the Liberty table value.  The
      table comes from the same RC-extracted netlist, so this is a self-consistency check of the tables
-     on the same netlist, by a deck written apart from charlib's; an independent re-simulation of every
-     Liberty entry type comes with the latch views.
+     on the same netlist, by a deck written apart from charlib's.
+Latch (ob_dlxtp_1, ob_dlxtn_1): one transient per corner of a SEQUENCE of D / enable events
+(latch_sequence: transparent follow of D, hold while closed with D toggling, opening with D
+different from Q, D arriving setup + EDGE_MARGIN_NS before the closing edge (captured) and changing
+hold + EDGE_MARGIN_NS after it (not captured), an enable pulse min_pulse_width + EDGE_MARGIN_NS wide
+(writes; at the characteriser's min_pulse_width slew, latchchar.MPW_SLEW); setup, hold and
+min_pulse_width from that corner's Liberty).  The same events, placed at
+the inputs' 50 % times, drive the model under iverilog -gspecify: at tt as written, at ss with its
+timing parameters set from the ss Liberty (the module takes D in the middle of its own setup/hold
+window, and the windows of tt and ss do not overlap).  After every step Q is sampled:
+the netlist's Q as a logic level, the model's Q and the value the step is meant to leave must all
+agree.  The D->Q arc at REF is measured on the sequence's own transparent D edges (D slew 0.15 ns,
+Q load 5 fF) against the Liberty's cell_rise / cell_fall, within 5 % or 2 ps.
 
-    python -m char.model_vs_spice CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE]
+    python -m char.model_vs_spice CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE] [--gds FILE]
 """
 
 import argparse
@@ -18,7 +31,7 @@ import re
 import sys
 from pathlib import Path
 
-from char import cellspec, charlib, libfile, netlists, spice
+from char import cellspec, charlib, latchchar, libfile, netlists, spice, verilog
 from obtrace import kit
 from obtrace.errors import ObtraceError
 from obtrace.tools import run
@@ -28,22 +41,57 @@ CORNERS = ["tt_025C_1v80", "ss_125C_1v60"]
 LOGIC_LO, LOGIC_HI = 0.1, 0.9
 ARC_REL, ARC_ABS = 0.05, 0.002  # 5 % or 2 ps (ns)
 
+# Latch sequences (ns).  Every input ramp is linear with a 20-80 % time of SEQ_SLEW: the constraint
+# tables' middle point (verilog.CONSTRAINT_REF, where setup / hold / min_pulse_width are read) and
+# the slew of charlib.REF (the D->Q arc is measured on these ramps); Q carries the REF load.
+SEQ_SLEW = verilog.CONSTRAINT_REF[0]
+# the enable pulses that test min_pulse_width have the slew the characteriser measured it at
+MPW_SLEW = latchchar.MPW_SLEW
+SEQ_LOAD = charlib.LOADS[charlib.REF[1]]  # pF
+STEP_NS = 2.0  # from one event to the sample before the next: D->Q and enable->Q at 5 fF are below
+               # 0.5 ns at ss 125 C (Liberty), so Q has settled 4 x over
+LEAD_NS = 0.25  # an event's 50 % point after its step starts: its ramp (0.25 ns in all) starts after the sample
+SEQ_START = 0.5  # ns: the first step starts here (operating point, then a flat start)
+# Data changes this far outside the Liberty window: 20 ps is over 30 x the characteriser's bisection
+# step (latchchar.BISECT_STEPS: 0.6 ps), 40 x a constraint entry's regeneration tolerance (0.5 ps),
+# and below the width of the window itself (46 to 85 ps), so the event stays 'near the closing edge'.
+EDGE_MARGIN_NS = 0.02
+WINDOW_ROOM_NS = 1.0  # the closing edge of a near-edge step sits this far into it: room for a window
+                      # lying up to 1 ns before the edge (our holds are negative, down to -0.3 ns)
+TMAX_NS = 0.005  # maximum time step: 1/50 of the full input ramp
+TSTOP_PAD_NS = 0.0013  # tstop is no multiple of the step (ngspice-45 'Timestep too small' trap)
+
 
 def vectors(cell):
     return [dict(zip(cell.inputs, v)) for v in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
-def bench(cell, corner_name, netlist):
-    """Deck: operating point per vector, then one transient of the first arc at the reference point."""
-    _, _, vdd = spice.corner(corner_name)
+def level(v, vdd):
+    """'1' at or above LOGIC_HI of VDD, '0' at or below LOGIC_LO, else 'x'."""
+    return "1" if v >= LOGIC_HI * vdd else "0" if v <= LOGIC_LO * vdd else "x"
+
+
+def arc_within(sim, table):
+    """A measured delay (ns) agrees with its Liberty entry: within ARC_REL of it or ARC_ABS."""
+    return abs(sim - table) <= max(ARC_REL * abs(table), ARC_ABS)
+
+
+def _conn(cell, netlist):
     pins = netlists.subckt_pins(netlist, cell.name)
     conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     conn.update({p: f"s_{p.lower()}" for p in list(cell.inputs) + list(cell.outputs)})
     want = list(cell.inputs) + list(cell.outputs) + list(cell.pg_pins)
     if sorted(pins) != sorted(want):
         raise ObtraceError(f"{cell.name}: netlist pins {pins} are not the cell's {want}")
+    return f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}"  # by name: Magic's order differs
+
+
+def bench(cell, corner_name, netlist):
+    """Combinational cell.  Deck: operating point per vector, then one transient of the first arc at
+    the reference point."""
+    _, _, vdd = spice.corner(corner_name)
     lines = [f"* model_vs_spice {cell.name} {corner_name}"] + spice.header(corner_name, netlist)
-    lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}")
+    lines.append(_conn(cell, netlist))
     lines.append(f"Vdd vpwr 0 {vdd}")
     if not cell.arcs:
         raise ObtraceError(f"{cell.name}: no arc to check against the Liberty")
@@ -57,8 +105,8 @@ def bench(cell, corner_name, netlist):
             pwl = " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
             lines.append(f"Vin_{p.lower()} s_{p.lower()} 0 pwl({pwl})")
         else:
-            level = dict(arc.side).get(p, 0) * vdd
-            lines.append(f"Vin_{p.lower()} s_{p.lower()} 0 {level}")
+            lvl = dict(arc.side).get(p, 0) * vdd
+            lines.append(f"Vin_{p.lower()} s_{p.lower()} 0 {lvl}")
     for p in cell.outputs:
         lines.append(f"Cload_{p.lower()} s_{p.lower()} 0 {load}p")
     lines += [".control", "set num_threads=1"]
@@ -93,10 +141,7 @@ def verilog_values(cell, model, run_dir):
         tb.append(f"    $display(\"VEC {k}" + " %b" * len(cell.outputs) + "\""
                   + "".join(f", {p}" for p in cell.outputs) + ");")
     tb += ["    $finish;", "  end", "endmodule", ""]
-    (run_dir / "tb.v").write_text("\n".join(tb))
-    run(["iverilog", "-g2005", "-o", "tb.vvp", "tb.v", Path(model).resolve()], cwd=run_dir,
-        log=run_dir / "iverilog.log")
-    out = run(["vvp", "-n", "tb.vvp"], cwd=run_dir, log=run_dir / "vvp.log").stdout
+    out = _iverilog(tb, model, run_dir)
     vals = {}
     for m in re.finditer(r"^VEC (\d+) (.*)$", out, re.M):
         vals[int(m.group(1))] = dict(zip(cell.outputs, m.group(2).split()))
@@ -105,32 +150,219 @@ def verilog_values(cell, model, run_dir):
     return vals
 
 
-def check(cell_name, model, libdir, source, run_root):
-    """({'vectors': bool, 'arc': bool}, report lines)."""
-    cell = cellspec.CELLS[cell_name]
-    kit.spice_lib()  # 'nokit' before anything is run
-    run_root.mkdir(parents=True, exist_ok=True)
-    netlist, described = netlists.netlist_for(cell.name, "RC", run_root, source)
-    netlists.check_floating(netlist)
-    libs = {}
-    for corner_name in CORNERS:
-        path = Path(libdir) / f"{charlib.LIB_NAME}__{corner_name}.lib"
-        if not path.exists():
-            raise ObtraceError(f"{netlists._rel(path)} not found: run 'make lib' first")
-        libs[corner_name] = libfile.read(path)
-    if not Path(model).exists():
-        raise ObtraceError(f"{netlists._rel(model)} not found: run 'make lib' first")
+def _iverilog(tb, model, run_dir):
+    """Compile tb + model with the specify delays applied (-gspecify) and run it; vvp's stdout."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text("\n".join(tb))
+    run(["iverilog", "-g2005", "-gspecify", "-o", "tb.vvp", "tb.v", Path(model).resolve()], cwd=run_dir,
+        log=run_dir / "iverilog.log")
+    return run(["vvp", "-n", "tb.vvp"], cwd=run_dir, log=run_dir / "vvp.log").stdout
+
+
+# ------------------------------------------------------------------------------------------------
+# Latches
+
+
+def latch_sequence(cell, lim):
+    """(events, steps) of the latch sequence.  lim: verilog.latch_values of the corner's Liberty.
+    events: (t50 ns, pin, 0|1, 20-80 % slew ns); steps: (sample t ns, what the step tests, Q it must
+    leave, arc key)."""
+    lt = cell.latch
+    d, e, on, off = lt.data, lt.enable, lt.active, 1 - lt.active
+    events, steps = [], []
+    t = SEQ_START
+    state = {d: 0, e: on}  # at time 0: transparent with D low, so the operating point is unique
+
+    def ev(dt, pin, v, slew=SEQ_SLEW):
+        events.append((round(t + dt, 6), pin, v, slew))
+        state[pin] = v
+
+    def step(what, want, dur=STEP_NS, arc=None):
+        nonlocal t
+        t = round(t + dur, 6)
+        steps.append((t, what, want, arc))
+
+    step("start: open, D 0", 0)
+    ev(LEAD_NS, d, 1); step("open: D rises, Q follows", 1, arc="rise")
+    ev(LEAD_NS, d, 0); step("open: D falls, Q follows", 0, arc="fall")
+    ev(LEAD_NS, d, 1); step("open: D rises, Q follows", 1)
+    for q in (1, 0):
+        ev(LEAD_NS, e, off); step(f"close with Q {q}", q)
+        for _ in range(3):
+            ev(LEAD_NS, d, 1 - state[d]); step(f"closed: D {'rises' if state[d] else 'falls'}, Q holds", q)
+        ev(LEAD_NS, e, on); step(f"open with D {state[d]} unlike Q", state[d])
+    # now open with D 1 = Q
+    edge = LEAD_NS + WINDOW_ROOM_NS
+    for dv in (0, 1):  # D arrives setup + margin before the closing edge: captured
+        key = "setup_" + ("rise" if dv else "fall")
+        if dv == 1:
+            ev(LEAD_NS, e, on); step("open with D 0 like Q", 0)
+        ev(edge - (lim[key] + EDGE_MARGIN_NS), d, dv)
+        ev(edge, e, off)
+        step(f"D {'rises' if dv else 'falls'} {key.replace('_', ' ')} + {EDGE_MARGIN_NS * 1e3:g} ps before "
+             f"the closing edge: captured", dv, dur=2 * STEP_NS)
+    # now closed with Q = D = 1
+    for q in (1, 0):  # D changes hold + margin after the closing edge: not captured
+        key = "hold_" + ("fall" if q else "rise")
+        ev(LEAD_NS, e, on); step(f"open with D {q} {'like' if q == 1 else 'unlike'} Q", q)
+        ev(edge, e, off)
+        ev(edge + lim[key] + EDGE_MARGIN_NS, d, 1 - q)
+        step(f"D {'falls' if q else 'rises'} {key.replace('_', ' ')} + {EDGE_MARGIN_NS * 1e3:g} ps after "
+             f"the closing edge: not captured", q, dur=2 * STEP_NS)
+    # closed, Q 0, D 1: an enable pulse min_pulse_width + margin wide writes either value
+    width = lim["min_pulse_width"] + EDGE_MARGIN_NS
+    for dv in (1, 0):
+        if state[d] != dv:
+            ev(LEAD_NS, d, dv); step(f"closed: D {'rises' if dv else 'falls'}, Q holds", 1 - dv)
+        ev(LEAD_NS, e, on, MPW_SLEW)
+        ev(LEAD_NS + width, e, off, MPW_SLEW)
+        step(f"enable pulse min_pulse_width + {EDGE_MARGIN_NS * 1e3:g} ps wide (slew {MPW_SLEW:g} ns) "
+             f"writes D {dv}", dv)
+    ev(LEAD_NS, e, on); step("open with D 0 like Q", 0)
+    for pin in (d, e):
+        times = [t50 for t50, p, *_r in events if p == pin]
+        if times != sorted(times) or len(set(times)) != len(times):
+            raise ObtraceError(f"{cell.name}: the sequence's {pin} events are out of order (window too wide)")
+    for t50, pin, _, slew in events:
+        half = charlib.ramp_ns(slew) / 2
+        if any(abs(t50 - ts) <= half for ts, *_r in steps) or not SEQ_START < t50 - half:
+            raise ObtraceError(f"{cell.name}: a {pin} ramp at {t50:.3f} ns meets a sample (window too wide)")
+    return events, steps
+
+
+def pwl(events, pin, start, vdd):
+    """PWL points of one input: the sum of linear ramps (full time slew / 0.6, centred on the 50 %
+    times), so a pulse narrower than its ramps is the triangle it would be."""
+    ramps, prev = [], start
+    for t50, p, v, slew in events:
+        if p == pin:
+            r = charlib.ramp_ns(slew)
+            ramps.append((t50 - r / 2, r, v - prev))
+            prev = v
+    knots = sorted({0.0} | {round(t0, 6) for t0, _, _ in ramps} | {round(t0 + r, 6) for t0, r, _ in ramps})
+
+    def value(t):
+        return start + sum(dv * min(max((t - t0) / r, 0.0), 1.0) for t0, r, dv in ramps)
+
+    return [(k, value(k) * vdd) for k in knots]
+
+
+def latch_deck(cell, corner_name, netlist, events, steps, start):
+    _, _, vdd = spice.corner(corner_name)
+    lt = cell.latch
+    q = list(cell.outputs)[0]
+    lines = [f"* model_vs_spice {cell.name} {corner_name}: latch sequence"] + spice.header(corner_name, netlist)
+    lines.append(_conn(cell, netlist))
+    lines.append(f"Vdd vpwr 0 {vdd}")
+    for pin in (lt.data, lt.enable):
+        pts = " ".join(f"{t:.6f}n {v:.6g}" for t, v in pwl(events, pin, start[pin], vdd))
+        lines.append(f"Vin_{pin.lower()} s_{pin.lower()} 0 pwl({pts})")
+    lines.append(f"Cload_{q.lower()} s_{q.lower()} 0 {SEQ_LOAD}p")
+    tstop = steps[-1][0] + TSTOP_PAD_NS
+    lines += [".control", "set num_threads=1", f"tran {TMAX_NS}n {tstop:.6f}n 0 {TMAX_NS}n"]
+    for k, (ts, *_rest) in enumerate(steps):
+        lines.append(f"meas tran q{k} find v(s_{q.lower()}) at={ts:.6f}n")
+    lines.append("echo RES seq " + " ".join(f"$&q{k}" for k in range(len(steps))))
+    mid, d = vdd / 2, f"s_{lt.data.lower()}"
+    got = []
+    for k, (ts, _, _, arc) in enumerate(steps):
+        if arc:
+            t_from = ts - STEP_NS  # the step's start: its one D edge follows
+            lines.append(f"meas tran d{arc} trig v({d}) val={mid} td={t_from:.6f}n {arc}=1 "
+                         f"targ v(s_{q.lower()}) val={mid} td={t_from:.6f}n {arc}=1")
+            got.append(f"$&d{arc}")
+    lines += ["echo RES arc " + " ".join(got), "quit", ".endc"]
+    return lines
+
+
+def latch_verilog(cell, model, events, steps, start, run_dir, params=None):
+    """Q of the model (0/1/x/z) at each step's sample time; params: {parameter: ns} set on the
+    instance (another corner's numbers), else the model's own."""
+    lt = cell.latch
+    q = list(cell.outputs)[0]
+    setp = f"#({', '.join(f'.{k}({v:.3f})' for k, v in params.items())}) " if params else ""
+    tb = ["`timescale 1ns / 1ps", "module tb;", f"  reg {lt.data}, {lt.enable};", f"  wire {q};",
+          f"  {cell.name} {setp}dut (.{q}({q}), .{lt.data}({lt.data}), .{lt.enable}({lt.enable}));",
+          "  initial begin", f"    {lt.data} = 1'b{start[lt.data]}; {lt.enable} = 1'b{start[lt.enable]};"]
+    todo = [(round(t * 1000), 0, f"{p} = 1'b{v};") for t, p, v, _ in events]
+    todo += [(round(ts * 1000), 1, f"$display(\"SAMPLE {k} %b\", {q});") for k, (ts, *_r) in enumerate(steps)]
+    now = 0
+    for ps, _, stmt in sorted(todo):
+        if ps > now:
+            tb.append(f"    #{(ps - now) / 1000:.3f};")
+            now = ps
+        tb.append(f"    {stmt}")
+    tb += ["    $finish;", "  end", "endmodule", ""]
+    out = _iverilog(tb, model, run_dir)
+    vals = {int(m.group(1)): m.group(2) for m in re.finditer(r"^SAMPLE (\d+) (\S+)$", out, re.M)}
+    if len(vals) != len(steps):
+        raise ObtraceError(f"iverilog printed {len(vals)} of {len(steps)} samples (see {run_dir.name}/vvp.log)")
+    return [vals[k] for k in range(len(steps))]
+
+
+def _session(run_dir, name, lines, runs):
+    """Results of a deck; an identical deck already run in this process (runs) is not run again."""
+    key = "\n".join(lines)
+    if runs is None or key not in runs:
+        res = spice.run_deck(run_dir, name, lines)
+        if runs is None:
+            return res
+        runs[key] = res
+    return runs[key]
+
+
+def check_latch(cell, model, libs, netlist, run_root, corners, runs):
+    rows, ok = [], {"sequence": True, "arc": True}
+    lt = cell.latch
+    q = list(cell.outputs)[0]
+    start = {lt.data: 0, lt.enable: lt.active}
+    for corner_name in corners:
+        _, _, vdd = spice.corner(corner_name)
+        lim = verilog.latch_values(libs[corner_name], cell)
+        events, steps = latch_sequence(cell, lim)
+        res = _session(run_root / corner_name, "sequence.sp",
+                       latch_deck(cell, corner_name, netlist, events, steps, start), runs)
+        # the model holds the numbers of verilog.CORNER; at another corner they are set from its Liberty
+        params = None if corner_name == verilog.CORNER else verilog.latch_params(libs[corner_name], cell)
+        model_q = latch_verilog(cell, model, events, steps, start, run_root / corner_name / "verilog", params)
+        volts = res.get("seq")
+        if not volts or len(volts) != len(steps):
+            raise ObtraceError(f"{corner_name}: the sequence gave no Q samples")
+        for (ts, what, want, _), v, m in zip(steps, volts, model_q):
+            lvl = level(v, vdd)
+            good = lvl == m == str(want)
+            ok["sequence"] &= good
+            rows.append(f"| {corner_name} | {ts:.3f} ns: {what} | {q} {want} | {v:.3f} V = {lvl} | {m} | "
+                        f"{'ok' if good else 'MISMATCH'} |")
+        sim = res.get("arc")
+        if not sim or len(sim) != 2:
+            raise ObtraceError(f"{corner_name}: no D->Q delay measured on the sequence")
+        dq = verilog.timing_group(libs[corner_name], cell.name, q, lt.data, "combinational")
+        for key, val in (("cell_rise", sim[0] * 1e9), ("cell_fall", sim[1] * 1e9)):
+            tab = verilog.value_at(libs[corner_name], dq, key, SEQ_SLEW, SEQ_LOAD)
+            good = arc_within(val, tab)
+            ok["arc"] &= good
+            rows.append(f"| {corner_name} | {lt.data}->{q} {key} | bench {val * 1e3:.1f} ps | "
+                        f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
+        rows.append(f"| {corner_name} | window used | setup rise/fall {lim['setup_rise'] * 1e3:.1f} / "
+                    f"{lim['setup_fall'] * 1e3:.1f} ps | hold rise/fall {lim['hold_rise'] * 1e3:.1f} / "
+                    f"{lim['hold_fall'] * 1e3:.1f} ps | min_pulse_width {lim['min_pulse_width'] * 1e3:.1f} ps | "
+                    f"{'model as written' if params is None else 'model parameters from this Liberty'} |")
+    return ok, rows
+
+
+def check_comb(cell, model, libs, netlist, run_root, corners, runs):
     vl = verilog_values(cell, model, run_root)
     rows, ok = [], {"vectors": True, "arc": True}
-    for corner_name in CORNERS:
+    for corner_name in corners:
         _, _, vdd = spice.corner(corner_name)
-        res = spice.run_deck(run_root / corner_name, "bench.sp", bench(cell, corner_name, netlist))
+        res = _session(run_root / corner_name, "bench.sp", bench(cell, corner_name, netlist), runs)
         for k, vec in enumerate(vectors(cell)):
             volts = res.get(f"vec{k}")
             if not volts or len(volts) != len(cell.outputs):
                 raise ObtraceError(f"{corner_name}: no operating point for vector {k}")
             for p, v in zip(cell.outputs, volts):
-                lvl = "1" if v >= LOGIC_HI * vdd else "0" if v <= LOGIC_LO * vdd else "x"
+                lvl = level(v, vdd)
                 good = lvl != "x" and lvl == vl[k][p]
                 ok["vectors"] &= good
                 ins = " ".join(f"{q}={x}" for q, x in vec.items())
@@ -145,16 +377,59 @@ def check(cell_name, model, libdir, source, run_root):
         for key, val in ((up, sim[0] * 1e9), (dn, sim[1] * 1e9)):
             tab = libfile.table(libs[corner_name], cell.name, arc.pin, arc.related, key)
             tab = tab[charlib.REF[0]][charlib.REF[1]]
-            good = abs(val - tab) <= max(ARC_REL * abs(tab), ARC_ABS)
+            good = arc_within(val, tab)
             ok["arc"] &= good
             rows.append(f"| {corner_name} | {arc.related}->{arc.pin} {key} | bench {val * 1e3:.1f} ps | "
                         f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
+    return ok, rows
+
+
+def extract(cell_name, gds, run_dir):
+    """RC netlist of a given GDS (signoff.pex), for a damaged or rebuilt copy of the cell."""
+    pex_dir = run_dir / "pex"
+    pex_dir.mkdir(parents=True, exist_ok=True)
+    run([sys.executable, "-m", "signoff.pex", cell_name, "--gds", Path(gds).resolve(), "--run", pex_dir],
+        log=pex_dir / "pex.log")
+    out = pex_dir / f"{cell_name}_RC.spice"
+    if not out.exists():
+        raise ObtraceError(f"signoff.pex wrote no {out.name} (log: {netlists._rel(pex_dir / 'pex.log')})")
+    return out, f"Magic RC-extracted netlist of {Path(gds).name} (given GDS)"
+
+
+def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None, runs=None):
+    """({part: bool}, report lines).  Parts: 'vectors' and 'arc' for a combinational cell, 'sequence'
+    and 'arc' for a latch.  gds: extract this GDS instead of build/cells/<cell>.gds.  runs: a dict
+    kept by the caller; a deck already run with it is not simulated again (a test's damaged model)."""
+    cell = cellspec.CELLS[cell_name]
+    kit.spice_lib()  # 'nokit' before anything is run
+    run_root.mkdir(parents=True, exist_ok=True)
+    if gds:
+        netlist, described = extract(cell.name, gds, run_root)
+    else:
+        netlist, described = netlists.netlist_for(cell.name, "RC", run_root, source)
+    netlists.check_floating(netlist)
+    libs = {}
+    for corner_name in corners:
+        path = Path(libdir) / f"{charlib.LIB_NAME}__{corner_name}.lib"
+        if not path.exists():
+            raise ObtraceError(f"{netlists._rel(path)} not found: run 'make lib' first")
+        libs[corner_name] = libfile.read(path)
+    if not Path(model).exists():
+        raise ObtraceError(f"{netlists._rel(model)} not found: run 'make lib' first")
+    if cell.latch:
+        ok, rows = check_latch(cell, model, libs, netlist, run_root, corners, runs)
+        head = "| corner | sample: step | Q meant | spice | verilog | verdict |"
+        what = (f"Sequence: D and enable slews {SEQ_SLEW:g} ns, Q load {SEQ_LOAD * 1e3:g} fF, data "
+                f"{EDGE_MARGIN_NS * 1e3:g} ps outside the corner's setup/hold window.  D->Q arc")
+    else:
+        ok, rows = check_comb(cell, model, libs, netlist, run_root, corners, runs)
+        head = "| corner | vector / arc | pin / spice | value | verilog / diff | verdict |"
+        what = "Arc"
     report = [f"# model_vs_spice {cell.name}", "",
-              f"Netlist: {described}.  Model: {netlists._rel(model)}.  Arc point: slew "
+              f"Netlist: {described}.  Model: {netlists._rel(model)}.  {what} point: slew "
               f"{charlib.SLEWS[charlib.REF[0]]:g} ns, load {charlib.LOADS[charlib.REF[1]] * 1e3:g} fF; "
-              f"tolerance {ARC_REL * 100:g} % or {ARC_ABS * 1e3:g} ps.", "",
-              "| corner | vector / arc | pin / spice | value | verilog / diff | verdict |",
-              "|---|---|---|---|---|---|"] + rows
+              f"tolerance {ARC_REL * 100:g} % or {ARC_ABS * 1e3:g} ps.  Logic levels: <= {LOGIC_LO * 100:g} % "
+              f"or >= {LOGIC_HI * 100:g} % of VDD.", "", head, "|---|---|---|---|---|---|"] + rows
     (run_root / "report.md").write_text("\n".join(report) + "\n")
     return ok, report
 
@@ -164,12 +439,15 @@ def main(argv=None):
     ap.add_argument("cell", choices=[c for c in cellspec.ORDER if not cellspec.CELLS[c].physical_only])
     ap.add_argument("--verilog", default=str(REPO / "lib" / charlib.LIB_NAME / f"{charlib.LIB_NAME}.v"))
     ap.add_argument("--libdir", default=str(REPO / "lib" / charlib.LIB_NAME))
-    ap.add_argument("--netlist", default="pex")
+    ap.add_argument("--netlist", default="pex", help="pex (extract build/cells/<cell>.gds) or a netlist file")
+    ap.add_argument("--gds", default=None, help="extract this GDS of the cell instead (a damaged copy)")
+    ap.add_argument("--corners", nargs="+", default=CORNERS, choices=list(spice.CORNERS))
     ap.add_argument("--run", default=None, help="run folder (default build/char/modelcheck/<cell>)")
     args = ap.parse_args(argv)
     run_root = Path(args.run) if args.run else REPO / "build" / "char" / "modelcheck" / args.cell
     try:
-        ok, report = check(args.cell, Path(args.verilog), args.libdir, args.netlist, run_root)
+        ok, report = check(args.cell, Path(args.verilog), args.libdir, args.netlist, run_root,
+                           args.corners, args.gds)
     except ObtraceError as err:
         print(f"model_vs_spice: {err}", file=sys.stderr)
         return err.exit_code

@@ -37,7 +37,9 @@ KNOWN = {
     "rise_capacitance", "fall_capacitance", "related_power_pin", "related_ground_pin", "function",
     "max_capacitance", "timing", "related_pin", "timing_sense", "timing_type", "cell_rise", "cell_fall",
     "rise_transition", "fall_transition", "values",
-    # sequential cells (latches, clock gates) to come
+    # power tables
+    "internal_power", "rise_power", "fall_power", "power_lut_template",
+    # sequential cells (latches; clock gates to come)
     "latch", "enable", "data_in", "clear", "preset", "clock", "min_pulse_width_high", "min_pulse_width_low",
     "rise_constraint", "fall_constraint", "statetable", "table", "state_function", "internal_node",
     "clock_gating_integrated_cell", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin",

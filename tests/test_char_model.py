@@ -1,23 +1,40 @@
-"""model_vs_spice on ob_inv_1: the committed Verilog gives the RC-extracted netlist's logic value on
-every vector at tt and ss, and the standalone bench of A->Y at the reference point lies within 5 % or
-2 ps of the Liberty; a model with the wrong function and a Liberty with halved delays each fail.
-Needs the kit: without it, 'nokit'."""
+"""The committed Verilog models against ngspice on the RC-extracted cells (char/model_vs_spice.py).
+
+ob_inv_1: the model gives the netlist's logic value on every vector at tt and ss, and A->Y at the
+reference point lies within 5 % or 2 ps of the Liberty; a model with the wrong function and a Liberty
+with halved delays each fail.
+Latches: the model and the netlist agree on Q after every step of the sequence (transparent follow,
+hold while D toggles, opening with D unlike Q, data setup + 20 ps before and hold + 20 ps after the
+closing edge, an enable pulse min_pulse_width + 20 ps wide) at tt and ss, and D->Q at the reference
+point agrees with the Liberty.  Planted faults, each failing: a model with the enable's polarity
+inverted; a model that takes D at the closing edge itself (our windows lie before it); a Liberty
+whose D->Q delays are halved; a Liberty whose setup is 100 ps too small (the data then arrives after
+the window and the netlist does not take it) and whose min_pulse_width is halved; ob_dlxtp_1 rebuilt
+from a CDL with D and GATE exchanged (LVS against that CDL passes, the model check fails).
+The model file itself: iverilog reads it clean (-gspecify: one 'not supported' note per timing
+check, nothing else), its specify numbers are the tt Liberty's, and it is what char/verilog.py
+writes from the committed tt Liberty.
+Needs the kit (except the pure checks of the limits): without it, 'nokit'."""
 
 import re
+import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from conftest import fresh_run
+from conftest import REPO, fresh_run, signoff
+from char import charlib, libfile, model_vs_spice, verilog
+from char.cellspec import CELLS
 
-
-REPO = Path(__file__).resolve().parents[1]
-from char import model_vs_spice
-
-RUN = REPO / "build" / "tests" / "char" / "model"
+RUN = REPO / "build" / "tests" / "model"
 LIBDIR = REPO / "lib" / "obtrace_sc"
 MODEL = LIBDIR / "obtrace_sc.v"
+TT_LIB = LIBDIR / "obtrace_sc__tt_025C_1v80.lib"
+LATCHES = ("ob_dlxtp_1", "ob_dlxtn_1")
+TT = "tt_025C_1v80"
+# the too-small-setup fault: every setup entry of ob_dlxtp_1 less this; it moves the data past the
+# end of the window (setup + hold: 46 and 65 ps at tt for D rising and falling) by more than the margin
+SETUP_CUT_NS = 0.1
 
 
 @pytest.fixture(scope="module")
@@ -26,53 +43,360 @@ def run_dir():
 
 
 @pytest.fixture(scope="module")
-def committed(run_dir):
-    return model_vs_spice.check("ob_inv_1", MODEL, LIBDIR, "pex", run_dir / "committed")
+def runs():
+    """ngspice results of this module by deck text: a damaged model or Liberty that leaves a deck
+    unchanged reuses its session instead of simulating it again."""
+    return {}
+
+
+def _damaged_libs(run_dir, name, edit):
+    """Copies of the two CI-corner Liberty files with edit(text) applied; returns their folder."""
+    libdir = run_dir / name
+    libdir.mkdir()
+    for corner in model_vs_spice.CORNERS:
+        lib = f"obtrace_sc__{corner}.lib"
+        text = (LIBDIR / lib).read_text()
+        cut = edit(text)
+        assert cut != text, f"the planted fault {name} changed nothing in {lib}"
+        (libdir / lib).write_text(cut)
+    return libdir
+
+
+def _edit_tables(text, keys, fn, cell, timing=None):
+    """Every number in the values (...) of the tables named in keys replaced by fn(number), inside
+    `cell` only and, when `timing` is given, only in the timing groups whose text holds it."""
+    def edit(m):
+        rows = re.sub(r"-?\d+\.\d+", lambda v: f"{fn(float(v.group(0))):.6f}", m.group(2))
+        return m.group(1) + rows
+
+    table = re.compile(rf"((?:{'|'.join(keys)}) \(\w+\) \{{.*?values )(\(.*?\);)", re.S)
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.index("\n  }\n", start)
+    parts = re.split(r"(      timing \(\) \{.*?\n      \})", text[start:end], flags=re.S)
+    body = "".join(table.sub(edit, p) if p.lstrip().startswith("timing ()") and (timing is None or timing in p)
+                   else p for p in parts)
+    return text[:start] + body + text[end:]
+
+
+# ------------------------------------------------------------------------------------------------
+# ob_inv_1
+
+@pytest.fixture(scope="module")
+def inv(run_dir, runs):
+    return model_vs_spice.check("ob_inv_1", MODEL, LIBDIR, "pex", run_dir / "inv", runs=runs)
 
 
 @pytest.fixture(scope="module")
-def damaged(run_dir):
-    # wrong function in the model, and every cell_rise / cell_fall value halved in both corners
-    model = run_dir / "wrong.v"
+def inv_damaged(run_dir, runs, inv):
+    # wrong function in the model, and every cell_rise / cell_fall value halved in both corners; the
+    # netlist extracted for `inv` is reused, so every deck is the same and nothing is simulated again
+    model = run_dir / "inv_wrong.v"
     text = MODEL.read_text()
     assert "assign Y = ~A;" in text
     model.write_text(text.replace("assign Y = ~A;", "assign Y = A;"))
-    libdir = run_dir / "halved_libs"
-    libdir.mkdir()
-    for corner in model_vs_spice.CORNERS:
-        name = f"obtrace_sc__{corner}.lib"
-        lib = (LIBDIR / name).read_text()
-
-        def halve(m):
-            rows = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) / 2:.6f}", m.group(2))
-            return m.group(1) + rows
-
-        lib = re.sub(r"(cell_(?:rise|fall) \(\w+\) \{.*?values )(\(.*?\);)", halve, lib, flags=re.S)
-        (libdir / name).write_text(lib)
-    return model_vs_spice.check("ob_inv_1", model, libdir, "pex", run_dir / "damaged")
+    libdir = _damaged_libs(run_dir, "inv_halved", lambda t: _edit_tables(t, ("cell_rise", "cell_fall"), lambda v: v / 2, "ob_inv_1"))
+    netlist = run_dir / "inv" / "pex" / "ob_inv_1_RC.spice"
+    n = len(runs)
+    out = model_vs_spice.check("ob_inv_1", model, libdir, netlist, run_dir / "inv_damaged", runs=runs)
+    assert len(runs) == n, "the damaged check simulated again"
+    return out
 
 
-def test_vectors_agree_with_model(committed):
-    ok, report = committed
+def test_inv_vectors_agree_with_model(inv):
+    ok, report = inv
     assert ok["vectors"], "\n".join(report)
     assert sum("| ok |" in r for r in report if "| A=" in r) == 4  # 2 vectors x 2 corners
 
 
-def test_arc_within_tolerance_of_liberty(committed):
-    ok, report = committed
+def test_inv_arc_within_tolerance_of_liberty(inv):
+    ok, report = inv
     assert ok["arc"], "\n".join(report)
 
 
-def test_wrong_function_model_fails(damaged):
-    ok, report = damaged
+def test_inv_wrong_function_model_fails(inv_damaged):
+    ok, report = inv_damaged
     assert not ok["vectors"]
     assert sum("MISMATCH" in r for r in report) == 4, "\n".join(report)
 
 
-def test_halved_liberty_fails_arc_check(damaged):
-    ok, report = damaged
+def test_inv_halved_liberty_fails_arc_check(inv_damaged):
+    ok, report = inv_damaged
     assert not ok["arc"]
     assert sum("| OFF |" in r for r in report) == 4, "\n".join(report)
+
+
+# ------------------------------------------------------------------------------------------------
+# latches
+
+@pytest.fixture(scope="module")
+def latch(run_dir, runs):
+    """check(name) on the committed model and Liberty, once per latch in this module."""
+    done = {}
+
+    def get(name):
+        if name not in done:
+            done[name] = model_vs_spice.check(name, MODEL, LIBDIR, "pex", run_dir / name, runs=runs)
+        return done[name]
+    return get
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_sequence_agrees_with_model(latch, name):
+    ok, report = latch(name)
+    assert ok["sequence"], "\n".join(report)
+    steps = [r for r in report if " ns: " in r]
+    assert len(steps) == 2 * len(_steps(name)), "\n".join(report)  # every step at tt and ss
+    for what in ("Q follows", "Q holds", "unlike Q", "before the closing edge: captured",
+                 "after the closing edge: not captured", "min_pulse_width"):
+        assert sum(what in r for r in steps) >= 4, what  # both data values at both corners
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_d_to_q_within_tolerance_of_liberty(latch, name):
+    ok, report = latch(name)
+    assert ok["arc"], "\n".join(report)
+    assert sum("D->Q cell_" in r and "| ok |" in r for r in report) == 4
+
+
+@pytest.fixture(scope="module")
+def dlxtp_damaged(run_dir, runs, latch):
+    """ob_dlxtp_1 against damaged copies of its model and Liberty, on the netlist `latch` extracted."""
+    name = "ob_dlxtp_1"
+    latch(name)
+    netlist = run_dir / name / "pex" / f"{name}_RC.spice"
+    text = MODEL.read_text()
+    good = "if (EC === 1'b1) IQ = DC;"
+    assert good in text
+    model = run_dir / "dlxtp_inverted.v"
+    model.write_text(text.replace(good, "if (EC === 1'b0) IQ = DC;"))
+    n = len(runs)
+    inverted = model_vs_spice.check(name, model, LIBDIR, netlist, run_dir / "dlxtp_inverted", runs=runs)
+    # a model that takes D at the closing edge itself (no shift into the setup/hold window)
+    shift = "localparam real C_RISE = (HOLD_RISE - SETUP_RISE) / 2.0, C_FALL = (HOLD_FALL - SETUP_FALL) / 2.0;"
+    assert text.count(shift) == len(LATCHES)
+    model = run_dir / "dlxtp_at_edge.v"
+    model.write_text(text.replace(shift, "localparam real C_RISE = 0.0, C_FALL = 0.0;"))
+    at_edge = model_vs_spice.check(name, model, LIBDIR, netlist, run_dir / "dlxtp_at_edge", runs=runs)
+    halved = _damaged_libs(run_dir, "dlxtp_halved", lambda t: _edit_tables(
+        t, ("cell_rise", "cell_fall"), lambda v: v / 2, name, 'related_pin : "D";'))
+    dq = model_vs_spice.check(name, MODEL, halved, netlist, run_dir / "dlxtp_halved", runs=runs)
+    assert len(runs) == n, "a damaged model or D->Q table changed the deck"
+
+    def small(t):  # setup SETUP_CUT_NS too small and min_pulse_width halved, in one tt session
+        t = _edit_tables(t, ("rise_constraint", "fall_constraint"), lambda v: v - SETUP_CUT_NS, name,
+                         "timing_type : setup_")
+        return _edit_tables(t, ("rise_constraint",), lambda v: v / 2, name, "timing_type : min_pulse_width")
+    late = _damaged_libs(run_dir, "dlxtp_small_setup", small)
+    setup = model_vs_spice.check(name, MODEL, late, netlist, run_dir / "dlxtp_small_setup",
+                                 corners=[TT], runs=runs)
+    return {"inverted": inverted, "at_edge": at_edge, "halved": dq, "small_setup": setup}
+
+
+def test_latch_model_with_inverted_enable_fails(dlxtp_damaged):
+    ok, report = dlxtp_damaged["inverted"]
+    assert not ok["sequence"]
+    assert ok["arc"]  # the netlist is the same: only the model is wrong
+    assert sum("MISMATCH" in r for r in report) >= 10, "\n".join(report)
+
+
+def test_latch_liberty_with_halved_d_to_q_fails_arc_check(dlxtp_damaged):
+    ok, report = dlxtp_damaged["halved"]
+    assert not ok["arc"] and ok["sequence"]
+    assert sum("| OFF |" in r for r in report) == 4, "\n".join(report)
+
+
+def test_latch_model_taking_d_at_the_edge_fails(dlxtp_damaged):
+    # the window lies before the closing edge for D falling: data changing at hold + 20 ps, still
+    # before the edge, is missed by the cell and taken by such a model
+    ok, report = dlxtp_damaged["at_edge"]
+    assert not ok["sequence"], "\n".join(report)
+    bad = [r for r in report if "MISMATCH" in r]
+    assert len(bad) >= 2 and all("after the closing edge: not captured" in r for r in bad), "\n".join(report)
+
+
+def test_latch_liberty_with_too_small_setup_and_pulse_width_fails_sequence(dlxtp_damaged):
+    ok, report = dlxtp_damaged["small_setup"]
+    assert not ok["sequence"], "\n".join(report)
+    bad = [r for r in report if "MISMATCH" in r]
+    # both D edges arrive after the window and are not taken; a pulse of half the width writes nothing
+    assert sum("before the closing edge: captured" in r for r in bad) == 2, "\n".join(report)
+    assert sum("enable pulse min_pulse_width" in r for r in bad) >= 1, "\n".join(report)
+    assert len(bad) == sum(("captured" in r or "pulse" in r or "Q holds" in r) for r in bad), "\n".join(report)
+
+
+def _swapped_cdl(src, dst):
+    """ob_dlxtp_1 with D and GATE exchanged on every device: the pins keep their names."""
+    lines, n = [], 0
+    for line in src.read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "Mm":
+            swapped = [{"D": "GATE", "GATE": "D"}.get(x, x) for x in w[1:5]]
+            n += swapped != w[1:5]
+            line = " ".join([w[0]] + swapped + w[5:])
+        lines.append(line)
+    assert n == 4, "expected D on the two buffer gates and GATE on the two clock-inverter gates"
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+@pytest.fixture(scope="module")
+def swapped(run_dir):
+    folder = run_dir / "swapped"
+    folder.mkdir()
+    cdl = _swapped_cdl(REPO / "cells" / "ob_dlxtp_1.cdl", folder / "ob_dlxtp_1.cdl")
+    subprocess.run([sys.executable, "-m", "obtrace.cli", "build", cdl, "--out", folder / "cells"],
+                   check=True, capture_output=True)
+    gds = folder / "cells" / "ob_dlxtp_1.gds"
+    lvs = signoff("lvs.py", "ob_dlxtp_1", "--gds", gds, "--cdl", cdl, "--run", folder / "lvs")
+    # the command a maintainer runs by hand on a damaged copy: --gds, at tt only
+    rc = model_vs_spice.main(["ob_dlxtp_1", "--gds", str(gds), "--corners", TT, "--verilog", str(MODEL),
+                              "--libdir", str(LIBDIR), "--run", str(folder / "check")])
+    return lvs, rc, (folder / "check" / "report.md").read_text()
+
+
+def test_swapped_d_and_gate_pass_lvs_against_their_cdl(swapped):
+    lvs, _, _ = swapped
+    assert lvs.returncode == 0, lvs.stdout + lvs.stderr
+
+
+def test_swapped_d_and_gate_fail_the_model_check(swapped):
+    _, rc, report = swapped
+    assert rc == 1, report
+    assert "given GDS" in report
+    assert report.count("MISMATCH") >= 5, report
+
+
+# ------------------------------------------------------------------------------------------------
+# the sequence and the limits, without a simulator
+
+LIMITS = {"setup_rise": 0.11, "setup_fall": 0.23, "hold_rise": -0.04, "hold_fall": 0.05,
+          "min_pulse_width": 0.17, "dq_rise": 0.2, "dq_fall": 0.3, "eq_rise": 0.2, "eq_fall": 0.3}
+
+
+def _steps(name):
+    return model_vs_spice.latch_sequence(CELLS[name], LIMITS)[1]
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_near_edge_events_sit_margin_outside_the_window(name):
+    lt = CELLS[name].latch
+    events, steps = model_vs_spice.latch_sequence(CELLS[name], LIMITS)
+    m = model_vs_spice.EDGE_MARGIN_NS
+    closing = [t for t, p, v, _ in events if p == lt.enable and v != lt.active]
+    seen = set()
+    for t, p, v, _ in events:
+        if p == lt.data:
+            edge = min(closing, key=lambda c: abs(c - t))
+            for key, dt in (("setup", edge - t), ("hold", t - edge)):
+                if abs(dt - (LIMITS[f"{key}_{'rise' if v else 'fall'}"] + m)) < 1e-9:
+                    seen.add((key, v))
+    assert seen == {("setup", 0), ("setup", 1), ("hold", 0), ("hold", 1)}, seen
+    assert sum(w == 0 for _, _, w, _ in steps) >= 8 and sum(w == 1 for _, _, w, _ in steps) >= 8
+
+
+def test_window_wider_than_the_room_is_refused():
+    # a hold of -1.3 ns would put the data change before the step's own start: refused, not run
+    from obtrace.errors import ObtraceError
+    with pytest.raises(ObtraceError, match="window too wide"):
+        model_vs_spice.latch_sequence(CELLS["ob_dlxtp_1"], dict(LIMITS, hold_fall=-1.3))
+
+
+def test_narrow_enable_pulse_is_a_triangle():
+    # a pulse narrower than its ramps (0.25 ns) peaks below the rail, as a real one would
+    pts = model_vs_spice.pwl([(1.0, "E", 1, 0.15), (1.1, "E", 0, 0.15)], "E", 0, 1.8)
+    peak = max(v for _, v in pts)
+    assert peak == pytest.approx(1.8 * 0.1 / 0.25)
+
+
+@pytest.mark.parametrize("frac, lvl", [(0.099, "0"), (0.101, "x"), (0.899, "x"), (0.901, "1")])
+def test_logic_level_limits(frac, lvl):
+    for vdd in (1.6, 1.8):
+        assert model_vs_spice.level(frac * vdd, vdd) == lvl
+
+
+@pytest.mark.parametrize("table, bound", [(0.2, 0.2 * model_vs_spice.ARC_REL),  # 5 % rules (10 ps)
+                                          (0.02, model_vs_spice.ARC_ABS)])  # 2 ps rules (5 % is 1 ps)
+def test_arc_tolerance_limits(table, bound):
+    for sign in (1, -1):
+        assert not model_vs_spice.arc_within(table + sign * 1.1 * bound, table)
+        assert model_vs_spice.arc_within(table + sign * 0.9 * bound, table)
+
+
+# ------------------------------------------------------------------------------------------------
+# the model file
+
+def _timing_checks(text):
+    return len(re.findall(r"^\s*\$(setuphold|width)\(", text, re.M))
+
+
+def test_model_is_what_the_writer_gives_from_the_committed_liberty(tmp_path):
+    out = verilog.write(TT_LIB, tmp_path / "obtrace_sc.v")
+    assert out.read_text() == MODEL.read_text()
+
+
+def _entry(timing, key, x=None, y=None):
+    """A table entry read straight from the parsed Liberty: the scalar, or the one at index x, y."""
+    t = timing.groups(key)[0]
+    items = [it for it in t.items if not isinstance(it, libfile.Group)]
+    rows = [libfile.numbers([r]) for it in items if it[1] == "values" for r in it[2]]
+    if x is None:
+        return rows[0][0]
+    idx = {it[1]: libfile.numbers(it[2]) for it in items if it[1].startswith("index_")}
+    return rows[idx["index_1"].index(x)][idx["index_2"].index(y)]
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_specify_values_are_the_liberty_entries(name):
+    lib = libfile.read(TT_LIB)
+    text = MODEL.read_text()
+    body = text[text.index(f"module {name} ("):]
+    body = body[:body.index("endmodule")]
+    lt = CELLS[name].latch
+    cell = [c for c in lib.groups("cell") if c.args == [name]][0]
+    pins = {g.args[0]: g for g in cell.groups("pin")}
+
+    def timing(p, rel, kind):
+        return [t for t in pins[p].groups("timing") if t.attr("related_pin") == rel
+                and t.attr("timing_type") == kind][0]
+
+    par = {k: float(v) for k, v in re.findall(r"(\w+) = (-?\d+\.\d+)", "\n".join(
+        l for l in body.splitlines() if l.strip().startswith("parameter real")))}
+    slew, load = charlib.SLEWS[charlib.REF[0]], charlib.LOADS[charlib.REF[1]]
+    x, y = verilog.CONSTRAINT_REF
+    close_k = "falling" if lt.active else "rising"
+    dq, eq = timing("Q", "D", "combinational"), timing("Q", lt.enable, "rising_edge" if lt.active else "falling_edge")
+    su, ho = timing("D", lt.enable, f"setup_{close_k}"), timing("D", lt.enable, f"hold_{close_k}")
+    want = {"DQ_RISE": _entry(dq, "cell_rise", slew, load), "DQ_FALL": _entry(dq, "cell_fall", slew, load),
+            "EQ_RISE": _entry(eq, "cell_rise", slew, load), "EQ_FALL": _entry(eq, "cell_fall", slew, load),
+            "SETUP_RISE": _entry(su, "rise_constraint", x, y), "SETUP_FALL": _entry(su, "fall_constraint", x, y),
+            "HOLD_RISE": _entry(ho, "rise_constraint", x, y), "HOLD_FALL": _entry(ho, "fall_constraint", x, y),
+            "MIN_PULSE_WIDTH": _entry(timing(lt.enable, lt.enable, "min_pulse_width"), f"{lt.opening}_constraint")}
+    assert par.keys() == want.keys(), par
+    for k, v in want.items():
+        assert par[k] == pytest.approx(v, abs=5e-4), k  # written to 1 ps
+    # and the specify block uses them, against the right edges
+    open_e, close_e = ("posedge", "negedge") if lt.active else ("negedge", "posedge")
+    e = lt.enable
+    for line in ("(D => Q) = (DQ_RISE, DQ_FALL);", f"({open_e} {e} => (Q +: D)) = (EQ_RISE, EQ_FALL);",
+                 f"$setuphold({close_e} {e}, posedge D, SETUP_RISE, HOLD_RISE, notifier);",
+                 f"$setuphold({close_e} {e}, negedge D, SETUP_FALL, HOLD_FALL, notifier);",
+                 f"$width({open_e} {e}, MIN_PULSE_WIDTH, 0, notifier);"):
+        assert f"    {line}\n" in body, line
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_iverilog_reads_the_model_clean(tmp_path, defines):
+    text = MODEL.read_text()
+    plain = subprocess.run(["iverilog", "-g2005", *defines, "-o", tmp_path / "a.vvp", MODEL],
+                           capture_output=True, text=True)
+    assert plain.returncode == 0 and not (plain.stdout + plain.stderr).strip(), plain.stderr
+    timed = subprocess.run(["iverilog", "-g2005", "-gspecify", *defines, "-o", tmp_path / "b.vvp", MODEL],
+                           capture_output=True, text=True)
+    assert timed.returncode == 0, timed.stderr
+    lines = (timed.stdout + timed.stderr).strip().splitlines()
+    # Icarus applies the delays and ignores the checks, one note per check; nothing else
+    assert len(lines) == _timing_checks(text) == 3 * len(LATCHES), lines  # 2 $setuphold, 1 $width
+    assert all("warning: Timing checks are not supported." in l for l in lines), lines
 
 
 def test_nokit_is_reported(monkeypatch, capsys):

@@ -24,6 +24,10 @@ def test_every_logic_cell_has_arcs_for_its_outputs():
         if cell.physical_only:
             assert not cell.inputs and not cell.outputs and not cell.arcs
             continue
+        if cell.latch:  # its arcs come from the Latch description (char/latchchar.py)
+            lt = cell.latch
+            assert set(cell.inputs) == {lt.data, lt.enable} and cell.outputs == {"Q": "IQ"}
+            continue
         assert {a.pin for a in cell.arcs} == set(cell.outputs)
         assert {a.related for a in cell.arcs} <= set(cell.inputs)
 

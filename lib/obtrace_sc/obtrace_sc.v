@@ -1,6 +1,8 @@
 // obtrace_sc: behavioural models, written by char/verilog.py; do not edit.
 // Specify delays (ns) are cell_rise / cell_fall of obtrace_sc__tt_025C_1v80.lib
 // at input slew 0.15 ns and load 0.005 pF.
+// Latches: parameters SETUP_* / HOLD_* are setup / hold (D rising, D falling) at D slew
+// 0.15 ns and enable slew 0.15 ns, MIN_PULSE_WIDTH the enable's min_pulse_width.
 // Power pins are ports only with USE_POWER_PINS; tap and fill cells are empty modules.
 `timescale 1ns / 1ps
 
@@ -19,6 +21,96 @@ module ob_inv_1 (
   assign Y = ~A;
   specify
     (A => Y) = (0.122, 0.083);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ob_dlxtp_1 (
+  output Q,
+  input D,
+  input GATE
+`ifdef USE_POWER_PINS
+  ,
+  inout VPWR,
+  inout VGND,
+  inout VPB,
+  inout VNB
+`endif
+);
+  // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
+  parameter real DQ_RISE = 0.237, DQ_FALL = 0.384;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.326, EQ_FALL = 0.408;  // GATE opening -> Q
+  parameter real SETUP_RISE = 0.017, HOLD_RISE = 0.029;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.226, HOLD_FALL = -0.161;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.229;
+  // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
+  // edge; negative when the window lies before it): DC is D that much later than the enable
+  // EC, so data changing outside the window is taken or not as by the cell.
+  localparam real C_RISE = (HOLD_RISE - SETUP_RISE) / 2.0, C_FALL = (HOLD_FALL - SETUP_FALL) / 2.0;
+  localparam real LATE = C_RISE > C_FALL ? (C_RISE > 0.0 ? C_RISE : 0.0) : (C_FALL > 0.0 ? C_FALL : 0.0);
+  wire DC, EC;
+  reg IQ;
+  reg notifier;  // toggled by a simulator that runs the timing checks: Q becomes unknown
+  assign #(LATE - C_RISE, LATE - C_FALL) DC = D;  // inertial: no pulse comes out reordered
+  assign #(LATE) EC = GATE;
+  always @* begin
+    if (EC === 1'b1) IQ = DC;
+    else if (EC !== 1'b0 && IQ !== DC) IQ = 1'bx;  // enable unknown
+  end
+  always @(notifier) IQ = 1'bx;
+  assign Q = IQ;
+  specify
+    (D => Q) = (DQ_RISE, DQ_FALL);
+    (posedge GATE => (Q +: D)) = (EQ_RISE, EQ_FALL);
+    $setuphold(negedge GATE, posedge D, SETUP_RISE, HOLD_RISE, notifier);
+    $setuphold(negedge GATE, negedge D, SETUP_FALL, HOLD_FALL, notifier);
+    $width(posedge GATE, MIN_PULSE_WIDTH, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ob_dlxtn_1 (
+  output Q,
+  input D,
+  input GATE_N
+`ifdef USE_POWER_PINS
+  ,
+  inout VPWR,
+  inout VGND,
+  inout VPB,
+  inout VNB
+`endif
+);
+  // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
+  parameter real DQ_RISE = 0.231, DQ_FALL = 0.367;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.351, EQ_FALL = 0.438;  // GATE_N opening -> Q
+  parameter real SETUP_RISE = 0.114, HOLD_RISE = -0.085;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.202, HOLD_FALL = -0.157;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.240;
+  // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
+  // edge; negative when the window lies before it): DC is D that much later than the enable
+  // EC, so data changing outside the window is taken or not as by the cell.
+  localparam real C_RISE = (HOLD_RISE - SETUP_RISE) / 2.0, C_FALL = (HOLD_FALL - SETUP_FALL) / 2.0;
+  localparam real LATE = C_RISE > C_FALL ? (C_RISE > 0.0 ? C_RISE : 0.0) : (C_FALL > 0.0 ? C_FALL : 0.0);
+  wire DC, EC;
+  reg IQ;
+  reg notifier;  // toggled by a simulator that runs the timing checks: Q becomes unknown
+  assign #(LATE - C_RISE, LATE - C_FALL) DC = D;  // inertial: no pulse comes out reordered
+  assign #(LATE) EC = GATE_N;
+  always @* begin
+    if (EC === 1'b0) IQ = DC;
+    else if (EC !== 1'b1 && IQ !== DC) IQ = 1'bx;  // enable unknown
+  end
+  always @(notifier) IQ = 1'bx;
+  assign Q = IQ;
+  specify
+    (D => Q) = (DQ_RISE, DQ_FALL);
+    (negedge GATE_N => (Q +: D)) = (EQ_RISE, EQ_FALL);
+    $setuphold(posedge GATE_N, posedge D, SETUP_RISE, HOLD_RISE, notifier);
+    $setuphold(posedge GATE_N, negedge D, SETUP_FALL, HOLD_FALL, notifier);
+    $width(negedge GATE_N, MIN_PULSE_WIDTH, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
