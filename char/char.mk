@@ -37,3 +37,14 @@ char-regen-%:
 
 modelcheck:
 	$(CHAR_PY) -m char.model_vs_spice $(or $(CELL),ob_inv_1)
+
+# Latch margins on the RC-extracted cells: hold with the enable stopped at the four corners, writability
+# at -40 C against the committed -40 C Liberty, and the cut-feedback fault whose leakage sets the hold time.
+# `make margins` regenerates the report and compares it with the committed lib/obtrace_sc/margins.md
+# (figures within 5 % or 2 units of their last digit, words exactly); `make update-margins` rewrites it.
+.PHONY: margins update-margins
+margins: cells
+	$(CHAR_PY) -m char.margins --out build/char/margins/margins.md --compare lib/obtrace_sc/margins.md
+
+update-margins: cells
+	$(CHAR_PY) -m char.margins --out lib/obtrace_sc/margins.md

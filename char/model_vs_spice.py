@@ -384,18 +384,6 @@ def check_comb(cell, model, libs, netlist, run_root, corners, runs):
     return ok, rows
 
 
-def extract(cell_name, gds, run_dir):
-    """RC netlist of a given GDS (signoff.pex), for a damaged or rebuilt copy of the cell."""
-    pex_dir = run_dir / "pex"
-    pex_dir.mkdir(parents=True, exist_ok=True)
-    run([sys.executable, "-m", "signoff.pex", cell_name, "--gds", Path(gds).resolve(), "--run", pex_dir],
-        log=pex_dir / "pex.log")
-    out = pex_dir / f"{cell_name}_RC.spice"
-    if not out.exists():
-        raise ObtraceError(f"signoff.pex wrote no {out.name} (log: {netlists._rel(pex_dir / 'pex.log')})")
-    return out, f"Magic RC-extracted netlist of {Path(gds).name} (given GDS)"
-
-
 def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None, runs=None):
     """({part: bool}, report lines).  Parts: 'vectors' and 'arc' for a combinational cell, 'sequence'
     and 'arc' for a latch.  gds: extract this GDS instead of build/cells/<cell>.gds.  runs: a dict
@@ -404,7 +392,8 @@ def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None,
     kit.spice_lib()  # 'nokit' before anything is run
     run_root.mkdir(parents=True, exist_ok=True)
     if gds:
-        netlist, described = extract(cell.name, gds, run_root)
+        netlist = netlists.pex_netlist(cell.name, "RC", run_root, gds)
+        described = f"Magic RC-extracted netlist of {Path(gds).name} (given GDS)"
     else:
         netlist, described = netlists.netlist_for(cell.name, "RC", run_root, source)
     netlists.check_floating(netlist)

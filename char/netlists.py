@@ -29,15 +29,15 @@ def _rel(path) -> str:
         return Path(path).name
 
 
-def pex_netlist(cell: str, mode: str, run_dir: Path) -> Path:
-    """<cell>_<mode>.spice from signoff/pex.py run on build/cells/<cell>.gds."""
-    gds = REPO / "build" / "cells" / f"{cell}.gds"
+def pex_netlist(cell: str, mode: str, run_dir: Path, gds=None) -> Path:
+    """<cell>_<mode>.spice from signoff.pex run on `gds` (default build/cells/<cell>.gds)."""
+    gds = Path(gds).resolve() if gds else REPO / "build" / "cells" / f"{cell}.gds"
     pex_dir = run_dir / "pex"
     pex_dir.mkdir(parents=True, exist_ok=True)
     run([sys.executable, "-m", "signoff.pex", cell, "--gds", gds, "--run", pex_dir], log=pex_dir / "pex.log")
     out = pex_dir / f"{cell}_{mode}.spice"
     if not out.exists():
-        raise ObtraceError(f"signoff/pex.py wrote no {cell}_{mode}.spice (log: {_rel(pex_dir / 'pex.log')})")
+        raise ObtraceError(f"signoff.pex wrote no {cell}_{mode}.spice (log: {_rel(pex_dir / 'pex.log')})")
     return out
 
 

@@ -77,10 +77,10 @@ SPOTS = {  # kind: (anchors, k, absolute bound, where the miss is reported)
     "leak": (('when : "!A"', "value : "), 0, libfile.ABS_LEAK, "/leakage_power()/value[0]"),
     "cell_leak": (("cell (ob_inv_1)", "cell_leakage_power : "), 0, libfile.ABS_LEAK,
                   "/cell(ob_inv_1)/cell_leakage_power[0]"),
-    # ob_dlxtp_1: setup of D rising at the slowest D and enable slews (~0.2 ns), the internal energy of
-    # Q rising from D at the middle point (~0.02 pJ), and min_pulse_width of GATE (~0.2 ns)
-    "setup": (("cell (ob_dlxtp_1)", "timing_type : setup_falling;", "rise_constraint (", "values ("), 8,
-              libfile.ABS_TIME, "/rise_constraint(obtrace_con_3x3)/values[8]"),
+    # ob_dlxtp_1: setup of D falling at the slowest D and enable slews (~0.45 ns), the internal energy
+    # of Q rising from D at the middle point (~0.02 pJ), and min_pulse_width of GATE (~0.23 ns)
+    "setup": (("cell (ob_dlxtp_1)", "timing_type : setup_falling;", "fall_constraint (", "values ("), 8,
+              libfile.ABS_TIME, "/fall_constraint(obtrace_con_3x3)/values[8]"),
     "power": (("cell (ob_dlxtp_1)", "pin (Q)", "rise_power (", "values ("), 12, libfile.ABS_ENERGY,
               "/rise_power(obtrace_pwr_5x5)/values[12]"),
     "mpw": (("cell (ob_dlxtp_1)", "timing_type : min_pulse_width;", "values ("), 0, libfile.ABS_TIME,

@@ -1,0 +1,164 @@
+"""Latch margins on the RC-extracted layout (char/margins.py): Q held with the enable stopped at the four
+corners, D captured at the Liberty setup time at -40 C, and the planted fault that sets the hold time
+(ob_dlxtp_1 with its feedback gate cut in the CDL, rebuilt, LVS-clean, must fail the 125 C hold test).
+The committed report lib/obtrace_sc/margins.md is regenerated once and compared.  Every gate of the
+module is tested just past its limit on synthetic numbers.  Needs the kit: without it, 'nokit'."""
+
+import pytest
+
+from conftest import REPO, fresh_run
+from char import margins, spice
+
+RUN = REPO / "build" / "tests" / "margins"
+COMMITTED = REPO / "lib" / "obtrace_sc" / "margins.md"
+VDD = 1.6  # V, any supply: the gates work in fractions of it
+
+
+@pytest.fixture(scope="module")
+def measured():
+    """Every session of the report, run once: 2 latches x 4 corners and the cut-feedback cell."""
+    run_dir = fresh_run(RUN)
+    r = margins.measure(run_dir, margins.LIBDIR)
+    text = margins.report(r)
+    (run_dir / "margins.md").write_text(text)
+    return r, text
+
+
+# -- gates on synthetic numbers (no kit) ------------------------------------------------------------
+
+def _bump(rail, peak):
+    """1 us of Q sitting on `rail` with one excursion to `peak` in the middle, and a larger one
+    (half the supply) before the window starts at 0.1 us."""
+    times = [0.0, 0.05e-6, 0.1e-6, 0.5e-6, 0.9e-6, 1.0e-6]
+    volts = [rail, rail + (VDD / 2 if rail == 0 else -VDD / 2), rail, peak, rail, rail]
+    return times, volts
+
+
+@pytest.mark.parametrize("rail,direction", [(0.0, 1), (0.0, -1), (VDD, -1), (VDD, 1)],
+                         ids=["Q0-up", "Q0-below-ground", "Q1-down", "Q1-above-supply"])
+def test_hold_gate_just_past_its_limit(rail, direction):
+    for frac, ok in ((0.101, False), (0.099, True)):
+        t, v = _bump(rail, rail + direction * frac * VDD)
+        x = margins.excursion(t, v, rail, VDD, t_from=0.1e-6)
+        assert abs(x - frac) < 1e-12
+        assert margins.hold_ok(x) is ok, (rail, direction, frac)
+
+
+def test_hold_gate_window_and_first_crossing():
+    t, v = _bump(0.0, 0.101 * VDD)
+    # the half-supply excursion before the window counts only when the window includes it
+    assert margins.excursion(t, v, 0.0, VDD) == pytest.approx(0.5)
+    assert margins.first_crossing(t, v, 0.0, VDD, t_from=0.1e-6) == pytest.approx(0.5e-6)
+    t, v = _bump(0.0, 0.099 * VDD)
+    assert margins.first_crossing(t, v, 0.0, VDD, t_from=0.1e-6) is None
+
+
+@pytest.mark.parametrize("new", [1, 0], ids=["D-rise", "D-fall"])
+def test_capture_gate_just_past_its_limit(new):
+    rail = new * VDD
+    away = -1 if new else 1
+    assert not margins.captured(rail + away * 0.101 * VDD, new, VDD)
+    assert margins.captured(rail + away * 0.099 * VDD, new, VDD)
+
+
+def test_hold_time_gate_just_past_its_limit():
+    fail = 1646.0e3
+    assert not margins.hold_time_enough(margins.SAFETY * fail * 0.99, fail)
+    assert margins.hold_time_enough(margins.SAFETY * fail * 1.01, fail)
+    assert not margins.hold_time_enough(1e9, None)  # no time to fail found: the fault proves nothing
+
+
+def _line(figure):
+    return f"| ob_dlxtp_1 | tt_025C_1v80 | {figure} | pass |"
+
+
+def test_report_comparison_just_past_its_limits():
+    rel, digits = margins.REPORT_REL, margins.REPORT_DIGITS
+    # relative bound: a large figure printed with 3 decimals (its absolute bound, 0.002, is far below)
+    big = 12.0
+    for k, same in ((1.1, False), (0.9, True)):
+        for sign in (1, -1):
+            new = big * (1 + sign * k * rel)
+            assert (margins.compare_reports(_line(f"{big:.3f}"), _line(f"{new:.3f}")) == []) is same, (k, sign)
+    # absolute bound: a figure near 0 (its relative bound, 5 % of 0.010, is far below 2 x 0.001)
+    small, unit = 0.010, 0.001
+    for k, same in ((1.1, False), (0.9, True)):
+        for sign in (1, -1):
+            new = small + sign * k * digits * unit
+            assert (margins.compare_reports(_line(f"{small:.3f}"), _line(f"{new:.4f}")) == []) is same, (k, sign)
+    # words and verdicts must be identical
+    assert margins.compare_reports(_line("1.000"), _line("1.000").replace("pass", "FAIL"))
+    assert margins.compare_reports("a\nb", "a") != []
+
+
+def test_cut_feedback_cdl_removes_only_the_feedback_gate(tmp_path):
+    src = REPO / "cells" / f"{margins.FAULT_CELL}.cdl"
+    cut = margins.cut_feedback_cdl(src, tmp_path / "cut.cdl").read_text().splitlines()
+    orig = src.read_text().splitlines()
+    gone = [l for l in orig if l not in cut]
+    assert sorted(l.split()[0] for l in gone) == ["MMN6", "MMP6"]
+    # the gate joined X and FB: after the cut nothing but the input gate drives X
+    assert all({"X", "FB"} <= set(l.split()[1:4]) for l in gone)
+    assert [l for l in cut if not l.startswith("*")] == [l for l in orig if l not in gone and not l.startswith("*")]
+
+
+def test_nokit_is_reported(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert margins.main(["--out", str(RUN / "nokit" / "m.md"), "--run", str(RUN / "nokit")]) == 3
+    assert "nokit" in capsys.readouterr().err
+
+
+# -- on the extracted cells ---------------------------------------------------------------------
+
+def test_hold_every_latch_every_corner(measured):
+    r, _ = measured
+    assert margins.HOLD_NS >= 1000.0  # at least 1 us (issue 8)
+    assert sorted(r["hold"]) == sorted((c, k) for c in margins.CELLS for k in spice.CORNERS)
+    for key, h in r["hold"].items():
+        for v in (0, 1):
+            assert h[v]["hold_ns"] == margins.HOLD_NS
+            assert h[v]["ok"] and h[v]["excursion"] < margins.HOLD_LIMIT, (key, v, h[v])
+
+
+def test_cut_feedback_cell_passes_lvs(measured):
+    r, _ = measured
+    f = r["fault"]
+    assert f["lvs_pass"], f["lvs_md"].read_text()
+    assert f["devices"] == 14
+
+
+def test_cut_feedback_fails_the_125C_hold_test(measured):
+    r, _ = measured
+    h = r["fault"]["hold"]
+    assert margins.FAULT_CORNER == "ss_125C_1v60"
+    assert not (h[0]["ok"] and h[1]["ok"]), h
+    # X drifts up from 0 (the p-diffusion junctions on X leak from the n-well): Q = 1 is lost
+    assert not h[1]["ok"] and h[1]["crossed_ns"] is not None
+
+
+def test_hold_time_comes_from_the_measured_leakage(measured):
+    r, _ = measured
+    f = r["fault"]
+    assert f["fail_ns"] is not None and f["enough"], f["derived"]
+    assert margins.hold_time_enough(margins.HOLD_NS, f["fail_ns"])
+    # the derivation predicts the simulated loss of Q = 1 within 10 %
+    crossed = f["hold"][1]["crossed_ns"]
+    assert abs(crossed - f["derived"][1]["fail_ns"]) <= 0.10 * crossed, (crossed, f["derived"][1])
+
+
+def test_writability_at_minus_40C(measured):
+    r, _ = measured
+    assert sorted(r["write"]) == sorted((c, k) for c in margins.CELLS for k in margins.WRITE_CORNERS)
+    for key, w in r["write"].items():
+        assert len(w["points"]) == 18  # 3 x 3 points, D rising and falling
+        bad = {k: p for k, p in w["points"].items() if not p["captured"]}
+        assert not bad, (key, bad)
+        for edge, m in w["margin"].items():
+            assert m["smallest_ns"] is not None and m["smallest_ns"] <= m["setup_ns"], (key, edge, m)
+
+
+def test_report_agrees_with_committed(measured):
+    _, text = measured
+    assert COMMITTED.exists(), "lib/obtrace_sc/margins.md not committed (python -m char.margins)"
+    misses = margins.compare_reports(COMMITTED.read_text(), text)
+    assert not misses, "\n".join(misses[:20])
