@@ -4,6 +4,8 @@
 #   make temp                adds ff -40 C 1.95 V and ss -40 C 1.60 V
 #   make libcheck            OpenSTA/Yosys read both CI libs clean; regenerated libs agree with lib/
 #   make modelcheck CELL=..  Verilog model and Liberty against ngspice on the RC-extracted cell
+#   make crosscheck          lib/obtrace_sc at the CI corners against the independent bench
+#                            (char/crosscheck.py): build/char/crosscheck/report.md
 # One ngspice session per cell and corner, CHAR_JOBS of them side by side.
 CHAR_PY ?= $(if $(PY),$(PY),.venv/bin/python)
 CHAR_LIBDIR := build/obtrace_sc
@@ -48,3 +50,13 @@ margins: cells
 
 update-margins: cells
 	$(CHAR_PY) -m char.margins --out lib/obtrace_sc/margins.md
+
+.PHONY: crosscheck
+crosscheck: cells
+	$(CHAR_PY) -m char.crosscheck --lib $(addprefix lib/obtrace_sc/obtrace_sc__,$(addsuffix .lib,$(CHAR_CI))) --run build/char/crosscheck
+
+# make datasheet: docs/datasheet/<cell>.md and .svg, each cell beside the nearest hd cell at tt (char/datasheet.py)
+DATASHEET_CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1
+.PHONY: datasheet
+datasheet: cells
+	$(CHAR_PY) -m char.datasheet $(DATASHEET_CELLS)

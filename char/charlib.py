@@ -13,6 +13,8 @@ Conventions (also written into the Liberty header):
 - delays between the 50 % points of input and output; output transitions 80-20 % / 20-80 %;
 - input pin capacitance = charge drawn from the input source over one ramp and its hold, / VDD, at the
   reference point (slew SLEWS[REF[0]], load LOADS[REF[1]]);
+- internal energy (pJ) from VPWR + VPB over each half of a point: output rising less C_load * VDD^2
+  (what the load keeps and later dumps), output falling as drawn;
 - leakage power = -sum(V*I) over all sources (VPWR, VPB and the inputs) from an operating point with
   gmin lowered to LEAK_GMIN, per input state; cell_leakage_power is the mean over the states.
 """
@@ -62,10 +64,11 @@ def node(pin):
     return f"n_{pin.lower()}"
 
 
-def cell_deck(cell, corner_name, netlist):
+def cell_deck(cell, corner_name, netlist, slews=None, loads=None, subckt=None):
     """Deck lines for one cell at one corner and the list of what each RES key means."""
     _, _, vdd = spice.corner(corner_name)
-    pins = netlists.subckt_pins(netlist, cell.name)
+    slews, loads, name = slews or SLEWS, loads or LOADS, subckt or cell.name
+    pins = netlists.subckt_pins(netlist, name)
     conn = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
     conn.update({p: node(p) for p in list(cell.inputs) + list(cell.outputs)})
     missing = [p for p in pins if p not in conn]
@@ -73,13 +76,13 @@ def cell_deck(cell, corner_name, netlist):
     if missing or unused:
         raise ObtraceError(f"{cell.name}: netlist pins {pins} do not match cellspec "
                            f"(extra {missing}, missing {unused})")
-    lines = [f"* obtrace characterisation {cell.name} {corner_name}"] + spice.header(corner_name, netlist)
-    lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}")  # by name (Magic's order differs)
+    lines = [f"* obtrace characterisation {name} {corner_name}"] + spice.header(corner_name, netlist)
+    lines.append(f"Xdut {' '.join(conn[p] for p in pins)} {name}")  # by name (Magic's order differs)
     lines += [f"Vvpwr vpwr 0 {vdd}", f"Vvpb vpb 0 {vdd}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0"]
     for p in cell.inputs:
         lines.append(f"V{p.lower()} {node(p)} 0 pulse(0 0 0 1n 1n 1n 10n)")
     for p in cell.outputs:
-        lines.append(f"C{p.lower()} {node(p)} 0 {LOADS[0]}p")
+        lines.append(f"C{p.lower()} {node(p)} 0 {loads[0]}p")
     lines += [".control", "set num_threads=1"]
 
     def static(values):
@@ -95,8 +98,8 @@ def cell_deck(cell, corner_name, netlist):
         out_up = "fall" if arc.sense == "negative_unate" else "rise"  # output edge at input rise
         out_dn = "rise" if out_up == "fall" else "fall"
         r, o = node(arc.related), node(arc.pin)
-        for i, slew in enumerate(SLEWS):
-            for j, load in enumerate(LOADS):
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
                 ramp, hold, tstop, tmax = point_timing(slew, load)
                 t_up_end = START + ramp + hold
                 lines += [
@@ -112,8 +115,13 @@ def cell_deck(cell, corner_name, netlist):
                     f"meas tran q2 integ i(v{arc.related.lower()}) from={t_up_end}n to={tstop}n",
                     f"meas tran e1 find v({o}) at={t_up_end}n",
                     f"meas tran e2 find v({o}) at={round(tstop - tmax, 6)}n",
-                    f"echo RES a{a}_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2",
                 ]
+                # energy from VPWR and VPB over each half (source currents are negative when supplying)
+                for k, (a0, a1) in enumerate(((START, t_up_end), (t_up_end, tstop)), 1):
+                    lines += [f"meas tran p{k}a integ i(vvpwr) from={a0}n to={a1}n",
+                              f"meas tran p{k}b integ i(vvpb) from={a0}n to={a1}n",
+                              f"let p{k} = -{vdd} * (p{k}a + p{k}b)"]
+                lines.append(f"echo RES a{a}_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&p1 $&p2")
     # leakage: every input state, one operating point each.  The default gmin (1e-12 S across each
     # junction) alone draws about 1.8 pA at 1.8 V, more than the tt leakage of a 1x cell; lower it here.
     lines.append(f"option gmin={LEAK_GMIN}")
@@ -138,13 +146,15 @@ def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):
     ]
 
 
-def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None):
-    """Measured data of one logic cell (see libfile.write for the layout)."""
+def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None, slews=None, loads=None,
+                      subckt=None):
+    """Measured data of one logic cell (see libfile.write for the layout).  slews/loads: other table
+    points (the datasheet's); subckt: the .subckt name when it is not the cell's (a kit cell)."""
     netlist, described = netlists.netlist_for(cell.name, extract or EXTRACT, run_dir, source)
     netlists.check_floating(netlist)
-    lines, states = cell_deck(cell, corner_name, netlist)
-    res = spice.run_deck(run_dir, f"{cell.name}.sp", lines)
-    data = from_results(cell, corner_name, res, states)
+    lines, states = cell_deck(cell, corner_name, netlist, slews, loads, subckt)
+    res = spice.run_deck(run_dir, f"{subckt or cell.name}.sp", lines)
+    data = from_results(cell, corner_name, res, states, slews, loads)
     data["netlist"] = described
     return data
 
@@ -159,21 +169,25 @@ def characterise_latch(cell, corner_name, run_dir, source="pex"):
     return data
 
 
-def from_results(cell, corner_name, res, states):
+def from_results(cell, corner_name, res, states, slews=None, loads=None):
     """Tables, capacitances and leakages from the RES values of one session."""
     _, _, vdd = spice.corner(corner_name)
-    data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
+    slews, loads = slews or SLEWS, loads or LOADS
+    full = (list(slews), list(loads)) == (SLEWS, LOADS)  # capacitances come from the full tables' REF point
+    data = {"netlist": "-", "timing": {}, "caps": {}, "power": {}, "leakage": []}
     for a, arc in enumerate(cell.arcs):
-        t = {k: [[None] * len(LOADS) for _ in SLEWS] for k in
+        t = {k: [[None] * len(loads) for _ in slews] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         up = "cell_fall" if arc.sense == "negative_unate" else "cell_rise"
         dn = "cell_rise" if up == "cell_fall" else "cell_fall"
-        for i, j in itertools.product(range(len(SLEWS)), range(len(LOADS))):
+        pw = {k: [[None] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
+        data["power"][(arc.pin, arc.related, None)] = pw
+        for i, j in itertools.product(range(len(slews)), range(len(loads))):
             key = f"a{a}_{i}_{j}"
             vals = res.get(key)
-            if not vals or len(vals) != 8:
+            if not vals or len(vals) != 10:
                 raise ObtraceError(f"{cell.name} {corner_name}: no result for {key} (see {cell.name}.log)")
-            d1, s1, d2, s2, q1, q2, e1, e2 = vals
+            d1, s1, d2, s2, q1, q2, e1, e2, p1, p2 = vals
             # the output must have reached its rail before the next ramp: else the hold is too short
             want1 = 0.0 if up == "cell_fall" else vdd
             want2 = vdd - want1
@@ -184,7 +198,11 @@ def from_results(cell, corner_name, res, states):
             t[up.replace("cell_", "") + "_transition"][i][j] = s1 * 1e9
             t[dn][i][j] = d2 * 1e9
             t[dn.replace("cell_", "") + "_transition"][i][j] = s2 * 1e9
-            if (i, j) == REF:
+            # internal energy, pJ: the rising output's energy less what its load keeps (and later dumps)
+            e_up, e_dn = (p1, p2) if up == "cell_rise" else (p2, p1)
+            pw["rise_power"][i][j] = (e_up - loads[j] * 1e-12 * vdd ** 2) * 1e12
+            pw["fall_power"][i][j] = e_dn * 1e12
+            if full and (i, j) == REF:
                 # charge in pC / V = pF; q1 < 0 while the source charges the gate
                 c = data["caps"].setdefault(arc.related, {"rise": [], "fall": []})
                 c["rise"].append(-q1 / vdd * 1e12)

@@ -19,9 +19,10 @@ linear ramps, 50 % delays, SLEWS x LOADS tables):
 - internal energy per transition (pJ), supply VPWR + VPB over the edge and its settling: output rising
   E - C_load * VDD^2, output falling E; input pins with the output unchanged (D with the latch closed,
   the enable with D = Q).
-- leakage: -sum(V * I) of every source in each settled state, averaged over LEAK_AVG_NS after
+- leakage: -sum(V * I) of every source in each settled state, averaged over the last LEAK_AVG_NS of
   LEAK_SETTLE_NS, gear integration (trapezoidal ringing of the capacitor currents is larger than the
-  leakage itself), gmin LEAK_GMIN; the transparent states agree with an operating point to 1e-4.
+  leakage itself), gmin LEAK_GMIN; the transparent states agree with an operating point to 1e-4.  (An
+  operating point cannot be told which of a closed latch's two states to find.)
 """
 
 import itertools
@@ -48,8 +49,15 @@ OPEN_NS = 1.0  # ns the latch is held open or closed before a measured edge
 # settling after a measured edge of a table run, past charlib's (sized for one inverter): the latch's
 # slowest arc, the enable opening into an unloaded Q at ss 125 C, outlasted charlib's 0.4 ns
 HOLD_NS = 1.2
-LEAK_SETTLE_NS, LEAK_AVG_NS = 40.0, 10.0  # per leakage state: wait, then average
+# Per leakage state: wait, then average, in steps of a fiftieth of the wait.  A node between two off
+# devices in series (none in ours; the kit's hd latch has them) drifts to its level on leakage alone,
+# over ~100 us: on the hd dlxtp_1, 40 ns left states 20-90 x too high, 1 ms lands within 1 % of 10 ms.
+LEAK_SETTLE_NS, LEAK_AVG_NS = 1e6, 1e5
+LEAK_TMAX_NS = LEAK_SETTLE_NS / 50
 LEAK_GMIN = charlib.LEAK_GMIN
+# Maximum step of the input-power runs.  D rising with the latch closed draws ~0.05 fJ, and at 0.15 ns
+# the 10 ps step of a table run put it 12 % below the converged value (5 ps and below agree to 1 %).
+POWER_TMAX_NS = 0.002
 TMAX_FLOOR_NS = 0.0005  # smallest maximum time step: a twentieth of the fastest ramp, as in charlib
 
 
@@ -213,7 +221,7 @@ class LatchDeck:
         unmeasured(d, self.vdd)
         measured(en, "close1", self.inact)
         measured(en, "open1", self.act)
-        L = self.sources(d, en, CON_LOAD) + [self.tran(t, ramp)]
+        L = self.sources(d, en, CON_LOAD) + [self.tran(t, POWER_TMAX_NS * 20)]
         names = ["d_rise", "d_fall", "close0", "open0", "close1", "open1"]
         for k, name in enumerate(names):
             L += self.energy(f"p{k}", *win[name])
@@ -340,10 +348,10 @@ class LatchDeck:
                 d.edge(t, dv * self.vdd, FAST_NS / 2)
         tstop = t + step
         L = [f"option gmin={LEAK_GMIN}", "option method=gear"] + self.sources(d, en, CON_LOAD)
-        L.append(f"tran 0.1n {_n(tstop)}n")
+        L.append(f"tran 1n {_n(tstop)}n 0 {_n(LEAK_TMAX_NS)}n")
         out = []
         for k in range(len(seq)):
-            t1 = (k + 1) * step - OPEN_NS  # clear of the next state's edges (meas rounds 'to' up a step)
+            t1 = (k + 1) * step - LEAK_TMAX_NS  # clear of the next state's edges (meas rounds 'to' up a step)
             t0 = t1 - LEAK_AVG_NS
             # the sources are constant in the window: power = level x mean current
             levels = {"vvpwr": self.vdd, "vvpb": self.vdd, "vd": seq[k][0] * self.vdd, "ven": seq[k][1] * self.vdd}

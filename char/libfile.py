@@ -4,7 +4,7 @@ used by lib_vs_regen.py."""
 import re
 from pathlib import Path
 
-from char import cellspec, spice
+from char import cellspec
 
 TEMPLATE = "obtrace_del_5x5"
 CON_TEMPLATE = "obtrace_con_3x3"
@@ -33,7 +33,7 @@ def _list(vals, digits):
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
-    from char import charlib, latchchar  # indices and conventions live with the measurement
+    from char import charlib, latchchar, spice  # indices and conventions live with the measurement
 
     section, temp, vdd = spice.corner(corner_name)
     slews, loads = charlib.SLEWS, charlib.LOADS
@@ -107,7 +107,7 @@ def write(lib_name, corner_name, measured, order):
           f"    index_1 (\"{_list(slews, 6)}\");",
           f"    index_2 (\"{_list(loads, 7)}\");",
           "  }"]
-    if any(cellspec.CELLS[n].latch for n in order):
+    if any(measured[n].get("power") for n in order):
         con = latchchar.CON_SLEWS
         L += [f"  lu_table_template ({CON_TEMPLATE}) {{",
               "    variable_1 : constrained_pin_transition;",
@@ -175,6 +175,15 @@ def _input_pin(p, d, L, clock=False):
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
 
 
+def _output_power(q, d, slews, loads, L):
+    for (pin, rel, when), tabs in d.get("power", {}).items():
+        if pin == q:
+            L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
+            for key in ("rise_power", "fall_power"):
+                _tables(L, 8, key, PWR_TEMPLATE, tabs[key], slews, loads, digits=POWER_DIGITS)
+            L.append("      }")
+
+
 def _latch_cell(cell, d, slews, loads):
     """A latch: latch group, D with its power and setup/hold, the enable (a clock) with its power and
     min_pulse_width, Q with D->Q and enable->Q arcs and their power (layout: char/latchchar.py)."""
@@ -218,12 +227,7 @@ def _latch_cell(cell, d, slews, loads):
     L += [f"    pin ({q}) {{", "      direction : output;", f"      function : \"{cell.outputs[q]}\";",
           f"      max_capacitance : {_n(loads[-1], 7)};",
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-    for (pin, rel, when), tabs in d["power"].items():
-        if pin == q:
-            L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
-            for key in ("rise_power", "fall_power"):
-                _tables(L, 8, key, PWR_TEMPLATE, tabs[key], slews, loads, digits=POWER_DIGITS)
-            L.append("      }")
+    _output_power(q, d, slews, loads, L)
     for (rel, pin), (arc, tabs) in d["timing"].items():
         L += ["      timing () {", f"        related_pin : \"{rel}\";",
               f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
@@ -245,6 +249,7 @@ def _cell(cell, d, slews, loads):
         L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
               f"      max_capacitance : {_n(loads[-1], 7)};",
               "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        _output_power(p, d, slews, loads, L)
         for (rel, pin), (arc, t) in d["timing"].items():
             if pin != p:
                 continue

@@ -185,17 +185,21 @@ def test_names_check_alone_catches_unknown_attribute(run_dir):
 
 
 def test_unsettled_or_missing_point_is_refused():
-    # results as one session echoes them: a0_<slew>_<load> = d1 s1 d2 s2 q1 q2 e1 e2, leak<k>
+    # results as one session echoes them: a0_<slew>_<load> = d1 s1 d2 s2 q1 q2 e1 e2 p1 p2, leak<k>
     cell = charlib.cellspec.CELLS["ob_inv_1"]
     states = [(0,), (1,)]
-    good = {f"a0_{i}_{j}": [2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.0, 1.8]
+    good = {f"a0_{i}_{j}": [2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.0, 1.8, 1e-15, 2e-15]
             for i in range(len(charlib.SLEWS)) for j in range(len(charlib.LOADS))}
     good.update(leak0=[1e-12], leak1=[2e-12])
     data = charlib.from_results(cell, "tt_025C_1v80", good, states)
     assert data["timing"][("A", "Y")][1]["cell_fall"][0][0] == pytest.approx(0.02)
     assert data["caps"]["A"]["rise"] == [pytest.approx(0.002)]
+    # Y rises while A falls (the second half): its energy less what 0.5 fF keeps, 2 fJ - 1.62 fJ
+    power = data["power"][("Y", "A", None)]
+    assert power["rise_power"][0][0] == pytest.approx(0.002 - 0.0005 * 1.8 ** 2)
+    assert power["fall_power"][0][0] == pytest.approx(0.001)
     # Y still at 0.5 V when A falls again: the hold was too short for this point
-    unsettled = dict(good, a0_4_4=[2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.5, 1.8])
+    unsettled = dict(good, a0_4_4=[2e-11, 3e-11, 4e-11, 5e-11, -3.6e-15, 3.6e-15, 0.5, 1.8, 1e-15, 2e-15])
     with pytest.raises(Exception, match="a0_4_4: output not settled"):
         charlib.from_results(cell, "tt_025C_1v80", unsettled, states)
     missing = {k: v for k, v in good.items() if k != "a0_2_3"}

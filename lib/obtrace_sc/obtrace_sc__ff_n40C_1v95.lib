@@ -120,6 +120,29 @@ library (obtrace_sc) {
       max_capacitance : 0.05;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "A";
+        rise_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "0.00831295, 0.0085141, 0.0087657, 0.0089362, 0.009005", \
+            "0.00800455, 0.0081133, 0.0083563, 0.0086864, 0.0089", \
+            "0.00814065, 0.008138, 0.0081327, 0.0083215, 0.008634", \
+            "0.00940885, 0.0091913, 0.008878, 0.0085815, 0.008514", \
+            "0.01445545, 0.0137442, 0.0125495, 0.0111152, 0.009843");
+        }
+        fall_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "-0.00120277, -0.00105065, -0.000891763, -0.000801318, -0.000766877", \
+            "-0.00167252, -0.00150713, -0.00121164, -0.000945536, -0.000818869", \
+            "-0.00182363, -0.00175892, -0.00160033, -0.00127211, -0.000970863", \
+            "-0.000689695, -0.000932412, -0.00123354, -0.00134978, -0.00115796", \
+            "0.0044463, 0.00367562, 0.00223942, 0.000591963, -0.000406445");
+        }
+      }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -169,30 +192,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.030588533;
+    cell_leakage_power : 0.030587833;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0230639;
+      value : 0.0230602;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0417517;
+      value : 0.0417552;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0362921;
+      value : 0.0362922;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0231887;
+      value : 0.0231886;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0230638;
+      value : 0.0230601;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.036171;
+      value : 0.0361707;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -230,12 +253,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000168201, -0.000027524, -0.000066461, 0.00077977, 0.00418145");
+            "0.000162098, -0.00003066, -0.000065884, 0.000780077, 0.00418084");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00731822, 0.00710802, 0.00720491, 0.00800422, 0.0111112");
+            "0.00731151, 0.00711017, 0.00719167, 0.00800583, 0.0111124");
         }
       }
       timing () {
@@ -292,12 +315,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0120096, 0.0118261, 0.0115599, 0.0120268, 0.0152334");
+            "0.0120117, 0.0118263, 0.0115413, 0.0120155, 0.0152282");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0220771, 0.0217953, 0.0215934, 0.0222437, 0.025364");
+            "0.0220706, 0.0217957, 0.0216108, 0.0222506, 0.0253604");
         }
       }
       internal_power () {
@@ -305,12 +328,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0116948, 0.0115262, 0.0112787, 0.0117242, 0.0148854");
+            "0.0116958, 0.0115265, 0.0112567, 0.011712, 0.0148822");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.021963, 0.0216648, 0.0214697, 0.022138, 0.0252928");
+            "0.0219563, 0.021668, 0.0214843, 0.0221349, 0.0252835");
         }
       }
       timing () {
@@ -467,30 +490,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.030587917;
+    cell_leakage_power : 0.030590333;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0230604;
+      value : 0.0230605;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417554;
+      value : 0.0417553;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0362885;
+      value : 0.0362958;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0231886;
+      value : 0.0231957;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230637;
+      value : 0.0230639;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0361709;
+      value : 0.0361708;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -528,12 +551,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000171897, -0.000013922, -0.000089003, 0.00072272, 0.00410008");
+            "0.000163291, -0.000023021, -0.000084083, 0.000724226, 0.00409924");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00792767, 0.0076828, 0.00774664, 0.00850206, 0.0114808");
+            "0.00792271, 0.00768513, 0.00773909, 0.00850101, 0.0114802");
         }
       }
       timing () {
@@ -590,12 +613,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0108352, 0.0106558, 0.0103868, 0.0108324, 0.0139756");
+            "0.0108342, 0.0106561, 0.0103679, 0.0108204, 0.0139719");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0227946, 0.0225078, 0.0223094, 0.0229579, 0.0260634");
+            "0.0227886, 0.0225095, 0.0223278, 0.0229615, 0.0260519");
         }
       }
       internal_power () {
@@ -603,12 +626,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0106786, 0.010511, 0.0102491, 0.010671, 0.0137728");
+            "0.0106777, 0.0105108, 0.0102289, 0.0106603, 0.0137676");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.022536, 0.0222423, 0.0220507, 0.0227243, 0.0258456");
+            "0.0225296, 0.0222472, 0.0220663, 0.0227129, 0.0258351");
         }
       }
       timing () {

@@ -120,6 +120,29 @@ library (obtrace_sc) {
       max_capacitance : 0.05;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "A";
+        rise_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "0.00600999, 0.0060963, 0.0061788, 0.0062239, 0.00624", \
+            "0.00575611, 0.00585776, 0.0060161, 0.0061495, 0.006212", \
+            "0.00562782, 0.0056622, 0.0057682, 0.0059654, 0.00612", \
+            "0.00577738, 0.0057591, 0.0057525, 0.0058121, 0.005979", \
+            "0.00662045, 0.0065119, 0.0063251, 0.0061023, 0.005988");
+        }
+        fall_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "-0.000431162, -0.000354256, -0.000283221, -0.000245957, -0.000231853", \
+            "-0.000750071, -0.000619127, -0.000438208, -0.000308009, -0.000252843", \
+            "-0.00101413, -0.000937663, -0.00074634, -0.000487684, -0.000325164", \
+            "-0.000946493, -0.000948906, -0.000907659, -0.000735269, -0.000485769", \
+            "-0.000115008, -0.000223641, -0.000404976, -0.0005746, -0.000560891");
+        }
+      }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -169,30 +192,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.1386095;
+    cell_leakage_power : 0.138612;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.143931;
+      value : 0.143933;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.131888;
+      value : 0.13189;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.131515;
+      value : 0.131518;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.133192;
+      value : 0.133191;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.143925;
+      value : 0.143931;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.147206;
+      value : 0.147209;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -230,12 +253,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000486395, 0.000387308, 0.000237466, 0.000203156, 0.000500573");
+            "0.000487315, 0.000385014, 0.000238288, 0.000202564, 0.000500429");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00549861, 0.00534678, 0.00522975, 0.00524529, 0.00552833");
+            "0.00549686, 0.00534781, 0.00523441, 0.00524718, 0.00552927");
         }
       }
       timing () {
@@ -292,12 +315,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00833564, 0.00826089, 0.00806795, 0.00789457, 0.00814216");
+            "0.00833632, 0.00826178, 0.00806484, 0.00789138, 0.00814168");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0149551, 0.0148598, 0.0146859, 0.0145656, 0.0148126");
+            "0.0149534, 0.0148597, 0.01469, 0.0145633, 0.0148123");
         }
       }
       internal_power () {
@@ -305,12 +328,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0081621, 0.00809137, 0.00790945, 0.00773532, 0.00797601");
+            "0.0081623, 0.0080921, 0.00790513, 0.00773286, 0.00797531");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0147583, 0.0146554, 0.0144783, 0.0143502, 0.0146069");
+            "0.0147567, 0.0146572, 0.0144803, 0.0143515, 0.0146062");
         }
       }
       timing () {
@@ -467,10 +490,10 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.125876167;
+    cell_leakage_power : 0.1258725;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.130925;
+      value : 0.130916;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
@@ -482,15 +505,15 @@ library (obtrace_sc) {
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.120732;
+      value : 0.120727;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.130922;
+      value : 0.130916;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.134202;
+      value : 0.1342;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -528,12 +551,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000476518, 0.000384769, 0.000234221, 0.000186911, 0.000472348");
+            "0.000475241, 0.000384871, 0.000234691, 0.000186348, 0.000472868");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0058909, 0.00574234, 0.0056109, 0.00561678, 0.00588595");
+            "0.00589033, 0.00574344, 0.00561495, 0.00561657, 0.00588648");
         }
       }
       timing () {
@@ -590,12 +613,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00760702, 0.00753459, 0.00734714, 0.00716605, 0.00740807");
+            "0.00760673, 0.00753552, 0.00734043, 0.00716329, 0.00740798");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0153648, 0.0152687, 0.0150978, 0.0149767, 0.0152284");
+            "0.0153628, 0.0152694, 0.0151023, 0.0149772, 0.0152279");
         }
       }
       internal_power () {
@@ -603,12 +626,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00735169, 0.00728345, 0.00710596, 0.00692501, 0.00715913");
+            "0.00735138, 0.00728446, 0.00710001, 0.0069232, 0.00715863");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0152421, 0.0151415, 0.014966, 0.0148447, 0.015103");
+            "0.0152405, 0.0151427, 0.0149706, 0.0148458, 0.0151023");
         }
       }
       timing () {

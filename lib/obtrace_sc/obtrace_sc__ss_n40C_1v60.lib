@@ -120,6 +120,29 @@ library (obtrace_sc) {
       max_capacitance : 0.05;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "A";
+        rise_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "0.00558087, 0.00565548, 0.005733, 0.0057793, 0.005796", \
+            "0.00537651, 0.00545194, 0.0055805, 0.0057038, 0.005767", \
+            "0.00523452, 0.0052787, 0.0053661, 0.0055269, 0.005672", \
+            "0.0051779, 0.00520798, 0.0052558, 0.0053559, 0.005519", \
+            "0.00513197, 0.00515241, 0.0051903, 0.005253, 0.005358");
+        }
+        fall_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "-0.000317581, -0.000279158, -0.000248473, -0.000233287, -0.000227231", \
+            "-0.000497668, -0.000411977, -0.000316137, -0.000257973, -0.000235249", \
+            "-0.000719288, -0.000645058, -0.000497009, -0.000343405, -0.000266525", \
+            "-0.000889017, -0.000835822, -0.00072111, -0.000527301, -0.000357602", \
+            "-0.000981123, -0.000946731, -0.000873368, -0.000734726, -0.000528638");
+        }
+      }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -169,30 +192,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.002804982;
+    cell_leakage_power : 0.002807217;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00169912;
+      value : 0.00170744;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00415827;
+      value : 0.00415806;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.00378567;
+      value : 0.00378565;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00225312;
+      value : 0.00225886;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00170206;
+      value : 0.00170466;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.00323165;
+      value : 0.00322863;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -230,12 +253,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000459462, 0.000404211, 0.00030164, 0.000199288, 0.000137952");
+            "0.000456471, 0.00040467, 0.000298868, 0.000198887, 0.000138102");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00523651, 0.005107, 0.00501549, 0.00496931, 0.00493832");
+            "0.00523342, 0.0051083, 0.00502028, 0.00497243, 0.00493938");
         }
       }
       timing () {
@@ -292,12 +315,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00799512, 0.00796013, 0.0078346, 0.00765346, 0.0075138");
+            "0.00799363, 0.00796071, 0.00783577, 0.00765382, 0.00751404");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0144427, 0.0143536, 0.0142142, 0.0140909, 0.0139812");
+            "0.0144411, 0.0143552, 0.0142213, 0.0140935, 0.0139807");
         }
       }
       internal_power () {
@@ -305,12 +328,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00797531, 0.00794368, 0.00782943, 0.00765025, 0.00751026");
+            "0.00797443, 0.00794417, 0.0078291, 0.00765141, 0.00751026");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0143541, 0.0142609, 0.0141219, 0.0139919, 0.0138785");
+            "0.0143528, 0.0142624, 0.0141258, 0.0139932, 0.0138782");
         }
       }
       timing () {
@@ -467,30 +490,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.002811108;
+    cell_leakage_power : 0.00280687;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00170765;
+      value : 0.00170203;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.00416108;
+      value : 0.00415836;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00379141;
+      value : 0.00378855;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00226165;
+      value : 0.00225895;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00170766;
+      value : 0.00170185;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0032372;
+      value : 0.00323148;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -528,12 +551,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000447087, 0.000398079, 0.000295676, 0.00019157, 0.000126038");
+            "0.00044347, 0.00039924, 0.000296737, 0.000190612, 0.000126027");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00562716, 0.00549926, 0.00539513, 0.00534519, 0.00531336");
+            "0.0056268, 0.00550071, 0.00540036, 0.00534692, 0.00531403");
         }
       }
       timing () {
@@ -590,12 +613,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00730496, 0.00727212, 0.00715, 0.00696255, 0.00682154");
+            "0.00730449, 0.00727214, 0.00714775, 0.00696359, 0.0068222");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0148181, 0.0147289, 0.0145933, 0.0144696, 0.0143606");
+            "0.0148172, 0.0147301, 0.0145978, 0.0144726, 0.0143597");
         }
       }
       internal_power () {
@@ -603,12 +626,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00716321, 0.00713366, 0.0070202, 0.00683567, 0.00669124");
+            "0.00716339, 0.00713337, 0.00701829, 0.00683677, 0.00669147");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0148511, 0.014759, 0.0146223, 0.0144962, 0.0143858");
+            "0.0148504, 0.0147602, 0.0146262, 0.014498, 0.0143837");
         }
       }
       timing () {

@@ -120,6 +120,29 @@ library (obtrace_sc) {
       max_capacitance : 0.05;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "A";
+        rise_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "0.00731082, 0.0074593, 0.0076224, 0.007722, 0.00776", \
+            "0.00699426, 0.0071082, 0.0073276, 0.0075664, 0.007698", \
+            "0.00694014, 0.0069682, 0.0070279, 0.0072598, 0.007517", \
+            "0.00731751, 0.0072582, 0.0071837, 0.0071609, 0.007306", \
+            "0.0090321, 0.0088006, 0.0084174, 0.0079377, 0.007563");
+        }
+        fall_power (obtrace_pwr_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          values ( \
+            "-0.000794516, -0.000675744, -0.000561537, -0.00049994, -0.000476666", \
+            "-0.0012163, -0.00105123, -0.000800448, -0.000600513, -0.000511906", \
+            "-0.00145711, -0.00140769, -0.00118995, -0.000864433, -0.0006262", \
+            "-0.00119493, -0.00124027, -0.00126321, -0.00113697, -0.000848718", \
+            "0.000484176, 0.000231516, -0.000187126, -0.000625484, -0.000804625");
+        }
+      }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -169,30 +192,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.012720778;
+    cell_leakage_power : 0.012718502;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0085444;
+      value : 0.00854671;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0180971;
+      value : 0.0180939;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0162348;
+      value : 0.0162317;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0101095;
+      value : 0.0101094;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00854437;
+      value : 0.0085412;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0147945;
+      value : 0.0147881;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -230,12 +253,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000375674, 0.00021133, 0.000055306, 0.000197254, 0.00117955");
+            "0.000373779, 0.000214248, 0.000056744, 0.000196975, 0.00117914");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00657591, 0.00636402, 0.0062935, 0.00648722, 0.00740186");
+            "0.0065726, 0.00636575, 0.00629265, 0.00648916, 0.00740304");
         }
       }
       timing () {
@@ -292,12 +315,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0103531, 0.0102293, 0.00993324, 0.00987406, 0.010716");
+            "0.0103546, 0.0102292, 0.00993977, 0.00986988, 0.0107145");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0188398, 0.0186431, 0.0184111, 0.0184253, 0.0192783");
+            "0.0188359, 0.0186468, 0.0184144, 0.0184196, 0.0192778");
         }
       }
       internal_power () {
@@ -305,12 +328,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0101353, 0.0100198, 0.00973821, 0.0096747, 0.0104997");
+            "0.0101359, 0.0100197, 0.00974579, 0.00967189, 0.0104972");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0186779, 0.0184721, 0.0182371, 0.0182448, 0.0191181");
+            "0.0186739, 0.0184736, 0.0182345, 0.0182441, 0.0191147");
         }
       }
       timing () {
@@ -467,30 +490,30 @@ library (obtrace_sc) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.012722498;
+    cell_leakage_power : 0.012717193;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00854451;
+      value : 0.00854131;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0180963;
+      value : 0.0180966;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162341;
+      value : 0.0162308;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0101151;
+      value : 0.0101054;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00855058;
+      value : 0.00854105;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0147944;
+      value : 0.014788;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -528,12 +551,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000374395, 0.000217377, 0.000047634, 0.000172082, 0.00113423");
+            "0.00036949, 0.000221309, 0.000053452, 0.000172941, 0.00113397");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00708804, 0.00686084, 0.00676653, 0.00694569, 0.00782054");
+            "0.00708574, 0.00686259, 0.006769, 0.00694485, 0.00782083");
         }
       }
       timing () {
@@ -590,12 +613,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00940675, 0.00928687, 0.00899203, 0.00891974, 0.00975195");
+            "0.0094068, 0.00928583, 0.00899624, 0.00891861, 0.00974869");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0193892, 0.019193, 0.0189768, 0.0189768, 0.0198338");
+            "0.0193859, 0.0191955, 0.0189679, 0.0189729, 0.0198314");
         }
       }
       internal_power () {
@@ -603,12 +626,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00918511, 0.00907308, 0.00878925, 0.00871052, 0.00952117");
+            "0.0091855, 0.00907186, 0.00879407, 0.00870883, 0.00951824");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0192314, 0.0190297, 0.0188052, 0.0188125, 0.0196835");
+            "0.019228, 0.0190306, 0.0187996, 0.0188106, 0.0196806");
         }
       }
       timing () {

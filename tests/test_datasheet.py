@@ -1,0 +1,218 @@
+"""The datasheet pages (char/datasheet.py, docs/datasheet/): regenerated into build/ they agree with the
+committed pages (every figure within 1 % or its unit's bound, all text identical); a committed copy with
+one of our figures doubled, or one hd figure changed, fails; each bound holds just inside its limit and
+not just past it, relative and absolute, up and down; the hd figures stand beside ours on every timing
+row; every picture exists, names its cell and stays small; table lookup is bilinear as STA's, honours
+each template's variable order and extrapolates past the ends.  Needs the kit: without it, 'nokit'."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import fresh_run
+
+from char import datasheet, libfile
+
+REPO = Path(__file__).resolve().parents[1]
+RUN = REPO / "build" / "tests" / "datasheet"
+DOCS = REPO / "docs" / "datasheet"
+CELLS = datasheet.CELLS
+COLUMNS = ("ours, Liberty", "ours, bench", "hd, Liberty", "hd, bench")
+
+
+@pytest.fixture(scope="module")
+def regen():
+    """Every page regenerated once (one bench session per cell and netlist)."""
+    run = fresh_run(RUN)
+    datasheet.generate(CELLS, run / "pages", run / "run")
+    return run / "pages"
+
+
+def figure_rows(text):
+    """{(arc, quantity, condition): [4 column texts]} of the figures tables of a page."""
+    rows = {}
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[3] in datasheet.UNITS:
+            rows[tuple(cells[:3])] = cells[4:]
+    return rows
+
+
+def damaged(text, row_key, column, how):
+    """The page with the figure at (row, column) replaced by how(value); also returns the line."""
+    lines = text.splitlines()
+    for n, line in enumerate(lines):
+        cells = line.split("|")
+        if [c.strip() for c in cells[1:4]] == list(row_key):
+            k = 5 + COLUMNS.index(column)
+            old = cells[k].strip()
+            cells[k] = f" {how(float(old))} "
+            lines[n] = "|".join(cells)
+            return "\n".join(lines) + "\n", lines[n]
+    raise AssertionError(f"no row {row_key}")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_regenerated_page_agrees_with_committed(regen, cell):
+    committed = DOCS / f"{cell}.md"
+    assert committed.exists(), f"no committed page {committed.name}: run 'make datasheet'"
+    misses = datasheet.compare(committed.read_text(), (regen / f"{cell}.md").read_text())
+    assert not misses, "\n".join(misses[:20])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_hd_figures_stand_beside_ours(cell):
+    # every delay, transition and constraint row has all four figures; the others their Liberty ones
+    text = (DOCS / f"{cell}.md").read_text()
+    rows = figure_rows(text)
+    timing = [k for k in rows if k[1] in datasheet.TIMING_TABLES or k[1].endswith("_constraint")]
+    assert len(timing) == (8 if cell == "ob_inv_1" else 16 + 5), sorted(rows)
+    for key in timing:
+        assert all(datasheet.NUMBER.fullmatch(v) for v in rows[key]), (key, rows[key])
+    for key, vals in rows.items():
+        assert datasheet.NUMBER.fullmatch(vals[2]), (key, vals)  # the kit Liberty has every figure
+        if not (cell == "ob_inv_1" and key[1].endswith("_power")):  # charlib writes no internal power
+            assert datasheet.NUMBER.fullmatch(vals[0]), (key, vals)
+    assert f"Corner **{datasheet.CORNER}**" in text and datasheet.NEAREST[cell] in text
+
+
+@pytest.mark.parametrize("column, how", [
+    ("ours, Liberty", lambda v: f"{2 * v:.1f}"),  # one of our figures doubled
+    ("ours, bench", lambda v: f"{2 * v:.1f}"),
+    ("hd, Liberty", lambda v: f"{v * 1.05:.1f}"),  # an hd figure changed by 5 %
+    ("hd, bench", lambda v: f"{v * 1.05:.1f}"),
+])
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_committed_copy_fails(regen, cell, column, how):
+    text = (DOCS / f"{cell}.md").read_text()
+    key = next(k for k in figure_rows(text) if k[1] == "cell_rise")
+    bad, line = damaged(text, key, column, how)
+    misses = datasheet.compare(bad, (regen / f"{cell}.md").read_text())
+    assert len(misses) == 1 and line in misses[0], misses
+
+
+def test_changed_text_fails():
+    text = (DOCS / "ob_inv_1.md").read_text()
+    assert "| A | INPUT |" in text
+    misses = datasheet.compare(text.replace("| A | INPUT |", "| A | OUTPUT |"), text)
+    assert len(misses) == 1 and "text differs" in misses[0], misses
+    assert datasheet.compare(text, text) == []
+
+
+def _row(unit, value):
+    return f"| D -> Q (combinational) | cell_rise | 5 fF | {unit} | {value} | - | - | - |"
+
+
+@pytest.mark.parametrize("unit, big", [("ps", "100.0"), ("fF", "2.500"), ("pW", "5.0000"), ("fJ", "30.00")])
+@pytest.mark.parametrize("bound, x, agrees", [
+    ("rel", 1.011, False), ("rel", 0.989, False), ("rel", 1.009, True), ("rel", 0.991, True),
+    ("abs", 1.1, False), ("abs", -1.1, False), ("abs", 0.9, True), ("abs", -0.9, True),
+])
+def test_each_bound_at_its_limits(unit, big, bound, x, agrees):
+    # rel: a committed figure large enough that 1 % exceeds the unit's bound, times x;
+    # abs: a committed 0 (no relative room) against x times the unit's bound
+    tol = datasheet.UNITS[unit][2]
+    if bound == "rel":
+        assert datasheet.REL * float(big) > tol
+        committed, regen = big, f"{float(big) * x:.6f}"
+    else:
+        committed, regen = "0.0", f"{x * tol:.6f}"
+    misses = datasheet.compare(_row(unit, committed), _row(unit, regen))
+    assert (misses == []) == agrees, misses
+
+
+@pytest.mark.parametrize("x, agrees", [(1.011, False), (0.989, False), (1.009, True), (0.991, True)])
+def test_a_figure_without_unit_has_only_the_relative_bound(x, agrees):
+    # the area table: 1 % and no absolute bound
+    line = "| ob_inv_1 | LEF SIZE, `build/cells/ob_inv_1.lef` | 0.960 | 3.330 | {} |"
+    misses = datasheet.compare(line.format("3.1968"), line.format(f"{3.1968 * x:.6f}"))
+    assert (misses == []) == agrees, misses
+    assert datasheet.compare(line.format("0.0"), line.format("0.0001")) != []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_picture_exists_and_names_the_cell(cell):
+    svg = DOCS / f"{cell}.svg"
+    assert svg.exists()
+    text = svg.read_text()
+    assert f"<title>{cell}: layout from build/cells/{cell}.gds" in text and f'<g id="{cell}"' in text
+    assert len(text.encode()) <= datasheet.SVG_LIMIT
+    assert not re.search(r'id="0x', text)  # no memory address left: the file is the same at every run
+    assert f"]({cell}.svg)" in (DOCS / f"{cell}.md").read_text()
+
+
+# -- table lookup -------------------------------------------------------------------------------------
+LIB = """library (t) {
+  lu_table_template (del) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2"); index_2 ("1, 2"); }
+  lu_table_template (vio) { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition;
+    index_1 ("1, 2"); index_2 ("1, 2"); }
+  lu_table_template (mpw) { variable_1 : related_pin_transition; index_1 ("1, 2"); }
+  cell (c) { pin (Q) { timing () {
+    cell_rise (del) { index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("1.0, 2.0", "3.0, 5.0"); }
+    rise_constraint (vio) { index_1 ("0.1, 0.3"); index_2 ("0.1, 0.3"); values ("10.0, 20.0", "30.0, 40.0"); }
+    fall_constraint (mpw) { index_1 ("0.1, 0.3"); values ("1.0, 3.0"); }
+    rise_power (scalar) { values ("0.7"); }
+  } } }
+}
+"""
+
+
+@pytest.mark.parametrize("table, at, want", [
+    ("cell_rise", {"input_net_transition": 0.1, "total_output_net_capacitance": 0.03}, 2.0),  # a grid point
+    ("cell_rise", {"input_net_transition": 0.2, "total_output_net_capacitance": 0.02}, 2.75),  # the middle
+    ("cell_rise", {"input_net_transition": 0.4, "total_output_net_capacitance": 0.01}, 4.0),  # past the end
+    ("cell_rise", {"input_net_transition": 0.0, "total_output_net_capacitance": 0.00}, -0.25),  # before it
+    # the kit's constraint template names the related (enable) slew first: 30 is (related 0.3, D 0.1)
+    ("rise_constraint", {"related_pin_transition": 0.3, "constrained_pin_transition": 0.1}, 30.0),
+    ("fall_constraint", {"related_pin_transition": 0.2}, 2.0),
+    ("rise_power", {}, 0.7),
+])
+def test_lookup_is_bilinear_as_sta(table, at, want):
+    lib = libfile.parse(LIB)
+    timing = lib.groups("cell")[0].groups("pin")[0].groups("timing")[0]
+    assert datasheet.lookup(lib, timing.groups(table)[0], at) == pytest.approx(want)
+
+
+def test_nokit_is_reported(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert datasheet.main(["ob_inv_1", "--out", str(RUN / "nokit"), "--run", str(RUN / "nokit")]) == 3
+    assert "nokit" in capsys.readouterr().err
+
+
+STA_DIGITS = 5  # report_checks -digits: OpenSTA prints ns to 10 fs, the rounding the lookup must meet
+
+
+def test_lookup_agrees_with_opensta():
+    # our committed tt Liberty, ob_inv_1 driving each datasheet load at the datasheet slew: OpenSTA's
+    # delay and slew at Y equal the page's interpolation to OpenSTA's printed digits
+    from obtrace.tools import run
+
+    run_dir = RUN / "sta"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "t.v").write_text("module t (a, y);\n  input a;\n  output y;\n"
+                                 "  ob_inv_1 u (.A(a), .Y(y));\nendmodule\n")
+    tcl = [f'read_liberty "{datasheet.OUR_LIB}"', "read_verilog t.v", "link_design t",
+           "create_clock -name v -period 10", "set_input_delay 0 -clock v [get_ports a]",
+           "set_output_delay 0 -clock v [get_ports y]",
+           f"set_input_transition {datasheet.SLEW} [get_ports a]"]
+    for load in datasheet.LOADS:
+        tcl.append(f"set_load {load} [get_ports y]")
+        for edge in ("rise", "fall"):
+            tcl += [f'puts "POINT {load} {edge}"',
+                    f"report_checks -fields {{slew}} -digits {STA_DIGITS} -{edge}_from a -to y"]
+    (run_dir / "t.tcl").write_text("\n".join(tcl) + "\nexit\n")
+    out = run(["sta", "-no_init", "-no_splash", "-exit", "t.tcl"], cwd=run_dir, log=run_dir / "sta.log").stdout
+    src = datasheet.LibertySource(datasheet.read_liberty(datasheet.OUR_LIB), "ob_inv_1")
+    seen = 0
+    for load, edge, body in re.findall(r"^POINT (\S+) (\w+)\n(.*?)(?=^POINT|\Z)", out, re.M | re.S):
+        # the line of u/Y: slew, delay, time; an input rise makes Y fall (negative_unate)
+        slew, delay = map(float, re.search(r"^\s+([\d.]+)\s+([\d.]+)\s+[\d.]+ [v^] u/Y", body, re.M).groups())
+        out_edge = "fall" if edge == "rise" else "rise"
+        key = ("timing", "A", "Y", "combinational")
+        for table, sta_value in ((f"cell_{out_edge}", delay), (f"{out_edge}_transition", slew)):
+            value = src.value(key + (table, float(load)))
+            assert value == pytest.approx(sta_value, abs=0.6 * 10 ** -STA_DIGITS), (table, load)
+            seen += 1
+    assert seen == 4 * len(datasheet.LOADS)

@@ -1,0 +1,103 @@
+# ob_dlxtp_1
+
+Corner **tt_025C_1v80** (models `tt` of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, 25 C, 1.80 V).  Beside it the nearest kit cell, **sky130_fd_sc_hd__dlxtp_1**.  Written by `make datasheet` (char/datasheet.py); `make test` regenerates it and compares.
+
+![layout of ob_dlxtp_1](ob_dlxtp_1.svg)
+
+Layout: `build/cells/ob_dlxtp_1.gds`, layers nwell, diff, tap, poly, licon, li1, mcon, met1 (colours of the kit's KLayout layer properties), pin names at their labels.
+
+## Function
+
+| | ob_dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 |
+|---|---|---|
+| latch | IQ, IQ_N: data_in D, enable GATE | IQ, IQ_N: data_in D, enable GATE |
+| Q | IQ | IQ |
+
+## Area
+
+| cell | from | width um | height um | area um2 |
+|---|---|---|---|---|
+| ob_dlxtp_1 | LEF SIZE, `build/cells/ob_dlxtp_1.lef` | 6.240 | 3.330 | 20.7792 |
+| sky130_fd_sc_hd__dlxtp_1 | area of the kit Liberty | - | - | 15.0144 |
+
+## Pins
+
+From `build/cells/ob_dlxtp_1.lef`.
+
+| pin | direction | use | layer |
+|---|---|---|---|
+| D | INPUT | SIGNAL | li1 |
+| GATE | INPUT | SIGNAL | li1 |
+| Q | OUTPUT | SIGNAL | li1 |
+| VGND | INOUT | GROUND | met1 |
+| VNB | INOUT | GROUND | - |
+| VPB | INOUT | POWER | - |
+| VPWR | INOUT | POWER | met1 |
+
+## Figures
+
+Delays 50 % to 50 %, transitions 20-80 %, linear input ramps.  Delays and transitions at input slew 0.05 ns and loads 5, 20 fF; setup and hold at D and enable slews 0.05 ns (rise_constraint: D rising, fall_constraint: D falling); min_pulse_width at enable slew 0.01 ns.  Columns:
+
+- **ours, Liberty**: `lib/obtrace_sc/obtrace_sc__tt_025C_1v80.lib`, tables interpolated as STA does (bilinear);
+- **ours, bench**: the characteriser at exactly these points on the Magic RC extraction of `build/cells/ob_dlxtp_1.gds`;
+- **hd, Liberty**: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, sky130_fd_sc_hd__dlxtp_1, interpolated the same way;
+- **hd, bench**: the same characteriser on the Magic RC extraction of sky130_fd_sc_hd__dlxtp_1 from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` (simulated only, never copied).
+
+Internal energy: ours is, output rising, the supply energy less C V^2, and output falling, the supply energy.  The kit Liberty splits the load's energy otherwise (its library sets switching_power_split_model: its rise_power grows and its fall_power shrinks with the load by about C V^2 / 2), so our convention is compared on the hd cell by the hd bench column.  The characteriser measures input capacitance at the reference point of its full tables only, so the bench columns of the capacitance rows are empty.
+
+### Delays and transitions
+
+| arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
+|---|---|---|---|---|---|---|---|
+| D -> Q (combinational) | cell_rise | 5 fF | ps | 203.3 | 203.5 | 337.1 | 361.3 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 319.1 | 320.2 | 435.2 | 482.5 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 339.1 | 339.0 | 234.6 | 254.3 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 447.3 | 450.9 | 288.8 | 312.7 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 83.4 | 83.4 | 61.6 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 232.5 | 231.9 | 197.9 | 249.4 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 98.7 | 98.8 | 36.4 | 41.5 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 185.9 | 186.4 | 98.9 | 108.7 |
+| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 290.0 | 290.2 | 319.7 | 340.9 |
+| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 404.5 | 405.4 | 417.9 | 462.1 |
+| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 372.9 | 373.1 | 277.7 | 293.4 |
+| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 480.9 | 484.7 | 332.0 | 351.8 |
+| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 83.4 | 83.4 | 61.7 | 78.3 |
+| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 232.6 | 232.0 | 197.9 | 249.4 |
+| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 98.0 | 97.9 | 36.6 | 41.6 |
+| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 185.5 | 186.0 | 99.2 | 108.7 |
+
+### Setup, hold, pulse width
+
+| arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
+|---|---|---|---|---|---|---|---|
+| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 31.4 | 30.8 | 194.6 | 199.4 |
+| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 218.2 | 215.7 | 36.2 | 44.3 |
+| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 17.5 | 16.0 | -182.5 | -188.7 |
+| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -153.9 | -153.4 | -25.0 | -33.2 |
+| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 229.1 | 229.1 | 177.5 | 172.4 |
+
+### Internal energy of the output (per transition, load energy excluded)
+
+| arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
+|---|---|---|---|---|---|---|---|
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.30 | 20.28 | 28.25 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 20.60 | 20.61 | 52.46 | 21.33 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 30.62 | 30.61 | 12.32 | 27.97 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 30.94 | 30.96 | -11.56 | 28.13 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 30.11 | 30.10 | 26.88 | 27.91 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 30.12 | 30.11 | 51.14 | 28.04 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 33.46 | 33.46 | 12.07 | 28.51 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 33.81 | 33.83 | -11.79 | 28.66 |
+
+### Input capacitance and leakage
+
+| arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
+|---|---|---|---|---|---|---|---|
+| D | capacitance | - | fF | 1.815 | - | 1.774 | - |
+| D | rise_capacitance | - | fF | 1.815 | - | 1.850 | - |
+| D | fall_capacitance | - | fF | 1.816 | - | 1.698 | - |
+| GATE | capacitance | - | fF | 1.876 | - | 1.751 | - |
+| GATE | rise_capacitance | - | fF | 1.873 | - | 1.822 | - |
+| GATE | fall_capacitance | - | fF | 1.879 | - | 1.680 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.7185 | 12.7186 | 7.9282 | 9.0525 |
+
