@@ -45,20 +45,20 @@ def write(lib_name, corner_name, measured, order):
           f"   Delays 50 % to 50 %; transitions {lo}-{hi} % with slew_derate_from_library 1 (tables hold "
           f"measured {lo}-{hi} % times); linear input ramps.",
           f"   Input capacitance from the input charge at slew {slews[charlib.REF[0]]:g} ns, "
-          f"load {loads[charlib.REF[1]]:g} pF.  Leakage: operating point per input state."]
+          f"load {loads[charlib.REF[1]]:g} pF.",
+          "   Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output",
+          "   falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating",
+          "   point per input state; of a latch: each state reached by a transient and averaged while",
+          "   settled (gear integration)."]
     if any(cellspec.CELLS[n].latch for n in order):
-        L += [f"   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
-              f"   edge), Q load {_n(latchchar.CON_LOAD)} pF, found by {latchchar.BISECT_STEPS} halvings of a window.  Setup passes "
-              f"when Q reaches the",
-              f"   new value and crosses 50 % within {_n(latchchar.DEGRADE)} x the transparent D->Q delay; hold "
-              f"passes while Q stays",
-              f"   within {_n(latchchar.RAIL * 100)} % of VDD of its rail.  min_pulse_width: narrowest enable "
-              f"pulse (50-50 %, slew",
-              f"   {_n(latchchar.MPW_SLEW)} ns) that writes either value, the larger of the two.  Internal "
-              f"energy (pJ) from VPWR+VPB:",
-              "   output rising less C_load*VDD^2; input pins with the output unchanged.  Leakage of a latch: "
-              "each state",
-              "   reached by a transient and averaged while settled (gear integration)."]
+        L += ["   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
+              f"   edge), Q load {_n(latchchar.CON_LOAD)} pF, found by {latchchar.BISECT_STEPS} halvings of a "
+              "window.  Setup passes when Q",
+              f"   reaches the new value and crosses 50 % within {_n(latchchar.DEGRADE)} x the transparent "
+              "D->Q delay; hold passes",
+              f"   while Q stays within {latchchar.RAIL * 100:g} % of VDD of its rail.  min_pulse_width: the "
+              "narrowest enable pulse",
+              f"   (50-50 %, slew {_n(latchchar.MPW_SLEW)} ns) that writes either value, the larger of the two."]
     for name in order:
         d = measured[name]
         L.append(f"   {name}: netlist {d['netlist']}; area from {d['area_from']}.")

@@ -1,14 +1,16 @@
 /* Obtrace standard cells, corner ss_n40C_1v60: written by char/charlib.py, do not edit.
    ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss, -40 C, 1.6 V.
    Delays 50 % to 50 %; transitions 20-80 % with slew_derate_from_library 1 (tables hold measured 20-80 % times); linear input ramps.
-   Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.  Leakage: operating point per input state.
+   Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.
+   Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output
+   falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating
+   point per input state; of a latch: each state reached by a transient and averaged while
+   settled (gear integration).
    Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing
-   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q reaches the
-   new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes while Q stays
-   within 10.0 % of VDD of its rail.  min_pulse_width: narrowest enable pulse (50-50 %, slew
-   0.01 ns) that writes either value, the larger of the two.  Internal energy (pJ) from VPWR+VPB:
-   output rising less C_load*VDD^2; input pins with the output unchanged.  Leakage of a latch: each state
-   reached by a transient and averaged while settled (gear integration).
+   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q
+   reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
+   while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
+   (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
