@@ -25,10 +25,11 @@ A fresh machine needs only what the machine notes list (Python 3.11, Magic, netg
 Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
-On this machine (2026-12-16; every step runs on one thread): `make` on a fresh clone takes about
-85 s (the test cases included), and `make test` about 11 min (median 10 min 49 s of three runs by
-farm-bench on a fresh clone pinned to 2 cores).  CI (`.ci/run`) runs `make test`, then prints
-the list of figures not yet met, `tests/unmet.toml`.
+On this machine (2026-12-16; every step runs on one thread, the characterisation two cells side by
+side): `make` on a fresh clone takes about 5 min (median 5 min 11 s of three runs by farm-bench pinned to
+2 cores: the cells, the test cases and the Liberty at tt and ss), and `make test` about 17 min (median
+16 min 58 s of two runs by farm-bench on a fresh clone pinned to 2 cores; 441 tests).  CI (`.ci/run`)
+runs `make test`, then prints the list of figures not yet met, `tests/unmet.toml`.
 
 ## What is where
 
@@ -87,7 +88,7 @@ tap) and the substrate on VNB (VGND), and in a tap or fill no device and no node
 port.
 
 Reports are short Markdown tables under `build/` (`build/signoff/<step>/`, `build/char/<corner>/`,
-`build/block/report.md`).
+`build/char/crosscheck/report.md`, `build/char/margins/margins.md`, `build/block/report.md`).
 
 ## Characterisation (`char/`)
 
