@@ -116,11 +116,7 @@ def cell_deck(cell, corner_name, netlist, slews=None, loads=None, subckt=None):
                     f"meas tran e1 find v({o}) at={t_up_end}n",
                     f"meas tran e2 find v({o}) at={round(tstop - tmax, 6)}n",
                 ]
-                # energy from VPWR and VPB over each half (source currents are negative when supplying)
-                for k, (a0, a1) in enumerate(((START, t_up_end), (t_up_end, tstop)), 1):
-                    lines += [f"meas tran p{k}a integ i(vvpwr) from={a0}n to={a1}n",
-                              f"meas tran p{k}b integ i(vvpb) from={a0}n to={a1}n",
-                              f"let p{k} = -{vdd} * (p{k}a + p{k}b)"]
+                lines += energy_meas("p1", START, t_up_end, vdd) + energy_meas("p2", t_up_end, tstop, vdd)
                 lines.append(f"echo RES a{a}_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&p1 $&p2")
     # leakage: every input state, one operating point each.  The default gmin (1e-12 S across each
     # junction) alone draws about 1.8 pA at 1.8 V, more than the tt leakage of a 1x cell; lower it here.
@@ -135,6 +131,15 @@ def cell_deck(cell, corner_name, netlist, slews=None, loads=None, subckt=None):
         lines += [f"let pleak = -({' + '.join(terms)})", f"echo RES leak{k} $&pleak"]
     lines += ["quit", ".endc"]
     return lines, states
+
+
+def energy_meas(name, t0, t1, vdd):
+    """Deck lines leaving in `name` the energy (J) drawn from VPWR and VPB between t0 and t1 (ns);
+    a source's current is negative while it supplies."""
+    a, b = round(t0, 6), round(t1, 6)
+    return [f"meas tran {name}a integ i(vvpwr) from={a}n to={b}n",
+            f"meas tran {name}b integ i(vvpb) from={a}n to={b}n",
+            f"let {name} = -{vdd} * ({name}a + {name}b)"]
 
 
 def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):

@@ -128,12 +128,6 @@ class LatchDeck:
         tmax = min(max(ramp / 20, TMAX_FLOOR_NS), 0.01)
         return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
 
-    def energy(self, name, t0, t1):
-        # joules drawn from VPWR and VPB between t0 and t1 (source currents are negative when supplying)
-        return [f"meas tran {name}a integ i(vvpwr) from={_n(t0)}n to={_n(t1)}n",
-                f"meas tran {name}b integ i(vvpb) from={_n(t0)}n to={_n(t1)}n",
-                f"let {name} = -{self.vdd} * ({name}a + {name}b)"]
-
     def edge_meas(self, dname, sname, src, src_edge, t_from, out_edge):
         lo, mid, hi = charlib.SLEW_LO * self.vdd, 0.5 * self.vdd, charlib.SLEW_HI * self.vdd
         first, second = (hi, lo) if out_edge == "fall" else (lo, hi)
@@ -155,7 +149,7 @@ class LatchDeck:
         L += self.edge_meas("d2", "s2", "n_d", "fall", up1, "fall")
         L += [f"meas tran q1 integ i(vd) from={_n(up0)}n to={_n(up1)}n",
               f"meas tran q2 integ i(vd) from={_n(up1)}n to={_n(tstop)}n"]
-        L += self.energy("e1", up0, up1) + self.energy("e2", up1, tstop)
+        L += charlib.energy_meas("e1", up0, up1, self.vdd) + charlib.energy_meas("e2", up1, tstop, self.vdd)
         L += [f"meas tran x1 find v(n_q) at={_n(up1)}n", f"meas tran x2 find v(n_q) at={_n(tstop)}n",
               f"echo RES dq_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&x1 $&x2"]
         return L
@@ -186,7 +180,8 @@ class LatchDeck:
         # the first closing edge until the D edge starts, and the first opening edge and its hold
         L += [f"meas tran q1 integ i(ven) from={_n(w('close1'))}n to={_n(w('close1') + ramp + OPEN_NS / 2)}n",
               f"meas tran q2 integ i(ven) from={_n(w('open1'))}n to={_n(w('close2'))}n"]
-        L += self.energy("e1", w("open1"), w("close2")) + self.energy("e2", w("open2"), tstop)
+        L += (charlib.energy_meas("e1", w("open1"), w("close2"), self.vdd)
+              + charlib.energy_meas("e2", w("open2"), tstop, self.vdd))
         L += [f"meas tran x1 find v(n_q) at={_n(w('close2'))}n", f"meas tran x2 find v(n_q) at={_n(tstop)}n",
               f"echo RES eq_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&x1 $&x2"]
         return L
@@ -224,7 +219,7 @@ class LatchDeck:
         L = self.sources(d, en, CON_LOAD) + [self.tran(t, POWER_TMAX_NS * 20)]
         names = ["d_rise", "d_fall", "close0", "open0", "close1", "open1"]
         for k, name in enumerate(names):
-            L += self.energy(f"p{k}", *win[name])
+            L += charlib.energy_meas(f"p{k}", *win[name], self.vdd)
         L += [f"echo RES ip_{i} " + " ".join(f"$&p{k}" for k in range(len(names)))]
         return L
 

@@ -107,15 +107,16 @@ def write(lib_name, corner_name, measured, order):
           f"    index_1 (\"{_list(slews, 6)}\");",
           f"    index_2 (\"{_list(loads, 7)}\");",
           "  }"]
-    if any(measured[n].get("power") for n in order):
+    if any(cellspec.CELLS[n].latch for n in order):
         con = latchchar.CON_SLEWS
         L += [f"  lu_table_template ({CON_TEMPLATE}) {{",
               "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;",
               f"    index_1 (\"{_list(con, 6)}\");",
               f"    index_2 (\"{_list(con, 6)}\");",
-              "  }",
-              f"  power_lut_template ({PWR_TEMPLATE}) {{",
+              "  }"]
+    if any(measured[n].get("power") for n in order):
+        L += [f"  power_lut_template ({PWR_TEMPLATE}) {{",
               "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 (\"{_list(slews, 6)}\");",
@@ -175,13 +176,36 @@ def _input_pin(p, d, L, clock=False):
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
 
 
-def _output_power(q, d, slews, loads, L):
+def _input_power(p, d, slews, L):
+    """internal_power groups of input pin p, one per `when` state (1-D over the input slew)."""
     for (pin, rel, when), tabs in d.get("power", {}).items():
-        if pin == q:
+        if pin == p and rel is None:
+            L += ["      internal_power () {", f"        when : \"{when}\";"]
+            for key in POWER_TABLES:
+                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
+            L.append("      }")
+
+
+def _output_pin(p, function, d, slews, loads, L):
+    """Output pin p: its internal power and timing arcs, one group per related pin."""
+    L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
+          f"      max_capacitance : {_n(loads[-1], 7)};",
+          "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    for (pin, rel, when), tabs in d.get("power", {}).items():
+        if pin == p:
             L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
-            for key in ("rise_power", "fall_power"):
+            for key in POWER_TABLES:
                 _tables(L, 8, key, PWR_TEMPLATE, tabs[key], slews, loads, digits=POWER_DIGITS)
             L.append("      }")
+    for (rel, pin), (arc, t) in d["timing"].items():
+        if pin != p:
+            continue
+        L += ["      timing () {", f"        related_pin : \"{rel}\";",
+              f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            _tables(L, 8, key, TEMPLATE, t[key], slews, loads)
+        L.append("      }")
+    L.append("    }")
 
 
 def _latch_cell(cell, d, slews, loads):
@@ -199,12 +223,7 @@ def _latch_cell(cell, d, slews, loads):
     con = latchchar.CON_SLEWS
     # D: power with the latch closed, then setup and hold against the closing edge
     _input_pin(lt.data, d, L)
-    for (pin, rel, when), tabs in d["power"].items():
-        if pin == lt.data and rel is None:
-            L += ["      internal_power () {", f"        when : \"{when}\";"]
-            for key in ("rise_power", "fall_power"):
-                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
-            L.append("      }")
+    _input_power(lt.data, d, slews, L)
     for (pin, rel, ttype), tabs in d["constraints"].items():
         L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {ttype};"]
         for key in ("rise_constraint", "fall_constraint"):
@@ -213,28 +232,13 @@ def _latch_cell(cell, d, slews, loads):
     L.append("    }")
     # the enable
     _input_pin(lt.enable, d, L, clock=True)
-    for (pin, rel, when), tabs in d["power"].items():
-        if pin == lt.enable:
-            L += ["      internal_power () {", f"        when : \"{when}\";"]
-            for key in ("rise_power", "fall_power"):
-                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
-            L.append("      }")
+    _input_power(lt.enable, d, slews, L)
     mpw = d["mpw"]
     key = "rise_constraint" if mpw["edge"] == "rise" else "fall_constraint"
     L += ["      timing () {", f"        related_pin : \"{lt.enable}\";", "        timing_type : min_pulse_width;",
           f"        {key} (scalar) {{", f"          values (\"{_n(mpw['value'])}\");", "        }", "      }", "    }"]
-    # Q
-    L += [f"    pin ({q}) {{", "      direction : output;", f"      function : \"{cell.outputs[q]}\";",
-          f"      max_capacitance : {_n(loads[-1], 7)};",
-          "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-    _output_power(q, d, slews, loads, L)
-    for (rel, pin), (arc, tabs) in d["timing"].items():
-        L += ["      timing () {", f"        related_pin : \"{rel}\";",
-              f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
-        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            _tables(L, 8, key, TEMPLATE, tabs[key], slews, loads)
-        L.append("      }")
-    L += ["    }", "  }"]
+    _output_pin(q, cell.outputs[q], d, slews, loads, L)
+    L.append("  }")
     return L
 
 
@@ -246,19 +250,7 @@ def _cell(cell, d, slews, loads):
         _input_pin(p, d, L)
         L.append("    }")
     for p, function in cell.outputs.items():
-        L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
-              f"      max_capacitance : {_n(loads[-1], 7)};",
-              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
-        _output_power(p, d, slews, loads, L)
-        for (rel, pin), (arc, t) in d["timing"].items():
-            if pin != p:
-                continue
-            L += ["      timing () {", f"        related_pin : \"{rel}\";",
-                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                _tables(L, 8, key, TEMPLATE, t[key], slews, loads)
-            L.append("      }")
-        L.append("    }")
+        _output_pin(p, function, d, slews, loads, L)
     L.append("  }")
     return L
 
