@@ -12,13 +12,14 @@ read_verilog $::env(NETLIST)
 link_design $top
 source setRC.tcl
 
-# the pdn followpins are our VPWR/VGND rails: their width must be the cell rail width
+# the pdn followpins run on our VPWR/VGND rails: no wider than the cell rails, they lie on them (hs's
+# pdn.tcl puts 0.48 um followpins on the 0.49 um rails of hs cells, and on ours)
 set fh [open pdn.tcl]; set pdn [read $fh]; close $fh
 if {![regexp -- {-layer \{met1\} -width \{([0-9.]+)\}[^\n]*-followpins} $pdn -> fw]} {
   error "pdn.tcl: no met1 followpins stripe found"
 }
-if {abs($fw - $::env(RAIL_WIDTH)) > 1e-6} {
-  error "pdn.tcl followpins width $fw differs from the cell rail width $::env(RAIL_WIDTH)"
+if {$fw > $::env(RAIL_WIDTH) + 1e-6} {
+  error "pdn.tcl followpins width $fw is wider than the cell rail width $::env(RAIL_WIDTH)"
 }
 
 # Fixed core of 76 sites x 10 rows (36.48 x 33.30 um; about 13 % used by 50 ob_inv_1) with 7 sites /

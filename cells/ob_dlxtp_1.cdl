@@ -13,7 +13,7 @@
 *     device), and a small loop keeps X light for the write
 *   D buffer MMN2/MMP2 and input gate MMN3/MMP3 0.42/0.50: writability at -40 C, where the hvt
 *     pfet is weakest; D falling (X rising) is the slow edge and the buffer's pfet MMP2 sets it;
-*     0.50 is the widest pfet a split gate column takes (rules.pfet_split_width)
+*     0.50 fits a split gate column (rules.pfet_split_width, 0.605 on the template shared with hs)
 *   forward inverter MMN4/MMP4 0.42/0.50 drives the feedback inverter only
 *   output inverter MMN7/MMP7 0.54/1.12, the drive of ob_inv_1
 *   clock inverters 0.42/0.64: G and GN each drive two transmission gates

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 from . import cdl, fold, order, place, route, rules
 from .geom import Rect, centred, square
-from .pins import Pin, make_pins, rail_shapes
+from .pins import Pin, make_pins
+from .rails import rail_contacts, rail_shapes
 from .rules import T
 
 
@@ -29,17 +30,20 @@ def _directions(sub):
     return {p: ("OUTPUT" if p in on_diff else "INPUT") for p in sub.pins}
 
 
-def _frame(width, has_contacts):
-    """Template layers every row cell shares: boundary, well, implant bands, rails."""
+def _frame(width, has_devices, has_contacts):
+    """Template layers every row cell shares: boundary, well, implant bands, met1 rails; hvtp and npc
+    where there are devices and gate contacts."""
     h = T.height
     s = [
         Rect("stdc", rules.origin, rules.vgnd_rail_y, width, h),
         Rect("nwell", -T.nwell_overhang, T.well_edge, width + T.nwell_overhang, T.nwell_top),
-        Rect("nsdm", rules.origin, T.tap_implant_half, width, T.well_edge),
-        Rect("psdm", rules.origin, T.well_edge, width, h - T.tap_implant_half),
     ]
-    # hvtp in every cell, device or not, so that the band never meets a neighbour's at a corner
-    s.append(Rect("hvtp", rules.origin, T.well_edge, width, h))
+    if has_devices is not None:  # a tap cell draws its own implants around its taps
+        s += [Rect("nsdm", rules.origin, T.nsdm_bottom, width, T.well_edge),
+              Rect("psdm", rules.origin, T.well_edge, width, T.psdm_top)]
+    if has_devices:
+        s.append(Rect("hvtp", rules.origin + T.hvtp_inset, T.well_edge, width - T.hvtp_inset,
+                      T.hvtp_top))
     if has_contacts:
         s.append(Rect("npc", rules.origin, T.npc_bottom, width, T.npc_top))
     for rails in rail_shapes(width).values():
@@ -72,16 +76,20 @@ def _pin_marks(pins):
     return shapes, labels
 
 
-def _tap_column(x, y, net, kind):
-    """A tap straddling a rail: tap diffusion, its licon, li1 pad and mcon onto the rail."""
-    tap = centred("tap", x, y, T.tap_half_x, T.tap_half, net)
-    implant = "psdm" if kind == "P" else "nsdm"
-    imp = Rect(implant, rules.origin, y - T.tap_implant_half, 2 * x, y + T.tap_implant_half)
-    licon = square("licon", x, y, rules.licon_size, net)
-    li = centred("li1", x, y, rules.li_width / 2,
-                 rules.licon_size / 2 + rules.li_enclose_licon_one_dir, net)
-    mcon = square("mcon", x, y, rules.mcon_size, net)
-    return [tap, imp, licon, li, mcon]
+def _tap(x, implant, net, kind):
+    """A tap inside the tap cell in its own implant box, its licons (licon.7 above and below) and a
+    li1 strip from them to the rail of its net."""
+    y0, y1 = implant
+    tap = Rect("tap", x - T.tap_half_x, y0 + rules.implant_enclose_diff, x + T.tap_half_x,
+               y1 - rules.implant_enclose_diff, net)
+    imp = Rect("psdm" if kind == "P" else "nsdm", rules.origin, y0, 2 * x, y1)
+    licons = [c.on("licon", net) for c in place.licon_column(x, tap.y0, tap.y1,
+                                                              rules.tap_enclose_licon_one_dir)]
+    rail_y = rules.vgnd_rail_y if net == "VGND" else T.height
+    lo = min(rail_y, min(c.y0 for c in licons) - rules.li_enclose_licon_one_dir)
+    hi = max(rail_y, max(c.y1 for c in licons) + rules.li_enclose_licon_one_dir)
+    li = Rect("li1", x - rules.li_width / 2, lo, x + rules.li_width / 2, hi, net)
+    return [tap, imp, li] + licons
 
 
 def build(path) -> Cell:
@@ -91,7 +99,7 @@ def build(path) -> Cell:
     fingers = fold.fold(sub)
     placement, routing = _narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
     pins = make_pins(sub, routing, placement.width, _directions(sub))
-    shapes = _frame(placement.width, bool(routing.pads))
+    shapes = _frame(placement.width, True, bool(routing.pads))
     shapes += placement.diff
     shapes += routing.shapes
     pin_shapes, labels = _pin_marks(pins)
@@ -198,12 +206,17 @@ def _antenna(sub, fingers, placement):
 
 def _physical(sub) -> Cell:
     width = T.site_width
-    shapes = _frame(width, False)
-    labels, pin_shapes = [], []
     if sub.role == "tap":
+        shapes = _frame(width, None, False) + rail_contacts(width)
         x = width / 2
-        shapes += _tap_column(x, rules.vgnd_rail_y, "VGND", "P")
-        shapes += _tap_column(x, T.height, "VPWR", "N")
+        shapes += _tap(x, T.ptap_implant, "VGND", "P")
+        shapes += _tap(x, T.ntap_implant, "VPWR", "N")
+        # the implant bands every row cell carries across its rails (nsdm below VGND, psdm above
+        # VPWR, as hs cells do), so that a neighbour's bands are never left alone under n/psdm.10
+        shapes += [Rect("nsdm", rules.origin, T.nsdm_bottom, width, T.ptap_implant[0]),
+                   Rect("psdm", rules.origin, T.ntap_implant[1], width, T.psdm_top)]
+    else:  # a fill: rails on met1 only (no li1 rail: a neighbour's li1 rail simply ends at our edge)
+        shapes = _frame(width, False, False)
     pins = [Pin(n, "INOUT", "POWER" if n in ("VPWR", "VPB") else "GROUND",
                 rail_shapes(width)[n] if n in ("VPWR", "VGND") else []) for n in sub.pins]
     pin_shapes, labels = _pin_marks(pins)

@@ -25,21 +25,25 @@ def fold_width(kind: str) -> float:
     return rules.nfet_fold_width if kind == "N" else rules.pfet_fold_width
 
 
+def finger_widths(w, limit):
+    """The fewest fingers no wider than `limit` whose widths lie on the manufacturing grid, differ by
+    one grid step at the most and add up to `w` exactly (netgen sums parallel fingers back to W)."""
+    n = max(1, math.ceil(w / limit - TOL))
+    steps = round(w / rules.grid)
+    base, extra = divmod(steps, n)
+    return [rules.snap((base + (1 if k < extra else 0)) * rules.grid) for k in range(n)]
+
+
 def fold(sub):
     """Return the list of fingers of every device of the subcircuit, in netlist order."""
     fingers = []
     for dev in sub.devices:
-        limit = fold_width(dev.kind)
-        n = max(1, math.ceil(dev.w / limit - TOL))
-        # equal fingers on the manufacturing grid, so that netgen's parallel sum gives W back
-        while abs(rules.snap(dev.w / n) * n - dev.w) > TOL:
-            n += 1
-            if dev.w / n < rules.diff_width:
-                raise InputError(sub.path, dev.line,
-                                 f"{dev.name} W={dev.w} cannot be split into equal on-grid fingers")
-        w = rules.snap(dev.w / n)
-        for k in range(n):
-            name = dev.name if n == 1 else f"{dev.name}_f{k}"
+        widths = finger_widths(dev.w, fold_width(dev.kind))
+        if min(widths) < rules.diff_width:
+            raise InputError(sub.path, dev.line, f"{dev.name} W={dev.w} folds into fingers narrower "
+                                                 f"than difftap.1")
+        for k, w in enumerate(widths):
+            name = dev.name if len(widths) == 1 else f"{dev.name}_f{k}"
             fingers.append(Finger(name, dev.name, dev.kind, dev.drain, dev.gate, dev.source, w,
                                   dev.model))
     return fingers

@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 
+from .rails import BODY_RAIL, body_abstract
 from .rules import T
 
 CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -46,12 +47,13 @@ def macro_text(cell):
             out.append(f"    ANTENNADIFFAREA {cell.diff_area[pin.name]:.4f} ;")
         out.append(f"    DIRECTION {pin.direction} ;")
         out.append(f"    USE {pin.use} ;")
+        shapes = pin.shapes or (body_abstract(pin.name) if pin.name in BODY_RAIL else [])
         if pin.use != "SIGNAL" and pin.shapes:
             out.append("    SHAPE ABUTMENT ;")
-        if pin.shapes:
+        if shapes:
             out.append("    PORT")
             for layer in OBS_LAYERS:
-                rects = [r for r in pin.shapes if r.layer == layer]
+                rects = [r for r in shapes if r.layer == layer]
                 if rects:
                     out.append(f"      LAYER {layer} ;")
                     out += [_rect(r) for r in sorted(rects, key=lambda r: (r.x0, r.y0))]

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from . import rules
 from .geom import Rect, x_gap, y_gap
+from .rails import rail_shapes
 from .route import RouteError
 from .rules import T
 
@@ -25,14 +26,6 @@ def _spot(x, y):
 
 def _covered(spot, rects):
     return any(r.contains(spot) for r in rects)
-
-
-def rail_shapes(width):
-    h = T.rail_width / 2
-    return {
-        "VGND": [Rect("met1", rules.origin, -h, width, h, "VGND")],
-        "VPWR": [Rect("met1", rules.origin, T.height - h, width, T.height + h, "VPWR")],
-    }
 
 
 def make_pins(sub, routing, width, directions):

@@ -71,7 +71,12 @@ def _diff_reach(wider: bool, contacted: bool):
 
 def _licons(x, y0, y1):
     """A column of licons centred in [y0, y1] with licon.5c vertically."""
-    room = y1 - y0 - 2 * rules.diff_enclose_licon_one_dir
+    return licon_column(x, y0, y1, rules.diff_enclose_licon_one_dir)
+
+
+def licon_column(x, y0, y1, enclose):
+    """As many licons as fit in [y0, y1] at licon.2, `enclose` inside its ends, centred."""
+    room = y1 - y0 - 2 * enclose
     pitch = rules.licon_size + rules.licon_space
     n = int((room + rules.licon_space) / pitch + 1e-9)
     if n < 1:

@@ -29,6 +29,7 @@ import networkx as nx
 from . import rules
 from .errors import ObtraceError
 from .geom import Rect, centred, merge, square, x_gap, y_gap
+from .rails import rail_contacts
 from .rules import T
 
 RAILS = {"N": "VGND", "P": "VPWR"}
@@ -127,6 +128,18 @@ def _contact_li(node):
     return Rect("li1", node.x - half_li, y0, node.x + half_li, y1, node.net)
 
 
+def _pad_npc(x, y, net):
+    """npc around a pad off the common row (licon.15); a box closer to the band than npc.2 is drawn
+    on to it, so that the two are one shape."""
+    half = rules.licon_size / 2 + rules.npc_enclose_poly_licon
+    box = centred("npc", x, y, half, half, net)
+    if T.npc_top <= box.y0 < T.npc_top + rules.npc_space - TOL:
+        box = Rect("npc", box.x0, T.npc_top, box.x1, box.y1, net)
+    elif T.npc_bottom - rules.npc_space + TOL < box.y1 <= T.npc_bottom:
+        box = Rect("npc", box.x0, box.y0, box.x1, T.npc_bottom, net)
+    return box
+
+
 def _nearest_track(x):
     k = round((x - T.li_track_offset) / T.site_width)
     return rules.snap(T.li_track_offset + k * T.site_width)
@@ -138,6 +151,7 @@ def _fixed(placement, pieces, cell):
     h = T.rail_width / 2
     shapes += [Rect("met1", rules.origin, rules.vgnd_rail_y - h, placement.width, rules.vgnd_rail_y + h, "VGND"),
                Rect("met1", rules.origin, T.height - h, placement.width, T.height + h, "VPWR")]
+    shapes += rail_contacts(placement.width)
     for pc in pieces:
         shapes.append(Rect("poly", pc.x - half_poly, pc.y0, pc.x + half_poly, pc.y1, pc.net))
     for node in placement.nodes:
@@ -150,16 +164,9 @@ def _fixed(placement, pieces, cell):
             if node.net != rail:
                 raise RouteError(cell, f"{node.net} on the {node.kind} diffusion: the template ties "
                                        f"{node.kind} sources to {rail} only", node.net, (node.x, node.y0))
+            # the contact's li1 runs on into the li1 rail
             y_rail = rules.vgnd_rail_y if node.kind == "N" else T.height
-            # every cell puts its rail contacts on the li1 track grid, so that contacts of the
-            # rows above and below either coincide or keep ct.2 across the shared rail
-            x_mcon = _nearest_track(node.x)
-            h = rules.mcon_size / 2
-            shapes.append(Rect("li1", li.x0, min(li.y0, y_rail - h), li.x1, max(li.y1, y_rail + h),
-                               rail))
-            shapes.append(Rect("li1", min(li.x0, x_mcon - h), y_rail - h, max(li.x1, x_mcon + h),
-                               y_rail + h, rail))
-            shapes.append(square("mcon", x_mcon, y_rail, rules.mcon_size, rail))
+            shapes.append(Rect("li1", li.x0, min(li.y0, y_rail), li.x1, max(li.y1, y_rail), rail))
             continue
         shapes.append(li)
         contacts.append((node.net, li, _nearest_track(node.x)))
@@ -292,8 +299,7 @@ class Grid:
             li = centred("li1", x_pad, y, half_li, rules.pad_li_half_h, net)
         shapes = poly + [licon, li]
         if abs(y - T.gate_contact_y) > TOL:  # the npc band covers the common row only
-            shapes.append(centred("npc", x_pad, y, rules.licon_size / 2 + rules.npc_enclose_poly_licon,
-                                  rules.licon_size / 2 + rules.npc_enclose_poly_licon, net))
+            shapes.append(_pad_npc(x_pad, y, net))
         # the cell edge: half the spacing rules
         for s in shapes:
             margin = {"poly": T.poly_edge_margin, "li1": T.li_edge_margin,
@@ -351,6 +357,10 @@ class Grid:
                     elif r.allowed != f.net:
                         r.allowed = False
 
+    def npc_filler_ok(self, f):
+        """An npc filler keeps npc.4 from every gate and licon.13 from every diffusion contact."""
+        return npc_filler_ok(f, self.placement)
+
     def _relate(self):
         """short[r]: resources that may not carry another net than r's; notch[r]: resources that
         may not be used at all together with r (corners closer than the spacing rule)."""
@@ -372,7 +382,11 @@ class Grid:
                         continue
                     landing = "access" in (r.kind, self.res[other].kind)
                     corner = g > TOL and not _facing(s, t)
-                    if s.layer in CUTS or landing or (corner and s.layer in INSULATOR):
+                    # a straight npc slot is filled when drawn (_tidy) where the filler keeps its
+                    # rules; else, like a corner, it is no one's
+                    slot = (g > TOL and s.layer in INSULATOR and not corner
+                            and not self.npc_filler_ok(_slot(s, t)))
+                    if s.layer in CUTS or landing or corner and s.layer in INSULATOR or slot:
                         # cuts, a pin's landing spot (no met1 of the cell, any net), npc corners
                         self.notch[rid].add(other)
                         self.notch[other].add(rid)
@@ -387,6 +401,21 @@ class Grid:
                 for b in group:
                     if a != b:
                         self.notch[a].discard(b)
+
+
+def _slot(a, b):
+    """The rectangle between two facing rectangles, across their common projection."""
+    if x_gap(a, b) < -TOL:
+        return Rect(a.layer, max(a.x0, b.x0), min(a.y1, b.y1), min(a.x1, b.x1), max(a.y0, b.y0), a.net)
+    return Rect(a.layer, min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1), a.net)
+
+
+def npc_filler_ok(f, placement):
+    for g in placement.gates:
+        if _gap(f, Rect("poly", g.x - half_poly, g.y0, g.x + half_poly, g.y1)) < rules.npc_gate_space - TOL:
+            return False
+    return all(_gap(f, c) >= rules.diff_licon_npc_space - TOL
+               for node in placement.nodes for c in node.licons)
 
 
 def _facing(a, b):
@@ -744,21 +773,14 @@ def _grow_small(shapes, cell):
 
 
 def _tidy(shapes, cell=""):
-    """Fill the slots of each net, merge its pieces per layer, grow li1 landings to li.6, and join
-    npc boxes closer than npc.2."""
+    """Fill the slots of each net, merge its pieces per layer, grow li1 landings to li.6, and fill
+    the slots between npc boxes closer than npc.2 (the router kept only slots whose filler is legal)."""
     out = merge(_fill(_grow_small(merge([s for s in shapes if s.layer != "npc"]), cell), cell))
-    npc = sorted({s.on("npc", "") for s in shapes if s.layer == "npc"},
-                 key=lambda r: (r.y0, r.x0))
-    joined = True
-    while joined:
-        joined = False
-        for i, a in enumerate(npc):
-            for b in npc[i + 1:]:
-                if (a.y0, a.y1) == (b.y0, b.y1) and x_gap(a, b) < rules.npc_space - TOL:
-                    npc = [r for r in npc if r is not a and r is not b] + [
-                        Rect("npc", min(a.x0, b.x0), a.y0, max(a.x1, b.x1), a.y1)]
-                    joined = True
-                    break
-            if joined:
-                break
-    return out + sorted(npc, key=lambda r: (r.x0, r.y0))
+    npc = sorted({s.on("npc", "") for s in shapes if s.layer == "npc"}, key=lambda r: (r.y0, r.x0))
+    fillers = set()
+    for i, a in enumerate(npc):
+        for b in npc[i + 1:]:
+            g = _gap(a, b)
+            if TOL < g < rules.npc_space - TOL and _facing(a, b):
+                fillers.add(_slot(a, b))
+    return out + sorted(set(npc) | fillers, key=lambda r: (r.x0, r.y0, r.x1, r.y1))

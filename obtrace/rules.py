@@ -6,6 +6,7 @@ Rule names follow the kit's own decks (Magic sky130A.tech, sky130A.lydrc, sky130
 were read from those files (../shared/kit-notes.md, part A section 6).
 """
 
+import math
 from dataclasses import dataclass
 
 # ---------------------------------------------------------------------------------------------
@@ -72,7 +73,9 @@ npc_width = 0.27  # npc.1
 npc_space = 0.27  # npc.2
 npc_gate_space = 0.09  # npc.4
 hvtp_width = 0.38  # hvtp.1
+hvtp_space = 0.38  # hvtp.2
 hvtp_enclose_gate = 0.18  # hvtp.3
+lvtn_hvtp_space = 0.38  # lvtn.9 (K1; Magic checks lvt to hvt gates, 0.74)
 latchup_tap_distance = 15.0  # LU.2 / LU.3
 tapcell_distance = 14.0  # tap pitch used by the block flow (ORFS sky130hs tapcell.tcl), under LU.2/3
 
@@ -118,14 +121,43 @@ def snap(v: float) -> float:
     return round(round(v / grid) * grid, 4)
 
 
+def snap_down(v: float) -> float:
+    return round(math.floor(v / grid + 1e-6) * grid, 4)
+
+
 def snap_up(v: float) -> float:
     n = v / grid
     return round((int(n) + (1 if n - int(n) > 1e-6 else 0)) * grid, 4)
 
 
 # ---------------------------------------------------------------------------------------------
+# The edges of the kit's sky130_fd_sc_hs cells, which share rows with ours (same 3.33 um row, same
+# 0.48 um site): measured at the left and right edges of the 390 hs cells of
+# $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds (../shared/kit-notes.md A.4 item 10).  Our
+# cells draw the edges the same way, so that any hs cell may stand beside any of ours, either way
+# round, and rows of either may share a rail.  No hs shape is copied: the template is built from
+# these edges and the kit rules below.
+hs_rail_half = 0.245  # met1 rails 0.49 wide, centred on the bottom and top cell edges (every hs cell)
+hs_nwell_bottom = 1.66  # n-well bottom at every hs cell edge: one grid lower, our well's overhang
+# comes 0.335 um from the n-diffusion of hs and3_1, o211a_1, a21bo_1, maj3_1 (difftap.9 0.34)
+hs_well_overhang = 0.19  # nwell past the left, right and top edges, nsdm below the bottom edge and
+# psdm above the top edge (every hs cell)
+hs_psdm_edge_bottom_min = 1.655  # the lowest bottom of the P implant band at an hs cell edge (fills,
+# decaps, dlymetal cells; others 1.66-2.165)
+hs_lvtn_inset = 0.19  # hs nfets are lvt: lvtn starts 0.19 inside the left and right edges, up to y 1.5
+# npc at hs cell edges: bands reaching above 1 um start at 0.135-1.41 and end at 1.695-2.155; the
+# others end by 0.605.  Our band must overlap the first kind by npc.1 and keep npc.2 from the second.
+hs_npc_edge_bottom_max = 1.41
+hs_npc_edge_top_min = 1.695
+hs_npc_edge_low_top = 0.605
+hd_rail_half = 0.24  # sky130_fd_sc_hd met1 rails, 0.48 wide (kit LEF): only for the in-cell met1 report
+li_rail_inset = 0.0  # the li1 rails run from edge to edge, as every hs cell's do: a rail ending short
+# of the edge would face a neighbour's rail end closer than li.3
+
+# ---------------------------------------------------------------------------------------------
 # The template.  Rows are mirrored in Y on alternate rows, sharing the rail; every feature that is not
-# meant to merge with a neighbour keeps half its spacing rule from the cell edge.
+# meant to merge with a neighbour keeps half its spacing rule from the cell edge (the full rule where
+# hs draws that layer up to its edge: npc).
 @dataclass(frozen=True)
 class Template:
     site_name: str
@@ -133,22 +165,27 @@ class Template:
     met1_pitch: float
     met1_tracks: int
     height: float
-    rail_width: float
+    rail_width: float  # met1 rails
+    li_rail_half: float  # li1 rails, full width, centred on the bottom and top edges
     # li1 pin tracks run vertically at x = site_width/2 + k * site_width
     li_track_offset: float
     met1_track_offset: float
-    # rows of the template (y of lower or upper edges)
-    tap_half: float  # taps straddle the rail: |y - rail| <= tap_half
-    tap_half_x: float  # half width of a tap in x
-    tap_implant_half: float  # the tap implant straddles the rail: |y - rail| <= tap_implant_half
     ndiff_bottom: float
     ndiff_top_max: float
     gate_contact_y: float
     pdiff_bottom_min: float
     pdiff_top: float
-    well_edge: float  # nwell, implant and hvtp edge between the N and P halves
+    well_edge: float  # nwell and implant edge between the N and P halves
     nwell_top: float
-    nwell_overhang: float  # nwell past the left and right cell edges (ntap enclosure)
+    nwell_overhang: float  # nwell past the left and right cell edges
+    nsdm_bottom: float  # the N implant band reaches below the cell ...
+    psdm_top: float  # ... and the P band above it, as hs's do
+    hvtp_inset: float  # hvtp kept this far inside the left and right edges (hs lvtn beside it)
+    hvtp_top: float  # ... and below the top edge (our hvtp in the mirrored row above)
+    # the tap cell: a p-tap in the N half, an n-tap in the P half, each in its own implant
+    ptap_implant: tuple  # (y0, y1) of the psdm around the p-tap
+    ntap_implant: tuple  # (y0, y1) of the nsdm around the n-tap
+    tap_half_x: float  # half width of a tap in x
     npc_bottom: float
     npc_top: float
     nwell_label_y: float  # the VPB label (and the n-well probe of sign-off), on the n-well
@@ -165,35 +202,43 @@ def _template() -> Template:
     met1_pitch = 0.37
     met1_tracks = 9
     height = snap(met1_pitch * met1_tracks)  # 3.33
-    rail_width = site_width  # equals the pdn followpin width of the block flow
+    rail_width = snap(2 * hs_rail_half)  # 0.49, as hs; the block's followpins sit inside it
+    li_rail_half = snap(mcon_size / 2)  # the li1 rail just covers its mcons (ct.4)
 
-    # Taps straddle the rail so that two tap cells may abut (tap to tap difftap.3 in x) and a
-    # mirrored row sharing the rail sees only tap, never diffusion, within difftap.3.
-    tap_half_x = snap(site_width / 2 - diff_space / 2)
-    tap_half = snap(licon_size / 2 + tap_enclose_licon_one_dir)
-    tap_implant_half = snap_up(max(tap_half + implant_enclose_diff,
-                                   implant_area_min / site_width / 2))
-    ndiff_bottom = snap_up(max(tap_half + diff_space, tap_implant_half + implant_enclose_diff))
-
-    # Gate contacts sit on the middle met1 track below the well edge, so that an input pin on li1
-    # covers a met1 track crossing.
+    # Both halves keep their li1 contacts li.3 from the li1 rails: the lowest licon is licon.5c
+    # inside the diffusion and li.5 inside its li1
+    ndiff_bottom = snap_up(li_rail_half + li_space + li_enclose_licon_one_dir
+                           - diff_enclose_licon_one_dir)
+    # Gate contacts sit on the met1 track below the well edge, so that an input pin on li1 covers a
+    # met1 track crossing.
+    well_edge = hs_nwell_bottom
     gate_contact_y = snap(met1_pitch / 2 + 3 * met1_pitch)
-    ndiff_top_max = snap(gate_contact_y - licon_size / 2 - poly_licon_diff_space)
-    pdiff_bottom_min = snap_up(gate_contact_y + licon_size / 2 + poly_licon_pdiff_space)
-    pdiff_top = snap(height - ndiff_bottom)
+    ndiff_top_max = snap(min(gate_contact_y - licon_size / 2 - poly_licon_diff_space,
+                             well_edge - ndiff_nwell_space))
+    pdiff_bottom_min = snap_up(max(gate_contact_y + licon_size / 2 + poly_licon_pdiff_space,
+                                   well_edge + nwell_enclose_pdiff))
 
-    well_lo = ndiff_top_max + ndiff_nwell_space
-    well_hi = pdiff_bottom_min - nwell_enclose_pdiff
-    well_edge = snap((well_lo + well_hi) / 2)
-    nwell_top = snap_up(height + tap_half + nwell_enclose_ntap)
-    # past the cell edges: enough to enclose the tap (difftap.10), and to give a lone one-site cell
-    # a legal nwell (nwell.1)
-    nwell_overhang = snap_up(max(nwell_enclose_ntap - (site_width / 2 - tap_half_x),
-                                 (nwell_width - site_width) / 2))
+    # hvtp: hvtp.2 from the hvtp of a mirrored row above (half of it each) and lvtn.9 from the hs
+    # lvtn beside the cell; our pfet gates stay hvtp.3 inside it
+    hvtp_top = snap(height - hvtp_space / 2)
+    hvtp_inset = snap(lvtn_hvtp_space - hs_lvtn_inset)
+    pdiff_top = snap(min(hvtp_top - hvtp_enclose_gate,
+                         height - li_rail_half - li_space - li_enclose_licon_one_dir
+                         + diff_enclose_licon_one_dir))
 
-    npc_half = max(licon_size / 2 + npc_enclose_poly_licon, npc_width / 2)
-    npc_bottom = snap(gate_contact_y - npc_half)
-    npc_top = snap(gate_contact_y + npc_half)
+    nwell_top = snap(height + hs_well_overhang)
+    nwell_overhang = hs_well_overhang
+
+    # Taps, inside the tap cell: each implant keeps nsd.2/psd.2 from the same implant of the other
+    # half's band (of this cell and of its neighbours) and, across a shared rail, from its mirror
+    ptap_implant = (snap(implant_space / 2), snap(min(well_edge, hs_psdm_edge_bottom_min) - implant_space))
+    ntap_implant = (snap(well_edge + implant_space), snap(height - implant_space / 2))
+    tap_half_x = snap_down(site_width / 2 - diff_space / 2)
+
+    # The npc band between the rows, as far as npc.4 lets it from the gates: it then overlaps every
+    # hs npc band met at a cell edge by npc.1 or more (checked below)
+    npc_bottom = snap(ndiff_top_max + npc_gate_space)
+    npc_top = snap(pdiff_bottom_min - npc_gate_space)
 
     return Template(
         site_name="obcore",
@@ -202,11 +247,9 @@ def _template() -> Template:
         met1_tracks=met1_tracks,
         height=height,
         rail_width=rail_width,
+        li_rail_half=li_rail_half,
         li_track_offset=snap(site_width / 2),
         met1_track_offset=snap(met1_pitch / 2),
-        tap_half=tap_half,
-        tap_half_x=tap_half_x,
-        tap_implant_half=tap_implant_half,
         ndiff_bottom=ndiff_bottom,
         ndiff_top_max=ndiff_top_max,
         gate_contact_y=gate_contact_y,
@@ -215,6 +258,13 @@ def _template() -> Template:
         well_edge=well_edge,
         nwell_top=nwell_top,
         nwell_overhang=nwell_overhang,
+        nsdm_bottom=snap(-hs_well_overhang),
+        psdm_top=snap(height + hs_well_overhang),
+        hvtp_inset=hvtp_inset,
+        hvtp_top=hvtp_top,
+        ptap_implant=ptap_implant,
+        ntap_implant=ntap_implant,
+        tap_half_x=tap_half_x,
         npc_bottom=npc_bottom,
         npc_top=npc_top,
         nwell_label_y=snap((well_edge + height) / 2),
@@ -222,12 +272,16 @@ def _template() -> Template:
         diff_edge_margin=snap_up(diff_space / 2),
         poly_edge_margin=snap_up(poly_space / 2),
         li_edge_margin=snap_up(li_space / 2),
-        npc_edge_margin=snap_up(npc_space / 2),
+        npc_edge_margin=npc_space,
         gate_pitch=site_width,
     )
 
 
 T = _template()
+
+# Our npc band beside any hs band at a shared edge: one piece at least npc.1 tall, or npc.2 apart
+assert min(T.npc_top, hs_npc_edge_top_min) - max(T.npc_bottom, hs_npc_edge_bottom_max) >= npc_width - 1e-9
+assert T.npc_bottom - hs_npc_edge_low_top >= npc_space - 1e-9
 
 # Largest device widths that fit the template: the folding heights.
 nfet_fold_width = round(T.ndiff_top_max - T.ndiff_bottom, 4)

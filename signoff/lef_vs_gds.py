@@ -5,7 +5,9 @@
 NAME defaults to the single top cell of GDS; the LEF MACRO of that name is checked:
 - every PIN RECT/POLYGON lies inside the union of the GDS shapes (drawing and pin purpose) of the same
   layer that carry that pin's label (a label on the layer's label or pin purpose, at or inside the shape);
-- every signal PIN has at least one shape (a PORT-less supply/body pin is only noted);
+  a body pin (VPB, VNB) has no routable shape of its own: its abstract lies on the rail of the supply
+  the tap cells tie it to (VPWR, VGND), so the shapes labelled with that supply carry it;
+- every PIN has at least one shape (OpenROAD warns ODB-0034 for every instance of a pin without one);
 - SIZE equals the 81/4 box (LEF geometry is taken relative to the box lower-left, shifted by ORIGIN);
 - a SITE is given, and the MACRO has at least one PIN;
 - every pin label in the GDS (label and pin purposes) has a LEF PIN.
@@ -19,6 +21,7 @@ import gdstk
 
 from signoff import common
 from obtrace.errors import InputError
+from obtrace.rails import BODY_RAIL
 
 # LEF layer -> (GDS shape layers, GDS label layers)
 LAYERS = {
@@ -153,7 +156,7 @@ def main():
         cell = tops[0]
     name = cell.name
     lef = parse_lef(args.lef, name)
-    miss, notes = [], []
+    miss = []
 
     bx0, by0, bx1, by1 = common.stdc_box(cell, args.gds)
     bw, bh = round(bx1 - bx0, 4), round(by1 - by0, 4)
@@ -176,12 +179,9 @@ def main():
         miss.append(f"MACRO {name} has no PIN")
     for pin, shapes in sorted(lef["pins"].items()):
         if not shapes:
-            # LEF allows a PORT-less pin; a router cannot reach a signal pin without one.  Supply and
-            # body pins are joined by global_connect, so there it is only noted.
-            if lef["use"].get(pin) in ("POWER", "GROUND"):
-                notes.append(f"PIN {pin} (USE {lef['use'][pin]}): no PORT shape (allowed for supply/body pins)")
-            else:
-                miss.append(f"PIN {pin}: no PORT shape")
+            # LEF allows a PORT-less pin, but a router cannot reach it and OpenROAD warns for every
+            # instance (ODB-0034), supply and body pins included
+            miss.append(f"PIN {pin}: no PORT shape")
         for layer, pts, line in shapes:
             where = f"PIN {pin} {layer} " + " ".join(f"{x:g} {y:g}" for x, y in (pts[0], pts[2] if len(pts) == 4 else pts[-1]))
             if layer not in LAYERS:
@@ -190,8 +190,9 @@ def main():
             shape_layers, lab_layers = LAYERS[layer]
             polys = [p for ly, dt in shape_layers for p in cell.get_polygons(layer=ly, datatype=dt)]
             merged = gdstk.boolean(polys, [], "or") if polys else []
+            carriers = {pin, BODY_RAIL[pin]} if pin in BODY_RAIL and layer == "met1" else {pin}
             pts_l = [(lb.origin[0], lb.origin[1]) for lb in labels
-                     if lb.text == pin and (lb.layer, lb.texttype) in lab_layers]
+                     if lb.text in carriers and (lb.layer, lb.texttype) in lab_layers]
             carrying = []
             for m in merged:
                 for x, y in pts_l:
@@ -209,8 +210,6 @@ def main():
                 bb = gdstk.Polygon([q for r in rest for q in r.points]).bounding_box() if rest else None
                 miss.append(f"{where} (LEF line {line}): {out:.4f} um2 outside the {layer} shapes labelled "
                             f"{pin}" + (f", near ({bb[0][0]:.3f}, {bb[0][1]:.3f})" if bb else ""))
-    for m in notes:
-        print(f"  note: {m}")
     for m in miss:
         print(f"  {m}")
     ok = not miss

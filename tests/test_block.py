@@ -131,19 +131,20 @@ def test_def2gds_missing_cell_gds(tmp_path):
     assert "DEF2GDS_ERROR cell ob_fill_1 is empty" in proc.stdout
 
 
-def test_pnr_rejects_other_rail_width(tmp_path):
-    """pnr.tcl stops when pdn.tcl's followpins width is not our rail width."""
+def test_pnr_rejects_a_rail_narrower_than_the_followpins(tmp_path):
+    """pnr.tcl stops when pdn.tcl's followpins (0.48 um) are wider than our rails: here one grid
+    narrower than them; the block itself routes on the 0.49 um rails (test_report_figures)."""
     flow()
     for f in ("make_tracks.tcl", "setRC.tcl", "pdn.tcl", "sky130_fd_sc_hs.tlef", "obtrace_sc.lef",
               "ob_chain_syn.v"):
         shutil.copy(RUN / f, tmp_path / f)
     lib = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
     env = dict(os.environ, TECH_LEF="sky130_fd_sc_hs.tlef", SC_LEF="obtrace_sc.lef",
-               LIB=str(lib), NETLIST="ob_chain_syn.v", OR_SEED="1", RAIL_WIDTH="0.49")
+               LIB=str(lib), NETLIST="ob_chain_syn.v", OR_SEED="1", RAIL_WIDTH="0.475")
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1",
                            REPO / "block" / "pnr.tcl"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
-    assert "differs from the cell rail width 0.49" in proc.stdout + proc.stderr
+    assert "followpins width 0.48 is wider than the cell rail width 0.475" in proc.stdout + proc.stderr
     assert not (tmp_path / "ob_chain.def").exists()
 
 

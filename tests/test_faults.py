@@ -13,23 +13,24 @@ from obtrace import rules
 
 
 def test_rule_table_spacing_cut_is_caught_by_both_drc_tools(spine_cells, tmp_path):
-    # a damaged copy of the package whose diffusion spacing is one grid under difftap.3 (0.27 um): the
-    # N diffusion of ob_inv_1 moves one grid closer to the rail, and the p-tap of a tap cell in the
-    # mirrored row that shares the rail is then 0.265 um from it
-    cells = damaged_build(tmp_path, "diff_space", 0.265,
+    # a damaged copy of the package whose licon spacing is one grid under licon.2 (0.17 um): the
+    # stacked diffusion contacts of ob_inv_1's pfet and the tap contacts of the tap cell are drawn
+    # 0.165 um apart (the other spacings of the template are halved at the cell edge and rounded
+    # up to the grid, so a one-grid cut of them draws the same cells)
+    cells = damaged_build(tmp_path, "licon_space", 0.165,
                           [REPO / "cells" / f"{c}.cdl" for c in SPINE], tmp_path / "cells")
     changed = [c for c in SPINE if (cells / f"{c}.gds").read_bytes() != (spine_cells / f"{c}.gds").read_bytes()]
-    assert "ob_inv_1" in changed, "the damaged rule table drew the same layout"
+    assert "ob_inv_1" in changed and "ob_tapvpwrvgnd_1" in changed, "the damaged rule table drew the same layout"
     r = signoff("arrays.py", cells, "--tap", "ob_tapvpwrvgnd_1", "--out", tmp_path / "arr",
                 "--cells", *SPINE, "--array", "ob_array")
     assert r.returncode == 0, r.stderr
     r = signoff("drc.py", tmp_path / "arr" / "ob_array.gds", "ob_array", "--run", tmp_path / "drc")
     md = (tmp_path / "drc" / "drc.md").read_text()
     assert r.returncode == 1, md
-    # each tool, on its own row, names the diffusion spacing rule
-    assert re.search(r"^\| magic \| [^|]*\(diff/tap\.3\) \| [1-9]", md, re.M), md
-    assert re.search(r"^\| mr \| difftap\.3 \| [1-9]", md, re.M), md
-    assert re.search(r"^\| lydrc \| difftap\.3 \| [1-9]", md, re.M), md
+    # each tool, on its own row, names the licon spacing rule
+    assert re.search(r"^\| magic \| [^|]*\(licon\.2\) \| [1-9]", md, re.M), md
+    assert re.search(r"^\| mr \| licon\.2 \| [1-9]", md, re.M), md
+    assert re.search(r"^\| lydrc \| licon\.2 \| [1-9]", md, re.M), md
 
 
 def _without_only_contact(src, dst, x, y):
@@ -94,12 +95,15 @@ def _rail(rail):
 
 
 def _tap_contact(layer, net):
+    """A picker for every contact of one layer on the tap of net (the tap has a column of licons
+    and one mcon onto each rail): all of them go, so that nothing else joins the tap to its rail."""
     from obtrace.cell import build
 
     tap = build(REPO / "cells" / "ob_tapvpwrvgnd_1.cdl")
     c = [r for r in tap.shapes if r.layer == layer and r.net == net]
-    assert len(c) == 1, (layer, net, c)
-    return _at(layer, (c[0].x0 + c[0].x1) / 2, (c[0].y0 + c[0].y1) / 2)
+    assert c, (layer, net)
+    picks = [_at(layer, (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2) for r in c]
+    return lambda ld, box: any(pick(ld, box) for pick in picks)
 
 
 def _rail_pieces(rail, pieces):
@@ -166,7 +170,11 @@ def test_latch_feedback_node_cut_in_the_layout_fails_lvs(spine_cells, tmp_path, 
     drawn = build(REPO / "cells" / f"{cell}.cdl")
     fb = [r for r in drawn.shapes if r.net == "FB" and r.layer in ("li1", "mcon", "met1")]
     licons = [r for r in drawn.shapes if r.net == "FB" and r.layer == "licon"]
-    assert fb and len({r.x0 for r in licons}) >= 2, "FB must have contacts in more than one place"
+    # a column of contacts: its track and its half (N below the well edge, P above)
+    def column(c):
+        return c.x0, c.y0 < rules.T.well_edge
+
+    assert fb and len({column(c) for c in licons}) >= 2, "FB must have contacts in more than one place"
     boxes = {(r.layer, r.x0, r.y0, r.x1, r.y1) for r in fb}
 
     def is_fb(ld, box):
@@ -178,10 +186,10 @@ def test_latch_feedback_node_cut_in_the_layout_fails_lvs(spine_cells, tmp_path, 
     # li1 back over each column of FB contacts only (li.5 above and below the licons)
     strips = {}
     for c in licons:
-        lo, hi = strips.get(c.x0, (c.y0, c.y1))
-        strips[c.x0] = (min(lo, c.y0), max(hi, c.y1))
+        lo, hi = strips.get(column(c), (c.y0, c.y1))
+        strips[column(c)] = (min(lo, c.y0), max(hi, c.y1))
     e = rules.li_enclose_licon_one_dir
-    add = [("li1", (x0, lo - e), (x0 + rules.licon_size, hi + e)) for x0, (lo, hi) in strips.items()]
+    add = [("li1", (x0, lo - e), (x0 + rules.licon_size, hi + e)) for (x0, _), (lo, hi) in strips.items()]
     bad = tmp_path / f"{cell}.gds"
     _damaged(spine_cells / f"{cell}.gds", bad, is_fb, add)
     failed, md = _lvs_fails(cell, bad, tmp_path)

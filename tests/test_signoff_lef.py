@@ -34,12 +34,15 @@ def make_gds(path, extra_label=None):
     lib.write_gds(str(path))
 
 
-def lef_text(a_rect="0.155 0.800 0.325 2.500", size="0.960 BY 3.330", site="  SITE obcore ;\n"):
+def lef_text(a_rect="0.155 0.800 0.325 2.500", size="0.960 BY 3.330", site="  SITE obcore ;\n",
+             vpb_rect="0.000 3.090 0.240 3.330"):
     pins = {
         "A": ("li1", a_rect),
         "Y": ("li1", "0.635 0.800 0.805 2.500"),
         "VGND": ("met1", "0.000 -0.240 0.960 0.240"),
         "VPWR": ("met1", "0.000 3.090 0.960 3.570"),
+        # a body pin's abstract on the rail of the supply the taps tie it to (obtrace/rails.py)
+        "VPB": ("met1", vpb_rect),
     }
     s = f"VERSION 5.7 ;\nMACRO {CELL}\n  CLASS CORE ;\n  ORIGIN 0.000 0.000 ;\n  SIZE {size} ;\n{site}"
     for p, (layer, rect) in pins.items():
@@ -106,6 +109,18 @@ def test_gds_label_without_lef_pin_fails(tmp_path):
 def test_signal_pin_without_port_fails(tmp_path):
     rc, out = check(tmp_path, drop_port(lef_text(), "A"))
     assert rc == 1 and "PIN A: no PORT shape" in out
+
+
+def test_body_pin_off_its_supply_rail_fails(tmp_path):
+    # VPB's square moved from the VPWR rail onto VGND's: it is then off every shape labelled VPB or VPWR
+    rc, out = check(tmp_path, lef_text(vpb_rect="0.000 0.000 0.240 0.240"))
+    assert rc == 1 and "PIN VPB met1 0 0 0.24 0.24" in out and "outside the met1 shapes labelled VPB" in out, out
+
+
+def test_body_pin_without_port_fails(tmp_path):
+    # OpenROAD warns ODB-0034 for every instance of a pin without geometry, body pins included
+    rc, out = check(tmp_path, drop_port(lef_text(), "VPB"))
+    assert rc == 1 and "PIN VPB: no PORT shape" in out, out
 
 
 def test_macro_without_pins_fails(tmp_path):

@@ -1,6 +1,7 @@
 """The synthesiser stages on the spine cells and on small cases."""
 
 import json
+import math
 import re
 import subprocess
 import sys
@@ -139,10 +140,14 @@ def test_split_columns_are_two_poly_pieces_with_their_own_contacts():
 
 
 def test_folded_fingers_share_their_contacts():
-    """The AND2 x4 output devices are folded into four fingers each; every neighbour in a row shares
-    its diffusion node (no break), so n fingers of a device have n + 1 diffusion nodes, not 2n."""
+    """The AND2 x4 output devices are folded into the fewest fingers that fit the template (2.18 um of
+    nfet and 4.96 um of pfet: 3 and 5 today); every neighbour in a row shares its diffusion node (no
+    break), so n fingers of a device have n + 1 diffusion nodes, not 2n."""
     fingers = fold.fold(cdl.parse(CASES / "ob_and2_4_case.cdl"))
-    assert sum(1 for f in fingers if f.device == "MMN2") == 4
+    for dev, w, limit in (("MMN2", 2.18, rules.nfet_fold_width), ("MMP2", 4.96, rules.pfet_fold_width)):
+        mine = [f.w for f in fingers if f.device == dev]
+        assert len(mine) == math.ceil(w / limit - 1e-9) > 1, (dev, mine)
+        assert abs(sum(mine) - w) < 1e-9 and max(mine) - min(mine) <= rules.grid + 1e-9, (dev, mine)
     arr = order.arrange(fingers)
     for kind in "NP":
         items = arr.stacks[kind].items
