@@ -17,6 +17,7 @@ box, the heights differ, or the array misses a neighbour pair (self-check).
 
 import argparse
 import datetime
+import math
 from pathlib import Path
 
 import gdstk
@@ -29,21 +30,35 @@ STAMP = datetime.datetime(2000, 1, 1)  # fixed, so that two runs give identical 
 
 
 class Cells:
-    """Cell GDS files read once; the cell, its 81/4 box, and all its subcells."""
+    """Cell GDS files read once; the cell, its 81/4 box, and all its subcells.  Cells come from
+    FOLDER/<name>.gds, or from a library GDS of many cells given to add_library (read where it lies:
+    signoff/mixed.py takes the kit's hs cells from it)."""
 
     def __init__(self, folder: Path):
         self.folder = folder
         self.cells = {}  # name -> (gdstk.Cell, (x0, y0, x1, y1))
         self.owner = {}  # any cell name -> file it came from, to catch clashing subcell names
+        self.libraries = []  # (path, {name: gdstk.Cell}) of add_library, searched before the folder
+
+    def add_library(self, path: Path):
+        lib = gdstk.read_gds(str(path))
+        self.libraries.append((path, {c.name: c for c in lib.cells}))
 
     def get(self, name):
         if name in self.cells:
             return self.cells[name]
         path = self.folder / f"{name}.gds"
-        if not path.exists():
-            raise InputError(common.show(path), None, "no such cell file")
-        lib = gdstk.read_gds(str(path))
-        by_name = {c.name: c for c in lib.cells}
+        found = [(lib, by_name) for lib, by_name in self.libraries if name in by_name]
+        if found:
+            if path.exists():  # one name, two cells: refuse rather than pick one
+                raise InputError(common.show(path), None,
+                                 f"cell {name} also defined in {common.show(found[0][0])}")
+            path, by_name = found[0]
+        else:
+            if not path.exists():
+                raise InputError(common.show(path), None, "no such cell file")
+            lib = gdstk.read_gds(str(path))
+            by_name = {c.name: c for c in lib.cells}
         if name not in by_name:
             raise InputError(common.show(path), None, f"no cell named {name}")
         cell = by_name[name]
@@ -72,10 +87,17 @@ class Cells:
         return list(seen.values())
 
 
-def place(top: gdstk.Cell, cells: Cells, name, x, row, height):
-    """Put cell `name` with its 81/4 lower-left at (x, row*height); odd rows mirrored in Y."""
-    cell, (x0, y0, _, _) = cells.get(name)
-    if row % 2 == 0:
+def place(top: gdstk.Cell, cells: Cells, name, x, row, height, flip=False):
+    """Put cell `name` with its 81/4 lower-left at (x, row*height); odd rows mirrored in Y.
+    flip: mirrored left-right as well (its 81/4 box still lands on [x, x + width])."""
+    cell, (x0, y0, x1, _) = cells.get(name)
+    if flip:
+        # a half turn, after the x_reflection in even rows: x -> -x, so [x0, x1] lands on [x, x+w]
+        if row % 2 == 0:
+            top.add(gdstk.Reference(cell, (x + x1, row * height - y0), rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (x + x1, (row + 1) * height + y0), rotation=math.pi))
+    elif row % 2 == 0:
         top.add(gdstk.Reference(cell, (x - x0, row * height - y0)))
     else:
         # x_reflection maps y -> -y: the box [y0, y0+H] lands on [row*H, (row+1)*H]

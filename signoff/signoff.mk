@@ -7,6 +7,8 @@
 #                             $PYTHON_EXE (a Python with klayout.db), which the script re-runs under
 #   make lefcheck CELL=...    LEF pins inside their labelled GDS shapes, SIZE, SITE
 #   make signoff CELL=...     all of the above
+#   make mixcheck             DRC of the library's cells between the kit's hs cells, and of the hs-only
+#                             baseline (signoff/mixed.py; needs $FLOW_HOME): all six totals 0
 # Reports: build/signoff/<step>/<name>/*.md.  Inputs: build/cells/<cell>.gds and .lef (make cells).
 
 SIGNOFF_PY    ?= .venv/bin/python
@@ -50,3 +52,28 @@ lefcheck: signoff-cell-given
 
 signoff: signoff-cell-given
 	@rc=0; for t in drc lvs pex xor lefcheck; do $(MAKE) --no-print-directory $$t CELL=$(CELL) || rc=1; done; exit $$rc
+
+# Our cells in rows shared with the kit's hs cells (issue 15, signoff/mixed.py): the mixed array of
+# MIX_CELLS (default the library's CELLS) from $(SIGNOFF_CELLS), and its hs-only baseline; DRC of both
+# in the three tools.  Prints the six totals; fails unless all are 0 (or the arrangement's self-check
+# fails).  Reports: $(SIGNOFF_OUT)/drc/mixed_array*/drc.md; the rows: $(SIGNOFF_OUT)/mixed/mixed_array.md
+MIX_CELLS ?= $(CELLS)
+MIX_TOPS  := mixed_array mixed_array_hs
+
+.PHONY: mixcheck
+mixcheck:
+	$(SIGNOFF_PY) -m signoff.mixed $(SIGNOFF_CELLS) --cells $(MIX_CELLS) --out $(SIGNOFF_OUT)/mixed
+	@rc=0; \
+	for top in $(MIX_TOPS); do \
+	    $(SIGNOFF_PY) -m signoff.drc $(SIGNOFF_OUT)/mixed/$$top.gds $$top \
+	        --run $(SIGNOFF_OUT)/drc/$$top || rc=1; \
+	done; \
+	echo "mixcheck (magic drc(full), sky130A_mr.drc, sky130A.lydrc FEOL):"; \
+	for top in $(MIX_TOPS); do \
+	    printf '  %-15s' $$top; \
+	    sed -n 's/^| \(magic\|mr\|lydrc\) | \([0-9]*\|not counted\) |$$/ \1 \2/p' \
+	        $(SIGNOFF_OUT)/drc/$$top/drc.md | tr -d '\n'; \
+	    echo; \
+	done; \
+	if [ $$rc = 0 ]; then echo "mixcheck: PASS"; else echo "mixcheck: FAIL"; fi; \
+	exit $$rc
