@@ -1,7 +1,10 @@
 # Characterisation and timing views (char/), included by the top Makefile.
 #   make lib                 Liberty for the CI corners (tt 25 C 1.80 V, ss 125 C 1.60 V) + Verilog,
-#                            into build/obtrace_sc/ (`make update-lib` copies them into lib/obtrace_sc/)
-#   make temp                adds ff -40 C 1.95 V and ss -40 C 1.60 V
+#                            into build/obtrace_sc/ (`make update-lib` copies them into lib/obtrace_sc/),
+#                            each file read clean by OpenSTA and Yosys (char/read_lib_check.py)
+#   make temp                adds ff -40 C 1.95 V and ss -40 C 1.60 V, also read clean
+# Each file and its library are named after the corner, as the kit's: obtrace_sc__tt_025C_1v80.lib holds
+# library (obtrace_sc__tt_025C_1v80).
 #   make libcheck            OpenSTA/Yosys read both CI libs clean; regenerated libs agree with lib/
 #   make modelcheck CELL=..  Verilog model and Liberty against ngspice on the RC-extracted cell
 #   make crosscheck          lib/obtrace_sc at the CI corners against the independent bench
@@ -18,6 +21,8 @@ CHAR_JOBS ?= 2
 
 lib: $(addprefix char-corner-,$(CHAR_CI))
 	$(CHAR_PY) -m char.verilog
+	$(CHAR_PY) -m char.read_lib_check $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_CI))) \
+	  --run build/char/libcheck-lib
 
 verilog: char-corner-tt_025C_1v80
 	$(CHAR_PY) -m char.verilog

@@ -33,18 +33,44 @@ from obtrace.errors import ObtraceError
 from obtrace.rules import T
 
 REPO = netlists.REPO
-# table indices for a 1x cell: geometric steps of about x3.5
-SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]  # ns, 20-80 %
-LOADS = [0.0005, 0.0016, 0.005, 0.016, 0.05]  # pF
+# Table indices for a 1x cell, geometric.  Slews: steps of x3 to x4.  Loads: 0.5 fF to 0.17 pF, two
+# steps a decade (x3.1-3.2) and a last one of x3.4.  The last load is every output's max_capacitance
+# and reaches what the kit lets a 1x cell of the same function carry, so that a flow mixing our cells
+# with the kit's neither refuses our cells a load the kit's take nor reads our tables past their end:
+# sky130_fd_sc_hs (whose rows our cells share) inv_1 0.164 pF, dlxtp_1 0.150, dlxtn_1 0.167; hd dlxtp_1
+# 0.160, dlxtn_1 0.162 (hd inv_1 0.181 is not reached: hd rows are 2.72 um and never hold our cells).
+# The point was appended, not the axis re-spaced: REF and every other point stay, and so does what
+# reads them (the crosscheck point, the datasheet's 20 fF between 16 and 50 fF).  Past 16 fF delay and
+# transition grow almost linearly with load: at 0.1 pF, mid-way on the last step, the tables' linear
+# interpolation is within 1 % of a simulation (ob_inv_1 and ob_dlxtp_1, tt and ss 125 C, slew 0.15 ns;
+# worst the latch's fall transition, +1.0 %).  Cost, measured in pairs on one core each: one latch's
+# session at one corner 114-124 s -> 130-140 s (+14-17 s, +13 %; each edge into 0.17 pF settles 20 ns
+# at the time step of the point's input ramp), ob_inv_1's 4.6 -> 5.8 s.
+SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]  # ns, 20-80 %; the last is max_transition
+LOADS = [0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17]  # pF; the last is max_capacitance
 REF = (2, 2)  # 0.15 ns, 5 fF: input capacitance, Verilog specify delays, model_vs_spice arc
 SLEW_LO, SLEW_HI = 0.2, 0.8
 START = 0.05  # ns before the first ramp
 SETTLE_NS = 0.4  # fixed part of the hold after a ramp ...
-SETTLE_NS_PER_FF = 0.12  # ... plus this per fF of load (ss 125C needs about 0.06)
+# ... plus this per fF of load (ss 125C needs about 0.06).  At the last load and slew (0.17 pF, 1.5 ns) the
+# output is within RAIL_MARGIN of its rail 4.8 ns after the input ramp at ss 125 C and 6.2 ns at ss -40 C
+# (rising, ob_inv_1 and ob_dlxtp_1), of a 23.3 ns hold (24.1 in a latch); halving this saved 5-7 s a latch.
+SETTLE_NS_PER_FF = 0.12
 RAIL_MARGIN = 0.02  # output must be within 2 % of VDD of its rail at the end of each hold
-LIB_NAME = "obtrace_sc"
+LIB_NAME = "obtrace_sc"  # the library family: each corner's file and library are <LIB_NAME>__<corner>
 EXTRACT = "RC"  # the tables come from the netlist with resistance and capacitance: the cell as drawn
 LEAK_GMIN = 1e-17  # S, for the leakage operating points only
+
+
+def lib_name(corner_name):
+    """The Liberty library of one corner, named as the kit names its (sky130_fd_sc_hs__tt_025C_1v80):
+    two corners loaded side by side (OpenSTA scenes) are two libraries, not one name read twice."""
+    return f"{LIB_NAME}__{corner_name}"
+
+
+def lib_path(lib_dir, corner_name):
+    """<lib_dir>/<library>.lib: the file is named after its library."""
+    return Path(lib_dir) / f"{lib_name(corner_name)}.lib"
 
 
 def ramp_ns(slew):
@@ -152,10 +178,11 @@ def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):
 
 
 def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None, slews=None, loads=None,
-                      subckt=None):
+                      subckt=None, cells_dir=None):
     """Measured data of one logic cell (see libfile.write for the layout).  slews/loads: other table
-    points (the datasheet's); subckt: the .subckt name when it is not the cell's (a kit cell)."""
-    netlist, described = netlists.netlist_for(cell.name, extract or EXTRACT, run_dir, source)
+    points (the datasheet's); subckt: the .subckt name when it is not the cell's (a kit cell);
+    cells_dir: where <cell>.gds lies (default build/cells)."""
+    netlist, described = netlists.netlist_for(cell.name, extract or EXTRACT, run_dir, source, cells_dir)
     netlists.check_floating(netlist)
     lines, states = cell_deck(cell, corner_name, netlist, slews, loads, subckt)
     res = spice.run_deck(run_dir, f"{subckt or cell.name}.sp", lines)
@@ -164,11 +191,11 @@ def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None, sl
     return data
 
 
-def characterise_latch(cell, corner_name, run_dir, source="pex"):
+def characterise_latch(cell, corner_name, run_dir, source="pex", cells_dir=None):
     """Measured data of one latch (char/latchchar.py), on the same extracted netlist as a logic cell."""
     from char import latchchar  # it builds on this module's conventions
 
-    netlist, described = netlists.netlist_for(cell.name, EXTRACT, run_dir, source)
+    netlist, described = netlists.netlist_for(cell.name, EXTRACT, run_dir, source, cells_dir)
     data = latchchar.measure(cell, corner_name, netlist, run_dir)
     data["netlist"] = described
     return data
@@ -221,9 +248,10 @@ def from_results(cell, corner_name, res, states, slews=None, loads=None):
     return data
 
 
-def cell_area(cell):
-    """(area um2, where it came from): the LEF SIZE once build/cells/<cell>.lef exists."""
-    lef = REPO / "build" / "cells" / f"{cell.name}.lef"
+def cell_area(cell, cells_dir=None):
+    """(area um2, where it came from): the LEF SIZE once <cells_dir>/<cell>.lef exists (default
+    build/cells)."""
+    lef = Path(cells_dir or netlists.CELLS_DIR) / f"{cell.name}.lef"
     if lef.exists():
         in_macro = False
         for line in lef.read_text().splitlines():
@@ -231,25 +259,26 @@ def cell_area(cell):
             if len(w) >= 2 and w[0] == "MACRO":
                 in_macro = w[1] == cell.name
             if in_macro and len(w) >= 4 and w[0] == "SIZE" and w[2] == "BY":
-                return float(w[1]) * float(w[3]), f"build/cells/{cell.name}.lef"
+                return float(w[1]) * float(w[3]), netlists._rel(lef)
     return cell.sites * T.site_width * T.height, "cellspec sites (no LEF yet)"
 
 
-def _measure_one(name, corner_name, run_dir, source):
+def _measure_one(name, corner_name, run_dir, source, cells_dir=None):
     """(data, seconds) of one cell: its own run folder and ngspice session."""
     cell = cellspec.CELLS[name]
     t0 = time.monotonic()
     data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
     if cell.latch:
-        data = characterise_latch(cell, corner_name, run_dir / name, source)
+        data = characterise_latch(cell, corner_name, run_dir / name, source, cells_dir)
     elif not cell.physical_only:
-        data = characterise_cell(cell, corner_name, run_dir / name, source)
-    data["area"], data["area_from"] = cell_area(cell)
+        data = characterise_cell(cell, corner_name, run_dir / name, source, cells_dir=cells_dir)
+    data["area"], data["area_from"] = cell_area(cell, cells_dir)
     return data, time.monotonic() - t0
 
 
-def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1):
-    """Write the corner's Liberty file; `jobs` cells are measured side by side (one ngspice each)."""
+def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1, cells_dir=None):
+    """Write the corner's Liberty file; `jobs` cells are measured side by side (one ngspice each);
+    cells_dir: where the cells' GDS and LEF lie (default build/cells)."""
     spice.corner(corner_name)
     kit.spice_lib()  # 'nokit' before anything is written
     out_dir, run_dir = Path(out_dir), Path(run_dir)
@@ -258,14 +287,15 @@ def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1
     names = cells or cellspec.ORDER
     if jobs > 1:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            one = functools.partial(_measure_one, corner_name=corner_name, run_dir=run_dir, source=source)
+            one = functools.partial(_measure_one, corner_name=corner_name, run_dir=run_dir, source=source,
+                                    cells_dir=cells_dir)
             done = dict(zip(names, pool.map(one, names)))
     else:
-        done = {name: _measure_one(name, corner_name, run_dir, source) for name in names}
+        done = {name: _measure_one(name, corner_name, run_dir, source, cells_dir) for name in names}
     measured = {name: done[name][0] for name in names}
     timings = {name: done[name][1] for name in names}
-    lib = out_dir / f"{LIB_NAME}__{corner_name}.lib"
-    lib.write_text(libfile.write(LIB_NAME, corner_name, measured, names))
+    lib = lib_path(out_dir, corner_name)
+    lib.write_text(libfile.write(lib_name(corner_name), corner_name, measured, names))
     write_report(run_dir / "report.md", corner_name, lib, measured, timings)
     return lib
 
@@ -295,11 +325,12 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--netlist", default="pex", help="pex (extract build/cells/<cell>.gds) or a netlist file")
     ap.add_argument("--jobs", type=int, default=1, help="cells measured side by side (one ngspice thread each)")
+    ap.add_argument("--cells-dir", default=None, help="where <cell>.gds and <cell>.lef lie (default build/cells)")
     args = ap.parse_args(argv)
     run_dir = Path(args.run) if args.run else REPO / "build" / "char" / args.corner
     try:
         t0 = time.monotonic()
-        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist, args.jobs)
+        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist, args.jobs, args.cells_dir)
         print(f"{netlists._rel(lib)}: {args.corner} in {time.monotonic() - t0:.1f} s "
               f"(report {netlists._rel(run_dir / 'report.md')})")
     except ObtraceError as err:

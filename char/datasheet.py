@@ -39,7 +39,7 @@ from signoff.lef_vs_gds import parse_lef
 REPO = netlists.REPO
 OUT = REPO / "docs" / "datasheet"
 RUN = REPO / "build" / "char" / "datasheet"
-OUR_LIB = REPO / "lib" / charlib.LIB_NAME / f"{charlib.LIB_NAME}__tt_025C_1v80.lib"
+OUR_LIB = charlib.lib_path(REPO / "lib" / charlib.LIB_NAME, "tt_025C_1v80")
 
 CORNER = "tt_025C_1v80"  # the corner of the page (issue 8 item 7)
 SLEW = 0.05  # ns 20-80 %: input slew of every delay and transition row (issue 8 item 7)

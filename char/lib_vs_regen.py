@@ -40,6 +40,7 @@ def main(argv=None):
     ap.add_argument("--regen", help="compare this file instead of regenerating")
     ap.add_argument("--committed", help="committed file to compare against (with --regen)")
     ap.add_argument("--jobs", type=int, default=2, help="cells characterised side by side (the two latches)")
+    ap.add_argument("--cells-dir", default=None, help="where <cell>.gds and <cell>.lef lie (default build/cells)")
     args = ap.parse_args(argv)
     if args.regen:
         if not args.committed:
@@ -48,12 +49,12 @@ def main(argv=None):
     ok = True
     try:
         for c in args.corners or spice.CI_CORNERS:
-            committed = LIBDIR / f"{charlib.LIB_NAME}__{c}.lib"
+            committed = charlib.lib_path(LIBDIR, c)
             if not committed.exists():
                 print(f"FAIL {committed.name}: no committed file")
                 ok = False
                 continue
-            regen = charlib.characterise(c, REGEN, REGEN / c, jobs=args.jobs)
+            regen = charlib.characterise(c, REGEN, REGEN / c, jobs=args.jobs, cells_dir=args.cells_dir)
             ok &= compare_files(committed, regen)
             if c == "tt_025C_1v80":
                 v = verilog.write(regen, REGEN / f"{charlib.LIB_NAME}.v")

@@ -6,10 +6,8 @@ from pathlib import Path
 
 from char import cellspec
 
-TEMPLATE = "obtrace_del_5x5"
-CON_TEMPLATE = "obtrace_con_3x3"
-PWR_TEMPLATE = "obtrace_pwr_5x5"
-PWR_IN_TEMPLATE = "obtrace_pwr_5"
+# Table templates are named after their kind and size (template_name): obtrace_del_5x6 (slews x loads),
+# obtrace_con_3x3 (constraints), obtrace_pwr_5x6 (output power), obtrace_pwr_5 (input power).
 # Internal energy in pJ with 9 decimals: the smallest, D rising with the latch closed, is ~6e-5 pJ
 POWER_DIGITS = 9
 POWER_TABLES = ("rise_power", "fall_power")
@@ -30,6 +28,11 @@ def _list(vals, digits):
     return ", ".join(_n(v, digits) for v in vals)
 
 
+def template_name(kind, *axes):
+    """'obtrace_del_5x6': the kind, then the length of each index, so that a name states its size."""
+    return f"obtrace_{kind}_" + "x".join(str(len(a)) for a in axes)
+
+
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
@@ -37,6 +40,9 @@ def write(lib_name, corner_name, measured, order):
 
     section, temp, vdd = spice.corner(corner_name)
     slews, loads = charlib.SLEWS, charlib.LOADS
+    con = latchchar.CON_SLEWS
+    tpl = {"del": template_name("del", slews, loads), "pwr": template_name("pwr", slews, loads),
+           "pwr_in": template_name("pwr", slews), "con": template_name("con", con, con)}
     lo, hi = int(charlib.SLEW_LO * 100), int(charlib.SLEW_HI * 100)
     L = []
     L += ["/* Obtrace standard cells, corner " + corner_name + ": written by char/charlib.py, do not edit.",
@@ -46,6 +52,8 @@ def write(lib_name, corner_name, measured, order):
           f"measured {lo}-{hi} % times); linear input ramps.",
           f"   Input capacitance from the input charge at slew {slews[charlib.REF[0]]:g} ns, "
           f"load {loads[charlib.REF[1]]:g} pF.",
+          f"   Every signal pin's max_transition is the last slew, {slews[-1]:g} ns, every output's "
+          f"max_capacitance the last load, {loads[-1]:g} pF.",
           "   Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output",
           "   falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating",
           "   point per input state; of a latch: each state reached by a transient and averaged while",
@@ -101,47 +109,46 @@ def write(lib_name, corner_name, measured, order):
           "  default_inout_pin_cap : 0;",
           "  default_cell_leakage_power : 0;",
           "  default_leakage_power_density : 0;",
-          f"  lu_table_template ({TEMPLATE}) {{",
+          f"  lu_table_template ({tpl['del']}) {{",
           "    variable_1 : input_net_transition;",
           "    variable_2 : total_output_net_capacitance;",
           f"    index_1 (\"{_list(slews, 6)}\");",
           f"    index_2 (\"{_list(loads, 7)}\");",
           "  }"]
     if any(cellspec.CELLS[n].latch for n in order):
-        con = latchchar.CON_SLEWS
-        L += [f"  lu_table_template ({CON_TEMPLATE}) {{",
+        L += [f"  lu_table_template ({tpl['con']}) {{",
               "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;",
               f"    index_1 (\"{_list(con, 6)}\");",
               f"    index_2 (\"{_list(con, 6)}\");",
               "  }"]
     if any(measured[n].get("power") for n in order):
-        L += [f"  power_lut_template ({PWR_TEMPLATE}) {{",
+        L += [f"  power_lut_template ({tpl['pwr']}) {{",
               "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 (\"{_list(slews, 6)}\");",
               f"    index_2 (\"{_list(loads, 7)}\");",
               "  }",
-              f"  power_lut_template ({PWR_IN_TEMPLATE}) {{",
+              f"  power_lut_template ({tpl['pwr_in']}) {{",
               "    variable_1 : input_transition_time;",
               f"    index_1 (\"{_list(slews, 6)}\");",
               "  }"]
     for name in order:
         cell = cellspec.CELLS[name]
         if cell.latch:
-            L += _latch_cell(cell, measured[name], slews, loads)
+            L += _latch_cell(cell, measured[name], slews, loads, tpl)
         else:
-            L += _cell(cell, measured[name], slews, loads)
+            L += _cell(cell, measured[name], slews, loads, tpl)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
-def _tables(L, indent, key, template, rows, index_1, index_2=None, digits=6):
+def _tables(L, indent, key, template, rows, index_1, index_2=None, digits=6, index_2_digits=6):
     pad = " " * indent
     body = ", \\\n".join(f"{pad}    \"{_list(r, digits)}\"" for r in rows)
     L += [f"{pad}{key} ({template}) {{", f"{pad}  index_1 (\"{_list(index_1, 6)}\");"]
     if index_2 is not None:
-        L.append(f"{pad}  index_2 (\"{_list(index_2, 7 if template in (TEMPLATE, PWR_TEMPLATE) else 6)}\");")
+        L.append(f"{pad}  index_2 (\"{_list(index_2, index_2_digits)}\");")
     L += [f"{pad}  values ( \\", body + ");", f"{pad}}}"]
 
 
@@ -164,7 +171,9 @@ def _pg_pins(cell, L):
         L.append("    }")
 
 
-def _input_pin(p, d, L, clock=False):
+def _input_pin(p, d, slews, L, clock=False):
+    """Input pin p up to its power and timing groups; max_transition is the slew index's end, so that
+    a slower input is a design-rule violation, not a table read past its end."""
     c = d["caps"][p]
     rise, fall = sum(c["rise"]) / len(c["rise"]), sum(c["fall"]) / len(c["fall"])
     L += [f"    pin ({p}) {{", "      direction : input;"]
@@ -173,29 +182,33 @@ def _input_pin(p, d, L, clock=False):
     L += [f"      capacitance : {_n((rise + fall) / 2, 7)};",
           f"      rise_capacitance : {_n(rise, 7)};",
           f"      fall_capacitance : {_n(fall, 7)};",
+          f"      max_transition : {_n(slews[-1])};",
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
 
 
-def _input_power(p, d, slews, L):
+def _input_power(p, d, slews, L, tpl):
     """internal_power groups of input pin p, one per `when` state (1-D over the input slew)."""
     for (pin, rel, when), tabs in d.get("power", {}).items():
         if pin == p and rel is None:
             L += ["      internal_power () {", f"        when : \"{when}\";"]
             for key in POWER_TABLES:
-                _tables(L, 8, key, PWR_IN_TEMPLATE, [tabs[key]], slews, digits=POWER_DIGITS)
+                _tables(L, 8, key, tpl["pwr_in"], [tabs[key]], slews, digits=POWER_DIGITS)
             L.append("      }")
 
 
-def _output_pin(p, function, d, slews, loads, L):
-    """Output pin p: its internal power and timing arcs, one group per related pin."""
+def _output_pin(p, function, d, slews, loads, L, tpl):
+    """Output pin p: its internal power and timing arcs, one group per related pin.  max_capacitance
+    and max_transition are the ends of the load and slew indices: STA flags a load or a slew past
+    them instead of reading a table beyond its last point."""
     L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
           f"      max_capacitance : {_n(loads[-1], 7)};",
+          f"      max_transition : {_n(slews[-1])};",
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     for (pin, rel, when), tabs in d.get("power", {}).items():
         if pin == p:
             L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
             for key in POWER_TABLES:
-                _tables(L, 8, key, PWR_TEMPLATE, tabs[key], slews, loads, digits=POWER_DIGITS)
+                _tables(L, 8, key, tpl["pwr"], tabs[key], slews, loads, digits=POWER_DIGITS, index_2_digits=7)
             L.append("      }")
     for (rel, pin), (arc, t) in d["timing"].items():
         if pin != p:
@@ -203,12 +216,12 @@ def _output_pin(p, function, d, slews, loads, L):
         L += ["      timing () {", f"        related_pin : \"{rel}\";",
               f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            _tables(L, 8, key, TEMPLATE, t[key], slews, loads)
+            _tables(L, 8, key, tpl["del"], t[key], slews, loads, index_2_digits=7)
         L.append("      }")
     L.append("    }")
 
 
-def _latch_cell(cell, d, slews, loads):
+def _latch_cell(cell, d, slews, loads, tpl):
     """A latch: latch group, D with its power and setup/hold, the enable (a clock) with its power and
     min_pulse_width, Q with D->Q and enable->Q arcs and their power (layout: char/latchchar.py)."""
     from char import latchchar
@@ -222,35 +235,35 @@ def _latch_cell(cell, d, slews, loads):
     _pg_pins(cell, L)
     con = latchchar.CON_SLEWS
     # D: power with the latch closed, then setup and hold against the closing edge
-    _input_pin(lt.data, d, L)
-    _input_power(lt.data, d, slews, L)
+    _input_pin(lt.data, d, slews, L)
+    _input_power(lt.data, d, slews, L, tpl)
     for (pin, rel, ttype), tabs in d["constraints"].items():
         L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {ttype};"]
         for key in ("rise_constraint", "fall_constraint"):
-            _tables(L, 8, key, CON_TEMPLATE, tabs[key], con, con)
+            _tables(L, 8, key, tpl["con"], tabs[key], con, con)
         L.append("      }")
     L.append("    }")
     # the enable
-    _input_pin(lt.enable, d, L, clock=True)
-    _input_power(lt.enable, d, slews, L)
+    _input_pin(lt.enable, d, slews, L, clock=True)
+    _input_power(lt.enable, d, slews, L, tpl)
     mpw = d["mpw"]
     key = "rise_constraint" if mpw["edge"] == "rise" else "fall_constraint"
     L += ["      timing () {", f"        related_pin : \"{lt.enable}\";", "        timing_type : min_pulse_width;",
           f"        {key} (scalar) {{", f"          values (\"{_n(mpw['value'])}\");", "        }", "      }", "    }"]
-    _output_pin(q, cell.outputs[q], d, slews, loads, L)
+    _output_pin(q, cell.outputs[q], d, slews, loads, L, tpl)
     L.append("  }")
     return L
 
 
-def _cell(cell, d, slews, loads):
+def _cell(cell, d, slews, loads, tpl):
     L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
     _leakage(d, L)
     _pg_pins(cell, L)
     for p in cell.inputs:
-        _input_pin(p, d, L)
+        _input_pin(p, d, slews, L)
         L.append("    }")
     for p, function in cell.outputs.items():
-        _output_pin(p, function, d, slews, loads, L)
+        _output_pin(p, function, d, slews, loads, L, tpl)
     L.append("  }")
     return L
 

@@ -510,7 +510,7 @@ def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_
             for v in (0, 1):
                 b.hold(v, hold_ns)
             if corner_name in WRITE_CORNERS:
-                lib = libdir / f"{charlib.LIB_NAME}__{corner_name}.lib"
+                lib = charlib.lib_path(libdir, corner_name)
                 if not lib.exists():
                     raise ObtraceError(f"{netlists._rel(lib)} not found: the setup times come from it (make temp)")
                 out["libs"][corner_name] = lib

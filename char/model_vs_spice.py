@@ -399,7 +399,7 @@ def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None,
     netlists.check_floating(netlist)
     libs = {}
     for corner_name in corners:
-        path = Path(libdir) / f"{charlib.LIB_NAME}__{corner_name}.lib"
+        path = charlib.lib_path(libdir, corner_name)
         if not path.exists():
             raise ObtraceError(f"{netlists._rel(path)} not found: run 'make lib' first")
         libs[corner_name] = libfile.read(path)

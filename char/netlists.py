@@ -15,6 +15,7 @@ from obtrace.tools import run
 
 REPO = Path(__file__).resolve().parent.parent
 PREFIX = "sky130_fd_pr__"
+CELLS_DIR = REPO / "build" / "cells"  # where `make cells` writes <cell>.gds and <cell>.lef
 
 
 def subckt_pins(path: Path, cell: str) -> list:
@@ -31,7 +32,7 @@ def _rel(path) -> str:
 
 def pex_netlist(cell: str, mode: str, run_dir: Path, gds=None) -> Path:
     """<cell>_<mode>.spice from signoff.pex run on `gds` (default build/cells/<cell>.gds)."""
-    gds = Path(gds).resolve() if gds else REPO / "build" / "cells" / f"{cell}.gds"
+    gds = Path(gds).resolve() if gds else CELLS_DIR / f"{cell}.gds"
     pex_dir = run_dir / "pex"
     pex_dir.mkdir(parents=True, exist_ok=True)
     run([sys.executable, "-m", "signoff.pex", cell, "--gds", gds, "--run", pex_dir], log=pex_dir / "pex.log")
@@ -41,17 +42,17 @@ def pex_netlist(cell: str, mode: str, run_dir: Path, gds=None) -> Path:
     return out
 
 
-def netlist_for(cell: str, mode: str, run_dir: Path, source: str = "pex"):
+def netlist_for(cell: str, mode: str, run_dir: Path, source: str = "pex", cells_dir=None):
     """(path, description) of the netlist to simulate.  mode 'C' or 'RC'.
-    source: 'pex' (extract build/cells/<cell>.gds) or the path of a netlist file.  There is no
-    pre-layout fallback: a Liberty or a check always names the layout it came from."""
+    source: 'pex' (extract <cells_dir>/<cell>.gds, default build/cells) or the path of a netlist
+    file.  There is no pre-layout fallback: a Liberty or a check always names the layout it came from."""
     run_dir.mkdir(parents=True, exist_ok=True)
     if source == "pex":
-        gds = REPO / "build" / "cells" / f"{cell}.gds"
+        gds = Path(cells_dir or CELLS_DIR) / f"{cell}.gds"
         if not gds.exists():
             raise ObtraceError(f"{_rel(gds)} not found: run 'make cells' first")
-        path = pex_netlist(cell, mode, run_dir)
-        return path, f"Magic {mode}-extracted netlist of build/cells/{cell}.gds"
+        path = pex_netlist(cell, mode, run_dir, gds)
+        return path, f"Magic {mode}-extracted netlist of {_rel(gds)}"
     path = Path(source)
     if not path.exists():
         raise InputError(path, 0, "netlist not found")

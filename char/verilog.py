@@ -35,7 +35,7 @@ from obtrace.errors import ObtraceError
 
 REPO = charlib.REPO
 CORNER = "tt_025C_1v80"  # the corner whose Liberty gives the models' numbers
-DEFAULT_LIB = REPO / "build" / charlib.LIB_NAME / f"{charlib.LIB_NAME}__{CORNER}.lib"
+DEFAULT_LIB = charlib.lib_path(REPO / "build" / charlib.LIB_NAME, CORNER)
 DEFAULT_OUT = REPO / "build" / charlib.LIB_NAME / f"{charlib.LIB_NAME}.v"
 # (D slew, enable slew) in ns at which $setuphold reads the constraint tables: the middle point of
 # obtrace_con_3x3 (0.01 0.15 1.5) and the slew of charlib.REF

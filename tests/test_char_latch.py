@@ -20,7 +20,7 @@ CORNERS = list(spice.CORNERS)
 
 
 def lib_of(corner):
-    return libfile.read(LIBDIR / f"obtrace_sc__{corner}.lib")
+    return libfile.read(charlib.lib_path(LIBDIR, corner))
 
 
 def cell_group(lib, name):
@@ -121,7 +121,8 @@ def test_leakage_rises_with_temperature(name):
 
 def test_constraint_tables_index_the_slews_the_deck_used():
     tt = lib_of("tt_025C_1v80")
-    tpl = [g for g in tt.groups("lu_table_template") if g.args == [libfile.CON_TEMPLATE]][0]
+    name = libfile.template_name("con", latchchar.CON_SLEWS, latchchar.CON_SLEWS)
+    tpl = [g for g in tt.groups("lu_table_template") if g.args == [name]][0]
     assert [libfile.numbers(it[2]) for it in tpl.items if it[1] in ("index_1", "index_2")] == \
         [latchchar.CON_SLEWS, latchchar.CON_SLEWS]
     assert charlib.SLEWS[0] == latchchar.MPW_SLEW

@@ -29,7 +29,7 @@ from char.cellspec import CELLS
 RUN = REPO / "build" / "tests" / "model"
 LIBDIR = REPO / "lib" / "obtrace_sc"
 MODEL = LIBDIR / "obtrace_sc.v"
-TT_LIB = LIBDIR / "obtrace_sc__tt_025C_1v80.lib"
+TT_LIB = charlib.lib_path(LIBDIR, "tt_025C_1v80")
 LATCHES = ("ob_dlxtp_1", "ob_dlxtn_1")
 TT = "tt_025C_1v80"
 # the too-small-setup fault: every setup entry of ob_dlxtp_1 less this; it moves the data past the
@@ -54,7 +54,7 @@ def _damaged_libs(run_dir, name, edit):
     libdir = run_dir / name
     libdir.mkdir()
     for corner in model_vs_spice.CORNERS:
-        lib = f"obtrace_sc__{corner}.lib"
+        lib = charlib.lib_path(LIBDIR, corner).name
         text = (LIBDIR / lib).read_text()
         cut = edit(text)
         assert cut != text, f"the planted fault {name} changed nothing in {lib}"

@@ -1,5 +1,7 @@
 """Characterisation helpers that need no kit: cell descriptions, CDL conversion, pin-by-name hookup,
-the Liberty reader and the comparison tolerances."""
+the Liberty reader and the comparison tolerances; the Liberty writer names each library after its corner
+and states max_transition and max_capacitance at its tables' ends, and read_lib_check.limits_check
+catches each departure from that."""
 
 from pathlib import Path
 
@@ -87,3 +89,61 @@ def test_floating_tag_is_refused():
     net.write_text(".subckt x A VNB\nC1 A VNB 0.1f **FLOATING\n.ends\n")
     with pytest.raises(Exception, match="FLOATING"):
         netlists.check_floating(net)
+
+
+def _written_inv(corner="tt_025C_1v80"):
+    """Liberty text of ob_inv_1 alone from made-up measurements over the full tables (no ngspice)."""
+    cell = cellspec.CELLS["ob_inv_1"]
+    arc = cell.arcs[0]
+    tab = [[0.1 + i + j / 10 for j in range(len(charlib.LOADS))] for i in range(len(charlib.SLEWS))]
+    tables = {k: tab for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    data = {"area": 1.6, "area_from": "-", "netlist": "-", "timing": {(arc.related, arc.pin): (arc, tables)},
+            "caps": {"A": {"rise": [0.002], "fall": [0.002]}},
+            "power": {("Y", "A", None): {"rise_power": tab, "fall_power": tab}},
+            "leakage": [("!A", 0.1), ("A", 0.2)]}
+    return libfile.write(charlib.lib_name(corner), corner, {"ob_inv_1": data}, ["ob_inv_1"])
+
+
+def test_library_named_after_its_corner_with_limits_at_the_table_ends():
+    from char import read_lib_check
+
+    for corner in spice.CORNERS:
+        text = _written_inv(corner)
+        lib = libfile.parse(text)
+        assert lib.args == [f"obtrace_sc__{corner}"]
+        assert charlib.lib_path("x", corner).name == f"obtrace_sc__{corner}.lib"
+        assert read_lib_check.limits_check(lib, "inv.lib") == []
+    size = f"{len(charlib.SLEWS)}x{len(charlib.LOADS)}"
+    assert f"lu_table_template (obtrace_del_{size})" in text and f"power_lut_template (obtrace_pwr_{size})" in text
+    y = [g for g in lib.groups("cell")[0].groups("pin") if g.args == ["Y"]][0]
+    a = [g for g in lib.groups("cell")[0].groups("pin") if g.args == ["A"]][0]
+    assert float(y.attr("max_capacitance")) == charlib.LOADS[-1]
+    assert float(y.attr("max_transition")) == float(a.attr("max_transition")) == charlib.SLEWS[-1]
+    assert float(lib.attr("default_max_transition")) == charlib.SLEWS[-1]
+
+
+TR, TR_SHORT = libfile._n(charlib.SLEWS[-1]), libfile._n(charlib.SLEWS[-2])
+CAP, CAP_SHORT = libfile._n(charlib.LOADS[-1], 7), libfile._n(charlib.LOADS[-2], 7)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("library (obtrace_sc__tt_025C_1v80)", "library (obtrace_sc)", "not named after its corner"),
+    ("library (obtrace_sc__tt_025C_1v80)", "library (obtrace_sc__ss_125C_1v60)", "not named after its corner"),
+    (f"default_max_transition : {TR};", f"default_max_transition : {TR_SHORT};",
+     f"not at max_transition {TR_SHORT}"),
+    # the output pin (the one with internal power) without its max_transition
+    (f"      max_transition : {TR};\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+     "      internal_power",
+     "      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      internal_power",
+     "ob_inv_1/Y: max_transition None"),
+    (f"max_capacitance : {CAP};", f"max_capacitance : {CAP_SHORT};",
+     f"the last load {CAP} is not max_capacitance {CAP_SHORT}"),
+    (f"max_capacitance : {CAP};", "", f"the last load {CAP} is not max_capacitance None"),
+])
+def test_limits_check_catches_each_fault(old, new, says):
+    from char import read_lib_check
+
+    text = _written_inv()
+    assert text.count(old) == 1, old
+    problems = read_lib_check.limits_check(libfile.parse(text.replace(old, new)), "inv.lib")
+    assert problems and any(says in p for p in problems), problems

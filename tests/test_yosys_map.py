@@ -11,11 +11,11 @@ import subprocess
 import pytest
 
 from conftest import REPO
-from char import libfile
+from char import charlib, libfile
 from char.cellspec import ORDER
 
 RTL = REPO / "tests" / "cases" / "latches.v"
-LIB = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
+LIB = charlib.lib_path(REPO / "lib" / "obtrace_sc", "tt_025C_1v80")
 MODEL = REPO / "lib" / "obtrace_sc" / "obtrace_sc.v"
 RUN = REPO / "build" / "tests" / "model_yosys"
 LATCHES = ("ob_dlxtp_1", "ob_dlxtn_1")

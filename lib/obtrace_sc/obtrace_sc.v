@@ -20,7 +20,7 @@ module ob_inv_1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.122, 0.083);
+    (A => Y) = (0.122, 0.084);
   endspecify
 endmodule
 `endcelldefine
@@ -39,11 +39,11 @@ module ob_dlxtp_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.237, DQ_FALL = 0.384;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.326, EQ_FALL = 0.408;  // GATE opening -> Q
-  parameter real SETUP_RISE = 0.017, HOLD_RISE = 0.029;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.226, HOLD_FALL = -0.161;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.229;
+  parameter real DQ_RISE = 0.236, DQ_FALL = 0.381;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.316, EQ_FALL = 0.388;  // GATE opening -> Q
+  parameter real SETUP_RISE = 0.027, HOLD_RISE = 0.022;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.230, HOLD_FALL = -0.165;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.222;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.
@@ -84,11 +84,11 @@ module ob_dlxtn_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.231, DQ_FALL = 0.367;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.351, EQ_FALL = 0.438;  // GATE_N opening -> Q
-  parameter real SETUP_RISE = 0.114, HOLD_RISE = -0.085;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.202, HOLD_FALL = -0.157;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.240;
+  parameter real DQ_RISE = 0.237, DQ_FALL = 0.379;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.344, EQ_FALL = 0.433;  // GATE_N opening -> Q
+  parameter real SETUP_RISE = 0.123, HOLD_RISE = -0.094;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.216, HOLD_FALL = -0.172;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.233;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.

@@ -2,6 +2,7 @@
    ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ff, -40 C, 1.95 V.
    Delays 50 % to 50 %; transitions 20-80 % with slew_derate_from_library 1 (tables hold measured 20-80 % times); linear input ramps.
    Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.
+   Every signal pin's max_transition is the last slew, 1.5 ns, every output's max_capacitance the last load, 0.17 pF.
    Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output
    falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating
    point per input state; of a latch: each state reached by a transient and averaged while
@@ -17,7 +18,7 @@
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
-library (obtrace_sc) {
+library (obtrace_sc__ff_n40C_1v95) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -55,11 +56,11 @@ library (obtrace_sc) {
   default_inout_pin_cap : 0;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
-  lu_table_template (obtrace_del_5x5) {
+  lu_table_template (obtrace_del_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   lu_table_template (obtrace_con_3x3) {
     variable_1 : constrained_pin_transition;
@@ -67,11 +68,11 @@ library (obtrace_sc) {
     index_1 ("0.01, 0.15, 1.5");
     index_2 ("0.01, 0.15, 1.5");
   }
-  power_lut_template (obtrace_pwr_5x5) {
+  power_lut_template (obtrace_pwr_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   power_lut_template (obtrace_pwr_5) {
     variable_1 : input_transition_time;
@@ -79,14 +80,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.004562557;
+    cell_leakage_power : 0.004562532;
     leakage_power () {
       when : "!A";
-      value : 0.000001153;
+      value : 0.000001143;
     }
     leakage_power () {
       when : "A";
-      value : 0.00912396;
+      value : 0.00912392;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -110,114 +111,116 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0025525;
-      rise_capacitance : 0.002557;
-      fall_capacitance : 0.002548;
+      capacitance : 0.0026027;
+      rise_capacitance : 0.0026068;
+      fall_capacitance : 0.0025986;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "A";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00831295, 0.0085141, 0.0087657, 0.0089362, 0.009005", \
-            "0.00800455, 0.0081133, 0.0083563, 0.0086864, 0.0089", \
-            "0.00814065, 0.008138, 0.0081327, 0.0083215, 0.008634", \
-            "0.00940885, 0.0091913, 0.008878, 0.0085815, 0.008514", \
-            "0.01445545, 0.0137442, 0.0125495, 0.0111152, 0.009843");
+            "0.00853075, 0.0087237, 0.0089678, 0.0091359, 0.009205, 0.009231", \
+            "0.00820985, 0.0083175, 0.0085574, 0.0088851, 0.009099, 0.009194", \
+            "0.00833675, 0.0083336, 0.0083315, 0.0085161, 0.008831, 0.009076", \
+            "0.00958845, 0.0093793, 0.0090733, 0.0087797, 0.008712, 0.008926", \
+            "0.01460615, 0.0139121, 0.012738, 0.0113145, 0.010044, 0.009268");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "-0.00120277, -0.00105065, -0.000891763, -0.000801318, -0.000766877", \
-            "-0.00167252, -0.00150713, -0.00121164, -0.000945536, -0.000818869", \
-            "-0.00182363, -0.00175892, -0.00160033, -0.00127211, -0.000970863", \
-            "-0.000689695, -0.000932412, -0.00123354, -0.00134978, -0.00115796", \
-            "0.0044463, 0.00367562, 0.00223942, 0.000591963, -0.000406445");
+            "-0.00110376, -0.000960162, -0.000808066, -0.000719896, -0.000685618, -0.000674238", \
+            "-0.00157658, -0.00141623, -0.00112682, -0.000864696, -0.000739124, -0.000690274", \
+            "-0.0017423, -0.00167368, -0.00151521, -0.00118958, -0.000890531, -0.000739998", \
+            "-0.00062653, -0.000860494, -0.00115346, -0.00126717, -0.00107604, -0.000833612", \
+            "0.00448717, 0.00373098, 0.00231336, 0.000675852, -0.000321857, -0.000642792");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.021616, 0.029243, 0.051501, 0.121253, 0.33523", \
-            "0.033549, 0.040808, 0.062868, 0.132998, 0.347372", \
-            "0.061865, 0.075678, 0.106718, 0.178047, 0.392459", \
-            "0.1181, 0.141744, 0.197176, 0.31246, 0.538751", \
-            "0.242897, 0.277934, 0.36401, 0.557171, 0.920547");
+            "0.022199, 0.029774, 0.051955, 0.121552, 0.335086, 1.08794", \
+            "0.034097, 0.041308, 0.063317, 0.13329, 0.34722, 1.10027", \
+            "0.062884, 0.076489, 0.107232, 0.178327, 0.392295, 1.1457", \
+            "0.119755, 0.143122, 0.198059, 0.31279, 0.538559, 1.29111", \
+            "0.245338, 0.279943, 0.36539, 0.557726, 0.920198, 1.71072");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.017324, 0.027273, 0.058053, 0.157592, 0.465186", \
-            "0.020502, 0.028617, 0.058087, 0.157605, 0.465196", \
-            "0.041004, 0.050745, 0.074017, 0.159583, 0.46524", \
-            "0.079812, 0.097459, 0.137546, 0.221393, 0.476083", \
-            "0.164005, 0.188338, 0.252569, 0.395357, 0.658642");
+            "0.017916, 0.02786, 0.058605, 0.158014, 0.465195, 1.54934", \
+            "0.020887, 0.029113, 0.058646, 0.15803, 0.465205, 1.54935", \
+            "0.041985, 0.051261, 0.074449, 0.159973, 0.46525, 1.54936", \
+            "0.080905, 0.098419, 0.138171, 0.221674, 0.47612, 1.54936", \
+            "0.16552, 0.189651, 0.25357, 0.39574, 0.658607, 1.57195");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.013001, 0.016787, 0.027813, 0.062538, 0.169283", \
-            "0.019324, 0.024856, 0.037197, 0.072001, 0.178824", \
-            "0.022737, 0.033314, 0.057307, 0.106678, 0.214342", \
-            "0.005255, 0.02385, 0.066705, 0.156589, 0.321504", \
-            "-0.080968, -0.050419, 0.020478, 0.171596, 0.455652");
+            "0.013291, 0.01702, 0.027942, 0.062396, 0.168334, 0.541971", \
+            "0.019706, 0.025133, 0.037323, 0.071853, 0.177868, 0.551539", \
+            "0.023392, 0.033783, 0.0575, 0.106507, 0.213387, 0.586858", \
+            "0.006381, 0.024647, 0.067023, 0.156262, 0.320343, 0.700646", \
+            "-0.079238, -0.049181, 0.02096, 0.171054, 0.453679, 1.01611");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.008262, 0.012988, 0.02757, 0.074765, 0.220659", \
-            "0.014318, 0.018146, 0.029599, 0.074802, 0.220672", \
-            "0.031409, 0.038479, 0.054976, 0.091149, 0.221425", \
-            "0.065555, 0.078281, 0.107677, 0.169204, 0.286272", \
-            "0.14629, 0.165046, 0.211103, 0.314001, 0.507815");
+            "0.008514, 0.013193, 0.027646, 0.074457, 0.219179, 0.729983", \
+            "0.014565, 0.018296, 0.029681, 0.074491, 0.219188, 0.729988", \
+            "0.03172, 0.038898, 0.055078, 0.090949, 0.219974, 0.730018", \
+            "0.066316, 0.078853, 0.107871, 0.168955, 0.285241, 0.732671", \
+            "0.147385, 0.165916, 0.211509, 0.313677, 0.506471, 0.91114");
         }
       }
     }
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.030587833;
+    cell_leakage_power : 0.0306445;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0230602;
+      value : 0.0231192;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0417552;
+      value : 0.0418118;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0362922;
+      value : 0.0363454;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0231886;
+      value : 0.0232522;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0230601;
+      value : 0.0231157;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0361707;
+      value : 0.0362227;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -245,9 +248,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018556;
-      rise_capacitance : 0.0018561;
-      fall_capacitance : 0.001855;
+      capacitance : 0.001861;
+      rise_capacitance : 0.0018622;
+      fall_capacitance : 0.0018598;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -255,12 +259,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000162098, -0.00003066, -0.000065884, 0.000780077, 0.00418084");
+            "0.000320758, 0.000134966, 0.000068001, 0.000868673, 0.00423426");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00731151, 0.00711017, 0.00719167, 0.00800583, 0.0111124");
+            "0.00802811, 0.00779073, 0.00784054, 0.00859379, 0.0115492");
         }
       }
       timing () {
@@ -270,17 +274,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.022589, -0.03517, -0.353541", \
-            "0.058394, -0.001984, -0.323974", \
-            "0.124568, 0.063477, -0.261902");
+            "0.031152, -0.028301, -0.335927", \
+            "0.06681, 0.006256, -0.304839", \
+            "0.127271, 0.067871, -0.24524");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.130188, 0.08417, -0.105958", \
-            "0.188252, 0.141296, -0.069183", \
-            "0.578473, 0.52417, 0.271301");
+            "0.136145, 0.090609, -0.100087", \
+            "0.194665, 0.148163, -0.059112", \
+            "0.589281, 0.537354, 0.286681");
         }
       }
       timing () {
@@ -290,26 +294,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.017249, 0.074664, 0.3829", \
-            "-0.020318, 0.038605, 0.349151", \
-            "-0.065804, -0.00708, 0.302917");
+            "0.011292, 0.069083, 0.365285", \
+            "-0.025929, 0.033112, 0.332031", \
+            "-0.064453, -0.005615, 0.290099");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.079553, -0.025788, 0.226324", \
-            "-0.139354, -0.084991, 0.167877", \
-            "-0.509576, -0.453858, -0.198243");
+            "-0.084393, -0.030939, 0.219475", \
+            "-0.144163, -0.090027, 0.15982", \
+            "-0.512954, -0.456787, -0.205933");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019146;
-      rise_capacitance : 0.0019132;
-      fall_capacitance : 0.001916;
+      capacitance : 0.0019669;
+      rise_capacitance : 0.0019681;
+      fall_capacitance : 0.0019656;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -317,12 +322,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0120117, 0.0118263, 0.0115413, 0.0120155, 0.0152282");
+            "0.0108748, 0.0106776, 0.0104055, 0.0109379, 0.014282");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0220706, 0.0217957, 0.0216108, 0.0222506, 0.0253604");
+            "0.0204089, 0.020146, 0.0199924, 0.0206734, 0.0238881");
         }
       }
       internal_power () {
@@ -330,192 +335,193 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0116958, 0.0115265, 0.0112567, 0.011712, 0.0148822");
+            "0.0106023, 0.0104189, 0.0101548, 0.0106654, 0.0139684");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0219563, 0.021668, 0.0214843, 0.0221349, 0.0252835");
+            "0.0202565, 0.0199877, 0.0198332, 0.0205288, 0.0237828");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.145085");
+          values ("0.142644");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02312865, 0.0232108, 0.0234258, 0.0237812, 0.024048", \
-            "0.02302575, 0.0231089, 0.0233189, 0.0236697, 0.023942", \
-            "0.02305865, 0.0231318, 0.0232777, 0.0235806, 0.023887", \
-            "0.02353055, 0.0235497, 0.0236155, 0.0238164, 0.024129", \
-            "0.02642895, 0.0263685, 0.0263151, 0.0263597, 0.026577");
+            "0.02378505, 0.0238808, 0.0241162, 0.0244836, 0.024748, 0.024871", \
+            "0.02368235, 0.0237778, 0.0240085, 0.02437, 0.024639, 0.024765", \
+            "0.02368625, 0.0237642, 0.0239343, 0.0242456, 0.024548, 0.024721", \
+            "0.02420365, 0.0242335, 0.0243211, 0.0245396, 0.024852, 0.025112", \
+            "0.02701485, 0.0269651, 0.0269204, 0.0269834, 0.027207, 0.027515");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0356251, 0.0355928, 0.035685, 0.0359825, 0.0362404", \
-            "0.0354665, 0.0354338, 0.0355255, 0.0358187, 0.0360796", \
-            "0.035361, 0.0353329, 0.0353952, 0.0356627, 0.035943", \
-            "0.0360566, 0.0359372, 0.0359045, 0.0360573, 0.0363473", \
-            "0.039419, 0.0391274, 0.0388003, 0.0386729, 0.0388234");
+            "0.0350763, 0.0350502, 0.0351687, 0.035512, 0.0358018, 0.0359435", \
+            "0.0348983, 0.0348722, 0.0349899, 0.0353319, 0.0356239, 0.0357662", \
+            "0.0347879, 0.0347626, 0.034841, 0.0351535, 0.0354667, 0.0356303", \
+            "0.0354093, 0.0352941, 0.0352688, 0.0354641, 0.0358026, 0.0360449", \
+            "0.0387289, 0.0384388, 0.0381183, 0.038028, 0.0382382, 0.038512");
         }
       }
       internal_power () {
         related_pin : "GATE";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03488705, 0.0349488, 0.0350906, 0.0350809, 0.034322", \
-            "0.03470665, 0.0347676, 0.0349093, 0.0349066, 0.034164", \
-            "0.03455615, 0.034617, 0.0347484, 0.0347652, 0.034106", \
-            "0.03513835, 0.0351995, 0.0353196, 0.0353758, 0.034897", \
-            "0.03844235, 0.0384965, 0.0385733, 0.0386307, 0.038338");
+            "0.03428205, 0.0343618, 0.034544, 0.0348344, 0.03512, 0.035295", \
+            "0.03408895, 0.0341684, 0.0343504, 0.0346396, 0.034925, 0.0351", \
+            "0.03392795, 0.0340293, 0.0342022, 0.0344898, 0.034768, 0.034942", \
+            "0.03457005, 0.0346653, 0.0348423, 0.0351339, 0.035404, 0.035576", \
+            "0.03808355, 0.0381495, 0.0383363, 0.0386338, 0.038903, 0.039075");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0389243, 0.0389208, 0.0390503, 0.0393876, 0.0396916", \
-            "0.0387213, 0.0387139, 0.038846, 0.0391763, 0.0394899", \
-            "0.0383301, 0.0383226, 0.0384281, 0.0387472, 0.0390549", \
-            "0.0386743, 0.03867, 0.0387653, 0.0390645, 0.0393384", \
-            "0.0419044, 0.0419092, 0.0419851, 0.0422804, 0.0424873");
+            "0.0364284, 0.0364467, 0.0366294, 0.0369969, 0.0372568, 0.0373732", \
+            "0.0362092, 0.0362254, 0.0364079, 0.0367728, 0.0370354, 0.0371504", \
+            "0.0358658, 0.0358675, 0.0360459, 0.0364041, 0.036672, 0.0367892", \
+            "0.0363131, 0.0363145, 0.0364814, 0.0368282, 0.0371063, 0.0372357", \
+            "0.0396986, 0.0396905, 0.0398231, 0.0401425, 0.0404424, 0.0405929");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.098018, 0.108316, 0.135014, 0.209739, 0.428399", \
-            "0.107379, 0.117677, 0.144356, 0.219063, 0.437736", \
-            "0.135969, 0.146313, 0.172966, 0.247518, 0.466273", \
-            "0.179791, 0.191531, 0.220187, 0.296136, 0.515285", \
-            "0.187397, 0.203234, 0.23923, 0.321493, 0.541303");
+            "0.096371, 0.107429, 0.136419, 0.216314, 0.4471, 1.25715", \
+            "0.105716, 0.116772, 0.14574, 0.225611, 0.456409, 1.26647", \
+            "0.133999, 0.145106, 0.173988, 0.2537, 0.484577, 1.29477", \
+            "0.17573, 0.188314, 0.219054, 0.299851, 0.53103, 1.34143", \
+            "0.18003, 0.196784, 0.234856, 0.320732, 0.552104, 1.36285");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.029916, 0.03982, 0.068907, 0.166132, 0.47443", \
-            "0.030068, 0.039859, 0.068949, 0.166142, 0.474433", \
-            "0.031269, 0.040964, 0.069349, 0.166272, 0.474482", \
-            "0.037736, 0.047426, 0.074437, 0.168621, 0.474905", \
-            "0.053919, 0.064855, 0.091568, 0.177668, 0.476367");
+            "0.031112, 0.042353, 0.074251, 0.176031, 0.500607, 1.66123", \
+            "0.031204, 0.042454, 0.074287, 0.176051, 0.500611, 1.66123", \
+            "0.032451, 0.043389, 0.074925, 0.176221, 0.500646, 1.66124", \
+            "0.039721, 0.050175, 0.079576, 0.178139, 0.501007, 1.66124", \
+            "0.055432, 0.067679, 0.095823, 0.185653, 0.50204, 1.66169");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.166305, 0.179228, 0.209271, 0.272136, 0.405023", \
-            "0.178526, 0.191445, 0.22148, 0.284347, 0.417239", \
-            "0.22596, 0.238873, 0.268806, 0.331671, 0.464623", \
-            "0.363258, 0.37691, 0.408282, 0.472688, 0.606542", \
-            "0.620775, 0.638181, 0.677129, 0.753248, 0.898246");
+            "0.165237, 0.178268, 0.208145, 0.268912, 0.398148, 0.780528", \
+            "0.177345, 0.190371, 0.220239, 0.281011, 0.410262, 0.792646", \
+            "0.224756, 0.237757, 0.267523, 0.328322, 0.457636, 0.840044", \
+            "0.36179, 0.375603, 0.406837, 0.469226, 0.599514, 0.98222", \
+            "0.617413, 0.635182, 0.67435, 0.748413, 0.889751, 1.2775");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.044583, 0.053714, 0.074268, 0.122947, 0.257398", \
-            "0.044609, 0.053759, 0.074301, 0.122989, 0.257406", \
-            "0.044957, 0.054033, 0.074725, 0.123246, 0.257572", \
-            "0.050393, 0.059269, 0.079471, 0.126277, 0.258717", \
-            "0.072037, 0.081917, 0.103111, 0.148901, 0.274631");
+            "0.045285, 0.054101, 0.07342, 0.119094, 0.252373, 0.744679", \
+            "0.045334, 0.054129, 0.07347, 0.119123, 0.252392, 0.744683", \
+            "0.04561, 0.054549, 0.073863, 0.119579, 0.252543, 0.744714", \
+            "0.051691, 0.059986, 0.078823, 0.122738, 0.253727, 0.744887", \
+            "0.074175, 0.0839, 0.103389, 0.145283, 0.26947, 0.749568");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.16163, 0.171849, 0.198282, 0.271791, 0.487237", \
-            "0.171176, 0.181394, 0.207826, 0.281355, 0.496847", \
-            "0.198802, 0.209026, 0.235447, 0.308953, 0.524655", \
-            "0.226538, 0.236761, 0.263161, 0.336779, 0.55295", \
-            "0.212418, 0.222635, 0.249011, 0.322774, 0.539531");
+            "0.15334, 0.164363, 0.193205, 0.272881, 0.503732, 1.31394", \
+            "0.162891, 0.173912, 0.202749, 0.282416, 0.513263, 1.32347", \
+            "0.18898, 0.200004, 0.228819, 0.308444, 0.539241, 1.34944", \
+            "0.213098, 0.224113, 0.252926, 0.332556, 0.563336, 1.37352", \
+            "0.193013, 0.20405, 0.232901, 0.312552, 0.543323, 1.35354");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030017, 0.0399, 0.068966, 0.166222, 0.474491", \
-            "0.03019, 0.039961, 0.068997, 0.166238, 0.474492", \
-            "0.031579, 0.040332, 0.069402, 0.166324, 0.474521", \
-            "0.031531, 0.040514, 0.069349, 0.166291, 0.474482", \
-            "0.031481, 0.040791, 0.069336, 0.166282, 0.474461");
+            "0.031294, 0.042522, 0.074405, 0.176112, 0.500613, 1.66123", \
+            "0.031431, 0.042635, 0.074441, 0.176128, 0.500617, 1.66123", \
+            "0.0328, 0.043278, 0.074679, 0.176231, 0.500643, 1.66124", \
+            "0.032233, 0.043291, 0.074773, 0.176222, 0.500668, 1.66124", \
+            "0.032795, 0.043311, 0.074763, 0.176258, 0.500651, 1.66127");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.194142, 0.206867, 0.236571, 0.299086, 0.431784", \
-            "0.203515, 0.216235, 0.245933, 0.308451, 0.44116", \
-            "0.230649, 0.243308, 0.272939, 0.335462, 0.468202", \
-            "0.259185, 0.271833, 0.301436, 0.363948, 0.496697", \
-            "0.248943, 0.261567, 0.291054, 0.353475, 0.486157");
+            "0.181599, 0.194429, 0.223939, 0.28423, 0.413149, 0.795431", \
+            "0.190968, 0.203784, 0.233276, 0.293561, 0.422491, 0.804775", \
+            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830412", \
+            "0.241602, 0.254347, 0.283732, 0.344049, 0.473046, 0.855361", \
+            "0.225633, 0.238315, 0.267624, 0.327911, 0.456984, 0.839332");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.043028, 0.052268, 0.073109, 0.122253, 0.257101", \
-            "0.043064, 0.052288, 0.073156, 0.122295, 0.257108", \
-            "0.043448, 0.0526, 0.073494, 0.122607, 0.257199", \
-            "0.043432, 0.052583, 0.073516, 0.122545, 0.257329", \
-            "0.04335, 0.052494, 0.073338, 0.122758, 0.257448");
+            "0.043306, 0.05227, 0.071966, 0.11829, 0.25207, 0.744635", \
+            "0.043311, 0.052294, 0.072006, 0.118321, 0.252081, 0.74464", \
+            "0.043696, 0.052672, 0.072273, 0.118672, 0.252213, 0.744668", \
+            "0.043628, 0.052527, 0.072317, 0.11868, 0.252209, 0.744671", \
+            "0.043729, 0.052602, 0.07247, 0.118602, 0.252257, 0.744669");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.030590333;
+    area : 20.7792;
+    cell_leakage_power : 0.030652033;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0230605;
+      value : 0.0231262;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417553;
+      value : 0.0418176;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0362958;
+      value : 0.0363546;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0231957;
+      value : 0.0232545;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230639;
+      value : 0.0231261;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0361708;
+      value : 0.0362332;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -543,9 +549,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018462;
-      rise_capacitance : 0.0018474;
-      fall_capacitance : 0.001845;
+      capacitance : 0.0018559;
+      rise_capacitance : 0.0018571;
+      fall_capacitance : 0.0018547;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -553,12 +560,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000163291, -0.000023021, -0.000084083, 0.000724226, 0.00409924");
+            "0.000321504, 0.000136812, 0.000071045, 0.000869436, 0.00423291");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00792271, 0.00768513, 0.00773909, 0.00850101, 0.0114802");
+            "0.00802625, 0.00778639, 0.00783593, 0.00859049, 0.0115493");
         }
       }
       timing () {
@@ -568,17 +575,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.066894, 0.050257, 0.197406", \
-            "0.102881, 0.085449, 0.209778", \
-            "0.156314, 0.129395, 0.223877");
+            "0.071362, 0.056696, 0.213065", \
+            "0.107691, 0.092316, 0.226898", \
+            "0.16577, 0.140381, 0.244385");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.120136, 0.098336, 0.224807", \
-            "0.178231, 0.154572, 0.254089", \
-            "0.579824, 0.552734, 0.575074");
+            "0.127581, 0.10778, 0.239485", \
+            "0.185446, 0.164184, 0.27121", \
+            "0.589956, 0.565917, 0.60199");
         }
       }
       timing () {
@@ -588,26 +595,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.043066, -0.027076, -0.100525", \
-            "-0.079636, -0.061645, -0.131225", \
-            "-0.10498, -0.084717, -0.1521");
+            "-0.047162, -0.033515, -0.119119", \
+            "-0.084045, -0.06897, -0.15036", \
+            "-0.114436, -0.097168, -0.175171");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.088861, -0.062706, -0.080954", \
-            "-0.148572, -0.12207, -0.141296", \
-            "-0.533218, -0.510254, -0.52893");
+            "-0.09668, -0.073438, -0.105418", \
+            "-0.156589, -0.133056, -0.165465", \
+            "-0.546053, -0.526367, -0.55841");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019632;
-      rise_capacitance : 0.0019654;
-      fall_capacitance : 0.0019609;
+      capacitance : 0.0019765;
+      rise_capacitance : 0.0019788;
+      fall_capacitance : 0.0019742;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -615,12 +623,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0108342, 0.0106561, 0.0103679, 0.0108204, 0.0139719");
+            "0.0100995, 0.00989492, 0.00960838, 0.0101263, 0.0134297");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0227886, 0.0225095, 0.0223278, 0.0229615, 0.0260519");
+            "0.0203139, 0.0200324, 0.0198757, 0.0205554, 0.0237357");
         }
       }
       internal_power () {
@@ -628,162 +636,163 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0106777, 0.0105108, 0.0102289, 0.0106603, 0.0137676");
+            "0.00993714, 0.00974764, 0.00946652, 0.00996047, 0.0132168");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0225296, 0.0222472, 0.0220663, 0.0227129, 0.0258351");
+            "0.0200573, 0.019773, 0.0196179, 0.0203122, 0.0235294");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.168522");
+          values ("0.161686");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02389595, 0.0239993, 0.0242488, 0.0246213, 0.024881", \
-            "0.02379155, 0.023896, 0.024139, 0.0245062, 0.024771", \
-            "0.02375345, 0.0238584, 0.0240328, 0.0243513, 0.024656", \
-            "0.02428355, 0.0242961, 0.0244049, 0.0246347, 0.024956", \
-            "0.02711735, 0.0270695, 0.0270276, 0.0270986, 0.027333");
+            "0.02332695, 0.0234283, 0.0236701, 0.0240442, 0.024314, 0.024439", \
+            "0.02322575, 0.0233266, 0.0235635, 0.0239321, 0.024206, 0.024335", \
+            "0.02325205, 0.0233344, 0.0235113, 0.0238292, 0.024136, 0.024311", \
+            "0.02371815, 0.0237547, 0.0238481, 0.0240714, 0.024388, 0.02465", \
+            "0.02660665, 0.0265572, 0.026514, 0.0265782, 0.026803, 0.027112");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0352493, 0.0352509, 0.0354068, 0.0357691, 0.0360517", \
-            "0.0350685, 0.0350696, 0.0352257, 0.0355848, 0.0358709", \
-            "0.0349548, 0.0349392, 0.035065, 0.0353966, 0.0357131", \
-            "0.0355924, 0.0354997, 0.0355086, 0.035725, 0.0360728", \
-            "0.0388488, 0.038587, 0.0382957, 0.0382366, 0.038466");
+            "0.0349718, 0.0349549, 0.0350879, 0.0354388, 0.0357268, 0.0358664", \
+            "0.0347943, 0.0347766, 0.0349097, 0.0352599, 0.0355501, 0.0356902", \
+            "0.0346773, 0.0346548, 0.0347533, 0.0350786, 0.035396, 0.0355597", \
+            "0.0353289, 0.0352212, 0.0352121, 0.0354157, 0.0357591, 0.036002", \
+            "0.0386478, 0.0383626, 0.038052, 0.0379685, 0.0381818, 0.0384553");
         }
       }
       internal_power () {
         related_pin : "GATE_N";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04535415, 0.0454362, 0.0456421, 0.046, 0.046293", \
-            "0.04507555, 0.0451576, 0.0453618, 0.04572, 0.046013", \
-            "0.04484635, 0.0449061, 0.0451237, 0.045477, 0.045773", \
-            "0.04547875, 0.0455264, 0.0456865, 0.046018, 0.046339", \
-            "0.04868135, 0.0487378, 0.0488411, 0.049112, 0.049451");
+            "0.04224215, 0.0423252, 0.0425315, 0.042891, 0.043184, 0.043324", \
+            "0.04196505, 0.0420479, 0.0422533, 0.042613, 0.042906, 0.043046", \
+            "0.04182395, 0.0419003, 0.0420954, 0.042445, 0.042741, 0.042883", \
+            "0.04250215, 0.0425745, 0.0427312, 0.043053, 0.043373, 0.043549", \
+            "0.04570615, 0.0457216, 0.0458441, 0.046111, 0.046447, 0.046671");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0519343, 0.0519492, 0.0521157, 0.0524685, 0.0527607", \
-            "0.0516367, 0.0516524, 0.0518194, 0.052171, 0.0524596", \
-            "0.0514616, 0.0514714, 0.051637, 0.0519815, 0.0522701", \
-            "0.0523363, 0.0523575, 0.052508, 0.0528427, 0.0531406", \
-            "0.0557378, 0.0557496, 0.055894, 0.0562289, 0.0565537");
+            "0.0488105, 0.048811, 0.0489643, 0.0493092, 0.0495983, 0.0497385", \
+            "0.0485162, 0.048517, 0.0486697, 0.0490149, 0.0493006, 0.0494423", \
+            "0.0483304, 0.0483433, 0.0484996, 0.0488438, 0.0491276, 0.0492687", \
+            "0.0492366, 0.0492284, 0.0493849, 0.0497264, 0.0500223, 0.050175", \
+            "0.0527781, 0.0527483, 0.0528795, 0.0531838, 0.0534998, 0.053677");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.093753, 0.104736, 0.133671, 0.213629, 0.445326", \
-            "0.103042, 0.114021, 0.142933, 0.222871, 0.454579", \
-            "0.130834, 0.141904, 0.170711, 0.250509, 0.482337", \
-            "0.170745, 0.183181, 0.213858, 0.294656, 0.526796", \
-            "0.171716, 0.188365, 0.226266, 0.31186, 0.544123");
+            "0.096487, 0.107613, 0.136744, 0.216227, 0.44715, 1.25776", \
+            "0.105775, 0.1169, 0.146009, 0.225471, 0.456403, 1.26702", \
+            "0.133919, 0.145097, 0.174105, 0.253415, 0.484426, 1.29518", \
+            "0.175528, 0.188182, 0.219052, 0.299438, 0.530756, 1.34172", \
+            "0.179736, 0.196587, 0.234772, 0.320249, 0.551768, 1.36307");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030683, 0.041991, 0.074032, 0.176467, 0.502612", \
-            "0.030791, 0.042092, 0.074083, 0.176485, 0.502614", \
-            "0.032575, 0.043348, 0.074646, 0.176654, 0.502659", \
-            "0.039054, 0.049152, 0.079373, 0.178602, 0.503009", \
-            "0.055056, 0.067105, 0.095223, 0.185617, 0.50403");
+            "0.031112, 0.042492, 0.073832, 0.17559, 0.501114, 1.66336", \
+            "0.031209, 0.042596, 0.07386, 0.175613, 0.501118, 1.66336", \
+            "0.032423, 0.043502, 0.074487, 0.175784, 0.50115, 1.66337", \
+            "0.039735, 0.050282, 0.079075, 0.177719, 0.501517, 1.66336", \
+            "0.055374, 0.067796, 0.09533, 0.185217, 0.50256, 1.66381");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.157199, 0.170191, 0.199903, 0.259797, 0.388179", \
-            "0.169293, 0.18228, 0.211987, 0.271887, 0.400272", \
-            "0.216824, 0.229796, 0.259374, 0.319287, 0.447727", \
-            "0.353136, 0.36697, 0.398249, 0.459962, 0.589502", \
-            "0.605115, 0.622849, 0.662185, 0.735616, 0.876209");
+            "0.162505, 0.17571, 0.205902, 0.266093, 0.395532, 0.777815", \
+            "0.174625, 0.187824, 0.218007, 0.278209, 0.407651, 0.789935", \
+            "0.222159, 0.235279, 0.265326, 0.32559, 0.4551, 0.83741", \
+            "0.360183, 0.374165, 0.405641, 0.467534, 0.598055, 0.980664", \
+            "0.616671, 0.634574, 0.674048, 0.747635, 0.889412, 1.2771");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.044156, 0.053078, 0.072294, 0.117281, 0.251479", \
-            "0.044203, 0.05312, 0.072328, 0.117319, 0.251492", \
-            "0.044534, 0.05348, 0.072703, 0.117737, 0.25163", \
-            "0.050867, 0.059516, 0.078188, 0.121228, 0.252942", \
-            "0.072793, 0.083, 0.102728, 0.143775, 0.268606");
+            "0.045294, 0.054333, 0.073134, 0.1184, 0.252314, 0.743646", \
+            "0.04534, 0.054366, 0.073177, 0.118435, 0.25233, 0.743649", \
+            "0.045791, 0.054699, 0.07358, 0.11885, 0.252475, 0.74367", \
+            "0.05172, 0.060354, 0.078579, 0.12211, 0.253704, 0.743852", \
+            "0.073756, 0.083835, 0.102944, 0.144877, 0.269686, 0.748577");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.173415, 0.184449, 0.213421, 0.293456, 0.525263", \
-            "0.185006, 0.196041, 0.225003, 0.305034, 0.53684", \
-            "0.231799, 0.242827, 0.271728, 0.35169, 0.58348", \
-            "0.353026, 0.364135, 0.393126, 0.473115, 0.705009", \
-            "0.573335, 0.584863, 0.614248, 0.694539, 0.926611");
+            "0.166553, 0.177705, 0.206837, 0.286353, 0.517346, 1.328", \
+            "0.178168, 0.189321, 0.218443, 0.297956, 0.528946, 1.3396", \
+            "0.224935, 0.236084, 0.265157, 0.34461, 0.575578, 1.38622", \
+            "0.34184, 0.353055, 0.38218, 0.461638, 0.692726, 1.50348", \
+            "0.555361, 0.566915, 0.596411, 0.67616, 0.907373, 1.71827");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031407, 0.042631, 0.0745, 0.176648, 0.502625", \
-            "0.031516, 0.042706, 0.074524, 0.176667, 0.502629", \
-            "0.03266, 0.043627, 0.074903, 0.1767, 0.50266", \
-            "0.033236, 0.043995, 0.07518, 0.176921, 0.502687", \
-            "0.035999, 0.046453, 0.076597, 0.177675, 0.502845");
+            "0.03163, 0.04295, 0.074162, 0.175709, 0.501121, 1.66336", \
+            "0.031747, 0.043021, 0.074188, 0.175725, 0.501123, 1.66336", \
+            "0.032686, 0.043661, 0.074551, 0.175845, 0.501142, 1.66337", \
+            "0.03323, 0.044378, 0.074773, 0.176048, 0.501189, 1.66336", \
+            "0.035873, 0.046353, 0.076289, 0.17667, 0.501302, 1.66338");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.215971, 0.22851, 0.257414, 0.316584, 0.444601", \
-            "0.227491, 0.240025, 0.268926, 0.328101, 0.456119", \
-            "0.274014, 0.286525, 0.315384, 0.374606, 0.502627", \
-            "0.394924, 0.407314, 0.435852, 0.49482, 0.622722", \
-            "0.613881, 0.625893, 0.653877, 0.712383, 0.840143");
+            "0.207824, 0.220683, 0.250258, 0.309844, 0.438961, 0.821169", \
+            "0.219372, 0.23223, 0.261798, 0.321388, 0.450506, 0.832712", \
+            "0.265751, 0.27861, 0.308106, 0.36775, 0.49687, 0.879063", \
+            "0.381715, 0.39438, 0.423671, 0.482995, 0.611982, 0.994164", \
+            "0.593846, 0.606163, 0.63478, 0.693678, 0.822539, 1.20477");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042174, 0.051061, 0.070587, 0.116327, 0.25109", \
-            "0.042207, 0.051105, 0.070624, 0.11637, 0.251103", \
-            "0.0427, 0.051315, 0.070971, 0.116586, 0.251199", \
-            "0.042213, 0.050814, 0.07045, 0.116285, 0.251002", \
-            "0.041537, 0.050341, 0.069607, 0.115855, 0.250887");
+            "0.04352, 0.052584, 0.071688, 0.117584, 0.251985, 0.743596", \
+            "0.043574, 0.052621, 0.07173, 0.117626, 0.252002, 0.7436", \
+            "0.043943, 0.052936, 0.071974, 0.118018, 0.252146, 0.743626", \
+            "0.043512, 0.052267, 0.071701, 0.117516, 0.251909, 0.743602", \
+            "0.042837, 0.051726, 0.070737, 0.117135, 0.251796, 0.743617");
         }
       }
     }

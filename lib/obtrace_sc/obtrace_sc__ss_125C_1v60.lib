@@ -2,6 +2,7 @@
    ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss, 125 C, 1.6 V.
    Delays 50 % to 50 %; transitions 20-80 % with slew_derate_from_library 1 (tables hold measured 20-80 % times); linear input ramps.
    Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.
+   Every signal pin's max_transition is the last slew, 1.5 ns, every output's max_capacitance the last load, 0.17 pF.
    Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output
    falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating
    point per input state; of a latch: each state reached by a transient and averaged while
@@ -17,7 +18,7 @@
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
-library (obtrace_sc) {
+library (obtrace_sc__ss_125C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -55,11 +56,11 @@ library (obtrace_sc) {
   default_inout_pin_cap : 0;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
-  lu_table_template (obtrace_del_5x5) {
+  lu_table_template (obtrace_del_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   lu_table_template (obtrace_con_3x3) {
     variable_1 : constrained_pin_transition;
@@ -67,11 +68,11 @@ library (obtrace_sc) {
     index_1 ("0.01, 0.15, 1.5");
     index_2 ("0.01, 0.15, 1.5");
   }
-  power_lut_template (obtrace_pwr_5x5) {
+  power_lut_template (obtrace_pwr_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   power_lut_template (obtrace_pwr_5) {
     variable_1 : input_transition_time;
@@ -79,14 +80,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.02303375;
+    cell_leakage_power : 0.02303365;
     leakage_power () {
       when : "!A";
-      value : 0.0195186;
+      value : 0.0195185;
     }
     leakage_power () {
       when : "A";
-      value : 0.0265489;
+      value : 0.0265488;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -110,114 +111,116 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0024871;
-      rise_capacitance : 0.0024859;
-      fall_capacitance : 0.0024882;
+      capacitance : 0.0025375;
+      rise_capacitance : 0.0025363;
+      fall_capacitance : 0.0025388;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "A";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00600999, 0.0060963, 0.0061788, 0.0062239, 0.00624", \
-            "0.00575611, 0.00585776, 0.0060161, 0.0061495, 0.006212", \
-            "0.00562782, 0.0056622, 0.0057682, 0.0059654, 0.00612", \
-            "0.00577738, 0.0057591, 0.0057525, 0.0058121, 0.005979", \
-            "0.00662045, 0.0065119, 0.0063251, 0.0061023, 0.005988");
+            "0.0061568, 0.0062378, 0.0063167, 0.0063614, 0.006378, 0.006384", \
+            "0.00589937, 0.0059987, 0.0061542, 0.0062865, 0.006349, 0.006373", \
+            "0.00576584, 0.00579802, 0.0059049, 0.0060992, 0.006257, 0.006335", \
+            "0.00590932, 0.00589203, 0.0058868, 0.0059472, 0.006115, 0.006277", \
+            "0.00674491, 0.0066393, 0.0064563, 0.0062359, 0.006123, 0.0062");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "-0.000431162, -0.000354256, -0.000283221, -0.000245957, -0.000231853", \
-            "-0.000750071, -0.000619127, -0.000438208, -0.000308009, -0.000252843", \
-            "-0.00101413, -0.000937663, -0.00074634, -0.000487684, -0.000325164", \
-            "-0.000946493, -0.000948906, -0.000907659, -0.000735269, -0.000485769", \
-            "-0.000115008, -0.000223641, -0.000404976, -0.0005746, -0.000560891");
+            "-0.000364927, -0.000293292, -0.000225627, -0.000189096, -0.000175405, -0.000170873", \
+            "-0.000683289, -0.000556149, -0.000379927, -0.000251744, -0.000197018, -0.000175764", \
+            "-0.00095234, -0.000876622, -0.000688067, -0.000431187, -0.000269242, -0.000198732", \
+            "-0.000892971, -0.000894357, -0.000851773, -0.000679004, -0.000429759, -0.00026181", \
+            "-0.000069232, -0.000174979, -0.000352869, -0.000520059, -0.000505276, -0.000338152");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.033235, 0.044106, 0.07615, 0.177857, 0.491068", \
-            "0.046123, 0.057037, 0.089515, 0.191768, 0.50527", \
-            "0.089859, 0.10581, 0.141077, 0.24358, 0.557637", \
-            "0.168795, 0.202474, 0.274545, 0.411133, 0.725299", \
-            "0.297156, 0.36054, 0.500392, 0.767531, 1.20575");
+            "0.034063, 0.044853, 0.076783, 0.178236, 0.490699, 1.593", \
+            "0.046933, 0.057778, 0.090149, 0.192145, 0.504898, 1.60731", \
+            "0.091094, 0.106774, 0.141733, 0.243969, 0.557278, 1.66003", \
+            "0.171306, 0.204413, 0.275711, 0.411576, 0.724985, 1.82817", \
+            "0.301801, 0.364213, 0.502672, 0.768447, 1.20554, 2.30945");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.027966, 0.042366, 0.086995, 0.231439, 0.677882", \
-            "0.027989, 0.042367, 0.087017, 0.23145, 0.677894", \
-            "0.049795, 0.059124, 0.092599, 0.231532, 0.677908", \
-            "0.104846, 0.123694, 0.164948, 0.265364, 0.67792", \
-            "0.209108, 0.247861, 0.328563, 0.478273, 0.788409");
+            "0.028796, 0.043189, 0.08776, 0.23198, 0.677706, 2.25087", \
+            "0.028864, 0.043233, 0.087787, 0.23199, 0.677717, 2.25087", \
+            "0.050531, 0.059689, 0.093302, 0.232071, 0.67773, 2.25088", \
+            "0.106063, 0.124689, 0.16555, 0.265797, 0.677745, 2.25087", \
+            "0.211883, 0.249933, 0.329659, 0.478694, 0.788307, 2.25088");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02683, 0.034813, 0.058338, 0.13302, 0.363038", \
-            "0.038072, 0.046276, 0.070284, 0.145403, 0.375619", \
-            "0.068519, 0.082961, 0.115037, 0.191295, 0.421926", \
-            "0.112218, 0.140915, 0.204187, 0.329161, 0.570304", \
-            "0.154881, 0.208448, 0.327164, 0.560259, 0.960598");
+            "0.027411, 0.035309, 0.05869, 0.133018, 0.361989, 1.16976", \
+            "0.038655, 0.04678, 0.070637, 0.145396, 0.374563, 1.18241", \
+            "0.069596, 0.083712, 0.115448, 0.19131, 0.420885, 1.22894", \
+            "0.114201, 0.142386, 0.204994, 0.329233, 0.569329, 1.37741", \
+            "0.158535, 0.211246, 0.328726, 0.560513, 0.959467, 1.8032");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.019157, 0.02918, 0.060261, 0.160925, 0.472116", \
-            "0.019926, 0.029228, 0.060305, 0.160942, 0.472123", \
-            "0.040917, 0.050019, 0.072025, 0.161467, 0.472134", \
-            "0.086988, 0.103761, 0.141056, 0.220045, 0.478667", \
-            "0.180973, 0.212674, 0.280485, 0.413589, 0.661955");
+            "0.019688, 0.029662, 0.060596, 0.160788, 0.470529, 1.56377", \
+            "0.020495, 0.029735, 0.060636, 0.160805, 0.470534, 1.56377", \
+            "0.041295, 0.050346, 0.072208, 0.161337, 0.470569, 1.56378", \
+            "0.088099, 0.104458, 0.14137, 0.219916, 0.477172, 1.56378", \
+            "0.183029, 0.214185, 0.281219, 0.41348, 0.660814, 1.57693");
         }
       }
     }
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.138612;
+    cell_leakage_power : 0.126069;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.143933;
+      value : 0.131269;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.13189;
+      value : 0.119468;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.131518;
+      value : 0.119096;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.133191;
+      value : 0.120772;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.143931;
+      value : 0.131263;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.147209;
+      value : 0.134546;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -245,9 +248,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017827;
-      rise_capacitance : 0.0017832;
-      fall_capacitance : 0.0017823;
+      capacitance : 0.0017876;
+      rise_capacitance : 0.0017879;
+      fall_capacitance : 0.0017872;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -255,12 +259,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000487315, 0.000385014, 0.000238288, 0.000202564, 0.000500429");
+            "0.000584821, 0.00049585, 0.00034598, 0.000294524, 0.000576614");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00549686, 0.00534781, 0.00523441, 0.00524718, 0.00552927");
+            "0.00596122, 0.00581604, 0.00568621, 0.00568642, 0.00595328");
         }
       }
       timing () {
@@ -270,17 +274,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.07099, 0.004324, -0.424979", \
-            "0.125327, 0.059357, -0.372314", \
-            "0.493366, 0.42749, -0.029907");
+            "0.081787, 0.014197, -0.403451", \
+            "0.136549, 0.069427, -0.350158", \
+            "0.50012, 0.434814, -0.008118");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.362885, 0.305249, 0.163156", \
-            "0.426324, 0.368805, 0.216827", \
-            "0.992522, 0.935058, 0.708374");
+            "0.362885, 0.305678, 0.167069", \
+            "0.426324, 0.369263, 0.220856", \
+            "0.994549, 0.937256, 0.718627");
         }
       }
       timing () {
@@ -290,26 +294,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.005835, 0.056205, 0.491525", \
-            "-0.064807, -0.000763, 0.433746", \
-            "-0.41704, -0.35205, 0.096558");
+            "-0.014398, 0.047619, 0.467059", \
+            "-0.073624, -0.00946, 0.408569", \
+            "-0.423119, -0.35791, 0.074768");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.272784, -0.219392, 0.068772", \
-            "-0.338149, -0.284118, 0.003723", \
-            "-0.899315, -0.84497, -0.546875");
+            "-0.274645, -0.221539, 0.055071", \
+            "-0.339351, -0.286407, -0.010376", \
+            "-0.902016, -0.8479, -0.562256");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0018466;
-      rise_capacitance : 0.0018416;
-      fall_capacitance : 0.0018516;
+      capacitance : 0.0019011;
+      rise_capacitance : 0.0019006;
+      fall_capacitance : 0.0019015;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -317,12 +322,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00833632, 0.00826178, 0.00806484, 0.00789138, 0.00814168");
+            "0.00757991, 0.00749944, 0.00729291, 0.00712999, 0.00740198");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0149534, 0.0148597, 0.01469, 0.0145633, 0.0148123");
+            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137409");
         }
       }
       internal_power () {
@@ -330,192 +335,193 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0081623, 0.0080921, 0.00790513, 0.00773286, 0.00797531");
+            "0.0074286, 0.007352, 0.00715534, 0.00699282, 0.00725669");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0147567, 0.0146572, 0.0144803, 0.0143515, 0.0146062");
+            "0.0136406, 0.0135371, 0.0133623, 0.013242, 0.0135139");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.390691");
+          values ("0.373601");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0164387, 0.0164851, 0.0165995, 0.0167919, 0.016947", \
-            "0.0163738, 0.0164207, 0.0165354, 0.0167285, 0.016884", \
-            "0.0162997, 0.0163459, 0.0164552, 0.0166399, 0.0168", \
-            "0.0162415, 0.0162755, 0.0163593, 0.0165119, 0.016686", \
-            "0.016373, 0.0163833, 0.0164228, 0.0165204, 0.016681");
+            "0.016714, 0.0167641, 0.0168877, 0.0170876, 0.017245, 0.017323", \
+            "0.016654, 0.0167048, 0.0168288, 0.0170301, 0.017188, 0.017266", \
+            "0.0165778, 0.0166289, 0.0167467, 0.0169394, 0.017102, 0.017186", \
+            "0.0165062, 0.0165433, 0.0166361, 0.0167957, 0.016971, 0.017089", \
+            "0.0166368, 0.0166498, 0.016695, 0.0167987, 0.016961, 0.017124");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0247674, 0.0248179, 0.0249223, 0.0251429, 0.0253771", \
-            "0.0247135, 0.0247519, 0.0248462, 0.0250638, 0.0252989", \
-            "0.0246667, 0.0246841, 0.0247547, 0.0249651, 0.0252033", \
-            "0.024616, 0.0246194, 0.0246684, 0.0248458, 0.0250844", \
-            "0.0248487, 0.024823, 0.0248093, 0.0248934, 0.0251043");
+            "0.0241469, 0.0241908, 0.0242977, 0.0245428, 0.0248001, 0.0249438", \
+            "0.0240849, 0.0241194, 0.0242184, 0.0244621, 0.0247205, 0.0248638", \
+            "0.0240164, 0.0240348, 0.0241168, 0.0243549, 0.0246168, 0.0247626", \
+            "0.023952, 0.0239586, 0.0240194, 0.024221, 0.0244869, 0.024662", \
+            "0.0241811, 0.0241566, 0.0241483, 0.0242487, 0.0244872, 0.0247198");
         }
       }
       internal_power () {
         related_pin : "GATE";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0242144, 0.0242553, 0.0243464, 0.0244135, 0.02423", \
-            "0.0241374, 0.0241795, 0.024271, 0.0243383, 0.024157", \
-            "0.0239487, 0.0239915, 0.0240823, 0.0241531, 0.023983", \
-            "0.0238208, 0.0238634, 0.0239508, 0.0240326, 0.023905", \
-            "0.0241628, 0.0242017, 0.0242896, 0.024385, 0.024326");
+            "0.0236304, 0.0236774, 0.023785, 0.0239506, 0.024109, 0.024208", \
+            "0.0235473, 0.0235946, 0.0237028, 0.0238684, 0.024027, 0.024127", \
+            "0.0233512, 0.0233964, 0.0235038, 0.0236696, 0.023828, 0.023927", \
+            "0.0232367, 0.0232856, 0.0233946, 0.0235624, 0.023717, 0.023815", \
+            "0.0235951, 0.0236431, 0.0237546, 0.0239249, 0.024077, 0.024174");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0269373, 0.0270167, 0.0271574, 0.0273999, 0.0276666", \
-            "0.0269018, 0.026963, 0.0270905, 0.0273279, 0.0275981", \
-            "0.0267511, 0.026778, 0.0268794, 0.0271107, 0.0273802", \
-            "0.0265159, 0.0265313, 0.0266179, 0.0268444, 0.0271001", \
-            "0.0266857, 0.0266998, 0.0267822, 0.0269963, 0.0272267");
+            "0.0251315, 0.0251995, 0.025347, 0.0256193, 0.0258527, 0.0259664", \
+            "0.0250806, 0.0251355, 0.0252737, 0.0255435, 0.0257792, 0.0258917", \
+            "0.0248913, 0.0249237, 0.0250432, 0.0253113, 0.0255464, 0.0256587", \
+            "0.0246595, 0.0246833, 0.0247907, 0.0250522, 0.0252912, 0.0254081", \
+            "0.0248511, 0.0248747, 0.0249792, 0.0252257, 0.0254693, 0.0255962");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.244157, 0.263214, 0.310085, 0.428084, 0.753559", \
-            "0.25672, 0.27578, 0.322653, 0.440658, 0.766134", \
-            "0.301532, 0.320602, 0.367437, 0.485405, 0.810895", \
-            "0.426409, 0.445723, 0.492817, 0.610849, 0.936517", \
-            "0.663647, 0.687006, 0.741274, 0.867249, 1.19637");
+            "0.236943, 0.256778, 0.305734, 0.430569, 0.77223, 1.95816", \
+            "0.249434, 0.269272, 0.318231, 0.443069, 0.784731, 1.97066", \
+            "0.294307, 0.31416, 0.363103, 0.487887, 0.829562, 2.01553", \
+            "0.418994, 0.439116, 0.488326, 0.613176, 0.95501, 2.14121", \
+            "0.652458, 0.676714, 0.733035, 0.865266, 1.20984, 2.39637");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060236, 0.075747, 0.11953, 0.256768, 0.697442", \
-            "0.060308, 0.075823, 0.119572, 0.256786, 0.697445", \
-            "0.06065, 0.076268, 0.119814, 0.256921, 0.697474", \
-            "0.062855, 0.077774, 0.120888, 0.257309, 0.697539", \
-            "0.078853, 0.094483, 0.137095, 0.268717, 0.700962");
+            "0.060891, 0.077544, 0.125081, 0.269229, 0.731672, 2.40742", \
+            "0.060958, 0.0776, 0.125118, 0.269241, 0.731675, 2.40742", \
+            "0.06178, 0.07819, 0.125386, 0.269374, 0.731684, 2.40743", \
+            "0.063468, 0.079718, 0.126472, 0.26978, 0.73175, 2.40743", \
+            "0.079748, 0.096287, 0.142329, 0.280083, 0.734507, 2.40747");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.431254, 0.457501, 0.518568, 0.648801, 0.92801", \
-            "0.44446, 0.470717, 0.531792, 0.662034, 0.941245", \
-            "0.495875, 0.522158, 0.583212, 0.713467, 0.992709", \
-            "0.661205, 0.687382, 0.748331, 0.878459, 1.15783", \
-            "1.06727, 1.09544, 1.15985, 1.29441, 1.57641");
+            "0.424499, 0.450549, 0.511062, 0.638403, 0.911639, 1.73287", \
+            "0.437628, 0.463679, 0.524195, 0.651552, 0.92479, 1.74602", \
+            "0.489005, 0.515022, 0.575527, 0.702905, 0.976175, 1.79741", \
+            "0.654498, 0.68053, 0.740893, 0.868118, 1.14154, 1.96295", \
+            "1.0608, 1.08875, 1.15269, 1.28446, 1.56068, 2.3829");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.089092, 0.106123, 0.146922, 0.248368, 0.533713", \
-            "0.089109, 0.106138, 0.146948, 0.248385, 0.533719", \
-            "0.089482, 0.106368, 0.147137, 0.248543, 0.533795", \
-            "0.089295, 0.106552, 0.147407, 0.248832, 0.533852", \
-            "0.099575, 0.116903, 0.157634, 0.256537, 0.536981");
+            "0.087825, 0.104712, 0.145279, 0.242769, 0.52624, 1.58394", \
+            "0.087865, 0.10475, 0.145311, 0.242791, 0.526248, 1.58394", \
+            "0.088025, 0.105059, 0.145552, 0.242971, 0.526304, 1.58395", \
+            "0.088264, 0.105085, 0.145745, 0.243205, 0.526389, 1.58396", \
+            "0.098373, 0.115732, 0.156203, 0.25132, 0.529644, 1.58432");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.371373, 0.390336, 0.436939, 0.553985, 0.87715", \
-            "0.38378, 0.402746, 0.449353, 0.566407, 0.889586", \
-            "0.430335, 0.449298, 0.495913, 0.613005, 0.936243", \
-            "0.552919, 0.571899, 0.618493, 0.735669, 1.05918", \
-            "0.750436, 0.769426, 0.81605, 0.933329, 1.25727");
+            "0.350784, 0.370586, 0.419409, 0.544022, 0.885705, 2.07179", \
+            "0.36325, 0.383055, 0.431882, 0.556492, 0.898173, 2.08425", \
+            "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
+            "0.528237, 0.548066, 0.59693, 0.721539, 1.06318, 2.24925", \
+            "0.716132, 0.735961, 0.784831, 0.909488, 1.25114, 2.4372");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060127, 0.075662, 0.119541, 0.256971, 0.697617", \
-            "0.060218, 0.075732, 0.11958, 0.256988, 0.697618", \
-            "0.060559, 0.076187, 0.119888, 0.257093, 0.697639", \
-            "0.06048, 0.076194, 0.119857, 0.25709, 0.697613", \
-            "0.061093, 0.07628, 0.1199, 0.257014, 0.697572");
+            "0.06092, 0.077587, 0.125172, 0.269332, 0.731692, 2.40742", \
+            "0.061005, 0.077622, 0.125205, 0.269346, 0.731695, 2.40742", \
+            "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
+            "0.06178, 0.078239, 0.125363, 0.269448, 0.731716, 2.40743", \
+            "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.494008, 0.520309, 0.581447, 0.711632, 0.990675", \
-            "0.506443, 0.532755, 0.593901, 0.724091, 1.00315", \
-            "0.552341, 0.578667, 0.639827, 0.770025, 1.04913", \
-            "0.673661, 0.699971, 0.761114, 0.891291, 1.17042", \
-            "0.872256, 0.898567, 0.959683, 1.08988, 1.36911");
+            "0.464436, 0.490589, 0.551261, 0.678517, 0.951484, 1.77255", \
+            "0.476928, 0.50308, 0.563755, 0.691023, 0.963991, 1.78506", \
+            "0.522787, 0.548958, 0.609624, 0.73689, 1.00988, 1.83094", \
+            "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
+            "0.829464, 0.855642, 0.916222, 1.04347, 1.31664, 2.13782");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088675, 0.10567, 0.146453, 0.248033, 0.533597", \
-            "0.088702, 0.105702, 0.146488, 0.248051, 0.533604", \
-            "0.089014, 0.105911, 0.146721, 0.248186, 0.533649", \
-            "0.088966, 0.105913, 0.146728, 0.248213, 0.533655", \
-            "0.089033, 0.106012, 0.146795, 0.248464, 0.533827");
+            "0.087365, 0.10418, 0.144671, 0.242338, 0.526124, 1.58393", \
+            "0.087396, 0.104218, 0.144699, 0.242362, 0.526131, 1.58393", \
+            "0.087755, 0.104499, 0.144926, 0.242485, 0.526183, 1.58395", \
+            "0.087553, 0.104476, 0.144911, 0.242551, 0.526185, 1.58394", \
+            "0.087798, 0.10453, 0.145055, 0.242716, 0.52634, 1.58398");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.1258725;
+    area : 20.7792;
+    cell_leakage_power : 0.1386565;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.130916;
+      value : 0.143976;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.119423;
+      value : 0.131933;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.119053;
+      value : 0.131563;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.120727;
+      value : 0.133237;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.130916;
+      value : 0.143973;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.1342;
+      value : 0.147257;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -543,9 +549,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017728;
-      rise_capacitance : 0.0017732;
-      fall_capacitance : 0.0017724;
+      capacitance : 0.0017825;
+      rise_capacitance : 0.0017828;
+      fall_capacitance : 0.0017822;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -553,12 +560,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000475241, 0.000384871, 0.000234691, 0.000186348, 0.000472868");
+            "0.00057969, 0.000491372, 0.00034168, 0.000290401, 0.00057284");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00589033, 0.00574344, 0.00561495, 0.00561657, 0.00588648");
+            "0.0059582, 0.00581297, 0.00568297, 0.0056824, 0.00594932");
         }
       }
       timing () {
@@ -568,17 +575,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.173377, 0.124522, 0.085847", \
-            "0.228733, 0.180205, 0.128204", \
-            "0.581851, 0.529297, 0.404602");
+            "0.189014, 0.139975, 0.117162", \
+            "0.244763, 0.196227, 0.16043", \
+            "0.604816, 0.553466, 0.445616");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.299964, 0.235277, -0.00027", \
-            "0.362598, 0.298308, 0.056702", \
-            "0.926331, 0.865478, 0.58661");
+            "0.329376, 0.264896, 0.040831", \
+            "0.392256, 0.328063, 0.100007", \
+            "0.960103, 0.898438, 0.641725");
         }
       }
       timing () {
@@ -588,26 +595,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.120881, -0.075584, 0.067793", \
-            "-0.178231, -0.133056, 0.012787", \
-            "-0.512279, -0.462645, -0.300781");
+            "-0.133166, -0.089321, 0.032564", \
+            "-0.190657, -0.14679, -0.022461", \
+            "-0.533218, -0.485351, -0.343077");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.212096, -0.154571, 0.103022", \
-            "-0.277229, -0.219573, 0.036957", \
-            "-0.839199, -0.780517, -0.505859");
+            "-0.240021, -0.181186, 0.05605", \
+            "-0.304883, -0.246123, -0.009369", \
+            "-0.874324, -0.815674, -0.562256");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018947;
-      rise_capacitance : 0.0018942;
-      fall_capacitance : 0.0018951;
+      capacitance : 0.0019119;
+      rise_capacitance : 0.0019113;
+      fall_capacitance : 0.0019124;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -615,12 +623,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00760673, 0.00753552, 0.00734043, 0.00716329, 0.00740798");
+            "0.00711841, 0.00703656, 0.00682358, 0.00665817, 0.0069322");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0153628, 0.0152694, 0.0151023, 0.0149772, 0.0152279");
+            "0.0137157, 0.0136133, 0.0134431, 0.0133263, 0.0135977");
         }
       }
       internal_power () {
@@ -628,162 +636,163 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00735138, 0.00728446, 0.00710001, 0.0069232, 0.00715863");
+            "0.00685985, 0.00678341, 0.00658265, 0.0064167, 0.00668068");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0152405, 0.0151427, 0.0149706, 0.0148458, 0.0151023");
+            "0.0135953, 0.0134879, 0.013312, 0.0131958, 0.0134742");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.367254");
+          values ("0.364324");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0167931, 0.0168489, 0.0169804, 0.0171849, 0.017338", \
-            "0.0167315, 0.016787, 0.0169197, 0.0171249, 0.017279", \
-            "0.0166567, 0.0167096, 0.0168353, 0.0170319, 0.017192", \
-            "0.0165644, 0.0166128, 0.0167101, 0.0168733, 0.01705", \
-            "0.0166984, 0.016713, 0.0167635, 0.0168722, 0.017038");
+            "0.0165329, 0.0165879, 0.0167158, 0.0169209, 0.017081, 0.017161", \
+            "0.0164723, 0.016527, 0.0166561, 0.0168614, 0.017022, 0.017102", \
+            "0.0163978, 0.016453, 0.0165767, 0.0167743, 0.016939, 0.017025", \
+            "0.0163286, 0.0163699, 0.0164681, 0.0166315, 0.016809, 0.016928", \
+            "0.01646, 0.0164768, 0.0165277, 0.0166353, 0.016799, 0.016963");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0243259, 0.0243674, 0.0244795, 0.0247381, 0.0249913", \
-            "0.0242534, 0.0242886, 0.0243973, 0.0246545, 0.0249084", \
-            "0.0241682, 0.0241953, 0.0242896, 0.0245429, 0.0248008", \
-            "0.0240945, 0.0241112, 0.0241864, 0.0244006, 0.0246666", \
-            "0.0243288, 0.0243107, 0.0243117, 0.0244223, 0.0246656");
+            "0.0243101, 0.0243573, 0.0244677, 0.0247169, 0.0249737, 0.0251162", \
+            "0.0242453, 0.0242831, 0.0243867, 0.024634, 0.024892, 0.0250341", \
+            "0.0241765, 0.0241988, 0.0242856, 0.0245264, 0.0247879, 0.0249326", \
+            "0.0241143, 0.0241243, 0.0241889, 0.024394, 0.0246597, 0.024834", \
+            "0.02435, 0.0243286, 0.0243234, 0.0244254, 0.0246638, 0.0248956");
         }
       }
       internal_power () {
         related_pin : "GATE_N";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0310638, 0.0311163, 0.0312443, 0.0314536, 0.031611", \
-            "0.0309691, 0.0310211, 0.0311498, 0.0313586, 0.031516", \
-            "0.0307909, 0.0308429, 0.030973, 0.0311813, 0.031339", \
-            "0.0306203, 0.030672, 0.0307982, 0.0310019, 0.031164", \
-            "0.0307974, 0.03084, 0.0309428, 0.0311276, 0.031306");
+            "0.029085, 0.029138, 0.0292648, 0.0294763, 0.029638, 0.029709", \
+            "0.0289825, 0.0290347, 0.0291625, 0.0293734, 0.029535, 0.029606", \
+            "0.0287983, 0.0288524, 0.0289801, 0.0291908, 0.029352, 0.029424", \
+            "0.028634, 0.0286861, 0.0288074, 0.0290122, 0.02918, 0.029257", \
+            "0.0288421, 0.0288856, 0.0289885, 0.0291739, 0.029354, 0.029454");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0342728, 0.0343403, 0.034482, 0.0347323, 0.0349717", \
-            "0.0341919, 0.0342495, 0.0343823, 0.0346318, 0.0348686", \
-            "0.0340465, 0.0340853, 0.0342031, 0.0344497, 0.0346885", \
-            "0.0339652, 0.0339973, 0.0341091, 0.0343578, 0.0345948", \
-            "0.0343813, 0.0344136, 0.0345253, 0.0347642, 0.0350042");
+            "0.0324356, 0.0325084, 0.0326519, 0.032899, 0.0331412, 0.0332743", \
+            "0.0323523, 0.0324122, 0.0325431, 0.0327889, 0.0330287, 0.0331635", \
+            "0.0322163, 0.0322518, 0.032359, 0.032603, 0.0328437, 0.0329785", \
+            "0.0321615, 0.0321859, 0.0322892, 0.0325303, 0.0327708, 0.0329036", \
+            "0.0325887, 0.0326116, 0.0327133, 0.0329471, 0.0331899, 0.0333319");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.226472, 0.245792, 0.293781, 0.417717, 0.759961", \
-            "0.238927, 0.258249, 0.306237, 0.43018, 0.772425", \
-            "0.283676, 0.30301, 0.350967, 0.474858, 0.817129", \
-            "0.4067, 0.42643, 0.474794, 0.598814, 0.941261", \
-            "0.633478, 0.657301, 0.71274, 0.843901, 1.18891");
+            "0.237316, 0.257255, 0.306415, 0.43054, 0.772269, 1.95865", \
+            "0.249782, 0.269724, 0.318885, 0.443017, 0.784745, 1.97112", \
+            "0.294543, 0.3145, 0.363647, 0.487729, 0.829469, 2.01588", \
+            "0.418988, 0.439215, 0.488624, 0.612771, 0.95467, 2.14132", \
+            "0.652256, 0.676637, 0.733186, 0.864677, 1.20936, 2.39634");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.05884, 0.075384, 0.123025, 0.268112, 0.733814", \
-            "0.058905, 0.075454, 0.12306, 0.268125, 0.733814", \
-            "0.059704, 0.075873, 0.123379, 0.268196, 0.733821", \
-            "0.061947, 0.077962, 0.124684, 0.268737, 0.733871", \
-            "0.078055, 0.094506, 0.140382, 0.278674, 0.736534");
+            "0.060829, 0.077564, 0.125126, 0.268309, 0.732146, 2.40947", \
+            "0.060913, 0.077598, 0.125158, 0.268323, 0.732148, 2.40947", \
+            "0.061735, 0.078225, 0.125416, 0.268457, 0.732161, 2.40948", \
+            "0.063394, 0.079721, 0.126517, 0.268871, 0.732225, 2.40948", \
+            "0.079641, 0.096282, 0.142339, 0.27917, 0.735007, 2.40951");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.402366, 0.427624, 0.486437, 0.610306, 0.879576", \
-            "0.415439, 0.440699, 0.499516, 0.623391, 0.892652", \
-            "0.466731, 0.492012, 0.550822, 0.674694, 0.943988", \
-            "0.632452, 0.657618, 0.716259, 0.84005, 1.10952", \
-            "1.03318, 1.06049, 1.12311, 1.25203, 1.52493");
+            "0.422465, 0.448764, 0.509735, 0.635411, 0.908769, 1.73", \
+            "0.435565, 0.461872, 0.522849, 0.648533, 0.921889, 1.74313", \
+            "0.486913, 0.513224, 0.574178, 0.699901, 0.973277, 1.79453", \
+            "0.652789, 0.679025, 0.739847, 0.865423, 1.13896, 1.96038", \
+            "1.06039, 1.08861, 1.15302, 1.28306, 1.55948, 2.38172");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.08445, 0.100942, 0.140862, 0.236581, 0.522149", \
-            "0.084477, 0.100967, 0.140896, 0.236598, 0.522153", \
-            "0.084756, 0.1013, 0.141214, 0.23676, 0.522222", \
-            "0.084833, 0.101267, 0.141346, 0.237046, 0.522284", \
-            "0.095965, 0.112958, 0.152919, 0.246219, 0.526137");
+            "0.088264, 0.105329, 0.144739, 0.24072, 0.526156, 1.58287", \
+            "0.088289, 0.105364, 0.144772, 0.240741, 0.526162, 1.58287", \
+            "0.08861, 0.105603, 0.145007, 0.240965, 0.526229, 1.58288", \
+            "0.088538, 0.105713, 0.145239, 0.241165, 0.526296, 1.58288", \
+            "0.09889, 0.116444, 0.155664, 0.249302, 0.529629, 1.58324");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.370614, 0.390044, 0.438207, 0.562338, 0.904647", \
-            "0.383593, 0.403026, 0.451193, 0.575324, 0.91763", \
-            "0.433561, 0.453018, 0.501199, 0.625323, 0.967608", \
-            "0.592995, 0.612443, 0.660599, 0.784706, 1.12703", \
-            "0.916362, 0.936092, 0.984646, 1.10913, 1.45174");
+            "0.362408, 0.382399, 0.431655, 0.555904, 0.897658, 2.08398", \
+            "0.375319, 0.395313, 0.444571, 0.568822, 0.910572, 2.09689", \
+            "0.425309, 0.445326, 0.494609, 0.61885, 0.960584, 2.1469", \
+            "0.582485, 0.602486, 0.651727, 0.775956, 1.11773, 2.30408", \
+            "0.890517, 0.910775, 0.960371, 1.08489, 1.42693, 2.61345");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059518, 0.075987, 0.123464, 0.268295, 0.733835", \
-            "0.059614, 0.07603, 0.123492, 0.268307, 0.733838", \
-            "0.060372, 0.076491, 0.123792, 0.268372, 0.733837", \
-            "0.060035, 0.076484, 0.123789, 0.268384, 0.733856", \
-            "0.061866, 0.077976, 0.125104, 0.269078, 0.73401");
+            "0.061206, 0.077888, 0.125347, 0.268386, 0.732152, 2.40947", \
+            "0.061259, 0.077955, 0.125384, 0.268398, 0.732153, 2.40947", \
+            "0.062112, 0.078572, 0.125571, 0.268516, 0.732175, 2.40948", \
+            "0.061739, 0.078264, 0.125705, 0.26847, 0.732183, 2.40947", \
+            "0.063646, 0.08004, 0.12677, 0.269173, 0.732335, 2.40948");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.501296, 0.526516, 0.58519, 0.708731, 0.97779", \
-            "0.514146, 0.539371, 0.598049, 0.721584, 0.990642", \
-            "0.564031, 0.589303, 0.647964, 0.771527, 1.04059", \
-            "0.723035, 0.748241, 0.806923, 0.930491, 1.19954", \
-            "1.04, 1.0652, 1.12374, 1.24722, 1.51624");
+            "0.497134, 0.523438, 0.584355, 0.709752, 0.982905, 1.80408", \
+            "0.509916, 0.536225, 0.597149, 0.722553, 0.995702, 1.81689", \
+            "0.559898, 0.58616, 0.647086, 0.77253, 1.04568, 1.86686", \
+            "0.716022, 0.742378, 0.803278, 0.928698, 1.20185, 2.02302", \
+            "1.01607, 1.04229, 1.10311, 1.22847, 1.5016, 2.3228");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.083706, 0.100217, 0.140264, 0.2363, 0.522065", \
-            "0.083728, 0.100245, 0.14028, 0.236317, 0.522069", \
-            "0.08407, 0.100633, 0.140507, 0.2365, 0.522108", \
-            "0.084018, 0.100498, 0.140457, 0.236465, 0.522116", \
-            "0.083596, 0.10025, 0.140324, 0.236408, 0.522018");
+            "0.087746, 0.104792, 0.144239, 0.240463, 0.526084, 1.58286", \
+            "0.087771, 0.104819, 0.144263, 0.240487, 0.526092, 1.58286", \
+            "0.087956, 0.105128, 0.144515, 0.240665, 0.526145, 1.58287", \
+            "0.08814, 0.105065, 0.14451, 0.240619, 0.526142, 1.58288", \
+            "0.087569, 0.10474, 0.144334, 0.24058, 0.526053, 1.58285");
         }
       }
     }

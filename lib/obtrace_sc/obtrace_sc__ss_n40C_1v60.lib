@@ -2,6 +2,7 @@
    ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss, -40 C, 1.6 V.
    Delays 50 % to 50 %; transitions 20-80 % with slew_derate_from_library 1 (tables hold measured 20-80 % times); linear input ramps.
    Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.
+   Every signal pin's max_transition is the last slew, 1.5 ns, every output's max_capacitance the last load, 0.17 pF.
    Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output
    falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating
    point per input state; of a latch: each state reached by a transient and averaged while
@@ -17,7 +18,7 @@
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
-library (obtrace_sc) {
+library (obtrace_sc__ss_n40C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -55,11 +56,11 @@ library (obtrace_sc) {
   default_inout_pin_cap : 0;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
-  lu_table_template (obtrace_del_5x5) {
+  lu_table_template (obtrace_del_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   lu_table_template (obtrace_con_3x3) {
     variable_1 : constrained_pin_transition;
@@ -67,11 +68,11 @@ library (obtrace_sc) {
     index_1 ("0.01, 0.15, 1.5");
     index_2 ("0.01, 0.15, 1.5");
   }
-  power_lut_template (obtrace_pwr_5x5) {
+  power_lut_template (obtrace_pwr_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   power_lut_template (obtrace_pwr_5) {
     variable_1 : input_transition_time;
@@ -79,14 +80,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.000197826;
+    cell_leakage_power : 0.000197808;
     leakage_power () {
       when : "!A";
-      value : 0.000000074;
+      value : 0.000000058;
     }
     leakage_power () {
       when : "A";
-      value : 0.000395577;
+      value : 0.000395557;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -110,114 +111,116 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0023254;
-      rise_capacitance : 0.002325;
-      fall_capacitance : 0.0023257;
+      capacitance : 0.0023758;
+      rise_capacitance : 0.0023755;
+      fall_capacitance : 0.0023761;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "A";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00558087, 0.00565548, 0.005733, 0.0057793, 0.005796", \
-            "0.00537651, 0.00545194, 0.0055805, 0.0057038, 0.005767", \
-            "0.00523452, 0.0052787, 0.0053661, 0.0055269, 0.005672", \
-            "0.0051779, 0.00520798, 0.0052558, 0.0053559, 0.005519", \
-            "0.00513197, 0.00515241, 0.0051903, 0.005253, 0.005358");
+            "0.00572612, 0.00579615, 0.0058709, 0.0059162, 0.005933, 0.00594", \
+            "0.00551775, 0.00559156, 0.005718, 0.0058402, 0.005903, 0.005928", \
+            "0.00537294, 0.00541534, 0.0055025, 0.0056603, 0.005808, 0.005888", \
+            "0.00531382, 0.00534388, 0.0053911, 0.0054912, 0.005655, 0.005821", \
+            "0.00526722, 0.00528693, 0.005325, 0.0053878, 0.005493, 0.005675");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "-0.000317581, -0.000279158, -0.000248473, -0.000233287, -0.000227231", \
-            "-0.000497668, -0.000411977, -0.000316137, -0.000257973, -0.000235249", \
-            "-0.000719288, -0.000645058, -0.000497009, -0.000343405, -0.000266525", \
-            "-0.000889017, -0.000835822, -0.00072111, -0.000527301, -0.000357602", \
-            "-0.000981123, -0.000946731, -0.000873368, -0.000734726, -0.000528638");
+            "-0.000254597, -0.000219466, -0.000190436, -0.000175459, -0.000169725, -0.000168362", \
+            "-0.000431918, -0.000350481, -0.000257953, -0.000200892, -0.000178387, -0.000169472", \
+            "-0.000656505, -0.000582448, -0.000438015, -0.000285993, -0.000209518, -0.000179128", \
+            "-0.000828809, -0.000776738, -0.000662768, -0.000469741, -0.000300497, -0.000212182", \
+            "-0.000923413, -0.000889177, -0.000816264, -0.000677684, -0.000471585, -0.00028952");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04412, 0.059475, 0.105134, 0.250373, 0.697747", \
-            "0.060323, 0.075652, 0.121748, 0.267698, 0.715492", \
-            "0.125738, 0.140643, 0.186248, 0.33242, 0.780977", \
-            "0.302284, 0.332047, 0.395437, 0.542315, 0.990793", \
-            "0.705924, 0.768366, 0.897373, 1.13476, 1.59363");
+            "0.045236, 0.060491, 0.105987, 0.250831, 0.69703, 2.27114", \
+            "0.061396, 0.076661, 0.122601, 0.268149, 0.714767, 2.28905", \
+            "0.126794, 0.14166, 0.187098, 0.33288, 0.780259, 2.35506", \
+            "0.304567, 0.333773, 0.396445, 0.54281, 0.990109, 2.56563", \
+            "0.710708, 0.771892, 0.899382, 1.13547, 1.59305, 3.16802");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.036367, 0.056022, 0.116872, 0.313799, 0.9225", \
-            "0.036436, 0.056068, 0.116887, 0.313806, 0.922504", \
-            "0.04261, 0.058659, 0.116928, 0.313872, 0.922527", \
-            "0.088215, 0.104701, 0.144596, 0.315181, 0.922521", \
-            "0.194586, 0.223303, 0.286565, 0.418322, 0.929117");
+            "0.037525, 0.057152, 0.117879, 0.314381, 0.921761, 3.06545", \
+            "0.037564, 0.057169, 0.117899, 0.314393, 0.921765, 3.06545", \
+            "0.043347, 0.05979, 0.118012, 0.31446, 0.921786, 3.06545", \
+            "0.089277, 0.105517, 0.145286, 0.31576, 0.921777, 3.06545", \
+            "0.196472, 0.224699, 0.287336, 0.418648, 0.928409, 3.06545");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02226, 0.028705, 0.04795, 0.109437, 0.299051", \
-            "0.035687, 0.042277, 0.06175, 0.123402, 0.313082", \
-            "0.072209, 0.084576, 0.111963, 0.174892, 0.364651", \
-            "0.140494, 0.166043, 0.221068, 0.328186, 0.529591", \
-            "0.249493, 0.303018, 0.413482, 0.618488, 0.962574");
+            "0.022723, 0.029094, 0.048195, 0.109298, 0.297764, 0.96275", \
+            "0.03615, 0.042672, 0.061993, 0.123257, 0.311787, 0.976801", \
+            "0.073038, 0.085192, 0.112249, 0.174767, 0.363372, 1.02842", \
+            "0.142227, 0.167324, 0.221657, 0.328067, 0.528377, 1.19309", \
+            "0.253352, 0.305728, 0.414798, 0.618429, 0.961062, 1.66504");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.015065, 0.02308, 0.047896, 0.128229, 0.376544", \
-            "0.016207, 0.023348, 0.047944, 0.128236, 0.376551", \
-            "0.034203, 0.041914, 0.059516, 0.129389, 0.376615", \
-            "0.07509, 0.088995, 0.120018, 0.184708, 0.384723", \
-            "0.17266, 0.19606, 0.247993, 0.355229, 0.556767");
+            "0.015471, 0.023429, 0.048086, 0.127924, 0.374715, 1.24575", \
+            "0.016493, 0.023671, 0.048127, 0.127934, 0.374719, 1.24575", \
+            "0.034495, 0.042257, 0.059601, 0.129092, 0.374777, 1.24576", \
+            "0.075843, 0.089462, 0.120202, 0.184457, 0.383053, 1.24577", \
+            "0.17395, 0.196937, 0.248313, 0.354875, 0.555461, 1.26336");
         }
       }
     }
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.002807217;
+    cell_leakage_power : 0.002845842;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00170744;
+      value : 0.00174448;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00415806;
+      value : 0.00419662;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.00378565;
+      value : 0.00382402;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00225886;
+      value : 0.00229731;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00170466;
+      value : 0.0017415;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.00322863;
+      value : 0.00327112;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -245,9 +248,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017075;
-      rise_capacitance : 0.0017075;
-      fall_capacitance : 0.0017076;
+      capacitance : 0.0017123;
+      rise_capacitance : 0.001712;
+      fall_capacitance : 0.0017125;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -255,12 +259,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000456471, 0.00040467, 0.000298868, 0.000198887, 0.000138102");
+            "0.000550161, 0.000507355, 0.00040575, 0.000298656, 0.000232972");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00523342, 0.0051083, 0.00502028, 0.00497243, 0.00493938");
+            "0.00569691, 0.00557197, 0.00547105, 0.00541759, 0.00538497");
         }
       }
       timing () {
@@ -270,17 +274,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.026684, -0.054058, -0.811526", \
-            "0.091259, 0.007172, -0.750977", \
-            "0.571719, 0.486816, -0.304199");
+            "0.051257, -0.033882, -0.787062", \
+            "0.114105, 0.027313, -0.725799", \
+            "0.588606, 0.503662, -0.281127");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.501387, 0.41815, -0.041371", \
-            "0.58063, 0.497436, 0.028503", \
-            "1.37079, 1.28883, 0.759644");
+            "0.496918, 0.414287, -0.034521", \
+            "0.576221, 0.493774, 0.034546", \
+            "1.36809, 1.28662, 0.764771");
         }
       }
       timing () {
@@ -290,26 +294,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.05113, 0.131329, 0.895686", \
-            "-0.012302, 0.066986, 0.827515", \
-            "-0.478507, -0.394531, 0.377259");
+            "0.038471, 0.118879, 0.874157", \
+            "-0.025929, 0.054169, 0.806366", \
+            "-0.488638, -0.404785, 0.359314");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.400116, -0.324138, 0.250791", \
-            "-0.480832, -0.404968, 0.169891", \
-            "-1.27825, -1.20239, -0.625061");
+            "-0.398255, -0.323279, 0.242961", \
+            "-0.478828, -0.404053, 0.162842", \
+            "-1.27622, -1.20239, -0.634034");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0017486;
-      rise_capacitance : 0.0017446;
-      fall_capacitance : 0.0017525;
+      capacitance : 0.0018031;
+      rise_capacitance : 0.0018029;
+      fall_capacitance : 0.0018033;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -317,12 +322,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00799363, 0.00796071, 0.00783577, 0.00765382, 0.00751404");
+            "0.00724698, 0.0072102, 0.00707365, 0.00689076, 0.00675492");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0144411, 0.0143552, 0.0142213, 0.0140935, 0.0139807");
+            "0.013349, 0.0132602, 0.0131328, 0.013006, 0.0128947");
         }
       }
       internal_power () {
@@ -330,192 +335,193 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00797443, 0.00794417, 0.0078291, 0.00765141, 0.00751026");
+            "0.00725021, 0.00721617, 0.00708973, 0.00691045, 0.00677289");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0143528, 0.0142624, 0.0141258, 0.0139932, 0.0138782");
+            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.524969");
+          values ("0.498602");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0156206, 0.0156664, 0.0157645, 0.0159236, 0.016056", \
-            "0.0155835, 0.0156294, 0.015727, 0.0158872, 0.016022", \
-            "0.0155371, 0.0155828, 0.0156763, 0.0158274, 0.015966", \
-            "0.0154411, 0.0154819, 0.0155609, 0.015685, 0.01583", \
-            "0.0153025, 0.015335, 0.0153956, 0.0154927, 0.015623");
+            "0.0159228, 0.0159744, 0.0160804, 0.0162464, 0.016381, 0.016449", \
+            "0.0158895, 0.0159409, 0.0160464, 0.0162134, 0.016349, 0.016416", \
+            "0.0158348, 0.0158858, 0.0159885, 0.0161466, 0.016287, 0.01636", \
+            "0.0157458, 0.0157914, 0.0158767, 0.0160054, 0.016151, 0.016257", \
+            "0.0156047, 0.0156414, 0.0157098, 0.0158131, 0.015945, 0.016088");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0233716, 0.0235459, 0.023787, 0.024017, 0.024172", \
-            "0.0233656, 0.0235107, 0.0237256, 0.0239505, 0.0241062", \
-            "0.0233952, 0.0234854, 0.0236457, 0.023863, 0.0240222", \
-            "0.0233716, 0.0234297, 0.0235565, 0.0237553, 0.0239214", \
-            "0.0232751, 0.0233214, 0.0234206, 0.0235885, 0.0237735");
+            "0.022835, 0.0229875, 0.0232133, 0.0234586, 0.0236277, 0.0237053", \
+            "0.022812, 0.0229406, 0.0231467, 0.0233899, 0.0235601, 0.0236368", \
+            "0.0228018, 0.0228896, 0.0230561, 0.0232949, 0.0234693, 0.0235456", \
+            "0.0227571, 0.0228214, 0.0229601, 0.0231809, 0.0233638, 0.0234533", \
+            "0.0226549, 0.0227071, 0.022817, 0.0230033, 0.0232079, 0.0233451");
         }
       }
       internal_power () {
         related_pin : "GATE";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.023166, 0.0232059, 0.0232813, 0.0233646, 0.02317", \
-            "0.0231297, 0.0231696, 0.0232448, 0.0233288, 0.023136", \
-            "0.0229993, 0.0230402, 0.0231175, 0.0232034, 0.023023", \
-            "0.0228677, 0.0229074, 0.0229814, 0.023068, 0.022934", \
-            "0.0227925, 0.0228342, 0.0229118, 0.0230033, 0.022941");
+            "0.0226372, 0.0226851, 0.0227733, 0.022894, 0.023019, 0.023117", \
+            "0.022597, 0.0226445, 0.0227323, 0.022853, 0.022978, 0.023077", \
+            "0.0224563, 0.0225038, 0.0225924, 0.022714, 0.022838, 0.022938", \
+            "0.022319, 0.0223676, 0.0224563, 0.0225796, 0.022703, 0.022799", \
+            "0.0222631, 0.0223116, 0.0224006, 0.0225255, 0.02265, 0.022743");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0256806, 0.0258918, 0.0261569, 0.026383, 0.0265732", \
-            "0.0257274, 0.0258988, 0.0261302, 0.0263478, 0.0265417", \
-            "0.0257216, 0.0258159, 0.0259805, 0.0261874, 0.0263825", \
-            "0.0255365, 0.0255982, 0.0257283, 0.0259286, 0.0261167", \
-            "0.0253319, 0.0253953, 0.0255213, 0.0257162, 0.0258831");
+            "0.0240027, 0.0241745, 0.0244129, 0.0246504, 0.0247979, 0.0248579", \
+            "0.0240185, 0.0241618, 0.0243784, 0.0246122, 0.0247621, 0.0248209", \
+            "0.0239351, 0.0240272, 0.0242014, 0.0244303, 0.0245808, 0.0246396", \
+            "0.0237278, 0.0237995, 0.0239504, 0.0241746, 0.0243292, 0.024391", \
+            "0.0235343, 0.023605, 0.0237514, 0.0239699, 0.0241291, 0.0241952");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.243098, 0.263177, 0.316915, 0.470761, 0.929209", \
-            "0.257433, 0.277512, 0.331246, 0.485099, 0.943561", \
-            "0.308285, 0.328362, 0.382051, 0.535796, 0.9943", \
-            "0.454163, 0.474266, 0.527889, 0.6814, 1.13997", \
-            "0.784776, 0.807109, 0.864193, 1.02015, 1.47925");
+            "0.235248, 0.256608, 0.314241, 0.480228, 0.964498, 2.66383", \
+            "0.249459, 0.270823, 0.328461, 0.494457, 0.978736, 2.67807", \
+            "0.300396, 0.32176, 0.379344, 0.54523, 1.02955, 2.72894", \
+            "0.445761, 0.467168, 0.524683, 0.690297, 1.17468, 2.87441", \
+            "0.771677, 0.79531, 0.856041, 1.0236, 1.50833, 3.20829");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058932, 0.078675, 0.137068, 0.331242, 0.944989", \
-            "0.058998, 0.078718, 0.137084, 0.331254, 0.944993", \
-            "0.059405, 0.078977, 0.13731, 0.331331, 0.945012", \
-            "0.059899, 0.079521, 0.13751, 0.331393, 0.945019", \
-            "0.06904, 0.088483, 0.145029, 0.335127, 0.945789");
+            "0.060754, 0.082228, 0.147099, 0.351373, 0.993954, 3.29114", \
+            "0.060826, 0.082281, 0.147116, 0.351376, 0.993955, 3.29114", \
+            "0.061109, 0.082652, 0.147285, 0.351438, 0.99397, 3.29115", \
+            "0.061956, 0.083055, 0.147451, 0.351531, 0.993979, 3.29115", \
+            "0.07065, 0.091905, 0.154487, 0.354691, 0.994635, 3.29115");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.581319, 0.608235, 0.668932, 0.790704, 1.03721", \
-            "0.597783, 0.624701, 0.685403, 0.807192, 1.05371", \
-            "0.661664, 0.688583, 0.749282, 0.871091, 1.11763", \
-            "0.86949, 0.896367, 0.956959, 1.07874, 1.32538", \
-            "1.45976, 1.48661, 1.54709, 1.66895, 1.9159");
+            "0.571579, 0.597903, 0.657033, 0.774653, 1.013, 1.69725", \
+            "0.587869, 0.614191, 0.673323, 0.790986, 1.02933, 1.71359", \
+            "0.651592, 0.677905, 0.737023, 0.854713, 1.09309, 1.77734", \
+            "0.859442, 0.885721, 0.944741, 1.0624, 1.30088, 1.98519", \
+            "1.45057, 1.47681, 1.53571, 1.65344, 1.89224, 2.5768");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.093177, 0.108961, 0.145401, 0.22798, 0.453325", \
-            "0.093202, 0.10898, 0.14542, 0.227997, 0.453335", \
-            "0.093315, 0.109129, 0.145601, 0.228178, 0.453392", \
-            "0.09339, 0.109215, 0.145663, 0.228257, 0.453453", \
-            "0.093807, 0.109568, 0.146186, 0.228703, 0.453575");
+            "0.091887, 0.107004, 0.142721, 0.220448, 0.443108, 1.27129", \
+            "0.091917, 0.10702, 0.142744, 0.220464, 0.443114, 1.27129", \
+            "0.092065, 0.107189, 0.142885, 0.220653, 0.443177, 1.2713", \
+            "0.092097, 0.107272, 0.143033, 0.220692, 0.443224, 1.27131", \
+            "0.092521, 0.10764, 0.143551, 0.221209, 0.443365, 1.27132");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.415445, 0.435452, 0.488959, 0.642055, 1.09725", \
-            "0.429571, 0.449577, 0.503082, 0.656179, 1.11139", \
-            "0.4818, 0.501806, 0.555303, 0.70839, 1.16373", \
-            "0.627859, 0.647871, 0.701351, 0.854452, 1.31024", \
-            "0.911431, 0.931437, 0.984903, 1.13801, 1.59446");
+            "0.390282, 0.411603, 0.469049, 0.634591, 1.11878, 2.81843", \
+            "0.404475, 0.4258, 0.483251, 0.64879, 1.13298, 2.83263", \
+            "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
+            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
+            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058925, 0.078677, 0.137132, 0.33132, 0.945069", \
-            "0.058982, 0.078726, 0.137155, 0.331328, 0.945072", \
-            "0.059378, 0.079044, 0.137333, 0.33139, 0.945091", \
-            "0.05958, 0.079139, 0.137272, 0.331361, 0.94508", \
-            "0.059568, 0.079127, 0.137272, 0.331328, 0.945058");
+            "0.060782, 0.082268, 0.147173, 0.35146, 0.99397, 3.29114", \
+            "0.060814, 0.082305, 0.1472, 0.351469, 0.993972, 3.29114", \
+            "0.061322, 0.082484, 0.14737, 0.351504, 0.993994, 3.29114", \
+            "0.061255, 0.082542, 0.14738, 0.351489, 0.993994, 3.29115", \
+            "0.061035, 0.08264, 0.147396, 0.351546, 0.994013, 3.29115");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.63079, 0.657626, 0.718118, 0.839748, 1.08615", \
-            "0.644927, 0.671766, 0.732264, 0.853903, 1.10033", \
-            "0.696281, 0.723124, 0.783615, 0.905288, 1.15179", \
-            "0.841189, 0.867978, 0.92846, 1.05014, 1.29667", \
-            "1.125, 1.1518, 1.21231, 1.33401, 1.58056");
+            "0.590947, 0.617238, 0.6762, 0.793578, 1.03175, 1.71593", \
+            "0.605086, 0.631356, 0.690312, 0.807732, 1.04591, 1.73009", \
+            "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
+            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
+            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.092587, 0.108454, 0.145112, 0.227874, 0.453304", \
-            "0.092613, 0.108468, 0.14513, 0.227902, 0.453312", \
-            "0.092817, 0.108664, 0.145289, 0.228017, 0.453375", \
-            "0.092773, 0.108684, 0.145315, 0.228092, 0.45339", \
-            "0.092855, 0.108786, 0.145454, 0.228205, 0.453427");
+            "0.091164, 0.106334, 0.142249, 0.220255, 0.443072, 1.27129", \
+            "0.091185, 0.106363, 0.142271, 0.220279, 0.443082, 1.27129", \
+            "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
+            "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
+            "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.00280687;
+    area : 20.7792;
+    cell_leakage_power : 0.002853662;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00170203;
+      value : 0.00175015;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.00415836;
+      value : 0.00420075;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00378855;
+      value : 0.00383395;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00225895;
+      value : 0.00230723;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00170185;
+      value : 0.00175014;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.00323148;
+      value : 0.00327975;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -543,9 +549,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0016974;
-      rise_capacitance : 0.0016971;
-      fall_capacitance : 0.0016977;
+      capacitance : 0.0017073;
+      rise_capacitance : 0.001707;
+      fall_capacitance : 0.0017075;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -553,12 +560,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00044347, 0.00039924, 0.000296737, 0.000190612, 0.000126027");
+            "0.000547371, 0.000504438, 0.000403217, 0.000296198, 0.000230684");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0056268, 0.00550071, 0.00540036, 0.00534692, 0.00531403");
+            "0.00569418, 0.00556905, 0.0054678, 0.00541385, 0.00538074");
         }
       }
       timing () {
@@ -568,17 +575,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.171143, 0.112931, -0.06975", \
-            "0.234744, 0.176543, -0.014801", \
-            "0.697353, 0.63623, 0.396911");
+            "0.186408, 0.128814, -0.037456", \
+            "0.249573, 0.192106, 0.017426", \
+            "0.717618, 0.658203, 0.436645");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.436976, 0.367065, -0.018863", \
-            "0.516102, 0.445709, 0.057709", \
-            "1.30729, 1.23828, 0.833984");
+            "0.47793, 0.409994, 0.029088", \
+            "0.556984, 0.488738, 0.107056", \
+            "1.34713, 1.27857, 0.887817");
         }
       }
       timing () {
@@ -588,26 +595,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.123858, -0.07215, 0.158802", \
-            "-0.189053, -0.137176, 0.095367", \
-            "-0.640616, -0.583495, -0.334105");
+            "-0.1354, -0.085887, 0.128466", \
+            "-0.200677, -0.15091, 0.064148", \
+            "-0.660204, -0.604004, -0.372558");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.340546, -0.266184, 0.105958", \
-            "-0.421114, -0.346832, 0.024872", \
-            "-1.2188, -1.14673, -0.759644");
+            "-0.37815, -0.302673, 0.057029", \
+            "-0.458788, -0.383454, -0.024475", \
+            "-1.25731, -1.18409, -0.812194");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0017974;
-      rise_capacitance : 0.0017974;
-      fall_capacitance : 0.0017973;
+      capacitance : 0.0018142;
+      rise_capacitance : 0.0018139;
+      fall_capacitance : 0.0018144;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -615,12 +623,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00730449, 0.00727214, 0.00714775, 0.00696359, 0.0068222");
+            "0.00681744, 0.0067801, 0.00664067, 0.00645493, 0.00631959");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0148172, 0.0147301, 0.0145978, 0.0144726, 0.0143597");
+            "0.0131707, 0.0130766, 0.012946, 0.0128198, 0.0127095");
         }
       }
       internal_power () {
@@ -628,162 +636,163 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00716339, 0.00713337, 0.00701829, 0.00683677, 0.00669147");
+            "0.0066724, 0.00663877, 0.00651046, 0.00632735, 0.00618787");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0148504, 0.0147602, 0.0146262, 0.014498, 0.0143837");
+            "0.0132058, 0.013108, 0.0129757, 0.012846, 0.0127342");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.550847");
+          values ("0.543036");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.016001, 0.0160567, 0.0161683, 0.0163371, 0.016468", \
-            "0.0159671, 0.0160225, 0.0161343, 0.0163043, 0.016437", \
-            "0.0159106, 0.0159675, 0.0160771, 0.0162377, 0.016376", \
-            "0.015813, 0.0158631, 0.0159529, 0.0160841, 0.016231", \
-            "0.0156672, 0.0157051, 0.0157752, 0.0158801, 0.016014");
+            "0.0157046, 0.0157608, 0.0158699, 0.0160401, 0.016177, 0.016246", \
+            "0.0156713, 0.0157268, 0.015837, 0.0160077, 0.016146, 0.016214", \
+            "0.0156189, 0.015673, 0.0157794, 0.015941, 0.016083, 0.016157", \
+            "0.0155294, 0.0155775, 0.0156666, 0.0157988, 0.015946, 0.016053", \
+            "0.0153937, 0.0154345, 0.0155069, 0.0156128, 0.015746, 0.01589");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0230779, 0.0232065, 0.0234117, 0.0236528, 0.0238135", \
-            "0.0230367, 0.0231499, 0.0233428, 0.0235836, 0.0237452", \
-            "0.0229909, 0.0230787, 0.0232464, 0.023485, 0.0236514", \
-            "0.0229259, 0.022997, 0.0231451, 0.0233667, 0.0235436", \
-            "0.0228154, 0.0228731, 0.02299, 0.0231791, 0.0233828");
+            "0.0229492, 0.0231061, 0.0233362, 0.0235838, 0.0237515, 0.0238282", \
+            "0.0229245, 0.0230582, 0.0232696, 0.0235147, 0.0236838, 0.0237596", \
+            "0.0229137, 0.0230071, 0.0231793, 0.0234196, 0.0235926, 0.0236681", \
+            "0.022868, 0.022939, 0.0230845, 0.0233064, 0.0234881, 0.0235767", \
+            "0.022767, 0.022825, 0.0229405, 0.0231284, 0.0233332, 0.0234696");
         }
       }
       internal_power () {
         related_pin : "GATE_N";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0299186, 0.0299701, 0.0300734, 0.0302429, 0.030394", \
-            "0.0298322, 0.0298833, 0.0299865, 0.0301563, 0.030308", \
-            "0.0296954, 0.0297457, 0.0298487, 0.0300189, 0.030171", \
-            "0.0295509, 0.0296025, 0.0297054, 0.0298745, 0.030026", \
-            "0.0293708, 0.0294192, 0.0295161, 0.0296758, 0.029834");
+            "0.0279047, 0.0279569, 0.0280591, 0.0282314, 0.028385, 0.028454", \
+            "0.0278114, 0.0278631, 0.0279663, 0.0281382, 0.028292, 0.028361", \
+            "0.0276787, 0.0277306, 0.0278339, 0.0280059, 0.028159, 0.028229", \
+            "0.0275211, 0.0275727, 0.0276765, 0.0278479, 0.028002, 0.028073", \
+            "0.0273547, 0.0274049, 0.0275017, 0.0276607, 0.027821, 0.027907");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0330104, 0.0331982, 0.033444, 0.0336638, 0.0338167", \
-            "0.0329806, 0.0331361, 0.0333539, 0.0335719, 0.0337223", \
-            "0.0329473, 0.033047, 0.0332167, 0.0334303, 0.0335818", \
-            "0.0328509, 0.0329245, 0.0330766, 0.0332877, 0.0334398", \
-            "0.0328004, 0.0328736, 0.0330212, 0.0332313, 0.0333866");
+            "0.0310696, 0.0312847, 0.0315638, 0.0317947, 0.0319497, 0.0320223", \
+            "0.0310453, 0.0312235, 0.0314684, 0.0316953, 0.0318483, 0.0319224", \
+            "0.0310475, 0.0311575, 0.031339, 0.0315572, 0.0317117, 0.031786", \
+            "0.0309639, 0.0310375, 0.0311925, 0.0314085, 0.0315626, 0.0316343", \
+            "0.0309278, 0.0310004, 0.0311478, 0.0313594, 0.0315169, 0.031593");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.224694, 0.245769, 0.303043, 0.468971, 0.955234", \
-            "0.238863, 0.259941, 0.317217, 0.483155, 0.969427", \
-            "0.289689, 0.310763, 0.36798, 0.533795, 1.02012", \
-            "0.434213, 0.455373, 0.512522, 0.678084, 1.16451", \
-            "0.754152, 0.777499, 0.837809, 1.00512, 1.49195");
+            "0.235501, 0.256968, 0.314843, 0.479693, 0.963958, 2.66373", \
+            "0.249678, 0.271149, 0.329026, 0.493885, 0.978159, 2.67792", \
+            "0.300521, 0.321993, 0.379812, 0.544566, 1.02888, 2.7287", \
+            "0.445798, 0.467311, 0.525063, 0.689545, 1.17392, 2.87407", \
+            "0.771574, 0.795326, 0.856315, 1.02272, 1.50746, 3.20785");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059374, 0.080893, 0.146326, 0.351973, 0.9972", \
-            "0.059432, 0.080926, 0.146345, 0.351979, 0.997202", \
-            "0.059588, 0.081257, 0.14653, 0.352031, 0.997216", \
-            "0.060847, 0.081968, 0.146813, 0.352136, 0.997233", \
-            "0.069691, 0.090582, 0.153659, 0.355135, 0.99794");
+            "0.060733, 0.082289, 0.146763, 0.349924, 0.994057, 3.29242", \
+            "0.060807, 0.082342, 0.146782, 0.349932, 0.994059, 3.29242", \
+            "0.061104, 0.08272, 0.146945, 0.349985, 0.994076, 3.29242", \
+            "0.061921, 0.083094, 0.147112, 0.350094, 0.99408, 3.29242", \
+            "0.070581, 0.091951, 0.15413, 0.353244, 0.994746, 3.29242");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.540644, 0.565882, 0.62278, 0.736891, 0.970714", \
-            "0.556944, 0.582187, 0.639089, 0.753213, 0.987036", \
-            "0.620612, 0.645809, 0.702717, 0.816875, 1.05073", \
-            "0.828441, 0.853653, 0.910428, 1.02455, 1.25852", \
-            "1.4193, 1.44446, 1.50111, 1.61541, 1.84971");
+            "0.570032, 0.596651, 0.656488, 0.772299, 1.01041, 1.69482", \
+            "0.586371, 0.612995, 0.672836, 0.788663, 1.02679, 1.71119", \
+            "0.650115, 0.676691, 0.736514, 0.852395, 1.09054, 1.77494", \
+            "0.857927, 0.884525, 0.944236, 1.06008, 1.29832, 1.98278", \
+            "1.44988, 1.47641, 1.53601, 1.65195, 1.89052, 2.57523");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087389, 0.102104, 0.137406, 0.213851, 0.438084", \
-            "0.08741, 0.102124, 0.137427, 0.213866, 0.438088", \
-            "0.087569, 0.102268, 0.137639, 0.214011, 0.438138", \
-            "0.087596, 0.102366, 0.137689, 0.21413, 0.438209", \
-            "0.08814, 0.102895, 0.138269, 0.214648, 0.438325");
+            "0.092401, 0.107825, 0.142476, 0.217976, 0.442898, 1.27062", \
+            "0.092416, 0.107846, 0.142493, 0.217992, 0.442906, 1.27062", \
+            "0.092572, 0.108043, 0.142663, 0.218168, 0.442963, 1.27064", \
+            "0.092636, 0.108056, 0.142802, 0.218265, 0.44302, 1.27063", \
+            "0.093038, 0.108453, 0.143343, 0.218799, 0.443145, 1.27064");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.450035, 0.4712, 0.528573, 0.694617, 1.18108", \
-            "0.466331, 0.487499, 0.544874, 0.710923, 1.19738", \
-            "0.529726, 0.550895, 0.608259, 0.774284, 1.26074", \
-            "0.737608, 0.75878, 0.816149, 0.982152, 1.46862", \
-            "1.31658, 1.33778, 1.39513, 1.56109, 2.04762");
+            "0.432527, 0.454032, 0.511942, 0.67687, 1.16129, 2.86106", \
+            "0.44876, 0.470267, 0.528181, 0.693112, 1.17754, 2.87731", \
+            "0.512235, 0.533745, 0.591646, 0.756555, 1.24098, 2.94074", \
+            "0.7203, 0.741811, 0.799716, 0.964615, 1.44904, 3.14883", \
+            "1.29125, 1.3128, 1.37071, 1.53553, 2.02003, 3.71997");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059962, 0.081443, 0.146731, 0.352095, 0.997194", \
-            "0.06004, 0.081487, 0.146744, 0.352103, 0.997195", \
-            "0.060168, 0.081821, 0.146927, 0.352146, 0.997212", \
-            "0.060607, 0.081751, 0.146892, 0.352138, 0.997216", \
-            "0.060729, 0.082132, 0.147049, 0.352227, 0.997223");
+            "0.061093, 0.082623, 0.146993, 0.34998, 0.994052, 3.29242", \
+            "0.06115, 0.082669, 0.147007, 0.349991, 0.994055, 3.29242", \
+            "0.061681, 0.083076, 0.147131, 0.350048, 0.994061, 3.29242", \
+            "0.061433, 0.082978, 0.147206, 0.349998, 0.994075, 3.29242", \
+            "0.061905, 0.083112, 0.147385, 0.350115, 0.994079, 3.29242");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.67034, 0.695454, 0.752074, 0.865895, 1.09963", \
-            "0.686482, 0.711596, 0.768206, 0.882023, 1.11576", \
-            "0.749771, 0.774834, 0.831471, 0.945298, 1.17905", \
-            "0.957573, 0.982718, 1.03932, 1.15316, 1.3869", \
-            "1.53373, 1.5588, 1.61542, 1.72925, 1.96302");
+            "0.665661, 0.692191, 0.751793, 0.867282, 1.10526, 1.78964", \
+            "0.68176, 0.708288, 0.767882, 0.883375, 1.12136, 1.80574", \
+            "0.745109, 0.771665, 0.831255, 0.94677, 1.18477, 1.86914", \
+            "0.953095, 0.979618, 1.0392, 1.15473, 1.39272, 2.07709", \
+            "1.51975, 1.54628, 1.60583, 1.72136, 1.95938, 2.64377");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.086822, 0.101641, 0.137166, 0.213843, 0.438086", \
-            "0.086845, 0.101667, 0.137192, 0.213865, 0.438098", \
-            "0.087005, 0.101804, 0.137401, 0.214023, 0.438172", \
-            "0.087054, 0.101888, 0.137314, 0.214016, 0.438185", \
-            "0.086937, 0.101796, 0.137409, 0.214043, 0.43819");
+            "0.091881, 0.107368, 0.142188, 0.217932, 0.442896, 1.27062", \
+            "0.091904, 0.107392, 0.14221, 0.217961, 0.442911, 1.27062", \
+            "0.092126, 0.107528, 0.142383, 0.218138, 0.442978, 1.27063", \
+            "0.092052, 0.107536, 0.14234, 0.218147, 0.44296, 1.27064", \
+            "0.092075, 0.107502, 0.142406, 0.218186, 0.442982, 1.27063");
         }
       }
     }

@@ -2,6 +2,7 @@
    ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt, 25 C, 1.8 V.
    Delays 50 % to 50 %; transitions 20-80 % with slew_derate_from_library 1 (tables hold measured 20-80 % times); linear input ramps.
    Input capacitance from the input charge at slew 0.15 ns, load 0.005 pF.
+   Every signal pin's max_transition is the last slew, 1.5 ns, every output's max_capacitance the last load, 0.17 pF.
    Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output
    falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating
    point per input state; of a latch: each state reached by a transient and averaged while
@@ -17,7 +18,7 @@
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
-library (obtrace_sc) {
+library (obtrace_sc__tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -55,11 +56,11 @@ library (obtrace_sc) {
   default_inout_pin_cap : 0;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
-  lu_table_template (obtrace_del_5x5) {
+  lu_table_template (obtrace_del_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   lu_table_template (obtrace_con_3x3) {
     variable_1 : constrained_pin_transition;
@@ -67,11 +68,11 @@ library (obtrace_sc) {
     index_1 ("0.01, 0.15, 1.5");
     index_2 ("0.01, 0.15, 1.5");
   }
-  power_lut_template (obtrace_pwr_5x5) {
+  power_lut_template (obtrace_pwr_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+    index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
   }
   power_lut_template (obtrace_pwr_5) {
     variable_1 : input_transition_time;
@@ -79,14 +80,14 @@ library (obtrace_sc) {
   }
   cell (ob_inv_1) {
     area : 3.1968;
-    cell_leakage_power : 0.001389333;
+    cell_leakage_power : 0.001389335;
     leakage_power () {
       when : "!A";
-      value : 0.000129366;
+      value : 0.0001294;
     }
     leakage_power () {
       when : "A";
-      value : 0.0026493;
+      value : 0.00264927;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -110,114 +111,116 @@ library (obtrace_sc) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0025125;
-      rise_capacitance : 0.0025132;
-      fall_capacitance : 0.0025118;
+      capacitance : 0.0025628;
+      rise_capacitance : 0.0025633;
+      fall_capacitance : 0.0025622;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "A";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00731082, 0.0074593, 0.0076224, 0.007722, 0.00776", \
-            "0.00699426, 0.0071082, 0.0073276, 0.0075664, 0.007698", \
-            "0.00694014, 0.0069682, 0.0070279, 0.0072598, 0.007517", \
-            "0.00731751, 0.0072582, 0.0071837, 0.0071609, 0.007306", \
-            "0.0090321, 0.0088006, 0.0084174, 0.0079377, 0.007563");
+            "0.00749737, 0.0076384, 0.0077958, 0.0078942, 0.007932, 0.007947", \
+            "0.00717213, 0.0072842, 0.0075007, 0.0077377, 0.007869, 0.007924", \
+            "0.00711006, 0.0071399, 0.0071992, 0.0074271, 0.007687, 0.007848", \
+            "0.00748057, 0.0074241, 0.0073521, 0.0073304, 0.007476, 0.007726", \
+            "0.0091819, 0.0089573, 0.0085816, 0.008106, 0.007732, 0.007659");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "-0.000794516, -0.000675744, -0.000561537, -0.00049994, -0.000476666", \
-            "-0.0012163, -0.00105123, -0.000800448, -0.000600513, -0.000511906", \
-            "-0.00145711, -0.00140769, -0.00118995, -0.000864433, -0.0006262", \
-            "-0.00119493, -0.00124027, -0.00126321, -0.00113697, -0.000848718", \
-            "0.000484176, 0.000231516, -0.000187126, -0.000625484, -0.000804625");
+            "-0.000709812, -0.000598409, -0.000489398, -0.000429439, -0.000406142, -0.000399101", \
+            "-0.00113347, -0.00097189, -0.000727001, -0.000530403, -0.000442618, -0.000408602", \
+            "-0.0013851, -0.00133188, -0.00111717, -0.000793593, -0.000556517, -0.000445757", \
+            "-0.00112964, -0.00117282, -0.00119353, -0.00106637, -0.000778651, -0.000540281", \
+            "0.000534813, 0.000288969, -0.000122486, -0.000556646, -0.000734455, -0.000611609");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.025382, 0.033907, 0.058801, 0.137224, 0.378259", \
-            "0.038292, 0.046618, 0.071625, 0.150555, 0.391941", \
-            "0.075622, 0.090226, 0.121896, 0.200719, 0.4425", \
-            "0.14592, 0.174537, 0.236995, 0.358469, 0.605066", \
-            "0.279926, 0.32929, 0.442051, 0.668093, 1.05464");
+            "0.026036, 0.034491, 0.059287, 0.137496, 0.377911, 1.2258", \
+            "0.038927, 0.047189, 0.072114, 0.150823, 0.391588, 1.23963", \
+            "0.076746, 0.091052, 0.12241, 0.200997, 0.442151, 1.29057", \
+            "0.148071, 0.176137, 0.237978, 0.358806, 0.604738, 1.4532", \
+            "0.283455, 0.332098, 0.443843, 0.668759, 1.05427, 1.91974");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.020564, 0.031731, 0.066332, 0.178283, 0.524269", \
-            "0.021887, 0.031838, 0.066362, 0.178288, 0.524281", \
-            "0.043885, 0.053209, 0.077049, 0.178494, 0.524281", \
-            "0.088941, 0.106742, 0.145317, 0.227812, 0.527412", \
-            "0.1726, 0.206058, 0.27986, 0.419899, 0.678516");
+            "0.021205, 0.032368, 0.066919, 0.178684, 0.524077, 1.74311", \
+            "0.022402, 0.03251, 0.066949, 0.178694, 0.524089, 1.74311", \
+            "0.044402, 0.053689, 0.077608, 0.178903, 0.524093, 1.74312", \
+            "0.090005, 0.107653, 0.145843, 0.2281, 0.527243, 1.74312", \
+            "0.174922, 0.207841, 0.280945, 0.420214, 0.67841, 1.7474");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.017926, 0.023187, 0.038536, 0.087029, 0.236238", \
-            "0.027685, 0.033807, 0.049373, 0.098156, 0.247517", \
-            "0.043299, 0.055751, 0.083456, 0.13969, 0.28913", \
-            "0.05187, 0.075885, 0.129234, 0.235504, 0.423282", \
-            "0.016719, 0.059275, 0.155211, 0.348484, 0.687203");
+            "0.018323, 0.023513, 0.038739, 0.086926, 0.235229, 0.758353", \
+            "0.028153, 0.034125, 0.049579, 0.098051, 0.246502, 0.769686", \
+            "0.044129, 0.056375, 0.083747, 0.139605, 0.288133, 0.811401", \
+            "0.053454, 0.077073, 0.129792, 0.235381, 0.422342, 0.944767", \
+            "0.019486, 0.061359, 0.15628, 0.348373, 0.68569, 1.32926");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.011859, 0.018321, 0.038341, 0.103185, 0.303639", \
-            "0.015614, 0.020552, 0.038543, 0.103205, 0.303647", \
-            "0.034869, 0.042901, 0.060345, 0.110236, 0.30373", \
-            "0.073984, 0.088793, 0.121129, 0.187077, 0.336504", \
-            "0.153257, 0.18001, 0.238871, 0.354632, 0.562713");
+            "0.0122, 0.018603, 0.038495, 0.10292, 0.302092, 1.00507", \
+            "0.015813, 0.020762, 0.038697, 0.102944, 0.302102, 1.00507", \
+            "0.035217, 0.043214, 0.060528, 0.110009, 0.302167, 1.0051", \
+            "0.074895, 0.089365, 0.121384, 0.186872, 0.335209, 1.00509", \
+            "0.154948, 0.181246, 0.239404, 0.35437, 0.561444, 1.0906");
         }
       }
     }
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.012718635;
+    cell_leakage_power : 0.012763768;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00854671;
+      value : 0.00858904;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0180939;
+      value : 0.0181406;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0162317;
+      value : 0.0162783;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0101094;
+      value : 0.0101529;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0085412;
+      value : 0.00858907;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0147889;
+      value : 0.0148327;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -245,9 +248,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018153;
-      rise_capacitance : 0.0018148;
-      fall_capacitance : 0.0018159;
+      capacitance : 0.0018206;
+      rise_capacitance : 0.0018204;
+      fall_capacitance : 0.0018208;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -255,12 +259,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000373779, 0.000214248, 0.000056744, 0.000196975, 0.00117914");
+            "0.000502889, 0.000356336, 0.000185748, 0.000300038, 0.00125464");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0065726, 0.00636575, 0.00629265, 0.00648916, 0.00740304");
+            "0.007176, 0.00695372, 0.00685764, 0.00703015, 0.0078986");
         }
       }
       timing () {
@@ -270,17 +274,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.036737, -0.026584, -0.418129", \
-            "0.08164, 0.017242, -0.378356", \
-            "0.279247, 0.213623, -0.195252");
+            "0.046789, -0.017999, -0.397579", \
+            "0.092061, 0.026855, -0.356201", \
+            "0.283975, 0.219483, -0.174744");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.215075, 0.164444, -0.00712", \
-            "0.276828, 0.225525, 0.040588", \
-            "0.7676, 0.713867, 0.44818");
+            "0.218798, 0.168308, -0.002227", \
+            "0.280435, 0.229645, 0.045624", \
+            "0.773679, 0.72046, 0.463561");
         }
       }
       timing () {
@@ -290,26 +294,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.013154, 0.075093, 0.45923", \
-            "-0.033945, 0.028992, 0.413604", \
-            "-0.212377, -0.148438, 0.243958");
+            "0.006452, 0.068224, 0.436723", \
+            "-0.04116, 0.022125, 0.391448", \
+            "-0.213728, -0.149902, 0.226015");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.15141, -0.097048, 0.211647", \
-            "-0.214303, -0.160522, 0.148742", \
-            "-0.683844, -0.625977, -0.298217");
+            "-0.155505, -0.10177, 0.197946", \
+            "-0.218712, -0.1651, 0.134643", \
+            "-0.688573, -0.630371, -0.311034");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.001876;
-      rise_capacitance : 0.0018727;
-      fall_capacitance : 0.0018793;
+      capacitance : 0.0019302;
+      rise_capacitance : 0.0019303;
+      fall_capacitance : 0.00193;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -317,12 +322,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0103546, 0.0102292, 0.00993977, 0.00986988, 0.0107145");
+            "0.00939327, 0.00925885, 0.0089641, 0.00891804, 0.00980599");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0188359, 0.0186468, 0.0184144, 0.0184196, 0.0192778");
+            "0.0174369, 0.0172478, 0.0170273, 0.0170517, 0.0179424");
         }
       }
       internal_power () {
@@ -330,192 +335,193 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0101359, 0.0100197, 0.00974579, 0.00967189, 0.0104972");
+            "0.00920695, 0.00908073, 0.00879899, 0.00874654, 0.00961479");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0186739, 0.0184736, 0.0182345, 0.0182441, 0.0191147");
+            "0.0172447, 0.0170473, 0.0168208, 0.0168499, 0.0177545");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.229069");
+          values ("0.221745");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.020158, 0.0202286, 0.0203998, 0.0206771, 0.02089", \
-            "0.0200663, 0.0201363, 0.0203048, 0.0205817, 0.020796", \
-            "0.0200112, 0.020081, 0.0202231, 0.0204753, 0.020706", \
-            "0.019978, 0.0200257, 0.0201164, 0.0203064, 0.020556", \
-            "0.0206199, 0.0206225, 0.0206581, 0.0207745, 0.020988");
+            "0.0205994, 0.0206791, 0.0208643, 0.0211518, 0.021365, 0.021466", \
+            "0.0205097, 0.0205889, 0.020773, 0.0210596, 0.021275, 0.021377", \
+            "0.0204517, 0.020533, 0.0206961, 0.0209579, 0.021189, 0.021312", \
+            "0.0204243, 0.0204793, 0.02059, 0.0207906, 0.02104, 0.021227", \
+            "0.0210439, 0.0210447, 0.0210888, 0.0212116, 0.021427, 0.021668");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0306294, 0.0306443, 0.0307527, 0.0310413, 0.0313101", \
-            "0.0305097, 0.0305237, 0.0306317, 0.0309179, 0.0311881", \
-            "0.0303767, 0.0303897, 0.0304901, 0.0307665, 0.0310433", \
-            "0.030427, 0.0304215, 0.0304675, 0.0306745, 0.0309648", \
-            "0.0314222, 0.031348, 0.0312698, 0.0313129, 0.0315349");
+            "0.0299959, 0.0300153, 0.0301429, 0.0304719, 0.0307717, 0.030925", \
+            "0.0298661, 0.0298848, 0.0300125, 0.0303405, 0.030642, 0.0307951", \
+            "0.0297212, 0.0297361, 0.029854, 0.0301682, 0.0304776, 0.0306404", \
+            "0.0297556, 0.0297517, 0.0298168, 0.0300593, 0.0303901, 0.0306136", \
+            "0.0307397, 0.0306626, 0.0305921, 0.0306579, 0.0309215, 0.0312045");
         }
       }
       internal_power () {
         related_pin : "GATE";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0300733, 0.030133, 0.0302602, 0.0303112, 0.029873", \
-            "0.0299489, 0.0300086, 0.0301358, 0.0301891, 0.029758", \
-            "0.0296849, 0.0297502, 0.029866, 0.0299301, 0.029536", \
-            "0.0296916, 0.0297418, 0.0298546, 0.0299492, 0.029666", \
-            "0.0306634, 0.0307304, 0.0308361, 0.0309411, 0.030787");
+            "0.0294361, 0.0295073, 0.0296605, 0.0298906, 0.030113, 0.03025", \
+            "0.0293041, 0.029375, 0.0295283, 0.0297577, 0.02998, 0.030118", \
+            "0.0290318, 0.0291049, 0.0292581, 0.0294869, 0.029706, 0.029843", \
+            "0.0290637, 0.0291469, 0.0292934, 0.0295259, 0.02974, 0.029876", \
+            "0.030112, 0.0301882, 0.0303424, 0.030579, 0.03079, 0.030924");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0334514, 0.0334872, 0.0336246, 0.0339392, 0.0342393", \
-            "0.0333275, 0.0333609, 0.0334996, 0.0338093, 0.0341152", \
-            "0.0329429, 0.0329738, 0.0331118, 0.0334169, 0.0337204", \
-            "0.0327618, 0.0327867, 0.0329188, 0.0332154, 0.033499", \
-            "0.0335167, 0.0335518, 0.0336685, 0.0339416, 0.0341994");
+            "0.0312398, 0.0312883, 0.0314662, 0.0318191, 0.0320847, 0.0322055", \
+            "0.0311027, 0.0311521, 0.0313306, 0.0316808, 0.031949, 0.0320687", \
+            "0.0307338, 0.0307719, 0.0309406, 0.0312855, 0.0315543, 0.0316741", \
+            "0.0305713, 0.0306216, 0.030792, 0.0311356, 0.0314122, 0.0315408", \
+            "0.0313895, 0.0314202, 0.0315808, 0.0319045, 0.0321915, 0.0323358");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.143747, 0.156562, 0.189024, 0.275665, 0.524028", \
-            "0.154667, 0.167481, 0.199938, 0.286577, 0.534946", \
-            "0.191566, 0.20435, 0.236727, 0.323253, 0.571671", \
-            "0.273662, 0.287535, 0.321507, 0.409376, 0.658164", \
-            "0.378276, 0.396382, 0.437243, 0.531533, 0.782313");
+            "0.140348, 0.153976, 0.188749, 0.2818, 0.545113, 1.46561", \
+            "0.151228, 0.164855, 0.199623, 0.292668, 0.555985, 1.47649", \
+            "0.18815, 0.201789, 0.236453, 0.329349, 0.592732, 1.51332", \
+            "0.268641, 0.28328, 0.319514, 0.413588, 0.677226, 1.59805", \
+            "0.369261, 0.388249, 0.431212, 0.530783, 0.795721, 1.71706");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038687, 0.050232, 0.083284, 0.191803, 0.537384", \
-            "0.038799, 0.050335, 0.083346, 0.191824, 0.537385", \
-            "0.039514, 0.050595, 0.083647, 0.19191, 0.537432", \
-            "0.04439, 0.055514, 0.087482, 0.194025, 0.537652", \
-            "0.060711, 0.072742, 0.102781, 0.20323, 0.540146");
+            "0.039842, 0.052615, 0.089493, 0.20382, 0.568868, 1.88109", \
+            "0.039895, 0.052684, 0.089534, 0.203827, 0.568873, 1.88109", \
+            "0.040627, 0.053191, 0.089956, 0.203949, 0.568911, 1.8811", \
+            "0.045687, 0.058092, 0.093473, 0.205766, 0.569082, 1.8811", \
+            "0.062442, 0.074983, 0.108173, 0.213516, 0.57099, 1.88154");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.261925, 0.280107, 0.321644, 0.408219, 0.592018", \
-            "0.274803, 0.292979, 0.33452, 0.421104, 0.604908", \
-            "0.324686, 0.342884, 0.384368, 0.470991, 0.654835", \
-            "0.482785, 0.500964, 0.542398, 0.629018, 0.813127", \
-            "0.818265, 0.839948, 0.888002, 0.983934, 1.17637");
+            "0.259245, 0.27738, 0.318592, 0.402534, 0.58173, 1.11531", \
+            "0.272012, 0.290142, 0.331357, 0.415309, 0.594513, 1.12809", \
+            "0.321876, 0.340045, 0.381173, 0.465123, 0.644384, 1.17798", \
+            "0.48007, 0.498178, 0.539307, 0.623369, 0.80291, 1.33671", \
+            "0.814673, 0.836381, 0.884219, 0.977421, 1.16529, 1.70199");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061012, 0.072401, 0.098687, 0.164214, 0.3485", \
-            "0.061046, 0.072434, 0.098719, 0.164235, 0.348508", \
-            "0.061356, 0.072818, 0.098961, 0.164527, 0.348612", \
-            "0.062233, 0.073555, 0.099885, 0.16504, 0.348779", \
-            "0.080731, 0.092356, 0.118411, 0.181541, 0.359425");
+            "0.060808, 0.071964, 0.097389, 0.159507, 0.342564, 1.02122", \
+            "0.060835, 0.072008, 0.097425, 0.159541, 0.342578, 1.02123", \
+            "0.0611, 0.072271, 0.097874, 0.159726, 0.342655, 1.02123", \
+            "0.062286, 0.073236, 0.098607, 0.160455, 0.342895, 1.02126", \
+            "0.081622, 0.092762, 0.117488, 0.177071, 0.353548, 1.02329");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.230568, 0.243289, 0.275481, 0.361063, 0.606703", \
-            "0.241558, 0.254278, 0.286471, 0.372062, 0.61773", \
-            "0.280707, 0.293421, 0.325605, 0.411221, 0.65703", \
-            "0.348937, 0.361645, 0.393804, 0.479508, 0.725721", \
-            "0.418769, 0.431486, 0.463648, 0.549474, 0.796182");
+            "0.218233, 0.231826, 0.26646, 0.359286, 0.622645, 1.5433", \
+            "0.229247, 0.242842, 0.277474, 0.370295, 0.633652, 1.5543", \
+            "0.267552, 0.281183, 0.315805, 0.40858, 0.671909, 1.59255", \
+            "0.33146, 0.345052, 0.379699, 0.472506, 0.735816, 1.65645", \
+            "0.393644, 0.407285, 0.441939, 0.534752, 0.798077, 1.71875");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038644, 0.05018, 0.08328, 0.191902, 0.537493", \
-            "0.03875, 0.050282, 0.083336, 0.19191, 0.537496", \
-            "0.039169, 0.050734, 0.083619, 0.192032, 0.537501", \
-            "0.039142, 0.05077, 0.08378, 0.192046, 0.537507", \
-            "0.039965, 0.050966, 0.083757, 0.191955, 0.537452");
+            "0.039945, 0.052719, 0.089613, 0.203906, 0.56888, 1.88109", \
+            "0.040077, 0.052813, 0.089639, 0.20392, 0.568882, 1.88109", \
+            "0.040882, 0.053375, 0.090021, 0.203982, 0.568917, 1.8811", \
+            "0.041173, 0.053514, 0.089912, 0.204037, 0.568921, 1.8811", \
+            "0.040657, 0.053244, 0.090068, 0.204023, 0.568964, 1.88113");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.299026, 0.317122, 0.358506, 0.444867, 0.628519", \
-            "0.30993, 0.328032, 0.369413, 0.45578, 0.639448", \
-            "0.348125, 0.366197, 0.407578, 0.493971, 0.677682", \
-            "0.416603, 0.434611, 0.475936, 0.562307, 0.745981", \
-            "0.488343, 0.506425, 0.547663, 0.634001, 0.817745");
+            "0.280592, 0.298677, 0.339786, 0.423422, 0.602331, 1.13579", \
+            "0.291501, 0.309578, 0.350681, 0.434324, 0.61324, 1.1467", \
+            "0.328914, 0.346956, 0.388035, 0.471713, 0.650646, 1.1841", \
+            "0.392972, 0.411067, 0.452138, 0.535799, 0.714786, 1.24826", \
+            "0.457633, 0.47568, 0.516595, 0.600217, 0.779318, 1.31287");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059888, 0.071374, 0.097891, 0.163745, 0.348307", \
-            "0.059935, 0.071405, 0.097929, 0.163782, 0.348318", \
-            "0.060373, 0.071703, 0.098253, 0.164005, 0.348436", \
-            "0.060352, 0.07179, 0.09813, 0.164048, 0.348407", \
-            "0.059957, 0.0717, 0.098252, 0.16421, 0.348568");
+            "0.059533, 0.070777, 0.09642, 0.158963, 0.342389, 1.0212", \
+            "0.059559, 0.070812, 0.096466, 0.159, 0.342397, 1.0212", \
+            "0.06001, 0.071059, 0.096799, 0.15927, 0.342512, 1.02123", \
+            "0.059723, 0.071185, 0.096846, 0.159206, 0.342512, 1.02122", \
+            "0.059539, 0.071085, 0.096871, 0.159288, 0.342567, 1.02125");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.012717193;
+    area : 20.7792;
+    cell_leakage_power : 0.012779943;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00854131;
+      value : 0.00860199;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0180966;
+      value : 0.0181547;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162308;
+      value : 0.0162924;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0101054;
+      value : 0.0101734;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00854105;
+      value : 0.00860517;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.014788;
+      value : 0.014852;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -543,9 +549,10 @@ library (obtrace_sc) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018058;
-      rise_capacitance : 0.0018056;
-      fall_capacitance : 0.0018059;
+      capacitance : 0.0018154;
+      rise_capacitance : 0.0018151;
+      fall_capacitance : 0.0018157;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -553,12 +560,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00036949, 0.000221309, 0.000053452, 0.000172941, 0.00113397");
+            "0.00050317, 0.000357496, 0.000188063, 0.000302158, 0.00125573");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00708574, 0.00686259, 0.006769, 0.00694485, 0.00782083");
+            "0.00717319, 0.00695001, 0.00685351, 0.00702588, 0.00789498");
         }
       }
       timing () {
@@ -568,17 +575,17 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.099658, 0.067857, 0.13967", \
-            "0.145366, 0.113831, 0.166473", \
-            "0.328556, 0.287597, 0.281554");
+            "0.107849, 0.077731, 0.161198", \
+            "0.153783, 0.123443, 0.189636", \
+            "0.343415, 0.305175, 0.311034");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.18678, 0.140834, 0.114226", \
-            "0.24797, 0.20172, 0.155395", \
-            "0.739907, 0.692627, 0.591736");
+            "0.201299, 0.155429, 0.134776", \
+            "0.261999, 0.216368, 0.180573", \
+            "0.758143, 0.712402, 0.630189");
         }
       }
       timing () {
@@ -588,26 +595,27 @@ library (obtrace_sc) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.067639, -0.037808, -0.023216", \
-            "-0.114907, -0.084991, -0.066772", \
-            "-0.271817, -0.23706, -0.207215");
+            "-0.074341, -0.046823, -0.04866", \
+            "-0.12172, -0.094147, -0.092957", \
+            "-0.286002, -0.253173, -0.237976");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.135028, -0.094043, 0.001249", \
-            "-0.197872, -0.15686, -0.062744", \
-            "-0.678441, -0.636963, -0.534058");
+            "-0.149176, -0.109496, -0.032024", \
+            "-0.212299, -0.172424, -0.095978", \
+            "-0.700056, -0.659667, -0.575074");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019238;
-      rise_capacitance : 0.0019252;
-      fall_capacitance : 0.0019225;
+      capacitance : 0.0019412;
+      rise_capacitance : 0.0019416;
+      fall_capacitance : 0.0019408;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
@@ -615,12 +623,12 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0094068, 0.00928583, 0.00899624, 0.00891861, 0.00974869");
+            "0.00878515, 0.00864725, 0.00834255, 0.00829221, 0.00917867");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0193859, 0.0191955, 0.0189679, 0.0189729, 0.0198314");
+            "0.0172899, 0.0170895, 0.0168667, 0.0168952, 0.0177903");
         }
       }
       internal_power () {
@@ -628,162 +636,163 @@ library (obtrace_sc) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0091855, 0.00907186, 0.00879407, 0.00870883, 0.00951824");
+            "0.00855947, 0.00843095, 0.00813887, 0.00807954, 0.00894383");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.019228, 0.0190306, 0.0187996, 0.0188106, 0.0196806");
+            "0.0171344, 0.0169274, 0.0167014, 0.0167353, 0.0176433");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.239811");
+          values ("0.232976");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.05;
+      max_capacitance : 0.17;
+      max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         related_pin : "D";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0207023, 0.0207886, 0.0209851, 0.0212775, 0.021486", \
-            "0.0206123, 0.0206983, 0.0208943, 0.0211854, 0.021396", \
-            "0.0205402, 0.0206329, 0.0208021, 0.0210685, 0.021298", \
-            "0.0205083, 0.0205568, 0.0206788, 0.0208866, 0.021139", \
-            "0.0211221, 0.0211367, 0.0211827, 0.021312, 0.021533");
+            "0.0202886, 0.0203735, 0.0205656, 0.0208594, 0.021077, 0.02118", \
+            "0.0201996, 0.0202847, 0.0204754, 0.0207681, 0.020988, 0.021091", \
+            "0.0201432, 0.0202301, 0.0204009, 0.0206691, 0.020904, 0.021029", \
+            "0.020109, 0.0201695, 0.0202883, 0.0204945, 0.020747, 0.020935", \
+            "0.0207528, 0.020759, 0.0208084, 0.0209347, 0.021152, 0.021395");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0301922, 0.0302268, 0.0303786, 0.0307199, 0.0310105", \
-            "0.0300567, 0.0300915, 0.0302444, 0.0305846, 0.0308763", \
-            "0.0299054, 0.0299431, 0.0300828, 0.0304115, 0.030713", \
-            "0.0299448, 0.0299493, 0.0300256, 0.0302815, 0.030612", \
-            "0.0309177, 0.0308473, 0.0307882, 0.0308686, 0.031139");
+            "0.0300539, 0.0300795, 0.0302161, 0.0305481, 0.0308445, 0.0309948", \
+            "0.0299218, 0.0299468, 0.0300841, 0.0304151, 0.0307133, 0.0308634", \
+            "0.029774, 0.0297984, 0.0299284, 0.0302483, 0.0305547, 0.0307147", \
+            "0.0298196, 0.0298184, 0.0298876, 0.0301322, 0.0304613, 0.0306826", \
+            "0.0308114, 0.0307372, 0.0306694, 0.0307359, 0.0309988, 0.0312794");
         }
       }
       internal_power () {
         related_pin : "GATE_N";
-        rise_power (obtrace_pwr_5x5) {
+        rise_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0388407, 0.0389164, 0.0390932, 0.0393833, 0.039609", \
-            "0.0386482, 0.0387238, 0.0389009, 0.0391904, 0.039416", \
-            "0.0384116, 0.0384999, 0.0386688, 0.0389589, 0.039185", \
-            "0.0383229, 0.0384, 0.0385614, 0.0388365, 0.039078", \
-            "0.0391366, 0.0391836, 0.0393135, 0.0395567, 0.039819");
+            "0.0362587, 0.0363354, 0.0365133, 0.0368057, 0.037033, 0.037136", \
+            "0.0360582, 0.036135, 0.0363122, 0.0366047, 0.036833, 0.036936", \
+            "0.0358148, 0.035889, 0.0360623, 0.0363501, 0.036579, 0.036683", \
+            "0.0357489, 0.0358216, 0.0359824, 0.0362578, 0.036502, 0.036625", \
+            "0.036618, 0.0366632, 0.0367942, 0.0370342, 0.037297, 0.037458");
         }
-        fall_power (obtrace_pwr_5x5) {
+        fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0436847, 0.0437331, 0.0439019, 0.0442312, 0.0445163", \
-            "0.0434829, 0.0435325, 0.0437001, 0.0440288, 0.0443103", \
-            "0.0432521, 0.0433043, 0.0434711, 0.0437986, 0.044081", \
-            "0.0433657, 0.0434104, 0.0435735, 0.0438974, 0.0441829", \
-            "0.0444749, 0.044514, 0.0446677, 0.044988, 0.0452854");
+            "0.0411818, 0.0412225, 0.0413821, 0.0417065, 0.0419928, 0.0421373", \
+            "0.0409694, 0.0410109, 0.041168, 0.0414933, 0.0417766, 0.0419225", \
+            "0.0407335, 0.0407772, 0.0409366, 0.0412607, 0.0415447, 0.0416902", \
+            "0.0408771, 0.0409191, 0.0410791, 0.0414006, 0.0416863, 0.0418357", \
+            "0.0420073, 0.0420455, 0.0421883, 0.0425064, 0.0428065, 0.0429747");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.13538, 0.148802, 0.183248, 0.276018, 0.540432", \
-            "0.146212, 0.159635, 0.194074, 0.286839, 0.551258", \
-            "0.182872, 0.196251, 0.230568, 0.323209, 0.587699", \
-            "0.261182, 0.275664, 0.311596, 0.405372, 0.670151", \
-            "0.356608, 0.375432, 0.417975, 0.516905, 0.782869");
+            "0.140552, 0.154258, 0.189215, 0.281685, 0.545086, 1.46609", \
+            "0.151388, 0.165093, 0.200043, 0.29251, 0.555916, 1.47692", \
+            "0.188161, 0.20188, 0.236717, 0.329048, 0.592517, 1.5136", \
+            "0.268494, 0.283211, 0.319623, 0.413122, 0.676848, 1.59817", \
+            "0.368995, 0.388089, 0.431243, 0.530223, 0.795279, 1.71712");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038952, 0.051727, 0.088958, 0.203954, 0.571192", \
-            "0.039086, 0.051808, 0.088984, 0.203972, 0.571196", \
-            "0.04014, 0.052491, 0.089235, 0.204115, 0.571207", \
-            "0.044868, 0.057156, 0.093022, 0.205882, 0.571395", \
-            "0.061284, 0.07415, 0.10757, 0.213246, 0.573209");
+            "0.039818, 0.052721, 0.089149, 0.203156, 0.56934, 1.8832", \
+            "0.039855, 0.052803, 0.089192, 0.203165, 0.569343, 1.8832", \
+            "0.0406, 0.053259, 0.089655, 0.203284, 0.569384, 1.88321", \
+            "0.045624, 0.058178, 0.093157, 0.205108, 0.569556, 1.88321", \
+            "0.062363, 0.075097, 0.107729, 0.212873, 0.571486, 1.88365");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.246635, 0.264473, 0.304936, 0.386964, 0.564298", \
-            "0.25935, 0.277189, 0.317659, 0.399705, 0.577025", \
-            "0.309253, 0.327028, 0.367442, 0.449531, 0.626892", \
-            "0.46731, 0.485191, 0.525597, 0.607833, 0.785538", \
-            "0.79627, 0.817917, 0.86541, 0.95694, 1.1433");
+            "0.256774, 0.275184, 0.316753, 0.399618, 0.579048, 1.1126", \
+            "0.269521, 0.287938, 0.329503, 0.412381, 0.591815, 1.12537", \
+            "0.319449, 0.337809, 0.379334, 0.462224, 0.641705, 1.17528", \
+            "0.478227, 0.496632, 0.538082, 0.621114, 0.800886, 1.33467", \
+            "0.813906, 0.836016, 0.884245, 0.976347, 1.16462, 1.70131");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059282, 0.070184, 0.095129, 0.156165, 0.340681", \
-            "0.059324, 0.070197, 0.095169, 0.156199, 0.340685", \
-            "0.059764, 0.070494, 0.095474, 0.156539, 0.340765", \
-            "0.061093, 0.071888, 0.096502, 0.157096, 0.340984", \
-            "0.081365, 0.092097, 0.116105, 0.174157, 0.352014");
+            "0.061441, 0.072664, 0.096928, 0.158298, 0.342559, 1.02023", \
+            "0.061468, 0.072701, 0.096951, 0.15833, 0.342571, 1.02023", \
+            "0.061863, 0.072945, 0.097394, 0.158621, 0.342688, 1.02025", \
+            "0.062859, 0.073954, 0.098065, 0.159298, 0.342876, 1.02027", \
+            "0.082682, 0.093897, 0.117078, 0.175924, 0.353693, 1.02232");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (obtrace_del_5x5) {
+        cell_rise (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.240364, 0.253864, 0.288413, 0.381316, 0.645817", \
-            "0.252923, 0.266424, 0.300973, 0.393872, 0.658371", \
-            "0.302749, 0.316242, 0.350778, 0.443644, 0.708127", \
-            "0.450092, 0.463678, 0.498249, 0.591102, 0.855675", \
-            "0.727005, 0.740844, 0.775824, 0.869068, 1.13386");
+            "0.232497, 0.24624, 0.281243, 0.373788, 0.637239, 1.55824", \
+            "0.245028, 0.25877, 0.293771, 0.386316, 0.649763, 1.57076", \
+            "0.294963, 0.308718, 0.343716, 0.436227, 0.699655, 1.62065", \
+            "0.438337, 0.452177, 0.487204, 0.579726, 0.843237, 1.7643", \
+            "0.704053, 0.718121, 0.753482, 0.846318, 1.11004, 2.03128");
         }
-        rise_transition (obtrace_del_5x5) {
+        rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039614, 0.052325, 0.089403, 0.204132, 0.571204", \
-            "0.039756, 0.052413, 0.089434, 0.20415, 0.571208", \
-            "0.040822, 0.05309, 0.089634, 0.204261, 0.571221", \
-            "0.040683, 0.053192, 0.090051, 0.204342, 0.571254", \
-            "0.042957, 0.055151, 0.091194, 0.205088, 0.571397");
+            "0.040236, 0.0531, 0.08941, 0.203256, 0.569345, 1.8832", \
+            "0.040305, 0.053198, 0.089441, 0.203267, 0.569347, 1.8832", \
+            "0.041506, 0.053943, 0.089722, 0.203368, 0.569367, 1.88322", \
+            "0.041382, 0.054046, 0.090111, 0.203441, 0.56939, 1.88321", \
+            "0.043022, 0.055635, 0.091315, 0.20415, 0.569524, 1.88322");
         }
-        cell_fall (obtrace_del_5x5) {
+        cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.318399, 0.335927, 0.375896, 0.457427, 0.63449", \
-            "0.330842, 0.348376, 0.388343, 0.469871, 0.646932", \
-            "0.380587, 0.398083, 0.438041, 0.519628, 0.696686", \
-            "0.526642, 0.544132, 0.583998, 0.665513, 0.842563", \
-            "0.799271, 0.816496, 0.855975, 0.93723, 1.11426");
+            "0.311076, 0.329282, 0.370511, 0.452944, 0.632131, 1.16562", \
+            "0.323492, 0.341707, 0.382919, 0.465365, 0.644553, 1.17805", \
+            "0.373323, 0.391559, 0.432728, 0.515243, 0.694446, 1.22793", \
+            "0.514786, 0.532948, 0.574008, 0.656439, 0.835617, 1.36911", \
+            "0.77512, 0.792926, 0.833647, 0.915846, 1.09501, 1.62854");
         }
-        fall_transition (obtrace_del_5x5) {
+        fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.057403, 0.068525, 0.09398, 0.155607, 0.340468", \
-            "0.057456, 0.068574, 0.094031, 0.155639, 0.340474", \
-            "0.057779, 0.068735, 0.094299, 0.155926, 0.340543", \
-            "0.057535, 0.068789, 0.094183, 0.155803, 0.340556", \
-            "0.056503, 0.067916, 0.093587, 0.155516, 0.340482");
+            "0.059958, 0.071344, 0.095982, 0.157825, 0.342384, 1.0202", \
+            "0.060004, 0.071383, 0.096012, 0.157862, 0.342397, 1.02021", \
+            "0.060154, 0.071771, 0.096388, 0.158054, 0.342465, 1.02021", \
+            "0.059717, 0.071429, 0.096187, 0.157938, 0.342435, 1.02021", \
+            "0.059062, 0.070374, 0.095601, 0.15781, 0.342418, 1.02021");
         }
       }
     }

@@ -17,7 +17,7 @@ Layout: `build/cells/ob_dlxtn_1.gds`, layers nwell, diff, tap, poly, licon, li1,
 
 | cell | from | width um | height um | area um2 |
 |---|---|---|---|---|
-| ob_dlxtn_1 | LEF SIZE, `build/cells/ob_dlxtn_1.lef` | 5.760 | 3.330 | 19.1808 |
+| ob_dlxtn_1 | LEF SIZE, `build/cells/ob_dlxtn_1.lef` | 6.240 | 3.330 | 20.7792 |
 | sky130_fd_sc_hd__dlxtn_1 | area of the kit Liberty | - | - | 15.0144 |
 
 ## Pins
@@ -30,8 +30,8 @@ From `build/cells/ob_dlxtn_1.lef`.
 | GATE_N | INPUT | SIGNAL | li1 |
 | Q | OUTPUT | SIGNAL | li1 |
 | VGND | INOUT | GROUND | met1 |
-| VNB | INOUT | GROUND | - |
-| VPB | INOUT | POWER | - |
+| VNB | INOUT | GROUND | met1 |
+| VPB | INOUT | POWER | met1 |
 | VPWR | INOUT | POWER | met1 |
 
 ## Figures
@@ -49,55 +49,55 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | cell_rise | 5 fF | ps | 197.4 | 197.7 | 339.2 | 362.9 |
-| D -> Q (combinational) | cell_rise | 20 fF | ps | 321.3 | 322.3 | 435.9 | 484.1 |
-| D -> Q (combinational) | cell_fall | 5 fF | ps | 322.2 | 322.1 | 237.1 | 255.5 |
-| D -> Q (combinational) | cell_fall | 20 fF | ps | 425.1 | 428.0 | 291.7 | 314.1 |
-| D -> Q (combinational) | rise_transition | 5 fF | ps | 89.0 | 89.0 | 60.9 | 78.2 |
-| D -> Q (combinational) | rise_transition | 20 fF | ps | 247.2 | 246.4 | 195.0 | 249.5 |
-| D -> Q (combinational) | fall_transition | 5 fF | ps | 95.2 | 95.2 | 36.8 | 41.7 |
-| D -> Q (combinational) | fall_transition | 20 fF | ps | 177.9 | 177.7 | 99.3 | 108.7 |
-| GATE_N -> Q (falling_edge) | cell_rise | 5 fF | ps | 305.5 | 305.3 | 404.7 | 434.2 |
-| GATE_N -> Q (falling_edge) | cell_rise | 20 fF | ps | 429.5 | 430.2 | 501.7 | 555.3 |
-| GATE_N -> Q (falling_edge) | cell_fall | 5 fF | ps | 392.9 | 392.7 | 262.7 | 283.9 |
-| GATE_N -> Q (falling_edge) | cell_fall | 20 fF | ps | 495.2 | 498.1 | 317.4 | 342.5 |
+| D -> Q (combinational) | cell_rise | 5 fF | ps | 203.4 | 203.6 | 339.2 | 362.9 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 326.8 | 327.8 | 435.9 | 484.1 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 334.0 | 333.9 | 237.1 | 255.5 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 438.0 | 441.2 | 291.7 | 314.1 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 89.2 | 89.2 | 60.9 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 246.3 | 245.3 | 195.0 | 249.5 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 97.0 | 97.0 | 36.8 | 41.7 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 180.0 | 180.1 | 99.3 | 108.7 |
+| GATE_N -> Q (falling_edge) | cell_rise | 5 fF | ps | 298.3 | 298.2 | 404.7 | 434.2 |
+| GATE_N -> Q (falling_edge) | cell_rise | 20 fF | ps | 421.8 | 422.5 | 501.7 | 555.3 |
+| GATE_N -> Q (falling_edge) | cell_fall | 5 fF | ps | 387.4 | 387.3 | 262.7 | 283.9 |
+| GATE_N -> Q (falling_edge) | cell_fall | 20 fF | ps | 491.0 | 494.1 | 317.4 | 342.5 |
 | GATE_N -> Q (falling_edge) | rise_transition | 5 fF | ps | 89.5 | 89.5 | 61.0 | 78.3 |
-| GATE_N -> Q (falling_edge) | rise_transition | 20 fF | ps | 247.3 | 246.5 | 195.4 | 249.5 |
-| GATE_N -> Q (falling_edge) | fall_transition | 5 fF | ps | 94.1 | 94.0 | 37.1 | 42.1 |
-| GATE_N -> Q (falling_edge) | fall_transition | 20 fF | ps | 177.4 | 177.2 | 99.4 | 108.8 |
+| GATE_N -> Q (falling_edge) | rise_transition | 20 fF | ps | 246.3 | 245.4 | 195.4 | 249.5 |
+| GATE_N -> Q (falling_edge) | fall_transition | 5 fF | ps | 96.0 | 96.1 | 37.1 | 42.1 |
+| GATE_N -> Q (falling_edge) | fall_transition | 20 fF | ps | 179.6 | 179.7 | 99.4 | 108.8 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE_N (setup_rising) | rise_constraint | D rising | ps | 103.7 | 99.0 | 156.9 | 173.2 |
-| D vs GATE_N (setup_rising) | fall_constraint | D falling | ps | 191.1 | 187.1 | 119.7 | 127.2 |
-| D vs GATE_N (hold_rising) | rise_constraint | D rising | ps | -72.6 | -69.3 | -146.9 | -162.1 |
-| D vs GATE_N (hold_rising) | fall_constraint | D falling | ps | -141.3 | -138.3 | -106.4 | -117.7 |
-| GATE_N (min_pulse_width) | fall_constraint | low pulse | ps | 239.8 | 239.8 | 139.0 | 237.4 |
+| D vs GATE_N (setup_rising) | rise_constraint | D rising | ps | 112.3 | 107.4 | 156.9 | 173.2 |
+| D vs GATE_N (setup_rising) | fall_constraint | D falling | ps | 205.6 | 201.4 | 119.7 | 127.2 |
+| D vs GATE_N (hold_rising) | rise_constraint | D rising | ps | -80.0 | -76.0 | -146.9 | -162.1 |
+| D vs GATE_N (hold_rising) | fall_constraint | D falling | ps | -155.9 | -152.6 | -106.4 | -117.7 |
+| GATE_N (min_pulse_width) | fall_constraint | low pulse | ps | 233.0 | 233.0 | 139.0 | 237.4 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.89 | 20.88 | 27.76 | 21.20 |
-| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 21.20 | 21.22 | 51.99 | 21.32 |
-| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 30.23 | 30.22 | 13.32 | 28.33 |
-| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 30.60 | 30.63 | -10.52 | 28.49 |
-| GATE_N -> Q (falling_edge) | rise_power | Q rising, 5 fF | fJ | 38.88 | 38.86 | 27.32 | 34.32 |
-| GATE_N -> Q (falling_edge) | rise_power | Q rising, 20 fF | fJ | 39.20 | 39.21 | 51.60 | 34.44 |
-| GATE_N -> Q (falling_edge) | fall_power | Q falling, 5 fF | fJ | 43.68 | 43.65 | 11.94 | 34.14 |
-| GATE_N -> Q (falling_edge) | fall_power | Q falling, 20 fF | fJ | 44.04 | 44.05 | -11.86 | 34.30 |
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.47 | 20.46 | 27.76 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 20.79 | 20.80 | 51.99 | 21.32 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 30.07 | 30.06 | 13.32 | 28.33 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 30.44 | 30.46 | -10.52 | 28.49 |
+| GATE_N -> Q (falling_edge) | rise_power | Q rising, 5 fF | fJ | 36.29 | 36.27 | 27.32 | 34.32 |
+| GATE_N -> Q (falling_edge) | rise_power | Q rising, 20 fF | fJ | 36.61 | 36.62 | 51.60 | 34.44 |
+| GATE_N -> Q (falling_edge) | fall_power | Q falling, 5 fF | fJ | 41.15 | 41.13 | 11.94 | 34.14 |
+| GATE_N -> Q (falling_edge) | fall_power | Q falling, 20 fF | fJ | 41.51 | 41.52 | -11.86 | 34.30 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D | capacitance | - | fF | 1.806 | - | 1.797 | - |
-| D | rise_capacitance | - | fF | 1.806 | - | 1.889 | - |
-| D | fall_capacitance | - | fF | 1.806 | - | 1.705 | - |
-| GATE_N | capacitance | - | fF | 1.924 | - | 1.745 | - |
-| GATE_N | rise_capacitance | - | fF | 1.925 | - | 1.824 | - |
-| GATE_N | fall_capacitance | - | fF | 1.922 | - | 1.665 | - |
-| cell | cell_leakage_power | mean of the states | pW | 12.7172 | 12.7172 | 8.1245 | 9.0106 |
+| D | capacitance | - | fF | 1.815 | - | 1.797 | - |
+| D | rise_capacitance | - | fF | 1.815 | - | 1.889 | - |
+| D | fall_capacitance | - | fF | 1.816 | - | 1.705 | - |
+| GATE_N | capacitance | - | fF | 1.941 | - | 1.745 | - |
+| GATE_N | rise_capacitance | - | fF | 1.942 | - | 1.824 | - |
+| GATE_N | fall_capacitance | - | fF | 1.941 | - | 1.665 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.7799 | 12.7799 | 8.1245 | 9.0104 |
 

@@ -30,8 +30,8 @@ From `build/cells/ob_dlxtp_1.lef`.
 | GATE | INPUT | SIGNAL | li1 |
 | Q | OUTPUT | SIGNAL | li1 |
 | VGND | INOUT | GROUND | met1 |
-| VNB | INOUT | GROUND | - |
-| VPB | INOUT | POWER | - |
+| VNB | INOUT | GROUND | met1 |
+| VPB | INOUT | POWER | met1 |
 | VPWR | INOUT | POWER | met1 |
 
 ## Figures
@@ -49,55 +49,55 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | cell_rise | 5 fF | ps | 203.3 | 203.5 | 337.1 | 361.3 |
-| D -> Q (combinational) | cell_rise | 20 fF | ps | 319.1 | 320.2 | 435.2 | 482.5 |
-| D -> Q (combinational) | cell_fall | 5 fF | ps | 339.1 | 339.0 | 234.6 | 254.3 |
-| D -> Q (combinational) | cell_fall | 20 fF | ps | 447.3 | 450.9 | 288.8 | 312.7 |
-| D -> Q (combinational) | rise_transition | 5 fF | ps | 83.4 | 83.4 | 61.6 | 78.2 |
-| D -> Q (combinational) | rise_transition | 20 fF | ps | 232.5 | 231.9 | 197.9 | 249.4 |
-| D -> Q (combinational) | fall_transition | 5 fF | ps | 98.7 | 98.8 | 36.4 | 41.5 |
-| D -> Q (combinational) | fall_transition | 20 fF | ps | 185.9 | 186.4 | 98.9 | 108.7 |
-| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 290.0 | 290.2 | 319.7 | 340.9 |
-| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 404.5 | 405.4 | 417.9 | 462.1 |
-| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 372.9 | 373.1 | 277.7 | 293.4 |
-| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 480.9 | 484.7 | 332.0 | 351.8 |
-| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 83.4 | 83.4 | 61.7 | 78.3 |
-| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 232.6 | 232.0 | 197.9 | 249.4 |
-| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 98.0 | 97.9 | 36.6 | 41.6 |
-| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 185.5 | 186.0 | 99.2 | 108.7 |
+| D -> Q (combinational) | cell_rise | 5 fF | ps | 203.0 | 203.2 | 337.1 | 361.3 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 327.0 | 328.0 | 435.2 | 482.5 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 335.9 | 335.8 | 234.6 | 254.3 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 440.9 | 444.2 | 288.8 | 312.7 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 89.6 | 89.6 | 61.6 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 246.8 | 245.9 | 197.9 | 249.4 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 97.5 | 97.5 | 36.4 | 41.5 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 181.1 | 181.0 | 98.9 | 108.7 |
+| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 281.0 | 281.2 | 319.7 | 340.9 |
+| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 404.8 | 405.8 | 417.9 | 462.1 |
+| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 354.1 | 354.3 | 277.7 | 293.4 |
+| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 458.8 | 462.3 | 332.0 | 351.8 |
+| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 89.7 | 89.7 | 61.7 | 78.3 |
+| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 246.9 | 246.0 | 197.9 | 249.4 |
+| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 96.5 | 96.5 | 36.6 | 41.6 |
+| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 180.6 | 180.6 | 99.2 | 108.7 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 31.4 | 30.8 | 194.6 | 199.4 |
-| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 218.2 | 215.7 | 36.2 | 44.3 |
-| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 17.5 | 16.0 | -182.5 | -188.7 |
-| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -153.9 | -153.4 | -25.0 | -33.2 |
-| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 229.1 | 229.1 | 177.5 | 172.4 |
+| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 41.2 | 41.1 | 194.6 | 199.4 |
+| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 222.0 | 219.3 | 36.2 | 44.3 |
+| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 10.6 | 9.3 | -182.5 | -188.7 |
+| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -158.2 | -157.4 | -25.0 | -33.2 |
+| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 221.7 | 221.7 | 177.5 | 172.4 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.30 | 20.28 | 28.25 | 21.20 |
-| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 20.60 | 20.61 | 52.46 | 21.33 |
-| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 30.62 | 30.61 | 12.32 | 27.97 |
-| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 30.94 | 30.96 | -11.56 | 28.13 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 30.11 | 30.10 | 26.88 | 27.91 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 30.12 | 30.11 | 51.14 | 28.04 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 33.46 | 33.46 | 12.07 | 28.51 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 33.81 | 33.83 | -11.79 | 28.66 |
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.77 | 20.75 | 28.25 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 21.08 | 21.09 | 52.46 | 21.33 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 30.00 | 29.99 | 12.32 | 27.97 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 30.36 | 30.38 | -11.56 | 28.13 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 29.50 | 29.49 | 26.88 | 27.91 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 29.76 | 29.76 | 51.14 | 28.04 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 31.30 | 31.28 | 12.07 | 28.51 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 31.68 | 31.70 | -11.79 | 28.66 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D | capacitance | - | fF | 1.815 | - | 1.774 | - |
-| D | rise_capacitance | - | fF | 1.815 | - | 1.850 | - |
-| D | fall_capacitance | - | fF | 1.816 | - | 1.698 | - |
-| GATE | capacitance | - | fF | 1.876 | - | 1.751 | - |
-| GATE | rise_capacitance | - | fF | 1.873 | - | 1.822 | - |
-| GATE | fall_capacitance | - | fF | 1.879 | - | 1.680 | - |
-| cell | cell_leakage_power | mean of the states | pW | 12.7185 | 12.7186 | 7.9282 | 9.0525 |
+| D | capacitance | - | fF | 1.821 | - | 1.774 | - |
+| D | rise_capacitance | - | fF | 1.820 | - | 1.850 | - |
+| D | fall_capacitance | - | fF | 1.821 | - | 1.698 | - |
+| GATE | capacitance | - | fF | 1.930 | - | 1.751 | - |
+| GATE | rise_capacitance | - | fF | 1.930 | - | 1.822 | - |
+| GATE | fall_capacitance | - | fF | 1.930 | - | 1.680 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.7638 | 12.7638 | 7.9282 | 9.0525 |
 

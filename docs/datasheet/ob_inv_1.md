@@ -27,8 +27,8 @@ From `build/cells/ob_inv_1.lef`.
 |---|---|---|---|
 | A | INPUT | SIGNAL | li1 |
 | VGND | INOUT | GROUND | met1 |
-| VNB | INOUT | GROUND | - |
-| VPB | INOUT | POWER | - |
+| VNB | INOUT | GROUND | met1 |
+| VPB | INOUT | POWER | met1 |
 | VPWR | INOUT | POWER | met1 |
 | Y | OUTPUT | SIGNAL | li1 |
 
@@ -47,30 +47,30 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| A -> Y (combinational) | cell_rise | 5 fF | ps | 76.2 | 76.1 | 63.4 | 83.2 |
-| A -> Y (combinational) | cell_rise | 20 fF | ps | 183.5 | 183.5 | 148.6 | 202.3 |
-| A -> Y (combinational) | cell_fall | 5 fF | ps | 52.5 | 53.1 | 44.8 | 46.8 |
-| A -> Y (combinational) | cell_fall | 20 fF | ps | 119.5 | 119.5 | 95.1 | 98.8 |
-| A -> Y (combinational) | rise_transition | 5 fF | ps | 67.3 | 66.4 | 51.8 | 75.6 |
-| A -> Y (combinational) | rise_transition | 20 fF | ps | 219.0 | 219.0 | 172.5 | 243.9 |
-| A -> Y (combinational) | fall_transition | 5 fF | ps | 40.5 | 39.4 | 30.6 | 33.0 |
-| A -> Y (combinational) | fall_transition | 20 fF | ps | 127.4 | 126.8 | 94.5 | 99.7 |
+| A -> Y (combinational) | cell_rise | 5 fF | ps | 76.7 | 76.6 | 63.4 | 83.2 |
+| A -> Y (combinational) | cell_rise | 20 fF | ps | 183.7 | 183.7 | 148.6 | 202.3 |
+| A -> Y (combinational) | cell_fall | 5 fF | ps | 52.7 | 53.3 | 44.8 | 46.8 |
+| A -> Y (combinational) | cell_fall | 20 fF | ps | 119.3 | 119.3 | 95.1 | 98.8 |
+| A -> Y (combinational) | rise_transition | 5 fF | ps | 67.9 | 66.9 | 51.8 | 75.6 |
+| A -> Y (combinational) | rise_transition | 20 fF | ps | 219.3 | 219.3 | 172.5 | 243.9 |
+| A -> Y (combinational) | fall_transition | 5 fF | ps | 40.7 | 39.6 | 30.6 | 33.0 |
+| A -> Y (combinational) | fall_transition | 20 fF | ps | 126.9 | 126.4 | 94.5 | 99.7 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| A -> Y (combinational) | rise_power | Y rising, 5 fF | fJ | 7.30 | 7.27 | 14.92 | 7.75 |
-| A -> Y (combinational) | rise_power | Y rising, 20 fF | fJ | 7.56 | 7.56 | 39.23 | 8.10 |
-| A -> Y (combinational) | fall_power | Y falling, 5 fF | fJ | -0.84 | -0.86 | -9.35 | -0.61 |
-| A -> Y (combinational) | fall_power | Y falling, 20 fF | fJ | -0.61 | -0.60 | -33.33 | -0.38 |
+| A -> Y (combinational) | rise_power | Y rising, 5 fF | fJ | 7.47 | 7.44 | 14.92 | 7.75 |
+| A -> Y (combinational) | rise_power | Y rising, 20 fF | fJ | 7.73 | 7.73 | 39.23 | 8.10 |
+| A -> Y (combinational) | fall_power | Y falling, 5 fF | fJ | -0.76 | -0.79 | -9.35 | -0.61 |
+| A -> Y (combinational) | fall_power | Y falling, 20 fF | fJ | -0.54 | -0.53 | -33.33 | -0.38 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| A | capacitance | - | fF | 2.513 | - | 2.302 | - |
-| A | rise_capacitance | - | fF | 2.513 | - | 2.390 | - |
-| A | fall_capacitance | - | fF | 2.512 | - | 2.214 | - |
+| A | capacitance | - | fF | 2.563 | - | 2.302 | - |
+| A | rise_capacitance | - | fF | 2.563 | - | 2.390 | - |
+| A | fall_capacitance | - | fF | 2.562 | - | 2.214 | - |
 | cell | cell_leakage_power | mean of the states | pW | 1.3893 | 1.3893 | 5.3267 | 1.4567 |
 
