@@ -26,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 .PHONY: all env cells cases widths area lef update-lib test
-all: env cells cases lef lib
+all: env cells cases lef lib temp datasheet
 
 env: $(VENV)/.installed
 
