@@ -67,6 +67,13 @@ def drc_totals(md):
     return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
 
 
+def assert_drc_zero(gds, top, run):
+    """signoff/drc.py on one top cell: every tool ran to its end and reports zero."""
+    r = signoff("drc.py", gds, top, "--run", run)
+    assert drc_totals(Path(run) / "drc.md") == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
+    assert r.returncode == 0
+
+
 def signoff(script, *args, env=None):
     return subprocess.run([sys.executable, "-m", "signoff." + script.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True, env=env)

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import REPO, SPINE, drc_totals, signoff
+from conftest import REPO, SPINE, assert_drc_zero, drc_totals, signoff
 from obtrace import rules
 from obtrace.cell import build
 from obtrace.geom import Rect
@@ -65,10 +65,7 @@ def arrays(case_cells, tmp_path_factory):
 
 @pytest.mark.parametrize("top", [f"{c}_tapped" for c in CASES] + ["ob_case_array"])
 def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
-    r = signoff("drc.py", arrays / f"{top}.gds", top, "--run", tmp_path / "drc")
-    totals = drc_totals(tmp_path / "drc" / "drc.md")
-    assert totals == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
-    assert r.returncode == 0
+    assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
 
 
 @pytest.mark.parametrize("case", CASES)

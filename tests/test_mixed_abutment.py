@@ -19,7 +19,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, REPO, SPINE, damaged_build, drc_totals, signoff
+from conftest import CENTRAL, REPO, SPINE, assert_drc_zero, damaged_build, signoff
 from obtrace import kit, rules
 from signoff import mixed
 
@@ -70,10 +70,7 @@ def test_every_adjacency_every_rail_and_the_tap_distance(arranged):
 def test_drc_zero_in_magic_and_both_klayout_decks(arranged, tmp_path, top):
     # the baseline first: if it fails, a kit cell (or the arrangement) is to blame, not ours
     out, _ = arranged
-    r = signoff("drc.py", out / f"{top}.gds", top, "--run", tmp_path / "drc")
-    totals = drc_totals(tmp_path / "drc" / "drc.md")
-    assert totals == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
-    assert r.returncode == 0
+    assert_drc_zero(out / f"{top}.gds", top, tmp_path / "drc")
 
 
 @pytest.mark.parametrize("fault", FAULTS)

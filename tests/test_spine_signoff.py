@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, drc_totals, signoff
+from conftest import CENTRAL, assert_drc_zero, signoff
 
 
 @pytest.fixture(scope="module")
@@ -20,10 +20,7 @@ def arrays(spine_cells, tmp_path_factory):
 
 @pytest.mark.parametrize("top", [f"{c}_tapped" for c in CENTRAL if "tap" not in c] + ["ob_array"])
 def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
-    r = signoff("drc.py", arrays / f"{top}.gds", top, "--run", tmp_path / "drc")
-    totals = drc_totals(tmp_path / "drc" / "drc.md")
-    assert totals == {"magic": 0, "mr": 0, "lydrc": 0}, r.stdout + r.stderr
-    assert r.returncode == 0
+    assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
 
 
 # the probe checks each cell must show passed (signoff/probes.py): rails, wells, and for the cells
