@@ -28,11 +28,13 @@ A fresh machine needs only what the machine notes list (Python 3.11, Magic, netg
 Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
-On this machine (2026-12-16; every step runs on one thread, the characterisation two cells side by
-side): `make` on a fresh clone takes about 5 min (median 5 min 11 s of three runs by farm-bench pinned to
-2 cores: the cells, the test cases and the Liberty at tt and ss), and `make test` about 17 min (median
-16 min 58 s of two runs by farm-bench on a fresh clone pinned to 2 cores; 441 tests).  CI (`.ci/run`)
-runs `make test`, then prints the list of figures not yet met, `tests/unmet.toml`.
+On this machine (2026-12-17; every step runs on one thread, the characterisation two cells side by
+side): `make` on a fresh clone takes about 13 min (median 12 min 48 s of two runs pinned to 2 cores:
+the cells, the test cases, the Liberty at the four corners, the Verilog and the datasheets), and
+`make test` about 23 min (median 23 min 24 s of two runs of `.ci/run` on a fresh clone with an empty HOME,
+pinned to 2 cores; 514 tests).  Characterising one latch (`ob_dlxtp_1`) at one corner takes 150 s
+on one core (median 149.5 s of three, extraction included).  CI (`.ci/run`) runs `make test`, then
+prints the list of what is not met yet, `tests/unmet.toml`.
 
 ## What is where
 
@@ -144,9 +146,8 @@ master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI li
 tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
 `make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
 Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).  Building the largest,
-`ob_dff_case` (22 devices, 20 sites), takes 18.9 s (median of 3 by farm-bench on one core; the aim of
-2 s is in the unmet list); the TG mux 5.6 s, the latches 9.3 s (ob_dlxtp_1) and 7.8 s, the gates
-under 1.5 s.
+`ob_dff_case` (22 devices, 21 sites), takes 21.6 s (median of 3 on one core; the aim of 2 s is in
+the unmet list); the latches 10.0 s (ob_dlxtp_1) and 9.4 s, the TG mux 3.3 s, the gates under 1.5 s.
 
 ## Template (numbers in `obtrace/rules.py`)
 
