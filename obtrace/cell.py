@@ -30,15 +30,15 @@ def _directions(sub):
     return {p: ("OUTPUT" if p in on_diff else "INPUT") for p in sub.pins}
 
 
-def _frame(width, has_devices, has_contacts):
-    """Template layers every row cell shares: boundary, well, implant bands, met1 rails; hvtp and npc
-    where there are devices and gate contacts."""
+def _frame(width, has_devices, has_contacts, implant_bands=True):
+    """Template layers every row cell shares: boundary, well, implant bands (a tap cell draws its own
+    implants around its taps), met1 rails; hvtp and npc where there are devices and gate contacts."""
     h = T.height
     s = [
         Rect("stdc", rules.origin, rules.vgnd_rail_y, width, h),
         Rect("nwell", -T.nwell_overhang, T.well_edge, width + T.nwell_overhang, T.nwell_top),
     ]
-    if has_devices is not None:  # a tap cell draws its own implants around its taps
+    if implant_bands:
         s += [Rect("nsdm", rules.origin, T.nsdm_bottom, width, T.well_edge),
               Rect("psdm", rules.origin, T.well_edge, width, T.psdm_top)]
     if has_devices:
@@ -76,13 +76,13 @@ def _pin_marks(pins):
     return shapes, labels
 
 
-def _tap(x, implant, net, kind):
-    """A tap inside the tap cell in its own implant box, its licons (licon.7 above and below) and a
-    li1 strip from them to the rail of its net."""
+def _tap(x, implant, net):
+    """A tap inside the tap cell in its own implant box (p-tap on VGND, n-tap on VPWR), its licons
+    (licon.7 above and below) and a li1 strip from them to the rail of its net."""
     y0, y1 = implant
     tap = Rect("tap", x - T.tap_half_x, y0 + rules.implant_enclose_diff, x + T.tap_half_x,
                y1 - rules.implant_enclose_diff, net)
-    imp = Rect("psdm" if kind == "P" else "nsdm", rules.origin, y0, 2 * x, y1)
+    imp = Rect("psdm" if net == "VGND" else "nsdm", rules.origin, y0, 2 * x, y1)
     licons = [c.on("licon", net) for c in place.licon_column(x, tap.y0, tap.y1,
                                                               rules.tap_enclose_licon_one_dir)]
     rail_y = rules.vgnd_rail_y if net == "VGND" else T.height
@@ -207,10 +207,10 @@ def _antenna(sub, fingers, placement):
 def _physical(sub) -> Cell:
     width = T.site_width
     if sub.role == "tap":
-        shapes = _frame(width, None, False) + rail_contacts(width)
+        shapes = _frame(width, False, False, implant_bands=False) + rail_contacts(width)
         x = width / 2
-        shapes += _tap(x, T.ptap_implant, "VGND", "P")
-        shapes += _tap(x, T.ntap_implant, "VPWR", "N")
+        shapes += _tap(x, T.ptap_implant, "VGND")
+        shapes += _tap(x, T.ntap_implant, "VPWR")
         # the implant bands every row cell carries across its rails (nsdm below VGND, psdm above
         # VPWR, as hs cells do), so that a neighbour's bands are never left alone under n/psdm.10
         shapes += [Rect("nsdm", rules.origin, T.nsdm_bottom, width, T.ptap_implant[0]),

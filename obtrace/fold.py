@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 
 from . import rules
-from .errors import InputError
 
 TOL = 1e-9
 
@@ -39,9 +38,6 @@ def fold(sub):
     fingers = []
     for dev in sub.devices:
         widths = finger_widths(dev.w, fold_width(dev.kind))
-        if min(widths) < rules.diff_width:
-            raise InputError(sub.path, dev.line, f"{dev.name} W={dev.w} folds into fingers narrower "
-                                                 f"than difftap.1")
         for k, w in enumerate(widths):
             name = dev.name if len(widths) == 1 else f"{dev.name}_f{k}"
             fingers.append(Finger(name, dev.name, dev.kind, dev.drain, dev.gate, dev.source, w,

@@ -36,6 +36,19 @@ def flow_home() -> Path:
     return Path(home)
 
 
+HS_PLATFORM = "platforms/sky130hs"  # under $FLOW_HOME: the kit's 3.33 um cells our rows share
+HS_GDS = f"{HS_PLATFORM}/gds/sky130_fd_sc_hs.gds"
+HS_LEF = f"{HS_PLATFORM}/lef/sky130_fd_sc_hs_merged.lef"
+
+
+def hs_file(rel: str) -> Path:
+    """A file of the flow's sky130_fd_sc_hs platform, given relative to $FLOW_HOME."""
+    path = flow_home() / rel
+    if not path.exists():
+        raise NoKit(f"$FLOW_HOME/{rel} not found")
+    return path
+
+
 def magicrc() -> Path:
     return kit_file("libs.tech/magic/sky130A.magicrc")
 

@@ -29,7 +29,7 @@ import networkx as nx
 from . import rules
 from .errors import ObtraceError
 from .geom import Rect, centred, merge, square, x_gap, y_gap
-from .rails import rail_contacts
+from .rails import rail_contacts, rail_shapes
 from .rules import T
 
 RAILS = {"N": "VGND", "P": "VPWR"}
@@ -148,9 +148,7 @@ def _nearest_track(x):
 def _fixed(placement, pieces, cell):
     """Shapes every routing keeps, and the contacts to route: (net, li1 strip, track x)."""
     shapes, contacts = [], []
-    h = T.rail_width / 2
-    shapes += [Rect("met1", rules.origin, rules.vgnd_rail_y - h, placement.width, rules.vgnd_rail_y + h, "VGND"),
-               Rect("met1", rules.origin, T.height - h, placement.width, T.height + h, "VPWR")]
+    shapes += [r for rails in rail_shapes(placement.width).values() for r in rails]
     shapes += rail_contacts(placement.width)
     for pc in pieces:
         shapes.append(Rect("poly", pc.x - half_poly, pc.y0, pc.x + half_poly, pc.y1, pc.net))
@@ -319,18 +317,8 @@ class Grid:
                     continue
                 if _gap(s, d) < rules.poly_diff_space - TOL:
                     return None
-        gates = [g for g in self.placement.gates]
-        for s in shapes:
-            if s.layer != "npc":
-                continue
-            for g in gates:
-                gate = Rect("poly", g.x - half_poly, g.y0, g.x + half_poly, g.y1)
-                if _gap(s, gate) < rules.npc_gate_space - TOL:
-                    return None
-            for node in self.placement.nodes:
-                for c in node.licons:
-                    if _gap(s, c) < rules.diff_licon_npc_space - TOL:
-                        return None
+        if not all(npc_clear(s, self.placement) for s in shapes if s.layer == "npc"):
+            return None
         return shapes
 
 
@@ -357,10 +345,6 @@ class Grid:
                     elif r.allowed != f.net:
                         r.allowed = False
 
-    def npc_filler_ok(self, f):
-        """An npc filler keeps npc.4 from every gate and licon.13 from every diffusion contact."""
-        return npc_filler_ok(f, self.placement)
-
     def _relate(self):
         """short[r]: resources that may not carry another net than r's; notch[r]: resources that
         may not be used at all together with r (corners closer than the spacing rule)."""
@@ -385,7 +369,7 @@ class Grid:
                     # a straight npc slot is filled when drawn (_tidy) where the filler keeps its
                     # rules; else, like a corner, it is no one's
                     slot = (g > TOL and s.layer in INSULATOR and not corner
-                            and not self.npc_filler_ok(_slot(s, t)))
+                            and not npc_clear(_slot(s, t), self.placement))
                     if s.layer in CUTS or landing or corner and s.layer in INSULATOR or slot:
                         # cuts, a pin's landing spot (no met1 of the cell, any net), npc corners
                         self.notch[rid].add(other)
@@ -410,7 +394,9 @@ def _slot(a, b):
     return Rect(a.layer, min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1), a.net)
 
 
-def npc_filler_ok(f, placement):
+def npc_clear(f, placement):
+    """npc (a pad's box or a filler) keeps npc.4 from every gate and licon.13 from every diffusion
+    contact."""
     for g in placement.gates:
         if _gap(f, Rect("poly", g.x - half_poly, g.y0, g.x + half_poly, g.y1)) < rules.npc_gate_space - TOL:
             return False

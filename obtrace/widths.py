@@ -37,8 +37,6 @@ BEFORE_HS_ROWS = {
     "ob_dff_case": 20, "ob_mux2_case": 10, "ob_nand2_case": 3, "ob_nand3_case": 4, "ob_nor2_case": 3,
     "ob_oai22_case": 5, "ob_two_inv_case": 4, "ob_wide_case": 3,
 }
-HS_LEF = "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
-HS_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 HD_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 MET1 = rules.LAYER["met1"]
 HD_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -51,7 +49,7 @@ def _sizes(text, lib):
 
 
 def hs_sites():
-    sizes = _sizes((kit.flow_home() / HS_LEF).read_text(), "sky130_fd_sc_hs__")
+    sizes = _sizes(kit.hs_file(kit.HS_LEF).read_text(), "sky130_fd_sc_hs__")
     return {name: round(w / T.site_width) for name, (w, _) in sizes.items()}
 
 
@@ -62,7 +60,7 @@ def hd_areas():
 
 def met1_share(cell, rail_half):
     """Share of the cell's area between its rails that met1 (drawing) covers, from its 81/4 box."""
-    stdc = [p for p in cell.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])]
+    stdc = cell.get_polygons(layer=rules.LAYER["stdc"][0], datatype=rules.LAYER["stdc"][1])
     (x0, y0), (x1, y1) = gdstk.Polygon([q for p in stdc for q in p.points]).bounding_box()
     inner = gdstk.rectangle((x0, y0 + rail_half), (x1, y1 - rail_half))
     met1 = cell.get_polygons(layer=MET1[0], datatype=MET1[1])
@@ -77,7 +75,7 @@ def _kit_cells(path):
 def area_text(lefs):
     """lib/obtrace_sc/area.md from the cells' LEF files (their GDS beside them), in the order given."""
     hs, hd = hs_sites(), hd_areas()
-    hs_gds = _kit_cells(kit.flow_home() / HS_GDS)
+    hs_gds = _kit_cells(kit.hs_file(kit.HS_GDS))
     hd_gds = _kit_cells(kit.kit_file(HD_GDS))
     rows = []
     for path in lefs:

@@ -54,7 +54,6 @@ from obtrace.errors import InputError
 from signoff import arrays, common
 
 HS = "sky130_fd_sc_hs__"
-HS_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"  # under $FLOW_HOME
 TAP = HS + "tapvpwrvgnd_1"
 # The hs cells our cells must meet (hs edges measured: kit-notes A.4 item 10; the distances here are
 # from the 81/4 edge, hs cells unflipped).  Meeting each on both sides of our cell, both flips, puts
@@ -101,13 +100,6 @@ GAP_SITES = 8
 SIDES = ("left", "right")
 # the rails of a mixed row (row 1 of a block, mirrored in Y): VPWR shared with row 0, VGND with row 2
 RAILS = ("VPWR", "VGND")
-
-
-def hs_gds() -> Path:
-    path = kit.flow_home() / HS_GDS
-    if not path.exists():
-        raise kit.NoKit(f"$FLOW_HOME/{HS_GDS} not found")
-    return path
 
 
 def baseline_of(name, cells: arrays.Cells):
@@ -453,7 +445,7 @@ def main():
     if not ours:
         raise InputError(common.show(args.celldir), None, "no cell GDS files")
     cells = arrays.Cells(args.celldir)
-    cells.add_library(hs_gds())
+    cells.add_library(kit.hs_file(kit.HS_GDS))
     for n in ours:
         if n.startswith(HS) or any(n in by_name for _, by_name in cells.libraries):
             raise InputError(common.show(args.celldir), None, f"{n}: a kit cell name")

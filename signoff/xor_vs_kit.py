@@ -94,7 +94,7 @@ def score(a, b):
 
 def default_kits():
     return [kit.kit_file("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"),
-            kit.flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"]
+            kit.flow_home() / kit.HS_GDS]
 
 
 def main():

@@ -131,21 +131,23 @@ def test_def2gds_missing_cell_gds(tmp_path):
     assert "DEF2GDS_ERROR cell ob_fill_1 is empty" in proc.stdout
 
 
-def test_pnr_rejects_a_rail_narrower_than_the_followpins(tmp_path):
-    """pnr.tcl stops when pdn.tcl's followpins (0.48 um) are wider than our rails: here one grid
-    narrower than them; the block itself routes on the 0.49 um rails (test_report_figures)."""
+@pytest.mark.parametrize("rail, refused", [("0.475", True), ("0.48", False)])
+def test_pnr_rejects_a_rail_narrower_than_the_followpins(tmp_path, rail, refused):
+    """pnr.tcl stops when pdn.tcl's followpins (0.48 um) are wider than our rails: one grid narrower
+    is refused, as wide is routed (the block itself routes on the 0.49 um rails, test_report_figures)."""
     flow()
     for f in ("make_tracks.tcl", "setRC.tcl", "pdn.tcl", "sky130_fd_sc_hs.tlef", "obtrace_sc.lef",
               "ob_chain_syn.v"):
         shutil.copy(RUN / f, tmp_path / f)
     lib = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
     env = dict(os.environ, TECH_LEF="sky130_fd_sc_hs.tlef", SC_LEF="obtrace_sc.lef",
-               LIB=str(lib), NETLIST="ob_chain_syn.v", OR_SEED="1", RAIL_WIDTH="0.475")
+               LIB=str(lib), NETLIST="ob_chain_syn.v", OR_SEED="1", RAIL_WIDTH=rail)
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1",
                            REPO / "block" / "pnr.tcl"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
-    assert "followpins width 0.48 is wider than the cell rail width 0.475" in proc.stdout + proc.stderr
-    assert not (tmp_path / "ob_chain.def").exists()
+    said = f"followpins width 0.48 is wider than the cell rail width {rail}" in proc.stdout + proc.stderr
+    assert said == refused, proc.stdout[-2000:] + proc.stderr[-2000:]
+    assert (tmp_path / "ob_chain.def").exists() != refused
 
 
 def test_cell_lef_site_checked(tmp_path):

@@ -13,7 +13,6 @@ from obtrace import kit, rules
 from obtrace.errors import NoKit
 from obtrace.rules import T
 
-HS_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 PREFIX = "sky130_fd_sc_hs__"
 L = rules.LAYER
 LVTN = (125, 44)  # hs nfets are lvt; we draw none (layer from sky130A.lyp)
@@ -25,11 +24,9 @@ FAR = 10.0  # um: beyond any cell
 def edges():
     """[(cell, side, {layer key: [polygons of the cell, edge at x = 0, interior x > 0]})]"""
     try:
-        path = kit.flow_home() / HS_GDS
+        path = kit.hs_file(kit.HS_GDS)
     except NoKit as err:
         pytest.fail(f"nokit: {err}")
-    if not path.exists():
-        pytest.fail(f"nokit: $FLOW_HOME/{HS_GDS} not found")
     out = []
     keys = ["nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "nsdm", "psdm", "npc",
             "hvtp", "stdc"]
@@ -66,10 +63,15 @@ def spans_at_edge(polys):
     return sorted(out)
 
 
+def rail_spans(key):
+    """The y intervals of our rails on a layer (met1 or li1)."""
+    half = T.rail_width / 2 if key == "met1" else T.li_rail_half
+    return [(round(y - half, 3), round(y + half, 3)) for y in (rules.vgnd_rail_y, T.height)]
+
+
 def rails(key):
     """The rail bands of a layer (met1 or li1) across the whole edge region."""
-    half = T.rail_width / 2 if key == "met1" else T.li_rail_half
-    return [gdstk.rectangle((-FAR, y - half), (FAR, y + half)) for y in (rules.vgnd_rail_y, T.height)]
+    return [gdstk.rectangle((-FAR, y0), (FAR, y1)) for y0, y1 in rail_spans(key)]
 
 
 def closest(polys):
@@ -93,9 +95,7 @@ def test_rails_at_every_edge_are_the_templates(edges):
     """met1 rails 0.49 wide and li1 rails 0.17 wide on both edges: ours merge with them."""
     for name, side, lay in edges:
         for key in ("met1", "li1"):
-            at = spans_at_edge(lay[key])
-            half = T.rail_width / 2 if key == "met1" else T.li_rail_half
-            rail = [(round(y - half, 3), round(y + half, 3)) for y in (rules.vgnd_rail_y, T.height)]
+            at, rail = spans_at_edge(lay[key]), rail_spans(key)
             assert [s for s in at if s in rail] == rail, (name, side, key, at)
 
 

@@ -17,7 +17,7 @@ import pytest
 from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
-HS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
+HS = kit.HS_GDS
 KITCELL = "sky130_fd_sc_hs__dlxtp_1"
 SITE = 0.48  # hs site width
 BOUNDARY = [(81, 4), (235, 4), (236, 0)]  # areaid.standardc and the boundary layers a kit cell may carry
