@@ -5,7 +5,10 @@ A combinational arc is measured with one ramp up and one ramp down on `related` 
 input sits at its `side` value.  A latch (cell.latch set) is characterised by char/latchchar.py from
 its Latch description: D->Q while transparent (combinational, positive_unate), enable->Q at the
 opening edge (rising_edge / falling_edge, non_unate), D setup and hold against the closing edge, the
-enable's min_pulse_width, input and internal power and leakage per state.  Clock gates come later.
+enable's min_pulse_width, input and internal power and leakage per state.  A clock gate (cell.clock_gate
+set) is characterised by char/gatechar.py from its ClockGate description: CLK->GCLK (combinational,
+positive_unate, the gate enabled), the enable's setup and hold against the clock edge that closes its
+latch, the clock's min_pulse_width high and low, power and leakage per state.
 """
 
 from dataclasses import dataclass, field
@@ -40,6 +43,31 @@ class Latch:
 
 
 @dataclass(frozen=True)
+class ClockGate:
+    """An integrated clock gate: out = clock & latched enable (latch_posedge: the enable latch is
+    transparent while the clock is low, so it holds while the clock is high)."""
+    clock: str  # clock_gate_clock_pin
+    enable: str  # clock_gate_enable_pin
+    out: str  # clock_gate_out_pin
+    state: str  # the latched enable: the Liberty internal pin (and the CDL net of that name)
+    kind: str = "latch_posedge"  # clock_gating_integrated_cell
+
+    @property
+    def closing(self):  # the clock edge that closes the enable latch: setup and hold against it
+        return "rise"
+
+    @property
+    def statetable(self):
+        """(inputs, state, table): the latch in Liberty's statetable form; while the clock is high
+        the state holds (N), while it is low it follows the enable."""
+        return (f"{self.clock} {self.enable}", self.state, "L L : - : L, L H : - : H, H - : - : N")
+
+    @property
+    def function(self):
+        return f"{self.clock} & {self.state}"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple = ()
@@ -49,6 +77,7 @@ class Cell:
     sites: int = 1  # width in sites; used for area only until the cell's LEF exists
     physical_only: bool = False
     latch: Latch = None  # set for a latch: its state IQ / IQ_N, Q = IQ
+    clock_gate: ClockGate = None  # set for an integrated clock gate
 
 
 CELLS = {
@@ -71,14 +100,21 @@ CELLS = {
         inputs=("D", "GATE_N"),
         outputs={"Q": "IQ"},
         latch=Latch(data="D", enable="GATE_N", active=0),
-        sites=12,
+        sites=13,
+    ),
+    "ob_dlclkp_1": Cell(
+        name="ob_dlclkp_1",
+        inputs=("CLK", "GATE"),
+        outputs={"GCLK": "CLK & M"},
+        clock_gate=ClockGate(clock="CLK", enable="GATE", out="GCLK", state="M"),
+        sites=13,
     ),
     "ob_tapvpwrvgnd_1": Cell(name="ob_tapvpwrvgnd_1", pg_pins=("VPWR", "VGND"), physical_only=True),
     "ob_fill_1": Cell(name="ob_fill_1", physical_only=True),
 }
 
 # The order cells appear in the Liberty and Verilog files.
-ORDER = ["ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
+ORDER = ["ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
 
 PG_TYPE = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}

@@ -14,7 +14,8 @@ CHAR_PY ?= $(if $(PY),$(PY),.venv/bin/python)
 CHAR_LIBDIR := build/obtrace_sc
 CHAR_CI := tt_025C_1v80 ss_125C_1v60
 CHAR_TEMP := ff_n40C_1v95 ss_n40C_1v60
-# cells measured side by side within a corner (one ngspice thread each): the two latches dominate
+# cells measured side by side within a corner (one ngspice thread each), as many as CI has cores: the
+# sessions of the two latches and the clock gate dominate, each about as long as the others
 CHAR_JOBS ?= 2
 
 .PHONY: lib temp verilog libcheck libcheck-read modelcheck
@@ -61,7 +62,7 @@ crosscheck: cells
 	$(CHAR_PY) -m char.crosscheck --lib $(addprefix lib/obtrace_sc/obtrace_sc__,$(addsuffix .lib,$(CHAR_CI))) --run build/char/crosscheck
 
 # make datasheet: docs/datasheet/<cell>.md and .svg, each cell beside the nearest hd cell at tt (char/datasheet.py)
-DATASHEET_CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1
+DATASHEET_CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1 ob_dlclkp_1
 .PHONY: datasheet
 datasheet: cells
 	$(CHAR_PY) -m char.datasheet $(DATASHEET_CELLS)

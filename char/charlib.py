@@ -4,8 +4,9 @@
 
 Per cell and corner, ONE ngspice session loads the kit models once and measures every point of every
 arc by 'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
-input state for leakage with 'op'.  Latches are measured by char/latchchar.py, also in one session per
-cell and corner.  --jobs N runs N cells' sessions side by side, one thread each.
+input state for leakage with 'op'.  Latches are measured by char/latchchar.py and clock gates by
+char/gatechar.py, also in one session per cell and corner.  --jobs N runs N cells' sessions side by
+side, one thread each.
 
 Conventions (also written into the Liberty header):
 - input ramps are linear; the table slew is the 20-80 % time (slew_derate_from_library 1.0), so the
@@ -27,56 +28,15 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import cellspec, libfile, netlists, spice
+from char import cellspec, gatechar, latchchar, libfile, netlists, spice
+from char.bench import (EXTRACT, LEAK_GMIN, LIB_NAME, LOADS, RAIL_MARGIN, REF, SETTLE_NS,  # noqa: F401
+                        SETTLE_NS_PER_FF, SLEW_HI, SLEW_LO, SLEWS, START, energy_meas, lib_name,
+                        lib_path, ramp_ns)
 from obtrace import kit
 from obtrace.errors import ObtraceError
 from obtrace.rules import T
 
 REPO = netlists.REPO
-# Table indices for a 1x cell, geometric.  Slews: steps of x3 to x4.  Loads: 0.5 fF to 0.17 pF, two
-# steps a decade (x3.1-3.2) and a last one of x3.4.  The last load is every output's max_capacitance
-# and reaches what the kit lets a 1x cell of the same function carry, so that a flow mixing our cells
-# with the kit's neither refuses our cells a load the kit's take nor reads our tables past their end:
-# sky130_fd_sc_hs (whose rows our cells share) inv_1 0.164 pF, dlxtp_1 0.150, dlxtn_1 0.167; hd dlxtp_1
-# 0.160, dlxtn_1 0.162 (hd inv_1 0.181 is not reached: hd rows are 2.72 um and never hold our cells).
-# The point was appended, not the axis re-spaced: REF and every other point stay, and so does what
-# reads them (the crosscheck point, the datasheet's 20 fF between 16 and 50 fF).  Past 16 fF delay and
-# transition grow almost linearly with load: at 0.1 pF, mid-way on the last step, the tables' linear
-# interpolation is within 1 % of a simulation (ob_inv_1 and ob_dlxtp_1, tt and ss 125 C, slew 0.15 ns;
-# worst the latch's fall transition, +1.0 %).  Cost, measured in pairs on one core each: one latch's
-# session at one corner 114-124 s -> 130-140 s (+14-17 s, +13 %; each edge into 0.17 pF settles 20 ns
-# at the time step of the point's input ramp), ob_inv_1's 4.6 -> 5.8 s.
-SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]  # ns, 20-80 %; the last is max_transition
-LOADS = [0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17]  # pF; the last is max_capacitance
-REF = (2, 2)  # 0.15 ns, 5 fF: input capacitance, Verilog specify delays, model_vs_spice arc
-SLEW_LO, SLEW_HI = 0.2, 0.8
-START = 0.05  # ns before the first ramp
-SETTLE_NS = 0.4  # fixed part of the hold after a ramp ...
-# ... plus this per fF of load (ss 125C needs about 0.06).  At the last load and slew (0.17 pF, 1.5 ns) the
-# output is within RAIL_MARGIN of its rail 4.8 ns after the input ramp at ss 125 C and 6.2 ns at ss -40 C
-# (rising, ob_inv_1 and ob_dlxtp_1), of a 23.3 ns hold (24.1 in a latch); halving this saved 5-7 s a latch.
-SETTLE_NS_PER_FF = 0.12
-RAIL_MARGIN = 0.02  # output must be within 2 % of VDD of its rail at the end of each hold
-LIB_NAME = "obtrace_sc"  # the library family: each corner's file and library are <LIB_NAME>__<corner>
-EXTRACT = "RC"  # the tables come from the netlist with resistance and capacitance: the cell as drawn
-LEAK_GMIN = 1e-17  # S, for the leakage operating points only
-
-
-def lib_name(corner_name):
-    """The Liberty library of one corner, named as the kit names its (sky130_fd_sc_hs__tt_025C_1v80):
-    two corners loaded side by side (OpenSTA scenes) are two libraries, not one name read twice."""
-    return f"{LIB_NAME}__{corner_name}"
-
-
-def lib_path(lib_dir, corner_name):
-    """<lib_dir>/<library>.lib: the file is named after its library."""
-    return Path(lib_dir) / f"{lib_name(corner_name)}.lib"
-
-
-def ramp_ns(slew):
-    return slew / (SLEW_HI - SLEW_LO)
-
-
 def point_timing(slew, load):
     """(ramp, hold, tstop, tmax) in ns for one point: ramp up at START, hold, ramp down, hold."""
     ramp = ramp_ns(slew)
@@ -159,15 +119,6 @@ def cell_deck(cell, corner_name, netlist, slews=None, loads=None, subckt=None):
     return lines, states
 
 
-def energy_meas(name, t0, t1, vdd):
-    """Deck lines leaving in `name` the energy (J) drawn from VPWR and VPB between t0 and t1 (ns);
-    a source's current is negative while it supplies."""
-    a, b = round(t0, 6), round(t1, 6)
-    return [f"meas tran {name}a integ i(vvpwr) from={a}n to={b}n",
-            f"meas tran {name}b integ i(vvpb) from={a}n to={b}n",
-            f"let {name} = -{vdd} * ({name}a + {name}b)"]
-
-
 def _edge_meas(dname, sname, r, o, in_edge, out_edge, vdd):
     lo, mid, hi = SLEW_LO * vdd, 0.5 * vdd, SLEW_HI * vdd
     first, second = (hi, lo) if out_edge == "fall" else (lo, hi)
@@ -193,10 +144,16 @@ def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None, sl
 
 def characterise_latch(cell, corner_name, run_dir, source="pex", cells_dir=None):
     """Measured data of one latch (char/latchchar.py), on the same extracted netlist as a logic cell."""
-    from char import latchchar  # it builds on this module's conventions
-
     netlist, described = netlists.netlist_for(cell.name, EXTRACT, run_dir, source, cells_dir)
     data = latchchar.measure(cell, corner_name, netlist, run_dir)
+    data["netlist"] = described
+    return data
+
+
+def characterise_gate(cell, corner_name, run_dir, source="pex", cells_dir=None):
+    """Measured data of one clock gate (char/gatechar.py), on the same extracted netlist."""
+    netlist, described = netlists.netlist_for(cell.name, EXTRACT, run_dir, source, cells_dir)
+    data = gatechar.measure(cell, corner_name, netlist, run_dir)
     data["netlist"] = described
     return data
 
@@ -270,6 +227,8 @@ def _measure_one(name, corner_name, run_dir, source, cells_dir=None):
     data = {"netlist": "-", "timing": {}, "caps": {}, "leakage": []}
     if cell.latch:
         data = characterise_latch(cell, corner_name, run_dir / name, source, cells_dir)
+    elif cell.clock_gate:
+        data = characterise_gate(cell, corner_name, run_dir / name, source, cells_dir)
     elif not cell.physical_only:
         data = characterise_cell(cell, corner_name, run_dir / name, source, cells_dir=cells_dir)
     data["area"], data["area_from"] = cell_area(cell, cells_dir)

@@ -3,19 +3,22 @@
     python -m char.crosscheck [--lib FILE ...] [--cells CELL ...] [--run DIR]
 
 Its own deck writer and ngspice runner, plain ngspice `meas` measurements, nothing shared with
-char.charlib / char.latchchar / char.spice / char.model_vs_spice: it reads the netlist through
-char.netlists (Magic RC extraction, .subckt pins) and the Liberty through the reader of char.libfile.
+char.charlib / char.latchchar / char.gatechar / char.bench / char.spice / char.model_vs_spice: it
+reads the netlist through char.netlists (Magic RC extraction, .subckt pins) and the Liberty through
+the reader of char.libfile.
 The corner (model section, temperature, supply) comes from the Liberty file itself.
 
 What the bench takes from the Liberty is structure only: the logic cells, their pins and, for a latch,
-which input is the data and which the enable (latch group).  Everything else it finds by simulation:
-which enable level is transparent, whether the output follows or inverts each input (timing_sense),
-the edge of each timing_type.  The measurement of a cell at a corner is made once (one ngspice
-session, models loaded once), kept as bench.json in the run folder, and any number of Liberty copies
-is compared against it without simulating again.
+which input is the data and which the enable (latch group); for a clock gate, which pin is the clock,
+the enable and the output (clock_gate_clock_pin / _enable_pin / _out_pin).  Everything else it finds
+by simulation: which enable level is transparent, whether the output follows or inverts each input
+(timing_sense), the edge of each timing_type, and for a gate its kind, latch and output function.
+The measurement of a cell at a corner is made once (one ngspice session, models loaded once), kept as
+bench.json in the run folder, and any number of Liberty copies is compared against it without
+simulating again.
 
 One point per table type, chosen so that every damage of the tests is caught (figures of the bench,
-both latches, tt and ss):
+both latches, tt and ss; the clock gate's below):
 - delays, transitions and output internal power at SLEW 0.15 ns, LOAD 5 fF (the middle slew, the
   convention load): cell_rise and cell_fall differ by 26-38 ps (ob_inv_1), 137-216 ps (D->Q) and
   82-147 ps (enable->Q), several times the 5 % or 2 ps a swap must exceed;
@@ -27,10 +30,44 @@ both latches, tt and ss):
 - input capacitance at 0.15 ns, 5 fF (the convention); input internal power at 0.15 ns;
 - leakage: every state of the Liberty, settled (gear integration, gmin LEAK_GMIN).
 Tolerance: timing within 5 % of the bench value or 2 ps; capacitance, power, leakage within 10 %.
+
+The clock gate (ob_dlclkp_1; figures of the bench, tt 25 C 1.8 V / ss 125 C 1.6 V).  A probe moves GATE
+and CLK in turn (GATE_PROBE) and reads GCLK after each: GATE reaches M while CLK is low and not while
+it is high, GCLK = CLK & M.  That is a latch_posedge gate, the one kind the decks drive (any other is
+an error); clock_gating_integrated_cell, the statetable (next M per CLK, GATE) and GCLK's
+state_function are judged against it, and the constraints are against CLK rising.  Its points:
+- CLK->GCLK and its output internal power at GATE_SLEW 1.5 ns, GATE_LOAD 5 fF, its own point: at
+  0.15 ns, 5 fF its rise and fall delays differ by 12 ps at both corners (179 / 191 ps tt, 265 / 253
+  ss; the NAND's series pull-down against the output's hvt pull-up), 1.3 x the 5 % bound at tt and
+  0.9 x at ss, where a swap would pass; at 1.5 ns they differ by 246 ps (307 / 553) and 100 ps
+  (569 / 669; 3.0 x the bound), the transitions by 16 ps (99 / 83; 3.2 x) and 22 ps (130 / 108;
+  3.3 x).  A heavier load (50 fF) separates them as well but leaves the rising output's internal
+  energy 6 % of the supply's, C VDD^2 the rest;
+- setup and hold at GATE slew CON_D_SLEW, CLK slew CON_EN_SLEW: rise and fall constraints differ by
+  89 ps (setup 212 / 301 ps) and 154 ps (hold -125 / -279) at tt, 75 ps (339 / 415) and 186 ps
+  (-187 / -373) at ss; setup and hold by 337 ps or more; every value 125 ps or more from zero, so
+  halving one moves it 10 x its bound or more;
+- min_pulse_width of CLK at MPW_SLEW: high (rise_constraint) 153 / 241 ps, low (fall_constraint)
+  188 / 295 ps, 35 and 54 ps apart, so a swap fails; the low pulse is the larger of the two enable
+  values, 152 / 188 ps (tt) and 224 / 295 ps (ss), so the smaller written for it fails too;
+- capacitance at SLEW, LOAD: CLK from the enabled gate's two edges, GATE from its edges with CLK low
+  and high (they agree within 0.1 %); input internal power at SLEW, GCLK still: CLK with GATE low,
+  GATE with CLK low and with CLK high (M = 0 and 1, GATE_DWELL_NS after CLK rose);
+- leakage: every (CLK, GATE, M) state, GATE_LEAK_SETTLE_NS after reaching it, averaged over
+  GATE_LEAK_AVG_NS.
+The gate's pass criteria, the bench's own form of the quantities of the Liberty header: setup / hold:
+GATE moves $mid before / after CLK's rising 50 %; where the gate must pass that CLK pulse (setup of
+GATE rising, hold of GATE falling) GCLK stays at or above 50 % of VDD from CLK's 50 % + SETUP_PUSH x
+the enabled CLK->GCLK rising delay (CLK slew CON_EN_SLEW, 5 fF) to the end of the high phase and ends
+within CAPTURED x VDD of VDD; where it must block it, GCLK never rises above CAPTURED x VDD.
+min_pulse_width high: the narrowest CLK high pulse of an enabled gate that takes GCLK within CAPTURED
+x VDD of VDD; low: the narrowest CLK low pulse between two high phases after which GCLK (M under the
+high clock) sits at the new enable value over the last CHECK_WINDOW_NS, the larger of the two values.
 """
 
 import argparse
 import hashlib
+import itertools
 import json
 import re
 import sys
@@ -82,6 +119,25 @@ HOLD_RANGE = (-1.0, 1.0)  # ns
 MPW_RANGE = (0.0, 2.0)  # ns
 CHECK_WINDOW_NS = 0.5  # min_pulse_width: Q judged over the last 0.5 ns
 
+# ---- the clock gate's own points (see the module text)
+GATE_SLEW = 1.5  # ns: CLK->GCLK delay / transition / output power point (input power: SLEW)
+GATE_LOAD = 0.005  # pF: the CLK->GCLK point's load
+GATE_ARC_STEP_NS = 4.0  # ns per CLK edge of the arc run: a 2.5 ns ramp, then GCLK settles
+# GATE's internal energy while CLK is high is measured this long after CLK rose: with M = 0 the node
+# between the NAND's series nfets goes on charging through the CLK nfet for microseconds, and a window
+# near the CLK edge draws that tail too.  GATE rising at SLEW, M = 0, a 3.5 ns window from the edge
+# 1 / 2 / 5 / 20 / 50 ns after CLK's (fJ): tt -0.543 -0.561 -0.578 -0.590 -0.593, ss -0.294 -0.316
+# -0.336 -0.349 -0.353; less the same window without the GATE edge, -0.595 (tt) and -0.356 (ss) at
+# every distance.  With M = 1 (that node held at 0 V) the bench's run gives -0.595 and -0.354.
+GATE_DWELL_NS = 50.0
+# Leakage of the gate: with M = 0 the node between its NAND's series nfets settles on subthreshold
+# currents alone (measured, tt: CLK&!GATE&!GCLK reached from !CLK&!GATE is 123 % above its value at
+# 1 ms 1 us after the edge, 2 % at 0.1 ms, 0.2 % at 0.5 ms; ss within 0.1 % after 10 us); gear steps of
+# up to 10 us
+GATE_LEAK_SETTLE_NS = 4e5
+GATE_LEAK_AVG_NS = 1e5
+GATE_LEAK_TMAX_NS = 1e4
+
 # ---- leakage: settled states, the supply and input currents averaged (gear: no trapezoidal ringing
 # at pA; it agreed with an operating point within 0.02 % on the transparent latch)
 LEAK_GMIN = 1e-17  # S: the default 1e-12 S draws ~1.8 pA at 1.8 V, more than a 1x cell's tt leakage
@@ -120,6 +176,8 @@ class CellView:
     output: str
     data: str = None  # latch: data_in pin
     enable: str = None  # latch: enable pin (its active level is found by simulation)
+    clock: str = None  # clock gate: clock_gate_clock_pin
+    gate: str = None  # clock gate: clock_gate_enable_pin (the output is the clock_gate_out_pin)
 
 
 def corner_of(lib) -> Corner:
@@ -159,6 +217,16 @@ def logic_cells(lib) -> list:
             continue
         if len(outs) != 1:
             raise ObtraceError(f"{c.args[0]}: the bench drives one output, the Liberty has {outs}")
+        flagged = {f: [p.args[0] for p in pins if (p.attr(f"clock_gate_{f}_pin") or "").lower() == "true"]
+                   for f in ("clock", "enable", "out")}
+        if c.attr("clock_gating_integrated_cell") is not None or any(flagged.values()):
+            if (any(len(v) != 1 for v in flagged.values()) or set(ins) != {flagged["clock"][0], flagged["enable"][0]}
+                    or flagged["out"] != outs):
+                raise ObtraceError(f"{c.args[0]}: clock_gate_clock_pin / enable_pin / out_pin {flagged} are not "
+                                   f"one each of its inputs {ins} and output {outs}")
+            out.append(CellView(c.args[0], (flagged["clock"][0], flagged["enable"][0]), outs[0],
+                                clock=flagged["clock"][0], gate=flagged["enable"][0]))
+            continue
         latch = c.groups("latch")
         data = enable = None
         if latch:
@@ -278,21 +346,26 @@ class Deck:
 
     def events(self, name, start, events, load, step=STEP_NS, keep=False):
         """One transient: inputs at `start` levels, then each event (pin, level, slew, watch) at the
-        start of its own step; watch: the output is expected to switch (its crossings are measured).
-        keep: leave the plot for the caller's own 'let' lines (it destroys it)."""
+        start of its own step (a number, or one per event); watch: the output is expected to switch
+        (its crossings are measured).  keep: leave the plot for the caller's own 'let' lines (it
+        destroys it)."""
         vdd, cell = self.vdd, self.cell
         out = _node(cell.output)
         state = dict(start)
         waves = {p: [(0.0, v)] for p, v in start.items()}
         recs = []
+        steps = step if isinstance(step, (tuple, list)) else None
+        a = T0
         for k, (pin, lvl, slew, watch) in enumerate(events):
-            a = T0 + k * step
+            a = T0 + k * step if steps is None else a
+            dur = step if steps is None else steps[k]
             ramp = slew * RAMP_PER_SLEW
             waves[pin] += [(a, state[pin]), (a + ramp, lvl)]
-            recs.append({"pin": pin, "from": state[pin], "to": lvl, "a": a, "b": a + step, "ramp": ramp,
+            recs.append({"pin": pin, "from": state[pin], "to": lvl, "a": a, "b": a + dur, "ramp": ramp,
                          "watch": watch})
             state[pin] = lvl
-        tstop = T0 + len(events) * step
+            a += dur
+        tstop = T0 + len(events) * step if steps is None else a
         for p, pts in waves.items():
             self.pwl(p, pts)
         self.lines.append(f"alter cload = {load * 1e-12:.6e}")
@@ -393,6 +466,135 @@ def latch_deck(cell, corner, netlist):
     return _header(corner, netlist, cell) + d.lines + ["quit", ".endc", ".end"], d
 
 
+# the behaviour probe of a clock gate: (pin, level) events from CLK = GATE = 0, and GCLK after each
+# as a latch_posedge gate leaves it (GCLK = CLK & M, M = GATE while CLK is low, held while it is high)
+GATE_PROBE = (("gate", 1), ("clock", 1), ("gate", 0), ("clock", 0), ("clock", 1), ("gate", 1), ("clock", 0))
+POSEDGE_GCLK = (0, 1, 1, 0, 0, 0, 0)
+
+
+def gate_deck(cell, corner, netlist):
+    if CON_EN_SLEW != SLEW:
+        raise ObtraceError("the gate's setup reference CLK->GCLK delay is the ref run's, at SLEW: keep "
+                           "CON_EN_SLEW = SLEW")
+    C, G = cell.clock, cell.gate
+    d = Deck(corner.vdd, cell)
+    # 1. behaviour: GATE and CLK moved in turn, GCLK read after each (read_gate judges it)
+    d.events("probe", {C: 0, G: 0}, [({"clock": C, "gate": G}[p], v, SLEW, False) for p, v in GATE_PROBE],
+             LOAD)
+    # 2. CLK->GCLK, the gate enabled, at the arc's point: delays, transitions, output power
+    d.events("arc", {C: 0, G: 1}, [(C, 1, GATE_SLEW, True), (C, 0, GATE_SLEW, True)], GATE_LOAD,
+             step=GATE_ARC_STEP_NS)
+    # 3. the same at SLEW, LOAD: CLK capacitance, and the setup criterion's reference delay ($glim:
+    # SETUP_PUSH x CLK->GCLK rising at the constraints' CLK slew, 5 fF)
+    ref = d.events("ref", {C: 0, G: 1}, [(C, 1, SLEW, True), (C, 0, SLEW, True)], LOAD, keep=True)
+    d.lines += [f"let xlim = {SETUP_PUSH} * (xc_ref_0_t{DELAY_PCT} - {_s(ref[0]['a'] + ref[0]['ramp'] / 2)})",
+                'set glim = "$&xlim"', "destroy all"]
+    # 4. input internal power and GATE capacitance at SLEW, LOAD, GCLK still: CLK with GATE low; GATE
+    # with CLK low (transparent) and high (closed on M = 0 and on M = 1, GATE_DWELL_NS after CLK rose)
+    d.events("clk_off", {C: 0, G: 0}, [(C, 1, SLEW, False), (C, 0, SLEW, False)], LOAD)
+    d.events("gate_open", {C: 0, G: 0}, [(G, 1, SLEW, False), (G, 0, SLEW, False)], LOAD)
+    closed = (GATE_DWELL_NS, STEP_NS, STEP_NS)
+    d.events("gate_closed0", {C: 0, G: 0}, [(C, 1, SLEW, False), (G, 1, SLEW, False), (G, 0, SLEW, False)],
+             LOAD, step=closed)
+    d.events("gate_closed1", {C: 0, G: 1}, [(C, 1, SLEW, True), (G, 0, SLEW, False), (G, 1, SLEW, False)],
+             LOAD, step=closed)
+    # 5. setup and hold of GATE against CLK rising, the two CLK pulse widths, by bisection
+    for new in (1, 0):
+        _gate_constraint(d, cell, "setup", new)
+        _gate_constraint(d, cell, "hold", new)
+    _gate_mpw_high(d, cell)
+    for new in (1, 0):
+        _gate_mpw_low(d, cell, new)
+    # 6. leakage: every (CLK, GATE, M) state, one input moving at a time; (0, 0, 0) is visited twice
+    # (the second visit not kept)
+    latched = {}
+
+    def gclk(st, q):
+        if st[C] == 0:
+            latched["M"] = st[G]
+        return st[C] * latched["M"]
+    _leak_run(d, {C: 0, G: 0}, [((G, 1), True), ((C, 1), True), ((G, 0), True), ((C, 0), False),
+                                ((C, 1), True), ((G, 1), True)], gclk,
+              GATE_LEAK_SETTLE_NS, GATE_LEAK_AVG_NS, GATE_LEAK_TMAX_NS)
+    return _header(corner, netlist, cell) + d.lines + ["quit", ".endc", ".end"], d
+
+
+def _gate_verdict(enabled, vdd, q, chk, tstop):
+    """Trial lines setting xpass.  Enabled (the gate must pass the CLK pulse): GCLK at or above 50 %
+    of VDD from the deadline `chk` (a set-variable, s) to the end of the high phase, and within
+    CAPTURED x VDD of VDD at its end.  Disabled: GCLK never above CAPTURED x VDD."""
+    if enabled:
+        return [f"meas tran xm min v({q}) from={chk} to={_s(tstop)}", f"meas tran xe find v({q}) at={_s(tstop)}",
+                f"let xpass = (xm ge {vdd / 2:g}) * (xe ge {(1 - CAPTURED) * vdd:g})"]
+    return [f"meas tran xw max v({q}) from=0 to={_s(tstop)}", f"let xpass = 1 * (xw le {CAPTURED * vdd:g})"]
+
+
+def _gate_constraint(d, cell, kind, new):
+    """GATE moves to `new` with its 50 % point $mid before (setup) or after (hold) CLK's rising 50 %
+    point; the gate must pass that CLK pulse if the value the constraint protects is 1 (setup: the
+    new value, hold: the old one), else block it (_gate_verdict; deadline: CLK's 50 % + $glim)."""
+    C, G, vdd, q = cell.clock, cell.gate, d.vdd, _node(cell.output)
+    rg, rc = CON_D_SLEW * RAMP_PER_SLEW, CON_EN_SLEW * RAMP_PER_SLEW
+    rng = SETUP_RANGE if kind == "setup" else HOLD_RANGE
+    sign = -1 if kind == "setup" else 1
+    tc = T0 + max(-sign * rng[0], -sign * rng[1], 0) + rg / 2  # GATE's earliest ramp starts at T0
+    tstop = tc + max(sign * rng[0], sign * rng[1], 0) + rg / 2 + STEP_NS
+    old = 1 - new
+    enabled = (new if kind == "setup" else old) == 1
+    d.pwl(C, [(0, 0), *_edge(tc, rc, 0, 1)])
+    d.lines.append(f"alter cload = {LOAD * 1e-12:.6e}")
+
+    def trial():
+        return [f"let xt1 = {_s(tc - rg / 2)} + {sign} * ($mid)", f"let xt2 = {_s(tc + rg / 2)} + {sign} * ($mid)",
+                f"let xchk = {_s(tc)} + $glim",
+                'set t1 = "$&xt1"', 'set t2 = "$&xt2"', 'set chk = "$&xchk"',
+                f"alter @{_src(G)}[pwl] = [ 0 {old * vdd:g} $t1 {old * vdd:g} $t2 {new * vdd:g} ]",
+                f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}"] + \
+            _gate_verdict(enabled, vdd, q, "$chk", tstop)
+    d.bisect(f"{kind}_{'rise' if new else 'fall'}", *rng, trial)
+
+
+def _gate_mpw_high(d, cell):
+    """The gate enabled (GATE high throughout), CLK low, then a CLK high pulse of $mid (50 %-50 %,
+    slew MPW_SLEW); pass: GCLK reached within CAPTURED x VDD of VDD."""
+    C, G, vdd, q = cell.clock, cell.gate, d.vdd, _node(cell.output)
+    r = MPW_SLEW * RAMP_PER_SLEW
+    t_up = T0 + 1.0
+    tstop = t_up + MPW_RANGE[1] + r / 2 + STEP_NS
+    d.pwl(G, [(0, 1), (tstop, 1)])
+    d.lines.append(f"alter cload = {LOAD * 1e-12:.6e}")
+    head = f"0 0 {_s(t_up - r / 2)} 0"
+
+    def trial():
+        return _pulse(_src(C), head, t_up, r, "0", f"{vdd:g}") + [
+            f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}",
+            f"meas tran xw max v({q}) from=0 to={_s(tstop)}",
+            f"let xpass = 1 * (xw ge {(1 - CAPTURED) * vdd:g})"]
+    d.bisect("mpw_high", *MPW_RANGE, trial)
+
+
+def _gate_mpw_low(d, cell, new):
+    """CLK rises (the latch closes on M = old = GATE), GATE moves to `new`, then a CLK low pulse of
+    $mid (50 %-50 %, slew MPW_SLEW) and CLK high for good; pass: GCLK (= M under the high clock) at
+    the new rail, within CAPTURED x VDD, over the last CHECK_WINDOW_NS."""
+    C, G, vdd, q = cell.clock, cell.gate, d.vdd, _node(cell.output)
+    r = MPW_SLEW * RAMP_PER_SLEW
+    t_close, t_g, t_dn = T0 + r / 2, T0 + 1.0, T0 + 2.0
+    tstop = t_dn + MPW_RANGE[1] + r / 2 + STEP_NS
+    old = 1 - new
+    d.pwl(G, [(0, old), (t_g, old), (t_g + CON_D_SLEW * RAMP_PER_SLEW, new)])
+    d.lines.append(f"alter cload = {LOAD * 1e-12:.6e}")
+    head = f"0 0 {_s(t_close - r / 2)} 0 {_s(t_close + r / 2)} {vdd:g} {_s(t_dn - r / 2)} {vdd:g}"
+
+    def trial():
+        worst, ok = ("min", f"xw ge {(1 - CAPTURED) * vdd:g}") if new else ("max", f"xw le {CAPTURED * vdd:g}")
+        return _pulse(_src(C), head, t_dn, r, f"{vdd:g}", "0") + [
+            f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}",
+            f"meas tran xw {worst} v({q}) from={_s(tstop - CHECK_WINDOW_NS)} to={_s(tstop)}",
+            f"let xpass = 1 * ({ok})"]
+    d.bisect(f"mpw_low_{new}", *MPW_RANGE, trial)
+
+
 def _edge(edge_ns, ramp, lvl_from, lvl_to):
     """pwl points of one ramp whose 50 % point is at edge_ns."""
     return [(edge_ns - ramp / 2, lvl_from), (edge_ns + ramp / 2, lvl_to)]
@@ -444,10 +646,27 @@ def _hold(d, cell, new):
     d.bisect(f"hold_{'rise' if new else 'fall'}", *HOLD_RANGE, trial)
 
 
+def _pulse(src, head, t_up, r, rest, peak):
+    """Trial lines altering `src` into `head` (pwl text up to t_up - r / 2) and then a pulse of $mid
+    (50 %-50 %, ramps r) from level `rest` to `peak` starting at t_up.  A pulse narrower than its
+    ramp is a triangle with the ramp's slope (its peak short of `peak`)."""
+    return [f"if $mid < {_s(r)}",
+            f"let xt1 = {_s(t_up)} + ($mid) / 2",
+            f"let xt2 = {_s(t_up + r / 2)} + ($mid)",
+            f"let xpk = {rest} + ({peak} - {rest}) * (0.5 + ($mid) / {2 * r * 1e-9:.9e})",
+            'set t1 = "$&xt1"', 'set t2 = "$&xt2"', 'set pk = "$&xpk"',
+            f"alter @{src}[pwl] = [ {head} $t1 $pk $t2 {rest} ]",
+            "else",
+            f"let xt1 = {_s(t_up - r / 2)} + ($mid)",
+            f"let xt2 = {_s(t_up + r / 2)} + ($mid)",
+            'set t1 = "$&xt1"', 'set t2 = "$&xt2"',
+            f"alter @{src}[pwl] = [ {head} {_s(t_up + r / 2)} {peak} $t1 {peak} $t2 {rest} ]",
+            "end"]
+
+
 def _mpw(d, cell, new):
     """Closed with Q = old, D set to `new`, then an enable pulse of $mid (50 %-50 %, slew MPW_SLEW);
-    pass: Q at the new rail (within CAPTURED x VDD) over the last CHECK_WINDOW_NS.  A pulse narrower
-    than its ramp is a triangle with the ramp's slope (its peak below the rail)."""
+    pass: Q at the new rail (within CAPTURED x VDD) over the last CHECK_WINDOW_NS."""
     D, E, vdd, q = cell.data, cell.enable, d.vdd, _node(cell.output)
     r = MPW_SLEW * RAMP_PER_SLEW
     t_close, t_d, t_up = T0 + r / 2, T0 + 1.0, T0 + 2.0
@@ -459,32 +678,21 @@ def _mpw(d, cell, new):
 
     def trial():
         worst, ok = ("min", f"xw ge {(1 - CAPTURED) * vdd:g}") if new else ("max", f"xw le {CAPTURED * vdd:g}")
-        return [f"if $mid < {_s(r)}",
-                f"let xt1 = {_s(t_up)} + ($mid) / 2",
-                f"let xt2 = {_s(t_up + r / 2)} + ($mid)",
-                f"let xpk = $voff + ($von - $voff) * (0.5 + ($mid) / {2 * r * 1e-9:.9e})",
-                'set t1 = "$&xt1"', 'set t2 = "$&xt2"', 'set pk = "$&xpk"',
-                f"alter @{_src(E)}[pwl] = [ {head} $t1 $pk $t2 $voff ]",
-                "else",
-                f"let xt1 = {_s(t_up - r / 2)} + ($mid)",
-                f"let xt2 = {_s(t_up + r / 2)} + ($mid)",
-                'set t1 = "$&xt1"', 'set t2 = "$&xt2"',
-                f"alter @{_src(E)}[pwl] = [ {head} {_s(t_up + r / 2)} $von $t1 $von $t2 $voff ]",
-                "end",
-                f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}",
-                f"meas tran xw {worst} v({q}) from={_s(tstop - CHECK_WINDOW_NS)} to={_s(tstop)}",
-                f"let xpass = 1 * ({ok})"]
+        return _pulse(_src(E), head, t_up, r, "$voff", "$von") + [
+            f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}",
+            f"meas tran xw {worst} v({q}) from={_s(tstop - CHECK_WINDOW_NS)} to={_s(tstop)}",
+            f"let xpass = 1 * ({ok})"]
     d.bisect(f"mpw_{new}", *MPW_RANGE, trial)
 
 
-def _leak_run(d, start, steps, latch):
+def _leak_run(d, start, steps, latch, settle=LEAK_SETTLE_NS, avg=LEAK_AVG_NS, tmax=LEAK_TMAX_NS):
     """Settled states one after another; each step ((pin, level), keep) moves one input, waits
-    LEAK_SETTLE_NS and averages the supply and input currents over LEAK_AVG_NS.  The start state
-    is the first window.  latch(state, q) gives the latch's Q after a step (None: combinational,
-    the output follows from the measured sense)."""
+    `settle` ns and averages the supply and input currents over `avg` ns.  The start state is the
+    first window.  latch(state, q) gives the output after a step (None: combinational, the output
+    follows from the measured sense)."""
     cell, out = d.cell, _node(d.cell.output)
     d.lines += [f"option gmin={LEAK_GMIN:g}", "option method=gear"]
-    slot = LEAK_SETTLE_NS + LEAK_AVG_NS
+    slot = settle + avg
     state = dict(start)
     q = latch(state, None) if latch else None
     waves = {p: [(0.0, v)] for p, v in start.items()}
@@ -497,12 +705,12 @@ def _leak_run(d, start, steps, latch):
         windows.append((dict(state), q, keep))
     for p, pts in waves.items():
         d.pwl(p, pts)
-    d.tran(len(windows) * slot, LEAK_TMAX_NS)
+    d.tran(len(windows) * slot, tmax)
     recs = []
     for k, (st, q, keep) in enumerate(windows):
         if not keep:
             continue
-        a, b = _s(k * slot + LEAK_SETTLE_NS), _s((k + 1) * slot - 0.01)
+        a, b = _s(k * slot + settle), _s((k + 1) * slot - 0.01)
         for src in ["vvpwr", "vvpb"] + [_src(p) for p in cell.inputs]:
             d.meas(f"leak_{k}_{src}", f"avg i({src}) from={a} to={b}")
         d.meas(f"leak_{k}_q", f"find v({out}) at={b}")
@@ -677,8 +885,50 @@ def read_latch(cell, corner, deck, res):
                    "rise_constraint": r.bisected(f"{what}_rise", rng),
                    "fall_constraint": r.bisected(f"{what}_fall", rng)}
     widths = {f"new_{v}": r.bisected(f"mpw_{v}", MPW_RANGE) for v in (1, 0)}
-    m["min_pulse_width"] = {"pin": E, "table": "rise_constraint" if act else "fall_constraint",
-                            **widths, "value": max(widths.values())}
+    m["min_pulse_width"] = {"pin": E, **widths,
+                            "tables": {"rise_constraint" if act else "fall_constraint": max(widths.values())}}
+    m["leakage"] = r.leakage()
+    return m
+
+
+def read_gate(cell, corner, deck, res):
+    C, G, Q, vdd = cell.clock, cell.gate, cell.output, corner.vdd
+    # the behaviour: GCLK after each probe event, against a latch_posedge gate's
+    seen = []
+    for k in range(len(GATE_PROBE)):
+        v = res.get(f"probe_{k}_q1")
+        if v is None:
+            raise ObtraceError(f"{cell.name}: no probe result")
+        if min(v, vdd - v) > SETTLED * vdd:
+            raise ObtraceError(f"{cell.name} probe event {k}: {Q} at {v:.3f} V, not settled")
+        seen.append(int(v > vdd / 2))
+    if tuple(seen) != POSEDGE_GCLK:
+        raise ObtraceError(f"{cell.name}: {Q} after the probe events {GATE_PROBE} is {seen}, a latch_posedge "
+                           f"gate's is {list(POSEDGE_GCLK)}; the bench drives latch_posedge gates only")
+    r = Reader(cell, corner, deck, res)
+    m = {"kind": "gate", "clock_gating": "latch_posedge",
+         # the latch: next M per (CLK, GATE); 'N' holds.  The output: CLK & M
+         "next_state": {"00": "L", "01": "H", "10": "N", "11": "N"},
+         "arcs": {C: r.arc("arc", (0, 1), "combinational")}, "input_power": []}
+    r.arc("ref", (0, 1), "combinational")  # checks: the output made both edges, settled
+    # GATE: its four edges with the latch transparent and closed (they agree within 0.2 %)
+    opened, closed = r.caps("gate_open", (0, 1)), [r.caps(f"gate_closed{v}", (1, 2)) for v in (0, 1)]
+    m["caps"] = {C: r.caps("ref", (0, 1)),
+                 G: {e: (2 * opened[e] + closed[0][e] + closed[1][e]) / 4 for e in ("rise", "fall")}}
+    m["caps_detail"] = {"gate_open": opened, "gate_closed": closed}
+    m["input_power"].append({"pin": C, "state": {G: 0, Q: 0}, **r.toggles("clk_off", (0, 1))})
+    m["input_power"].append({"pin": G, "state": {C: 0, Q: 0}, **r.toggles("gate_open", (0, 1))})
+    for v in (0, 1):
+        r.event(f"gate_closed{v}", 0)
+        m["input_power"].append({"pin": G, "state": {C: 1, Q: v}, **r.toggles(f"gate_closed{v}", (1, 2))})
+    for what, rng in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
+        m[what] = {"timing_type": f"{what}_rising",  # the latch closes at CLK rising (the probe)
+                   "rise_constraint": r.bisected(f"{what}_rise", rng),
+                   "fall_constraint": r.bisected(f"{what}_fall", rng)}
+    low = {f"low_{v}": r.bisected(f"mpw_low_{v}", MPW_RANGE) for v in (1, 0)}
+    high = r.bisected("mpw_high", MPW_RANGE)
+    m["min_pulse_width"] = {"pin": C, "high": high, **low,
+                            "tables": {"rise_constraint": high, "fall_constraint": max(low.values())}}
     m["leakage"] = r.leakage()
     return m
 
@@ -687,6 +937,7 @@ def read_latch(cell, corner, deck, res):
 # Measure once per cell and corner
 
 _EXTRACTED = {}
+BENCH_FORMAT = "bench.json 2"  # part of the cache key: a kept bench.json of another layout is measured anew
 
 
 def _canonical(netlist):
@@ -710,8 +961,9 @@ def measure(cell, corner, run_root: Path) -> dict:
         _EXTRACTED[where] = netlists.netlist_for(cell.name, "RC", run_root / "pex" / cell.name)
     netlist, described = _EXTRACTED[where]
     netlists.check_floating(netlist)
-    lines, deck = (latch_deck if cell.enable else comb_deck)(cell, corner, netlist)
-    key = hashlib.sha256(("\n".join(lines) + _canonical(netlist)).encode()).hexdigest()[:16]
+    kind = "gate" if cell.clock else "latch" if cell.enable else "comb"
+    lines, deck = {"gate": gate_deck, "latch": latch_deck, "comb": comb_deck}[kind](cell, corner, netlist)
+    key = hashlib.sha256(("\n".join(lines) + _canonical(netlist) + BENCH_FORMAT).encode()).hexdigest()[:16]
     run_dir = run_root / corner.name / cell.name
     cached = run_dir / "bench.json"
     if cached.exists():
@@ -721,11 +973,12 @@ def measure(cell, corner, run_root: Path) -> dict:
             return old
     t0 = time.monotonic()
     res = run_session(run_dir, cell.name, lines)
-    m = (read_latch if cell.enable else read_comb)(cell, corner, deck, res)
+    m = {"gate": read_gate, "latch": read_latch, "comb": read_comb}[kind](cell, corner, deck, res)
+    slew, load = (GATE_SLEW, GATE_LOAD) if kind == "gate" else (SLEW, LOAD)
     m.update({"cell": cell.name, "corner": corner.__dict__, "netlist": described, "key": key,
               "session_s": round(time.monotonic() - t0, 1),
-              "point": {"slew": SLEW, "load": LOAD, "con_d_slew": CON_D_SLEW, "con_en_slew": CON_EN_SLEW,
-                        "mpw_slew": MPW_SLEW}})
+              "point": {"slew": slew, "load": load, "in_slew": SLEW, "con_d_slew": CON_D_SLEW,
+                        "con_en_slew": CON_EN_SLEW, "mpw_slew": MPW_SLEW}})
     cached.write_text(json.dumps(m, indent=1) + "\n")
     m["reused"] = False
     return m
@@ -784,15 +1037,60 @@ def _library_rows(lib):
     return rows
 
 
-def _point(m):
+def _point(m, inputs=False):
+    """The table point of a cell's bench values; inputs: of its input pins' internal power."""
     p = m["point"]
     return {"input_net_transition": p["slew"], "total_output_net_capacitance": p["load"],
-            "input_transition_time": p["slew"], "constrained_pin_transition": p["con_d_slew"],
-            "related_pin_transition": p["con_en_slew"]}
+            "input_transition_time": p.get("in_slew", p["slew"]) if inputs else p["slew"],
+            "constrained_pin_transition": p["con_d_slew"], "related_pin_transition": p["con_en_slew"]}
 
 
 def _consistent(when, state):
     return all(state.get(p) == v for p, v in when.items())
+
+
+def _statetable_next(table, inputs):
+    """{'<clk><gate>': next state L / H / N} of a statetable over two inputs, or None if it is not a
+    table of rows 'a b : current : next' covering each input pair once."""
+    nxt = {}
+    for row in table.split(","):
+        parts = [x.split() for x in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[2]) != 1:
+            return None
+        for combo in itertools.product("01", repeat=len(inputs)):
+            if all(v in ("-", "LH"[int(b)]) for v, b in zip(parts[0], combo)):
+                if "".join(combo) in nxt:
+                    return None
+                nxt["".join(combo)] = parts[2][0]
+    return nxt if len(nxt) == 2 ** len(inputs) else None
+
+
+def _gate_structure(c, m):
+    """The clock gate's kind, its latch (statetable) and its output function, against the probe."""
+    name, rows = c.args[0], []
+    got = c.attr("clock_gating_integrated_cell")
+    rows.append(Row(f"{name} clock_gating_integrated_cell", str(got), m["clock_gating"], ok=got == m["clock_gating"]))
+    pins = {p.args[0]: p for p in c.groups("pin")}
+    clock = m["min_pulse_width"]["pin"]
+    gate = [p for p in m["caps"] if p != clock][0]
+    st = c.groups("statetable")
+    internal = None
+    if len(st) != 1 or len(st[0].args) != 2:
+        rows.append(Row(f"{name} statetable", f"{len(st)} groups", "one", ok=False))
+    else:
+        ins, internal = st[0].args[0].split(), st[0].args[1]
+        nxt = _statetable_next(st[0].attr("table") or "", ins) if sorted(ins) == sorted([clock, gate]) else None
+        if nxt and ins != [clock, gate]:
+            nxt = {b + a: v for (a, b), v in ((tuple(k), v) for k, v in nxt.items())}
+        ok = (nxt == m["next_state"] and internal in pins and pins[internal].attr("direction") == "internal")
+        rows.append(Row(f"{name} statetable next {internal} per ({clock}, {gate})",
+                        " ".join(f"{k}:{v}" for k, v in sorted(nxt.items())) if nxt else str(st[0].attr("table")),
+                        " ".join(f"{k}:{v}" for k, v in sorted(m["next_state"].items())), ok=ok))
+    out = [p for p in c.groups("pin") if p.attr("direction") == "output"][0]
+    fn = (out.attr("state_function") or "").replace(" ", "")
+    ok = internal is not None and sorted(re.split(r"[&*]", fn)) == sorted([clock, internal])
+    rows.append(Row(f"{name} {out.args[0]} state_function", fn or "absent", f"{clock}&{internal}", ok=ok))
+    return rows
 
 
 def compare_cell(lib, m) -> list:
@@ -803,8 +1101,8 @@ def compare_cell(lib, m) -> list:
         return [Row(f"{name}", "absent", "measured", ok=False)]
     rows, seen = [], set()
 
-    def table(entry, group, kind, bench_v):
-        v, why, where = table_value(lib, group, point)
+    def table(entry, group, kind, bench_v, at=point):
+        v, why, where = table_value(lib, group, at)
         if v is None:
             rows.append(Row(entry, why, f"{bench_v:.6g}", ok=False))
         else:
@@ -820,6 +1118,8 @@ def compare_cell(lib, m) -> list:
         want = en if m["enable_active"] else f"!{en}"
         rows.append(Row(f"{name} latch enable", str(got), want,
                         ok=got is not None and got.replace(" ", "") == want))
+    if m["kind"] == "gate":
+        rows += _gate_structure(c, m)
     out_pins = {p.args[0] for p in c.groups("pin") if p.attr("direction") == "output"}
     has_power = any(p.groups("internal_power") for p in c.groups("pin"))
     for pin in c.groups("pin"):
@@ -869,13 +1169,13 @@ def compare_cell(lib, m) -> list:
                     table(f"{where} {g.name} ns", g, "time", bench[g.name])
                     seen.add((kind, g.name))
             elif ttype == "min_pulse_width" and "min_pulse_width" in m and rel == m["min_pulse_width"]["pin"]:
-                mpw = m["min_pulse_width"]
+                mpw = m["min_pulse_width"]["tables"]
                 for g in tables:
-                    if g.name != mpw["table"]:
+                    if g.name not in mpw:
                         rows.append(Row(f"{where} {g.name} ns", "present",
-                                        f"none (the active pulse is {mpw['table']})", ok=False))
+                                        f"none (the bench's pulses: {', '.join(mpw)})", ok=False))
                         continue
-                    table(f"{where} {g.name} ns", g, "time", mpw["value"])
+                    table(f"{where} {g.name} ns", g, "time", mpw[g.name])
                     seen.add(("mpw", g.name))
             else:
                 rows.append(Row(f"{where}", f"related_pin {rel}", "no bench value", ok=False))
@@ -900,7 +1200,8 @@ def compare_cell(lib, m) -> list:
                 rows.append(Row(where, "internal_power", "no bench state", ok=False))
                 continue
             for g in powers:
-                table(f"{where} {g.name} pJ", g, "power", sum(e[g.name] for e in match) / len(match))
+                table(f"{where} {g.name} pJ", g, "power", sum(e[g.name] for e in match) / len(match),
+                      _point(m, inputs=True))
                 for e in match:
                     seen.add(("inpower", p, json.dumps(e["state"], sort_keys=True), g.name))
     for lp in c.groups("leakage_power"):
@@ -931,8 +1232,7 @@ def compare_cell(lib, m) -> list:
             want += [((kind, t), f"{name} {m[kind]['timing_type']} {t}")
                      for t in ("rise_constraint", "fall_constraint")]
     if "min_pulse_width" in m:
-        t = m["min_pulse_width"]["table"]
-        want.append((("mpw", t), f"{name} min_pulse_width {t}"))
+        want += [(("mpw", t), f"{name} min_pulse_width {t}") for t in m["min_pulse_width"]["tables"]]
     for e in m["input_power"]:
         if has_power:
             st = json.dumps(e["state"], sort_keys=True)

@@ -6,11 +6,13 @@
 Per cell, OUT/<cell>.md and OUT/<cell>.svg:
 - the layout, drawn from build/cells/<cell>.gds (drawing layers up to met1, the kit .lyp colours);
 - pins (name, direction, use, layer) and SIZE from build/cells/<cell>.lef; the function from our Liberty;
-- every arc at one input slew and two loads, every constraint at one D and enable slew, the enable's
-  min_pulse_width, input capacitances and leakage, in four columns:
+- every arc at one input slew and two loads, every constraint at one slew of the constrained and the
+  related pin, the min_pulse_width (a latch's enable; a clock gate's clock, high and low), input
+  capacitances and leakage (a clock gate's also per state), in four columns:
     ours, Liberty   lib/obtrace_sc/obtrace_sc__tt_025C_1v80.lib, interpolated as STA does;
-    ours, bench     the characteriser (char/latchchar.py, char/charlib.py for ob_inv_1) at exactly these
-                    points, on the Magic RC extraction of build/cells/<cell>.gds;
+    ours, bench     the characteriser (char/latchchar.py for a latch, char/gatechar.py for a clock gate,
+                    char/charlib.py otherwise) at exactly these points, on the Magic RC extraction of
+                    build/cells/<cell>.gds;
     hd, Liberty     the kit's tt Liberty of the nearest hd cell, interpolated the same way;
     hd, bench       the same characteriser on the Magic RC extraction of the hd cell, taken out of the
                     kit GDS into the run folder (signoff/kit_cells.py, signoff/pex.py): the kit cell is
@@ -29,7 +31,8 @@ from pathlib import Path
 
 import gdstk
 
-from char import cellspec, charlib, latchchar, libfile, netlists
+from char import cellspec, charlib, gatechar, latchchar, libfile, netlists
+from char.bench import CON_LOAD, DEGRADE, RAIL
 from obtrace import kit
 from obtrace.errors import ObtraceError
 from obtrace.rules import LAYER
@@ -53,6 +56,7 @@ NEAREST = {  # our cell -> the hd cell of the same function and drive (issue 8 i
     "ob_inv_1": "sky130_fd_sc_hd__inv_1",
     "ob_dlxtp_1": "sky130_fd_sc_hd__dlxtp_1",
     "ob_dlxtn_1": "sky130_fd_sc_hd__dlxtn_1",
+    "ob_dlclkp_1": "sky130_fd_sc_hd__dlclkp_1",
 }
 CELLS = list(NEAREST)
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -197,6 +201,9 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 def timing_arcs(cell):
     """(related, pin, timing_type) of every delay arc of the cell."""
+    if cell.clock_gate:
+        cg = cell.clock_gate
+        return [(cg.clock, cg.out, "combinational")]
     if cell.latch:
         out = next(iter(cell.outputs))
         edge = "rising_edge" if cell.latch.opening == "rise" else "falling_edge"
@@ -211,17 +218,17 @@ def rows_for(cell):
             for load in LOADS:
                 rows.append(Row("timing", f"{rel} -> {pin} ({kind})", table, f"{load * 1e3:g} fF", "ps",
                                 ("timing", rel, pin, kind, table, load)))
-    if cell.latch:
-        lat = cell.latch
+    con = constrained(cell)
+    if con:
+        pin, rel, closing = con
         for check in ("setup", "hold"):
-            kind = f"{check}_{'falling' if lat.closing == 'fall' else 'rising'}"
-            for table, d_edge in (("rise_constraint", "D rising"), ("fall_constraint", "D falling")):
-                rows.append(Row("constraint", f"{lat.data} vs {lat.enable} ({kind})", table, d_edge, "ps",
-                                ("constraint", lat.data, lat.enable, kind, table)))
-        table = "rise_constraint" if lat.active else "fall_constraint"
-        level = "high" if lat.active else "low"
-        rows.append(Row("constraint", f"{lat.enable} (min_pulse_width)", table, f"{level} pulse", "ps",
-                        ("mpw", lat.enable, table)))
+            kind = f"{check}_{'falling' if closing == 'fall' else 'rising'}"
+            for table, edge in (("rise_constraint", "rising"), ("fall_constraint", "falling")):
+                rows.append(Row("constraint", f"{pin} vs {rel} ({kind})", table, f"{pin} {edge}", "ps",
+                                ("constraint", pin, rel, kind, table)))
+    for pin, table, level in pulse_widths(cell):
+        rows.append(Row("constraint", f"{pin} (min_pulse_width)", table, f"{level} pulse", "ps",
+                        ("mpw", pin, table)))
     for rel, pin, kind in timing_arcs(cell):
         for table, edge in (("rise_power", "rising"), ("fall_power", "falling")):
             for load in LOADS:
@@ -231,7 +238,53 @@ def rows_for(cell):
         for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
             rows.append(Row("other", p, attr, "-", "fF", ("cap", p, attr)))
     rows.append(Row("other", "cell", "cell_leakage_power", "mean of the states", "pW", ("leak",)))
+    for when in leakage_states(cell):
+        rows.append(Row("other", "cell", "leakage_power", f"when {when}", "pW", ("leak_when", when)))
     return rows
+
+
+def constrained(cell):
+    """(constrained pin, related pin, closing edge) of the setup and hold rows, or None: a latch's D
+    against its enable, a clock gate's enable against its clock."""
+    if cell.clock_gate:
+        cg = cell.clock_gate
+        return cg.enable, cg.clock, cg.closing
+    if cell.latch:
+        return cell.latch.data, cell.latch.enable, cell.latch.closing
+    return None
+
+
+def pulse_widths(cell):
+    """(pin, table, level) of the min_pulse_width rows: a latch's enable at its active level (the one
+    value latchchar writes), a clock gate's clock high (rise_constraint) and low (fall_constraint)."""
+    if cell.clock_gate:
+        clk = cell.clock_gate.clock
+        return [(clk, "rise_constraint", "high"), (clk, "fall_constraint", "low")]
+    if cell.latch:
+        lat = cell.latch
+        return [(lat.enable, "rise_constraint" if lat.active else "fall_constraint",
+                 "high" if lat.active else "low")]
+    return []
+
+
+def leakage_states(cell):
+    """The `when` of each leakage state the page lists on its own row: a clock gate's states, in the
+    order gatechar visits them (the latch pages give the mean only)."""
+    if not cell.clock_gate:
+        return []
+    out = []
+    for clk, en, state in gatechar.LEAK_STATES:
+        when = gatechar.leak_when(cell.clock_gate, clk, en, state)
+        if when not in out:
+            out.append(when)
+    return out
+
+
+def slew_names(cell):
+    """(constrained, related) as the page's text names the pins of the setup / hold and pulse rows."""
+    if cell.clock_gate:
+        return cell.clock_gate.enable, cell.clock_gate.clock
+    return "D", "enable"
 
 
 # ------------------------------------------------------------------------------------------------
@@ -279,19 +332,27 @@ class LibertySource:
         if kind == "leak":
             v = self.cell.attr("cell_leakage_power")
             return float(v) if v is not None else None
+        if kind == "leak_when":
+            g = _child(self.cell, "leakage_power", when=key[1])
+            v = g.attr("value") if g else None
+            return float(v) if v is not None else None
         raise KeyError(key)
 
     def function(self, cell):
-        """{'Q': 'IQ', 'latch': 'IQ, IQ_N: data_in D, enable GATE'} as the Liberty states it."""
+        """{'Q': 'IQ', 'latch': 'IQ, IQ_N: data_in D, enable GATE'} as the Liberty states it; a clock
+        gate's {'clock_gating_integrated_cell': ..., 'statetable': 'CLK GATE ; M: L L : - : L, ...',
+        'GCLK': 'CLK & M'} (its output's state_function)."""
         if self.cell is None:
             return None
-        out = {}
+        out = {"clock_gating_integrated_cell": self.cell.attr("clock_gating_integrated_cell")}
         for lat in self.cell.groups("latch"):
             out["latch"] = (f"{', '.join(lat.args)}: data_in {lat.attr('data_in')}, "
                             f"enable {lat.attr('enable')}")
+        for st in self.cell.groups("statetable"):
+            out["statetable"] = f"{' ; '.join(st.args)}: {st.attr('table')}"
         for p in cell.outputs:
             pin = self.pin(p)
-            out[p] = pin.attr("function") if pin else None
+            out[p] = (pin.attr("function") or pin.attr("state_function")) if pin else None
         return out
 
     def area(self):
@@ -310,7 +371,7 @@ def _timing(pin, related, ttype):
 
 class BenchSource:
     """The characteriser's result at the datasheet points (tables indexed [slew][load], one slew;
-    constraints [D slew][enable slew], one each)."""
+    constraints [constrained slew][related slew], one each)."""
 
     def __init__(self, data):
         self.data = data
@@ -330,7 +391,11 @@ class BenchSource:
         if kind == "mpw":
             _, pin, table = key
             m = d.get("mpw")
-            return m["value"] if m and m["pin"] == pin and table.startswith(m["edge"]) else None
+            if not m or m["pin"] != pin:
+                return None
+            if "edge" in m:  # a latch: one pulse, its enable's active level (latchchar)
+                return m["value"] if table.startswith(m["edge"]) else None
+            return m.get(table.split("_")[0])  # a clock gate: rise (high pulse) and fall (low pulse)
         if kind == "power":
             _, rel, pin, table, load = key
             entry = (d.get("power") or {}).get((pin, rel, None))
@@ -344,6 +409,8 @@ class BenchSource:
         if kind == "leak":
             leak = d.get("leakage") or []
             return sum(v for _, v in leak) / len(leak) if leak else None
+        if kind == "leak_when":
+            return dict(d.get("leakage") or []).get(key[1])
         raise KeyError(key)
 
 
@@ -351,7 +418,7 @@ class BenchSource:
 # The bench: the lead's characteriser at the datasheet points (a thin adapter)
 def bench_ready(cell):
     """True when the characteriser can run at the datasheet points for this cell."""
-    if cell.latch:
+    if cell.latch or cell.clock_gate:
         return True
     return "slews" in inspect.signature(charlib.characterise_cell).parameters
 
@@ -362,11 +429,19 @@ def bench(cell, netlist, run_dir, subckt=None):
     if not bench_ready(cell):
         return None
     run_dir.mkdir(parents=True, exist_ok=True)
+    if cell.clock_gate:
+        return gatechar.measure(cell, CORNER, netlist, run_dir, slews=[SLEW], loads=list(LOADS),
+                                con_slews=[CON_SLEW], subckt=subckt)
     if cell.latch:
         return latchchar.measure(cell, CORNER, netlist, run_dir, slews=[SLEW], loads=list(LOADS),
                                  con_slews=[CON_SLEW], subckt=subckt)
     return charlib.characterise_cell(cell, CORNER, run_dir, source=str(netlist), slews=[SLEW],
                                      loads=list(LOADS), subckt=subckt)
+
+
+def bench_load():
+    """fF: the output load of the characteriser's setup, hold and pulse-width runs."""
+    return f"{CON_LOAD * 1e3:g}"
 
 
 def our_netlist(cell, run_dir):
@@ -476,7 +551,8 @@ def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes):
     # function
     f_ours, f_kit = ours.function(cell), theirs.function(cell)
     L += ["## Function", "", f"| | {cell.name} | {hd} |", "|---|---|---|"]
-    keys = (["latch"] if cell.latch else []) + list(cell.outputs)
+    keys = ((["latch"] if cell.latch else []) + (["clock_gating_integrated_cell", "statetable"]
+                                                   if cell.clock_gate else []) + list(cell.outputs))
     for k in keys:
         a = (f_ours or {}).get(k) or MISSING
         b = (f_kit or {}).get(k) or MISSING
@@ -495,11 +571,12 @@ def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes):
           "| pin | direction | use | layer |", "|---|---|---|---|"]
     L += [f"| {p} | {d} | {u} | {layer} |" for p, d, u, layer in lef["pins"]]
     # figures
+    con, rel = slew_names(cell)
     L += ["", "## Figures", "",
           f"Delays 50 % to 50 %, transitions 20-80 %, linear input ramps.  Delays and transitions at input "
-          f"slew {SLEW:g} ns and loads {', '.join(f'{x * 1e3:g}' for x in LOADS)} fF; setup and hold at D "
-          f"and enable slews {CON_SLEW:g} ns (rise_constraint: D rising, fall_constraint: D falling); "
-          f"min_pulse_width at enable slew {MPW_SLEW:g} ns.  Columns:", "",
+          f"slew {SLEW:g} ns and loads {', '.join(f'{x * 1e3:g}' for x in LOADS)} fF; setup and hold at {con} "
+          f"and {rel} slews {CON_SLEW:g} ns (rise_constraint: {con} rising, fall_constraint: {con} falling); "
+          f"min_pulse_width at {rel} slew {MPW_SLEW:g} ns.  Columns:", "",
           f"- **ours, Liberty**: `{show(OUR_LIB)}`, tables interpolated as STA does (bilinear);",
           f"- **ours, bench**: the characteriser at exactly these points on the Magic {EXTRACT} extraction "
           f"of `build/cells/{cell.name}.gds`;",
@@ -512,6 +589,19 @@ def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes):
           "about C V^2 / 2), so our convention is compared on the hd cell by the hd bench column.  The "
           "characteriser measures input capacitance at the reference point of its full tables only, so "
           "the bench columns of the capacitance rows are empty.", ""]
+    if cell.clock_gate:
+        cg = cell.clock_gate
+        L += [f"Clock gate (char/gatechar.py): setup and hold of {cg.enable} against {cg.clock} rising at "
+              f"{bench_load()} fF on {cg.out}; a value passes when the {cg.out} pulse that {cg.enable} "
+              f"enables comes at full height with its {cg.clock} -> {cg.out} delay pushed out by at most "
+              f"{round((DEGRADE - 1) * 100)} %, and the one it disables stays within {round(RAIL * 100)} % "
+              f"of VDD of 0 V.  min_pulse_width: high, the narrowest {cg.clock} high pulse after which "
+              f"an enabled {cg.out} reached within {round(RAIL * 100)} % of VDD; low, the narrowest "
+              f"{cg.clock} low pulse that writes either value of {cg.enable} into the latch.", ""]
+    gaps = [r for r in rows_for(cell) if theirs.value(r.key) is None and theirs.cell is not None]
+    if gaps:
+        L += [f"The kit Liberty of {hd} states no {r.what} {r.quantity} ({r.condition}): {MISSING} in its "
+              "column." for r in gaps] + [""]
     if notes:
         L += [f"Note: {n}" for n in notes] + [""]
     head = "| arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |"

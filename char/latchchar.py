@@ -4,7 +4,7 @@ Every table point is a transient of the RC-extracted cell with PWL sources re-`a
 setup, hold and min_pulse_width are bisections written in the deck's own .control language (a fixed
 number of steps, BISECT_STEPS), so the session never returns to Python between steps.
 
-Conventions (the Liberty header repeats them; char/charlib.py holds the shared ones: 20-80 % slews of
+Conventions (the Liberty header repeats them; char/bench.py holds the shared ones: 20-80 % slews of
 linear ramps, 50 % delays, SLEWS x LOADS tables):
 - D->Q (combinational, positive_unate): enable held active, D ramps up then down.
 - enable->Q (rising_edge for a latch transparent while the enable is high, falling_edge otherwise,
@@ -28,128 +28,45 @@ linear ramps, 50 % delays, SLEWS x LOADS tables):
 import itertools
 from pathlib import Path
 
-from char import charlib, netlists, spice
+from char import bench, netlists, spice
+from char.bench import (BISECT_SETTLE_NS, BISECT_STEPS, BISECT_TMAX_NS, CON_LOAD, CON_SLEWS,  # noqa: F401
+                        DEGRADE, FAST_NS, LEAK_AVG_NS, LEAK_SETTLE_NS, MPW_SLEW, OPEN_NS, POWER_TMAX_NS,
+                        RAIL, WINDOW_NS, Wave, _n)
 from char.cellspec import Arc
 from obtrace.errors import ObtraceError
 
-CON_SLEWS = [0.01, 0.15, 1.5]  # ns: D and enable slews of the setup/hold tables (table ends and middle)
-CON_LOAD = charlib.LOADS[charlib.REF[1]]  # pF, Q load while constraints are measured
-MPW_SLEW = charlib.SLEWS[0]  # ns: the sharpest slew; at 0.15 ns the latch writes with a pulse one ramp wide
-BISECT_STEPS = 12  # halvings of each window: 5.3 ns / 4096 = 1.3 ps at the slowest slews, 0.4 ps at the fastest
-WINDOW_NS = 1.0  # setup/hold windows reach this far past the edges' overlap (measured: |values| < 0.8 ns)
-# Maximum step of the pass/fail runs (PWL corners are breakpoints anyway).  Measured on the tt setup
-# of D falling, fast D, slow enable: 10 ps put it 3.9 ps off the converged value (2 ps and below),
-# 5 ps 1.0 ps off, at 2.6x less time than 2 ps.
-BISECT_TMAX_NS = 0.005
-DEGRADE = 1.10  # setup passes while D->Q is pushed out by at most 10 %
-RAIL = 0.10  # Q is 'at its rail' within 10 % of VDD: the end value of setup/mpw, the hold excursion
-FAST_NS = 0.05  # ramp of the D edges set while the latch is closed (not measured)
-SETTLE_NS = 1.0  # ns after the last ramp of a bisection run: Q settles into 5 fF at every corner
-OPEN_NS = 1.0  # ns the latch is held open or closed before a measured edge
-# settling after a measured edge of a table run, past charlib's (sized for one inverter): the latch's
-# slowest arc, the enable opening into an unloaded Q at ss 125 C, outlasted charlib's 0.4 ns
-HOLD_NS = 1.2
-# Per leakage state: wait, then average, in steps of a fiftieth of the wait.  A node between two off
-# devices in series (none in ours; the kit's hd latch has them) drifts to its level on leakage alone,
-# over ~100 us: on the hd dlxtp_1, 40 ns left states 20-90 x too high, 1 ms lands within 1 % of 10 ms.
-LEAK_SETTLE_NS, LEAK_AVG_NS = 1e6, 1e5
-LEAK_TMAX_NS = LEAK_SETTLE_NS / 50
-LEAK_GMIN = charlib.LEAK_GMIN
-# Maximum step of the input-power runs.  D rising with the latch closed draws ~0.05 fJ, and at 0.15 ns
-# the 10 ps step of a table run put it 12 % below the converged value (5 ps and below agree to 1 %).
-POWER_TMAX_NS = 0.002
-TMAX_FLOOR_NS = 0.0005  # smallest maximum time step: a twentieth of the fastest ramp, as in charlib
 
-
-def point_timing(slew, load):
-    """(ramp, hold, tstop) in ns of a table run: ramp up at charlib.START, hold, ramp down, hold."""
-    ramp = charlib.ramp_ns(slew)
-    hold = ramp + HOLD_NS + charlib.SETTLE_NS_PER_FF * load * 1e3
-    return ramp, hold, charlib.START + 2 * (ramp + hold)
-
-
-def _n(v):
-    return f"{v:.6f}".rstrip("0").rstrip(".") if v == v else "0"
-
-
-class Wave:
-    """PWL of one source built from 50 %-point edges: start level, then (t50, level, ramp) events."""
-
-    def __init__(self, level):
-        self.points = [(0.0, level)]
-        self.level = level
-
-    def edge(self, t50, level, ramp):
-        if level == self.level:
-            return self
-        a, b = t50 - ramp / 2, t50 + ramp / 2
-        if a <= self.points[-1][0]:
-            raise ObtraceError(f"edge at {t50:.4f} ns overlaps the previous one")
-        self.points += [(a, self.level), (b, level)]
-        self.level = level
-        return self
-
-    def text(self):
-        return " ".join(f"{_n(t)}n {_n(v)}" for t, v in self.points)
-
-
-class LatchDeck:
-    """Deck lines of one latch at one corner; `keys` records what each RES line means."""
+class LatchDeck(bench.HeldDeck):
+    """Deck lines of one latch at one corner (D on n_d, the enable on n_en, Q on n_q)."""
 
     def __init__(self, cell, corner_name, netlist, subckt=None):
-        self.cell, self.latch = cell, cell.latch
-        self.corner = corner_name
-        _, _, self.vdd = spice.corner(corner_name)
+        self.latch = cell.latch
         self.d, self.en = self.latch.data, self.latch.enable
         self.q = next(iter(cell.outputs))
-        self.act = self.vdd if self.latch.active else 0.0
-        self.inact = self.vdd - self.act
-        name = subckt or cell.name
-        pins = netlists.subckt_pins(netlist, name)
-        conn = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0",
-                self.d: "n_d", self.en: "n_en", self.q: "n_q"}
-        if sorted(pins) != sorted(conn):
-            raise ObtraceError(f"{name}: netlist pins {pins} are not {sorted(conn)}")
-        self.lines = [f"* obtrace latch characterisation {name} {corner_name}"]
-        self.lines += spice.header(corner_name, netlist)
-        self.lines += [f"Xdut {' '.join(conn[p] for p in pins)} {name}",
-                       f"Vvpwr vpwr 0 {self.vdd}", f"Vvpb vpb 0 {self.vdd}",
-                       f"Vd n_d 0 pwl(0 0 1n 0)", f"Ven n_en 0 pwl(0 {self.act} 1n {self.act})",
-                       f"Cq n_q 0 {CON_LOAD}p",
-                       ".control", "set num_threads=1"]
+        _, _, vdd = spice.corner(corner_name)
+        self.act = vdd if self.latch.active else 0.0
+        self.inact = vdd - self.act
+        super().__init__("latch characterisation", cell, corner_name, netlist,
+                         {self.d: ("vd", "n_d", 0), self.en: ("ven", "n_en", self.act)}, self.q, subckt)
 
-    # -- pieces ----------------------------------------------------------------------------------
-    def sources(self, d, en, load):
-        return [f"alter @vd[pwl] = [ {d.text()} ]", f"alter @ven[pwl] = [ {en.text()} ]",
-                f"alter cq {load}p"]
-
-    @staticmethod
-    def tran(tstop, ramp):
-        tmax = min(max(ramp / 20, TMAX_FLOOR_NS), 0.01)
-        return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
-
-    def edge_meas(self, dname, sname, src, src_edge, t_from, out_edge):
-        lo, mid, hi = charlib.SLEW_LO * self.vdd, 0.5 * self.vdd, charlib.SLEW_HI * self.vdd
-        first, second = (hi, lo) if out_edge == "fall" else (lo, hi)
-        td = f"td={_n(t_from)}n"
-        return [f"meas tran {dname} trig v({src}) val={mid} {td} {src_edge}=1 targ v(n_q) val={mid} {td} {out_edge}=1",
-                f"meas tran {sname} trig v(n_q) val={first} {td} {out_edge}=1 targ v(n_q) val={second} {td} {out_edge}=1"]
+    def waves(self, d, en, load):
+        return self.sources({self.d: d, self.en: en}, load)
 
     # -- tables ----------------------------------------------------------------------------------
     def d_to_q(self, i, slew, j, load):
         """Transparent: D up then down.  RES dq_i_j: delay/slew rise, delay/slew fall, charge up/down, energy up/down."""
-        ramp, hold, tstop = point_timing(slew, load)
-        t1 = charlib.START + ramp / 2
+        ramp, hold, tstop = bench.held_point(slew, load)
+        t1 = bench.START + ramp / 2
         t2 = t1 + ramp / 2 + hold + ramp / 2
         d = Wave(0.0).edge(t1, self.vdd, ramp).edge(t2, 0.0, ramp)
         en = Wave(self.act)
         up0, up1 = t1 - ramp / 2, t2 - ramp / 2
-        L = self.sources(d, en, load) + [self.tran(tstop, ramp)]
+        L = self.waves(d, en, load) + [bench.tran(tstop, ramp)]
         L += self.edge_meas("d1", "s1", "n_d", "rise", 0, "rise")
         L += self.edge_meas("d2", "s2", "n_d", "fall", up1, "fall")
         L += [f"meas tran q1 integ i(vd) from={_n(up0)}n to={_n(up1)}n",
               f"meas tran q2 integ i(vd) from={_n(up1)}n to={_n(tstop)}n"]
-        L += charlib.energy_meas("e1", up0, up1, self.vdd) + charlib.energy_meas("e2", up1, tstop, self.vdd)
+        L += bench.energy_meas("e1", up0, up1, self.vdd) + bench.energy_meas("e2", up1, tstop, self.vdd)
         L += [f"meas tran x1 find v(n_q) at={_n(up1)}n", f"meas tran x2 find v(n_q) at={_n(tstop)}n",
               f"echo RES dq_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&x1 $&x2"]
         return L
@@ -158,9 +75,9 @@ class LatchDeck:
         """Closed, D set, then the enable opens: Q rises, then the same for Q falling.
         RES eq_i_j: delay/slew Q rise, delay/slew Q fall, charge of the first closing and opening
         enable edges, energy of the two opening edges, Q at the two ends."""
-        ramp, hold, _ = point_timing(slew, load)
+        ramp, hold, _ = bench.held_point(slew, load)
         en, d = Wave(self.act), Wave(0.0)
-        t = charlib.START + ramp / 2
+        t = bench.START + ramp / 2
         marks = {}
         for k, new in enumerate((self.vdd, 0.0), 1):
             marks[f"close{k}"] = t
@@ -174,14 +91,14 @@ class LatchDeck:
         tstop = t - ramp / 2
         op = self.latch.opening
         w = lambda name: marks[name] - ramp / 2  # noqa: E731  (start of that edge's ramp)
-        L = self.sources(d, en, load) + [self.tran(tstop, ramp)]
+        L = self.waves(d, en, load) + [bench.tran(tstop, ramp)]
         L += self.edge_meas("d1", "s1", "n_en", op, w("open1"), "rise")
         L += self.edge_meas("d2", "s2", "n_en", op, w("open2"), "fall")
         # the first closing edge until the D edge starts, and the first opening edge and its hold
         L += [f"meas tran q1 integ i(ven) from={_n(w('close1'))}n to={_n(w('close1') + ramp + OPEN_NS / 2)}n",
               f"meas tran q2 integ i(ven) from={_n(w('open1'))}n to={_n(w('close2'))}n"]
-        L += (charlib.energy_meas("e1", w("open1"), w("close2"), self.vdd)
-              + charlib.energy_meas("e2", w("open2"), tstop, self.vdd))
+        L += (bench.energy_meas("e1", w("open1"), w("close2"), self.vdd)
+              + bench.energy_meas("e2", w("open2"), tstop, self.vdd))
         L += [f"meas tran x1 find v(n_q) at={_n(w('close2'))}n", f"meas tran x2 find v(n_q) at={_n(tstop)}n",
               f"echo RES eq_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&x1 $&x2"]
         return L
@@ -190,11 +107,11 @@ class LatchDeck:
         """Energy of the D edges with the latch closed (Q = 0), and of the enable edges with D = Q,
         both values.  RES ip_i: D rise, D fall, enable close/open with D=Q=0, close/open with D=Q=1.
         Each measured edge starts after the last one has settled and its window ends before the next."""
-        ramp, hold, _ = point_timing(slew, CON_LOAD)
+        ramp, hold, _ = bench.held_point(slew, CON_LOAD)
         span = ramp + hold
         en, d = Wave(self.act), Wave(0.0)
         win = {}
-        t = charlib.START
+        t = bench.START
 
         def measured(wave, name, level):
             nonlocal t
@@ -216,22 +133,22 @@ class LatchDeck:
         unmeasured(d, self.vdd)
         measured(en, "close1", self.inact)
         measured(en, "open1", self.act)
-        L = self.sources(d, en, CON_LOAD) + [self.tran(t, POWER_TMAX_NS * 20)]
+        L = self.waves(d, en, CON_LOAD) + [bench.tran(t, POWER_TMAX_NS * 20)]
         names = ["d_rise", "d_fall", "close0", "open0", "close1", "open1"]
         for k, name in enumerate(names):
-            L += charlib.energy_meas(f"p{k}", *win[name], self.vdd)
+            L += bench.energy_meas(f"p{k}", *win[name], self.vdd)
         L += [f"echo RES ip_{i} " + " ".join(f"$&p{k}" for k in range(len(names)))]
         return L
 
     # -- constraints -----------------------------------------------------------------------------
     def d_ref(self, i, slew):
         """Transparent D->Q delays at CON_LOAD, the reference of the setup criterion: tref{i}r/f (ns)."""
-        ramp, hold, tstop = point_timing(slew, CON_LOAD)
-        t1 = charlib.START + ramp / 2
+        ramp, hold, tstop = bench.held_point(slew, CON_LOAD)
+        t1 = bench.START + ramp / 2
         t2 = t1 + ramp + hold
         d = Wave(0.0).edge(t1, self.vdd, ramp).edge(t2, 0.0, ramp)
         mid = 0.5 * self.vdd
-        L = self.sources(d, Wave(self.act), CON_LOAD) + [self.tran(tstop, ramp)]
+        L = self.waves(d, Wave(self.act), CON_LOAD) + [bench.tran(tstop, ramp)]
         L += [f"meas tran tr{i} trig v(n_d) val={mid} rise=1 targ v(n_q) val={mid} rise=1",
               f"meas tran tf{i} trig v(n_d) val={mid} fall=1 targ v(n_q) val={mid} fall=1",
               # kept as control variables (set): a vector of this run's plot is gone after the next tran
@@ -242,84 +159,67 @@ class LatchDeck:
 
     def constraint(self, kind, i, dslew, j, eslew, d_edge):
         """Bisection of a setup or hold value; RES <kind>_<r|f>_i_j: passing bound, failing bound, window."""
-        rd, re_ = charlib.ramp_ns(dslew), charlib.ramp_ns(eslew)
+        rd, re_ = bench.ramp_ns(dslew), bench.ramp_ns(eslew)
         old, new = (0.0, self.vdd) if d_edge == "rise" else (self.vdd, 0.0)
         # windows (ns): wide enough for any edge overlap at these ramps, checked after the run
         if kind == "setup":
             lo, hi = -re_ / 2 - WINDOW_NS / 2, (rd + re_) / 2 + WINDOW_NS
         else:
             lo, hi = -(rd + re_) / 2 - WINDOW_NS, re_ / 2 + WINDOW_NS / 2
-        # D's 50 % point moves with the bisection variable x; the closing edge tc stays
-        span = max(-lo, hi) + rd / 2
-        tc = charlib.START + OPEN_NS + span + re_ / 2
-        tstop = tc + span + re_ / 2 + SETTLE_NS
-        en = Wave(self.act).edge(tc, self.inact, re_)
-        sign = -1 if kind == "setup" else 1  # setup: D before the edge by x; hold: after it by x
+        sign = -1 if kind == "setup" else 1  # setup: D before the closing edge by x; hold: after it by x
         tag = f"{kind}_{d_edge[0]}_{i}_{j}"
-        L = [f"alter @ven[pwl] = [ {en.text()} ]", f"alter cq {CON_LOAD}p"]
-        L += self._bisect_head(lo, hi) + [
-             f"  let ta = ({_n(tc)} + {sign} * x - {_n(rd / 2)}) * 1e-9",
-             f"  let tb = ({_n(tc)} + {sign} * x + {_n(rd / 2)}) * 1e-9",
-             f"  alter @vd[pwl] = [ 0 {old} $&ta {old} $&tb {new} ]",
-             "  " + self.tran(tstop, BISECT_TMAX_NS * 20)]
+        L = [f"alter cq {CON_LOAD}p"] + bench.bisect_head(lo, hi)
+        L += bench.placed_edges(sign, rd / 2, re_ / 2, max(-lo, hi) + rd / 2 + re_ / 2)
+        L += [f"  alter @ven[pwl] = [ 0 {_n(self.act)} $&fa {_n(self.act)} $&fb {_n(self.inact)} ]",
+              f"  alter @vd[pwl] = [ 0 {old} $&ta {old} $&tb {new} ]",
+              bench.tran_to_te()]
         rise = new > old
         vdd = self.vdd
         if kind == "setup":
             ref = f"$tref{i}{d_edge[0]}"
-            L += [f"  let tx = ({_n(tc)} - $xs + {DEGRADE} * {ref}) * 1e-9",
+            L += [f"  let tx = ($tc - $xs + {DEGRADE} * {ref}) * 1e-9",
                   "  meas tran qx find v(n_q) at=$&tx",
-                  f"  meas tran qe find v(n_q) at={_n(tstop)}n"]
+                  "  meas tran qe find v(n_q) at=$te"]
             if rise:
                 L.append(f"  let ok = (qe ge {_n((1 - RAIL) * vdd)}) and (qx ge {_n(0.5 * vdd)})")
             else:
                 L.append(f"  let ok = (qe le {_n(RAIL * vdd)}) and (qx le {_n(0.5 * vdd)})")
         else:
-            t_from = charlib.START + OPEN_NS / 2
+            t_from = bench.START + OPEN_NS / 2
             if rise:  # Q must stay low
-                L += [f"  meas tran qm max v(n_q) from={_n(t_from)}n to={_n(tstop)}n",
+                L += [f"  meas tran qm max v(n_q) from={_n(t_from)}n to=$te",
                       f"  let ok = qm le {_n(RAIL * vdd)}"]
             else:
-                L += [f"  meas tran qm min v(n_q) from={_n(t_from)}n to={_n(tstop)}n",
+                L += [f"  meas tran qm min v(n_q) from={_n(t_from)}n to=$te",
                       f"  let ok = qm ge {_n((1 - RAIL) * vdd)}"]
-        return L + self._bisect_tail(tag, lo, hi)
-
-    @staticmethod
-    def _bisect_head(lo, hi):
-        # bounds live in control variables (set): a vector made by let is gone after the next tran
-        return [f"set lo = {_n(lo)}", f"set hi = {_n(hi)}", f"repeat {BISECT_STEPS}",
-                "  let x = ($lo + $hi) / 2", "  set xs = \"$&x\""]
-
-    @staticmethod
-    def _bisect_tail(tag, lo, hi):
-        return ["  if ok", "    set hi = \"$xs\"", "  else", "    set lo = \"$xs\"", "  end", "end",
-                f"echo RES {tag} $hi $lo {_n(lo)} {_n(hi)}"]
+        return L + bench.bisect_tail(tag, lo, hi)
 
     def mpw(self, new):
         """Bisection of the enable pulse that writes `new` (Q starts at the other value)."""
-        r = charlib.ramp_ns(MPW_SLEW)
+        r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
         lo, hi = r, r + 2.0  # a full-swing pulse is at least one ramp wide
-        t_close = charlib.START + OPEN_NS
+        t_close = bench.START + OPEN_NS
         t_d = t_close + OPEN_NS
         t_open = t_d + OPEN_NS
-        tstop = t_open + hi + r + SETTLE_NS
+        tstop = t_open + hi + r + BISECT_SETTLE_NS
         d = Wave(old).edge(t_d, new, FAST_NS)
         pre = Wave(self.act).edge(t_close, self.inact, r)
         a0, a1 = t_open - r / 2, t_open + r / 2
         base = pre.text() + f" {_n(a0)}n {_n(self.inact)} {_n(a1)}n {_n(self.act)}"
         tag = f"mpw_{int(bool(new))}"
         L = [f"alter @vd[pwl] = [ {d.text()} ]", f"alter cq {CON_LOAD}p"]
-        L += self._bisect_head(lo, hi) + [
+        L += bench.bisect_head(lo, hi) + [
              f"  let ta = ({_n(t_open)} + x - {_n(r / 2)}) * 1e-9",
              f"  let tb = ({_n(t_open)} + x + {_n(r / 2)}) * 1e-9",
              f"  alter @ven[pwl] = [ {base} $&ta {_n(self.act)} $&tb {_n(self.inact)} ]",
-             "  " + self.tran(tstop, BISECT_TMAX_NS * 20),
+             "  " + bench.tran(tstop, BISECT_TMAX_NS * 20),
              f"  meas tran qe find v(n_q) at={_n(tstop)}n"]
         if new:
             L.append(f"  let ok = qe ge {_n((1 - RAIL) * self.vdd)}")
         else:
             L.append(f"  let ok = qe le {_n(RAIL * self.vdd)}")
-        return L + self._bisect_tail(tag, lo, hi)
+        return L + bench.bisect_tail(tag, lo, hi)
 
     # -- leakage ---------------------------------------------------------------------------------
     def states(self):
@@ -341,22 +241,7 @@ class LatchDeck:
             else:
                 en.edge(t - FAST_NS, ev * self.vdd, FAST_NS / 2)
                 d.edge(t, dv * self.vdd, FAST_NS / 2)
-        tstop = t + step
-        L = [f"option gmin={LEAK_GMIN}", "option method=gear"] + self.sources(d, en, CON_LOAD)
-        L.append(f"tran 1n {_n(tstop)}n 0 {_n(LEAK_TMAX_NS)}n")
-        out = []
-        for k in range(len(seq)):
-            t1 = (k + 1) * step - LEAK_TMAX_NS  # clear of the next state's edges (meas rounds 'to' up a step)
-            t0 = t1 - LEAK_AVG_NS
-            # the sources are constant in the window: power = level x mean current
-            levels = {"vvpwr": self.vdd, "vvpb": self.vdd, "vd": seq[k][0] * self.vdd, "ven": seq[k][1] * self.vdd}
-            for src in levels:
-                L.append(f"meas tran l{k}{src} avg i({src}) from={_n(t0)}n to={_n(t1)}n")
-            L.append(f"meas tran lq{k} avg v(n_q) from={_n(t0)}n to={_n(t1)}n")
-            L.append(f"let l{k} = -(" + " + ".join(f"{_n(v)} * l{k}{s}" for s, v in levels.items()) + ")")
-            out.append(f"$&l{k} $&lq{k}")
-        L.append("echo RES leak " + " ".join(out))
-        return L
+        return self.leak_run({self.d: d, self.en: en}, [{self.d: s[0], self.en: s[1]} for s in seq], step)
 
 
 def deck(cell, corner_name, netlist, slews, loads, con_slews, subckt=None, power=True):
@@ -380,23 +265,6 @@ def deck(cell, corner_name, netlist, slews, loads, con_slews, subckt=None, power
     return dk, L
 
 
-def _get(res, key, n, where):
-    vals = res.get(key)
-    if not vals or len(vals) != n:
-        raise ObtraceError(f"{where}: no result for {key}")
-    return vals
-
-
-def _bisected(res, key, where):
-    ok, bad, lo, hi = _get(res, key, 4, where)
-    step = (hi - lo) / 2 ** BISECT_STEPS
-    if ok >= hi - step / 2:
-        raise ObtraceError(f"{where} {key}: never passed in [{lo:g}, {hi:g}] ns")
-    if bad <= lo + step / 2:
-        raise ObtraceError(f"{where} {key}: passed at the window's low end {lo:g} ns")
-    return ok
-
-
 def from_results(dk, res, slews, loads, con_slews, power=True):
     """The measured dict (see measure) from the RES lines of one session."""
     cell, vdd = dk.cell, dk.vdd
@@ -408,8 +276,8 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
     caps = {d: {"rise": [], "fall": []}, en: {"rise": [], "fall": []}}
     for (i, s), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
         for rel, key in ((d, f"dq_{i}_{j}"), (en, f"eq_{i}_{j}")):
-            d1, s1, d2, s2, q1, q2, e1, e2, x1, x2 = _get(res, key, 10, where)
-            if abs(x1 - vdd) > charlib.RAIL_MARGIN * vdd or abs(x2) > charlib.RAIL_MARGIN * vdd:
+            d1, s1, d2, s2, q1, q2, e1, e2, x1, x2 = bench.get(res, key, 10, where)
+            if abs(x1 - vdd) > bench.RAIL_MARGIN * vdd or abs(x2) > bench.RAIL_MARGIN * vdd:
                 raise ObtraceError(f"{where} {key}: Q not settled ({x1:.3f} V, {x2:.3f} V)")
             t = tables[rel]
             t["cell_rise"][i][j], t["rise_transition"][i][j] = d1 * 1e9, s1 * 1e9
@@ -417,7 +285,7 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
             # internal energy, pJ: the rising output's energy less what its load keeps and later dumps
             energy[rel]["rise_power"][i][j] = (e1 - c * 1e-12 * vdd ** 2) * 1e12
             energy[rel]["fall_power"][i][j] = e2 * 1e12
-            if (i, j) == charlib.REF and (slews, loads) == (charlib.SLEWS, charlib.LOADS):
+            if (i, j) == bench.REF and (slews, loads) == (bench.SLEWS, bench.LOADS):
                 # charge in pC / V = pF; the source's current is negative while it charges the pin
                 if rel == d:
                     caps[d]["rise"].append(-q1 / vdd * 1e12)
@@ -438,7 +306,7 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
         data["power"][(q, en, None)] = energy[en]
         ins = {n: [None] * len(slews) for n in ("d_rise", "d_fall", "close0", "open0", "close1", "open1")}
         for i in range(len(slews)):
-            for n, v in zip(ins, _get(res, f"ip_{i}", 6, where)):
+            for n, v in zip(ins, bench.get(res, f"ip_{i}", 6, where)):
                 ins[n][i] = v * 1e12
         closing_rises = dk.latch.closing == "rise"
         inactive = f"{en}" if closing_rises else f"!{en}"
@@ -451,19 +319,19 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
         tt = f"{kind}_{'falling' if closing == 'fall' else 'rising'}"
         group = {}
         for edge in ("rise", "fall"):
-            group[f"{edge}_constraint"] = [[_bisected(res, f"{kind}_{edge[0]}_{i}_{j}", where)
+            group[f"{edge}_constraint"] = [[bench.bisected(res, f"{kind}_{edge[0]}_{i}_{j}", where)
                                             for j in range(len(con_slews))] for i in range(len(con_slews))]
         data["constraints"][(d, en, tt)] = group
-    w1 = _bisected(res, "mpw_1", where)
-    w0 = _bisected(res, "mpw_0", where)
+    w1 = bench.bisected(res, "mpw_1", where)
+    w0 = bench.bisected(res, "mpw_0", where)
     data["mpw"] = {"pin": en, "edge": "rise" if dk.latch.active else "fall", "value": max(w1, w0),
                    "values": (w0, w1)}
     if power:
-        leak = _get(res, "leak", 2 * len(dk.states()), where)
+        leak = bench.get(res, "leak", 2 * len(dk.states()), where)
         seen = {}
         for k, (dv, ev, qv) in enumerate(dk.states()):
             p, vq = leak[2 * k], leak[2 * k + 1]
-            if abs(vq - qv * vdd) > charlib.RAIL_MARGIN * vdd:
+            if abs(vq - qv * vdd) > bench.RAIL_MARGIN * vdd:
                 raise ObtraceError(f"{where}: leakage state {k} has Q at {vq:.3f} V, not {qv}")
             when = "&".join(n if v else f"!{n}" for n, v in ((d, dv), (en, ev), (q, qv)))
             seen.setdefault(when, p * 1e9)  # W -> nW; a state visited twice keeps its first value
@@ -479,8 +347,8 @@ def measure(cell, corner_name, netlist, run_dir, slews=None, loads=None, con_sle
      "mpw": {"pin", "edge", "value", "values"}, "caps": {pin: {"rise": [pF], "fall": [pF]}},
      "power": {(pin, related or None, when or None): {rise_power, fall_power}}, "leakage": [(when, nW)]}
     Tables are [slew][load] in ns, constraints [D slew][enable slew]; energies in pJ."""
-    slews = list(slews or charlib.SLEWS)
-    loads = list(loads or charlib.LOADS)
+    slews = list(slews or bench.SLEWS)
+    loads = list(loads or bench.LOADS)
     con_slews = list(con_slews or CON_SLEWS)
     netlists.check_floating(netlist)
     dk, lines = deck(cell, corner_name, Path(netlist), slews, loads, con_slews, subckt, power)

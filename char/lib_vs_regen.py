@@ -39,7 +39,7 @@ def main(argv=None):
     ap.add_argument("corners", nargs="*")
     ap.add_argument("--regen", help="compare this file instead of regenerating")
     ap.add_argument("--committed", help="committed file to compare against (with --regen)")
-    ap.add_argument("--jobs", type=int, default=2, help="cells characterised side by side (the two latches)")
+    ap.add_argument("--jobs", type=int, default=2, help="cells characterised side by side (as many as CI has cores)")
     ap.add_argument("--cells-dir", default=None, help="where <cell>.gds and <cell>.lef lie (default build/cells)")
     args = ap.parse_args(argv)
     if args.regen:

@@ -4,7 +4,7 @@ used by lib_vs_regen.py."""
 import re
 from pathlib import Path
 
-from char import cellspec
+from char import bench, cellspec, spice
 
 # Table templates are named after their kind and size (template_name): obtrace_del_5x6 (slews x loads),
 # obtrace_con_3x3 (constraints), obtrace_pwr_5x6 (output power), obtrace_pwr_5 (input power).
@@ -36,22 +36,20 @@ def template_name(kind, *axes):
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
-    from char import charlib, latchchar, spice  # indices and conventions live with the measurement
-
     section, temp, vdd = spice.corner(corner_name)
-    slews, loads = charlib.SLEWS, charlib.LOADS
-    con = latchchar.CON_SLEWS
+    slews, loads = bench.SLEWS, bench.LOADS
+    con = bench.CON_SLEWS
     tpl = {"del": template_name("del", slews, loads), "pwr": template_name("pwr", slews, loads),
            "pwr_in": template_name("pwr", slews), "con": template_name("con", con, con)}
-    lo, hi = int(charlib.SLEW_LO * 100), int(charlib.SLEW_HI * 100)
+    lo, hi = int(bench.SLEW_LO * 100), int(bench.SLEW_HI * 100)
     L = []
     L += ["/* Obtrace standard cells, corner " + corner_name + ": written by char/charlib.py, do not edit.",
           f"   ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {section}, "
           f"{temp:g} C, {vdd:g} V.",
           f"   Delays 50 % to 50 %; transitions {lo}-{hi} % with slew_derate_from_library 1 (tables hold "
           f"measured {lo}-{hi} % times); linear input ramps.",
-          f"   Input capacitance from the input charge at slew {slews[charlib.REF[0]]:g} ns, "
-          f"load {loads[charlib.REF[1]]:g} pF.",
+          f"   Input capacitance from the input charge at slew {slews[bench.REF[0]]:g} ns, "
+          f"load {loads[bench.REF[1]]:g} pF.",
           f"   Every signal pin's max_transition is the last slew, {slews[-1]:g} ns, every output's "
           f"max_capacitance the last load, {loads[-1]:g} pF.",
           "   Internal energy (pJ) per transition from VPWR+VPB: output rising less C_load*VDD^2, output",
@@ -60,13 +58,24 @@ def write(lib_name, corner_name, measured, order):
           "   settled (gear integration)."]
     if any(cellspec.CELLS[n].latch for n in order):
         L += ["   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
-              f"   edge), Q load {_n(latchchar.CON_LOAD)} pF, found by {latchchar.BISECT_STEPS} halvings of a "
+              f"   edge), Q load {_n(bench.CON_LOAD)} pF, found by {bench.BISECT_STEPS} halvings of a "
               "window.  Setup passes when Q",
-              f"   reaches the new value and crosses 50 % within {_n(latchchar.DEGRADE)} x the transparent "
+              f"   reaches the new value and crosses 50 % within {_n(bench.DEGRADE)} x the transparent "
               "D->Q delay; hold passes",
-              f"   while Q stays within {latchchar.RAIL * 100:g} % of VDD of its rail.  min_pulse_width: the "
+              f"   while Q stays within {bench.RAIL * 100:g} % of VDD of its rail.  min_pulse_width: the "
               "narrowest enable pulse",
-              f"   (50-50 %, slew {_n(latchchar.MPW_SLEW)} ns) that writes either value, the larger of the two."]
+              f"   (50-50 %, slew {_n(bench.MPW_SLEW)} ns) that writes either value, the larger of the two."]
+    if any(cellspec.CELLS[n].clock_gate for n in order):
+        L += ["   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -",
+              f"   t50(CLK rising), GCLK load {_n(bench.CON_LOAD)} pF, {bench.BISECT_STEPS} halvings.  Where the gate must "
+              "pass the edge, GCLK",
+              f"   crosses 50 % within {_n(bench.DEGRADE)} x the CLK->GCLK delay, never falls back through it and "
+              f"ends within {bench.RAIL * 100:g} % of VDD;",
+              f"   where it must block the edge, GCLK stays within {bench.RAIL * 100:g} % of VDD of 0 V.  "
+              "min_pulse_width of CLK (50-50 %,",
+              f"   slew {_n(bench.MPW_SLEW)} ns): high, the narrowest pulse that takes GCLK to full height; "
+              "low, the narrowest that writes",
+              "   the enable (either value, the larger of the two)."]
     for name in order:
         d = measured[name]
         L.append(f"   {name}: netlist {d['netlist']}; area from {d['area_from']}.")
@@ -115,7 +124,7 @@ def write(lib_name, corner_name, measured, order):
           f"    index_1 (\"{_list(slews, 6)}\");",
           f"    index_2 (\"{_list(loads, 7)}\");",
           "  }"]
-    if any(cellspec.CELLS[n].latch for n in order):
+    if any(cellspec.CELLS[n].latch or cellspec.CELLS[n].clock_gate for n in order):
         L += [f"  lu_table_template ({tpl['con']}) {{",
               "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;",
@@ -137,6 +146,8 @@ def write(lib_name, corner_name, measured, order):
         cell = cellspec.CELLS[name]
         if cell.latch:
             L += _latch_cell(cell, measured[name], slews, loads, tpl)
+        elif cell.clock_gate:
+            L += _gate_cell(cell, measured[name], slews, loads, tpl)
         else:
             L += _cell(cell, measured[name], slews, loads, tpl)
     L.append("}")
@@ -196,11 +207,12 @@ def _input_power(p, d, slews, L, tpl):
             L.append("      }")
 
 
-def _output_pin(p, function, d, slews, loads, L, tpl):
+def _output_pin(p, function, d, slews, loads, L, tpl, kind="function", extra=()):
     """Output pin p: its internal power and timing arcs, one group per related pin.  max_capacitance
     and max_transition are the ends of the load and slew indices: STA flags a load or a slew past
-    them instead of reading a table beyond its last point."""
-    L += [f"    pin ({p}) {{", "      direction : output;", f"      function : \"{function}\";",
+    them instead of reading a table beyond its last point.  kind: 'function', or 'state_function'
+    for an output of an internal state (a clock gate's); extra: attribute lines placed first."""
+    L += [f"    pin ({p}) {{", *extra, "      direction : output;", f"      {kind} : \"{function}\";",
           f"      max_capacitance : {_n(loads[-1], 7)};",
           f"      max_transition : {_n(slews[-1])};",
           "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
@@ -221,11 +233,21 @@ def _output_pin(p, function, d, slews, loads, L, tpl):
     L.append("    }")
 
 
+def _constraints(p, d, L, tpl):
+    """setup/hold groups of input p: [constrained pin slew][related pin slew]."""
+    con = bench.CON_SLEWS
+    for (pin, rel, ttype), tabs in d["constraints"].items():
+        if pin != p:
+            continue
+        L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {ttype};"]
+        for key in ("rise_constraint", "fall_constraint"):
+            _tables(L, 8, key, tpl["con"], tabs[key], con, con)
+        L.append("      }")
+
+
 def _latch_cell(cell, d, slews, loads, tpl):
     """A latch: latch group, D with its power and setup/hold, the enable (a clock) with its power and
     min_pulse_width, Q with D->Q and enable->Q arcs and their power (layout: char/latchchar.py)."""
-    from char import latchchar
-
     lt = cell.latch
     q = next(iter(cell.outputs))
     L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};"]
@@ -233,15 +255,10 @@ def _latch_cell(cell, d, slews, loads, tpl):
     L += [f"    latch (\"IQ\",\"IQ_N\") {{", f"      data_in : \"{lt.data}\";",
           f"      enable : \"{lt.enable_function}\";", "    }"]
     _pg_pins(cell, L)
-    con = latchchar.CON_SLEWS
     # D: power with the latch closed, then setup and hold against the closing edge
     _input_pin(lt.data, d, slews, L)
     _input_power(lt.data, d, slews, L, tpl)
-    for (pin, rel, ttype), tabs in d["constraints"].items():
-        L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {ttype};"]
-        for key in ("rise_constraint", "fall_constraint"):
-            _tables(L, 8, key, tpl["con"], tabs[key], con, con)
-        L.append("      }")
+    _constraints(lt.data, d, L, tpl)
     L.append("    }")
     # the enable
     _input_pin(lt.enable, d, slews, L, clock=True)
@@ -251,6 +268,38 @@ def _latch_cell(cell, d, slews, loads, tpl):
     L += ["      timing () {", f"        related_pin : \"{lt.enable}\";", "        timing_type : min_pulse_width;",
           f"        {key} (scalar) {{", f"          values (\"{_n(mpw['value'])}\");", "        }", "      }", "    }"]
     _output_pin(q, cell.outputs[q], d, slews, loads, L, tpl)
+    L.append("  }")
+    return L
+
+
+def _gate_cell(cell, d, slews, loads, tpl):
+    """An integrated clock gate (char/gatechar.py): the ICG attributes, the latch as a statetable
+    on an internal pin (no related power or ground pin on it: google/skywater-pdk#183), CLK (a
+    clock) with its power and min_pulse_width high and low, GATE with its power and setup/hold
+    against CLK rising, GCLK = CLK & the state with the CLK->GCLK arc and its power."""
+    cg = cell.clock_gate
+    L = [f"  cell ({cell.name}) {{", f"    area : {_n(d['area'], 4)};",
+         f"    clock_gating_integrated_cell : {cg.kind};"]
+    _leakage(d, L)
+    _pg_pins(cell, L)
+    inputs, state, table = cg.statetable
+    L += [f"    statetable (\"{inputs}\", \"{state}\") {{", f"      table : \"{table}\";", "    }",
+          f"    pin ({state}) {{", "      direction : internal;", f"      internal_node : \"{state}\";", "    }"]
+    _input_pin(cg.clock, d, slews, L, clock=True)
+    L.append("      clock_gate_clock_pin : true;")
+    _input_power(cg.clock, d, slews, L, tpl)
+    mpw = d["mpw"]
+    L += ["      timing () {", f"        related_pin : \"{cg.clock}\";", "        timing_type : min_pulse_width;"]
+    for edge in ("rise", "fall"):
+        L += [f"        {edge}_constraint (scalar) {{", f"          values (\"{_n(mpw[edge])}\");", "        }"]
+    L += ["      }", "    }"]
+    _input_pin(cg.enable, d, slews, L)
+    L.append("      clock_gate_enable_pin : true;")
+    _input_power(cg.enable, d, slews, L, tpl)
+    _constraints(cg.enable, d, L, tpl)
+    L.append("    }")
+    _output_pin(cg.out, cg.function, d, slews, loads, L, tpl, kind="state_function",
+                extra=("      clock_gate_out_pin : true;",))
     L.append("  }")
     return L
 

@@ -1,4 +1,4 @@
-"""Margins of the latches on their RC-extracted layout, written into one Markdown report.
+"""Margins of the latches and the clock gate on their RC-extracted layout, in one Markdown report.
 
     python -m char.margins [--out lib/obtrace_sc/margins.md] [--run build/char/margins] [--libdir lib/obtrace_sc]
 
@@ -17,9 +17,13 @@
    move HOLD_LIMIT of the supply (time_to_fail); HOLD_NS must be at least SAFETY x that time, and the
    hold test of item 1 on this cell at FAULT_CORNER must fail.
 
-One ngspice session per cell and corner (models loaded once); the cut cell has its own session.
-Sections of the report are (title, writer) pairs in SECTIONS, so another cell kind (the clock gate's
-glitch test) adds its section beside these.
+4. The clock gate's glitch test at every corner and its two planted faults (char/glitch.py; the
+   fault cells are built as the cut one is, by char/faultcell.py; its section is the last of the
+   report).
+
+One ngspice session per cell and corner (models loaded once); each fault cell has its own session.
+Sections of the report are (title, writer) pairs in SECTIONS, so another cell kind adds its section
+beside these.
 """
 
 import argparse
@@ -30,7 +34,9 @@ import sys
 import time
 from pathlib import Path
 
-from char import cellspec, charlib, libfile, netlists, spice
+from char import cellspec, charlib, glitch, libfile, netlists, spice
+from char.faultcell import build_fault_cell
+from char.waves import excursion, read_table, read_wave  # noqa: F401
 from obtrace import kit
 from obtrace.errors import ObtraceError
 from obtrace.tools import run
@@ -44,9 +50,9 @@ LIBDIR = REPO / "lib" / "obtrace_sc"
 
 # -- hold with the enable stopped ---------------------------------------------------------------
 HOLD_LIMIT = 0.10  # Q may move less than 10 % of the supply while the latch holds (issue 8 item 3)
-# The enable stays closed 3 ms, 1.8 x the 1646 us after which the cut-feedback cell loses Q = 1 at
-# ss 125 C, derived from its measured leakage (10 pA into X at 0 V, 2 pA from 0.2 V on) and the
-# 5.4 fF of X (margins.md, last section; its own simulation crosses at 1676 us).  1 us, the issue's
+# The enable stays closed 3 ms, 1.7 x the 1731 us after which the cut-feedback cell loses Q = 1 at
+# ss 125 C, derived from its measured leakage (about 10 pA into X at 0 V) and the charge X takes per
+# volt (margins.md, its section; its own simulation crosses at 1794 us).  1 us, the issue's
 # minimum, would not reveal that fault: X moves at most 2 mV per us.
 HOLD_NS = 3.0e6
 SAFETY = 1.5  # the derivation leaves out the closing edge's kick on X and the D edges' kicks
@@ -96,19 +102,6 @@ def ramp_ns(slew):
 
 # ================================================================================================
 # Gates: each judges measured numbers against one limit, and is tested just past it on both sides.
-
-def excursion(times, volts, rail, vdd, t_from=None, t_to=None):
-    """Largest |v - rail| over [t_from, t_to] as a fraction of vdd (samples of one waveform)."""
-    worst = 0.0
-    seen = 0
-    for t, v in zip(times, volts):
-        if (t_from is None or t >= t_from) and (t_to is None or t <= t_to):
-            worst = max(worst, abs(v - rail))
-            seen += 1
-    if not seen:
-        raise ObtraceError("excursion: no sample in the window")
-    return worst / vdd
-
 
 def hold_ok(fraction):
     """The hold gate: Q moved less than HOLD_LIMIT of the supply."""
@@ -390,20 +383,6 @@ def _ns(t):
     return None if t is None else t * 1e9
 
 
-def read_table(path):
-    """Columns of a wrdata file (set wr_singlescale, wr_vecnames): [scale, vec1, vec2, ...]."""
-    rows = Path(path).read_text().splitlines()[1:]
-    cols = [list(c) for c in zip(*([float(x) for x in r.split()] for r in rows if r.strip()))]
-    if not cols:
-        raise ObtraceError(f"{path.name}: no samples")
-    return cols
-
-
-def read_wave(path):
-    cols = read_table(path)
-    return cols[0], cols[1]
-
-
 # ================================================================================================
 # The derivation of the hold time from the leakage of the cut cell
 
@@ -476,25 +455,13 @@ def build_cut_cell(run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cdl = cut_feedback_cdl(REPO / "cells" / f"{FAULT_CELL}.cdl", run_dir / f"{FAULT_CELL}.cdl")
-    cell_dir = run_dir / "cell"
-    run([sys.executable, "-m", "obtrace.cli", "build", cdl, "--out", cell_dir], log=run_dir / "build.log")
-    gds = cell_dir / f"{FAULT_CELL}.gds"
-    lvs = run([sys.executable, "-m", "signoff.lvs", FAULT_CELL, "--gds", gds, "--cdl", cdl,
-               "--run", run_dir / "lvs"], log=run_dir / "lvs.log", check=False)
-    lvs_md = run_dir / "lvs" / "lvs.md"
-    lvs_pass = lvs.returncode == 0 and lvs_md.exists() and "Verdict: **PASS**" in lvs_md.read_text()
-    run([sys.executable, "-m", "signoff.pex", FAULT_CELL, "--gds", gds, "--run", run_dir / "pex"],
-        log=run_dir / "pex.log")
-    netlist = run_dir / "pex" / f"{FAULT_CELL}_RC.spice"
-    netlists.check_floating(netlist)
-    devices = sum(1 for l in cdl.read_text().splitlines() if l.split() and l.split()[0].startswith("M"))
-    return netlist, {"cdl": cdl, "gds": gds, "lvs_pass": lvs_pass, "lvs_md": lvs_md, "devices": devices}
+    return build_fault_cell(FAULT_CELL, cdl, run_dir)
 
 
 # ================================================================================================
 # Measurement of everything the report holds
 
-def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_NS, fault=True):
+def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_NS, fault=True, gate=True):
     """Every session; returns the results the report is written from."""
     kit.spice_lib()  # 'nokit' before anything runs
     run_dir, libdir = Path(run_dir), Path(libdir)
@@ -530,6 +497,7 @@ def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_
             out["seconds"][(name, corner_name)] = time.monotonic() - t0
     if fault:
         out["fault"] = measure_fault(run_dir / "cut_feedback", hold_ns)
+    out["glitch"] = glitch.measure(run_dir / "glitch", corners) if gate else None
     return out
 
 
@@ -650,16 +618,21 @@ def fault_section(r):
     return L
 
 
-# (title, writer): the clock gate adds ("Glitch of GCLK ...", glitch_section) with its own results key
+def glitch_section(r):
+    return glitch.section(r)
+
+
+# (title, writer); each writer reads its own results key
 SECTIONS = [
     ("Hold with the enable stopped", hold_section),
     ("Writability at -40 C", write_section),
     ("Hold time from the measured leakage of the cut-feedback fault", fault_section),
+    ("Glitch of the clock gate's GCLK while CLK is high", glitch_section),
 ]
 
 
 def report(r, sections=None):
-    L = ["# Latch margins on the RC-extracted layout", "",
+    L = ["# Latch and clock-gate margins on the RC-extracted layout", "",
          "Written by `python -m char.margins` (do not edit).  Each cell is simulated on the Magic RC extraction "
          "of build/cells/<cell>.gds with ngspice and the kit's combined model library, one session per cell "
          "and corner.", ""]
@@ -722,6 +695,11 @@ def main(argv=None):
         for (name, corner_name), sec in r["seconds"].items():
             print(f"margins: {name} {corner_name}: session {sec:.1f} s")
         print(f"margins: {FAULT_CELL} feedback cut (build, LVS, extraction, session): {r['fault']['seconds']:.1f} s")
+        g = r["glitch"]
+        for corner_name, res in g["corners"].items():
+            print(f"margins: glitch {corner_name}: session {res['seconds']:.1f} s")
+        for fault, f in g["faults"].items():
+            print(f"margins: glitch fault {fault} (build, 2 LVS, extraction, session): {f['seconds']:.1f} s")
         print(f"margins: wrote {netlists._rel(args.out)} in {time.monotonic() - t0:.0f} s")
         bad = [f"hold {n} {c}" for (n, c), h in r["hold"].items() if not (h[0]["ok"] and h[1]["ok"])]
         bad += [f"writability {n} {c}" for (n, c), w in r["write"].items()
@@ -733,6 +711,7 @@ def main(argv=None):
             bad.append("cut-feedback cell: the hold test does not catch it")
         if not f["enough"]:
             bad.append(f"hold time {r['hold_ns']:g} ns is under {SAFETY:g} x the derived time to fail")
+        bad += glitch.failures(g)
         if args.compare:
             committed = Path(args.compare)
             misses = (compare_reports(committed.read_text(), text) if committed.exists()

@@ -21,6 +21,29 @@ window, and the windows of tt and ss do not overlap).  After every step Q is sam
 the netlist's Q as a logic level, the model's Q and the value the step is meant to leave must all
 agree.  The D->Q arc at REF is measured on the sequence's own transparent D edges (D slew 0.15 ns,
 Q load 5 fF) against the Liberty's cell_rise / cell_fall, within 5 % or 2 ps.
+Clock gate (ob_dlclkp_1): one transient per corner of a SEQUENCE of clock / enable events
+(gate_sequence: disabled and enabled cycles, the enable toggling while the clock is high (blocked)
+and changing while it is low (followed), the latch opening on an enable unlike its state, the enable
+arriving setup + EDGE_MARGIN_NS before the rising clock edge (taken) and changing hold +
+EDGE_MARGIN_NS after it (not taken), a high clock pulse min_pulse_width high + EDGE_MARGIN_NS wide
+(the enabled output reaches its rail) and low pulses min_pulse_width low + EDGE_MARGIN_NS wide
+(write either enable value), those pulses at the characteriser's slew; setup, hold and the pulse
+widths from that corner's Liberty), driven into the netlist and the model as for the latches.  After
+every step the output is sampled as a logic level: at the sample time, or, where the step claims it,
+held over the whole step (its extreme away from the meant value: no glitch while only the enable
+moves, nor at a disabled edge) or reached within it (the narrow pulse's peak); netlist, model and
+intent must agree.  The clock->output arc at REF is measured on the sequence's own enabled clock
+edges against the Liberty's cell_rise / cell_fall, within 5 % or 2 ps.
+The high pulse is narrower than the clock->output rise delay: 173.4 ps against 179.1 ps at tt, 261.3
+against 264.6 ps at ss (the report's 'window used' rows give both).  A module path applies its delays
+inertially (Icarus 13 always, ignoring PATHPULSE$; the LRM's default pulse limits equal the path
+delay), so a model whose output fall reaches the path while the rise is pending loses the pulse the
+netlist passes at full height; the model carries it because its output fall is delayed inside the
+module by the path's own fall delay, which the path then hides (char/verilog.py).  The step samples
+the pulse's peak in both, so a model or a netlist that loses it fails there.  The low pulses' steps
+sample the output after the pulse: the Liberty claims that they write the latch, not the output's
+dip, which the model filters where the pulse is narrower than the fall delay (not at tt or ss: 208.1
+against 191.3 ps, 314.5 against 253.1 ps).
 
     python -m char.model_vs_spice CELL [--verilog FILE] [--libdir DIR] [--netlist pex|FILE] [--gds FILE]
 """
@@ -351,6 +374,229 @@ def check_latch(cell, model, libs, netlist, run_root, corners, runs):
     return ok, rows
 
 
+# ------------------------------------------------------------------------------------------------
+# Clock gates
+
+# How a gate step's sample is taken: the output at the sample time, or held at the meant value over
+# the whole step (its extreme away from that value: no glitch), or reaching it within the step (the
+# extreme towards it: a pulse)
+AT, HELD, REACHED = "at", "held", "reached"
+
+
+def gate_sequence(cell, lim):
+    """(events, steps) of the clock-gate sequence.  lim: verilog.gate_values of the corner's Liberty.
+    events: (t50 ns, pin, 0|1, 20-80 % slew ns); steps: (sample t ns, what the step tests, output it
+    must leave (HELD: keep throughout; REACHED: reach), arc key, AT | HELD | REACHED, step start ns).
+    The meant output follows from the order of the events as written: the latch follows the enable
+    while the clock is at its open level and holds from the closing edge on, so an enable event
+    written before the closing edge is taken (setup) and one written after it is not (hold)."""
+    cg = cell.clock_gate
+    ck, en = cg.clock, cg.enable
+    if cg.closing != "rise":  # the steps' words and meant values are those of an AND gate (latch_posedge)
+        raise ObtraceError(f"{cell.name}: the sequence is written for a latch closing on the rising clock edge")
+    events, steps = [], []
+    t = SEQ_START
+    state = {ck: 0, en: 0}  # at time 0: transparent with the enable low, a unique operating point
+    state[cg.state] = state[en]
+
+    def ev(dt, pin, v, slew=SEQ_SLEW):
+        events.append((round(t + dt, 6), pin, v, slew))
+        state[pin] = v
+        if state[ck] == 0:  # transparent: the state follows the enable
+            state[cg.state] = state[en]
+
+    def out(clock=None):
+        return cellspec.evaluate(cg.function, {ck: state[ck] if clock is None else clock,
+                                               cg.state: state[cg.state]})
+
+    def step(what, how, dur=STEP_NS, arc=None, want=None):
+        nonlocal t
+        t0, t = t, round(t + dur, 6)
+        steps.append((t, what, out() if want is None else want, arc, how, t0))
+
+    def blocked(n):
+        for _ in range(n):
+            ev(LEAD_NS, en, 1 - state[en])
+            step(f"{ck} high: {en} {'rises' if state[en] else 'falls'}, blocked ({cg.out} holds {out()})", HELD)
+
+    L = LEAD_NS
+    step(f"start: {ck} low, {en} 0", HELD)
+    ev(L, ck, 1); step(f"{ck} rises, {en} 0: disabled cycle ({cg.out} stays 0)", HELD)
+    blocked(3)  # enable 1, state 0
+    ev(L, ck, 0); step(f"{ck} falls: the latch opens on {en} 1 unlike {cg.state} ({cg.out} stays 0)", HELD)
+    ev(L, ck, 1); step(f"{ck} rises: enabled cycle, {cg.out} rises", AT, arc="rise")
+    ev(L, ck, 0); step(f"{ck} falls, {en} 1: {cg.out} falls", AT, arc="fall")
+    ev(L, en, 0); step(f"{ck} low: {en} falls, followed ({cg.out} stays 0)", HELD)
+    ev(L, ck, 1); step(f"{ck} rises: disabled cycle ({cg.out} stays 0)", HELD)
+    ev(L, ck, 0); step(f"{ck} falls ({cg.out} stays 0)", HELD)
+    ev(L, en, 1); step(f"{ck} low: {en} rises, followed ({cg.out} stays 0)", HELD)
+    ev(L, ck, 1); step(f"{ck} rises: enabled cycle, {cg.out} rises", AT)
+    blocked(3)  # enable 0, state 1
+    ev(L, ck, 0); step(f"{ck} falls: {cg.out} falls, the latch opens on {en} 0 unlike {cg.state}", AT)
+    # near the closing edge: low clock, enable 0 = state
+    edge = LEAD_NS + WINDOW_ROOM_NS
+    margin = f"{EDGE_MARGIN_NS * 1e3:g} ps"
+    for ev_v in (1, 0):  # the enable arrives setup + margin before the closing edge: taken
+        key = "setup_" + ("rise" if ev_v else "fall")
+        ev(edge - (lim[key] + EDGE_MARGIN_NS), en, ev_v)
+        ev(edge, ck, 1)
+        step(f"{en} {'rises' if ev_v else 'falls'} {key.replace('_', ' ')} + {margin} before {ck} rises: "
+             f"taken ({cg.out} {'rises' if ev_v else 'stays 0'})", AT if ev_v else HELD, dur=2 * STEP_NS)
+        ev(L, ck, 0); step(f"{ck} falls ({cg.out} {'falls' if ev_v else 'stays 0'})", AT if ev_v else HELD)
+    # low clock, enable 0 = state
+    for old in (0, 1):  # the enable changes hold + margin after the closing edge: not taken
+        key = "hold_" + ("rise" if old == 0 else "fall")
+        if state[en] != old:
+            ev(L, en, old); step(f"{ck} low: {en} {'rises' if old else 'falls'}, followed ({cg.out} stays 0)", HELD)
+        ev(edge, ck, 1)
+        ev(edge + lim[key] + EDGE_MARGIN_NS, en, 1 - old)
+        step(f"{en} {'rises' if old == 0 else 'falls'} {key.replace('_', ' ')} + {margin} after {ck} rises: "
+             f"not taken ({cg.out} {'rises' if old else 'stays 0'})", AT if old else HELD, dur=2 * STEP_NS)
+        ev(L, ck, 0); step(f"{ck} falls ({cg.out} {'falls' if old else 'stays 0'})", AT if old else HELD)
+    # low clock, enable 0 = state.  Clock pulses min_pulse_width + margin wide, at the slew the
+    # characteriser measured them at: a high pulse of the enabled gate reaches the output's rail, a
+    # low pulse writes either enable value into the latch
+    high, low = lim["min_pulse_width_high"] + EDGE_MARGIN_NS, lim["min_pulse_width_low"] + EDGE_MARGIN_NS
+    ev(L, en, 1); step(f"{ck} low: {en} rises, followed ({cg.out} stays 0)", HELD)
+    ev(L, ck, 1, MPW_SLEW)
+    ev(L + high, ck, 0, MPW_SLEW)
+    step(f"{ck} high pulse min_pulse_width high + {margin} wide (slew {MPW_SLEW:g} ns): {cg.out} pulses to 1",
+         REACHED, want=out(clock=1))
+    ev(L, ck, 1); step(f"{ck} rises: enabled cycle, {cg.out} rises", AT)
+    for new in (0, 1):
+        ev(L, en, new); step(f"{ck} high: {en} {'rises' if new else 'falls'}, blocked ({cg.out} holds {out()})", HELD)
+        ev(L, ck, 0, MPW_SLEW)
+        ev(L + low, ck, 1, MPW_SLEW)
+        step(f"{ck} low pulse min_pulse_width low + {margin} wide (slew {MPW_SLEW:g} ns) writes {en} {new} "
+             f"({cg.out} {new} after it)", AT)
+    ev(L, ck, 0); step(f"{ck} falls, {cg.out} falls", AT)
+    for pin in (ck, en):
+        times = [t50 for t50, p, *_r in events if p == pin]
+        if times != sorted(times) or len(set(times)) != len(times):
+            raise ObtraceError(f"{cell.name}: the sequence's {pin} events are out of order (window too wide)")
+    for t50, pin, _, slew in events:
+        half = charlib.ramp_ns(slew) / 2
+        if any(abs(t50 - ts) <= half for ts, *_r in steps) or not SEQ_START < t50 - half:
+            raise ObtraceError(f"{cell.name}: a {pin} ramp at {t50:.3f} ns meets a sample (window too wide)")
+    return events, steps
+
+
+def gate_deck(cell, corner_name, netlist, events, steps, start):
+    _, _, vdd = spice.corner(corner_name)
+    cg = cell.clock_gate
+    o = f"s_{cg.out.lower()}"
+    lines = [f"* model_vs_spice {cell.name} {corner_name}: clock-gate sequence"] + spice.header(corner_name, netlist)
+    lines.append(_conn(cell, netlist))
+    lines.append(f"Vdd vpwr 0 {vdd}")
+    for pin in (cg.clock, cg.enable):
+        pts = " ".join(f"{t:.6f}n {v:.6g}" for t, v in pwl(events, pin, start[pin], vdd))
+        lines.append(f"Vin_{pin.lower()} s_{pin.lower()} 0 pwl({pts})")
+    lines.append(f"Cload_{cg.out.lower()} {o} 0 {SEQ_LOAD}p")
+    tstop = steps[-1][0] + TSTOP_PAD_NS
+    lines += [".control", "set num_threads=1", f"tran {TMAX_NS}n {tstop:.6f}n 0 {TMAX_NS}n"]
+    for k, (ts, _, want, _, how, t0) in enumerate(steps):
+        if how == AT:
+            lines.append(f"meas tran q{k} find v({o}) at={ts:.6f}n")
+        else:  # HELD: the extreme away from the meant value; REACHED: the one towards it
+            ext = "max" if (how == HELD) == (want == 0) else "min"
+            lines.append(f"meas tran q{k} {ext} v({o}) from={t0:.6f}n to={ts:.6f}n")
+    lines.append("echo RES seq " + " ".join(f"$&q{k}" for k in range(len(steps))))
+    mid, c = vdd / 2, f"s_{cg.clock.lower()}"
+    got = []
+    for ts, _, _, arc, _, t0 in steps:
+        if arc:  # the step's one clock edge, and the output's edge the same way
+            lines.append(f"meas tran d{arc} trig v({c}) val={mid} td={t0:.6f}n {arc}=1 "
+                         f"targ v({o}) val={mid} td={t0:.6f}n {arc}=1")
+            got.append(f"$&d{arc}")
+    lines += ["echo RES arc " + " ".join(got), "quit", ".endc"]
+    return lines
+
+
+def gate_verilog(cell, model, events, steps, start, run_dir, params=None):
+    """The model's output (0/1/x/z) for each step, taken as the step says (AT, HELD, REACHED) from
+    every change of the output under iverilog; params: {parameter: ns} set on the instance."""
+    cg = cell.clock_gate
+    ck, en, o = cg.clock, cg.enable, cg.out
+    setp = f"#({', '.join(f'.{k}({v:.3f})' for k, v in params.items())}) " if params else ""
+    tb = ["`timescale 1ns / 1ps", "module tb;", f"  reg {ck}, {en};", f"  wire {o};",
+          f"  {cell.name} {setp}dut (.{o}({o}), .{ck}({ck}), .{en}({en}));",
+          f'  always @({o}) $display("OUT %0t %b", $realtime, {o});',
+          "  initial begin", '    $timeformat(-12, 0, "", 0);',
+          f"    {ck} = 1'b{start[ck]}; {en} = 1'b{start[en]};"]
+    now = 0
+    for ps, stmt in sorted((round(t * 1000), f"{p} = 1'b{v};") for t, p, v, _ in events):
+        if ps > now:
+            tb.append(f"    #{(ps - now) / 1000:.3f};")
+            now = ps
+        tb.append(f"    {stmt}")
+    end = round(steps[-1][0] * 1000)
+    tb += [f"    #{(end - now) / 1000:.3f};", '    $display("END %0t", $realtime);', "    $finish;",
+           "  end", "endmodule", ""]
+    out = _iverilog(tb, model, run_dir)
+    changes = [(int(m.group(1)), m.group(2)) for m in re.finditer(r"^OUT (\d+) (\S+)$", out, re.M)]
+    if not re.search(rf"^END {end}$", out, re.M):
+        raise ObtraceError(f"iverilog did not reach the sequence's end (see {run_dir.name}/vvp.log)")
+
+    def at(ps):  # the value after every change up to and including ps; x before the first
+        return ([v for tp, v in changes if tp <= ps] or ["x"])[-1]
+
+    vals = []
+    for ts, _, want, _, how, t0 in steps:
+        a, b = round(t0 * 1000), round(ts * 1000)
+        seen = [at(a)] + [v for tp, v in changes if a < tp <= b]
+        if how == AT:
+            vals.append(at(b))
+        elif how == HELD:
+            vals.append(next((v for v in seen if v != str(want)), str(want)))
+        else:
+            vals.append(str(want) if str(want) in seen else at(b))
+    return vals
+
+
+def check_gate(cell, model, libs, netlist, run_root, corners, runs):
+    rows, ok = [], {"sequence": True, "arc": True}
+    cg = cell.clock_gate
+    start = {cg.clock: 0, cg.enable: 0}  # as gate_sequence starts
+    for corner_name in corners:
+        _, _, vdd = spice.corner(corner_name)
+        lim = verilog.gate_values(libs[corner_name], cell)
+        events, steps = gate_sequence(cell, lim)
+        res = _session(run_root / corner_name, "sequence.sp",
+                       gate_deck(cell, corner_name, netlist, events, steps, start), runs)
+        params = None if corner_name == verilog.CORNER else verilog.gate_params(libs[corner_name], cell)
+        model_o = gate_verilog(cell, model, events, steps, start, run_root / corner_name / "verilog", params)
+        volts = res.get("seq")
+        if not volts or len(volts) != len(steps):
+            raise ObtraceError(f"{corner_name}: the sequence gave no {cg.out} samples")
+        for (ts, what, want, _, how, _), v, m in zip(steps, volts, model_o):
+            lvl = level(v, vdd)
+            good = lvl == m == str(want)
+            ok["sequence"] &= good
+            taken = {AT: "", HELD: "held ", REACHED: "reached "}[how]
+            ext = "" if how == AT else ("max " if (how == HELD) == (want == 0) else "min ")
+            rows.append(f"| {corner_name} | {ts:.3f} ns: {what} | {cg.out} {taken}{want} | {ext}{v:.3f} V = {lvl} | "
+                        f"{m} | {'ok' if good else 'MISMATCH'} |")
+        sim = res.get("arc")
+        if not sim or len(sim) != 2:
+            raise ObtraceError(f"{corner_name}: no {cg.clock}->{cg.out} delay measured on the sequence")
+        cq = verilog.timing_group(libs[corner_name], cell.name, cg.out, cg.clock, "combinational")
+        for key, val in (("cell_rise", sim[0] * 1e9), ("cell_fall", sim[1] * 1e9)):
+            tab = verilog.value_at(libs[corner_name], cq, key, SEQ_SLEW, SEQ_LOAD)
+            good = arc_within(val, tab)
+            ok["arc"] &= good
+            rows.append(f"| {corner_name} | {cg.clock}->{cg.out} {key} | bench {val * 1e3:.1f} ps | "
+                        f"table {tab * 1e3:.1f} ps | {(val - tab) * 1e3:+.1f} ps | {'ok' if good else 'OFF'} |")
+        rows.append(f"| {corner_name} | window used | setup rise/fall {lim['setup_rise'] * 1e3:.1f} / "
+                    f"{lim['setup_fall'] * 1e3:.1f} ps | hold rise/fall {lim['hold_rise'] * 1e3:.1f} / "
+                    f"{lim['hold_fall'] * 1e3:.1f} ps | min_pulse_width high/low "
+                    f"{lim['min_pulse_width_high'] * 1e3:.1f} / {lim['min_pulse_width_low'] * 1e3:.1f} ps "
+                    f"(pulses {(lim['min_pulse_width_high'] + EDGE_MARGIN_NS) * 1e3:.1f} / "
+                    f"{(lim['min_pulse_width_low'] + EDGE_MARGIN_NS) * 1e3:.1f} ps; {cg.clock}->{cg.out} rise/fall "
+                    f"{lim['cq_rise'] * 1e3:.1f} / {lim['cq_fall'] * 1e3:.1f} ps) | "
+                    f"{'model as written' if params is None else 'model parameters from this Liberty'} |")
+    return ok, rows
+
+
 def check_comb(cell, model, libs, netlist, run_root, corners, runs):
     vl = verilog_values(cell, model, run_root)
     rows, ok = [], {"vectors": True, "arc": True}
@@ -386,7 +632,7 @@ def check_comb(cell, model, libs, netlist, run_root, corners, runs):
 
 def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None, runs=None):
     """({part: bool}, report lines).  Parts: 'vectors' and 'arc' for a combinational cell, 'sequence'
-    and 'arc' for a latch.  gds: extract this GDS instead of build/cells/<cell>.gds.  runs: a dict
+    and 'arc' for a latch or a clock gate.  gds: extract this GDS instead of build/cells/<cell>.gds.  runs: a dict
     kept by the caller; a deck already run with it is not simulated again (a test's damaged model)."""
     cell = cellspec.CELLS[cell_name]
     kit.spice_lib()  # 'nokit' before anything is run
@@ -410,6 +656,15 @@ def check(cell_name, model, libdir, source, run_root, corners=CORNERS, gds=None,
         head = "| corner | sample: step | Q meant | spice | verilog | verdict |"
         what = (f"Sequence: D and enable slews {SEQ_SLEW:g} ns, Q load {SEQ_LOAD * 1e3:g} fF, data "
                 f"{EDGE_MARGIN_NS * 1e3:g} ps outside the corner's setup/hold window.  D->Q arc")
+    elif cell.clock_gate:
+        ok, rows = check_gate(cell, model, libs, netlist, run_root, corners, runs)
+        cg = cell.clock_gate
+        head = f"| corner | sample: step | {cg.out} meant | spice | verilog | verdict |"
+        what = (f"Sequence: {cg.clock} and {cg.enable} slews {SEQ_SLEW:g} ns ({cg.clock} pulses of min_pulse_width "
+                f"{MPW_SLEW:g} ns), {cg.out} load {SEQ_LOAD * 1e3:g} fF, the enable {EDGE_MARGIN_NS * 1e3:g} ps "
+                f"outside the corner's setup/hold window, pulses {EDGE_MARGIN_NS * 1e3:g} ps over min_pulse_width; "
+                f"'held': the step's extreme away from the value, 'reached': towards it.  "
+                f"{cg.clock}->{cg.out} arc")
     else:
         ok, rows = check_comb(cell, model, libs, netlist, run_root, corners, runs)
         head = "| corner | vector / arc | pin / spice | value | verilog / diff | verdict |"

@@ -49,7 +49,7 @@ KNOWN = {
     "rise_transition", "fall_transition", "values",
     # power tables
     "internal_power", "rise_power", "fall_power", "power_lut_template",
-    # sequential cells (latches; clock gates to come)
+    # sequential cells (latches and clock gates)
     "latch", "enable", "data_in", "clear", "preset", "clock", "min_pulse_width_high", "min_pulse_width_low",
     "rise_constraint", "fall_constraint", "statetable", "table", "state_function", "internal_node",
     "clock_gating_integrated_cell", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin",

@@ -20,6 +20,40 @@ whose values are read from the tt Liberty.
   that delay under the specify path delay.  A testbench of another corner sets the parameters from
   that corner's Liberty (char/model_vs_spice.py does so at ss), as an annotation would.
   A simulator that runs timing checks toggles `notifier` on a violation and Q becomes unknown.
+- clock gate (cellspec ClockGate, latch_posedge): the enable latch as an always block holding the
+  state (the Liberty internal pin, M), transparent while the clock is low, and out = clock & state;
+  parameters (ns; defaults from the tt Liberty) used by the specify block:
+    (CLK => GCLK) = (CQ_RISE, CQ_FALL) the combinational positive_unate arc, cell_rise / cell_fall
+                                      at REF: GCLK rises after posedge CLK, falls after negedge CLK;
+    $setuphold(posedge CLK, posedge GATE / negedge GATE, SETUP_*, HOLD_*, notifier)
+                                      setup_rising / hold_rising rise_constraint (GATE rising) and
+                                      fall_constraint (GATE falling) at CONSTRAINT_REF;
+    $width(posedge CLK, MIN_PULSE_WIDTH_HIGH, 0, notifier), $width(negedge CLK, MIN_PULSE_WIDTH_LOW, ...)
+                                      the clock's min_pulse_width rise_constraint (high pulse) and
+                                      fall_constraint (low pulse).
+  The enable's window is placed as a latch's: the state takes the enable as it was in the middle of
+  its setup/hold window, by delaying the enable (or, for a window after the edge, the clock that
+  opens and closes the latch; the AND sees the clock itself).  On a violation the state becomes
+  unknown, and with it GCLK while the clock is high.
+  The AND is `assign #(0, CQ_FALL)`: GCLK's fall, the end of a clock high pulse, comes CQ_FALL after
+  the clock's fall inside the module already, and the specify path, timed from that same clock edge,
+  adds nothing to it (as it hides the enable's shift).  Without it a clock high pulse narrower than
+  CQ_RISE is lost: a module path applies its delays inertially (Icarus 13 always, and ignores
+  PATHPULSE$; the LRM's default pulse limits equal the path delay), so the fall, reaching the path
+  while the rise is still pending there, overtakes it.  The cell passes such pulses (ngspice on the
+  extracted cell, at tt and ss): its min_pulse_width high lies below CQ_RISE at every corner of this
+  release (tt 153.4 / 179.1 ps, ss 125 C 241.3 / 264.6, ss -40 C 261.3 / 283.1, ff 118.2 / 133.3),
+  so the pulse the sequence of char/model_vs_spice.py drives (min_pulse_width high + 20 ps) was lost
+  at all but ff.  With the delayed fall the model gives a clock high pulse w wide as it gives a
+  wide one, its output from CQ_RISE to w + CQ_FALL after the clock's rise, for any w above CQ_RISE -
+  CQ_FALL (every w where CQ_FALL is the larger; 11.5 ps at ss 125 C); narrower, the pulse is lost,
+  far below min_pulse_width, where $width flags it.  What follows from it: without -gspecify GCLK
+  rises with the clock and falls CQ_FALL after it; a CLK->GCLK fall annotated (SDF) below CQ_FALL
+  comes late by the difference, so set CQ_FALL with it, as the parameters of another corner are set.
+  Not carried, as before: a clock low pulse narrower than CQ_FALL (ff: min_pulse_width low + 20 ps
+  is 148.0 ps, CQ_FALL 150.8 ps) with the gate enabled on both sides of it, where the cell's GCLK
+  dips and the model's holds (that dip is filtered); min_pulse_width low claims only that the pulse
+  writes the latch, which the model does.
   Icarus Verilog (-gspecify) applies the delays and ignores the checks (one warning per check);
   Yosys reads the file with read_verilog -lib (its -specify mode has no $width).
 
@@ -118,6 +152,27 @@ def latch_values(lib, cell):
     return v
 
 
+def gate_values(lib, cell):
+    """Every number the clock gate's specify block holds, in ns, by name."""
+    cg = cell.clock_gate
+    slew, load = charlib.SLEWS[charlib.REF[0]], charlib.LOADS[charlib.REF[1]]
+    closing = "rising" if cg.closing == "rise" else "falling"
+    cq = timing_group(lib, cell.name, cg.out, cg.clock, "combinational")
+    setup = timing_group(lib, cell.name, cg.enable, cg.clock, f"setup_{closing}")
+    hold = timing_group(lib, cell.name, cg.enable, cg.clock, f"hold_{closing}")
+    mpw = timing_group(lib, cell.name, cg.clock, cg.clock, "min_pulse_width")
+    v = {
+        "cq_rise": value_at(lib, cq, "cell_rise", slew, load),
+        "cq_fall": value_at(lib, cq, "cell_fall", slew, load),
+        "min_pulse_width_high": value_at(lib, mpw, "rise_constraint"),
+        "min_pulse_width_low": value_at(lib, mpw, "fall_constraint"),
+    }
+    for name, g in (("setup", setup), ("hold", hold)):
+        for edge_e in ("rise", "fall"):
+            v[f"{name}_{edge_e}"] = value_at(lib, g, f"{edge_e}_constraint", *CONSTRAINT_REF)
+    return v
+
+
 def _ns(v):
     return f"{v:.3f}"
 
@@ -127,6 +182,14 @@ def latch_params(lib, cell):
     (delays not below 0).  A testbench of another corner sets them from that corner's Liberty."""
     v = latch_values(lib, cell)
     for k in ("dq_rise", "dq_fall", "eq_rise", "eq_fall"):
+        v[k] = max(v[k], 0.0)
+    return {k.upper(): float(_ns(x)) for k, x in v.items()}
+
+
+def gate_params(lib, cell):
+    """{parameter: value in ns} of a clock gate's module, rounded as written (delays not below 0)."""
+    v = gate_values(lib, cell)
+    for k in ("cq_rise", "cq_fall"):
         v[k] = max(v[k], 0.0)
     return {k.upper(): float(_ns(x)) for k, x in v.items()}
 
@@ -189,11 +252,67 @@ def latch_body(cell, lib, lib_name):
     ]
 
 
+def gate_body(cell, lib, lib_name):
+    cg = cell.clock_gate
+    p = gate_params(lib, cell)
+    ck, en, out, m = cg.clock, cg.enable, cg.out, cg.state
+    close_e = "posedge" if cg.closing == "rise" else "negedge"
+    # the enable latch is transparent at the clock level before its closing edge (low for a rising one)
+    on, off = ("1'b0", "1'b1") if cg.closing == "rise" else ("1'b1", "1'b0")
+    # the pulse the gate passes: high for a rising closing edge (out = clock & state), whose trailing
+    # edge is the output's fall; low for a falling one, trailing edge the rise
+    if cg.closing == "rise":
+        pulse, lead, trail, lead_by, trail_by = "high", "rise", "fall", "CQ_RISE", "CQ_FALL"
+    else:
+        pulse, lead, trail, lead_by, trail_by = "low", "fall", "rise", "CQ_FALL", "CQ_RISE"
+    rise_d, fall_d = ("0", "CQ_FALL") if cg.closing == "rise" else ("CQ_RISE", "0")
+    return [
+        f"  // ns, from {lib_name}; a testbench of another corner sets them from that corner's Liberty",
+        f"  parameter real CQ_RISE = {_ns(p['CQ_RISE'])}, CQ_FALL = {_ns(p['CQ_FALL'])};"
+        f"  // {ck} -> {out}, the gate enabled",
+        f"  parameter real SETUP_RISE = {_ns(p['SETUP_RISE'])}, HOLD_RISE = {_ns(p['HOLD_RISE'])};"
+        f"  // {en} rising, against {ck} {'rising' if cg.closing == 'rise' else 'falling'}",
+        f"  parameter real SETUP_FALL = {_ns(p['SETUP_FALL'])}, HOLD_FALL = {_ns(p['HOLD_FALL'])};"
+        f"  // {en} falling",
+        f"  parameter real MIN_PULSE_WIDTH_HIGH = {_ns(p['MIN_PULSE_WIDTH_HIGH'])}, "
+        f"MIN_PULSE_WIDTH_LOW = {_ns(p['MIN_PULSE_WIDTH_LOW'])};  // {ck} pulses",
+        f"  // The latch keeps {en} as it was in the middle of the setup/hold window (C_* after the closing",
+        f"  // edge; negative when the window lies before it): EC is {en} that much later than the clock",
+        "  // CC that opens and closes the latch, so an enable changing outside the window is taken or not",
+        f"  // as by the cell.  The AND sees {ck} itself.",
+        "  localparam real C_RISE = (HOLD_RISE - SETUP_RISE) / 2.0, C_FALL = (HOLD_FALL - SETUP_FALL) / 2.0;",
+        "  localparam real LATE = C_RISE > C_FALL ? (C_RISE > 0.0 ? C_RISE : 0.0) : (C_FALL > 0.0 ? C_FALL : 0.0);",
+        "  wire EC, CC;",
+        f"  reg {m};",
+        f"  reg notifier;  // toggled by a simulator that runs the timing checks: {m} becomes unknown",
+        f"  assign #(LATE - C_RISE, LATE - C_FALL) EC = {en};  // inertial: no pulse comes out reordered",
+        f"  assign #(LATE) CC = {ck};",
+        "  always @* begin",
+        f"    if (CC === {on}) {m} = EC;",
+        f"    else if (CC !== {off} && {m} !== EC) {m} = 1'bx;  // clock unknown",
+        "  end",
+        f"  always @(notifier) {m} = 1'bx;",
+        f"  // {out} {trail}s {trail_by} after {ck} here already; the specify path, timed from the same {ck}",
+        f"  // edge, adds nothing to it.  So that {trail} reaches the path after the {lead} of a {ck} {pulse} pulse",
+        f"  // narrower than {lead_by} has come out, instead of overtaking it there (path delays are inertial).",
+        f"  assign #({rise_d}, {fall_d}) {out} = {cellspec.to_verilog(cg.function)};",
+        "  specify",
+        f"    ({ck} => {out}) = (CQ_RISE, CQ_FALL);",
+        f"    $setuphold({close_e} {ck}, posedge {en}, SETUP_RISE, HOLD_RISE, notifier);",
+        f"    $setuphold({close_e} {ck}, negedge {en}, SETUP_FALL, HOLD_FALL, notifier);",
+        f"    $width(posedge {ck}, MIN_PULSE_WIDTH_HIGH, 0, notifier);",
+        f"    $width(negedge {ck}, MIN_PULSE_WIDTH_LOW, 0, notifier);",
+        "  endspecify",
+    ]
+
+
 def module(cell, lib, lib_name):
     i, j = charlib.REF
     L = ["`celldefine"] + _ports(cell)
     if cell.latch:
         L += latch_body(cell, lib, lib_name)
+    elif cell.clock_gate:
+        L += gate_body(cell, lib, lib_name)
     else:
         for p, function in cell.outputs.items():
             L.append(f"  assign {p} = {cellspec.to_verilog(function)};")
@@ -217,6 +336,8 @@ def write(lib_path=DEFAULT_LIB, out=DEFAULT_OUT):
          f"// at input slew {charlib.SLEWS[i]:g} ns and load {charlib.LOADS[j]:g} pF.",
          f"// Latches: parameters SETUP_* / HOLD_* are setup / hold (D rising, D falling) at D slew",
          f"// {CONSTRAINT_REF[0]:g} ns and enable slew {CONSTRAINT_REF[1]:g} ns, MIN_PULSE_WIDTH the enable's min_pulse_width.",
+         "// Clock gates: SETUP_* / HOLD_* of the enable (rising, falling) at enable slew",
+         f"// {CONSTRAINT_REF[0]:g} ns and clock slew {CONSTRAINT_REF[1]:g} ns, MIN_PULSE_WIDTH_HIGH / _LOW the clock's min_pulse_width.",
          "// Power pins are ports only with USE_POWER_PINS; tap and fill cells are empty modules.",
          "`timescale 1ns / 1ps", ""]
     for name in cellspec.ORDER:

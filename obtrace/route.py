@@ -15,9 +15,9 @@ closer than the layer's spacing rule may not carry two nets; two cuts (licon, mc
 landing spot and any met1, may not be used together at all; two shapes of one net that close are
 joined by a filler when the cell is drawn (_fill).  A net pays for a resource its length or via cost
 plus its history, times one plus the present sharing (weighted more every round); every net is
-ripped up and rerouted for a fixed number of rounds with fixed tie-breaks.  li1 costs less than met1,
-so met1 appears only where li1 is blocked.  The rules the shapes obey are the router's own
-bookkeeping; Magic and the KLayout decks check the result.
+ripped up and rerouted for a fixed number of rounds, in a fixed order (Router._order_key).  li1
+costs less than met1, so met1 appears only where li1 is blocked.  The rules the shapes obey are the
+router's own bookkeeping; Magic and the KLayout decks check the result.
 """
 
 import heapq
@@ -574,8 +574,19 @@ class Router:
         return sorted(r for r in self.trees.get(net, ())
                       if self.near_n[r] - self.near[r].get(net, 0) + self.notch_n[r] > 0)
 
+    def _order_key(self, net):
+        """Nets with more pieces first; among equals, the one whose fixed pieces (contacts and gates)
+        span the shortest distance, then the leftmost.  A short net has few ways round its
+        neighbours and takes its own track before a long one, which can detour, claims it; and
+        the order follows the placement, never the nets' names (a renamed node once drew
+        ob_dlclkp_1 one site wider; this order drew it in 12 sites, ob_dlxtn_1 in 12 and
+        ob_dff_case in 19, where name order drew 13, 13 and 21, and ob_break_case in 6 for 5)."""
+        xs = [self.g.res[t[0]].where[0] for t in self.nets[net] if self.g.res[t[0]].kind != "access"]
+        lo, hi = (min(xs), max(xs)) if xs else (0.0, 0.0)
+        return (-len(self.nets[net]), round(hi - lo, 6), lo, net)
+
     def run(self):
-        order = sorted(self.nets, key=lambda n: (-len(self.nets[n]), n))
+        order = sorted(self.nets, key=self._order_key)
         todo = order
         rounds = 0
         for rounds in range(1, rules.route_iterations + 1):

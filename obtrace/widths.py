@@ -95,7 +95,8 @@ def area_text(lefs):
                   "cells are 3.33 um tall on the same site, hd cells 2.72 um tall on a 0.46 um site.  "
                   "Sites before: on the template before the cells shared rows with hs (c68807a).  In-cell "
                   "met1: the share of the area between the rails that met1 covers (routing the block "
-                  "cannot use).  Target for the latches: 13 sites or fewer (tests/unmet.toml holds any above).",
+                  "cannot use).  Targets: the latches 13 sites or fewer, the clock gate 12 (tests/unmet.toml holds "
+                  "any above).",
                   ["cell", "sites", "sites before", "um2", "in-cell met1", "hs cell (sites, met1)",
                    "hd cell (um2, met1)"], rows)
 

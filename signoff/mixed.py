@@ -77,18 +77,19 @@ NEIGHBOURS = tuple(HS + n for n in (
     "maj3_1",  # at both edges
 ))
 # The baseline: each of our cells replaced by the hs cell of the same role.  Where the widths differ
-# (today the inverter, 2 sites against 3, and the latches, narrower than hs's 16 and 14 sites), the
-# baseline's row is longer than the mixed row (rows 0 and 2 are made as long as the longer), and that
-# cell's hs neighbours stand 1.44 um instead of 0.96 um apart, or farther.  At 0.96 um the hs shapes
-# that reach their edges (implants, npc; the n-well 0.19 um past them) are farther apart than their
-# spacing rules but the n-well's (1.27 um), which our cell's own n-well must bridge.  The 0.48 um
-# cells keep their width.  Another cell named ob_<hs name> takes that hs cell (a future ob_dlclkp_1 takes
-# dlclkp_1); any other name (the test cases) takes hs fills of its own width, widest first: no role,
-# but its neighbours then stand exactly as in the mixed row.
+# (today the inverter, 2 sites against 3, the latches and the clock gate, narrower than hs's 16, 14
+# and 14 sites), the baseline's row is longer than the mixed row (rows 0 and 2 are made as long as the
+# longer), and that cell's hs neighbours stand 1.44 um instead of 0.96 um apart, or farther.  At
+# 0.96 um the hs shapes that reach their edges (implants, npc; the n-well 0.19 um past them) are
+# farther apart than their spacing rules but the n-well's (1.27 um), which our cell's own n-well must
+# bridge.  The 0.48 um cells keep their width.  A cell not listed but named ob_<hs name> takes that hs
+# cell; any other name (the test cases) takes hs fills of its own width, widest first: no role, but
+# its neighbours then stand exactly as in the mixed row.
 BASELINE = {
     "ob_inv_1": (HS + "inv_1",),
     "ob_dlxtp_1": (HS + "dlxtp_1",),
     "ob_dlxtn_1": (HS + "dlxtn_1",),
+    "ob_dlclkp_1": (HS + "dlclkp_1",),
     "ob_tapvpwrvgnd_1": (HS + "tapvpwrvgnd_1",),
     "ob_fill_1": (HS + "fill_1",),
 }

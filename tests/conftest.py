@@ -11,9 +11,9 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 SPINE = ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 # the central cells drawn so far, in the order of the Makefile's CELLS (and of the library LEF)
-CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
+CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_order_columns", "test_bad_input", "test_spine_signoff",
-         "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed_read", "test_char_", "test_yosys_map",
+         "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed_read", "test_char_", "test_yosys_map", "test_icg_tools",
          "test_datasheet", "test_kit", "test_cases_", "test_drc_limits", "test_lvs_limits"]
 
 

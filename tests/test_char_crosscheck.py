@@ -7,6 +7,11 @@ CI corners (every logic cell; one ngspice session per cell and corner, measured 
   negative unate swapped, setup in place of hold (the two timing_types exchanged), min_pulse_width
   written as the smaller of the two data values (min taken for max); halving and doubling are also
   swept over every compared number, each alone;
+- the clock gate ob_dlclkp_1 as well: its four constraints halved, setup and hold exchanged, rise and
+  fall swapped in its constraints and in its CLK->GCLK delays and transitions, the CLK pulse widths
+  high and low swapped or halved, the low one written as the smaller of its two enable values, the
+  CLK->GCLK arc made negative_unate or an edge arc, its constraints made falling-edge ones, and its
+  kind and latch (clock_gating_integrated_cell, statetable) changed;
 - the gates: an entry moved from the bench value by 1.1 x its bound either way fails, by 0.9 x
   passes; timing on a value large enough for the 5 % bound and on one small enough for the 2 ps
   bound; capacitance, internal power and leakage on their 10 % bound;
@@ -30,6 +35,7 @@ REPO = Path(__file__).resolve().parents[1]
 RUN = REPO / "build" / "tests" / "crosscheck"
 LIBS = {c: REPO / "lib" / "obtrace_sc" / f"obtrace_sc__{c}.lib" for c in crosscheck.CI_CORNERS}
 LATCHES = ("ob_dlxtp_1", "ob_dlxtn_1")
+GATE = "ob_dlclkp_1"  # the clock gate
 GATE_STEPS = (1.1, -1.1, 0.9, -0.9)  # x the bound: past it either way (fails), inside (passes)
 
 
@@ -135,6 +141,7 @@ def test_committed_liberty_passes(bench):
         cells = {v.name for v in crosscheck.logic_cells(fresh(corner))}
         assert set(measured[corner]) == cells and "ob_inv_1" in cells
         assert set(LATCHES) <= cells, f"{corner}: the committed Liberty has no latches yet"
+        assert GATE in cells, f"{corner}: the committed Liberty has no clock gate yet"
 
 
 def test_every_entry_type_is_compared(bench):
@@ -154,6 +161,29 @@ def test_every_entry_type_is_compared(bench):
             assert count(r"internal.* (rise|fall)_power") == 10
             assert count(r"leakage when") == 6 and count(r"cell_leakage_power") == 1
             assert count(r"latch enable") == 1
+
+
+def test_every_entry_type_of_the_gate_is_compared(bench):
+    """Per corner: kind, statetable and state_function; the CLK->GCLK arc's 4 delay/transition tables,
+    sense and type; 4 constraints and their 2 types; the 2 CLK pulse widths; 6 capacitances; 8
+    internal-power values (GCLK from CLK, CLK while disabled, GATE with CLK low and high); 6 leakage
+    states and the cell leakage."""
+    for corner in crosscheck.CI_CORNERS:
+        mine = [r for r in rows_of(bench, corner) if r.entry.startswith(GATE + " ") and r.ok is not None]
+        count = lambda pat: sum(bool(re.search(pat, r.entry)) for r in mine)
+        assert count(r"clock_gating_integrated_cell$") == 1 and count(r" statetable ") == 1
+        assert count(r"GCLK state_function$") == 1
+        assert count(r"GCLK<-CLK (cell|rise_transition|fall_transition)") == 4
+        assert count(r"GCLK<-CLK timing_sense$") == 1 and count(r"GCLK<-CLK timing_type$") == 1
+        assert count(r"GATE (setup|hold)_rising (rise|fall)_constraint ns") == 4
+        assert count(r"GATE (setup|hold)_rising timing_type$") == 2
+        assert count(r"CLK min_pulse_width (rise|fall)_constraint ns") == 2
+        assert count(r"capacitance pF") == 6
+        assert count(r"GCLK<-CLK internal (rise|fall)_power") == 2
+        assert count(r"CLK internal when !GATE (rise|fall)_power") == 2
+        assert count(r"GATE internal when (!CLK|CLK) (rise|fall)_power") == 4
+        assert count(r"leakage when") == 6 and count(r"cell_leakage_power") == 1
+        assert len(mine) == 3 + 6 + 6 + 2 + 6 + 8 + 7
 
 
 # ---- damaged copies, each written to a file and read back
@@ -231,7 +261,8 @@ def test_rise_and_fall_swapped_fail(bench, run_dir, corner):
     expect, lib = damaged(run_dir, corner, "rise_fall_swapped", edit)
     got = missed(lib, bench, corner)
     assert caught(got, expect, bench, corner), (expect, got)
-    assert len(expect) == 2 * (1 + 2 * 2 + 2 * 2)  # inverter arc; 2 arcs and setup + hold per latch
+    # inverter arc; 2 arcs and setup + hold per latch; the gate's arc, setup and hold
+    assert len(expect) == 2 * (1 + 2 * 2 + 2 * 2 + 3)
 
 
 @pytest.mark.parametrize("corner", crosscheck.CI_CORNERS)
@@ -248,14 +279,14 @@ def test_unate_swapped_fails(bench, run_dir, corner):
     expect, lib = damaged(run_dir, corner, "unate_swapped", edit)
     got = missed(lib, bench, corner)
     assert caught(got, expect, bench, corner), (expect, got)
-    assert len(expect) == 3  # ob_inv_1 A->Y, and D->Q of each latch
+    assert len(expect) == 4  # ob_inv_1 A->Y, D->Q of each latch, the gate's CLK->GCLK
 
 
 @pytest.mark.parametrize("corner", crosscheck.CI_CORNERS)
 def test_setup_in_place_of_hold_fails(bench, run_dir, corner):
     def edit(lib):
         expect = []
-        for cell in LATCHES:
+        for cell in LATCHES + (GATE,):
             groups = [(pin, t) for c, pin, t in timing_groups(lib) if c == cell
                       and re.match(r"(setup|hold)_", t.attr("timing_type") or "")]
             assert len(groups) == 2
@@ -278,7 +309,9 @@ def test_min_taken_for_max_pulse_width_fails(bench, run_dir, corner):
     for cell in LATCHES:
         mpw = bench[2][corner][cell]["min_pulse_width"]
         narrow = min(mpw["new_1"], mpw["new_0"])
-        target = _row(bench, corner, rf"{cell} \S+ min_pulse_width \w+ ns")
+        (table, wide), = mpw["tables"].items()
+        assert wide == max(mpw["new_1"], mpw["new_0"])
+        target = _row(bench, corner, rf"{cell} \S+ min_pulse_width {table} ns")
 
         def edit(lib):
             at = [r.at for r in crosscheck.compare(lib, bench[2][corner]) if r.entry == target.entry][0]
@@ -286,12 +319,151 @@ def test_min_taken_for_max_pulse_width_fails(bench, run_dir, corner):
             return [target.entry]
         expect, lib = damaged(run_dir, corner, f"mpw_min_{cell}", edit)
         got = missed(lib, bench, corner)
-        apart = abs(mpw["value"] - narrow) > crosscheck.bound("time", mpw["value"])
+        apart = abs(wide - narrow) > crosscheck.bound("time", wide)
         assert caught(got, expect if apart else [], bench, corner), (cell, mpw, got)
         if not apart:
             assert expect[0] not in got
         found.append(apart)
     assert found[0], f"ob_dlxtp_1 at {corner}: its two data values do not differ past the bound"
+
+
+# ---- the clock gate: damaged copies, each failing on exactly the entries it names
+
+def _gate_group(lib, pin, ttype=None):
+    """The gate's pin group, or that pin's timing group of timing_type ttype."""
+    cell = [c for c in lib.groups("cell") if c.args == [GATE]][0]
+    p = [x for x in cell.groups("pin") if x.args == [pin]][0]
+    if ttype is None:
+        return p
+    found = [t for t in p.groups("timing") if (t.attr("timing_type") or "combinational") == ttype]
+    assert len(found) == 1, (pin, ttype)
+    return found[0]
+
+
+def _scale(table, factor):
+    """Every number of a table multiplied by factor."""
+    for k, it in enumerate(table.items):
+        if not isinstance(it, libfile.Group) and it[0] == "complex" and it[1] == "values":
+            rows = [", ".join(repr(x * factor) for x in libfile.numbers([r])) for r in it[2]]
+            table.items[k] = ("complex", "values", rows)
+
+
+def _swap(group, a, b):
+    ga, gb = group.groups(a)[0], group.groups(b)[0]
+    ga.name, gb.name = b, a
+
+
+def _constraints_halved(lib, m):
+    out = []
+    for kind in ("setup", "hold"):
+        t = _gate_group(lib, "GATE", f"{kind}_rising")
+        for c in ("rise", "fall"):
+            _scale(t.groups(f"{c}_constraint")[0], 0.5)
+            out.append(f"{GATE} GATE {kind}_rising {c}_constraint ns")
+    return out
+
+
+def _setup_hold_exchanged(lib, m):
+    a, b = _gate_group(lib, "GATE", "setup_rising"), _gate_group(lib, "GATE", "hold_rising")
+    set_simple(a, "timing_type", "hold_rising")
+    set_simple(b, "timing_type", "setup_rising")
+    return [f"{GATE} GATE {k}_rising {c}_constraint ns" for k in ("setup", "hold") for c in ("rise", "fall")]
+
+
+def _constraint_rise_fall_swapped(lib, m):
+    out = []
+    for kind in ("setup", "hold"):
+        _swap(_gate_group(lib, "GATE", f"{kind}_rising"), "rise_constraint", "fall_constraint")
+        out += [f"{GATE} GATE {kind}_rising {c}_constraint ns" for c in ("rise", "fall")]
+    return out
+
+
+def _delay_rise_fall_swapped(lib, m):
+    t = _gate_group(lib, "GCLK", "combinational")
+    _swap(t, "cell_rise", "cell_fall")
+    _swap(t, "rise_transition", "fall_transition")
+    return [f"{GATE} GCLK<-CLK {n} ns" for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+
+
+def _mpw_high_low_swapped(lib, m):
+    _swap(_gate_group(lib, "CLK", "min_pulse_width"), "rise_constraint", "fall_constraint")
+    return [f"{GATE} CLK min_pulse_width {c}_constraint ns" for c in ("rise", "fall")]
+
+
+def _mpw_halved(lib, m):
+    t = _gate_group(lib, "CLK", "min_pulse_width")
+    for c in ("rise", "fall"):
+        _scale(t.groups(f"{c}_constraint")[0], 0.5)
+    return [f"{GATE} CLK min_pulse_width {c}_constraint ns" for c in ("rise", "fall")]
+
+
+def _mpw_low_min_for_max(lib, m):
+    """The low pulse written as the narrower of the two enable values the bench found."""
+    mpw = m["min_pulse_width"]
+    narrow = min(mpw["low_1"], mpw["low_0"])
+    assert mpw["tables"]["fall_constraint"] - narrow > crosscheck.bound("time", mpw["tables"]["fall_constraint"])
+    t = _gate_group(lib, "CLK", "min_pulse_width").groups("fall_constraint")[0]
+    for k, it in enumerate(t.items):
+        if not isinstance(it, libfile.Group) and it[1] == "values":
+            t.items[k] = ("complex", "values", [repr(narrow)])
+    return [f"{GATE} CLK min_pulse_width fall_constraint ns"]
+
+
+def _arc_negative_unate(lib, m):
+    set_simple(_gate_group(lib, "GCLK", "combinational"), "timing_sense", "negative_unate")
+    return [f"{GATE} GCLK<-CLK timing_sense"]
+
+
+def _arc_edge(edge):
+    def edit(lib, m):
+        set_simple(_gate_group(lib, "GCLK", "combinational"), "timing_type", f"{edge}_edge")
+        return [f"{GATE} GCLK<-CLK timing_type"]
+    return edit
+
+
+def _constraints_falling(lib, m):
+    for kind in ("setup", "hold"):
+        set_simple(_gate_group(lib, "GATE", f"{kind}_rising"), "timing_type", f"{kind}_falling")
+    return [f"{GATE} GATE {kind}_falling timing_type" for kind in ("setup", "hold")]
+
+
+def _kind_negedge(lib, m):
+    cell = [c for c in lib.groups("cell") if c.args == [GATE]][0]
+    set_simple(cell, "clock_gating_integrated_cell", "latch_negedge")
+    return [f"{GATE} clock_gating_integrated_cell"]
+
+
+def _latch_open_while_high(lib, m):
+    cell = [c for c in lib.groups("cell") if c.args == [GATE]][0]
+    set_simple(cell.groups("statetable")[0], "table", "L - : - : N, H L : - : L, H H : - : H")
+    return [f"{GATE} statetable next M per (CLK, GATE)"]
+
+
+GATE_DAMAGES = {
+    "constraints halved": _constraints_halved,
+    "setup and hold exchanged": _setup_hold_exchanged,
+    "constraint rise and fall swapped": _constraint_rise_fall_swapped,
+    "delay and transition rise and fall swapped": _delay_rise_fall_swapped,
+    "min_pulse_width high and low swapped": _mpw_high_low_swapped,
+    "min_pulse_width halved": _mpw_halved,
+    "min_pulse_width low: min taken for max": _mpw_low_min_for_max,
+    "CLK->GCLK negative_unate": _arc_negative_unate,
+    "CLK->GCLK rising_edge": _arc_edge("rising"),
+    "CLK->GCLK falling_edge": _arc_edge("falling"),
+    "constraints on the falling edge": _constraints_falling,
+    "latch_negedge": _kind_negedge,
+    "latch transparent while CLK high": _latch_open_while_high,
+}
+
+
+@pytest.mark.parametrize("corner", crosscheck.CI_CORNERS)
+@pytest.mark.parametrize("damage", GATE_DAMAGES)
+def test_gate_damage_fails_naming_it(bench, run_dir, corner, damage):
+    m = bench[2][corner][GATE]
+    name = re.sub(r"\W+", "_", damage)
+    expect, lib = damaged(run_dir, corner, f"gate_{name}", lambda lib: GATE_DAMAGES[damage](lib, m))
+    got = missed(lib, bench, corner)
+    assert caught(got, expect, bench, corner), (damage, expect, got)
 
 
 # ---- gates just past their limit, on copies with one entry moved relative to the bench value
@@ -369,7 +541,8 @@ def test_nokit_is_reported(monkeypatch, capsys):
 
 
 def test_bench_shares_no_code_with_the_characteriser():
-    """No import of the characteriser or its runner; of char.libfile only the reader."""
+    """No import of the characteriser (charlib, latchchar, gatechar), what its benches share (bench,
+    cellspec) or its runner (spice); of char.libfile only the reader."""
     tree = ast.parse((REPO / "char" / "crosscheck.py").read_text())
     names = set()
     for node in ast.walk(tree):
@@ -377,11 +550,14 @@ def test_bench_shares_no_code_with_the_characteriser():
             names |= {f"{node.module}.{a.name}" for a in node.names}
         elif isinstance(node, ast.Import):
             names |= {a.name for a in node.names}
-    forbidden = {"char.charlib", "char.latchchar", "char.spice", "char.model_vs_spice", "char.cellspec"}
+    forbidden = {"char.charlib", "char.latchchar", "char.gatechar", "char.bench", "char.spice",
+                 "char.model_vs_spice", "char.cellspec"}
     assert not names & forbidden
     used = set(re.findall(r"libfile\.(\w+)", (REPO / "char" / "crosscheck.py").read_text()))
     assert used <= {"read", "parse", "numbers", "Group"}, used
-    code = ("import sys, char.crosscheck; "
-            "print(' '.join(m for m in ('char.charlib', 'char.latchchar', 'char.model_vs_spice') if m in sys.modules))")
+    # at run time: char.libfile, whose reader the bench uses, loads char.bench, char.spice and char.cellspec
+    # for its writer; none of the measuring modules is loaded
+    code = ("import sys, char.crosscheck; print(' '.join(m for m in ('char.charlib', 'char.latchchar', "
+            "'char.gatechar', 'char.model_vs_spice') if m in sys.modules))")
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=REPO)
     assert out.returncode == 0 and out.stdout.strip() == "", out.stdout + out.stderr

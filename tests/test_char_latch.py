@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from char import cellspec, charlib, latchchar, libfile, spice
+from char import bench, cellspec, charlib, latchchar, libfile, spice
 from obtrace.errors import ObtraceError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -69,8 +69,8 @@ def test_overlapping_edges_are_refused():
 ])
 def test_bisection_window_must_hold_the_value(ok, bad, says):
     with pytest.raises(ObtraceError, match=says):
-        latchchar._bisected({"k": [ok, bad, -1.0, 3.0]}, "k", "test")
-    assert latchchar._bisected({"k": [0.5001, 0.4999, -1.0, 3.0]}, "k", "test") == 0.5001
+        bench.bisected({"k": [ok, bad, -1.0, 3.0]}, "k", "test")
+    assert bench.bisected({"k": [0.5001, 0.4999, -1.0, 3.0]}, "k", "test") == 0.5001
 
 
 def test_unsettled_q_is_refused():
@@ -126,3 +126,23 @@ def test_constraint_tables_index_the_slews_the_deck_used():
     assert [libfile.numbers(it[2]) for it in tpl.items if it[1] in ("index_1", "index_2")] == \
         [latchchar.CON_SLEWS, latchchar.CON_SLEWS]
     assert charlib.SLEWS[0] == latchchar.MPW_SLEW
+
+
+@pytest.mark.parametrize("sign, x", [(-1, 3.2), (-1, -1.0), (1, 0.4), (1, -2.9)])
+def test_bisection_run_starts_at_its_first_edge_and_ends_as_the_window_did(sign, x):
+    """bench.placed_edges: the earlier of the two ramps starts OPEN_NS after START whatever x is
+    (the operating point before it is idle time), and the run ends `after` + BISECT_SETTLE_NS past
+    the fixed edge, as long after the edges as when every run spanned the window's widest x."""
+    half_move, half_fixed, after = 1.25, 0.0083, 4.0
+    lines = bench.placed_edges(sign, half_move, half_fixed, after)
+    env = {"x": x, "abs": abs}
+    for line in lines:
+        words = line.split()
+        if words[0] == "let":
+            env[words[1]] = eval(" ".join(words[3:]), {"__builtins__": {}}, env)
+    start_move, start_fixed = env["ta"] * 1e9, env["fa"] * 1e9
+    assert min(start_move, start_fixed) == pytest.approx(bench.START + bench.OPEN_NS)
+    assert env["tb"] * 1e9 - env["ta"] * 1e9 == pytest.approx(2 * half_move)
+    assert (env["ta"] + env["tb"]) / 2 * 1e9 - env["tcv"] == pytest.approx(sign * x)
+    assert env["tes"] * 1e9 == pytest.approx(env["tcv"] + after + bench.BISECT_SETTLE_NS)
+    assert env["trs"] > env["tes"]

@@ -30,6 +30,11 @@ def test_every_logic_cell_has_arcs_for_its_outputs():
             lt = cell.latch
             assert set(cell.inputs) == {lt.data, lt.enable} and cell.outputs == {"Q": "IQ"}
             continue
+        if cell.clock_gate:  # its arcs come from the ClockGate description (char/gatechar.py)
+            cg = cell.clock_gate
+            assert set(cell.inputs) == {cg.clock, cg.enable} and cell.outputs == {cg.out: cg.function}
+            assert not cell.arcs
+            continue
         assert {a.pin for a in cell.arcs} == set(cell.outputs)
         assert {a.related for a in cell.arcs} <= set(cell.inputs)
 

@@ -2,8 +2,10 @@
 committed pages (every figure within 1 % or its unit's bound, all text identical); a committed copy with
 one of our figures doubled, or one hd figure changed, fails; each bound holds just inside its limit and
 not just past it, relative and absolute, up and down; the hd figures stand beside ours on every timing
-row; every picture exists, names its cell and stays small; table lookup is bilinear as STA's, honours
-each template's variable order and extrapolates past the ends.  Needs the kit: without it, 'nokit'."""
+row (the kit Liberty's one gap, dlclkp_1's high-pulse min_pulse_width, shown empty and said so); the
+clock gate's page states its latch and lists every leakage state of the kit cell; every picture exists,
+names its cell and stays small; table lookup is bilinear as STA's, honours each template's variable
+order and extrapolates past the ends.  Needs the kit: without it, 'nokit'."""
 
 import re
 from pathlib import Path
@@ -12,13 +14,20 @@ import pytest
 
 from conftest import fresh_run
 
-from char import datasheet, libfile
+from char import cellspec, datasheet, libfile
+from obtrace import kit
 
 REPO = Path(__file__).resolve().parents[1]
 RUN = REPO / "build" / "tests" / "datasheet"
 DOCS = REPO / "docs" / "datasheet"
 CELLS = datasheet.CELLS
 COLUMNS = ("ours, Liberty", "ours, bench", "hd, Liberty", "hd, bench")
+# delay, transition and constraint rows of each page: an inverter 1 arc x 4 tables x 2 loads; a latch
+# 2 arcs (16), setup and hold x D rising / falling (4) and the enable's pulse width; the clock gate 1
+# arc (8), setup and hold x GATE rising / falling (4), the clock's high and low pulse widths (2)
+TIMING_ROWS = {"ob_inv_1": 8, "ob_dlxtp_1": 16 + 5, "ob_dlxtn_1": 16 + 5, "ob_dlclkp_1": 8 + 4 + 2}
+# rows the kit Liberty has no table for: its dlclkp_1 states only the low pulse of CLK (fall_constraint)
+KIT_GAPS = {"ob_dlclkp_1": {("CLK (min_pulse_width)", "rise_constraint", "high pulse")}}
 
 
 @pytest.fixture(scope="module")
@@ -67,14 +76,66 @@ def test_hd_figures_stand_beside_ours(cell):
     text = (DOCS / f"{cell}.md").read_text()
     rows = figure_rows(text)
     timing = [k for k in rows if k[1] in datasheet.TIMING_TABLES or k[1].endswith("_constraint")]
-    assert len(timing) == (8 if cell == "ob_inv_1" else 16 + 5), sorted(rows)
+    assert len(timing) == TIMING_ROWS[cell], sorted(rows)
+    gaps = KIT_GAPS.get(cell, set())
+    assert gaps <= set(timing)
     for key in timing:
-        assert all(datasheet.NUMBER.fullmatch(v) for v in rows[key]), (key, rows[key])
+        want = [v for i, v in enumerate(rows[key]) if not (key in gaps and COLUMNS[i] == "hd, Liberty")]
+        assert all(datasheet.NUMBER.fullmatch(v) for v in want), (key, rows[key])
     for key, vals in rows.items():
+        if key in gaps:  # shown empty, and the page says why
+            assert vals[2] == datasheet.MISSING, (key, vals)
+            assert f"states no {key[0]} {key[1]} ({key[2]}): {datasheet.MISSING} in its column" in text
+            continue
         assert datasheet.NUMBER.fullmatch(vals[2]), (key, vals)  # the kit Liberty has every figure
         if not (cell == "ob_inv_1" and key[1].endswith("_power")):  # charlib writes no internal power
             assert datasheet.NUMBER.fullmatch(vals[0]), (key, vals)
     assert f"Corner **{datasheet.CORNER}**" in text and datasheet.NEAREST[cell] in text
+
+
+def test_kit_gap_is_the_kit_s():
+    # the one empty hd Liberty figure is a table the kit cell lacks, not one the page failed to read:
+    # the kit's dlclkp_1 has CLK's min_pulse_width low pulse and setup/hold, but no high pulse
+    hd = datasheet.NEAREST["ob_dlclkp_1"]
+    src = datasheet.LibertySource(datasheet.read_liberty(kit.kit_file(datasheet.KIT_LIB), [hd]), hd)
+    assert src.value(("mpw", "CLK", "rise_constraint")) is None
+    assert src.value(("mpw", "CLK", "fall_constraint")) == pytest.approx(0.1328031)  # at 0.01 ns
+    assert src.value(("constraint", "GATE", "CLK", "setup_rising", "rise_constraint")) is not None
+
+
+def test_clock_gate_page_states_latch_and_leakage_states():
+    # function from each Liberty (the kit names its latch M0, ours M), and a row per leakage state:
+    # exactly the kit's states and ours, every one with its four figures
+    cell = cellspec.CELLS["ob_dlclkp_1"]
+    hd = datasheet.NEAREST[cell.name]
+    text = (DOCS / f"{cell.name}.md").read_text()
+    cg = cell.clock_gate
+    assert f"| statetable | {cg.clock} {cg.enable} ; {cg.state}: " in text
+    assert f"| {cg.out} | {cg.function} | (CLK*M0) |" in text
+    assert "| clock_gating_integrated_cell | latch_posedge | latch_posedge |" in text
+    rows = figure_rows(text)
+    states = {k[2].removeprefix("when "): v for k, v in rows.items() if k[1] == "leakage_power"}
+    kit_cell = datasheet._child_by_arg(datasheet.read_liberty(kit.kit_file(datasheet.KIT_LIB), [hd]),
+                                       ("cell",), hd)
+    kit_states = {g.attr("when") for g in kit_cell.groups("leakage_power")}
+    assert set(states) == kit_states == set(datasheet.leakage_states(cell)), (sorted(states), sorted(kit_states))
+    for when, vals in states.items():
+        assert all(datasheet.NUMBER.fullmatch(v) for v in vals), (when, vals)
+    mean = rows[("cell", "cell_leakage_power", "mean of the states")]
+    for col in (0, 1, 3):  # ours and the hd bench: the mean is that of the states shown
+        assert float(mean[col]) == pytest.approx(sum(float(v[col]) for v in states.values()) / len(states),
+                                                 abs=1e-3)
+
+
+def test_bench_pulse_width_of_a_latch_and_of_a_clock_gate():
+    # latchchar gives one pulse at the enable's active level; gatechar the clock's high and low pulses
+    latch = datasheet.BenchSource({"mpw": {"pin": "GATE", "edge": "rise", "value": 0.2, "values": ()}})
+    assert latch.value(("mpw", "GATE", "rise_constraint")) == 0.2
+    assert latch.value(("mpw", "GATE", "fall_constraint")) is None
+    gate = datasheet.BenchSource({"mpw": {"pin": "CLK", "rise": 0.17, "fall": 0.2, "values": ()}})
+    assert gate.value(("mpw", "CLK", "rise_constraint")) == 0.17
+    assert gate.value(("mpw", "CLK", "fall_constraint")) == 0.2
+    assert gate.value(("mpw", "GATE", "fall_constraint")) is None
 
 
 @pytest.mark.parametrize("column, how", [

@@ -28,6 +28,7 @@ def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
 PROBES = {"ob_inv_1": ["probe_nwell on VPB", "probe_sub on VNB"],
           "ob_dlxtp_1": ["probe_nwell on VPB", "probe_sub on VNB"],
           "ob_dlxtn_1": ["probe_nwell on VPB", "probe_sub on VNB"],
+          "ob_dlclkp_1": ["probe_nwell on VPB", "probe_sub on VNB"],
           "ob_tapvpwrvgnd_1": ["probe_nwell on VPWR", "probe_sub on VGND", "every node holds one port"],
           "ob_fill_1": ["probe_nwell on VPB", "probe_sub on VNB", "every node holds one port"]}
 

@@ -179,17 +179,53 @@ def test_split_column_width_limit(w, columns):
 
 
 def test_area_report_is_current(spine_cells):
-    """lib/obtrace_sc/area.md from the central cells as built now; the latches within 13 sites."""
+    """lib/obtrace_sc/area.md from the central cells as built now; each cell within its target width,
+    or a row of the unmet list says it is over."""
     from obtrace import widths
 
     now = widths.area_text([spine_cells / f"{c}.lef" for c in CENTRAL])
     assert now == (ROOT / "lib/obtrace_sc/area.md").read_text(), "run `make area` and commit lib/obtrace_sc/area.md"
-    # a latch over the target is a row of the unmet list, and a row there means it is over
+    # a cell over its target is a row of the unmet list, and a row there means it is over
     unmet = (ROOT / "tests/unmet.toml").read_text()
-    for latch in ("ob_dlxtp_1", "ob_dlxtn_1"):
-        sites = int(re.search(rf"^\| {latch} \| (\d+) \|", now, re.M).group(1))
-        listed = re.search(rf'^figure = "{latch} layout', unmet, re.M) is not None
-        assert listed == (sites > LATCH_SITES), f"{latch}: {sites} sites, target {LATCH_SITES}, unmet row: {listed}"
+    for cell, target in TARGET_SITES.items():
+        sites = int(re.search(rf"^\| {cell} \| (\d+) \|", now, re.M).group(1))
+        listed = re.search(rf'^figure = "{cell} layout', unmet, re.M) is not None
+        assert listed == (sites > target), f"{cell}: {sites} sites, target {target}, unmet row: {listed}"
 
 
-LATCH_SITES = 13  # issue 7: each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14)
+# issue 7: each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14); issue 16: the clock gate in 12
+# (hs dlclkp_1 14, hd 14 at 0.46 um)
+TARGET_SITES = {"ob_dlxtp_1": 13, "ob_dlxtn_1": 13, "ob_dlclkp_1": 12}
+
+
+def _renamed(path, out):
+    """A copy of a CDL whose inner nets are renamed in the reverse of their alphabetical order."""
+    sub = cdl.parse(path)
+    inner = sorted({n for d in sub.devices for n in (d.drain, d.gate, d.source)} - set(sub.pins))
+    new = {n: f"N{len(inner) - k:02d}" for k, n in enumerate(inner)}
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line[:1].upper() == "M":
+            words = line.split()
+            words[1:5] = [new.get(n, n) for n in words[1:5]]
+            line = " ".join(words)
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _geometry(cell):
+    return sorted((s.layer, s.x0, s.y0, s.x1, s.y1) for s in cell.shapes)
+
+
+def test_layout_does_not_depend_on_net_names(tmp_path, monkeypatch):
+    """The router takes the nets in an order that follows the placement (route.Router._order_key):
+    the mux case with its inner nets renamed draws the same shapes.  Taken in the order of their names,
+    as the router once did, the renamed mux draws other shapes: the comparison sees it."""
+    from obtrace import route
+
+    path = CASES / "ob_mux2_case.cdl"
+    renamed = _renamed(path, tmp_path / "ob_mux2_case.cdl")
+    assert _geometry(build(path)) == _geometry(build(renamed))
+    monkeypatch.setattr(route.Router, "_order_key", lambda self, net: (-len(self.nets[net]), net))
+    assert _geometry(build(path)) != _geometry(build(renamed))

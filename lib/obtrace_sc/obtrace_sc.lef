@@ -265,7 +265,7 @@ MACRO ob_dlxtn_1
   CLASS CORE ;
   FOREIGN ob_dlxtn_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.330 ;
+  SIZE 5.760 BY 3.330 ;
   SYMMETRY X Y ;
   SITE obcore ;
   PIN D
@@ -274,7 +274,7 @@ MACRO ob_dlxtn_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.580 1.125 1.750 ;
+        RECT 4.635 1.580 5.125 1.750 ;
     END
   END D
   PIN GATE_N
@@ -283,7 +283,8 @@ MACRO ob_dlxtn_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.995 1.580 4.485 1.750 ;
+        RECT 1.755 1.580 2.245 1.750 ;
+        RECT 2.075 1.580 2.245 2.120 ;
     END
   END GATE_N
   PIN Q
@@ -292,7 +293,7 @@ MACRO ob_dlxtn_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.890 1.580 6.085 2.905 ;
+        RECT 0.155 1.580 0.350 2.905 ;
     END
   END Q
   PIN VGND
@@ -301,7 +302,7 @@ MACRO ob_dlxtn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.245 6.240 0.245 ;
+        RECT 0.000 -0.245 5.760 0.245 ;
     END
   END VGND
   PIN VNB
@@ -326,112 +327,296 @@ MACRO ob_dlxtn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.085 6.240 3.575 ;
+        RECT 0.000 3.085 5.760 3.575 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 6.240 0.085 ;
-        RECT 0.000 3.245 6.240 3.415 ;
-        RECT 0.155 0.320 0.350 0.650 ;
-        RECT 0.155 1.580 0.325 2.120 ;
-        RECT 0.155 1.950 0.350 2.975 ;
-        RECT 0.155 1.950 1.765 2.120 ;
-        RECT 0.315 1.210 0.645 1.380 ;
-        RECT 0.395 0.840 0.565 1.380 ;
-        RECT 0.395 0.840 1.835 1.010 ;
+        RECT 0.000 -0.085 5.760 0.085 ;
+        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.155 0.380 0.350 1.010 ;
+        RECT 0.315 1.210 1.125 1.380 ;
         RECT 0.635 0.000 0.805 0.650 ;
+        RECT 0.635 1.210 0.805 2.120 ;
+        RECT 0.635 1.580 1.045 1.750 ;
         RECT 0.635 2.545 0.805 3.330 ;
-        RECT 1.115 0.320 1.285 0.650 ;
-        RECT 1.115 0.470 1.765 0.640 ;
-        RECT 1.115 2.320 1.285 2.875 ;
-        RECT 1.115 2.690 1.765 2.860 ;
-        RECT 1.595 0.320 1.765 0.650 ;
-        RECT 1.595 0.840 2.005 1.380 ;
-        RECT 1.595 1.210 2.085 1.380 ;
-        RECT 1.595 1.580 1.765 2.200 ;
-        RECT 1.595 1.580 2.965 1.750 ;
-        RECT 1.595 2.545 1.765 2.875 ;
-        RECT 2.075 0.320 2.245 0.650 ;
-        RECT 2.075 0.470 2.725 0.640 ;
-        RECT 2.075 2.320 2.245 2.875 ;
-        RECT 2.075 2.320 2.725 2.490 ;
-        RECT 2.245 0.470 2.315 0.650 ;
-        RECT 2.315 0.470 2.485 1.010 ;
-        RECT 2.315 1.950 2.485 2.490 ;
+        RECT 0.805 1.210 1.045 1.750 ;
+        RECT 1.090 0.320 1.285 1.010 ;
+        RECT 1.090 2.320 1.285 2.875 ;
+        RECT 1.115 0.840 2.245 1.010 ;
+        RECT 1.355 1.210 1.525 2.120 ;
+        RECT 1.355 1.210 1.765 1.380 ;
+        RECT 1.355 1.950 1.765 2.120 ;
+        RECT 1.595 0.320 1.790 0.650 ;
+        RECT 1.595 1.950 1.790 2.975 ;
+        RECT 2.075 0.000 2.245 0.620 ;
+        RECT 2.075 0.840 2.245 1.380 ;
+        RECT 2.075 1.210 2.565 1.380 ;
+        RECT 2.075 2.585 2.245 3.330 ;
         RECT 2.555 0.290 2.725 0.640 ;
-        RECT 2.555 2.320 2.725 2.915 ;
-        RECT 2.715 1.950 3.045 2.120 ;
-        RECT 2.795 1.130 2.965 1.750 ;
+        RECT 2.555 0.470 3.205 0.640 ;
+        RECT 2.555 1.580 2.725 2.915 ;
+        RECT 2.555 1.580 2.965 1.750 ;
+        RECT 2.555 2.690 3.205 2.860 ;
+        RECT 2.795 0.470 2.965 1.750 ;
         RECT 3.035 0.290 3.205 0.640 ;
-        RECT 3.035 0.470 3.685 0.640 ;
         RECT 3.035 2.585 3.205 2.915 ;
-        RECT 3.035 2.690 3.685 2.860 ;
-        RECT 3.275 0.470 3.445 1.750 ;
-        RECT 3.275 1.580 3.685 1.750 ;
+        RECT 3.195 1.210 3.525 1.380 ;
+        RECT 3.195 1.950 3.925 2.120 ;
+        RECT 3.275 1.210 3.445 1.750 ;
         RECT 3.515 0.290 3.685 0.640 ;
-        RECT 3.515 1.580 3.685 2.915 ;
-        RECT 3.675 1.210 4.885 1.380 ;
-        RECT 3.995 0.000 4.165 0.620 ;
-        RECT 3.995 2.585 4.165 3.330 ;
-        RECT 4.450 0.320 4.645 0.650 ;
-        RECT 4.450 2.305 4.645 2.975 ;
-        RECT 4.715 0.840 4.885 2.120 ;
-        RECT 4.715 0.840 5.125 1.010 ;
-        RECT 4.715 1.950 5.125 2.120 ;
-        RECT 4.955 0.320 5.150 0.650 ;
-        RECT 4.955 0.470 5.125 1.010 ;
-        RECT 4.955 1.950 5.125 2.490 ;
-        RECT 4.955 2.320 5.150 2.875 ;
-        RECT 5.115 1.210 5.925 1.380 ;
-        RECT 5.195 1.210 5.365 1.750 ;
-        RECT 5.435 0.000 5.605 0.650 ;
-        RECT 5.435 2.545 5.605 3.330 ;
-        RECT 5.890 0.380 6.085 0.710 ;
-        RECT 5.915 0.470 6.085 1.010 ;
+        RECT 3.515 0.470 4.165 0.640 ;
+        RECT 3.515 0.840 3.925 1.010 ;
+        RECT 3.515 2.320 3.685 2.915 ;
+        RECT 3.515 2.690 4.165 2.860 ;
+        RECT 3.755 0.840 3.925 2.120 ;
+        RECT 3.755 1.210 4.645 1.380 ;
+        RECT 3.875 0.985 4.045 1.155 ;
+        RECT 3.925 1.130 4.165 1.460 ;
+        RECT 3.995 0.320 4.165 0.650 ;
+        RECT 3.995 2.545 4.165 2.875 ;
+        RECT 4.155 1.950 5.605 2.120 ;
+        RECT 4.475 0.320 4.645 0.650 ;
+        RECT 4.475 0.840 4.645 1.380 ;
+        RECT 4.475 0.840 5.365 1.010 ;
+        RECT 4.475 2.320 4.645 2.875 ;
+        RECT 4.955 0.000 5.125 0.650 ;
+        RECT 4.955 2.545 5.125 3.330 ;
+        RECT 5.115 1.210 5.445 1.380 ;
+        RECT 5.195 0.840 5.365 1.380 ;
+        RECT 5.410 0.320 5.605 0.650 ;
+        RECT 5.410 1.950 5.605 2.975 ;
+        RECT 5.435 1.580 5.605 2.120 ;
       LAYER met1 ;
-        RECT 0.095 0.440 0.385 0.670 ;
         RECT 0.095 0.810 0.385 1.040 ;
         RECT 0.095 1.180 0.385 1.410 ;
         RECT 0.095 1.550 0.385 1.780 ;
-        RECT 0.125 0.440 0.355 1.780 ;
-        RECT 1.055 0.440 1.345 0.670 ;
+        RECT 0.125 0.810 0.355 1.780 ;
+        RECT 0.575 1.920 0.865 2.150 ;
+        RECT 0.575 2.290 0.865 2.520 ;
+        RECT 0.575 2.660 2.785 2.890 ;
+        RECT 0.605 1.920 0.835 2.890 ;
         RECT 1.055 0.810 1.345 1.040 ;
         RECT 1.055 1.180 1.345 1.410 ;
         RECT 1.055 1.550 1.345 1.780 ;
         RECT 1.055 1.920 1.345 2.150 ;
         RECT 1.055 2.290 1.345 2.520 ;
-        RECT 1.085 0.440 1.315 2.520 ;
-        RECT 1.775 0.440 4.705 0.670 ;
-        RECT 1.775 0.810 2.065 1.040 ;
-        RECT 1.805 0.440 2.035 1.040 ;
-        RECT 2.255 0.810 2.545 1.040 ;
-        RECT 2.255 1.180 2.545 1.410 ;
-        RECT 2.255 1.550 2.545 1.780 ;
-        RECT 2.255 1.920 2.545 2.150 ;
-        RECT 2.285 0.810 2.515 2.150 ;
-        RECT 2.495 2.660 5.425 2.890 ;
-        RECT 2.735 0.810 3.025 1.040 ;
-        RECT 2.735 1.180 3.025 1.410 ;
+        RECT 1.085 0.810 1.315 2.520 ;
+        RECT 1.535 0.440 1.825 0.670 ;
+        RECT 1.535 0.810 3.745 1.040 ;
+        RECT 1.535 1.180 1.825 1.410 ;
+        RECT 1.565 0.440 1.795 1.410 ;
+        RECT 2.495 1.920 3.505 2.150 ;
+        RECT 2.495 2.290 2.785 2.520 ;
+        RECT 2.525 1.920 2.755 2.890 ;
+        RECT 2.735 1.180 4.225 1.410 ;
         RECT 2.735 1.550 3.025 1.780 ;
-        RECT 2.735 1.920 3.025 2.150 ;
-        RECT 2.765 0.440 2.995 2.150 ;
+        RECT 2.765 1.180 2.995 2.150 ;
+        RECT 3.215 1.550 3.985 1.780 ;
+        RECT 3.215 2.290 3.745 2.520 ;
+        RECT 3.245 1.920 3.475 2.520 ;
+        RECT 3.695 1.920 4.225 2.150 ;
+        RECT 3.725 1.550 3.955 2.150 ;
+        RECT 3.935 0.440 4.225 0.670 ;
+        RECT 3.935 0.810 4.225 1.040 ;
+        RECT 3.935 2.290 4.225 2.520 ;
+        RECT 3.935 2.660 5.665 2.890 ;
+        RECT 3.965 0.440 4.195 1.410 ;
+        RECT 3.965 1.920 4.195 2.890 ;
+        RECT 4.415 0.440 4.705 0.670 ;
         RECT 4.415 0.810 4.705 1.040 ;
         RECT 4.415 1.180 4.705 1.410 ;
         RECT 4.415 1.550 4.705 1.780 ;
         RECT 4.415 1.920 4.705 2.150 ;
         RECT 4.415 2.290 4.705 2.520 ;
         RECT 4.445 0.440 4.675 2.520 ;
-        RECT 5.135 1.550 5.425 1.780 ;
-        RECT 5.135 1.920 5.425 2.150 ;
-        RECT 5.135 2.290 5.425 2.520 ;
-        RECT 5.165 1.550 5.395 2.890 ;
-        RECT 5.855 0.810 6.145 1.040 ;
-        RECT 5.855 1.180 6.145 1.410 ;
-        RECT 5.855 1.550 6.145 1.780 ;
-        RECT 5.885 0.810 6.115 1.780 ;
+        RECT 5.375 0.440 5.665 0.670 ;
+        RECT 5.375 0.810 5.665 1.040 ;
+        RECT 5.375 1.180 5.665 1.410 ;
+        RECT 5.375 1.550 5.665 1.780 ;
+        RECT 5.405 0.440 5.635 1.780 ;
   END
 END ob_dlxtn_1
+
+MACRO ob_dlclkp_1
+  CLASS CORE ;
+  FOREIGN ob_dlclkp_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.760 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE obcore ;
+  PIN CLK
+    ANTENNAGATEAREA 0.4470 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.995 1.950 5.365 2.120 ;
+        RECT 5.115 1.580 5.445 1.750 ;
+        RECT 5.195 1.580 5.365 2.120 ;
+    END
+  END CLK
+  PIN GATE
+    ANTENNAGATEAREA 0.1380 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.635 1.210 5.125 1.380 ;
+    END
+  END GATE
+  PIN GCLK
+    ANTENNADIFFAREA 0.4399 ;
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.895 0.350 2.905 ;
+        RECT 0.155 1.950 0.805 2.120 ;
+        RECT 0.635 1.580 0.805 2.120 ;
+    END
+  END GCLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.245 5.760 0.245 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 0.000 0.245 0.245 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.085 0.245 3.330 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.085 5.760 3.575 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 5.760 0.085 ;
+        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.155 0.380 0.350 0.710 ;
+        RECT 0.155 1.130 0.325 1.460 ;
+        RECT 0.635 0.000 0.805 0.650 ;
+        RECT 0.635 2.305 0.805 3.330 ;
+        RECT 0.795 1.210 1.125 1.380 ;
+        RECT 0.875 0.840 1.045 1.380 ;
+        RECT 0.875 0.840 2.965 1.010 ;
+        RECT 1.115 0.470 1.765 0.640 ;
+        RECT 1.115 1.950 1.285 2.975 ;
+        RECT 1.275 1.580 1.605 1.750 ;
+        RECT 1.355 1.210 1.525 1.750 ;
+        RECT 1.355 1.210 2.485 1.380 ;
+        RECT 1.570 0.320 1.765 0.650 ;
+        RECT 1.570 2.305 1.740 3.330 ;
+        RECT 2.075 0.320 2.270 0.650 ;
+        RECT 2.075 0.470 2.245 1.010 ;
+        RECT 2.075 2.320 2.270 2.875 ;
+        RECT 2.235 1.950 2.965 2.120 ;
+        RECT 2.315 1.210 2.485 1.750 ;
+        RECT 2.315 1.580 2.725 1.750 ;
+        RECT 2.555 0.000 2.725 0.620 ;
+        RECT 2.555 2.585 2.725 3.330 ;
+        RECT 2.715 1.210 3.045 1.380 ;
+        RECT 2.795 0.840 2.965 1.380 ;
+        RECT 3.035 0.290 3.205 0.640 ;
+        RECT 3.035 2.585 3.205 2.915 ;
+        RECT 3.195 0.840 3.525 1.010 ;
+        RECT 3.195 1.580 4.405 1.750 ;
+        RECT 3.515 0.290 3.685 0.640 ;
+        RECT 3.515 0.470 4.165 0.640 ;
+        RECT 3.515 1.210 3.925 1.380 ;
+        RECT 3.515 2.320 3.685 2.915 ;
+        RECT 3.515 2.690 4.165 2.860 ;
+        RECT 3.755 0.470 3.925 1.380 ;
+        RECT 3.925 0.470 3.995 0.650 ;
+        RECT 3.995 0.320 4.165 0.650 ;
+        RECT 3.995 2.545 4.165 2.875 ;
+        RECT 4.235 0.840 4.405 1.750 ;
+        RECT 4.235 0.840 5.605 1.010 ;
+        RECT 4.475 0.320 4.645 0.650 ;
+        RECT 4.475 2.320 4.645 2.875 ;
+        RECT 4.955 0.000 5.125 0.650 ;
+        RECT 4.955 2.545 5.125 3.330 ;
+        RECT 5.410 0.320 5.605 1.010 ;
+        RECT 5.410 2.305 5.605 2.975 ;
+        RECT 5.435 0.840 5.605 1.380 ;
+      LAYER met1 ;
+        RECT 0.095 0.440 0.865 0.670 ;
+        RECT 0.095 1.180 0.385 1.410 ;
+        RECT 0.095 1.550 0.385 1.780 ;
+        RECT 0.095 1.920 1.345 2.150 ;
+        RECT 0.125 1.180 0.355 2.150 ;
+        RECT 0.575 0.810 0.865 1.040 ;
+        RECT 0.575 1.180 0.865 1.410 ;
+        RECT 0.575 1.550 0.865 1.780 ;
+        RECT 0.605 0.440 0.835 1.780 ;
+        RECT 1.055 0.440 1.345 0.670 ;
+        RECT 1.055 0.810 1.345 1.040 ;
+        RECT 1.055 1.180 1.345 1.410 ;
+        RECT 1.055 1.550 1.345 1.780 ;
+        RECT 1.085 0.440 1.315 2.150 ;
+        RECT 1.535 0.440 3.265 0.670 ;
+        RECT 1.535 0.810 1.825 1.040 ;
+        RECT 1.535 1.180 1.825 1.410 ;
+        RECT 1.535 1.550 1.825 1.780 ;
+        RECT 1.535 1.920 1.825 2.150 ;
+        RECT 1.535 2.290 1.825 2.520 ;
+        RECT 1.535 2.660 3.265 2.890 ;
+        RECT 1.565 0.440 1.795 2.890 ;
+        RECT 2.015 0.810 2.305 1.040 ;
+        RECT 2.015 1.180 2.305 1.410 ;
+        RECT 2.015 1.550 2.305 1.780 ;
+        RECT 2.015 1.920 2.305 2.150 ;
+        RECT 2.015 2.290 2.305 2.520 ;
+        RECT 2.045 0.810 2.275 2.520 ;
+        RECT 2.495 1.180 3.265 1.410 ;
+        RECT 2.495 1.550 2.785 1.780 ;
+        RECT 2.525 1.180 2.755 1.780 ;
+        RECT 2.735 1.920 3.745 2.150 ;
+        RECT 2.975 0.810 4.225 1.040 ;
+        RECT 3.005 0.810 3.235 1.410 ;
+        RECT 3.455 1.180 3.745 1.410 ;
+        RECT 3.455 1.550 3.745 1.780 ;
+        RECT 3.455 2.290 3.745 2.520 ;
+        RECT 3.485 1.180 3.715 2.520 ;
+        RECT 3.935 1.180 4.225 1.410 ;
+        RECT 3.935 1.550 4.225 1.780 ;
+        RECT 3.935 1.920 4.225 2.150 ;
+        RECT 3.965 0.810 4.195 2.150 ;
+        RECT 4.415 0.440 4.705 0.670 ;
+        RECT 4.415 0.810 4.705 1.040 ;
+        RECT 4.415 1.180 4.705 1.410 ;
+        RECT 4.415 1.550 4.705 1.780 ;
+        RECT 4.415 1.920 4.705 2.150 ;
+        RECT 4.415 2.290 4.705 2.520 ;
+        RECT 4.445 0.440 4.675 2.520 ;
+        RECT 5.375 1.180 5.665 1.410 ;
+        RECT 5.375 1.550 5.665 1.780 ;
+        RECT 5.375 1.920 5.665 2.150 ;
+        RECT 5.375 2.290 5.665 2.520 ;
+        RECT 5.405 1.180 5.635 2.520 ;
+  END
+END ob_dlclkp_1
 
 MACRO ob_tapvpwrvgnd_1
   CLASS CORE WELLTAP ;

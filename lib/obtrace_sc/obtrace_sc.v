@@ -3,6 +3,8 @@
 // at input slew 0.15 ns and load 0.005 pF.
 // Latches: parameters SETUP_* / HOLD_* are setup / hold (D rising, D falling) at D slew
 // 0.15 ns and enable slew 0.15 ns, MIN_PULSE_WIDTH the enable's min_pulse_width.
+// Clock gates: SETUP_* / HOLD_* of the enable (rising, falling) at enable slew
+// 0.15 ns and clock slew 0.15 ns, MIN_PULSE_WIDTH_HIGH / _LOW the clock's min_pulse_width.
 // Power pins are ports only with USE_POWER_PINS; tap and fill cells are empty modules.
 `timescale 1ns / 1ps
 
@@ -84,11 +86,11 @@ module ob_dlxtn_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.237, DQ_FALL = 0.379;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.344, EQ_FALL = 0.433;  // GATE_N opening -> Q
-  parameter real SETUP_RISE = 0.123, HOLD_RISE = -0.094;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.216, HOLD_FALL = -0.172;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.233;
+  parameter real DQ_RISE = 0.237, DQ_FALL = 0.376;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.349, EQ_FALL = 0.441;  // GATE_N opening -> Q
+  parameter real SETUP_RISE = 0.125, HOLD_RISE = -0.095;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.210, HOLD_FALL = -0.164;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.238;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.
@@ -111,6 +113,54 @@ module ob_dlxtn_1 (
     $setuphold(posedge GATE_N, posedge D, SETUP_RISE, HOLD_RISE, notifier);
     $setuphold(posedge GATE_N, negedge D, SETUP_FALL, HOLD_FALL, notifier);
     $width(negedge GATE_N, MIN_PULSE_WIDTH, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ob_dlclkp_1 (
+  output GCLK,
+  input CLK,
+  input GATE
+`ifdef USE_POWER_PINS
+  ,
+  inout VPWR,
+  inout VGND,
+  inout VPB,
+  inout VNB
+`endif
+);
+  // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
+  parameter real CQ_RISE = 0.179, CQ_FALL = 0.191;  // CLK -> GCLK, the gate enabled
+  parameter real SETUP_RISE = 0.213, HOLD_RISE = -0.125;  // GATE rising, against CLK rising
+  parameter real SETUP_FALL = 0.301, HOLD_FALL = -0.278;  // GATE falling
+  parameter real MIN_PULSE_WIDTH_HIGH = 0.153, MIN_PULSE_WIDTH_LOW = 0.188;  // CLK pulses
+  // The latch keeps GATE as it was in the middle of the setup/hold window (C_* after the closing
+  // edge; negative when the window lies before it): EC is GATE that much later than the clock
+  // CC that opens and closes the latch, so an enable changing outside the window is taken or not
+  // as by the cell.  The AND sees CLK itself.
+  localparam real C_RISE = (HOLD_RISE - SETUP_RISE) / 2.0, C_FALL = (HOLD_FALL - SETUP_FALL) / 2.0;
+  localparam real LATE = C_RISE > C_FALL ? (C_RISE > 0.0 ? C_RISE : 0.0) : (C_FALL > 0.0 ? C_FALL : 0.0);
+  wire EC, CC;
+  reg M;
+  reg notifier;  // toggled by a simulator that runs the timing checks: M becomes unknown
+  assign #(LATE - C_RISE, LATE - C_FALL) EC = GATE;  // inertial: no pulse comes out reordered
+  assign #(LATE) CC = CLK;
+  always @* begin
+    if (CC === 1'b0) M = EC;
+    else if (CC !== 1'b1 && M !== EC) M = 1'bx;  // clock unknown
+  end
+  always @(notifier) M = 1'bx;
+  // GCLK falls CQ_FALL after CLK here already; the specify path, timed from the same CLK
+  // edge, adds nothing to it.  So that fall reaches the path after the rise of a CLK high pulse
+  // narrower than CQ_RISE has come out, instead of overtaking it there (path delays are inertial).
+  assign #(0, CQ_FALL) GCLK = CLK & M;
+  specify
+    (CLK => GCLK) = (CQ_RISE, CQ_FALL);
+    $setuphold(posedge CLK, posedge GATE, SETUP_RISE, HOLD_RISE, notifier);
+    $setuphold(posedge CLK, negedge GATE, SETUP_FALL, HOLD_FALL, notifier);
+    $width(posedge CLK, MIN_PULSE_WIDTH_HIGH, 0, notifier);
+    $width(negedge CLK, MIN_PULSE_WIDTH_LOW, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

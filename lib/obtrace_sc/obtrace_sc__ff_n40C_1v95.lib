@@ -12,9 +12,16 @@
    reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
    while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
    (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
+   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
+   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
+   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
+   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
+   the enable (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
+   ob_dlclkp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlclkp_1.gds; area from build/cells/ob_dlclkp_1.lef.
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
@@ -295,7 +302,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.011292, 0.069083, 0.365285", \
-            "-0.025929, 0.033112, 0.332031", \
+            "-0.025528, 0.033112, 0.332031", \
             "-0.064453, -0.005615, 0.290099");
         }
         fall_constraint (obtrace_con_3x3) {
@@ -327,7 +334,7 @@ library (obtrace_sc__ff_n40C_1v95) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0204089, 0.020146, 0.0199924, 0.0206734, 0.0238881");
+            "0.0204089, 0.0201459, 0.0199924, 0.0206733, 0.0238881");
         }
       }
       internal_power () {
@@ -340,7 +347,7 @@ library (obtrace_sc__ff_n40C_1v95) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0202565, 0.0199877, 0.0198332, 0.0205288, 0.0237828");
+            "0.0202564, 0.0199876, 0.0198331, 0.0205287, 0.0237828");
         }
       }
       timing () {
@@ -364,7 +371,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02378505, 0.0238808, 0.0241162, 0.0244836, 0.024748, 0.024871", \
+            "0.02377925, 0.0238752, 0.0241104, 0.0244777, 0.024742, 0.024865", \
             "0.02368235, 0.0237778, 0.0240085, 0.02437, 0.024639, 0.024765", \
             "0.02368625, 0.0237642, 0.0239343, 0.0242456, 0.024548, 0.024721", \
             "0.02420365, 0.0242335, 0.0243211, 0.0245396, 0.024852, 0.025112", \
@@ -374,7 +381,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0350763, 0.0350502, 0.0351687, 0.035512, 0.0358018, 0.0359435", \
+            "0.035072, 0.035046, 0.0351654, 0.0355071, 0.0357977, 0.0359393", \
             "0.0348983, 0.0348722, 0.0349899, 0.0353319, 0.0356239, 0.0357662", \
             "0.0347879, 0.0347626, 0.034841, 0.0351535, 0.0354667, 0.0356303", \
             "0.0354093, 0.0352941, 0.0352688, 0.0354641, 0.0358026, 0.0360449", \
@@ -387,7 +394,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03428205, 0.0343618, 0.034544, 0.0348344, 0.03512, 0.035295", \
+            "0.03428305, 0.0343626, 0.0345446, 0.0348349, 0.035121, 0.035296", \
             "0.03408895, 0.0341684, 0.0343504, 0.0346396, 0.034925, 0.0351", \
             "0.03392795, 0.0340293, 0.0342022, 0.0344898, 0.034768, 0.034942", \
             "0.03457005, 0.0346653, 0.0348423, 0.0351339, 0.035404, 0.035576", \
@@ -397,7 +404,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0364284, 0.0364467, 0.0366294, 0.0369969, 0.0372568, 0.0373732", \
+            "0.0364293, 0.0364489, 0.0366307, 0.0369998, 0.0372574, 0.0373738", \
             "0.0362092, 0.0362254, 0.0364079, 0.0367728, 0.0370354, 0.0371504", \
             "0.0358658, 0.0358675, 0.0360459, 0.0364041, 0.036672, 0.0367892", \
             "0.0363131, 0.0363145, 0.0364814, 0.0368282, 0.0371063, 0.0372357", \
@@ -412,7 +419,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.096371, 0.107429, 0.136419, 0.216314, 0.4471, 1.25715", \
+            "0.096358, 0.107416, 0.136405, 0.216297, 0.447082, 1.25713", \
             "0.105716, 0.116772, 0.14574, 0.225611, 0.456409, 1.26647", \
             "0.133999, 0.145106, 0.173988, 0.2537, 0.484577, 1.29477", \
             "0.17573, 0.188314, 0.219054, 0.299851, 0.53103, 1.34143", \
@@ -422,7 +429,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031112, 0.042353, 0.074251, 0.176031, 0.500607, 1.66123", \
+            "0.031154, 0.042379, 0.074266, 0.176035, 0.500608, 1.66123", \
             "0.031204, 0.042454, 0.074287, 0.176051, 0.500611, 1.66123", \
             "0.032451, 0.043389, 0.074925, 0.176221, 0.500646, 1.66124", \
             "0.039721, 0.050175, 0.079576, 0.178139, 0.501007, 1.66124", \
@@ -432,7 +439,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.165237, 0.178268, 0.208145, 0.268912, 0.398148, 0.780528", \
+            "0.16521, 0.178239, 0.208112, 0.268876, 0.398121, 0.780505", \
             "0.177345, 0.190371, 0.220239, 0.281011, 0.410262, 0.792646", \
             "0.224756, 0.237757, 0.267523, 0.328322, 0.457636, 0.840044", \
             "0.36179, 0.375603, 0.406837, 0.469226, 0.599514, 0.98222", \
@@ -442,7 +449,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045285, 0.054101, 0.07342, 0.119094, 0.252373, 0.744679", \
+            "0.045297, 0.054105, 0.073427, 0.119101, 0.252377, 0.744682", \
             "0.045334, 0.054129, 0.07347, 0.119123, 0.252392, 0.744683", \
             "0.04561, 0.054549, 0.073863, 0.119579, 0.252543, 0.744714", \
             "0.051691, 0.059986, 0.078823, 0.122738, 0.253727, 0.744887", \
@@ -457,17 +464,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.15334, 0.164363, 0.193205, 0.272881, 0.503732, 1.31394", \
-            "0.162891, 0.173912, 0.202749, 0.282416, 0.513263, 1.32347", \
-            "0.18898, 0.200004, 0.228819, 0.308444, 0.539241, 1.34944", \
+            "0.153334, 0.164357, 0.193197, 0.272871, 0.503721, 1.31393", \
+            "0.162891, 0.173912, 0.202748, 0.282416, 0.513263, 1.32347", \
+            "0.18898, 0.200004, 0.228819, 0.308443, 0.539241, 1.34944", \
             "0.213098, 0.224113, 0.252926, 0.332556, 0.563336, 1.37352", \
-            "0.193013, 0.20405, 0.232901, 0.312552, 0.543323, 1.35354");
+            "0.193013, 0.20405, 0.2329, 0.312551, 0.543322, 1.35354");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031294, 0.042522, 0.074405, 0.176112, 0.500613, 1.66123", \
+            "0.031332, 0.042553, 0.074409, 0.176117, 0.500614, 1.66123", \
             "0.031431, 0.042635, 0.074441, 0.176128, 0.500617, 1.66123", \
             "0.0328, 0.043278, 0.074679, 0.176231, 0.500643, 1.66124", \
             "0.032233, 0.043291, 0.074773, 0.176222, 0.500668, 1.66124", \
@@ -477,17 +484,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.181599, 0.194429, 0.223939, 0.28423, 0.413149, 0.795431", \
+            "0.181579, 0.194408, 0.223918, 0.284205, 0.413134, 0.795418", \
             "0.190968, 0.203784, 0.233276, 0.293561, 0.422491, 0.804775", \
-            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830412", \
-            "0.241602, 0.254347, 0.283732, 0.344049, 0.473046, 0.855361", \
-            "0.225633, 0.238315, 0.267624, 0.327911, 0.456984, 0.839332");
+            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830411", \
+            "0.241602, 0.254347, 0.283732, 0.344048, 0.473046, 0.855361", \
+            "0.225632, 0.238315, 0.267624, 0.32791, 0.456984, 0.839332");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.043306, 0.05227, 0.071966, 0.11829, 0.25207, 0.744635", \
+            "0.043322, 0.052283, 0.071977, 0.118303, 0.252078, 0.744638", \
             "0.043311, 0.052294, 0.072006, 0.118321, 0.252081, 0.74464", \
             "0.043696, 0.052672, 0.072273, 0.118672, 0.252213, 0.744668", \
             "0.043628, 0.052527, 0.072317, 0.11868, 0.252209, 0.744671", \
@@ -497,31 +504,31 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.030652033;
+    area : 19.1808;
+    cell_leakage_power : 0.030596;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0231262;
+      value : 0.0230673;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0418176;
+      value : 0.0417586;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0363546;
+      value : 0.0363026;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0232545;
+      value : 0.023199;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0231261;
+      value : 0.0230707;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0362332;
+      value : 0.0361778;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -549,9 +556,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018559;
-      rise_capacitance : 0.0018571;
-      fall_capacitance : 0.0018547;
+      capacitance : 0.001865;
+      rise_capacitance : 0.0018661;
+      fall_capacitance : 0.001864;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -560,12 +567,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000321504, 0.000136812, 0.000071045, 0.000869436, 0.00423291");
+            "-0.000374014, -0.000573575, -0.000590828, 0.000298497, 0.0037774");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00802625, 0.00778639, 0.00783593, 0.00859049, 0.0115493");
+            "0.00698973, 0.00679336, 0.00688896, 0.00771733, 0.0108669");
         }
       }
       timing () {
@@ -575,17 +582,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.071362, 0.056696, 0.213065", \
-            "0.107691, 0.092316, 0.226898", \
-            "0.16577, 0.140381, 0.244385");
+            "0.072479, 0.058413, 0.220893", \
+            "0.108894, 0.093689, 0.231934", \
+            "0.169148, 0.144043, 0.246948");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.127581, 0.10778, 0.239485", \
-            "0.185446, 0.164184, 0.27121", \
-            "0.589956, 0.565917, 0.60199");
+            "0.12423, 0.103916, 0.231657", \
+            "0.182239, 0.160522, 0.26416", \
+            "0.587255, 0.561523, 0.593018");
         }
       }
       timing () {
@@ -595,26 +602,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.047162, -0.033515, -0.119119", \
-            "-0.084045, -0.06897, -0.15036", \
-            "-0.114436, -0.097168, -0.175171");
+            "-0.047534, -0.034803, -0.124011", \
+            "-0.084446, -0.069427, -0.154388", \
+            "-0.117138, -0.0979, -0.177735");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.09668, -0.073438, -0.105418", \
-            "-0.156589, -0.133056, -0.165465", \
-            "-0.546053, -0.526367, -0.55841");
+            "-0.092584, -0.068286, -0.098568", \
+            "-0.15218, -0.12802, -0.158416", \
+            "-0.541999, -0.519775, -0.546875");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019765;
-      rise_capacitance : 0.0019788;
-      fall_capacitance : 0.0019742;
+      capacitance : 0.0020374;
+      rise_capacitance : 0.0020377;
+      fall_capacitance : 0.002037;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -623,12 +630,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0100995, 0.00989492, 0.00960838, 0.0101263, 0.0134297");
+            "0.0120756, 0.011863, 0.0115719, 0.0120839, 0.0153866");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0203139, 0.0200324, 0.0198757, 0.0205554, 0.0237357");
+            "0.0200757, 0.0197991, 0.0196318, 0.0202976, 0.0234485");
         }
       }
       internal_power () {
@@ -636,19 +643,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00993714, 0.00974764, 0.00946652, 0.00996047, 0.0132168");
+            "0.0119247, 0.0117288, 0.0114385, 0.0119228, 0.0151748");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0200573, 0.019773, 0.0196179, 0.0203122, 0.0235294");
+            "0.0198154, 0.019531, 0.019372, 0.0200535, 0.0232427");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.161686");
+          values ("0.165104");
         }
       }
     }
@@ -665,21 +672,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02332695, 0.0234283, 0.0236701, 0.0240442, 0.024314, 0.024439", \
-            "0.02322575, 0.0233266, 0.0235635, 0.0239321, 0.024206, 0.024335", \
-            "0.02325205, 0.0233344, 0.0235113, 0.0238292, 0.024136, 0.024311", \
-            "0.02371815, 0.0237547, 0.0238481, 0.0240714, 0.024388, 0.02465", \
-            "0.02660665, 0.0265572, 0.026514, 0.0265782, 0.026803, 0.027112");
+            "0.02369805, 0.0237859, 0.0240067, 0.0243533, 0.024601, 0.024715", \
+            "0.02360315, 0.0236909, 0.0239065, 0.0242482, 0.024501, 0.024618", \
+            "0.02359285, 0.0236741, 0.0238227, 0.0241216, 0.024412, 0.024576", \
+            "0.02415975, 0.0241776, 0.0242621, 0.0244718, 0.024779, 0.025033", \
+            "0.02692995, 0.0268877, 0.0268416, 0.0269017, 0.027122, 0.027426");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0349718, 0.0349549, 0.0350879, 0.0354388, 0.0357268, 0.0358664", \
-            "0.0347943, 0.0347766, 0.0349097, 0.0352599, 0.0355501, 0.0356902", \
-            "0.0346773, 0.0346548, 0.0347533, 0.0350786, 0.035396, 0.0355597", \
-            "0.0353289, 0.0352212, 0.0352121, 0.0354157, 0.0357591, 0.036002", \
-            "0.0386478, 0.0383626, 0.038052, 0.0379685, 0.0381818, 0.0384553");
+            "0.0358068, 0.0358043, 0.0359512, 0.0363019, 0.0365872, 0.0367235", \
+            "0.0356501, 0.0356474, 0.0357931, 0.0361435, 0.0364305, 0.0365674", \
+            "0.0355493, 0.0355317, 0.0356492, 0.035969, 0.0362788, 0.0364389", \
+            "0.0361543, 0.0360687, 0.0360686, 0.0362836, 0.0366294, 0.0368716", \
+            "0.0394066, 0.0391488, 0.0388697, 0.0388128, 0.0390425, 0.0393215");
         }
       }
       internal_power () {
@@ -688,21 +695,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04224215, 0.0423252, 0.0425315, 0.042891, 0.043184, 0.043324", \
-            "0.04196505, 0.0420479, 0.0422533, 0.042613, 0.042906, 0.043046", \
-            "0.04182395, 0.0419003, 0.0420954, 0.042445, 0.042741, 0.042883", \
-            "0.04250215, 0.0425745, 0.0427312, 0.043053, 0.043373, 0.043549", \
-            "0.04570615, 0.0457216, 0.0458441, 0.046111, 0.046447, 0.046671");
+            "0.04300255, 0.0430718, 0.0432555, 0.04359, 0.043877, 0.044021", \
+            "0.04272705, 0.0427961, 0.0429797, 0.043315, 0.043601, 0.043745", \
+            "0.04250855, 0.0425741, 0.0427475, 0.043076, 0.043363, 0.043507", \
+            "0.04320745, 0.0432727, 0.0434054, 0.043707, 0.044015, 0.044189", \
+            "0.04635095, 0.0463596, 0.0464773, 0.046733, 0.047057, 0.047278");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0488105, 0.048811, 0.0489643, 0.0493092, 0.0495983, 0.0497385", \
-            "0.0485162, 0.048517, 0.0486697, 0.0490149, 0.0493006, 0.0494423", \
-            "0.0483304, 0.0483433, 0.0484996, 0.0488438, 0.0491276, 0.0492687", \
-            "0.0492366, 0.0492284, 0.0493849, 0.0497264, 0.0500223, 0.050175", \
-            "0.0527781, 0.0527483, 0.0528795, 0.0531838, 0.0534998, 0.053677");
+            "0.0506868, 0.0506886, 0.0508411, 0.0511769, 0.0514678, 0.0516101", \
+            "0.0503953, 0.0503978, 0.0505489, 0.0508884, 0.0511729, 0.0513168", \
+            "0.0501938, 0.0502037, 0.0503624, 0.0507078, 0.0509925, 0.0511377", \
+            "0.0511849, 0.05117, 0.051317, 0.0516525, 0.0519438, 0.0520965", \
+            "0.05476, 0.0547192, 0.0548434, 0.0551643, 0.0554801, 0.0556586");
         }
       }
       timing () {
@@ -713,41 +720,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.096487, 0.107613, 0.136744, 0.216227, 0.44715, 1.25776", \
-            "0.105775, 0.1169, 0.146009, 0.225471, 0.456403, 1.26702", \
-            "0.133919, 0.145097, 0.174105, 0.253415, 0.484426, 1.29518", \
-            "0.175528, 0.188182, 0.219052, 0.299438, 0.530756, 1.34172", \
-            "0.179736, 0.196587, 0.234772, 0.320249, 0.551768, 1.36307");
+            "0.097555, 0.108619, 0.137528, 0.21732, 0.448206, 1.25859", \
+            "0.106837, 0.117899, 0.146793, 0.226567, 0.457465, 1.26785", \
+            "0.134948, 0.146055, 0.174884, 0.254523, 0.485513, 1.29604", \
+            "0.17756, 0.190139, 0.220899, 0.301714, 0.533033, 1.34378", \
+            "0.18331, 0.200098, 0.238254, 0.324468, 0.556098, 1.36719");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031112, 0.042492, 0.073832, 0.17559, 0.501114, 1.66336", \
-            "0.031209, 0.042596, 0.07386, 0.175613, 0.501118, 1.66336", \
-            "0.032423, 0.043502, 0.074487, 0.175784, 0.50115, 1.66337", \
-            "0.039735, 0.050282, 0.079075, 0.177719, 0.501517, 1.66336", \
-            "0.055374, 0.067796, 0.09533, 0.185217, 0.50256, 1.66381");
+            "0.031555, 0.042634, 0.074307, 0.176093, 0.501058, 1.66294", \
+            "0.03164, 0.042711, 0.074354, 0.176104, 0.501063, 1.66295", \
+            "0.033009, 0.043522, 0.074985, 0.176309, 0.501087, 1.66296", \
+            "0.039556, 0.050297, 0.079838, 0.178313, 0.501473, 1.66295", \
+            "0.055664, 0.067565, 0.096004, 0.186066, 0.502595, 1.66339");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.162505, 0.17571, 0.205902, 0.266093, 0.395532, 0.777815", \
-            "0.174625, 0.187824, 0.218007, 0.278209, 0.407651, 0.789935", \
-            "0.222159, 0.235279, 0.265326, 0.32559, 0.4551, 0.83741", \
-            "0.360183, 0.374165, 0.405641, 0.467534, 0.598055, 0.980664", \
-            "0.616671, 0.634574, 0.674048, 0.747635, 0.889412, 1.2771");
+            "0.161379, 0.174539, 0.204795, 0.266769, 0.397847, 0.780791", \
+            "0.1736, 0.186758, 0.217007, 0.278988, 0.410072, 0.793017", \
+            "0.221098, 0.234169, 0.264296, 0.326305, 0.457467, 0.840437", \
+            "0.358432, 0.372303, 0.403851, 0.467552, 0.599723, 0.983009", \
+            "0.614487, 0.632104, 0.67141, 0.746882, 0.890331, 1.2789");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045294, 0.054333, 0.073134, 0.1184, 0.252314, 0.743646", \
-            "0.04534, 0.054366, 0.073177, 0.118435, 0.25233, 0.743649", \
-            "0.045791, 0.054699, 0.07358, 0.11885, 0.252475, 0.74367", \
-            "0.05172, 0.060354, 0.078579, 0.12211, 0.253704, 0.743852", \
-            "0.073756, 0.083835, 0.102944, 0.144877, 0.269686, 0.748577");
+            "0.04359, 0.052881, 0.072988, 0.12045, 0.253749, 0.743325", \
+            "0.043614, 0.052889, 0.073024, 0.12048, 0.253763, 0.743327", \
+            "0.044098, 0.053215, 0.07343, 0.120896, 0.253916, 0.743357", \
+            "0.049653, 0.058705, 0.078308, 0.124107, 0.255114, 0.743541", \
+            "0.070227, 0.080692, 0.101741, 0.146527, 0.271135, 0.748401");
         }
       }
       timing () {
@@ -758,41 +765,284 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.166553, 0.177705, 0.206837, 0.286353, 0.517346, 1.328", \
-            "0.178168, 0.189321, 0.218443, 0.297956, 0.528946, 1.3396", \
-            "0.224935, 0.236084, 0.265157, 0.34461, 0.575578, 1.38622", \
-            "0.34184, 0.353055, 0.38218, 0.461638, 0.692726, 1.50348", \
-            "0.555361, 0.566915, 0.596411, 0.67616, 0.907373, 1.71827");
+            "0.170199, 0.181309, 0.210236, 0.290076, 0.521083, 1.33155", \
+            "0.181831, 0.192941, 0.221862, 0.301697, 0.532706, 1.34318", \
+            "0.228549, 0.239668, 0.268564, 0.348341, 0.579322, 1.38979", \
+            "0.345105, 0.356297, 0.385256, 0.465051, 0.696113, 1.50666", \
+            "0.558563, 0.570106, 0.599456, 0.679491, 0.910666, 1.72135");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03163, 0.04295, 0.074162, 0.175709, 0.501121, 1.66336", \
-            "0.031747, 0.043021, 0.074188, 0.175725, 0.501123, 1.66336", \
-            "0.032686, 0.043661, 0.074551, 0.175845, 0.501142, 1.66337", \
-            "0.03323, 0.044378, 0.074773, 0.176048, 0.501189, 1.66336", \
-            "0.035873, 0.046353, 0.076289, 0.17667, 0.501302, 1.66338");
+            "0.032135, 0.043153, 0.074675, 0.176215, 0.501065, 1.66294", \
+            "0.032156, 0.043204, 0.07469, 0.176227, 0.501068, 1.66295", \
+            "0.033564, 0.043982, 0.074986, 0.176338, 0.501099, 1.66295", \
+            "0.033957, 0.044397, 0.07533, 0.176471, 0.501119, 1.66296", \
+            "0.036195, 0.046302, 0.076788, 0.17711, 0.501202, 1.66296");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.207824, 0.220683, 0.250258, 0.309844, 0.438961, 0.821169", \
-            "0.219372, 0.23223, 0.261798, 0.321388, 0.450506, 0.832712", \
-            "0.265751, 0.27861, 0.308106, 0.36775, 0.49687, 0.879063", \
-            "0.381715, 0.39438, 0.423671, 0.482995, 0.611982, 0.994164", \
-            "0.593846, 0.606163, 0.63478, 0.693678, 0.822539, 1.20477");
+            "0.212775, 0.225689, 0.255487, 0.317018, 0.447884, 0.830777", \
+            "0.224348, 0.237257, 0.26705, 0.328585, 0.459451, 0.842344", \
+            "0.27079, 0.283643, 0.313389, 0.374953, 0.505835, 0.888718", \
+            "0.386261, 0.399076, 0.428595, 0.48996, 0.620764, 1.00364", \
+            "0.599552, 0.612076, 0.641156, 0.702188, 0.832895, 1.21577");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04352, 0.052584, 0.071688, 0.117584, 0.251985, 0.743596", \
-            "0.043574, 0.052621, 0.07173, 0.117626, 0.252002, 0.7436", \
-            "0.043943, 0.052936, 0.071974, 0.118018, 0.252146, 0.743626", \
-            "0.043512, 0.052267, 0.071701, 0.117516, 0.251909, 0.743602", \
-            "0.042837, 0.051726, 0.070737, 0.117135, 0.251796, 0.743617");
+            "0.042494, 0.051789, 0.072063, 0.11993, 0.253537, 0.74329", \
+            "0.042508, 0.051805, 0.072086, 0.11995, 0.253545, 0.743293", \
+            "0.042926, 0.052144, 0.072476, 0.120243, 0.253691, 0.743316", \
+            "0.04272, 0.051731, 0.071927, 0.120063, 0.253569, 0.743307", \
+            "0.042547, 0.051283, 0.071489, 0.119749, 0.253436, 0.743274");
+        }
+      }
+    }
+  }
+  cell (ob_dlclkp_1) {
+    area : 19.1808;
+    clock_gating_integrated_cell : latch_posedge;
+    cell_leakage_power : 0.034555283;
+    leakage_power () {
+      when : "!CLK&!GATE&!GCLK";
+      value : 0.0157125;
+    }
+    leakage_power () {
+      when : "!CLK&GATE&!GCLK";
+      value : 0.0435313;
+    }
+    leakage_power () {
+      when : "CLK&GATE&GCLK";
+      value : 0.0509781;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&GCLK";
+      value : 0.0378745;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!GCLK";
+      value : 0.0230664;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!GCLK";
+      value : 0.0361689;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+      physical_connection : device_layer;
+    }
+    statetable ("CLK GATE", "M") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (M) {
+      direction : internal;
+      internal_node : "M";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0066243;
+      rise_capacitance : 0.0066308;
+      fall_capacitance : 0.0066177;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_clock_pin : true;
+      internal_power () {
+        when : "!GATE";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.00439009, -0.00463761, -0.00473258, -0.00390251, -0.000165667");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0158554, 0.015615, 0.0156911, 0.0165911, 0.0200729");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.118229");
+        }
+        fall_constraint (scalar) {
+          values ("0.127995");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      capacitance : 0.0020507;
+      rise_capacitance : 0.0020507;
+      fall_capacitance : 0.0020507;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_enable_pin : true;
+      internal_power () {
+        when : "!CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0194766, 0.019367, 0.0192849, 0.0197552, 0.0224517");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0301087, 0.0299061, 0.0297873, 0.0303456, 0.0329626");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.000515593, -0.000714383, -0.000725803, 0.000176504, 0.00366954");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.00698272, 0.00678783, 0.0068854, 0.00771493, 0.0108777");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.143963, 0.122375, 0.318753", \
+            "0.178632, 0.15686, 0.350768", \
+            "0.207649, 0.184325, 0.380248");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.139867, 0.171743, 0.438141", \
+            "0.199876, 0.231475, 0.497802", \
+            "0.559562, 0.580566, 0.855773");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.079553, -0.05412, -0.158263", \
+            "-0.114506, -0.087738, -0.185608", \
+            "-0.145508, -0.110351, -0.205933");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.110455, -0.154571, -0.421507", \
+            "-0.170215, -0.214079, -0.481688", \
+            "-0.504849, -0.546875, -0.837829");
+        }
+      }
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      state_function : "CLK & M";
+      max_capacitance : 0.17;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.00761615, 0.0076714, 0.0077439, 0.0077534, 0.007718, 0.007694", \
+            "0.00717899, 0.0072283, 0.0073027, 0.0073403, 0.007316, 0.007288", \
+            "0.00690405, 0.0068843, 0.0069553, 0.0070334, 0.00706, 0.007046", \
+            "0.00815455, 0.008177, 0.008203, 0.0082634, 0.008302, 0.008294", \
+            "0.01508045, 0.0150319, 0.0149748, 0.0149521, 0.014936, 0.014861");
+        }
+        fall_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.0284666, 0.0286241, 0.0288893, 0.0291232, 0.0292298, 0.0292696", \
+            "0.0279156, 0.0280553, 0.0283176, 0.0285703, 0.0286845, 0.0287253", \
+            "0.0276739, 0.0278344, 0.0280398, 0.0283533, 0.0285601, 0.0286455", \
+            "0.0292693, 0.0292669, 0.0294438, 0.0297243, 0.03002, 0.0301797", \
+            "0.0359204, 0.0358518, 0.035844, 0.0360032, 0.0362948, 0.036532");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.066677, 0.075038, 0.098279, 0.168831, 0.385205, 1.14905", \
+            "0.075509, 0.083852, 0.107094, 0.177728, 0.394138, 1.15797", \
+            "0.101035, 0.109603, 0.133306, 0.204199, 0.420695, 1.18456", \
+            "0.123917, 0.133868, 0.158977, 0.230426, 0.447687, 1.21146", \
+            "0.100988, 0.114559, 0.14606, 0.220859, 0.437273, 1.20163");
+        }
+        rise_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.028372, 0.037762, 0.067158, 0.16577, 0.475944, 1.57205", \
+            "0.028462, 0.037838, 0.067183, 0.165767, 0.475947, 1.57205", \
+            "0.031657, 0.039807, 0.068555, 0.16612, 0.475954, 1.57206", \
+            "0.039466, 0.046911, 0.072784, 0.16768, 0.476906, 1.57206", \
+            "0.055818, 0.064744, 0.088659, 0.173294, 0.477453, 1.57324");
+        }
+        cell_fall (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.073325, 0.079247, 0.09411, 0.132504, 0.239705, 0.614403", \
+            "0.084757, 0.090656, 0.10552, 0.143933, 0.251142, 0.625843", \
+            "0.129689, 0.135675, 0.150807, 0.189448, 0.296762, 0.671495", \
+            "0.225774, 0.233885, 0.252536, 0.295264, 0.404339, 0.779044", \
+            "0.400864, 0.411622, 0.436836, 0.489698, 0.603844, 0.978843");
+        }
+        fall_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.020235, 0.025071, 0.039058, 0.083089, 0.225179, 0.739046", \
+            "0.020345, 0.025218, 0.039107, 0.083105, 0.225183, 0.739046", \
+            "0.022376, 0.027105, 0.040473, 0.083728, 0.225234, 0.739076", \
+            "0.032612, 0.03755, 0.050738, 0.090574, 0.227682, 0.739132", \
+            "0.047258, 0.054371, 0.070289, 0.108522, 0.234517, 0.741045");
         }
       }
     }

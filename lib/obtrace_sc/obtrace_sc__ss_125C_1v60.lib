@@ -12,9 +12,16 @@
    reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
    while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
    (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
+   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
+   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
+   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
+   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
+   the enable (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
+   ob_dlclkp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlclkp_1.gds; area from build/cells/ob_dlclkp_1.lef.
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
@@ -274,7 +281,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.081787, 0.014197, -0.403451", \
+            "0.082159, 0.014197, -0.403451", \
             "0.136549, 0.069427, -0.350158", \
             "0.50012, 0.434814, -0.008118");
         }
@@ -327,7 +334,7 @@ library (obtrace_sc__ss_125C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137409");
+            "0.0138609, 0.0137632, 0.0135954, 0.0134754, 0.0137409");
         }
       }
       internal_power () {
@@ -340,7 +347,7 @@ library (obtrace_sc__ss_125C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0136406, 0.0135371, 0.0133623, 0.013242, 0.0135139");
+            "0.0136407, 0.0135372, 0.0133624, 0.013242, 0.0135139");
         }
       }
       timing () {
@@ -364,7 +371,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.016714, 0.0167641, 0.0168877, 0.0170876, 0.017245, 0.017323", \
+            "0.0167141, 0.0167648, 0.0168892, 0.0170896, 0.017247, 0.017325", \
             "0.016654, 0.0167048, 0.0168288, 0.0170301, 0.017188, 0.017266", \
             "0.0165778, 0.0166289, 0.0167467, 0.0169394, 0.017102, 0.017186", \
             "0.0165062, 0.0165433, 0.0166361, 0.0167957, 0.016971, 0.017089", \
@@ -374,7 +381,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0241469, 0.0241908, 0.0242977, 0.0245428, 0.0248001, 0.0249438", \
+            "0.0241455, 0.0241895, 0.0242966, 0.0245405, 0.0247987, 0.0249423", \
             "0.0240849, 0.0241194, 0.0242184, 0.0244621, 0.0247205, 0.0248638", \
             "0.0240164, 0.0240348, 0.0241168, 0.0243549, 0.0246168, 0.0247626", \
             "0.023952, 0.0239586, 0.0240194, 0.024221, 0.0244869, 0.024662", \
@@ -387,7 +394,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0236304, 0.0236774, 0.023785, 0.0239506, 0.024109, 0.024208", \
+            "0.0236296, 0.0236772, 0.0237858, 0.0239518, 0.02411, 0.024209", \
             "0.0235473, 0.0235946, 0.0237028, 0.0238684, 0.024027, 0.024127", \
             "0.0233512, 0.0233964, 0.0235038, 0.0236696, 0.023828, 0.023927", \
             "0.0232367, 0.0232856, 0.0233946, 0.0235624, 0.023717, 0.023815", \
@@ -397,7 +404,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0251315, 0.0251995, 0.025347, 0.0256193, 0.0258527, 0.0259664", \
+            "0.0251324, 0.0252017, 0.025348, 0.0256211, 0.0258533, 0.0259669", \
             "0.0250806, 0.0251355, 0.0252737, 0.0255435, 0.0257792, 0.0258917", \
             "0.0248913, 0.0249237, 0.0250432, 0.0253113, 0.0255464, 0.0256587", \
             "0.0246595, 0.0246833, 0.0247907, 0.0250522, 0.0252912, 0.0254081", \
@@ -412,7 +419,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.236943, 0.256778, 0.305734, 0.430569, 0.77223, 1.95816", \
+            "0.236912, 0.256748, 0.305706, 0.430539, 0.7722, 1.95813", \
             "0.249434, 0.269272, 0.318231, 0.443069, 0.784731, 1.97066", \
             "0.294307, 0.31416, 0.363103, 0.487887, 0.829562, 2.01553", \
             "0.418994, 0.439116, 0.488326, 0.613176, 0.95501, 2.14121", \
@@ -422,7 +429,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060891, 0.077544, 0.125081, 0.269229, 0.731672, 2.40742", \
+            "0.060918, 0.077556, 0.125094, 0.269234, 0.731674, 2.40742", \
             "0.060958, 0.0776, 0.125118, 0.269241, 0.731675, 2.40742", \
             "0.06178, 0.07819, 0.125386, 0.269374, 0.731684, 2.40743", \
             "0.063468, 0.079718, 0.126472, 0.26978, 0.73175, 2.40743", \
@@ -432,7 +439,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.424499, 0.450549, 0.511062, 0.638403, 0.911639, 1.73287", \
+            "0.42444, 0.450483, 0.510996, 0.638346, 0.911583, 1.73281", \
             "0.437628, 0.463679, 0.524195, 0.651552, 0.92479, 1.74602", \
             "0.489005, 0.515022, 0.575527, 0.702905, 0.976175, 1.79741", \
             "0.654498, 0.68053, 0.740893, 0.868118, 1.14154, 1.96295", \
@@ -442,7 +449,7 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087825, 0.104712, 0.145279, 0.242769, 0.52624, 1.58394", \
+            "0.087835, 0.104723, 0.145289, 0.242776, 0.526243, 1.58394", \
             "0.087865, 0.10475, 0.145311, 0.242791, 0.526248, 1.58394", \
             "0.088025, 0.105059, 0.145552, 0.242971, 0.526304, 1.58395", \
             "0.088264, 0.105085, 0.145745, 0.243205, 0.526389, 1.58396", \
@@ -457,37 +464,37 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.350784, 0.370586, 0.419409, 0.544022, 0.885705, 2.07179", \
-            "0.36325, 0.383055, 0.431882, 0.556492, 0.898173, 2.08425", \
+            "0.350755, 0.370558, 0.419383, 0.543994, 0.885677, 2.07176", \
+            "0.363251, 0.383055, 0.431882, 0.556492, 0.898174, 2.08425", \
             "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
-            "0.528237, 0.548066, 0.59693, 0.721539, 1.06318, 2.24925", \
-            "0.716132, 0.735961, 0.784831, 0.909488, 1.25114, 2.4372");
+            "0.528237, 0.548066, 0.59693, 0.72154, 1.06318, 2.24925", \
+            "0.716132, 0.735961, 0.784832, 0.909488, 1.25114, 2.4372");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06092, 0.077587, 0.125172, 0.269332, 0.731692, 2.40742", \
+            "0.060947, 0.0776, 0.125185, 0.269338, 0.731693, 2.40742", \
             "0.061005, 0.077622, 0.125205, 0.269346, 0.731695, 2.40742", \
             "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
-            "0.06178, 0.078239, 0.125363, 0.269448, 0.731716, 2.40743", \
+            "0.06178, 0.078239, 0.125364, 0.269448, 0.731716, 2.40743", \
             "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.464436, 0.490589, 0.551261, 0.678517, 0.951484, 1.77255", \
+            "0.464398, 0.490545, 0.551221, 0.678479, 0.951446, 1.77251", \
             "0.476928, 0.50308, 0.563755, 0.691023, 0.963991, 1.78506", \
-            "0.522787, 0.548958, 0.609624, 0.73689, 1.00988, 1.83094", \
+            "0.522787, 0.548958, 0.609624, 0.736891, 1.00988, 1.83094", \
             "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
-            "0.829464, 0.855642, 0.916222, 1.04347, 1.31664, 2.13782");
+            "0.829464, 0.855643, 0.916223, 1.04347, 1.31664, 2.13782");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087365, 0.10418, 0.144671, 0.242338, 0.526124, 1.58393", \
+            "0.087375, 0.104188, 0.144681, 0.242345, 0.526127, 1.58393", \
             "0.087396, 0.104218, 0.144699, 0.242362, 0.526131, 1.58393", \
             "0.087755, 0.104499, 0.144926, 0.242485, 0.526183, 1.58395", \
             "0.087553, 0.104476, 0.144911, 0.242551, 0.526185, 1.58394", \
@@ -497,31 +504,31 @@ library (obtrace_sc__ss_125C_1v60) {
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.1386565;
+    area : 19.1808;
+    cell_leakage_power : 0.125554167;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.143976;
+      value : 0.130277;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.131933;
+      value : 0.119423;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.131563;
+      value : 0.11905;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.133237;
+      value : 0.119546;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.143973;
+      value : 0.13028;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.147257;
+      value : 0.134749;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -549,9 +556,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017825;
-      rise_capacitance : 0.0017828;
-      fall_capacitance : 0.0017822;
+      capacitance : 0.0017917;
+      rise_capacitance : 0.0017921;
+      fall_capacitance : 0.0017914;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -560,12 +567,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00057969, 0.000491372, 0.00034168, 0.000290401, 0.00057284");
+            "-0.000005735, -0.000119611, -0.000268381, -0.000286389, 0.000038179");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0059582, 0.00581297, 0.00568297, 0.0056824, 0.00594932");
+            "0.00503523, 0.00487748, 0.0047719, 0.00479701, 0.00509762");
         }
       }
       timing () {
@@ -575,17 +582,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.189014, 0.139975, 0.117162", \
-            "0.244763, 0.196227, 0.16043", \
-            "0.604816, 0.553466, 0.445616");
+            "0.191247, 0.142121, 0.126947", \
+            "0.246366, 0.1976, 0.169494", \
+            "0.602114, 0.551269, 0.444335");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.329376, 0.264896, 0.040831", \
-            "0.392256, 0.328063, 0.100007", \
-            "0.960103, 0.898438, 0.641725");
+            "0.317833, 0.252447, 0.032024", \
+            "0.380633, 0.315704, 0.089936", \
+            "0.941866, 0.880859, 0.621217");
         }
       }
       timing () {
@@ -595,26 +602,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.133166, -0.089321, 0.032564", \
-            "-0.190657, -0.14679, -0.022461", \
-            "-0.533218, -0.485351, -0.343077");
+            "-0.133539, -0.08975, 0.025713", \
+            "-0.190256, -0.14679, -0.028503", \
+            "-0.529166, -0.480224, -0.33795");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.240021, -0.181186, 0.05605", \
-            "-0.304883, -0.246123, -0.009369", \
-            "-0.874324, -0.815674, -0.562256");
+            "-0.225499, -0.16702, 0.06975", \
+            "-0.290454, -0.231933, 0.003723", \
+            "-0.852708, -0.793701, -0.539184");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019119;
-      rise_capacitance : 0.0019113;
-      fall_capacitance : 0.0019124;
+      capacitance : 0.001972;
+      rise_capacitance : 0.0019713;
+      fall_capacitance : 0.0019727;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -623,12 +630,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00711841, 0.00703656, 0.00682358, 0.00665817, 0.0069322");
+            "0.00845209, 0.00836735, 0.00815091, 0.00798398, 0.00825513");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0137157, 0.0136133, 0.0134431, 0.0133263, 0.0135977");
+            "0.0135602, 0.0134571, 0.0132837, 0.0131608, 0.013424");
         }
       }
       internal_power () {
@@ -636,19 +643,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00685985, 0.00678341, 0.00658265, 0.0064167, 0.00668068");
+            "0.00820005, 0.0081212, 0.00791574, 0.00774616, 0.00800543");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0135953, 0.0134879, 0.013312, 0.0131958, 0.0134742");
+            "0.0134363, 0.013328, 0.0131491, 0.0130292, 0.0133002");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.364324");
+          values ("0.374578");
         }
       }
     }
@@ -665,21 +672,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0165329, 0.0165879, 0.0167158, 0.0169209, 0.017081, 0.017161", \
-            "0.0164723, 0.016527, 0.0166561, 0.0168614, 0.017022, 0.017102", \
-            "0.0163978, 0.016453, 0.0165767, 0.0167743, 0.016939, 0.017025", \
-            "0.0163286, 0.0163699, 0.0164681, 0.0166315, 0.016809, 0.016928", \
-            "0.01646, 0.0164768, 0.0165277, 0.0166353, 0.016799, 0.016963");
+            "0.016649, 0.016695, 0.0168113, 0.0170024, 0.01715, 0.017223", \
+            "0.0165811, 0.0166269, 0.0167431, 0.016935, 0.017083, 0.017155", \
+            "0.0165085, 0.016556, 0.0166662, 0.0168501, 0.017003, 0.017081", \
+            "0.0164418, 0.0164751, 0.0165614, 0.0167147, 0.016884, 0.016996", \
+            "0.0165719, 0.0165814, 0.0166197, 0.0167186, 0.016877, 0.017035");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0243101, 0.0243573, 0.0244677, 0.0247169, 0.0249737, 0.0251162", \
-            "0.0242453, 0.0242831, 0.0243867, 0.024634, 0.024892, 0.0250341", \
-            "0.0241765, 0.0241988, 0.0242856, 0.0245264, 0.0247879, 0.0249326", \
-            "0.0241143, 0.0241243, 0.0241889, 0.024394, 0.0246597, 0.024834", \
-            "0.02435, 0.0243286, 0.0243234, 0.0244254, 0.0246638, 0.0248956");
+            "0.0246732, 0.0247241, 0.0248418, 0.0250869, 0.025334, 0.0254689", \
+            "0.0246186, 0.0246586, 0.0247665, 0.0250111, 0.0252586, 0.0253929", \
+            "0.0245653, 0.0245866, 0.0246739, 0.0249123, 0.0251623, 0.0252992", \
+            "0.0245085, 0.024515, 0.0245783, 0.0247793, 0.0250372, 0.0252045", \
+            "0.0247252, 0.0247016, 0.0246964, 0.0247999, 0.0250361, 0.0252624");
         }
       }
       internal_power () {
@@ -688,21 +695,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.029085, 0.029138, 0.0292648, 0.0294763, 0.029638, 0.029709", \
-            "0.0289825, 0.0290347, 0.0291625, 0.0293734, 0.029535, 0.029606", \
-            "0.0287983, 0.0288524, 0.0289801, 0.0291908, 0.029352, 0.029424", \
-            "0.028634, 0.0286861, 0.0288074, 0.0290122, 0.02918, 0.029257", \
-            "0.0288421, 0.0288856, 0.0289885, 0.0291739, 0.029354, 0.029454");
+            "0.0296003, 0.0296419, 0.02975, 0.0299415, 0.0301, 0.030177", \
+            "0.0294983, 0.0295401, 0.0296481, 0.0298394, 0.029998, 0.030075", \
+            "0.0293115, 0.0293518, 0.0294624, 0.0296538, 0.029812, 0.02989", \
+            "0.0291402, 0.029182, 0.0292885, 0.0294762, 0.029638, 0.029718", \
+            "0.0293414, 0.0293743, 0.0294656, 0.0296371, 0.02981, 0.029909");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0324356, 0.0325084, 0.0326519, 0.032899, 0.0331412, 0.0332743", \
-            "0.0323523, 0.0324122, 0.0325431, 0.0327889, 0.0330287, 0.0331635", \
-            "0.0322163, 0.0322518, 0.032359, 0.032603, 0.0328437, 0.0329785", \
-            "0.0321615, 0.0321859, 0.0322892, 0.0325303, 0.0327708, 0.0329036", \
-            "0.0325887, 0.0326116, 0.0327133, 0.0329471, 0.0331899, 0.0333319");
+            "0.0336034, 0.033683, 0.0338336, 0.0340709, 0.0343117, 0.0344456", \
+            "0.0335317, 0.0335955, 0.033727, 0.0339651, 0.0342012, 0.0343365", \
+            "0.0334055, 0.0334389, 0.0335392, 0.033774, 0.034011, 0.034146", \
+            "0.0333661, 0.0333829, 0.033474, 0.0337049, 0.0339423, 0.0340761", \
+            "0.033811, 0.0338272, 0.0339138, 0.0341346, 0.034374, 0.0345175");
         }
       }
       timing () {
@@ -713,41 +720,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.237316, 0.257255, 0.306415, 0.43054, 0.772269, 1.95865", \
-            "0.249782, 0.269724, 0.318885, 0.443017, 0.784745, 1.97112", \
-            "0.294543, 0.3145, 0.363647, 0.487729, 0.829469, 2.01588", \
-            "0.418988, 0.439215, 0.488624, 0.612771, 0.95467, 2.14132", \
-            "0.652256, 0.676637, 0.733186, 0.864677, 1.20936, 2.39634");
+            "0.239628, 0.259641, 0.308979, 0.433842, 0.776129, 1.96222", \
+            "0.25213, 0.272144, 0.321482, 0.44635, 0.788637, 1.97473", \
+            "0.296362, 0.316394, 0.365719, 0.490535, 0.832849, 2.01897", \
+            "0.418648, 0.438957, 0.488572, 0.613498, 0.955979, 2.14234", \
+            "0.650506, 0.675096, 0.731952, 0.864452, 1.20987, 2.39658");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060829, 0.077564, 0.125126, 0.268309, 0.732146, 2.40947", \
-            "0.060913, 0.077598, 0.125158, 0.268323, 0.732148, 2.40947", \
-            "0.061735, 0.078225, 0.125416, 0.268457, 0.732161, 2.40948", \
-            "0.063394, 0.079721, 0.126517, 0.268871, 0.732225, 2.40948", \
-            "0.079641, 0.096282, 0.142339, 0.27917, 0.735007, 2.40951");
+            "0.06156, 0.078255, 0.125381, 0.269364, 0.732334, 2.40869", \
+            "0.061609, 0.078291, 0.125409, 0.269372, 0.732336, 2.40869", \
+            "0.062416, 0.078909, 0.125625, 0.269496, 0.732366, 2.40869", \
+            "0.064246, 0.080458, 0.126828, 0.269922, 0.732413, 2.40869", \
+            "0.080513, 0.097362, 0.142952, 0.280515, 0.735303, 2.40873");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.422465, 0.448764, 0.509735, 0.635411, 0.908769, 1.73", \
-            "0.435565, 0.461872, 0.522849, 0.648533, 0.921889, 1.74313", \
-            "0.486913, 0.513224, 0.574178, 0.699901, 0.973277, 1.79453", \
-            "0.652789, 0.679025, 0.739847, 0.865423, 1.13896, 1.96038", \
-            "1.06039, 1.08861, 1.15302, 1.28306, 1.55948, 2.38172");
+            "0.416346, 0.442989, 0.504529, 0.634432, 0.911376, 1.73379", \
+            "0.42961, 0.456254, 0.517801, 0.647713, 0.924657, 1.74707", \
+            "0.481047, 0.507668, 0.569217, 0.699129, 0.976103, 1.79852", \
+            "0.646213, 0.672843, 0.734203, 0.864005, 1.14116, 1.96376", \
+            "1.04687, 1.07557, 1.14075, 1.27551, 1.5557, 2.37917");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088264, 0.105329, 0.144739, 0.24072, 0.526156, 1.58287", \
-            "0.088289, 0.105364, 0.144772, 0.240741, 0.526162, 1.58287", \
-            "0.08861, 0.105603, 0.145007, 0.240965, 0.526229, 1.58288", \
-            "0.088538, 0.105713, 0.145239, 0.241165, 0.526296, 1.58288", \
-            "0.09889, 0.116444, 0.155664, 0.249302, 0.529629, 1.58324");
+            "0.087805, 0.104948, 0.145665, 0.245762, 0.528957, 1.58222", \
+            "0.087829, 0.10497, 0.145687, 0.245768, 0.528961, 1.58222", \
+            "0.088023, 0.105243, 0.14595, 0.245944, 0.52902, 1.58223", \
+            "0.088267, 0.105314, 0.146111, 0.246199, 0.529098, 1.58224", \
+            "0.098875, 0.116399, 0.157202, 0.254776, 0.532573, 1.58264");
         }
       }
       timing () {
@@ -758,41 +765,284 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.362408, 0.382399, 0.431655, 0.555904, 0.897658, 2.08398", \
-            "0.375319, 0.395313, 0.444571, 0.568822, 0.910572, 2.09689", \
-            "0.425309, 0.445326, 0.494609, 0.61885, 0.960584, 2.1469", \
-            "0.582485, 0.602486, 0.651727, 0.775956, 1.11773, 2.30408", \
-            "0.890517, 0.910775, 0.960371, 1.08489, 1.42693, 2.61345");
+            "0.373522, 0.393601, 0.443026, 0.568003, 0.910389, 2.09652", \
+            "0.386421, 0.406502, 0.455929, 0.580906, 0.92329, 2.10942", \
+            "0.436401, 0.456507, 0.505958, 0.63093, 0.973298, 2.15942", \
+            "0.593228, 0.613323, 0.662753, 0.787718, 1.1301, 2.31625", \
+            "0.899503, 0.91985, 0.969624, 1.09487, 1.4375, 2.62377");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061206, 0.077888, 0.125347, 0.268386, 0.732152, 2.40947", \
-            "0.061259, 0.077955, 0.125384, 0.268398, 0.732153, 2.40947", \
-            "0.062112, 0.078572, 0.125571, 0.268516, 0.732175, 2.40948", \
-            "0.061739, 0.078264, 0.125705, 0.26847, 0.732183, 2.40947", \
-            "0.063646, 0.08004, 0.12677, 0.269173, 0.732335, 2.40948");
+            "0.062079, 0.078721, 0.125721, 0.269491, 0.73234, 2.40869", \
+            "0.062155, 0.078752, 0.125738, 0.269498, 0.732342, 2.40869", \
+            "0.062911, 0.079365, 0.125958, 0.269593, 0.732371, 2.40869", \
+            "0.062724, 0.079123, 0.126032, 0.269613, 0.732354, 2.40869", \
+            "0.064343, 0.080734, 0.127018, 0.270209, 0.732509, 2.4087");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.497134, 0.523438, 0.584355, 0.709752, 0.982905, 1.80408", \
-            "0.509916, 0.536225, 0.597149, 0.722553, 0.995702, 1.81689", \
-            "0.559898, 0.58616, 0.647086, 0.77253, 1.04568, 1.86686", \
-            "0.716022, 0.742378, 0.803278, 0.928698, 1.20185, 2.02302", \
-            "1.01607, 1.04229, 1.10311, 1.22847, 1.5016, 2.3228");
+            "0.510624, 0.537258, 0.598718, 0.728408, 1.00524, 1.82763", \
+            "0.523429, 0.550061, 0.611528, 0.741217, 1.01804, 1.84044", \
+            "0.573346, 0.600033, 0.661475, 0.791186, 1.06802, 1.8904", \
+            "0.729636, 0.756261, 0.817732, 0.947444, 1.22428, 2.04667", \
+            "1.03048, 1.05709, 1.11845, 1.2481, 1.52493, 2.34737");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087746, 0.104792, 0.144239, 0.240463, 0.526084, 1.58286", \
-            "0.087771, 0.104819, 0.144263, 0.240487, 0.526092, 1.58286", \
-            "0.087956, 0.105128, 0.144515, 0.240665, 0.526145, 1.58287", \
-            "0.08814, 0.105065, 0.14451, 0.240619, 0.526142, 1.58288", \
-            "0.087569, 0.10474, 0.144334, 0.24058, 0.526053, 1.58285");
+            "0.08749, 0.104617, 0.14538, 0.245643, 0.528925, 1.58222", \
+            "0.08751, 0.104642, 0.145397, 0.245653, 0.528932, 1.58222", \
+            "0.087894, 0.104927, 0.14563, 0.245804, 0.528959, 1.58223", \
+            "0.087754, 0.10492, 0.145633, 0.245821, 0.529006, 1.58223", \
+            "0.087637, 0.104688, 0.145497, 0.245755, 0.528941, 1.58223");
+        }
+      }
+    }
+  }
+  cell (ob_dlclkp_1) {
+    area : 19.1808;
+    clock_gating_integrated_cell : latch_posedge;
+    cell_leakage_power : 0.116538167;
+    leakage_power () {
+      when : "!CLK&!GATE&!GCLK";
+      value : 0.108979;
+    }
+    leakage_power () {
+      when : "!CLK&GATE&!GCLK";
+      value : 0.105442;
+    }
+    leakage_power () {
+      when : "CLK&GATE&GCLK";
+      value : 0.113135;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&GCLK";
+      value : 0.113622;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!GCLK";
+      value : 0.126792;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!GCLK";
+      value : 0.131259;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+      physical_connection : device_layer;
+    }
+    statetable ("CLK GATE", "M") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (M) {
+      direction : internal;
+      internal_node : "M";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0064077;
+      rise_capacitance : 0.0064086;
+      fall_capacitance : 0.0064069;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_clock_pin : true;
+      internal_power () {
+        when : "!GATE";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.00250892, -0.00265472, -0.00283685, -0.00284971, -0.00241753");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0107641, 0.0106104, 0.0104844, 0.0105173, 0.0109095");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.241276");
+        }
+        fall_constraint (scalar) {
+          values ("0.294499");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      capacitance : 0.001978;
+      rise_capacitance : 0.001978;
+      fall_capacitance : 0.0019779;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_enable_pin : true;
+      internal_power () {
+        when : "!CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0133988, 0.0133311, 0.0132396, 0.0131437, 0.0132579");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0208299, 0.0207403, 0.0206282, 0.0205375, 0.0206694");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.000089527, -0.000204848, -0.000353272, -0.000369188, -0.000041293");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.00502738, 0.0048685, 0.00476386, 0.0047915, 0.00509306");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.343152, 0.285502, 0.219914", \
+            "0.399871, 0.342254, 0.276245", \
+            "0.729776, 0.671386, 0.598145");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.328631, 0.350324, 0.616246", \
+            "0.393058, 0.414582, 0.681091", \
+            "0.923629, 0.94165, 1.19799");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.187524, -0.130961, -0.053553", \
+            "-0.244362, -0.187072, -0.10907", \
+            "-0.573746, -0.513184, -0.402038");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.270923, -0.307395, -0.561446", \
+            "-0.335342, -0.372009, -0.625701", \
+            "-0.850006, -0.885254, -1.13775");
+        }
+      }
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      state_function : "CLK & M";
+      max_capacitance : 0.17;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.00590241, 0.0059521, 0.0060443, 0.0061258, 0.006154, 0.006162", \
+            "0.00567443, 0.0057242, 0.0058194, 0.0059086, 0.005938, 0.005944", \
+            "0.00531207, 0.00536102, 0.0054424, 0.0055434, 0.005593, 0.005605", \
+            "0.00514065, 0.00517287, 0.0052273, 0.005333, 0.005423, 0.005463", \
+            "0.00586657, 0.00587336, 0.0058963, 0.0059669, 0.006063, 0.006131");
+        }
+        fall_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.0195908, 0.019696, 0.0198832, 0.020055, 0.0201346, 0.0201656", \
+            "0.0193381, 0.0194435, 0.0196342, 0.0198121, 0.0198894, 0.0199175", \
+            "0.0189833, 0.0190809, 0.0192486, 0.0194484, 0.0195579, 0.0195961", \
+            "0.0188511, 0.018906, 0.0190421, 0.0192647, 0.0194523, 0.0195444", \
+            "0.0195349, 0.0195555, 0.0196306, 0.0198085, 0.0200344, 0.0201945");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.159441, 0.173916, 0.212012, 0.318991, 0.637172, 1.75761", \
+            "0.170232, 0.184711, 0.222834, 0.329871, 0.648063, 1.76848", \
+            "0.212157, 0.226568, 0.264624, 0.371706, 0.690023, 1.81048", \
+            "0.326632, 0.34208, 0.381798, 0.490541, 0.809188, 1.9298", \
+            "0.50265, 0.522578, 0.568922, 0.682379, 1.00303, 2.12487");
+        }
+        rise_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.052885, 0.066752, 0.108664, 0.248222, 0.69622, 2.28836", \
+            "0.052956, 0.066792, 0.108676, 0.24822, 0.696221, 2.28836", \
+            "0.053484, 0.067262, 0.109021, 0.248253, 0.696244, 2.28836", \
+            "0.059812, 0.072747, 0.113371, 0.250344, 0.696325, 2.28836", \
+            "0.083108, 0.094863, 0.13041, 0.258319, 0.700173, 2.28923");
+        }
+        cell_fall (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.148639, 0.160367, 0.190392, 0.270484, 0.500883, 1.30939", \
+            "0.161725, 0.173453, 0.203508, 0.283628, 0.514019, 1.32251", \
+            "0.211405, 0.223048, 0.253069, 0.333313, 0.56382, 1.37236", \
+            "0.357421, 0.370176, 0.402202, 0.484346, 0.71535, 1.52408", \
+            "0.610399, 0.628058, 0.669001, 0.761838, 0.99764, 1.80733");
+        }
+        fall_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.039901, 0.049876, 0.079188, 0.1739, 0.47988, 1.5762", \
+            "0.039962, 0.04991, 0.079217, 0.173912, 0.479884, 1.5762", \
+            "0.04063, 0.050711, 0.079797, 0.17409, 0.479925, 1.57622", \
+            "0.047593, 0.057307, 0.084979, 0.176469, 0.480117, 1.57622", \
+            "0.071616, 0.081636, 0.108738, 0.193506, 0.486494, 1.57725");
         }
       }
     }

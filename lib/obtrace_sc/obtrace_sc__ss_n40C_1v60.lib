@@ -12,9 +12,16 @@
    reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
    while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
    (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
+   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
+   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
+   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
+   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
+   the enable (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
+   ob_dlclkp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlclkp_1.gds; area from build/cells/ob_dlclkp_1.lef.
    ob_tapvpwrvgnd_1: netlist -; area from build/cells/ob_tapvpwrvgnd_1.lef.
    ob_fill_1: netlist -; area from build/cells/ob_fill_1.lef.
 */
@@ -327,7 +334,7 @@ library (obtrace_sc__ss_n40C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.013349, 0.0132602, 0.0131328, 0.013006, 0.0128947");
+            "0.013349, 0.0132602, 0.0131328, 0.0130061, 0.0128947");
         }
       }
       internal_power () {
@@ -340,7 +347,7 @@ library (obtrace_sc__ss_n40C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
+            "0.0132374, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
         }
       }
       timing () {
@@ -364,7 +371,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0159228, 0.0159744, 0.0160804, 0.0162464, 0.016381, 0.016449", \
+            "0.0159218, 0.0159732, 0.0160788, 0.0162448, 0.01638, 0.016447", \
             "0.0158895, 0.0159409, 0.0160464, 0.0162134, 0.016349, 0.016416", \
             "0.0158348, 0.0158858, 0.0159885, 0.0161466, 0.016287, 0.01636", \
             "0.0157458, 0.0157914, 0.0158767, 0.0160054, 0.016151, 0.016257", \
@@ -374,7 +381,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.022835, 0.0229875, 0.0232133, 0.0234586, 0.0236277, 0.0237053", \
+            "0.0228339, 0.0229864, 0.0232123, 0.0234566, 0.0236264, 0.0237041", \
             "0.022812, 0.0229406, 0.0231467, 0.0233899, 0.0235601, 0.0236368", \
             "0.0228018, 0.0228896, 0.0230561, 0.0232949, 0.0234693, 0.0235456", \
             "0.0227571, 0.0228214, 0.0229601, 0.0231809, 0.0233638, 0.0234533", \
@@ -387,7 +394,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0226372, 0.0226851, 0.0227733, 0.022894, 0.023019, 0.023117", \
+            "0.0226352, 0.0226829, 0.0227707, 0.0228916, 0.023016, 0.023115", \
             "0.022597, 0.0226445, 0.0227323, 0.022853, 0.022978, 0.023077", \
             "0.0224563, 0.0225038, 0.0225924, 0.022714, 0.022838, 0.022938", \
             "0.022319, 0.0223676, 0.0224563, 0.0225796, 0.022703, 0.022799", \
@@ -397,7 +404,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0240027, 0.0241745, 0.0244129, 0.0246504, 0.0247979, 0.0248579", \
+            "0.0240001, 0.0241731, 0.0244103, 0.0246487, 0.024795, 0.024855", \
             "0.0240185, 0.0241618, 0.0243784, 0.0246122, 0.0247621, 0.0248209", \
             "0.0239351, 0.0240272, 0.0242014, 0.0244303, 0.0245808, 0.0246396", \
             "0.0237278, 0.0237995, 0.0239504, 0.0241746, 0.0243292, 0.024391", \
@@ -412,7 +419,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.235248, 0.256608, 0.314241, 0.480228, 0.964498, 2.66383", \
+            "0.235212, 0.256576, 0.314216, 0.480204, 0.964474, 2.66381", \
             "0.249459, 0.270823, 0.328461, 0.494457, 0.978736, 2.67807", \
             "0.300396, 0.32176, 0.379344, 0.54523, 1.02955, 2.72894", \
             "0.445761, 0.467168, 0.524683, 0.690297, 1.17468, 2.87441", \
@@ -422,7 +429,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060754, 0.082228, 0.147099, 0.351373, 0.993954, 3.29114", \
+            "0.060772, 0.082249, 0.147106, 0.351375, 0.993954, 3.29114", \
             "0.060826, 0.082281, 0.147116, 0.351376, 0.993955, 3.29114", \
             "0.061109, 0.082652, 0.147285, 0.351438, 0.99397, 3.29115", \
             "0.061956, 0.083055, 0.147451, 0.351531, 0.993979, 3.29115", \
@@ -432,7 +439,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.571579, 0.597903, 0.657033, 0.774653, 1.013, 1.69725", \
+            "0.571477, 0.597798, 0.656923, 0.774569, 1.01292, 1.69717", \
             "0.587869, 0.614191, 0.673323, 0.790986, 1.02933, 1.71359", \
             "0.651592, 0.677905, 0.737023, 0.854713, 1.09309, 1.77734", \
             "0.859442, 0.885721, 0.944741, 1.0624, 1.30088, 1.98519", \
@@ -442,7 +449,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091887, 0.107004, 0.142721, 0.220448, 0.443108, 1.27129", \
+            "0.0919, 0.107015, 0.14273, 0.22046, 0.443114, 1.27129", \
             "0.091917, 0.10702, 0.142744, 0.220464, 0.443114, 1.27129", \
             "0.092065, 0.107189, 0.142885, 0.220653, 0.443177, 1.2713", \
             "0.092097, 0.107272, 0.143033, 0.220692, 0.443224, 1.27131", \
@@ -457,17 +464,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.390282, 0.411603, 0.469049, 0.634591, 1.11878, 2.81843", \
+            "0.390245, 0.41157, 0.469022, 0.634565, 1.11875, 2.8184", \
             "0.404475, 0.4258, 0.483251, 0.64879, 1.13298, 2.83263", \
             "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
-            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
-            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
+            "0.599168, 0.620497, 0.677951, 0.843486, 1.32765, 3.02727", \
+            "0.874387, 0.895718, 0.953174, 1.11877, 1.60296, 3.30255");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060782, 0.082268, 0.147173, 0.35146, 0.99397, 3.29114", \
+            "0.060803, 0.082279, 0.147184, 0.351464, 0.993971, 3.29114", \
             "0.060814, 0.082305, 0.1472, 0.351469, 0.993972, 3.29114", \
             "0.061322, 0.082484, 0.14737, 0.351504, 0.993994, 3.29114", \
             "0.061255, 0.082542, 0.14738, 0.351489, 0.993994, 3.29115", \
@@ -477,18 +484,18 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.590947, 0.617238, 0.6762, 0.793578, 1.03175, 1.71593", \
+            "0.590838, 0.617113, 0.676067, 0.793473, 1.03165, 1.71582", \
             "0.605086, 0.631356, 0.690312, 0.807732, 1.04591, 1.73009", \
             "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
-            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
-            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
+            "0.797614, 0.823867, 0.882776, 1.00021, 1.23845, 1.92264", \
+            "1.07313, 1.09937, 1.15829, 1.2758, 1.51414, 2.19837");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091164, 0.106334, 0.142249, 0.220255, 0.443072, 1.27129", \
-            "0.091185, 0.106363, 0.142271, 0.220279, 0.443082, 1.27129", \
+            "0.091178, 0.106349, 0.142259, 0.220265, 0.443079, 1.27129", \
+            "0.091184, 0.106363, 0.142271, 0.220279, 0.443082, 1.27129", \
             "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
             "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
             "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
@@ -497,31 +504,31 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.002853662;
+    area : 19.1808;
+    cell_leakage_power : 0.002818092;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00175015;
+      value : 0.00171318;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.00420075;
+      value : 0.0041695;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00383395;
+      value : 0.00379409;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00230723;
+      value : 0.00227018;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00175014;
+      value : 0.00171594;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.00327975;
+      value : 0.00324566;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -549,9 +556,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017073;
-      rise_capacitance : 0.001707;
-      fall_capacitance : 0.0017075;
+      capacitance : 0.001717;
+      rise_capacitance : 0.0017173;
+      fall_capacitance : 0.0017168;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -560,12 +567,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000547371, 0.000504438, 0.000403217, 0.000296198, 0.000230684");
+            "0.000013429, -0.000044743, -0.000156419, -0.0002526, -0.000309288");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00569418, 0.00556905, 0.0054678, 0.00541385, 0.00538074");
+            "0.0048197, 0.00469082, 0.0046065, 0.00455993, 0.00452941");
         }
       }
       timing () {
@@ -575,17 +582,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.186408, 0.128814, -0.037456", \
-            "0.249573, 0.192106, 0.017426", \
-            "0.717618, 0.658203, 0.436645");
+            "0.189386, 0.13139, -0.024735", \
+            "0.252379, 0.194396, 0.02951", \
+            "0.719643, 0.6604, 0.444335");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.47793, 0.409994, 0.029088", \
-            "0.556984, 0.488738, 0.107056", \
-            "1.34713, 1.27857, 0.887817");
+            "0.463038, 0.394539, 0.016366", \
+            "0.542154, 0.473175, 0.093964", \
+            "1.32959, 1.26099, 0.871155");
         }
       }
       timing () {
@@ -595,26 +602,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.1354, -0.085887, 0.128466", \
-            "-0.200677, -0.15091, 0.064148", \
-            "-0.660204, -0.604004, -0.372558");
+            "-0.138006, -0.088892, 0.119659", \
+            "-0.203082, -0.153198, 0.056091", \
+            "-0.66223, -0.606201, -0.376403");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.37815, -0.302673, 0.057029", \
-            "-0.458788, -0.383454, -0.024475", \
-            "-1.25731, -1.18409, -0.812194");
+            "-0.360652, -0.283785, 0.070729", \
+            "-0.441554, -0.364685, -0.010376", \
+            "-1.23772, -1.16358, -0.795532");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018142;
-      rise_capacitance : 0.0018139;
-      fall_capacitance : 0.0018144;
+      capacitance : 0.0018744;
+      rise_capacitance : 0.0018739;
+      fall_capacitance : 0.0018748;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -623,12 +630,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00681744, 0.0067801, 0.00664067, 0.00645493, 0.00631959");
+            "0.00814333, 0.00810255, 0.00796079, 0.00777619, 0.00764106");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0131707, 0.0130766, 0.012946, 0.0128198, 0.0127095");
+            "0.0130059, 0.0129125, 0.0127811, 0.0126511, 0.0125386");
         }
       }
       internal_power () {
@@ -636,19 +643,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0066724, 0.00663877, 0.00651046, 0.00632735, 0.00618787");
+            "0.00800434, 0.00796805, 0.00783637, 0.00765268, 0.0075128");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132058, 0.013108, 0.0129757, 0.012846, 0.0127342");
+            "0.0130385, 0.0129414, 0.0128081, 0.0126758, 0.012562");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.543036");
+          values ("0.558172");
         }
       }
     }
@@ -665,21 +672,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0157046, 0.0157608, 0.0158699, 0.0160401, 0.016177, 0.016246", \
-            "0.0156713, 0.0157268, 0.015837, 0.0160077, 0.016146, 0.016214", \
-            "0.0156189, 0.015673, 0.0157794, 0.015941, 0.016083, 0.016157", \
-            "0.0155294, 0.0155775, 0.0156666, 0.0157988, 0.015946, 0.016053", \
-            "0.0153937, 0.0154345, 0.0155069, 0.0156128, 0.015746, 0.01589");
+            "0.0158665, 0.0159133, 0.0160136, 0.016171, 0.016294, 0.016355", \
+            "0.0158284, 0.0158754, 0.0159755, 0.0161339, 0.016258, 0.016318", \
+            "0.0157795, 0.0158272, 0.0159234, 0.0160734, 0.016203, 0.016268", \
+            "0.0156794, 0.0157194, 0.0157971, 0.015922, 0.016062, 0.016162", \
+            "0.0155158, 0.015549, 0.0156129, 0.0157137, 0.015845, 0.015986");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0229492, 0.0231061, 0.0233362, 0.0235838, 0.0237515, 0.0238282", \
-            "0.0229245, 0.0230582, 0.0232696, 0.0235147, 0.0236838, 0.0237596", \
-            "0.0229137, 0.0230071, 0.0231793, 0.0234196, 0.0235926, 0.0236681", \
-            "0.022868, 0.022939, 0.0230845, 0.0233064, 0.0234881, 0.0235767", \
-            "0.022767, 0.022825, 0.0229405, 0.0231284, 0.0233332, 0.0234696");
+            "0.0233615, 0.0235281, 0.0237674, 0.0240045, 0.0241626, 0.0242338", \
+            "0.0233496, 0.0234895, 0.0237054, 0.0239406, 0.0240988, 0.0241694", \
+            "0.0233637, 0.023454, 0.0236225, 0.0238519, 0.0240134, 0.0240833", \
+            "0.0233274, 0.0233903, 0.0235273, 0.0237382, 0.0239102, 0.0239938", \
+            "0.0232186, 0.0232672, 0.0233728, 0.0235523, 0.0237508, 0.0238829");
         }
       }
       internal_power () {
@@ -688,21 +695,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0279047, 0.0279569, 0.0280591, 0.0282314, 0.028385, 0.028454", \
-            "0.0278114, 0.0278631, 0.0279663, 0.0281382, 0.028292, 0.028361", \
-            "0.0276787, 0.0277306, 0.0278339, 0.0280059, 0.028159, 0.028229", \
-            "0.0275211, 0.0275727, 0.0276765, 0.0278479, 0.028002, 0.028073", \
-            "0.0273547, 0.0274049, 0.0275017, 0.0276607, 0.027821, 0.027907");
+            "0.0284024, 0.0284444, 0.0285342, 0.0286899, 0.028835, 0.028908", \
+            "0.0283111, 0.0283531, 0.0284428, 0.0285986, 0.028744, 0.028817", \
+            "0.0281704, 0.0282145, 0.0283057, 0.0284618, 0.028607, 0.028679", \
+            "0.0280261, 0.028067, 0.0281564, 0.0283119, 0.028458, 0.028531", \
+            "0.0278478, 0.0278883, 0.0279734, 0.0281201, 0.028272, 0.028357");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0310696, 0.0312847, 0.0315638, 0.0317947, 0.0319497, 0.0320223", \
-            "0.0310453, 0.0312235, 0.0314684, 0.0316953, 0.0318483, 0.0319224", \
-            "0.0310475, 0.0311575, 0.031339, 0.0315572, 0.0317117, 0.031786", \
-            "0.0309639, 0.0310375, 0.0311925, 0.0314085, 0.0315626, 0.0316343", \
-            "0.0309278, 0.0310004, 0.0311478, 0.0313594, 0.0315169, 0.031593");
+            "0.0321664, 0.0324159, 0.0327321, 0.0329601, 0.0331136, 0.0331856", \
+            "0.0321679, 0.0323717, 0.03264, 0.0328648, 0.0330138, 0.0330876", \
+            "0.0322136, 0.0323264, 0.0325086, 0.0327221, 0.0328722, 0.0329458", \
+            "0.0321553, 0.0322213, 0.0323657, 0.0325736, 0.0327241, 0.032795", \
+            "0.032138, 0.0322022, 0.0323389, 0.0325443, 0.032699, 0.0327748");
         }
       }
       timing () {
@@ -713,41 +720,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.235501, 0.256968, 0.314843, 0.479693, 0.963958, 2.66373", \
-            "0.249678, 0.271149, 0.329026, 0.493885, 0.978159, 2.67792", \
-            "0.300521, 0.321993, 0.379812, 0.544566, 1.02888, 2.7287", \
-            "0.445798, 0.467311, 0.525063, 0.689545, 1.17392, 2.87407", \
-            "0.771574, 0.795326, 0.856315, 1.02272, 1.50746, 3.20785");
+            "0.239095, 0.260448, 0.318046, 0.483456, 0.967939, 2.66723", \
+            "0.253387, 0.274739, 0.332335, 0.497753, 0.982246, 2.68153", \
+            "0.303694, 0.325045, 0.382589, 0.547896, 1.03244, 2.73178", \
+            "0.447897, 0.469287, 0.526761, 0.691842, 1.17651, 2.8762", \
+            "0.774754, 0.798374, 0.859132, 1.02622, 1.51132, 3.21128");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060733, 0.082289, 0.146763, 0.349924, 0.994057, 3.29242", \
-            "0.060807, 0.082342, 0.146782, 0.349932, 0.994059, 3.29242", \
-            "0.061104, 0.08272, 0.146945, 0.349985, 0.994076, 3.29242", \
-            "0.061921, 0.083094, 0.147112, 0.350094, 0.99408, 3.29242", \
-            "0.070581, 0.091951, 0.15413, 0.353244, 0.994746, 3.29242");
+            "0.06049, 0.08193, 0.146122, 0.350608, 0.993793, 3.29133", \
+            "0.060555, 0.081961, 0.146127, 0.35061, 0.993793, 3.29133", \
+            "0.061163, 0.082358, 0.146255, 0.350687, 0.99381, 3.29134", \
+            "0.061571, 0.082649, 0.146567, 0.350755, 0.993822, 3.29134", \
+            "0.070632, 0.091473, 0.153592, 0.353932, 0.994483, 3.29134");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.570032, 0.596651, 0.656488, 0.772299, 1.01041, 1.69482", \
-            "0.586371, 0.612995, 0.672836, 0.788663, 1.02679, 1.71119", \
-            "0.650115, 0.676691, 0.736514, 0.852395, 1.09054, 1.77494", \
-            "0.857927, 0.884525, 0.944236, 1.06008, 1.29832, 1.98278", \
-            "1.44988, 1.47641, 1.53601, 1.65195, 1.89052, 2.57523");
+            "0.561767, 0.588989, 0.64965, 0.770657, 1.01411, 1.70052", \
+            "0.578313, 0.605534, 0.666202, 0.78722, 1.03067, 1.71708", \
+            "0.64213, 0.669375, 0.730041, 0.851074, 1.09455, 1.78096", \
+            "0.849976, 0.877139, 0.937685, 1.05871, 1.30232, 1.98879", \
+            "1.43925, 1.46639, 1.52684, 1.64799, 1.89195, 2.57868");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.092401, 0.107825, 0.142476, 0.217976, 0.442898, 1.27062", \
-            "0.092416, 0.107846, 0.142493, 0.217992, 0.442906, 1.27062", \
-            "0.092572, 0.108043, 0.142663, 0.218168, 0.442963, 1.27064", \
-            "0.092636, 0.108056, 0.142802, 0.218265, 0.44302, 1.27063", \
-            "0.093038, 0.108453, 0.143343, 0.218799, 0.443145, 1.27064");
+            "0.09176, 0.107324, 0.143468, 0.224812, 0.447581, 1.27062", \
+            "0.091777, 0.107343, 0.143484, 0.224815, 0.447587, 1.27062", \
+            "0.091951, 0.107443, 0.143616, 0.224975, 0.447676, 1.27063", \
+            "0.091956, 0.107603, 0.143765, 0.225098, 0.447662, 1.27064", \
+            "0.092493, 0.108053, 0.144404, 0.225604, 0.447842, 1.27065");
         }
       }
       timing () {
@@ -758,41 +765,284 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.432527, 0.454032, 0.511942, 0.67687, 1.16129, 2.86106", \
-            "0.44876, 0.470267, 0.528181, 0.693112, 1.17754, 2.87731", \
-            "0.512235, 0.533745, 0.591646, 0.756555, 1.24098, 2.94074", \
-            "0.7203, 0.741811, 0.799716, 0.964615, 1.44904, 3.14883", \
-            "1.29125, 1.3128, 1.37071, 1.53553, 2.02003, 3.71997");
+            "0.441395, 0.462779, 0.520378, 0.685817, 1.17051, 2.86993", \
+            "0.457607, 0.478991, 0.53659, 0.702028, 1.18672, 2.88614", \
+            "0.521069, 0.542453, 0.600028, 0.765452, 1.25014, 2.94955", \
+            "0.729149, 0.750538, 0.80813, 0.973536, 1.45823, 3.15765", \
+            "1.29893, 1.32035, 1.37795, 1.5433, 2.02806, 3.7276");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061093, 0.082623, 0.146993, 0.34998, 0.994052, 3.29242", \
-            "0.06115, 0.082669, 0.147007, 0.349991, 0.994055, 3.29242", \
-            "0.061681, 0.083076, 0.147131, 0.350048, 0.994061, 3.29242", \
-            "0.061433, 0.082978, 0.147206, 0.349998, 0.994075, 3.29242", \
-            "0.061905, 0.083112, 0.147385, 0.350115, 0.994079, 3.29242");
+            "0.060895, 0.082292, 0.146362, 0.350652, 0.993779, 3.29133", \
+            "0.060919, 0.082311, 0.146378, 0.35066, 0.993782, 3.29133", \
+            "0.061322, 0.082724, 0.146522, 0.350709, 0.993795, 3.29134", \
+            "0.061392, 0.082547, 0.146557, 0.350684, 0.993805, 3.29134", \
+            "0.061808, 0.082925, 0.146636, 0.350783, 0.993803, 3.29134");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.665661, 0.692191, 0.751793, 0.867282, 1.10526, 1.78964", \
-            "0.68176, 0.708288, 0.767882, 0.883375, 1.12136, 1.80574", \
-            "0.745109, 0.771665, 0.831255, 0.94677, 1.18477, 1.86914", \
-            "0.953095, 0.979618, 1.0392, 1.15473, 1.39272, 2.07709", \
-            "1.51975, 1.54628, 1.60583, 1.72136, 1.95938, 2.64377");
+            "0.68217, 0.709315, 0.769781, 0.89056, 1.13394, 1.82034", \
+            "0.698276, 0.725416, 0.785882, 0.906663, 1.15004, 1.83644", \
+            "0.761609, 0.788759, 0.849233, 0.970033, 1.21341, 1.89981", \
+            "0.969629, 0.99676, 1.05723, 1.17804, 1.42144, 2.10784", \
+            "1.53574, 1.56283, 1.62326, 1.74407, 1.98749, 2.67391");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091881, 0.107368, 0.142188, 0.217932, 0.442896, 1.27062", \
-            "0.091904, 0.107392, 0.14221, 0.217961, 0.442911, 1.27062", \
-            "0.092126, 0.107528, 0.142383, 0.218138, 0.442978, 1.27063", \
-            "0.092052, 0.107536, 0.14234, 0.218147, 0.44296, 1.27064", \
-            "0.092075, 0.107502, 0.142406, 0.218186, 0.442982, 1.27063");
+            "0.091413, 0.10704, 0.143322, 0.224816, 0.447591, 1.27062", \
+            "0.091429, 0.107057, 0.143337, 0.224827, 0.447599, 1.27062", \
+            "0.091593, 0.107181, 0.143479, 0.224985, 0.447688, 1.27063", \
+            "0.091608, 0.10728, 0.143493, 0.22497, 0.447655, 1.27064", \
+            "0.091496, 0.107204, 0.143534, 0.225022, 0.447691, 1.27064");
+        }
+      }
+    }
+  }
+  cell (ob_dlclkp_1) {
+    area : 19.1808;
+    clock_gating_integrated_cell : latch_posedge;
+    cell_leakage_power : 0.003059633;
+    leakage_power () {
+      when : "!CLK&!GATE&!GCLK";
+      value : 0.00116061;
+    }
+    leakage_power () {
+      when : "!CLK&GATE&!GCLK";
+      value : 0.00400944;
+    }
+    leakage_power () {
+      when : "CLK&GATE&GCLK";
+      value : 0.00487707;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&GCLK";
+      value : 0.00334743;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!GCLK";
+      value : 0.00171877;
+    }
+    leakage_power () {
+      when : "CLK&GATE&!GCLK";
+      value : 0.00324448;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+      related_bias_pin : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+      physical_connection : device_layer;
+    }
+    statetable ("CLK GATE", "M") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (M) {
+      direction : internal;
+      internal_node : "M";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.006219;
+      rise_capacitance : 0.0062211;
+      fall_capacitance : 0.0062169;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_clock_pin : true;
+      internal_power () {
+        when : "!GATE";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.00234306, -0.00241279, -0.0025405, -0.00265334, -0.00271209");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0101286, 0.00999795, 0.00990406, 0.00985767, 0.00982398");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.261296");
+        }
+        fall_constraint (scalar) {
+          values ("0.390203");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      capacitance : 0.0019038;
+      rise_capacitance : 0.0019039;
+      fall_capacitance : 0.0019036;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock_gate_enable_pin : true;
+      internal_power () {
+        when : "!CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0129288, 0.01289, 0.0128279, 0.0127284, 0.0126132");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.0198648, 0.0197861, 0.0196893, 0.0195917, 0.0194986");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "-0.000072351, -0.000130813, -0.000243383, -0.000338872, -0.000394896");
+        }
+        fall_power (obtrace_pwr_5) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ( \
+            "0.00481131, 0.00468197, 0.00459855, 0.00455301, 0.00452237");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.380383, 0.31083, 0.054531", \
+            "0.445161, 0.375213, 0.118134", \
+            "0.883779, 0.81421, 0.559692");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.427296, 0.458503, 1.0889", \
+            "0.508086, 0.539551, 1.16953", \
+            "1.29851, 1.33129, 1.95424");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.229968, -0.165733, 0.080515", \
+            "-0.290454, -0.227356, 0.017822", \
+            "-0.718968, -0.656006, -0.411011");
+        }
+        fall_constraint (obtrace_con_3x3) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.373683, -0.420726, -1.03704", \
+            "-0.453978, -0.501099, -1.11715", \
+            "-1.23907, -1.28662, -1.89784");
+        }
+      }
+    }
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+      state_function : "CLK & M";
+      max_capacitance : 0.17;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.00559646, 0.00562943, 0.0056826, 0.0057113, 0.005704, 0.005694", \
+            "0.00549772, 0.00553059, 0.0055874, 0.0056282, 0.005621, 0.005605", \
+            "0.00527482, 0.00530061, 0.00535, 0.005408, 0.005426, 0.005411", \
+            "0.0049599, 0.00497746, 0.0050254, 0.0050921, 0.005146, 0.005156", \
+            "0.00474644, 0.00476758, 0.0048094, 0.0048726, 0.004942, 0.004987");
+        }
+        fall_power (obtrace_pwr_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.0188502, 0.0189297, 0.0190581, 0.0191598, 0.019198, 0.0192105", \
+            "0.0186208, 0.0187015, 0.0188364, 0.0189434, 0.0189778, 0.0189859", \
+            "0.0183377, 0.0184249, 0.0185456, 0.0186663, 0.018716, 0.0187223", \
+            "0.0181084, 0.0181697, 0.0182797, 0.0184324, 0.0185308, 0.0185623", \
+            "0.0179298, 0.0179769, 0.0180685, 0.0182243, 0.0183757, 0.018458");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.156094, 0.172751, 0.220439, 0.368256, 0.822259, 2.42426", \
+            "0.169476, 0.186133, 0.233859, 0.381801, 0.835821, 2.43776", \
+            "0.218849, 0.235449, 0.283066, 0.431134, 0.885397, 2.48734", \
+            "0.35898, 0.376085, 0.424656, 0.573125, 1.0277, 2.62989", \
+            "0.627479, 0.64604, 0.696075, 0.845518, 1.30218, 2.90441");
+        }
+        rise_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.056579, 0.075423, 0.134569, 0.331844, 0.948151, 3.1244", \
+            "0.056613, 0.075449, 0.134578, 0.331845, 0.948152, 3.1244", \
+            "0.056975, 0.07581, 0.134744, 0.331879, 0.948164, 3.1244", \
+            "0.059656, 0.078129, 0.136735, 0.33233, 0.948167, 3.1244", \
+            "0.069172, 0.086273, 0.141623, 0.335219, 0.950507, 3.1244");
+        }
+        cell_fall (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.189501, 0.20043, 0.227609, 0.296794, 0.487618, 1.15312", \
+            "0.205762, 0.216702, 0.24392, 0.313135, 0.503949, 1.16944", \
+            "0.268544, 0.279485, 0.306669, 0.375974, 0.56681, 1.23229", \
+            "0.476264, 0.487154, 0.514424, 0.583922, 0.774977, 1.44055", \
+            "1.011, 1.02507, 1.0577, 1.13308, 1.32654, 1.99194");
+        }
+        fall_transition (obtrace_del_5x6) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
+          values ( \
+            "0.038494, 0.046844, 0.070586, 0.144531, 0.384425, 1.25633", \
+            "0.038554, 0.046866, 0.070598, 0.144535, 0.384425, 1.25633", \
+            "0.039339, 0.047623, 0.070939, 0.14467, 0.384459, 1.25635", \
+            "0.039857, 0.047756, 0.071447, 0.144833, 0.384481, 1.25634", \
+            "0.055159, 0.063511, 0.085713, 0.154236, 0.3871, 1.25636");
         }
       }
     }

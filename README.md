@@ -5,14 +5,16 @@ maintainer ships: GDS and LEF from the generator, Liberty from our own ngspice r
 layout, Verilog with specify blocks read from that Liberty, and sign-off reports.  Kit: sky130A under
 `$PDK_ROOT` only.
 
-This release holds five of the six central cells with every view: `ob_inv_1`, the transmission-gate
-latches `ob_dlxtp_1` and `ob_dlxtn_1` (13 sites each; hs 16 and 14), `ob_tapvpwrvgnd_1` and
-`ob_fill_1`: GDS, LEF, Liberty at tt 25 C, ss 125 C, ff -40 C and ss -40 C, Verilog, margins on the
-extracted latches (`lib/obtrace_sc/margins.md`) and a datasheet beside the kit's hd cell
-(`docs/datasheet/`); and a block placed and routed by OpenROAD on our own SITE.  Every cell shares
+This release holds the six central cells with every view: `ob_inv_1`, the transmission-gate
+latches `ob_dlxtp_1` and `ob_dlxtn_1` (13 and 12 sites; hs 16 and 14), the integrated clock gate
+`ob_dlclkp_1` (12 sites; hs 14), `ob_tapvpwrvgnd_1` and `ob_fill_1`: GDS, LEF, Liberty at tt 25 C,
+ss 125 C, ff -40 C and ss -40 C (the gate as an ICG that Yosys' `clockgate` and OpenSTA's gating checks
+take), Verilog, margins on the extracted latches and the gate's glitch test
+(`lib/obtrace_sc/margins.md`) and a datasheet beside the kit's hd cell (`docs/datasheet/`); and a
+block placed and routed by OpenROAD on our own SITE.  Every cell shares
 rows with the kit's 3.33 um `sky130_fd_sc_hs` cells: it abuts any of them on either side, flipped or
 not, in rows sharing either rail (`make mixcheck`), and its LEF and Liberty read beside theirs with
-no warning.  The clock gate `ob_dlclkp_1` is next.  The synthesiser also draws general cells (gates,
+no warning.  The register bank that routes them together is next (issue 17).  The synthesiser also draws general cells (gates,
 muxes, latches, a flip-flop: `tests/cases/`), each signed off in CI.  What is not met yet:
 `tests/unmet.toml`, one row per item of the brief still open (`tests/brief_met.toml` names the tests
 of the items met).  Areas and in-cell met1 beside the kit's: `lib/obtrace_sc/area.md` (`make area`).
@@ -76,12 +78,14 @@ make temp                     # adds ff -40 C 1.95 V and ss -40 C 1.60 V
 make libcheck                 # OpenSTA and Yosys read the Liberty with no warning; regeneration agrees
 make modelcheck CELL=ob_dlxtp_1 # Verilog model vs ngspice on the RC-extracted cell at tt and ss: input
                               # vectors (gates) or event sequences with data 20 ps outside the setup/hold
-                              # window (latches), and the A->Y / D->Q arc at 0.15 ns, 5 fF
+                              # window (latches, the clock gate), and the A->Y / D->Q / CLK->GCLK arc at
+                              # 0.15 ns, 5 fF
 make datasheet                # docs/datasheet/: each cell's page (layout, pins, arcs) beside the nearest
                               # hd cell at tt, the hd cell simulated on its own Magic extraction
 make crosscheck               # every Liberty entry type of tt and ss re-simulated by a second bench
 make margins                  # latches: hold with the enable stopped (4 corners, 3 ms), writability at
-                              # -40 C, the cut-feedback fault; compared with lib/obtrace_sc/margins.md
+                              # -40 C, the cut-feedback fault; the clock gate's glitch test (4 corners)
+                              # and its faults; compared with lib/obtrace_sc/margins.md
 make block                    # the routed block and its report, build/block/report.md
 ```
 
@@ -111,10 +115,22 @@ control language: setup passes when Q reaches the new value within 1.1 x the tra
 hold while Q stays within 10 % of VDD of its rail; min_pulse_width is the narrowest enable pulse (slew
 0.01 ns) that writes either value, the larger of the two; internal energy from VPWR+VPB (output rising
 less C_load VDD^2); leakage per (D, enable, Q) state, each reached by a transient and averaged while
-settled.  The Liberty header states the same.  Three checks stand beside the characteriser:
+settled.  Clock gates (`char/gatechar.py`, `latch_posedge`): the ICG attributes, the enable latch as a
+`statetable` on an internal pin M with GCLK's `state_function "CLK & M"` (M carries no related power or
+ground pin, the kit's hd modelling error, google/skywater-pdk#183), CLK->GCLK (combinational,
+positive_unate, 5 x 6), GATE setup_rising and hold_rising against CLK (3 x 3, rise and fall), each a
+12-step bisection whose pass criterion is the value the gate must take at that edge: an enabled pulse
+crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back and ends at full height, a disabled one
+stays within 10 % of VDD of 0 V; CLK min_pulse_width high (full-height GCLK) and low (the latch written);
+power of CLK with the gate disabled and of GATE with the latch open and closed; leakage per (CLK, GATE,
+GCLK) state.  What the characterisers share lies in `char/bench.py`, below them and the Liberty writer
+(`char/libfile.py`), none of which imports another's internals.  The Liberty header states the same.
+Three checks stand beside the characteriser:
 `char/crosscheck.py`, a second bench with its own decks that re-simulates one point of every entry type
 (timing 5 % or 2 ps, the rest 10 %); `char/model_vs_spice.py` (the Verilog model against the extracted
-cell); `char/margins.py` (hold with the enable stopped, writability at -40 C, the cut-feedback fault).
+cell); `char/margins.py` (hold with the enable stopped, writability at -40 C, the cut-feedback fault,
+the clock gate's glitch test).  `tests/test_icg_tools.py` shows Yosys' `clockgate -liberty` picking
+`ob_dlclkp_1` and OpenSTA reporting its GATE setup and hold checks with the Liberty's values.
 
 ## The synthesiser
 
@@ -133,7 +149,10 @@ specific to a cell.
    met1 and mcon at the met1 track levels, the diffusion contacts and every legal gate pad (on the gate
    or jogged beside it, tall or wide li1).  Every node and edge carries its shapes; shapes closer than
    their layer's rule conflict.  Negotiated congestion (PathFinder: present sharing and history, a
-   fixed number of rounds, fixed tie-breaks); li1 costs less than met1.  Slots of one net narrower than
+   fixed number of rounds); nets are taken with the most pieces first, then the shortest span of
+   their contacts and gates, then the leftmost, so that the layout follows the placement and never
+   the nets' names (a test renames the nets of a case and compares the shapes); li1 costs less than
+   met1.  Slots of one net narrower than
    the spacing rule are filled.  A cell that does not route gets one empty column at its most shared
    track and is routed again, up to `route_widen_tries`; the last failure names the net and the spot.
    The `route_arrangements` best arrangements are routed this way within `route_attempts` routings
@@ -146,8 +165,9 @@ master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI li
 tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
 `make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
 Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).  Building the largest,
-`ob_dff_case` (22 devices, 21 sites), takes 21.6 s (median of 3 on one core; the aim of 2 s is in
-the unmet list); the latches 10.0 s (ob_dlxtp_1) and 9.4 s, the TG mux 3.3 s, the gates under 1.5 s.
+`ob_dff_case` (22 devices, 19 sites), takes 29.3 s (median of 3 on one core; the aim of 2 s is in
+the unmet list); the latches 16.5 s (ob_dlxtp_1) and 17.0 s, the clock gate 13.0 s, the gates under
+1.5 s.
 
 ## Template (numbers in `obtrace/rules.py`)
 

@@ -1,4 +1,4 @@
-# Latch margins on the RC-extracted layout
+# Latch and clock-gate margins on the RC-extracted layout
 
 Written by `python -m char.margins` (do not edit).  Each cell is simulated on the Magic RC extraction of build/cells/<cell>.gds with ngspice and the kit's combined model library, one session per cell and corner.
 
@@ -12,11 +12,11 @@ Q load 5 fF.  Q written while the latch is transparent; the enable closes (slew 
 | ob_dlxtp_1 | ss_125C_1v60 | 0.168 | 0.220 | 3000 | pass |
 | ob_dlxtp_1 | ff_n40C_1v95 | 0.179 | 0.251 | 3000 | pass |
 | ob_dlxtp_1 | ss_n40C_1v60 | 0.176 | 0.240 | 3000 | pass |
-| ob_dlxtn_1 | tt_025C_1v80 | 0.177 | 0.246 | 3000 | pass |
-| ob_dlxtn_1 | ss_125C_1v60 | 0.184 | 0.259 | 3000 | pass |
-| ob_dlxtn_1 | ff_n40C_1v95 | 0.196 | 0.277 | 3000 | pass |
-| ob_dlxtn_1 | ss_n40C_1v60 | 0.182 | 0.268 | 3000 | pass |
-| ob_dlxtp_1 feedback cut (planted fault) | ss_125C_1v60 | 0.125 | 100.065 | 3000 | FAIL (fault caught) |
+| ob_dlxtn_1 | tt_025C_1v80 | 0.104 | 0.177 | 3000 | pass |
+| ob_dlxtn_1 | ss_125C_1v60 | 0.105 | 0.188 | 3000 | pass |
+| ob_dlxtn_1 | ff_n40C_1v95 | 0.111 | 0.177 | 3000 | pass |
+| ob_dlxtn_1 | ss_n40C_1v60 | 0.106 | 0.189 | 3000 | pass |
+| ob_dlxtp_1 feedback cut (planted fault) | ss_125C_1v60 | 0.132 | 100.108 | 3000 | FAIL (fault caught) |
 
 ## Writability at -40 C
 
@@ -28,10 +28,10 @@ D reaches 50 % exactly the Liberty setup time (rise_constraint for D rising, fal
 | ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | fall | -0.1001 .. 0.5893 | yes (9/9) | 0.1482 | 0.1394 | 8.8 |
 | ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | rise | -0.7871 .. 0.5886 | yes (9/9) | 0.0273 | -0.0215 | 48.8 |
 | ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | fall | -0.0345 .. 1.3681 | yes (9/9) | 0.4938 | 0.4781 | 15.6 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0567 .. 0.2444 | yes (9/9) | 0.0923 | 0.0835 | 8.8 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1078 .. 0.6020 | yes (9/9) | 0.1642 | 0.1534 | 10.7 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0375 .. 0.7176 | yes (9/9) | 0.1921 | 0.1736 | 18.6 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0291 .. 1.3471 | yes (9/9) | 0.4887 | 0.4565 | 32.2 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0584 .. 0.2469 | yes (9/9) | 0.0937 | 0.0849 | 8.8 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1039 .. 0.5930 | yes (9/9) | 0.1605 | 0.1498 | 10.7 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0247 .. 0.7196 | yes (9/9) | 0.1944 | 0.1778 | 16.6 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0164 .. 1.3296 | yes (9/9) | 0.4732 | 0.4468 | 26.4 |
 
 ## Hold time from the measured leakage of the cut-feedback fault
 
@@ -42,6 +42,23 @@ Measured on the rebuilt cell's RC extraction at ss_125C_1v60 (probe copy with X,
 | Q held | X starts V | into X at start pA (D=0 / D=1) | C of X fF | X where Q moved 10 % V | time to fail us | simulated: Q moved 10 % at us |
 |---|---|---|---|---|---|---|
 | 0 | 1.60 | -6.62 / -8.16 | - | - | never: the leakage reverses at X = 1.53 V | no |
-| 1 | 0.00 | 10.36 / 8.82 | 5.84 | 0.73 | 1795 | 1860 |
+| 1 | 0.00 | 10.36 / 8.82 | 5.64 | 0.73 | 1731 | 1794 |
 
-Hold time used for every cell: 3000 us = 1.67 x the shortest time to fail (1795 us); required at least 1.5 x: **met**.
+Hold time used for every cell: 3000 us = 1.73 x the shortest time to fail (1731 us); required at least 1.5 x: **met**.
+
+## Glitch of the clock gate's GCLK while CLK is high
+
+ob_dlclkp_1: GCLK = CLK & M, M = GATE latched while CLK is high.  GCLK load 5 fF; CLK slew 1.5 ns (the slowest table slew) on both edges, GATE slew 0.01 ns (the fastest); time step 2.5 ps at most.  CLK rises at 1 ns; from 2 ns after its ramp GATE toggles 7 times, 1 ns apart; CLK falls 2 ns after the last toggle and rises again 3 ns after its falling ramp.  Enabled run: GATE high while CLK is low, so GCLK is high; excursion = largest |GCLK - VPWR| from the end of CLK's rising ramp to the start of its falling ramp.  Disabled run: GATE low while CLK is low and high when it falls (the latch re-opens with GATE high while the NAND still sees CLK); excursion = largest |GCLK| from the start of CLK's rising ramp to the start of the next one.  In % of the supply; pass below 10 %.  Next edge: GCLK 2 ns after the second rising ramp is within 10 % of the level GATE had when the latch re-opened (disabled run: high, enabled run: low), so the falling edge did open the latch.
+
+| cell | corner | disabled: GCLK above 0 % | enabled: GCLK below VPWR % | next edge follows GATE (disabled / enabled) | verdict |
+|---|---|---|---|---|---|
+| ob_dlclkp_1 | tt_025C_1v80 | 0.234 | 0.070 | yes / yes | pass |
+| ob_dlclkp_1 | ss_125C_1v60 | 0.150 | 0.064 | yes / yes | pass |
+| ob_dlclkp_1 | ff_n40C_1v95 | 0.313 | 0.065 | yes / yes | pass |
+| ob_dlclkp_1 | ss_n40C_1v60 | 0.150 | 0.068 | yes / yes | pass |
+| ob_dlclkp_1 GATE and CLK swapped (planted fault) | tt_025C_1v80 | 103.742 | 101.754 | yes / yes | FAIL (fault caught) |
+| ob_dlclkp_1 latch phase inverted (planted fault) | tt_025C_1v80 | 103.480 | 102.433 | yes / yes | FAIL (fault caught) |
+
+Planted faults, each a text transform of cells/ob_dlclkp_1.cdl rebuilt by `obtrace build` and extracted, run at tt_025C_1v80 only: both change the cell's logic, not a margin, so the excursion they cause is a full logic swing of GCLK at any corner, and the nominal corner shows it without help from a weak device.  A fault is caught when either run's excursion reaches 10 %.
+- GATE and CLK swapped: nets CLK and GATE exchanged on every device (the pins keep their names): the latch is clocked by the GATE pin and latches CLK; 18 devices; strict LVS against its own CDL **PASS**, against cells/ob_dlclkp_1.cdl **FAIL**.
+- latch phase inverted: CLK and CLKN exchanged on the gates of the transmission gates MMN3 / MMP3 / MMN6 / MMP6: the latch is transparent while CLK is high; 18 devices; strict LVS against its own CDL **PASS**, against cells/ob_dlclkp_1.cdl **FAIL**.
