@@ -180,6 +180,21 @@ def tran_to_te():
     return f"  tran {_n(BISECT_TMAX_NS)}n $tr 0 {_n(BISECT_TMAX_NS)}n"
 
 
+def pulse_bisection(tag, src, base, during, after, t_start, ramp, verdict):
+    """A bisection of a pulse's width x (50-50 %, ramps `ramp` ns, from t_start) in the window
+    [ramp, ramp + 2 ns] (a full-swing pulse is at least one ramp wide) on source `src`, whose PWL
+    begins with `base` (the edges before the pulse, ending at level `after`): the pulse goes to
+    `during` and back to `after`.  Every run stops BISECT_SETTLE_NS after the widest pulse's end;
+    verdict(tstop) gives the lines that set ok.  RES <tag>: passing bound, failing bound, window."""
+    lo, hi = ramp, ramp + 2.0
+    tstop = t_start + hi + ramp + BISECT_SETTLE_NS
+    return bisect_head(lo, hi) + [
+        f"  let ta = ({_n(t_start)} + x - {_n(ramp / 2)}) * 1e-9",
+        f"  let tb = ({_n(t_start)} + x + {_n(ramp / 2)}) * 1e-9",
+        f"  alter @{src}[pwl] = [ {base} $&ta {_n(during)} $&tb {_n(after)} ]",
+        "  " + tran(tstop, BISECT_TMAX_NS * 20)] + verdict(tstop) + bisect_tail(tag, lo, hi)
+
+
 def get(res, key, n, where):
     vals = res.get(key)
     if not vals or len(vals) != n:

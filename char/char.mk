@@ -9,7 +9,7 @@
 #   make modelcheck CELL=..  Verilog model and Liberty against ngspice on the RC-extracted cell
 #   make crosscheck          lib/obtrace_sc at the CI corners against the independent bench
 #                            (char/crosscheck.py): build/char/crosscheck/report.md
-# One ngspice session per cell and corner, CHAR_JOBS of them side by side.
+# One ngspice session per cell and corner, CHAR_JOBS of them side by side over the corners of a target.
 CHAR_PY ?= $(if $(PY),$(PY),.venv/bin/python)
 CHAR_LIBDIR := build/obtrace_sc
 CHAR_CI := tt_025C_1v80 ss_125C_1v60
@@ -20,7 +20,9 @@ CHAR_JOBS ?= 2
 
 .PHONY: lib temp verilog libcheck libcheck-read modelcheck
 
-lib: $(addprefix char-corner-,$(CHAR_CI))
+# the corners of a target in one pool of CHAR_JOBS sessions, the long sequential sessions first
+lib: cells
+	$(CHAR_PY) -m char.charlib $(CHAR_CI) --out $(CHAR_LIBDIR) --jobs $(CHAR_JOBS)
 	$(CHAR_PY) -m char.verilog
 	$(CHAR_PY) -m char.read_lib_check $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_CI))) \
 	  --run build/char/libcheck-lib
@@ -28,20 +30,22 @@ lib: $(addprefix char-corner-,$(CHAR_CI))
 verilog: char-corner-tt_025C_1v80
 	$(CHAR_PY) -m char.verilog
 
-temp: $(addprefix char-corner-,$(CHAR_TEMP))
+temp: cells
+	$(CHAR_PY) -m char.charlib $(CHAR_TEMP) --out $(CHAR_LIBDIR) --jobs $(CHAR_JOBS)
 	$(CHAR_PY) -m char.read_lib_check $(addprefix $(CHAR_LIBDIR)/obtrace_sc__,$(addsuffix .lib,$(CHAR_TEMP))) \
 	  --run build/char/libcheck-temp
 
 char-corner-%: cells
 	$(CHAR_PY) -m char.charlib $* --out $(CHAR_LIBDIR) --jobs $(CHAR_JOBS)
 
-libcheck: libcheck-read $(addprefix char-regen-,$(CHAR_CI))
+libcheck: libcheck-read
+	$(CHAR_PY) -m char.lib_vs_regen $(CHAR_CI) --jobs $(CHAR_JOBS)
 
 libcheck-read:
 	$(CHAR_PY) -m char.read_lib_check
 
 char-regen-%:
-	$(CHAR_PY) -m char.lib_vs_regen $*
+	$(CHAR_PY) -m char.lib_vs_regen $* --jobs $(CHAR_JOBS)
 
 modelcheck:
 	$(CHAR_PY) -m char.model_vs_spice $(or $(CELL),ob_inv_1)

@@ -1,12 +1,12 @@
 """Characterise the library at one corner with ngspice and write its Liberty file.
 
-    python -m char.charlib tt_025C_1v80 --out build/obtrace_sc [--run build/char/tt_025C_1v80]
+    python -m char.charlib tt_025C_1v80 [ss_125C_1v60 ...] --out build/obtrace_sc [--jobs N]
 
 Per cell and corner, ONE ngspice session loads the kit models once and measures every point of every
 arc by 'alter'-ing the input ramp and the load capacitor and re-running 'tran' (no re-parse), then each
 input state for leakage with 'op'.  Latches are measured by char/latchchar.py and clock gates by
-char/gatechar.py, also in one session per cell and corner.  --jobs N runs N cells' sessions side by
-side, one thread each.
+char/gatechar.py, also in one session per cell and corner.  --jobs N runs N sessions side by side,
+one thread each, over the cells of every corner given (the long sequential sessions first).
 
 Conventions (also written into the Liberty header):
 - input ramps are linear; the table slew is the 20-80 % time (slew_derate_from_library 1.0), so the
@@ -235,28 +235,52 @@ def _measure_one(name, corner_name, run_dir, source, cells_dir=None):
     return data, time.monotonic() - t0
 
 
-def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1, cells_dir=None):
-    """Write the corner's Liberty file; `jobs` cells are measured side by side (one ngspice each);
-    cells_dir: where the cells' GDS and LEF lie (default build/cells)."""
-    spice.corner(corner_name)
+def _cost_rank(name):
+    """Sequential cells first (their sessions are the long ones), then logic cells, then the rest: a
+    pool that starts the long sessions first finishes sooner."""
+    cell = cellspec.CELLS[name]
+    return 0 if (cell.latch or cell.clock_gate) else 1 if not cell.physical_only else 2
+
+
+def characterise_corners(run_dirs, out_dir, cells=None, source="pex", jobs=1, cells_dir=None):
+    """Write the Liberty file of each corner of run_dirs ({corner: run folder}).  Every (cell, corner)
+    session goes into one pool of `jobs` workers (one ngspice each), the long ones first: two corners
+    of three equally long sequential cells on two workers take three sessions' time, not four.
+    cells_dir: where the cells' GDS and LEF lie (default build/cells).  Returns {corner: file}."""
+    for corner_name in run_dirs:
+        spice.corner(corner_name)
     kit.spice_lib()  # 'nokit' before anything is written
-    out_dir, run_dir = Path(out_dir), Path(run_dir)
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    for run_dir in run_dirs.values():
+        Path(run_dir).mkdir(parents=True, exist_ok=True)
     names = cells or cellspec.ORDER
+    work = sorted(((n, c) for c in run_dirs for n in names), key=lambda nc: _cost_rank(nc[0]))
+    one = functools.partial(_measure_pair, run_dirs=run_dirs, source=source, cells_dir=cells_dir)
     if jobs > 1:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            one = functools.partial(_measure_one, corner_name=corner_name, run_dir=run_dir, source=source,
-                                    cells_dir=cells_dir)
-            done = dict(zip(names, pool.map(one, names)))
+            done = dict(zip(work, pool.map(one, work)))
     else:
-        done = {name: _measure_one(name, corner_name, run_dir, source, cells_dir) for name in names}
-    measured = {name: done[name][0] for name in names}
-    timings = {name: done[name][1] for name in names}
-    lib = lib_path(out_dir, corner_name)
-    lib.write_text(libfile.write(lib_name(corner_name), corner_name, measured, names))
-    write_report(run_dir / "report.md", corner_name, lib, measured, timings)
-    return lib
+        done = {nc: one(nc) for nc in work}
+    libs = {}
+    for corner_name, run_dir in run_dirs.items():
+        measured = {n: done[n, corner_name][0] for n in names}
+        timings = {n: done[n, corner_name][1] for n in names}
+        lib = lib_path(out_dir, corner_name)
+        lib.write_text(libfile.write(lib_name(corner_name), corner_name, measured, names))
+        write_report(Path(run_dir) / "report.md", corner_name, lib, measured, timings)
+        libs[corner_name] = lib
+    return libs
+
+
+def _measure_pair(name_corner, run_dirs, source, cells_dir):
+    name, corner_name = name_corner
+    return _measure_one(name, corner_name, Path(run_dirs[corner_name]), source, cells_dir)
+
+
+def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1, cells_dir=None):
+    """Write the corner's Liberty file (characterise_corners for one corner)."""
+    return characterise_corners({corner_name: run_dir}, out_dir, cells, source, jobs, cells_dir)[corner_name]
 
 
 def write_report(path, corner_name, lib, measured, timings):
@@ -278,20 +302,24 @@ def write_report(path, corner_name, lib, measured, timings):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("corner", choices=list(spice.CORNERS))
+    ap.add_argument("corners", nargs="+", choices=list(spice.CORNERS), metavar="corner")
     ap.add_argument("--out", default=str(REPO / "build" / LIB_NAME))
-    ap.add_argument("--run", default=None, help="run folder (default build/char/<corner>)")
+    ap.add_argument("--run", default=None, help="run folder of one corner (default build/char/<corner>)")
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--netlist", default="pex", help="pex (extract build/cells/<cell>.gds) or a netlist file")
-    ap.add_argument("--jobs", type=int, default=1, help="cells measured side by side (one ngspice thread each)")
+    ap.add_argument("--jobs", type=int, default=1,
+                    help="sessions side by side, over the cells of every corner given (one ngspice thread each)")
     ap.add_argument("--cells-dir", default=None, help="where <cell>.gds and <cell>.lef lie (default build/cells)")
     args = ap.parse_args(argv)
-    run_dir = Path(args.run) if args.run else REPO / "build" / "char" / args.corner
+    if args.run and len(args.corners) > 1:
+        ap.error("--run names the folder of one corner")
+    run_dirs = {c: Path(args.run) if args.run else REPO / "build" / "char" / c for c in args.corners}
     try:
         t0 = time.monotonic()
-        lib = characterise(args.corner, args.out, run_dir, args.cells, args.netlist, args.jobs, args.cells_dir)
-        print(f"{netlists._rel(lib)}: {args.corner} in {time.monotonic() - t0:.1f} s "
-              f"(report {netlists._rel(run_dir / 'report.md')})")
+        libs = characterise_corners(run_dirs, args.out, args.cells, args.netlist, args.jobs, args.cells_dir)
+        for c, lib in libs.items():
+            print(f"{netlists._rel(lib)}: {c} (report {netlists._rel(run_dirs[c] / 'report.md')})")
+        print(f"charlib: {', '.join(libs)} in {time.monotonic() - t0:.1f} s")
     except ObtraceError as err:
         print(f"charlib: {err}", file=sys.stderr)
         return err.exit_code

@@ -175,19 +175,13 @@ class GateDeck(bench.HeldDeck):
     def mpw_high(self):
         """The narrowest CLK high pulse after which an enabled gate's GCLK reached full height."""
         r = bench.ramp_ns(MPW_SLEW)
-        lo, hi = r, r + 2.0  # a full-swing pulse is at least one ramp wide
         t_rise = bench.START + OPEN_NS
-        tstop = t_rise + hi + r + BISECT_SETTLE_NS
         a0, a1 = t_rise - r / 2, t_rise + r / 2
         L = [f"alter @ven[pwl] = [ {Wave(self.vdd).text()} ]", f"alter cq {CON_LOAD}p"]
-        L += bench.bisect_head(lo, hi) + [
-            f"  let ta = ({_n(t_rise)} + x - {_n(r / 2)}) * 1e-9",
-            f"  let tb = ({_n(t_rise)} + x + {_n(r / 2)}) * 1e-9",
-            f"  alter @vclk[pwl] = [ 0 0 {_n(a0)}n 0 {_n(a1)}n {_n(self.vdd)} $&ta {_n(self.vdd)} $&tb 0 ]",
-            "  " + bench.tran(tstop, BISECT_TMAX_NS * 20),
+        base = f"0 0 {_n(a0)}n 0 {_n(a1)}n {_n(self.vdd)}"
+        return L + bench.pulse_bisection("mpwh", "vclk", base, self.vdd, 0.0, t_rise, r, lambda tstop: [
             f"  meas tran qm max v(n_q) from={_n(bench.START)}n to={_n(tstop)}n",
-            f"  let ok = qm ge {_n((1 - RAIL) * self.vdd)}"]
-        return L + bench.bisect_tail("mpwh", lo, hi)
+            f"  let ok = qm ge {_n((1 - RAIL) * self.vdd)}"])
 
     def mpw_low(self, new):
         """The narrowest CLK low pulse that writes the enable `new` into the latch: M = old under a
@@ -195,27 +189,18 @@ class GateDeck(bench.HeldDeck):
         the end tells what the latch holds."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
-        lo, hi = r, r + 2.0
         t_close = bench.START + OPEN_NS
         t_en = t_close + OPEN_NS
         t_fall = t_en + OPEN_NS
-        tstop = t_fall + hi + r + BISECT_SETTLE_NS
         en = Wave(old).edge(t_en, new, FAST_NS)
         pre = Wave(0.0).edge(t_close, self.vdd, r)
         a0, a1 = t_fall - r / 2, t_fall + r / 2
         base = pre.text() + f" {_n(a0)}n {_n(self.vdd)} {_n(a1)}n 0"
         L = [f"alter @ven[pwl] = [ {en.text()} ]", f"alter cq {CON_LOAD}p"]
-        L += bench.bisect_head(lo, hi) + [
-            f"  let ta = ({_n(t_fall)} + x - {_n(r / 2)}) * 1e-9",
-            f"  let tb = ({_n(t_fall)} + x + {_n(r / 2)}) * 1e-9",
-            f"  alter @vclk[pwl] = [ {base} $&ta 0 $&tb {_n(self.vdd)} ]",
-            "  " + bench.tran(tstop, BISECT_TMAX_NS * 20),
-            f"  meas tran qe find v(n_q) at={_n(tstop)}n"]
-        if new:
-            L.append(f"  let ok = qe ge {_n((1 - RAIL) * self.vdd)}")
-        else:
-            L.append(f"  let ok = qe le {_n(RAIL * self.vdd)}")
-        return L + bench.bisect_tail(f"mpwl_{int(bool(new))}", lo, hi)
+        ok = f"qe ge {_n((1 - RAIL) * self.vdd)}" if new else f"qe le {_n(RAIL * self.vdd)}"
+        return L + bench.pulse_bisection(f"mpwl_{int(bool(new))}", "vclk", base, 0.0, self.vdd, t_fall, r,
+                                         lambda tstop: [f"  meas tran qe find v(n_q) at={_n(tstop)}n",
+                                                        f"  let ok = {ok}"])
 
     # -- leakage ---------------------------------------------------------------------------------
     def leakage(self):

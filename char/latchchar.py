@@ -198,28 +198,19 @@ class LatchDeck(bench.HeldDeck):
         """Bisection of the enable pulse that writes `new` (Q starts at the other value)."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
-        lo, hi = r, r + 2.0  # a full-swing pulse is at least one ramp wide
         t_close = bench.START + OPEN_NS
         t_d = t_close + OPEN_NS
         t_open = t_d + OPEN_NS
-        tstop = t_open + hi + r + BISECT_SETTLE_NS
         d = Wave(old).edge(t_d, new, FAST_NS)
         pre = Wave(self.act).edge(t_close, self.inact, r)
         a0, a1 = t_open - r / 2, t_open + r / 2
         base = pre.text() + f" {_n(a0)}n {_n(self.inact)} {_n(a1)}n {_n(self.act)}"
         tag = f"mpw_{int(bool(new))}"
         L = [f"alter @vd[pwl] = [ {d.text()} ]", f"alter cq {CON_LOAD}p"]
-        L += bench.bisect_head(lo, hi) + [
-             f"  let ta = ({_n(t_open)} + x - {_n(r / 2)}) * 1e-9",
-             f"  let tb = ({_n(t_open)} + x + {_n(r / 2)}) * 1e-9",
-             f"  alter @ven[pwl] = [ {base} $&ta {_n(self.act)} $&tb {_n(self.inact)} ]",
-             "  " + bench.tran(tstop, BISECT_TMAX_NS * 20),
-             f"  meas tran qe find v(n_q) at={_n(tstop)}n"]
-        if new:
-            L.append(f"  let ok = qe ge {_n((1 - RAIL) * self.vdd)}")
-        else:
-            L.append(f"  let ok = qe le {_n(RAIL * self.vdd)}")
-        return L + bench.bisect_tail(tag, lo, hi)
+        ok = f"qe ge {_n((1 - RAIL) * self.vdd)}" if new else f"qe le {_n(RAIL * self.vdd)}"
+        return L + bench.pulse_bisection(tag, "ven", base, self.act, self.inact, t_open, r,
+                                         lambda tstop: [f"  meas tran qe find v(n_q) at={_n(tstop)}n",
+                                                        f"  let ok = {ok}"])
 
     # -- leakage ---------------------------------------------------------------------------------
     def states(self):

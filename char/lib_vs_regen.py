@@ -46,16 +46,17 @@ def main(argv=None):
         if not args.committed:
             ap.error("--regen needs --committed")
         return 0 if compare_files(args.committed, args.regen) else 1
-    ok = True
     try:
-        for c in args.corners or spice.CI_CORNERS:
-            committed = charlib.lib_path(LIBDIR, c)
-            if not committed.exists():
-                print(f"FAIL {committed.name}: no committed file")
-                ok = False
-                continue
-            regen = charlib.characterise(c, REGEN, REGEN / c, jobs=args.jobs, cells_dir=args.cells_dir)
-            ok &= compare_files(committed, regen)
+        corners = args.corners or spice.CI_CORNERS
+        missing = [c for c in corners if not charlib.lib_path(LIBDIR, c).exists()]
+        for c in missing:
+            print(f"FAIL {charlib.lib_path(LIBDIR, c).name}: no committed file")
+        ok = not missing
+        # every corner's sessions in one pool: the long sequential sessions of both corners share it
+        regens = charlib.characterise_corners({c: REGEN / c for c in corners if c not in missing}, REGEN,
+                                              jobs=args.jobs, cells_dir=args.cells_dir)
+        for c, regen in regens.items():
+            ok &= compare_files(charlib.lib_path(LIBDIR, c), regen)
             if c == "tt_025C_1v80":
                 v = verilog.write(regen, REGEN / f"{charlib.LIB_NAME}.v")
                 committed_v = LIBDIR / v.name

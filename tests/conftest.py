@@ -17,6 +17,38 @@ ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_o
          "test_datasheet", "test_kit", "test_cases_", "test_drc_limits", "test_lvs_limits"]
 
 
+# Long checks started in the background when the session starts, so that they run on the second core
+# while the tests go on one at a time on the first; the test that needs the result waits for it.
+# name -> (test function name, command)
+BACKGROUND = {"lib_regen": ("test_regenerated_libs_agree_with_committed",
+                            [sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"])}
+_started = {}
+
+
+def background(name):
+    """(returncode, output) of the background check `name`, started now if it was not yet."""
+    proc = _started.pop(name, None) or _start(name)
+    out, _ = proc.communicate()
+    return proc.returncode, out
+
+
+def _start(name):
+    return subprocess.Popen(BACKGROUND[name][1], cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _background_checks(request):
+    wanted = {item.name for item in request.session.items}
+    for name, (test, _) in BACKGROUND.items():
+        if test in wanted:
+            _started[name] = _start(name)
+    yield
+    for proc in _started.values():  # a check whose test never ran
+        proc.kill()
+        proc.wait()
+
+
 def pytest_collection_modifyitems(items):
     def rank(item):
         name = Path(str(item.fspath)).stem
@@ -24,7 +56,10 @@ def pytest_collection_modifyitems(items):
             if name.startswith(prefix):
                 return i
         return len(ORDER)
-    items.sort(key=rank)  # stable: keeps file order inside a group
+    waits = {test for test, _ in BACKGROUND.values()}
+    # stable: keeps file order inside a group; a test that waits for a background check comes last,
+    # so that the tests before it run beside the check
+    items.sort(key=lambda item: (item.name in waits, rank(item)))
 
 
 def fresh_run(path: Path) -> Path:

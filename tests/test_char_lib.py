@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fresh_run
+from conftest import background, fresh_run
 
 
 REPO = Path(__file__).resolve().parents[1]
@@ -52,9 +52,11 @@ def planted(run_dir, name, old, new, count=1):
 
 
 def test_regenerated_libs_agree_with_committed(run_dir):
-    r = script("lib_vs_regen.py")
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert r.stdout.count("PASS") == 3  # two corners and the Verilog
+    """char.lib_vs_regen at the CI corners, one session at a time, started in the background when the
+    session began (conftest.BACKGROUND): its sessions take the core the tests leave idle."""
+    code, out = background("lib_regen")
+    assert code == 0, out
+    assert out.count("PASS") == 3  # two corners and the Verilog
 
 
 def test_one_halved_delay_fails(run_dir):
