@@ -30,13 +30,16 @@ A fresh machine needs only what the machine notes list (Python 3.11, Magic, netg
 Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
-On this machine (2026-12-17; every step runs on one thread, the characterisation two cells side by
-side): `make` on a fresh clone takes about 13 min (median 12 min 48 s of two runs pinned to 2 cores:
-the cells, the test cases, the Liberty at the four corners, the Verilog and the datasheets), and
-`make test` about 23 min (median 23 min 24 s of two runs of `.ci/run` on a fresh clone with an empty HOME,
-pinned to 2 cores; 514 tests).  Characterising one latch (`ob_dlxtp_1`) at one corner takes 150 s
-on one core (median 149.5 s of three, extraction included).  CI (`.ci/run`) runs `make test`, then
-prints the list of what is not met yet, `tests/unmet.toml`.
+On this machine (2026-12-17; every step runs on one thread; the characterisation two sessions side
+by side, over the corners of a target, the long sequential ones first): `make` on a fresh clone took
+32 min 48 s pinned to 2 cores (the cells, the test cases, the Liberty at the four corners, the Verilog
+and the datasheets; a CI run and a timing beside it on other cores), and `make test` 34 min 59 s
+(`.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores, 630 tests, a `make` beside it;
+two runs side by side with a `make` took 55 min 36 s and 55 min 40 s before the Liberty regeneration
+moved to the background).  Characterising one sequential cell at one corner on one core, extraction
+included, took 258 s for `ob_dlxtp_1` and 276 s for `ob_dlclkp_1` (medians of three, with CI and
+`make` running on four other cores; 149.5 s for the latch on a quiet machine before).  CI
+(`.ci/run`) runs `make test`, then prints the list of what is not met yet, `tests/unmet.toml`.
 
 ## What is where
 
