@@ -1,10 +1,11 @@
-# The routed block ob_chain (block/run_block.py): Yosys, OpenROAD, KLayout merge, DRC, LVS, report.
+# The routed block, the register bank (block/run_block.py): Yosys, OpenSTA before layout, OpenROAD,
+# OpenRCX and OpenSTA after route at every corner of block/spec.toml, KLayout merge, DRC, LVS, report.
 # Included by the top Makefile; alone: make -f block/block.mk block.  Needs build/cells/<cell>.lef/.gds
-# (make cells) and lib/obtrace_sc/obtrace_sc__tt_025C_1v80.lib; writes build/block/report.md.
+# (make cells) and the committed Liberty of the spec's corners; writes build/block/report.md.
 BLOCK_PYTHON ?= .venv/bin/python
 BLOCK_RUN ?= build/block
 BLOCK_DEPS ?= cells
-# development only, e.g. --lib <stand-in .lib>
+# development only, e.g. --spec <a copy of block/spec.toml>
 BLOCK_ARGS ?=
 
 .PHONY: block

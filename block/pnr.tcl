@@ -1,8 +1,12 @@
-# Plain OpenROAD flow for ob_chain on SITE obcore (kit-notes B.2 outline; no clock, no buffers).
+# Plain OpenROAD flow for the register bank on SITE obcore (kit-notes B.2 outline).  The library has
+# no buffer, so there is no CTS, no repair_design and no hold repair: the clock trees are the RTL's
+# inverters, and OpenSTA times them (block/sta_checks.tcl).
 # Run in the block run folder: openroad -exit -no_init -threads 1 pnr.tcl
-# env: TECH_LEF SC_LEF LIB NETLIST OR_SEED, RAIL_WIDTH (rules.py); make_tracks.tcl, setRC.tcl and
-# pdn.tcl are copied from $FLOW_HOME/platforms/sky130hs into the run folder by run_block.py.
-set top ob_chain
+# env: TOP TECH_LEF SC_LEF LIB NETLIST SDC OR_SEED, RAIL_WIDTH and TAP_DISTANCE (obtrace/rules.py),
+# UTILIZATION ASPECT_RATIO CORE_MARGIN PLACE_DENSITY (block/spec.toml), and PNR_STOP=pdn to stop
+# after the power grid.  make_tracks.tcl, setRC.tcl and pdn.tcl are copied from
+# $FLOW_HOME/platforms/sky130hs into the run folder by run_block.py.
+set top $::env(TOP)
 set_thread_count 1
 
 read_lef $::env(TECH_LEF)
@@ -10,6 +14,7 @@ read_lef $::env(SC_LEF)
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $top
+read_sdc $::env(SDC)
 source setRC.tcl
 
 # the pdn followpins run on our VPWR/VGND rails: no wider than the cell rails, they lie on them (hs's
@@ -22,17 +27,23 @@ if {$fw > $::env(RAIL_WIDTH) + 1e-6} {
   error "pdn.tcl followpins width $fw is wider than the cell rail width $::env(RAIL_WIDTH)"
 }
 
-# Fixed core of 76 sites x 10 rows (36.48 x 33.30 um; about 13 % used by 50 ob_inv_1) with 7 sites /
-# one row of margin: hs pdn.tcl's met4/met5 straps (offset 13.6, pitch 27.1) need a core wider than
-# about 29 um, else PDN-0185 "Insufficient width".
-initialize_floorplan -site obcore -die_area {0 0 43.20 39.96} -core_area {3.36 3.33 39.84 36.63}
+initialize_floorplan -site obcore -utilization $::env(UTILIZATION) \
+  -aspect_ratio $::env(ASPECT_RATIO) -core_space $::env(CORE_MARGIN)
 source make_tracks.tcl
-place_pins -hor_layers met3 -ver_layers met2
-tapcell -distance 14 -tapcell_master ob_tapvpwrvgnd_1
+# taps every TAP_DISTANCE um in each row, staggered row to row: no diffusion farther than LU.2/LU.3
+tapcell -distance $::env(TAP_DISTANCE) -tapcell_master ob_tapvpwrvgnd_1
 source pdn.tcl
 pdngen
+if {[info exists ::env(PNR_STOP)] && $::env(PNR_STOP) eq "pdn"} {
+  write_def ${top}_pdn.def
+  puts "PNR stopped after pdn"
+  exit
+}
 
-global_placement -density 0.6
+# cells first with the pins anywhere, then the pins beside their cells, then the cells again
+global_placement -skip_io -density $::env(PLACE_DENSITY)
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density $::env(PLACE_DENSITY)
 detailed_placement
 check_placement -verbose
 
@@ -45,6 +56,7 @@ check_placement -verbose
 # cells placed after pdngen (fill) need their power pins connected again (kit-notes B pitfall 7)
 global_connect
 
+write_db $top.odb
 write_def $top.def
 write_verilog $top.v
 write_verilog -include_pwr_gnd -remove_cells {ob_fill_1 ob_tapvpwrvgnd_1} ${top}_lvs.v
@@ -52,6 +64,17 @@ write_verilog -include_pwr_gnd -remove_cells {ob_fill_1 ob_tapvpwrvgnd_1} ${top}
 # figures for the report, one 'PNR key value' line each
 set block [ord::get_db_block]
 set die [$block getDieArea]
-puts "PNR die_um [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]"
-foreach inst [$block getInsts] { dict incr masters [[$inst getMaster] getName] }
+set core [$block getCoreArea]
+set dbu [$block getDbUnitsPerMicron]
+puts "PNR die_um [expr {[$die dx] / double($dbu)}] [expr {[$die dy] / double($dbu)}]"
+puts "PNR core_um [expr {[$core dx] / double($dbu)}] [expr {[$core dy] / double($dbu)}]"
+set logic 0.0
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  dict incr masters [$m getName]
+  if {[$m getName] ni {ob_fill_1 ob_tapvpwrvgnd_1}} {
+    set logic [expr {$logic + [$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
+  }
+}
 dict for {m n} $masters { puts "PNR master $m $n" }
+puts "PNR logic_area_um2 $logic"

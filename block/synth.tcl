@@ -1,26 +1,30 @@
-# Yosys: ob_chain.sv -> netlist of ob_inv_1 (run as: yosys -c synth.tcl; env RTL, LIB, MAP, OUT).
+# Yosys: block/regbank.sv -> a netlist of our cells only (run as: yosys -c synth.tcl; env RTL, LIB,
+# MAP, OUT, WORDS, BITS).
 set LIB $::env(LIB)
-yosys read_slang $::env(RTL) --top ob_chain --keep-hierarchy
-yosys hierarchy -check -top ob_chain
+# bank_icg is a black box here (its RTL body is the behaviour): block/cells_map.v makes it ob_dlclkp_1
+yosys read_slang $::env(RTL) --top regbank --keep-hierarchy --blackboxed-module bank_icg \
+    -G WORDS=$::env(WORDS) -G BITS=$::env(BITS)
+yosys hierarchy -check -top regbank
 yosys read_liberty -lib $LIB
-# --keep-hierarchy above and no -flatten here: every ob_chain_inv stays a module while it is mapped, so that no pass can fold two
-# inversions into a wire (see ob_chain.sv)
-yosys synth -top ob_chain
-# abc -liberty cannot map onto a library whose only logic cell is an inverter (ABC: "Library with
-# only 1 cell classes cannot be used", also with the map/amap mappers), so the inverters, the only
-# logic left after synth, are mapped by techmap.  check -assert below fails on anything unmapped.
+# -noabc: abc has no logic to optimise here and could not map it (cells_map.v).
+# no -flatten: every bank_clkinv stays a module while it is mapped, so that no pass can fold two
+# inversions of a clock tree into a wire
+yosys synth -top regbank -noabc
+# latches by the Liberty: $_DLATCH_P_ -> ob_dlxtp_1, $_DLATCH_N_ -> ob_dlxtn_1
+yosys dfflibmap -liberty $LIB
+# abc -liberty cannot map onto our one combinational cell (see cells_map.v); the only logic left is
+# the clock trees' inversions, mapped here with the clock gates.  check -assert and the select below
+# fail on anything else.
 yosys techmap -map $::env(MAP)
 yosys opt_clean
-# the RTL's keep_hierarchy would stop flatten
 yosys setattr -mod -unset keep_hierarchy
 yosys flatten
 # hide every internal wire name, so that the port names win and no assign (net alias) is left
 yosys rename -hide w:* i:* o:* %u %d
 yosys opt_clean -purge
-# instance names inv_<n> instead of the flattened generate paths
 yosys rename -enumerate -pattern inv_% t:ob_inv_1
 yosys check -assert
 # only library cells may remain
-yosys select -assert-none t:* t:ob_inv_1 %d
-yosys stat -liberty $LIB
+yosys select -assert-none t:* t:ob_inv_1 %d t:ob_dlxtp_1 %d t:ob_dlxtn_1 %d t:ob_dlclkp_1 %d
+yosys tee -o $::env(OUT).stat stat -liberty $LIB
 yosys write_verilog -noattr -noexpr -nohex -nodec $::env(OUT)

@@ -1,7 +1,9 @@
-"""The routed block (block/run_block.py): report figures, and checks shown failing on damaged input.
+"""The routed block, the register bank (block/run_block.py): report figures, the timing spec against
+the files written from it, and checks shown failing on damaged input.
 
-The flow runs once per session into build/test_block (about 30 s).  It needs our cells
-(build/cells, `make cells`) and their Liberty (lib/obtrace_sc).
+The flow runs once per session into build/test_block (about four minutes, most of it the kit's
+lydrc deck on the merged GDS).  It needs our cells (build/cells, `make cells`) and their Liberty
+(lib/obtrace_sc).
 """
 
 import functools
@@ -10,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,11 +21,16 @@ from obtrace import kit
 from obtrace.errors import InputError, ObtraceError
 
 REPO = Path(__file__).resolve().parent.parent
+from block import run_block, spec as block_spec
 from signoff import lvs
-from block import run_block
 
 RUN = REPO / "build" / "test_block"
-CELLS = ["ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1"]
+SPEC = REPO / "block" / "spec.toml"
+TOP = "regbank"
+# every cell of the library: the names in the committed tt Liberty, read there, not listed here
+LIB = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
+PUSH = 0.01  # ns: how far past (or inside) a reported slack the copies of the SDC move the edge
+TOL = 2e-4   # ns: the slack printed to 0.1 ps, OpenSTA's single precision far below
 
 
 @functools.lru_cache(maxsize=None)
@@ -46,6 +54,14 @@ def figure(text, item):
     return m.group(1)
 
 
+def library_cells():
+    return re.findall(r"^\s*cell \((\w+)\)", LIB.read_text(), re.M)
+
+
+# ------------------------------------------------------------------------------------------------
+# the report
+
+
 def test_report_figures():
     rc, text = flow()
     for item in ("Magic DRC drc(full)", "KLayout sky130A_mr.drc feol+beol+offgrid",
@@ -54,28 +70,297 @@ def test_report_figures():
     assert figure(text, "LVS netgen final result") == "Circuits match uniquely."
     assert figure(text, "LVS verdict (strict)") == "PASS"
     assert figure(text, "planted fault") == "FAIL (as required)"
-    for cell in CELLS:
-        assert int(figure(text, cell)) > 0, f"{cell} not used"
+    assert figure(text, "library cells unused") == "none"
+    assert figure(text, "timing (every check and limit") == "MET"
     assert re.search(r"^\| die \| [\d.]+ x [\d.]+ um \|$", text, re.M)
-    assert re.search(r"^\| openroad \| [\d.]+ \| \d+ \|$", text, re.M)
+    util = float(figure(text, "utilisation (logic cells / core)").rstrip(" %"))
+    assert 30 < util < 60, util
+    assert int(figure(text, "antenna nets (check_antennas)")) >= 0
+    for step in ("yosys", "openroad", "klayout merge", "drc", "magic extract", "netgen"):
+        assert re.search(rf"^\| {step} \| [\d.]+ \| \d+ \|$", text, re.M), step
     assert "Verdict: **PASS**" in text and rc == 0
     assert "/work/" not in text and "/opt/" not in text  # no machine paths
+
+
+def test_slack_table_every_check_corner_and_stage():
+    """The report's slack table: every check at every corner before and after route, all >= 0."""
+    _, text = flow()
+    corners = [c["name"] for c in tomllib.loads(SPEC.read_text())["corner"]]
+    head = re.search(r"^\| check \| (.*) \|$", text, re.M).group(1).split(" | ")
+    assert head == [f"{c} {s}" for c in corners for s in ("before route", "after route")], head
+    rows = dict(re.findall(r"^\| ((?:gating|latch|output|limit) [^|]*?) \| (.*) \|$", text, re.M))
+    want = ["gating clock gates setup", "gating clock gates hold",
+            "latch ob_dlxtp_1 setup", "latch ob_dlxtp_1 hold",
+            "latch ob_dlxtn_1 setup", "latch ob_dlxtn_1 hold",
+            "output q setup", "output q hold",
+            "limit max_transition limit", "limit max_capacitance limit"]
+    assert sorted(rows) == sorted(want), rows
+    for name, cells in rows.items():
+        vals = [float(v) for v in cells.split(" | ")]
+        assert len(vals) == len(head) and min(vals) >= 0, (name, vals)
+
+
+def test_every_gate_checked_at_every_corner():
+    """A gating check, setup and hold, for every ob_dlclkp_1 of the netlist, in every STA run."""
+    flow()
+    gates = re.findall(r"^\s*ob_dlclkp_1\s+(\S+)\s*\(", (RUN / f"{TOP}_syn.v").read_text(), re.M)
+    words = tomllib.loads(SPEC.read_text())["design"]["words"]
+    assert len(gates) == words, gates
+    gates = {g.lstrip("\\") for g in gates}
+    logs = sorted(RUN.glob("sta_*/sta_*.log"))
+    assert len(logs) == 2 * len(tomllib.loads(SPEC.read_text())["corner"]), logs
+    for log in logs:
+        checks = run_block.parse_sta(log.read_text())
+        for check in ("setup", "hold"):
+            seen = {n for k, n, c, s, _ in checks if k == "gating" and c == check and s is not None}
+            assert seen == gates, (log.name, check, seen ^ gates)
+
+
+# ------------------------------------------------------------------------------------------------
+# every library cell in the routed netlist
+
+
+def unused_cells(netlist_text, cells):
+    used = set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", netlist_text, re.M))
+    return [c for c in cells if c not in used]
+
+
+def test_routed_netlist_uses_every_library_cell(tmp_path):
+    flow()
+    cells = library_cells()
+    assert set(cells) >= set(run_block.CELLS) and len(cells) >= 6, cells
+    text = (RUN / f"{TOP}.v").read_text()
+    assert unused_cells(text, cells) == []
+    # the check sees a cell that is missing: the netlist without its clock gates
+    cut = re.sub(r"^\s*ob_dlclkp_1\s+\S+\s*\(.*?\);\n", "", text, flags=re.M | re.S)
+    assert cut != text and unused_cells(cut, cells) == ["ob_dlclkp_1"]
+
+
+# ------------------------------------------------------------------------------------------------
+# the timing spec against the SDC, the STA scripts and the extraction scripts (read here, not by
+# block/spec.py's writer)
+
+
+def _sdc_values(text):
+    """{key: value} of the SDC, parsed command by command."""
+    v, seen = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        seen.append(line.split()[0])
+        if m := re.fullmatch(r"create_clock -name (\w+) -period (\S+) -waveform \{(\S+) (\S+)\} "
+                             r"\[get_ports (\w+)\]", line):
+            assert m[1] == m[5], line
+            v[f"period {m[1]}"] = float(m[2])
+            v[m[1]] = [float(m[3]), float(m[4])]
+        elif m := re.fullmatch(r"set_clock_uncertainty -(setup|hold) (\S+) \[all_clocks\]", line):
+            v[f"uncertainty_{m[1]}"] = float(m[2])
+        elif m := re.fullmatch(r"set_input_transition (\S+) \[get_ports \{phi1 phi2\}\]", line):
+            v["clock transition"] = float(m[1])
+        elif line == "set_propagated_clock [all_clocks]":
+            v["propagated"] = True
+        elif m := re.fullmatch(r"set_input_transition (\S+) \[get_ports \{we\[\*\] wdata\[\*\]\}\]", line):
+            v["input_transition"] = float(m[1])
+        elif m := re.fullmatch(r"set_input_delay -(max|min) (\S+) -clock (\w+) "
+                               r"\[get_ports \{we\[\*\] wdata\[\*\]\}\]", line):
+            v[f"input_delay_{m[1]}"], v[f"input_clock {m[1]}"] = float(m[2]), m[3]
+        elif m := re.fullmatch(r"set_output_delay -(max|min) (\S+) -clock (\w+) \[all_outputs\]", line):
+            v[f"output_delay_{m[1]}"], v[f"output_clock {m[1]}"] = float(m[2]), m[3]
+        elif m := re.fullmatch(r"set_load (\S+) \[all_outputs\]", line):
+            v["output_load"] = float(m[1])
+        elif m := re.fullmatch(r"set_timing_derate -(early|late) (\S+)", line):
+            v[f"derate {m[1]}"] = float(m[2])
+        elif m := re.fullmatch(r"set_max_(transition|capacitance) (\S+) \[current_design\]", line):
+            v[f"max_{m[1]}"] = float(m[2])
+        else:
+            v.setdefault("unknown", []).append(line)
+    return v
+
+
+def sdc_mismatches(spec, text):
+    """Differences between the spec and an SDC's text, as strings (empty: they agree)."""
+    clk, io, der, lim = spec["clocks"], spec["io"], spec["derate"], spec["limits"]
+    want = {"period phi1": clk["period"], "period phi2": clk["period"], "phi1": clk["phi1"],
+            "phi2": clk["phi2"], "uncertainty_setup": clk["uncertainty_setup"],
+            "uncertainty_hold": clk["uncertainty_hold"], "clock transition": clk["transition"],
+            "input_transition": io["input_transition"],
+            "input_delay_max": io["input_delay_max"], "input_delay_min": io["input_delay_min"],
+            "input_clock max": io["input_clock"], "input_clock min": io["input_clock"],
+            "output_delay_max": io["output_delay_max"], "output_delay_min": io["output_delay_min"],
+            "output_clock max": io["output_clock"], "output_clock min": io["output_clock"],
+            "output_load": io["output_load"], "derate early": der["early"],
+            "derate late": der["late"], "max_transition": lim["max_transition"],
+            "max_capacitance": lim["max_capacitance"]}
+    if clk["propagated"]:
+        want["propagated"] = True
+    got = _sdc_values(text)
+    bad = [f"{k}: spec {w!r}, SDC {got.get(k)!r}" for k, w in want.items() if got.get(k) != w]
+    bad += [f"SDC line not in the spec: {line}" for line in got.get("unknown", [])]
+    bad += [f"SDC {k} not in the spec" for k in got if k not in want and k != "unknown"]
+    # the non-overlap the spec states is the gap between the phases the SDC draws
+    if "phi1" in got and "phi2" in got and "period phi1" in got:
+        (r1, f1), (r2, f2) = got["phi1"], got["phi2"]
+        gaps = (r2 - f1, got["period phi1"] + r1 - f2)
+        if any(abs(g - clk["non_overlap"]) > 1e-9 for g in gaps):
+            bad.append(f"non-overlap {gaps} is not the spec's {clk['non_overlap']}")
+    return bad
+
+
+def script_mismatches(spec, run):
+    """Each corner's Liberty and SPEF in the STA scripts, and the RC rules that wrote the SPEF."""
+    bad = []
+    pdk = kit.pdk_root()
+    for c in spec["corner"]:
+        lib = (REPO / c["liberty"]).resolve()
+        spef = run / f"{TOP}_{c['name']}.spef"
+        for stage in ("pre", "post"):
+            path = run / f"sta_{stage}" / f"sta_{c['name']}.tcl"
+            text = path.read_text()
+            libs = re.findall(r"^read_liberty (\S+)$", text, re.M)
+            spefs = re.findall(r"^read_spef (\S+)$", text, re.M)
+            sdcs = re.findall(r"^read_sdc (\S+)$", text, re.M)
+            if [Path(p).resolve() for p in libs] != [lib]:
+                bad.append(f"{path.name} ({stage}): Liberty {libs}, spec {c['liberty']}")
+            if sdcs != [str(run / f"{TOP}.sdc")]:
+                bad.append(f"{path.name} ({stage}): SDC {sdcs}")
+            want_spef = [str(spef)] if stage == "post" else []
+            if spefs != want_spef:
+                bad.append(f"{path.name} ({stage}): SPEF {spefs}, expected {want_spef}")
+        rcx = (run / f"rcx_{c['name']}.tcl").read_text()
+        rules = re.findall(r"^extract_parasitics -ext_model_file (\S+)$", rcx, re.M)
+        if [Path(r).resolve() for r in rules] != [(pdk / c["rcx_rules"]).resolve()]:
+            bad.append(f"rcx_{c['name']}.tcl: rules {rules}, spec {c['rcx_rules']}")
+        if re.findall(r"^write_spef (\S+)$", rcx, re.M) != [str(spef)]:
+            bad.append(f"rcx_{c['name']}.tcl does not write {spef.name}")
+    return bad
+
+
+def test_spec_against_sdc_derates_limits_and_corners(tmp_path):
+    """The SDC the flow read, its derates and limits, and each corner's Liberty / RC-rule pair in
+    the STA and extraction scripts, against block/spec.toml; then damaged copies are caught."""
+    flow()
+    spec = tomllib.loads(SPEC.read_text())
+    sdc = (RUN / f"{TOP}.sdc").read_text()
+    assert sdc_mismatches(spec, sdc) == []
+    assert script_mismatches(spec, RUN) == []
+    # the tt and ss pairs are the kit's nominal and maximum OpenRCX rules, as issue 17 names them
+    pairs = {c["name"]: Path(c["rcx_rules"]).name for c in spec["corner"]}
+    assert pairs == {"tt_025C_1v80": "rules.openrcx.sky130A.nom.calibre",
+                     "ss_125C_1v60": "rules.openrcx.sky130A.max.calibre"}, pairs
+    # each kind of damage is seen: a derate, a limit, an uncertainty, a phase, an extra line
+    for old, new in [("set_timing_derate -late 1.05", "set_timing_derate -late 1.04"),
+                     ("set_timing_derate -early 0.95", "set_timing_derate -early 1.05"),
+                     ("set_max_transition 0.75", "set_max_transition 1.5"),
+                     ("set_max_capacitance 0.1 ", "set_max_capacitance 0.2 "),
+                     ("set_clock_uncertainty -hold 0.05", "set_clock_uncertainty -hold 0.5"),
+                     ("-waveform {5 9}", "-waveform {4.5 9}"),
+                     ("set_load 0.005", "set_load 0.005\nset_false_path -from [all_inputs]\n#")]:
+        assert old in sdc, old
+        assert sdc_mismatches(spec, sdc.replace(old, new)), f"{old} -> {new} not caught"
+    # the corners swapped in a copy of the scripts: both pairs are caught
+    bad_run = tmp_path / "run"
+    shutil.copytree(RUN, bad_run, ignore=shutil.ignore_patterns("*.gds", "*.def", "*.odb", "drc", "lvs"))
+    for f in list(bad_run.glob("sta_*/*.tcl")) + list(bad_run.glob("rcx_*.tcl")):
+        f.write_text(f.read_text().replace(str(RUN), str(bad_run)))
+    tt, ss = (bad_run / "sta_post" / f"sta_{c}.tcl" for c in ("tt_025C_1v80", "ss_125C_1v60"))
+    t, s = tt.read_text(), ss.read_text()
+    tt.write_text(t.replace("tt_025C_1v80.lib", "ss_125C_1v60.lib"))
+    ss.write_text(s.replace("ss_125C_1v60.lib", "tt_025C_1v80.lib"))
+    rcx = bad_run / "rcx_ss_125C_1v60.tcl"
+    rcx.write_text(rcx.read_text().replace("max.calibre", "nom.calibre"))
+    bad = script_mismatches(spec, bad_run)
+    assert len(bad) == 3 and "rcx_ss_125C_1v60.tcl" in bad[-1], bad
+
+
+# ------------------------------------------------------------------------------------------------
+# a copy of the SDC just past the reported gating slack is reported as a violation
+
+
+def _gating(checks, check):
+    vals = [s for k, n, c, s, _ in checks if k == "gating" and c == check]
+    assert len(vals) == tomllib.loads(SPEC.read_text())["design"]["words"]
+    return min(vals)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v60"])
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_sdc_just_past_gating_slack_violates(tmp_path, corner, check):
+    """Before layout: the worst gating slack S at this corner; an SDC with phi2 moved S + 10 ps later
+    (the phase from the inputs' launch to the gates' capture shortened) makes the setup check fail by
+    10 ps, S - 10 ps later passes by 10 ps; for hold, the inputs' min delay cut by S +/- 10 ps."""
+    flow()
+    sp = block_spec.load(SPEC)
+    c = sp.corner(corner)
+    slack = _gating(run_block.parse_sta((RUN / "sta_pre" / f"sta_{corner}.log").read_text()), check)
+    assert slack > PUSH
+    steps = run_block.Steps(tmp_path)
+    for sign, name in ((1, "past"), (-1, "inside")):
+        move = slack + sign * PUSH
+        sdc = tmp_path / f"{name}.sdc"
+        sdc.write_text(block_spec.sdc(sp, phi2_shift=move) if check == "setup"
+                       else block_spec.sdc(sp, input_min_shift=-move))
+        checks, _, log = run_block.run_sta(steps, sp, c, RUN / f"{TOP}_syn.v", sdc, tmp_path / name)
+        got = _gating(checks, check)
+        assert abs(got + sign * PUSH) < TOL, (name, slack, got)
+        why = run_block.timing_ok(checks, sp["design"]["words"])
+        assert any(w.startswith("gating") and check in w for w in why) == (sign == 1), why
+        status = "VIOLATED" if sign == 1 else "MET"
+        assert re.search(rf"clock gating-check end-point.*?slack \({status}\)", log, re.S), name
+
+
+def test_check_setup_problems():
+    """Only the routed netlist's supply ports may be unconstrained endpoints."""
+    ok = ("STA_CHECK_SETUP_BEGIN\nWarning: There are 2 unconstrained endpoints.\n  VDD\n  VSS\n"
+          "STA_CHECK_SETUP_END\n")
+    assert run_block.check_setup_problems(ok) == []
+    assert run_block.check_setup_problems("STA_CHECK_SETUP_BEGIN\nSTA_CHECK_SETUP_END\n") == []
+    for bad in (ok.replace("  VSS", "  q[3]"), ok.replace("2 unc", "3 unc").replace("  VSS\n", "  VSS\n  q[3]\n"),
+                "STA_CHECK_SETUP_BEGIN\nWarning: There is 1 unclocked register/latch pin.\n  _030_/GATE\n"
+                "STA_CHECK_SETUP_END\n"):
+        assert run_block.check_setup_problems(bad), bad
+    with pytest.raises(ObtraceError):
+        run_block.check_setup_problems("no section")
+    with pytest.raises(ObtraceError, match="did not finish"):
+        run_block.parse_sta("STA gating x setup 1.0 x/GATE\n")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("phi2 = [5.0, 9.0]", "phi2 = [3.0, 9.0]"), "not two pulses"),
+    (("non_overlap = 1.0", "non_overlap = 0.5"), "is not the gaps"),
+    (('input_clock = "phi2"', 'input_clock = "clk"'), "is not phi1 or phi2"),
+    (("late = 1.05", "late = \"1.05\""), "late"),
+    (("max_capacitance = 0.10\n", "\n"), "no max_capacitance"),
+])
+def test_spec_errors_name_the_file(tmp_path, edit, message):
+    text = SPEC.read_text()
+    assert edit[0] in text, edit
+    bad = tmp_path / "spec.toml"
+    bad.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(InputError, match=message) as err:
+        block_spec.load(bad)
+    assert str(bad) in str(err.value)
+
+
+# ------------------------------------------------------------------------------------------------
+# LVS, DRC, merge, floorplan checks on damaged input
 
 
 def _netgen(tmp_path, verilog, cells="cells.spice"):
     steps = run_block.Steps(tmp_path)
     return run_block.netgen(steps, "netgen", tmp_path, str(RUN / "lvs" / "layout.spice"),
-                            str(RUN / "lvs" / cells), str(verilog), tmp_path / "lvs.rpt")
+                            str(RUN / "lvs" / cells), str(verilog), tmp_path / "lvs.rpt", TOP)
 
 
 def test_lvs_planted_fault_fails(tmp_path):
     flow()
-    ok, why = _netgen(tmp_path, RUN / "ob_chain_lvs.v")
+    ok, why = _netgen(tmp_path, RUN / f"{TOP}_lvs.v")
     assert ok, why  # the untouched netlist passes here too
-    desc = run_block.plant_fault(RUN / "ob_chain_lvs.v", tmp_path / "fault.v")
-    assert ".A moved from" in desc
+    desc = run_block.plant_fault(RUN / f"{TOP}_lvs.v", tmp_path / "fault.v")
+    assert ".D moved from" in desc
+    assert (tmp_path / "fault.v").read_text() != (RUN / f"{TOP}_lvs.v").read_text()
     ok, why = _netgen(tmp_path, tmp_path / "fault.v")
-    assert not ok and why, "a rewired inverter input passed LVS"
+    assert not ok and why, "a latch input moved to another net passed LVS"
 
 
 def test_lvs_property_error_fails(tmp_path):
@@ -84,15 +369,16 @@ def test_lvs_property_error_fails(tmp_path):
     spice = (RUN / "lvs" / "cells.spice").read_text()
     bad, n = re.subn(r"(sky130_fd_pr__nfet_01v8 )w=([\d.]+)", r"\1w=9.99", spice, count=1)
     assert n == 1
-    (RUN / "lvs" / "cells_bad_w.spice").write_text(bad)
-    ok, why = _netgen(tmp_path, RUN / "ob_chain_lvs.v", "cells_bad_w.spice")
+    (tmp_path / "cells_bad_w.spice").write_text(bad)
+    shutil.copy(tmp_path / "cells_bad_w.spice", RUN / "lvs" / "cells_bad_w.spice")
+    ok, why = _netgen(tmp_path, RUN / f"{TOP}_lvs.v", "cells_bad_w.spice")
     text = (tmp_path / "lvs.rpt").read_text()
     assert not ok and any("propert" in w for w in why), why
     assert re.findall(r"^Final result:\s*(.*)$", text, re.M)[-1].strip() == "Circuits match uniquely."
 
 
 def test_lvs_verdict_needs_report(tmp_path):
-    why = lvs.netgen_verdict(tmp_path / "none.rpt", tmp_path / "none.json", "ob_chain")
+    why = lvs.netgen_verdict(tmp_path / "none.rpt", tmp_path / "none.json", TOP)
     assert "no 'Final result' line" in why
 
 
@@ -101,14 +387,14 @@ def test_drc_injected_met1(tmp_path):
     flow()
     bad = tmp_path / "bad.gds"
     inject = ("import klayout.db as db, sys\n"
-              "l = db.Layout(); l.read(sys.argv[1]); t = l.cell('ob_chain')\n"
+              f"l = db.Layout(); l.read(sys.argv[1]); t = l.cell('{TOP}')\n"
               "t.shapes(l.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.1, 1.1))\n"
               "l.write(sys.argv[2])\n")
     script = tmp_path / "inject.py"
-    script.write_text(inject.replace("sys.argv[1]", repr(str(RUN / "ob_chain.gds")))
+    script.write_text(inject.replace("sys.argv[1]", repr(str(RUN / f"{TOP}.gds")))
                       .replace("sys.argv[2]", repr(str(bad))))
     subprocess.run(["klayout", "-b", "-r", script], check=True, capture_output=True)
-    subprocess.run([sys.executable, "-m", "signoff.drc", bad, "ob_chain",
+    subprocess.run([sys.executable, "-m", "signoff.drc", bad, TOP,
                     "--run", tmp_path / "drc"], cwd=REPO, capture_output=True)
     totals = run_block.drc_totals(tmp_path / "drc" / "drc.md")
     assert all(n > 0 for n in totals.values()), totals
@@ -119,12 +405,12 @@ def test_drc_injected_met1(tmp_path):
 def test_def2gds_missing_cell_gds(tmp_path):
     """The merge must stop when a placed cell has no GDS (it would be an empty cell)."""
     flow()
-    cells = [c for c in CELLS if c != "ob_fill_1"]
+    cells = [c for c in run_block.CELLS if c != "ob_fill_1"]
     proc = subprocess.run(
         ["klayout", "-b", "-r", REPO / "block" / "def2gds.py",
          "-rd", f"src_lyt={RUN / 'sky130hd.lyt'}", "-rd", f"lyt={tmp_path / 'x.lyt'}",
          "-rd", f"lefs={RUN / 'sky130_fd_sc_hs.tlef'} {RUN / 'obtrace_sc.lef'}",
-         "-rd", f"def={RUN / 'ob_chain.def'}", "-rd", "top=ob_chain",
+         "-rd", f"def={RUN / (TOP + '.def')}", "-rd", f"top={TOP}",
          "-rd", "gds=" + " ".join(str(REPO / "build" / "cells" / f"{c}.gds") for c in cells),
          "-rd", f"out={tmp_path / 'x.gds'}"], capture_output=True, text=True)
     assert proc.returncode == 1
@@ -134,20 +420,24 @@ def test_def2gds_missing_cell_gds(tmp_path):
 @pytest.mark.parametrize("rail, refused", [("0.475", True), ("0.48", False)])
 def test_pnr_rejects_a_rail_narrower_than_the_followpins(tmp_path, rail, refused):
     """pnr.tcl stops when pdn.tcl's followpins (0.48 um) are wider than our rails: one grid narrower
-    is refused, as wide is routed (the block itself routes on the 0.49 um rails, test_report_figures)."""
+    is refused, as wide is accepted and the grid drawn (the block itself routes on the 0.49 um rails,
+    test_report_figures)."""
     flow()
     for f in ("make_tracks.tcl", "setRC.tcl", "pdn.tcl", "sky130_fd_sc_hs.tlef", "obtrace_sc.lef",
-              "ob_chain_syn.v"):
+              f"{TOP}_syn.v", f"{TOP}.sdc"):
         shutil.copy(RUN / f, tmp_path / f)
-    lib = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
-    env = dict(os.environ, TECH_LEF="sky130_fd_sc_hs.tlef", SC_LEF="obtrace_sc.lef",
-               LIB=str(lib), NETLIST="ob_chain_syn.v", OR_SEED="1", RAIL_WIDTH=rail)
+    sp = block_spec.load(SPEC)
+    env = dict(os.environ, **run_block.pnr_env(sp, tmp_path / f"{TOP}_syn.v", tmp_path / f"{TOP}.sdc", LIB))
+    env.update(RAIL_WIDTH=rail, PNR_STOP="pdn")
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1",
                            REPO / "block" / "pnr.tcl"], cwd=tmp_path, env=env,
                           capture_output=True, text=True)
     said = f"followpins width 0.48 is wider than the cell rail width {rail}" in proc.stdout + proc.stderr
     assert said == refused, proc.stdout[-2000:] + proc.stderr[-2000:]
-    assert (tmp_path / "ob_chain.def").exists() != refused
+    assert (tmp_path / f"{TOP}_pdn.def").exists() != refused
+    if not refused:
+        assert "PNR stopped after pdn" in proc.stdout
+        assert "ob_tapvpwrvgnd_1" in (tmp_path / f"{TOP}_pdn.def").read_text()
 
 
 def test_cell_lef_site_checked(tmp_path):
@@ -163,3 +453,28 @@ def test_assign_rejected(tmp_path):
     v.write_text("module m(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")
     with pytest.raises(ObtraceError, match="assign"):
         run_block.check_no_assign(v)
+
+
+def test_taps_removed_fail_latchup(tmp_path):
+    """The taps tapcell placed are what keeps the bank's diffusion within LU.2/LU.3's 15 um of a tap
+    (Magic full DRC counts the block 0, test_report_figures): the merged GDS without the taps of the
+    left 30 um, where the nearest remaining tap is farther than 15 um, gives Magic latch-up errors."""
+    from signoff import drc
+    flow()
+    bad = tmp_path / "no_taps.gds"
+    script = tmp_path / "cut.py"
+    script.write_text(
+        "import klayout.db as db\n"
+        f"l = db.Layout(); l.read({str(RUN / (TOP + '.gds'))!r}); top = l.cell({TOP!r})\n"
+        "tap = l.cell('ob_tapvpwrvgnd_1').cell_index()\n"
+        "cut = [i for i in top.each_inst() if i.cell_index == tap and i.dbbox().left < 30.0]\n"
+        "for i in cut: i.delete()\n"
+        "print('CUT', len(cut))\n"
+        f"l.write({str(bad)!r})\n")
+    proc = subprocess.run(["klayout", "-b", "-r", script], check=True, capture_output=True, text=True)
+    assert int(re.search(r"CUT (\d+)", proc.stdout).group(1)) > 10, proc.stdout
+    (tmp_path / "drc").mkdir()
+    res = drc.magic_drc(bad, TOP, tmp_path / "drc")
+    assert not res.failed, res.failed
+    lu = {rule: n for rule, (n, _) in res.counts.items() if "LU." in rule}
+    assert lu and all(n > 0 for n in lu.values()), res.counts

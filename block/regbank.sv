@@ -1,0 +1,70 @@
+// Obtrace's block: a two-phase, latch-based register bank of WORDS words of BITS bits.
+//
+// Clocks phi1 and phi2 do not overlap (block/spec.toml).  Each bit of each word is a master latch on
+// phi1 and a slave latch on phi2: the master is open while its word's gated phi1 is high, so a word is
+// written only in a phi1 phase where its enable we[i] is set; the slave follows the master while phi2
+// is high, so q changes only in phi2 and holds through phi1, as a rising-edge register on phi2 would.
+// One clock gate per word gates that word's write phase (phi1) with we[i], latched while phi1 is low
+// (the gate's own latch), so a change of we[i] in phi1 cannot cut a write short or glitch the clock.
+//
+// The library has no buffer: the clocks are spread by trees of inverters.  phi1 reaches the gates
+// through two levels (an inverter pair: the gates see phi1 itself); phi2 reaches the slaves through
+// three, so the slaves see the inverted phase and are latches open while it is low (ob_dlxtn_1),
+// the masters behind the gates latches open while the gated clock is high (ob_dlxtp_1).
+//
+// Library-neutral: Yosys (block/synth.tcl) maps the latches by dfflibmap, each bank_clkinv's
+// inversion and each bank_icg (a black box there; its body is the behaviour, for simulation) by
+// block/cells_map.v.  bank_clkinv stays a module until it is mapped, so no pass folds two inversions.
+// GROUP words share one inverter of each clock tree's last level.
+
+(* keep_hierarchy *)
+module bank_clkinv (input logic a, output logic y);
+  assign y = ~a;
+endmodule
+
+// latch-plus-AND clock gate: the enable is latched while clk is low, gclk = clk & latched enable
+module bank_icg (input logic clk, input logic en, output logic gclk);
+  logic en_l;
+  always_latch if (!clk) en_l <= en;
+  assign gclk = clk & en_l;
+endmodule
+
+module regbank #(
+  parameter int WORDS = 8,
+  parameter int BITS = 16,
+  parameter int GROUP = 4
+) (
+  input  logic phi1,
+  input  logic phi2,
+  input  logic [WORDS-1:0] we,
+  input  logic [BITS-1:0] wdata,
+  output logic [WORDS*BITS-1:0] q
+);
+  localparam int NGROUP = (WORDS + GROUP - 1) / GROUP;
+
+  // phi1: an inverter, then one per group of words (two inversions: phi1 at the gates)
+  logic phi1_n;
+  logic [NGROUP-1:0] phi1_g;
+  bank_clkinv u_phi1 (.a(phi1), .y(phi1_n));
+  for (genvar g = 0; g < NGROUP; g++) begin : g_phi1
+    bank_clkinv u (.a(phi1_n), .y(phi1_g[g]));
+  end
+
+  // phi2: an inverter, one per group, then one per word (three inversions: phi2 low at the slaves)
+  logic phi2_n;
+  logic [NGROUP-1:0] phi2_g;
+  logic [WORDS-1:0] phi2_w_n;
+  bank_clkinv u_phi2 (.a(phi2), .y(phi2_n));
+  for (genvar g = 0; g < NGROUP; g++) begin : g_phi2
+    bank_clkinv u (.a(phi2_n), .y(phi2_g[g]));
+  end
+
+  for (genvar w = 0; w < WORDS; w++) begin : g_word
+    logic gclk;
+    logic [BITS-1:0] m;
+    bank_icg u_icg (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk));
+    bank_clkinv u_phi2 (.a(phi2_g[w / GROUP]), .y(phi2_w_n[w]));
+    always_latch if (gclk) m <= wdata;                             // master: phi1, gated
+    always_latch if (!phi2_w_n[w]) q[w*BITS +: BITS] <= m;         // slave: phi2
+  end
+endmodule
