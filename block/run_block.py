@@ -259,6 +259,28 @@ def slack_table(timing: dict, corners) -> list:
     return rows
 
 
+def gate_table(timing: dict, corners) -> list:
+    """Markdown rows: every clock gate's setup / hold slack at each corner before and after route."""
+    gates = []
+    for checks in timing.values():
+        for kind, name, _, _, _ in checks:
+            if kind == "gating" and name not in gates:
+                gates.append(name)
+    head = "| clock gate | " + " | ".join(f"{c.name} {stage}" for c in corners
+                                          for stage in ("before route", "after route")) + " |"
+    rows = [head, "|---|" + "---|" * (2 * len(corners))]
+    for gate in gates:
+        cells = []
+        for c in corners:
+            for stage in ("pre", "post"):
+                got = {ch: s for k, n, ch, s, _ in timing.get((stage, c.name), [])
+                       if k == "gating" and n == gate}
+                cells.append(" / ".join("-" if got.get(ch) is None else f"{got[ch]:.3f}"
+                                        for ch in ("setup", "hold")))
+        rows.append(f"| {gate} | " + " | ".join(cells) + " |")
+    return rows
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", type=Path, default=REPO / "build" / "block")
@@ -407,6 +429,8 @@ def main():
            f"{'MET' if timing_met else 'VIOLATED'} |",
            "", "## Slack (ns; worst of each check; limits: slack to the spec's limit)\n"]
     md += slack_table(timing, corners)
+    md += ["", "Each clock gate's enable against its clock (setup / hold, ns):\n"]
+    md += gate_table(timing, corners)
     for (stage, corner), why in timing_why.items():
         md += [f"- {stage} {corner}: {w}" for w in why]
     md += ["", "## Steps\n", "| step | wall s | peak RSS MB |", "|---|---|---|"]

@@ -24,7 +24,8 @@ yosys rename -hide w:* i:* o:* %u %d
 yosys opt_clean -purge
 yosys rename -enumerate -pattern inv_% t:ob_inv_1
 yosys check -assert
+# the cells by type, written before the check below so that a failure shows what was left
+yosys tee -o $::env(OUT).stat stat -liberty $LIB
 # only library cells may remain
 yosys select -assert-none t:* t:ob_inv_1 %d t:ob_dlxtp_1 %d t:ob_dlxtn_1 %d t:ob_dlclkp_1 %d
-yosys tee -o $::env(OUT).stat stat -liberty $LIB
 yosys write_verilog -noattr -noexpr -nohex -nodec $::env(OUT)

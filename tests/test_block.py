@@ -114,6 +114,13 @@ def test_every_gate_checked_at_every_corner():
         for check in ("setup", "hold"):
             seen = {n for k, n, c, s, _ in checks if k == "gating" and c == check and s is not None}
             assert seen == gates, (log.name, check, seen ^ gates)
+    # the report's row for each gate: setup / hold at every corner and stage, all met
+    _, text = flow()
+    rows = re.findall(r"^\| (g_word\S+) \| (.*) \|$", text, re.M)
+    assert sorted(g for g, _ in rows) == sorted(gates), rows
+    for gate, cells in rows:
+        pairs = [tuple(map(float, c.split(" / "))) for c in cells.split(" | ")]
+        assert len(pairs) == len(logs) and min(min(p) for p in pairs) >= 0, (gate, pairs)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -383,21 +390,36 @@ def test_lvs_verdict_needs_report(tmp_path):
 
 
 def test_drc_injected_met1(tmp_path):
-    """signoff/drc.py on the block GDS with a 0.1 x 0.1 um met1 square added: every tool counts it."""
+    """signoff/drc.py on a corner of the block GDS (25 x 25 um: pins, routing, taps, fills and
+    latches; the whole block takes the lydrc deck three minutes, and is clean, test_report_figures)
+    with a 0.1 x 0.1 um met1 square added in the die's margin: every tool counts more than on the same
+    corner without it (the cut at the corner's edge draws errors of its own in both)."""
     flow()
-    bad = tmp_path / "bad.gds"
-    inject = ("import klayout.db as db, sys\n"
-              f"l = db.Layout(); l.read(sys.argv[1]); t = l.cell('{TOP}')\n"
-              "t.shapes(l.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.1, 1.1))\n"
-              "l.write(sys.argv[2])\n")
-    script = tmp_path / "inject.py"
-    script.write_text(inject.replace("sys.argv[1]", repr(str(RUN / f"{TOP}.gds")))
-                      .replace("sys.argv[2]", repr(str(bad))))
-    subprocess.run(["klayout", "-b", "-r", script], check=True, capture_output=True)
-    subprocess.run([sys.executable, "-m", "signoff.drc", bad, TOP,
-                    "--run", tmp_path / "drc"], cwd=REPO, capture_output=True)
-    totals = run_block.drc_totals(tmp_path / "drc" / "drc.md")
-    assert all(n > 0 for n in totals.values()), totals
+    script = tmp_path / "clip.py"
+    script.write_text(
+        "import klayout.db as db\n"
+        f"l = db.Layout(); l.read({str(RUN / (TOP + '.gds'))!r}); top = l.cell({TOP!r})\n"
+        "clip = l.cell(l.clip(top.cell_index(), db.DBox(0, 0, 25, 25)))\n"
+        "masters = sorted({l.cell(i.cell_index).name for i in clip.each_inst()})\n"
+        "print('MASTERS', ' '.join(masters))\n"
+        "clip.name = 'clip'\n"
+        "keep = clip.cell_index()\n"
+        "for c in list(l.each_cell()):\n"
+        "    if c.cell_index() != keep and c.parent_cells() == 0:\n"
+        "        l.delete_cell_rec(c.cell_index())\n"
+        "clip.name = " + repr(TOP) + "\n"
+        f"l.write({str(tmp_path / 'clean.gds')!r})\n"
+        "clip.shapes(l.layer(68, 20)).insert(db.DBox(1.0, 1.0, 1.1, 1.1))\n"
+        f"l.write({str(tmp_path / 'bad.gds')!r})\n")
+    proc = subprocess.run(["klayout", "-b", "-r", script], check=True, capture_output=True, text=True)
+    masters = re.search(r"MASTERS (.*)", proc.stdout).group(1).split()
+    assert {"ob_dlxtp_1", "ob_tapvpwrvgnd_1", "ob_fill_1"} <= set(masters), masters
+    totals = {}
+    for name in ("clean", "bad"):
+        subprocess.run([sys.executable, "-m", "signoff.drc", tmp_path / f"{name}.gds", TOP,
+                        "--run", tmp_path / f"drc_{name}"], cwd=REPO, capture_output=True)
+        totals[name] = run_block.drc_totals(tmp_path / f"drc_{name}" / "drc.md")
+    assert all(totals["bad"][t] > totals["clean"][t] for t in totals["bad"]), totals
     with pytest.raises(ObtraceError):
         run_block.drc_totals(tmp_path / "missing.md")
 
@@ -478,3 +500,27 @@ def test_taps_removed_fail_latchup(tmp_path):
     assert not res.failed, res.failed
     lu = {rule: n for rule, (n, _) in res.counts.items() if "LU." in rule}
     assert lu and all(n > 0 for n in lu.values()), res.counts
+
+
+def test_synthesis_keeps_only_library_cells(tmp_path):
+    """Our library has one combinational cell, so abc cannot map (block/cells_map.v): any logic
+    beyond an inversion must stop synthesis rather than leave a generic gate.  A copy of the RTL with
+    each word's enable ANDed with a data bit fails at synth.tcl's select -assert-none, its cell count showing the
+    8 $_AND_ left;
+    the RTL itself maps (the flow's yosys step, test_report_figures)."""
+    rtl = (REPO / "block" / "regbank.sv").read_text()
+    old = ".en(we[w])"
+    assert rtl.count(old) == 1
+    bad = tmp_path / "regbank_and.sv"
+    bad.write_text(rtl.replace(old, ".en(we[w] & wdata[0])"))
+    sp = tomllib.loads(SPEC.read_text())
+    env = dict(os.environ, RTL=str(bad), LIB=str(LIB), MAP=str(REPO / "block" / "cells_map.v"),
+               OUT=str(tmp_path / "out.v"), WORDS=str(sp["design"]["words"]),
+               BITS=str(sp["design"]["bits"]))
+    proc = subprocess.run(["yosys", "-q", "-c", REPO / "block" / "synth.tcl"], cwd=tmp_path,
+                          env=env, capture_output=True, text=True)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode != 0 and "Assertion failed: selection is not empty" in out, out[-2000:]
+    stat = (tmp_path / "out.v.stat").read_text()
+    assert re.search(r"^\s+8\s+.*\$_AND_$", stat, re.M), stat
+    assert not (tmp_path / "out.v").exists()

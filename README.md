@@ -10,11 +10,13 @@ latches `ob_dlxtp_1` and `ob_dlxtn_1` (13 and 12 sites; hs 16 and 14), the integ
 `ob_dlclkp_1` (12 sites; hs 14), `ob_tapvpwrvgnd_1` and `ob_fill_1`: GDS, LEF, Liberty at tt 25 C,
 ss 125 C, ff -40 C and ss -40 C (the gate as an ICG that Yosys' `clockgate` and OpenSTA's gating checks
 take), Verilog, margins on the extracted latches and the gate's glitch test
-(`lib/obtrace_sc/margins.md`) and a datasheet beside the kit's hd cell (`docs/datasheet/`); and a
-block placed and routed by OpenROAD on our own SITE.  Every cell shares
+(`lib/obtrace_sc/margins.md`) and a datasheet beside the kit's hd cell (`docs/datasheet/`); and the
+block that uses all six, a two-phase latch register bank with a clock gate per word, mapped by Yosys,
+timed by OpenSTA at tt and ss before and after route, placed and routed by OpenROAD on our own SITE,
+DRC- and LVS-clean (`make block`, below).  Every cell shares
 rows with the kit's 3.33 um `sky130_fd_sc_hs` cells: it abuts any of them on either side, flipped or
 not, in rows sharing either rail (`make mixcheck`), and its LEF and Liberty read beside theirs with
-no warning.  The register bank that routes them together is next (issue 17).  The synthesiser also draws general cells (gates,
+no warning.  The synthesiser also draws general cells (gates,
 muxes, latches, a flip-flop: `tests/cases/`), each signed off in CI.  What is not met yet:
 `tests/unmet.toml`, one row per item of the brief still open (`tests/brief_met.toml` names the tests
 of the items met).  Areas and in-cell met1 beside the kit's: `lib/obtrace_sc/area.md` (`make area`).
@@ -50,7 +52,7 @@ included, took 258 s for `ob_dlxtp_1` and 276 s for `ob_dlclkp_1` (medians of th
 | `obtrace/` | `cdl` -> `fold` -> `order` -> `place` -> `route` -> `pins` -> `cell` -> `gds` / `lef`; `widths` |
 | `signoff/` | DRC, LVS, PEX, XOR against the kit, LEF against GDS, test arrangements |
 | `char/` | characterisation (Liberty), Verilog models, Liberty and model checks |
-| `block/` | the routed block: Yosys, OpenROAD, KLayout merge, DRC, LVS |
+| `block/` | the routed block: RTL, timing spec, Yosys, OpenSTA, OpenROAD, OpenRCX, KLayout merge, DRC, LVS |
 | `lib/obtrace_sc/` | the committed views: library LEF, Liberty (four corners), Verilog; `area.md`, `margins.md` |
 | `docs/datasheet/` | a page per cell beside the nearest hd cell (`make datasheet`) |
 | `tests/` | pytest; `tests/cases/` our own test inputs, `tests/fixtures/` inputs taken from elsewhere |
@@ -91,7 +93,7 @@ make crosscheck               # every Liberty entry type of tt and ss re-simulat
 make margins                  # latches: hold with the enable stopped (4 corners, 3 ms), writability at
                               # -40 C, the cut-feedback fault; the clock gate's glitch test (4 corners)
                               # and its faults; compared with lib/obtrace_sc/margins.md
-make block                    # the routed block and its report, build/block/report.md
+make block                    # the register bank from RTL to a signed-off GDS, build/block/report.md
 ```
 
 A DRC run counts only if it ran to its end: Magic printed its total; KLayout exited 0 with no error in
@@ -136,6 +138,59 @@ Three checks stand beside the characteriser:
 cell); `char/margins.py` (hold with the enable stopped, writability at -40 C, the cut-feedback fault,
 the clock gate's glitch test).  `tests/test_icg_tools.py` shows Yosys' `clockgate -liberty` picking
 `ob_dlclkp_1` and OpenSTA reporting its GATE setup and hold checks with the Liberty's values.
+
+## The block (`block/`)
+
+`block/regbank.sv` is a register bank of 8 words of 16 bits on two non-overlapping clocks.  Each bit
+is a master latch (`ob_dlxtp_1`) open while its word's gated phi1 is high and a slave latch
+(`ob_dlxtn_1`) open while phi2 is high, so a word is written in a phi1 phase where its enable is set
+and q changes only in phi2, as a register on phi2 would.  One `ob_dlclkp_1` per word gates phi1 with
+`we[w]`, latched while phi1 is low.  The library has no buffer, so the clocks are spread by trees
+of `ob_inv_1`: two levels for phi1 (the gates see phi1), three for phi2 (the slaves see its inverse,
+hence the GATE_N latch).  Taps and fills are placed by OpenROAD: every library cell is used, and
+a test fails if the routed netlist lacks one.
+
+`block/spec.toml` is the one place for the block's numbers: size, floorplan, period 10 ns with phi1
+high 0-4 ns and phi2 5-9 ns (1 ns non-overlap each side), uncertainty 0.10 / 0.05 ns, inputs launched
+by phi2 (2.0 / 0.5 ns max / min), outputs captured by phi1 (1.0 / 0 ns), derates 1.05 late and 0.95
+early, max transition 0.75 ns and max capacitance 0.10 pF, and the corners: tt_025C_1v80 with the
+kit's nominal OpenRCX rules, ss_125C_1v60 with the maximum ones (`rules.openrcx.sky130A.*.calibre`).
+`block/spec.py` writes the SDC, each corner's OpenSTA script and its extraction script from it;
+`tests/test_block.py` parses them back and compares them with the spec, and damaged copies are caught.
+
+`make block` (`block/run_block.py`) runs: Yosys (`block/synth.tcl`: latches by `dfflibmap -liberty`,
+the gates by instance, the inversions by techmap onto `ob_inv_1`, since abc refuses a library with
+one combinational cell; `check -assert`; anything but a library cell left stops it); OpenSTA on the
+mapped netlist at both corners; OpenROAD (`block/pnr.tcl`: floorplan at 45 %, taps every 14 um,
+the hs PDN whose followpins lie on our rails, placement, global and detailed route with `-or_seed 1`
+on one thread, fills, antenna check, no CTS as there is no buffer); per corner OpenRCX with its rules
+and OpenSTA on the routed netlist with that SPEF; the KLayout merge; Magic drc(full) and both kit
+KLayout decks; Magic extraction against the routed netlist in netgen (strict verdict), and the same
+with one latch input moved, which must fail.  OpenSTA's checks (`block/sta_checks.tcl`): every clock
+gate's enable against its clock (the gate's setup_rising / hold_rising arcs, which OpenSTA reports as
+the clock-gating check of an integrated gate; `report_check_types -clock_gating_*` lists only gates it
+infers on plain AND/OR cells, of which the bank has none), both latches' setup and hold, the outputs,
+the two limits, and `check_setup` (nothing unconstrained but the supply ports after route).  A copy of
+the SDC with phi2 moved just past the worst gating setup slack, or the inputs' min delay cut just past
+the hold slack, is reported VIOLATED by 10 ps, 10 ps inside MET (tt and ss).
+
+Figures of `build/block/report.md` (2026-12-17):
+
+| item | value |
+|---|---|
+| cells | 128 ob_dlxtp_1, 128 ob_dlxtn_1, 8 ob_dlclkp_1, 14 ob_inv_1, 119 taps, 3789 fills |
+| die, core, utilisation | 121.98 x 121.98 um, 108.48 x 106.56 um, 46.0 % |
+| detailed route, antenna | 0 violations; 1 net (no antenna diode in the library) |
+| DRC Magic / mr / lydrc | 0 / 0 / 0 |
+| LVS | match (strict); a moved latch input fails |
+| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.877 / 2.961 / 2.836 / 2.951; gating hold 5.245 / 5.103 / 5.192 / 4.965; latch hold 0.790 / 0.544 / 0.520 / 0.085; outputs setup 2.994 / 2.684 / 2.537 / 2.030 |
+| limits (slack) | max transition 0.010 ns at ss after route (a phi2 leaf driving 16 slaves), max capacitance 0.033 pF |
+| time, peak memory | 255 s on one core (OpenROAD 47 s, DRC 199 s of which sky130A.lydrc 174 s), 546 MB |
+
+The thinnest margins are the masters' hold at ss after route (the gated phi1 falls about 1 ns after
+phi1, against inputs held 0.5 ns past phi2's rise) and the transition at the phi2 tree's leaves: a
+buffer in the library (issue 21) would widen both.  The mapped bank is also simulated with our
+Verilog models (`tests/test_block_sim.py`): every word written and held over 100 cycles.
 
 ## The synthesiser
 
