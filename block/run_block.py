@@ -237,48 +237,47 @@ def copy_flow_files(flow: Path, run: Path, cells: Path):
     merged_cell_lef([cells / f"{c}.lef" for c in CELLS], run / f"{LIB_NAME}.lef")
 
 
+def _stage_table(first, rows, timing, corners, cell) -> list:
+    """Markdown rows: a header of every corner before and after route, then per row name the
+    text cell(checks of that stage and corner) gives."""
+    head = f"| {first} | " + " | ".join(f"{c.name} {stage}" for c in corners
+                                        for stage in ("before route", "after route")) + " |"
+    out = [head, "|---|" + "---|" * (2 * len(corners))]
+    for row in rows:
+        cells = [cell(row, timing.get((stage, c.name), [])) for c in corners for stage in ("pre", "post")]
+        out.append(f"| {row} | " + " | ".join(cells) + " |")
+    return out
+
+
+def _first_seen(timing, key) -> list:
+    seen = []
+    for checks in timing.values():
+        for check in checks:
+            k = key(check)
+            if k is not None and k not in seen:
+                seen.append(k)
+    return seen
+
+
 def slack_table(timing: dict, corners) -> list:
     """Markdown rows: each check's worst slack at each corner before and after route."""
-    keys = []
-    for checks in timing.values():
-        for kind, name, check, _, _ in checks:
-            key = (kind, "clock gates" if kind == "gating" else name, check)
-            if key not in keys:
-                keys.append(key)
-    head = "| check | " + " | ".join(f"{c.name} {stage}" for c in corners
-                                     for stage in ("before route", "after route")) + " |"
-    rows = [head, "|---|" + "---|" * (2 * len(corners))]
-    for key in keys:
-        cells = []
-        for c in corners:
-            for stage in ("pre", "post"):
-                vals = [s for k, n, ch, s, _ in timing.get((stage, c.name), [])
-                        if (k, "clock gates" if k == "gating" else n, ch) == key and s is not None]
-                cells.append(f"{min(vals):.3f}" if vals else "-")
-        rows.append(f"| {' '.join(key)} | " + " | ".join(cells) + " |")
-    return rows
+    def key(check):
+        kind, name, which, _, _ = check
+        return " ".join((kind, "clock gates" if kind == "gating" else name, which))
+
+    def worst(row, checks):
+        vals = [c[3] for c in checks if key(c) == row and c[3] is not None]
+        return f"{min(vals):.3f}" if vals else "-"
+    return _stage_table("check", _first_seen(timing, key), timing, corners, worst)
 
 
 def gate_table(timing: dict, corners) -> list:
     """Markdown rows: every clock gate's setup / hold slack at each corner before and after route."""
-    gates = []
-    for checks in timing.values():
-        for kind, name, _, _, _ in checks:
-            if kind == "gating" and name not in gates:
-                gates.append(name)
-    head = "| clock gate | " + " | ".join(f"{c.name} {stage}" for c in corners
-                                          for stage in ("before route", "after route")) + " |"
-    rows = [head, "|---|" + "---|" * (2 * len(corners))]
-    for gate in gates:
-        cells = []
-        for c in corners:
-            for stage in ("pre", "post"):
-                got = {ch: s for k, n, ch, s, _ in timing.get((stage, c.name), [])
-                       if k == "gating" and n == gate}
-                cells.append(" / ".join("-" if got.get(ch) is None else f"{got[ch]:.3f}"
-                                        for ch in ("setup", "hold")))
-        rows.append(f"| {gate} | " + " | ".join(cells) + " |")
-    return rows
+    def both(gate, checks):
+        got = {which: s for kind, name, which, s, _ in checks if kind == "gating" and name == gate}
+        return " / ".join("-" if got.get(w) is None else f"{got[w]:.3f}" for w in ("setup", "hold"))
+    gates = _first_seen(timing, lambda c: c[1] if c[0] == "gating" else None)
+    return _stage_table("clock gate", gates, timing, corners, both)
 
 
 def main():

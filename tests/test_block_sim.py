@@ -140,30 +140,31 @@ def test_sequence_covers_the_cases(good):
     assert longest_hold >= MIN_HOLD and held_bits > 0
 
 
-def test_slave_on_phi1_fails(netlist, run_dir):
-    """q[0]'s slave latch opens while phi1 is low: it takes the master's new value as phi1 falls."""
-    text, what = rewire(netlist.read_text(), "ob_dlxtn_1", lambda p: p.get("Q") == "q[0]", "GATE_N",
-                        "phi1")
-    bad = run_dir / "slave_phi1"
+def _faulty(netlist, run_dir, name, master, where, pin, net):
+    """The testbench on a copy of the netlist with one pin moved: (mismatches, per word, sim text)."""
+    text, what = rewire(netlist.read_text(), master, where, pin, net)
+    bad = run_dir / name
     bad.mkdir()
     (bad / netlist.name).write_text(text)
     _, sim = simulate(bad / netlist.name, bad)
     (_, mismatches, _), per_word, _ = results(sim)
-    assert mismatches > 0 and per_word == [mismatches] + [0] * (WORDS - 1), (what, sim[-3000:])
+    return mismatches, per_word, f"{what}\n{sim[-3000:]}"
+
+
+def test_slave_on_phi1_fails(netlist, run_dir):
+    """q[0]'s slave latch opens while phi1 is low: it takes the master's new value as phi1 falls."""
+    mismatches, per_word, sim = _faulty(netlist, run_dir, "slave_phi1", "ob_dlxtn_1",
+                                        lambda p: p.get("Q") == "q[0]", "GATE_N", "phi1")
+    assert mismatches > 0 and per_word == [mismatches] + [0] * (WORDS - 1), sim
     shown = re.findall(r"^TB mismatch cycle \d+ after (\w+) word (\d+) bit (\d+) ", sim, re.M)
-    assert shown and set(shown) == {("phi1", "0", "0")}, (what, shown)
+    assert shown and set(shown) == {("phi1", "0", "0")}, (shown, sim)
 
 
 def test_gate_on_another_enable_fails(netlist, run_dir):
     """Word 2's clock gate enabled by we[5]: word 2 is written in word 5's cycles, not in its own."""
-    text, what = rewire(netlist.read_text(), "ob_dlclkp_1", lambda p: p.get("GATE") == "we[2]", "GATE",
-                        "we[5]")
-    bad = run_dir / "gate_we5"
-    bad.mkdir()
-    (bad / netlist.name).write_text(text)
-    _, sim = simulate(bad / netlist.name, bad)
-    (_, mismatches, _), per_word, _ = results(sim)
-    assert mismatches > 0 and per_word == [0, 0, mismatches] + [0] * (WORDS - 3), (what, sim[-3000:])
+    mismatches, per_word, sim = _faulty(netlist, run_dir, "gate_we5", "ob_dlclkp_1",
+                                        lambda p: p.get("GATE") == "we[2]", "GATE", "we[5]")
+    assert mismatches > 0 and per_word == [0, 0, mismatches] + [0] * (WORDS - 3), sim
 
 
 def test_needs_no_kit(monkeypatch, tmp_path):
