@@ -6,6 +6,6 @@ module \$_NOT_ (input A, output Y);
   ob_inv_1 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
 endmodule
 
-module bank_icg (input clk, input en, output gclk);
+module clock_gate (input clk, input en, output gclk);
   ob_dlclkp_1 _TECHMAP_REPLACE_ (.CLK(clk), .GATE(en), .GCLK(gclk));
 endmodule

@@ -13,20 +13,12 @@
 // the masters behind the gates latches open while the gated clock is high (ob_dlxtp_1).
 //
 // Library-neutral: Yosys (block/synth.tcl) maps the latches by dfflibmap, each bank_clkinv's
-// inversion and each bank_icg (a black box there; its body is the behaviour, for simulation) by
-// block/cells_map.v.  bank_clkinv stays a module until it is mapped, so no pass folds two inversions.
+// inversion and each clock_gate (block/clock_gate.sv, a black box there) by block/cells_map.v.  bank_clkinv stays a module until it is mapped, so no pass folds two inversions.
 // GROUP words share one inverter of each clock tree's last level.
 
 (* keep_hierarchy *)
 module bank_clkinv (input logic a, output logic y);
   assign y = ~a;
-endmodule
-
-// latch-plus-AND clock gate: the enable is latched while clk is low, gclk = clk & latched enable
-module bank_icg (input logic clk, input logic en, output logic gclk);
-  logic en_l;
-  always_latch if (!clk) en_l <= en;
-  assign gclk = clk & en_l;
 endmodule
 
 module regbank #(
@@ -62,7 +54,7 @@ module regbank #(
   for (genvar w = 0; w < WORDS; w++) begin : g_word
     logic gclk;
     logic [BITS-1:0] m;
-    bank_icg u_icg (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk));
+    clock_gate u_icg (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk));
     bank_clkinv u_phi2 (.a(phi2_g[w / GROUP]), .y(phi2_w_n[w]));
     always_latch if (gclk) m <= wdata;                             // master: phi1, gated
     always_latch if (!phi2_w_n[w]) q[w*BITS +: BITS] <= m;         // slave: phi2

@@ -11,7 +11,10 @@
                                    after route, its SPEF, then block/sta_checks.tcl
     rcx_script(...)             -> one corner's OpenRCX extraction with its rules
 
-Paths in the spec are relative to the repo (Liberty) or to $PDK_ROOT/sky130A (RC rules).
+Two designs share the spec: the register bank (`bank`, block/regbank.sv, section [design]) and the
+register file of our latches and gates with hs logic (`regfile`, block/regfile.sv, section [regfile]).
+Paths in the spec are relative to the repo (our Liberty), to $PDK_ROOT/sky130A (RC rules) or to
+$FLOW_HOME (the hs Liberty).
 """
 
 import tomllib
@@ -29,16 +32,36 @@ EPS = 1e-9
 
 
 @dataclass(frozen=True)
+class Design:
+    name: str
+    section: str      # of the spec: top, words, bits
+    rtl: str          # under block/
+    clock_ports: tuple  # the clocks that are ports; the others are virtual
+    data_inputs: str  # the inputs launched by the input clock, as get_ports takes them
+
+
+DESIGNS = {
+    "bank": Design("bank", "design", "regbank.sv", ("phi1", "phi2"), "we[*] wdata[*]"),
+    "regfile": Design("regfile", "regfile", "regfile.sv", ("phi1",),
+                      "we waddr[*] wdata[*] raddr0[*] raddr1[*]"),
+}
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     liberty: str    # repo-relative
     rcx_rules: str  # relative to $PDK_ROOT/sky130A
+    hs_liberty: str = ""  # relative to $FLOW_HOME; "" where the hs platform has none
 
     def liberty_path(self) -> Path:
         return REPO / self.liberty
 
     def rules_path(self) -> Path:
         return kit.kit_file(self.rcx_rules)
+
+    def hs_liberty_path(self):
+        return kit.hs_file(self.hs_liberty) if self.hs_liberty else None
 
 
 @dataclass(frozen=True)
@@ -53,9 +76,14 @@ class Spec:
     def top(self) -> str:
         return self.raw["design"]["top"]
 
+    def size(self, design: Design) -> tuple:
+        sec = self.raw[design.section]
+        return sec["top"], sec["words"], sec["bits"]
+
     @property
     def corners(self) -> list:
-        return [Corner(c["name"], c["liberty"], c["rcx_rules"]) for c in self.raw["corner"]]
+        return [Corner(c["name"], c["liberty"], c["rcx_rules"], c.get("hs_liberty", ""))
+                for c in self.raw["corner"]]
 
     def corner(self, name) -> Corner:
         for c in self.corners:
@@ -66,6 +94,7 @@ class Spec:
 
 REQUIRED = {
     "design": {"top": str, "words": int, "bits": int},
+    "regfile": {"top": str, "words": int, "bits": int},
     "floorplan": {"utilization": (int, float), "aspect_ratio": (int, float),
                   "core_margin": (int, float), "place_density": (int, float)},
     "clocks": {"period": (int, float), "phi1": list, "phi2": list, "non_overlap": (int, float),
@@ -95,8 +124,10 @@ def load(path: Path = SPEC) -> Spec:
             if not isinstance(raw[section][key], kind) or isinstance(raw[section][key], bool) != (kind is bool):
                 raise InputError(path, None, f"[{section}] {key} = {raw[section][key]!r} is not a {kind}")
     corners = raw.get("corner", [])
-    if not corners or any(set(c) != {"name", "liberty", "rcx_rules"} for c in corners):
-        raise InputError(path, None, "each [[corner]] needs name, liberty and rcx_rules, and there must be one")
+    if not corners or any(not {"name", "liberty", "rcx_rules"} <= set(c) <= {"name", "liberty", "rcx_rules", "hs_liberty"}
+                          for c in corners):
+        raise InputError(path, None, "each [[corner]] needs name, liberty and rcx_rules (and may have "
+                                     "hs_liberty), and there must be one")
     clk = raw["clocks"]
     t = clk["period"]
     (r1, f1), (r2, f2) = clk["phi1"], clk["phi2"]
@@ -118,26 +149,30 @@ def _num(x) -> str:
     return f"{x:g}"
 
 
-def sdc(spec: Spec, phi2_shift: float = 0.0, input_min_shift: float = 0.0) -> str:
+def sdc(spec: Spec, phi2_shift: float = 0.0, input_min_shift: float = 0.0,
+        design: Design = DESIGNS["bank"]) -> str:
     clk, io, der, lim = spec["clocks"], spec["io"], spec["derate"], spec["limits"]
+    top = spec.size(design)[0]
     phi2 = [e + phi2_shift for e in clk["phi2"]]
     in_min = io["input_delay_min"] + input_min_shift
     note = (f"# a copy: phi2 moved {phi2_shift:+.4f} ns, the inputs' min delay {input_min_shift:+.4f} ns"
             if phi2_shift or input_min_shift else "")
+    def port(name):
+        return f" [get_ports {name}]" if name in design.clock_ports else ""
     lines = [
-        f"# {spec.top}: written by block/spec.py from block/spec.toml (times ns, loads pF)",
+        f"# {top}: written by block/spec.py from block/spec.toml (times ns, loads pF)",
         note,
         f"create_clock -name phi1 -period {_num(clk['period'])} "
-        f"-waveform {{{_num(clk['phi1'][0])} {_num(clk['phi1'][1])}}} [get_ports phi1]",
+        f"-waveform {{{_num(clk['phi1'][0])} {_num(clk['phi1'][1])}}}{port('phi1')}",
         f"create_clock -name phi2 -period {_num(clk['period'])} "
-        f"-waveform {{{phi2[0]:.6g} {phi2[1]:.6g}}} [get_ports phi2]",
+        f"-waveform {{{phi2[0]:.6g} {phi2[1]:.6g}}}{port('phi2')}",
         f"set_clock_uncertainty -setup {_num(clk['uncertainty_setup'])} [all_clocks]",
         f"set_clock_uncertainty -hold {_num(clk['uncertainty_hold'])} [all_clocks]",
-        f"set_input_transition {_num(clk['transition'])} [get_ports {{phi1 phi2}}]",
+        f"set_input_transition {_num(clk['transition'])} [get_ports {{{' '.join(design.clock_ports)}}}]",
     ]
     if clk["propagated"]:
         lines.append("set_propagated_clock [all_clocks]")
-    data_in = "[get_ports {we[*] wdata[*]}]"
+    data_in = f"[get_ports {{{design.data_inputs}}}]"
     lines += [
         f"set_input_transition {_num(io['input_transition'])} {data_in}",
         f"set_input_delay -max {_num(io['input_delay_max'])} -clock {io['input_clock']} {data_in}",
@@ -153,22 +188,26 @@ def sdc(spec: Spec, phi2_shift: float = 0.0, input_min_shift: float = 0.0) -> st
     return "\n".join(line for line in lines if line) + "\n"
 
 
-def sta_script(spec: Spec, corner: Corner, netlist: Path, sdc_path: Path, spef: Path = None) -> str:
+def sta_script(spec: Spec, corner: Corner, netlist: Path, sdc_path: Path, spef: Path = None,
+               design: Design = DESIGNS["bank"], hs: bool = False) -> str:
+    """With hs, the corner's hs Liberty is read before ours (the register file's logic)."""
+    top = spec.size(design)[0]
     stage = "after route, with the corner's extracted parasitics" if spef else "before layout"
-    lines = [f"# OpenSTA, {spec.top} at {corner.name}, {stage}: written by block/spec.py",
-             f"read_liberty {corner.liberty_path()}",
-             f"read_verilog {netlist}",
-             f"link_design {spec.top}",
-             f"read_sdc {sdc_path}"]
+    libs = ([corner.hs_liberty_path()] if hs else []) + [corner.liberty_path()]
+    lines = [f"# OpenSTA, {top} at {corner.name}, {stage}: written by block/spec.py"]
+    lines += [f"read_liberty {lib}" for lib in libs]
+    lines += [f"read_verilog {netlist}",
+              f"link_design {top}",
+              f"read_sdc {sdc_path}"]
     if spef:
         lines.append(f"read_spef {spef}")
     lines.append(f"source {CHECKS_TCL}")
     return "\n".join(lines) + "\n"
 
 
-def rcx_script(spec: Spec, corner: Corner, odb: Path, spef: Path) -> str:
+def rcx_script(spec: Spec, corner: Corner, odb: Path, spef: Path, top: str = None) -> str:
     return "\n".join([
-        f"# OpenRCX, {spec.top} at {corner.name}: written by block/spec.py",
+        f"# OpenRCX, {top or spec.top} at {corner.name}: written by block/spec.py",
         f"read_db {odb}",
         "define_process_corner -ext_model_index 0 X",
         f"extract_parasitics -ext_model_file {corner.rules_path()}",

@@ -1,8 +1,10 @@
 # Yosys: block/regbank.sv -> a netlist of our cells only (run as: yosys -c synth.tcl; env RTL, LIB,
 # MAP, OUT, WORDS, BITS).
 set LIB $::env(LIB)
-# bank_icg is a black box here (its RTL body is the behaviour): block/cells_map.v makes it ob_dlclkp_1
-yosys read_slang $::env(RTL) --top regbank --keep-hierarchy --blackboxed-module bank_icg \
+# clock_gate is a black box here (its RTL body is the behaviour): block/cells_map.v makes it ob_dlclkp_1
+# the gate's model beside the RTL (block/clock_gate.sv)
+yosys read_slang $::env(RTL) [file join [file dirname [info script]] clock_gate.sv] \
+    --top regbank --keep-hierarchy --blackboxed-module clock_gate \
     -G WORDS=$::env(WORDS) -G BITS=$::env(BITS)
 yosys hierarchy -check -top regbank
 yosys read_liberty -lib $LIB

@@ -18,10 +18,17 @@ ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_o
 
 
 # Long checks started in the background when the session starts, so that they run on the second core
-# while the tests go on one at a time on the first; the test that needs the result waits for it.
-# name -> (test function name, command)
+# while the tests go on one at a time on the first; the tests that need the result wait for it.
+# name -> (test function name or test file name, command)
 BACKGROUND = {"lib_regen": ("test_regenerated_libs_agree_with_committed",
-                            [sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"])}
+                            [sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"]),
+              "mixed_flow": ("test_mixed.py",
+                             [sys.executable, "-m", "block.run_block", "--design", "regfile",
+                              "--run", str(REPO / "build" / "test_mixed")])}
+
+
+def _waits_for(item, waits):
+    return item.name in waits or Path(str(item.fspath)).name in waits
 _started = {}
 
 
@@ -40,6 +47,7 @@ def _start(name):
 @pytest.fixture(scope="session", autouse=True)
 def _background_checks(request):
     wanted = {item.name for item in request.session.items}
+    wanted |= {Path(str(item.fspath)).name for item in request.session.items}
     for name, (test, _) in BACKGROUND.items():
         if test in wanted:
             _started[name] = _start(name)
@@ -59,7 +67,7 @@ def pytest_collection_modifyitems(items):
     waits = {test for test, _ in BACKGROUND.values()}
     # stable: keeps file order inside a group; a test that waits for a background check comes last,
     # so that the tests before it run beside the check
-    items.sort(key=lambda item: (item.name in waits, rank(item)))
+    items.sort(key=lambda item: (_waits_for(item, waits), rank(item)))
 
 
 def fresh_run(path: Path) -> Path:

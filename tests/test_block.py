@@ -21,7 +21,8 @@ from obtrace import kit
 from obtrace.errors import InputError, ObtraceError
 
 REPO = Path(__file__).resolve().parent.parent
-from block import run_block, spec as block_spec
+from block import flow as block_flow, run_block, spec as block_spec
+from block_support import figure, just_past_gating, script_mismatches, sdc_mismatches
 from signoff import lvs
 
 RUN = REPO / "build" / "test_block"
@@ -29,8 +30,6 @@ SPEC = REPO / "block" / "spec.toml"
 TOP = "regbank"
 # every cell of the library: the names in the committed tt Liberty, read there, not listed here
 LIB = REPO / "lib" / "obtrace_sc" / "obtrace_sc__tt_025C_1v80.lib"
-PUSH = 0.01  # ns: how far past (or inside) a reported slack the copies of the SDC move the edge
-TOL = 2e-4   # ns: the slack printed to 0.1 ps, OpenSTA's single precision far below
 
 
 @functools.lru_cache(maxsize=None)
@@ -48,12 +47,6 @@ def flow():
     return _flow()
 
 
-def figure(text, item):
-    m = re.search(rf"^\| {re.escape(item)}[^|]* \| (.*?) \|$", text, re.M)
-    assert m, f"report has no row '{item}'"
-    return m.group(1)
-
-
 def library_cells():
     return re.findall(r"^\s*cell \((\w+)\)", LIB.read_text(), re.M)
 
@@ -69,9 +62,12 @@ def test_report_figures():
         assert figure(text, item) == "0", f"{item}: {figure(text, item)}"
     assert figure(text, "LVS netgen final result") == "Circuits match uniquely."
     assert figure(text, "LVS verdict (strict)") == "PASS"
+    assert figure(text, "LVS black boxes") == "none"
     assert figure(text, "planted fault") == "FAIL (as required)"
-    assert figure(text, "library cells unused") == "none"
+    assert figure(text, "cells that must be used, unused") == "none"
+    assert figure(text, "latches and gates not ours") == "none"
     assert figure(text, "timing (every check and limit") == "MET"
+    assert figure(text, "corners not timed") == "none"
     assert re.search(r"^\| die \| [\d.]+ x [\d.]+ um \|$", text, re.M)
     util = float(figure(text, "utilisation (logic cells / core)").rstrip(" %"))
     assert 30 < util < 60, util
@@ -92,7 +88,7 @@ def test_slack_table_every_check_corner_and_stage():
     want = ["gating clock gates setup", "gating clock gates hold",
             "latch ob_dlxtp_1 setup", "latch ob_dlxtp_1 hold",
             "latch ob_dlxtn_1 setup", "latch ob_dlxtn_1 hold",
-            "output q setup", "output q hold",
+            "output outputs setup", "output outputs hold",
             "limit max_transition limit", "limit max_capacitance limit"]
     assert sorted(rows) == sorted(want), rows
     for name, cells in rows.items():
@@ -110,7 +106,7 @@ def test_every_gate_checked_at_every_corner():
     logs = sorted(RUN.glob("sta_*/sta_*.log"))
     assert len(logs) == 2 * len(tomllib.loads(SPEC.read_text())["corner"]), logs
     for log in logs:
-        checks = run_block.parse_sta(log.read_text())
+        checks = block_flow.parse_sta(log.read_text())
         for check in ("setup", "hold"):
             seen = {n for k, n, c, s, _ in checks if k == "gating" and c == check and s is not None}
             assert seen == gates, (log.name, check, seen ^ gates)
@@ -146,101 +142,6 @@ def test_routed_netlist_uses_every_library_cell(tmp_path):
 # ------------------------------------------------------------------------------------------------
 # the timing spec against the SDC, the STA scripts and the extraction scripts (read here, not by
 # block/spec.py's writer)
-
-
-def _sdc_values(text):
-    """{key: value} of the SDC, parsed command by command."""
-    v, seen = {}, []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        seen.append(line.split()[0])
-        if m := re.fullmatch(r"create_clock -name (\w+) -period (\S+) -waveform \{(\S+) (\S+)\} "
-                             r"\[get_ports (\w+)\]", line):
-            assert m[1] == m[5], line
-            v[f"period {m[1]}"] = float(m[2])
-            v[m[1]] = [float(m[3]), float(m[4])]
-        elif m := re.fullmatch(r"set_clock_uncertainty -(setup|hold) (\S+) \[all_clocks\]", line):
-            v[f"uncertainty_{m[1]}"] = float(m[2])
-        elif m := re.fullmatch(r"set_input_transition (\S+) \[get_ports \{phi1 phi2\}\]", line):
-            v["clock transition"] = float(m[1])
-        elif line == "set_propagated_clock [all_clocks]":
-            v["propagated"] = True
-        elif m := re.fullmatch(r"set_input_transition (\S+) \[get_ports \{we\[\*\] wdata\[\*\]\}\]", line):
-            v["input_transition"] = float(m[1])
-        elif m := re.fullmatch(r"set_input_delay -(max|min) (\S+) -clock (\w+) "
-                               r"\[get_ports \{we\[\*\] wdata\[\*\]\}\]", line):
-            v[f"input_delay_{m[1]}"], v[f"input_clock {m[1]}"] = float(m[2]), m[3]
-        elif m := re.fullmatch(r"set_output_delay -(max|min) (\S+) -clock (\w+) \[all_outputs\]", line):
-            v[f"output_delay_{m[1]}"], v[f"output_clock {m[1]}"] = float(m[2]), m[3]
-        elif m := re.fullmatch(r"set_load (\S+) \[all_outputs\]", line):
-            v["output_load"] = float(m[1])
-        elif m := re.fullmatch(r"set_timing_derate -(early|late) (\S+)", line):
-            v[f"derate {m[1]}"] = float(m[2])
-        elif m := re.fullmatch(r"set_max_(transition|capacitance) (\S+) \[current_design\]", line):
-            v[f"max_{m[1]}"] = float(m[2])
-        else:
-            v.setdefault("unknown", []).append(line)
-    return v
-
-
-def sdc_mismatches(spec, text):
-    """Differences between the spec and an SDC's text, as strings (empty: they agree)."""
-    clk, io, der, lim = spec["clocks"], spec["io"], spec["derate"], spec["limits"]
-    want = {"period phi1": clk["period"], "period phi2": clk["period"], "phi1": clk["phi1"],
-            "phi2": clk["phi2"], "uncertainty_setup": clk["uncertainty_setup"],
-            "uncertainty_hold": clk["uncertainty_hold"], "clock transition": clk["transition"],
-            "input_transition": io["input_transition"],
-            "input_delay_max": io["input_delay_max"], "input_delay_min": io["input_delay_min"],
-            "input_clock max": io["input_clock"], "input_clock min": io["input_clock"],
-            "output_delay_max": io["output_delay_max"], "output_delay_min": io["output_delay_min"],
-            "output_clock max": io["output_clock"], "output_clock min": io["output_clock"],
-            "output_load": io["output_load"], "derate early": der["early"],
-            "derate late": der["late"], "max_transition": lim["max_transition"],
-            "max_capacitance": lim["max_capacitance"]}
-    if clk["propagated"]:
-        want["propagated"] = True
-    got = _sdc_values(text)
-    bad = [f"{k}: spec {w!r}, SDC {got.get(k)!r}" for k, w in want.items() if got.get(k) != w]
-    bad += [f"SDC line not in the spec: {line}" for line in got.get("unknown", [])]
-    bad += [f"SDC {k} not in the spec" for k in got if k not in want and k != "unknown"]
-    # the non-overlap the spec states is the gap between the phases the SDC draws
-    if "phi1" in got and "phi2" in got and "period phi1" in got:
-        (r1, f1), (r2, f2) = got["phi1"], got["phi2"]
-        gaps = (r2 - f1, got["period phi1"] + r1 - f2)
-        if any(abs(g - clk["non_overlap"]) > 1e-9 for g in gaps):
-            bad.append(f"non-overlap {gaps} is not the spec's {clk['non_overlap']}")
-    return bad
-
-
-def script_mismatches(spec, run):
-    """Each corner's Liberty and SPEF in the STA scripts, and the RC rules that wrote the SPEF."""
-    bad = []
-    pdk = kit.pdk_root()
-    for c in spec["corner"]:
-        lib = (REPO / c["liberty"]).resolve()
-        spef = run / f"{TOP}_{c['name']}.spef"
-        for stage in ("pre", "post"):
-            path = run / f"sta_{stage}" / f"sta_{c['name']}.tcl"
-            text = path.read_text()
-            libs = re.findall(r"^read_liberty (\S+)$", text, re.M)
-            spefs = re.findall(r"^read_spef (\S+)$", text, re.M)
-            sdcs = re.findall(r"^read_sdc (\S+)$", text, re.M)
-            if [Path(p).resolve() for p in libs] != [lib]:
-                bad.append(f"{path.name} ({stage}): Liberty {libs}, spec {c['liberty']}")
-            if sdcs != [str(run / f"{TOP}.sdc")]:
-                bad.append(f"{path.name} ({stage}): SDC {sdcs}")
-            want_spef = [str(spef)] if stage == "post" else []
-            if spefs != want_spef:
-                bad.append(f"{path.name} ({stage}): SPEF {spefs}, expected {want_spef}")
-        rcx = (run / f"rcx_{c['name']}.tcl").read_text()
-        rules = re.findall(r"^extract_parasitics -ext_model_file (\S+)$", rcx, re.M)
-        if [Path(r).resolve() for r in rules] != [(pdk / c["rcx_rules"]).resolve()]:
-            bad.append(f"rcx_{c['name']}.tcl: rules {rules}, spec {c['rcx_rules']}")
-        if re.findall(r"^write_spef (\S+)$", rcx, re.M) != [str(spef)]:
-            bad.append(f"rcx_{c['name']}.tcl does not write {spef.name}")
-    return bad
 
 
 def test_spec_against_sdc_derates_limits_and_corners(tmp_path):
@@ -284,52 +185,29 @@ def test_spec_against_sdc_derates_limits_and_corners(tmp_path):
 # a copy of the SDC just past the reported gating slack is reported as a violation
 
 
-def _gating(checks, check):
-    vals = [s for k, n, c, s, _ in checks if k == "gating" and c == check]
-    assert len(vals) == tomllib.loads(SPEC.read_text())["design"]["words"]
-    return min(vals)
-
-
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v60"])
 @pytest.mark.parametrize("check", ["setup", "hold"])
 def test_sdc_just_past_gating_slack_violates(tmp_path, corner, check):
-    """Before layout: the worst gating slack S at this corner; an SDC with phi2 moved S + 10 ps later
-    (the phase from the inputs' launch to the gates' capture shortened) makes the setup check fail by
-    10 ps, S - 10 ps later passes by 10 ps; for hold, the inputs' min delay cut by S +/- 10 ps."""
+    """Before layout, at tt and ss: an SDC just past the worst gating slack reports the violation,
+    just inside meets it (block_support.just_past_gating)."""
     flow()
-    sp = block_spec.load(SPEC)
-    c = sp.corner(corner)
-    slack = _gating(run_block.parse_sta((RUN / "sta_pre" / f"sta_{corner}.log").read_text()), check)
-    assert slack > PUSH
-    steps = run_block.Steps(tmp_path)
-    for sign, name in ((1, "past"), (-1, "inside")):
-        move = slack + sign * PUSH
-        sdc = tmp_path / f"{name}.sdc"
-        sdc.write_text(block_spec.sdc(sp, phi2_shift=move) if check == "setup"
-                       else block_spec.sdc(sp, input_min_shift=-move))
-        checks, _, log = run_block.run_sta(steps, sp, c, RUN / f"{TOP}_syn.v", sdc, tmp_path / name)
-        got = _gating(checks, check)
-        assert abs(got + sign * PUSH) < TOL, (name, slack, got)
-        why = run_block.timing_ok(checks, sp["design"]["words"])
-        assert any(w.startswith("gating") and check in w for w in why) == (sign == 1), why
-        status = "VIOLATED" if sign == 1 else "MET"
-        assert re.search(rf"clock gating-check end-point.*?slack \({status}\)", log, re.S), name
+    just_past_gating(tmp_path, RUN, corner, check)
 
 
 def test_check_setup_problems():
     """Only the routed netlist's supply ports may be unconstrained endpoints."""
     ok = ("STA_CHECK_SETUP_BEGIN\nWarning: There are 2 unconstrained endpoints.\n  VDD\n  VSS\n"
           "STA_CHECK_SETUP_END\n")
-    assert run_block.check_setup_problems(ok) == []
-    assert run_block.check_setup_problems("STA_CHECK_SETUP_BEGIN\nSTA_CHECK_SETUP_END\n") == []
+    assert block_flow.check_setup_problems(ok) == []
+    assert block_flow.check_setup_problems("STA_CHECK_SETUP_BEGIN\nSTA_CHECK_SETUP_END\n") == []
     for bad in (ok.replace("  VSS", "  q[3]"), ok.replace("2 unc", "3 unc").replace("  VSS\n", "  VSS\n  q[3]\n"),
                 "STA_CHECK_SETUP_BEGIN\nWarning: There is 1 unclocked register/latch pin.\n  _030_/GATE\n"
                 "STA_CHECK_SETUP_END\n"):
-        assert run_block.check_setup_problems(bad), bad
+        assert block_flow.check_setup_problems(bad), bad
     with pytest.raises(ObtraceError):
-        run_block.check_setup_problems("no section")
+        block_flow.check_setup_problems("no section")
     with pytest.raises(ObtraceError, match="did not finish"):
-        run_block.parse_sta("STA gating x setup 1.0 x/GATE\n")
+        block_flow.parse_sta("STA gating x setup 1.0 x/GATE\n")
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -354,8 +232,8 @@ def test_spec_errors_name_the_file(tmp_path, edit, message):
 
 
 def _netgen(tmp_path, verilog, cells="cells.spice"):
-    steps = run_block.Steps(tmp_path)
-    return run_block.netgen(steps, "netgen", tmp_path, str(RUN / "lvs" / "layout.spice"),
+    steps = block_flow.Steps(tmp_path)
+    return block_flow.netgen(steps, "netgen", tmp_path, str(RUN / "lvs" / "layout.spice"),
                             str(RUN / "lvs" / cells), str(verilog), tmp_path / "lvs.rpt", TOP)
 
 
@@ -363,7 +241,7 @@ def test_lvs_planted_fault_fails(tmp_path):
     flow()
     ok, why = _netgen(tmp_path, RUN / f"{TOP}_lvs.v")
     assert ok, why  # the untouched netlist passes here too
-    desc = run_block.plant_fault(RUN / f"{TOP}_lvs.v", tmp_path / "fault.v")
+    desc = block_flow.plant_fault(RUN / f"{TOP}_lvs.v", tmp_path / "fault.v")
     assert ".D moved from" in desc
     assert (tmp_path / "fault.v").read_text() != (RUN / f"{TOP}_lvs.v").read_text()
     ok, why = _netgen(tmp_path, tmp_path / "fault.v")
@@ -418,10 +296,10 @@ def test_drc_injected_met1(tmp_path):
     for name in ("clean", "bad"):
         subprocess.run([sys.executable, "-m", "signoff.drc", tmp_path / f"{name}.gds", TOP,
                         "--run", tmp_path / f"drc_{name}"], cwd=REPO, capture_output=True)
-        totals[name] = run_block.drc_totals(tmp_path / f"drc_{name}" / "drc.md")
+        totals[name] = block_flow.drc_totals(tmp_path / f"drc_{name}" / "drc.md")
     assert all(totals["bad"][t] > totals["clean"][t] for t in totals["bad"]), totals
     with pytest.raises(ObtraceError):
-        run_block.drc_totals(tmp_path / "missing.md")
+        block_flow.drc_totals(tmp_path / "missing.md")
 
 
 def test_def2gds_missing_cell_gds(tmp_path):
@@ -449,7 +327,8 @@ def test_pnr_rejects_a_rail_narrower_than_the_followpins(tmp_path, rail, refused
               f"{TOP}_syn.v", f"{TOP}.sdc"):
         shutil.copy(RUN / f, tmp_path / f)
     sp = block_spec.load(SPEC)
-    env = dict(os.environ, **run_block.pnr_env(sp, tmp_path / f"{TOP}_syn.v", tmp_path / f"{TOP}.sdc", LIB))
+    env = dict(os.environ, **run_block.pnr_env(sp, run_block.VARIANTS["bank"], tmp_path / f"{TOP}_syn.v",
+                                               tmp_path / f"{TOP}.sdc", [LIB], ["obtrace_sc.lef"]))
     env.update(RAIL_WIDTH=rail, PNR_STOP="pdn")
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1",
                            REPO / "block" / "pnr.tcl"], cwd=tmp_path, env=env,
@@ -467,14 +346,14 @@ def test_cell_lef_site_checked(tmp_path):
     lef.write_text("SITE obcore\n  CLASS CORE ;\n  SIZE 0.46 BY 2.72 ;\nEND obcore\n"
                    "MACRO ob_inv_1\n  SITE obcore ;\nEND ob_inv_1\n")
     with pytest.raises(InputError, match="is not obcore"):
-        run_block.merged_cell_lef([lef], tmp_path / "out.lef")
+        block_flow.merged_cell_lef([lef], tmp_path / "out.lef")
 
 
 def test_assign_rejected(tmp_path):
     v = tmp_path / "n.v"
     v.write_text("module m(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")
     with pytest.raises(ObtraceError, match="assign"):
-        run_block.check_no_assign(v)
+        block_flow.check_no_assign(v)
 
 
 def test_taps_removed_fail_latchup(tmp_path):

@@ -94,6 +94,8 @@ make margins                  # latches: hold with the enable stopped (4 corners
                               # -40 C, the cut-feedback fault; the clock gate's glitch test (4 corners)
                               # and its faults; compared with lib/obtrace_sc/margins.md
 make block                    # the register bank from RTL to a signed-off GDS, build/block/report.md
+make mixed                    # the register file of our latches and gates with hs logic, and the
+                              # same RTL with hs's latch and gate, build/mixed/report.md
 ```
 
 A DRC run counts only if it ran to its end: Magic printed its total; KLayout exited 0 with no error in
@@ -191,6 +193,39 @@ The thinnest margins are the masters' hold at ss after route (the gated phi1 fal
 phi1, against inputs held 0.5 ns past phi2's rise) and the transition at the phi2 tree's leaves: a
 buffer in the library (issue 21) would widen both.  The mapped bank is also simulated with our
 Verilog models (`tests/test_block_sim.py`): every word written and held over 100 cycles.
+
+## The register file with hs logic (`make mixed`)
+
+Users do not build from our cells alone: `block/regfile.sv` is a latch register file of 8 words of 16
+bits with one write port and two read ports, clocked by phi1 (the spec's phases; its inputs come
+from phi2, a virtual clock there).  Yosys (`block/synth_regfile.tcl`) maps its latches onto
+`ob_dlxtp_1` by dfflibmap, its clock gate per word onto `ob_dlclkp_1`, and the write decoder and the
+read multiplexers onto the kit's hs cells by `abc -liberty` with hs's Liberty read where the flow
+keeps it.  OpenROAD places it on rows of our site with hs rows on the same lines (made after the taps,
+so that `tapcell` staggers over our rows alone), and, hs buffers being at hand, buffers the input
+ports, repairs loads and slews (20 % margins) and builds the gated clocks' trees with hs clock
+buffers; fills of both libraries.  LVS treats the hs cells as black boxes matched by their pins: no
+schematic of theirs is here (the report names them).  The limits bind after route, where the flow
+repairs them (before, an address bit drives a select of every read multiplexer).  The hs platform
+here has Liberty at tt only, so the ss corner is not timed (`tests/unmet.toml`).  `make mixed` also
+runs the same RTL with hs's dlxtp_1 and dlclkp_1 (`--design regfile_hs`) and sets its area beside.
+CI runs the register file in the background from the start of the test session
+(`tests/test_mixed.py`).
+
+Figures (`build/mixed/report.md`, 2026-12-17, tt):
+
+| item | ours + hs logic | hs alone |
+|---|---|---|
+| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 76 hs buffers | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
+| logic cell area | 6390 um2 (91.9 %) | 6956 um2 |
+| core | 108.96 x 106.56 um | 115.68 x 113.22 um |
+| wire met1 / met2 / met3 / met4 | 3419 / 6371 / 1659 / 54 um | 5339 / 5860 / 373 / 42 um |
+| detailed route, DRC Magic / mr / lydrc, LVS | 0; 0 / 0 / 0; match | 0; 0 / 0 / 0; match |
+| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.460 / 5.534, 3.393 / 0.778, 0.851 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
+| time (one core, beside other runs), peak memory | 561 s (OpenROAD 89 s, DRC 458 s), 602 MB | 528 s, 601 MB |
+
+Our register file is 8 % smaller in cell area but uses 3.5 times the met3 of the hs one: our
+latches' in-cell met1 (24-34 % of the area between the rails, issue 20) pushes the router up.
 
 ## The synthesiser
 
