@@ -35,12 +35,13 @@ the two Python packages the project imports (gdstk, networkx) and pytest into `.
 On this machine (2026-12-17; every step runs on one thread; the characterisation two sessions side
 by side, over the corners of a target, the long sequential ones first): `make` on a fresh clone took
 32 min 48 s pinned to 2 cores (the cells, the test cases, the Liberty at the four corners, the Verilog
-and the datasheets; a CI run and a timing beside it on other cores), and `make test` 34 min 59 s
-(`.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores, 630 tests, a `make` beside it;
-two runs side by side with a `make` took 55 min 36 s and 55 min 40 s before the Liberty regeneration
-moved to the background).  Characterising one sequential cell at one corner on one core, extraction
-included, took 258 s for `ob_dlxtp_1` and 276 s for `ob_dlclkp_1` (medians of three, with CI and
-`make` running on four other cores; 149.5 s for the latch on a quiet machine before).  CI
+and the datasheets; a CI run and a timing beside it on other cores), and `make test` 43 min 48 s
+(`.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores, 661 tests, with the register bank
+in the test order and the register file in the background beside the Liberty regeneration; other
+jobs on other cores; 34 min 1 s with the bank alone, 34 min 59 s with neither).  Characterising one
+sequential cell at one corner on one core, extraction included, took 258 s for `ob_dlxtp_1` and 276 s
+for `ob_dlclkp_1` (medians of three, with CI and `make` running on four other cores; 149.5 s for the
+latch on a quiet machine before).  CI
 (`.ci/run`) runs `make test`, then prints the list of what is not met yet, `tests/unmet.toml`.
 
 ## What is where
