@@ -241,8 +241,6 @@ def gate_table(timing: dict, corners) -> list:
     return _stage_table("clock gate", gates, timing, corners, both)
 
 
-
-
 def wire_lengths(log: str) -> dict:
     """{layer: um} of the detailed router's last wire-length summary in an OpenROAD log."""
     blocks = re.findall(r"Total wire length = [\d.]+ um\.\n((?:.*Total wire length on LAYER .*\n)+)", log)

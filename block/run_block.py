@@ -66,19 +66,20 @@ class Variant:
     tap: str
     fills: tuple
     buffers: bool      # hs buffers repair loads and build the gated clocks' trees (hs cells at hand)
+    folder: str        # the run folder under build/ when --run is not given
 
 
 VARIANTS = {
     "bank": Variant("bank", block_spec.DESIGNS["bank"], "synth.tcl", "ours", tuple(CELLS),
                     ("ob_dlxtp_1", "ob_dlxtn_1"), rules.T.site_name, False, "ob_tapvpwrvgnd_1",
-                    ("ob_fill_1",), False),
+                    ("ob_fill_1",), False, "block"),
     "regfile": Variant("regfile", block_spec.DESIGNS["regfile"], "synth_regfile.tcl", "ours",
                        ("ob_dlxtp_1", "ob_dlclkp_1", "ob_tapvpwrvgnd_1", "ob_fill_1"),
                        ("ob_dlxtp_1",), rules.T.site_name, True, "ob_tapvpwrvgnd_1",
-                       ("ob_fill_1",) + HS_FILLS, True),
+                       ("ob_fill_1",) + HS_FILLS, True, "mixed"),
     "regfile_hs": Variant("regfile_hs", block_spec.DESIGNS["regfile"], "synth_regfile.tcl", "hs",
                           (f"{HS}dlxtp_1", f"{HS}dlclkp_1"), (f"{HS}dlxtp_1",), HS_SITE, False,
-                          f"{HS}tapvpwrvgnd_1", HS_FILLS, True),
+                          f"{HS}tapvpwrvgnd_1", HS_FILLS, True, "mixed_hs"),
 }
 
 
@@ -107,19 +108,34 @@ def copy_flow_files(flow: Path, run: Path, cells: Path):
     merged_cell_lef([cells / f"{c}.lef" for c in CELLS], run / f"{LIB_NAME}.lef")
 
 
+def library_of(master: str) -> str:
+    return "ours" if master.startswith("ob_") else "hs" if master.startswith(HS) else "other"
+
+
 def by_library(masters: dict) -> dict:
     """{library: cell count} of the placed masters."""
     out = {}
     for m, n in masters.items():
-        lib = "ours" if m.startswith("ob_") else "hs" if m.startswith(HS) else "other"
-        out[lib] = out.get(lib, 0) + n
+        out[library_of(m)] = out.get(library_of(m), 0) + n
     return out
 
 
 def storage_not_of(masters: dict, storage: str, sequential: set) -> list:
     """The placed masters that hold state but are not the variant's (ours or hs)."""
-    prefix = "ob_" if storage == "ours" else HS
-    return sorted(m for m in masters if m in sequential and not m.startswith(prefix))
+    return sorted(m for m in masters if m in sequential and library_of(m) != storage)
+
+
+def synth_env(v: Variant, sp, lib: Path, out: Path, hs_lib: Path = None, rtl: Path = None) -> dict:
+    """The environment of the variant's Yosys script (block/synth.tcl, block/synth_regfile.tcl);
+    rtl replaces the design's RTL (a test's damaged copy)."""
+    _, words, bits = sp.size(v.design)
+    env = {"RTL": str(rtl or HERE / v.design.rtl), "LIB": str(lib), "OUT": str(out),
+           "WORDS": str(words), "BITS": str(bits)}
+    if v.design.name == "regfile":
+        env.update(HS_LIB=str(hs_lib), STORAGE=v.storage, MAP=str(HERE / "regfile_map.v"))
+    else:
+        env.update(MAP=str(HERE / "cells_map.v"))
+    return env
 
 
 def main():
@@ -134,8 +150,7 @@ def main():
                     help="run folder of another variant, whose area the report shows beside")
     args = ap.parse_args()
     v = VARIANTS[args.design]
-    run_arg = args.run or REPO / "build" / {"bank": "block", "regfile": "mixed",
-                                             "regfile_hs": "mixed_hs"}[v.name]
+    run_arg = args.run or REPO / "build" / v.folder
 
     kit.pdk_root()  # nokit before anything runs
     flow = kit.flow_home()
@@ -169,13 +184,8 @@ def main():
 
     # 1. Yosys
     syn = run / f"{top}_syn.v"
-    env = {"RTL": str(HERE / v.design.rtl), "LIB": str(lib), "OUT": str(syn),
-           "WORDS": str(words), "BITS": str(bits)}
-    if with_hs:
-        env.update(HS_LIB=str(hs_lib), STORAGE=v.storage, MAP=str(HERE / "regfile_map.v"))
-    else:
-        env.update(MAP=str(HERE / "cells_map.v"))
-    rc, log = steps.tool("yosys", ["yosys", "-c", HERE / v.synth], run / "yosys.log", env=env)
+    rc, log = steps.tool("yosys", ["yosys", "-c", HERE / v.synth], run / "yosys.log",
+                         env=synth_env(v, sp, lib, syn, hs_lib))
     if rc or not syn.exists():
         raise ObtraceError(f"yosys failed: {rel(run / 'yosys.log')}")
     check_no_assign(syn)
@@ -286,7 +296,7 @@ def main():
           + f"; OpenROAD -or_seed {OR_SEED}, 1 thread.\n",
           "## Cells by master\n",
           "| master | library | count |", "|---|---|---|"]
-    md += [f"| {m} | {'ours' if m.startswith('ob_') else 'hs'} | {n} |" for m, n in sorted(masters.items())]
+    md += [f"| {m} | {library_of(m)} | {n} |" for m, n in sorted(masters.items())]
     md += [f"| total | {', '.join(f'{k} {n}' for k, n in sorted(by_library(masters).items()))} | "
            f"{sum(masters.values())} |", "",
            "## Figures\n", "| item | value |", "|---|---|",

@@ -72,10 +72,6 @@ class Spec:
     def __getitem__(self, key):
         return self.raw[key]
 
-    @property
-    def top(self) -> str:
-        return self.raw["design"]["top"]
-
     def size(self, design: Design) -> tuple:
         sec = self.raw[design.section]
         return sec["top"], sec["words"], sec["bits"]
@@ -205,9 +201,9 @@ def sta_script(spec: Spec, corner: Corner, netlist: Path, sdc_path: Path, spef: 
     return "\n".join(lines) + "\n"
 
 
-def rcx_script(spec: Spec, corner: Corner, odb: Path, spef: Path, top: str = None) -> str:
+def rcx_script(spec: Spec, corner: Corner, odb: Path, spef: Path, top: str) -> str:
     return "\n".join([
-        f"# OpenRCX, {top or spec.top} at {corner.name}: written by block/spec.py",
+        f"# OpenRCX, {top} at {corner.name}: written by block/spec.py",
         f"read_db {odb}",
         "define_process_corner -ext_model_index 0 X",
         f"extract_parasitics -ext_model_file {corner.rules_path()}",

@@ -384,19 +384,17 @@ def test_taps_removed_fail_latchup(tmp_path):
 def test_synthesis_keeps_only_library_cells(tmp_path):
     """Our library has one combinational cell, so abc cannot map (block/cells_map.v): any logic
     beyond an inversion must stop synthesis rather than leave a generic gate.  A copy of the RTL with
-    each word's enable ANDed with a data bit fails at synth.tcl's select -assert-none, its cell count showing the
-    8 $_AND_ left;
-    the RTL itself maps (the flow's yosys step, test_report_figures)."""
+    each word's enable ANDed with a data bit fails at synth.tcl's select -assert-none, its cell count
+    showing the 8 $_AND_ left; the RTL itself maps (the flow's yosys step, test_report_figures)."""
     rtl = (REPO / "block" / "regbank.sv").read_text()
     old = ".en(we[w])"
     assert rtl.count(old) == 1
     bad = tmp_path / "regbank_and.sv"
     bad.write_text(rtl.replace(old, ".en(we[w] & wdata[0])"))
-    sp = tomllib.loads(SPEC.read_text())
-    env = dict(os.environ, RTL=str(bad), LIB=str(LIB), MAP=str(REPO / "block" / "cells_map.v"),
-               OUT=str(tmp_path / "out.v"), WORDS=str(sp["design"]["words"]),
-               BITS=str(sp["design"]["bits"]))
-    proc = subprocess.run(["yosys", "-q", "-c", REPO / "block" / "synth.tcl"], cwd=tmp_path,
+    bank = run_block.VARIANTS["bank"]
+    env = dict(os.environ, **run_block.synth_env(bank, block_spec.load(SPEC), LIB, tmp_path / "out.v",
+                                                 rtl=bad))
+    proc = subprocess.run(["yosys", "-q", "-c", REPO / "block" / bank.synth], cwd=tmp_path,
                           env=env, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode != 0 and "Assertion failed: selection is not empty" in out, out[-2000:]

@@ -29,6 +29,7 @@ import tomllib
 
 import pytest
 
+from block import run_block, spec as block_spec
 from char import charlib
 from conftest import REPO
 from obtrace.errors import ToolMissing
@@ -55,11 +56,12 @@ INSTANCE = re.compile(r"^  (ob_\w+) (\S+) +\((.*?)\);", re.M | re.S)
 
 
 def synthesise(out):
-    """block/synth.tcl into folder out, as block/run_block.py runs it; the netlist."""
+    """block/synth.tcl into folder out, with block/run_block.py's environment; the netlist."""
     net = out / f"{TOP}_syn.v"
-    run(["yosys", "-c", BLOCK / "synth.tcl"], cwd=out, log=out / "yosys.log",
-        env={"RTL": str(BLOCK / "regbank.sv"), "LIB": str(LIB), "MAP": str(BLOCK / "cells_map.v"),
-             "OUT": str(net), "WORDS": str(WORDS), "BITS": str(BITS)})
+    bank = run_block.VARIANTS["bank"]
+    env = run_block.synth_env(bank, block_spec.load(), LIB, net)
+    assert (env["WORDS"], env["BITS"]) == (str(WORDS), str(BITS)), env  # the testbench's bank
+    run(["yosys", "-c", BLOCK / bank.synth], cwd=out, log=out / "yosys.log", env=env)
     return net
 
 
