@@ -401,3 +401,23 @@ def test_synthesis_keeps_only_library_cells(tmp_path):
     stat = (tmp_path / "out.v.stat").read_text()
     assert re.search(r"^\s+8\s+.*\$_AND_$", stat, re.M), stat
     assert not (tmp_path / "out.v").exists()
+
+
+def test_timing_verdict_at_its_limit():
+    """flow.timing_ok, the verdict on one STA run: each kind of check fails 0.1 ps past its limit
+    (slack < 0) and passes at it; limits=False leaves only the limits out; a missing gate's check or
+    a missing kind of check fails."""
+    base = [("gating", f"g{i}", c, 1.0, f"g{i}/GATE") for i in range(2) for c in ("setup", "hold")]
+    base += [("latch", "ob_dlxtp_1", c, 1.0, "l/D") for c in ("setup", "hold")]
+    base += [("output", "outputs", c, 1.0, "q") for c in ("setup", "hold")]
+    base += [("limit", "max_transition", "limit", 1.0, "p"), ("limit", "max_capacitance", "limit", 1.0, "p")]
+    ok = functools.partial(block_flow.timing_ok, words=2, latches=("ob_dlxtp_1",))
+    assert ok(base) == []
+    for i, (kind, name, check, _, end) in enumerate(base):
+        for slack, fails in ((-1e-4, True), (0.0, False)):
+            checks = base[:i] + [(kind, name, check, slack, end)] + base[i + 1:]
+            assert bool(ok(checks)) == fails, (kind, name, check, slack)
+            assert bool(ok(checks, limits=False)) == (fails and kind != "limit"), (kind, check, slack)
+        assert ok(base[:i] + [(kind, name, check, None, end)] + base[i + 1:]), (kind, check, "no path")
+    assert ok(base[2:]) and ok([c for c in base if c[0] != "output"])
+    assert ok(base, latches=("ob_dlxtp_1", "ob_dlxtn_1"))  # a latch master without its checks
