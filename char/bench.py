@@ -2,12 +2,14 @@
 cells, latchchar: latches, gatechar: clock gates) and the Liberty writer (libfile), which import it
 and never each other's internals: the table indices, the input ramps and thresholds, settling, the
 energy measure, the library's names, and for sequential cells the constraint conventions, PWL
-waves and the bisection written in ngspice's own .control language.
+waves, the placing of a search run's edges and the verdicts it is judged by (with the margins that
+choose the next run, char/search.py).
 """
 
+import math
 from pathlib import Path
 
-from char import netlists, spice
+from char import netlists, session, spice
 from obtrace.errors import ObtraceError
 
 # Table indices for a 1x cell, geometric.  Slews: steps of x3 to x4.  Loads: 0.5 fF to 0.17 pF, two
@@ -67,17 +69,31 @@ def energy_meas(name, t0, t1, vdd):
 CON_SLEWS = [0.01, 0.15, 1.5]  # ns: D and enable slews of the setup/hold tables (table ends and middle)
 CON_LOAD = LOADS[REF[1]]  # pF, output load while constraints are measured
 MPW_SLEW = SLEWS[0]  # ns: the sharpest slew; at 0.15 ns the latch writes with a pulse one ramp wide
-BISECT_STEPS = 12  # halvings of each window: 5.3 ns / 4096 = 1.3 ps at the slowest slews, 0.4 ps at the fastest
 WINDOW_NS = 1.0  # setup/hold windows reach this far past the edges' overlap (measured: |values| < 0.8 ns)
-# Maximum step of the pass/fail runs (PWL corners are breakpoints anyway).  Measured on the tt setup
+MPW_WINDOW_NS = 2.0  # a pulse width lies within this of one ramp (a full-swing pulse is at least that)
+# Maximum step of the search runs (PWL corners are breakpoints anyway).  Measured on the tt setup
 # of D falling, fast D, slow enable: 10 ps put it 3.9 ps off the converged value (2 ps and below),
 # 5 ps 1.0 ps off, at 2.6x less time than 2 ps.
-BISECT_TMAX_NS = 0.005
+SEARCH_TMAX_NS = 0.005
 DEGRADE = 1.10  # setup passes while D->Q is pushed out by at most 10 %
 RAIL = 0.10  # Q is 'at its rail' within 10 % of VDD: the end value of setup/mpw, the hold excursion
+DIP = 0.01  # a pulse that falls this far below its value at the deadline is judged by its dip
+PINNED = 0.1  # an excursion below this fraction of RAIL is the coupling of an edge: a margin says nothing
 FAST_NS = 0.05  # ramp of the D edges set while the latch is closed (not measured)
-BISECT_SETTLE_NS = 1.0  # ns after the last ramp of a bisection run: Q settles into 5 fF at every corner
+# A search run stops this long after the last of its own edges and deadlines: the question it asks
+# (Q at the deadline, Q's peak) is settled by then at every corner, and starts with its earlier ramp
+# at SEARCH_START: the cell sits in its operating point before it, so earlier time is idle (both
+# shown at ss -40 C, the slowest corner, by char/settle.py, tests/test_char_settle.py).
+SEARCH_SETTLE_NS = 1.0
+SEARCH_START = START
 OPEN_NS = 1.0  # ns the latch is held open or closed before a measured edge
+TAU_START = 0.5  # a latch's regeneration time constant, first taken as this part of its reference delay
+REGEN_FIT_NS = (0.0002, 0.01)  # distances from the boundary over which a search's delays refit it
+# A decision a latch's regeneration takes (a pulse that writes, an edge a gate must block) is judged
+# at the end of this window after the decisive ramp: near the boundary the latch hangs, and a later
+# look would move it (ob_dlclkp_1's blocked hold at ss -40 C: 24 ps from 1 to 2 ns, 2 ps from 5 to 8).
+DECIDE_NS = 2.0
+LOOK_PAST_NS = 1.0  # ... and its run goes on this long past it, to see the output switch just after
 # settling after a measured edge of a table run, past charlib's (sized for one inverter): the latch's
 # slowest arc, the enable opening into an unloaded Q at ss 125 C, outlasted charlib's 0.4 ns
 HOLD_NS = 1.2
@@ -89,11 +105,16 @@ LEAK_TMAX_NS = LEAK_SETTLE_NS / 50
 # Maximum step of the input-power runs.  D rising with the latch closed draws ~0.05 fJ, and at 0.15 ns
 # the 10 ps step of a table run put it 12 % below the converged value (5 ps and below agree to 1 %).
 POWER_TMAX_NS = 0.002
-# Smallest maximum time step of a table run (otherwise a twentieth of the input ramp).  At the fastest
-# slews the step, not the ramp, fixed the cost: a latch's table runs at 0.01 and 0.04 ns took 70.6 s
-# with 0.5 ps and 32.3 s with 2 ps, every delay and transition within 0.05 ps and every charge and
-# energy within 1 % of the 0.5 ps run (ob_dlxtp_1, tt); 5 ps moved the input charge by 1.1 %.
+# Smallest maximum time step of a table run (otherwise a twentieth of the input ramp, or of the
+# output's transition where that is longer: a run into a large load spends its time settling, where
+# the input's step would make it ten times dearer).  At the fastest slews the step, not the ramp,
+# fixed the cost: a latch's table runs at 0.01 and 0.04 ns took 70.6 s with 0.5 ps and 32.3 s with
+# 2 ps, every delay and transition within 0.05 ps and every charge and energy within 1 % of the
+# 0.5 ps run (ob_dlxtp_1, tt); 5 ps moved the input charge by 1.1 %.
 TMAX_FLOOR_NS = 0.002
+# The most a table run's step may follow its output's transition: at 10 ps the fall energy into
+# 0.17 pF after a 0.01 ns CLK edge moved 0.16 % at ss -40 C (char/settle.py).
+OUT_TMAX_NS = 0.005
 
 
 def held_point(slew, load):
@@ -130,69 +151,36 @@ class Wave:
 
 
 
-def tran(tstop, ramp):
-    """A transient to tstop with a maximum step of a twentieth of the fastest ramp (TMAX_FLOOR_NS
-    at least, 10 ps at most); tstop is not a multiple of the step (kit-notes A.4.8)."""
-    tmax = min(max(ramp / 20, TMAX_FLOOR_NS), 0.01)
+def tran(tstop, ramp, out_slew=None):
+    """A transient to tstop with a maximum step of a twentieth of the input ramp (TMAX_FLOOR_NS at
+    least, 10 ps at most) or, where longer, of out_slew (ns: the output's faster 20-80 % transition
+    at the next smaller load, which this point's can only exceed), OUT_TMAX_NS at most; tstop is
+    not a multiple of the step (kit-notes A.4.8)."""
+    tmax = max(min(max(ramp / 20, TMAX_FLOOR_NS), 0.01), min((out_slew or 0.0) / 20, OUT_TMAX_NS))
     return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
 
 
-def bisect_head(lo, hi):
-    # bounds live in control variables (set): a vector made by let is gone after the next tran
-    return [f"set lo = {_n(lo)}", f"set hi = {_n(hi)}", f"repeat {BISECT_STEPS}",
-            "  let x = ($lo + $hi) / 2", "  set xs = \"$&x\""]
+def out_slew(s, key, j):
+    """The faster output transition (ns) of the table run `key` (RES: delay, transition, delay,
+    transition, ...) already in session s, or None for a row's first load."""
+    if j == 0:
+        return None
+    vals = get(s.results(), key, 10, s.name)
+    return min(vals[1], vals[3]) * 1e9
 
 
-def bisect_tail(tag, lo, hi):
-    """Close a bisection whose run set `ok`: RES <tag> passing bound, failing bound, window."""
-    return ["  if ok", "    set hi = \"$xs\"", "  else", "    set lo = \"$xs\"", "  end", "end",
-            f"echo RES {tag} $hi $lo {_n(lo)} {_n(hi)}"]
+def search_tran(tstop):
+    """The transient of one search run, to tstop ns plus a third of a step (no multiple of the step,
+    and tstop inside the run: kit-notes A.4.8)."""
+    return f"tran {_n(SEARCH_TMAX_NS)}n {_n(tstop + SEARCH_TMAX_NS / 3)}n 0 {_n(SEARCH_TMAX_NS)}n"
 
 
-def _max(a, b):
-    """ngspice expression for the larger of two scalar expressions."""
-    return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
-
-
-def placed_edges(sign, half_move, half_fixed, after):
-    """Lines inside a bisection loop that place, for this run's x, a moving edge (50 % point at
-    sign * x ns from the fixed edge's, ramp 2 * half_move) and the fixed edge (ramp 2 * half_fixed)
-    so that the earlier ramp starts OPEN_NS after START, and end the run `after` +
-    BISECT_SETTLE_NS ns past the fixed edge's 50 % point.  Before the first edge the cell sits in
-    its operating point, so the time there is idle: placing the edges by x, rather than by the
-    window's widest x, cut a third of the bisections' simulated time; what follows the edges, where
-    a marginal run may resolve late, is observed as long as before.  Leaves vectors ta, tb (the
-    moving ramp) and fa, fb (the fixed ramp) in s for the alter lines, and control variables tc
-    (the fixed edge's 50 % point, ns), te (the end the verdict reads, s) and tr (the stop of the
-    transient, s)."""
-    ea, eb = f"({sign} * x - {_n(half_move)})", f"({sign} * x + {_n(half_move)})"
-    return [f"  let tcv = {_n(START + OPEN_NS)} + {_max('-' + ea, _n(half_fixed))}",
-            f"  let ta = (tcv + {ea}) * 1e-9", f"  let tb = (tcv + {eb}) * 1e-9",
-            f"  let fa = (tcv - {_n(half_fixed)}) * 1e-9", f"  let fb = (tcv + {_n(half_fixed)}) * 1e-9",
-            "  set tc = \"$&tcv\"",
-            f"  let tes = (tcv + {_n(after + BISECT_SETTLE_NS)}) * 1e-9", "  set te = \"$&tes\"",
-            # the stop a third of a step later: no multiple of the step, and te inside the run (kit-notes A.4.8)
-            f"  let trs = tes + {_n(BISECT_TMAX_NS / 3)}e-9", "  set tr = \"$&trs\""]
-
-
-def tran_to_te():
-    """The transient of one bisection run, to the stop its placement chose (control variable tr)."""
-    return f"  tran {_n(BISECT_TMAX_NS)}n $tr 0 {_n(BISECT_TMAX_NS)}n"
-
-
-def pulse_bisection(tag, src, base, during, after, t_start, ramp, verdict):
-    """A bisection of a pulse's width x (50-50 %, ramps `ramp` ns, from t_start) in the window
-    [ramp, ramp + 2 ns] (a full-swing pulse is at least one ramp wide) on source `src`, whose PWL
-    begins with `base` (the edges before the pulse, ending at level `after`): the pulse goes to
-    `during` and back to `after`.  Every run stops BISECT_SETTLE_NS after the widest pulse's end;
-    verdict(tstop) gives the lines that set ok.  RES <tag>: passing bound, failing bound, window."""
-    lo, hi = ramp, ramp + 2.0
-    tstop = t_start + hi + ramp + BISECT_SETTLE_NS
-    return bisect_head(lo, hi) + [
-        f"  let ta = ({_n(t_start)} + x - {_n(ramp / 2)}) * 1e-9",
-        f"  let tb = ({_n(t_start)} + x + {_n(ramp / 2)}) * 1e-9",
-        f"  alter @{src}[pwl] = [ {base} $&ta {_n(during)} $&tb {_n(after)} ]",
-        "  " + tran(tstop, BISECT_TMAX_NS * 20)] + verdict(tstop) + bisect_tail(tag, lo, hi)
+def placed(delta, half_move, half_fixed):
+    """(t_fixed, t_move) in ns, the 50 % points of a run's fixed edge (ramp 2 * half_fixed) and of the
+    edge that moves `delta` ns after it (ramp 2 * half_move), the earlier ramp starting at
+    SEARCH_START."""
+    t_fixed = SEARCH_START + max(half_fixed, half_move - delta)
+    return t_fixed, t_fixed + delta
 
 
 def get(res, key, n, where):
@@ -202,15 +190,122 @@ def get(res, key, n, where):
     return vals
 
 
-def bisected(res, key, where):
-    """The passing bound of a bisection, once its window is known to hold the boundary."""
-    ok, bad, lo, hi = get(res, key, 4, where)
-    step = (hi - lo) / 2 ** BISECT_STEPS
-    if ok >= hi - step / 2:
-        raise ObtraceError(f"{where} {key}: never passed in [{lo:g}, {hi:g}] ns")
-    if bad <= lo + step / 2:
-        raise ObtraceError(f"{where} {key}: passed at the window's low end {lo:g} ns")
-    return ok
+# -- reading a run's trace (time in ns, volts), linear between the points as ngspice's meas ----------
+def value_at(t, v, x):
+    """v at time x."""
+    if not t or x < t[0] or x > t[-1]:
+        raise ObtraceError(f"time {x:.6f} ns outside the run (0 to {t[-1] if t else 0:.6f} ns)")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[hi]
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def crossing(t, v, level, after):
+    """The first time after `after` that v rises through `level`, or None."""
+    for k in range(1, len(t)):
+        if t[k] > after and v[k - 1] < level <= v[k]:
+            return t[k - 1] + (t[k] - t[k - 1]) * (level - v[k - 1]) / (v[k] - v[k - 1])
+    return None
+
+
+def extreme(t, v, t0, t1, take):
+    """take (max or min) of v over [t0, t1]: the points inside and the values at both ends."""
+    inside = [b for a, b in zip(t, v) if t0 < a < t1]
+    return take(inside + [value_at(t, v, t0), value_at(t, v, t1)])
+
+
+# -- verdicts of a search run on y, the output's fraction of the way from its old to its new value ----
+def arrived(t, y, tx, te, origin, tref, stays=False):
+    """The output takes its new value in time: y past 0.5 at the deadline tx = origin + DEGRADE x
+    tref (ns; origin: the edge its delay counts from, tref the reference delay), and within RAIL
+    of 1 at the run's end te; with `stays`, also never back through 0.5 between them (a clock
+    gate's pulse).  (ok, margin), the margin of the verdict's sign and continuous through the
+    boundary, None where it says nothing:
+    - y dips after the deadline (below its value there): y's least over [tx, te] less 0.5;
+    - else ln((DEGRADE - 1) x tref / push-out), the push-out of y's 50 % crossing past origin +
+      tref, which grows about exponentially as the moving edge nears the reference one, so that
+      its logarithm speaks over a wide range; None where y never crossed 0.5, crossed it with no
+      push-out (PINNED of the allowed one at most), or ended at the old value having crossed it
+      in time (a flip)."""
+    at_x = value_at(t, y, tx)
+    least = extreme(t, y, tx, te, min) if stays else at_x
+    at_e = value_at(t, y, te)
+    ok = least >= 0.5 and at_e >= 1 - RAIL
+    if least < at_x - DIP:
+        return ok, least - 0.5
+    allowed = (DEGRADE - 1) * tref
+    crossed = crossing(t, y, 0.5, 0.0)
+    if crossed is None or (at_e < 1 - RAIL and at_x >= 0.5):
+        return ok, None
+    push = crossed - origin - tref
+    if push <= PINNED * allowed:
+        return ok, None
+    return ok, math.log(allowed / push)
+
+
+def stayed(t, y, te, regen=None):
+    """The output keeps its old value: y's peak over [0, te] within RAIL.  (ok, margin):
+    - regen None, a continuous excursion (a latch's hold): margin ln(RAIL / peak), the peak falling
+      about exponentially as the moving edge leaves the reference one; None where y ended past 0.5
+      (the peak is then the full swing) or the peak is below PINNED x RAIL (an edge's coupling);
+    - regen a Regen, a decision a latch's regeneration takes (a clock gate's blocked edge, whose
+      output shows nothing until the latch flips): te closes the decision's window, and the
+      margin is regen's of the time y rose through RAIL (in the run's look past te, or before)."""
+    peak = extreme(t, y, 0.0, te, max)
+    ok = peak <= RAIL
+    if regen is not None:
+        return ok, regen.margin(crossing(t, y, RAIL, 0.0), te, writes=False)
+    if value_at(t, y, te) > 0.5 or peak <= PINNED * RAIL:
+        return ok, None
+    return ok, math.log(RAIL / peak)
+
+
+class Regen:
+    """The margin of a verdict a latch's regeneration decides (a pulse that writes, an edge a gate
+    must block), judged at the end te of a stated window (DECIDE_NS after the decisive ramp; the
+    run looks LOOK_PAST_NS further).  Near the boundary the output switches after a delay that
+    grows as tau * ln(1 / distance to the width or offset where the latch would hang), so with the
+    time T it switched, exp(-(T - te) / tau) - 1 is a line through zero where T = te: positive
+    where switching in time passes (a write), its negative where it fails (a blocked edge).  tau
+    (ns) starts at TAU_START of the reference delay and is refitted from each search (fit)."""
+
+    def __init__(self, ref_delay):
+        self.tau = TAU_START * ref_delay
+
+    def margin(self, switched, te, writes):
+        """The margin of an output that switched at `switched` ns (None: it did not, in the run)."""
+        if switched is None:
+            return None
+        g = math.exp(min(-(switched - te) / self.tau, 600.0))
+        return g - 1 if writes else 1 - g
+
+    def fit(self, found, trials):
+        """Refit tau from a search that ended at found.value.  Where the window ends close to the
+        latch's hanging point (the typical case) |margin| grows as distance ** (tau_true / tau)
+        away from the boundary: the slope of ln|margin| against ln(distance) over the trials within
+        REGEN_FIT_NS of it (three at least) scales tau, by a factor of two at most."""
+        pts = []
+        for t in trials:
+            d = abs(t.x - found.value)
+            if t.margin is None or not REGEN_FIT_NS[0] <= d <= REGEN_FIT_NS[1]:
+                continue
+            if t.margin != 0:
+                pts.append((math.log(d), math.log(abs(t.margin))))
+        if len(pts) < 3:
+            return
+        mx = sum(p for p, _ in pts) / len(pts)
+        my = sum(q for _, q in pts) / len(pts)
+        sxx = sum((p - mx) ** 2 for p, _ in pts)
+        if sxx > 0:
+            slope = sum((p - mx) * (q - my) for p, q in pts) / sxx
+            self.tau *= min(max(slope, 0.5), 2.0)
 
 
 class HeldDeck:
@@ -234,7 +329,18 @@ class HeldDeck:
                        f"Vvpwr vpwr 0 {self.vdd}", f"Vvpb vpb 0 {self.vdd}"]
         self.lines += [f"{src[0].upper()}{src[1:]} {node} 0 pwl(0 {level} 1n {level})"
                        for src, node, level in inputs.values()]
-        self.lines += [f"Cq n_q 0 {CON_LOAD}p", ".control", "set num_threads=1"]
+        self.lines += [f"Cq n_q 0 {CON_LOAD}p"]  # the circuit: a session's commands follow it
+        self.name = name
+
+    def session(self, run_dir, max_runs=None):
+        """The ngspice session of this cell and corner, the circuit loaded (char/session.py)."""
+        return session.Session(run_dir, self.name, self.lines, max_runs)
+
+    @staticmethod
+    def point(s, lines):
+        """One table run's lines in session s, its vectors discarded once measured."""
+        s.run(lines)
+        s.discard()
 
     def sources(self, waves, load):
         """alter lines: each input's Wave (in the order of `inputs`) and the load."""

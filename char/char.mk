@@ -70,3 +70,14 @@ DATASHEET_CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1 ob_dlclkp_1
 .PHONY: datasheet
 datasheet: cells
 	$(CHAR_PY) -m char.datasheet $(DATASHEET_CELLS)
+
+# What keeps a characterisation run short (a search run's stop and start, a table run's step and
+# settling), each set the long way on one point per kind at ss -40 C: no value may move by more than
+# 0.1 ps or 0.1 % (char/settle.py, several minutes).  make update-settle rewrites the committed report
+# lib/obtrace_sc/settle.md, which tests/test_char_settle.py reads.
+.PHONY: settlecheck update-settle
+settlecheck: cells
+	$(CHAR_PY) -m char.settle --run build/char/settle
+
+update-settle: cells
+	$(CHAR_PY) -m char.settle --run build/char/settle --out lib/obtrace_sc/settle.md

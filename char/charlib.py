@@ -28,7 +28,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import cellspec, gatechar, latchchar, libfile, netlists, spice
+from char import cellspec, gatechar, latchchar, libfile, netlists, session, spice
 from char.bench import (EXTRACT, LEAK_GMIN, LIB_NAME, LOADS, RAIL_MARGIN, REF, SETTLE_NS,  # noqa: F401
                         SETTLE_NS_PER_FF, SLEW_HI, SLEW_LO, SLEWS, START, energy_meas, lib_name,
                         lib_path, ramp_ns)
@@ -139,6 +139,9 @@ def characterise_cell(cell, corner_name, run_dir, source="pex", extract=None, sl
     res = spice.run_deck(run_dir, f"{subckt or cell.name}.sp", lines)
     data = from_results(cell, corner_name, res, states, slews, loads)
     data["netlist"] = described
+    trans = [session.TRAN.match(l) for l in lines]
+    data["cost"] = {"runs": sum(1 for m in trans if m),
+                    "sim_ns": sum(session.seconds(m.group(2)) * 1e9 for m in trans if m), "points": None}
     return data
 
 
@@ -284,8 +287,9 @@ def characterise(corner_name, out_dir, run_dir, cells=None, source="pex", jobs=1
 
 
 def write_report(path, corner_name, lib, measured, timings):
-    rows = ["| cell | netlist | area um2 | session s | arc: cell_rise / cell_fall at ref, ns | input cap rise / fall, fF |"
-            " leakage nW |", "|---|---|---|---|---|---|---|"]
+    rows = ["| cell | netlist | area um2 | session s | transient runs | simulated ns | time points "
+            "| arc: cell_rise / cell_fall at ref, ns | input cap rise / fall, fF | leakage nW |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     i, j = REF
     for name, d in measured.items():
         arcs = "; ".join(f"{rel}->{pin} {t['cell_rise'][i][j]:.4f} / {t['cell_fall'][i][j]:.4f}"
@@ -293,10 +297,17 @@ def write_report(path, corner_name, lib, measured, timings):
         caps = "; ".join(f"{pin} {sum(c['rise']) / len(c['rise']) * 1e3:.3f} / {sum(c['fall']) / len(c['fall']) * 1e3:.3f}"
                          for pin, c in d["caps"].items()) or "-"
         leak = sum(v for _, v in d["leakage"]) / len(d["leakage"]) if d["leakage"] else 0.0
-        rows.append(f"| {name} | {d['netlist']} | {d['area']:.4f} | {timings[name]:.1f} | {arcs} | {caps} | {leak:.4g} |")
+        cost = d.get("cost") or {}
+        runs = cost.get("runs", "-")
+        sim = f"{cost['sim_ns']:.1f}" if cost.get("sim_ns") is not None else "-"
+        points = cost.get("points") if cost.get("points") is not None else "-"
+        rows.append(f"| {name} | {d['netlist']} | {d['area']:.4f} | {timings[name]:.1f} | {runs} | {sim} | {points} "
+                    f"| {arcs} | {caps} | {leak:.4g} |")
     text = [f"# Characterisation {corner_name}", "",
             f"Liberty: {netlists._rel(lib)}; reference point slew {SLEWS[REF[0]]} ns, load "
-            f"{LOADS[REF[1]] * 1e3:g} fF; sessions {sum(timings.values()):.1f} s in all.", ""] + rows
+            f"{LOADS[REF[1]] * 1e3:g} fF; sessions {sum(timings.values()):.1f} s in all.  Transient runs, "
+            "the time they simulated (the leakage run's milliseconds apart) and the time points they took: each "
+            "cell's session (tests/test_char_cost.py bounds the sequential cells' runs).", ""] + rows
     Path(path).write_text("\n".join(text) + "\n")
 
 

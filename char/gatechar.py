@@ -2,8 +2,8 @@
 
 The gate (cellspec.ClockGate, latch_posedge): out = clock & M, M the enable latched while the clock
 is high.  Every table point is a transient of the RC-extracted cell with PWL sources re-`alter`ed
-between runs; setup, hold and the pulse widths are bisections in the deck's .control language
-(bench.BISECT_STEPS halvings), as for the latches (char/latchchar.py).
+between runs, in one session driven from Python; setup, hold and the pulse widths are searches
+(char/search.py), as for the latches (char/latchchar.py).
 
 Conventions (bench.py holds the shared ones; the Liberty header repeats these):
 - CLK->GCLK (combinational, positive_unate): the enable held high, CLK ramps up then down; CLK's
@@ -15,11 +15,14 @@ Conventions (bench.py holds the shared ones; the Liberty header repeats these):
              the CLK->GCLK delay after CLK's 50 %, never falls back through 50 % after that, and ends
              within RAIL of VDD: the pulse at full height, its delay pushed out by at most 10 %;
     disabled (GATE falling for setup, rising for hold): GCLK never rises more than RAIL of VDD
-             above 0 through the edge and the high phase.
-  The smallest passing value is written; a window that never passes or never fails is an error.
+             above 0 through the edge and a high phase of DECIDE_NS after it (the enable latch's
+             decision, which near the boundary it takes later and later).
+  The boundary is written, to search.RESOLUTION_NS; a window that never passes or never fails is
+  an error.
 - min_pulse_width of CLK: high (rise_constraint), the narrowest CLK high pulse (50-50 %, MPW_SLEW)
   after which GCLK of an enabled gate reached within RAIL of VDD; low (fall_constraint), the
-  narrowest low pulse after which the latch holds a new enable (both values, the larger written).
+  narrowest low pulse after which the latch holds a new enable DECIDE_NS after CLK's return (both
+  values, the larger written: one searched, the other run once at its answer).
 - internal power: CLK->GCLK energy per edge (output rising less C_load * VDD^2); CLK with the gate
   disabled (GCLK still), GATE with the latch closed (CLK high) and transparent (CLK low).
 - leakage per state (CLK, GATE, GCLK), each reached by a transient and averaged while settled, as
@@ -29,10 +32,10 @@ Conventions (bench.py holds the shared ones; the Liberty header repeats these):
 import itertools
 from pathlib import Path
 
-from char import bench, netlists, spice
-from char.bench import (BISECT_SETTLE_NS, BISECT_TMAX_NS, CON_LOAD, CON_SLEWS, DEGRADE, FAST_NS,
-                        LEAK_AVG_NS, LEAK_SETTLE_NS, MPW_SLEW, OPEN_NS, POWER_TMAX_NS, RAIL, WINDOW_NS,
-                        Wave, _n)
+from char import bench, netlists, search
+from char.bench import (CON_LOAD, CON_SLEWS, DEGRADE, FAST_NS, LEAK_AVG_NS, LEAK_SETTLE_NS,
+                        MPW_SLEW, MPW_WINDOW_NS, OPEN_NS, PINNED, POWER_TMAX_NS, RAIL,
+                        WINDOW_NS, Wave, _n)
 from char.cellspec import Arc
 from obtrace.errors import ObtraceError
 
@@ -64,7 +67,7 @@ class GateDeck(bench.HeldDeck):
         return self.sources({self.cg.clock: clk, self.cg.enable: en}, load)
 
     # -- tables ----------------------------------------------------------------------------------
-    def clk_to_out(self, i, slew, j, load):
+    def clk_to_out(self, i, slew, j, load, out_slew=None):
         """Enabled: CLK up then down.  RES ck_i_j: delay/slew rise, delay/slew fall, CLK charge of
         the two edges, energy of the two edges, GCLK at the end of each hold."""
         ramp, hold, tstop = bench.held_point(slew, load)
@@ -72,7 +75,7 @@ class GateDeck(bench.HeldDeck):
         t2 = t1 + ramp / 2 + hold + ramp / 2
         clk = Wave(0.0).edge(t1, self.vdd, ramp).edge(t2, 0.0, ramp)
         up0, up1 = t1 - ramp / 2, t2 - ramp / 2
-        L = self.waves(clk, Wave(self.vdd), load) + [bench.tran(tstop, ramp)]
+        L = self.waves(clk, Wave(self.vdd), load) + [bench.tran(tstop, ramp, out_slew)]
         L += self.edge_meas("d1", "s1", "n_clk", "rise", 0, "rise")
         L += self.edge_meas("d2", "s2", "n_clk", "fall", up1, "fall")
         L += [f"meas tran q1 integ i(vclk) from={_n(up0)}n to={_n(up1)}n",
@@ -125,82 +128,94 @@ class GateDeck(bench.HeldDeck):
 
     # -- constraints -----------------------------------------------------------------------------
     def clk_ref(self, j, slew):
-        """CLK->GCLK rising delay at CON_LOAD, the enabled gate: the setup and hold criterion's
-        reference, kept in the control variable tref<j> (ns)."""
+        """CLK->GCLK rising delay at CON_LOAD, the enabled gate (the setup and hold criterion's
+        reference) where the tables do not hold it: RES tref_j (s); the tables' run is the same."""
         ramp, hold, tstop = bench.held_point(slew, CON_LOAD)
         clk = Wave(0.0).edge(bench.START + ramp / 2, self.vdd, ramp)
         mid = 0.5 * self.vdd
         L = self.waves(clk, Wave(self.vdd), CON_LOAD) + [bench.tran(tstop, ramp)]
-        L += [f"meas tran tr{j} trig v(n_clk) val={mid} rise=1 targ v(n_q) val={mid} rise=1",
-              # a control variable (set): a vector of this run's plot is gone after the next tran
-              f"let tr{j}ns = tr{j} * 1e9", f"set tref{j} = \"$&tr{j}ns\"",
-              f"echo RES tref_{j} $tref{j}"]
-        return L
+        return L + [f"meas tran tr{j} trig v(n_clk) val={mid} rise=1 targ v(n_q) val={mid} rise=1",
+                    f"echo RES tref_{j} $&tr{j}"]
 
-    def constraint(self, kind, i, eslew, j, cslew, edge):
-        """Bisection of a setup or hold value of the enable (slew eslew, `edge`) against CLK rising
-        (slew cslew).  RES <kind>_<r|f>_i_j: passing bound, failing bound, window."""
-        re_, rc = bench.ramp_ns(eslew), bench.ramp_ns(cslew)
+    def windows(self, re_, rc):
+        """{kind: (lo, hi)} ns where setup and hold may lie at enable ramp re_ and CLK ramp rc."""
+        return {"setup": (-rc / 2 - WINDOW_NS / 2, (re_ + rc) / 2 + WINDOW_NS),
+                "hold": (-(re_ + rc) / 2 - WINDOW_NS, rc / 2 + WINDOW_NS / 2)}
+
+    def enable_run(self, s, edge, re_, rc, tref, delta, regen):
+        """One run of session s: the enable makes `edge` (ramp re_) delta ns after CLK's rising 50 %
+        (ramp rc).  Both verdicts with their margins, each judging the value the gate must take
+        (enabled_after): passing the edge, GCLK past 50 % by CLK's 50 % + DEGRADE x tref, never
+        back through it, and within RAIL of VDD at the end (bench.arrived); blocking it, GCLK
+        within RAIL of 0 V through a high phase DECIDE_NS past both ramps (bench.stayed), a
+        decision of the enable latch with regen's margin (bench.Regen)."""
         old, new = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
-        if kind == "setup":
-            lo, hi = -rc / 2 - WINDOW_NS / 2, (re_ + rc) / 2 + WINDOW_NS
-        else:
-            lo, hi = -(re_ + rc) / 2 - WINDOW_NS, rc / 2 + WINDOW_NS / 2
-        sign = -1 if kind == "setup" else 1  # setup: the enable before the CLK edge by x; hold: after
-        enabled = enabled_after(kind, edge)
-        late = f"{DEGRADE} * $tref{j}"  # ns past CLK's 50 %: where an enabled GCLK must be past 50 %
-        tag = f"{kind}_{edge[0]}_{i}_{j}"
-        L = [f"alter cq {CON_LOAD}p"] + bench.bisect_head(lo, hi)
-        L += bench.placed_edges(sign, re_ / 2, rc / 2, max(-lo, hi) + re_ / 2 + rc / 2)
-        L += [f"  alter @vclk[pwl] = [ 0 0 $&fa 0 $&fb {_n(self.vdd)} ]",
-              f"  alter @ven[pwl] = [ 0 {old} $&ta {old} $&tb {new} ]",
-              bench.tran_to_te()]
-        L += self._verdict(enabled, f"($tc + {late}) * 1e-9")
-        return L + bench.bisect_tail(tag, lo, hi)
+        tc, te_ = bench.placed(delta, re_ / 2, rc / 2)
+        tx = tc + DEGRADE * tref
+        t_pass = max(tc + rc / 2, te_ + re_ / 2, tx) + bench.SEARCH_SETTLE_NS  # the enabled verdict's end
+        t_block = max(tc + rc / 2, te_ + re_ / 2) + bench.DECIDE_NS  # the blocked verdict's window
+        tend = max(t_pass, t_block + bench.LOOK_PAST_NS)
+        clk = Wave(0.0).edge(tc, self.vdd, rc)
+        en = Wave(old).edge(te_, new, re_)
+        s.run(self.waves(clk, en, CON_LOAD) + [bench.search_tran(tend)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        y = [v / self.vdd for v in q]
+        verdicts = {}
+        for kind in ("setup", "hold"):
+            if enabled_after(kind, edge):
+                verdicts[kind] = bench.arrived(t, y, tx, t_pass, tc, tref, stays=True)
+            else:
+                verdicts[kind] = bench.stayed(t, y, t_block, regen)
+        s.note(f"{self.cg.enable} {edge} {delta:+.6f} ns from {self.cg.clock} rising: "
+               + ", ".join(f"{k} {'pass' if ok else 'fail'} (margin {m})" for k, (ok, m) in verdicts.items()))
+        return verdicts
 
-    def _verdict(self, enabled, t_late):
-        """Lines setting `ok` after a run ending at te: an enabled pulse crossed 50 % by t_late (an
-        expression, s), stayed above it and ended at full height; a disabled one stayed within RAIL
-        of 0 V throughout."""
-        vdd = self.vdd
-        if enabled:
-            return [f"  let tx = {t_late}", "  meas tran qx find v(n_q) at=$&tx",
-                    "  meas tran qm min v(n_q) from=$&tx to=$te",
-                    "  meas tran qe find v(n_q) at=$te",
-                    f"  let ok = (qx ge {_n(0.5 * vdd)}) and (qm ge {_n(0.5 * vdd)}) and "
-                    f"(qe ge {_n((1 - RAIL) * vdd)})"]
-        return [f"  meas tran qm max v(n_q) from={_n(bench.START)}n to=$te",
-                f"  let ok = qm le {_n(RAIL * vdd)}"]
-
-    def mpw_high(self):
-        """The narrowest CLK high pulse after which an enabled gate's GCLK reached full height."""
+    def high_run(self, s, w):
+        """One run: the gate enabled, a CLK high pulse w ns wide (50-50 %, slew MPW_SLEW).  Pass:
+        GCLK reached within RAIL of VDD.  Margin: GCLK's peak fraction of VDD less 1 - RAIL;
+        none where it is pinned at a rail (within PINNED x RAIL of it)."""
         r = bench.ramp_ns(MPW_SLEW)
-        t_rise = bench.START + OPEN_NS
-        a0, a1 = t_rise - r / 2, t_rise + r / 2
-        L = [f"alter @ven[pwl] = [ {Wave(self.vdd).text()} ]", f"alter cq {CON_LOAD}p"]
-        base = f"0 0 {_n(a0)}n 0 {_n(a1)}n {_n(self.vdd)}"
-        return L + bench.pulse_bisection("mpwh", "vclk", base, self.vdd, 0.0, t_rise, r, lambda tstop: [
-            f"  meas tran qm max v(n_q) from={_n(bench.START)}n to={_n(tstop)}n",
-            f"  let ok = qm ge {_n((1 - RAIL) * self.vdd)}"])
+        t_rise = bench.SEARCH_START + r / 2
+        tend = t_rise + w + r / 2 + bench.SEARCH_SETTLE_NS
+        clk = Wave(0.0).edge(t_rise, self.vdd, r).edge(t_rise + w, 0.0, r)
+        s.run(self.waves(clk, Wave(self.vdd), CON_LOAD) + [bench.search_tran(tend)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        peak = bench.extreme(t, [v / self.vdd for v in q], 0.0, tend, max)
+        ok = peak >= 1 - RAIL
+        pinned = peak <= PINNED * RAIL or peak >= 1 - PINNED * RAIL
+        s.note(f"{self.cg.clock} high {w:.6f} ns: {'pass' if ok else 'fail'} (GCLK peak {peak:.4f} of VDD)")
+        return ok, None if pinned else peak - (1 - RAIL)
 
-    def mpw_low(self, new):
-        """The narrowest CLK low pulse that writes the enable `new` into the latch: M = old under a
-        high clock, the enable moves to `new`, CLK drops for the pulse and rises for good; GCLK at
-        the end tells what the latch holds."""
+    def low_run(self, s, new, w, regen):
+        """One run: the latch closed (CLK high) on the old enable, the enable moved to `new`, then a
+        CLK low pulse w ns wide (50-50 %, slew MPW_SLEW) and CLK high for good.  Pass: GCLK, DECIDE_NS
+        after CLK's return, tells the new value (within RAIL of VDD for 1, of 0 V for 0).  GCLK rises
+        after the return where the latch holds 1: regen's margin (bench.Regen) of the time it rose
+        through that level, a write for 1 and a blocked edge for 0."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
-        t_close = bench.START + OPEN_NS
+        t_close = bench.SEARCH_START + r / 2
         t_en = t_close + OPEN_NS
         t_fall = t_en + OPEN_NS
+        t_back = t_fall + w
+        t_end = t_back + r / 2 + bench.DECIDE_NS
         en = Wave(old).edge(t_en, new, FAST_NS)
-        pre = Wave(0.0).edge(t_close, self.vdd, r)
-        a0, a1 = t_fall - r / 2, t_fall + r / 2
-        base = pre.text() + f" {_n(a0)}n {_n(self.vdd)} {_n(a1)}n 0"
-        L = [f"alter @ven[pwl] = [ {en.text()} ]", f"alter cq {CON_LOAD}p"]
-        ok = f"qe ge {_n((1 - RAIL) * self.vdd)}" if new else f"qe le {_n(RAIL * self.vdd)}"
-        return L + bench.pulse_bisection(f"mpwl_{int(bool(new))}", "vclk", base, 0.0, self.vdd, t_fall, r,
-                                         lambda tstop: [f"  meas tran qe find v(n_q) at={_n(tstop)}n",
-                                                        f"  let ok = {ok}"])
+        clk = Wave(0.0).edge(t_close, self.vdd, r).edge(t_fall, 0.0, r).edge(t_back, self.vdd, r)
+        s.run(self.waves(clk, en, CON_LOAD) + [bench.search_tran(t_end + bench.LOOK_PAST_NS)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        y = [v / self.vdd for v in q]
+        end = bench.value_at(t, y, t_end)
+        level = 1 - RAIL if new else RAIL
+        ok = end >= level if new else end <= level
+        # GCLK was high before CLK fell (the old 1 held): only a rise after CLK's return counts
+        rose = bench.crossing(t, y, level, t_back - r / 2)
+        margin = regen.margin(rose, t_end, writes=bool(new))
+        s.note(f"{self.cg.clock} low {w:.6f} ns writing {int(bool(new))}: {'pass' if ok else 'fail'} "
+               f"(GCLK {end:.4f} of VDD at the window's end, margin {margin})")
+        return ok, margin
 
     # -- leakage ---------------------------------------------------------------------------------
     def leakage(self):
@@ -216,24 +231,64 @@ class GateDeck(bench.HeldDeck):
                              [{self.cg.clock: c, self.cg.enable: e} for c, e, _ in LEAK_STATES], step)
 
 
-def deck(cell, corner_name, netlist, slews, loads, con_slews, subckt=None, power=True):
-    dk = GateDeck(cell, corner_name, netlist, subckt)
-    L = dk.lines
-    for (i, s), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
-        L += dk.clk_to_out(i, s, j, c)
-    if power:
-        for i, s in enumerate(slews):
-            L += dk.input_power(i, s)
-    for j, s in enumerate(con_slews):
-        L += dk.clk_ref(j, s)
-    for kind, edge in itertools.product(("setup", "hold"), ("rise", "fall")):
-        for (i, es), (j, cs) in itertools.product(enumerate(con_slews), enumerate(con_slews)):
-            L += dk.constraint(kind, i, es, j, cs, edge)
-    L += dk.mpw_high() + dk.mpw_low(dk.vdd) + dk.mpw_low(0.0)
-    if power:
-        L += dk.leakage()
-    L += ["quit", ".endc"]
-    return dk, L
+def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None):
+    """Every run of one clock gate at one corner in one session (latchchar.run_session's order):
+    (res, searched, cost), searched {"constraints": {(kind, edge): [[Found]]}, "high": Found,
+    "low": (Found, {value: passed at it})}."""
+    with dk.session(run_dir, max_runs) as s:
+        for (i, sl), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
+            dk.point(s, dk.clk_to_out(i, sl, j, c, bench.out_slew(s, f"ck_{i}_{j - 1}", j)))
+        if power:
+            for i, sl in enumerate(slews):
+                dk.point(s, dk.input_power(i, sl))
+        trefs = _trefs(dk, s, slews, loads, con_slews)
+        searched = {"constraints": {}}
+        where = f"{dk.name} {dk.corner}"
+        regen = bench.Regen(trefs[0])  # the enable latch's decisions, seen at GCLK
+
+        def ended(kind, found, trials, edge):
+            if not enabled_after(kind, edge):
+                regen.fit(found, trials)
+        for edge in ("rise", "fall"):
+            def pair_at(i, j, edge=edge):
+                re_, rc = bench.ramp_ns(con_slews[i]), bench.ramp_ns(con_slews[j])
+                return search.Pair(lambda delta: dk.enable_run(s, edge, re_, rc, trefs[j], delta, regen),
+                                   dk.windows(re_, rc), f"{where} {dk.cg.enable} {edge} [{i}][{j}]",
+                                   decided=[k for k in ("setup", "hold") if not enabled_after(k, edge)])
+            first = searched["constraints"].get(("setup", "rise"))  # both edges meet one closing latch
+            tabs = search.tables(pair_at, len(con_slews), start=first[0][0].value if first else None,
+                                 ended=lambda kind, f, trials, edge=edge: ended(kind, f, trials, edge))
+            for kind, table in tabs.items():
+                searched["constraints"][(kind, edge)] = table
+        r = bench.ramp_ns(MPW_SLEW)
+        lo, hi = r + search.RESOLUTION_NS, r + MPW_WINDOW_NS
+        # a CLK high pulse passes GCLK once it lasts about the gate's own delay
+        searched["high"] = search.find(lambda w: dk.high_run(s, w), lo, hi, trefs[0],
+                                       where=f"{where} {dk.cg.clock} high pulse")
+        # writing the latch in a low pulse takes about as long as the enable must lead CLK's edge
+        runs = {1: lambda w: dk.low_run(s, dk.vdd, w, regen), 0: lambda w: dk.low_run(s, 0.0, w, regen)}
+        guesses = {1: searched["constraints"][("setup", "rise")][0][0].value,
+                   0: searched["constraints"][("setup", "fall")][0][0].value}
+        searched["low"] = search.widest(runs, lo, hi, guesses, line_ends=False,
+                                        where=f"{where} {dk.cg.clock} low pulse writing")
+        timed = s.sim_ns  # the leakage run's settling milliseconds apart
+        if power:
+            dk.point(s, dk.leakage())
+        return s.results(), searched, {"runs": s.runs, "sim_ns": timed, "points": s.points}
+
+
+def _trefs(dk, s, slews, loads, con_slews):
+    """[ns] the CLK->GCLK rising delay at each constraint slew and CON_LOAD: the table run of that
+    slew and load where the tables hold it, else a run of its own."""
+    res = s.results()
+    out = []
+    for j, cs in enumerate(con_slews):
+        if cs in slews and CON_LOAD in loads:
+            out.append(bench.get(res, f"ck_{slews.index(cs)}_{loads.index(CON_LOAD)}", 10, dk.name)[0] * 1e9)
+        else:
+            dk.point(s, dk.clk_ref(j, cs))
+            out.append(bench.get(s.results(), f"tref_{j}", 1, dk.name)[0] * 1e9)
+    return out
 
 
 def leak_when(cg, clk, en, state):
@@ -243,7 +298,7 @@ def leak_when(cg, clk, en, state):
     return "&".join(n if v else f"!{n}" for n, v in ((cg.clock, clk), (cg.enable, en), (cg.out, out)))
 
 
-def from_results(dk, res, slews, loads, con_slews, power=True):
+def from_results(dk, res, slews, loads, con_slews, power=True, searched=None):
     """The measured dict (see measure) from the RES lines of one session."""
     cell, cg, vdd = dk.cell, dk.cg, dk.vdd
     where = f"{cell.name} {dk.corner}"
@@ -284,15 +339,14 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
         data["power"][(en, None, ck)] = {"rise_power": ins["en_rise_closed"], "fall_power": ins["en_fall_closed"]}
     if caps[ck]["rise"] and caps[en]["rise"]:
         data["caps"] = caps
+    if searched is None:
+        raise ObtraceError(f"{where}: no constraint searches")
     for kind in ("setup", "hold"):
-        group = {}
-        for edge in ("rise", "fall"):
-            group[f"{edge}_constraint"] = [[bench.bisected(res, f"{kind}_{edge[0]}_{i}_{j}", where)
-                                            for j in range(len(con_slews))] for i in range(len(con_slews))]
-        data["constraints"][(en, ck, f"{kind}_rising")] = group
-    high = bench.bisected(res, "mpwh", where)
-    low1, low0 = bench.bisected(res, "mpwl_1", where), bench.bisected(res, "mpwl_0", where)
-    data["mpw"] = {"pin": ck, "rise": high, "fall": max(low0, low1), "values": (high, low0, low1)}
+        data["constraints"][(en, ck, f"{kind}_rising")] = {
+            f"{edge}_constraint": [[f.value for f in row] for row in searched["constraints"][(kind, edge)]]
+            for edge in ("rise", "fall")}
+    low, checked = searched["low"]
+    data["mpw"] = {"pin": ck, "rise": searched["high"].value, "fall": low.value, "values": checked}
     if power:
         leak = bench.get(res, "leak", 2 * len(LEAK_STATES), where)
         seen = {}
@@ -306,15 +360,17 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
 
 
 def measure(cell, corner_name, netlist, run_dir, slews=None, loads=None, con_slews=None, subckt=None,
-            power=True):
+            power=True, max_runs=None):
     """Measured dict of one clock gate on one netlist at one corner (one ngspice session), in the
     latches' layout (latchchar.measure): timing {(CLK, GCLK): (Arc, tables)}, constraints
     {(GATE, CLK, setup_rising | hold_rising): {rise_constraint, fall_constraint}} [GATE slew][CLK
-    slew], mpw {pin, rise (high pulse), fall (low pulse), values}, caps, power, leakage."""
+    slew], mpw {pin, rise (high pulse), fall (low pulse), values}, caps, power, leakage, cost."""
     slews = list(slews or bench.SLEWS)
     loads = list(loads or bench.LOADS)
     con_slews = list(con_slews or CON_SLEWS)
     netlists.check_floating(netlist)
-    dk, lines = deck(cell, corner_name, Path(netlist), slews, loads, con_slews, subckt, power)
-    res = spice.run_deck(Path(run_dir), f"{subckt or cell.name}.sp", lines)
-    return from_results(dk, res, slews, loads, con_slews, power)
+    dk = GateDeck(cell, corner_name, Path(netlist), subckt)
+    res, searched, cost = run_session(dk, Path(run_dir), slews, loads, con_slews, power, max_runs)
+    data = from_results(dk, res, slews, loads, con_slews, power, searched)
+    data["cost"] = cost
+    return data

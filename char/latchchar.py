@@ -1,8 +1,10 @@
 """Characterise a latch at one corner: one ngspice session per cell and corner, models loaded once.
 
-Every table point is a transient of the RC-extracted cell with PWL sources re-`alter`ed between runs;
-setup, hold and min_pulse_width are bisections written in the deck's own .control language (a fixed
-number of steps, BISECT_STEPS), so the session never returns to Python between steps.
+Every table point is a transient of the RC-extracted cell with PWL sources re-`alter`ed between runs,
+in one session driven from Python (char/session.py), each run's vectors discarded once read.  Setup,
+hold and min_pulse_width are searches (char/search.py): each run judged by its criterion, its margin
+choosing the next; setup and hold of one table point and D edge share their runs (one axis: D's
+offset from the closing edge), and each starts where the points found before it point.
 
 Conventions (the Liberty header repeats them; char/bench.py holds the shared ones: 20-80 % slews of
 linear ramps, 50 % delays, SLEWS x LOADS tables):
@@ -12,10 +14,11 @@ linear ramps, 50 % delays, SLEWS x LOADS tables):
 - setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing edge), at Q load CON_LOAD;
   rise_constraint for D rising.  Setup passes when Q reaches the new value (within RAIL of its rail at
   the end) and crosses 50 % no later than DEGRADE x the transparent D->Q delay after D's 50 %; hold
-  passes when Q never leaves the old rail by more than RAIL of VDD.  The smallest passing value is
-  written.  Windows are checked: a bisection that never passes or never fails is an error.
+  passes when Q never leaves the old rail by more than RAIL of VDD.  The boundary is written, to
+  search.RESOLUTION_NS.  Windows are checked: a search that never passes or never fails is an error.
 - min_pulse_width: the narrowest enable pulse (50 % to 50 %, at slew MPW_SLEW) after which Q holds the
-  new value, for both data values; the larger is written.
+  new value DECIDE_NS after it, for both data values: the larger is written (the value whose setup
+  is the longer searched, the other run once at its answer).
 - internal energy per transition (pJ), supply VPWR + VPB over the edge and its settling: output rising
   E - C_load * VDD^2, output falling E; input pins with the output unchanged (D with the latch closed,
   the enable with D = Q).
@@ -28,10 +31,10 @@ linear ramps, 50 % delays, SLEWS x LOADS tables):
 import itertools
 from pathlib import Path
 
-from char import bench, netlists, spice
-from char.bench import (BISECT_SETTLE_NS, BISECT_STEPS, BISECT_TMAX_NS, CON_LOAD, CON_SLEWS,  # noqa: F401
-                        DEGRADE, FAST_NS, LEAK_AVG_NS, LEAK_SETTLE_NS, MPW_SLEW, OPEN_NS, POWER_TMAX_NS,
-                        RAIL, WINDOW_NS, Wave, _n)
+from char import bench, netlists, search, spice
+from char.bench import (CON_LOAD, CON_SLEWS, DEGRADE, FAST_NS, LEAK_AVG_NS, LEAK_SETTLE_NS,  # noqa: F401
+                        MPW_SLEW, MPW_WINDOW_NS, OPEN_NS, POWER_TMAX_NS, RAIL, WINDOW_NS,
+                        Wave, _n)
 from char.cellspec import Arc
 from obtrace.errors import ObtraceError
 
@@ -53,7 +56,7 @@ class LatchDeck(bench.HeldDeck):
         return self.sources({self.d: d, self.en: en}, load)
 
     # -- tables ----------------------------------------------------------------------------------
-    def d_to_q(self, i, slew, j, load):
+    def d_to_q(self, i, slew, j, load, out_slew=None):
         """Transparent: D up then down.  RES dq_i_j: delay/slew rise, delay/slew fall, charge up/down, energy up/down."""
         ramp, hold, tstop = bench.held_point(slew, load)
         t1 = bench.START + ramp / 2
@@ -61,7 +64,7 @@ class LatchDeck(bench.HeldDeck):
         d = Wave(0.0).edge(t1, self.vdd, ramp).edge(t2, 0.0, ramp)
         en = Wave(self.act)
         up0, up1 = t1 - ramp / 2, t2 - ramp / 2
-        L = self.waves(d, en, load) + [bench.tran(tstop, ramp)]
+        L = self.waves(d, en, load) + [bench.tran(tstop, ramp, out_slew)]
         L += self.edge_meas("d1", "s1", "n_d", "rise", 0, "rise")
         L += self.edge_meas("d2", "s2", "n_d", "fall", up1, "fall")
         L += [f"meas tran q1 integ i(vd) from={_n(up0)}n to={_n(up1)}n",
@@ -71,7 +74,7 @@ class LatchDeck(bench.HeldDeck):
               f"echo RES dq_{i}_{j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 $&x1 $&x2"]
         return L
 
-    def en_to_q(self, i, slew, j, load):
+    def en_to_q(self, i, slew, j, load, out_slew=None):
         """Closed, D set, then the enable opens: Q rises, then the same for Q falling.
         RES eq_i_j: delay/slew Q rise, delay/slew Q fall, charge of the first closing and opening
         enable edges, energy of the two opening edges, Q at the two ends."""
@@ -91,7 +94,7 @@ class LatchDeck(bench.HeldDeck):
         tstop = t - ramp / 2
         op = self.latch.opening
         w = lambda name: marks[name] - ramp / 2  # noqa: E731  (start of that edge's ramp)
-        L = self.waves(d, en, load) + [bench.tran(tstop, ramp)]
+        L = self.waves(d, en, load) + [bench.tran(tstop, ramp, out_slew)]
         L += self.edge_meas("d1", "s1", "n_en", op, w("open1"), "rise")
         L += self.edge_meas("d2", "s2", "n_en", op, w("open2"), "fall")
         # the first closing edge until the D edge starts, and the first opening edge and its hold
@@ -142,7 +145,8 @@ class LatchDeck(bench.HeldDeck):
 
     # -- constraints -----------------------------------------------------------------------------
     def d_ref(self, i, slew):
-        """Transparent D->Q delays at CON_LOAD, the reference of the setup criterion: tref{i}r/f (ns)."""
+        """Transparent D->Q delays at CON_LOAD (the setup criterion's reference) where the tables do
+        not hold them (RES tref_i: rise, fall, s); the tables' run at that slew and load is the same."""
         ramp, hold, tstop = bench.held_point(slew, CON_LOAD)
         t1 = bench.START + ramp / 2
         t2 = t1 + ramp + hold
@@ -151,66 +155,57 @@ class LatchDeck(bench.HeldDeck):
         L = self.waves(d, Wave(self.act), CON_LOAD) + [bench.tran(tstop, ramp)]
         L += [f"meas tran tr{i} trig v(n_d) val={mid} rise=1 targ v(n_q) val={mid} rise=1",
               f"meas tran tf{i} trig v(n_d) val={mid} fall=1 targ v(n_q) val={mid} fall=1",
-              # kept as control variables (set): a vector of this run's plot is gone after the next tran
-              f"let tr{i}ns = tr{i} * 1e9", f"set tref{i}r = \"$&tr{i}ns\"",
-              f"let tf{i}ns = tf{i} * 1e9", f"set tref{i}f = \"$&tf{i}ns\"",
-              f"echo RES tref_{i} $tref{i}r $tref{i}f"]
+              f"echo RES tref_{i} $&tr{i} $&tf{i}"]
         return L
 
-    def constraint(self, kind, i, dslew, j, eslew, d_edge):
-        """Bisection of a setup or hold value; RES <kind>_<r|f>_i_j: passing bound, failing bound, window."""
-        rd, re_ = bench.ramp_ns(dslew), bench.ramp_ns(eslew)
-        old, new = (0.0, self.vdd) if d_edge == "rise" else (self.vdd, 0.0)
-        # windows (ns): wide enough for any edge overlap at these ramps, checked after the run
-        if kind == "setup":
-            lo, hi = -re_ / 2 - WINDOW_NS / 2, (rd + re_) / 2 + WINDOW_NS
-        else:
-            lo, hi = -(rd + re_) / 2 - WINDOW_NS, re_ / 2 + WINDOW_NS / 2
-        sign = -1 if kind == "setup" else 1  # setup: D before the closing edge by x; hold: after it by x
-        tag = f"{kind}_{d_edge[0]}_{i}_{j}"
-        L = [f"alter cq {CON_LOAD}p"] + bench.bisect_head(lo, hi)
-        L += bench.placed_edges(sign, rd / 2, re_ / 2, max(-lo, hi) + rd / 2 + re_ / 2)
-        L += [f"  alter @ven[pwl] = [ 0 {_n(self.act)} $&fa {_n(self.act)} $&fb {_n(self.inact)} ]",
-              f"  alter @vd[pwl] = [ 0 {old} $&ta {old} $&tb {new} ]",
-              bench.tran_to_te()]
-        rise = new > old
-        vdd = self.vdd
-        if kind == "setup":
-            ref = f"$tref{i}{d_edge[0]}"
-            L += [f"  let tx = ($tc - $xs + {DEGRADE} * {ref}) * 1e-9",
-                  "  meas tran qx find v(n_q) at=$&tx",
-                  "  meas tran qe find v(n_q) at=$te"]
-            if rise:
-                L.append(f"  let ok = (qe ge {_n((1 - RAIL) * vdd)}) and (qx ge {_n(0.5 * vdd)})")
-            else:
-                L.append(f"  let ok = (qe le {_n(RAIL * vdd)}) and (qx le {_n(0.5 * vdd)})")
-        else:
-            t_from = bench.START + OPEN_NS / 2
-            if rise:  # Q must stay low
-                L += [f"  meas tran qm max v(n_q) from={_n(t_from)}n to=$te",
-                      f"  let ok = qm le {_n(RAIL * vdd)}"]
-            else:
-                L += [f"  meas tran qm min v(n_q) from={_n(t_from)}n to=$te",
-                      f"  let ok = qm ge {_n((1 - RAIL) * vdd)}"]
-        return L + bench.bisect_tail(tag, lo, hi)
+    def windows(self, rd, re_):
+        """{kind: (lo, hi)} ns where setup and hold may lie at D ramp rd and enable ramp re_: wide
+        enough for any edge overlap at these ramps, checked by the search."""
+        return {"setup": (-re_ / 2 - WINDOW_NS / 2, (rd + re_) / 2 + WINDOW_NS),
+                "hold": (-(rd + re_) / 2 - WINDOW_NS, re_ / 2 + WINDOW_NS / 2)}
 
-    def mpw(self, new):
-        """Bisection of the enable pulse that writes `new` (Q starts at the other value)."""
+    def data_run(self, s, d_edge, rd, re_, tref, delta):
+        """One run of session s: D makes d_edge (ramp rd) delta ns after the closing edge's 50 %
+        (ramp re_).  Both verdicts with their margins, on Q's fraction of the way to D's new value:
+        setup, Q past 50 % at D's 50 % + DEGRADE x tref (ns) and within RAIL of the new value at
+        the end (bench.arrived); hold, Q's excursion within RAIL (bench.stayed)."""
+        old, new = (0.0, self.vdd) if d_edge == "rise" else (self.vdd, 0.0)
+        tc, td = bench.placed(delta, rd / 2, re_ / 2)
+        tx = td + DEGRADE * tref
+        te = max(tc + re_ / 2, td + rd / 2, tx) + bench.SEARCH_SETTLE_NS
+        en = Wave(self.act).edge(tc, self.inact, re_)
+        d = Wave(old).edge(td, new, rd)
+        s.run(self.waves(d, en, CON_LOAD) + [bench.search_tran(te)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        y = [(v - old) / (new - old) for v in q]
+        verdicts = {"setup": bench.arrived(t, y, tx, te, td, tref), "hold": bench.stayed(t, y, te)}
+        s.note(f"D {d_edge} {delta:+.6f} ns from the closing edge: "
+               + ", ".join(f"{k} {'pass' if ok else 'fail'} (margin {m})" for k, (ok, m) in verdicts.items()))
+        return verdicts
+
+    def mpw_run(self, s, new, w, regen):
+        """One run: the latch closed on the old value, D moved to `new`, then an enable pulse w ns wide
+        (50-50 %, slew MPW_SLEW).  Pass: Q within RAIL of the new value DECIDE_NS after the pulse's
+        closing ramp.  Q gets there later the nearer the pulse is to the narrowest that writes:
+        regen's margin (bench.Regen) of the time it did, a write."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
-        t_close = bench.START + OPEN_NS
+        t_close = bench.SEARCH_START + r / 2
         t_d = t_close + OPEN_NS
         t_open = t_d + OPEN_NS
+        t_shut = t_open + w
+        t_end = t_shut + r / 2 + bench.DECIDE_NS
         d = Wave(old).edge(t_d, new, FAST_NS)
-        pre = Wave(self.act).edge(t_close, self.inact, r)
-        a0, a1 = t_open - r / 2, t_open + r / 2
-        base = pre.text() + f" {_n(a0)}n {_n(self.inact)} {_n(a1)}n {_n(self.act)}"
-        tag = f"mpw_{int(bool(new))}"
-        L = [f"alter @vd[pwl] = [ {d.text()} ]", f"alter cq {CON_LOAD}p"]
-        ok = f"qe ge {_n((1 - RAIL) * self.vdd)}" if new else f"qe le {_n(RAIL * self.vdd)}"
-        return L + bench.pulse_bisection(tag, "ven", base, self.act, self.inact, t_open, r,
-                                         lambda tstop: [f"  meas tran qe find v(n_q) at={_n(tstop)}n",
-                                                        f"  let ok = {ok}"])
+        en = Wave(self.act).edge(t_close, self.inact, r).edge(t_open, self.act, r).edge(t_shut, self.inact, r)
+        s.run(self.waves(d, en, CON_LOAD) + [bench.search_tran(t_end + bench.LOOK_PAST_NS)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        y = [(v - old) / (new - old) for v in q]
+        ok = bench.value_at(t, y, t_end) >= 1 - RAIL
+        margin = regen.margin(bench.crossing(t, y, 1 - RAIL, t_open - r / 2), t_end, writes=True)
+        s.note(f"enable pulse {w:.6f} ns writing {int(bool(new))}: {'pass' if ok else 'fail'} (margin {margin})")
+        return ok, margin
 
     # -- leakage ---------------------------------------------------------------------------------
     def states(self):
@@ -235,28 +230,66 @@ class LatchDeck(bench.HeldDeck):
         return self.leak_run({self.d: d, self.en: en}, [{self.d: s[0], self.en: s[1]} for s in seq], step)
 
 
-def deck(cell, corner_name, netlist, slews, loads, con_slews, subckt=None, power=True):
-    dk = LatchDeck(cell, corner_name, netlist, subckt)
-    L = dk.lines
-    for (i, s), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
-        L += dk.d_to_q(i, s, j, c)
-        L += dk.en_to_q(i, s, j, c)
-    if power:
-        for i, s in enumerate(slews):
-            L += dk.input_power(i, s)
-    for i, s in enumerate(con_slews):
-        L += dk.d_ref(i, s)
-    for kind, edge in itertools.product(("setup", "hold"), ("rise", "fall")):
-        for (i, ds), (j, es) in itertools.product(enumerate(con_slews), enumerate(con_slews)):
-            L += dk.constraint(kind, i, ds, j, es, edge)
-    L += dk.mpw(dk.vdd) + dk.mpw(0.0)
-    if power:
-        L += dk.leakage()
-    L += ["quit", ".endc"]
-    return dk, L
+def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None):
+    """Every run of one latch at one corner in one session: the tables and input power (RES lines),
+    the transparent delays the setup criterion refers to, the constraint searches, the pulse widths,
+    the leakage.  Returns (res, searched, cost): searched {"constraints": {(kind, edge): [[Found]]},
+    "mpw": (Found, {value: passed at it})}; cost {"runs", "sim_ns"}."""
+    with dk.session(run_dir, max_runs) as s:
+        for (i, sl), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
+            dk.point(s, dk.d_to_q(i, sl, j, c, bench.out_slew(s, f"dq_{i}_{j - 1}", j)))
+            dk.point(s, dk.en_to_q(i, sl, j, c, bench.out_slew(s, f"eq_{i}_{j - 1}", j)))
+        if power:
+            for i, sl in enumerate(slews):
+                dk.point(s, dk.input_power(i, sl))
+        trefs = _trefs(dk, s, slews, loads, con_slews)
+        searched = {"constraints": {}, "mpw": {}}
+        where = f"{dk.name} {dk.corner}"
+        n = len(con_slews)
+        for edge, k in (("rise", 0), ("fall", 1)):
+            def pair_at(i, j, edge=edge, k=k):
+                rd, re_ = bench.ramp_ns(con_slews[i]), bench.ramp_ns(con_slews[j])
+                return search.Pair(lambda delta: dk.data_run(s, edge, rd, re_, trefs[i][k], delta),
+                                   dk.windows(rd, re_), f"{where} D {edge} [{i}][{j}]")
+            # a slower D reaches the latch later by as much as it reaches Q later (the tables' delays)
+            step = lambda i, k=k: trefs[i][k] - trefs[i - 1][k]  # noqa: E731
+            # the other edge's first setup, later by as much as its transparent delay is longer
+            first = searched["constraints"].get(("setup", "rise"))
+            start = first[0][0].value + trefs[0][k] - trefs[0][0] if first else None
+            for kind, table in search.tables(pair_at, n, step, start=start).items():
+                searched["constraints"][(kind, edge)] = table
+        # the narrowest pulse that writes either value: writing a value in a pulse takes about as
+        # long as D must lead the closing edge, so the value whose setup is longer is searched first
+        regen = bench.Regen(min(trefs[0]))  # the storage loop's decision, seen at Q
+        runs = {1: lambda w: dk.mpw_run(s, dk.vdd, w, regen), 0: lambda w: dk.mpw_run(s, 0.0, w, regen)}
+        guesses = {1: searched["constraints"][("setup", "rise")][0][0].value,
+                   0: searched["constraints"][("setup", "fall")][0][0].value}
+        r = bench.ramp_ns(MPW_SLEW)
+        searched["mpw"] = search.widest(runs, r + search.RESOLUTION_NS, r + MPW_WINDOW_NS, guesses,
+                                        line_ends=False, where=f"{where} enable pulse writing")
+        timed = s.sim_ns  # the leakage run's settling milliseconds apart
+        if power:
+            dk.point(s, dk.leakage())
+        return s.results(), searched, {"runs": s.runs, "sim_ns": timed, "points": s.points}
 
 
-def from_results(dk, res, slews, loads, con_slews, power=True):
+def _trefs(dk, s, slews, loads, con_slews):
+    """[(rise, fall) ns] the transparent D->Q delay at each constraint slew and CON_LOAD: the table
+    run of that slew and load where the tables hold it, else a run of its own."""
+    res = s.results()
+    out = []
+    for i, cs in enumerate(con_slews):
+        if cs in slews and CON_LOAD in loads:
+            vals = bench.get(res, f"dq_{slews.index(cs)}_{loads.index(CON_LOAD)}", 10, dk.name)
+            out.append((vals[0] * 1e9, vals[2] * 1e9))
+        else:
+            dk.point(s, dk.d_ref(i, cs))
+            vals = bench.get(s.results(), f"tref_{i}", 2, dk.name)
+            out.append((vals[0] * 1e9, vals[1] * 1e9))
+    return out
+
+
+def from_results(dk, res, slews, loads, con_slews, power=True, searched=None):
     """The measured dict (see measure) from the RES lines of one session."""
     cell, vdd = dk.cell, dk.vdd
     where = f"{cell.name} {dk.corner}"
@@ -305,18 +338,17 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
         for k, when in ((0, f"!{d}&!{q}"), (1, f"{d}&{q}")):
             rise, fall = (ins[f"close{k}"], ins[f"open{k}"]) if closing_rises else (ins[f"open{k}"], ins[f"close{k}"])
             data["power"][(en, None, when)] = {"rise_power": rise, "fall_power": fall}
+    if searched is None:
+        raise ObtraceError(f"{where}: no constraint searches")
     closing = dk.latch.closing
     for kind in ("setup", "hold"):
         tt = f"{kind}_{'falling' if closing == 'fall' else 'rising'}"
-        group = {}
-        for edge in ("rise", "fall"):
-            group[f"{edge}_constraint"] = [[bench.bisected(res, f"{kind}_{edge[0]}_{i}_{j}", where)
-                                            for j in range(len(con_slews))] for i in range(len(con_slews))]
+        group = {f"{edge}_constraint": [[f.value for f in row] for row in searched["constraints"][(kind, edge)]]
+                 for edge in ("rise", "fall")}
         data["constraints"][(d, en, tt)] = group
-    w1 = bench.bisected(res, "mpw_1", where)
-    w0 = bench.bisected(res, "mpw_0", where)
-    data["mpw"] = {"pin": en, "edge": "rise" if dk.latch.active else "fall", "value": max(w1, w0),
-                   "values": (w0, w1)}
+    found, checked = searched["mpw"]
+    data["mpw"] = {"pin": en, "edge": "rise" if dk.latch.active else "fall", "value": found.value,
+                   "values": checked}
     if power:
         leak = bench.get(res, "leak", 2 * len(dk.states()), where)
         seen = {}
@@ -331,17 +363,20 @@ def from_results(dk, res, slews, loads, con_slews, power=True):
 
 
 def measure(cell, corner_name, netlist, run_dir, slews=None, loads=None, con_slews=None, subckt=None,
-            power=True):
+            power=True, max_runs=None):
     """Measured dict of one latch on one netlist at one corner (one ngspice session):
     {"timing": {(related, pin): (Arc, {cell_rise, cell_fall, rise_transition, fall_transition})},
      "constraints": {(pin, related, timing_type): {rise_constraint, fall_constraint}},
      "mpw": {"pin", "edge", "value", "values"}, "caps": {pin: {"rise": [pF], "fall": [pF]}},
      "power": {(pin, related or None, when or None): {rise_power, fall_power}}, "leakage": [(when, nW)]}
-    Tables are [slew][load] in ns, constraints [D slew][enable slew]; energies in pJ."""
+    Tables are [slew][load] in ns, constraints [D slew][enable slew]; energies in pJ.  "cost": the
+    session's transient runs and the time they simulated (ns).  max_runs: refuse to run more."""
     slews = list(slews or bench.SLEWS)
     loads = list(loads or bench.LOADS)
     con_slews = list(con_slews or CON_SLEWS)
     netlists.check_floating(netlist)
-    dk, lines = deck(cell, corner_name, Path(netlist), slews, loads, con_slews, subckt, power)
-    res = spice.run_deck(Path(run_dir), f"{subckt or cell.name}.sp", lines)
-    return from_results(dk, res, slews, loads, con_slews, power)
+    dk = LatchDeck(cell, corner_name, Path(netlist), subckt)
+    res, searched, cost = run_session(dk, Path(run_dir), slews, loads, con_slews, power, max_runs)
+    data = from_results(dk, res, slews, loads, con_slews, power, searched)
+    data["cost"] = cost
+    return data

@@ -4,7 +4,7 @@ used by lib_vs_regen.py."""
 import re
 from pathlib import Path
 
-from char import bench, cellspec, spice
+from char import bench, cellspec, search, spice
 
 # Table templates are named after their kind and size (template_name): obtrace_del_5x6 (slews x loads),
 # obtrace_con_3x3 (constraints), obtrace_pwr_5x6 (output power), obtrace_pwr_5 (input power).
@@ -33,6 +33,30 @@ def template_name(kind, *axes):
     return f"obtrace_{kind}_" + "x".join(str(len(a)) for a in axes)
 
 
+def sequential_header(order):
+    """The header lines that state how the constraints of the latches and clock gates of `order`
+    were found and judged."""
+    L = []
+    res = f"{search.RESOLUTION_NS * 1e3:g} ps"
+    if any(cellspec.CELLS[n].latch for n in order):
+        L += ["   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
+              f"   edge), Q load {_n(bench.CON_LOAD)} pF, each to {res} between a passing and a failing run",
+              f"   (char/search.py).  Setup passes when Q reaches the new value and crosses 50 % within {_n(bench.DEGRADE)} x",
+              f"   the transparent D->Q delay; hold passes while Q stays within {bench.RAIL * 100:g} % of VDD of its rail.",
+              f"   min_pulse_width: the narrowest enable pulse (50-50 %, slew {_n(bench.MPW_SLEW)} ns) that writes either",
+              f"   value, Q there {_n(bench.DECIDE_NS)} ns after the pulse; the larger of the two."]
+    if any(cellspec.CELLS[n].clock_gate for n in order):
+        L += ["   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -",
+              f"   t50(CLK rising), GCLK load {_n(bench.CON_LOAD)} pF, each to {res} between a passing and a failing run.",
+              f"   Where the gate must pass the edge, GCLK crosses 50 % within {_n(bench.DEGRADE)} x the CLK->GCLK delay,",
+              f"   never falls back through it and ends within {bench.RAIL * 100:g} % of VDD; where it must block the edge,",
+              f"   GCLK stays within {bench.RAIL * 100:g} % of VDD of 0 V through {_n(bench.DECIDE_NS)} ns after the edges.",
+              f"   min_pulse_width of CLK (50-50 %, slew {_n(bench.MPW_SLEW)} ns): high, the narrowest pulse that takes GCLK",
+              f"   to full height; low, the narrowest that writes the enable, GCLK telling it {_n(bench.DECIDE_NS)} ns after",
+              "   CLK's return (either value, the larger of the two)."]
+    return L
+
+
 def write(lib_name, corner_name, measured, order):
     """Liberty text.  measured[cell] = {area, area_from, netlist, timing{(rel,pin): (arc, tables)},
     caps{pin: {rise: [pF], fall: [pF]}}, leakage[(when, nW)]}."""
@@ -56,26 +80,7 @@ def write(lib_name, corner_name, measured, order):
           "   falling as drawn; input pins with the output unchanged.  Leakage of a logic cell: an operating",
           "   point per input state; of a latch: each state reached by a transient and averaged while",
           "   settled (gear integration)."]
-    if any(cellspec.CELLS[n].latch for n in order):
-        L += ["   Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing",
-              f"   edge), Q load {_n(bench.CON_LOAD)} pF, found by {bench.BISECT_STEPS} halvings of a "
-              "window.  Setup passes when Q",
-              f"   reaches the new value and crosses 50 % within {_n(bench.DEGRADE)} x the transparent "
-              "D->Q delay; hold passes",
-              f"   while Q stays within {bench.RAIL * 100:g} % of VDD of its rail.  min_pulse_width: the "
-              "narrowest enable pulse",
-              f"   (50-50 %, slew {_n(bench.MPW_SLEW)} ns) that writes either value, the larger of the two."]
-    if any(cellspec.CELLS[n].clock_gate for n in order):
-        L += ["   Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -",
-              f"   t50(CLK rising), GCLK load {_n(bench.CON_LOAD)} pF, {bench.BISECT_STEPS} halvings.  Where the gate must "
-              "pass the edge, GCLK",
-              f"   crosses 50 % within {_n(bench.DEGRADE)} x the CLK->GCLK delay, never falls back through it and "
-              f"ends within {bench.RAIL * 100:g} % of VDD;",
-              f"   where it must block the edge, GCLK stays within {bench.RAIL * 100:g} % of VDD of 0 V.  "
-              "min_pulse_width of CLK (50-50 %,",
-              f"   slew {_n(bench.MPW_SLEW)} ns): high, the narrowest pulse that takes GCLK to full height; "
-              "low, the narrowest that writes",
-              "   the enable (either value, the larger of the two)."]
+    L += sequential_header(order)
     for name in order:
         d = measured[name]
         L.append(f"   {name}: netlist {d['netlist']}; area from {d['area_from']}.")

@@ -75,8 +75,8 @@ STEP_NS = 2.0  # from one event to the sample before the next: D->Q and enable->
                # 0.5 ns at ss 125 C (Liberty), so Q has settled 4 x over
 LEAD_NS = 0.25  # an event's 50 % point after its step starts: its ramp (0.25 ns in all) starts after the sample
 SEQ_START = 0.5  # ns: the first step starts here (operating point, then a flat start)
-# Data changes this far outside the Liberty window: 20 ps is over 30 x the characteriser's bisection
-# step (latchchar.BISECT_STEPS: 0.6 ps), 40 x a constraint entry's regeneration tolerance (0.5 ps),
+# Data changes this far outside the Liberty window: 20 ps is 80 x the characteriser's resolution
+# (search.RESOLUTION_NS: 0.25 ps), 40 x a constraint entry's regeneration tolerance (0.5 ps),
 # and below the width of the window itself (46 to 85 ps), so the event stays 'near the closing edge'.
 EDGE_MARGIN_NS = 0.02
 WINDOW_ROOM_NS = 1.0  # the closing edge of a near-edge step sits this far into it: room for a window

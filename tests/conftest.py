@@ -19,24 +19,28 @@ ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_o
 
 # Long checks started in the background when the session starts, so that they run on the second core
 # while the tests go on one at a time on the first; the tests that need the result wait for it.
-# name -> (test function name or test file name, command)
-BACKGROUND = {"lib_regen": ("test_regenerated_libs_agree_with_committed",
+# name -> (the test functions or test files that read it, command)
+BACKGROUND = {"lib_regen": (("test_regenerated_libs_agree_with_committed", "test_char_cost.py"),
                             [sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"]),
-              "mixed_flow": ("test_mixed.py",
+              "mixed_flow": (("test_mixed.py",),
                              [sys.executable, "-m", "block.run_block", "--design", "regfile",
                               "--run", str(REPO / "build" / "test_mixed")])}
 
 
 def _waits_for(item, waits):
-    return item.name in waits or Path(str(item.fspath)).name in waits
+    return item.name in waits or item.originalname in waits or Path(str(item.fspath)).name in waits
 _started = {}
+_finished = {}
 
 
 def background(name):
-    """(returncode, output) of the background check `name`, started now if it was not yet."""
-    proc = _started.pop(name, None) or _start(name)
-    out, _ = proc.communicate()
-    return proc.returncode, out
+    """(returncode, output) of the background check `name`, started now if it was not yet; its
+    result is kept for every test that reads it."""
+    if name not in _finished:
+        proc = _started.pop(name, None) or _start(name)
+        out, _ = proc.communicate()
+        _finished[name] = (proc.returncode, out)
+    return _finished[name]
 
 
 def _start(name):
@@ -48,8 +52,8 @@ def _start(name):
 def _background_checks(request):
     wanted = {item.name for item in request.session.items}
     wanted |= {Path(str(item.fspath)).name for item in request.session.items}
-    for name, (test, _) in BACKGROUND.items():
-        if test in wanted:
+    for name, (tests, _) in BACKGROUND.items():
+        if wanted & set(tests):
             _started[name] = _start(name)
     yield
     for proc in _started.values():  # a check whose test never ran
@@ -64,7 +68,7 @@ def pytest_collection_modifyitems(items):
             if name.startswith(prefix):
                 return i
         return len(ORDER)
-    waits = {test for test, _ in BACKGROUND.values()}
+    waits = {test for tests, _ in BACKGROUND.values() for test in tests}
     # stable: keeps file order inside a group; a test that waits for a background check comes last,
     # so that the tests before it run beside the check
     items.sort(key=lambda item: (_waits_for(item, waits), rank(item)))

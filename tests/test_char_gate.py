@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from char import bench, cellspec, charlib, gatechar, libfile, spice
+from char import cellspec, charlib, gatechar, libfile, spice
 from obtrace.errors import ObtraceError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -77,20 +77,6 @@ def test_unsettled_gclk_is_refused():
 ])
 def test_each_constraint_judges_the_value_the_gate_must_take(kind, edge, enabled):
     assert gatechar.enabled_after(kind, edge) is enabled
-
-
-def test_verdicts_state_the_issue_criteria(tmp_path):
-    net = tmp_path / "x.spice"
-    net.write_text(".subckt ob_dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK\n.ends\n")
-    dk = gatechar.GateDeck(cellspec.CELLS["ob_dlclkp_1"], "ss_125C_1v60", net)
-    passed = " ".join(dk._verdict(True, "T"))
-    # an enabled pulse: past 50 % by the degraded delay, never back through 50 % to the run's end,
-    # ending at full height
-    assert "qx ge 0.8" in passed and "qm ge 0.8" in passed and "qe ge 1.44" in passed, passed
-    assert "from=$&tx to=$te" in passed and "at=$te" in passed, passed
-    blocked = " ".join(dk._verdict(False, "T"))
-    assert "max v(n_q)" in blocked and "to=$te" in blocked and "qm le 0.16" in blocked, blocked  # 10 % of 1.6 V
-    assert bench.DEGRADE == 1.10 and bench.RAIL == 0.10
 
 
 @pytest.mark.parametrize("corner, name", itertools.product(CORNERS, GATES))

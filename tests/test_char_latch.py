@@ -1,7 +1,8 @@
 """The latch characteriser (char/latchchar.py) and the physics of the latch Liberty it wrote.
 
-Units without ngspice: the deck connects by pin name, edges may not overlap, a bisection that never
-passes or never fails is refused, a Q that did not settle is refused.  On the committed Liberty of
+Units without ngspice: the deck connects by pin name, edges may not overlap, a search run starts at
+its own first edge, a Q that did not settle is refused (the searches themselves:
+tests/test_char_search.py; their verdicts: tests/test_char_verdicts.py).  On the committed Liberty of
 every corner: the setup/hold window of each point is open (setup + hold > 0), delays grow with load
 and slew, the enable->Q arc is non_unate on the opening edge, leakage is highest at ss 125 C."""
 
@@ -63,16 +64,6 @@ def test_overlapping_edges_are_refused():
     assert w.text() == "0n 0 0.9n 0 1.1n 1.8"
 
 
-@pytest.mark.parametrize("ok, bad, says", [
-    (3.0, 2.999, "never passed"),  # the passing bound never left the window's top
-    (-0.999, -1.0, "low end"),  # never failed: the value lies below the window
-])
-def test_bisection_window_must_hold_the_value(ok, bad, says):
-    with pytest.raises(ObtraceError, match=says):
-        bench.bisected({"k": [ok, bad, -1.0, 3.0]}, "k", "test")
-    assert bench.bisected({"k": [0.5001, 0.4999, -1.0, 3.0]}, "k", "test") == 0.5001
-
-
 def test_unsettled_q_is_refused():
     dk = latchchar.LatchDeck.__new__(latchchar.LatchDeck)
     dk.cell, dk.latch, dk.corner, dk.vdd = cellspec.CELLS["ob_dlxtp_1"], cellspec.CELLS["ob_dlxtp_1"].latch, "tt", 1.8
@@ -128,21 +119,12 @@ def test_constraint_tables_index_the_slews_the_deck_used():
     assert charlib.SLEWS[0] == latchchar.MPW_SLEW
 
 
-@pytest.mark.parametrize("sign, x", [(-1, 3.2), (-1, -1.0), (1, 0.4), (1, -2.9)])
-def test_bisection_run_starts_at_its_first_edge_and_ends_as_the_window_did(sign, x):
-    """bench.placed_edges: the earlier of the two ramps starts OPEN_NS after START whatever x is
-    (the operating point before it is idle time), and the run ends `after` + BISECT_SETTLE_NS past
-    the fixed edge, as long after the edges as when every run spanned the window's widest x."""
-    half_move, half_fixed, after = 1.25, 0.0083, 4.0
-    lines = bench.placed_edges(sign, half_move, half_fixed, after)
-    env = {"x": x, "abs": abs}
-    for line in lines:
-        words = line.split()
-        if words[0] == "let":
-            env[words[1]] = eval(" ".join(words[3:]), {"__builtins__": {}}, env)
-    start_move, start_fixed = env["ta"] * 1e9, env["fa"] * 1e9
-    assert min(start_move, start_fixed) == pytest.approx(bench.START + bench.OPEN_NS)
-    assert env["tb"] * 1e9 - env["ta"] * 1e9 == pytest.approx(2 * half_move)
-    assert (env["ta"] + env["tb"]) / 2 * 1e9 - env["tcv"] == pytest.approx(sign * x)
-    assert env["tes"] * 1e9 == pytest.approx(env["tcv"] + after + bench.BISECT_SETTLE_NS)
-    assert env["trs"] > env["tes"]
+@pytest.mark.parametrize("delta", [-3.2, -1.0, 0.0, 0.4, 2.9])
+def test_search_run_starts_at_its_first_edge(delta):
+    """bench.placed: whatever the trial, the earlier of the two ramps starts at SEARCH_START (the
+    operating point before it is idle time) and the moving edge's 50 % point is delta past the
+    fixed one's."""
+    half_move, half_fixed = 1.25, 0.0083
+    t_fixed, t_move = bench.placed(delta, half_move, half_fixed)
+    assert min(t_fixed - half_fixed, t_move - half_move) == pytest.approx(bench.SEARCH_START)
+    assert t_move - t_fixed == pytest.approx(delta)

@@ -44,8 +44,8 @@ module ob_dlxtp_1 (
   parameter real DQ_RISE = 0.236, DQ_FALL = 0.381;  // D -> Q while transparent
   parameter real EQ_RISE = 0.316, EQ_FALL = 0.388;  // GATE opening -> Q
   parameter real SETUP_RISE = 0.027, HOLD_RISE = 0.022;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.230, HOLD_FALL = -0.165;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.222;
+  parameter real SETUP_FALL = 0.229, HOLD_FALL = -0.165;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.221;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.
@@ -89,7 +89,7 @@ module ob_dlxtn_1 (
   parameter real DQ_RISE = 0.237, DQ_FALL = 0.376;  // D -> Q while transparent
   parameter real EQ_RISE = 0.349, EQ_FALL = 0.441;  // GATE_N opening -> Q
   parameter real SETUP_RISE = 0.125, HOLD_RISE = -0.095;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.210, HOLD_FALL = -0.164;  // D falling
+  parameter real SETUP_FALL = 0.209, HOLD_FALL = -0.164;  // D falling
   parameter real MIN_PULSE_WIDTH = 0.238;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
@@ -133,7 +133,7 @@ module ob_dlclkp_1 (
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
   parameter real CQ_RISE = 0.179, CQ_FALL = 0.191;  // CLK -> GCLK, the gate enabled
   parameter real SETUP_RISE = 0.213, HOLD_RISE = -0.125;  // GATE rising, against CLK rising
-  parameter real SETUP_FALL = 0.301, HOLD_FALL = -0.278;  // GATE falling
+  parameter real SETUP_FALL = 0.301, HOLD_FALL = -0.279;  // GATE falling
   parameter real MIN_PULSE_WIDTH_HIGH = 0.153, MIN_PULSE_WIDTH_LOW = 0.188;  // CLK pulses
   // The latch keeps GATE as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): EC is GATE that much later than the clock

@@ -8,16 +8,19 @@
    point per input state; of a latch: each state reached by a transient and averaged while
    settled (gear integration).
    Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing
-   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q
-   reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
-   while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
-   (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   edge), Q load 0.005 pF, each to 0.25 ps between a passing and a failing run
+   (char/search.py).  Setup passes when Q reaches the new value and crosses 50 % within 1.1 x
+   the transparent D->Q delay; hold passes while Q stays within 10 % of VDD of its rail.
+   min_pulse_width: the narrowest enable pulse (50-50 %, slew 0.01 ns) that writes either
+   value, Q there 2.0 ns after the pulse; the larger of the two.
    Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
-   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
-   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
-   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
-   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
-   the enable (either value, the larger of the two).
+   t50(CLK rising), GCLK load 0.005 pF, each to 0.25 ps between a passing and a failing run.
+   Where the gate must pass the edge, GCLK crosses 50 % within 1.1 x the CLK->GCLK delay,
+   never falls back through it and ends within 10 % of VDD; where it must block the edge,
+   GCLK stays within 10 % of VDD of 0 V through 2.0 ns after the edges.
+   min_pulse_width of CLK (50-50 %, slew 0.01 ns): high, the narrowest pulse that takes GCLK
+   to full height; low, the narrowest that writes the enable, GCLK telling it 2.0 ns after
+   CLK's return (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
@@ -281,17 +284,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.031152, -0.028301, -0.335927", \
-            "0.06681, 0.006256, -0.304839", \
-            "0.127271, 0.067871, -0.24524");
+            "0.030925, -0.028445, -0.335728", \
+            "0.066607, 0.005983, -0.305494", \
+            "0.127156, 0.067795, -0.24538");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.136145, 0.090609, -0.100087", \
-            "0.194665, 0.148163, -0.059112", \
-            "0.589281, 0.537354, 0.286681");
+            "0.135915, 0.090556, -0.100201", \
+            "0.194312, 0.14814, -0.059682", \
+            "0.588748, 0.537009, 0.286584");
         }
       }
       timing () {
@@ -301,17 +304,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.011292, 0.069083, 0.365285", \
-            "-0.025528, 0.033112, 0.332031", \
-            "-0.064453, -0.005615, 0.290099");
+            "0.01127, 0.068744, 0.364623", \
+            "-0.025937, 0.033055, 0.331048", \
+            "-0.065106, -0.006195, 0.289699");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.084393, -0.030939, 0.219475", \
-            "-0.144163, -0.090027, 0.15982", \
-            "-0.512954, -0.456787, -0.205933");
+            "-0.084753, -0.031158, 0.218557", \
+            "-0.144267, -0.090425, 0.159642", \
+            "-0.512978, -0.457288, -0.206495");
         }
       }
     }
@@ -334,7 +337,7 @@ library (obtrace_sc__ff_n40C_1v95) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0204089, 0.0201459, 0.0199924, 0.0206733, 0.0238881");
+            "0.0204089, 0.020146, 0.0199924, 0.0206734, 0.0238881");
         }
       }
       internal_power () {
@@ -347,14 +350,14 @@ library (obtrace_sc__ff_n40C_1v95) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0202564, 0.0199876, 0.0198331, 0.0205287, 0.0237828");
+            "0.0202565, 0.0199877, 0.0198332, 0.0205288, 0.0237828");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.142644");
+          values ("0.1425");
         }
       }
     }
@@ -371,8 +374,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02377925, 0.0238752, 0.0241104, 0.0244777, 0.024742, 0.024865", \
-            "0.02368235, 0.0237778, 0.0240085, 0.02437, 0.024639, 0.024765", \
+            "0.02377925, 0.0238752, 0.0241159, 0.0244621, 0.024767, 0.02489", \
+            "0.02368235, 0.0237778, 0.0240085, 0.0243637, 0.024633, 0.02476", \
             "0.02368625, 0.0237642, 0.0239343, 0.0242456, 0.024548, 0.024721", \
             "0.02420365, 0.0242335, 0.0243211, 0.0245396, 0.024852, 0.025112", \
             "0.02701485, 0.0269651, 0.0269204, 0.0269834, 0.027207, 0.027515");
@@ -381,8 +384,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.035072, 0.035046, 0.0351654, 0.0355071, 0.0357977, 0.0359393", \
-            "0.0348983, 0.0348722, 0.0349899, 0.0353319, 0.0356239, 0.0357662", \
+            "0.035072, 0.035046, 0.0351657, 0.0355056, 0.0358082, 0.0359496", \
+            "0.0348983, 0.0348722, 0.0349899, 0.0353319, 0.0356223, 0.0357644", \
             "0.0347879, 0.0347626, 0.034841, 0.0351535, 0.0354667, 0.0356303", \
             "0.0354093, 0.0352941, 0.0352688, 0.0354641, 0.0358026, 0.0360449", \
             "0.0387289, 0.0384388, 0.0381183, 0.038028, 0.0382382, 0.038512");
@@ -394,8 +397,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03428305, 0.0343626, 0.0345446, 0.0348349, 0.035121, 0.035296", \
-            "0.03408895, 0.0341684, 0.0343504, 0.0346396, 0.034925, 0.0351", \
+            "0.03428305, 0.0343626, 0.0345501, 0.03482, 0.035143, 0.035318", \
+            "0.03408895, 0.0341684, 0.0343504, 0.0346472, 0.034945, 0.03512", \
             "0.03392795, 0.0340293, 0.0342022, 0.0344898, 0.034768, 0.034942", \
             "0.03457005, 0.0346653, 0.0348423, 0.0351339, 0.035404, 0.035576", \
             "0.03808355, 0.0381495, 0.0383363, 0.0386338, 0.038903, 0.039075");
@@ -404,8 +407,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0364293, 0.0364489, 0.0366307, 0.0369998, 0.0372574, 0.0373738", \
-            "0.0362092, 0.0362254, 0.0364079, 0.0367728, 0.0370354, 0.0371504", \
+            "0.0364293, 0.0364489, 0.0366371, 0.0369886, 0.0372803, 0.0373965", \
+            "0.0362092, 0.0362254, 0.0364079, 0.0367793, 0.0370566, 0.0371703", \
             "0.0358658, 0.0358675, 0.0360459, 0.0364041, 0.036672, 0.0367892", \
             "0.0363131, 0.0363145, 0.0364814, 0.0368282, 0.0371063, 0.0372357", \
             "0.0396986, 0.0396905, 0.0398231, 0.0401425, 0.0404424, 0.0405929");
@@ -419,8 +422,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.096358, 0.107416, 0.136405, 0.216297, 0.447082, 1.25713", \
-            "0.105716, 0.116772, 0.14574, 0.225611, 0.456409, 1.26647", \
+            "0.096358, 0.107416, 0.136401, 0.216222, 0.447036, 1.25708", \
+            "0.105716, 0.116772, 0.14574, 0.225609, 0.45639, 1.26645", \
             "0.133999, 0.145106, 0.173988, 0.2537, 0.484577, 1.29477", \
             "0.17573, 0.188314, 0.219054, 0.299851, 0.53103, 1.34143", \
             "0.18003, 0.196784, 0.234856, 0.320732, 0.552104, 1.36285");
@@ -429,8 +432,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031154, 0.042379, 0.074266, 0.176035, 0.500608, 1.66123", \
-            "0.031204, 0.042454, 0.074287, 0.176051, 0.500611, 1.66123", \
+            "0.031154, 0.042379, 0.074262, 0.176035, 0.500614, 1.66124", \
+            "0.031204, 0.042454, 0.074287, 0.176054, 0.500616, 1.66124", \
             "0.032451, 0.043389, 0.074925, 0.176221, 0.500646, 1.66124", \
             "0.039721, 0.050175, 0.079576, 0.178139, 0.501007, 1.66124", \
             "0.055432, 0.067679, 0.095823, 0.185653, 0.50204, 1.66169");
@@ -439,8 +442,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.16521, 0.178239, 0.208112, 0.268876, 0.398121, 0.780505", \
-            "0.177345, 0.190371, 0.220239, 0.281011, 0.410262, 0.792646", \
+            "0.16521, 0.178239, 0.208107, 0.268785, 0.397935, 0.780314", \
+            "0.177345, 0.190371, 0.220239, 0.281006, 0.410228, 0.79261", \
             "0.224756, 0.237757, 0.267523, 0.328322, 0.457636, 0.840044", \
             "0.36179, 0.375603, 0.406837, 0.469226, 0.599514, 0.98222", \
             "0.617413, 0.635182, 0.67435, 0.748413, 0.889751, 1.2775");
@@ -449,8 +452,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045297, 0.054105, 0.073427, 0.119101, 0.252377, 0.744682", \
-            "0.045334, 0.054129, 0.07347, 0.119123, 0.252392, 0.744683", \
+            "0.045297, 0.054105, 0.073432, 0.119136, 0.25241, 0.744683", \
+            "0.045334, 0.054129, 0.07347, 0.119138, 0.252409, 0.744689", \
             "0.04561, 0.054549, 0.073863, 0.119579, 0.252543, 0.744714", \
             "0.051691, 0.059986, 0.078823, 0.122738, 0.253727, 0.744887", \
             "0.074175, 0.0839, 0.103389, 0.145283, 0.26947, 0.749568");
@@ -464,18 +467,18 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.153334, 0.164357, 0.193197, 0.272871, 0.503721, 1.31393", \
-            "0.162891, 0.173912, 0.202748, 0.282416, 0.513263, 1.32347", \
-            "0.18898, 0.200004, 0.228819, 0.308443, 0.539241, 1.34944", \
+            "0.153334, 0.164357, 0.193195, 0.272814, 0.503714, 1.31392", \
+            "0.162891, 0.173912, 0.202749, 0.282417, 0.513301, 1.32351", \
+            "0.18898, 0.200004, 0.228819, 0.308444, 0.539241, 1.34944", \
             "0.213098, 0.224113, 0.252926, 0.332556, 0.563336, 1.37352", \
-            "0.193013, 0.20405, 0.2329, 0.312551, 0.543322, 1.35354");
+            "0.193013, 0.20405, 0.232901, 0.312552, 0.543323, 1.35354");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031332, 0.042553, 0.074409, 0.176117, 0.500614, 1.66123", \
-            "0.031431, 0.042635, 0.074441, 0.176128, 0.500617, 1.66123", \
+            "0.031332, 0.042553, 0.074417, 0.176121, 0.500618, 1.66124", \
+            "0.031431, 0.042635, 0.074441, 0.176124, 0.500616, 1.66124", \
             "0.0328, 0.043278, 0.074679, 0.176231, 0.500643, 1.66124", \
             "0.032233, 0.043291, 0.074773, 0.176222, 0.500668, 1.66124", \
             "0.032795, 0.043311, 0.074763, 0.176258, 0.500651, 1.66127");
@@ -484,18 +487,18 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.181579, 0.194408, 0.223918, 0.284205, 0.413134, 0.795418", \
-            "0.190968, 0.203784, 0.233276, 0.293561, 0.422491, 0.804775", \
-            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830411", \
-            "0.241602, 0.254347, 0.283732, 0.344048, 0.473046, 0.855361", \
-            "0.225632, 0.238315, 0.267624, 0.32791, 0.456984, 0.839332");
+            "0.181579, 0.194408, 0.223914, 0.284134, 0.413093, 0.795374", \
+            "0.190968, 0.203784, 0.233276, 0.293563, 0.422498, 0.804781", \
+            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830412", \
+            "0.241602, 0.254347, 0.283732, 0.344049, 0.473046, 0.855361", \
+            "0.225633, 0.238315, 0.267624, 0.327911, 0.456984, 0.839332");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.043322, 0.052283, 0.071977, 0.118303, 0.252078, 0.744638", \
-            "0.043311, 0.052294, 0.072006, 0.118321, 0.252081, 0.74464", \
+            "0.043322, 0.052283, 0.071983, 0.118326, 0.252107, 0.744638", \
+            "0.043311, 0.052294, 0.072006, 0.118321, 0.252103, 0.744641", \
             "0.043696, 0.052672, 0.072273, 0.118672, 0.252213, 0.744668", \
             "0.043628, 0.052527, 0.072317, 0.11868, 0.252209, 0.744671", \
             "0.043729, 0.052602, 0.07247, 0.118602, 0.252257, 0.744669");
@@ -582,17 +585,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.072479, 0.058413, 0.220893", \
-            "0.108894, 0.093689, 0.231934", \
-            "0.169148, 0.144043, 0.246948");
+            "0.072353, 0.05824, 0.220919", \
+            "0.108606, 0.09354, 0.231858", \
+            "0.168753, 0.143656, 0.246829");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.12423, 0.103916, 0.231657", \
-            "0.182239, 0.160522, 0.26416", \
-            "0.587255, 0.561523, 0.593018");
+            "0.124217, 0.103529, 0.231493", \
+            "0.182004, 0.160062, 0.264043", \
+            "0.586691, 0.56122, 0.592811");
         }
       }
       timing () {
@@ -602,17 +605,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.047534, -0.034803, -0.124011", \
-            "-0.084446, -0.069427, -0.154388", \
-            "-0.117138, -0.0979, -0.177735");
+            "-0.047762, -0.034857, -0.124936", \
+            "-0.084573, -0.069682, -0.15464", \
+            "-0.117583, -0.098519, -0.178361");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.092584, -0.068286, -0.098568", \
-            "-0.15218, -0.12802, -0.158416", \
-            "-0.541999, -0.519775, -0.546875");
+            "-0.092643, -0.068553, -0.098852", \
+            "-0.152445, -0.12817, -0.159035", \
+            "-0.542488, -0.520178, -0.547908");
         }
       }
     }
@@ -655,7 +658,7 @@ library (obtrace_sc__ff_n40C_1v95) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.165104");
+          values ("0.164911");
         }
       }
     }
@@ -672,8 +675,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02369805, 0.0237859, 0.0240067, 0.0243533, 0.024601, 0.024715", \
-            "0.02360315, 0.0236909, 0.0239065, 0.0242482, 0.024501, 0.024618", \
+            "0.02369805, 0.0237859, 0.0240125, 0.0243443, 0.024639, 0.024753", \
+            "0.02360315, 0.0236909, 0.0239065, 0.0242498, 0.024503, 0.024621", \
             "0.02359285, 0.0236741, 0.0238227, 0.0241216, 0.024412, 0.024576", \
             "0.02415975, 0.0241776, 0.0242621, 0.0244718, 0.024779, 0.025033", \
             "0.02692995, 0.0268877, 0.0268416, 0.0269017, 0.027122, 0.027426");
@@ -682,8 +685,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0358068, 0.0358043, 0.0359512, 0.0363019, 0.0365872, 0.0367235", \
-            "0.0356501, 0.0356474, 0.0357931, 0.0361435, 0.0364305, 0.0365674", \
+            "0.0358068, 0.0358043, 0.0359516, 0.0362973, 0.0365978, 0.0367338", \
+            "0.0356501, 0.0356474, 0.0357931, 0.0361433, 0.0364288, 0.036566", \
             "0.0355493, 0.0355317, 0.0356492, 0.035969, 0.0362788, 0.0364389", \
             "0.0361543, 0.0360687, 0.0360686, 0.0362836, 0.0366294, 0.0368716", \
             "0.0394066, 0.0391488, 0.0388697, 0.0388128, 0.0390425, 0.0393215");
@@ -695,8 +698,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04300255, 0.0430718, 0.0432555, 0.04359, 0.043877, 0.044021", \
-            "0.04272705, 0.0427961, 0.0429797, 0.043315, 0.043601, 0.043745", \
+            "0.04300255, 0.0430718, 0.043257, 0.043587, 0.043896, 0.044039", \
+            "0.04272705, 0.0427961, 0.0429797, 0.043317, 0.043607, 0.04375", \
             "0.04250855, 0.0425741, 0.0427475, 0.043076, 0.043363, 0.043507", \
             "0.04320745, 0.0432727, 0.0434054, 0.043707, 0.044015, 0.044189", \
             "0.04635095, 0.0463596, 0.0464773, 0.046733, 0.047057, 0.047278");
@@ -705,8 +708,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0506868, 0.0506886, 0.0508411, 0.0511769, 0.0514678, 0.0516101", \
-            "0.0503953, 0.0503978, 0.0505489, 0.0508884, 0.0511729, 0.0513168", \
+            "0.0506868, 0.0506886, 0.0508401, 0.0511697, 0.0514911, 0.0516334", \
+            "0.0503953, 0.0503978, 0.0505489, 0.0508916, 0.0511732, 0.0513185", \
             "0.0501938, 0.0502037, 0.0503624, 0.0507078, 0.0509925, 0.0511377", \
             "0.0511849, 0.05117, 0.051317, 0.0516525, 0.0519438, 0.0520965", \
             "0.05476, 0.0547192, 0.0548434, 0.0551643, 0.0554801, 0.0556586");
@@ -720,8 +723,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.097555, 0.108619, 0.137528, 0.21732, 0.448206, 1.25859", \
-            "0.106837, 0.117899, 0.146793, 0.226567, 0.457465, 1.26785", \
+            "0.097555, 0.108619, 0.137524, 0.21725, 0.448159, 1.25853", \
+            "0.106837, 0.117899, 0.146793, 0.226567, 0.457454, 1.26784", \
             "0.134948, 0.146055, 0.174884, 0.254523, 0.485513, 1.29604", \
             "0.17756, 0.190139, 0.220899, 0.301714, 0.533033, 1.34378", \
             "0.18331, 0.200098, 0.238254, 0.324468, 0.556098, 1.36719");
@@ -730,8 +733,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031555, 0.042634, 0.074307, 0.176093, 0.501058, 1.66294", \
-            "0.03164, 0.042711, 0.074354, 0.176104, 0.501063, 1.66295", \
+            "0.031555, 0.042634, 0.074309, 0.176109, 0.501063, 1.66295", \
+            "0.03164, 0.042711, 0.074354, 0.176106, 0.501062, 1.66295", \
             "0.033009, 0.043522, 0.074985, 0.176309, 0.501087, 1.66296", \
             "0.039556, 0.050297, 0.079838, 0.178313, 0.501473, 1.66295", \
             "0.055664, 0.067565, 0.096004, 0.186066, 0.502595, 1.66339");
@@ -740,8 +743,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.161379, 0.174539, 0.204795, 0.266769, 0.397847, 0.780791", \
-            "0.1736, 0.186758, 0.217007, 0.278988, 0.410072, 0.793017", \
+            "0.161379, 0.174539, 0.204786, 0.26664, 0.397654, 0.780595", \
+            "0.1736, 0.186758, 0.217007, 0.278983, 0.410039, 0.792982", \
             "0.221098, 0.234169, 0.264296, 0.326305, 0.457467, 0.840437", \
             "0.358432, 0.372303, 0.403851, 0.467552, 0.599723, 0.983009", \
             "0.614487, 0.632104, 0.67141, 0.746882, 0.890331, 1.2789");
@@ -750,8 +753,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04359, 0.052881, 0.072988, 0.12045, 0.253749, 0.743325", \
-            "0.043614, 0.052889, 0.073024, 0.12048, 0.253763, 0.743327", \
+            "0.04359, 0.052881, 0.072986, 0.120464, 0.253784, 0.743331", \
+            "0.043614, 0.052889, 0.073024, 0.120495, 0.253778, 0.74333", \
             "0.044098, 0.053215, 0.07343, 0.120896, 0.253916, 0.743357", \
             "0.049653, 0.058705, 0.078308, 0.124107, 0.255114, 0.743541", \
             "0.070227, 0.080692, 0.101741, 0.146527, 0.271135, 0.748401");
@@ -765,8 +768,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.170199, 0.181309, 0.210236, 0.290076, 0.521083, 1.33155", \
-            "0.181831, 0.192941, 0.221862, 0.301697, 0.532706, 1.34318", \
+            "0.170199, 0.181309, 0.210229, 0.289998, 0.520952, 1.33142", \
+            "0.181831, 0.192941, 0.221862, 0.301697, 0.532696, 1.34316", \
             "0.228549, 0.239668, 0.268564, 0.348341, 0.579322, 1.38979", \
             "0.345105, 0.356297, 0.385256, 0.465051, 0.696113, 1.50666", \
             "0.558563, 0.570106, 0.599456, 0.679491, 0.910666, 1.72135");
@@ -775,8 +778,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.032135, 0.043153, 0.074675, 0.176215, 0.501065, 1.66294", \
-            "0.032156, 0.043204, 0.07469, 0.176227, 0.501068, 1.66295", \
+            "0.032135, 0.043153, 0.074675, 0.176224, 0.501074, 1.66294", \
+            "0.032156, 0.043204, 0.07469, 0.17622, 0.501066, 1.66295", \
             "0.033564, 0.043982, 0.074986, 0.176338, 0.501099, 1.66295", \
             "0.033957, 0.044397, 0.07533, 0.176471, 0.501119, 1.66296", \
             "0.036195, 0.046302, 0.076788, 0.17711, 0.501202, 1.66296");
@@ -785,8 +788,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.212775, 0.225689, 0.255487, 0.317018, 0.447884, 0.830777", \
-            "0.224348, 0.237257, 0.26705, 0.328585, 0.459451, 0.842344", \
+            "0.212775, 0.225689, 0.255481, 0.316938, 0.447768, 0.830659", \
+            "0.224348, 0.237257, 0.26705, 0.328586, 0.459447, 0.84234", \
             "0.27079, 0.283643, 0.313389, 0.374953, 0.505835, 0.888718", \
             "0.386261, 0.399076, 0.428595, 0.48996, 0.620764, 1.00364", \
             "0.599552, 0.612076, 0.641156, 0.702188, 0.832895, 1.21577");
@@ -795,8 +798,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042494, 0.051789, 0.072063, 0.11993, 0.253537, 0.74329", \
-            "0.042508, 0.051805, 0.072086, 0.11995, 0.253545, 0.743293", \
+            "0.042494, 0.051789, 0.07206, 0.119946, 0.253573, 0.743296", \
+            "0.042508, 0.051805, 0.072086, 0.119952, 0.253572, 0.743293", \
             "0.042926, 0.052144, 0.072476, 0.120243, 0.253691, 0.743316", \
             "0.04272, 0.051731, 0.071927, 0.120063, 0.253569, 0.743307", \
             "0.042547, 0.051283, 0.071489, 0.119749, 0.253436, 0.743274");
@@ -886,10 +889,10 @@ library (obtrace_sc__ff_n40C_1v95) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.118229");
+          values ("0.118097");
         }
         fall_constraint (scalar) {
-          values ("0.127995");
+          values ("0.127784");
         }
       }
     }
@@ -935,17 +938,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.143963, 0.122375, 0.318753", \
-            "0.178632, 0.15686, 0.350768", \
-            "0.207649, 0.184325, 0.380248");
+            "0.143819, 0.12231, 0.318363", \
+            "0.178552, 0.156625, 0.350718", \
+            "0.207457, 0.183821, 0.379645");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139867, 0.171743, 0.438141", \
-            "0.199876, 0.231475, 0.497802", \
-            "0.559562, 0.580566, 0.855773");
+            "0.139844, 0.171509, 0.437367", \
+            "0.199573, 0.231238, 0.497096", \
+            "0.559164, 0.580147, 0.854751");
         }
       }
       timing () {
@@ -955,17 +958,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.079553, -0.05412, -0.158263", \
-            "-0.114506, -0.087738, -0.185608", \
-            "-0.145508, -0.110351, -0.205933");
+            "-0.079874, -0.054419, -0.159119", \
+            "-0.114607, -0.088065, -0.185882", \
+            "-0.146012, -0.110716, -0.205991");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.110455, -0.154571, -0.421507", \
-            "-0.170215, -0.214079, -0.481688", \
-            "-0.504849, -0.546875, -0.837829");
+            "-0.110716, -0.154659, -0.422205", \
+            "-0.17034, -0.21413, -0.481768", \
+            "-0.505082, -0.547103, -0.83857");
         }
       }
     }
@@ -983,8 +986,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00761615, 0.0076714, 0.0077439, 0.0077534, 0.007718, 0.007694", \
-            "0.00717899, 0.0072283, 0.0073027, 0.0073403, 0.007316, 0.007288", \
+            "0.00761615, 0.0076714, 0.0077439, 0.0077534, 0.007672, 0.007763", \
+            "0.00717899, 0.0072283, 0.0073027, 0.0073403, 0.007321, 0.007318", \
             "0.00690405, 0.0068843, 0.0069553, 0.0070334, 0.00706, 0.007046", \
             "0.00815455, 0.008177, 0.008203, 0.0082634, 0.008302, 0.008294", \
             "0.01508045, 0.0150319, 0.0149748, 0.0149521, 0.014936, 0.014861");
@@ -993,8 +996,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0284666, 0.0286241, 0.0288893, 0.0291232, 0.0292298, 0.0292696", \
-            "0.0279156, 0.0280553, 0.0283176, 0.0285703, 0.0286845, 0.0287253", \
+            "0.0284666, 0.0286241, 0.0288893, 0.0291232, 0.0292357, 0.0293209", \
+            "0.0279156, 0.0280553, 0.0283176, 0.0285703, 0.0286805, 0.0287136", \
             "0.0276739, 0.0278344, 0.0280398, 0.0283533, 0.0285601, 0.0286455", \
             "0.0292693, 0.0292669, 0.0294438, 0.0297243, 0.03002, 0.0301797", \
             "0.0359204, 0.0358518, 0.035844, 0.0360032, 0.0362948, 0.036532");
@@ -1008,8 +1011,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.066677, 0.075038, 0.098279, 0.168831, 0.385205, 1.14905", \
-            "0.075509, 0.083852, 0.107094, 0.177728, 0.394138, 1.15797", \
+            "0.066677, 0.075038, 0.098279, 0.168831, 0.385111, 1.14898", \
+            "0.075509, 0.083852, 0.107094, 0.177728, 0.394139, 1.15797", \
             "0.101035, 0.109603, 0.133306, 0.204199, 0.420695, 1.18456", \
             "0.123917, 0.133868, 0.158977, 0.230426, 0.447687, 1.21146", \
             "0.100988, 0.114559, 0.14606, 0.220859, 0.437273, 1.20163");
@@ -1018,8 +1021,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.028372, 0.037762, 0.067158, 0.16577, 0.475944, 1.57205", \
-            "0.028462, 0.037838, 0.067183, 0.165767, 0.475947, 1.57205", \
+            "0.028372, 0.037762, 0.067158, 0.16577, 0.475945, 1.57205", \
+            "0.028462, 0.037838, 0.067183, 0.165767, 0.475944, 1.57205", \
             "0.031657, 0.039807, 0.068555, 0.16612, 0.475954, 1.57206", \
             "0.039466, 0.046911, 0.072784, 0.16768, 0.476906, 1.57206", \
             "0.055818, 0.064744, 0.088659, 0.173294, 0.477453, 1.57324");
@@ -1028,8 +1031,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.073325, 0.079247, 0.09411, 0.132504, 0.239705, 0.614403", \
-            "0.084757, 0.090656, 0.10552, 0.143933, 0.251142, 0.625843", \
+            "0.073325, 0.079247, 0.09411, 0.132504, 0.239565, 0.614321", \
+            "0.084757, 0.090656, 0.10552, 0.143933, 0.251133, 0.625823", \
             "0.129689, 0.135675, 0.150807, 0.189448, 0.296762, 0.671495", \
             "0.225774, 0.233885, 0.252536, 0.295264, 0.404339, 0.779044", \
             "0.400864, 0.411622, 0.436836, 0.489698, 0.603844, 0.978843");
@@ -1038,8 +1041,8 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.020235, 0.025071, 0.039058, 0.083089, 0.225179, 0.739046", \
-            "0.020345, 0.025218, 0.039107, 0.083105, 0.225183, 0.739046", \
+            "0.020235, 0.025071, 0.039058, 0.083089, 0.225189, 0.739052", \
+            "0.020345, 0.025218, 0.039107, 0.083105, 0.225194, 0.739049", \
             "0.022376, 0.027105, 0.040473, 0.083728, 0.225234, 0.739076", \
             "0.032612, 0.03755, 0.050738, 0.090574, 0.227682, 0.739132", \
             "0.047258, 0.054371, 0.070289, 0.108522, 0.234517, 0.741045");

@@ -8,16 +8,19 @@
    point per input state; of a latch: each state reached by a transient and averaged while
    settled (gear integration).
    Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing
-   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q
-   reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
-   while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
-   (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   edge), Q load 0.005 pF, each to 0.25 ps between a passing and a failing run
+   (char/search.py).  Setup passes when Q reaches the new value and crosses 50 % within 1.1 x
+   the transparent D->Q delay; hold passes while Q stays within 10 % of VDD of its rail.
+   min_pulse_width: the narrowest enable pulse (50-50 %, slew 0.01 ns) that writes either
+   value, Q there 2.0 ns after the pulse; the larger of the two.
    Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
-   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
-   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
-   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
-   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
-   the enable (either value, the larger of the two).
+   t50(CLK rising), GCLK load 0.005 pF, each to 0.25 ps between a passing and a failing run.
+   Where the gate must pass the edge, GCLK crosses 50 % within 1.1 x the CLK->GCLK delay,
+   never falls back through it and ends within 10 % of VDD; where it must block the edge,
+   GCLK stays within 10 % of VDD of 0 V through 2.0 ns after the edges.
+   min_pulse_width of CLK (50-50 %, slew 0.01 ns): high, the narrowest pulse that takes GCLK
+   to full height; low, the narrowest that writes the enable, GCLK telling it 2.0 ns after
+   CLK's return (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
@@ -281,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.082159, 0.014197, -0.403451", \
-            "0.136549, 0.069427, -0.350158", \
-            "0.50012, 0.434814, -0.008118");
+            "0.081867, 0.014252, -0.404077", \
+            "0.136411, 0.069364, -0.350196", \
+            "0.500096, 0.434525, -0.008838");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.362885, 0.305678, 0.167069", \
-            "0.426324, 0.369263, 0.220856", \
-            "0.994549, 0.937256, 0.718627");
+            "0.362687, 0.305616, 0.167214", \
+            "0.426037, 0.369162, 0.220689", \
+            "0.994006, 0.936753, 0.717598");
         }
       }
       timing () {
@@ -301,17 +304,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.014398, 0.047619, 0.467059", \
-            "-0.073624, -0.00946, 0.408569", \
-            "-0.423119, -0.35791, 0.074768");
+            "-0.014647, 0.047173, 0.466392", \
+            "-0.073838, -0.00983, 0.407938", \
+            "-0.423307, -0.358256, 0.073721");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.274645, -0.221539, 0.055071", \
-            "-0.339351, -0.286407, -0.010376", \
-            "-0.902016, -0.8479, -0.562256");
+            "-0.274789, -0.221918, 0.054223", \
+            "-0.339736, -0.286724, -0.010616", \
+            "-0.902054, -0.847974, -0.56328");
         }
       }
     }
@@ -354,7 +357,7 @@ library (obtrace_sc__ss_125C_1v60) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.373601");
+          values ("0.3735");
         }
       }
     }
@@ -371,8 +374,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0167141, 0.0167648, 0.0168892, 0.0170896, 0.017247, 0.017325", \
-            "0.016654, 0.0167048, 0.0168288, 0.0170301, 0.017188, 0.017266", \
+            "0.0167141, 0.016759, 0.0168775, 0.0170983, 0.017255, 0.017334", \
+            "0.016654, 0.0167048, 0.0168267, 0.017026, 0.017184, 0.017262", \
             "0.0165778, 0.0166289, 0.0167467, 0.0169394, 0.017102, 0.017186", \
             "0.0165062, 0.0165433, 0.0166361, 0.0167957, 0.016971, 0.017089", \
             "0.0166368, 0.0166498, 0.016695, 0.0167987, 0.016961, 0.017124");
@@ -381,8 +384,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0241455, 0.0241895, 0.0242966, 0.0245405, 0.0247987, 0.0249423", \
-            "0.0240849, 0.0241194, 0.0242184, 0.0244621, 0.0247205, 0.0248638", \
+            "0.0241455, 0.0241895, 0.0242976, 0.0245387, 0.0247972, 0.0249407", \
+            "0.0240849, 0.0241194, 0.0242178, 0.0244599, 0.0247184, 0.0248617", \
             "0.0240164, 0.0240348, 0.0241168, 0.0243549, 0.0246168, 0.0247626", \
             "0.023952, 0.0239586, 0.0240194, 0.024221, 0.0244869, 0.024662", \
             "0.0241811, 0.0241566, 0.0241483, 0.0242487, 0.0244872, 0.0247198");
@@ -394,8 +397,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0236296, 0.0236772, 0.0237858, 0.0239518, 0.02411, 0.024209", \
-            "0.0235473, 0.0235946, 0.0237028, 0.0238684, 0.024027, 0.024127", \
+            "0.0236296, 0.0236711, 0.0237713, 0.0239587, 0.024117, 0.024217", \
+            "0.0235473, 0.0235946, 0.0237025, 0.0238682, 0.024027, 0.024126", \
             "0.0233512, 0.0233964, 0.0235038, 0.0236696, 0.023828, 0.023927", \
             "0.0232367, 0.0232856, 0.0233946, 0.0235624, 0.023717, 0.023815", \
             "0.0235951, 0.0236431, 0.0237546, 0.0239249, 0.024077, 0.024174");
@@ -404,8 +407,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0251324, 0.0252017, 0.025348, 0.0256211, 0.0258533, 0.0259669", \
-            "0.0250806, 0.0251355, 0.0252737, 0.0255435, 0.0257792, 0.0258917", \
+            "0.0251324, 0.0251957, 0.0253345, 0.0256314, 0.0258587, 0.0259723", \
+            "0.0250806, 0.0251355, 0.0252733, 0.0255422, 0.0257787, 0.0258905", \
             "0.0248913, 0.0249237, 0.0250432, 0.0253113, 0.0255464, 0.0256587", \
             "0.0246595, 0.0246833, 0.0247907, 0.0250522, 0.0252912, 0.0254081", \
             "0.0248511, 0.0248747, 0.0249792, 0.0252257, 0.0254693, 0.0255962");
@@ -419,8 +422,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.236912, 0.256748, 0.305706, 0.430539, 0.7722, 1.95813", \
-            "0.249434, 0.269272, 0.318231, 0.443069, 0.784731, 1.97066", \
+            "0.236912, 0.256693, 0.305593, 0.430329, 0.771983, 1.95791", \
+            "0.249434, 0.269272, 0.318222, 0.443041, 0.784698, 1.97063", \
             "0.294307, 0.31416, 0.363103, 0.487887, 0.829562, 2.01553", \
             "0.418994, 0.439116, 0.488326, 0.613176, 0.95501, 2.14121", \
             "0.652458, 0.676714, 0.733035, 0.865266, 1.20984, 2.39637");
@@ -429,8 +432,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060918, 0.077556, 0.125094, 0.269234, 0.731674, 2.40742", \
-            "0.060958, 0.0776, 0.125118, 0.269241, 0.731675, 2.40742", \
+            "0.060918, 0.077598, 0.125127, 0.269247, 0.731681, 2.40743", \
+            "0.060958, 0.0776, 0.125136, 0.269257, 0.731677, 2.40742", \
             "0.06178, 0.07819, 0.125386, 0.269374, 0.731684, 2.40743", \
             "0.063468, 0.079718, 0.126472, 0.26978, 0.73175, 2.40743", \
             "0.079748, 0.096287, 0.142329, 0.280083, 0.734507, 2.40747");
@@ -439,8 +442,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.42444, 0.450483, 0.510996, 0.638346, 0.911583, 1.73281", \
-            "0.437628, 0.463679, 0.524195, 0.651552, 0.92479, 1.74602", \
+            "0.42444, 0.450419, 0.510867, 0.63804, 0.911279, 1.73251", \
+            "0.437628, 0.463679, 0.524184, 0.651505, 0.924745, 1.74597", \
             "0.489005, 0.515022, 0.575527, 0.702905, 0.976175, 1.79741", \
             "0.654498, 0.68053, 0.740893, 0.868118, 1.14154, 1.96295", \
             "1.0608, 1.08875, 1.15269, 1.28446, 1.56068, 2.3829");
@@ -449,8 +452,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087835, 0.104723, 0.145289, 0.242776, 0.526243, 1.58394", \
-            "0.087865, 0.10475, 0.145311, 0.242791, 0.526248, 1.58394", \
+            "0.087835, 0.104736, 0.145317, 0.242817, 0.526258, 1.58394", \
+            "0.087865, 0.10475, 0.145317, 0.242812, 0.52625, 1.58394", \
             "0.088025, 0.105059, 0.145552, 0.242971, 0.526304, 1.58395", \
             "0.088264, 0.105085, 0.145745, 0.243205, 0.526389, 1.58396", \
             "0.098373, 0.115732, 0.156203, 0.25132, 0.529644, 1.58432");
@@ -464,8 +467,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.350755, 0.370558, 0.419383, 0.543994, 0.885677, 2.07176", \
-            "0.363251, 0.383055, 0.431882, 0.556492, 0.898174, 2.08425", \
+            "0.350755, 0.370508, 0.41928, 0.54381, 0.885486, 2.07156", \
+            "0.363251, 0.383055, 0.431878, 0.556475, 0.898156, 2.08423", \
             "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
             "0.528237, 0.548066, 0.59693, 0.72154, 1.06318, 2.24925", \
             "0.716132, 0.735961, 0.784832, 0.909488, 1.25114, 2.4372");
@@ -474,8 +477,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060947, 0.0776, 0.125185, 0.269338, 0.731693, 2.40742", \
-            "0.061005, 0.077622, 0.125205, 0.269346, 0.731695, 2.40742", \
+            "0.060947, 0.077621, 0.125204, 0.269354, 0.731695, 2.40743", \
+            "0.061005, 0.077622, 0.12521, 0.269363, 0.7317, 2.40742", \
             "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
             "0.06178, 0.078239, 0.125364, 0.269448, 0.731716, 2.40743", \
             "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
@@ -484,8 +487,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.464398, 0.490545, 0.551221, 0.678479, 0.951446, 1.77251", \
-            "0.476928, 0.50308, 0.563755, 0.691023, 0.963991, 1.78506", \
+            "0.464398, 0.490475, 0.551086, 0.678258, 0.951228, 1.77229", \
+            "0.476928, 0.50308, 0.563747, 0.690996, 0.963964, 1.78503", \
             "0.522787, 0.548958, 0.609624, 0.736891, 1.00988, 1.83094", \
             "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
             "0.829464, 0.855643, 0.916223, 1.04347, 1.31664, 2.13782");
@@ -494,8 +497,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087375, 0.104188, 0.144681, 0.242345, 0.526127, 1.58393", \
-            "0.087396, 0.104218, 0.144699, 0.242362, 0.526131, 1.58393", \
+            "0.087375, 0.1042, 0.144705, 0.242384, 0.52614, 1.58393", \
+            "0.087396, 0.104218, 0.1447, 0.242375, 0.526137, 1.58394", \
             "0.087755, 0.104499, 0.144926, 0.242485, 0.526183, 1.58395", \
             "0.087553, 0.104476, 0.144911, 0.242551, 0.526185, 1.58394", \
             "0.087798, 0.10453, 0.145055, 0.242716, 0.52634, 1.58398");
@@ -582,17 +585,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.191247, 0.142121, 0.126947", \
-            "0.246366, 0.1976, 0.169494", \
-            "0.602114, 0.551269, 0.444335");
+            "0.191129, 0.141901, 0.127009", \
+            "0.246073, 0.197289, 0.168824", \
+            "0.602088, 0.550858, 0.443376");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.317833, 0.252447, 0.032024", \
-            "0.380633, 0.315704, 0.089936", \
-            "0.941866, 0.880859, 0.621217");
+            "0.317682, 0.252428, 0.031352", \
+            "0.380369, 0.315288, 0.089764", \
+            "0.941512, 0.88021, 0.621149");
         }
       }
       timing () {
@@ -602,17 +605,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.133539, -0.08975, 0.025713", \
-            "-0.190256, -0.14679, -0.028503", \
-            "-0.529166, -0.480224, -0.33795");
+            "-0.13366, -0.090175, 0.025499", \
+            "-0.19062, -0.146944, -0.029405", \
+            "-0.529348, -0.480665, -0.33921");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.225499, -0.16702, 0.06975", \
-            "-0.290454, -0.231933, 0.003723", \
-            "-0.852708, -0.793701, -0.539184");
+            "-0.225657, -0.167092, 0.068932", \
+            "-0.290765, -0.232203, 0.00312", \
+            "-0.852809, -0.794267, -0.539255");
         }
       }
     }
@@ -655,7 +658,7 @@ library (obtrace_sc__ss_125C_1v60) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.374578");
+          values ("0.374588");
         }
       }
     }
@@ -672,8 +675,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.016649, 0.016695, 0.0168113, 0.0170024, 0.01715, 0.017223", \
-            "0.0165811, 0.0166269, 0.0167431, 0.016935, 0.017083, 0.017155", \
+            "0.016649, 0.0166942, 0.0168091, 0.0170135, 0.017161, 0.017234", \
+            "0.0165811, 0.0166269, 0.0167442, 0.0169388, 0.017087, 0.017159", \
             "0.0165085, 0.016556, 0.0166662, 0.0168501, 0.017003, 0.017081", \
             "0.0164418, 0.0164751, 0.0165614, 0.0167147, 0.016884, 0.016996", \
             "0.0165719, 0.0165814, 0.0166197, 0.0167186, 0.016877, 0.017035");
@@ -682,8 +685,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0246732, 0.0247241, 0.0248418, 0.0250869, 0.025334, 0.0254689", \
-            "0.0246186, 0.0246586, 0.0247665, 0.0250111, 0.0252586, 0.0253929", \
+            "0.0246732, 0.0247244, 0.0248429, 0.0250837, 0.0253306, 0.0254656", \
+            "0.0246186, 0.0246586, 0.0247661, 0.025009, 0.0252566, 0.025391", \
             "0.0245653, 0.0245866, 0.0246739, 0.0249123, 0.0251623, 0.0252992", \
             "0.0245085, 0.024515, 0.0245783, 0.0247793, 0.0250372, 0.0252045", \
             "0.0247252, 0.0247016, 0.0246964, 0.0247999, 0.0250361, 0.0252624");
@@ -695,8 +698,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0296003, 0.0296419, 0.02975, 0.0299415, 0.0301, 0.030177", \
-            "0.0294983, 0.0295401, 0.0296481, 0.0298394, 0.029998, 0.030075", \
+            "0.0296003, 0.0296396, 0.0297502, 0.0299375, 0.030096, 0.030174", \
+            "0.0294983, 0.0295401, 0.0296471, 0.029837, 0.029995, 0.030073", \
             "0.0293115, 0.0293518, 0.0294624, 0.0296538, 0.029812, 0.02989", \
             "0.0291402, 0.029182, 0.0292885, 0.0294762, 0.029638, 0.029718", \
             "0.0293414, 0.0293743, 0.0294656, 0.0296371, 0.02981, 0.029909");
@@ -705,8 +708,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0336034, 0.033683, 0.0338336, 0.0340709, 0.0343117, 0.0344456", \
-            "0.0335317, 0.0335955, 0.033727, 0.0339651, 0.0342012, 0.0343365", \
+            "0.0336034, 0.0336809, 0.0338336, 0.0340636, 0.0343102, 0.0344444", \
+            "0.0335317, 0.0335955, 0.033725, 0.0339617, 0.0341968, 0.0343331", \
             "0.0334055, 0.0334389, 0.0335392, 0.033774, 0.034011, 0.034146", \
             "0.0333661, 0.0333829, 0.033474, 0.0337049, 0.0339423, 0.0340761", \
             "0.033811, 0.0338272, 0.0339138, 0.0341346, 0.034374, 0.0345175");
@@ -720,8 +723,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.239628, 0.259641, 0.308979, 0.433842, 0.776129, 1.96222", \
-            "0.25213, 0.272144, 0.321482, 0.44635, 0.788637, 1.97473", \
+            "0.239628, 0.259587, 0.308859, 0.433636, 0.775916, 1.96201", \
+            "0.25213, 0.272144, 0.321472, 0.446316, 0.788603, 1.97469", \
             "0.296362, 0.316394, 0.365719, 0.490535, 0.832849, 2.01897", \
             "0.418648, 0.438957, 0.488572, 0.613498, 0.955979, 2.14234", \
             "0.650506, 0.675096, 0.731952, 0.864452, 1.20987, 2.39658");
@@ -730,8 +733,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06156, 0.078255, 0.125381, 0.269364, 0.732334, 2.40869", \
-            "0.061609, 0.078291, 0.125409, 0.269372, 0.732336, 2.40869", \
+            "0.06156, 0.078284, 0.125415, 0.269379, 0.73234, 2.40869", \
+            "0.061609, 0.078291, 0.125427, 0.269389, 0.732341, 2.40869", \
             "0.062416, 0.078909, 0.125625, 0.269496, 0.732366, 2.40869", \
             "0.064246, 0.080458, 0.126828, 0.269922, 0.732413, 2.40869", \
             "0.080513, 0.097362, 0.142952, 0.280515, 0.735303, 2.40873");
@@ -740,8 +743,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.416346, 0.442989, 0.504529, 0.634432, 0.911376, 1.73379", \
-            "0.42961, 0.456254, 0.517801, 0.647713, 0.924657, 1.74707", \
+            "0.416346, 0.442926, 0.504398, 0.63412, 0.911066, 1.73348", \
+            "0.42961, 0.456254, 0.517785, 0.647664, 0.924611, 1.74702", \
             "0.481047, 0.507668, 0.569217, 0.699129, 0.976103, 1.79852", \
             "0.646213, 0.672843, 0.734203, 0.864005, 1.14116, 1.96376", \
             "1.04687, 1.07557, 1.14075, 1.27551, 1.5557, 2.37917");
@@ -750,8 +753,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087805, 0.104948, 0.145665, 0.245762, 0.528957, 1.58222", \
-            "0.087829, 0.10497, 0.145687, 0.245768, 0.528961, 1.58222", \
+            "0.087805, 0.104963, 0.145686, 0.245789, 0.528974, 1.58222", \
+            "0.087829, 0.10497, 0.145686, 0.245804, 0.528964, 1.58223", \
             "0.088023, 0.105243, 0.14595, 0.245944, 0.52902, 1.58223", \
             "0.088267, 0.105314, 0.146111, 0.246199, 0.529098, 1.58224", \
             "0.098875, 0.116399, 0.157202, 0.254776, 0.532573, 1.58264");
@@ -765,8 +768,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.373522, 0.393601, 0.443026, 0.568003, 0.910389, 2.09652", \
-            "0.386421, 0.406502, 0.455929, 0.580906, 0.92329, 2.10942", \
+            "0.373522, 0.393541, 0.442914, 0.567756, 0.910136, 2.09626", \
+            "0.386421, 0.406502, 0.45592, 0.580874, 0.923258, 2.10938", \
             "0.436401, 0.456507, 0.505958, 0.63093, 0.973298, 2.15942", \
             "0.593228, 0.613323, 0.662753, 0.787718, 1.1301, 2.31625", \
             "0.899503, 0.91985, 0.969624, 1.09487, 1.4375, 2.62377");
@@ -775,8 +778,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.062079, 0.078721, 0.125721, 0.269491, 0.73234, 2.40869", \
-            "0.062155, 0.078752, 0.125738, 0.269498, 0.732342, 2.40869", \
+            "0.062079, 0.07874, 0.125763, 0.269516, 0.732343, 2.40869", \
+            "0.062155, 0.078752, 0.125758, 0.269514, 0.732348, 2.40869", \
             "0.062911, 0.079365, 0.125958, 0.269593, 0.732371, 2.40869", \
             "0.062724, 0.079123, 0.126032, 0.269613, 0.732354, 2.40869", \
             "0.064343, 0.080734, 0.127018, 0.270209, 0.732509, 2.4087");
@@ -785,8 +788,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.510624, 0.537258, 0.598718, 0.728408, 1.00524, 1.82763", \
-            "0.523429, 0.550061, 0.611528, 0.741217, 1.01804, 1.84044", \
+            "0.510624, 0.537197, 0.598601, 0.728155, 1.00499, 1.82738", \
+            "0.523429, 0.550061, 0.611512, 0.741185, 1.01801, 1.84041", \
             "0.573346, 0.600033, 0.661475, 0.791186, 1.06802, 1.8904", \
             "0.729636, 0.756261, 0.817732, 0.947444, 1.22428, 2.04667", \
             "1.03048, 1.05709, 1.11845, 1.2481, 1.52493, 2.34737");
@@ -795,8 +798,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.08749, 0.104617, 0.14538, 0.245643, 0.528925, 1.58222", \
-            "0.08751, 0.104642, 0.145397, 0.245653, 0.528932, 1.58222", \
+            "0.08749, 0.104631, 0.145391, 0.245684, 0.528938, 1.58222", \
+            "0.08751, 0.104642, 0.145394, 0.245683, 0.528938, 1.58222", \
             "0.087894, 0.104927, 0.14563, 0.245804, 0.528959, 1.58223", \
             "0.087754, 0.10492, 0.145633, 0.245821, 0.529006, 1.58223", \
             "0.087637, 0.104688, 0.145497, 0.245755, 0.528941, 1.58223");
@@ -886,10 +889,10 @@ library (obtrace_sc__ss_125C_1v60) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.241276");
+          values ("0.241089");
         }
         fall_constraint (scalar) {
-          values ("0.294499");
+          values ("0.294682");
         }
       }
     }
@@ -935,17 +938,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.343152, 0.285502, 0.219914", \
-            "0.399871, 0.342254, 0.276245", \
-            "0.729776, 0.671386, 0.598145");
+            "0.343101, 0.285303, 0.219454", \
+            "0.399867, 0.342069, 0.275639", \
+            "0.729794, 0.671384, 0.596924");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.328631, 0.350324, 0.616246", \
-            "0.393058, 0.414582, 0.681091", \
-            "0.923629, 0.94165, 1.19799");
+            "0.328257, 0.349954, 0.616405", \
+            "0.392857, 0.414554, 0.680585", \
+            "0.923305, 0.941477, 1.196976");
         }
       }
       timing () {
@@ -955,17 +958,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.187524, -0.130961, -0.053553", \
-            "-0.244362, -0.187072, -0.10907", \
-            "-0.573746, -0.513184, -0.402038");
+            "-0.18781, -0.130938, -0.054357", \
+            "-0.244576, -0.187388, -0.109681", \
+            "-0.573638, -0.513267, -0.40253");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.270923, -0.307395, -0.561446", \
-            "-0.335342, -0.372009, -0.625701", \
-            "-0.850006, -0.885254, -1.13775");
+            "-0.270907, -0.307612, -0.562344", \
+            "-0.335456, -0.372194, -0.626581", \
+            "-0.850011, -0.885538, -1.138154");
         }
       }
     }
@@ -983,8 +986,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00590241, 0.0059521, 0.0060443, 0.0061258, 0.006154, 0.006162", \
-            "0.00567443, 0.0057242, 0.0058194, 0.0059086, 0.005938, 0.005944", \
+            "0.00590241, 0.0059521, 0.0060456, 0.0061122, 0.006187, 0.006196", \
+            "0.00567443, 0.0057242, 0.0058194, 0.0059089, 0.00594, 0.005946", \
             "0.00531207, 0.00536102, 0.0054424, 0.0055434, 0.005593, 0.005605", \
             "0.00514065, 0.00517287, 0.0052273, 0.005333, 0.005423, 0.005463", \
             "0.00586657, 0.00587336, 0.0058963, 0.0059669, 0.006063, 0.006131");
@@ -993,8 +996,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0195908, 0.019696, 0.0198832, 0.020055, 0.0201346, 0.0201656", \
-            "0.0193381, 0.0194435, 0.0196342, 0.0198121, 0.0198894, 0.0199175", \
+            "0.0195908, 0.019696, 0.0198809, 0.0200584, 0.0201349, 0.0201659", \
+            "0.0193381, 0.0194435, 0.0196342, 0.0198133, 0.0198838, 0.0199117", \
             "0.0189833, 0.0190809, 0.0192486, 0.0194484, 0.0195579, 0.0195961", \
             "0.0188511, 0.018906, 0.0190421, 0.0192647, 0.0194523, 0.0195444", \
             "0.0195349, 0.0195555, 0.0196306, 0.0198085, 0.0200344, 0.0201945");
@@ -1008,8 +1011,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.159441, 0.173916, 0.212012, 0.318991, 0.637172, 1.75761", \
-            "0.170232, 0.184711, 0.222834, 0.329871, 0.648063, 1.76848", \
+            "0.159441, 0.173916, 0.211995, 0.318884, 0.636971, 1.75741", \
+            "0.170232, 0.184711, 0.222834, 0.329864, 0.648036, 1.76845", \
             "0.212157, 0.226568, 0.264624, 0.371706, 0.690023, 1.81048", \
             "0.326632, 0.34208, 0.381798, 0.490541, 0.809188, 1.9298", \
             "0.50265, 0.522578, 0.568922, 0.682379, 1.00303, 2.12487");
@@ -1018,8 +1021,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.052885, 0.066752, 0.108664, 0.248222, 0.69622, 2.28836", \
-            "0.052956, 0.066792, 0.108676, 0.24822, 0.696221, 2.28836", \
+            "0.052885, 0.066752, 0.108671, 0.248226, 0.696224, 2.28836", \
+            "0.052956, 0.066792, 0.108676, 0.248229, 0.696221, 2.28836", \
             "0.053484, 0.067262, 0.109021, 0.248253, 0.696244, 2.28836", \
             "0.059812, 0.072747, 0.113371, 0.250344, 0.696325, 2.28836", \
             "0.083108, 0.094863, 0.13041, 0.258319, 0.700173, 2.28923");
@@ -1028,8 +1031,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.148639, 0.160367, 0.190392, 0.270484, 0.500883, 1.30939", \
-            "0.161725, 0.173453, 0.203508, 0.283628, 0.514019, 1.32251", \
+            "0.148639, 0.160367, 0.190367, 0.270369, 0.50068, 1.30919", \
+            "0.161725, 0.173453, 0.203508, 0.283617, 0.513982, 1.32247", \
             "0.211405, 0.223048, 0.253069, 0.333313, 0.56382, 1.37236", \
             "0.357421, 0.370176, 0.402202, 0.484346, 0.71535, 1.52408", \
             "0.610399, 0.628058, 0.669001, 0.761838, 0.99764, 1.80733");
@@ -1038,8 +1041,8 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039901, 0.049876, 0.079188, 0.1739, 0.47988, 1.5762", \
-            "0.039962, 0.04991, 0.079217, 0.173912, 0.479884, 1.5762", \
+            "0.039901, 0.049876, 0.079202, 0.173916, 0.479891, 1.5762", \
+            "0.039962, 0.04991, 0.079217, 0.17391, 0.479885, 1.5762", \
             "0.04063, 0.050711, 0.079797, 0.17409, 0.479925, 1.57622", \
             "0.047593, 0.057307, 0.084979, 0.176469, 0.480117, 1.57622", \
             "0.071616, 0.081636, 0.108738, 0.193506, 0.486494, 1.57725");

@@ -8,16 +8,19 @@
    point per input state; of a latch: each state reached by a transient and averaged while
    settled (gear integration).
    Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing
-   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q
-   reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
-   while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
-   (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   edge), Q load 0.005 pF, each to 0.25 ps between a passing and a failing run
+   (char/search.py).  Setup passes when Q reaches the new value and crosses 50 % within 1.1 x
+   the transparent D->Q delay; hold passes while Q stays within 10 % of VDD of its rail.
+   min_pulse_width: the narrowest enable pulse (50-50 %, slew 0.01 ns) that writes either
+   value, Q there 2.0 ns after the pulse; the larger of the two.
    Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
-   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
-   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
-   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
-   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
-   the enable (either value, the larger of the two).
+   t50(CLK rising), GCLK load 0.005 pF, each to 0.25 ps between a passing and a failing run.
+   Where the gate must pass the edge, GCLK crosses 50 % within 1.1 x the CLK->GCLK delay,
+   never falls back through it and ends within 10 % of VDD; where it must block the edge,
+   GCLK stays within 10 % of VDD of 0 V through 2.0 ns after the edges.
+   min_pulse_width of CLK (50-50 %, slew 0.01 ns): high, the narrowest pulse that takes GCLK
+   to full height; low, the narrowest that writes the enable, GCLK telling it 2.0 ns after
+   CLK's return (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
@@ -281,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.051257, -0.033882, -0.787062", \
-            "0.114105, 0.027313, -0.725799", \
-            "0.588606, 0.503662, -0.281127");
+            "0.05129, -0.034206, -0.787515", \
+            "0.113768, 0.027083, -0.725979", \
+            "0.588475, 0.503617, -0.281845");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.496918, 0.414287, -0.034521", \
-            "0.576221, 0.493774, 0.034546", \
-            "1.36809, 1.28662, 0.764771");
+            "0.496806, 0.414173, -0.034292", \
+            "0.576037, 0.493549, 0.033908", \
+            "1.367931, 1.286487, 0.763843");
         }
       }
       timing () {
@@ -301,17 +304,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.038471, 0.118879, 0.874157", \
-            "-0.025929, 0.054169, 0.806366", \
-            "-0.488638, -0.404785, 0.359314");
+            "0.038053, 0.118435, 0.87377", \
+            "-0.025886, 0.054074, 0.806087", \
+            "-0.488647, -0.404854, 0.35923");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.398255, -0.323279, 0.242961", \
-            "-0.478828, -0.404053, 0.162842", \
-            "-1.27622, -1.20239, -0.634034");
+            "-0.398381, -0.323569, 0.242664", \
+            "-0.479042, -0.404075, 0.161965", \
+            "-1.276892, -1.202453, -0.634285");
         }
       }
     }
@@ -334,7 +337,7 @@ library (obtrace_sc__ss_n40C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.013349, 0.0132602, 0.0131328, 0.0130061, 0.0128947");
+            "0.013349, 0.0132602, 0.0131328, 0.013006, 0.0128947");
         }
       }
       internal_power () {
@@ -347,14 +350,14 @@ library (obtrace_sc__ss_n40C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132374, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
+            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.498602");
+          values ("0.501242");
         }
       }
     }
@@ -371,8 +374,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0159218, 0.0159732, 0.0160788, 0.0162448, 0.01638, 0.016447", \
-            "0.0158895, 0.0159409, 0.0160464, 0.0162134, 0.016349, 0.016416", \
+            "0.0159218, 0.0159767, 0.0160819, 0.0162531, 0.016388, 0.016456", \
+            "0.0158895, 0.0159409, 0.0160449, 0.0162105, 0.016346, 0.016413", \
             "0.0158348, 0.0158858, 0.0159885, 0.0161466, 0.016287, 0.01636", \
             "0.0157458, 0.0157914, 0.0158767, 0.0160054, 0.016151, 0.016257", \
             "0.0156047, 0.0156414, 0.0157098, 0.0158131, 0.015945, 0.016088");
@@ -381,8 +384,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0228339, 0.0229864, 0.0232123, 0.0234566, 0.0236264, 0.0237041", \
-            "0.022812, 0.0229406, 0.0231467, 0.0233899, 0.0235601, 0.0236368", \
+            "0.0228339, 0.0229867, 0.0232003, 0.0234531, 0.0236232, 0.0237009", \
+            "0.022812, 0.0229406, 0.023146, 0.0233873, 0.0235575, 0.0236342", \
             "0.0228018, 0.0228896, 0.0230561, 0.0232949, 0.0234693, 0.0235456", \
             "0.0227571, 0.0228214, 0.0229601, 0.0231809, 0.0233638, 0.0234533", \
             "0.0226549, 0.0227071, 0.022817, 0.0230033, 0.0232079, 0.0233451");
@@ -394,8 +397,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0226352, 0.0226829, 0.0227707, 0.0228916, 0.023016, 0.023115", \
-            "0.022597, 0.0226445, 0.0227323, 0.022853, 0.022978, 0.023077", \
+            "0.0226352, 0.0226902, 0.0227969, 0.0228983, 0.023023, 0.023122", \
+            "0.022597, 0.0226445, 0.0227299, 0.0228529, 0.022978, 0.023077", \
             "0.0224563, 0.0225038, 0.0225924, 0.022714, 0.022838, 0.022938", \
             "0.022319, 0.0223676, 0.0224563, 0.0225796, 0.022703, 0.022799", \
             "0.0222631, 0.0223116, 0.0224006, 0.0225255, 0.02265, 0.022743");
@@ -404,8 +407,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0240001, 0.0241731, 0.0244103, 0.0246487, 0.024795, 0.024855", \
-            "0.0240185, 0.0241618, 0.0243784, 0.0246122, 0.0247621, 0.0248209", \
+            "0.0240001, 0.0241824, 0.0244375, 0.024659, 0.0248002, 0.0248602", \
+            "0.0240185, 0.0241618, 0.0243757, 0.0246117, 0.0247626, 0.0248206", \
             "0.0239351, 0.0240272, 0.0242014, 0.0244303, 0.0245808, 0.0246396", \
             "0.0237278, 0.0237995, 0.0239504, 0.0241746, 0.0243292, 0.024391", \
             "0.0235343, 0.023605, 0.0237514, 0.0239699, 0.0241291, 0.0241952");
@@ -419,8 +422,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.235212, 0.256576, 0.314216, 0.480204, 0.964474, 2.66381", \
-            "0.249459, 0.270823, 0.328461, 0.494457, 0.978736, 2.67807", \
+            "0.235212, 0.256517, 0.314084, 0.479903, 0.964172, 2.66351", \
+            "0.249459, 0.270823, 0.328448, 0.494421, 0.978701, 2.67803", \
             "0.300396, 0.32176, 0.379344, 0.54523, 1.02955, 2.72894", \
             "0.445761, 0.467168, 0.524683, 0.690297, 1.17468, 2.87441", \
             "0.771677, 0.79531, 0.856041, 1.0236, 1.50833, 3.20829");
@@ -429,8 +432,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060772, 0.082249, 0.147106, 0.351375, 0.993954, 3.29114", \
-            "0.060826, 0.082281, 0.147116, 0.351376, 0.993955, 3.29114", \
+            "0.060772, 0.082249, 0.147136, 0.351387, 0.99396, 3.29114", \
+            "0.060826, 0.082281, 0.147118, 0.351384, 0.993959, 3.29114", \
             "0.061109, 0.082652, 0.147285, 0.351438, 0.99397, 3.29115", \
             "0.061956, 0.083055, 0.147451, 0.351531, 0.993979, 3.29115", \
             "0.07065, 0.091905, 0.154487, 0.354691, 0.994635, 3.29115");
@@ -439,8 +442,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.571477, 0.597798, 0.656923, 0.774569, 1.01292, 1.69717", \
-            "0.587869, 0.614191, 0.673323, 0.790986, 1.02933, 1.71359", \
+            "0.571477, 0.597737, 0.656659, 0.774185, 1.01254, 1.69679", \
+            "0.587869, 0.614191, 0.673295, 0.790915, 1.02926, 1.71352", \
             "0.651592, 0.677905, 0.737023, 0.854713, 1.09309, 1.77734", \
             "0.859442, 0.885721, 0.944741, 1.0624, 1.30088, 1.98519", \
             "1.45057, 1.47681, 1.53571, 1.65344, 1.89224, 2.5768");
@@ -449,8 +452,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0919, 0.107015, 0.14273, 0.22046, 0.443114, 1.27129", \
-            "0.091917, 0.10702, 0.142744, 0.220464, 0.443114, 1.27129", \
+            "0.0919, 0.107019, 0.142753, 0.220504, 0.443128, 1.27129", \
+            "0.091917, 0.10702, 0.142755, 0.22047, 0.443131, 1.27129", \
             "0.092065, 0.107189, 0.142885, 0.220653, 0.443177, 1.2713", \
             "0.092097, 0.107272, 0.143033, 0.220692, 0.443224, 1.27131", \
             "0.092521, 0.10764, 0.143551, 0.221209, 0.443365, 1.27132");
@@ -464,18 +467,18 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.390245, 0.41157, 0.469022, 0.634565, 1.11875, 2.8184", \
-            "0.404475, 0.4258, 0.483251, 0.64879, 1.13298, 2.83263", \
+            "0.390245, 0.411512, 0.468865, 0.634278, 1.11846, 2.81811", \
+            "0.404475, 0.4258, 0.483238, 0.648757, 1.13294, 2.83259", \
             "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
-            "0.599168, 0.620497, 0.677951, 0.843486, 1.32765, 3.02727", \
-            "0.874387, 0.895718, 0.953174, 1.11877, 1.60296, 3.30255");
+            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
+            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060803, 0.082279, 0.147184, 0.351464, 0.993971, 3.29114", \
-            "0.060814, 0.082305, 0.1472, 0.351469, 0.993972, 3.29114", \
+            "0.060803, 0.082294, 0.147201, 0.351471, 0.993976, 3.29114", \
+            "0.060814, 0.082305, 0.147211, 0.351467, 0.993975, 3.29114", \
             "0.061322, 0.082484, 0.14737, 0.351504, 0.993994, 3.29114", \
             "0.061255, 0.082542, 0.14738, 0.351489, 0.993994, 3.29115", \
             "0.061035, 0.08264, 0.147396, 0.351546, 0.994013, 3.29115");
@@ -484,18 +487,18 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.590838, 0.617113, 0.676067, 0.793473, 1.03165, 1.71582", \
-            "0.605086, 0.631356, 0.690312, 0.807732, 1.04591, 1.73009", \
+            "0.590837, 0.617046, 0.675889, 0.793164, 1.03134, 1.71552", \
+            "0.605086, 0.631356, 0.690294, 0.807687, 1.04587, 1.73005", \
             "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
-            "0.797614, 0.823867, 0.882776, 1.00021, 1.23845, 1.92264", \
-            "1.07313, 1.09937, 1.15829, 1.2758, 1.51414, 2.19837");
+            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
+            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091178, 0.106349, 0.142259, 0.220265, 0.443079, 1.27129", \
-            "0.091184, 0.106363, 0.142271, 0.220279, 0.443082, 1.27129", \
+            "0.091178, 0.106362, 0.142284, 0.220314, 0.443094, 1.27129", \
+            "0.091185, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
             "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
             "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
             "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
@@ -582,17 +585,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.189386, 0.13139, -0.024735", \
-            "0.252379, 0.194396, 0.02951", \
-            "0.719643, 0.6604, 0.444335");
+            "0.189168, 0.131366, -0.025283", \
+            "0.252045, 0.194483, 0.028789", \
+            "0.719415, 0.660099, 0.444028");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.463038, 0.394539, 0.016366", \
-            "0.542154, 0.473175, 0.093964", \
-            "1.32959, 1.26099, 0.871155");
+            "0.463142, 0.394277, 0.016039", \
+            "0.542051, 0.473186, 0.093657", \
+            "1.329572, 1.260554, 0.871023");
         }
       }
       timing () {
@@ -602,17 +605,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.138006, -0.088892, 0.119659", \
-            "-0.203082, -0.153198, 0.056091", \
-            "-0.66223, -0.606201, -0.376403");
+            "-0.138305, -0.088985, 0.119068", \
+            "-0.203165, -0.153364, 0.055401", \
+            "-0.66275, -0.60625, -0.377287");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.360652, -0.283785, 0.070729", \
-            "-0.441554, -0.364685, -0.010376", \
-            "-1.23772, -1.16358, -0.795532");
+            "-0.361009, -0.283992, 0.070315", \
+            "-0.441981, -0.364815, -0.011041", \
+            "-1.237824, -1.163747, -0.795623");
         }
       }
     }
@@ -655,7 +658,7 @@ library (obtrace_sc__ss_n40C_1v60) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.558172");
+          values ("0.561435");
         }
       }
     }
@@ -672,8 +675,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0158665, 0.0159133, 0.0160136, 0.016171, 0.016294, 0.016355", \
-            "0.0158284, 0.0158754, 0.0159755, 0.0161339, 0.016258, 0.016318", \
+            "0.0158665, 0.0159255, 0.0160306, 0.0161832, 0.016307, 0.016367", \
+            "0.0158284, 0.0158754, 0.0159739, 0.0161327, 0.016257, 0.016317", \
             "0.0157795, 0.0158272, 0.0159234, 0.0160734, 0.016203, 0.016268", \
             "0.0156794, 0.0157194, 0.0157971, 0.015922, 0.016062, 0.016162", \
             "0.0155158, 0.015549, 0.0156129, 0.0157137, 0.015845, 0.015986");
@@ -682,8 +685,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0233615, 0.0235281, 0.0237674, 0.0240045, 0.0241626, 0.0242338", \
-            "0.0233496, 0.0234895, 0.0237054, 0.0239406, 0.0240988, 0.0241694", \
+            "0.0233615, 0.0235186, 0.0237544, 0.0239979, 0.024156, 0.0242275", \
+            "0.0233496, 0.0234895, 0.0237049, 0.0239377, 0.0240958, 0.0241663", \
             "0.0233637, 0.023454, 0.0236225, 0.0238519, 0.0240134, 0.0240833", \
             "0.0233274, 0.0233903, 0.0235273, 0.0237382, 0.0239102, 0.0239938", \
             "0.0232186, 0.0232672, 0.0233728, 0.0235523, 0.0237508, 0.0238829");
@@ -695,8 +698,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0284024, 0.0284444, 0.0285342, 0.0286899, 0.028835, 0.028908", \
-            "0.0283111, 0.0283531, 0.0284428, 0.0285986, 0.028744, 0.028817", \
+            "0.0284024, 0.0284376, 0.0285184, 0.0286866, 0.028832, 0.028905", \
+            "0.0283111, 0.0283531, 0.0284417, 0.0285959, 0.028741, 0.028814", \
             "0.0281704, 0.0282145, 0.0283057, 0.0284618, 0.028607, 0.028679", \
             "0.0280261, 0.028067, 0.0281564, 0.0283119, 0.028458, 0.028531", \
             "0.0278478, 0.0278883, 0.0279734, 0.0281201, 0.028272, 0.028357");
@@ -705,8 +708,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0321664, 0.0324159, 0.0327321, 0.0329601, 0.0331136, 0.0331856", \
-            "0.0321679, 0.0323717, 0.03264, 0.0328648, 0.0330138, 0.0330876", \
+            "0.0321664, 0.0324071, 0.0327162, 0.032951, 0.0331106, 0.0331831", \
+            "0.0321679, 0.0323717, 0.0326386, 0.0328613, 0.0330094, 0.033084", \
             "0.0322136, 0.0323264, 0.0325086, 0.0327221, 0.0328722, 0.0329458", \
             "0.0321553, 0.0322213, 0.0323657, 0.0325736, 0.0327241, 0.032795", \
             "0.032138, 0.0322022, 0.0323389, 0.0325443, 0.032699, 0.0327748");
@@ -720,8 +723,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.239095, 0.260448, 0.318046, 0.483456, 0.967939, 2.66723", \
-            "0.253387, 0.274739, 0.332335, 0.497753, 0.982246, 2.68153", \
+            "0.239095, 0.260385, 0.317898, 0.483142, 0.967623, 2.66691", \
+            "0.253387, 0.274739, 0.332323, 0.497719, 0.982211, 2.68149", \
             "0.303694, 0.325045, 0.382589, 0.547896, 1.03244, 2.73178", \
             "0.447897, 0.469287, 0.526761, 0.691842, 1.17651, 2.8762", \
             "0.774754, 0.798374, 0.859132, 1.02622, 1.51132, 3.21128");
@@ -730,8 +733,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06049, 0.08193, 0.146122, 0.350608, 0.993793, 3.29133", \
-            "0.060555, 0.081961, 0.146127, 0.35061, 0.993793, 3.29133", \
+            "0.06049, 0.081941, 0.146141, 0.350616, 0.993795, 3.29133", \
+            "0.060555, 0.081961, 0.146135, 0.350619, 0.993794, 3.29133", \
             "0.061163, 0.082358, 0.146255, 0.350687, 0.99381, 3.29134", \
             "0.061571, 0.082649, 0.146567, 0.350755, 0.993822, 3.29134", \
             "0.070632, 0.091473, 0.153592, 0.353932, 0.994483, 3.29134");
@@ -740,8 +743,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.561767, 0.588989, 0.64965, 0.770657, 1.01411, 1.70052", \
-            "0.578313, 0.605534, 0.666202, 0.78722, 1.03067, 1.71708", \
+            "0.561767, 0.588851, 0.649364, 0.770227, 1.01368, 1.7001", \
+            "0.578313, 0.605534, 0.666165, 0.787139, 1.03059, 1.717", \
             "0.64213, 0.669375, 0.730041, 0.851074, 1.09455, 1.78096", \
             "0.849976, 0.877139, 0.937685, 1.05871, 1.30232, 1.98879", \
             "1.43925, 1.46639, 1.52684, 1.64799, 1.89195, 2.57868");
@@ -750,8 +753,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.09176, 0.107324, 0.143468, 0.224812, 0.447581, 1.27062", \
-            "0.091777, 0.107343, 0.143484, 0.224815, 0.447587, 1.27062", \
+            "0.09176, 0.10733, 0.143499, 0.224852, 0.447602, 1.27062", \
+            "0.091777, 0.107343, 0.143496, 0.224843, 0.447597, 1.27062", \
             "0.091951, 0.107443, 0.143616, 0.224975, 0.447676, 1.27063", \
             "0.091956, 0.107603, 0.143765, 0.225098, 0.447662, 1.27064", \
             "0.092493, 0.108053, 0.144404, 0.225604, 0.447842, 1.27065");
@@ -765,8 +768,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.441395, 0.462779, 0.520378, 0.685817, 1.17051, 2.86993", \
-            "0.457607, 0.478991, 0.53659, 0.702028, 1.18672, 2.88614", \
+            "0.441395, 0.462673, 0.520159, 0.6855, 1.17019, 2.86961", \
+            "0.457607, 0.478991, 0.536566, 0.701968, 1.18666, 2.88608", \
             "0.521069, 0.542453, 0.600028, 0.765452, 1.25014, 2.94955", \
             "0.729149, 0.750538, 0.80813, 0.973536, 1.45823, 3.15765", \
             "1.29893, 1.32035, 1.37795, 1.5433, 2.02806, 3.7276");
@@ -775,8 +778,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060895, 0.082292, 0.146362, 0.350652, 0.993779, 3.29133", \
-            "0.060919, 0.082311, 0.146378, 0.35066, 0.993782, 3.29133", \
+            "0.060895, 0.082317, 0.146388, 0.350669, 0.993786, 3.29133", \
+            "0.060919, 0.082311, 0.146387, 0.350669, 0.993783, 3.29133", \
             "0.061322, 0.082724, 0.146522, 0.350709, 0.993795, 3.29134", \
             "0.061392, 0.082547, 0.146557, 0.350684, 0.993805, 3.29134", \
             "0.061808, 0.082925, 0.146636, 0.350783, 0.993803, 3.29134");
@@ -785,8 +788,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.68217, 0.709315, 0.769781, 0.89056, 1.13394, 1.82034", \
-            "0.698276, 0.725416, 0.785882, 0.906663, 1.15004, 1.83644", \
+            "0.68217, 0.7092, 0.769549, 0.890231, 1.13361, 1.82002", \
+            "0.698276, 0.725416, 0.785853, 0.9066, 1.14998, 1.83638", \
             "0.761609, 0.788759, 0.849233, 0.970033, 1.21341, 1.89981", \
             "0.969629, 0.99676, 1.05723, 1.17804, 1.42144, 2.10784", \
             "1.53574, 1.56283, 1.62326, 1.74407, 1.98749, 2.67391");
@@ -795,8 +798,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091413, 0.10704, 0.143322, 0.224816, 0.447591, 1.27062", \
-            "0.091429, 0.107057, 0.143337, 0.224827, 0.447599, 1.27062", \
+            "0.091413, 0.107049, 0.143334, 0.224855, 0.447612, 1.27062", \
+            "0.091429, 0.107057, 0.143342, 0.22486, 0.447612, 1.27062", \
             "0.091593, 0.107181, 0.143479, 0.224985, 0.447688, 1.27063", \
             "0.091608, 0.10728, 0.143493, 0.22497, 0.447655, 1.27064", \
             "0.091496, 0.107204, 0.143534, 0.225022, 0.447691, 1.27064");
@@ -886,10 +889,10 @@ library (obtrace_sc__ss_n40C_1v60) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.261296");
+          values ("0.260989");
         }
         fall_constraint (scalar) {
-          values ("0.390203");
+          values ("0.388973");
         }
       }
     }
@@ -935,17 +938,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.380383, 0.31083, 0.054531", \
-            "0.445161, 0.375213, 0.118134", \
-            "0.883779, 0.81421, 0.559692");
+            "0.380375, 0.310598, 0.053602", \
+            "0.444872, 0.375095, 0.118099", \
+            "0.883475, 0.813974, 0.559103");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.427296, 0.458503, 1.0889", \
-            "0.508086, 0.539551, 1.16953", \
-            "1.29851, 1.33129, 1.95424");
+            "0.427115, 0.458041, 1.084076", \
+            "0.507486, 0.538412, 1.163867", \
+            "1.29477, 1.325696, 1.946151");
         }
       }
       timing () {
@@ -955,17 +958,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.229968, -0.165733, 0.080515", \
-            "-0.290454, -0.227356, 0.017822", \
-            "-0.718968, -0.656006, -0.411011");
+            "-0.230251, -0.167674, 0.079097", \
+            "-0.294748, -0.232171, 0.016216", \
+            "-0.731623, -0.669664, -0.413516");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.373683, -0.420726, -1.03704", \
-            "-0.453978, -0.501099, -1.11715", \
-            "-1.23907, -1.28662, -1.89784");
+            "-0.373941, -0.420912, -1.037711", \
+            "-0.454295, -0.501361, -1.117609", \
+            "-1.239668, -1.286643, -1.898722");
         }
       }
     }
@@ -983,8 +986,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00559646, 0.00562943, 0.0056826, 0.0057113, 0.005704, 0.005694", \
-            "0.00549772, 0.00553059, 0.0055874, 0.0056282, 0.005621, 0.005605", \
+            "0.00559646, 0.00562943, 0.0056847, 0.005751, 0.00574, 0.005731", \
+            "0.00549772, 0.00553059, 0.0055874, 0.0056284, 0.005625, 0.005609", \
             "0.00527482, 0.00530061, 0.00535, 0.005408, 0.005426, 0.005411", \
             "0.0049599, 0.00497746, 0.0050254, 0.0050921, 0.005146, 0.005156", \
             "0.00474644, 0.00476758, 0.0048094, 0.0048726, 0.004942, 0.004987");
@@ -993,8 +996,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0188502, 0.0189297, 0.0190581, 0.0191598, 0.019198, 0.0192105", \
-            "0.0186208, 0.0187015, 0.0188364, 0.0189434, 0.0189778, 0.0189859", \
+            "0.0188502, 0.0189297, 0.0190532, 0.0191487, 0.0191881, 0.0192005", \
+            "0.0186208, 0.0187015, 0.0188364, 0.0189428, 0.018971, 0.0189792", \
             "0.0183377, 0.0184249, 0.0185456, 0.0186663, 0.018716, 0.0187223", \
             "0.0181084, 0.0181697, 0.0182797, 0.0184324, 0.0185308, 0.0185623", \
             "0.0179298, 0.0179769, 0.0180685, 0.0182243, 0.0183757, 0.018458");
@@ -1008,8 +1011,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.156094, 0.172751, 0.220439, 0.368256, 0.822259, 2.42426", \
-            "0.169476, 0.186133, 0.233859, 0.381801, 0.835821, 2.43776", \
+            "0.156094, 0.172751, 0.220422, 0.368143, 0.821991, 2.42399", \
+            "0.169476, 0.186133, 0.233859, 0.381798, 0.835785, 2.43773", \
             "0.218849, 0.235449, 0.283066, 0.431134, 0.885397, 2.48734", \
             "0.35898, 0.376085, 0.424656, 0.573125, 1.0277, 2.62989", \
             "0.627479, 0.64604, 0.696075, 0.845518, 1.30218, 2.90441");
@@ -1018,8 +1021,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.056579, 0.075423, 0.134569, 0.331844, 0.948151, 3.1244", \
-            "0.056613, 0.075449, 0.134578, 0.331845, 0.948152, 3.1244", \
+            "0.056579, 0.075423, 0.134568, 0.331849, 0.948157, 3.1244", \
+            "0.056613, 0.075449, 0.134578, 0.331847, 0.948155, 3.1244", \
             "0.056975, 0.07581, 0.134744, 0.331879, 0.948164, 3.1244", \
             "0.059656, 0.078129, 0.136735, 0.33233, 0.948167, 3.1244", \
             "0.069172, 0.086273, 0.141623, 0.335219, 0.950507, 3.1244");
@@ -1028,8 +1031,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.189501, 0.20043, 0.227609, 0.296794, 0.487618, 1.15312", \
-            "0.205762, 0.216702, 0.24392, 0.313135, 0.503949, 1.16944", \
+            "0.189501, 0.20043, 0.227591, 0.296674, 0.487387, 1.15289", \
+            "0.205762, 0.216702, 0.24392, 0.313129, 0.503889, 1.16938", \
             "0.268544, 0.279485, 0.306669, 0.375974, 0.56681, 1.23229", \
             "0.476264, 0.487154, 0.514424, 0.583922, 0.774977, 1.44055", \
             "1.011, 1.02507, 1.0577, 1.13308, 1.32654, 1.99194");
@@ -1038,8 +1041,8 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038494, 0.046844, 0.070586, 0.144531, 0.384425, 1.25633", \
-            "0.038554, 0.046866, 0.070598, 0.144535, 0.384425, 1.25633", \
+            "0.038494, 0.046844, 0.070601, 0.144538, 0.384434, 1.25633", \
+            "0.038554, 0.046866, 0.070598, 0.144539, 0.384439, 1.25633", \
             "0.039339, 0.047623, 0.070939, 0.14467, 0.384459, 1.25635", \
             "0.039857, 0.047756, 0.071447, 0.144833, 0.384481, 1.25634", \
             "0.055159, 0.063511, 0.085713, 0.154236, 0.3871, 1.25636");

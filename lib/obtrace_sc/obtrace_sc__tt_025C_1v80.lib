@@ -8,16 +8,19 @@
    point per input state; of a latch: each state reached by a transient and averaged while
    settled (gear integration).
    Latches (char/latchchar.py): setup = t50(closing edge) - t50(D), hold = t50(D) - t50(closing
-   edge), Q load 0.005 pF, found by 12 halvings of a window.  Setup passes when Q
-   reaches the new value and crosses 50 % within 1.1 x the transparent D->Q delay; hold passes
-   while Q stays within 10 % of VDD of its rail.  min_pulse_width: the narrowest enable pulse
-   (50-50 %, slew 0.01 ns) that writes either value, the larger of the two.
+   edge), Q load 0.005 pF, each to 0.25 ps between a passing and a failing run
+   (char/search.py).  Setup passes when Q reaches the new value and crosses 50 % within 1.1 x
+   the transparent D->Q delay; hold passes while Q stays within 10 % of VDD of its rail.
+   min_pulse_width: the narrowest enable pulse (50-50 %, slew 0.01 ns) that writes either
+   value, Q there 2.0 ns after the pulse; the larger of the two.
    Clock gates (char/gatechar.py): setup = t50(CLK rising) - t50(GATE), hold = t50(GATE) -
-   t50(CLK rising), GCLK load 0.005 pF, 12 halvings.  Where the gate must pass the edge, GCLK
-   crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back through it and ends within 10 % of VDD;
-   where it must block the edge, GCLK stays within 10 % of VDD of 0 V.  min_pulse_width of CLK (50-50 %,
-   slew 0.01 ns): high, the narrowest pulse that takes GCLK to full height; low, the narrowest that writes
-   the enable (either value, the larger of the two).
+   t50(CLK rising), GCLK load 0.005 pF, each to 0.25 ps between a passing and a failing run.
+   Where the gate must pass the edge, GCLK crosses 50 % within 1.1 x the CLK->GCLK delay,
+   never falls back through it and ends within 10 % of VDD; where it must block the edge,
+   GCLK stays within 10 % of VDD of 0 V through 2.0 ns after the edges.
+   min_pulse_width of CLK (50-50 %, slew 0.01 ns): high, the narrowest pulse that takes GCLK
+   to full height; low, the narrowest that writes the enable, GCLK telling it 2.0 ns after
+   CLK's return (either value, the larger of the two).
    ob_inv_1: netlist Magic RC-extracted netlist of build/cells/ob_inv_1.gds; area from build/cells/ob_inv_1.lef.
    ob_dlxtp_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtp_1.gds; area from build/cells/ob_dlxtp_1.lef.
    ob_dlxtn_1: netlist Magic RC-extracted netlist of build/cells/ob_dlxtn_1.gds; area from build/cells/ob_dlxtn_1.lef.
@@ -281,17 +284,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.046789, -0.017999, -0.397579", \
-            "0.092061, 0.026855, -0.356201", \
-            "0.283975, 0.219483, -0.174744");
+            "0.046819, -0.018159, -0.397829", \
+            "0.091905, 0.026731, -0.356989", \
+            "0.283499, 0.218902, -0.175638");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.218798, 0.168308, -0.002227", \
-            "0.280435, 0.229645, 0.045624", \
-            "0.773679, 0.72046, 0.463561");
+            "0.218669, 0.168243, -0.00299", \
+            "0.280112, 0.229349, 0.044891", \
+            "0.773338, 0.720198, 0.463073");
         }
       }
       timing () {
@@ -301,17 +304,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.006452, 0.068224, 0.436723", \
-            "-0.04116, 0.022125, 0.391448", \
-            "-0.213728, -0.149902, 0.226015");
+            "0.006346, 0.068177, 0.436526", \
+            "-0.041546, 0.021807, 0.390911", \
+            "-0.214084, -0.14998, 0.225891");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.155505, -0.10177, 0.197946", \
-            "-0.218712, -0.1651, 0.134643", \
-            "-0.688573, -0.630371, -0.311034");
+            "-0.155812, -0.102152, 0.197058", \
+            "-0.218745, -0.165111, 0.134507", \
+            "-0.68861, -0.630565, -0.312122");
         }
       }
     }
@@ -354,7 +357,7 @@ library (obtrace_sc__tt_025C_1v80) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.221745");
+          values ("0.221394");
         }
       }
     }
@@ -371,8 +374,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0205987, 0.0206777, 0.0208632, 0.0211507, 0.021364, 0.021465", \
-            "0.0205097, 0.0205889, 0.020773, 0.0210596, 0.021275, 0.021377", \
+            "0.0205987, 0.0206777, 0.0208583, 0.0211231, 0.021375, 0.021476", \
+            "0.0205097, 0.0205889, 0.020773, 0.0210587, 0.021278, 0.02138", \
             "0.0204517, 0.020533, 0.0206961, 0.0209579, 0.021189, 0.021312", \
             "0.0204243, 0.0204793, 0.02059, 0.0207906, 0.02104, 0.021227", \
             "0.0210439, 0.0210447, 0.0210888, 0.0212116, 0.021427, 0.021668");
@@ -381,8 +384,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0299937, 0.0300127, 0.0301412, 0.0304682, 0.0307689, 0.0309223", \
-            "0.0298661, 0.0298848, 0.0300125, 0.0303405, 0.030642, 0.0307951", \
+            "0.0299937, 0.0300127, 0.0301405, 0.0304819, 0.0307703, 0.0309233", \
+            "0.0298661, 0.0298848, 0.0300125, 0.0303391, 0.0306394, 0.0307925", \
             "0.0297212, 0.0297361, 0.029854, 0.0301682, 0.0304776, 0.0306404", \
             "0.0297556, 0.0297517, 0.0298168, 0.0300593, 0.0303901, 0.0306136", \
             "0.0307397, 0.0306626, 0.0305921, 0.0306579, 0.0309215, 0.0312045");
@@ -394,8 +397,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0294366, 0.0295076, 0.029661, 0.0298911, 0.030113, 0.030251", \
-            "0.0293041, 0.029375, 0.0295283, 0.0297577, 0.02998, 0.030118", \
+            "0.0294366, 0.0295076, 0.0296528, 0.0298666, 0.030124, 0.030262", \
+            "0.0293041, 0.029375, 0.0295283, 0.0297562, 0.029982, 0.03012", \
             "0.0290318, 0.0291049, 0.0292581, 0.0294869, 0.029706, 0.029843", \
             "0.0290637, 0.0291469, 0.0292934, 0.0295259, 0.02974, 0.029876", \
             "0.030112, 0.0301882, 0.0303424, 0.030579, 0.03079, 0.030924");
@@ -404,8 +407,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0312397, 0.0312902, 0.0314676, 0.0318211, 0.0320849, 0.0322058", \
-            "0.0311027, 0.0311521, 0.0313306, 0.0316808, 0.031949, 0.0320687", \
+            "0.0312397, 0.0312902, 0.0314582, 0.0318007, 0.0320918, 0.0322127", \
+            "0.0311027, 0.0311521, 0.0313306, 0.0316812, 0.0319503, 0.0320689", \
             "0.0307338, 0.0307719, 0.0309406, 0.0312855, 0.0315543, 0.0316741", \
             "0.0305713, 0.0306216, 0.030792, 0.0311356, 0.0314122, 0.0315408", \
             "0.0313895, 0.0314202, 0.0315808, 0.0319045, 0.0321915, 0.0323358");
@@ -419,8 +422,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.140324, 0.153952, 0.188724, 0.281775, 0.545087, 1.46558", \
-            "0.151228, 0.164855, 0.199623, 0.292668, 0.555985, 1.47649", \
+            "0.140324, 0.153952, 0.1887, 0.281653, 0.544958, 1.46545", \
+            "0.151228, 0.164855, 0.199623, 0.292664, 0.555973, 1.47647", \
             "0.18815, 0.201789, 0.236453, 0.329349, 0.592732, 1.51332", \
             "0.268641, 0.28328, 0.319514, 0.413588, 0.677226, 1.59805", \
             "0.369261, 0.388249, 0.431212, 0.530783, 0.795721, 1.71706");
@@ -429,8 +432,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039886, 0.052636, 0.089507, 0.203826, 0.56887, 1.88109", \
-            "0.039895, 0.052684, 0.089534, 0.203827, 0.568873, 1.88109", \
+            "0.039886, 0.052636, 0.089512, 0.203845, 0.568872, 1.88109", \
+            "0.039895, 0.052684, 0.089534, 0.203847, 0.568877, 1.88109", \
             "0.040627, 0.053191, 0.089956, 0.203949, 0.568911, 1.8811", \
             "0.045687, 0.058092, 0.093473, 0.205766, 0.569082, 1.8811", \
             "0.062442, 0.074983, 0.108173, 0.213516, 0.57099, 1.88154");
@@ -439,8 +442,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.259213, 0.277348, 0.318554, 0.402496, 0.581697, 1.11527", \
-            "0.272012, 0.290142, 0.331357, 0.415309, 0.594513, 1.12809", \
+            "0.259213, 0.277348, 0.318516, 0.402346, 0.581437, 1.11501", \
+            "0.272012, 0.290142, 0.331357, 0.415279, 0.594471, 1.12805", \
             "0.321876, 0.340045, 0.381173, 0.465123, 0.644384, 1.17798", \
             "0.48007, 0.498178, 0.539307, 0.623369, 0.80291, 1.33671", \
             "0.814673, 0.836381, 0.884219, 0.977421, 1.16529, 1.70199");
@@ -449,8 +452,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060818, 0.07197, 0.097401, 0.159519, 0.34257, 1.02122", \
-            "0.060835, 0.072008, 0.097425, 0.159541, 0.342578, 1.02123", \
+            "0.060818, 0.07197, 0.097411, 0.159572, 0.342588, 1.02123", \
+            "0.060835, 0.072008, 0.097425, 0.159561, 0.342591, 1.02123", \
             "0.0611, 0.072271, 0.097874, 0.159726, 0.342655, 1.02123", \
             "0.062286, 0.073236, 0.098607, 0.160455, 0.342895, 1.02126", \
             "0.081622, 0.092762, 0.117488, 0.177071, 0.353548, 1.02329");
@@ -464,8 +467,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.218214, 0.231808, 0.266442, 0.359267, 0.622626, 1.54328", \
-            "0.229247, 0.242842, 0.277474, 0.370295, 0.633652, 1.5543", \
+            "0.218214, 0.231808, 0.266423, 0.35917, 0.622528, 1.54318", \
+            "0.229247, 0.242842, 0.277474, 0.370296, 0.633651, 1.5543", \
             "0.267552, 0.281183, 0.315805, 0.40858, 0.671909, 1.59255", \
             "0.33146, 0.345052, 0.379699, 0.472506, 0.735816, 1.65645", \
             "0.393644, 0.407285, 0.441939, 0.534752, 0.798077, 1.71875");
@@ -474,8 +477,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039991, 0.052741, 0.089628, 0.20391, 0.568881, 1.88109", \
-            "0.040077, 0.052813, 0.089639, 0.20392, 0.568882, 1.88109", \
+            "0.039991, 0.052741, 0.089642, 0.203927, 0.56889, 1.88109", \
+            "0.040077, 0.052813, 0.089639, 0.203931, 0.568888, 1.88109", \
             "0.040882, 0.053375, 0.090021, 0.203982, 0.568917, 1.8811", \
             "0.041173, 0.053514, 0.089912, 0.204037, 0.568921, 1.8811", \
             "0.040657, 0.053244, 0.090068, 0.204023, 0.568964, 1.88113");
@@ -484,8 +487,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.280545, 0.298635, 0.339745, 0.423386, 0.602299, 1.13576", \
-            "0.291501, 0.309578, 0.350681, 0.434324, 0.61324, 1.1467", \
+            "0.280545, 0.298635, 0.339718, 0.423266, 0.602179, 1.13563", \
+            "0.291501, 0.309578, 0.350681, 0.434315, 0.613223, 1.14668", \
             "0.328914, 0.346956, 0.388035, 0.471713, 0.650646, 1.1841", \
             "0.392972, 0.411067, 0.452138, 0.535799, 0.714786, 1.24826", \
             "0.457633, 0.47568, 0.516595, 0.600217, 0.779318, 1.31287");
@@ -494,8 +497,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059547, 0.070791, 0.096435, 0.158976, 0.342393, 1.0212", \
-            "0.059559, 0.070812, 0.096466, 0.159, 0.342397, 1.0212", \
+            "0.059547, 0.070791, 0.096445, 0.159022, 0.342417, 1.02121", \
+            "0.059559, 0.070812, 0.096466, 0.159024, 0.342416, 1.02121", \
             "0.06001, 0.071059, 0.096799, 0.15927, 0.342512, 1.02123", \
             "0.059723, 0.071185, 0.096846, 0.159206, 0.342512, 1.02122", \
             "0.059539, 0.071085, 0.096871, 0.159288, 0.342567, 1.02125");
@@ -582,17 +585,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.109338, 0.079448, 0.170006", \
-            "0.154585, 0.124816, 0.196686", \
-            "0.344766, 0.305907, 0.313597");
+            "0.10919, 0.07934, 0.169906", \
+            "0.154534, 0.124684, 0.19636", \
+            "0.344221, 0.305707, 0.312488");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.194225, 0.148562, 0.130862", \
-            "0.255185, 0.209502, 0.175537", \
-            "0.748687, 0.702148, 0.617371");
+            "0.194115, 0.148265, 0.13015", \
+            "0.254995, 0.209422, 0.175337", \
+            "0.748067, 0.701968, 0.616656");
         }
       }
       timing () {
@@ -602,17 +605,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.074713, -0.04811, -0.054531", \
-            "-0.121319, -0.094605, -0.096985", \
-            "-0.286677, -0.252441, -0.237976");
+            "-0.074787, -0.048134, -0.05549", \
+            "-0.121507, -0.094618, -0.097962", \
+            "-0.286989, -0.252573, -0.239005");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.140985, -0.100912, -0.023216", \
-            "-0.203883, -0.164184, -0.086914", \
-            "-0.688573, -0.647216, -0.55841");
+            "-0.141118, -0.101287, -0.023608", \
+            "-0.204278, -0.164303, -0.087575", \
+            "-0.688716, -0.647244, -0.559239");
         }
       }
     }
@@ -655,7 +658,7 @@ library (obtrace_sc__tt_025C_1v80) {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.237859");
+          values ("0.238045");
         }
       }
     }
@@ -672,8 +675,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0205328, 0.0206042, 0.020778, 0.0210499, 0.021249, 0.021343", \
-            "0.0204402, 0.0205115, 0.0206836, 0.0209549, 0.021156, 0.02125", \
+            "0.0205328, 0.0206038, 0.0207758, 0.021038, 0.021263, 0.021357", \
+            "0.0204402, 0.0205115, 0.0206836, 0.0209535, 0.021159, 0.021253", \
             "0.0203793, 0.0204575, 0.0206036, 0.0208539, 0.021072, 0.021188", \
             "0.0203609, 0.0204088, 0.0205051, 0.0206988, 0.020942, 0.021122", \
             "0.0209731, 0.0209694, 0.0210074, 0.0211223, 0.021333, 0.02157");
@@ -682,8 +685,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0306661, 0.0306945, 0.0308349, 0.0311614, 0.0314483, 0.0315922", \
-            "0.0305501, 0.030577, 0.0307168, 0.0310444, 0.0313319, 0.0314753", \
+            "0.0306661, 0.0306947, 0.030835, 0.0311726, 0.0314479, 0.0315914", \
+            "0.0305501, 0.030577, 0.0307168, 0.0310424, 0.0313289, 0.0314721", \
             "0.0304106, 0.0304406, 0.0305711, 0.0308854, 0.0311822, 0.0313349", \
             "0.0304464, 0.0304471, 0.0305165, 0.0307626, 0.031087, 0.0313029", \
             "0.0313843, 0.0313142, 0.0312543, 0.0313337, 0.0316026, 0.0318829");
@@ -695,8 +698,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.036913, 0.0369747, 0.0371288, 0.0373967, 0.03762, 0.037729", \
-            "0.0367194, 0.0367813, 0.0369354, 0.0372034, 0.037427, 0.037536", \
+            "0.036913, 0.0369759, 0.0371287, 0.0374091, 0.037624, 0.037733", \
+            "0.0367194, 0.0367813, 0.0369354, 0.0371991, 0.037425, 0.037535", \
             "0.0364551, 0.0365242, 0.0366742, 0.0369431, 0.037167, 0.037276", \
             "0.0364239, 0.0364888, 0.0366242, 0.0368794, 0.037114, 0.037236", \
             "0.0372472, 0.0372801, 0.0374004, 0.0376249, 0.037877, 0.038035");
@@ -705,8 +708,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0427584, 0.042792, 0.0429433, 0.0432552, 0.0435399, 0.0436847", \
-            "0.0425507, 0.0425867, 0.0427337, 0.0430488, 0.043328, 0.0434744", \
+            "0.0427584, 0.0427909, 0.0429436, 0.0432627, 0.0435415, 0.0436865", \
+            "0.0425507, 0.0425867, 0.0427337, 0.0430475, 0.0433237, 0.043471", \
             "0.0423188, 0.0423558, 0.0424996, 0.042816, 0.0430964, 0.0432424", \
             "0.0424777, 0.0425124, 0.0426562, 0.0429682, 0.0432515, 0.0434007", \
             "0.0436515, 0.0436876, 0.0438143, 0.0441118, 0.0444058, 0.0445741");
@@ -720,8 +723,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.142111, 0.155776, 0.190607, 0.28349, 0.547028, 1.46775", \
-            "0.152972, 0.166637, 0.201462, 0.294342, 0.557887, 1.47861", \
+            "0.142111, 0.155775, 0.190585, 0.283366, 0.546902, 1.46762", \
+            "0.152972, 0.166637, 0.201462, 0.294332, 0.55787, 1.47859", \
             "0.189103, 0.202769, 0.23749, 0.330241, 0.593862, 1.51467", \
             "0.269505, 0.284205, 0.320558, 0.414548, 0.678451, 1.59951", \
             "0.370764, 0.389853, 0.433029, 0.532722, 0.798105, 1.71968");
@@ -730,8 +733,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040263, 0.052969, 0.089425, 0.203744, 0.569267, 1.88256", \
-            "0.040359, 0.053034, 0.089452, 0.203758, 0.56927, 1.88256", \
+            "0.040263, 0.052968, 0.089436, 0.203759, 0.569278, 1.88256", \
+            "0.040359, 0.053034, 0.089452, 0.203753, 0.569277, 1.88256", \
             "0.040781, 0.053428, 0.089904, 0.203885, 0.569313, 1.88257", \
             "0.046098, 0.058443, 0.093497, 0.205731, 0.569471, 1.88257", \
             "0.062769, 0.07511, 0.108279, 0.213759, 0.571511, 1.883");
@@ -740,8 +743,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.253245, 0.271734, 0.313588, 0.399404, 0.581192, 1.11562", \
-            "0.266147, 0.284644, 0.326494, 0.412321, 0.594114, 1.12855", \
+            "0.253245, 0.271733, 0.313546, 0.399253, 0.580922, 1.11535", \
+            "0.266147, 0.284644, 0.326494, 0.412292, 0.594071, 1.1285", \
             "0.316016, 0.334504, 0.376311, 0.462169, 0.644018, 1.17847", \
             "0.474037, 0.492552, 0.534271, 0.620221, 0.802384, 1.33705", \
             "0.805895, 0.827964, 0.876587, 0.972106, 1.16293, 1.70066");
@@ -750,8 +753,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060037, 0.071514, 0.097414, 0.161636, 0.344447, 1.01975", \
-            "0.06007, 0.071532, 0.097448, 0.16165, 0.344452, 1.01975", \
+            "0.060037, 0.071515, 0.097424, 0.161673, 0.344456, 1.01975", \
+            "0.06007, 0.071532, 0.097448, 0.161674, 0.344472, 1.01976", \
             "0.060519, 0.071942, 0.097694, 0.161947, 0.344546, 1.01976", \
             "0.061323, 0.072797, 0.098697, 0.16259, 0.344768, 1.0198", \
             "0.079975, 0.091693, 0.117624, 0.179485, 0.355747, 1.02195");
@@ -765,8 +768,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238392, 0.252114, 0.287, 0.379965, 0.643611, 1.5644", \
-            "0.250926, 0.264648, 0.299534, 0.392497, 0.656142, 1.57693", \
+            "0.238392, 0.252113, 0.286967, 0.379835, 0.643398, 1.56419", \
+            "0.250926, 0.264648, 0.299534, 0.392484, 0.656117, 1.57691", \
             "0.300908, 0.314621, 0.349492, 0.442428, 0.706059, 1.62684", \
             "0.443854, 0.457618, 0.492543, 0.585487, 0.849167, 1.77", \
             "0.708656, 0.72269, 0.757962, 0.851177, 1.11503, 2.03603");
@@ -775,8 +778,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040775, 0.053433, 0.089757, 0.203864, 0.569269, 1.88256", \
-            "0.040817, 0.053467, 0.089787, 0.203864, 0.569272, 1.88256", \
+            "0.040775, 0.053447, 0.089765, 0.203883, 0.569278, 1.88256", \
+            "0.040817, 0.053467, 0.089787, 0.203885, 0.569279, 1.88256", \
             "0.041548, 0.054134, 0.090139, 0.203987, 0.569304, 1.88257", \
             "0.042024, 0.054432, 0.09025, 0.204081, 0.569299, 1.88257", \
             "0.043823, 0.055838, 0.091257, 0.204624, 0.569415, 1.88259");
@@ -785,8 +788,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.318339, 0.336677, 0.378257, 0.463762, 0.6454, 1.1798", \
-            "0.330779, 0.349116, 0.390696, 0.476203, 0.657843, 1.19224", \
+            "0.318339, 0.336675, 0.378224, 0.463634, 0.64519, 1.17959", \
+            "0.330779, 0.349116, 0.390696, 0.476188, 0.65782, 1.19222", \
             "0.380658, 0.398979, 0.440561, 0.526072, 0.707731, 1.24212", \
             "0.522119, 0.540376, 0.581895, 0.667343, 0.848997, 1.3834", \
             "0.783188, 0.801252, 0.842475, 0.927783, 1.10943, 1.64385");
@@ -795,8 +798,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059088, 0.070671, 0.096821, 0.161357, 0.344344, 1.01974", \
-            "0.059106, 0.070703, 0.096858, 0.161374, 0.34435, 1.01974", \
+            "0.059088, 0.07067, 0.096828, 0.161388, 0.344357, 1.01974", \
+            "0.059106, 0.070703, 0.096858, 0.161385, 0.344371, 1.01974", \
             "0.059459, 0.070875, 0.097255, 0.161582, 0.344446, 1.01976", \
             "0.059233, 0.070647, 0.097129, 0.161505, 0.344422, 1.01976", \
             "0.058789, 0.070263, 0.096646, 0.161369, 0.344338, 1.01971");
@@ -886,10 +889,10 @@ library (obtrace_sc__tt_025C_1v80) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.153386");
+          values ("0.153262");
         }
         fall_constraint (scalar) {
-          values ("0.188053");
+          values ("0.187984");
         }
       }
     }
@@ -935,17 +938,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.209862, 0.16702, 0.267865", \
-            "0.255586, 0.212706, 0.311493", \
-            "0.409609, 0.366698, 0.462279");
+            "0.209561, 0.166691, 0.267454", \
+            "0.255401, 0.212684, 0.310694", \
+            "0.409543, 0.366189, 0.461941");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.208001, 0.237852, 0.468479", \
-            "0.270817, 0.301055, 0.531036", \
-            "0.720318, 0.74536, 0.968565");
+            "0.207797, 0.237847, 0.467847", \
+            "0.270557, 0.300764, 0.530459", \
+            "0.720281, 0.745163, 0.967583");
         }
       }
       timing () {
@@ -955,17 +958,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.119763, -0.080306, -0.106397", \
-            "-0.165405, -0.124816, -0.147339", \
-            "-0.322476, -0.274413, -0.275146");
+            "-0.119837, -0.080522, -0.107151", \
+            "-0.165677, -0.125112, -0.147499", \
+            "-0.322544, -0.274761, -0.275873");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.169281, -0.215529, -0.444013", \
-            "-0.231938, -0.278168, -0.506866", \
-            "-0.661555, -0.709473, -0.940368");
+            "-0.169554, -0.215681, -0.444778", \
+            "-0.232265, -0.278549, -0.507375", \
+            "-0.661862, -0.70983, -0.940556");
         }
       }
     }
@@ -983,7 +986,7 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00695248, 0.0070108, 0.0071033, 0.0071585, 0.007159, 0.007152", \
+            "0.00695248, 0.0070108, 0.0071033, 0.0071477, 0.007204, 0.007197", \
             "0.00661252, 0.0066694, 0.0067646, 0.0068352, 0.00684, 0.006829", \
             "0.0061503, 0.0061834, 0.0062695, 0.0063728, 0.006422, 0.006426", \
             "0.00627628, 0.0062836, 0.0063509, 0.006452, 0.006539, 0.006572", \
@@ -993,8 +996,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0244912, 0.024625, 0.0248608, 0.0250712, 0.0251649, 0.0251995", \
-            "0.0240431, 0.0241746, 0.024414, 0.0246325, 0.0247276, 0.0247605", \
+            "0.0244912, 0.024625, 0.0248608, 0.0250736, 0.0251838, 0.0252178", \
+            "0.0240431, 0.0241746, 0.024414, 0.0246325, 0.0247187, 0.0247512", \
             "0.0236218, 0.0237404, 0.0239374, 0.0241959, 0.0243574, 0.024417", \
             "0.0238574, 0.0238909, 0.0240566, 0.024324, 0.0245766, 0.0247067", \
             "0.0258064, 0.0258245, 0.0258928, 0.0260988, 0.026381, 0.0265898");
@@ -1008,8 +1011,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.094938, 0.105033, 0.132428, 0.213031, 0.457709, 1.32071", \
-            "0.104869, 0.114957, 0.142365, 0.223035, 0.467732, 1.33072", \
+            "0.094938, 0.105033, 0.132428, 0.213009, 0.457557, 1.32056", \
+            "0.104869, 0.114957, 0.142365, 0.223035, 0.467712, 1.3307", \
             "0.141503, 0.151663, 0.179104, 0.259885, 0.504764, 1.36781", \
             "0.203203, 0.214563, 0.243745, 0.325847, 0.571642, 1.43473", \
             "0.256273, 0.271567, 0.306808, 0.392052, 0.637543, 1.502");
@@ -1018,8 +1021,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.035501, 0.046148, 0.079009, 0.18909, 0.538074, 1.77328", \
-            "0.035598, 0.046229, 0.079033, 0.189097, 0.538075, 1.77328", \
+            "0.035501, 0.046148, 0.079009, 0.189092, 0.538079, 1.77328", \
+            "0.035598, 0.046229, 0.079033, 0.189097, 0.53808, 1.77328", \
             "0.036843, 0.0475, 0.079698, 0.189245, 0.538088, 1.77328", \
             "0.044505, 0.053781, 0.084094, 0.191722, 0.538994, 1.77329", \
             "0.0633, 0.072581, 0.098902, 0.19674, 0.540234, 1.77479");
@@ -1028,8 +1031,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.101377, 0.109362, 0.129545, 0.182367, 0.331949, 0.85581", \
-            "0.113808, 0.121792, 0.141982, 0.194827, 0.344413, 0.868273", \
+            "0.101377, 0.109362, 0.129545, 0.182344, 0.331791, 0.855652", \
+            "0.113808, 0.121792, 0.141982, 0.194827, 0.344384, 0.868241", \
             "0.163123, 0.171106, 0.191275, 0.244244, 0.393944, 0.917859", \
             "0.28918, 0.298746, 0.321915, 0.378112, 0.529034, 1.05294", \
             "0.507512, 0.521309, 0.552918, 0.619646, 0.775235, 1.30044");
@@ -1038,8 +1041,8 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02661, 0.033137, 0.052196, 0.112927, 0.30906, 1.01495", \
-            "0.026753, 0.033214, 0.052237, 0.112935, 0.309063, 1.01495", \
+            "0.02661, 0.033137, 0.052196, 0.112926, 0.309072, 1.01496", \
+            "0.026753, 0.033214, 0.052237, 0.112935, 0.309075, 1.01495", \
             "0.028051, 0.034416, 0.053056, 0.113226, 0.309115, 1.01496", \
             "0.036994, 0.043442, 0.06085, 0.118132, 0.310264, 1.01498", \
             "0.056804, 0.064636, 0.083302, 0.135096, 0.316446, 1.01673");

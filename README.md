@@ -91,6 +91,9 @@ make modelcheck CELL=ob_dlxtp_1 # Verilog model vs ngspice on the RC-extracted c
 make datasheet                # docs/datasheet/: each cell's page (layout, pins, arcs) beside the nearest
                               # hd cell at tt, the hd cell simulated on its own Magic extraction
 make crosscheck               # every Liberty entry type of tt and ss re-simulated by a second bench
+make settlecheck              # what keeps a characterisation run short, each set the long way at
+                              # ss -40 C: no value moves by more than 0.1 ps or 0.1 % (make update-settle
+                              # rewrites lib/obtrace_sc/settle.md)
 make margins                  # latches: hold with the enable stopped (4 corners, 3 ms), writability at
                               # -40 C, the cut-feedback fault; the clock gate's glitch test (4 corners)
                               # and its faults; compared with lib/obtrace_sc/margins.md
@@ -119,22 +122,50 @@ that STA loads two corners, ours and hs's, side by side (models loaded once; tab
 Latches (`char/latchchar.py`): D->Q while transparent (combinational, positive_unate) and enable->Q on
 the opening edge (rising_edge / falling_edge, non_unate) over 5 slews x 6 loads (to 0.17 pF, the kit's
 max_capacitance of a 1x cell; max_capacitance and max_transition stated on every pin, so that STA never
-reads a table past its end); setup and hold against
-the closing edge over 3 D slews x 3 enable slews, each a 12-step bisection written in the deck's own
-control language: setup passes when Q reaches the new value within 1.1 x the transparent D->Q delay,
-hold while Q stays within 10 % of VDD of its rail; min_pulse_width is the narrowest enable pulse (slew
-0.01 ns) that writes either value, the larger of the two; internal energy from VPWR+VPB (output rising
-less C_load VDD^2); leakage per (D, enable, Q) state, each reached by a transient and averaged while
-settled.  Clock gates (`char/gatechar.py`, `latch_posedge`): the ICG attributes, the enable latch as a
-`statetable` on an internal pin M with GCLK's `state_function "CLK & M"` (M carries no related power or
-ground pin, the kit's hd modelling error, google/skywater-pdk#183), CLK->GCLK (combinational,
-positive_unate, 5 x 6), GATE setup_rising and hold_rising against CLK (3 x 3, rise and fall), each a
-12-step bisection whose pass criterion is the value the gate must take at that edge: an enabled pulse
-crosses 50 % within 1.1 x the CLK->GCLK delay, never falls back and ends at full height, a disabled one
-stays within 10 % of VDD of 0 V; CLK min_pulse_width high (full-height GCLK) and low (the latch written);
-power of CLK with the gate disabled and of GATE with the latch open and closed; leakage per (CLK, GATE,
-GCLK) state.  What the characterisers share lies in `char/bench.py`, below them and the Liberty writer
-(`char/libfile.py`), none of which imports another's internals.  The Liberty header states the same.
+reads a table past its end); setup and hold against the closing edge over 3 D slews x 3 enable slews,
+each found to 0.25 ps (below): setup passes when Q reaches the new value within 1.1 x the transparent
+D->Q delay, hold while Q stays within 10 % of VDD of its rail; min_pulse_width is the narrowest enable
+pulse (slew 0.01 ns) that writes either value, Q at it 2 ns after the pulse, the larger of the two;
+internal energy from VPWR+VPB (output rising less C_load VDD^2); leakage per (D, enable, Q) state, each
+reached by a transient and averaged while settled.  Clock gates (`char/gatechar.py`, `latch_posedge`):
+the ICG attributes, the enable latch as a `statetable` on an internal pin M with GCLK's `state_function
+"CLK & M"` (M carries no related power or ground pin, the kit's hd modelling error,
+google/skywater-pdk#183), CLK->GCLK (combinational, positive_unate, 5 x 6), GATE setup_rising and
+hold_rising against CLK (3 x 3, rise and fall), each found to 0.25 ps, the pass criterion the value the
+gate must take at that edge: an enabled pulse crosses 50 % within 1.1 x the CLK->GCLK delay, never falls
+back and ends at full height, a disabled one stays within 10 % of VDD of 0 V through a high phase of
+2 ns after the edges; CLK min_pulse_width high (full-height GCLK) and low (the latch written, GCLK
+telling it 2 ns after CLK's return); power of CLK with the gate disabled and of GATE with the latch open
+and closed; leakage per (CLK, GATE, GCLK) state.  What the characterisers share lies in `char/bench.py`,
+below them and the Liberty writer (`char/libfile.py`), none of which imports another's internals.  The
+Liberty header states the same.
+
+A sequential cell's session is driven from Python through ngspice's shared library (`char/session.py`,
+libngspice beside the ngspice binary): the models and the cell load once, each run is one command, its
+vectors are destroyed once read (ngspice otherwise keeps them all, and a time point grows dearer with the
+session's memory), and the session writes a deck that replays every run under `ngspice -b`, each
+search trial's verdict written beside it.  Each constraint is a search (`char/search.py`): a run judged
+by the criterion also gives its margin, a number of the verdict's sign that is continuous through the
+boundary (the push-out of Q's 50 % crossing past the allowed 10 %, in logarithms, for setup;
+ln(10 % / Q's peak excursion) for hold; the delay of a latch's decision against its window for a
+disabled gate and for the pulse widths), and the margin's line (regula falsi, secant, a three-point
+power law, or Newton with the slope the last search of its kind ended with) chooses the next run.  A
+search ends when a passing and a failing run lie within 0.25 ps, or the line through measured runs
+less than 50 ps apart puts the boundary within 0.25 ps of one of them; a decision a latch takes (a
+disabled gate, a pulse width), whose margin follows its law only near the boundary, ends by the two
+runs alone.  Setup and hold of one table point and data edge share their runs (one axis: the data's
+offset from the reference edge), and each search starts where the points found before it point: a
+latch's row above shifted by the transparent D->Q delay's change with the D slew, the sum of the row and
+column changes inside the table, the setup + hold window for hold, the other data edge for the first
+point.  Runs are placed by their own trial: a search run starts with its first ramp 0.05 ns in (the
+operating point before it is idle) and stops 1 ns after its last edge or deadline (2 ns and 1 ns more
+to look past it for a decision); a table run's step follows its output's transition where that is
+longer than its input's ramp (5 ps at most).  `make settlecheck` sets each of these the long way on one
+point per kind at ss -40 C, the slowest corner, and every value stays within 0.1 ps or 0.1 %
+(`lib/obtrace_sc/settle.md`, which `tests/test_char_settle.py` reads; the check takes several minutes
+and is not run in CI).  The run report (`build/char/<corner>/report.md`) gives each cell's transient
+runs, the time they simulated and their time points.
+
 Three checks stand beside the characteriser:
 `char/crosscheck.py`, a second bench with its own decks that re-simulates one point of every entry type
 (timing 5 % or 2 ps, the rest 10 %); `char/model_vs_spice.py` (the Verilog model against the extracted

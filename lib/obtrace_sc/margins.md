@@ -24,14 +24,14 @@ D reaches 50 % exactly the Liberty setup time (rise_constraint for D rising, fal
 
 | cell | corner | Liberty | D edge | setup used ns (9 points) | captured | setup at middle ns | smallest capturing ns | margin ps |
 |---|---|---|---|---|---|---|---|---|
-| ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | rise | -0.3359 .. 0.1273 | yes (9/9) | 0.0063 | -0.0123 | 18.6 |
-| ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | fall | -0.1001 .. 0.5893 | yes (9/9) | 0.1482 | 0.1394 | 8.8 |
-| ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | rise | -0.7871 .. 0.5886 | yes (9/9) | 0.0273 | -0.0215 | 48.8 |
-| ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | fall | -0.0345 .. 1.3681 | yes (9/9) | 0.4938 | 0.4781 | 15.6 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0584 .. 0.2469 | yes (9/9) | 0.0937 | 0.0849 | 8.8 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1039 .. 0.5930 | yes (9/9) | 0.1605 | 0.1498 | 10.7 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0247 .. 0.7196 | yes (9/9) | 0.1944 | 0.1778 | 16.6 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0164 .. 1.3296 | yes (9/9) | 0.4732 | 0.4468 | 26.4 |
+| ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | rise | -0.3357 .. 0.1272 | yes (9/9) | 0.0060 | -0.0126 | 18.6 |
+| ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | fall | -0.1002 .. 0.5887 | yes (9/9) | 0.1481 | 0.1394 | 8.8 |
+| ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | rise | -0.7875 .. 0.5885 | yes (9/9) | 0.0271 | -0.0217 | 48.8 |
+| ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | fall | -0.0343 .. 1.3679 | yes (9/9) | 0.4935 | 0.4789 | 14.6 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0582 .. 0.2468 | yes (9/9) | 0.0935 | 0.0848 | 8.8 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1035 .. 0.5928 | yes (9/9) | 0.1601 | 0.1503 | 9.8 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0253 .. 0.7194 | yes (9/9) | 0.1945 | 0.1779 | 16.6 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0160 .. 1.3296 | yes (9/9) | 0.4732 | 0.4468 | 26.4 |
 
 ## Hold time from the measured leakage of the cut-feedback fault
 
