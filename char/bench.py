@@ -93,7 +93,7 @@ REGEN_FIT_NS = (0.0002, 0.01)  # distances from the boundary over which a search
 # at the end of this window after the decisive ramp: near the boundary the latch hangs, and a later
 # look would move it (ob_dlclkp_1's blocked hold at ss -40 C: 24 ps from 1 to 2 ns, 2 ps from 5 to 8).
 DECIDE_NS = 2.0
-LOOK_PAST_NS = 1.0  # ... and its run goes on this long past it, to see the output switch just after
+LOOK_PAST_NS = 0.5  # ... and its run goes on this long past it, to see the output switch just after
 # settling after a measured edge of a table run, past charlib's (sized for one inverter): the latch's
 # slowest arc, the enable opening into an unloaded Q at ss 125 C, outlasted charlib's 0.4 ns
 HOLD_NS = 1.2
@@ -258,8 +258,10 @@ def stayed(t, y, te, regen=None):
     - regen a Regen, a decision a latch's regeneration takes (a clock gate's blocked edge, whose
       output shows nothing until the latch flips): te closes the decision's window, and the
       margin is regen's of the time y rose through RAIL (in the run's look past te, or before)."""
-    peak = extreme(t, y, 0.0, te, max)
+    peak = extreme(t, y, 0.0, min(te, t[-1]), max)  # a run stopped early had passed RAIL already
     ok = peak <= RAIL
+    if t[-1] < te and ok:
+        raise ObtraceError(f"a run stopped at {t[-1]:.6f} ns, before the {te:.6f} ns its verdict reads")
     if regen is not None:
         return ok, regen.margin(crossing(t, y, RAIL, 0.0), te, writes=False)
     if value_at(t, y, te) > 0.5 or peak <= PINNED * RAIL:

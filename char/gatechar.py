@@ -148,7 +148,8 @@ class GateDeck(bench.HeldDeck):
         (enabled_after): passing the edge, GCLK past 50 % by CLK's 50 % + DEGRADE x tref, never
         back through it, and within RAIL of VDD at the end (bench.arrived); blocking it, GCLK
         within RAIL of 0 V through a high phase DECIDE_NS past both ramps (bench.stayed), a
-        decision of the enable latch with regen's margin (bench.Regen)."""
+        decision of the enable latch with regen's margin (bench.Regen).  The run stops where GCLK
+        passes RAIL after the passed edge's verdict: the blocked one then fails whatever follows."""
         old, new = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
         tc, te_ = bench.placed(delta, re_ / 2, rc / 2)
         tx = tc + DEGRADE * tref
@@ -157,9 +158,12 @@ class GateDeck(bench.HeldDeck):
         tend = max(t_pass, t_block + bench.LOOK_PAST_NS)
         clk = Wave(0.0).edge(tc, self.vdd, rc)
         en = Wave(old).edge(te_, new, re_)
-        s.run(self.waves(clk, en, CON_LOAD) + [bench.search_tran(tend)])
+        # once the passed edge is judged, GCLK past RAIL has judged the blocked one too: stop there
+        stop = f"stop when time > {t_pass * 1e-9:.9e} when v(n_q) > {_n(RAIL * self.vdd)}"
+        s.run(self.waves(clk, en, CON_LOAD) + [stop, bench.search_tran(tend)])
         t, (q,) = s.trace("n_q")
         s.discard()
+        s.cmd("delete all")  # the stop condition
         y = [v / self.vdd for v in q]
         verdicts = {}
         for kind in ("setup", "hold"):

@@ -109,8 +109,10 @@ class Session:
         self.name = name
         self.max_runs = max_runs
         self.runs = 0  # transient analyses run
-        self.sim_ns = 0.0  # time they simulated, ns
-        self.points = 0  # time points they computed (counted as each run's vectors are discarded)
+        # the time they simulated (ns) and the time points they took, counted as each run's vectors
+        # are discarded: a run stopped early counts where it stopped
+        self.sim_ns = 0.0
+        self.points = 0
         # the replay deck: ngbehavior and ng_nomodcheck come from .spiceinit there, as for batch decks
         (self.run_dir / ".spiceinit").write_text(SPICEINIT)
         self.deck = list(circuit) + [".control", OPTIONS[-1]]
@@ -159,7 +161,6 @@ class Session:
             if self.max_runs is not None and self.runs >= self.max_runs:
                 self._fail(f"more than {self.max_runs} transient runs (the bound this session was given)")
             self.runs += 1
-            self.sim_ns += seconds(m.group(2)) * 1e9
         self.deck.append(line)
         self.log.write(f"> {line}\n")
         start = len(self.printed)
@@ -189,8 +190,9 @@ class Session:
         """Count the last run's time points, then destroy every plot: the next run starts with the
         session's memory as it was."""
         info = self.lib.dll.ngGet_Vec_Info(b"time")
-        if info and info.contents.v_realdata:
+        if info and info.contents.v_realdata and info.contents.v_length:
             self.points += info.contents.v_length
+            self.sim_ns += info.contents.v_realdata[info.contents.v_length - 1] * 1e9  # where it ended
         self.cmd("destroy all")
 
     def results(self):

@@ -106,6 +106,18 @@ def test_blocked_edge_judged_at_the_window_end(late, ok):
     assert margin is not None and (margin >= 0) == ok
 
 
+def test_a_run_stopped_once_the_output_passed_the_band_fails_its_blocked_edge():
+    """A gate's run stops where GCLK passes RAIL after the passed edge's verdict: the blocked edge
+    fails, its margin read from the crossing; a run that stopped without passing it is refused."""
+    regen = bench.Regen(TREF)
+    t, y = trace([(0, 0), (1.0, 0), (1.1, 1), (2.0, 1)], end=2.0)
+    verdict, margin = bench.stayed(t, y, TE, regen)
+    assert verdict is False and margin < 0
+    t, y = trace([(0, 0), (2.0, 0)], end=2.0)
+    with pytest.raises(ObtraceError, match="stopped"):
+        bench.stayed(t, y, TE, regen)
+
+
 def test_regen_margins_have_the_sign_of_their_verdict():
     regen = bench.Regen(TREF)
     assert regen.margin(TE - 0.01, TE, writes=True) > 0 > regen.margin(TE + 0.01, TE, writes=True)
