@@ -81,7 +81,9 @@ DIP = 0.01  # a pulse that falls this far below its value at the deadline is jud
 PINNED = 0.1  # an excursion below this fraction of RAIL is the coupling of an edge: a margin says nothing
 FAST_NS = 0.05  # ramp of the D edges set while the latch is closed (not measured)
 # A search run stops this long after the last of its own edges and deadlines: the question it asks
-# (Q at the deadline, Q's peak) is settled by then at every corner, and starts with its earlier ramp
+# (Q at the deadline and at the end, Q's peak) is settled by then at every corner (at 0.5 ns Q's
+# pushed-out fall at ss -40 C was not yet within RAIL near the setup boundary, and a setup moved by
+# 2.4 ps), and starts with its earlier ramp
 # at SEARCH_START: the cell sits in its operating point before it, so earlier time is idle (both
 # shown at ss -40 C, the slowest corner, by char/settle.py, tests/test_char_settle.py).
 SEARCH_SETTLE_NS = 1.0
@@ -104,7 +106,11 @@ LEAK_SETTLE_NS, LEAK_AVG_NS = 1e6, 1e5
 LEAK_TMAX_NS = LEAK_SETTLE_NS / 50
 # Maximum step of the input-power runs.  D rising with the latch closed draws ~0.05 fJ, and at 0.15 ns
 # the 10 ps step of a table run put it 12 % below the converged value (5 ps and below agree to 1 %).
+# A slow ramp draws its current slowly: there the step is 1/POWER_STEPS of the ramp (6.25 ps at
+# 1.5 ns; every energy within 0.1 % of the 2 ps run at ss -40 C, char/settle.py, where 1/200 moved two
+# by 0.11 %).
 POWER_TMAX_NS = 0.002
+POWER_STEPS = 400
 # Smallest maximum time step of a table run (otherwise a twentieth of the input ramp, or of the
 # output's transition where that is longer: a run into a large load spends its time settling, where
 # the input's step would make it ten times dearer).  At the fastest slews the step, not the ramp,
@@ -160,6 +166,12 @@ def tran(tstop, ramp, out_slew=None):
     return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
 
 
+def power_tran(tstop, ramp):
+    """The transient of an input-power run whose edges ramp over `ramp` ns."""
+    tmax = max(POWER_TMAX_NS, ramp / POWER_STEPS)
+    return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
+
+
 def out_slew(s, key, j):
     """The faster output transition (ns) of the table run `key` (RES: delay, transition, delay,
     transition, ...) already in session s, or None for a row's first load."""
@@ -184,8 +196,9 @@ def placed(delta, half_move, half_fixed):
 
 
 def get(res, key, n, where):
+    """The values of RES line `key`, n of them (None: any number)."""
     vals = res.get(key)
-    if not vals or len(vals) != n:
+    if not vals or (n is not None and len(vals) != n):
         raise ObtraceError(f"{where}: no result for {key}")
     return vals
 

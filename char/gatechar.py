@@ -34,7 +34,7 @@ from pathlib import Path
 
 from char import bench, netlists, search
 from char.bench import (CON_LOAD, CON_SLEWS, DEGRADE, FAST_NS, LEAK_AVG_NS, LEAK_SETTLE_NS,
-                        MPW_SLEW, MPW_WINDOW_NS, OPEN_NS, PINNED, POWER_TMAX_NS, RAIL,
+                        MPW_SLEW, MPW_WINDOW_NS, OPEN_NS, PINNED, RAIL,
                         WINDOW_NS, Wave, _n)
 from char.cellspec import Arc
 from obtrace.errors import ObtraceError
@@ -114,7 +114,7 @@ class GateDeck(bench.HeldDeck):
         t += FAST_NS + OPEN_NS
         measured(en, "en_fall_closed", 0.0)
         measured(en, "en_rise_closed", self.vdd)
-        L = self.waves(clk, en, CON_LOAD) + [bench.tran(t, POWER_TMAX_NS * 20)]
+        L = self.waves(clk, en, CON_LOAD) + [bench.power_tran(t, ramp)]
         for k, name in enumerate(POWER_EDGES):
             L += bench.energy_meas(f"p{k}", *win[name], self.vdd)
         charges = []
@@ -197,7 +197,8 @@ class GateDeck(bench.HeldDeck):
         CLK low pulse w ns wide (50-50 %, slew MPW_SLEW) and CLK high for good.  Pass: GCLK, DECIDE_NS
         after CLK's return, tells the new value (within RAIL of VDD for 1, of 0 V for 0).  GCLK rises
         after the return where the latch holds 1: regen's margin (bench.Regen) of the time it rose
-        through that level, a write for 1 and a blocked edge for 0."""
+        through that level, a write for 1 and a blocked edge for 0.  The run stops once GCLK is at
+        full height: the latch has decided for 1."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
         t_close = bench.SEARCH_START + r / 2
@@ -207,13 +208,19 @@ class GateDeck(bench.HeldDeck):
         t_end = t_back + r / 2 + bench.DECIDE_NS
         en = Wave(old).edge(t_en, new, FAST_NS)
         clk = Wave(0.0).edge(t_close, self.vdd, r).edge(t_fall, 0.0, r).edge(t_back, self.vdd, r)
-        s.run(self.waves(clk, en, CON_LOAD) + [bench.search_tran(t_end + bench.LOOK_PAST_NS)])
+        # GCLK at full height after CLK's return: the latch has decided for 1 (GCLK = CLK & M)
+        stop = f"stop when time > {t_back * 1e-9:.9e} when v(n_q) > {_n((1 - RAIL) * self.vdd)}"
+        s.run(self.waves(clk, en, CON_LOAD) + [stop, bench.search_tran(t_end + bench.LOOK_PAST_NS)])
         t, (q,) = s.trace("n_q")
         s.discard()
+        s.cmd("delete all")  # the stop condition
         y = [v / self.vdd for v in q]
-        end = bench.value_at(t, y, t_end)
         level = 1 - RAIL if new else RAIL
-        ok = end >= level if new else end <= level
+        if t[-1] < t_end:  # stopped: the latch holds 1
+            end, ok = y[-1], bool(new)
+        else:
+            end = bench.value_at(t, y, t_end)
+            ok = end >= level if new else end <= level
         # GCLK was high before CLK fell (the old 1 held): only a rise after CLK's return counts
         rose = bench.crossing(t, y, level, t_back - r / 2)
         margin = regen.margin(rose, t_end, writes=bool(new))

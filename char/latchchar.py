@@ -136,7 +136,7 @@ class LatchDeck(bench.HeldDeck):
         unmeasured(d, self.vdd)
         measured(en, "close1", self.inact)
         measured(en, "open1", self.act)
-        L = self.waves(d, en, CON_LOAD) + [bench.tran(t, POWER_TMAX_NS * 20)]
+        L = self.waves(d, en, CON_LOAD) + [bench.power_tran(t, ramp)]
         names = ["d_rise", "d_fall", "close0", "open0", "close1", "open1"]
         for k, name in enumerate(names):
             L += bench.energy_meas(f"p{k}", *win[name], self.vdd)
@@ -188,7 +188,8 @@ class LatchDeck(bench.HeldDeck):
         """One run: the latch closed on the old value, D moved to `new`, then an enable pulse w ns wide
         (50-50 %, slew MPW_SLEW).  Pass: Q within RAIL of the new value DECIDE_NS after the pulse's
         closing ramp.  Q gets there later the nearer the pulse is to the narrowest that writes:
-        regen's margin (bench.Regen) of the time it did, a write."""
+        regen's margin (bench.Regen) of the time it did, a write.  The run stops there: the latch
+        has decided."""
         r = bench.ramp_ns(MPW_SLEW)
         old = self.vdd - new
         t_close = bench.SEARCH_START + r / 2
@@ -198,11 +199,15 @@ class LatchDeck(bench.HeldDeck):
         t_end = t_shut + r / 2 + bench.DECIDE_NS
         d = Wave(old).edge(t_d, new, FAST_NS)
         en = Wave(self.act).edge(t_close, self.inact, r).edge(t_open, self.act, r).edge(t_shut, self.inact, r)
-        s.run(self.waves(d, en, CON_LOAD) + [bench.search_tran(t_end + bench.LOOK_PAST_NS)])
+        # Q past RAIL of the new value: the latch has decided, and written it
+        past = f"v(n_q) > {_n((1 - RAIL) * self.vdd)}" if new else f"v(n_q) < {_n(RAIL * self.vdd)}"
+        stop = f"stop when time > {t_open * 1e-9:.9e} when {past}"
+        s.run(self.waves(d, en, CON_LOAD) + [stop, bench.search_tran(t_end + bench.LOOK_PAST_NS)])
         t, (q,) = s.trace("n_q")
         s.discard()
+        s.cmd("delete all")  # the stop condition
         y = [(v - old) / (new - old) for v in q]
-        ok = bench.value_at(t, y, t_end) >= 1 - RAIL
+        ok = t[-1] < t_end or bench.value_at(t, y, t_end) >= 1 - RAIL  # stopped before the end: written
         margin = regen.margin(bench.crossing(t, y, 1 - RAIL, t_open - r / 2), t_end, writes=True)
         s.note(f"enable pulse {w:.6f} ns writing {int(bool(new))}: {'pass' if ok else 'fail'} (margin {margin})")
         return ok, margin

@@ -7,14 +7,18 @@ on one point per kind of run, and the values compared: each within 0.1 ps (a tim
 the long way's (LIMIT_PS, LIMIT_REL), else the check fails.
 
 - search stop: a search run ends SEARCH_SETTLE_NS after its last edge or deadline; the long way,
-  SETTLE_LONG_NS.  Kinds: a latch's setup and hold (D rising, the fastest slews), its pulse width;
-  a clock gate's passed and blocked edge (enable rising, the fastest slews), its high and low pulse.
+  SETTLE_LONG_NS.  Kinds: a latch's setup and hold
+  (D rising and falling, the fastest and the slowest slews), its pulse width; a clock gate's setup
+  and hold (the enable rising and falling: passed and blocked edges, the fastest and the slowest
+  slews), its high and low pulse.
 - search start: a search run's first ramp starts at SEARCH_START; the long way, OPEN_NS later.
   The same kinds.
 - table step: a table run's maximum step follows the output's transition where that is longer
   than the input's ramp (bench.tran); the long way, the input's ramp alone.  Kinds: a latch's D->Q
   and enable->Q runs and a gate's CLK->GCLK run, at the largest load and the fastest and slowest
-  slews, every value that reaches the Liberty (delays, transitions, energies).
+  slews, every value that reaches the Liberty (delays, transitions, energies); and the input-power
+  runs, whose step follows a slow ramp (bench.power_tran; the long way, POWER_TMAX_NS throughout),
+  at the same slews, every energy.
 - table settling: a table run holds each level HOLD_NS + SETTLE_NS_PER_FF per fF after its ramp;
   the long way, twice that.  The same kinds and points.
 
@@ -60,14 +64,22 @@ def setting(module, **values):
 
 # -- the searches of one point per kind -------------------------------------------------------------
 def latch_searches(dk, s):
-    """{kind: ns} of ob_dlxtp_1: setup and hold of D rising at the fastest slews, the pulse width."""
-    r = bench.ramp_ns(bench.CON_SLEWS[0])
-    dk.point(s, dk.d_ref(0, bench.CON_SLEWS[0]))
-    tref = [v * 1e9 for v in bench.get(s.results(), "tref_0", 2, dk.name)]
-    pair = search.Pair(lambda d: dk.data_run(s, "rise", r, r, tref[0], d), dk.windows(r, r), f"{dk.name} D rise")
-    out = {"latch setup": pair.find("setup", 0.0).value}
-    out["latch hold"] = pair.find("hold", -out["latch setup"] + search.FIRST_STEP_NS).value
-    regen = bench.Regen(min(tref))
+    """{kind: ns} of ob_dlxtp_1: setup and hold of D rising at the fastest and at the slowest slews
+    (where Q follows D's ramp longest), the pulse width."""
+    out = {}
+    for i in (0, len(bench.CON_SLEWS) - 1):
+        r = bench.ramp_ns(bench.CON_SLEWS[i])
+        dk.point(s, dk.d_ref(i, bench.CON_SLEWS[i]))
+        tref = [v * 1e9 for v in bench.get(s.results(), f"tref_{i}", 2, dk.name)]
+        if i == 0:
+            tref0 = tref  # the pulse width's, as the characteriser has it
+        for edge, k in (("rise", 0), ("fall", 1)):
+            pair = search.Pair(lambda d: dk.data_run(s, edge, r, r, tref[k], d), dk.windows(r, r),
+                               f"{dk.name} D {edge}")
+            at = f"D {edge}, slew {bench.CON_SLEWS[i]:g} ns"
+            out[f"latch setup, {at}"] = pair.find("setup", 0.0).value
+            out[f"latch hold, {at}"] = pair.find("hold", -out[f"latch setup, {at}"] + search.FIRST_STEP_NS).value
+    regen = bench.Regen(min(tref0))
     m = bench.ramp_ns(bench.MPW_SLEW)
     found, _ = search.widest({1: lambda w: dk.mpw_run(s, dk.vdd, w, regen),
                               0: lambda w: dk.mpw_run(s, 0.0, w, regen)},
@@ -78,22 +90,31 @@ def latch_searches(dk, s):
 
 
 def gate_searches(dk, s):
-    """{kind: ns} of ob_dlclkp_1: the passed and blocked edge (enable rising at the fastest slews),
-    the high and low CLK pulses."""
-    r = bench.ramp_ns(bench.CON_SLEWS[0])
-    dk.point(s, dk.clk_ref(0, bench.CON_SLEWS[0]))
-    tref = bench.get(s.results(), "tref_0", 1, dk.name)[0] * 1e9
-    regen = bench.Regen(tref)
-    pair = search.Pair(lambda d: dk.enable_run(s, "rise", r, r, tref, d, regen), dk.windows(r, r),
-                       f"{dk.name} GATE rise", decided=["hold"])
-    out = {"gate passed edge (setup)": pair.find("setup", 0.0).value}
-    out["gate blocked edge (hold)"] = pair.find("hold", -out["gate passed edge (setup)"] + search.FIRST_STEP_NS).value
+    """{kind: ns} of ob_dlclkp_1: the passed and blocked edge (enable rising and falling) at the
+    fastest and the slowest slews, the high and low CLK pulses."""
+    out = {}
+    for i in (0, len(bench.CON_SLEWS) - 1):
+        r = bench.ramp_ns(bench.CON_SLEWS[i])
+        dk.point(s, dk.clk_ref(i, bench.CON_SLEWS[i]))
+        tref = bench.get(s.results(), f"tref_{i}", 1, dk.name)[0] * 1e9
+        regen = bench.Regen(tref)
+        if i == 0:
+            tref0, regen0 = tref, regen  # the pulses', as the characteriser has them
+        for edge in ("rise", "fall"):
+            blocked = [k for k in ("setup", "hold") if not gatechar.enabled_after(k, edge)]
+            pair = search.Pair(lambda d: dk.enable_run(s, edge, r, r, tref, d, regen), dk.windows(r, r),
+                               f"{dk.name} GATE {edge}", decided=blocked)
+            at = f"GATE {edge}, slew {bench.CON_SLEWS[i]:g} ns"
+            setup = pair.find("setup", 0.0).value
+            out[f"gate {'blocked' if 'setup' in blocked else 'passed'} setup, {at}"] = setup
+            out[f"gate {'blocked' if 'hold' in blocked else 'passed'} hold, {at}"] = \
+                pair.find("hold", -setup + search.FIRST_STEP_NS).value
     m = bench.ramp_ns(bench.MPW_SLEW)
     lo, hi = m + search.RESOLUTION_NS, m + bench.MPW_WINDOW_NS
-    out["gate high pulse"] = search.find(lambda w: dk.high_run(s, w), lo, hi, tref,
+    out["gate high pulse"] = search.find(lambda w: dk.high_run(s, w), lo, hi, tref0,
                                          where=f"{dk.name} high pulse").value
-    found, _ = search.widest({1: lambda w: dk.low_run(s, dk.vdd, w, regen),
-                              0: lambda w: dk.low_run(s, 0.0, w, regen)}, lo, hi, {1: 0.3, 0: 0.4},
+    found, _ = search.widest({1: lambda w: dk.low_run(s, dk.vdd, w, regen0),
+                              0: lambda w: dk.low_run(s, 0.0, w, regen0)}, lo, hi, {1: 0.3, 0: 0.4},
                              line_ends=False, where=f"{dk.name} low pulse")
     out["gate low pulse"] = found.value
     return out
@@ -121,6 +142,23 @@ def table_values(dk, s, kind, adaptive=True):
         for name, v in zip(TABLE_NAMES, vals):
             if name:  # times in ns, energies in J
                 out[(kind, bench.SLEWS[i], name)] = v if name.startswith("energy") else v * 1e9
+    return out
+
+
+POWER_NAMES = {LATCH: ("D rise", "D fall", "enable close, D = Q = 0", "enable open, D = Q = 0",
+                       "enable close, D = Q = 1", "enable open, D = Q = 1"),
+               GATE: ("CLK rise, disabled", "CLK fall, disabled", "GATE rise, open", "GATE fall, open",
+                      "GATE fall, closed", "GATE rise, closed")}
+
+
+def power_values(dk, s, name):
+    """{("input power", slew, edge): J} of the input-power runs at the fastest and slowest slews."""
+    out = {}
+    for i in (0, len(bench.SLEWS) - 1):
+        dk.point(s, dk.input_power(i, bench.SLEWS[i]))
+        vals = bench.get(s.results(), f"ip_{i}", None, dk.name)
+        for edge, v in zip(POWER_NAMES[name], vals):
+            out[("input power", bench.SLEWS[i], edge)] = v
     return out
 
 
@@ -162,6 +200,11 @@ def check(corner, run_dir, cells_dir=None):
                         with setting(bench, HOLD_NS=2 * bench.HOLD_NS, SETTLE_NS_PER_FF=2 * bench.SETTLE_NS_PER_FF):
                             long_v = table_values(dk, s, kind)
                     compare(rows, label, short_v, long_v, lambda key: "energy" not in key[2])
+                if label == "table step":
+                    short_v = power_values(dk, s, name)
+                    with setting(bench, POWER_STEPS=float("inf")):
+                        long_v = power_values(dk, s, name)
+                    compare(rows, label, short_v, long_v, lambda key: False)
     return rows
 
 

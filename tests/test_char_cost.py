@@ -24,9 +24,11 @@ from conftest import REPO, background
 from char import spice
 
 E2DABC2 = {"ob_dlxtp_1": 525, "ob_dlxtn_1": 525, "ob_dlclkp_1": 507}
-# The most runs this commit took at either CI corner (tt, ss 125 C: 201, 211, 280), raised to the
-# next ten: the bound a change may not pass without saying why (tests/unmet.toml gives the figures).
-REACHED = {"ob_dlxtp_1": 210, "ob_dlxtn_1": 220, "ob_dlclkp_1": 290}
+# The most runs this commit took at either CI corner (tt, ss 125 C: 200, 210, 288) and 5 % more,
+# rounded up to ten (a cell extracted afresh by Magic lists its parasitics in another order, and a
+# count moved by up to 2 % between two extractions): the bound a change may not pass without saying
+# why (tests/unmet.toml gives the figures).
+REACHED = {"ob_dlxtp_1": 210, "ob_dlxtn_1": 230, "ob_dlclkp_1": 310}
 # Over a third of e2dabc2's count: tests/unmet.toml, "transient runs per sequential cell".
 THIRD_NOT_MET = ("ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1")
 PATCH = REPO / "tests" / "cases" / "old_bisection.patch"

@@ -1,5 +1,5 @@
 """What keeps a characterisation run short, shown at ss -40 C (char/settle.py): the committed report
-lib/obtrace_sc/settle.md, made by `make update-settle` (several minutes: not run in CI), holds every
+lib/obtrace_sc/settle.md, made by `make update-settle` (about 15 minutes: not run in CI), holds every
 comparison it must, each within its limit as its own numbers say; a report with a row missing, a
 verdict its numbers do not bear out, or a line that does not parse fails; the limit holds just
 inside and fails just past, for a time and for any value."""
@@ -12,8 +12,11 @@ from conftest import REPO
 from char import settle
 
 REPORT = REPO / "lib" / "obtrace_sc" / "settle.md"
-SEARCHES = ("latch setup", "latch hold", "latch pulse width", "gate passed edge (setup)",
-            "gate blocked edge (hold)", "gate high pulse", "gate low pulse")
+SLOWS = (0.01, 1.5)  # the fastest and the slowest constraint slews, ns
+SEARCHES = ([f"latch {k}, D {e}, slew {s:g} ns" for k in ("setup", "hold") for e in ("rise", "fall") for s in SLOWS]
+            + [f"gate {'blocked' if (k == 'setup') == (e == 'fall') else 'passed'} {k}, GATE {e}, slew {s:g} ns"
+               for k in ("setup", "hold") for e in ("rise", "fall") for s in SLOWS]
+            + ["latch pulse width", "gate high pulse", "gate low pulse"])
 ROW = re.compile(r"^\| (search stop|search start|table step|table settling) \| (.+?) \| (\S+) \| (\S+) \| (yes|NO) \|$")
 
 
@@ -35,6 +38,9 @@ def expected_keys():
         for slew in (settle.bench.SLEWS[0], settle.bench.SLEWS[-1]):
             for value in filter(None, settle.TABLE_NAMES):
                 keys |= {(c, f"{kind} slew {slew:g} ns {value}") for c in ("table step", "table settling")}
+    for edges in settle.POWER_NAMES.values():
+        for slew in (settle.bench.SLEWS[0], settle.bench.SLEWS[-1]):
+            keys |= {("table step", f"input power slew {slew:g} ns {edge}") for edge in edges}
     return keys
 
 
@@ -44,7 +50,7 @@ def check(text):
     missing = expected_keys() - set(rows)
     assert not missing, f"settle.md lacks {sorted(missing)[:3]}"
     for (choice, name), (short, long, says) in rows.items():
-        time = choice.startswith("search") or "energy" not in name
+        time = choice.startswith("search") or not ("energy" in name or name.startswith("input power"))
         assert says == settle.agree(short, long, time), (choice, name)
         assert says, f"{choice} moves {name}: {short} against {long}"
 

@@ -45,7 +45,7 @@ module ob_dlxtp_1 (
   parameter real EQ_RISE = 0.316, EQ_FALL = 0.388;  // GATE opening -> Q
   parameter real SETUP_RISE = 0.027, HOLD_RISE = 0.022;  // D rising against the closing edge
   parameter real SETUP_FALL = 0.229, HOLD_FALL = -0.165;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.221;
+  parameter real MIN_PULSE_WIDTH = 0.222;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.

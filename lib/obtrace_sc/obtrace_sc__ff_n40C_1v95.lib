@@ -269,12 +269,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000320758, 0.000134966, 0.000068001, 0.000868673, 0.00423426");
+            "0.000320758, 0.000134966, 0.000068001, 0.000868675, 0.00423453");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00802811, 0.00779073, 0.00784054, 0.00859379, 0.0115492");
+            "0.00802811, 0.00779073, 0.00784054, 0.00859385, 0.0115492");
         }
       }
       timing () {
@@ -332,12 +332,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0108748, 0.0106776, 0.0104055, 0.0109379, 0.014282");
+            "0.0108748, 0.0106776, 0.0104055, 0.0109378, 0.0142844");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0204089, 0.020146, 0.0199924, 0.0206734, 0.0238881");
+            "0.0204089, 0.020146, 0.0199924, 0.0206737, 0.0238906");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0106023, 0.0104189, 0.0101548, 0.0106654, 0.0139684");
+            "0.0106023, 0.0104189, 0.0101548, 0.0106654, 0.013971");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0202565, 0.0199877, 0.0198332, 0.0205288, 0.0237828");
+            "0.0202565, 0.0199877, 0.0198332, 0.020529, 0.0237842");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.1425");
+          values ("0.14252");
         }
       }
     }
@@ -570,12 +570,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000374014, -0.000573575, -0.000590828, 0.000298497, 0.0037774");
+            "-0.000374014, -0.000573575, -0.000590828, 0.000298506, 0.00377772");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00698973, 0.00679336, 0.00688896, 0.00771733, 0.0108669");
+            "0.00698973, 0.00679336, 0.00688896, 0.00771731, 0.010867");
         }
       }
       timing () {
@@ -587,15 +587,15 @@ library (obtrace_sc__ff_n40C_1v95) {
           values ( \
             "0.072353, 0.05824, 0.220919", \
             "0.108606, 0.09354, 0.231858", \
-            "0.168753, 0.143656, 0.246829");
+            "0.168753, 0.143656, 0.246828");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.124217, 0.103529, 0.231493", \
-            "0.182004, 0.160062, 0.264043", \
-            "0.586691, 0.56122, 0.592811");
+            "0.182004, 0.160062, 0.264045", \
+            "0.586691, 0.56122, 0.592808");
         }
       }
       timing () {
@@ -615,7 +615,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           values ( \
             "-0.092643, -0.068553, -0.098852", \
             "-0.152445, -0.12817, -0.159035", \
-            "-0.542488, -0.520178, -0.547908");
+            "-0.542488, -0.520178, -0.547907");
         }
       }
     }
@@ -633,12 +633,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0120756, 0.011863, 0.0115719, 0.0120839, 0.0153866");
+            "0.0120756, 0.011863, 0.0115719, 0.0120838, 0.0153877");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0200757, 0.0197991, 0.0196318, 0.0202976, 0.0234485");
+            "0.0200757, 0.0197991, 0.0196318, 0.0202975, 0.0234506");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0119247, 0.0117288, 0.0114385, 0.0119228, 0.0151748");
+            "0.0119247, 0.0117288, 0.0114385, 0.0119227, 0.0151766");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0198154, 0.019531, 0.019372, 0.0200535, 0.0232427");
+            "0.0198154, 0.019531, 0.019372, 0.0200535, 0.0232451");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.164911");
+          values ("0.165053");
         }
       }
     }
@@ -877,12 +877,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00439009, -0.00463761, -0.00473258, -0.00390251, -0.000165667");
+            "-0.00439009, -0.00463761, -0.00473258, -0.00390242, -0.000163231");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0158554, 0.015615, 0.0156911, 0.0165911, 0.0200729");
+            "0.0158554, 0.015615, 0.0156911, 0.0165911, 0.0200762");
         }
       }
       timing () {
@@ -892,7 +892,7 @@ library (obtrace_sc__ff_n40C_1v95) {
           values ("0.118097");
         }
         fall_constraint (scalar) {
-          values ("0.127784");
+          values ("0.1279");
         }
       }
     }
@@ -910,12 +910,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0194766, 0.019367, 0.0192849, 0.0197552, 0.0224517");
+            "0.0194766, 0.019367, 0.0192849, 0.0197549, 0.0224606");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0301087, 0.0299061, 0.0297873, 0.0303456, 0.0329626");
+            "0.0301087, 0.0299061, 0.0297873, 0.0303457, 0.0329646");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000515593, -0.000714383, -0.000725803, 0.000176504, 0.00366954");
+            "-0.000515593, -0.000714383, -0.000725803, 0.000176503, 0.00367031");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00698272, 0.00678783, 0.0068854, 0.00771493, 0.0108777");
+            "0.00698272, 0.00678783, 0.0068854, 0.00771497, 0.0108767");
         }
       }
       timing () {

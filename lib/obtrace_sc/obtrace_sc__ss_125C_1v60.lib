@@ -269,12 +269,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000584821, 0.00049585, 0.00034598, 0.000294524, 0.000576614");
+            "0.000584821, 0.00049585, 0.00034598, 0.000294516, 0.000576496");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00596122, 0.00581604, 0.00568621, 0.00568642, 0.00595328");
+            "0.00596122, 0.00581604, 0.00568621, 0.00568618, 0.00595177");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.081867, 0.014252, -0.404077", \
-            "0.136411, 0.069364, -0.350196", \
-            "0.500096, 0.434525, -0.008838");
+            "0.081867, 0.014252, -0.404078", \
+            "0.136412, 0.069364, -0.350196", \
+            "0.500097, 0.434525, -0.008839");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.362687, 0.305616, 0.167214", \
-            "0.426037, 0.369162, 0.220689", \
-            "0.994006, 0.936753, 0.717598");
+            "0.426037, 0.369163, 0.220689", \
+            "0.994006, 0.936754, 0.717598");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.014647, 0.047173, 0.466392", \
+            "-0.014647, 0.047172, 0.466392", \
             "-0.073838, -0.00983, 0.407938", \
-            "-0.423307, -0.358256, 0.073721");
+            "-0.423307, -0.358256, 0.07372");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.274789, -0.221918, 0.054223", \
-            "-0.339736, -0.286724, -0.010616", \
-            "-0.902054, -0.847974, -0.56328");
+            "-0.274789, -0.221918, 0.054222", \
+            "-0.339737, -0.286725, -0.010617", \
+            "-0.902054, -0.847974, -0.563281");
         }
       }
     }
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00757991, 0.00749944, 0.00729291, 0.00712999, 0.00740198");
+            "0.00757991, 0.00749944, 0.00729291, 0.0071301, 0.00740236");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0138609, 0.0137632, 0.0135954, 0.0134754, 0.0137409");
+            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137408");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0074286, 0.007352, 0.00715534, 0.00699282, 0.00725669");
+            "0.0074286, 0.007352, 0.00715534, 0.00699278, 0.00725705");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0136407, 0.0135372, 0.0133624, 0.013242, 0.0135139");
+            "0.0136406, 0.0135371, 0.0133623, 0.0132419, 0.013514");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.3735");
+          values ("0.373687");
         }
       }
     }
@@ -468,30 +468,30 @@ library (obtrace_sc__ss_125C_1v60) {
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.350755, 0.370508, 0.41928, 0.54381, 0.885486, 2.07156", \
-            "0.363251, 0.383055, 0.431878, 0.556475, 0.898156, 2.08423", \
+            "0.36325, 0.383055, 0.431878, 0.556475, 0.898155, 2.08423", \
             "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
-            "0.528237, 0.548066, 0.59693, 0.72154, 1.06318, 2.24925", \
-            "0.716132, 0.735961, 0.784832, 0.909488, 1.25114, 2.4372");
+            "0.528237, 0.548066, 0.59693, 0.721539, 1.06318, 2.24925", \
+            "0.716132, 0.735961, 0.784831, 0.909488, 1.25114, 2.4372");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.060947, 0.077621, 0.125204, 0.269354, 0.731695, 2.40743", \
-            "0.061005, 0.077622, 0.12521, 0.269363, 0.7317, 2.40742", \
+            "0.061005, 0.077622, 0.125211, 0.269363, 0.7317, 2.40742", \
             "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
-            "0.06178, 0.078239, 0.125364, 0.269448, 0.731716, 2.40743", \
+            "0.06178, 0.078239, 0.125363, 0.269448, 0.731716, 2.40743", \
             "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.464398, 0.490475, 0.551086, 0.678258, 0.951228, 1.77229", \
+            "0.464398, 0.490475, 0.551085, 0.678258, 0.951228, 1.77229", \
             "0.476928, 0.50308, 0.563747, 0.690996, 0.963964, 1.78503", \
-            "0.522787, 0.548958, 0.609624, 0.736891, 1.00988, 1.83094", \
+            "0.522787, 0.548958, 0.609624, 0.73689, 1.00988, 1.83094", \
             "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
-            "0.829464, 0.855643, 0.916223, 1.04347, 1.31664, 2.13782");
+            "0.829464, 0.855642, 0.916222, 1.04347, 1.31664, 2.13782");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000005735, -0.000119611, -0.000268381, -0.000286389, 0.000038179");
+            "-0.000005735, -0.000119611, -0.000268381, -0.000286386, 0.000038258");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00503523, 0.00487748, 0.0047719, 0.00479701, 0.00509762");
+            "0.00503523, 0.00487748, 0.0047719, 0.00479699, 0.00509721");
         }
       }
       timing () {
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00845209, 0.00836735, 0.00815091, 0.00798398, 0.00825513");
+            "0.00845209, 0.00836735, 0.00815091, 0.00798395, 0.00825573");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0135602, 0.0134571, 0.0132837, 0.0131608, 0.013424");
+            "0.0135602, 0.0134571, 0.0132837, 0.0131609, 0.0134241");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00820005, 0.0081212, 0.00791574, 0.00774616, 0.00800543");
+            "0.00820005, 0.0081212, 0.00791574, 0.00774613, 0.00800562");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0134363, 0.013328, 0.0131491, 0.0130292, 0.0133002");
+            "0.0134363, 0.013328, 0.0131491, 0.0130292, 0.0133004");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.374588");
+          values ("0.374837");
         }
       }
     }
@@ -877,12 +877,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00250892, -0.00265472, -0.00283685, -0.00284971, -0.00241753");
+            "-0.00250892, -0.00265472, -0.00283685, -0.00284961, -0.0024154");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0107641, 0.0106104, 0.0104844, 0.0105173, 0.0109095");
+            "0.0107641, 0.0106104, 0.0104844, 0.0105173, 0.0109099");
         }
       }
       timing () {
@@ -892,7 +892,7 @@ library (obtrace_sc__ss_125C_1v60) {
           values ("0.241089");
         }
         fall_constraint (scalar) {
-          values ("0.294682");
+          values ("0.294501");
         }
       }
     }
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0133988, 0.0133311, 0.0132396, 0.0131437, 0.0132579");
+            "0.0133988, 0.0133311, 0.0132396, 0.013144, 0.0132581");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0208299, 0.0207403, 0.0206282, 0.0205375, 0.0206694");
+            "0.0208299, 0.0207403, 0.0206282, 0.0205375, 0.0206693");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000089527, -0.000204848, -0.000353272, -0.000369188, -0.000041293");
+            "-0.000089527, -0.000204848, -0.000353272, -0.000369212, -0.000041375");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00502738, 0.0048685, 0.00476386, 0.0047915, 0.00509306");
+            "0.00502738, 0.0048685, 0.00476386, 0.00479155, 0.00509283");
         }
       }
       timing () {
@@ -946,9 +946,9 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.328257, 0.349954, 0.616405", \
-            "0.392857, 0.414554, 0.680585", \
-            "0.923305, 0.941477, 1.196976");
+            "0.328257, 0.350012, 0.616408", \
+            "0.392857, 0.414612, 0.680558", \
+            "0.923102, 0.941332, 1.196822");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.18781, -0.130938, -0.054357", \
-            "-0.244576, -0.187388, -0.109681", \
-            "-0.573638, -0.513267, -0.40253");
+            "-0.18781, -0.130938, -0.054358", \
+            "-0.244576, -0.18742, -0.109706", \
+            "-0.573574, -0.513234, -0.40249");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.270907, -0.307612, -0.562344", \
-            "-0.335456, -0.372194, -0.626581", \
-            "-0.850011, -0.885538, -1.138154");
+            "-0.270907, -0.307613, -0.562344", \
+            "-0.335458, -0.372195, -0.626567", \
+            "-0.850014, -0.885538, -1.138155");
         }
       }
     }

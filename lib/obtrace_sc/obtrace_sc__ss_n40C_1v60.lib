@@ -269,12 +269,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000550161, 0.000507355, 0.00040575, 0.000298656, 0.000232972");
+            "0.000550161, 0.000507355, 0.00040575, 0.000298662, 0.00023297");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00569691, 0.00557197, 0.00547105, 0.00541759, 0.00538497");
+            "0.00569691, 0.00557197, 0.00547105, 0.00541751, 0.00538333");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.05129, -0.034206, -0.787515", \
-            "0.113768, 0.027083, -0.725979", \
-            "0.588475, 0.503617, -0.281845");
+            "0.05129, -0.034206, -0.787517", \
+            "0.113768, 0.027082, -0.72598", \
+            "0.588475, 0.503617, -0.281844");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.496806, 0.414173, -0.034292", \
-            "0.576037, 0.493549, 0.033908", \
-            "1.367931, 1.286487, 0.763843");
+            "0.576037, 0.493549, 0.033909", \
+            "1.367932, 1.286488, 0.763843");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.038053, 0.118435, 0.87377", \
-            "-0.025886, 0.054074, 0.806087", \
-            "-0.488647, -0.404854, 0.35923");
+            "0.038054, 0.118435, 0.873771", \
+            "-0.025886, 0.054075, 0.806088", \
+            "-0.488647, -0.404854, 0.359231");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.398381, -0.323569, 0.242664", \
-            "-0.479042, -0.404075, 0.161965", \
-            "-1.276892, -1.202453, -0.634285");
+            "-0.398381, -0.323568, 0.242665", \
+            "-0.479042, -0.404075, 0.161966", \
+            "-1.276891, -1.202452, -0.634285");
         }
       }
     }
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00724698, 0.0072102, 0.00707365, 0.00689076, 0.00675492");
+            "0.00724698, 0.0072102, 0.00707365, 0.00689085, 0.00675505");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.013349, 0.0132602, 0.0131328, 0.013006, 0.0128947");
+            "0.013349, 0.0132602, 0.0131328, 0.0130061, 0.0128947");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00725021, 0.00721617, 0.00708973, 0.00691045, 0.00677289");
+            "0.00725021, 0.00721617, 0.00708973, 0.0069105, 0.00677334");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
+            "0.0132374, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.501242");
+          values ("0.501491");
         }
       }
     }
@@ -467,11 +467,11 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.390245, 0.411512, 0.468865, 0.634278, 1.11846, 2.81811", \
+            "0.390245, 0.411512, 0.468865, 0.634279, 1.11846, 2.81811", \
             "0.404475, 0.4258, 0.483238, 0.648757, 1.13294, 2.83259", \
             "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
-            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
-            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
+            "0.599168, 0.620497, 0.677951, 0.843486, 1.32765, 3.02727", \
+            "0.874387, 0.895718, 0.953174, 1.11877, 1.60296, 3.30255");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -487,18 +487,18 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.590837, 0.617046, 0.675889, 0.793164, 1.03134, 1.71552", \
-            "0.605086, 0.631356, 0.690294, 0.807687, 1.04587, 1.73005", \
+            "0.590838, 0.617046, 0.67589, 0.793164, 1.03134, 1.71552", \
+            "0.605086, 0.631356, 0.690295, 0.807687, 1.04587, 1.73005", \
             "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
-            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
-            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
+            "0.797614, 0.823867, 0.882776, 1.00021, 1.23845, 1.92264", \
+            "1.07313, 1.09937, 1.15829, 1.2758, 1.51414, 2.19837");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.091178, 0.106362, 0.142284, 0.220314, 0.443094, 1.27129", \
-            "0.091185, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
+            "0.091184, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
             "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
             "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
             "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000013429, -0.000044743, -0.000156419, -0.0002526, -0.000309288");
+            "0.000013429, -0.000044743, -0.000156419, -0.00025257, -0.000309245");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0048197, 0.00469082, 0.0046065, 0.00455993, 0.00452941");
+            "0.0048197, 0.00469082, 0.0046065, 0.0045598, 0.0045291");
         }
       }
       timing () {
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00814333, 0.00810255, 0.00796079, 0.00777619, 0.00764106");
+            "0.00814333, 0.00810255, 0.00796079, 0.00777623, 0.00764099");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130059, 0.0129125, 0.0127811, 0.0126511, 0.0125386");
+            "0.0130059, 0.0129125, 0.0127811, 0.012651, 0.0125387");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00800434, 0.00796805, 0.00783637, 0.00765268, 0.0075128");
+            "0.00800434, 0.00796805, 0.00783637, 0.0076527, 0.00751285");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130385, 0.0129414, 0.0128081, 0.0126758, 0.012562");
+            "0.0130385, 0.0129414, 0.0128081, 0.0126757, 0.012562");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.561435");
+          values ("0.561545");
         }
       }
     }
@@ -877,12 +877,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00234306, -0.00241279, -0.0025405, -0.00265334, -0.00271209");
+            "-0.00234306, -0.00241279, -0.0025405, -0.00265317, -0.00271073");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0101286, 0.00999795, 0.00990406, 0.00985767, 0.00982398");
+            "0.0101286, 0.00999795, 0.00990406, 0.00985776, 0.00982589");
         }
       }
       timing () {
@@ -892,7 +892,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           values ("0.260989");
         }
         fall_constraint (scalar) {
-          values ("0.388973");
+          values ("0.388705");
         }
       }
     }
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0129288, 0.01289, 0.0128279, 0.0127284, 0.0126132");
+            "0.0129288, 0.01289, 0.0128279, 0.0127283, 0.012613");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0198648, 0.0197861, 0.0196893, 0.0195917, 0.0194986");
+            "0.0198648, 0.0197861, 0.0196893, 0.0195917, 0.0194953");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000072351, -0.000130813, -0.000243383, -0.000338872, -0.000394896");
+            "-0.000072351, -0.000130813, -0.000243383, -0.000338935, -0.000394868");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00481131, 0.00468197, 0.00459855, 0.00455301, 0.00452237");
+            "0.00481131, 0.00468197, 0.00459855, 0.00455309, 0.00452234");
         }
       }
       timing () {
@@ -946,9 +946,9 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.427115, 0.458041, 1.084076", \
-            "0.507486, 0.538412, 1.163867", \
-            "1.29477, 1.325696, 1.946151");
+            "0.427255, 0.45809, 1.084065", \
+            "0.507705, 0.53854, 1.163998", \
+            "1.294761, 1.325821, 1.946213");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.230251, -0.167674, 0.079097", \
-            "-0.294748, -0.232171, 0.016216", \
-            "-0.731623, -0.669664, -0.413516");
+            "-0.230254, -0.167502, 0.079109", \
+            "-0.294751, -0.232223, 0.016225", \
+            "-0.731627, -0.669884, -0.413612");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.373941, -0.420912, -1.037711", \
-            "-0.454295, -0.501361, -1.117609", \
-            "-1.239668, -1.286643, -1.898722");
+            "-0.373942, -0.420911, -1.037712", \
+            "-0.454288, -0.50139, -1.117505", \
+            "-1.239678, -1.286644, -1.898723");
         }
       }
     }

@@ -269,12 +269,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000502889, 0.000356336, 0.000185748, 0.000300038, 0.00125464");
+            "0.000502889, 0.000356336, 0.000185748, 0.000300009, 0.00125405");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.007176, 0.00695372, 0.00685764, 0.00703015, 0.0078986");
+            "0.007176, 0.00695372, 0.00685764, 0.00703008, 0.00789795");
         }
       }
       timing () {
@@ -285,16 +285,16 @@ library (obtrace_sc__tt_025C_1v80) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.046819, -0.018159, -0.397829", \
-            "0.091905, 0.026731, -0.356989", \
+            "0.091906, 0.026731, -0.356988", \
             "0.283499, 0.218902, -0.175638");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.218669, 0.168243, -0.00299", \
-            "0.280112, 0.229349, 0.044891", \
-            "0.773338, 0.720198, 0.463073");
+            "0.218669, 0.168243, -0.002992", \
+            "0.280113, 0.229349, 0.044892", \
+            "0.773338, 0.720198, 0.463071");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.006346, 0.068177, 0.436526", \
-            "-0.041546, 0.021807, 0.390911", \
-            "-0.214084, -0.14998, 0.225891");
+            "0.006346, 0.068176, 0.436525", \
+            "-0.041547, 0.021807, 0.390911", \
+            "-0.214081, -0.14998, 0.22589");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.155812, -0.102152, 0.197058", \
-            "-0.218745, -0.165111, 0.134507", \
-            "-0.68861, -0.630565, -0.312122");
+            "-0.155812, -0.102152, 0.197057", \
+            "-0.218745, -0.16511, 0.134506", \
+            "-0.68861, -0.630565, -0.312123");
         }
       }
     }
@@ -332,12 +332,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00939327, 0.00925885, 0.0089641, 0.00891804, 0.00980599");
+            "0.00939327, 0.00925885, 0.0089641, 0.00891813, 0.0098066");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0174369, 0.0172478, 0.0170273, 0.0170517, 0.0179424");
+            "0.0174368, 0.0172478, 0.0170272, 0.0170522, 0.0179425");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00920695, 0.00908073, 0.00879899, 0.00874654, 0.00961479");
+            "0.00920695, 0.00908073, 0.00879899, 0.00874655, 0.00961561");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0172447, 0.0170473, 0.0168208, 0.0168499, 0.0177545");
+            "0.0172447, 0.0170473, 0.0168207, 0.0168502, 0.0177553");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.221394");
+          values ("0.22161");
         }
       }
     }
@@ -444,7 +444,7 @@ library (obtrace_sc__tt_025C_1v80) {
           values ( \
             "0.259213, 0.277348, 0.318516, 0.402346, 0.581437, 1.11501", \
             "0.272012, 0.290142, 0.331357, 0.415279, 0.594471, 1.12805", \
-            "0.321876, 0.340045, 0.381173, 0.465123, 0.644384, 1.17798", \
+            "0.321876, 0.340045, 0.381172, 0.465123, 0.644384, 1.17798", \
             "0.48007, 0.498178, 0.539307, 0.623369, 0.80291, 1.33671", \
             "0.814673, 0.836381, 0.884219, 0.977421, 1.16529, 1.70199");
         }
@@ -467,11 +467,11 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.218214, 0.231808, 0.266423, 0.35917, 0.622528, 1.54318", \
+            "0.218214, 0.231808, 0.266422, 0.35917, 0.622528, 1.54318", \
             "0.229247, 0.242842, 0.277474, 0.370296, 0.633651, 1.5543", \
             "0.267552, 0.281183, 0.315805, 0.40858, 0.671909, 1.59255", \
-            "0.33146, 0.345052, 0.379699, 0.472506, 0.735816, 1.65645", \
-            "0.393644, 0.407285, 0.441939, 0.534752, 0.798077, 1.71875");
+            "0.33146, 0.345051, 0.379699, 0.472506, 0.735816, 1.65645", \
+            "0.393644, 0.407284, 0.441939, 0.534751, 0.798077, 1.71875");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -487,11 +487,11 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.280545, 0.298635, 0.339718, 0.423266, 0.602179, 1.13563", \
+            "0.280545, 0.298635, 0.339718, 0.423265, 0.602179, 1.13563", \
             "0.291501, 0.309578, 0.350681, 0.434315, 0.613223, 1.14668", \
             "0.328914, 0.346956, 0.388035, 0.471713, 0.650646, 1.1841", \
-            "0.392972, 0.411067, 0.452138, 0.535799, 0.714786, 1.24826", \
-            "0.457633, 0.47568, 0.516595, 0.600217, 0.779318, 1.31287");
+            "0.392972, 0.411066, 0.452138, 0.535799, 0.714786, 1.24826", \
+            "0.457633, 0.47568, 0.516594, 0.600217, 0.779318, 1.31287");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -570,12 +570,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000160321, -0.000330942, -0.000480513, -0.000314978, 0.000713222");
+            "-0.000160321, -0.000330942, -0.000480513, -0.000314984, 0.000713218");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00614591, 0.00593894, 0.00587859, 0.00608764, 0.00702672");
+            "0.00614591, 0.00593894, 0.00587859, 0.00608774, 0.00702663");
         }
       }
       timing () {
@@ -587,7 +587,7 @@ library (obtrace_sc__tt_025C_1v80) {
           values ( \
             "0.10919, 0.07934, 0.169906", \
             "0.154534, 0.124684, 0.19636", \
-            "0.344221, 0.305707, 0.312488");
+            "0.344221, 0.305707, 0.312489");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
@@ -607,7 +607,7 @@ library (obtrace_sc__tt_025C_1v80) {
           values ( \
             "-0.074787, -0.048134, -0.05549", \
             "-0.121507, -0.094618, -0.097962", \
-            "-0.286989, -0.252573, -0.239005");
+            "-0.286989, -0.252573, -0.239004");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
@@ -633,12 +633,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0104705, 0.010328, 0.0100197, 0.00996686, 0.0108504");
+            "0.0104705, 0.010328, 0.0100197, 0.0099669, 0.0108505");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0170894, 0.0168904, 0.0166629, 0.0166826, 0.0175642");
+            "0.0170894, 0.0168904, 0.0166629, 0.0166826, 0.0175645");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0102536, 0.0101217, 0.00982355, 0.00975861, 0.0106168");
+            "0.0102536, 0.0101217, 0.00982355, 0.00975862, 0.0106175");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0169312, 0.016724, 0.0164929, 0.0165215, 0.0174174");
+            "0.0169312, 0.016724, 0.0164929, 0.0165211, 0.0174177");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.238045");
+          values ("0.238172");
         }
       }
     }
@@ -877,12 +877,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00344172, -0.00365053, -0.00384452, -0.00369038, -0.00257119");
+            "-0.00344172, -0.00365053, -0.00384452, -0.00369032, -0.00256974");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0135195, 0.0132931, 0.0132078, 0.0134285, 0.0144743");
+            "0.0135195, 0.0132931, 0.0132078, 0.0134284, 0.0144766");
         }
       }
       timing () {
@@ -892,7 +892,7 @@ library (obtrace_sc__tt_025C_1v80) {
           values ("0.153262");
         }
         fall_constraint (scalar) {
-          values ("0.187984");
+          values ("0.187871");
         }
       }
     }
@@ -910,12 +910,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0167315, 0.0166325, 0.016511, 0.016483, 0.0171113");
+            "0.0167315, 0.0166325, 0.016511, 0.0164826, 0.0171114");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0258859, 0.025737, 0.0255816, 0.0255975, 0.0263011");
+            "0.0258859, 0.025737, 0.0255816, 0.0255976, 0.026302");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000276267, -0.000447654, -0.000595954, -0.000425333, 0.000610291");
+            "-0.000276267, -0.000447654, -0.000595954, -0.000425336, 0.000610477");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00613704, 0.00593047, 0.0058719, 0.00608312, 0.00702624");
+            "0.00613704, 0.00593047, 0.0058719, 0.00608317, 0.00702549");
         }
       }
       timing () {

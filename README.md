@@ -28,20 +28,22 @@ make          # creates .venv, builds every cell and view: build/, the datasheet
 make test     # runs every test (what .ci/run calls)
 ```
 
-A fresh machine needs only what the machine notes list (Python 3.11, Magic, netgen, KLayout, ngspice,
-Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
+A fresh machine needs only what the machine notes list (Python 3.11, Magic, netgen, KLayout, ngspice
+with its shared library libngspice, Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
 
 On this machine (2026-12-17; every step runs on one thread; the characterisation two sessions side
 by side, over the corners of a target, the long sequential ones first): `make` on a fresh clone took
 32 min 48 s pinned to 2 cores (the cells, the test cases, the Liberty at the four corners, the Verilog
-and the datasheets; a CI run and a timing beside it on other cores), and `make test` 43 min 48 s
-(`.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores, 661 tests, with the register bank
-in the test order and the register file in the background beside the Liberty regeneration; other
-jobs on other cores; 34 min 1 s with the bank alone, 34 min 59 s with neither).  Characterising one
-sequential cell at one corner on one core, extraction included, took 258 s for `ob_dlxtp_1` and 276 s
-for `ob_dlclkp_1` (medians of three, with CI and `make` running on four other cores; 149.5 s for the
-latch on a quiet machine before).  CI
+and the datasheets; a CI run and a timing beside it on other cores; measured before the constraint
+searches below, which cut the characterisation's share), and `make test` 30 min 57 s (`.ci/run` on a
+fresh clone of 372689b, the searches' first commit, with an empty HOME, pinned to 2 cores, 741 tests,
+the register bank in the test order and the register file in the background beside the Liberty
+regeneration; two timings on two other cores; 43 min 48 s at 52fbc7f).  Characterising one sequential
+cell at one corner on one core, extraction included (`python -m char.charlib tt_025C_1v80 --cells
+<cell>`, pinned to one core, three runs each in turn with e2dabc2's, medians; a CI run and another
+timing on other cores): `ob_dlxtp_1` 44.5 s against 147.5 s (0.30), `ob_dlclkp_1` 49.3 s against
+145.5 s (0.34), peak memory 108 MB against 1.2 GB.  CI
 (`.ci/run`) runs `make test`, then prints the list of what is not met yet, `tests/unmet.toml`.
 
 ## What is where
@@ -158,13 +160,25 @@ offset from the reference edge), and each search starts where the points found b
 latch's row above shifted by the transparent D->Q delay's change with the D slew, the sum of the row and
 column changes inside the table, the setup + hold window for hold, the other data edge for the first
 point.  Runs are placed by their own trial: a search run starts with its first ramp 0.05 ns in (the
-operating point before it is idle) and stops 1 ns after its last edge or deadline (2 ns and 1 ns more
-to look past it for a decision); a table run's step follows its output's transition where that is
-longer than its input's ramp (5 ps at most).  `make settlecheck` sets each of these the long way on one
-point per kind at ss -40 C, the slowest corner, and every value stays within 0.1 ps or 0.1 %
-(`lib/obtrace_sc/settle.md`, which `tests/test_char_settle.py` reads; the check takes several minutes
+operating point before it is idle) and stops 1 ns after its last edge or deadline (a decision: 2 ns
+and 0.5 ns more to look past it, or where the output has shown it); a table run's step follows its
+output's transition where that is longer than its input's ramp (5 ps at most), an input-power run's
+a slow ramp (1/400 of it).  `make settlecheck` sets each of these the long way on one point per kind
+at ss -40 C, the slowest corner, and every value stays within 0.1 ps or 0.1 %
+(`lib/obtrace_sc/settle.md`, which `tests/test_char_settle.py` reads; the check takes about 15 minutes
 and is not run in CI).  The run report (`build/char/<corner>/report.md`) gives each cell's transient
-runs, the time they simulated and their time points.
+runs, the time they simulated and their time points.  At this commit (`make lib`, `make temp`):
+
+| cell | transient runs tt / ss 125 C / ff -40 C / ss -40 C | at e2dabc2 | time points at tt (e2dabc2) |
+|---|---|---|---|
+| ob_dlxtp_1 | 200 / 200 / 205 / 205 | 525 | 266 574 (801 676) |
+| ob_dlxtn_1 | 210 / 206 / 215 / 224 | 525 | 271 531 (804 748) |
+| ob_dlclkp_1 | 280 / 288 / 272 / 272 | 507 | 269 778 (707 749) |
+
+A third of e2dabc2's count, the cost at which all 22 cells would fit CI's hour (spec R2), is not reached
+(`tests/unmet.toml`): `tests/test_char_cost.py` holds it as an expected failure and bounds each count
+at what it reached (210, 230, 310 at the CI corners); a copy with the old 12-step bisection
+(`tests/cases/old_bisection.patch`, a deliberate test bug) is stopped by that bound.
 
 Three checks stand beside the characteriser:
 `char/crosscheck.py`, a second bench with its own decks that re-simulates one point of every entry type
