@@ -160,15 +160,18 @@ class Wave:
 def tran(tstop, ramp, out_slew=None):
     """A transient to tstop with a maximum step of a twentieth of the input ramp (TMAX_FLOOR_NS at
     least, 10 ps at most) or, where longer, of out_slew (ns: the output's faster 20-80 % transition
-    at the next smaller load, which this point's can only exceed), OUT_TMAX_NS at most; tstop is
-    not a multiple of the step (kit-notes A.4.8)."""
-    tmax = max(min(max(ramp / 20, TMAX_FLOOR_NS), 0.01), min((out_slew or 0.0) / 20, OUT_TMAX_NS))
-    return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
+    at the next smaller load, which this point's can only exceed), OUT_TMAX_NS at most."""
+    return _tran(tstop, max(min(max(ramp / 20, TMAX_FLOOR_NS), 0.01), min((out_slew or 0.0) / 20, OUT_TMAX_NS)))
 
 
 def power_tran(tstop, ramp):
     """The transient of an input-power run whose edges ramp over `ramp` ns."""
-    tmax = max(POWER_TMAX_NS, ramp / POWER_STEPS)
+    return _tran(tstop, max(POWER_TMAX_NS, ramp / POWER_STEPS))
+
+
+def _tran(tstop, tmax):
+    """A transient with maximum step tmax to tstop ns plus a third of a step: no multiple of the
+    step, and tstop inside the run (kit-notes A.4.8)."""
     return f"tran {_n(tmax)}n {_n(tstop + tmax / 3)}n 0 {_n(tmax)}n"
 
 
@@ -182,9 +185,8 @@ def out_slew(s, key, j):
 
 
 def search_tran(tstop):
-    """The transient of one search run, to tstop ns plus a third of a step (no multiple of the step,
-    and tstop inside the run: kit-notes A.4.8)."""
-    return f"tran {_n(SEARCH_TMAX_NS)}n {_n(tstop + SEARCH_TMAX_NS / 3)}n 0 {_n(SEARCH_TMAX_NS)}n"
+    """The transient of one search run, to tstop ns."""
+    return _tran(tstop, SEARCH_TMAX_NS)
 
 
 def placed(delta, half_move, half_fixed):
@@ -356,6 +358,37 @@ class HeldDeck:
         """One table run's lines in session s, its vectors discarded once measured."""
         s.run(lines)
         s.discard()
+
+    @staticmethod
+    def search_run(s, lines, tend, stop=None):
+        """One search run in session s: `lines` (the sources), a transient to tend ns that the
+        ngspice line `stop` ('stop when ...') may end early.  (t ns, v(n_q) V), the run's vectors
+        discarded and its stop condition deleted (it would hold in every later run)."""
+        s.run(lines + ([stop] if stop else []) + [search_tran(tend)])
+        t, (q,) = s.trace("n_q")
+        s.discard()
+        if stop:
+            s.cmd("delete all")
+        return t, q
+
+    def ref_delays(self, s, lines, k, n):
+        """The n delays (ns) of RES tref_<k>, from `lines`, one run of its own in session s."""
+        self.point(s, lines)
+        return [v * 1e9 for v in get(s.results(), f"tref_{k}", n, self.name)]
+
+    def con_load_delays(self, s, slews, loads, con_slews, table, picks, ref_lines):
+        """[[ns]] per constraint slew: the delays at CON_LOAD a constraint's criterion refers to, the
+        values `picks` (indices) of the table run <table>_<i>_<j> of that slew and load where the
+        tables hold that point, else of a run of its own (ref_lines(k, slew): RES tref_<k>, the
+        same delays in the same order)."""
+        out = []
+        for k, cs in enumerate(con_slews):
+            if cs in slews and CON_LOAD in loads:
+                vals = get(s.results(), f"{table}_{slews.index(cs)}_{loads.index(CON_LOAD)}", 10, self.name)
+                out.append([vals[p] * 1e9 for p in picks])
+            else:
+                out.append(self.ref_delays(s, ref_lines(k, cs), k, len(picks)))
+        return out
 
     def sources(self, waves, load):
         """alter lines: each input's Wave (in the order of `inputs`) and the load."""

@@ -160,10 +160,7 @@ class GateDeck(bench.HeldDeck):
         en = Wave(old).edge(te_, new, re_)
         # once the passed edge is judged, GCLK past RAIL has judged the blocked one too: stop there
         stop = f"stop when time > {t_pass * 1e-9:.9e} when v(n_q) > {_n(RAIL * self.vdd)}"
-        s.run(self.waves(clk, en, CON_LOAD) + [stop, bench.search_tran(tend)])
-        t, (q,) = s.trace("n_q")
-        s.discard()
-        s.cmd("delete all")  # the stop condition
+        t, q = self.search_run(s, self.waves(clk, en, CON_LOAD), tend, stop)
         y = [v / self.vdd for v in q]
         verdicts = {}
         for kind in ("setup", "hold"):
@@ -183,9 +180,7 @@ class GateDeck(bench.HeldDeck):
         t_rise = bench.SEARCH_START + r / 2
         tend = t_rise + w + r / 2 + bench.SEARCH_SETTLE_NS
         clk = Wave(0.0).edge(t_rise, self.vdd, r).edge(t_rise + w, 0.0, r)
-        s.run(self.waves(clk, Wave(self.vdd), CON_LOAD) + [bench.search_tran(tend)])
-        t, (q,) = s.trace("n_q")
-        s.discard()
+        t, q = self.search_run(s, self.waves(clk, Wave(self.vdd), CON_LOAD), tend)
         peak = bench.extreme(t, [v / self.vdd for v in q], 0.0, tend, max)
         ok = peak >= 1 - RAIL
         pinned = peak <= PINNED * RAIL or peak >= 1 - PINNED * RAIL
@@ -210,10 +205,7 @@ class GateDeck(bench.HeldDeck):
         clk = Wave(0.0).edge(t_close, self.vdd, r).edge(t_fall, 0.0, r).edge(t_back, self.vdd, r)
         # GCLK at full height after CLK's return: the latch has decided for 1 (GCLK = CLK & M)
         stop = f"stop when time > {t_back * 1e-9:.9e} when v(n_q) > {_n((1 - RAIL) * self.vdd)}"
-        s.run(self.waves(clk, en, CON_LOAD) + [stop, bench.search_tran(t_end + bench.LOOK_PAST_NS)])
-        t, (q,) = s.trace("n_q")
-        s.discard()
-        s.cmd("delete all")  # the stop condition
+        t, q = self.search_run(s, self.waves(clk, en, CON_LOAD), t_end + bench.LOOK_PAST_NS, stop)
         y = [v / self.vdd for v in q]
         level = 1 - RAIL if new else RAIL
         if t[-1] < t_end:  # stopped: the latch holds 1
@@ -252,7 +244,8 @@ def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None)
         if power:
             for i, sl in enumerate(slews):
                 dk.point(s, dk.input_power(i, sl))
-        trefs = _trefs(dk, s, slews, loads, con_slews)
+        # the CLK->GCLK rising delay at each constraint slew
+        trefs = [d for (d,) in dk.con_load_delays(s, slews, loads, con_slews, "ck", (0,), dk.clk_ref)]
         searched = {"constraints": {}}
         where = f"{dk.name} {dk.corner}"
         regen = bench.Regen(trefs[0])  # the enable latch's decisions, seen at GCLK
@@ -286,20 +279,6 @@ def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None)
         if power:
             dk.point(s, dk.leakage())
         return s.results(), searched, {"runs": s.runs, "sim_ns": timed, "points": s.points}
-
-
-def _trefs(dk, s, slews, loads, con_slews):
-    """[ns] the CLK->GCLK rising delay at each constraint slew and CON_LOAD: the table run of that
-    slew and load where the tables hold it, else a run of its own."""
-    res = s.results()
-    out = []
-    for j, cs in enumerate(con_slews):
-        if cs in slews and CON_LOAD in loads:
-            out.append(bench.get(res, f"ck_{slews.index(cs)}_{loads.index(CON_LOAD)}", 10, dk.name)[0] * 1e9)
-        else:
-            dk.point(s, dk.clk_ref(j, cs))
-            out.append(bench.get(s.results(), f"tref_{j}", 1, dk.name)[0] * 1e9)
-    return out
 
 
 def leak_when(cg, clk, en, state):

@@ -175,9 +175,7 @@ class LatchDeck(bench.HeldDeck):
         te = max(tc + re_ / 2, td + rd / 2, tx) + bench.SEARCH_SETTLE_NS
         en = Wave(self.act).edge(tc, self.inact, re_)
         d = Wave(old).edge(td, new, rd)
-        s.run(self.waves(d, en, CON_LOAD) + [bench.search_tran(te)])
-        t, (q,) = s.trace("n_q")
-        s.discard()
+        t, q = self.search_run(s, self.waves(d, en, CON_LOAD), te)
         y = [(v - old) / (new - old) for v in q]
         verdicts = {"setup": bench.arrived(t, y, tx, te, td, tref), "hold": bench.stayed(t, y, te)}
         s.note(f"D {d_edge} {delta:+.6f} ns from the closing edge: "
@@ -202,10 +200,7 @@ class LatchDeck(bench.HeldDeck):
         # Q past RAIL of the new value: the latch has decided, and written it
         past = f"v(n_q) > {_n((1 - RAIL) * self.vdd)}" if new else f"v(n_q) < {_n(RAIL * self.vdd)}"
         stop = f"stop when time > {t_open * 1e-9:.9e} when {past}"
-        s.run(self.waves(d, en, CON_LOAD) + [stop, bench.search_tran(t_end + bench.LOOK_PAST_NS)])
-        t, (q,) = s.trace("n_q")
-        s.discard()
-        s.cmd("delete all")  # the stop condition
+        t, q = self.search_run(s, self.waves(d, en, CON_LOAD), t_end + bench.LOOK_PAST_NS, stop)
         y = [(v - old) / (new - old) for v in q]
         ok = t[-1] < t_end or bench.value_at(t, y, t_end) >= 1 - RAIL  # stopped before the end: written
         margin = regen.margin(bench.crossing(t, y, 1 - RAIL, t_open - r / 2), t_end, writes=True)
@@ -247,7 +242,8 @@ def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None)
         if power:
             for i, sl in enumerate(slews):
                 dk.point(s, dk.input_power(i, sl))
-        trefs = _trefs(dk, s, slews, loads, con_slews)
+        # (rise, fall) the transparent D->Q delays at each constraint slew
+        trefs = dk.con_load_delays(s, slews, loads, con_slews, "dq", (0, 2), dk.d_ref)
         searched = {"constraints": {}, "mpw": {}}
         where = f"{dk.name} {dk.corner}"
         n = len(con_slews)
@@ -276,22 +272,6 @@ def run_session(dk, run_dir, slews, loads, con_slews, power=True, max_runs=None)
         if power:
             dk.point(s, dk.leakage())
         return s.results(), searched, {"runs": s.runs, "sim_ns": timed, "points": s.points}
-
-
-def _trefs(dk, s, slews, loads, con_slews):
-    """[(rise, fall) ns] the transparent D->Q delay at each constraint slew and CON_LOAD: the table
-    run of that slew and load where the tables hold it, else a run of its own."""
-    res = s.results()
-    out = []
-    for i, cs in enumerate(con_slews):
-        if cs in slews and CON_LOAD in loads:
-            vals = bench.get(res, f"dq_{slews.index(cs)}_{loads.index(CON_LOAD)}", 10, dk.name)
-            out.append((vals[0] * 1e9, vals[2] * 1e9))
-        else:
-            dk.point(s, dk.d_ref(i, cs))
-            vals = bench.get(s.results(), f"tref_{i}", 2, dk.name)
-            out.append((vals[0] * 1e9, vals[1] * 1e9))
-    return out
 
 
 def from_results(dk, res, slews, loads, con_slews, power=True, searched=None):

@@ -211,7 +211,7 @@ def _stalled(mine, width):
     """The search's last two trials did not halve the bracket they started from."""
     if len(mine) < 2:
         return False
-    before = [t for t in mine[:-2]]
+    before = mine[:-2]
     passes = [t.x for t in before if t.ok]
     fails = [t.x for t in before if not t.ok]
     return bool(passes and fails) and width > (min(passes) - max(fails)) / 2
@@ -292,26 +292,21 @@ class Pair:
         self.trials = {"setup": [], "hold": []}
 
     def _judge(self, x, kind):
+        """The run at x of `kind`: its verdict, the other kind's joining that kind's trials (find
+        adds this kind's)."""
         delta = self.SIGN[kind] * x
         verdicts = self.run(delta)
         for k, sign in self.SIGN.items():
-            ok, margin = verdicts[k]
-            self.trials[k].append(Trial(sign * delta, ok, margin))
+            if k != kind:
+                self.trials[k].append(Trial(sign * delta, *verdicts[k]))
         return verdicts[kind]
 
     def find(self, kind, guess=None, slope=None):
-        trials = self.trials[kind]
         lo, hi = self.windows[kind]
-        runs = 0
-        while True:
-            # a decided kind's margin scales with exp(window / tau) of each point: no prior slope
-            decided = kind in self.decided
-            step = next_trial(trials, lo, hi, guess, None if decided else slope, where=f"{self.where} {kind}",
-                              own=runs, line_ends=not decided)
-            if isinstance(step, Found):
-                return replace(step, runs=runs)
-            self._judge(step, kind)
-            runs += 1
+        # a decided kind's margin scales with exp(window / tau) of each point: no prior slope
+        decided = kind in self.decided
+        return find(lambda x: self._judge(x, kind), lo, hi, guess, None if decided else slope,
+                    where=f"{self.where} {kind}", trials=self.trials[kind], line_ends=not decided)
 
 
 def guess_at(table, i, j, column_step=None):
@@ -340,7 +335,7 @@ def tables(pair_at, n, column_step=None, ended=None, start=None):
     (another data edge's answer there), else the edges' 50 % points together."""
     found = {k: [[None] * n for _ in range(n)] for k in ("setup", "hold")}
     value = {k: [[None] * n for _ in range(n)] for k in ("setup", "hold")}
-    slope = {"setup": [[None] * n for _ in range(n)], "hold": [[None] * n for _ in range(n)]}
+    slope = {k: [[None] * n for _ in range(n)] for k in ("setup", "hold")}
     last = {"setup": None, "hold": None}
     windows = [[None] * n for _ in range(n)]  # setup + hold: how long the data must stay still
     for i in range(n):

@@ -69,8 +69,7 @@ def latch_searches(dk, s):
     out = {}
     for i in (0, len(bench.CON_SLEWS) - 1):
         r = bench.ramp_ns(bench.CON_SLEWS[i])
-        dk.point(s, dk.d_ref(i, bench.CON_SLEWS[i]))
-        tref = [v * 1e9 for v in bench.get(s.results(), f"tref_{i}", 2, dk.name)]
+        tref = dk.ref_delays(s, dk.d_ref(i, bench.CON_SLEWS[i]), i, 2)
         if i == 0:
             tref0 = tref  # the pulse width's, as the characteriser has it
         for edge, k in (("rise", 0), ("fall", 1)):
@@ -95,8 +94,7 @@ def gate_searches(dk, s):
     out = {}
     for i in (0, len(bench.CON_SLEWS) - 1):
         r = bench.ramp_ns(bench.CON_SLEWS[i])
-        dk.point(s, dk.clk_ref(i, bench.CON_SLEWS[i]))
-        tref = bench.get(s.results(), f"tref_{i}", 1, dk.name)[0] * 1e9
+        (tref,) = dk.ref_delays(s, dk.clk_ref(i, bench.CON_SLEWS[i]), i, 1)
         regen = bench.Regen(tref)
         if i == 0:
             tref0, regen0 = tref, regen  # the pulses', as the characteriser has them
