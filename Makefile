@@ -16,6 +16,13 @@ CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
 # the synthesiser's test inputs (not library cells): make cases builds them beside the cells
 CASES_CDL := $(sort $(wildcard tests/cases/ob_*.cdl))
 CELL ?= ob_inv_1
+# one obtrace per cell, so that `make -j` builds them side by side; phony: every call rebuilds every
+# cell from its CDL, since the synthesiser may have changed
+CELL_BUILDS := $(addprefix build-,$(CELLS))
+CASE_BUILDS := $(addprefix build-,$(notdir $(CASES_CDL:.cdl=)))
+CELL_LEFS := $(addprefix $(CELLS_DIR)/,$(addsuffix .lef,$(CELLS)))
+# the cores this process may use (nproc alone would obey OMP_NUM_THREADS)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
@@ -25,16 +32,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: all env cells cases widths area lef update-lib test
+.PHONY: all env cells cases widths area lef update-lib test budget $(CELL_BUILDS) $(CASE_BUILDS)
 all: env cells cases lef lib temp datasheet
 
 env: $(VENV)/.installed
 
-cells: $(VENV)/.installed
-	$(OBTRACE) build $(CDL) --out $(CELLS_DIR)
+cells: $(CELL_BUILDS)
 
-cases: $(VENV)/.installed
-	$(OBTRACE) build $(CASES_CDL) --out $(CELLS_DIR)
+cases: $(CASE_BUILDS)
+
+$(CELL_BUILDS): build-%: $(VENV)/.installed
+	$(OBTRACE) build cells/$*.cdl --out $(CELLS_DIR)
+
+$(CASE_BUILDS): build-%: $(VENV)/.installed
+	$(OBTRACE) build tests/cases/$*.cdl --out $(CELLS_DIR)
 
 widths: $(VENV)/.installed
 	$(PY) -m obtrace.widths $(CASES_CDL) --out tests/cases/widths.md
@@ -45,18 +56,27 @@ area: cells
 	    --out $(LIBDIR)/area.md
 
 # The library views are built into build/obtrace_sc/; the committed copies in lib/obtrace_sc/ are
-# what a release ships, and `make test` regenerates each view and compares it with them.
-lef: $(VENV)/.installed
+# what a release ships, and `make test` regenerates each view and compares it with them.  The library
+# LEF is made of the cells' own LEF as `make cells` wrote them.
+lef: cells
 	mkdir -p $(BUILD)/$(LIBNAME)
-	$(OBTRACE) lef $(CDL) --out $(BUILD)/$(LIBNAME)/$(LIBNAME).lef
+	$(OBTRACE) lef $(CELL_LEFS) --out $(BUILD)/$(LIBNAME)/$(LIBNAME).lef
 
 update-lib: lef lib
 	cp $(BUILD)/$(LIBNAME)/$(LIBNAME).lef $(BUILD)/$(LIBNAME)/$(LIBNAME)__*.lib \
 	   $(BUILD)/$(LIBNAME)/$(LIBNAME).v $(LIBDIR)/
 
+# the README's budget table (CPU per kind of test and per cell, the projection for 22 cells) from the
+# durations the last `make test` wrote (build/tests/durations, tests/timing.py)
+budget:
+	$(PYTHON) tests/budget.py
+
 -include signoff/signoff.mk
 -include char/char.mk
 -include block/block.mk
 
-test: cells lef
-	$(PY) -m pytest -q tests
+# the cells built side by side, then one test worker per core (the cores this process may use), each
+# taking a unit of tests/schedule.py at a time
+test: $(VENV)/.installed
+	$(MAKE) -j$(JOBS) lef
+	$(PY) -m pytest -q -n auto --dist loadgroup tests

@@ -4,8 +4,9 @@
 
 Its own deck writer and ngspice runner, plain ngspice `meas` measurements, nothing shared with
 char.charlib / char.latchchar / char.gatechar / char.bench / char.spice / char.model_vs_spice: it
-reads the netlist through char.netlists (Magic RC extraction, .subckt pins) and the Liberty through
-the reader of char.libfile.
+reads the netlist through char.netlists (Magic RC extraction, .subckt pins), the Liberty through
+the reader of char.libfile, and loads the kit's models as every session does, cut to the netlist's
+transistors by char.models (the kit's lines unchanged: tests/test_char_models.py).
 The corner (model section, temperature, supply) comes from the Liberty file itself.
 
 What the bench takes from the Liberty is structure only: the logic cells, their pins and, for a latch,
@@ -75,7 +76,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from char import libfile, netlists
+from char import libfile, models, netlists
 from obtrace import kit
 from obtrace.errors import NoKit, ObtraceError
 from obtrace.tools import run
@@ -405,7 +406,7 @@ def _header(corner, netlist, cell):
     if sorted(pins) != sorted(conn):
         raise ObtraceError(f"{cell.name}: netlist pins {pins} are not the Liberty's {sorted(conn)}")
     lines = [f"* crosscheck {cell.name} {corner.name}",
-             f'.lib "{kit.spice_lib()}" {corner.section}',
+             f'.lib "{models.library_for(corner.section, netlist)}" {corner.section}',
              f".temp {corner.temp:g}",
              f'.include "{Path(netlist).resolve()}"',
              f"Xdut {' '.join(conn[p] for p in pins)} {cell.name}",  # by name: Magic's order differs

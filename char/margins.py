@@ -462,7 +462,8 @@ def build_cut_cell(run_dir):
 # Measurement of everything the report holds
 
 def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_NS, fault=True, gate=True):
-    """Every session; returns the results the report is written from."""
+    """Every session; returns the results the report is written from.  fault=False leaves out the
+    planted faults (the cut-feedback latch and the clock gate's fault cells): measure_faults()."""
     kit.spice_lib()  # 'nokit' before anything runs
     run_dir, libdir = Path(run_dir), Path(libdir)
     corners = list(corners or spice.CORNERS)
@@ -497,7 +498,23 @@ def measure(run_dir=RUN, libdir=LIBDIR, cells=CELLS, corners=None, hold_ns=HOLD_
             out["seconds"][(name, corner_name)] = time.monotonic() - t0
     if fault:
         out["fault"] = measure_fault(run_dir / "cut_feedback", hold_ns)
-    out["glitch"] = glitch.measure(run_dir / "glitch", corners) if gate else None
+    out["glitch"] = glitch.measure(run_dir / "glitch", corners, glitch.FAULTS if fault else ()) if gate else None
+    return out
+
+
+def measure_faults(run_dir, hold_ns=HOLD_NS):
+    """The planted faults alone, as measure() measures them: {"fault": ..., "glitch_faults": ...};
+    with_faults() puts them into measure()'s results."""
+    run_dir = Path(run_dir)
+    return {"fault": measure_fault(run_dir / "cut_feedback", hold_ns),
+            "glitch_faults": {f: glitch.measure_fault(f, run_dir / "glitch" / f) for f in glitch.FAULTS}}
+
+
+def with_faults(r, faults):
+    """measure(fault=False)'s results with the planted faults of measure_faults() in their places."""
+    out = dict(r, fault=faults["fault"])
+    if r.get("glitch") is not None:
+        out["glitch"] = dict(r["glitch"], faults=faults["glitch_faults"])
     return out
 
 

@@ -4,7 +4,7 @@ results read back from 'RES <key> <numbers>' lines the deck echoes."""
 import re
 from pathlib import Path
 
-from obtrace import kit
+from char import models
 from obtrace.errors import ObtraceError
 from obtrace.tools import run
 
@@ -35,7 +35,7 @@ def corner(name: str):
 def header(name: str, netlist: Path) -> list:
     section, temp, _ = corner(name)
     return [
-        f'.lib "{kit.spice_lib()}" {section}',
+        f'.lib "{models.library_for(section, netlist)}" {section}',  # the kit's, cut to the netlist's devices
         f".temp {temp:g}",
         f'.include "{Path(netlist).resolve()}"',
     ]

@@ -1,4 +1,4 @@
-"""Command line: obtrace build CDL --out DIR | obtrace order CDL | obtrace lef CDL... --out FILE"""
+"""Command line: obtrace build CDL --out DIR | obtrace order CDL | obtrace lef CDL|LEF... --out FILE"""
 
 import argparse
 import json
@@ -26,9 +26,10 @@ def _order(args):
 
 
 def _lef(args):
-    cells = [build(p) for p in args.cdl]
-    lef.write_text(lef.library_text(cells), args.out)
-    print(f"{len(cells)} cells -> {args.out}")
+    # a cell's own LEF (written by `obtrace build`) is read back; a CDL is built
+    macros = [lef.macro_of(p) if str(p).endswith(".lef") else lef.macro_text(build(p)) for p in args.cdl]
+    lef.write_text(lef.library_of(macros), args.out)
+    print(f"{len(macros)} cells -> {args.out}")
 
 
 def main(argv=None):
@@ -41,8 +42,8 @@ def main(argv=None):
     o = sub.add_parser("order", help="print the order of the P and N rows and their columns as JSON")
     o.add_argument("cdl")
     o.set_defaults(func=_order)
-    lib = sub.add_parser("lef", help="one library LEF of several cells")
-    lib.add_argument("cdl", nargs="+")
+    lib = sub.add_parser("lef", help="one library LEF of several cells, from their CDL or their built LEF")
+    lib.add_argument("cdl", nargs="+", metavar="CDL|LEF")
     lib.add_argument("--out", required=True)
     lib.set_defaults(func=_lef)
     args = ap.parse_args(argv)

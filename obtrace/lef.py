@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 
+from .errors import InputError
 from .rails import BODY_RAIL, body_abstract
 from .rules import T
 
@@ -84,11 +85,31 @@ def cell_text(cell):
 
 
 def library_text(cells):
+    return library_of([macro_text(cell) for cell in cells])
+
+
+def library_of(macros):
     body = [header(), "", site_text(), ""]
-    for cell in cells:
-        body += [macro_text(cell), ""]
+    for macro in macros:
+        body += [macro, ""]
     body.append("END LIBRARY")
     return "\n".join(body) + "\n"
+
+
+def macro_of(path) -> str:
+    """The MACRO of a cell's own LEF (as write() wrote it): a library LEF of cells built once, read
+    back instead of built again."""
+    if not Path(path).is_file():
+        raise InputError(path, 0, "no such LEF (build the cell first: obtrace build)")
+    lines = Path(path).read_text().splitlines()
+    starts = [n for n, line in enumerate(lines) if line.startswith("MACRO ")]
+    if len(starts) != 1:
+        raise InputError(path, starts[1] + 1 if starts else 0, f"{len(starts)} MACRO lines, not one")
+    name = lines[starts[0]].split()[1]
+    for n in range(starts[0], len(lines)):
+        if lines[n] == f"END {name}":
+            return "\n".join(lines[starts[0]:n + 1])
+    raise InputError(path, starts[0] + 1, f"MACRO {name} has no 'END {name}'")
 
 
 def write_text(text, path) -> Path:

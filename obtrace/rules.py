@@ -78,6 +78,9 @@ hvtp_enclose_gate = 0.18  # hvtp.3
 lvtn_hvtp_space = 0.38  # lvtn.9 (K1; Magic checks lvt to hvt gates, 0.74)
 latchup_tap_distance = 15.0  # LU.2 / LU.3
 tapcell_distance = 14.0  # tap pitch used by the block flow (ORFS sky130hs tapcell.tcl), under LU.2/3
+# um between the tapped cells stacked in one DRC run (signoff/arrays.py --batch): past the reach of
+# every rule between two shapes (the largest, latch-up's tap distance, 15 um) so no cell sees another
+drc_batch_gap = 20.0
 
 # ---------------------------------------------------------------------------------------------
 # Devices

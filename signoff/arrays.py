@@ -1,6 +1,6 @@
 """Test arrangements for DRC: each cell between two taps, and an abutment array of all cells.
 
-    python -m signoff.arrays CELLDIR --tap TAPCELL --out OUTDIR [--cells A B ...] [--array NAME]
+    python -m signoff.arrays CELLDIR --tap TAPCELL --out OUTDIR [--cells A B ...] [--array NAME] [--batch NAME]
 
 CELLDIR holds one cell per file, <cell>.gds, top cell <cell>, whose 81/4 (areaid.standardc) box is the
 cell boundary.  Written to OUTDIR:
@@ -11,12 +11,15 @@ cell boundary.  Written to OUTDIR:
                       every cell is a left and a right neighbour of every cell, itself included.  Tap
                       cells end the row and are inserted so that no point of any cell is farther than
                       rules.tapcell_distance (14 um) from a tap in its row.
+  NAME.gds, NAME.json  with --batch NAME: every <cell>_tapped in one column (one DRC run for them all)
+                      and each one's region (batch()).
 Output is deterministic (fixed GDS timestamp, cells in a fixed order).  Exit 1 if a cell has no 81/4
 box, the heights differ, or the array misses a neighbour pair (self-check).
 """
 
 import argparse
 import datetime
+import json
 import math
 from pathlib import Path
 
@@ -121,6 +124,29 @@ def tapped(cells: Cells, cell, tap, out: Path):
         x = round(x + cells.width(n), 4)
     path = out / f"{cell}_tapped.gds"
     write(path, cells, top, [tap, cell])
+    return path, top
+
+
+def batch(cells: Cells, names, tapped_tops, tap, out: Path, name):
+    """NAME.gds: every TAP | CELL | TAP of `tapped_tops` in one column, rules.drc_batch_gap apart, so
+    that one run of each DRC tool checks them all; NAME.json: each one's region, its box grown by half
+    the gap (signoff/drc.py --regions counts each tool's violations per region)."""
+    h, gap = cells.height(names[0]), rules.drc_batch_gap
+    top = gdstk.Cell(name)
+    regions = {}
+    for i, (n, t) in enumerate(zip(names, tapped_tops)):
+        y = round(i * (h + gap), 4)
+        top.add(gdstk.Reference(t, (0, y)))
+        (x0, y0), (x1, y1) = t.bounding_box()
+        regions[n] = [round(x0 - gap / 2, 4), round(y + y0 - gap / 2, 4), round(x1 + gap / 2, 4),
+                      round(y + y1 + gap / 2, 4)]
+    lib = gdstk.Library("signoff", unit=1e-6, precision=1e-9)
+    for c in cells.all_cells(sorted(set(names) | {tap})) + list(tapped_tops):
+        lib.add(c)
+    lib.add(top)
+    path = out / f"{name}.gds"
+    lib.write_gds(str(path), timestamp=STAMP)
+    (out / f"{name}.json").write_text(json.dumps(regions, indent=1) + "\n")
     return path
 
 
@@ -224,6 +250,7 @@ def main():
     ap.add_argument("--out", required=True, type=Path)
     ap.add_argument("--cells", nargs="+", help="cells (default: every CELLDIR/*.gds)")
     ap.add_argument("--array", default="abut_array", help="name of the array cell and file")
+    ap.add_argument("--batch", help="also NAME.gds, every tapped cell in one column, and NAME.json")
     args = ap.parse_args()
 
     names = args.cells or sorted(p.stem for p in args.celldir.glob("*.gds"))
@@ -235,9 +262,14 @@ def main():
         raise InputError(common.show(args.celldir), None, f"row heights differ: {heights}")
     args.out.mkdir(parents=True, exist_ok=True)
 
+    tops = []
     for n in names:
-        p = tapped(cells, n, args.tap, args.out)
+        p, top = tapped(cells, n, args.tap, args.out)
+        tops.append(top)
         print(f"wrote {common.show(p)}")
+    if args.batch:
+        p = batch(cells, names, tops, args.tap, args.out, args.batch)
+        print(f"wrote {common.show(p)}: {len(names)} tapped cells, {rules.drc_batch_gap} um apart")
     p, seq, missing, worst, ends_ok = array(cells, names, args.tap, args.out, args.array)
     print(f"wrote {common.show(p)}: 2 rows x {len(seq)} cells: {' '.join(seq)}")
     npairs = len(names) ** 2

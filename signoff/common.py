@@ -88,6 +88,16 @@ def lyrdb_counts(path: Path):
     return out
 
 
+def lyrdb_points(path: Path) -> list:
+    """(x, y) in um of the first point of every item of a KLayout marker database."""
+    out = []
+    for item in ET.parse(path).getroot().iter("item"):
+        val = item.find("values/value")
+        m = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", val.text if val is not None and val.text else "")
+        out.append((float(m.group(1)), float(m.group(2))) if m else None)
+    return out
+
+
 def stdc_box(cell, path) -> tuple:
     """(x0, y0, x1, y1) of a gdstk cell's areaid.standardc (81/4) shapes: the cell boundary.
     path names the GDS in the error when the cell has none."""

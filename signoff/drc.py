@@ -1,20 +1,24 @@
 """DRC of one GDS top cell with Magic (full style) and both kit KLayout decks.
 
-    python -m signoff.drc GDS TOP --run DIR [--deck mr=FILE] [--deck lydrc=FILE]
+    python -m signoff.drc GDS TOP --run DIR [--deck mr=FILE] [--deck lydrc=FILE] [--regions FILE]
 
 Writes DIR/drc.md: per tool the total, or why the tool's run does not count, and per rule the violation
 count and the first location (um).  Prints the totals and exits 1 unless Magic, mr and lydrc all ran to
 their end and all report 0.  Counts come from the tools' reports (Magic's `drc listall why`, the .lyrdb
 items), never from exit codes; when a run counts is said in klayout_drc.py and magic_drc() below.
---deck runs another copy of a kit deck (the tests run damaged copies).
+--deck runs another copy of a kit deck (the tests run damaged copies).  --regions (a JSON file of named
+boxes, signoff/arrays.py --batch) adds a table of each tool's violations per box, and of those in none:
+several cells checked in one run of each tool, each with its own verdict.
 """
 
 import argparse
+import json
 import re
 from pathlib import Path
 
 from signoff import common, klayout_drc
 from signoff.klayout_drc import DeckRun
+from obtrace.errors import InputError
 
 
 def magic_drc(gds: Path, top: str, run: Path) -> DeckRun:
@@ -34,7 +38,41 @@ def magic_drc(gds: Path, top: str, run: Path) -> DeckRun:
         counts[why.strip()][1] = f"({x}, {y})"
     if sum(c for c, _ in counts.values()) != int(m.group(1)):
         return DeckRun(counts, ["rule lines do not add up to the total", f"see {common.show(log)}"])
-    return DeckRun(counts)
+    points = [(float(x), float(y)) for x, y in re.findall(r"^MAGIC_DRC_BOX (\S+) (\S+)$", text, re.M)]
+    if len(points) != int(m.group(1)):
+        return DeckRun(counts, ["box lines do not add up to the total", f"see {common.show(log)}"])
+    return DeckRun(counts, [], points)
+
+
+def read_regions(path: Path) -> dict:
+    """{name: (x0, y0, x1, y1)} um from a JSON file (signoff/arrays.py --batch writes one)."""
+    try:
+        raw = json.loads(Path(path).read_text())
+        regions = {str(k): tuple(float(v) for v in box) for k, box in raw.items()}
+    except (OSError, ValueError, TypeError, AttributeError) as err:
+        raise InputError(common.show(path), None, f"not a JSON object of name: [x0, y0, x1, y1] ({err})")
+    if not regions or any(len(b) != 4 or b[0] >= b[2] or b[1] >= b[3] for b in regions.values()):
+        raise InputError(common.show(path), None, "no region, or a box that is not [x0, y0, x1, y1]")
+    return regions
+
+
+def per_region(res: dict, regions: dict) -> dict:
+    """{region or OUTSIDE: {tool: violations whose point lies in it}}; a tool whose run does not count
+    has 'not counted' in every row, and a violation with no coordinate is OUTSIDE."""
+    rows = {name: {} for name in [*regions, OUTSIDE]}
+    for tool, r in res.items():
+        for name in rows:
+            rows[name][tool] = "not counted" if r.failed else 0
+        if r.failed:
+            continue
+        for pt in r.points:
+            where = next((n for n, (x0, y0, x1, y1) in regions.items()
+                          if pt is not None and x0 <= pt[0] <= x1 and y0 <= pt[1] <= y1), OUTSIDE)
+            rows[where][tool] += 1
+    return rows
+
+
+OUTSIDE = "(outside every region)"
 
 
 def deck_option(text):
@@ -44,6 +82,29 @@ def deck_option(text):
     return name, Path(path).resolve()
 
 
+def region_table(rows: dict) -> str:
+    tools_ = list(next(iter(rows.values())))
+    return ("Violations per region (`--regions`):\n\n"
+            + common.md_table(["region", *tools_], [[n, *(r[t] for t in tools_)] for n, r in rows.items()]))
+
+
+def region_totals(md_text: str) -> dict:
+    """{region: {tool: count or 'not counted'}} from the region table of a drc.md ({} without one)."""
+    lines = md_text.split("Violations per region (`--regions`):", 1)[-1].splitlines() if \
+        "Violations per region" in md_text else []
+    table = [l for l in lines if l.startswith("| ")]
+    if not table:
+        return {}
+    head = [c.strip() for c in table[0].strip("| ").split("|")][1:]
+    out = {}
+    for line in table[1:]:
+        cells = [c.strip() for c in line.strip("| ").split("|")]
+        if cells[0] in ("region", "tool"):
+            break
+        out[cells[0]] = {t: (int(v) if v.isdigit() else v) for t, v in zip(head, cells[1:])}
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("gds", type=Path)
@@ -51,7 +112,10 @@ def main():
     ap.add_argument("--run", required=True, type=Path)
     ap.add_argument("--deck", type=deck_option, action="append", default=[],
                     help="run this copy of a kit deck instead (mr=FILE, lydrc=FILE)")
+    ap.add_argument("--regions", type=Path,
+                    help="JSON {name: [x0, y0, x1, y1]} um: violations counted per region as well")
     args = ap.parse_args()
+    regions = read_regions(args.regions) if args.regions else None
     run = common.run_dir(args.run)
 
     res = {"magic": magic_drc(args.gds, args.top, run)}
@@ -66,11 +130,12 @@ def main():
     decks = ", ".join(f"{d} `{common.show(p)}`" for d, p in args.deck)
     md = [f"# DRC {args.top}\n",
           f"GDS `{common.show(args.gds)}`; Magic drc(full) euclidean, "
-          "sky130A_mr.drc feol+beol+offgrid, sky130A.lydrc with FEOL on"
+          "sky130A_mr.drc feol+beol+offgrid, sky130A.lydrc with FEOL on (flat mode)"
           + (f"; decks replaced: {decks}" if decks else "") + ".\n",
           common.md_table(["tool", "total"], list(totals.items())),
           common.md_table(["tool", "why the run does not count"], failed) if failed else "",
           common.md_table(["tool", "rule", "count", "first at (um)"], rows) if rows else "No violations.\n",
+          region_table(per_region(res, regions)) if regions else "",
           f"\nVerdict: **{'PASS' if ok else 'FAIL'}**\n"]
     (run / "drc.md").write_text("\n".join(md))
     for tool, why in failed:

@@ -1,9 +1,16 @@
 """The kit's two KLayout DRC decks on one GDS (kit-notes A.2); signoff/drc.py runs them beside Magic.
 
 mr:    $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc with feol, beol and offgrid on (each is off
-       by default, and with all off the deck checks nothing), one thread.
-lydrc: sky130A.lydrc with FEOL switched on and threads(1) (both are fixed in the file; no -rd variable
-       changes them).  It has no top-cell variable, so the GDS must have one top cell.
+       by default, and with all off the deck checks nothing), one thread, flat mode (below).
+lydrc: sky130A.lydrc with FEOL switched on, threads(1) and flat mode (all three are fixed in the file; no
+       -rd variable changes them).  It has no top-cell variable, so the GDS must have one top cell.
+Flat: each deck's `deep` line becomes `flat`, KLayout's plain mode (no tiles, no hierarchy), in which
+every rule is computed on the whole layout as written and every marker lies in the top cell's
+coordinates (signoff/drc.py --regions places them).  Deep mode is a way to the same shapes through the
+hierarchy; on a routed block lydrc's licon.12 (a 5.7 um width of the diffusion) reaches over the
+neighbouring instances and takes 90 % of the deck's time: 174 s against 22 s flat on the register bank,
+511 s against 24 s on the register file (mr: 8 s against 11 s), zero items either way.  A violation is
+counted once per placement in flat mode (once per cell context in deep mode).
 Reports are written to absolute paths in DIR (a relative report path lands next to the input GDS).
 
 klayout exits 0 with or without violations, and a deck that stops half-way still writes its report
@@ -56,6 +63,7 @@ class Block:
 class DeckRun:
     counts: dict = field(default_factory=dict)  # rule: [count, first location]
     failed: list = field(default_factory=list)  # why the run does not count; empty = it counts
+    points: list = field(default_factory=list)  # (x, y) um of every violation (None: no coordinate)
 
 
 def section_blocks(text):
@@ -102,13 +110,20 @@ def marked_copy(text, blocks, script_end=None):
     return text[:at] + final + text[at:]
 
 
+def flat_mode(text):
+    """The deck's one `deep` line made `flat`: (text, how many lines were changed)."""
+    return re.subn(r"(?m)^deep\s*$", "flat", text)
+
+
 def lydrc_switches(text):
-    """FEOL on and one thread in the XML macro (both are hard-wired there); the sections then on."""
+    """FEOL on, one thread and flat mode in the XML macro (all hard-wired there); the sections then on."""
     text, n_feol = re.subn(r"(?m)^FEOL(\s*)=\s*false", r"FEOL\1= true", text)
     text, n_thr = re.subn(r"(?m)^threads\(\d+\)", "threads(1)", text)
-    if n_feol != 1 or n_thr != 1:
+    text, n_deep = flat_mode(text)
+    if n_feol != 1 or n_thr != 1 or n_deep != 1:
         # a kit update moved the lines: stop rather than run a deck with FEOL silently off
-        raise ObtraceError(f"lydrc: FEOL/threads lines not found (FEOL {n_feol}, threads {n_thr})")
+        raise ObtraceError(f"lydrc: FEOL/threads/deep lines not found (FEOL {n_feol}, threads {n_thr}, "
+                           f"deep {n_deep})")
     on = {s for s in SECTIONS if re.search(rf"(?m)^{s}\s*=\s*true\b", text)}
     return text, on
 
@@ -120,6 +135,9 @@ def prepare(deck, source: Path, run: Path):
         text, on = lydrc_switches(text)
         extra = []
     else:
+        text, n_deep = flat_mode(text)
+        if n_deep != 1:
+            raise ObtraceError(f"mr: deep line not found ({n_deep}) in {common.show(source)}")
         on = set(SECTIONS)
         extra = [a for s in SECTIONS for a in ("-rd", f"{MR_SWITCHES[s]}=true")] + ["-rd", "thr=1"]
     blocks = [b for b in section_blocks(text) if b.section in on]
@@ -196,5 +214,5 @@ def run_decks(gds: Path, top: str, run: Path, sources=None):
         why, counts = verdict(proc, common.read_log(log), blocks, report)
         if why:
             why.append(f"see {common.show(log)}")
-        result[deck] = DeckRun(counts, why)
+        result[deck] = DeckRun(counts, why, common.lyrdb_points(report) if not why else [])
     return result

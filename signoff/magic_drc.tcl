@@ -1,6 +1,7 @@
 # Magic DRC, full style, of one top cell read from GDS (kit-notes A.1).
 #   GDS=file.gds TOP=cell magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_drc.tcl
-# Prints MAGIC_DRC_RULE <n> <why>, MAGIC_DRC_AT <x> <y> <why> (first box of each rule, um), and
+# Prints MAGIC_DRC_RULE <n> <why>, MAGIC_DRC_AT <x> <y> <why> (first box of each rule, um), a
+# MAGIC_DRC_BOX <x> <y> line for every box (where signoff/drc.py --regions places it), and
 # MAGIC_DRC_TOTAL <n>; the run is clean only if the total line says 0.  Magic exits 0 either way.
 
 set gds $env(GDS)
@@ -34,6 +35,9 @@ foreach {why boxes} [drc listall why] {
     puts "MAGIC_DRC_RULE $n $why"
     set b [lindex $boxes 0]
     puts [format "MAGIC_DRC_AT %.3f %.3f %s" [expr {[lindex $b 0] * $scale}] [expr {[lindex $b 1] * $scale}] $why]
+    foreach b $boxes {
+        puts [format "MAGIC_DRC_BOX %.3f %.3f" [expr {[lindex $b 0] * $scale}] [expr {[lindex $b 1] * $scale}]]
+    }
 }
 puts "MAGIC_DRC_TOTAL $total"
 quit -noprompt

@@ -9,56 +9,31 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
+CELLS_DIR = REPO / "build" / "cells"  # where `make cells` writes <cell>.gds and <cell>.lef
 SPINE = ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 # the central cells drawn so far, in the order of the Makefile's CELLS (and of the library LEF)
 CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_order_columns", "test_bad_input", "test_spine_signoff",
-         "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed_read", "test_char_", "test_yosys_map", "test_icg_tools",
+         "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed", "test_mixed_read", "test_char_", "test_yosys_map", "test_icg_tools",
          "test_datasheet", "test_kit", "test_cases_", "test_drc_limits", "test_lvs_limits"]
 
 
-# Long checks started in the background when the session starts, so that they run on the second core
-# while the tests go on one at a time on the first; the tests that need the result wait for it.
-# name -> (the test functions or test files that read it, command)
-BACKGROUND = {"lib_regen": (("test_regenerated_libs_agree_with_committed", "test_char_cost.py"),
-                            [sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"]),
-              "mixed_flow": (("test_mixed.py",),
-                             [sys.executable, "-m", "block.run_block", "--design", "regfile",
-                              "--run", str(REPO / "build" / "test_mixed")])}
+pytest_plugins = ["timing", "schedule"]  # each test's cost (build/tests/durations); units on the workers
 
 
-def _waits_for(item, waits):
-    return item.name in waits or item.originalname in waits or Path(str(item.fspath)).name in waits
-_started = {}
-_finished = {}
+# Long results read by several tests: each is made once, by a session fixture, on the worker that runs
+# the tests asking for it; those tests form one xdist group (one unit of tests/schedule.py), so no
+# other worker makes it again.
+@pytest.fixture(scope="session")
+def lib_regen():
+    """(returncode, output) of char.lib_vs_regen at the CI corners (one session at a time: the other
+    core runs other tests)."""
+    from obtrace import kit
 
-
-def background(name):
-    """(returncode, output) of the background check `name`, started now if it was not yet; its
-    result is kept for every test that reads it."""
-    if name not in _finished:
-        proc = _started.pop(name, None) or _start(name)
-        out, _ = proc.communicate()
-        _finished[name] = (proc.returncode, out)
-    return _finished[name]
-
-
-def _start(name):
-    return subprocess.Popen(BACKGROUND[name][1], cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-
-
-@pytest.fixture(scope="session", autouse=True)
-def _background_checks(request):
-    wanted = {item.name for item in request.session.items}
-    wanted |= {Path(str(item.fspath)).name for item in request.session.items}
-    for name, (tests, _) in BACKGROUND.items():
-        if wanted & set(tests):
-            _started[name] = _start(name)
-    yield
-    for proc in _started.values():  # a check whose test never ran
-        proc.kill()
-        proc.wait()
+    kit.pdk_root()  # 'nokit: ...' without the kit
+    proc = subprocess.run([sys.executable, "-m", "char.lib_vs_regen", "--jobs", "1"], cwd=REPO,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return proc.returncode, proc.stdout
 
 
 def pytest_collection_modifyitems(items):
@@ -68,10 +43,7 @@ def pytest_collection_modifyitems(items):
             if name.startswith(prefix):
                 return i
         return len(ORDER)
-    waits = {test for tests, _ in BACKGROUND.values() for test in tests}
-    # stable: keeps file order inside a group; a test that waits for a background check comes last,
-    # so that the tests before it run beside the check
-    items.sort(key=lambda item: (_waits_for(item, waits), rank(item)))
+    items.sort(key=rank)  # stable: keeps the file order inside a step
 
 
 def fresh_run(path: Path) -> Path:
@@ -121,16 +93,36 @@ def assert_drc_zero(gds, top, run):
     assert r.returncode == 0
 
 
+def batch_drc(folder, name, run):
+    """signoff/drc.py once over NAME.gds of `signoff.arrays --batch NAME` (every cell between taps in
+    one column): ({region: {tool: violations}}, the drc.md text)."""
+    from signoff import drc
+
+    signoff("drc.py", Path(folder) / f"{name}.gds", name, "--run", run, "--regions", Path(folder) / f"{name}.json")
+    md = (Path(run) / "drc.md").read_text()
+    return drc.region_totals(md), md
+
+
+def assert_region_zero(batch, cell):
+    """The cell's region of a batch_drc run, and the space outside every region, at zero in each tool
+    (a run that does not count says 'not counted' there)."""
+    from signoff import drc
+
+    rows, md = batch
+    zero = {"magic": 0, "mr": 0, "lydrc": 0}
+    assert rows.get(cell) == zero and rows.get(drc.OUTSIDE) == zero, md
+
+
 def signoff(script, *args, env=None):
     return subprocess.run([sys.executable, "-m", "signoff." + script.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True, env=env)
 
 
 @pytest.fixture(scope="session")
-def spine_cells(tmp_path_factory):
-    """The central cells built fresh from their CDL into a test folder."""
-    out = tmp_path_factory.mktemp("cells")
-    cdls = [str(REPO / "cells" / f"{c}.cdl") for c in CENTRAL]
-    subprocess.run([sys.executable, "-m", "obtrace.cli", "build", *cdls, "--out", str(out)],
-                   check=True, capture_output=True)
-    return out
+def spine_cells():
+    """The central cells as `make cells` built them from their CDL in this `make test` (build/cells):
+    built once and read by every test, never written.  test_synth.py builds them once more and finds
+    the same bytes, so they are the current synthesiser's."""
+    missing = [f"{c}.{ext}" for c in CENTRAL for ext in ("gds", "lef") if not (CELLS_DIR / f"{c}.{ext}").is_file()]
+    assert not missing, f"build/cells lacks {missing}: run `make cells` (make test does)"
+    return CELLS_DIR

@@ -1,8 +1,8 @@
 """The routed block, the register bank (block/run_block.py): report figures, the timing spec against
 the files written from it, and checks shown failing on damaged input.
 
-The flow runs once per session into build/test_block (about four minutes, most of it the kit's
-lydrc deck on the merged GDS).  It needs our cells (build/cells, `make cells`) and their Liberty
+The flow runs once per session into build/test_block, on the test worker that runs this module
+(tests/schedule.py).  It needs our cells (build/cells, `make cells`) and their Liberty
 (lib/obtrace_sc).
 """
 
@@ -269,7 +269,7 @@ def test_lvs_verdict_needs_report(tmp_path):
 
 def test_drc_injected_met1(tmp_path):
     """signoff/drc.py on a corner of the block GDS (25 x 25 um: pins, routing, taps, fills and
-    latches; the whole block takes the lydrc deck three minutes, and is clean, test_report_figures)
+    latches; the whole block is clean, test_report_figures)
     with a 0.1 x 0.1 um met1 square added in the die's margin: every tool counts more than on the same
     corner without it (the cut at the corner's edge draws errors of its own in both)."""
     flow()

@@ -9,8 +9,8 @@ import sys
 
 import pytest
 
-from conftest import REPO, SPINE, assert_drc_zero, drc_totals, signoff
-from obtrace import rules
+from conftest import REPO, SPINE, assert_drc_zero, assert_region_zero, batch_drc, drc_totals, signoff
+from obtrace import gds, lef, rules
 from obtrace.cell import build
 from obtrace.geom import Rect
 from obtrace.route import _gap
@@ -32,8 +32,20 @@ def _build(out):
 
 
 @pytest.fixture(scope="module")
-def case_cells(tmp_path_factory):
-    return _build(tmp_path_factory.mktemp("case_cells"))
+def built():
+    """Each case and spine cell built once, in this process: read by every test of the module."""
+    return {c: build(REPO / "cells" / f"{c}.cdl") for c in SPINE} | {c: build(CASES_DIR / f"{c}.cdl") for c in CASES}
+
+
+@pytest.fixture(scope="module")
+def case_cells(built, tmp_path_factory):
+    """Their GDS and LEF, written as `obtrace build` writes them (test_two_builds_are_byte_identical
+    builds them again with the command and finds the same bytes)."""
+    out = tmp_path_factory.mktemp("case_cells")
+    for cell in built.values():
+        gds.write(cell, out)
+        lef.write(cell, out)
+    return out
 
 
 def test_the_required_cases_are_there():
@@ -48,7 +60,7 @@ def _devices(case):
 
 def test_two_builds_are_byte_identical(case_cells, tmp_path):
     again = _build(tmp_path / "again")
-    for case in CASES:
+    for case in (*SPINE, *CASES):
         for ext in ("gds", "lef"):
             a, b = case_cells / f"{case}.{ext}", again / f"{case}.{ext}"
             assert a.read_bytes() == b.read_bytes(), f"{case}.{ext} differs between two builds"
@@ -58,14 +70,24 @@ def test_two_builds_are_byte_identical(case_cells, tmp_path):
 def arrays(case_cells, tmp_path_factory):
     out = tmp_path_factory.mktemp("case_arrays")
     r = signoff("arrays.py", case_cells, "--tap", "ob_tapvpwrvgnd_1", "--out", out,
-                "--cells", *SPINE, *CASES, "--array", "ob_case_array")
+                "--cells", *SPINE, *CASES, "--array", "ob_case_array", "--batch", "ob_case_tapped")
     assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
     return out
 
 
+@pytest.fixture(scope="module")
+def tapped_drc(arrays, tmp_path_factory):
+    """One run of each tool over every cell between taps (arrays.py --batch): each cell's verdict is its
+    region's row (tests/test_signoff_drc.py shows one faulty cell failing alone)."""
+    return batch_drc(arrays, "ob_case_tapped", tmp_path_factory.mktemp("tapped_drc"))
+
+
 @pytest.mark.parametrize("top", [f"{c}_tapped" for c in CASES] + ["ob_case_array"])
-def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
-    assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
+def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tapped_drc, tmp_path, top):
+    if top == "ob_case_array":
+        assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
+        return
+    assert_region_zero(tapped_drc, top.removesuffix("_tapped"))
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -115,8 +137,8 @@ def access_faults(cell):
 
 
 @pytest.mark.parametrize("case", CASES)
-def test_every_signal_pin_has_a_landing_spot(case):
-    cell = build(CASES_DIR / f"{case}.cdl")
+def test_every_signal_pin_has_a_landing_spot(built, case):
+    cell = built[case]
     signal = [p.name for p in cell.pins if p.use == "SIGNAL"]
     assert signal, "the check saw no signal pin"
     assert access_faults(cell) == []
@@ -138,10 +160,10 @@ def test_a_met1_beside_the_spot_is_caught():
 
 # ---------------------------------------------------------------------------------------------
 
-def test_widths_report_is_current():
+def test_widths_report_is_current(built):
     from obtrace import widths
 
-    now = widths.text([CASES_DIR / f"{c}.cdl" for c in CASES])
+    now = widths.text([CASES_DIR / f"{c}.cdl" for c in CASES], built)
     committed = (CASES_DIR / "widths.md").read_text()
     assert now == committed, "run `make widths` and commit tests/cases/widths.md"
 

@@ -1,6 +1,6 @@
 """What a sequential cell's characterisation costs, counted in transient runs (not seconds): each
-cell's count at each CI corner, from the report of the Liberty regeneration that runs in the
-background (conftest.BACKGROUND, build/char/regen/<corner>/report.md), against e2dabc2's.
+cell's count at each CI corner, from the report of the Liberty regeneration (conftest.lib_regen,
+build/char/regen/<corner>/report.md), against e2dabc2's.
 
 e2dabc2 ran, per sequential cell and corner, 60 table runs for a latch (D->Q and enable->Q, 5 slews
 x 6 loads) or 30 for the clock gate (CLK->GCLK), 5 input-power runs, 3 reference-delay runs, a
@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO, background
+from conftest import REPO
 from char import spice
 
 E2DABC2 = {"ob_dlxtp_1": 525, "ob_dlxtn_1": 525, "ob_dlclkp_1": 507}
@@ -51,11 +51,12 @@ def counts(corner):
 
 
 @pytest.fixture(scope="module")
-def regenerated():
-    code, out = background("lib_regen")  # the reports are written whatever the comparison found
+def regenerated(lib_regen):
+    code, out = lib_regen  # the reports are written whatever the comparison found
     return {c: counts(c) for c in spice.CI_CORNERS}
 
 
+@pytest.mark.xdist_group("lib_regen")
 @pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xfail(
     strict=True, reason="tests/unmet.toml: transient runs per sequential cell")) if c in THIRD_NOT_MET else c
     for c in E2DABC2])
@@ -64,6 +65,7 @@ def test_count_is_a_third_of_e2dabc2(regenerated, cell):
         assert runs[cell] * 3 <= E2DABC2[cell], (corner, runs[cell], E2DABC2[cell])
 
 
+@pytest.mark.xdist_group("lib_regen")
 @pytest.mark.parametrize("cell", list(E2DABC2))
 def test_count_does_not_grow_back(regenerated, cell):
     for corner, runs in regenerated.items():

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import background, fresh_run
+from conftest import fresh_run
 
 
 REPO = Path(__file__).resolve().parents[1]
@@ -51,10 +51,10 @@ def planted(run_dir, name, old, new, count=1):
     return out
 
 
-def test_regenerated_libs_agree_with_committed(run_dir):
-    """char.lib_vs_regen at the CI corners, one session at a time, started in the background when the
-    session began (conftest.BACKGROUND): its sessions take the core the tests leave idle."""
-    code, out = background("lib_regen")
+@pytest.mark.xdist_group("lib_regen")
+def test_regenerated_libs_agree_with_committed(lib_regen):
+    """char.lib_vs_regen at the CI corners, one session at a time (conftest.lib_regen)."""
+    code, out = lib_regen
     assert code == 0, out
     assert out.count("PASS") == 3  # two corners and the Verilog
 

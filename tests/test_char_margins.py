@@ -12,16 +12,30 @@ from conftest import REPO, fresh_run
 from char import charlib, glitch, margins, spice
 
 RUN = REPO / "build" / "tests" / "margins"
+RUN_FAULTS = REPO / "build" / "tests" / "margins_faults"
 COMMITTED = REPO / "lib" / "obtrace_sc" / "margins.md"
 VDD = 1.6  # V, any supply: the gates work in fractions of it
 
 
 @pytest.fixture(scope="module")
+def faults():
+    """The planted faults of the report, each rebuilt, LVS-checked and simulated once: the cut-feedback
+    latch and the clock gate's two fault cells (a fixed list: their cost does not grow with the
+    library, and tests/budget.py counts it apart through the fault tests that ask for it first)."""
+    return margins.measure_faults(fresh_run(RUN_FAULTS))
+
+
+@pytest.fixture(scope="module")
 def measured():
-    """Every session of the report, run once: 2 latches x 4 corners, the cut-feedback cell, the clock gate
-    x 4 corners and its two fault cells."""
+    """Every session of the report but the planted faults', run once: 2 latches x 4 corners and the
+    clock gate x 4 corners; whole() puts the faults in and writes the report."""
     run_dir = fresh_run(RUN)
-    r = margins.measure(run_dir, margins.LIBDIR)
+    return margins.measure(run_dir, margins.LIBDIR, fault=False), run_dir
+
+
+def whole(measured, faults):
+    r, run_dir = measured
+    r = margins.with_faults(r, faults)
     text = margins.report(r)
     (run_dir / "margins.md").write_text(text)
     return r, text
@@ -226,6 +240,7 @@ def test_nokit_is_reported(monkeypatch, capsys):
 
 def test_hold_every_latch_every_corner(measured):
     r, _ = measured
+    assert r["fault"] is None and r["glitch"]["faults"] == {}  # the faults are measured apart
     assert margins.HOLD_NS >= 1000.0  # at least 1 us (issue 8)
     assert sorted(r["hold"]) == sorted((c, k) for c in margins.CELLS for k in spice.CORNERS)
     for key, h in r["hold"].items():
@@ -234,25 +249,22 @@ def test_hold_every_latch_every_corner(measured):
             assert h[v]["ok"] and h[v]["excursion"] < margins.HOLD_LIMIT, (key, v, h[v])
 
 
-def test_cut_feedback_cell_passes_lvs(measured):
-    r, _ = measured
-    f = r["fault"]
+def test_cut_feedback_cell_passes_lvs(faults):
+    f = faults["fault"]
     assert f["lvs_pass"], f["lvs_md"].read_text()
     assert f["devices"] == 14
 
 
-def test_cut_feedback_fails_the_125C_hold_test(measured):
-    r, _ = measured
-    h = r["fault"]["hold"]
+def test_cut_feedback_fails_the_125C_hold_test(faults):
+    h = faults["fault"]["hold"]
     assert margins.FAULT_CORNER == "ss_125C_1v60"
     assert not (h[0]["ok"] and h[1]["ok"]), h
     # X drifts up from 0 (the p-diffusion junctions on X leak from the n-well): Q = 1 is lost
     assert not h[1]["ok"] and h[1]["crossed_ns"] is not None
 
 
-def test_hold_time_comes_from_the_measured_leakage(measured):
-    r, _ = measured
-    f = r["fault"]
+def test_hold_time_comes_from_the_measured_leakage(faults):
+    f = faults["fault"]
     assert f["fail_ns"] is not None and f["enough"], f["derived"]
     assert margins.hold_time_enough(margins.HOLD_NS, f["fail_ns"])
     # the derivation predicts the simulated loss of Q = 1 within 10 %
@@ -283,17 +295,16 @@ def test_glitch_every_corner(measured):
 
 
 @pytest.mark.parametrize("fault", glitch.FAULTS)
-def test_glitch_fault_cell_passes_lvs(measured, fault):
-    r, _ = measured
-    f = r["glitch"]["faults"][fault]
+def test_glitch_fault_cell_passes_lvs(faults, fault):
+    f = faults["glitch_faults"][fault]
     assert f["lvs_pass"], f["lvs_md"].read_text()
     assert not f["lvs_intact_pass"], f["lvs_intact_md"].read_text()  # the fault is in the layout
     assert f["devices"] == 18
 
 
 @pytest.mark.parametrize("fault", glitch.FAULTS)
-def test_glitch_fault_is_caught(measured, fault):
-    r, _ = measured
+def test_glitch_fault_is_caught(measured, faults, fault):
+    r, _ = whole(measured, faults)
     res = r["glitch"]["faults"][fault]["result"]
     assert glitch.FAULT_CORNER in spice.CORNERS
     assert glitch.caught(res), res
@@ -302,8 +313,8 @@ def test_glitch_fault_is_caught(measured, fault):
     assert glitch.failures(r["glitch"]) == []
 
 
-def test_report_agrees_with_committed(measured):
-    _, text = measured
+def test_report_agrees_with_committed(measured, faults):
+    _, text = whole(measured, faults)
     assert COMMITTED.exists(), "lib/obtrace_sc/margins.md not committed (python -m char.margins)"
     misses = margins.compare_reports(COMMITTED.read_text(), text)
     assert not misses, "\n".join(misses[:20])

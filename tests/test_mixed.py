@@ -2,20 +2,21 @@
 our latches and clock gates with the kit's hs cells for the write decoder and the read multiplexers,
 on rows of both sites, hs buffers repairing loads and building the gated clocks' trees.
 
-The flow runs once per session into build/test_mixed, started in the background when the session
-starts (tests/conftest.py, BACKGROUND: about seven minutes, most of it the kit's lydrc deck), so
-these tests come last.  The hs platform here has Liberty at tt only: the ss corner is not timed,
-and tests/unmet.toml says so.
+The flow runs once per session into build/test_mixed, on the test worker that runs this module
+(tests/schedule.py).  The hs platform here has Liberty at tt only: the ss corner is not timed, and
+tests/unmet.toml says so.
 """
 
 import functools
 import re
 import shutil
+import subprocess
+import sys
 import tomllib
 
 from block import flow as block_flow, run_block, spec as block_spec
 from block_support import SPEC, figure, just_past_gating, script_mismatches, sdc_mismatches
-from conftest import REPO, background
+from conftest import REPO
 from obtrace import kit
 
 RUN = REPO / "build" / "test_mixed"
@@ -25,7 +26,9 @@ HS = "sky130_fd_sc_hs__"
 
 @functools.lru_cache(maxsize=None)
 def _flow():
-    rc, out = background("mixed_flow")
+    proc = subprocess.run([sys.executable, "-m", "block.run_block", "--design", "regfile", "--run", RUN],
+                          cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    rc, out = proc.returncode, proc.stdout
     report = RUN / "report.md"
     assert report.exists(), f"no report; run_block said: {out[-1500:]}"
     return rc, report.read_text()

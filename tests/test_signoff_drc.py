@@ -14,9 +14,10 @@ import gdstk
 import pytest
 
 from obtrace import kit
+from obtrace.errors import InputError, ObtraceError
 
 REPO = Path(__file__).resolve().parents[1]
-from signoff import arrays, klayout_drc
+from signoff import arrays, drc, klayout_drc
 
 HD = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -105,10 +106,33 @@ def test_kit_decks_have_the_sections_the_switches_turn_on():
         if deck == "lydrc":
             text, on = klayout_drc.lydrc_switches(text)
             assert on == {"FEOL", "BEOL", "OFFGRID"}
+        else:
+            text, n = klayout_drc.flat_mode(text)
+            assert n == 1
+        modes = re.findall(r"(?m)^(deep|flat)\s*$", text)
+        assert modes == ["flat"], (deck, modes)
         blocks = klayout_drc.section_blocks(text)
         assert [b.section for b in blocks] == ["FEOL", "BEOL", "FEOL", "OFFGRID"], deck
         assert all(len(b.rules) > 3 for b in blocks), [(b.section, len(b.rules)) for b in blocks]
         assert "difftap.3" in blocks[0].rules and "m1.1" in blocks[1].rules
+
+
+@pytest.mark.parametrize("line", ["FEOL    = false", "threads(4)", "deep"])
+def test_lydrc_without_a_switch_line_is_refused(line):
+    """A kit deck whose FEOL, threads or deep line has moved is not run with the kit's setting."""
+    text = kit.kit_file(klayout_drc.KIT_DECKS["lydrc"]).read_text()
+    bad = re.sub(rf"(?m)^{re.escape(line)}.*$", "", text, count=1)
+    assert bad != text, line
+    with pytest.raises(ObtraceError, match="lines not found"):
+        klayout_drc.lydrc_switches(bad)
+
+
+def test_mr_without_its_deep_line_is_refused(tmp_path):
+    text = kit.kit_file(klayout_drc.KIT_DECKS["mr"]).read_text()
+    bad = tmp_path / "no_deep.drc"
+    bad.write_text(re.sub(r"(?m)^deep\s*$", "", text, count=1))
+    with pytest.raises(ObtraceError, match="mr: deep line not found"):
+        klayout_drc.prepare("mr", bad, tmp_path)
 
 
 def damaged_deck(tmp_path, deck, old, new, name):
@@ -184,3 +208,50 @@ def test_report_missing_a_rule_is_a_failed_check(clean):
     assert why == ["klayout exited 1"], why
     why = klayout_drc.verdict(done, log + "ERROR: something\n", blocks, report)[0]
     assert why == ["log: ERROR: something"], why
+
+
+# -- several tapped cells in one run of each tool (signoff/arrays.py --batch, drc.py --regions) ---------
+
+def test_batch_gives_each_cell_its_own_verdict(spine_cells, tmp_path):
+    """ob_inv_1, ob_fill_1 (with a 0.10 um met1 square planted in it, under m1.1) and the tap, each
+    between taps, in one column: the fill's region fails in Magic and mr, every other region and the
+    space outside them stay at zero in every tool; a square planted beside the column, in no region,
+    is counted outside."""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for c in ("ob_inv_1", "ob_fill_1", "ob_tapvpwrvgnd_1"):
+        (cells / f"{c}.gds").write_bytes((spine_cells / f"{c}.gds").read_bytes())
+    lib = gdstk.read_gds(str(cells / "ob_fill_1.gds"))
+    fill = next(c for c in lib.cells if c.name == "ob_fill_1")
+    fill.add(gdstk.rectangle((0.19, 1.3), (0.29, 1.4), layer=68, datatype=20))
+    lib.write_gds(str(cells / "ob_fill_1.gds"), timestamp=arrays.STAMP)
+    r = script("arrays.py", cells, "--tap", "ob_tapvpwrvgnd_1", "--out", tmp_path / "arr",
+               "--cells", "ob_inv_1", "ob_fill_1", "ob_tapvpwrvgnd_1", "--batch", "ob_tapped")
+    assert r.returncode == 0, r.stdout + r.stderr
+    gds, regions = tmp_path / "arr" / "ob_tapped.gds", tmp_path / "arr" / "ob_tapped.json"
+    r = script("drc.py", gds, "ob_tapped", "--run", tmp_path / "run", "--regions", regions)
+    assert r.returncode == 1, r.stdout + r.stderr
+    rows = drc.region_totals((tmp_path / "run" / "drc.md").read_text())
+    assert list(rows) == ["ob_inv_1", "ob_fill_1", "ob_tapvpwrvgnd_1", drc.OUTSIDE], rows
+    assert rows["ob_fill_1"]["magic"] > 0 and rows["ob_fill_1"]["mr"] > 0, rows
+    for name in ("ob_inv_1", "ob_tapvpwrvgnd_1", drc.OUTSIDE):
+        assert rows[name] == {"magic": 0, "mr": 0, "lydrc": 0}, (name, rows)
+    # the same square beside the column: in no region
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == "ob_tapped")
+    top.add(gdstk.rectangle((60.0, 1.3), (60.1, 1.4), layer=68, datatype=20))
+    lib.write_gds(str(tmp_path / "beside.gds"), timestamp=arrays.STAMP)
+    script("drc.py", tmp_path / "beside.gds", "ob_tapped", "--run", tmp_path / "run2", "--regions", regions)
+    rows = drc.region_totals((tmp_path / "run2" / "drc.md").read_text())
+    assert rows[drc.OUTSIDE]["magic"] > 0 and rows[drc.OUTSIDE]["mr"] > 0, rows
+    assert rows["ob_inv_1"] == {"magic": 0, "mr": 0, "lydrc": 0}, rows
+
+
+@pytest.mark.parametrize("text", ['{"a": [0, 0, 1]}', '{"a": [1, 0, 0, 1]}', "[1, 2]", "{}", "not json"])
+def test_garbled_regions_file_is_refused(tmp_path, text):
+    bad = tmp_path / "regions.json"
+    bad.write_text(text)
+    with pytest.raises(InputError, match="regions.json"):
+        drc.read_regions(bad)
+    with pytest.raises(InputError, match="regions.json"):
+        drc.read_regions(tmp_path / "missing" / "regions.json")

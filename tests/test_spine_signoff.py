@@ -6,21 +6,31 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, assert_drc_zero, signoff
+from conftest import CENTRAL, assert_drc_zero, assert_region_zero, batch_drc, signoff
 
 
 @pytest.fixture(scope="module")
 def arrays(spine_cells, tmp_path_factory):
     out = tmp_path_factory.mktemp("arrays")
     r = signoff("arrays.py", spine_cells, "--tap", "ob_tapvpwrvgnd_1", "--out", out,
-                "--cells", *CENTRAL, "--array", "ob_array")
+                "--cells", *CENTRAL, "--array", "ob_array", "--batch", "ob_tapped")
     assert r.returncode == 0 and "arrays: PASS" in r.stdout, r.stdout + r.stderr
     return out
 
 
+@pytest.fixture(scope="module")
+def tapped_drc(arrays, tmp_path_factory):
+    """One run of each tool over every cell between taps (arrays.py --batch): each cell's verdict is its
+    region's row (tests/test_signoff_drc.py shows one faulty cell failing alone)."""
+    return batch_drc(arrays, "ob_tapped", tmp_path_factory.mktemp("tapped_drc"))
+
+
 @pytest.mark.parametrize("top", [f"{c}_tapped" for c in CENTRAL if "tap" not in c] + ["ob_array"])
-def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tmp_path, top):
-    assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
+def test_drc_zero_in_magic_and_both_klayout_decks(arrays, tapped_drc, tmp_path, top):
+    if top == "ob_array":
+        assert_drc_zero(arrays / f"{top}.gds", top, tmp_path / "drc")
+        return
+    assert_region_zero(tapped_drc, top.removesuffix("_tapped"))
 
 
 # the probe checks each cell must show passed (signoff/probes.py): rails, wells, and for the cells

@@ -64,13 +64,23 @@ def test_fold_to_template_height():
     assert abs(sum(f.w for f in n) - 1.08) < 1e-9 and abs(sum(f.w for f in p) - 2.24) < 1e-9
 
 
-def test_cells_on_the_site_grid():
+def test_cells_on_the_site_grid(spine_cells):
+    """Each central cell's areaid.standardc box, read from its GDS, is the cell: a whole number of
+    sites wide, the row tall, at the origin; its LEF SIZE says the same."""
+    import gdstk
+
     for name in CENTRAL:
-        cell = build(ROOT / "cells" / f"{name}.cdl")
-        sites = cell.width / rules.T.site_width
-        assert abs(sites - round(sites)) < 1e-9, name
-        stdc = [r for r in cell.shapes if r.layer == "stdc"]
-        assert len(stdc) == 1 and (stdc[0].x1, stdc[0].y1) == (cell.width, rules.T.height)
+        lib = gdstk.read_gds(str(spine_cells / f"{name}.gds"))
+        top, = [c for c in lib.top_level() if c.name == name]
+        stdc = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == rules.LAYER["stdc"]]
+        assert len(stdc) == 1, (name, stdc)
+        (x0, y0), (x1, y1) = stdc[0]
+        sites = x1 / rules.T.site_width
+        assert abs(sites - round(sites)) < 1e-6, (name, x1)
+        assert abs(x0) < 1e-6 and abs(y0) < 1e-6 and abs(y1 - rules.T.height) < 1e-6, (name, stdc[0])
+        macro = (spine_cells / f"{name}.lef").read_text().split(f"MACRO {name}\n")[1]
+        size = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", macro, re.M)
+        assert abs(float(size[1]) - x1) < 1e-6 and abs(float(size[2]) - y1) < 1e-6, (name, size[0])
 
 
 def test_signal_pins_on_track_crossings():
@@ -93,23 +103,51 @@ def test_cases_build(tmp_path):
         assert cell.width > 0
 
 
-def test_two_builds_are_byte_identical(tmp_path):
+def differing(a, b):
+    """Names of the files of folder a whose bytes differ from, or are missing in, folder b."""
+    return sorted(f.name for f in a.iterdir() if not (b / f.name).is_file()
+                  or (b / f.name).read_bytes() != f.read_bytes())
+
+
+def test_two_builds_are_byte_identical(spine_cells, tmp_path):
+    """The central cells built again here are byte for byte the ones `make cells` built (build/cells,
+    which every other test reads); a copy of build/cells with one byte of one GDS changed, or one LEF
+    gone, is caught."""
     cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in CENTRAL]
-    for d in ("a", "b"):
-        subprocess.run(OBTRACE + ["build", *cdls, "--out", str(tmp_path / d)], check=True,
-                       capture_output=True)
-    built = sorted(f.name for f in (tmp_path / "a").iterdir())
+    fresh = tmp_path / "fresh"
+    subprocess.run(OBTRACE + ["build", *cdls, "--out", str(fresh)], check=True, capture_output=True)
+    built = sorted(f.name for f in fresh.iterdir())
     assert built == sorted(f"{c}.{ext}" for c in CENTRAL for ext in ("gds", "lef")), built
+    assert differing(fresh, spine_cells) == []
+    stale = tmp_path / "stale"
+    stale.mkdir()
     for name in built:
-        assert (tmp_path / "a" / name).read_bytes() == (tmp_path / "b" / name).read_bytes(), name
+        (stale / name).write_bytes((spine_cells / name).read_bytes())
+    gds = bytearray((stale / "ob_dlxtp_1.gds").read_bytes())
+    gds[len(gds) // 2] ^= 1
+    (stale / "ob_dlxtp_1.gds").write_bytes(bytes(gds))
+    (stale / "ob_inv_1.lef").unlink()
+    assert differing(fresh, stale) == ["ob_dlxtp_1.gds", "ob_inv_1.lef"]
 
 
-def test_committed_library_lef_is_regenerated(tmp_path):
-    cdls = [str(ROOT / "cells" / f"{c}.cdl") for c in CENTRAL]
+def test_committed_library_lef_is_regenerated(spine_cells, tmp_path):
+    """The library LEF made of the built cells' own LEF (as `make lef` makes it) is the committed one;
+    a LEF that is not a cell's, or lacks its END, is refused naming the file."""
     out = tmp_path / "obtrace_sc.lef"
-    subprocess.run(OBTRACE + ["lef", *cdls, "--out", str(out)], check=True, capture_output=True)
+    lefs = [str(spine_cells / f"{c}.lef") for c in CENTRAL]
+    subprocess.run(OBTRACE + ["lef", *lefs, "--out", str(out)], check=True, capture_output=True)
     committed = ROOT / "lib/obtrace_sc/obtrace_sc.lef"
     assert out.read_text() == committed.read_text(), "run `make lef` and commit lib/obtrace_sc/"
+    text = (spine_cells / "ob_inv_1.lef").read_text()
+    for name, bad, said in (("library.lef", committed.read_text(), ":84: 6 MACRO lines, not one"),
+                            ("no_end.lef", text.replace("END ob_inv_1\n", ""), "has no 'END ob_inv_1'"),
+                            ("missing.lef", None, "no such LEF")):
+        if bad is not None:
+            (tmp_path / name).write_text(bad)
+        r = subprocess.run(OBTRACE + ["lef", lefs[0], str(tmp_path / name), "--out", str(tmp_path / "x.lef")],
+                           capture_output=True, text=True)
+        assert r.returncode == 2 and f"{tmp_path / name}" in r.stderr and said in r.stderr, (name, r.stderr)
+        assert not (tmp_path / "x.lef").exists()  # nothing half-written
 
 
 def test_split_columns_are_two_poly_pieces_with_their_own_contacts():

@@ -30,21 +30,46 @@ make test     # runs every test (what .ci/run calls)
 
 A fresh machine needs only what the machine notes list (Python 3.11, Magic, netgen, KLayout, ngspice
 with its shared library libngspice, Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
-the two Python packages the project imports (gdstk, networkx) and pytest into `.venv`.
+the two Python packages the project imports (gdstk, networkx), pytest and pytest-xdist into `.venv`.
 
-On this machine (2026-12-17; every step runs on one thread; the characterisation two sessions side
-by side, over the corners of a target, the long sequential ones first): `make` on a fresh clone took
-32 min 48 s pinned to 2 cores (the cells, the test cases, the Liberty at the four corners, the Verilog
-and the datasheets; a CI run and a timing beside it on other cores; measured before the constraint
-searches below, which cut the characterisation's share), and `make test` 30 min 57 s (`.ci/run` on a
-fresh clone of 372689b, the searches' first commit, with an empty HOME, pinned to 2 cores, 741 tests,
-the register bank in the test order and the register file in the background beside the Liberty
-regeneration; two timings on two other cores; 43 min 48 s at 52fbc7f).  Characterising one sequential
-cell at one corner on one core, extraction included (`python -m char.charlib tt_025C_1v80 --cells
-<cell>`, pinned to one core, three runs each in turn with e2dabc2's, medians; a CI run and another
-timing on other cores): `ob_dlxtp_1` 44.5 s against 147.5 s (0.30), `ob_dlclkp_1` 49.3 s against
-145.5 s (0.34), peak memory 108 MB against 1.2 GB.  CI
-(`.ci/run`) runs `make test`, then prints the list of what is not met yet, `tests/unmet.toml`.
+On this machine (2026-12-18; every step runs on one thread): `.ci/run` on a fresh clone of {COMMIT}
+with an empty HOME, pinned to 2 cores with nothing else running, two runs in turn: {A} and {B}
+(`make test`: the cells built side by side, then {NTESTS} tests on two workers; the median, {MED}, is the
+figure of the CI-budget issue; cc2466f, before the changes below, took 31 min 10 s in its own
+fresh-clone run).  `make` on a fresh clone took 10 min 10 s pinned to 2 cores (the cells, the test
+cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
+beside it; 32 min 48 s at 372689b).  Characterising one sequential cell at one corner on one core,
+extraction included (`python -m char.charlib tt_025C_1v80 --cells <cell>`, pinned to one core, three
+runs each in turn with e2dabc2's, medians, at ae7f905, before the models were cut: a CI run and
+another timing on other cores): `ob_dlxtp_1` 44.5 s against 147.5 s (0.30), `ob_dlclkp_1` 49.3 s
+against 145.5 s (0.34), peak memory 108 MB against 1.2 GB.  CI (`.ci/run`) runs `make test`, then
+prints the list of what is not met yet, `tests/unmet.toml`.
+
+## CI on two cores
+
+`make test` builds the cells side by side (one `obtrace build` per cell under `make -j`, as many jobs
+as the cores the process may use), writes the library LEF from the cells' own LEF files, and runs
+pytest with one worker per core (pytest-xdist, `-n auto`).  `tests/schedule.py` hands the workers
+units: a test module, or the tests of one `xdist_group` that read one long result (the Liberty
+regeneration, `tests/conftest.py` lib_regen).  A unit runs whole on one worker, so a module's
+fixtures are made once; units go out in the order of spec R2 (`tests/conftest.py` ORDER), one at a
+time, so that no worker holds a unit queued while the other has nothing to do.  Every test reads the
+cells `make cells` built (`build/cells`); `tests/test_synth.py` builds them once more and finds the
+same bytes.  What each test cost is written to `build/tests/durations` (`tests/timing.py`: its
+pytest durations and its CPU time, its children's included), and `make budget` turns the last
+session's into the table below (`tests/budget.py`).
+
+Four changes made each cell's tests cheaper without changing what they check:
+
+| change | before | now | shown by |
+|---|---|---|---|
+| one build of each cell, read by every test | each central cell built 7 times per CI run (`make cells`, `make lef`, a session fixture, four tests of `tests/test_synth.py`), each test case 4 times (`tests/test_cases_signoff.py`) | twice: once for every test (`make cells`; a module fixture for the cases), once by the determinism test, which compares its build with that one byte for byte | `test_two_builds_are_byte_identical` of both files (a copy of `build/cells` with one GDS byte changed or one LEF gone is caught), `test_committed_library_lef_is_regenerated` |
+| the kit's models cut to the netlist's transistors (`char/models.py`) | every ngspice session loaded the whole combined library, 5.5 s, 2 MB of transistor models of which our cells call two subcircuits | the section's files as the kit has them, `continuous/models_fet.spice` cut to the subcircuits the netlist calls, the kit's lines unchanged: 0.3 s | `tests/test_char_models.py` (the same delays and current to every digit ngspice prints; a section or include the kit lacks is refused); every planted fault of the margins, model check and second bench still caught |
+| both KLayout decks in flat mode (`signoff/klayout_drc.py`) | the decks' `deep` mode: on a routed block lydrc's licon.12 (a 5.7 um width of the diffusion) spans the neighbouring instances; register bank 174 s, register file 511 s | KLayout's flat mode, every rule on the whole layout, every marker in the top cell's coordinates: 22 s and 24 s (mr 11 s where it took 8 s), zero items either way | `tests/test_signoff_drc.py` (the switch lines, a deck without them refused), the planted faults of `tests/test_block.py`, `tests/test_mixed_abutment.py`, `tests/test_drc_limits.py` |
+| every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
+
+<!-- budget: written by `make budget`, do not edit -->
+<!-- /budget -->
 
 ## What is where
 
@@ -64,8 +89,7 @@ timing on other cores): `ob_dlxtp_1` 44.5 s against 147.5 s (0.30), `ob_dlclkp_1
 regenerates each view and fails when the committed copy differs (LEF exactly; Liberty within 1 % per
 value, or within 0.5 ps for a timing-table value, 0.01 fF for a capacitance, 0.01 fJ for an internal
 energy, 0.1 fW for a leakage; everything else in the Liberty exactly; Verilog exactly).  CI regenerates
-the two CI corners, one session at a time, in the background from the start of the test session (the
-tests themselves run one at a time, so it takes the second core; `tests/conftest.py`, BACKGROUND); the
+the two CI corners, one session at a time, on one test worker (`tests/conftest.py`, lib_regen); the
 -40 C files are regenerated by hand (`make temp`) and read by the margin tests.
 
 ## Commands a maintainer runs by hand
@@ -73,7 +97,8 @@ tests themselves run one at a time, so it takes the second core; `tests/conftest
 ```
 .venv/bin/obtrace build cells/ob_inv_1.cdl --out DIR   # DIR/ob_inv_1.gds and DIR/ob_inv_1.lef
 .venv/bin/obtrace order cells/ob_inv_1.cdl            # order of the P and N rows and their columns, JSON
-make drc CELL=ob_inv_1        # Magic drc(full) + sky130A_mr.drc + sky130A.lydrc (FEOL on): the cell
+.venv/bin/obtrace lef DIR/ob_inv_1.lef DIR/ob_fill_1.lef --out FILE   # a library LEF of built cells (or of CDLs)
+make drc CELL=ob_inv_1        # Magic drc(full) + sky130A_mr.drc + sky130A.lydrc (FEOL on, flat): the cell
                               # between two taps, and the three-row abutment array of all cells
 make mixcheck                 # every library cell between hs cells (signoff/mixed.py), and the same
                               # array of hs cells alone: the three DRC totals of each, all at zero
@@ -255,8 +280,8 @@ schematic of theirs is here (the report names them).  The limits bind after rout
 repairs them (before, an address bit drives a select of every read multiplexer).  The hs platform
 here has Liberty at tt only, so the ss corner is not timed (`tests/unmet.toml`).  `make mixed` also
 runs the same RTL with hs's dlxtp_1 and dlclkp_1 (`--design regfile_hs`) and sets its area beside.
-CI runs the register file in the background from the start of the test session
-(`tests/test_mixed.py`).
+CI runs the register file on one test worker while the other goes on with other tests
+(`tests/test_mixed.py`, `tests/schedule.py`).
 
 Figures (`build/mixed/report.md`, 2026-12-17, tt):
 
