@@ -87,7 +87,7 @@ LIBDIR = REPO / "lib" / "obtrace_sc"
 CI_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")  # the corners CI checks (make crosscheck)
 RUN = REPO / "build" / "char" / "crosscheck"
 
-# ---- conventions of the Liberty (common brief), the bench's own copy: a Liberty that states other
+# ---- conventions of the Liberty (the library's common conventions), the bench's own copy: a Liberty that states other
 # thresholds fails the 'thresholds' entry instead of being measured with them
 DELAY_PCT = 50  # delays between the 50 % points
 SLEW_LO_PCT, SLEW_HI_PCT = 20, 80  # transitions 20-80 %, slew_derate_from_library 1
@@ -98,12 +98,12 @@ SLEW = 0.15  # ns: delay / transition / output power point; capacitance and inpu
 LOAD = 0.005  # pF: delay / transition / output power point; the convention load of the rest
 CON_D_SLEW = 0.15  # ns: setup / hold point, D (constrained pin) slew; also the slew of the D->Q reference
 CON_EN_SLEW = 0.15  # ns: setup / hold point, enable (related pin) slew
-# ns: the enable slew of min_pulse_width.  The common brief says 0.15 ns; the characteriser measures at
+# ns: the enable slew of min_pulse_width.  The common conventions say 0.15 ns; the characteriser measures at
 # 0.01 ns (a full-swing pulse at every width that writes: at 0.15 ns the narrowest writing pulses are
 # triangles) and its Liberty header says so.  The bench follows the convention of the file it checks.
 MPW_SLEW = 0.01
 
-# ---- pass criteria of the constraints (common brief)
+# ---- pass criteria of the constraints (the common conventions)
 SETUP_PUSH = 1.1  # Q crosses 50 % no later than 1.1 x the transparent D->Q delay after D's 50 %
 HOLD_EXCURSION = 0.10  # Q never moves more than 10 % of VDD from its rail
 CAPTURED = 0.10  # 'Q holds the new value': within 10 % of VDD of the new rail at the end

@@ -49,11 +49,11 @@ RUN = REPO / "build" / "char" / "margins"
 LIBDIR = REPO / "lib" / "obtrace_sc"
 
 # -- hold with the enable stopped ---------------------------------------------------------------
-HOLD_LIMIT = 0.10  # Q may move less than 10 % of the supply while the latch holds (issue 8 item 3)
+HOLD_LIMIT = 0.10  # Q may move less than 10 % of the supply while the latch holds (spec M1)
 # The enable stays closed 3 ms, 1.7 x the 1731 us after which the cut-feedback cell loses Q = 1 at
 # ss 125 C, derived from its measured leakage (about 10 pA into X at 0 V) and the charge X takes per
-# volt (margins.md, its section; its own simulation crosses at 1794 us).  1 us, the issue's
-# minimum, would not reveal that fault: X moves at most 2 mV per us.
+# volt (margins.md, its section; its own simulation crosses at 1794 us).  1 us, the hold test's
+# first minimum, would not reveal that fault: X moves at most 2 mV per us.
 HOLD_NS = 3.0e6
 SAFETY = 1.5  # the derivation leaves out the closing edge's kick on X and the D edges' kicks
 TOGGLE_NS = 2.0e4  # D period while the latch holds (10 us at each level): 150 periods in HOLD_NS.

@@ -30,7 +30,7 @@ HS_EQUIVALENT = {
     "ob_aoi21_case": "a21oi_1", "ob_oai22_case": "o22ai_1", "ob_mux2_case": "mux2_1",
     "ob_dff_case": "dfxtp_1", "ob_and2_4_case": "and2_4",
 }
-# widths in sites on the template before issue 15 (rails and wells of our own, release c68807a)
+# widths in sites on the template before the cells shared rows with hs (rails and wells of our own, release c68807a)
 BEFORE_HS_ROWS = {
     "ob_inv_1": 2, "ob_dlxtp_1": 13, "ob_dlxtn_1": 12, "ob_tapvpwrvgnd_1": 1, "ob_fill_1": 1,
     "ob_and2_4_case": 7, "ob_aoi21_case": 4, "ob_break_case": 5, "ob_c2mos_latch_case": 8,

@@ -152,7 +152,7 @@ def test_spec_against_sdc_derates_limits_and_corners(tmp_path):
     sdc = (RUN / f"{TOP}.sdc").read_text()
     assert sdc_mismatches(spec, sdc) == []
     assert script_mismatches(spec, RUN) == []
-    # the tt and ss pairs are the kit's nominal and maximum OpenRCX rules, as issue 17 names them
+    # the tt and ss pairs are the kit's nominal and maximum OpenRCX rules, as block/spec.toml names them
     pairs = {c["name"]: Path(c["rcx_rules"]).name for c in spec["corner"]}
     assert pairs == {"tt_025C_1v80": "rules.openrcx.sky130A.nom.calibre",
                      "ss_125C_1v60": "rules.openrcx.sky130A.max.calibre"}, pairs

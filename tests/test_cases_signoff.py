@@ -18,7 +18,7 @@ from obtrace.rules import T
 
 CASES_DIR = REPO / "tests" / "cases"
 CASES = sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl"))
-# issue 6, item 6: the functions the synthesiser must draw at least
+# the functions the synthesiser must draw at least
 REQUIRED = {"ob_nand2_case", "ob_nor2_case", "ob_nand3_case", "ob_aoi21_case", "ob_oai22_case",
             "ob_mux2_case", "ob_c2mos_latch_case", "ob_dff_case", "ob_and2_4_case"}
 OBTRACE = [sys.executable, "-m", "obtrace.cli"]

@@ -241,7 +241,7 @@ def test_nokit_is_reported(monkeypatch, capsys):
 def test_hold_every_latch_every_corner(measured):
     r, _ = measured
     assert r["fault"] is None and r["glitch"]["faults"] == {}  # the faults are measured apart
-    assert margins.HOLD_NS >= 1000.0  # at least 1 us (issue 8)
+    assert margins.HOLD_NS >= 1000.0  # at least 1 us (spec M1's first minimum)
     assert sorted(r["hold"]) == sorted((c, k) for c in margins.CELLS for k in spice.CORNERS)
     for key, h in r["hold"].items():
         for v in (0, 1):

@@ -231,7 +231,7 @@ def test_area_report_is_current(spine_cells):
         assert listed == (sites > target), f"{cell}: {sites} sites, target {target}, unmet row: {listed}"
 
 
-# issue 7: each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14); issue 16: the clock gate in 12
+# each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14); the clock gate in 12
 # (hs dlclkp_1 14, hd 14 at 0.46 um)
 TARGET_SITES = {"ob_dlxtp_1": 13, "ob_dlxtn_1": 13, "ob_dlclkp_1": 12}
 

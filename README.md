@@ -34,10 +34,9 @@ the two Python packages the project imports (gdstk, networkx), pytest and pytest
 
 On this machine (2026-12-18; every step runs on one thread): `.ci/run` on a fresh clone of 0b9b55c
 with an empty HOME, pinned to 2 cores with nothing else running, two runs in turn timed from outside
-as whole processes: 17 min 56 s and 18 min 13 s
-(`make test`: the cells built side by side, then 766 tests on two workers; the median, 18 min 4 s, is the
-figure of the CI-budget issue; cc2466f, before the changes below, took 31 min 10 s in its own
-fresh-clone run).  `make` on a fresh clone took 10 min 10 s pinned to 2 cores (the cells, the test
+as whole processes: 17 min 56 s and 18 min 13 s (`make test`: the cells built side by side, then 766
+tests on two workers; the median, 18 min 4 s, is CI's time on two cores, which spec R2 bounds at 60
+minutes; cc2466f, before the changes below, took 31 min 10 s in its own fresh-clone run).  `make` on a fresh clone took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
 beside it; 32 min 48 s at 372689b).  Characterising one sequential cell at one corner on one core,
 extraction included (`python -m char.charlib tt_025C_1v80 --cells <cell>`, pinned to one core, three
@@ -286,7 +285,7 @@ Figures of `build/block/report.md` (2026-12-17):
 
 The thinnest margins are the masters' hold at ss after route (the gated phi1 falls about 1 ns after
 phi1, against inputs held 0.5 ns past phi2's rise) and the transition at the phi2 tree's leaves: a
-buffer in the library (issue 21) would widen both.  The mapped bank is also simulated with our
+buffer in the library (spec C9, ob_buf_2) would widen both.  The mapped bank is also simulated with our
 Verilog models (`tests/test_block_sim.py`): every word written and held over 100 cycles.
 
 ## The register file with hs logic (`make mixed`)
@@ -320,7 +319,7 @@ Figures (`build/mixed/report.md`, 2026-12-17, tt):
 | time (one core, beside other runs), peak memory | 561 s (OpenROAD 89 s, DRC 458 s), 602 MB | 528 s, 601 MB |
 
 Our register file is 8 % smaller in cell area but uses 3.5 times the met3 of the hs one: our
-latches' in-cell met1 (24-34 % of the area between the rails, issue 20) pushes the router up.
+latches' in-cell met1 (24-34 % of the area between the rails, `lib/obtrace_sc/area.md`) pushes the router up.
 
 ## The synthesiser
 
