@@ -12,7 +12,6 @@ BUILD := build
 CELLS_DIR := $(BUILD)/cells
 # central cells first: the order CI and the views follow
 CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1 ob_dlclkp_1 ob_tapvpwrvgnd_1 ob_fill_1
-CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
 # the synthesiser's test inputs (not library cells): make cases builds them beside the cells
 CASES_CDL := $(sort $(wildcard tests/cases/ob_*.cdl))
 CELL ?= ob_inv_1

@@ -74,9 +74,9 @@ def cut_fets(text, wanted) -> str:
     return "\n".join(lines) + "\n"
 
 
-def section_includes(lib: Path, section: str) -> list:
-    """The lines of `.lib section` ... `.endl section` of the combined library."""
-    lines = lib.read_text().splitlines()
+def section_includes(lib: Path, text: str, section: str) -> list:
+    """The lines of `.lib section` ... `.endl section` of the combined library `lib` (its text)."""
+    lines = text.splitlines()
     try:
         a = next(i for i, l in enumerate(lines) if l.split() == [".lib", section])
         b = next(i for i, l in enumerate(lines) if l.split() == [".endl", section] and i > a)
@@ -95,12 +95,12 @@ def _library(section, wanted):
     lib = kit.spice_lib()
     base = lib.parent
     fet = base / FET_FILE
-    body = section_includes(lib, section)
+    lib_text = lib.read_text()
+    body = section_includes(lib, lib_text, section)
     if not any((m := INCLUDE.match(l)) and m.group(1) == FET_FILE for l in body):
         raise InputError(lib, 0, f"section {section} does not include {FET_FILE}")
-    fet_text = fet.read_text()
-    cut = cut_fets(fet_text, wanted)
-    key = hashlib.sha256("\0".join([str(lib), section, lib.read_text(), cut]).encode()).hexdigest()[:16]
+    cut = cut_fets(fet.read_text(), wanted)
+    key = hashlib.sha256("\0".join([str(lib), section, lib_text, cut]).encode()).hexdigest()[:16]
     out_dir = folder() / key
     out = out_dir / "sky130.lib.spice"
     if out.is_file():

@@ -74,27 +74,21 @@ def read_log(path: Path) -> str:
     return Path(path).read_text(errors="replace")
 
 
-def lyrdb_counts(path: Path):
-    """{category: [count, first location]} from a KLayout marker database (items counted one by one)."""
-    root = ET.parse(path).getroot()
-    out = {}
-    for item in root.iter("item"):
-        cat = (item.findtext("category") or "?").strip().strip("'")
-        val = item.find("values/value")
-        loc = first_point(val.text if val is not None and val.text else "")
-        if cat not in out:
-            out[cat] = [0, loc]
-        out[cat][0] += 1
-    return out
-
-
-def lyrdb_points(path: Path) -> list:
-    """(x, y) in um of the first point of every item of a KLayout marker database."""
+def lyrdb_items(path: Path) -> list:
+    """(category, (x, y) um of its first point or None) of every item of a KLayout marker database."""
     out = []
     for item in ET.parse(path).getroot().iter("item"):
         val = item.find("values/value")
-        m = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", val.text if val is not None and val.text else "")
-        out.append((float(m.group(1)), float(m.group(2))) if m else None)
+        out.append(((item.findtext("category") or "?").strip().strip("'"),
+                    point_of(val.text if val is not None and val.text else "")))
+    return out
+
+
+def lyrdb_counts(items) -> dict:
+    """{category: [count, first location]} of lyrdb_items() (items counted one by one)."""
+    out = {}
+    for cat, pt in items:
+        out.setdefault(cat, [0, f"({pt[0]:.3f}, {pt[1]:.3f})" if pt else ""])[0] += 1
     return out
 
 
@@ -116,9 +110,10 @@ def lyrdb_categories(path: Path) -> set:
     return {(c.findtext("name") or "").strip().strip("'") for c in ET.parse(path).getroot().iter("category")}
 
 
-def first_point(text: str) -> str:
+def point_of(text: str):
+    """(x, y) of the first coordinate pair of a marker's value text, or None."""
     m = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", text)
-    return f"({float(m.group(1)):.3f}, {float(m.group(2)):.3f})" if m else ""
+    return (float(m.group(1)), float(m.group(2))) if m else None
 
 
 def md_table(header, rows) -> str:

@@ -44,6 +44,9 @@ def magic_drc(gds: Path, top: str, run: Path) -> DeckRun:
     return DeckRun(counts, [], points)
 
 
+OUTSIDE = "(outside every region)"  # the row of violations in no region
+
+
 def read_regions(path: Path) -> dict:
     """{name: (x0, y0, x1, y1)} um from a JSON file (signoff/arrays.py --batch writes one)."""
     try:
@@ -72,8 +75,6 @@ def per_region(res: dict, regions: dict) -> dict:
     return rows
 
 
-OUTSIDE = "(outside every region)"
-
 
 def deck_option(text):
     name, _, path = text.partition("=")
@@ -82,25 +83,26 @@ def deck_option(text):
     return name, Path(path).resolve()
 
 
+REGION_TITLE = "Violations per region (`--regions`):"
+
+
 def region_table(rows: dict) -> str:
     tools_ = list(next(iter(rows.values())))
-    return ("Violations per region (`--regions`):\n\n"
+    return (REGION_TITLE + "\n\n"
             + common.md_table(["region", *tools_], [[n, *(r[t] for t in tools_)] for n, r in rows.items()]))
 
 
 def region_totals(md_text: str) -> dict:
     """{region: {tool: count or 'not counted'}} from the region table of a drc.md ({} without one)."""
-    lines = md_text.split("Violations per region (`--regions`):", 1)[-1].splitlines() if \
-        "Violations per region" in md_text else []
-    table = [l for l in lines if l.startswith("| ")]
+    _, found, rest = md_text.partition(REGION_TITLE)
+    parts = rest.split("\n\n", 2)
+    table = parts[1].splitlines() if found and len(parts) > 1 else []
     if not table:
         return {}
     head = [c.strip() for c in table[0].strip("| ").split("|")][1:]
     out = {}
-    for line in table[1:]:
+    for line in table[2:]:  # past the header and its rule line
         cells = [c.strip() for c in line.strip("| ").split("|")]
-        if cells[0] in ("region", "tool"):
-            break
         out[cells[0]] = {t: (int(v) if v.isdigit() else v) for t, v in zip(head, cells[1:])}
     return out
 

@@ -173,7 +173,8 @@ def verdict(proc, log_text, blocks, report: Path):
         why.append("no report written")
         return why, {}
     try:
-        counts, categories = common.lyrdb_counts(report), common.lyrdb_categories(report)
+        counts = common.lyrdb_counts(common.lyrdb_items(report))
+        categories = common.lyrdb_categories(report)
     except Exception as err:  # a truncated or foreign file
         why.append(f"report unreadable: {err}")
         return why, {}
@@ -214,5 +215,5 @@ def run_decks(gds: Path, top: str, run: Path, sources=None):
         why, counts = verdict(proc, common.read_log(log), blocks, report)
         if why:
             why.append(f"see {common.show(log)}")
-        result[deck] = DeckRun(counts, why, common.lyrdb_points(report) if not why else [])
+        result[deck] = DeckRun(counts, why, [pt for _, pt in common.lyrdb_items(report)] if not why else [])
     return result

@@ -11,8 +11,8 @@ cell's; the rest (the fixtures, which a module's first test pays in its setup, a
 no cell) is shared among the sequential cells it checks, or among all of its cells where it checks no
 sequential one: the costly cells carry the shared part, so the projection leans high.  The planted
 faults of a fixed list and the checks of one gate in those modules (FIXED) are a fixed cost of their
-kind: they run once, however many cells the library holds.  The projection multiplies each kind's cost per cell of a class by the cells of that class
-among the 22 (CLASSES_22), adds the fixed costs, halves the CPU for 2 cores and adds the time this
+kind: they run once, however many cells the library holds.  The projection multiplies each kind's
+cost per cell of a class by the cells of that class among the 22 (CLASSES_22), adds the fixed costs, halves the CPU for 2 cores and adds the time this
 session's workers waited (its wall time less half its CPU: the last unit's tail, which a larger library
 does not lengthen unless its longest unit grows past half the rest).
 Standard library only (run with the machine's python3)."""
@@ -23,6 +23,8 @@ import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from units import unit_of
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
@@ -89,11 +91,10 @@ def is_fixed(nodeid):
     return name.startswith(FIXED.get(module, ("\0",)))
 
 
-def unit_of(nodeid):
-    at, bracket = nodeid.rfind("@"), nodeid.rfind("]")
-    if at > bracket:
-        return "@" + nodeid[at + 1:]
-    return Path(nodeid.split("::", 1)[0]).stem
+def unit_name(nodeid):
+    """KINDS' name of a test's unit (tests/units.py): '@group', or the module's file stem."""
+    unit = unit_of(nodeid)
+    return unit if unit.startswith("@") else Path(unit).stem
 
 
 def kind_of(unit):
@@ -129,7 +130,7 @@ def tally(rows):
     """{kind: {"cpu": s, "class": {class: s}}}; per-cell kinds split by class as the docstring says."""
     out = {k: {"cpu": 0.0, "fixed": 0.0, "class": defaultdict(float)} for k in KINDS}
     for nodeid, cpu, _, _, _, call in rows:
-        kind = kind_of(unit_of(nodeid))
+        kind = kind_of(unit_name(nodeid))
         grows, classes, _ = KINDS[kind]
         out[kind]["cpu"] += cpu
         if not grows or is_fixed(nodeid):

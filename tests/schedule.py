@@ -3,21 +3,14 @@
 A unit is a test module, or every test of one xdist_group (tests that read one long result, such as the
 Liberty regeneration); a unit runs whole on one worker, so its module fixtures are made once.  Units go
 out in the collection's order (conftest.pytest_collection_modifyitems: the order of spec R2, the
-longest units first inside each step of it), one at a time: a worker gets its next unit when it starts
+file order inside each step of it), one at a time: a worker gets its next unit when it starts
 the last test of the one it holds (xdist runs a test once it knows the test after it), so no worker
 keeps a unit queued that the other, idle, could run.  Nothing here changes what a test checks."""
 
 import pytest
 from xdist.scheduler.loadscope import LoadScopeScheduling
 
-
-def unit_of(nodeid: str) -> str:
-    """The unit of a node id as xdist's loadgroup mode writes it: 'path::name[params]@group' for a test
-    of an xdist_group, else 'path::name[params]' (the unit is then the module, 'path')."""
-    at, bracket = nodeid.rfind("@"), nodeid.rfind("]")
-    if at > bracket:  # an '@' inside a parameter is no group
-        return "@" + nodeid[at + 1:]
-    return nodeid.split("::", 1)[0]
+from units import unit_of
 
 
 class UnitScheduling(LoadScopeScheduling):

@@ -5,8 +5,8 @@ Each line: the test's node id, its pytest durations (setup, call, teardown: the 
 own reports carry) and its CPU time, the process's and its waited-for children's together (ngspice,
 Magic, netgen, KLayout and OpenROAD run as children), in all and per phase.  A module- or
 session-scoped fixture is paid in the setup of the first test that asks for it, so tests/budget.py
-sums costs over a module and gives a test's own cell only what its call spent.  The folder is emptied by the controller at the
-start of a session, so it holds one session."""
+sums costs over a module and gives a test's own cell only what its call spent.  The folder is emptied
+by the controller at the start of a session, so it holds one session."""
 
 import json
 import os
@@ -43,6 +43,7 @@ def pytest_runtest_protocol(item, nextitem):
            "cpu": -_cpu(), "wall": {}, "cpu_phase": {}}
     item.config._timing["tests"][item.nodeid] = rec
     yield
+    del item.config._timing["tests"][item.nodeid]  # its three phases are reported
     rec["cpu"] = round(rec["cpu"] + _cpu(), 3)
     rec["end"] = time.time()
     with open(item.config._timing["path"], "a") as f:
