@@ -1,6 +1,6 @@
 * ob_dlclkp_1: integrated clock gate, GCLK = CLK & M, where M is GATE latched while CLK is high.
 * The enable latch is the static multiplexer latch of ob_dlxtp_1 (Rabaey, Digital Integrated Circuits,
-* section 7.2.3, fig. 7.12; ../shared/references/000_d8a4935b522df304.txt), transparent while CLK is
+* section 7.2.3, fig. 7.12), transparent while CLK is
 * low: a transmission gate passes GATE (buffered) to the storage node X, a second one closes the loop
 * X -> M -> FB -> X while CLK is high.  The AND is a NAND of CLK and M and an inverter.  While CLK is
 * high the input gate is off, so GATE may move freely and M, and with it GCLK, does not: no glitch.

@@ -1,6 +1,6 @@
 * ob_dlxtn_1: D latch, transparent while GATE_N is low; Q = D then, held while GATE_N is high.
-* The static multiplexer latch of Rabaey, Digital Integrated Circuits, section 7.2.3 (fig. 7.12;
-* ../shared/references/000_d8a4935b522df304.txt): a transmission gate passes the data to the storage
+* The static multiplexer latch of Rabaey, Digital Integrated Circuits, section 7.2.3 (fig. 7.12):
+* a transmission gate passes the data to the storage
 * node X while the latch is transparent, a second one closes the feedback loop X -> XB -> FB -> X
 * while it holds.  The feedback is never overridden (its gate is off while the input gate is on), so
 * sizes set speed and margins, not function.

@@ -3,7 +3,7 @@
 Every coordinate the generator draws is computed from the names in this module; no other module of
 the package holds a numeric coordinate (tests/test_rules_only.py enforces it).  Units are micrometres.
 Rule names follow the kit's own decks (Magic sky130A.tech, sky130A.lydrc, sky130A_mr.drc); the values
-were read from those files (../shared/kit-notes.md, part A section 6).
+were read from those files (Kit notes: verified commands, verdicts and pitfalls, part A section 6).
 """
 
 import math
@@ -136,7 +136,7 @@ def snap_up(v: float) -> float:
 # ---------------------------------------------------------------------------------------------
 # The edges of the kit's sky130_fd_sc_hs cells, which share rows with ours (same 3.33 um row, same
 # 0.48 um site): measured at the left and right edges of the 390 hs cells of
-# $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds (../shared/kit-notes.md A.4 item 10).  Our
+# $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds (Kit notes, A.4 item 10).  Our
 # cells draw the edges the same way, so that any hs cell may stand beside any of ours, either way
 # round, and rows of either may share a rail.  No hs shape is copied: the template is built from
 # these edges and the kit rules below.

@@ -15,7 +15,7 @@ def env_without(*names, **extra):
 
 @pytest.mark.parametrize("env, why", [
     (env_without("PDK_ROOT"), "PDK_ROOT is not set"),
-    (env_without(PDK="gf180mcuC"), "PDK=gf180mcuC is not sky130A"),
+    (env_without(PDK="ihp-sg13g2"), "PDK=ihp-sg13g2 is not sky130A"),  # a kit here, not ours
     (env_without(PDK_ROOT="/nonexistent-kit"), "libs.tech not found"),
 ])
 def test_missing_or_unknown_kit_is_nokit(spine_cells, tmp_path, env, why):
