@@ -255,3 +255,19 @@ def test_garbled_regions_file_is_refused(tmp_path, text):
         drc.read_regions(bad)
     with pytest.raises(InputError, match="regions.json"):
         drc.read_regions(tmp_path / "missing" / "regions.json")
+
+
+def test_region_edges_each_tool_and_a_run_that_does_not_count():
+    """A point on a region's edge is in it, one 0.001 um past is not (outside, or in the next region);
+    a point with no coordinate is outside; a tool whose run does not count says so in every row."""
+    DeckRun = klayout_drc.DeckRun
+    regions = {"a": (0.0, 0.0, 10.0, 5.0), "b": (0.0, 5.001, 10.0, 9.0)}
+    res = {"magic": DeckRun(points=[(10.0, 5.0), (10.001, 2.0), (0.0, 5.001)]),
+           "mr": DeckRun(points=[(-0.001, 0.0), None]),
+           "lydrc": DeckRun(failed=["klayout exited 1"], points=[(1.0, 1.0)])}
+    rows = drc.per_region(res, regions)
+    assert rows == {"a": {"magic": 1, "mr": 0, "lydrc": "not counted"},
+                    "b": {"magic": 1, "mr": 0, "lydrc": "not counted"},
+                    drc.OUTSIDE: {"magic": 1, "mr": 2, "lydrc": "not counted"}}, rows
+    # the table written and read back gives the same rows
+    assert drc.region_totals("x\n" + drc.region_table(rows) + "\n\nVerdict: **FAIL**\n") == rows
