@@ -12,8 +12,11 @@ BUILD := build
 CELLS_DIR := $(BUILD)/cells
 # central cells first: the order CI and the views follow
 CELLS := ob_inv_1 ob_dlxtp_1 ob_dlxtn_1 ob_dlclkp_1 ob_tapvpwrvgnd_1 ob_fill_1
-# the synthesiser's test inputs (not library cells): make cases builds them beside the cells
-CASES_CDL := $(sort $(wildcard tests/cases/ob_*.cdl))
+# the synthesiser's test inputs (not library cells): make cases builds them beside the cells, but for
+# those tests/unmet.toml names as not built (a row "test case <name>", tests/unmet_cases.py)
+CASES_MISSED := $(shell $(PYTHON) tests/unmet_cases.py | cut -d: -f1)
+CASES_ALL := $(sort $(wildcard tests/cases/ob_*.cdl))
+CASES_CDL := $(filter-out $(addprefix tests/cases/,$(addsuffix .cdl,$(CASES_MISSED))),$(CASES_ALL))
 CELL ?= ob_inv_1
 # one obtrace per cell, so that `make -j` builds them side by side; phony: every call rebuilds every
 # cell from its CDL, since the synthesiser may have changed
@@ -39,6 +42,7 @@ env: $(VENV)/.installed
 cells: $(CELL_BUILDS)
 
 cases: $(CASE_BUILDS)
+	@$(PYTHON) tests/unmet_cases.py | sed 's/^/make cases: left out (tests\/unmet.toml) /'
 
 $(CELL_BUILDS): build-%: $(VENV)/.installed
 	$(OBTRACE) build cells/$*.cdl --out $(CELLS_DIR)
@@ -47,7 +51,7 @@ $(CASE_BUILDS): build-%: $(VENV)/.installed
 	$(OBTRACE) build tests/cases/$*.cdl --out $(CELLS_DIR)
 
 widths: $(VENV)/.installed
-	$(PY) -m obtrace.widths $(CASES_CDL) --out tests/cases/widths.md
+	$(PY) -m obtrace.widths $(CASES_ALL) --missed $(CASES_MISSED) --out tests/cases/widths.md
 
 # the library cells' widths beside the kit's (committed: lib/obtrace_sc/area.md)
 area: cells

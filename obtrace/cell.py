@@ -109,11 +109,25 @@ def build(path) -> Cell:
                 pin_shapes + body_shapes, gate_area, diff_area)
 
 
+class Budget:
+    """Routings left to a build (rules.route_attempts): each one spends one, none is routed after the
+    last."""
+
+    def __init__(self, count):
+        self.left = count
+
+    def spend(self):
+        if self.left <= 0:
+            return False
+        self.left -= 1
+        return True
+
+
 def _narrowest(sub, arrangements):
     """The narrowest cell among the best arrangements (the first of equal width), every routing
-    attempt counted against rules.route_attempts: a later arrangement is only routed at widths
-    below the best so far.  If none routes, the first arrangement's last failure is raised."""
-    budget = [rules.route_attempts]
+    counted against one budget: a later arrangement is only routed at widths below the best so far.
+    If none routes, the first arrangement's last failure is raised."""
+    budget = Budget(rules.route_attempts)
     best, first_failure = None, None
     for arrangement in arrangements:
         limit = rules.route_widen_tries
@@ -128,60 +142,90 @@ def _narrowest(sub, arrangements):
             continue
         if best is None or found[0].columns < best[0].columns:
             best = found
-        if budget[0] <= 0:
-            break
     if best is None:
         raise first_failure
-    return best
+    return _shrink(sub, *best, budget)[:2]
+
+
+def _shrink(sub, placement, routing, arrangement, cols, budget):
+    """Take empty columns out of a routed cell while it still routes, leftmost first, each try
+    spending one of `budget`: where the router widened a cell at a spot that was not the one in the
+    way, the column it added there is given back."""
+    found = (placement, routing, arrangement, cols)
+    again = True
+    while again:
+        again = False
+        for at in range(max(cols["N"] + cols["P"]) + 1):
+            narrower = place.narrow(arrangement.stacks, cols, at)
+            if narrower is None:
+                continue
+            if not budget.spend():
+                return found
+            try:
+                placement = place.place(sub, arrangement.stacks, narrower)
+                found = (placement, route.route(placement, sub), arrangement, narrower)
+            except route.RouteError:
+                continue
+            cols = narrower
+            again = True
+            break
+    return found
 
 
 def _place_and_route(sub, arrangement, limit=None, budget=None):
     """Place at the arrangement's columns; where the router fails, insert one empty column and
     retry, up to `limit` columns (rules.route_widen_tries).  At each width the places tried are the
-    li1 tracks holding most of the spots still shared (rules.route_widen_places of them, best
-    first); the best of them is kept for the next column.  Each routing spends one of `budget`
-    (a one-item list), when given.  The last failure names the net and the spot."""
+    li1 tracks holding most of the spots still shared after the last round, then those where the
+    rounds left most history (rules.route_widen_places of each, best first); the first of them is
+    kept for the next column.  Each routing spends one of `budget` (a Budget); none is routed
+    once it is spent.  The last failure names the net and the spot."""
     limit = rules.route_widen_tries if limit is None else limit
-    budget = [rules.route_attempts] if budget is None else budget
+    budget = Budget(rules.route_attempts) if budget is None else budget
+    failure = None
 
     def attempt(cols):
+        if not budget.spend():
+            raise failure or route.RouteError(sub.name, "no routing left in the build's budget")
         placement = place.place(sub, arrangement.stacks, cols)
-        budget[0] -= 1
-        return placement, route.route(placement, sub)
+        return placement, route.route(placement, sub), arrangement, cols
 
     cols = arrangement.cols
     try:
         return attempt(cols)
     except route.RouteError as err:
-        failure, columns = err, max(cols["N"] + cols["P"]) + 1
-    for _ in range(limit):
-        places = _widen_places(failure.hot, columns)
-        if not places or budget[0] <= 0:
+        failure = err
+    for added in range(1, limit + 1):
+        if budget.left <= 0:
             break
+        columns = arrangement.columns + added
+        places = _widen_places(dict.fromkeys(failure.hot, 1), columns - 1)
+        places += [at for at in _widen_places(failure.heat, columns - 1) if at not in places]
         tried = []
         for at in places:
-            if budget[0] <= 0:
+            if budget.left <= 0:
                 break
             wider = place.widen(cols, at)
             try:
                 return attempt(wider)
             except route.RouteError as err:
                 tried.append((wider, err))
+        if not tried:
+            break
         cols, failure = tried[0]
-        columns += 1
     raise failure
 
 
-def _widen_places(hot, columns):
+def _widen_places(heat, columns):
     """Columns before which an empty one may go, best first: the li1 tracks (k sits left of
-    column k) with most shared spots within a site, inside the cell where it has room."""
-    tracks = [round((x - T.li_track_offset) / T.site_width) for x in hot]
+    column k) with most weight (`heat`: x -> weight) within a site, inside the cell where it has
+    room."""
     count = {}
-    for k in tracks:
+    for x, h in heat.items():
+        k = round((x - T.li_track_offset) / T.site_width)
         for j in (k - 1, k, k + 1):
-            count[j] = count.get(j, 0) + (2 if j == k else 1)
-    inner = [k for k in count if 1 <= k <= columns - 1] or ([columns] if hot else [])
-    return sorted(inner, key=lambda k: (-count.get(k, 0), k))[:rules.route_widen_places]
+            count[j] = count.get(j, 0) + (2 * h if j == k else h)
+    inner = [k for k in count if 1 <= k <= columns - 1] or ([columns] if heat else [])
+    return sorted(inner, key=lambda k: (-round(count.get(k, 0), 6), k))[:rules.route_widen_places]
 
 
 def _antenna(sub, fingers, placement):

@@ -30,9 +30,10 @@ def to_library(cell) -> gdstk.Library:
 
 
 def write(cell, out_dir) -> Path:
-    """Write <out_dir>/<cell>.gds through a temporary file, so a failed run leaves no half file."""
+    """Write <out_dir>/<cell>.gds through a temporary file, so a failed run leaves no half file (its
+    name carries the process id: two builds of one cell side by side never share it)."""
     out = Path(out_dir) / f"{cell.name}.gds"
-    tmp = out.with_suffix(".gds.tmp")
+    tmp = out.with_name(f"{out.name}.{os.getpid()}.tmp")
     to_library(cell).write_gds(str(tmp), timestamp=STAMP)
     os.replace(tmp, out)
     return out

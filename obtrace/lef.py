@@ -114,7 +114,7 @@ def macro_of(path) -> str:
 
 def write_text(text, path) -> Path:
     path = Path(path)
-    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")  # two builds side by side never share it
     tmp.write_text(text)
     os.replace(tmp, path)
     return path

@@ -5,14 +5,23 @@ two fingers next to each other share the diffusion net between them.  Where no s
 walk is cut into the fewest paths (one per pair of odd vertices beyond the first, and one per extra
 connected part); each cut is a diffusion break, which costs one empty gate column.
 
-The rows are then ordered together (`arrange`).  Model: each row is any sequence of its fingers with
-the row's minimum number of breaks; the rows sit on one column grid with an integer offset.  Among
-all such arrangements the one kept has the fewest columns, then the most columns whose N and P gates
-carry the same net (one poly strip, one contact), then the most li1 tracks where the N and P
-diffusion nodes carry the same net (a straight li1 wire between the rows).  A column whose N and P
-gates carry different nets is a split column: legal only where its P finger and the P fingers
-sharing diffusion with it are at most rules.pfet_split_width wide (route.py contacts its P gate
-above the N gate's pad).
+The rows are then ordered together (`arrange`), in two steps.  First a pairing search: each row is
+any sequence of its fingers with the row's minimum number of breaks (up to a count of them); the rows
+sit on one column grid with an integer offset; the pairs with the fewest columns, then the most
+columns whose N and P gates carry the same net (one poly strip, one contact), then the fewest nets
+crossing an li1 track, are kept (rules.order_starts of them).  Then the two rows are improved together
+from each of these (`_improve`): a hill-climb over moves of either row (a run reversed, or moved
+elsewhere either way round; the offset may move by up to two columns), judged by `_key`: the fewest
+columns, then the fewest breaks of the two rows (a row may take a break beyond its own minimum where
+that costs the cell no column), then the fewest nets crossing one li1 track (each net spans from its
+leftmost to its rightmost gate or diffusion node: what the router must carry across), then the most
+aligned columns, the fewest crossings summed over the tracks, and the most li1 tracks where the N
+and P diffusion nodes carry the same net (a straight li1 wire between the rows).  So devices that
+share nets stay in nearby columns: each row's own minimum alone scatters a latch across the cell where
+a NOR's breaks fall.  The climb is bounded by a count of evaluations (rules.order_improve_steps).  A
+column whose N and P gates carry different nets is a split column: legal only where its P finger and
+the P fingers sharing diffusion with it are at most rules.pfet_split_width wide (route.py contacts
+its P gate above the N gate's pad).
 """
 
 from dataclasses import dataclass
@@ -193,6 +202,7 @@ class _Row:
 
     def __init__(self, items):
         self.items = items
+        self.breaks = _breaks(items)
         self.cols = row_columns(items)
         self.length = (self.cols[-1] + 1) if items else 0
         self.gate = {c: it.finger.gate for c, it in zip(self.cols, items)}
@@ -268,8 +278,9 @@ def _group(rows, key):
     return list(groups.values())
 
 
-def arrangements(fingers, count=1):
-    """The `count` best arrangements, best first (see the module docstring for the order)."""
+def arrangements(fingers, count=1, improve=True):
+    """The `count` best arrangements, best first (see the module docstring for the order); with
+    improve=False, the pairing search's alone (each row at its own fewest breaks)."""
     n_rows = [_Row(s) for s in row_sequences(fingers, "N")]
     p_rows = [_Row(s) for s in row_sequences(fingers, "P")]
     n_len, p_len = n_rows[0].length, p_rows[0].length  # every sequence of a row has its length
@@ -309,7 +320,95 @@ def arrangements(fingers, count=1):
                                n, p, shift))
                 looked += 1
     scored.sort(key=lambda t: t[0])
-    return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
+    if not improve:
+        return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
+    starts = [(n.items, p.items, shift) for _, n, p, shift in scored[:rules.order_starts]]
+    found = {}
+    budget = [rules.order_improve_steps]
+    for start in starts:
+        key, n_items, p_items, shift = _improve(*start, budget)
+        sig = (tuple(_signature(n_items)), tuple(_signature(p_items)), shift)
+        found.setdefault(sig, (key, n_items, p_items, shift))
+    best_found = sorted(found.values(), key=lambda t: t[0])[:count]
+    return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, -key[3])
+            for key, n, p, shift in best_found]
+
+
+# ---------------------------------------------------------------------------------------------
+# The rows improved together
+
+def _signature(items):
+    return [(p.finger.device, p.finger.gate, p.left, p.right) for p in items]
+
+
+def _key(n_items, p_items, shift, n=None, p=None):
+    """What an arrangement is judged by, least first: its columns, the breaks of both rows, the
+    most nets crossing one li1 track (the horizontal tracks the router needs), the most aligned
+    columns, the sum of the nets crossing each track, then the most straight N-to-P tracks.  None if
+    a split column is illegal.  n, p: the rows' _Row, where already made."""
+    n = n or _Row(n_items)
+    p = p or _Row(p_items)
+    if n_items and p_items:
+        aligned = _aligned(n, p, shift)
+        if aligned is None:
+            return None
+        columns = max(n.length, p.length + shift) - min(0, shift)
+    else:
+        aligned, columns, shift = 0, max(n.length, p.length), 0
+    dmax, dsum = _density(n, p, shift)
+    return (columns, n.breaks + p.breaks, dmax, -aligned, dsum, -_shared(n, p, shift))
+
+
+def _moves(items):
+    """Every row the sequence becomes by reversing one run of it (each finger turned round), or by
+    moving one run of at most rules.order_move_run fingers elsewhere, either way round; in a fixed
+    order."""
+    n = len(items)
+    flip = lambda run: tuple(Placed(q.finger, q.right, q.left) for q in reversed(run))
+    for i in range(n):
+        for j in range(i + 1, n + 1):
+            yield items[:i] + flip(items[i:j]) + items[j:]
+    for i in range(n):
+        for j in range(i + 1, min(n, i + rules.order_move_run) + 1):
+            run, rest = items[i:j], items[:i] + items[j:]
+            for k in range(len(rest) + 1):
+                if k == i:
+                    continue
+                for r in (run, flip(run)):
+                    yield rest[:k] + r + rest[k:]
+
+
+def _improve(n_items, p_items, shift, budget):
+    """Hill-climb from an arrangement: take the first move of either row (at the same P offset or one
+    or two columns either side) that lowers _key, until none does or `budget` (a one-item list of
+    evaluations, shared by every start) runs out."""
+    n_items, p_items = tuple(n_items), tuple(p_items)
+    best = _key(n_items, p_items, shift)
+    improved = True
+    while improved and budget[0] > 0:
+        improved = False
+        for kind in ("N", "P"):
+            fixed = _Row(p_items if kind == "N" else n_items)
+            for row in _moves(n_items if kind == "N" else p_items):
+                if budget[0] <= 0:
+                    break
+                moved = _Row(row)
+                for ds in (0, -1, 1, -2, 2):
+                    budget[0] -= 1
+                    if kind == "N":
+                        key = _key(row, p_items, shift + ds, moved, fixed)
+                    else:
+                        key = _key(n_items, row, shift + ds, fixed, moved)
+                    if key is not None and key < best:
+                        best, shift = key, shift + ds
+                        n_items, p_items = (row, p_items) if kind == "N" else (n_items, row)
+                        improved = True
+                        break
+                if improved:
+                    break
+            if improved:
+                break
+    return best, n_items, p_items, shift
 
 
 def _arrangement(n, p, shift, both, aligned):

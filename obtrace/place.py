@@ -97,6 +97,20 @@ def widen(cols, at):
     return {kind: [c + 1 if c >= at else c for c in cs] for kind, cs in cols.items()}
 
 
+def narrow(stacks, cols, at):
+    """The columns with empty column `at` taken out of both rows, or None where that is not
+    legal: a finger stands there, or two fingers of a row would meet without sharing diffusion."""
+    if any(at in cs for cs in cols.values()):
+        return None
+    out = {kind: [c - 1 if c > at else c for c in cs] for kind, cs in cols.items()}
+    for kind, cs in out.items():
+        items = stacks[kind].items
+        for i in range(len(cs) - 1):
+            if cs[i + 1] == cs[i] + 1 and items[i].right != items[i + 1].left:
+                return None
+    return out
+
+
 def place(sub, stacks, cols) -> Placement:
     """Gates, diffusion and diffusion contacts of the two rows, at the arrangement's columns."""
     columns = max(cols["N"] + cols["P"], default=-1) + 1

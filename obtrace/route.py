@@ -51,6 +51,7 @@ class RouteError(ObtraceError):
     def __init__(self, cell, message, net=None, spot=None):
         self.net, self.spot = net, spot
         self.hot = [spot[0]] if spot else []  # x of every spot still shared
+        self.heat = {spot[0]: 1} if spot else {}  # x -> history the rounds left there
         where = f" at x={spot[0]:.3f} y={spot[1]:.3f}" if spot else ""
         super().__init__(f"{cell}: cannot route: {message}{where}")
 
@@ -350,31 +351,38 @@ class Grid:
         may not be used at all together with r (corners closer than the spacing rule)."""
         self.short = defaultdict(set)
         self.notch = defaultdict(set)
-        items = [(rid, s) for rid, r in enumerate(self.res) if r.allowed is not False for s in r.shapes]
-        index = _Index([s for _, s in items], keys=[rid for rid, _ in items])
+        kind = [r.kind for r in self.res]
+        by_layer = defaultdict(list)
         for rid, r in enumerate(self.res):
-            if r.allowed is False:
-                continue
-            for s in r.shapes:
-                for other, t in index.near_keyed(s):
-                    if other <= rid or t.layer != s.layer:
+            if r.allowed is not False:
+                for s in r.shapes:
+                    by_layer[s.layer].append((rid, s))
+        for layer in sorted(by_layer):
+            items, space = by_layer[layer], SPACE[layer]
+            index = _Index([s for _, s in items], keys=range(len(items)), reach=space)
+            for rid, s in items:
+                for j, t in index.near_keyed(s):
+                    other = items[j][0]
+                    if other <= rid:
                         continue
-                    if r.kind == "access" and self.res[other].kind == "access":
+                    if kind[rid] == "access" and kind[other] == "access":
                         continue  # the block router lands on one pin at a time
-                    g = _gap(s, t)
-                    if g >= SPACE[s.layer] - TOL:
+                    xg = round(max(s.x0, t.x0) - min(s.x1, t.x1), 4)
+                    yg = round(max(s.y0, t.y0) - min(s.y1, t.y1), 4)
+                    g = max(xg, yg)
+                    if g >= space - TOL:
                         continue
-                    landing = "access" in (r.kind, self.res[other].kind)
-                    corner = g > TOL and not _facing(s, t)
+                    landing = kind[rid] == "access" or kind[other] == "access"
+                    corner = g > TOL and not (xg < -TOL or yg < -TOL)
                     # a straight npc slot is filled when drawn (_tidy) where the filler keeps its
                     # rules; else, like a corner, it is no one's
-                    slot = (g > TOL and s.layer in INSULATOR and not corner
+                    slot = (g > TOL and layer in INSULATOR and not corner
                             and not npc_clear(_slot(s, t), self.placement))
-                    if s.layer in CUTS or landing or corner and s.layer in INSULATOR or slot:
+                    if layer in CUTS or landing or corner and layer in INSULATOR or slot:
                         # cuts, a pin's landing spot (no met1 of the cell, any net), npc corners
                         self.notch[rid].add(other)
                         self.notch[other].add(rid)
-                    elif s.layer not in INSULATOR:
+                    elif layer not in INSULATOR:
                         # touching, facing or at a corner: not two nets (one net is filled)
                         self.short[rid].add(other)
                         self.short[other].add(rid)
@@ -413,9 +421,9 @@ def _facing(a, b):
 class _Index:
     """Rectangles bucketed on a coarse grid, for neighbour queries within the widest spacing rule."""
 
-    def __init__(self, rects, keys=None):
+    def __init__(self, rects, keys=None, reach=None):
         self.cell = T.site_width / 2
-        self.reach = max(SPACE.values())
+        self.reach = max(SPACE.values()) if reach is None else reach
         self.rects = list(rects)
         self.keys = list(keys) if keys is not None else [None] * len(self.rects)
         self.buckets = defaultdict(list)
@@ -459,23 +467,29 @@ class Router:
         self.adj = {v: sorted((u, d["res"]) for u, d in grid.graph.adj[v].items())
                     for v in grid.graph.nodes}
         self.leaf = [r.leaf for r in grid.res]
+        # what a use of each resource touches: itself and its shorts, its notches (sorted: the
+        # sums are made in one order)
+        self.shorts = [(r, *sorted(grid.short[r])) if r in grid.short else (r,) for r in range(n)]
+        self.notches = [tuple(sorted(grid.notch[r])) if r in grid.notch else () for r in range(n)]
         # which resources each net may use at all (fixed shapes of other nets rule the rest out)
         self.usable = {net: [r.allowed is None or r.allowed == net for r in grid.res] for net in nets}
 
     def _use(self, rid, net, step):
+        users = self.users[rid]
         if step > 0:
-            if net in self.users[rid]:
+            if net in users:
                 return
-            self.users[rid].add(net)
+            users.add(net)
         else:
-            if net not in self.users[rid]:
+            if net not in users:
                 return
-            self.users[rid].discard(net)
-        for s in (rid, *self.g.short[rid]):
-            self.near[s][net] += step
-            self.near_n[s] += step
-        for s in self.g.notch[rid]:
-            self.notch_n[s] += step
+            users.discard(net)
+        near, near_n, notch_n = self.near, self.near_n, self.notch_n
+        for s in self.shorts[rid]:
+            near[s][net] += step
+            near_n[s] += step
+        for s in self.notches[rid]:
+            notch_n[s] += step
 
     def cost(self, rid, net):
         if rid is None:
@@ -562,8 +576,8 @@ class Router:
             for r in list(path) + [e for e in edges if e is not None]:
                 self._use(r, net, 1)
             terminals = [t for t in terminals if not (set(t) & set(path))]
-        for r in used:
-            self._use(r, net, 1)
+        for r in tree:
+            self._use(r, net, 1)  # a start that no path has passed through yet
         return used, []
 
     def _rip(self, net):
@@ -616,12 +630,18 @@ class Router:
                                     f"{', '.join(rivals)} after {rounds} rounds",
                          net, self.g.res[r].where)
         err.hot = hot
+        heat = defaultdict(float)
+        for q, h in enumerate(self.hist):
+            if h:
+                heat[self.g.res[q].where[0]] += h
+        err.heat = dict(heat)
         raise err
 
 
 # ---------------------------------------------------------------------------------------------
 
-def route(placement, sub) -> Routing:
+def problem(placement, sub):
+    """The grid of a placement, its fixed shapes and each net's terminals (lists of alternatives)."""
     cell = placement.name
     pieces = _pieces(placement)
     for pc in pieces:
@@ -645,8 +665,11 @@ def route(placement, sub) -> Routing:
         spots = [v for v in grid.access.values() if grid.res[v].allowed is not False]
         nets[pin].append(spots)
     nets = {n: t for n, t in nets.items() if len(t) > 1}
-    trees = Router(grid, nets, cell).run()
+    return grid, fixed, nets
 
+
+def draw(grid, fixed, trees, cell=""):
+    """The routing's shapes from each net's resources."""
     r = Routing()
     r.shapes += [s for s in fixed if s.layer != "met1"]  # the rails are the frame's
     for net in sorted(trees):
@@ -663,6 +686,12 @@ def route(placement, sub) -> Routing:
                 r.pads[col_half] = res.where
     r.shapes = _tidy(r.shapes, cell)
     return r
+
+
+def route(placement, sub) -> Routing:
+    grid, fixed, nets = problem(placement, sub)
+    trees = Router(grid, nets, placement.name).run()
+    return draw(grid, fixed, trees, placement.name)
 
 
 WIDTH = {"li1": rules.li_width, "met1": rules.met1_width, "poly": rules.poly_width}
@@ -699,14 +728,26 @@ def _fill(shapes, cell=""):
                     g = _gap(a, b)
                     if not (TOL < g < SPACE[layer] - TOL):
                         continue
+                    w = WIDTH[layer]
                     if x_gap(a, b) < -TOL:  # a vertical slot
-                        lo, hi = _span(max(a.x0, b.x0), min(a.x1, b.x1), WIDTH[layer],
+                        lo, hi = _span(max(a.x0, b.x0), min(a.x1, b.x1), w,
                                        min(a.x0, b.x0), max(a.x1, b.x1))
-                        f = Rect(layer, lo, min(a.y1, b.y1), hi, max(a.y0, b.y0), net)
+                        low, high = (a, b) if a.y1 <= b.y0 else (b, a)
+                        y0, y1 = low.y1, high.y0
+                        if hi - lo > min(a.x1, b.x1) - max(a.x0, b.x0) + TOL:
+                            # wider than the shapes face each other: a bridge as tall as the slot
+                            # would leave a tab thinner than the width rule beside the one it
+                            # overhangs; it reaches the width rule into each shape instead
+                            y0, y1 = max(low.y0, low.y1 - w), min(high.y1, high.y0 + w)
+                        f = Rect(layer, lo, y0, hi, y1, net)
                     elif y_gap(a, b) < -TOL:
-                        lo, hi = _span(max(a.y0, b.y0), min(a.y1, b.y1), WIDTH[layer],
+                        lo, hi = _span(max(a.y0, b.y0), min(a.y1, b.y1), w,
                                        min(a.y0, b.y0), max(a.y1, b.y1))
-                        f = Rect(layer, min(a.x1, b.x1), lo, max(a.x0, b.x0), hi, net)
+                        left, right = (a, b) if a.x1 <= b.x0 else (b, a)
+                        x0, x1 = left.x1, right.x0
+                        if hi - lo > min(a.y1, b.y1) - max(a.y0, b.y0) + TOL:
+                            x0, x1 = max(left.x0, left.x1 - w), min(right.x1, right.x0 + w)
+                        f = Rect(layer, x0, lo, x1, hi, net)
                     else:  # two corners: a block over the gap, the minimum width each way
                         x0, x1 = _span(min(a.x1, b.x1), max(a.x0, b.x0), WIDTH[layer],
                                        min(a.x0, b.x0), max(a.x1, b.x1))

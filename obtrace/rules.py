@@ -322,11 +322,15 @@ route_present_first = 0.5  # cost of sharing a resource with one other net, firs
 route_present_growth = 1.3  # ... multiplied every round
 route_history_step = 0.5  # cost added to a resource for every round it stays shared
 route_widen_tries = 8  # columns added one at a time before the router gives up
-route_widen_places = 2  # places tried for each added column
+route_widen_places = 2  # places tried for each added column, by each of the two measures (cell.py)
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
-route_attempts = 24  # ... within this many routings in all
+route_attempts = 32  # ... within this many routings in all, the shrinking of the routed cell included
 
-# Ordering: row sequences kept per row, and search steps per row (counts, never time)
+# Ordering (obtrace/order.py): row sequences kept per row, search steps per row, pairs scored, and
+# the joint improvement's starts, evaluations and moves (counts, never time)
 order_sequence_limit = 400
 order_search_steps = 200000
 order_pair_limit = 4000
+order_starts = 8  # arrangements of the pairing search that the joint improvement starts from
+order_improve_steps = 50000  # evaluations of the joint improvement, shared by its starts
+order_move_run = 4  # longest run of fingers the improvement moves at once

@@ -58,7 +58,7 @@ KINDS = {
     "blocks": (False, (), ("test_block", "test_block_sim", "test_mixed", "test_mixed_read",
                            "test_yosys_map", "test_icg_tools")),
     "synthesiser cases": (False, (), ("test_cases_signoff", "test_order_columns", "test_bad_input",
-                                      "test_hs_edges", "test_rules_only")),
+                                      "test_hs_edges", "test_rules_only", "test_width_sweep")),
     "tool limits and checkers": (False, (), ("test_drc_limits", "test_lvs_limits", "test_signoff_drc",
                                              "test_signoff_lvs", "test_signoff_xor", "test_signoff_lef",
                                              "test_kit", "test_char_units", "test_char_search",

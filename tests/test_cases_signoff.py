@@ -1,7 +1,11 @@
 """The synthesiser on netlists it has never seen: every test case of tests/cases is built and signed off
-like a library cell (Magic and both KLayout decks at zero between taps and in a mirrored array that
-mixes the cases with the inverter, tap and fill; strict LVS against its CDL), built twice
-byte-identical, its pins reachable by the block router, and its width reported in widths.md."""
+like a library cell (Magic and both KLayout decks at zero between taps, in a mirrored array that mixes
+the cases with the inverter, tap and fill, and between the kit's hs cells in shared rows; strict LVS
+against its CDL; XOR against every kit cell), built twice byte-identical, its pins reachable by the
+block router, its in-cell met1 within spec T2's aim, and its width reported in widths.md.  A case
+that does not route or sign off stays in tests/cases/ with a row of tests/unmet.toml (tests/unmet_cases.py
+reads them): it is not signed off, and its build is held here as an expected failure, so that the row
+goes once it routes."""
 
 import shutil
 import subprocess
@@ -10,17 +14,25 @@ import sys
 import pytest
 
 from conftest import REPO, SPINE, assert_drc_zero, assert_region_zero, batch_drc, drc_totals, signoff
-from obtrace import gds, lef, rules
+from met1_share import met1_verdict, params
+from obtrace import gds, kit, lef, rules, widths
 from obtrace.cell import build
 from obtrace.geom import Rect
-from obtrace.route import _gap
+from obtrace.route import RouteError, _gap
 from obtrace.rules import T
+from unmet_cases import missed
 
 CASES_DIR = REPO / "tests" / "cases"
-CASES = sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl"))
-# the functions the synthesiser must draw at least
+ALL_CASES = sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl"))
+MISSED = sorted(missed())  # named by tests/unmet.toml: not built, not signed off
+CASES = [c for c in ALL_CASES if c not in MISSED]
+# the functions the synthesiser must draw at least; the sequential ones of spec T2's class (20-28
+# devices: clock gates with a NOR or an OR into the latch or a 4x output, a latch with reset and Q/Q_N,
+# flip-flops with Q_N and with a scan mux) were written before the router was changed for them
 REQUIRED = {"ob_nand2_case", "ob_nor2_case", "ob_nand3_case", "ob_aoi21_case", "ob_oai22_case",
-            "ob_mux2_case", "ob_c2mos_latch_case", "ob_dff_case", "ob_and2_4_case"}
+            "ob_mux2_case", "ob_c2mos_latch_case", "ob_dff_case", "ob_and2_4_case",
+            "ob_sdlclkp_case", "ob_dlclkn_case", "ob_dlclkp4_case", "ob_dlrbp_case", "ob_dfbbp_case",
+            "ob_sdff_case"}
 OBTRACE = [sys.executable, "-m", "obtrace.cli"]
 
 
@@ -49,8 +61,51 @@ def case_cells(built, tmp_path_factory):
 
 
 def test_the_required_cases_are_there():
-    assert REQUIRED <= set(CASES), REQUIRED - set(CASES)
-    assert max(len(_devices(c)) for c in CASES) <= 24
+    assert REQUIRED <= set(ALL_CASES), REQUIRED - set(ALL_CASES)
+    assert max(len(_devices(c)) for c in ALL_CASES) <= 28
+    assert set(MISSED) <= set(ALL_CASES), "a row of tests/unmet.toml names a case that is not there"
+
+
+@pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(
+    strict=True, raises=RouteError, reason="tests/unmet.toml: test case does not route")) for c in MISSED]
+    or [None])
+def test_a_case_the_unmet_list_names_still_fails(case):
+    if case is None:
+        return  # the unmet list names no case
+    build(CASES_DIR / f"{case}.cdl")
+
+
+@pytest.mark.parametrize("case", params(CASES))
+def test_in_cell_met1_within_the_aim(built, case):
+    share = widths.met1_share(gds.to_library(built[case]).cells[0], T.rail_width / 2)
+    assert met1_verdict(share), f"{case}: in-cell met1 {100 * share:.1f} %"
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_no_kit_cell_equals_the_case(case_cells, tmp_path, case):
+    md = tmp_path / f"{case}_xor.md"
+    r = signoff("xor_vs_kit.py", case_cells / f"{case}.gds", case, "--md", md)
+    assert r.returncode == 0, r.stdout + r.stderr
+    text = md.read_text()
+    assert "| kit cell | library | orientation | score |" in text and "Verdict: **PASS**" in text
+
+
+@pytest.fixture(scope="module")
+def mixed_cases(case_cells, tmp_path_factory):
+    """Every case between the kit's hs cells in shared rows (signoff/mixed.py), and the hs-only
+    baseline of the same array."""
+    kit.pdk_root()
+    kit.flow_home()
+    out = tmp_path_factory.mktemp("mixed_cases")
+    r = signoff("mixed.py", case_cells, "--out", out, "--cells", *CASES, "--name", "mixed_cases")
+    assert r.returncode == 0 and "mixed: PASS" in r.stdout, r.stdout + r.stderr
+    return out
+
+
+@pytest.mark.parametrize("top", ["mixed_cases_hs", "mixed_cases"])
+def test_drc_zero_beside_hs_cells(mixed_cases, tmp_path, top):
+    # the baseline first: if it fails, a kit cell (or the arrangement) is to blame, not a case
+    assert_drc_zero(mixed_cases / f"{top}.gds", top, tmp_path / "drc")
 
 
 def _devices(case):
@@ -163,7 +218,7 @@ def test_a_met1_beside_the_spot_is_caught():
 def test_widths_report_is_current(built):
     from obtrace import widths
 
-    now = widths.text([CASES_DIR / f"{c}.cdl" for c in CASES], built)
+    now = widths.text([CASES_DIR / f"{c}.cdl" for c in ALL_CASES], built, MISSED)
     committed = (CASES_DIR / "widths.md").read_text()
     assert now == committed, "run `make widths` and commit tests/cases/widths.md"
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CENTRAL
+from met1_share import AIM, met1_verdict, params
 from obtrace import cdl, fold, order, rules
 from obtrace.cell import build
 
@@ -158,7 +159,7 @@ def test_split_columns_are_two_poly_pieces_with_their_own_contacts():
     sub = cdl.parse(CASES / "ob_mux2_case.cdl")
     arr = order.arrange(fold.fold(sub))
     assert arr.split > 0
-    placement, routing = cell_mod._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
+    placement, routing, *_ = cell_mod._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
     gates = {}
     for g in placement.gates:
         gates.setdefault(g.x, {})[g.kind] = g.net
@@ -267,3 +268,154 @@ def test_layout_does_not_depend_on_net_names(tmp_path, monkeypatch):
     assert _geometry(build(path)) == _geometry(build(renamed))
     monkeypatch.setattr(route.Router, "_order_key", lambda self, net: (-len(self.nets[net]), net))
     assert _geometry(build(path)) != _geometry(build(renamed))
+
+
+# ---------------------------------------------------------------------------------------------
+# In-cell met1 (spec T2: met1 only where li1 is blocked), read from the GDS
+
+@pytest.mark.parametrize("cell", params(CENTRAL))
+def test_in_cell_met1_within_the_aim(spine_cells, cell):
+    import gdstk
+
+    from obtrace import widths
+
+    top = next(c for c in gdstk.read_gds(str(spine_cells / f"{cell}.gds")).cells if c.name == cell)
+    share = widths.met1_share(top, rules.T.rail_width / 2)
+    assert met1_verdict(share), f"{cell}: in-cell met1 {100 * share:.1f} %"
+
+
+def _met1_cell(share, box=True):
+    """A 4-site cell whose met1 covers `share` of the area between its rails (one strip)."""
+    import gdstk
+
+    w, h, half = 4 * rules.T.site_width, rules.T.height, rules.T.rail_width / 2
+    c = gdstk.Cell("met1_case")
+    if box:
+        c.add(gdstk.rectangle((0, 0), (w, h), *rules.LAYER["stdc"]))
+    c.add(gdstk.rectangle((0, half), (w * share, h - half), *rules.LAYER["met1"]))
+    return c
+
+
+@pytest.mark.parametrize("share, ok", [(AIM + 0.001, False), (AIM - 0.001, True), (AIM, True)])
+def test_met1_aim_at_its_limit(share, ok):
+    from obtrace import widths
+
+    got = widths.met1_share(_met1_cell(share), rules.T.rail_width / 2)
+    assert abs(got - share) < 2e-4  # the strip's edge on the GDS's 1 nm grid
+    assert met1_verdict(got) == ok
+
+
+def test_met1_share_without_the_cell_box_fails():
+    from obtrace import widths
+
+    with pytest.raises(ValueError, match="81/4"):
+        widths.met1_share(_met1_cell(0.1, box=False), rules.T.rail_width / 2)
+
+
+# ---------------------------------------------------------------------------------------------
+# The routing budget: a count the synthesiser keeps exactly
+
+@pytest.mark.parametrize("attempts", [1, 5])
+def test_a_build_routes_at_most_its_budget(monkeypatch, attempts):
+    """Every routing spends one of rules.route_attempts, the shrinking of a routed cell included, and
+    none is made past it: a router that always fails is called exactly that many times."""
+    from obtrace import route
+
+    calls = []
+
+    def failing(placement, sub):
+        calls.append(placement.columns)
+        raise route.RouteError(sub.name, "no routing (test)")
+
+    monkeypatch.setattr(rules, "route_attempts", attempts)
+    monkeypatch.setattr(route, "route", failing)
+    with pytest.raises(route.RouteError):
+        build(CASES / "ob_dlclkn_case.cdl")
+    assert len(calls) == attempts
+
+
+def test_a_routed_build_stays_within_its_budget(monkeypatch):
+    """With the real router, the routings of a cell that needs added columns and several arrangements
+    (the clock gate) stop at the budget."""
+    from obtrace import route
+
+    calls = []
+    real = route.route
+
+    def counted(placement, sub):
+        calls.append(placement.columns)
+        return real(placement, sub)
+
+    monkeypatch.setattr(rules, "route_attempts", 6)
+    monkeypatch.setattr(route, "route", counted)
+    try:
+        build(ROOT / "cells" / "ob_dlclkp_1.cdl")
+    except route.RouteError:
+        pass
+    assert 1 <= len(calls) <= 6
+
+
+# ---------------------------------------------------------------------------------------------
+# The rows ordered together
+
+def _rows_alone(fingers):
+    """The arrangement as the pairing search alone gives it (each row at its own fewest breaks,
+    paired by aligned gates), before the rows are improved together."""
+    return order.arrangements(fingers, 1, improve=False)[0]
+
+
+def _crossing(arr):
+    n, p = order._Row(arr.stacks["N"].items), order._Row(arr.stacks["P"].items)
+    shift = arr.cols["P"][0] - arr.cols["N"][0] + n.cols[0] - p.cols[0]
+    return order._density(n, p, shift)[0]
+
+
+@pytest.mark.parametrize("case", ["ob_sdlclkp_case", "ob_dlrbp_case", "ob_dff_case"])
+def test_rows_ordered_together_keep_nets_near(case):
+    """A NOR before a latch, a latch with reset, a flip-flop: each row at its own fewest breaks
+    scatters the latch's devices, so that more nets cross one li1 track than the rows ordered
+    together need, at no more columns and breaks."""
+    fingers = fold.fold(cdl.parse(CASES / f"{case}.cdl"))
+    alone, together = _rows_alone(fingers), order.arrange(fingers)
+    assert together.columns <= alone.columns
+    assert _crossing(together) < _crossing(alone), (_crossing(together), _crossing(alone))
+
+
+def test_an_empty_column_is_taken_out_only_where_legal():
+    """place.narrow takes out an empty column of both rows, never a column holding a finger, and never
+    one whose removal would put two fingers of a row side by side that share no diffusion (a break)."""
+    from obtrace import place
+
+    arr = order.arrange(fold.fold(cdl.parse(CASES / "ob_break_case.cdl")))
+    cols = arr.cols
+    assert place.narrow(arr.stacks, place.widen(cols, 2), 2) == cols
+    for at in range(arr.columns):
+        assert place.narrow(arr.stacks, cols, at) is None, at  # every column holds a finger
+    # one row of two fingers that share no net, a break column between them: it cannot go
+    fa = fold.Finger("MA", "MA", "N", "Y", "A", "VGND", 0.42, rules.nfet_model)
+    fb = fold.Finger("MB", "MB", "N", "Q", "G", "D", 0.42, rules.nfet_model)
+    stacks = {"N": order.Stack("N", [order.Placed(fa, "Y", "VGND"), order.Placed(fb, "D", "Q")], 1),
+              "P": order.Stack("P", [], 0)}
+    assert place.narrow(stacks, {"N": [0, 2], "P": []}, 1) is None
+    assert place.narrow(stacks, {"N": [0, 3], "P": []}, 1) == {"N": [0, 2], "P": []}
+
+
+@pytest.mark.parametrize("turn", [False, True])
+def test_a_slot_between_shapes_that_barely_face_is_filled_at_full_width(turn):
+    """Two poly shapes of one net 0.04 um apart that face each other over 0.03 um only (a gate pad and
+    a jogged pad of the same input, as ob_sdlclkp_case first drew them): a bridge as tall as the slot
+    and as wide as poly.1a hung a 0.04 um tab beside one of them (poly.1a in all three tools).  Every
+    filler must be at least the width rule both ways, so that each point of the net lies in a
+    0.15 um square of poly; turned by 90 degrees the same holds."""
+    from obtrace.geom import Rect
+    from obtrace.route import _fill
+
+    def r(x0, y0, x1, y1):
+        return Rect("poly", y0, x0, y1, x1, "M") if turn else Rect("poly", x0, y0, x1, y1, "M")
+
+    a, b = r(0.825, 1.5, 1.095, 1.83), r(1.065, 1.87, 1.515, 2.2)
+    out = _fill([a, b])
+    added = [f for f in out if f not in (a, b)]
+    assert added, "the slot was left open"
+    for f in added:
+        assert f.width >= rules.poly_width - 1e-9 and f.height >= rules.poly_width - 1e-9, f

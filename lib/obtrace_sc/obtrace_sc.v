@@ -86,11 +86,11 @@ module ob_dlxtn_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.237, DQ_FALL = 0.376;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.349, EQ_FALL = 0.441;  // GATE_N opening -> Q
-  parameter real SETUP_RISE = 0.125, HOLD_RISE = -0.095;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.209, HOLD_FALL = -0.164;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.238;
+  parameter real DQ_RISE = 0.237, DQ_FALL = 0.380;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.342, EQ_FALL = 0.432;  // GATE_N opening -> Q
+  parameter real SETUP_RISE = 0.124, HOLD_RISE = -0.095;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.217, HOLD_FALL = -0.173;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.232;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.

@@ -508,30 +508,30 @@ library (obtrace_sc__ff_n40C_1v95) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.030596;
+    cell_leakage_power : 0.0306191;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0230673;
+      value : 0.0230914;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417586;
+      value : 0.0417841;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0363026;
+      value : 0.0363246;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.023199;
+      value : 0.0232211;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230707;
+      value : 0.0230949;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0361778;
+      value : 0.0361985;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001865;
-      rise_capacitance : 0.0018661;
-      fall_capacitance : 0.001864;
+      capacitance : 0.0018553;
+      rise_capacitance : 0.0018564;
+      fall_capacitance : 0.0018543;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000374014, -0.000573575, -0.000590828, 0.000298506, 0.00377772");
+            "0.000321344, 0.000136223, 0.000071719, 0.000873173, 0.00424127");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00698973, 0.00679336, 0.00688896, 0.00771731, 0.010867");
+            "0.00796252, 0.00772363, 0.0077746, 0.00853106, 0.0114953");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.072353, 0.05824, 0.220919", \
-            "0.108606, 0.09354, 0.231858", \
-            "0.168753, 0.143656, 0.246828");
+            "0.071523, 0.057148, 0.215307", \
+            "0.107813, 0.092613, 0.228344", \
+            "0.165646, 0.141448, 0.24649");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.124217, 0.103529, 0.231493", \
-            "0.182004, 0.160062, 0.264045", \
-            "0.586691, 0.56122, 0.592808");
+            "0.127548, 0.10791, 0.241038", \
+            "0.185417, 0.1644, 0.272495", \
+            "0.589597, 0.565904, 0.604135");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.047762, -0.034857, -0.124936", \
-            "-0.084573, -0.069682, -0.15464", \
-            "-0.117583, -0.098519, -0.178361");
+            "-0.047693, -0.034448, -0.12247", \
+            "-0.08451, -0.069562, -0.153122", \
+            "-0.115132, -0.098205, -0.178666");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.092643, -0.068553, -0.098852", \
-            "-0.152445, -0.12817, -0.159035", \
-            "-0.542488, -0.520178, -0.547907");
+            "-0.096938, -0.074213, -0.10815", \
+            "-0.156711, -0.133795, -0.168278", \
+            "-0.54693, -0.527877, -0.561483");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0020374;
-      rise_capacitance : 0.0020377;
-      fall_capacitance : 0.002037;
+      capacitance : 0.0019856;
+      rise_capacitance : 0.0019871;
+      fall_capacitance : 0.001984;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0120756, 0.011863, 0.0115719, 0.0120838, 0.0153877");
+            "0.0103052, 0.0100988, 0.0098153, 0.0103436, 0.0136735");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0200757, 0.0197991, 0.0196318, 0.0202975, 0.0234506");
+            "0.0198041, 0.0195331, 0.019382, 0.0200663, 0.023256");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0119247, 0.0117288, 0.0114385, 0.0119227, 0.0151766");
+            "0.0101415, 0.00995148, 0.00967331, 0.0101773, 0.013459");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0198154, 0.019531, 0.019372, 0.0200535, 0.0232451");
+            "0.0195478, 0.0192745, 0.0191252, 0.0198241, 0.0230528");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.165053");
+          values ("0.160673");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02369805, 0.0237859, 0.0240125, 0.0243443, 0.024639, 0.024753", \
-            "0.02360315, 0.0236909, 0.0239065, 0.0242498, 0.024503, 0.024621", \
-            "0.02359285, 0.0236741, 0.0238227, 0.0241216, 0.024412, 0.024576", \
-            "0.02415975, 0.0241776, 0.0242621, 0.0244718, 0.024779, 0.025033", \
-            "0.02692995, 0.0268877, 0.0268416, 0.0269017, 0.027122, 0.027426");
+            "0.02296305, 0.0230578, 0.0232976, 0.02364, 0.02395, 0.024074", \
+            "0.02286535, 0.0229595, 0.0231879, 0.0235493, 0.023818, 0.023946", \
+            "0.02288825, 0.0229643, 0.0231343, 0.0234465, 0.023749, 0.023923", \
+            "0.02336725, 0.0233998, 0.023486, 0.0237045, 0.024017, 0.024277", \
+            "0.02624865, 0.0261963, 0.0261494, 0.0262112, 0.026434, 0.026742");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0358068, 0.0358043, 0.0359516, 0.0362973, 0.0365978, 0.0367338", \
-            "0.0356501, 0.0356474, 0.0357931, 0.0361433, 0.0364288, 0.036566", \
-            "0.0355493, 0.0355317, 0.0356492, 0.035969, 0.0362788, 0.0364389", \
-            "0.0361543, 0.0360687, 0.0360686, 0.0362836, 0.0366294, 0.0368716", \
-            "0.0394066, 0.0391488, 0.0388697, 0.0388128, 0.0390425, 0.0393215");
+            "0.0347772, 0.0347556, 0.0348828, 0.0352139, 0.0355272, 0.0356664", \
+            "0.0346066, 0.0345847, 0.0347111, 0.0350555, 0.0353441, 0.0354843", \
+            "0.0344915, 0.034465, 0.0345551, 0.0348755, 0.0351929, 0.0353574", \
+            "0.0351264, 0.0350145, 0.0349994, 0.0352001, 0.0355437, 0.0357877", \
+            "0.0384495, 0.0381604, 0.0378442, 0.0377576, 0.0379704, 0.038245");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04300255, 0.0430718, 0.043257, 0.043587, 0.043896, 0.044039", \
-            "0.04272705, 0.0427961, 0.0429797, 0.043317, 0.043607, 0.04375", \
-            "0.04250855, 0.0425741, 0.0427475, 0.043076, 0.043363, 0.043507", \
-            "0.04320745, 0.0432727, 0.0434054, 0.043707, 0.044015, 0.044189", \
-            "0.04635095, 0.0463596, 0.0464773, 0.046733, 0.047057, 0.047278");
+            "0.04137375, 0.0414515, 0.0416516, 0.04201, 0.042318, 0.042455", \
+            "0.04111015, 0.0411878, 0.0413865, 0.041744, 0.042034, 0.042171", \
+            "0.04096765, 0.0410453, 0.0412334, 0.041578, 0.04187, 0.04201", \
+            "0.04163635, 0.0417141, 0.0418662, 0.042182, 0.042498, 0.042672", \
+            "0.04489565, 0.0449104, 0.0450247, 0.045289, 0.045621, 0.045842");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0506868, 0.0506886, 0.0508401, 0.0511697, 0.0514911, 0.0516334", \
-            "0.0503953, 0.0503978, 0.0505489, 0.0508916, 0.0511732, 0.0513185", \
-            "0.0501938, 0.0502037, 0.0503624, 0.0507078, 0.0509925, 0.0511377", \
-            "0.0511849, 0.05117, 0.051317, 0.0516525, 0.0519438, 0.0520965", \
-            "0.05476, 0.0547192, 0.0548434, 0.0551643, 0.0554801, 0.0556586");
+            "0.0482347, 0.0482278, 0.0483788, 0.0487154, 0.0490283, 0.0491685", \
+            "0.0479548, 0.0479501, 0.0480951, 0.0484347, 0.0487209, 0.048863", \
+            "0.0477887, 0.0477966, 0.0479457, 0.0482852, 0.048568, 0.0487085", \
+            "0.0486939, 0.0486763, 0.0488237, 0.0491625, 0.0494562, 0.0496082", \
+            "0.0522483, 0.0521997, 0.0523339, 0.0526351, 0.0529554, 0.0531336");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.097555, 0.108619, 0.137524, 0.21725, 0.448159, 1.25853", \
-            "0.106837, 0.117899, 0.146793, 0.226567, 0.457454, 1.26784", \
-            "0.134948, 0.146055, 0.174884, 0.254523, 0.485513, 1.29604", \
-            "0.17756, 0.190139, 0.220899, 0.301714, 0.533033, 1.34378", \
-            "0.18331, 0.200098, 0.238254, 0.324468, 0.556098, 1.36719");
+            "0.09673, 0.107815, 0.136829, 0.216381, 0.44711, 1.25715", \
+            "0.106026, 0.117109, 0.146109, 0.22571, 0.456401, 1.26645", \
+            "0.134153, 0.145285, 0.174195, 0.253647, 0.484429, 1.29461", \
+            "0.175913, 0.18852, 0.219287, 0.299833, 0.530918, 1.34131", \
+            "0.18038, 0.197169, 0.235276, 0.320952, 0.55223, 1.36296");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031555, 0.042634, 0.074309, 0.176109, 0.501063, 1.66295", \
-            "0.03164, 0.042711, 0.074354, 0.176106, 0.501062, 1.66295", \
-            "0.033009, 0.043522, 0.074985, 0.176309, 0.501087, 1.66296", \
-            "0.039556, 0.050297, 0.079838, 0.178313, 0.501473, 1.66295", \
-            "0.055664, 0.067565, 0.096004, 0.186066, 0.502595, 1.66339");
+            "0.03123, 0.042485, 0.074085, 0.175646, 0.500487, 1.66115", \
+            "0.031311, 0.042558, 0.07411, 0.175644, 0.50049, 1.66115", \
+            "0.032556, 0.043436, 0.074726, 0.175819, 0.50052, 1.66116", \
+            "0.039733, 0.050234, 0.079382, 0.177758, 0.500877, 1.66116", \
+            "0.055566, 0.067764, 0.095681, 0.185288, 0.501911, 1.6616");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.161379, 0.174539, 0.204786, 0.26664, 0.397654, 0.780595", \
-            "0.1736, 0.186758, 0.217007, 0.278983, 0.410039, 0.792982", \
-            "0.221098, 0.234169, 0.264296, 0.326305, 0.457467, 0.840437", \
-            "0.358432, 0.372303, 0.403851, 0.467552, 0.599723, 0.983009", \
-            "0.614487, 0.632104, 0.67141, 0.746882, 0.890331, 1.2789");
+            "0.162699, 0.175898, 0.206138, 0.26699, 0.396559, 0.779108", \
+            "0.174863, 0.188056, 0.218299, 0.279268, 0.408874, 0.791423", \
+            "0.22238, 0.235501, 0.265622, 0.326645, 0.456349, 0.838928", \
+            "0.360463, 0.374441, 0.40601, 0.468686, 0.599381, 0.982263", \
+            "0.617133, 0.63503, 0.674649, 0.749197, 0.891023, 1.27901");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04359, 0.052881, 0.072986, 0.120464, 0.253784, 0.743331", \
-            "0.043614, 0.052889, 0.073024, 0.120495, 0.253778, 0.74333", \
-            "0.044098, 0.053215, 0.07343, 0.120896, 0.253916, 0.743357", \
-            "0.049653, 0.058705, 0.078308, 0.124107, 0.255114, 0.743541", \
-            "0.070227, 0.080692, 0.101741, 0.146527, 0.271135, 0.748401");
+            "0.045437, 0.054476, 0.073778, 0.119493, 0.252797, 0.744738", \
+            "0.045466, 0.054505, 0.073787, 0.119502, 0.252808, 0.744736", \
+            "0.04591, 0.054874, 0.074163, 0.119932, 0.252946, 0.744763", \
+            "0.051822, 0.060476, 0.079214, 0.12318, 0.254144, 0.744942", \
+            "0.073779, 0.083969, 0.10391, 0.145973, 0.269957, 0.749653");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.170199, 0.181309, 0.210229, 0.289998, 0.520952, 1.33142", \
-            "0.181831, 0.192941, 0.221862, 0.301697, 0.532696, 1.34316", \
-            "0.228549, 0.239668, 0.268564, 0.348341, 0.579322, 1.38979", \
-            "0.345105, 0.356297, 0.385256, 0.465051, 0.696113, 1.50666", \
-            "0.558563, 0.570106, 0.599456, 0.679491, 0.910666, 1.72135");
+            "0.165582, 0.176692, 0.20571, 0.285294, 0.516017, 1.32609", \
+            "0.177255, 0.188364, 0.217384, 0.29704, 0.527797, 1.33787", \
+            "0.224008, 0.235111, 0.264079, 0.343668, 0.574411, 1.38448", \
+            "0.339983, 0.351149, 0.380157, 0.459772, 0.690619, 1.5008", \
+            "0.552118, 0.563658, 0.593061, 0.672946, 0.903917, 1.71424");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.032135, 0.043153, 0.074675, 0.176224, 0.501074, 1.66294", \
-            "0.032156, 0.043204, 0.07469, 0.17622, 0.501066, 1.66295", \
-            "0.033564, 0.043982, 0.074986, 0.176338, 0.501099, 1.66295", \
-            "0.033957, 0.044397, 0.07533, 0.176471, 0.501119, 1.66296", \
-            "0.036195, 0.046302, 0.076788, 0.17711, 0.501202, 1.66296");
+            "0.031746, 0.042903, 0.074397, 0.175751, 0.500497, 1.66115", \
+            "0.031835, 0.042956, 0.074431, 0.175761, 0.500491, 1.66115", \
+            "0.032646, 0.043744, 0.074775, 0.175842, 0.500523, 1.66116", \
+            "0.033555, 0.044397, 0.075022, 0.176094, 0.50054, 1.66116", \
+            "0.035997, 0.046381, 0.076429, 0.176736, 0.500645, 1.66117");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.212775, 0.225689, 0.255481, 0.316938, 0.447768, 0.830659", \
-            "0.224348, 0.237257, 0.26705, 0.328586, 0.459447, 0.84234", \
-            "0.27079, 0.283643, 0.313389, 0.374953, 0.505835, 0.888718", \
-            "0.386261, 0.399076, 0.428595, 0.48996, 0.620764, 1.00364", \
-            "0.599552, 0.612076, 0.641156, 0.702188, 0.832895, 1.21577");
+            "0.207047, 0.219908, 0.249543, 0.309842, 0.439128, 0.821598", \
+            "0.21866, 0.231519, 0.261151, 0.321526, 0.450841, 0.833313", \
+            "0.265072, 0.27792, 0.307502, 0.367917, 0.497244, 0.879704", \
+            "0.379997, 0.392651, 0.422002, 0.482113, 0.611305, 0.993753", \
+            "0.590931, 0.603265, 0.631931, 0.691639, 0.820725, 1.20321");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042494, 0.051789, 0.07206, 0.119946, 0.253573, 0.743296", \
-            "0.042508, 0.051805, 0.072086, 0.119952, 0.253572, 0.743293", \
-            "0.042926, 0.052144, 0.072476, 0.120243, 0.253691, 0.743316", \
-            "0.04272, 0.051731, 0.071927, 0.120063, 0.253569, 0.743307", \
-            "0.042547, 0.051283, 0.071489, 0.119749, 0.253436, 0.743274");
+            "0.043694, 0.052764, 0.07235, 0.118709, 0.252494, 0.744687", \
+            "0.043722, 0.052798, 0.072362, 0.11869, 0.252488, 0.74469", \
+            "0.044093, 0.053066, 0.072631, 0.119082, 0.252618, 0.744714", \
+            "0.04373, 0.052511, 0.072321, 0.118593, 0.252407, 0.744684", \
+            "0.04309, 0.051797, 0.071239, 0.118223, 0.252283, 0.744695");
         }
       }
     }

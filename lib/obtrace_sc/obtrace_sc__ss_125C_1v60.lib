@@ -284,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.081867, 0.014252, -0.404078", \
-            "0.136412, 0.069364, -0.350196", \
-            "0.500097, 0.434525, -0.008839");
+            "0.081867, 0.014252, -0.404077", \
+            "0.136411, 0.069364, -0.350196", \
+            "0.500096, 0.434525, -0.008839");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.362687, 0.305616, 0.167214", \
-            "0.426037, 0.369163, 0.220689", \
-            "0.994006, 0.936754, 0.717598");
+            "0.426037, 0.369162, 0.220689", \
+            "0.994006, 0.936753, 0.717598");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.014647, 0.047172, 0.466392", \
+            "-0.014647, 0.047173, 0.466392", \
             "-0.073838, -0.00983, 0.407938", \
-            "-0.423307, -0.358256, 0.07372");
+            "-0.423307, -0.358256, 0.073721");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.274789, -0.221918, 0.054222", \
-            "-0.339737, -0.286725, -0.010617", \
-            "-0.902054, -0.847974, -0.563281");
+            "-0.274789, -0.221918, 0.054223", \
+            "-0.339736, -0.286724, -0.010616", \
+            "-0.902054, -0.847974, -0.56328");
         }
       }
     }
@@ -337,7 +337,7 @@ library (obtrace_sc__ss_125C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137408");
+            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137409");
         }
       }
       internal_power () {
@@ -350,7 +350,7 @@ library (obtrace_sc__ss_125C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0136406, 0.0135371, 0.0133623, 0.0132419, 0.013514");
+            "0.0136407, 0.0135372, 0.0133624, 0.013242, 0.0135141");
         }
       }
       timing () {
@@ -468,30 +468,30 @@ library (obtrace_sc__ss_125C_1v60) {
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.350755, 0.370508, 0.41928, 0.54381, 0.885486, 2.07156", \
-            "0.36325, 0.383055, 0.431878, 0.556475, 0.898155, 2.08423", \
+            "0.363251, 0.383055, 0.431878, 0.556475, 0.898156, 2.08423", \
             "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
-            "0.528237, 0.548066, 0.59693, 0.721539, 1.06318, 2.24925", \
-            "0.716132, 0.735961, 0.784831, 0.909488, 1.25114, 2.4372");
+            "0.528237, 0.548066, 0.59693, 0.72154, 1.06318, 2.24925", \
+            "0.716132, 0.735961, 0.784832, 0.909488, 1.25114, 2.4372");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.060947, 0.077621, 0.125204, 0.269354, 0.731695, 2.40743", \
-            "0.061005, 0.077622, 0.125211, 0.269363, 0.7317, 2.40742", \
+            "0.061005, 0.077622, 0.12521, 0.269363, 0.7317, 2.40742", \
             "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
-            "0.06178, 0.078239, 0.125363, 0.269448, 0.731716, 2.40743", \
+            "0.06178, 0.078239, 0.125364, 0.269448, 0.731716, 2.40743", \
             "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.464398, 0.490475, 0.551085, 0.678258, 0.951228, 1.77229", \
+            "0.464398, 0.490475, 0.551086, 0.678258, 0.951228, 1.77229", \
             "0.476928, 0.50308, 0.563747, 0.690996, 0.963964, 1.78503", \
-            "0.522787, 0.548958, 0.609624, 0.73689, 1.00988, 1.83094", \
+            "0.522787, 0.548958, 0.609624, 0.736891, 1.00988, 1.83094", \
             "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
-            "0.829464, 0.855642, 0.916222, 1.04347, 1.31664, 2.13782");
+            "0.829464, 0.855643, 0.916223, 1.04347, 1.31664, 2.13782");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -508,30 +508,30 @@ library (obtrace_sc__ss_125C_1v60) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.125554167;
+    cell_leakage_power : 0.126056;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.130277;
+      value : 0.131252;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.119423;
+      value : 0.119452;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.11905;
+      value : 0.119082;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.119546;
+      value : 0.120758;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.13028;
+      value : 0.131254;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.134749;
+      value : 0.134538;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017917;
-      rise_capacitance : 0.0017921;
-      fall_capacitance : 0.0017914;
+      capacitance : 0.001782;
+      rise_capacitance : 0.0017824;
+      fall_capacitance : 0.0017817;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000005735, -0.000119611, -0.000268381, -0.000286386, 0.000038258");
+            "0.000580236, 0.00049124, 0.000341522, 0.000290931, 0.000573813");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00503523, 0.00487748, 0.0047719, 0.00479699, 0.00509721");
+            "0.00591622, 0.00577048, 0.00564091, 0.00564086, 0.00590789");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.191129, 0.141901, 0.127009", \
-            "0.246073, 0.197289, 0.168824", \
-            "0.602088, 0.550858, 0.443376");
+            "0.189703, 0.141027, 0.121194", \
+            "0.245224, 0.196908, 0.16411", \
+            "0.60487, 0.554269, 0.449543");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.317682, 0.252428, 0.031352", \
-            "0.380369, 0.315288, 0.089764", \
-            "0.941512, 0.88021, 0.621149");
+            "0.329833, 0.265185, 0.044864", \
+            "0.392229, 0.327741, 0.103542", \
+            "0.958512, 0.897437, 0.644375");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.13366, -0.090175, 0.025499", \
-            "-0.19062, -0.146944, -0.029405", \
-            "-0.529348, -0.480665, -0.33921");
+            "-0.133991, -0.090797, 0.027504", \
+            "-0.191495, -0.148096, -0.028227", \
+            "-0.534442, -0.487249, -0.348465");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.225657, -0.167092, 0.068932", \
-            "-0.290765, -0.232203, 0.00312", \
-            "-0.852809, -0.794267, -0.539255");
+            "-0.24122, -0.182593, 0.05082", \
+            "-0.306203, -0.247447, -0.014774", \
+            "-0.875848, -0.817412, -0.567685");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.001972;
-      rise_capacitance : 0.0019713;
-      fall_capacitance : 0.0019727;
+      capacitance : 0.0019215;
+      rise_capacitance : 0.0019209;
+      fall_capacitance : 0.001922;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00845209, 0.00836735, 0.00815091, 0.00798395, 0.00825573");
+            "0.00725985, 0.00717614, 0.00696087, 0.00679741, 0.00707581");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0135602, 0.0134571, 0.0132837, 0.0131609, 0.0134241");
+            "0.0133812, 0.0132791, 0.0131093, 0.0129927, 0.0132665");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00820005, 0.0081212, 0.00791574, 0.00774613, 0.00800562");
+            "0.00700098, 0.00692283, 0.00672013, 0.00655581, 0.00682399");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0134363, 0.013328, 0.0131491, 0.0130292, 0.0133004");
+            "0.0132604, 0.0131531, 0.0129777, 0.0128626, 0.0131433");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.374837");
+          values ("0.361348");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.016649, 0.0166942, 0.0168091, 0.0170135, 0.017161, 0.017234", \
-            "0.0165811, 0.0166269, 0.0167442, 0.0169388, 0.017087, 0.017159", \
-            "0.0165085, 0.016556, 0.0166662, 0.0168501, 0.017003, 0.017081", \
-            "0.0164418, 0.0164751, 0.0165614, 0.0167147, 0.016884, 0.016996", \
-            "0.0165719, 0.0165814, 0.0166197, 0.0167186, 0.016877, 0.017035");
+            "0.0161722, 0.0162179, 0.0163351, 0.0165563, 0.016715, 0.016793", \
+            "0.0161107, 0.0161613, 0.0162854, 0.0164842, 0.016643, 0.016721", \
+            "0.016035, 0.0160862, 0.016204, 0.0163969, 0.01656, 0.016644", \
+            "0.0159686, 0.016006, 0.0160984, 0.0162574, 0.016433, 0.016551", \
+            "0.0161009, 0.0161138, 0.0161599, 0.0162636, 0.016426, 0.016589");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0246732, 0.0247244, 0.0248429, 0.0250837, 0.0253306, 0.0254656", \
-            "0.0246186, 0.0246586, 0.0247661, 0.025009, 0.0252566, 0.025391", \
-            "0.0245653, 0.0245866, 0.0246739, 0.0249123, 0.0251623, 0.0252992", \
-            "0.0245085, 0.024515, 0.0245783, 0.0247793, 0.0250372, 0.0252045", \
-            "0.0247252, 0.0247016, 0.0246964, 0.0247999, 0.0250361, 0.0252624");
+            "0.0239575, 0.0240015, 0.0241105, 0.0243521, 0.0246088, 0.0247514", \
+            "0.0238977, 0.0239319, 0.0240304, 0.024273, 0.0245303, 0.0246724", \
+            "0.0238303, 0.0238487, 0.0239308, 0.0241684, 0.0244289, 0.0245735", \
+            "0.0237683, 0.0237742, 0.0238337, 0.0240353, 0.0242999, 0.0244741", \
+            "0.0240024, 0.0239771, 0.0239677, 0.0240671, 0.0243044, 0.0245361");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0296003, 0.0296396, 0.0297502, 0.0299375, 0.030096, 0.030174", \
-            "0.0294983, 0.0295401, 0.0296471, 0.029837, 0.029995, 0.030073", \
-            "0.0293115, 0.0293518, 0.0294624, 0.0296538, 0.029812, 0.02989", \
-            "0.0291402, 0.029182, 0.0292885, 0.0294762, 0.029638, 0.029718", \
-            "0.0293414, 0.0293743, 0.0294656, 0.0296371, 0.02981, 0.029909");
+            "0.0283876, 0.0284375, 0.0285607, 0.0287652, 0.028925, 0.028995", \
+            "0.0282878, 0.0283361, 0.0284575, 0.0286631, 0.028823, 0.028893", \
+            "0.0281034, 0.0281535, 0.0282753, 0.0284821, 0.028642, 0.028713", \
+            "0.0279414, 0.0279895, 0.0281049, 0.0283051, 0.02847, 0.028547", \
+            "0.028151, 0.0281909, 0.0282885, 0.0284691, 0.028647, 0.028745");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0336034, 0.0336809, 0.0338336, 0.0340636, 0.0343102, 0.0344444", \
-            "0.0335317, 0.0335955, 0.033725, 0.0339617, 0.0341968, 0.0343331", \
-            "0.0334055, 0.0334389, 0.0335392, 0.033774, 0.034011, 0.034146", \
-            "0.0333661, 0.0333829, 0.033474, 0.0337049, 0.0339423, 0.0340761", \
-            "0.033811, 0.0338272, 0.0339138, 0.0341346, 0.034374, 0.0345175");
+            "0.0317977, 0.0318646, 0.032009, 0.0322437, 0.0324908, 0.0326239", \
+            "0.0317183, 0.0317737, 0.0318999, 0.0321407, 0.0323792, 0.032514", \
+            "0.0315828, 0.0316142, 0.0317167, 0.0319577, 0.0321978, 0.0323322", \
+            "0.0315304, 0.0315502, 0.0316481, 0.0318855, 0.0321253, 0.0322578", \
+            "0.031962, 0.0319823, 0.0320769, 0.0323081, 0.03255, 0.032692");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.239628, 0.259587, 0.308859, 0.433636, 0.775916, 1.96201", \
-            "0.25213, 0.272144, 0.321472, 0.446316, 0.788603, 1.97469", \
-            "0.296362, 0.316394, 0.365719, 0.490535, 0.832849, 2.01897", \
-            "0.418648, 0.438957, 0.488572, 0.613498, 0.955979, 2.14234", \
-            "0.650506, 0.675096, 0.731952, 0.864452, 1.20987, 2.39658");
+            "0.238137, 0.257981, 0.30701, 0.431475, 0.77292, 1.95883", \
+            "0.250633, 0.270533, 0.319615, 0.444159, 0.785604, 1.97151", \
+            "0.295369, 0.315287, 0.364365, 0.488871, 0.830344, 2.01629", \
+            "0.419773, 0.439959, 0.489289, 0.613869, 0.955491, 2.14167", \
+            "0.653358, 0.677656, 0.734136, 0.866137, 1.2105, 2.39701");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06156, 0.078284, 0.125415, 0.269379, 0.73234, 2.40869", \
-            "0.061609, 0.078291, 0.125427, 0.269389, 0.732341, 2.40869", \
-            "0.062416, 0.078909, 0.125625, 0.269496, 0.732366, 2.40869", \
-            "0.064246, 0.080458, 0.126828, 0.269922, 0.732413, 2.40869", \
-            "0.080513, 0.097362, 0.142952, 0.280515, 0.735303, 2.40873");
+            "0.06108, 0.07777, 0.12518, 0.26876, 0.731327, 2.40729", \
+            "0.061145, 0.077784, 0.125198, 0.26875, 0.731321, 2.40729", \
+            "0.061965, 0.078414, 0.125411, 0.26888, 0.731338, 2.40729", \
+            "0.06346, 0.079854, 0.126552, 0.269265, 0.7314, 2.4073", \
+            "0.07985, 0.096411, 0.142325, 0.279596, 0.734161, 2.40733");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.416346, 0.442926, 0.504398, 0.63412, 0.911066, 1.73348", \
-            "0.42961, 0.456254, 0.517785, 0.647664, 0.924611, 1.74702", \
-            "0.481047, 0.507668, 0.569217, 0.699129, 0.976103, 1.79852", \
-            "0.646213, 0.672843, 0.734203, 0.864005, 1.14116, 1.96376", \
-            "1.04687, 1.07557, 1.14075, 1.27551, 1.5557, 2.37917");
+            "0.423477, 0.449686, 0.510572, 0.637681, 0.911445, 1.73288", \
+            "0.436677, 0.462949, 0.523896, 0.651155, 0.924918, 1.74635", \
+            "0.488048, 0.514304, 0.57525, 0.702563, 0.976357, 1.7978", \
+            "0.653902, 0.680136, 0.740945, 0.868102, 1.14205, 1.96366", \
+            "1.06169, 1.08986, 1.15426, 1.28594, 1.56268, 2.3851");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087805, 0.104963, 0.145686, 0.245789, 0.528974, 1.58222", \
-            "0.087829, 0.10497, 0.145686, 0.245804, 0.528964, 1.58223", \
-            "0.088023, 0.105243, 0.14595, 0.245944, 0.52902, 1.58223", \
-            "0.088267, 0.105314, 0.146111, 0.246199, 0.529098, 1.58224", \
-            "0.098875, 0.116399, 0.157202, 0.254776, 0.532573, 1.58264");
+            "0.088511, 0.105528, 0.145611, 0.242964, 0.526721, 1.58393", \
+            "0.088537, 0.105534, 0.145611, 0.242956, 0.526716, 1.58393", \
+            "0.088779, 0.105839, 0.145823, 0.243123, 0.526765, 1.58394", \
+            "0.088889, 0.105832, 0.146062, 0.243362, 0.526861, 1.58395", \
+            "0.099089, 0.116528, 0.156516, 0.251429, 0.530063, 1.58431");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.373522, 0.393541, 0.442914, 0.567756, 0.910136, 2.09626", \
-            "0.386421, 0.406502, 0.45592, 0.580874, 0.923258, 2.10938", \
-            "0.436401, 0.456507, 0.505958, 0.63093, 0.973298, 2.15942", \
-            "0.593228, 0.613323, 0.662753, 0.787718, 1.1301, 2.31625", \
-            "0.899503, 0.91985, 0.969624, 1.09487, 1.4375, 2.62377");
+            "0.360579, 0.380474, 0.429612, 0.554164, 0.895627, 2.08148", \
+            "0.373518, 0.393473, 0.442655, 0.567325, 0.90879, 2.09464", \
+            "0.423535, 0.44351, 0.492719, 0.6174, 0.958854, 2.1447", \
+            "0.580113, 0.60008, 0.649265, 0.773923, 1.11543, 2.30131", \
+            "0.885072, 0.905259, 0.954751, 1.07971, 1.42146, 2.6075");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.062079, 0.07874, 0.125763, 0.269516, 0.732343, 2.40869", \
-            "0.062155, 0.078752, 0.125758, 0.269514, 0.732348, 2.40869", \
-            "0.062911, 0.079365, 0.125958, 0.269593, 0.732371, 2.40869", \
-            "0.062724, 0.079123, 0.126032, 0.269613, 0.732354, 2.40869", \
-            "0.064343, 0.080734, 0.127018, 0.270209, 0.732509, 2.4087");
+            "0.061442, 0.078093, 0.125389, 0.268822, 0.731327, 2.40729", \
+            "0.061498, 0.0781, 0.125397, 0.268834, 0.73133, 2.40729", \
+            "0.062235, 0.078644, 0.125648, 0.268922, 0.731338, 2.40729", \
+            "0.062121, 0.078616, 0.125733, 0.268919, 0.731361, 2.4073", \
+            "0.063523, 0.079734, 0.126868, 0.269504, 0.731505, 2.4073");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.510624, 0.537197, 0.598601, 0.728155, 1.00499, 1.82738", \
-            "0.523429, 0.550061, 0.611512, 0.741185, 1.01801, 1.84041", \
-            "0.573346, 0.600033, 0.661475, 0.791186, 1.06802, 1.8904", \
-            "0.729636, 0.756261, 0.817732, 0.947444, 1.22428, 2.04667", \
-            "1.03048, 1.05709, 1.11845, 1.2481, 1.52493, 2.34737");
+            "0.4959, 0.522118, 0.582967, 0.709844, 0.983401, 1.80477", \
+            "0.508746, 0.535025, 0.595915, 0.722909, 0.996468, 1.81784", \
+            "0.558713, 0.58497, 0.645882, 0.772931, 1.0465, 1.86786", \
+            "0.714231, 0.740532, 0.801447, 0.928451, 1.20201, 2.02338", \
+            "1.01117, 1.03741, 1.0982, 1.22518, 1.49871, 2.32011");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.08749, 0.104631, 0.145391, 0.245684, 0.528938, 1.58222", \
-            "0.08751, 0.104642, 0.145394, 0.245683, 0.528938, 1.58222", \
-            "0.087894, 0.104927, 0.14563, 0.245804, 0.528959, 1.58223", \
-            "0.087754, 0.10492, 0.145633, 0.245821, 0.529006, 1.58223", \
-            "0.087637, 0.104688, 0.145497, 0.245755, 0.528941, 1.58223");
+            "0.088012, 0.104999, 0.145127, 0.242705, 0.526652, 1.58393", \
+            "0.088038, 0.105013, 0.14512, 0.242708, 0.526654, 1.58393", \
+            "0.088216, 0.105328, 0.145348, 0.242844, 0.526694, 1.58393", \
+            "0.088349, 0.105242, 0.145324, 0.242807, 0.526703, 1.58394", \
+            "0.087987, 0.10492, 0.145157, 0.242817, 0.52663, 1.58392");
         }
       }
     }

@@ -284,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.05129, -0.034206, -0.787517", \
-            "0.113768, 0.027082, -0.72598", \
-            "0.588475, 0.503617, -0.281844");
+            "0.05129, -0.034206, -0.787515", \
+            "0.113768, 0.027083, -0.725979", \
+            "0.588475, 0.503617, -0.281845");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.496806, 0.414173, -0.034292", \
-            "0.576037, 0.493549, 0.033909", \
-            "1.367932, 1.286488, 0.763843");
+            "0.576037, 0.493549, 0.033908", \
+            "1.367931, 1.286487, 0.763843");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.038054, 0.118435, 0.873771", \
-            "-0.025886, 0.054075, 0.806088", \
-            "-0.488647, -0.404854, 0.359231");
+            "0.038053, 0.118435, 0.87377", \
+            "-0.025886, 0.054074, 0.806087", \
+            "-0.488647, -0.404854, 0.35923");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.398381, -0.323568, 0.242665", \
-            "-0.479042, -0.404075, 0.161966", \
-            "-1.276891, -1.202452, -0.634285");
+            "-0.398381, -0.323569, 0.242664", \
+            "-0.479042, -0.404075, 0.161965", \
+            "-1.276892, -1.202453, -0.634285");
         }
       }
     }
@@ -350,7 +350,7 @@ library (obtrace_sc__ss_n40C_1v60) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132374, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
+            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
         }
       }
       timing () {
@@ -467,11 +467,11 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.390245, 0.411512, 0.468865, 0.634279, 1.11846, 2.81811", \
+            "0.390245, 0.411512, 0.468865, 0.634278, 1.11846, 2.81811", \
             "0.404475, 0.4258, 0.483238, 0.648757, 1.13294, 2.83259", \
             "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
-            "0.599168, 0.620497, 0.677951, 0.843486, 1.32765, 3.02727", \
-            "0.874387, 0.895718, 0.953174, 1.11877, 1.60296, 3.30255");
+            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
+            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -487,18 +487,18 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.590838, 0.617046, 0.67589, 0.793164, 1.03134, 1.71552", \
-            "0.605086, 0.631356, 0.690295, 0.807687, 1.04587, 1.73005", \
+            "0.590837, 0.617046, 0.675889, 0.793164, 1.03134, 1.71552", \
+            "0.605086, 0.631356, 0.690294, 0.807687, 1.04587, 1.73005", \
             "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
-            "0.797614, 0.823867, 0.882776, 1.00021, 1.23845, 1.92264", \
-            "1.07313, 1.09937, 1.15829, 1.2758, 1.51414, 2.19837");
+            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
+            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
             "0.091178, 0.106362, 0.142284, 0.220314, 0.443094, 1.27129", \
-            "0.091184, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
+            "0.091185, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
             "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
             "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
             "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
@@ -508,30 +508,30 @@ library (obtrace_sc__ss_n40C_1v60) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.002818092;
+    cell_leakage_power : 0.002833667;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00171318;
+      value : 0.0017303;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0041695;
+      value : 0.00418248;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00379409;
+      value : 0.00381286;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00227018;
+      value : 0.00228615;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00171594;
+      value : 0.0017303;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.00324566;
+      value : 0.00325991;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001717;
-      rise_capacitance : 0.0017173;
-      fall_capacitance : 0.0017168;
+      capacitance : 0.0017068;
+      rise_capacitance : 0.0017066;
+      fall_capacitance : 0.001707;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000013429, -0.000044743, -0.000156419, -0.00025257, -0.000309245");
+            "0.000548053, 0.000504761, 0.000403216, 0.000296404, 0.00023104");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0048197, 0.00469082, 0.0046065, 0.0045598, 0.0045291");
+            "0.0056522, 0.00552678, 0.00542589, 0.00537216, 0.00533836");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.189168, 0.131366, -0.025283", \
-            "0.252045, 0.194483, 0.028789", \
-            "0.719415, 0.660099, 0.444028");
+            "0.18621, 0.128893, -0.033344", \
+            "0.249551, 0.192385, 0.02174", \
+            "0.717148, 0.657874, 0.441359");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.463142, 0.394277, 0.016039", \
-            "0.542051, 0.473186, 0.093657", \
-            "1.329572, 1.260554, 0.871023");
+            "0.478574, 0.410304, 0.03232", \
+            "0.557093, 0.488823, 0.110002", \
+            "1.344999, 1.276232, 0.889584");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.138305, -0.088985, 0.119068", \
-            "-0.203165, -0.153364, 0.055401", \
-            "-0.66275, -0.60625, -0.377287");
+            "-0.136522, -0.087114, 0.123577", \
+            "-0.201847, -0.152074, 0.059208", \
+            "-0.66166, -0.605959, -0.37758");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.361009, -0.283992, 0.070315", \
-            "-0.441981, -0.364815, -0.011041", \
-            "-1.237824, -1.163747, -0.795623");
+            "-0.379511, -0.304106, 0.051642", \
+            "-0.460189, -0.384637, -0.029301", \
+            "-1.258751, -1.185477, -0.817704");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018744;
-      rise_capacitance : 0.0018739;
-      fall_capacitance : 0.0018748;
+      capacitance : 0.0018238;
+      rise_capacitance : 0.0018234;
+      fall_capacitance : 0.0018242;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00814333, 0.00810255, 0.00796079, 0.00777623, 0.00764099");
+            "0.0069591, 0.00692058, 0.00677848, 0.00659251, 0.00645706");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130059, 0.0129125, 0.0127811, 0.012651, 0.0125387");
+            "0.0128345, 0.0127416, 0.0126125, 0.0124854, 0.0123747");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00800434, 0.00796805, 0.00783637, 0.0076527, 0.00751285");
+            "0.00681348, 0.00677877, 0.00664826, 0.00646503, 0.00632636");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130385, 0.0129414, 0.0128081, 0.0126757, 0.012562");
+            "0.0128691, 0.0127728, 0.0126421, 0.0125115, 0.0123994");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.561545");
+          values ("0.535504");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0158665, 0.0159255, 0.0160306, 0.0161832, 0.016307, 0.016367", \
-            "0.0158284, 0.0158754, 0.0159739, 0.0161327, 0.016257, 0.016317", \
-            "0.0157795, 0.0158272, 0.0159234, 0.0160734, 0.016203, 0.016268", \
-            "0.0156794, 0.0157194, 0.0157971, 0.015922, 0.016062, 0.016162", \
-            "0.0155158, 0.015549, 0.0156129, 0.0157137, 0.015845, 0.015986");
+            "0.0153817, 0.0154383, 0.0155439, 0.015712, 0.015848, 0.015916", \
+            "0.0153493, 0.0154006, 0.0155036, 0.0156697, 0.015806, 0.015874", \
+            "0.0152988, 0.0153484, 0.0154494, 0.0156072, 0.015748, 0.015821", \
+            "0.015209, 0.0152527, 0.0153369, 0.0154658, 0.015611, 0.015717", \
+            "0.0150737, 0.0151111, 0.0151791, 0.0152819, 0.015413, 0.015557");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0233615, 0.0235186, 0.0237544, 0.0239979, 0.024156, 0.0242275", \
-            "0.0233496, 0.0234895, 0.0237049, 0.0239377, 0.0240958, 0.0241663", \
-            "0.0233637, 0.023454, 0.0236225, 0.0238519, 0.0240134, 0.0240833", \
-            "0.0233274, 0.0233903, 0.0235273, 0.0237382, 0.0239102, 0.0239938", \
-            "0.0232186, 0.0232672, 0.0233728, 0.0235523, 0.0237508, 0.0238829");
+            "0.0226417, 0.0227907, 0.0230122, 0.0232644, 0.0234324, 0.023509", \
+            "0.0226201, 0.0227513, 0.0229589, 0.0231989, 0.0233669, 0.0234426", \
+            "0.0226116, 0.0227023, 0.0228704, 0.0231074, 0.0232794, 0.0233546", \
+            "0.0225676, 0.0226342, 0.0227751, 0.0229945, 0.023175, 0.0232635", \
+            "0.0224657, 0.0225195, 0.0226305, 0.0228157, 0.0230184, 0.0231557");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0284024, 0.0284376, 0.0285184, 0.0286866, 0.028832, 0.028905", \
-            "0.0283111, 0.0283531, 0.0284417, 0.0285959, 0.028741, 0.028814", \
-            "0.0281704, 0.0282145, 0.0283057, 0.0284618, 0.028607, 0.028679", \
-            "0.0280261, 0.028067, 0.0281564, 0.0283119, 0.028458, 0.028531", \
-            "0.0278478, 0.0278883, 0.0279734, 0.0281201, 0.028272, 0.028357");
+            "0.0272463, 0.0272871, 0.0273782, 0.0275581, 0.027709, 0.027778", \
+            "0.0271555, 0.0272032, 0.027301, 0.0274685, 0.02762, 0.027688", \
+            "0.0270198, 0.0270696, 0.0271703, 0.0273393, 0.027491, 0.027559", \
+            "0.0268723, 0.0269186, 0.0270168, 0.0271851, 0.027337, 0.027407", \
+            "0.0266988, 0.0267434, 0.0268348, 0.0269909, 0.027149, 0.027235");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0321664, 0.0324071, 0.0327162, 0.032951, 0.0331106, 0.0331831", \
-            "0.0321679, 0.0323717, 0.0326386, 0.0328613, 0.0330094, 0.033084", \
-            "0.0322136, 0.0323264, 0.0325086, 0.0327221, 0.0328722, 0.0329458", \
-            "0.0321553, 0.0322213, 0.0323657, 0.0325736, 0.0327241, 0.032795", \
-            "0.032138, 0.0322022, 0.0323389, 0.0325443, 0.032699, 0.0327748");
+            "0.0304766, 0.0306783, 0.0309496, 0.0311843, 0.031344, 0.0314163", \
+            "0.0304556, 0.0306307, 0.0308709, 0.0310933, 0.0312445, 0.0313184", \
+            "0.0304562, 0.0305631, 0.0307419, 0.0309574, 0.0311107, 0.031184", \
+            "0.0303786, 0.0304488, 0.0305999, 0.0308135, 0.0309664, 0.0310374", \
+            "0.030346, 0.0304126, 0.0305573, 0.0307655, 0.0309223, 0.030998");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.239095, 0.260385, 0.317898, 0.483142, 0.967623, 2.66691", \
-            "0.253387, 0.274739, 0.332323, 0.497719, 0.982211, 2.68149", \
-            "0.303694, 0.325045, 0.382589, 0.547896, 1.03244, 2.73178", \
-            "0.447897, 0.469287, 0.526761, 0.691842, 1.17651, 2.8762", \
-            "0.774754, 0.798374, 0.859132, 1.02622, 1.51132, 3.21128");
+            "0.236329, 0.257681, 0.315342, 0.480619, 0.964507, 2.66382", \
+            "0.250542, 0.271952, 0.329674, 0.495103, 0.979001, 2.6783", \
+            "0.301361, 0.322772, 0.380455, 0.545804, 1.02974, 2.7291", \
+            "0.446577, 0.46803, 0.525652, 0.690734, 1.17473, 2.87442", \
+            "0.772695, 0.796371, 0.857226, 1.02427, 1.50862, 3.20854");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06049, 0.081941, 0.146141, 0.350616, 0.993795, 3.29133", \
-            "0.060555, 0.081961, 0.146135, 0.350619, 0.993794, 3.29133", \
-            "0.061163, 0.082358, 0.146255, 0.350687, 0.99381, 3.29134", \
-            "0.061571, 0.082649, 0.146567, 0.350755, 0.993822, 3.29134", \
-            "0.070632, 0.091473, 0.153592, 0.353932, 0.994483, 3.29134");
+            "0.060903, 0.082399, 0.146893, 0.350375, 0.993573, 3.29096", \
+            "0.060937, 0.082413, 0.14688, 0.350371, 0.993573, 3.29096", \
+            "0.061381, 0.082821, 0.147018, 0.350427, 0.993583, 3.29097", \
+            "0.062012, 0.083128, 0.147242, 0.350521, 0.993591, 3.29096", \
+            "0.07088, 0.091997, 0.154267, 0.353697, 0.994242, 3.29096");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.561767, 0.588851, 0.649364, 0.770227, 1.01368, 1.7001", \
-            "0.578313, 0.605534, 0.666165, 0.787139, 1.03059, 1.717", \
-            "0.64213, 0.669375, 0.730041, 0.851074, 1.09455, 1.78096", \
-            "0.849976, 0.877139, 0.937685, 1.05871, 1.30232, 1.98879", \
-            "1.43925, 1.46639, 1.52684, 1.64799, 1.89195, 2.57868");
+            "0.571548, 0.598003, 0.657587, 0.774762, 1.01384, 1.6984", \
+            "0.587944, 0.614534, 0.674242, 0.791506, 1.03058, 1.71514", \
+            "0.651666, 0.678252, 0.737978, 0.855317, 1.09442, 1.77898", \
+            "0.859518, 0.886062, 0.945682, 1.063, 1.30221, 1.98682", \
+            "1.45147, 1.47796, 1.53747, 1.6549, 1.89442, 2.57929");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.09176, 0.10733, 0.143499, 0.224852, 0.447602, 1.27062", \
-            "0.091777, 0.107343, 0.143496, 0.224843, 0.447597, 1.27062", \
-            "0.091951, 0.107443, 0.143616, 0.224975, 0.447676, 1.27063", \
-            "0.091956, 0.107603, 0.143765, 0.225098, 0.447662, 1.27064", \
-            "0.092493, 0.108053, 0.144404, 0.225604, 0.447842, 1.27065");
+            "0.092591, 0.107925, 0.143135, 0.220536, 0.443871, 1.27138", \
+            "0.092609, 0.107922, 0.143133, 0.220526, 0.443863, 1.27138", \
+            "0.092742, 0.10808, 0.14328, 0.220702, 0.44392, 1.27138", \
+            "0.092791, 0.108176, 0.143417, 0.220786, 0.443941, 1.2714", \
+            "0.093223, 0.108617, 0.143988, 0.221232, 0.444091, 1.27141");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.441395, 0.462673, 0.520159, 0.6855, 1.17019, 2.86961", \
-            "0.457607, 0.478991, 0.536566, 0.701968, 1.18666, 2.88608", \
-            "0.521069, 0.542453, 0.600028, 0.765452, 1.25014, 2.94955", \
-            "0.729149, 0.750538, 0.80813, 0.973536, 1.45823, 3.15765", \
-            "1.29893, 1.32035, 1.37795, 1.5433, 2.02806, 3.7276");
+            "0.428836, 0.450177, 0.507839, 0.673268, 1.15731, 2.85662", \
+            "0.445123, 0.466569, 0.524327, 0.689818, 1.17386, 2.87317", \
+            "0.508621, 0.530072, 0.587847, 0.753354, 1.23739, 2.9367", \
+            "0.716721, 0.738173, 0.795949, 0.961437, 1.44548, 3.14481", \
+            "1.28584, 1.30733, 1.3651, 1.53053, 2.01464, 3.71412");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060895, 0.082317, 0.146388, 0.350669, 0.993786, 3.29133", \
-            "0.060919, 0.082311, 0.146387, 0.350669, 0.993783, 3.29133", \
-            "0.061322, 0.082724, 0.146522, 0.350709, 0.993795, 3.29134", \
-            "0.061392, 0.082547, 0.146557, 0.350684, 0.993805, 3.29134", \
-            "0.061808, 0.082925, 0.146636, 0.350783, 0.993803, 3.29134");
+            "0.061241, 0.082737, 0.147113, 0.350419, 0.993567, 3.29096", \
+            "0.061284, 0.082724, 0.147113, 0.350418, 0.99357, 3.29096", \
+            "0.061565, 0.083044, 0.147288, 0.350424, 0.993586, 3.29096", \
+            "0.061875, 0.083025, 0.147218, 0.350471, 0.993584, 3.29096", \
+            "0.061953, 0.083396, 0.147448, 0.350539, 0.993582, 3.29097");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.68217, 0.7092, 0.769549, 0.890231, 1.13361, 1.82002", \
-            "0.698276, 0.725416, 0.785853, 0.9066, 1.14998, 1.83638", \
-            "0.761609, 0.788759, 0.849233, 0.970033, 1.21341, 1.89981", \
-            "0.969629, 0.99676, 1.05723, 1.17804, 1.42144, 2.10784", \
-            "1.53574, 1.56283, 1.62326, 1.74407, 1.98749, 2.67391");
+            "0.663314, 0.689702, 0.749074, 0.865944, 1.10488, 1.78941", \
+            "0.679493, 0.705993, 0.765467, 0.882402, 1.12135, 1.80588", \
+            "0.742854, 0.769385, 0.828876, 0.945856, 1.18481, 1.86934", \
+            "0.95091, 0.977379, 1.03688, 1.15389, 1.39283, 2.07736", \
+            "1.51556, 1.542, 1.60145, 1.71847, 1.95746, 2.642");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091413, 0.107049, 0.143334, 0.224855, 0.447612, 1.27062", \
-            "0.091429, 0.107057, 0.143342, 0.22486, 0.447612, 1.27062", \
-            "0.091593, 0.107181, 0.143479, 0.224985, 0.447688, 1.27063", \
-            "0.091608, 0.10728, 0.143493, 0.22497, 0.447655, 1.27064", \
-            "0.091496, 0.107204, 0.143534, 0.225022, 0.447691, 1.27064");
+            "0.09208, 0.107475, 0.142839, 0.220474, 0.44387, 1.27138", \
+            "0.092088, 0.10748, 0.142838, 0.220497, 0.443863, 1.27138", \
+            "0.092287, 0.107564, 0.142977, 0.220656, 0.443927, 1.27138", \
+            "0.092242, 0.10769, 0.142999, 0.220629, 0.443906, 1.2714", \
+            "0.09216, 0.107642, 0.143017, 0.220699, 0.443931, 1.27139");
         }
       }
     }
@@ -967,7 +967,7 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "-0.373942, -0.420911, -1.037712", \
-            "-0.454288, -0.50139, -1.117505", \
+            "-0.454288, -0.501391, -1.117505", \
             "-1.239678, -1.286644, -1.898723");
         }
       }

@@ -285,16 +285,16 @@ library (obtrace_sc__tt_025C_1v80) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "0.046819, -0.018159, -0.397829", \
-            "0.091906, 0.026731, -0.356988", \
+            "0.091905, 0.026731, -0.356989", \
             "0.283499, 0.218902, -0.175638");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.218669, 0.168243, -0.002992", \
-            "0.280113, 0.229349, 0.044892", \
-            "0.773338, 0.720198, 0.463071");
+            "0.218669, 0.168243, -0.00299", \
+            "0.280112, 0.229349, 0.044891", \
+            "0.773338, 0.720198, 0.463074");
         }
       }
       timing () {
@@ -304,17 +304,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.006346, 0.068176, 0.436525", \
-            "-0.041547, 0.021807, 0.390911", \
-            "-0.214081, -0.14998, 0.22589");
+            "0.006346, 0.068177, 0.436526", \
+            "-0.041546, 0.021807, 0.390911", \
+            "-0.214084, -0.14998, 0.225891");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.155812, -0.102152, 0.197057", \
-            "-0.218745, -0.16511, 0.134506", \
-            "-0.68861, -0.630565, -0.312123");
+            "-0.155812, -0.102152, 0.197058", \
+            "-0.218745, -0.165111, 0.134507", \
+            "-0.68861, -0.630565, -0.312122");
         }
       }
     }
@@ -337,7 +337,7 @@ library (obtrace_sc__tt_025C_1v80) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0174368, 0.0172478, 0.0170272, 0.0170522, 0.0179425");
+            "0.0174369, 0.0172478, 0.0170273, 0.0170522, 0.0179426");
         }
       }
       internal_power () {
@@ -350,7 +350,7 @@ library (obtrace_sc__tt_025C_1v80) {
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0172447, 0.0170473, 0.0168207, 0.0168502, 0.0177553");
+            "0.0172447, 0.0170473, 0.0168208, 0.0168502, 0.0177553");
         }
       }
       timing () {
@@ -444,7 +444,7 @@ library (obtrace_sc__tt_025C_1v80) {
           values ( \
             "0.259213, 0.277348, 0.318516, 0.402346, 0.581437, 1.11501", \
             "0.272012, 0.290142, 0.331357, 0.415279, 0.594471, 1.12805", \
-            "0.321876, 0.340045, 0.381172, 0.465123, 0.644384, 1.17798", \
+            "0.321876, 0.340045, 0.381173, 0.465123, 0.644384, 1.17798", \
             "0.48007, 0.498178, 0.539307, 0.623369, 0.80291, 1.33671", \
             "0.814673, 0.836381, 0.884219, 0.977421, 1.16529, 1.70199");
         }
@@ -467,11 +467,11 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.218214, 0.231808, 0.266422, 0.35917, 0.622528, 1.54318", \
+            "0.218214, 0.231808, 0.266423, 0.35917, 0.622528, 1.54318", \
             "0.229247, 0.242842, 0.277474, 0.370296, 0.633651, 1.5543", \
             "0.267552, 0.281183, 0.315805, 0.40858, 0.671909, 1.59255", \
-            "0.33146, 0.345051, 0.379699, 0.472506, 0.735816, 1.65645", \
-            "0.393644, 0.407284, 0.441939, 0.534751, 0.798077, 1.71875");
+            "0.33146, 0.345052, 0.379699, 0.472506, 0.735816, 1.65645", \
+            "0.393644, 0.407285, 0.441939, 0.534752, 0.798077, 1.71875");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -487,11 +487,11 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.280545, 0.298635, 0.339718, 0.423265, 0.602179, 1.13563", \
+            "0.280545, 0.298635, 0.339718, 0.423266, 0.602179, 1.13563", \
             "0.291501, 0.309578, 0.350681, 0.434315, 0.613223, 1.14668", \
             "0.328914, 0.346956, 0.388035, 0.471713, 0.650646, 1.1841", \
-            "0.392972, 0.411066, 0.452138, 0.535799, 0.714786, 1.24826", \
-            "0.457633, 0.47568, 0.516594, 0.600217, 0.779318, 1.31287");
+            "0.392972, 0.411067, 0.452138, 0.535799, 0.714786, 1.24826", \
+            "0.457633, 0.47568, 0.516595, 0.600217, 0.779318, 1.31287");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -508,30 +508,30 @@ library (obtrace_sc__tt_025C_1v80) {
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.012730485;
+    cell_leakage_power : 0.012752675;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00855398;
+      value : 0.00857634;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0181059;
+      value : 0.018128;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162436;
+      value : 0.0162656;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0101222;
+      value : 0.0101466;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00855393;
+      value : 0.00857631;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0148033;
+      value : 0.0148232;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018252;
-      rise_capacitance : 0.0018254;
-      fall_capacitance : 0.0018251;
+      capacitance : 0.0018149;
+      rise_capacitance : 0.0018146;
+      fall_capacitance : 0.0018153;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000160321, -0.000330942, -0.000480513, -0.000314984, 0.000713218");
+            "0.000503473, 0.000357015, 0.000187957, 0.000303417, 0.00125876");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00614591, 0.00593894, 0.00587859, 0.00608774, 0.00702663");
+            "0.00711943, 0.00689625, 0.00680067, 0.00697393, 0.00784429");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.10919, 0.07934, 0.169906", \
-            "0.154534, 0.124684, 0.19636", \
-            "0.344221, 0.305707, 0.312489");
+            "0.108102, 0.078335, 0.163724", \
+            "0.154041, 0.124275, 0.192119", \
+            "0.343258, 0.305545, 0.314498");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.194115, 0.148265, 0.13015", \
-            "0.254995, 0.209422, 0.175337", \
-            "0.748067, 0.701968, 0.616656");
+            "0.201246, 0.15568, 0.137791", \
+            "0.261807, 0.216606, 0.18289", \
+            "0.757314, 0.711943, 0.633026");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.074787, -0.048134, -0.05549", \
-            "-0.121507, -0.094618, -0.097962", \
-            "-0.286989, -0.252573, -0.239004");
+            "-0.074732, -0.047922, -0.052918", \
+            "-0.122094, -0.095147, -0.096634", \
+            "-0.287015, -0.254734, -0.242761");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.141118, -0.101287, -0.023608", \
-            "-0.204278, -0.164303, -0.087575", \
-            "-0.688716, -0.647244, -0.559239");
+            "-0.149771, -0.110457, -0.03624", \
+            "-0.212752, -0.173289, -0.100015", \
+            "-0.701301, -0.661086, -0.57931");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0020013;
-      rise_capacitance : 0.0020008;
-      fall_capacitance : 0.0020017;
+      capacitance : 0.0019501;
+      rise_capacitance : 0.0019501;
+      fall_capacitance : 0.0019501;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0104705, 0.010328, 0.0100197, 0.0099669, 0.0108505");
+            "0.00896248, 0.00882227, 0.00851684, 0.00847061, 0.00936609");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0170894, 0.0168904, 0.0166629, 0.0166826, 0.0175645");
+            "0.0168607, 0.0166643, 0.0164438, 0.0164748, 0.0173735");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0102536, 0.0101217, 0.00982355, 0.00975862, 0.0106175");
+            "0.00873582, 0.00860567, 0.00831321, 0.00825792, 0.00913068");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0169312, 0.016724, 0.0164929, 0.0165211, 0.0174177");
+            "0.0167056, 0.0165027, 0.0162786, 0.0163156, 0.0172272");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.238172");
+          values ("0.231503");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0205328, 0.0206038, 0.0207758, 0.021038, 0.021263, 0.021357", \
-            "0.0204402, 0.0205115, 0.0206836, 0.0209535, 0.021159, 0.021253", \
-            "0.0203793, 0.0204575, 0.0206036, 0.0208539, 0.021072, 0.021188", \
-            "0.0203609, 0.0204088, 0.0205051, 0.0206988, 0.020942, 0.021122", \
-            "0.0209731, 0.0209694, 0.0210074, 0.0211223, 0.021333, 0.02157");
+            "0.0199099, 0.0199886, 0.0201677, 0.0204319, 0.020687, 0.020789", \
+            "0.0198206, 0.0198993, 0.0200816, 0.0203657, 0.020587, 0.02069", \
+            "0.0197595, 0.0198403, 0.0200046, 0.0202673, 0.020499, 0.020623", \
+            "0.0197236, 0.0197798, 0.0198913, 0.0200926, 0.020342, 0.020529", \
+            "0.0203832, 0.0203847, 0.0204279, 0.0205498, 0.020765, 0.021006");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0306661, 0.0306947, 0.030835, 0.0311726, 0.0314479, 0.0315914", \
-            "0.0305501, 0.030577, 0.0307168, 0.0310424, 0.0313289, 0.0314721", \
-            "0.0304106, 0.0304406, 0.0305711, 0.0308854, 0.0311822, 0.0313349", \
-            "0.0304464, 0.0304471, 0.0305165, 0.0307626, 0.031087, 0.0313029", \
-            "0.0313843, 0.0313142, 0.0312543, 0.0313337, 0.0316026, 0.0318829");
+            "0.0297613, 0.0297817, 0.0299123, 0.0302517, 0.0305369, 0.030687", \
+            "0.029635, 0.0296547, 0.0297854, 0.030111, 0.0304069, 0.0305571", \
+            "0.0294868, 0.0295054, 0.0296281, 0.0299449, 0.0302511, 0.0304116", \
+            "0.0295318, 0.0295258, 0.0295898, 0.0298307, 0.0301586, 0.0303802", \
+            "0.0305175, 0.0304408, 0.0303691, 0.030433, 0.0306949, 0.0309763");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.036913, 0.0369759, 0.0371287, 0.0374091, 0.037624, 0.037733", \
-            "0.0367194, 0.0367813, 0.0369354, 0.0371991, 0.037425, 0.037535", \
-            "0.0364551, 0.0365242, 0.0366742, 0.0369431, 0.037167, 0.037276", \
-            "0.0364239, 0.0364888, 0.0366242, 0.0368794, 0.037114, 0.037236", \
-            "0.0372472, 0.0372801, 0.0374004, 0.0376249, 0.037877, 0.038035");
+            "0.0354509, 0.0355212, 0.0356933, 0.0359913, 0.036208, 0.03631", \
+            "0.0352574, 0.0353289, 0.0354991, 0.0357836, 0.036004, 0.036107", \
+            "0.0350349, 0.0350998, 0.0352677, 0.0355498, 0.035776, 0.035879", \
+            "0.0349676, 0.0350307, 0.0351861, 0.0354544, 0.035696, 0.035816", \
+            "0.0358433, 0.0358822, 0.0360072, 0.0362425, 0.036502, 0.036661");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0427584, 0.0427909, 0.0429436, 0.0432627, 0.0435415, 0.0436865", \
-            "0.0425507, 0.0425867, 0.0427337, 0.0430475, 0.0433237, 0.043471", \
-            "0.0423188, 0.0423558, 0.0424996, 0.042816, 0.0430964, 0.0432424", \
-            "0.0424777, 0.0425124, 0.0426562, 0.0429682, 0.0432515, 0.0434007", \
-            "0.0436515, 0.0436876, 0.0438143, 0.0441118, 0.0444058, 0.0445741");
+            "0.0405423, 0.040576, 0.0407306, 0.0410587, 0.0413437, 0.0414885", \
+            "0.0403383, 0.0403737, 0.0405242, 0.0408441, 0.0411248, 0.0412712", \
+            "0.0400966, 0.0401354, 0.0402874, 0.0406088, 0.0408918, 0.0410366", \
+            "0.0402595, 0.0402963, 0.0404461, 0.0407645, 0.0410493, 0.0411983", \
+            "0.0413938, 0.0414255, 0.0415565, 0.0418747, 0.0421734, 0.0423412");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.142111, 0.155775, 0.190585, 0.283366, 0.546902, 1.46762", \
-            "0.152972, 0.166637, 0.201462, 0.294332, 0.55787, 1.47859", \
-            "0.189103, 0.202769, 0.23749, 0.330241, 0.593862, 1.51467", \
-            "0.269505, 0.284205, 0.320558, 0.414548, 0.678451, 1.59951", \
-            "0.370764, 0.389853, 0.433029, 0.532722, 0.798105, 1.71968");
+            "0.140978, 0.154642, 0.189475, 0.282155, 0.54525, 1.46573", \
+            "0.151835, 0.165498, 0.200349, 0.293121, 0.55622, 1.47671", \
+            "0.188569, 0.202245, 0.23699, 0.329631, 0.5928, 1.51337", \
+            "0.268977, 0.28365, 0.31997, 0.41379, 0.677215, 1.59802", \
+            "0.369814, 0.388845, 0.431905, 0.531267, 0.795999, 1.71732");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040263, 0.052968, 0.089436, 0.203759, 0.569278, 1.88256", \
-            "0.040359, 0.053034, 0.089452, 0.203753, 0.569277, 1.88256", \
-            "0.040781, 0.053428, 0.089904, 0.203885, 0.569313, 1.88257", \
-            "0.046098, 0.058443, 0.093497, 0.205731, 0.569471, 1.88257", \
-            "0.062769, 0.07511, 0.108279, 0.213759, 0.571511, 1.883");
+            "0.039963, 0.05279, 0.089223, 0.20332, 0.568627, 1.88098", \
+            "0.040029, 0.052862, 0.089241, 0.20333, 0.568632, 1.88098", \
+            "0.040624, 0.053248, 0.089725, 0.203439, 0.568665, 1.88099", \
+            "0.045777, 0.058214, 0.093185, 0.205267, 0.56884, 1.88099", \
+            "0.062568, 0.075062, 0.107869, 0.213044, 0.57075, 1.88143");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.253245, 0.271733, 0.313546, 0.399253, 0.580922, 1.11535", \
-            "0.266147, 0.284644, 0.326494, 0.412292, 0.594071, 1.1285", \
-            "0.316016, 0.334504, 0.376311, 0.462169, 0.644018, 1.17847", \
-            "0.474037, 0.492552, 0.534271, 0.620221, 0.802384, 1.33705", \
-            "0.805895, 0.827964, 0.876587, 0.972106, 1.16293, 1.70066");
+            "0.25727, 0.275654, 0.317235, 0.40114, 0.580643, 1.1144", \
+            "0.270077, 0.28847, 0.330084, 0.414084, 0.593689, 1.12744", \
+            "0.320023, 0.338349, 0.379937, 0.463946, 0.643623, 1.1774", \
+            "0.478806, 0.497182, 0.538706, 0.622867, 0.802833, 1.33681", \
+            "0.814723, 0.836753, 0.885111, 0.978488, 1.16682, 1.70372");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060037, 0.071515, 0.097424, 0.161673, 0.344456, 1.01975", \
-            "0.06007, 0.071532, 0.097448, 0.161674, 0.344472, 1.01976", \
-            "0.060519, 0.071942, 0.097694, 0.161947, 0.344546, 1.01976", \
-            "0.061323, 0.072797, 0.098697, 0.16259, 0.344768, 1.0198", \
-            "0.079975, 0.091693, 0.117624, 0.179485, 0.355747, 1.02195");
+            "0.061592, 0.072795, 0.097736, 0.159823, 0.342993, 1.02125", \
+            "0.06162, 0.072814, 0.097759, 0.159805, 0.342999, 1.02125", \
+            "0.061988, 0.073115, 0.098215, 0.159986, 0.343081, 1.02125", \
+            "0.063026, 0.074082, 0.09888, 0.160732, 0.343306, 1.02129", \
+            "0.082805, 0.094021, 0.118051, 0.177463, 0.353969, 1.02333");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238392, 0.252113, 0.286967, 0.379835, 0.643398, 1.56419", \
-            "0.250926, 0.264648, 0.299534, 0.392484, 0.656117, 1.57691", \
-            "0.300908, 0.314621, 0.349492, 0.442428, 0.706059, 1.62684", \
-            "0.443854, 0.457618, 0.492543, 0.585487, 0.849167, 1.77", \
-            "0.708656, 0.72269, 0.757962, 0.851177, 1.11503, 2.03603");
+            "0.231145, 0.244848, 0.279725, 0.372487, 0.63555, 1.55603", \
+            "0.243721, 0.257425, 0.292333, 0.385174, 0.648314, 1.5688", \
+            "0.293696, 0.307396, 0.342301, 0.435127, 0.698257, 1.61874", \
+            "0.436168, 0.449938, 0.484892, 0.577727, 0.840928, 1.76148", \
+            "0.699611, 0.713628, 0.748903, 0.842036, 1.10543, 2.02616");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040775, 0.053447, 0.089765, 0.203883, 0.569278, 1.88256", \
-            "0.040817, 0.053467, 0.089787, 0.203885, 0.569279, 1.88256", \
-            "0.041548, 0.054134, 0.090139, 0.203987, 0.569304, 1.88257", \
-            "0.042024, 0.054432, 0.09025, 0.204081, 0.569299, 1.88257", \
-            "0.043823, 0.055838, 0.091257, 0.204624, 0.569415, 1.88259");
+            "0.040372, 0.053151, 0.089492, 0.203422, 0.568635, 1.88098", \
+            "0.040474, 0.053161, 0.089513, 0.203424, 0.568638, 1.88098", \
+            "0.041619, 0.053954, 0.089646, 0.203536, 0.568646, 1.88099", \
+            "0.041719, 0.054167, 0.08998, 0.203631, 0.568649, 1.88099", \
+            "0.04358, 0.055682, 0.091192, 0.204238, 0.568788, 1.88101");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.318339, 0.336675, 0.378224, 0.463634, 0.64519, 1.17959", \
-            "0.330779, 0.349116, 0.390696, 0.476188, 0.65782, 1.19222", \
-            "0.380658, 0.398979, 0.440561, 0.526072, 0.707731, 1.24212", \
-            "0.522119, 0.540376, 0.581895, 0.667343, 0.848997, 1.3834", \
-            "0.783188, 0.801252, 0.842475, 0.927783, 1.10943, 1.64385");
+            "0.310077, 0.328268, 0.369517, 0.45302, 0.632317, 1.16601", \
+            "0.32256, 0.340749, 0.382034, 0.465614, 0.644987, 1.17868", \
+            "0.372362, 0.390589, 0.431821, 0.51546, 0.694859, 1.22854", \
+            "0.512961, 0.531087, 0.572232, 0.655768, 0.835145, 1.36884", \
+            "0.770971, 0.788837, 0.829615, 0.912979, 1.09235, 1.62608");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059088, 0.07067, 0.096828, 0.161388, 0.344357, 1.01974", \
-            "0.059106, 0.070703, 0.096858, 0.161385, 0.344371, 1.01974", \
-            "0.059459, 0.070875, 0.097255, 0.161582, 0.344446, 1.01976", \
-            "0.059233, 0.070647, 0.097129, 0.161505, 0.344422, 1.01976", \
-            "0.058789, 0.070263, 0.096646, 0.161369, 0.344338, 1.01971");
+            "0.060158, 0.071517, 0.096814, 0.159347, 0.342836, 1.02123", \
+            "0.060193, 0.07154, 0.096813, 0.159344, 0.342832, 1.02122", \
+            "0.060363, 0.071875, 0.097224, 0.159515, 0.342876, 1.02123", \
+            "0.060055, 0.07143, 0.097031, 0.159362, 0.342867, 1.02122", \
+            "0.059391, 0.070834, 0.096382, 0.1593, 0.34281, 1.02122");
         }
       }
     }

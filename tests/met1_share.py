@@ -1,0 +1,29 @@
+"""In-cell met1 against spec T2's aim: met1 only where li1 is blocked, at most 15 % of the area between
+the rails (obtrace.widths.met1_share reads it from a GDS).  The cells and cases above the aim today
+are each named in the tests/unmet.toml row "in-cell met1 at most 15 %" and held as expected failures
+(strict: one that comes under the aim fails until it leaves this list and the row)."""
+
+import pytest
+
+AIM = 0.15
+
+MET1_NOT_MET = {
+    # library cells
+    "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1",
+    # test cases
+    "ob_and2_4_case", "ob_aoi21_case", "ob_break_case", "ob_c2mos_latch_case", "ob_dfbbp_case",
+    "ob_dff_case", "ob_dlclkn_case", "ob_dlclkp4_case", "ob_dlrbp_case", "ob_mux2_case",
+    "ob_sdlclkp_case", "ob_wide_case",
+}
+
+
+def met1_verdict(share):
+    """True where the share is within the aim."""
+    return share <= AIM + 1e-9
+
+
+def params(names):
+    """pytest parameters of `names`, those above the aim marked as strict expected failures."""
+    return [pytest.param(n, marks=pytest.mark.xfail(
+        strict=True, reason="tests/unmet.toml: in-cell met1 at most 15 %")) if n in MET1_NOT_MET else n
+        for n in names]

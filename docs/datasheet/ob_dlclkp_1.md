@@ -67,12 +67,12 @@ The kit Liberty of sky130_fd_sc_hd__dlclkp_1 states no CLK (min_pulse_width) ris
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| GATE vs CLK (setup_rising) | rise_constraint | GATE rising | ps | 210.7 | 207.0 | 105.7 | 138.3 |
-| GATE vs CLK (setup_rising) | fall_constraint | GATE falling | ps | 234.5 | 227.6 | 129.8 | 177.2 |
-| GATE vs CLK (hold_rising) | rise_constraint | GATE rising | ps | -121.4 | -119.7 | -60.3 | -60.6 |
-| GATE vs CLK (hold_rising) | fall_constraint | GATE falling | ps | -200.4 | -194.7 | -124.7 | -159.4 |
-| CLK (min_pulse_width) | rise_constraint | high pulse | ps | 153.4 | 153.4 | - | 170.0 |
-| CLK (min_pulse_width) | fall_constraint | low pulse | ps | 188.1 | 188.1 | 132.8 | 248.6 |
+| GATE vs CLK (setup_rising) | rise_constraint | GATE rising | ps | 210.4 | 206.7 | 105.7 | 138.0 |
+| GATE vs CLK (setup_rising) | fall_constraint | GATE falling | ps | 234.3 | 227.5 | 129.8 | 177.1 |
+| GATE vs CLK (hold_rising) | rise_constraint | GATE rising | ps | -121.6 | -119.7 | -60.3 | -60.7 |
+| GATE vs CLK (hold_rising) | fall_constraint | GATE falling | ps | -200.7 | -194.8 | -124.7 | -159.6 |
+| CLK (min_pulse_width) | rise_constraint | high pulse | ps | 153.3 | 153.3 | - | 169.6 |
+| CLK (min_pulse_width) | fall_constraint | low pulse | ps | 187.9 | 187.7 | 132.8 | 248.6 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
@@ -93,11 +93,11 @@ The kit Liberty of sky130_fd_sc_hd__dlclkp_1 states no CLK (min_pulse_width) ris
 | GATE | capacitance | - | fF | 2.012 | - | 1.778 | - |
 | GATE | rise_capacitance | - | fF | 2.012 | - | 1.725 | - |
 | GATE | fall_capacitance | - | fF | 2.012 | - | 1.830 | - |
-| cell | cell_leakage_power | mean of the states | pW | 13.9866 | 13.9866 | 8.8108 | 9.9022 |
+| cell | cell_leakage_power | mean of the states | pW | 13.9866 | 13.9866 | 8.8108 | 9.9023 |
 | cell | leakage_power | when !CLK&!GATE&!GCLK | pW | 5.9665 | 5.9665 | 10.9370 | 8.1632 |
 | cell | leakage_power | when !CLK&GATE&!GCLK | pW | 18.0884 | 18.0884 | 8.8174 | 9.8233 |
 | cell | leakage_power | when CLK&GATE&GCLK | pW | 21.3373 | 21.3373 | 4.8565 | 12.4719 |
 | cell | leakage_power | when CLK&!GATE&GCLK | pW | 15.2159 | 15.2159 | 5.0974 | 12.4713 |
-| cell | leakage_power | when CLK&!GATE&!GCLK | pW | 8.5336 | 8.5336 | 11.3947 | 8.2172 |
+| cell | leakage_power | when CLK&!GATE&!GCLK | pW | 8.5336 | 8.5336 | 11.3947 | 8.2176 |
 | cell | leakage_power | when CLK&GATE&!GCLK | pW | 14.7777 | 14.7777 | 11.7618 | 8.2664 |
 

@@ -70,11 +70,11 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 41.2 | 41.1 | 194.6 | 199.4 |
-| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 222.0 | 219.3 | 36.2 | 44.3 |
-| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 10.6 | 9.3 | -182.5 | -188.7 |
-| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -158.2 | -157.4 | -25.0 | -33.2 |
-| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 221.7 | 221.7 | 177.5 | 172.4 |
+| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 41.1 | 40.8 | 194.6 | 199.1 |
+| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 221.8 | 218.9 | 36.2 | 44.0 |
+| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 10.5 | 9.0 | -182.5 | -188.7 |
+| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -158.5 | -157.6 | -25.0 | -33.1 |
+| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 221.6 | 221.7 | 177.5 | 172.3 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 

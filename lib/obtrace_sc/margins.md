@@ -12,10 +12,10 @@ Q load 5 fF.  Q written while the latch is transparent; the enable closes (slew 
 | ob_dlxtp_1 | ss_125C_1v60 | 0.168 | 0.220 | 3000 | pass |
 | ob_dlxtp_1 | ff_n40C_1v95 | 0.179 | 0.251 | 3000 | pass |
 | ob_dlxtp_1 | ss_n40C_1v60 | 0.176 | 0.240 | 3000 | pass |
-| ob_dlxtn_1 | tt_025C_1v80 | 0.104 | 0.177 | 3000 | pass |
-| ob_dlxtn_1 | ss_125C_1v60 | 0.105 | 0.188 | 3000 | pass |
-| ob_dlxtn_1 | ff_n40C_1v95 | 0.111 | 0.177 | 3000 | pass |
-| ob_dlxtn_1 | ss_n40C_1v60 | 0.106 | 0.189 | 3000 | pass |
+| ob_dlxtn_1 | tt_025C_1v80 | 0.189 | 0.262 | 3000 | pass |
+| ob_dlxtn_1 | ss_125C_1v60 | 0.197 | 0.248 | 3000 | pass |
+| ob_dlxtn_1 | ff_n40C_1v95 | 0.211 | 0.291 | 3000 | pass |
+| ob_dlxtn_1 | ss_n40C_1v60 | 0.195 | 0.263 | 3000 | pass |
 | ob_dlxtp_1 feedback cut (planted fault) | ss_125C_1v60 | 0.132 | 100.108 | 3000 | FAIL (fault caught) |
 
 ## Writability at -40 C
@@ -28,10 +28,10 @@ D reaches 50 % exactly the Liberty setup time (rise_constraint for D rising, fal
 | ob_dlxtp_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_falling) | fall | -0.1002 .. 0.5887 | yes (9/9) | 0.1481 | 0.1394 | 8.8 |
 | ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | rise | -0.7875 .. 0.5885 | yes (9/9) | 0.0271 | -0.0217 | 48.8 |
 | ob_dlxtp_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_falling) | fall | -0.0343 .. 1.3679 | yes (9/9) | 0.4935 | 0.4789 | 14.6 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0582 .. 0.2468 | yes (9/9) | 0.0935 | 0.0848 | 8.8 |
-| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1035 .. 0.5928 | yes (9/9) | 0.1601 | 0.1503 | 9.8 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0253 .. 0.7194 | yes (9/9) | 0.1945 | 0.1779 | 16.6 |
-| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0160 .. 1.3296 | yes (9/9) | 0.4732 | 0.4468 | 26.4 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | rise | 0.0571 .. 0.2465 | yes (9/9) | 0.0926 | 0.0838 | 8.8 |
+| ob_dlxtn_1 | ff_n40C_1v95 | lib/obtrace_sc/obtrace_sc__ff_n40C_1v95.lib (setup_rising) | fall | 0.1079 .. 0.6041 | yes (9/9) | 0.1644 | 0.1537 | 10.7 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | rise | -0.0333 .. 0.7171 | yes (9/9) | 0.1924 | 0.1738 | 18.6 |
+| ob_dlxtn_1 | ss_n40C_1v60 | lib/obtrace_sc/obtrace_sc__ss_n40C_1v60.lib (setup_rising) | fall | 0.0323 .. 1.3450 | yes (9/9) | 0.4888 | 0.4507 | 38.1 |
 
 ## Hold time from the measured leakage of the cut-feedback fault
 
@@ -57,7 +57,7 @@ ob_dlclkp_1: GCLK = CLK & M, M = GATE latched while CLK is high.  GCLK load 5 fF
 | ob_dlclkp_1 | ff_n40C_1v95 | 0.313 | 0.065 | yes / yes | pass |
 | ob_dlclkp_1 | ss_n40C_1v60 | 0.150 | 0.068 | yes / yes | pass |
 | ob_dlclkp_1 GATE and CLK swapped (planted fault) | tt_025C_1v80 | 103.742 | 101.754 | yes / yes | FAIL (fault caught) |
-| ob_dlclkp_1 latch phase inverted (planted fault) | tt_025C_1v80 | 103.480 | 102.433 | yes / yes | FAIL (fault caught) |
+| ob_dlclkp_1 latch phase inverted (planted fault) | tt_025C_1v80 | 102.187 | 101.376 | yes / yes | FAIL (fault caught) |
 
 Planted faults, each a text transform of cells/ob_dlclkp_1.cdl rebuilt by `obtrace build` and extracted, run at tt_025C_1v80 only: both change the cell's logic, not a margin, so the excursion they cause is a full logic swing of GCLK at any corner, and the nominal corner shows it without help from a weak device.  A fault is caught when either run's excursion reaches 10 %.
 - GATE and CLK swapped: nets CLK and GATE exchanged on every device (the pins keep their names): the latch is clocked by the GATE pin and latches CLK; 18 devices; strict LVS against its own CDL **PASS**, against cells/ob_dlclkp_1.cdl **FAIL**.
