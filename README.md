@@ -17,7 +17,8 @@ DRC- and LVS-clean (`make block`, below).  Every cell shares
 rows with the kit's 3.33 um `sky130_fd_sc_hs` cells: it abuts any of them on either side, flipped or
 not, in rows sharing either rail (`make mixcheck`), and its LEF and Liberty read beside theirs with
 no warning.  The synthesiser also draws general cells (gates,
-muxes, latches, a flip-flop: `tests/cases/`), each signed off in CI.  What is not met yet:
+muxes, latches, clock gates and flip-flops of up to 28 devices: `tests/cases/`), each signed off in CI
+but one that does not route yet (`tests/unmet.toml`).  What is not met yet:
 `tests/unmet.toml`, one row per item of the brief still open (`tests/brief_met.toml` names the tests
 of the items met).  Areas and in-cell met1 beside the kit's: `lib/obtrace_sc/area.md` (`make area`).
 
@@ -328,9 +329,13 @@ specific to a cell.
 
 1. **Fold** devices taller than the template's diffusion into equal on-grid fingers.
 2. **Order** (`obtrace order CDL`, JSON with `columns` and `aligned`): every sequence of each row with
-   its minimum of diffusion breaks (Euler paths; a search by count), then the two rows together: fewest
-   gate columns, then most columns with the same input on both halves (one poly strip), then the lowest
-   net density across the cell, then the most straight N-to-P tracks.  A column whose N and P gates
+   its minimum of diffusion breaks (Euler paths; a search by count), paired for the fewest gate
+   columns, then the most columns with the same input on both halves (one poly strip); then the two
+   rows improved together by a hill-climb over moves of either row (a run reversed or moved, the
+   offset shifted), judged by the fewest columns, the fewest breaks of both rows, the fewest nets
+   crossing one li1 track, the most aligned columns: devices that share nets stay in nearby columns,
+   where each row's own minimum alone scatters a latch across the cell (a test shows it on three
+   cases).  A column whose N and P gates
    differ is a split column, legal only where its pfet and the pfets sharing its diffusion are at most
    `pfet_split_width` (0.50 um) wide: its P gate is contacted one routing level above the N gate's pad.
 3. **Place**: gate columns on the site edges, diffusion contacts on the li1 tracks between them.
@@ -342,21 +347,51 @@ specific to a cell.
    their contacts and gates, then the leftmost, so that the layout follows the placement and never
    the nets' names (a test renames the nets of a case and compares the shapes); li1 costs less than
    met1.  Slots of one net narrower than
-   the spacing rule are filled.  A cell that does not route gets one empty column at its most shared
-   track and is routed again, up to `route_widen_tries`; the last failure names the net and the spot.
-   The `route_arrangements` best arrangements are routed this way within `route_attempts` routings
-   (a later one only at a width below the best so far), and the narrowest cell is kept.
+   the spacing rule are filled.  A cell that does not route gets one empty column and is routed
+   again, up to `route_widen_tries`: at each width the tracks most shared in the last round and those
+   where the rounds left most history are tried.  The `route_arrangements` best arrangements are
+   routed this way (a later one only at a width below the best so far), the narrowest cell is kept,
+   and its empty columns are taken out again one at a time while it still routes.  Every routing,
+   the shrinking included, spends one of `route_attempts` (32): a count kept exactly, which a test
+   shows.  The last failure names the net and the spot.
 5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
    fit there without coming within m1.2 of any met1 of the cell.
 
 Test inputs in `tests/cases/` (NAND2, NOR2, NAND3, AOI21, OAI22, a TG mux, a C2MOS latch, a TG
-master-slave flip-flop, a folded AND2 x4, ...) are built and signed off in CI like cells: both DRC
-tools at zero between taps and in one mixed mirrored array, strict LVS, two builds identical.
-`make cases` builds them into `build/cells`, where `make drc` / `make lvs CELL=<case>` take them.
-Their widths beside the hs cells: `tests/cases/widths.md` (`make widths`).  Building the largest,
-`ob_dff_case` (22 devices, 19 sites), takes 29.3 s (median of 3 on one core; the aim of 2 s is in
-the unmet list); the latches 16.5 s (ob_dlxtp_1) and 17.0 s, the clock gate 13.0 s, the gates under
-1.5 s.
+master-slave flip-flop, a folded AND2 x4, and, written before the router was changed for them and never
+edited since, six of 18-28 devices: a clock gate with a scan enable (a NOR into the latch), an OR-type
+clock gate, a clock gate with a 4x output, a latch with reset and Q/Q_N, a flip-flop with Q_N and a
+scan-mux flip-flop) are built and signed off in CI like cells: the three DRC tools at zero between
+taps, in one mixed mirrored array and between hs cells in shared rows, strict LVS, XOR against every
+kit cell, two builds identical, in-cell met1 read from the GDS.  A case that does not route stays in
+`tests/cases/` with a row of `tests/unmet.toml` (today the scan-mux flip-flop): `make cases` builds
+the others into `build/cells` and names what it left out, and `make drc` / `make lvs CELL=<case>`
+take them.  Their widths beside the lower bound and the hs cells, and their in-cell met1:
+`tests/cases/widths.md` (`make widths`).  A test sweeps one device of two cases up by grid steps:
+the width grows by at most a site per step.
+
+Build times, `obtrace build` of one CDL (farm-bench: median of 3 runs, each pinned to one core, on
+the code of commit b99828a, 2026-12-18); the aim of 2 s for the largest case is in the unmet list:
+
+| cell or case | devices | sites | build s |
+|---|---|---|---|
+| ob_dfbbp_case | 26 | 23 | 31.8 |
+| ob_dff_case | 22 | 20 | 28.4 |
+| ob_dlrbp_case | 22 | 20 | 26.8 |
+| ob_dlclkp4_case | 18 | 17 | 23.7 |
+| ob_sdlclkp_case | 20 | 17 | 23.7 |
+| ob_dlxtp_1 | 16 | 13 | 14.9 |
+| ob_dlxtn_1 | 16 | 12 | 14.2 |
+| ob_dlclkp_1 | 18 | 12 | 10.4 |
+| ob_mux2_case | 12 | 9 | 7.0 |
+| ob_dlclkn_case | 20 | 14 | 5.3 |
+| ob_c2mos_latch_case | 12 | 8 | 2.3 |
+| ob_break_case | 4 | 6 | 1.5 |
+| the other cases and ob_inv_1 | 2-8 | 2-8 | 0.37-0.60 |
+| ob_sdff_case (does not route) | 28 | - | 48.0 |
+
+Each routing of a sequential cell takes 0.5-1.5 s (40 rounds of Python Dijkstra searches); a build of
+the larger cells spends most of its 32 routings on widths that do not route.
 
 ## Template (numbers in `obtrace/rules.py`)
 
