@@ -78,8 +78,8 @@ budget:
 -include char/char.mk
 -include block/block.mk
 
-# the cells built side by side, then one test worker per core (the cores this process may use), each
+# the cells and the test cases built side by side, then one test worker per core (the cores this process may use), each
 # taking a unit of tests/schedule.py at a time
 test: $(VENV)/.installed
-	$(MAKE) -j$(JOBS) lef
+	$(MAKE) -j$(JOBS) lef cases
 	$(PY) -m pytest -q -n auto --dist loadgroup tests

@@ -13,6 +13,10 @@ CELLS_DIR = REPO / "build" / "cells"  # where `make cells` writes <cell>.gds and
 SPINE = ("ob_inv_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
 # the central cells drawn so far, in the order of the Makefile's CELLS (and of the library LEF)
 CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1", "ob_tapvpwrvgnd_1", "ob_fill_1")
+# the synthesiser's test cases: every tests/cases/ob_*.cdl, but for those tests/unmet.toml names as not
+# built (tests/unmet_cases.py), which are held as expected failures instead
+CASES_DIR = REPO / "tests" / "cases"
+ALL_CASES = tuple(sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl")))
 ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_order_columns", "test_bad_input", "test_spine_signoff",
          "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed", "test_mixed_read", "test_char_", "test_yosys_map", "test_icg_tools",
          "test_datasheet", "test_kit", "test_cases_", "test_drc_limits", "test_lvs_limits"]
@@ -86,6 +90,15 @@ def drc_totals(md):
     return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
 
 
+def assert_no_kit_cell_equal(gds, cell, md):
+    """signoff/xor_vs_kit.py on one cell: its report written and its verdict PASS (no kit cell of hd or
+    hs, in any orientation, within the XOR threshold)."""
+    r = signoff("xor_vs_kit.py", gds, cell, "--md", md)
+    assert r.returncode == 0, r.stdout + r.stderr
+    text = md.read_text()
+    assert "| kit cell | library | orientation | score |" in text and "Verdict: **PASS**" in text
+
+
 def assert_drc_zero(gds, top, run):
     """signoff/drc.py on one top cell: every tool ran to its end and reports zero."""
     r = signoff("drc.py", gds, top, "--run", run)
@@ -116,6 +129,27 @@ def assert_region_zero(batch, cell):
 def signoff(script, *args, env=None):
     return subprocess.run([sys.executable, "-m", "signoff." + script.removesuffix(".py"), *map(str, args)],
                           capture_output=True, text=True, env=env)
+
+
+def missed_cases():
+    from unmet_cases import missed
+
+    return tuple(sorted(missed()))
+
+
+def built_cases():
+    return tuple(c for c in ALL_CASES if c not in missed_cases())
+
+
+@pytest.fixture(scope="session")
+def case_cells():
+    """The test cases and the spine as `make cases` built them with `obtrace build` in this `make test`
+    (build/cells), read by the sign-off tests, never written; tests/test_cases_build.py builds them
+    once more in its process and finds the same bytes."""
+    names = (*SPINE, *built_cases())
+    missing = [f"{c}.{ext}" for c in names for ext in ("gds", "lef") if not (CELLS_DIR / f"{c}.{ext}").is_file()]
+    assert not missing, f"build/cells lacks {missing}: run `make cases` (make test does)"
+    return CELLS_DIR
 
 
 @pytest.fixture(scope="session")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, assert_drc_zero, assert_region_zero, batch_drc, signoff
+from conftest import CENTRAL, assert_drc_zero, assert_no_kit_cell_equal, assert_region_zero, batch_drc, signoff
 
 
 @pytest.fixture(scope="module")
@@ -62,8 +62,4 @@ def test_lef_pins_on_their_gds_shapes(spine_cells, cell):
 
 @pytest.mark.parametrize("cell", CENTRAL)
 def test_no_kit_cell_equals_ours(spine_cells, tmp_path, cell):
-    md = tmp_path / f"{cell}_xor.md"
-    r = signoff("xor_vs_kit.py", spine_cells / f"{cell}.gds", cell, "--md", md)
-    assert r.returncode == 0, r.stdout + r.stderr
-    text = md.read_text()
-    assert "| kit cell | library | orientation | score |" in text and "Verdict: **PASS**" in text
+    assert_no_kit_cell_equal(spine_cells / f"{cell}.gds", cell, tmp_path / f"{cell}_xor.md")

@@ -1,7 +1,7 @@
 """The synthesiser's test cases that tests/unmet.toml names as not built: a row whose figure begins
 "test case <name>" (a case that does not route or sign off stays in tests/cases/ and gets such a row,
-with the message it stops with).  `make cases` leaves them out and says why; tests/test_cases_signoff.py
-signs off the others and holds these as expected failures.
+with the message it stops with).  `make cases` leaves them out and says why; the tests of the cases
+sign off the others, and tests/test_cases_build.py holds these as expected failures.
 
     python3 tests/unmet_cases.py [tests/unmet.toml]      prints "<name>: <measured>" per case
 

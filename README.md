@@ -64,7 +64,7 @@ Four changes made each cell's tests cheaper without changing what they check:
 
 | change | before | now | shown by |
 |---|---|---|---|
-| one build of each cell, read by every test | each central cell built 7 times per CI run (`make cells`, `make lef`, a session fixture, four tests of `tests/test_synth.py`), each test case 4 times (`tests/test_cases_signoff.py`) | twice: once for every test (`make cells`; a module fixture for the cases), once by the determinism test, which compares its build with that one byte for byte | `test_two_builds_are_byte_identical` of both files (a copy of `build/cells` with one GDS byte changed or one LEF gone is caught), `test_committed_library_lef_is_regenerated` |
+| one build of each cell, read by every test | each central cell built 7 times per CI run (`make cells`, `make lef`, a session fixture, four tests of `tests/test_synth.py`), each test case 4 times (`tests/test_cases_signoff.py`) | twice: once for every test (`make cells`, and `make cases` for the cases, both side by side on every core before the tests), once by the determinism test, which compares its build with that one byte for byte (for the cases, the build of `tests/test_cases_build.py`'s module fixture, which its other tests read) | `test_two_builds_are_byte_identical` of `tests/test_synth.py` (a copy of `build/cells` with one GDS byte changed or one LEF gone is caught) and of `tests/test_cases_build.py`, `test_committed_library_lef_is_regenerated` |
 | the kit's models cut to the netlist's transistors (`char/models.py`) | every ngspice session loaded the whole combined library, 5.5 s, 2 MB of transistor models of which our cells call two subcircuits | the section's files as the kit has them, `continuous/models_fet.spice` cut to the subcircuits the netlist calls, the kit's lines unchanged: 0.3 s | `tests/test_char_models.py` (the same delays and current to every digit ngspice prints; a section or include the kit lacks is refused); every planted fault of the margins, model check and second bench still caught |
 | both KLayout decks in flat mode (`signoff/klayout_drc.py`) | the decks' `deep` mode: on a routed block lydrc's licon.12 (a 5.7 um width of the diffusion) spans the neighbouring instances; register bank 174 s, register file 511 s | KLayout's flat mode, every rule on the whole layout, every marker in the top cell's coordinates: 22 s and 24 s (mr 11 s where it took 8 s), zero items either way | `tests/test_signoff_drc.py` (the switch lines, a deck without them refused), the planted faults of `tests/test_block.py`, `tests/test_mixed_abutment.py`, `tests/test_drc_limits.py` |
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
