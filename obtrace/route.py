@@ -367,8 +367,11 @@ class Grid:
                         continue
                     if kind[rid] == "access" and kind[other] == "access":
                         continue  # the block router lands on one pin at a time
-                    xg = round(max(s.x0, t.x0) - min(s.x1, t.x1), 4)
-                    yg = round(max(s.y0, t.y0) - min(s.y1, t.y1), 4)
+                    xg = max(s.x0, t.x0) - min(s.x1, t.x1)
+                    yg = max(s.y0, t.y0) - min(s.y1, t.y1)
+                    if max(xg, yg) >= space + TOL:
+                        continue  # clearly apart: rounding below cannot bring it within
+                    xg, yg = round(xg, 4), round(yg, 4)
                     g = max(xg, yg)
                     if g >= space - TOL:
                         continue
@@ -581,8 +584,17 @@ class Router:
         return used, []
 
     def _rip(self, net):
+        # _use(r, net, -1) for every resource of the net's tree, written out (called once a net a round)
+        near, near_n, notch_n, users = self.near, self.near_n, self.notch_n, self.users
         for r in self.trees.pop(net, ()):
-            self._use(r, net, -1)
+            if net not in users[r]:
+                continue
+            users[r].discard(net)
+            for s in self.shorts[r]:
+                near[s][net] -= 1
+                near_n[s] -= 1
+            for s in self.notches[r]:
+                notch_n[s] -= 1
 
     def _congested(self, net):
         return sorted(r for r in self.trees.get(net, ())
