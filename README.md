@@ -362,8 +362,9 @@ master-slave flip-flop, a folded AND2 x4, and, written before the router was cha
 edited since, six of 18-28 devices: a clock gate with a scan enable (a NOR into the latch), an OR-type
 clock gate, a clock gate with a 4x output, a latch with reset and Q/Q_N, a flip-flop with Q_N and a
 scan-mux flip-flop) are built and signed off in CI like cells: the three DRC tools at zero between
-taps, in one mixed mirrored array and between hs cells in shared rows, strict LVS, XOR against every
-kit cell, two builds identical, in-cell met1 read from the GDS.  A case that does not route stays in
+taps and in one mixed mirrored array (and, for the sequential cases of 18 devices or more, between
+hs cells in shared rows), strict LVS, XOR against every kit cell, two builds identical, in-cell met1
+read from the GDS.  A case that does not route stays in
 `tests/cases/` with a row of `tests/unmet.toml` (today the scan-mux flip-flop): `make cases` builds
 the others into `build/cells` and names what it left out, and `make drc` / `make lvs CELL=<case>`
 take them.  Their widths beside the lower bound and the hs cells, and their in-cell met1:
