@@ -461,9 +461,10 @@ class Router:
         self.trees = {}
         self.present = rules.route_present_first
         # sharing seen from each resource, kept up to date as nets come and go:
-        # near[r]   uses of r and of the resources that short with it, by net;
+        # near[net][r]   uses of r and of the resources that short with it by that net (a list per
+        #                net: the search reads it for every step);
         # near_n[r] total of those; notch_n[r] uses of the resources that notch with it
-        self.near = [defaultdict(int) for _ in range(n)]
+        self.near = {net: [0] * n for net in nets}
         self.near_n = [0] * n
         self.notch_n = [0] * n
         self.base = [r.cost + rules.route_step_cost for r in grid.res]
@@ -487,9 +488,9 @@ class Router:
             if net not in users:
                 return
             users.discard(net)
-        near, near_n, notch_n = self.near, self.near_n, self.notch_n
+        near, near_n, notch_n = self.near[net], self.near_n, self.notch_n
         for s in self.shorts[rid]:
-            near[s][net] += step
+            near[s] += step
             near_n[s] += step
         for s in self.notches[rid]:
             notch_n[s] += step
@@ -499,13 +500,13 @@ class Router:
             return 0.0
         if not self.usable[net][rid]:
             return INF
-        share = self.near_n[rid] - self.near[rid].get(net, 0) + self.notch_n[rid]
+        share = self.near_n[rid] - self.near[net][rid] + self.notch_n[rid]
         return (self.base[rid] + self.hist[rid]) * (1 + self.present * share)
 
     def _search(self, sources, targets, net):
         """Cheapest path from any source (vertex -> start cost) to any target vertex."""
         adj, leaf, ok = self.adj, self.leaf, self.usable[net]
-        base, hist, near, near_n, notch_n = self.base, self.hist, self.near, self.near_n, self.notch_n
+        base, hist, near, near_n, notch_n = self.base, self.hist, self.near[net], self.near_n, self.notch_n
         present = self.present
         best = dict(sources)
         prev = {}
@@ -530,11 +531,11 @@ class Router:
                 if u in done or not ok[u]:
                     continue
                 # self.cost, written out: this loop is where the router spends its time
-                nc = c + (base[u] + hist[u]) * (1 + present * (near_n[u] - near[u].get(net, 0) + notch_n[u]))
+                nc = c + (base[u] + hist[u]) * (1 + present * (near_n[u] - near[u] + notch_n[u]))
                 if e is not None:
                     if not ok[e]:
                         continue
-                    nc += (base[e] + hist[e]) * (1 + present * (near_n[e] - near[e].get(net, 0) + notch_n[e]))
+                    nc += (base[e] + hist[e]) * (1 + present * (near_n[e] - near[e] + notch_n[e]))
                 if nc < best.get(u, INF) - TOL:
                     best[u] = nc
                     prev[u] = (v, e)
@@ -585,20 +586,20 @@ class Router:
 
     def _rip(self, net):
         # _use(r, net, -1) for every resource of the net's tree, written out (called once a net a round)
-        near, near_n, notch_n, users = self.near, self.near_n, self.notch_n, self.users
+        near, near_n, notch_n, users = self.near[net], self.near_n, self.notch_n, self.users
         for r in self.trees.pop(net, ()):
             if net not in users[r]:
                 continue
             users[r].discard(net)
             for s in self.shorts[r]:
-                near[s][net] -= 1
+                near[s] -= 1
                 near_n[s] -= 1
             for s in self.notches[r]:
                 notch_n[s] -= 1
 
     def _congested(self, net):
         return sorted(r for r in self.trees.get(net, ())
-                      if self.near_n[r] - self.near[r].get(net, 0) + self.notch_n[r] > 0)
+                      if self.near_n[r] - self.near[net][r] + self.notch_n[r] > 0)
 
     def _order_key(self, net):
         """Nets with more pieces first; among equals, the one whose fixed pieces (contacts and gates)

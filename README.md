@@ -33,11 +33,14 @@ A fresh machine needs only what the machine notes list (Python 3.11, Magic, netg
 with its shared library libngspice, Yosys, OpenROAD, iverilog, `$PDK_ROOT`, `$FLOW_HOME`, `$PYTHON_EXE` with `klayout.db`); `make` installs
 the two Python packages the project imports (gdstk, networkx), pytest and pytest-xdist into `.venv`.
 
-On this machine (2026-12-18; every step runs on one thread): `.ci/run` on a fresh clone of 0b9b55c
-with an empty HOME, pinned to 2 cores with nothing else running, two runs in turn timed from outside
-as whole processes: 17 min 56 s and 18 min 13 s (`make test`: the cells built side by side, then 766
-tests on two workers; the median, 18 min 4 s, is CI's time on two cores, which spec R2 bounds at 60
-minutes; cc2466f, before the changes below, took 31 min 10 s in its own fresh-clone run).  `make` on a fresh clone took 10 min 10 s pinned to 2 cores (the cells, the test
+On this machine (2026-12-18; every step runs on one thread): `.ci/run` on a fresh clone with an empty
+HOME, pinned to 2 cores with nothing else running, timed from outside as a whole process: 25 min 39 s
+at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
+workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
+case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
+bounds at 60 minutes; the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
+the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
 beside it; 32 min 48 s at 372689b).  Characterising one sequential cell at one corner on one core,
 extraction included (`python -m char.charlib tt_025C_1v80 --cells <cell>`, pinned to one core, three
@@ -70,30 +73,35 @@ Four changes made each cell's tests cheaper without changing what they check:
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
 
 <!-- budget: written by `make budget`, do not edit -->
-This session: 33.9 min of CPU on 2 workers in 17.4 min of wall time (0.4 min more than half the CPU: a worker waiting for the other's last unit).
+This session: 43.9 min of CPU on 2 workers in 23.0 min of wall time (1.0 min more than half the CPU: a worker waiting for the other's last unit).
 
 | kind | per cell | CPU s now | of it fixed | per logic cell | per sequential cell | per physical cell | projected CPU s (22 cells, both blocks) |
 |---|---|---|---|---|---|---|---|
-| build | yes | 74 | 0 | 0 | 25 | 0 | 322 |
-| characterisation | yes | 498 | 68 | 0 | 143 | - | 1932 |
-| sign-off | yes | 231 | 99 | 4 | 41 | 3 | 659 |
-| model check | yes | 54 | 28 | 0 | 9 | - | 142 |
-| second bench | yes | 166 | 0 | - | 55 | - | 721 |
-| margins | yes | 195 | 61 | - | 44 | - | 640 |
-| datasheet | yes | 65 | 0 | 0 | 22 | - | 283 |
-| blocks | no | 371 | 371 | - | - | - | 371 |
-| synthesiser cases | no | 172 | 172 | - | - | - | 172 |
-| tool limits and checkers | no | 210 | 210 | - | - | - | 210 |
-| all | | 2036 | 1009 | | | | 5451 |
+| build | yes | 96 | 0 | 0 | 32 | 0 | 416 |
+| characterisation | yes | 494 | 58 | 0 | 145 | - | 1947 |
+| sign-off | yes | 285 | 123 | 4 | 50 | 4 | 808 |
+| model check | yes | 52 | 28 | 0 | 8 | - | 134 |
+| second bench | yes | 205 | 0 | - | 68 | - | 886 |
+| margins | yes | 193 | 57 | - | 45 | - | 646 |
+| datasheet | yes | 63 | 0 | 0 | 21 | - | 275 |
+| blocks | no | 383 | 383 | - | - | - | 383 |
+| synthesiser cases | no | 628 | 628 | - | - | - | 628 |
+| tool limits and checkers | no | 237 | 237 | - | - | - | 237 |
+| all | | 2636 | 1514 | | | | 6360 |
 
-Projection on 2 cores: 90.8 min of CPU / 2 + the same 0.4 min of waiting = **45.9 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 2.7 min): **48.5 min**, the virtual environment's set-up aside.
+Projection on 2 cores: 106.0 min of CPU / 2 + the same 1.0 min of waiting = **54.0 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 3.5 min): **57.5 min**, the virtual environment's set-up aside.
 <!-- /budget -->
 
-The table is `make budget` on the first of the two runs above (0b9b55c).  The 22 cells are those of
+The table is `make budget` on the run of bb99fe5 above (`python3 tests/budget.py --durations` on its
+`build/tests/durations`); the run of d4af955 gave 54.2 min where this one gives 57.5, the per-cell
+kinds' CPU moving by up to a fifth between the two runs.  The 22 cells are those of
 spec C1-C20 and the single cells of phase 2 (P1, P2): 5 logic, 13 sequential, 4 physical.  What
-`.ci/run` does before the tests (the virtual environment, the cells built side by side, the library
-LEF) took 43 s per run on average (the runs' whole time less pytest's), which brings the
-projection for the 22 cells and both blocks to 49.2 min.
+`.ci/run` does before the tests (the virtual environment, the cells and the test cases built side by
+side, the library LEF) took 157 s in that run (its whole time less pytest's), which brings the
+projection for the 22 cells and both blocks to 60.1 min: over the CI-budget figure of 50 and at spec
+R2's bound (`tests/unmet.toml`).  The test cases are most of what grew: their kind took 628 s of CPU
+where it took 172 s at 0b9b55c (six cases of 18-28 devices, each built twice at 5-32 s, signed off, and
+the sequential ones between hs cells).
 
 ## What is where
 
