@@ -128,6 +128,11 @@ def _paths_needed(fingers):
     return sum(max(1, n // 2) for n in odd.values())
 
 
+def _signature(items):
+    """A sequence as what its layout sees: fingers of one device are interchangeable."""
+    return tuple((p.finger.device, p.finger.gate, p.left, p.right) for p in items)
+
+
 def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.order_search_steps):
     """Distinct sequences (tuples of Placed) of the row with its minimum breaks, first `limit` found
     in a fixed order.  Fingers of one device are interchangeable, so sequences that differ only by
@@ -139,15 +144,12 @@ def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.o
     found, seen = [], set()
     budget = [steps]
 
-    def signature(seq):
-        return tuple((p.finger.device, p.finger.gate, p.left, p.right) for p in seq)
-
     def walk(seq, rest, breaks):
         if len(found) >= limit or budget[0] <= 0:
             return
         budget[0] -= 1
         if not rest:
-            sig = signature(seq)
+            sig = _signature(seq)
             if sig not in seen:
                 seen.add(sig)
                 found.append(tuple(seq))
@@ -327,7 +329,7 @@ def arrangements(fingers, count=1, improve=True):
     budget = [rules.order_improve_steps]
     for start in starts:
         key, n_items, p_items, shift = _improve(*start, budget)
-        sig = (tuple(_signature(n_items)), tuple(_signature(p_items)), shift)
+        sig = (_signature(n_items), _signature(p_items), shift)
         found.setdefault(sig, (key, n_items, p_items, shift))
     best_found = sorted(found.values(), key=lambda t: t[0])[:count]
     return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, -key[3])
@@ -337,8 +339,6 @@ def arrangements(fingers, count=1, improve=True):
 # ---------------------------------------------------------------------------------------------
 # The rows improved together
 
-def _signature(items):
-    return [(p.finger.device, p.finger.gate, p.left, p.right) for p in items]
 
 
 def _key(n_items, p_items, shift, n=None, p=None):

@@ -72,6 +72,11 @@ def met1_share(cell, rail_half):
     return sum(p.area() for p in covered) / inner.area()
 
 
+def built_met1_share(cell):
+    """met1_share of a cell as built (obtrace.cell.Cell), drawn as its GDS would hold it."""
+    return met1_share(gds.to_library(cell).cells[0], rules.T.rail_width / 2)
+
+
 def _kit_cells(path):
     return {c.name: c for c in gdstk.read_gds(str(path)).cells}
 
@@ -131,7 +136,7 @@ def row(path, hs, hs_gds, cell=None, missed=False):
     if not missed:
         cell = cell or build(path)
         drawn = str(round(cell.width / T.site_width))
-        share = _pct(met1_share(gds.to_library(cell).cells[0], rules.T.rail_width / 2))
+        share = _pct(built_met1_share(cell))
     else:
         drawn, share = "not built (tests/unmet.toml)", "-"
     eq = HS_EQUIVALENT.get(sub.name)

@@ -90,6 +90,12 @@ def drc_totals(md):
     return {t: int(n) for t, n in re.findall(r"^\| (magic|mr|lydrc) \| (\d+) \|$", md.read_text(), re.M)}
 
 
+def differing(a, b):
+    """Names of the files of folder a whose bytes differ from, or are missing in, folder b."""
+    return sorted(f.name for f in a.iterdir() if not (b / f.name).is_file()
+                  or (b / f.name).read_bytes() != f.read_bytes())
+
+
 def assert_no_kit_cell_equal(gds, cell, md):
     """signoff/xor_vs_kit.py on one cell: its report written and its verdict PASS (no kit cell of hd or
     hs, in any orientation, within the XOR threshold)."""

@@ -8,7 +8,7 @@ goes once it routes.  Their sign-off: tests/test_cases_signoff.py and tests/test
 
 import pytest
 
-from conftest import ALL_CASES, CASES_DIR, REPO, SPINE, built_cases, missed_cases
+from conftest import ALL_CASES, CASES_DIR, REPO, SPINE, built_cases, differing, missed_cases
 from met1_share import met1_verdict, params
 from obtrace import gds, lef, rules, widths
 from obtrace.cell import build
@@ -38,10 +38,8 @@ def test_two_builds_are_byte_identical(built, case_cells, tmp_path):
     for cell in built.values():
         gds.write(cell, tmp_path)
         lef.write(cell, tmp_path)
-    for case in (*SPINE, *CASES):
-        for ext in ("gds", "lef"):
-            a, b = tmp_path / f"{case}.{ext}", case_cells / f"{case}.{ext}"
-            assert a.read_bytes() == b.read_bytes(), f"{case}.{ext} differs between two builds"
+    assert len(list(tmp_path.iterdir())) == 2 * len((*SPINE, *CASES))
+    assert differing(tmp_path, case_cells) == []
 
 
 def test_the_required_cases_are_there():
@@ -61,7 +59,7 @@ def test_a_case_the_unmet_list_names_still_fails(case):
 
 @pytest.mark.parametrize("case", params(CASES))
 def test_in_cell_met1_within_the_aim(built, case):
-    share = widths.met1_share(gds.to_library(built[case]).cells[0], T.rail_width / 2)
+    share = widths.built_met1_share(built[case])
     assert met1_verdict(share), f"{case}: in-cell met1 {100 * share:.1f} %"
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CENTRAL
+from conftest import CENTRAL, differing
 from met1_share import AIM, met1_verdict, params
 from obtrace import cdl, fold, order, rules
 from obtrace.cell import build
@@ -102,12 +102,6 @@ def test_cases_build(tmp_path):
     for case in ("ob_wide_case",):
         cell = build(CASES / f"{case}.cdl")
         assert cell.width > 0
-
-
-def differing(a, b):
-    """Names of the files of folder a whose bytes differ from, or are missing in, folder b."""
-    return sorted(f.name for f in a.iterdir() if not (b / f.name).is_file()
-                  or (b / f.name).read_bytes() != f.read_bytes())
 
 
 def test_two_builds_are_byte_identical(spine_cells, tmp_path):
