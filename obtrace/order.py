@@ -5,20 +5,21 @@ two fingers next to each other share the diffusion net between them.  Where no s
 walk is cut into the fewest paths (one per pair of odd vertices beyond the first, and one per extra
 connected part); each cut is a diffusion break, which costs one empty gate column.
 
-The rows are then ordered together (`arrange`), in two steps.  First a pairing search: each row is
-any sequence of its fingers with the row's minimum number of breaks (up to a count of them); the rows
-sit on one column grid with an integer offset; the pairs with the fewest columns, then the most
-columns whose N and P gates carry the same net (one poly strip, one contact), then the fewest nets
-crossing an li1 track, are kept (rules.order_starts of them).  Then the two rows are improved together
-from each of these (`_improve`): a hill-climb over moves of either row (a run reversed, or moved
-elsewhere either way round; the offset may move by up to two columns), judged by `_key`: the fewest
-columns, then the fewest breaks of the two rows (a row may take a break beyond its own minimum where
-that costs the cell no column), then the fewest nets crossing one li1 track (each net spans from its
-leftmost to its rightmost gate or diffusion node: what the router must carry across), then the most
-aligned columns, the fewest crossings summed over the tracks, and the most li1 tracks where the N
-and P diffusion nodes carry the same net (a straight li1 wire between the rows).  So devices that
-share nets stay in nearby columns: each row's own minimum alone scatters a latch across the cell where
-a NOR's breaks fall.  The climb is bounded by a count of evaluations (rules.order_improve_steps).  A
+The rows are then ordered together (`arrange`), in two steps, and every arrangement either step
+hands on has each row at its own minimum of breaks (spec T4): a break is never traded for a column.
+First a pairing search: each row is any sequence of its fingers with the row's minimum number of
+breaks (up to a count of them); the rows sit on one column grid with an integer offset; the pairs with
+the fewest columns, then the most columns whose N and P gates carry the same net (one poly strip, one
+contact), then the fewest nets crossing an li1 track, are kept (rules.order_starts of them).  Then the
+two rows are improved together from each of these (`_improve`): a hill-climb over moves of either row
+(a run reversed, or moved elsewhere either way round; the offset may move by up to two columns) that
+leave the moved row at its minimum, judged by `_key`: the fewest columns, then the fewest nets
+crossing one li1 track (each net spans from its leftmost to its rightmost gate or diffusion node: what
+the router must carry across), then the most aligned columns, the fewest crossings summed over the
+tracks, and the most li1 tracks where the N and P diffusion nodes carry the same net (a straight li1
+wire between the rows).  So devices that share nets stay in nearby columns: each row's own minimum
+alone scatters a latch across the cell where a NOR's breaks fall.  The climb is bounded by a count of
+evaluations (rules.order_improve_steps); a move off the minimum is refused before it is judged.  A
 column whose N and P gates carry different nets is a split column: legal only where its P finger and
 the P fingers sharing diffusion with it are at most rules.pfet_split_width wide (route.py contacts
 its P gate above the N gate's pad).
@@ -107,8 +108,9 @@ def order_stack(fingers, kind) -> Stack:
 # ---------------------------------------------------------------------------------------------
 # Every sequence of a row with its minimum breaks (up to a count)
 
-def _paths_needed(fingers):
-    """Fewest paths covering the fingers: per connected part, max(1, odd vertices / 2)."""
+def _paths_needed(ends):
+    """Fewest paths covering the fingers, given as (drain, source) pairs: per connected part,
+    max(1, odd vertices / 2)."""
     parent = {}
 
     def find(v):
@@ -118,14 +120,22 @@ def _paths_needed(fingers):
         return v
 
     degree = {}
-    for f in fingers:
-        parent[find(f.drain)] = find(f.source)
-        for v in (f.drain, f.source):
+    for a, b in ends:
+        parent[find(a)] = find(b)
+        for v in (a, b):
             degree[v] = degree.get(v, 0) + 1
     odd = {}
     for v, d in degree.items():
         odd[find(v)] = odd.get(find(v), 0) + d % 2
     return sum(max(1, n // 2) for n in odd.values())
+
+
+def _breaks_after(net, rest):
+    """Fewest breaks of the fingers `rest` placed after a finger whose right net is `net`, the
+    junction with it counted: a virtual finger from `net` to a vertex of its own starts the first
+    path, so the fewest paths of the fingers and it, less one, is exact (the virtual vertex has
+    degree one and ends a path)."""
+    return _paths_needed([(net, BREAK_NODE)] + [(f.drain, f.source) for f in rest]) - 1
 
 
 def _signature(items):
@@ -134,26 +144,34 @@ def _signature(items):
 
 
 def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.order_search_steps):
-    """Distinct sequences (tuples of Placed) of the row with its minimum breaks, first `limit` found
-    in a fixed order.  Fingers of one device are interchangeable, so sequences that differ only by
-    which finger of a device stands where count once."""
+    """Distinct sequences (tuples of Placed) of the row with its minimum breaks, in a fixed order.
+    Fingers of one device are interchangeable, so sequences that differ only by which finger of a
+    device stands where count once.
+
+    Two depth-first searches, each of at most `limit` sequences and `steps` nodes: the first keeps the
+    first sequences it finds, which differ mostly in their last fingers; the second shares what is
+    left of its limit evenly among the branches of each node (a branch holding fewer sequences than
+    its share passes the rest on), so that its sequences differ from the first finger on: a row with
+    many thousands of minimum sequences is not paired from one corner of them alone.  The second
+    adds the sequences the first did not find."""
     mine = sorted((f for f in fingers if f.kind == kind), key=lambda f: f.name)
     if not mine:
         return [()]
     best = order_stack(mine, kind).breaks
     found, seen = [], set()
-    budget = [steps]
 
-    def walk(seq, rest, breaks):
-        if len(found) >= limit or budget[0] <= 0:
-            return
+    def walk(seq, rest, breaks, quota, budget, shared):
+        """Sequences found below this node, at most `quota`."""
+        if quota <= 0 or budget[0] <= 0:
+            return 0
         budget[0] -= 1
         if not rest:
             sig = _signature(seq)
-            if sig not in seen:
-                seen.add(sig)
-                found.append(tuple(seq))
-            return
+            if sig in seen:
+                return 0
+            seen.add(sig)
+            found.append(tuple(seq))
+            return 1
         end = seq[-1].right if seq else None
         options, tried = [], set()
         for i, f in enumerate(rest):
@@ -162,15 +180,22 @@ def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.o
                 if key in tried:
                     continue
                 tried.add(key)
-                options.append((0 if end is None or left == end else 1, i, left, right))
-        for cost, i, left, right in sorted(options):
-            remaining = rest[:i] + rest[i + 1:]
-            lower = _paths_needed(remaining) - 1 if remaining else 0
-            if breaks + cost + lower > best:
-                continue
-            walk(seq + [Placed(rest[i], left, right)], remaining, breaks + cost)
+                cost = 0 if end is None or left == end else 1
+                remaining = rest[:i] + rest[i + 1:]
+                # exact: every branch kept holds at least one sequence at the minimum
+                if breaks + cost + _breaks_after(right, remaining) <= best:
+                    options.append((cost, i, left, right))
+        options.sort()
+        got = 0
+        for k, (cost, i, left, right) in enumerate(options):
+            # what is left, shared by the branches left; or all of it, first come first served
+            share = -(-(quota - got) // (len(options) - k)) if shared else quota - got
+            got += walk(seq + [Placed(rest[i], left, right)], rest[:i] + rest[i + 1:], breaks + cost,
+                        share, budget, shared)
+        return got
 
-    walk([], mine, 0)
+    for shared in (False, True):
+        walk([], mine, 0, limit, [steps], shared)
     if not found:  # the search ran out of steps: the Euler cover is always a minimum
         found.append(tuple(order_stack(mine, kind).items))
     return found
@@ -325,14 +350,17 @@ def arrangements(fingers, count=1, improve=True):
     if not improve:
         return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
     starts = [(n.items, p.items, shift) for _, n, p, shift in scored[:rules.order_starts]]
+    # every sequence of the pairing search is at its row's minimum (the Euler cover's): the climb
+    # keeps it there
+    least = {kind: order_stack(fingers, kind).breaks for kind in ("N", "P")}
     found = {}
     budget = [rules.order_improve_steps]
     for start in starts:
-        key, n_items, p_items, shift = _improve(*start, budget)
+        key, n_items, p_items, shift = _improve(*start, budget, least)
         sig = (_signature(n_items), _signature(p_items), shift)
         found.setdefault(sig, (key, n_items, p_items, shift))
     best_found = sorted(found.values(), key=lambda t: t[0])[:count]
-    return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, -key[3])
+    return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, -key[KEY_ALIGNED])
             for key, n, p, shift in best_found]
 
 
@@ -341,11 +369,14 @@ def arrangements(fingers, count=1, improve=True):
 
 
 
+KEY_ALIGNED = 2  # where _key holds minus the aligned columns
+
+
 def _key(n_items, p_items, shift, n=None, p=None):
-    """What an arrangement is judged by, least first: its columns, the breaks of both rows, the
-    most nets crossing one li1 track (the horizontal tracks the router needs), the most aligned
-    columns, the sum of the nets crossing each track, then the most straight N-to-P tracks.  None if
-    a split column is illegal.  n, p: the rows' _Row, where already made."""
+    """What an arrangement of two rows at their minimum breaks is judged by, least first: its
+    columns, the most nets crossing one li1 track (the horizontal tracks the router needs), the most
+    aligned columns, the sum of the nets crossing each track, then the most straight N-to-P tracks.
+    None if a split column is illegal.  n, p: the rows' _Row, where already made."""
     n = n or _Row(n_items)
     p = p or _Row(p_items)
     if n_items and p_items:
@@ -356,7 +387,7 @@ def _key(n_items, p_items, shift, n=None, p=None):
     else:
         aligned, columns, shift = 0, max(n.length, p.length), 0
     dmax, dsum = _density(n, p, shift)
-    return (columns, n.breaks + p.breaks, dmax, -aligned, dsum, -_shared(n, p, shift))
+    return (columns, dmax, -aligned, dsum, -_shared(n, p, shift))
 
 
 def _moves(items):
@@ -378,10 +409,11 @@ def _moves(items):
                     yield rest[:k] + r + rest[k:]
 
 
-def _improve(n_items, p_items, shift, budget):
+def _improve(n_items, p_items, shift, budget, least):
     """Hill-climb from an arrangement: take the first move of either row (at the same P offset or one
-    or two columns either side) that lowers _key, until none does or `budget` (a one-item list of
-    evaluations, shared by every start) runs out."""
+    or two columns either side) that keeps the row at its minimum breaks (least['N'], least['P']) and
+    lowers _key, until none does or `budget` (a one-item list of evaluations, shared by every start)
+    runs out."""
     n_items, p_items = tuple(n_items), tuple(p_items)
     best = _key(n_items, p_items, shift)
     improved = True
@@ -392,6 +424,8 @@ def _improve(n_items, p_items, shift, budget):
             for row in _moves(n_items if kind == "N" else p_items):
                 if budget[0] <= 0:
                     break
+                if _breaks(row) > least[kind]:
+                    continue  # a break beyond the row's minimum is never traded for anything
                 moved = _Row(row)
                 for ds in (0, -1, 1, -2, 2):
                     budget[0] -= 1
@@ -431,7 +465,11 @@ def order(fingers):
 
 
 def as_json(arr):
+    """What `obtrace order` prints: per row its fingers left to right, each finger's left and right
+    diffusion nets (so that the breaks can be counted again from the output), and its breaks; the
+    cell's columns and aligned columns."""
     out = {kind: {"order": [p.finger.name for p in arr.stacks[kind].items],
+                  "sides": [[p.left, p.right] for p in arr.stacks[kind].items],
                   "breaks": arr.stacks[kind].breaks} for kind in ("P", "N")}
     out["columns"] = arr.columns
     out["aligned"] = arr.aligned

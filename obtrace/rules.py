@@ -326,8 +326,9 @@ route_widen_places = 2  # places tried for each added column, by each of the two
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
 route_attempts = 32  # ... within this many routings in all, the shrinking of the routed cell included
 
-# Ordering (obtrace/order.py): row sequences kept per row, search steps per row, pairs scored, and
-# the joint improvement's starts, evaluations and moves (counts, never time)
+# Ordering (obtrace/order.py): row sequences kept per row and search steps per row (each of its two
+# searches: the first found, then spread over every branch), pairs scored, and the joint
+# improvement's starts, evaluations and moves (counts, never time)
 order_sequence_limit = 400
 order_search_steps = 200000
 order_pair_limit = 4000

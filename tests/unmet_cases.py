@@ -14,17 +14,25 @@ from pathlib import Path
 
 UNMET = Path(__file__).resolve().parent / "unmet.toml"
 FIGURE = re.compile(r"test case (ob_\w+)\b")
+# a netlist of the Euler ordering's set (tests/cases/euler/) whose order is off its minimum
+EULER = re.compile(r"Euler netlist (euler_\d+)\b")
 
 
-def missed(path=UNMET):
+def missed(path=UNMET, figure=FIGURE):
     """{case name: what the row measured}, in the file's order."""
     rows = tomllib.loads(Path(path).read_text()).get("unmet", [])
     out = {}
     for row in rows:
-        m = FIGURE.match(row.get("figure", ""))
+        m = figure.match(row.get("figure", ""))
         if m:
             out[m.group(1)] = row.get("measured", "")
     return out
+
+
+def off_minimum(path=UNMET):
+    """{netlist name: what the row measured} for the rows "Euler netlist <name>": held by
+    tests/test_euler_property.py as expected failures."""
+    return missed(path, EULER)
 
 
 if __name__ == "__main__":

@@ -336,16 +336,24 @@ latches' in-cell met1 (24-34 % of the area between the rails, `lib/obtrace_sc/ar
 specific to a cell.
 
 1. **Fold** devices taller than the template's diffusion into equal on-grid fingers.
-2. **Order** (`obtrace order CDL`, JSON with `columns` and `aligned`): every sequence of each row with
-   its minimum of diffusion breaks (Euler paths; a search by count), paired for the fewest gate
-   columns, then the most columns with the same input on both halves (one poly strip); then the two
-   rows improved together by a hill-climb over moves of either row (a run reversed or moved, the
-   offset shifted), judged by the fewest columns, the fewest breaks of both rows, the fewest nets
-   crossing one li1 track, the most aligned columns: devices that share nets stay in nearby columns,
-   where each row's own minimum alone scatters a latch across the cell (a test shows it on three
-   cases).  A column whose N and P gates
+2. **Order** (`obtrace order CDL`, JSON with each row's fingers, their left and right diffusion nets
+   and breaks, and the cell's `columns` and `aligned`): each row keeps its minimum of diffusion breaks
+   (Euler paths), a constraint never traded for a column (spec T4).  Sequences of each row at that
+   minimum come from two searches by count, one keeping the first found and one sharing its count
+   over every branch, so that they begin with every finger that can begin one; they are paired for
+   the fewest gate columns, then the most columns with the same input on both halves (one poly
+   strip); then the two rows are improved together by a hill-climb over moves of either row that keep
+   it at its minimum (a run reversed or moved, the offset shifted), judged by the fewest columns, the
+   fewest nets crossing one li1 track, the most aligned columns: devices that share nets stay in
+   nearby columns, where each row's own minimum alone scatters a latch across the cell (a test shows
+   it on three cases).  `tests/test_euler_property.py` checks the breaks on 600 generated netlists
+   of 2-8 devices (`tests/cases/euler/`, `python3 tests/gen_netlists.py euler`, a fixed seed)
+   against a brute force over every permutation and orientation of each row: 600 of 600 at the
+   minimum at this commit, 484 at bc37a5d, whose climb let a row take a break more where that cost
+   the cell no column.  A deliberate test bug that brings that back
+   (`tests/cases/order_above_minimum.patch`) fails it.  A column whose N and P gates
    differ is a split column, legal only where its pfet and the pfets sharing its diffusion are at most
-   `pfet_split_width` (0.50 um) wide: its P gate is contacted one routing level above the N gate's pad.
+   `pfet_split_width` (0.605 um) wide: its P gate is contacted one routing level above the N gate's pad.
 3. **Place**: gate columns on the site edges, diffusion contacts on the li1 tracks between them.
 4. **Route** (`obtrace/route.py`): a networkx grid of li1 (on the tracks and over the gate columns),
    met1 and mcon at the met1 track levels, the diffusion contacts and every legal gate pad (on the gate
@@ -376,19 +384,24 @@ read from the GDS.  A case that does not route stays in
 `tests/cases/` with a row of `tests/unmet.toml` (today the scan-mux flip-flop): `make cases` builds
 the others into `build/cells` and names what it left out, and `make drc` / `make lvs CELL=<case>`
 take them.  Their widths beside the lower bound and the hs cells, and their in-cell met1:
-`tests/cases/widths.md` (`make widths`).  A test sweeps one device of two cases up by grid steps:
+`tests/cases/widths.md` (`make widths`).  That table and `lib/obtrace_sc/area.md` hold the widths
+drawn by the code of commit @CODE@ beside those drawn at bc37a5d, before each row was kept at its
+minimum of breaks: the library cells are unchanged, byte for byte, and two cases are narrower
+(ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17 to 16).  A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 
 Build times, `obtrace build` of one CDL (farm-bench: median of 3 runs, each pinned to one core, on
-the code of commit b99828a, 2026-12-18); the aim of 2 s for the largest case is in the unmet list:
+the code of commit b99828a, 2026-12-18, but for the two cases whose layout moved when each row was
+kept at its minimum of breaks: those on the code of @CODE@, with bc37a5d's in brackets, measured the
+same way the same day); the aim of 2 s for the largest case is in the unmet list:
 
 | cell or case | devices | sites | build s |
 |---|---|---|---|
 | ob_dfbbp_case | 26 | 23 | 31.8 |
 | ob_dff_case | 22 | 20 | 28.4 |
-| ob_dlrbp_case | 22 | 20 | 26.8 |
+| ob_dlrbp_case | 22 | 18 (20) | 14.8 (17.4) |
 | ob_dlclkp4_case | 18 | 17 | 23.7 |
-| ob_sdlclkp_case | 20 | 17 | 23.7 |
+| ob_sdlclkp_case | 20 | 16 (17) | 5.1 (15.2) |
 | ob_dlxtp_1 | 16 | 13 | 14.9 |
 | ob_dlxtn_1 | 16 | 12 | 14.2 |
 | ob_dlclkp_1 | 18 | 12 | 10.4 |

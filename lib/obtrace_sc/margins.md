@@ -16,7 +16,7 @@ Q load 5 fF.  Q written while the latch is transparent; the enable closes (slew 
 | ob_dlxtn_1 | ss_125C_1v60 | 0.197 | 0.248 | 3000 | pass |
 | ob_dlxtn_1 | ff_n40C_1v95 | 0.211 | 0.291 | 3000 | pass |
 | ob_dlxtn_1 | ss_n40C_1v60 | 0.195 | 0.263 | 3000 | pass |
-| ob_dlxtp_1 feedback cut (planted fault) | ss_125C_1v60 | 0.132 | 100.108 | 3000 | FAIL (fault caught) |
+| ob_dlxtp_1 feedback cut (planted fault) | ss_125C_1v60 | 0.213 | 100.189 | 3000 | FAIL (fault caught) |
 
 ## Writability at -40 C
 
@@ -37,14 +37,14 @@ D reaches 50 % exactly the Liberty setup time (rise_constraint for D rising, fal
 
 Planted fault: ob_dlxtp_1 with its feedback transmission gate MMN6 / MMP6 removed from the CDL (14 devices), rebuilt by `obtrace build`; strict LVS of the rebuilt cell against the cut CDL: **PASS**.  Removing the whole gate leaves X on nothing but the off input gate's channel, junctions and the gates of the two inverters it drives while the latch holds; removing one half would leave a pass transistor that still restores one level, and cutting only its FB side would hang a second floating node (more capacitance, a slower decay) on X.  The hold test of the first table must fail on it (its last row).
 
-Measured on the rebuilt cell's RC extraction at ss_125C_1v60 (probe copy with X, node `a_303_55.t2`, as a port; latch closed; gmin 1e-17 S): a DC sweep of X in 10 mV steps gives the current the cell drives into X for D = 0 and D = 1 (the hold test's D spends half its time at each) and Q; a 20 ns ramp of X gives the charge X takes per volt.  Time to fail = sum over the steps from X's rail to the point where Q has moved 10 % of the supply of (charge of the step) / (mean current into X).
+Measured on the rebuilt cell's RC extraction at ss_125C_1v60 (probe copy with X, node `a_165_226.t2`, as a port; latch closed; gmin 1e-17 S): a DC sweep of X in 10 mV steps gives the current the cell drives into X for D = 0 and D = 1 (the hold test's D spends half its time at each) and Q; a 20 ns ramp of X gives the charge X takes per volt.  Time to fail = sum over the steps from X's rail to the point where Q has moved 10 % of the supply of (charge of the step) / (mean current into X).
 
 | Q held | X starts V | into X at start pA (D=0 / D=1) | C of X fF | X where Q moved 10 % V | time to fail us | simulated: Q moved 10 % at us |
 |---|---|---|---|---|---|---|
 | 0 | 1.60 | -6.62 / -8.16 | - | - | never: the leakage reverses at X = 1.53 V | no |
-| 1 | 0.00 | 10.36 / 8.82 | 5.64 | 0.73 | 1731 | 1794 |
+| 1 | 0.00 | 10.36 / 8.82 | 5.65 | 0.73 | 1736 | 1786 |
 
-Hold time used for every cell: 3000 us = 1.73 x the shortest time to fail (1731 us); required at least 1.5 x: **met**.
+Hold time used for every cell: 3000 us = 1.73 x the shortest time to fail (1736 us); required at least 1.5 x: **met**.
 
 ## Glitch of the clock gate's GCLK while CLK is high
 
