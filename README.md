@@ -385,14 +385,14 @@ read from the GDS.  A case that does not route stays in
 the others into `build/cells` and names what it left out, and `make drc` / `make lvs CELL=<case>`
 take them.  Their widths beside the lower bound and the hs cells, and their in-cell met1:
 `tests/cases/widths.md` (`make widths`).  That table and `lib/obtrace_sc/area.md` hold the widths
-drawn by the code of commit @CODE@ beside those drawn at bc37a5d, before each row was kept at its
+drawn by the code of commit ec1a989 beside those drawn at bc37a5d, before each row was kept at its
 minimum of breaks: the library cells are unchanged, byte for byte, and two cases are narrower
 (ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17 to 16).  A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 
 Build times, `obtrace build` of one CDL (farm-bench: median of 3 runs, each pinned to one core, on
 the code of commit b99828a, 2026-12-18, but for the two cases whose layout moved when each row was
-kept at its minimum of breaks: those on the code of @CODE@, with bc37a5d's in brackets, measured the
+kept at its minimum of breaks: those on the code of ec1a989, with bc37a5d's in brackets, measured the
 same way the same day); the aim of 2 s for the largest case is in the unmet list:
 
 | cell or case | devices | sites | build s |
