@@ -97,6 +97,7 @@ def build(path) -> Cell:
     if sub.role != "logic":
         return _physical(sub)
     fingers = fold.fold(sub)
+    fold.check_drawable(sub, fingers)
     placement, routing = _narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
     pins = make_pins(sub, routing, placement.width, _directions(sub))
     shapes = _frame(placement.width, True, bool(routing.pads))

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import rules
+from .errors import InputError
 
 TOL = 1e-9
 
@@ -43,3 +44,22 @@ def fold(sub):
             fingers.append(Finger(name, dev.name, dev.kind, dev.drain, dev.gate, dev.source, w,
                                   dev.model))
     return fingers
+
+
+def check_drawable(sub, fingers):
+    """Refuse a device whose fingers would be extracted as another device than its CDL line says.
+    Inside areaid.standardc Magic extracts an nfet narrower than difftap.2's 0.42 as
+    rules.nfet_stdcell_model, and LVS matches each CDL device by its own W: an nfet of at least 0.42
+    folded into fingers below it (W between rules.nfet_fold_width and twice gate_width_min) would be
+    drawn as narrow devices the CDL does not hold, so it is an error naming the line, never a cell
+    that fails LVS."""
+    for dev in sub.devices:
+        if dev.kind != "N" or dev.w < rules.gate_width_min - TOL:
+            continue
+        narrow = sorted({f.w for f in fingers if f.device == dev.name and f.w < rules.gate_width_min - TOL})
+        if narrow:
+            raise InputError(sub.path, dev.line,
+                             f"{dev.name} W={dev.w} folds into fingers of {', '.join(f'{w:g}' for w in narrow)}, "
+                             f"below {rules.gate_width_min} (difftap.2): they would be extracted as "
+                             f"{rules.nfet_stdcell_model}; give W at most {rules.nfet_fold_width} or at least "
+                             f"{2 * rules.gate_width_min:g}")

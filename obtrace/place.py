@@ -93,7 +93,8 @@ def licon_column(x, y0, y1, enclose):
 
 def widen(cols, at):
     """The arrangement's columns with one empty column inserted before column `at` in both rows.
-    A run of shared diffusion that crosses it keeps its diffusion: its node spans two tracks."""
+    A run of shared diffusion that crosses it keeps its diffusion: its node spans the empty columns,
+    however many were inserted there (place draws each side's diffusion to their middle)."""
     return {kind: [c + 1 if c >= at else c for c in cs] for kind, cs in cols.items()}
 
 
@@ -140,14 +141,14 @@ def place(sub, stacks, cols) -> Placement:
             gap_r = kcols[idx + 1] - col if nxt else 0
             if prev is None:
                 reach_l = _diff_reach(False, True)
-            elif gap_l > 1:  # a widened node: the diffusion runs on to the empty column
-                reach_l = pitch
+            elif gap_l > 1:  # a widened node: the diffusion runs on to the middle of the empty
+                reach_l = rules.snap(pitch * gap_l / 2)  # columns, where it meets its neighbour's
             else:
                 reach_l = _diff_reach(item.finger.w > prev.finger.w, False)
             if nxt is None:
                 reach_r = _diff_reach(False, True)
             elif gap_r > 1:
-                reach_r = pitch
+                reach_r = rules.snap(pitch * gap_r / 2)
             else:
                 reach_r = _diff_reach(item.finger.w > nxt.finger.w, False)
             diff.append(Rect("diff", x - reach_l, y0, x + reach_r, y1, ""))

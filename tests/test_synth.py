@@ -403,6 +403,25 @@ def test_an_empty_column_is_taken_out_only_where_legal():
     assert place.narrow(stacks, {"N": [0, 3], "P": []}, 1) == {"N": [0, 2], "P": []}
 
 
+@pytest.mark.parametrize("gap", [1, 2, 3, 4])
+def test_a_node_widened_by_several_columns_keeps_its_diffusion(gap):
+    """Two pfets sharing a node, with 0 to 3 empty columns put between them by the router's widening:
+    their diffusion stays one piece across the gap (a generated corpus netlist, 16 devices, failed LVS
+    with the node split in two where three columns had been inserted: each side reached one pitch,
+    which closes a gap of one column only), and the node keeps one net."""
+    from obtrace import place
+
+    fa = fold.Finger("MA", "MA", "P", "Y", "A", "n1", 0.65, rules.pfet_model)
+    fb = fold.Finger("MB", "MB", "P", "n1", "B", "VPWR", 0.995, rules.pfet_model)
+    stacks = {"P": order.Stack("P", [order.Placed(fa, "Y", "n1"), order.Placed(fb, "n1", "VPWR")], 0),
+              "N": order.Stack("N", [], 0)}
+    sub = cdl.Subckt("scene", ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"])
+    placed = place.place(sub, stacks, {"P": [0, gap], "N": []})
+    left, right = sorted((r for r in placed.diff if r.layer == "diff"), key=lambda r: r.x0)
+    assert left.x1 >= right.x0 - 1e-9, (gap, left, right)
+    assert {n.net for n in placed.nodes if left.x1 - 1e-9 <= n.x <= right.x0 + 1e-9 or n.net == "n1"} == {"n1"}
+
+
 @pytest.mark.parametrize("turn", [False, True])
 def test_a_slot_between_shapes_that_barely_face_is_filled_at_full_width(turn):
     """Two poly shapes of one net 0.04 um apart that face each other over 0.03 um only (a gate pad and
