@@ -34,7 +34,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: all env cells cases widths area lef update-lib test budget $(CELL_BUILDS) $(CASE_BUILDS)
+# make digests: every library cell and built case built into a folder of its own (DIGESTS_BUILT), each
+# checked against the cell object it came from, then tests/cases/digests.md written from the files
+DIGESTS_BUILT ?= $(BUILD)/digests/cells
+DIGEST_CDL := $(addprefix cells/,$(addsuffix .cdl,$(CELLS))) $(CASES_CDL)
+DIGEST_BUILDS := $(addprefix digest-,$(notdir $(DIGEST_CDL:.cdl=)))
+
+.PHONY: all env cells cases widths area lef update-lib test budget digests $(CELL_BUILDS) $(CASE_BUILDS) \
+	$(DIGEST_BUILDS)
 all: env cells cases lef lib temp datasheet
 
 env: $(VENV)/.installed
@@ -52,6 +59,14 @@ $(CASE_BUILDS): build-%: $(VENV)/.installed
 
 widths: $(VENV)/.installed
 	$(PY) -m obtrace.widths $(CASES_ALL) --missed $(CASES_MISSED) --out tests/cases/widths.md
+
+# the digest of each library cell and built case (tests/cases/digests.md, compared by tests/test_digests.py
+# with what `make lef cases` built); `make -j digests` builds the cells side by side
+$(DIGEST_BUILDS): digest-%: $(VENV)/.installed
+	$(PY) -m obtrace.digests $(filter %/$*.cdl,$(DIGEST_CDL)) --build --built $(DIGESTS_BUILT)
+
+digests: $(DIGEST_BUILDS)
+	$(PY) -m obtrace.digests $(DIGEST_CDL) --built $(DIGESTS_BUILT) --out tests/cases/digests.md
 
 # the library cells' widths beside the kit's (committed: lib/obtrace_sc/area.md)
 area: cells
@@ -77,6 +92,7 @@ budget:
 -include signoff/signoff.mk
 -include char/char.mk
 -include block/block.mk
+include tests/cases/sim/casesim.mk
 
 # the cells and the test cases built side by side, then one test worker per core (the cores this process may use), each
 # taking a unit of tests/schedule.py at a time

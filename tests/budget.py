@@ -59,7 +59,7 @@ KINDS = {
                            "test_yosys_map", "test_icg_tools")),
     "synthesiser cases": (False, (), ("test_cases_signoff", "test_order_columns", "test_euler_property", "test_bad_input",
                                       "test_hs_edges", "test_rules_only", "test_width_sweep", "test_cases_build",
-                                      "test_cases_mixed")),
+                                      "test_cases_mixed", "test_digests", "test_cases_sim")),
     "tool limits and checkers": (False, (), ("test_drc_limits", "test_lvs_limits", "test_signoff_drc",
                                              "test_signoff_lvs", "test_signoff_xor", "test_signoff_lef",
                                              "test_kit", "test_char_units", "test_char_search",
