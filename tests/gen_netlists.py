@@ -1,7 +1,7 @@
 """Random CDL netlists for the synthesiser's tests, written with a fixed seed (standard library only).
 
     python3 tests/gen_netlists.py euler --out tests/cases/euler
-    python3 tests/gen_netlists.py gen --out tests/cases/corpus
+    python3 tests/gen_netlists.py gen --out tests/cases
 
 writes the set the Euler ordering's property test reads (tests/test_euler_property.py, spec T4): 600
 netlists of 2-8 devices, at most 8 fingers a row once folded.  Each netlist is drawn from a generator
@@ -21,8 +21,8 @@ sign-off do not take them (they are not tests/cases/ob_*.cdl).
 The second set, `gen`, is a corpus of cells to build and sign off: 24 netlists of 6-28 devices (their
 sizes spread over the range), each a chain of stages of CMOS logic (inverters, NAND and NOR gates,
 AOI21 and OAI21, transmission gates and tristate inverters on a clock and its inverse, some tristates
-closing a loop onto an earlier node as a keeper), named ob_gen<k>_case.  They are written to
-tests/cases/corpus/, where neither `make cases` nor the case tests take them yet.
+closing a loop onto an earlier node as a keeper), named ob_gen<k>_case and written to tests/cases/,
+where `make cases` builds them and the case tests sign them off like the hand-written cases.
 """
 
 import argparse

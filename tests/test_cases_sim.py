@@ -1,5 +1,5 @@
-"""The sequential test netlists checked before any layout is drawn: each case of tests/cases/sim/ (a
-hand-written <case>.cdl beside its ngspice bench <case>.spice) simulated on its schematic by
+"""Sequential test netlists checked on their schematic: each case of tests/cases/ with an ngspice bench
+tests/cases/sim/<case>.spice (the benches were committed and run before the layouts were drawn) simulated on its schematic by
 tests/cases/sim/casesim.py at tt 25 C 1.80 V (`make casesim` adds ss 125 C 1.60 V and ff -40 C 1.95 V).
 
 - the corpus: at least the six cases the issue names, each read by the synthesiser's CDL parser,
@@ -11,8 +11,8 @@ tests/cases/sim/casesim.py at tt 25 C 1.80 V (`make casesim` adds ss 125 C 1.60 
   where the leakage of the off input gate moves a floating node within the bench's 3 ms hold;
 - a check that cannot run fails: no ngspice, no model file, a measurement ngspice refuses, a result
   line missing or not a finite number; and the bench reader refuses what it cannot take.
-These netlists are not in tests/cases/ (`make cases` builds every tests/cases/ob_*.cdl): nothing here
-draws a layout."""
+Nothing here draws a layout: `make cases` builds these netlists with every tests/cases/ob_*.cdl and the
+case tests sign them off."""
 
 import math
 import os
@@ -37,14 +37,14 @@ FAULTS = [(c, f) for c in CASES for f in casesim.faults_of(c)]
 
 def test_the_corpus():
     assert NAMED <= set(CASES), NAMED - set(CASES)
-    assert not set(CASES) & set(ALL_CASES), "a case of tests/cases/sim is also a case of tests/cases"
-    assert sorted(p.stem for p in SIM.glob("*.cdl")) == CASES, "a netlist without a bench"
+    assert set(CASES) <= set(ALL_CASES), "a bench whose netlist is not a case of tests/cases"
+    assert sorted(p.stem for p in SIM.glob("*.spice")) == CASES, "a bench without its netlist"
     for case in CASES:
-        sub = cdl.parse(SIM / f"{case}.cdl")
+        sub = cdl.parse(CASES_DIR / f"{case}.cdl")
         assert sub.name == case
         assert {"VGND", "VNB", "VPB", "VPWR"} <= set(sub.pins), sub.pins
         assert 18 <= len(sub.devices) <= 28, (case, len(sub.devices))
-        first = (SIM / f"{case}.cdl").read_text().splitlines()[0]
+        first = (CASES_DIR / f"{case}.cdl").read_text().splitlines()[0]
         assert first.endswith(f"({len(sub.devices)} devices)"), first
         bench = casesim.read_bench(SIM / f"{case}.spice")
         assert bench.checks and bench.faults
@@ -135,5 +135,5 @@ def test_the_bench_reader_refuses(lines, why, tmp_path):
     with pytest.raises(InputError, match=why):
         b = casesim.read_bench(bench)
         for f in b.faults:
-            casesim.broken_copy(SIM / "ob_muxlat_case.cdl", f.edits, tmp_path / "broken.cdl", f.note)
+            casesim.broken_copy(CASES_DIR / "ob_muxlat_case.cdl", f.edits, tmp_path / "broken.cdl", f.note)
         casesim.simulate("ob_muxlat_case", casesim.CI_CORNER, tmp_path, bench=bench)

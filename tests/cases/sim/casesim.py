@@ -1,10 +1,10 @@
-"""Function benches of the hand-written sequential test netlists in tests/cases/sim/, run on the
-schematic before any layout is drawn.
+"""Function benches of hand-written sequential test netlists of tests/cases/, run on their schematic
+(the benches were run before any layout of them was drawn).
 
     python tests/cases/sim/casesim.py [CASE ...] [--corners C ...] [--jobs N] [--faults] [--md FILE]
 
-Each case is a pair: <case>.cdl, the netlist (the synthesiser's input, obtrace/cdl.py reads it), and
-<case>.spice, its bench.  The bench holds the spice lines of the test fixture (the instance and its
+Each case is a pair: tests/cases/<case>.cdl, the netlist (the synthesiser's input, obtrace/cdl.py
+reads it, and the case build and sign-off take it like every case), and <case>.spice here, its bench.  The bench holds the spice lines of the test fixture (the instance and its
 loads) and, in lines beginning '*@', what the driver turns into sources and measurements:
 
     *@inputs PIN ...             the input pins, in the order of the columns of every row
@@ -44,6 +44,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+CDL_DIR = HERE.parent  # tests/cases/: the netlists are cases like the others
 REPO = HERE.parents[2]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
@@ -66,8 +67,8 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def cases():
-    """Every case with a netlist and a bench in this folder."""
-    return sorted(p.stem for p in HERE.glob("ob_*_case.cdl") if (HERE / f"{p.stem}.spice").is_file())
+    """Every case with a bench in this folder and its netlist in tests/cases/."""
+    return sorted(p.stem for p in HERE.glob("ob_*_case.spice") if (CDL_DIR / f"{p.stem}.cdl").is_file())
 
 
 def seconds(word, path=None, lineno=None):
@@ -258,7 +259,7 @@ class Result:
 
 def simulate(case, corner, run_dir=None, cdl_path=None, bench=None) -> Result:
     """Run the bench of `case` at `corner` on its CDL (or on `cdl_path`, a copy of it)."""
-    cdl_path = Path(cdl_path or HERE / f"{case}.cdl")
+    cdl_path = Path(cdl_path or CDL_DIR / f"{case}.cdl")
     b = read_bench(bench or HERE / f"{case}.spice")
     run_dir = Path(run_dir or RUN / corner / case)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -316,7 +317,7 @@ def broken_copy(cdl_path, edits, dst, why) -> Path:
 def run_fault(case, fault: Fault) -> Result:
     run_dir = RUN / "faults" / f"{case}_{fault.name}"
     run_dir.mkdir(parents=True, exist_ok=True)
-    broken = broken_copy(HERE / f"{case}.cdl", fault.edits, run_dir / "broken" / f"{case}.cdl", fault.note)
+    broken = broken_copy(CDL_DIR / f"{case}.cdl", fault.edits, run_dir / "broken" / f"{case}.cdl", fault.note)
     return simulate(case, fault.corner, run_dir, broken)
 
 
@@ -352,7 +353,7 @@ def report(case_list, corners, results, fault_results):
     head = ["| case | devices | checks | " + " | ".join(corners) + " |" + (" faults caught |" if fault_results else ""),
             "|---|---|---|" + "---|" * (len(corners) + bool(fault_results))]
     for case in case_list:
-        n = len(cdl.parse(HERE / f"{case}.cdl").devices)
+        n = len(cdl.parse(CDL_DIR / f"{case}.cdl").devices)
         k = len(read_bench(HERE / f"{case}.spice").checks)
         row = f"| {case} | {n} | {k} | " + " | ".join(_verdict(results[case, c]) for c in corners) + " |"
         if fault_results:
