@@ -17,8 +17,8 @@ DRC- and LVS-clean (`make block`, below).  Every cell shares
 rows with the kit's 3.33 um `sky130_fd_sc_hs` cells: it abuts any of them on either side, flipped or
 not, in rows sharing either rail (`make mixcheck`), and its LEF and Liberty read beside theirs with
 no warning.  The synthesiser also draws general cells (gates,
-muxes, latches, clock gates and flip-flops of up to 28 devices: `tests/cases/`), each signed off in CI
-but one that does not route yet (`tests/unmet.toml`).  What is not met yet:
+muxes, latches, clock gates and flip-flops of up to 28 devices, and generated netlists:
+`tests/cases/`), each signed off in CI but twelve that do not route yet (`tests/unmet.toml`).  What is not met yet:
 `tests/unmet.toml`, one row per item of the brief still open (`tests/brief_met.toml` names the tests
 of the items met).  Areas and in-cell met1 beside the kit's: `lib/obtrace_sc/area.md` (`make area`).
 
@@ -375,21 +375,41 @@ specific to a cell.
 5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
    fit there without coming within m1.2 of any met1 of the cell.
 
-Test inputs in `tests/cases/` (NAND2, NOR2, NAND3, AOI21, OAI22, a TG mux, a C2MOS latch, a TG
-master-slave flip-flop, a folded AND2 x4, and, written before the router was changed for them and never
-edited since, six of 18-28 devices: a clock gate with a scan enable (a NOR into the latch), an OR-type
-clock gate, a clock gate with a 4x output, a latch with reset and Q/Q_N, a flip-flop with Q_N and a
-scan-mux flip-flop) are built and signed off in CI like cells: the three DRC tools at zero between
-taps and in one mixed mirrored array (and, for the sequential cases of 18 devices or more, between
-hs cells in shared rows), strict LVS, XOR against every kit cell, two builds identical, in-cell met1
-read from the GDS.  A case that does not route stays in
-`tests/cases/` with a row of `tests/unmet.toml` (today the scan-mux flip-flop): `make cases` builds
-the others into `build/cells` and names what it left out, and `make drc` / `make lvs CELL=<case>`
-take them.  Their widths beside the lower bound and the hs cells, and their in-cell met1:
-`tests/cases/widths.md` (`make widths`).  That table and `lib/obtrace_sc/area.md` hold the widths
-drawn by the code of commit ec1a989 beside those drawn at bc37a5d, before each row was kept at its
-minimum of breaks: the library cells are unchanged, byte for byte, and two cases are narrower
-(ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17 to 16).  A test sweeps one device of two cases up by grid steps:
+Test inputs in `tests/cases/` are built and signed off in CI like cells: the three DRC tools at zero
+between taps and in one mixed mirrored array (and, for the sequential cases of 18 devices or more,
+between hs cells in shared rows), strict LVS, XOR against every kit cell, two builds identical, in-cell
+met1 read from the GDS.  They are of three kinds:
+
+- hand-written gates and cells: NAND2, NOR2, NAND3, AOI21, OAI22, a TG mux, a C2MOS latch, a TG
+  master-slave flip-flop, a folded AND2 x4, and, written before the router was changed for them and
+  never edited since, six of 18-28 devices (a clock gate with a scan enable, an OR-type clock gate, a
+  clock gate with a 4x output, a latch with reset and Q/Q_N, a flip-flop with Q_N, a scan-mux
+  flip-flop);
+- six more of the sequential class, 20-28 devices, each with an ngspice bench beside it in
+  `tests/cases/sim/` that was committed and run before the layout was drawn: a flip-flop with reset,
+  one with set and Q_N, a latch with reset on GATE_N, a scan latch, a clock gate with its test pin
+  ORed after the latch, a mux into a latch.  `tests/test_cases_sim.py` runs every bench at tt in CI
+  and 22 broken copies at their corners; `make casesim` runs them at tt, ss 125 C and ff -40 C;
+- 24 generated netlists of 6-28 devices (`python3 tests/gen_netlists.py gen --out tests/cases`, a
+  fixed seed): chains of CMOS stages, transmission gates and tristates on a clock, some closing a loop
+  as a keeper.  They found two geometry faults, both mended with a scene of their own in
+  `tests/test_synth.py` and `tests/test_bad_input.py`: a shared node across two or more empty columns
+  drawn as two diffusions (an open), and an nfet folded into fingers below 0.42 (extracted as another
+  device), now refused with the line.
+
+Of the 48 cases, 36 build and sign off clean at commit 1d2197e; the 12 that do not route (the
+scan-mux flip-flop, three of the benches' six, the eight generated ones of 20-28 devices) stay in
+`tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
+`build/cells` and names what it left out, `tests/test_cases_build.py` holds their builds as strict
+expected failures, and `make drc` / `make lvs CELL=<case>` take the rest.  Their widths beside the
+lower bound and the hs cells, and their in-cell met1: `tests/cases/widths.md` (`make widths`).  That
+table and `lib/obtrace_sc/area.md` hold the widths drawn by the code of commit 1d2197e beside
+those drawn at bc37a5d, before each row was kept at its minimum of breaks: the library cells are
+unchanged, byte for byte, and two cases are narrower (ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17
+to 16).  `tests/cases/digests.md` (`make digests`) holds each built cell's and case's GDS and LEF
+sha256, sites, in-cell met1, li1 crossings of the channel and nets on met1; `tests/test_digests.py`
+compares it with what `make cases` built, so a change that moves a layout shows which.
+A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 
 Build times, `obtrace build` of one CDL (farm-bench: median of 3 runs, each pinned to one core, on
