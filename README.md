@@ -384,7 +384,9 @@ met1 read from the GDS.  They are of three kinds:
   master-slave flip-flop, a folded AND2 x4, and, written before the router was changed for them and
   never edited since, six of 18-28 devices (a clock gate with a scan enable, an OR-type clock gate, a
   clock gate with a 4x output, a latch with reset and Q/Q_N, a flip-flop with Q_N, a scan-mux
-  flip-flop);
+  flip-flop), and a 12-device C2MOS latch with a tristate keeper that bc37a5d drew with poly.7,
+  poly.11 and difftap.2 faults (one of 120 variants of its kind written to look for a li.1 fault
+  another latch of the kind showed at review; none of the 120 shows it on this code);
 - six more of the sequential class, 20-28 devices, each with an ngspice bench beside it in
   `tests/cases/sim/` that was committed and run before the layout was drawn: a flip-flop with reset,
   one with set and Q_N, a latch with reset on GATE_N, a scan latch, a clock gate with its test pin
@@ -397,13 +399,13 @@ met1 read from the GDS.  They are of three kinds:
   drawn as two diffusions (an open), and an nfet folded into fingers below 0.42 (extracted as another
   device), now refused with the line.
 
-Of the 48 cases, 36 build and sign off clean at commit 1d2197e; the 12 that do not route (the
+Of the 49 cases, 37 build and sign off clean at commit 5dce280; the 12 that do not route (the
 scan-mux flip-flop, three of the benches' six, the eight generated ones of 20-28 devices) stay in
 `tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
 `build/cells` and names what it left out, `tests/test_cases_build.py` holds their builds as strict
 expected failures, and `make drc` / `make lvs CELL=<case>` take the rest.  Their widths beside the
 lower bound and the hs cells, and their in-cell met1: `tests/cases/widths.md` (`make widths`).  That
-table and `lib/obtrace_sc/area.md` hold the widths drawn by the code of commit 1d2197e beside
+table and `lib/obtrace_sc/area.md` hold the widths drawn by the code of commit 5dce280 beside
 those drawn at bc37a5d, before each row was kept at its minimum of breaks: the library cells are
 unchanged, byte for byte, and two cases are narrower (ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17
 to 16).  `tests/cases/digests.md` (`make digests`) holds each built cell's and case's GDS and LEF
