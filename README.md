@@ -38,7 +38,7 @@ HOME, pinned to 2 cores with nothing else running, timed from outside as a whole
 at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
 workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
 case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
-bounds at 60 minutes (a later run on a faster host: 15 min 12 s at b140810, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
 test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
 the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
@@ -73,37 +73,41 @@ Four changes made each cell's tests cheaper without changing what they check:
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
 
 <!-- budget: written by `make budget`, do not edit -->
-This session: 26.5 min of CPU on 2 workers in 14.0 min of wall time (0.8 min more than half the CPU: a worker waiting for the other's last unit).
+This session: 41.7 min of CPU on 2 workers in 20.9 min of wall time (0.1 min more than half the CPU: a worker waiting for the other's last unit).
 
 | kind | per cell | CPU s now | of it fixed | per logic cell | per sequential cell | per physical cell | projected CPU s (22 cells, both blocks) |
 |---|---|---|---|---|---|---|---|
-| build | yes | 52 | 0 | 0 | 17 | 0 | 226 |
-| characterisation | yes | 304 | 39 | 0 | 88 | - | 1186 |
-| sign-off | yes | 150 | 67 | 2 | 26 | 2 | 421 |
-| model check | yes | 34 | 17 | 0 | 6 | - | 90 |
-| second bench | yes | 104 | 0 | - | 35 | - | 450 |
-| margins | yes | 126 | 36 | - | 30 | - | 424 |
-| datasheet | yes | 42 | 0 | 0 | 14 | - | 183 |
-| blocks | no | 249 | 249 | - | - | - | 249 |
-| synthesiser cases | no | 386 | 386 | - | - | - | 386 |
-| tool limits and checkers | no | 143 | 143 | - | - | - | 143 |
-| all | | 1590 | 938 | | | | 3759 |
+| build | yes | 49 | 0 | 0 | 16 | 0 | 212 |
+| characterisation | yes | 280 | 36 | 0 | 81 | - | 1095 |
+| sign-off | yes | 136 | 60 | 2 | 24 | 1 | 385 |
+| model check | yes | 31 | 16 | 0 | 5 | - | 83 |
+| second bench | yes | 96 | 0 | - | 32 | - | 417 |
+| margins | yes | 115 | 33 | - | 27 | - | 388 |
+| datasheet | yes | 39 | 0 | 0 | 13 | - | 168 |
+| blocks | no | 232 | 232 | - | - | - | 232 |
+| synthesiser cases | no | 1395 | 1395 | - | - | - | 1395 |
+| tool limits and checkers | no | 127 | 127 | - | - | - | 127 |
+| all | | 2501 | 1899 | | | | 4503 |
 
-Projection on 2 cores: 62.7 min of CPU / 2 + the same 0.8 min of waiting = **32.1 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 1.9 min): **34.0 min**, the virtual environment's set-up aside.
+Projection on 2 cores: 75.1 min of CPU / 2 + the same 0.1 min of waiting = **37.6 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 1.8 min): **39.4 min**, the virtual environment's set-up aside.
 <!-- /budget -->
 
-The table is `make budget` on the fresh-clone run of b140810 (`python3 tests/budget.py --durations`
-on its `build/tests/durations`): `HOME=$(mktemp -d) CI=true bash .ci/run`, pinned to 2 cores of an
-8-core host (other jobs on the other cores), green, 1434 passed and 20 xfailed, 15 min 12 s in all
-(pytest 14 min 3 s); one run, not a median.  That host is faster than the one of the earlier figures:
-every kind took 35-50 % less CPU than in the run of bb99fe5, the kinds whose code did not change
-among them, so the drop is the host's and not the code's; the CI-budget row of `tests/unmet.toml`
-keeps bb99fe5's and d4af955's figures beside this one.  The Euler property test
-(`tests/test_euler_property.py`, 600 netlists) took 15 s of the synthesiser cases' 386 s.  The 22
-cells are those of spec C1-C20 and the single cells of phase 2 (P1, P2): 5 logic, 13 sequential, 4
-physical.  What `.ci/run` did before the tests (the virtual environment, the cells and the test cases
-built side by side, the library LEF) took 69 s in that run (its whole time less pytest's), which brings
-the projection for the 22 cells and both blocks to 35.1 min on that host.
+The table is `make budget` on the first of two fresh-clone runs of 04c7b9f (`python3 tests/budget.py
+--durations` on its `build/tests/durations`): `HOME=$(mktemp -d) CI=true bash .ci/run`, each pinned to
+2 cores of an 8-core host, the two side by side (and a `make` on four other cores for their first 8
+minutes): both green, 1630 passed and 47 xfailed, 22 min 48 s and 22 min 46 s in all (pytest 20 min
+57 s and 20 min 54 s).  The run before, of b140810 on the same host, took 15 min 12 s (pytest 14 min
+3 s): the synthesiser cases' kind went from 386 s to 1395 s of CPU with the 31 cases added since (the
+six bench-checked sequential ones, the 24 generated, the C2MOS keeper), of which 12 do not route and
+are built once more each as a strict expected failure (`tests/test_cases_build.py`, 645 s of CPU in
+all); the Euler property test (`tests/test_euler_property.py`, 600 netlists) takes 14 s.  That host
+is faster than the one of the earlier figures (bb99fe5's kinds took 35-50 % more CPU there, the kinds
+whose code did not change among them), so the CI-budget row of `tests/unmet.toml` keeps those figures
+beside these.  The 22 cells are those of spec C1-C20 and the single cells of phase 2 (P1, P2): 5
+logic, 13 sequential, 4 physical.  What `.ci/run` did before the tests (the virtual environment, the
+cells and the test cases built side by side, the library LEF) took 111 s in that run (its whole time
+less pytest's), which brings the projection for the 22 cells and both blocks to 41.3 min on that host.  `make` on a fresh clone of 04c7b9f
+with an empty HOME, pinned to 4 other cores beside those two runs: green, 8 min 19 s.
 
 ## What is where
 
