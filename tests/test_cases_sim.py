@@ -2,7 +2,7 @@
 tests/cases/sim/<case>.spice (the benches were committed and run before the layouts were drawn) simulated on its schematic by
 tests/cases/sim/casesim.py at tt 25 C 1.80 V (`make casesim` adds ss 125 C 1.60 V and ff -40 C 1.95 V).
 
-- the corpus: at least the six cases the issue names, each read by the synthesiser's CDL parser,
+- the corpus: at least the six cases of NAMED, each read by the synthesiser's CDL parser,
   18-28 devices as its header says, the supply pins, a bench with checks and planted faults;
 - every check of every bench passes at tt (outputs within 10 % of their rails);
 - every planted fault a bench names (a copy of the CDL with a pull-down, a reset or set device, a

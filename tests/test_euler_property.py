@@ -207,8 +207,9 @@ class _F:
 
 
 def test_brute_force_on_hand_worked_rows():
-    """Minima worked out by hand, each in both orders of its fingers, so that a search that returned
-    the most breaks, or the breaks of the netlist's own order, would not agree."""
+    """Minima read from each row's graph (stated beside it), each in both orders of its fingers, so
+    that a search that returned the most breaks, or the breaks of the netlist's own order, would not
+    agree."""
     chain = [_F("a", "b"), _F("c", "b"), _F("c", "d"), _F("e", "d")]  # a-b-c-d-e turned both ways: 0
     star = [_F("c", "x"), _F("c", "y"), _F("c", "z")]  # three ends meet at c: one break
     apart = [_F("a", "b"), _F("c", "d"), _F("e", "f")]  # nothing shared: two breaks
