@@ -330,7 +330,7 @@ def digest(name, built):
     if missing:
         raise DigestError(f"{name}: not built: {', '.join(missing)} missing")
     try:
-        sizes = widths._sizes(l.read_text(), "")
+        sizes = widths.lef_sizes(l.read_text(), "")
         w, _ = sizes[name]
         sites = str(round(w / T.site_width))
     except (KeyError, ValueError, UnicodeDecodeError) as err:
@@ -339,7 +339,7 @@ def digest(name, built):
         top = read_gds(g).get(name)
         if top is None:
             raise DigestError(f"{g}: no cell {name}")
-        share = widths._pct(widths.met1_share(top, T.rail_width / 2))
+        share = widths.pct(widths.met1_share(top, T.rail_width / 2))
         crossings, nets = str(li1_crossings(top)), str(nets_on_met1(top))
     except (DigestError, ValueError) as err:  # ValueError: met1_share finds no 81/4 box
         share = crossings = nets = f"unreadable GDS ({err})"
@@ -426,7 +426,7 @@ def _build_into(path, built):
     gds.write(cell, built)
     lef.write(cell, built)
     row = digest(cell.name, built)
-    want = (str(object_nets_on_met1(cell)), widths._pct(widths.built_met1_share(cell)))
+    want = (str(object_nets_on_met1(cell)), widths.pct(widths.built_met1_share(cell)))
     if (row.nets, row.met1) != want:
         raise DigestError(f"{cell.name}: the GDS gives nets on met1 {row.nets}, in-cell met1 {row.met1}; "
                           f"the built cell {want[0]}, {want[1]}")

@@ -184,14 +184,14 @@ def row_sequences(fingers, kind, limit=rules.order_sequence_limit, steps=rules.o
                 remaining = rest[:i] + rest[i + 1:]
                 # exact: every branch kept holds at least one sequence at the minimum
                 if breaks + cost + _breaks_after(right, remaining) <= best:
-                    options.append((cost, i, left, right))
-        options.sort()
+                    options.append((cost, i, left, right, remaining))
+        options.sort(key=lambda o: o[:4])
         got = 0
-        for k, (cost, i, left, right) in enumerate(options):
+        for k, (cost, i, left, right, remaining) in enumerate(options):
             # what is left, shared by the branches left; or all of it, first come first served
             share = -(-(quota - got) // (len(options) - k)) if shared else quota - got
-            got += walk(seq + [Placed(rest[i], left, right)], rest[:i] + rest[i + 1:], breaks + cost,
-                        share, budget, shared)
+            got += walk(seq + [Placed(rest[i], left, right)], remaining, breaks + cost, share, budget,
+                        shared)
         return got
 
     for shared in (False, True):
@@ -350,9 +350,8 @@ def arrangements(fingers, count=1, improve=True):
     if not improve:
         return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
     starts = [(n.items, p.items, shift) for _, n, p, shift in scored[:rules.order_starts]]
-    # every sequence of the pairing search is at its row's minimum (the Euler cover's): the climb
-    # keeps it there
-    least = {kind: order_stack(fingers, kind).breaks for kind in ("N", "P")}
+    # every sequence of the pairing search is at its row's minimum: the climb keeps it there
+    least = {"N": n_rows[0].breaks, "P": p_rows[0].breaks}
     found = {}
     budget = [rules.order_improve_steps]
     for start in starts:

@@ -38,8 +38,7 @@ EULER = REPO / "tests" / "cases" / "euler"
 PATCH = REPO / "tests" / "cases" / "order_above_minimum.patch"
 MIN_SET = 500
 NAIVE_MAX = 5
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from unmet_cases import off_minimum  # noqa: E402  (tests/ is no package)
+from unmet_cases import off_minimum  # noqa: E402  (tests/ is on the path, as for conftest)
 
 
 def netlists(folder=EULER):
@@ -160,19 +159,16 @@ def test_rows_at_their_minimum(path):
     assert not found, f"{path.name}: " + "; ".join(found)
 
 
-def test_the_set_is_the_generators():
+def test_the_set_is_the_generators(tmp_path):
     """The committed set is what the generator writes (a netlist edited, dropped or added is caught),
     and every netlist names its row of the unmet list, if any, by a file that exists."""
+    regen = tmp_path / "euler"
     fresh = subprocess.run([sys.executable, str(REPO / "tests" / "gen_netlists.py"), "euler", "--out",
-                            str(REPO / "build" / "tests" / "euler_regen")], capture_output=True, text=True)
+                            str(regen)], capture_output=True, text=True)
     assert fresh.returncode == 0, fresh.stderr
-    regen = REPO / "build" / "tests" / "euler_regen"
-    try:
-        assert sorted(p.name for p in regen.glob("*.cdl")) == [p.name for p in NETLISTS]
-        for p in NETLISTS:
-            assert (regen / p.name).read_bytes() == p.read_bytes(), p.name
-    finally:
-        shutil.rmtree(regen)
+    assert sorted(p.name for p in regen.glob("*.cdl")) == [p.name for p in NETLISTS]
+    for p in NETLISTS:
+        assert (regen / p.name).read_bytes() == p.read_bytes(), p.name
     assert set(OFF) <= {p.stem for p in NETLISTS}, sorted(set(OFF) - {p.stem for p in NETLISTS})
 
 
@@ -251,7 +247,8 @@ def test_patch_keeping_a_row_above_its_minimum_is_caught(tmp_path):
     # the check of test_rows_at_their_minimum over the set, stopping at the first netlist it fails
     code = ("import sys; import obtrace.order as o; assert o.__file__.startswith(sys.argv[1]), o.__file__; "
             "sys.path.insert(0, sys.argv[2]); import test_euler_property as t; "
-            "off = next(((p.name, t.problems(p)) for p in t.NETLISTS if p.stem not in t.OFF and t.problems(p)), None); "
+            "off = next(((p.name, found) for p in t.NETLISTS if p.stem not in t.OFF "
+            "for found in [t.problems(p)] if found), None); "
             "print('off:', *off) if off else print('every netlist at its minimum'); sys.exit(1 if off else 0)")
     r = subprocess.run([sys.executable, "-c", code, str(pkg), str(REPO / "tests")], capture_output=True,
                        text=True, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(pkg)))

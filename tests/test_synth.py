@@ -419,7 +419,9 @@ def test_a_node_widened_by_several_columns_keeps_its_diffusion(gap):
     placed = place.place(sub, stacks, {"P": [0, gap], "N": []})
     left, right = sorted((r for r in placed.diff if r.layer == "diff"), key=lambda r: r.x0)
     assert left.x1 >= right.x0 - 1e-9, (gap, left, right)
-    assert {n.net for n in placed.nodes if left.x1 - 1e-9 <= n.x <= right.x0 + 1e-9 or n.net == "n1"} == {"n1"}
+    ga, gb = sorted((g.x for g in placed.gates))
+    between = {n.net for n in placed.nodes if ga < n.x < gb}
+    assert between == {"n1"}, (gap, between)
 
 
 @pytest.mark.parametrize("turn", [False, True])
