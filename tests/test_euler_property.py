@@ -301,3 +301,23 @@ def test_sequences_spread_over_the_whole_row():
     assert {(s[0].finger.device, s[0].left, s[0].right) for s in kept} == starts
     assert len(starts) > 1
     assert order.arrange(fingers).columns == len(row) + least == 12
+
+
+def test_corpus_generator_stops_at_its_redraw_count(tmp_path, monkeypatch):
+    """A corpus netlist that no draw brings to its fewest devices stops the generator after
+    REDRAWS draws, naming it; one draw short of the fewest is enough to stop it, one at it is not."""
+    import gen_netlists as g
+
+    seed, count, lo, hi = g.CORPUS["gen"]
+    draws = []
+
+    def short(rng, devices):
+        draws.append(devices)
+        return [("N", "Y", "A", "VGND")] * (lo - 1), ["A"], ["Y"]
+
+    monkeypatch.setattr(g, "draw_cell", short)
+    with pytest.raises(SystemExit, match=f"netlist 0 of gen: no draw of {lo} devices or more in {g.REDRAWS}"):
+        g.write_corpus("gen", tmp_path / "short")
+    assert len(draws) == g.REDRAWS
+    monkeypatch.setattr(g, "draw_cell", lambda rng, devices: ([("N", "Y", "A", "VGND")] * lo, ["A"], ["Y"]))
+    assert len(g.write_corpus("gen", tmp_path / "at")) == count
