@@ -93,3 +93,75 @@ def _merge_group(out):
             if changed:
                 break
     return out
+
+
+def narrow_spots(rects, width):
+    """Where the union of `rects` (one layer, one net) is narrower than `width`, as the kit's decks
+    measure it: between two facing edges across the material (projection), between two inner
+    corners across it (euclidean: a step whose pieces overlap corner to corner), and where two
+    pieces touch at a corner only.  Returns (x, y) spots, empty when the union is wide enough.
+
+    The union is cut on every rectangle edge into a grid of cells, each wholly in or out."""
+    rects = list(rects)
+    if not rects:
+        return []
+    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+    ys = sorted({v for r in rects for v in (r.y0, r.y1)})
+    ix = {v: i for i, v in enumerate(xs)}
+    iy = {v: i for i, v in enumerate(ys)}
+    full = [[False] * (len(ys) - 1) for _ in range(len(xs) - 1)]
+    for r in rects:
+        for i in range(ix[r.x0], ix[r.x1]):
+            for j in range(iy[r.y0], iy[r.y1]):
+                full[i][j] = True
+
+    def inside(i, j):
+        return 0 <= i < len(xs) - 1 and 0 <= j < len(ys) - 1 and full[i][j]
+
+    tol = 1e-6
+    spots = []
+    # facing edges: each run of material across a column or a row of cells
+    for i in range(len(xs) - 1):
+        j = 0
+        while j < len(ys) - 1:
+            if not full[i][j]:
+                j += 1
+                continue
+            k = j
+            while k < len(ys) - 1 and full[i][k]:
+                k += 1
+            if ys[k] - ys[j] < width - tol:
+                spots.append(((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[k]) / 2))
+            j = k
+    for j in range(len(ys) - 1):
+        i = 0
+        while i < len(xs) - 1:
+            if not full[i][j]:
+                i += 1
+                continue
+            k = i
+            while k < len(xs) - 1 and full[k][j]:
+                k += 1
+            if xs[k] - xs[i] < width - tol:
+                spots.append(((xs[i] + xs[k]) / 2, (ys[j] + ys[j + 1]) / 2))
+            i = k
+    # corners: at each grid point, which of the four cells around it hold material
+    inner = []  # (x, y, sx, sy): an inner corner whose empty cell lies towards (sx, sy)
+    for i in range(len(xs)):
+        for j in range(len(ys)):
+            quads = {(sx, sy): inside(i + (sx - 1) // 2, j + (sy - 1) // 2)
+                     for sx in (-1, 1) for sy in (-1, 1)}
+            filled = [q for q, v in quads.items() if v]
+            if len(filled) == 2 and filled[0][0] != filled[1][0] and filled[0][1] != filled[1][1]:
+                spots.append((xs[i], ys[j]))  # two pieces that touch at a corner only
+            elif len(filled) == 3:
+                inner.append((xs[i], ys[j]) + next(q for q, v in quads.items() if not v))
+    for a, (x0, y0, sx0, sy0) in enumerate(inner):
+        for x1, y1, sx1, sy1 in inner[a + 1:]:
+            dx, dy = x1 - x0, y1 - y0
+            if abs(dx) < tol or abs(dy) < tol or math.hypot(dx, dy) >= width - tol:
+                continue
+            # the material lies between them: each one's empty cell points away from the other
+            if (sx0, sy0) == (-sx1, -sy1) and (sx1 * dx > 0) and (sy1 * dy > 0):
+                spots.append(((x0 + x1) / 2, (y0 + y1) / 2))
+    return spots

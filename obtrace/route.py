@@ -17,7 +17,9 @@ joined by a filler when the cell is drawn (_fill).  A net pays for a resource it
 plus its history, times one plus the present sharing (weighted more every round); every net is
 ripped up and rerouted for a fixed number of rounds, in a fixed order (Router._order_key).  li1
 costs less than met1, so met1 appears only where li1 is blocked.  The rules the shapes obey are the
-router's own bookkeeping; Magic and the KLayout decks check the result.
+router's own bookkeeping; once drawn, each net's joined pieces are held to the width rule of their
+layer, corner to corner too (_check_widths), and a routing that fails it is not kept.  Magic and the
+KLayout decks check the result.
 """
 
 import heapq
@@ -28,7 +30,7 @@ import networkx as nx
 
 from . import rules
 from .errors import ObtraceError
-from .geom import Rect, centred, merge, square, x_gap, y_gap
+from .geom import Rect, centred, merge, narrow_spots, square, x_gap, y_gap
 from .rails import rail_contacts, rail_shapes
 from .rules import T
 
@@ -698,7 +700,23 @@ def draw(grid, fixed, trees, cell=""):
                 col_half = next(k for k, vs in grid.pad_v.items() if rid in vs)
                 r.pads[col_half] = res.where
     r.shapes = _tidy(r.shapes, cell)
+    _check_widths(r.shapes, cell)
     return r
+
+
+def _check_widths(shapes, cell=""):
+    """Each net's drawn pieces on each routing layer, joined, keep the layer's width rule, corner
+    to corner too: a cell is drawn clean or not at all (the search goes on with the next width or
+    arrangement)."""
+    by = defaultdict(list)
+    for s in shapes:
+        if s.layer in WIDTH:
+            by[s.layer, s.net].append(s)
+    for (layer, net), rects in sorted(by.items()):
+        spots = narrow_spots(rects, WIDTH[layer])
+        if spots:
+            raise RouteError(cell, f"net {net}: {layer} narrower than {WIDTH_RULE[layer]} "
+                                   f"({WIDTH[layer]} um)", net, min(spots))
 
 
 def route(placement, sub) -> Routing:
@@ -708,6 +726,7 @@ def route(placement, sub) -> Routing:
 
 
 WIDTH = {"li1": rules.li_width, "met1": rules.met1_width, "poly": rules.poly_width}
+WIDTH_RULE = {"li1": "li.1", "met1": "m1.1", "poly": "poly.1a"}
 
 
 def _covered_by(f, a, b, rects):
@@ -726,8 +745,39 @@ def _covered_by(f, a, b, rects):
 
 def _fill(shapes, cell=""):
     """Close every straight slot narrower than the spacing rule between two shapes of one net
-    (the router allowed them, see _facing): a filler across the slot, at least the minimum width."""
+    (the router allowed them, see _facing): a filler across the slot, at least the minimum width.
+    Two shapes that face each other across a corner only get a block over the gap, the minimum width
+    each way; where such a block leaves its net narrower than the width rule beside it once every
+    slot is closed (it meets a shape corner to corner: a step narrower than li.1 across its
+    diagonal), the fill is redone with a block that reaches the width rule into both shapes each
+    way.  Fillers and rounds are bounded by count (rules.route_fill_limit): past it the drawing is
+    refused."""
+    wide = set()
+    for _ in range(rules.route_fill_limit):  # each round widens one block or more, or ends
+        out, corners = _fill_once(shapes, cell, wide)
+        by = defaultdict(list)
+        for r in out:
+            by[r.layer, r.net].append(r)
+        narrow = {}
+        bad = set()
+        for f, pair in corners:
+            key = (f.layer, f.net)
+            if key not in narrow:
+                narrow[key] = narrow_spots(by[key], WIDTH[f.layer])
+            if pair not in wide and any(f.x0 - TOL <= x <= f.x1 + TOL and f.y0 - TOL <= y <= f.y1 + TOL
+                                        for x, y in narrow[key]):
+                bad.add(pair)
+        if not bad:
+            return out
+        wide |= bad
+    raise RouteError(cell, f"the corner blocks do not settle within {rules.route_fill_limit} rounds")
+
+
+def _fill_once(shapes, cell, wide):
+    """One fill of every slot (see _fill), with the wide corner block for the pairs in `wide`;
+    returns the shapes and each corner block drawn, with the pair of shapes it joins."""
     out = list(shapes)
+    corners = []
     changed = True
     while changed:
         changed = False
@@ -761,12 +811,8 @@ def _fill(shapes, cell=""):
                         if hi - lo > min(a.y1, b.y1) - max(a.y0, b.y0) + TOL:
                             x0, x1 = max(left.x0, left.x1 - w), min(right.x1, right.x0 + w)
                         f = Rect(layer, x0, lo, x1, hi, net)
-                    else:  # two corners: a block over the gap, the minimum width each way
-                        x0, x1 = _span(min(a.x1, b.x1), max(a.x0, b.x0), WIDTH[layer],
-                                       min(a.x0, b.x0), max(a.x1, b.x1))
-                        y0, y1 = _span(min(a.y1, b.y1), max(a.y0, b.y0), WIDTH[layer],
-                                       min(a.y0, b.y0), max(a.y1, b.y1))
-                        f = Rect(layer, x0, y0, x1, y1, net)
+                    else:  # two corners: a block over the gap
+                        f = _corner_block(a, b, w, (a, b) in wide)
                     if any(r.contains(f) for r in rects):
                         continue
                     if _covered_by(f, a, b, rects):
@@ -776,14 +822,30 @@ def _fill(shapes, cell=""):
                     if clash:
                         raise RouteError(cell, f"net {net}: no room to close a {layer} slot",
                                          net, ((f.x0 + f.x1) / 2, (f.y0 + f.y1) / 2))
+                    if len(out) - len(shapes) >= rules.route_fill_limit:
+                        raise RouteError(cell, f"net {net}: the {layer} fillers do not settle within "
+                                               f"{rules.route_fill_limit}", net,
+                                         ((f.x0 + f.x1) / 2, (f.y0 + f.y1) / 2))
                     out.append(f)
+                    if not _facing(a, b):
+                        corners.append((f, (a, b)))
                     changed = True
                     break
                 if changed:
                     break
             if changed:
                 break
-    return out
+    return out, corners
+
+
+def _corner_block(a, b, w, wide):
+    """The block over the gap between two shapes that face each other across a corner only: the
+    minimum width each way, or, `wide`, reaching the minimum width into both shapes each way."""
+    reach = w if wide else 0.0
+    (xlo, xhi), (ylo, yhi) = (min(a.x0, b.x0), max(a.x1, b.x1)), (min(a.y0, b.y0), max(a.y1, b.y1))
+    x0, x1 = _span(min(a.x1, b.x1) - reach, max(a.x0, b.x0) + reach, w, xlo, xhi)
+    y0, y1 = _span(min(a.y1, b.y1) - reach, max(a.y0, b.y0) + reach, w, ylo, yhi)
+    return Rect(a.layer, max(x0, xlo), max(y0, ylo), min(x1, xhi), min(y1, yhi), a.net)
 
 
 def _span(lo, hi, width, outer_lo, outer_hi):

@@ -325,6 +325,10 @@ route_widen_tries = 8  # columns added one at a time before the router gives up
 route_widen_places = 2  # places tried for each added column, by each of the two measures (cell.py)
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
 route_attempts = 32  # ... within this many routings in all, the shrinking of the routed cell included
+# fillers one drawing may add (route._fill): fillers that open new slots beside each other can go
+# on a grid step at a time (a 12-device latch's output net did); the most any library cell or
+# test case needs is 22 (ob_gen15_case)
+route_fill_limit = 64
 
 # Ordering (obtrace/order.py): row sequences kept per row and search steps per row (each of its two
 # searches: the first found, then spread over every branch), pairs scored, and the joint

@@ -16,6 +16,7 @@ MET1_NOT_MET = {
     "ob_sdlclkp_case", "ob_wide_case",
     # the sequential cases checked by their benches (tests/cases/sim) and the generated corpus
     "ob_dlrtn_case", "ob_muxlat_case", "ob_sdlclkp_post_case", "ob_c2mos_keeper_case",
+    "ob_c2mos_fill_case",
     "ob_gen01_case", "ob_gen03_case", "ob_gen06_case", "ob_gen07_case", "ob_gen08_case", "ob_gen09_case",
     "ob_gen10_case", "ob_gen11_case", "ob_gen12_case", "ob_gen13_case", "ob_gen14_case", "ob_gen15_case",
 }

@@ -402,8 +402,17 @@ met1 read from the GDS.  They are of three kinds:
   `tests/test_synth.py` and `tests/test_bad_input.py`: a shared node across two or more empty columns
   drawn as two diffusions (an open), and an nfet folded into fingers below 0.42 (extracted as another
   device), now refused with the line.
+- Two 12-device clocked-CMOS latches (a clock inverter, a tristate input stage, a tristate keeper, an
+  output inverter), two of the random variants of this kind built outside CI: `ob_c2mos_keeper_case`,
+  drawn with poly.7, poly.11 and difftap.2 faults at bc37a5d, and `ob_c2mos_fill_case`, whose build
+  did not end (the li1 fillers of its output net opened new slots beside each other a grid step at a
+  time), now bounded by `rules.route_fill_limit`.  A li.1 step reported in a held-back latch of this
+  kind was not reproduced; the corner filler that draws such a step (a block meeting each shape corner
+  to corner) was found by reading the router and mended, and every routing is now held to the width
+  rule of each layer, corner to corner too, before it is kept (`tests/test_route_widths.py`, beside
+  Magic and both kit decks at the limit).
 
-Of the 49 cases, 37 build and sign off clean at commit 5dce280; the 12 that do not route (the
+Of the 50 cases, 38 build and sign off clean; the 12 that do not route (the
 scan-mux flip-flop, three of the benches' six, the eight generated ones of 20-28 devices) stay in
 `tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
 `build/cells` and names what it left out, `tests/test_cases_build.py` holds their builds as strict
