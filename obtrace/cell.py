@@ -1,12 +1,13 @@
 """Assemble a cell: the template layers around the placed and routed devices, or a tap or fill cell.
 
-cdl -> fold -> order -> place -> route -> pins -> (this) -> gds / lef
+cdl -> fold -> order -> place -> route (search.py: the narrowest that routes) -> pins -> (this)
+-> gds / lef
 """
 
 from dataclasses import dataclass, field
 
-from . import cdl, fold, order, place, route, rules
-from .geom import Rect, centred, square
+from . import cdl, fold, order, place, rules, search
+from .geom import Rect
 from .pins import Pin, make_pins
 from .rails import rail_contacts, rail_shapes
 from .rules import T
@@ -92,13 +93,19 @@ def _tap(x, implant, net):
     return [tap, imp, li] + licons
 
 
+def synthesise(sub):
+    """The folded fingers, and the placement and routing a logic cell's build keeps."""
+    fingers = fold.fold(sub)
+    fold.check_drawable(sub, fingers)
+    placement, routing = search.narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
+    return fingers, placement, routing
+
+
 def build(path) -> Cell:
     sub = cdl.parse(path)
     if sub.role != "logic":
         return _physical(sub)
-    fingers = fold.fold(sub)
-    fold.check_drawable(sub, fingers)
-    placement, routing = _narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
+    fingers, placement, routing = synthesise(sub)
     pins = make_pins(sub, routing, placement.width, _directions(sub))
     shapes = _frame(placement.width, True, bool(routing.pads))
     shapes += placement.diff
@@ -108,125 +115,6 @@ def build(path) -> Cell:
     gate_area, diff_area = _antenna(sub, fingers, placement)
     return Cell(sub.name, "logic", placement.width, shapes, pins, labels + body_labels,
                 pin_shapes + body_shapes, gate_area, diff_area)
-
-
-class Budget:
-    """Routings left to a build (rules.route_attempts): each one spends one, none is routed after the
-    last."""
-
-    def __init__(self, count):
-        self.left = count
-
-    def spend(self):
-        if self.left <= 0:
-            return False
-        self.left -= 1
-        return True
-
-
-def _narrowest(sub, arrangements):
-    """The narrowest cell among the best arrangements (the first of equal width), every routing
-    counted against one budget: a later arrangement is only routed at widths below the best so far.
-    If none routes, the first arrangement's last failure is raised."""
-    budget = Budget(rules.route_attempts)
-    best, first_failure = None, None
-    for arrangement in arrangements:
-        limit = rules.route_widen_tries
-        if best is not None:
-            limit = best[0].columns - arrangement.columns - 1
-            if limit < 0:
-                continue
-        try:
-            found = _place_and_route(sub, arrangement, limit, budget)
-        except route.RouteError as err:
-            first_failure = first_failure or err
-            continue
-        if best is None or found[0].columns < best[0].columns:
-            best = found
-    if best is None:
-        raise first_failure
-    return _shrink(sub, *best, budget)[:2]
-
-
-def _shrink(sub, placement, routing, arrangement, cols, budget):
-    """Take empty columns out of a routed cell while it still routes, leftmost first, each try
-    spending one of `budget`: where the router widened a cell at a spot that was not the one in the
-    way, the column it added there is given back."""
-    found = (placement, routing, arrangement, cols)
-    again = True
-    while again:
-        again = False
-        for at in range(max(cols["N"] + cols["P"]) + 1):
-            narrower = place.narrow(arrangement.stacks, cols, at)
-            if narrower is None:
-                continue
-            if not budget.spend():
-                return found
-            try:
-                placement = place.place(sub, arrangement.stacks, narrower)
-                found = (placement, route.route(placement, sub), arrangement, narrower)
-            except route.RouteError:
-                continue
-            cols = narrower
-            again = True
-            break
-    return found
-
-
-def _place_and_route(sub, arrangement, limit=None, budget=None):
-    """Place at the arrangement's columns; where the router fails, insert one empty column and
-    retry, up to `limit` columns (rules.route_widen_tries).  At each width the places tried are the
-    li1 tracks holding most of the spots still shared after the last round, then those where the
-    rounds left most history (rules.route_widen_places of each, best first); the first of them is
-    kept for the next column.  Each routing spends one of `budget` (a Budget); none is routed
-    once it is spent.  The last failure names the net and the spot."""
-    limit = rules.route_widen_tries if limit is None else limit
-    budget = Budget(rules.route_attempts) if budget is None else budget
-    failure = None
-
-    def attempt(cols):
-        if not budget.spend():
-            raise failure or route.RouteError(sub.name, "no routing left in the build's budget")
-        placement = place.place(sub, arrangement.stacks, cols)
-        return placement, route.route(placement, sub), arrangement, cols
-
-    cols = arrangement.cols
-    try:
-        return attempt(cols)
-    except route.RouteError as err:
-        failure = err
-    for added in range(1, limit + 1):
-        if budget.left <= 0:
-            break
-        columns = arrangement.columns + added
-        places = _widen_places(dict.fromkeys(failure.hot, 1), columns - 1)
-        places += [at for at in _widen_places(failure.heat, columns - 1) if at not in places]
-        tried = []
-        for at in places:
-            if budget.left <= 0:
-                break
-            wider = place.widen(cols, at)
-            try:
-                return attempt(wider)
-            except route.RouteError as err:
-                tried.append((wider, err))
-        if not tried:
-            break
-        cols, failure = tried[0]
-    raise failure
-
-
-def _widen_places(heat, columns):
-    """Columns before which an empty one may go, best first: the li1 tracks (k sits left of
-    column k) with most weight (`heat`: x -> weight) within a site, inside the cell where it has
-    room."""
-    count = {}
-    for x, h in heat.items():
-        k = round((x - T.li_track_offset) / T.site_width)
-        for j in (k - 1, k, k + 1):
-            count[j] = count.get(j, 0) + (2 * h if j == k else h)
-    inner = [k for k in count if 1 <= k <= columns - 1] or ([columns] if heat else [])
-    return sorted(inner, key=lambda k: (-round(count.get(k, 0), 6), k))[:rules.route_widen_places]
 
 
 def _antenna(sub, fingers, placement):

@@ -1,13 +1,14 @@
-"""Command line: obtrace build CDL --out DIR | obtrace order CDL | obtrace lef CDL|LEF... --out FILE"""
+"""Command line: obtrace build CDL --out DIR | obtrace order CDL | obtrace place CDL |
+obtrace lef CDL|LEF... --out FILE"""
 
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from . import cdl, fold, gds, lef, order
-from .cell import build
-from .errors import ObtraceError
+from . import cdl, fold, gds, lef, order, place
+from .cell import build, synthesise
+from .errors import InputError, ObtraceError
 
 
 def _build(args):
@@ -23,6 +24,14 @@ def _build(args):
 def _order(args):
     sub = cdl.parse(args.cdl)
     print(json.dumps(order.as_json(order.arrange(fold.fold(sub)))))
+
+
+def _place(args):
+    sub = cdl.parse(args.cdl)
+    if sub.role != "logic":
+        raise InputError(args.cdl, None, f"{sub.name} is a {sub.role} cell: it has no gates to place")
+    _, placement, _ = synthesise(sub)
+    print(json.dumps(place.as_json(placement)))
 
 
 def _lef(args):
@@ -42,6 +51,10 @@ def main(argv=None):
     o = sub.add_parser("order", help="print the order of the P and N rows and their columns as JSON")
     o.add_argument("cdl")
     o.set_defaults(func=_order)
+    pl = sub.add_parser("place", help="print the placement the build keeps (columns, gate and contact x, "
+                                      "the gaps and their kinds) as JSON")
+    pl.add_argument("cdl")
+    pl.set_defaults(func=_place)
     lib = sub.add_parser("lef", help="one library LEF of several cells, from their CDL or their built LEF")
     lib.add_argument("cdl", nargs="+", metavar="CDL|LEF")
     lib.add_argument("--out", required=True)

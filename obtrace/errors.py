@@ -29,3 +29,14 @@ class NoKit(ObtraceError):
 
     def __init__(self, why):
         super().__init__(f"nokit: {why}")
+
+
+class RouteError(ObtraceError):
+    """The router could not draw a placement: names the cell, the net and the spot where it can."""
+
+    def __init__(self, cell, message, net=None, spot=None):
+        self.net, self.spot = net, spot
+        self.hot = [spot[0]] if spot else []  # x of every spot still shared
+        self.heat = {spot[0]: 1} if spot else {}  # x -> history the rounds left there
+        where = f" at x={spot[0]:.3f} y={spot[1]:.3f}" if spot else ""
+        super().__init__(f"{cell}: cannot route: {message}{where}")

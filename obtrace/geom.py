@@ -120,31 +120,12 @@ def narrow_spots(rects, width):
 
     tol = 1e-6
     spots = []
-    # facing edges: each run of material across a column or a row of cells
-    for i in range(len(xs) - 1):
-        j = 0
-        while j < len(ys) - 1:
-            if not full[i][j]:
-                j += 1
-                continue
-            k = j
-            while k < len(ys) - 1 and full[i][k]:
-                k += 1
-            if ys[k] - ys[j] < width - tol:
-                spots.append(((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[k]) / 2))
-            j = k
-    for j in range(len(ys) - 1):
-        i = 0
-        while i < len(xs) - 1:
-            if not full[i][j]:
-                i += 1
-                continue
-            k = i
-            while k < len(xs) - 1 and full[k][j]:
-                k += 1
-            if xs[k] - xs[i] < width - tol:
-                spots.append(((xs[i] + xs[k]) / 2, (ys[j] + ys[j + 1]) / 2))
-            i = k
+    # facing edges: each run of material across a column of cells, then across a row
+    for i, (lo, hi) in _thin_runs(full, ys, width, tol):
+        spots.append(((xs[i] + xs[i + 1]) / 2, (lo + hi) / 2))
+    across = [list(row) for row in zip(*full)]  # the grid turned: rows of cells become columns
+    for j, (lo, hi) in _thin_runs(across, xs, width, tol):
+        spots.append(((lo + hi) / 2, (ys[j] + ys[j + 1]) / 2))
     # corners: at each grid point, which of the four cells around it hold material
     inner = []  # (x, y, sx, sy): an inner corner whose empty cell lies towards (sx, sy)
     for i in range(len(xs)):
@@ -165,3 +146,20 @@ def narrow_spots(rects, width):
             if (sx0, sy0) == (-sx1, -sy1) and (sx1 * dx > 0) and (sy1 * dy > 0):
                 spots.append(((x0 + x1) / 2, (y0 + y1) / 2))
     return spots
+
+
+def _thin_runs(full, edges, width, tol):
+    """(column, (lo, hi)) of every run of material along a column of cells thinner than `width`;
+    `edges` are the cells' bounds along the column."""
+    for i, column in enumerate(full):
+        j = 0
+        while j < len(column):
+            if not column[j]:
+                j += 1
+                continue
+            k = j
+            while k < len(column) and column[k]:
+                k += 1
+            if edges[k] - edges[j] < width - tol:
+                yield i, (edges[j], edges[k])
+            j = k

@@ -21,7 +21,7 @@ wire between the rows).  So devices that share nets stay in nearby columns: each
 alone scatters a latch across the cell where a NOR's breaks fall.  The climb is bounded by a count of
 evaluations (rules.order_improve_steps); a move off the minimum is refused before it is judged.  A
 column whose N and P gates carry different nets is a split column: legal only where its P finger and
-the P fingers sharing diffusion with it are at most rules.pfet_split_width wide (route.py contacts
+the P fingers sharing diffusion with it are at most rules.pfet_split_width wide (route/pads.py contacts
 its P gate above the N gate's pad).
 """
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from . import rules
 from .geom import Rect, x_gap, y_gap
 from .rails import rail_shapes
-from .route import RouteError
+from .errors import RouteError
 from .rules import T
 
 

@@ -1,17 +1,39 @@
 """Place the ordered stacks in gate columns and draw diffusion, gates and diffusion contacts.
 
-Gate column k sits at x = (k + 1) * gate_pitch, between two li1 tracks; a contact shared by two gates of
-one diffusion run sits on the track between them.  A diffusion break costs one empty column, which keeps
-difftap.3 between the two runs.  The columns come from order.arrange; a cell widened by the router
-has an empty column inside a run, whose shared node then spans two tracks.  The N row is
-bottom-aligned on the template's ndiff edge and the P row top-aligned on its pdiff edge, so that the
-rails see the same diffusion edge in every cell.
+The ordering (order.py) gives each finger an integer column; here alone they become micrometres.
+Gap k lies left of column k (gap 0 at the left edge, gap `columns` at the right one).  What a gap
+holds in each row is its kind, and the rule table gives the gate pitch across each kind
+(rules.gap_pitch, rules.edge_pitch); a gap is as wide as the wider of its two rows needs.  Column k
+sits at the left edge plus the pitches of gaps 0..k, and the cell ends one edge pitch past the last
+column.  A contact shared by two gates sits in the middle of their gap, a row's end contact
+licon.11 from its gate.  One row of three gates sharing diffusion, a break, and a gate alone:
+
+      gap 0     gap 1     gap 2     gap 3     gap 4     gap 5
+    |<------->|<------->|<------->|<------->|<------->|<------->|   each gap its pitch: 0.48 um
+  edge      col 0     col 1     col 2     col 3     col 4      edge   for every kind today
+        o     |    o    |    ~    |    o         o    |    o          (one site: a shared contact
+    [=========|=========|=========|====]    [====|=========]           lies on a li1 track)
+     contact   contact    series   contact   contact   contact        the row's kind of each gap
+
+  (o a contact, ~ a node left uncontacted, | a gate, [===] diffusion; column 3 is the empty
+  column that keeps difftap.3 across the break, so gaps 3 and 4 each hold an end contact)
+
+  contact  a diffusion node shared by the gates either side, contacted (licon.1, licon.11 to each
+           gate), or a row's end contact beside an edge or an empty column;
+  series   a shared node left uncontacted (poly.2 and the diffusion rules between the gates);
+  empty    no diffusion node in this row: past the row's ends where the other row has gates, or
+           between two runs the router moved apart.
+A run of shared diffusion across inserted empty columns keeps its diffusion: its node spans them,
+contacted in the gaps beside each of its gates.  The N row is bottom-aligned on the template's ndiff
+edge and the P row top-aligned on its pdiff edge, so that the rails see the same diffusion edge in
+every cell.  Rails, pins and the router's access spots stay on the site tracks (spec T1).
 """
 
 from dataclasses import dataclass, field
 
 from . import rules
 from .geom import Rect
+from .rails import nearest_track
 from .rules import T
 
 
@@ -40,13 +62,74 @@ class Node:
 
 
 @dataclass
+class Gap:
+    """The space between two neighbouring gate columns, or a column and the cell edge."""
+
+    index: int  # gap k lies left of column k
+    x0: float  # the column (or edge) on its left ...
+    x1: float  # ... and on its right
+    kinds: dict  # row ('N', 'P') -> what the gap holds in that row: 'contact', 'series' or 'empty'
+
+    @property
+    def mid(self) -> float:
+        return rules.snap((self.x0 + self.x1) / 2)
+
+
+@dataclass
 class Placement:
     name: str
     width: float
     columns: int
-    gates: list
-    nodes: list
+    gates: list  # Gate
+    nodes: list  # Node
     diff: list  # Rect on 'diff'
+    gate_x: list = field(default_factory=list)  # x of each column
+    gaps: list = field(default_factory=list)  # Gap, columns + 1 of them
+
+    def gap_at(self, x) -> int:
+        """The index of the gap that holds the li1 track nearest x (the router's spots lie on tracks
+        and gate columns; a spot past the last gap counts for the last)."""
+        track = nearest_track(x)
+        return next((g.index for g in self.gaps if track < g.x1), self.gaps[-1].index)
+
+
+def gap_kinds(stacks, cols, needs_contact):
+    """What each gap holds in each row: {'N': [kind of gap 0, ...], 'P': [...]}, columns + 1 each.
+    needs_contact(net) says whether a node shared by two gates is contacted."""
+    columns = max(cols["N"] + cols["P"], default=-1) + 1
+    out = {}
+    for kind in "NP":
+        row = ["empty"] * (columns + 1)
+        items, kcols = stacks[kind].items, cols[kind]
+        for idx, (item, col) in enumerate(zip(items, kcols)):
+            prev = idx and items[idx - 1].right == item.left
+            nxt = idx + 1 < len(items) and items[idx + 1].left == item.right
+            if not prev:
+                row[col] = "contact"  # the row's end contact, left of the gate
+            elif kcols[idx - 1] + 1 < col:  # a widened node: contacted beside each gate
+                row[kcols[idx - 1] + 1] = row[col] = "contact" if needs_contact(item.left) else "series"
+            else:
+                row[col] = "contact" if needs_contact(item.left) else "series"
+            if not nxt:
+                row[col + 1] = "contact"
+        out[kind] = row
+    return out
+
+
+def columns_x(kinds):
+    """Gate x of each column and the Gap list, from each gap's kinds in both rows and the rule
+    table's pitch for each kind (the wider row sets the gap): the one place micrometres are made."""
+    n = len(kinds["N"])
+    gaps, x, gate_x = [], rules.origin, []
+    for k in range(n):
+        table = rules.edge_pitch if k in (0, n - 1) else rules.gap_pitch
+        pitch = max(table[kinds[row][k]] for row in "NP")
+        x1 = rules.snap(x + pitch)
+        gaps.append(Gap(k, x, x1, {row: kinds[row][k] for row in "NP"}))
+        if k < n - 1:
+            gate_x.append(x1)
+        x = x1
+    return gate_x, gaps
 
 
 def _row_y(kind, w):
@@ -60,13 +143,14 @@ def _contact_offset():
     return rules.snap(rules.poly_width / 2 + rules.licon_gate_space + rules.licon_size / 2)
 
 
-def _diff_reach(wider: bool, contacted: bool):
-    """How far a finger's diffusion reaches past its gate centre on one side."""
+def _diff_reach(wider: bool, contacted: bool, half_gap: float):
+    """How far a finger's diffusion reaches past its gate centre on one side; `half_gap`, half the
+    gap to a neighbour that shares the node."""
     if contacted:
         return rules.snap(_contact_offset() + rules.licon_size / 2 + rules.diff_enclose_licon)
     if wider:  # a wider finger keeps poly.7 across the step
         return rules.snap(rules.poly_width / 2 + rules.diff_extend_gate)
-    return rules.snap(T.gate_pitch / 2)
+    return rules.snap(half_gap)
 
 
 def _licons(x, y0, y1):
@@ -114,8 +198,6 @@ def narrow(stacks, cols, at):
 
 def place(sub, stacks, cols) -> Placement:
     """Gates, diffusion and diffusion contacts of the two rows, at the arrangement's columns."""
-    columns = max(cols["N"] + cols["P"], default=-1) + 1
-    width = rules.snap(T.gate_pitch * (columns + 1))
     # nets that must leave the diffusion: pins, rails, gates, or more than one diffusion node
     gate_nets = {f.finger.gate for k in "NP" for f in stacks[k].items}
     node_count = {}
@@ -127,12 +209,14 @@ def place(sub, stacks, cols) -> Placement:
     def needs_contact(net):
         return net in sub.pins or net in gate_nets or node_count.get(net, 0) > 1
 
+    gate_x, gaps = columns_x(gap_kinds(stacks, cols, needs_contact))
+    columns = len(gate_x)
+    width = gaps[-1].x1
     gates, nodes, diff = [], [], []
-    pitch = T.gate_pitch
     for kind in "NP":
         items, kcols = stacks[kind].items, cols[kind]
         for idx, (item, col) in enumerate(zip(items, kcols)):
-            x = rules.snap(pitch * (col + 1))
+            x = gate_x[col]
             y0, y1 = _row_y(kind, item.finger.w)
             gates.append(Gate(kind, item.finger.gate, col, x, y0, y1, item.finger))
             prev = items[idx - 1] if idx and items[idx - 1].right == item.left else None
@@ -140,36 +224,52 @@ def place(sub, stacks, cols) -> Placement:
             gap_l = col - kcols[idx - 1] if prev else 0
             gap_r = kcols[idx + 1] - col if nxt else 0
             if prev is None:
-                reach_l = _diff_reach(False, True)
+                reach_l = _diff_reach(False, True, 0)
             elif gap_l > 1:  # a widened node: the diffusion runs on to the middle of the empty
-                reach_l = rules.snap(pitch * gap_l / 2)  # columns, where it meets its neighbour's
+                reach_l = rules.snap((x - gate_x[kcols[idx - 1]]) / 2)  # columns, to its neighbour's
             else:
-                reach_l = _diff_reach(item.finger.w > prev.finger.w, False)
+                reach_l = _diff_reach(item.finger.w > prev.finger.w, False, x - gaps[col].mid)
             if nxt is None:
-                reach_r = _diff_reach(False, True)
+                reach_r = _diff_reach(False, True, 0)
             elif gap_r > 1:
-                reach_r = rules.snap(pitch * gap_r / 2)
+                reach_r = rules.snap((gate_x[kcols[idx + 1]] - x) / 2)
             else:
-                reach_r = _diff_reach(item.finger.w > nxt.finger.w, False)
+                reach_r = _diff_reach(item.finger.w > nxt.finger.w, False, gaps[col + 1].mid - x)
             diff.append(Rect("diff", x - reach_l, y0, x + reach_r, y1, ""))
             # the node(s) on the left of this gate (the right end node is added by the last gate)
             if prev is None:
                 nodes.append(Node(kind, item.left, rules.snap(x - _contact_offset()), y0, y1,
                                   True))
-            elif gap_l > 1:  # two tracks, one beside each gate, both contacted if either is
-                px = rules.snap(pitch * (kcols[idx - 1] + 1))
+            elif gap_l > 1:  # two contacts, one in the gap beside each gate, both if either is
                 py0, py1 = _row_y(kind, prev.finger.w)
                 contact = needs_contact(item.left)
-                nodes.append(Node(kind, item.left, rules.snap(px + pitch / 2), py0, py1, contact))
-                nodes.append(Node(kind, item.left, rules.snap(x - pitch / 2), y0, y1, contact))
+                nodes.append(Node(kind, item.left, gaps[kcols[idx - 1] + 1].mid, py0, py1, contact))
+                nodes.append(Node(kind, item.left, gaps[col].mid, y0, y1, contact))
             else:
                 py0, py1 = _row_y(kind, prev.finger.w)
-                nodes.append(Node(kind, item.left, rules.snap(x - pitch / 2),
-                                  max(y0, py0), min(y1, py1), needs_contact(item.left)))
+                nodes.append(Node(kind, item.left, gaps[col].mid, max(y0, py0), min(y1, py1),
+                                  needs_contact(item.left)))
             if nxt is None:
                 nodes.append(Node(kind, item.right, rules.snap(x + _contact_offset()), y0, y1,
                                   True))
     for node in nodes:
         if node.contacted:
             node.licons = _licons(node.x, node.y0, node.y1)
-    return Placement(sub.name, width, columns, gates, nodes, diff)
+    return Placement(sub.name, width, columns, gates, nodes, diff, gate_x, gaps)
+
+
+def as_json(placement) -> dict:
+    """The placement as `obtrace place` prints it: columns, gate x, each row's contacts and the
+    gaps with their kinds and pitches."""
+    return {
+        "width": placement.width,
+        "columns": placement.columns,
+        "gate_x": placement.gate_x,
+        "gates": {kind: [{"column": g.column, "x": g.x, "gate": g.net, "w": g.finger.w}
+                         for g in sorted(placement.gates, key=lambda g: g.column) if g.kind == kind]
+                  for kind in "NP"},
+        "contacts": {kind: [{"x": n.x, "net": n.net} for n in placement.nodes
+                            if n.kind == kind and n.contacted] for kind in "NP"},
+        "gaps": [{"x0": g.x0, "x1": g.x1, "pitch": rules.snap(g.x1 - g.x0), "N": g.kinds["N"],
+                  "P": g.kinds["P"]} for g in placement.gaps],
+    }

@@ -1,5 +1,6 @@
 """The rails every row cell shares with its neighbours: met1 (the VPWR and VGND pins), li1 strapped
-to it, and where the body pins' abstract lies."""
+to it, and where the body pins' abstract lies; and the li1 tracks at the site centres (spec T1),
+which the rails' mcons, the pins and the router's access spots keep whatever the gate pitch."""
 
 from . import rules
 from .geom import Rect, square
@@ -8,6 +9,18 @@ from .rules import T
 RAIL_Y = {"VGND": rules.vgnd_rail_y, "VPWR": T.height}
 # body pins: tied to their supply by the tap cells, so their abstract lies on that supply's rail
 BODY_RAIL = {"VNB": "VGND", "VPB": "VPWR"}
+
+
+def li_tracks(width):
+    """The x of every li1 track of a cell `width` wide: one at each site's centre."""
+    n = int(round(width / T.site_width))
+    return [rules.snap(T.li_track_offset + k * T.site_width) for k in range(n)]
+
+
+def nearest_track(x):
+    """The li1 track nearest x (half way between two, as Python's round takes the quotient)."""
+    k = round((x - T.li_track_offset) / T.site_width)
+    return rules.snap(T.li_track_offset + k * T.site_width)
 
 
 def rail_shapes(width):
@@ -24,8 +37,8 @@ def rail_contacts(width):
     for net, y in RAIL_Y.items():
         out.append(Rect("li1", rules.origin + rules.li_rail_inset, y - h,
                         width - rules.li_rail_inset, y + h, net))
-        for k in range(int(round(width / T.site_width))):
-            out.append(square("mcon", T.li_track_offset + k * T.site_width, y, rules.mcon_size, net))
+        for x in li_tracks(width):
+            out.append(square("mcon", x, y, rules.mcon_size, net))
     return out
 
 

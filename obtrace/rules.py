@@ -286,6 +286,12 @@ T = _template()
 assert min(T.npc_top, hs_npc_edge_top_min) - max(T.npc_bottom, hs_npc_edge_bottom_max) >= npc_width - 1e-9
 assert T.npc_bottom - hs_npc_edge_low_top >= npc_space - 1e-9
 
+# The gate pitch across each kind of gap, what a gap between two gate columns (gap_pitch) or between
+# a column and the cell edge (edge_pitch) holds in a row (obtrace/place.py draws the kinds); the wider
+# row sets the gap.  One site each: every shared contact then lies on a li1 track.
+gap_pitch = {"contact": T.gate_pitch, "series": T.gate_pitch, "empty": T.gate_pitch}
+edge_pitch = {"contact": T.gate_pitch, "series": T.gate_pitch, "empty": T.gate_pitch}
+
 # Largest device widths that fit the template: the folding heights.
 nfet_fold_width = round(T.ndiff_top_max - T.ndiff_bottom, 4)
 pfet_fold_width = round(T.pdiff_top - T.pdiff_bottom_min, 4)
@@ -308,7 +314,7 @@ split_pad_y = min(y for y in routing_levels
 pfet_split_width = snap(T.pdiff_top - (split_pad_y + licon_size / 2 + poly_licon_pdiff_space))
 
 # ---------------------------------------------------------------------------------------------
-# The in-cell router (obtrace/route.py): PathFinder-style negotiated congestion on a grid of li1
+# The in-cell router (obtrace/route/): PathFinder-style negotiated congestion on a grid of li1
 # (li1 tracks x met1 levels), met1 on the same grid and mcon between them.  Costs are per um of
 # wire and per via; met1 costs more than li1 so that it is used only where li1 is blocked.
 route_li_cost = 1.0
@@ -322,10 +328,10 @@ route_present_first = 0.5  # cost of sharing a resource with one other net, firs
 route_present_growth = 1.3  # ... multiplied every round
 route_history_step = 0.5  # cost added to a resource for every round it stays shared
 route_widen_tries = 8  # columns added one at a time before the router gives up
-route_widen_places = 2  # places tried for each added column, by each of the two measures (cell.py)
+route_widen_places = 2  # places tried for each added column, by each of the two measures (search.py)
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
 route_attempts = 32  # ... within this many routings in all, the shrinking of the routed cell included
-# fillers one drawing may add (route._fill): fillers that open new slots beside each other can go
+# fillers one drawing may add (route/draw.py fill): fillers that open new slots beside each other can go
 # on a grid step at a time (a 12-device latch's output net did); the most any library cell or
 # test case needs is 22 (ob_gen15_case)
 route_fill_limit = 64

@@ -58,7 +58,7 @@ KINDS = {
     "blocks": (False, (), ("test_block", "test_block_sim", "test_mixed", "test_mixed_read",
                            "test_yosys_map", "test_icg_tools")),
     "synthesiser cases": (False, (), ("test_cases_signoff", "test_order_columns", "test_euler_property", "test_bad_input",
-                                      "test_route_widths",
+                                      "test_place", "test_route", "test_route_widths",
                                       "test_hs_edges", "test_rules_only", "test_width_sweep", "test_cases_build",
                                       "test_cases_mixed", "test_digests", "test_cases_sim")),
     "tool limits and checkers": (False, (), ("test_drc_limits", "test_lvs_limits", "test_signoff_drc",

@@ -17,7 +17,7 @@ CENTRAL = ("ob_inv_1", "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1", "ob_tapvpwrvgn
 # built (tests/unmet_cases.py), which are held as expected failures instead
 CASES_DIR = REPO / "tests" / "cases"
 ALL_CASES = tuple(sorted(p.stem for p in CASES_DIR.glob("ob_*.cdl")))
-ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_order_columns", "test_route_", "test_euler_property", "test_bad_input", "test_spine_signoff",
+ORDER = ["test_rules_only", "test_brief", "test_hs_edges", "test_synth", "test_order_columns", "test_place", "test_route", "test_euler_property", "test_bad_input", "test_spine_signoff",
          "test_mixed_abutment", "test_faults", "test_signoff_", "test_block", "test_mixed", "test_mixed_read", "test_char_", "test_yosys_map", "test_icg_tools",
          "test_datasheet", "test_kit", "test_cases_sim", "test_cases_", "test_digests", "test_drc_limits", "test_lvs_limits"]
 

@@ -13,7 +13,8 @@ from met1_share import met1_verdict, params
 from obtrace import gds, lef, rules, widths
 from obtrace.cell import build
 from obtrace.geom import Rect
-from obtrace.route import RouteError, _gap
+from obtrace.errors import RouteError
+from obtrace.route.shapes import sq_gap
 from obtrace.rules import T
 
 MISSED = missed_cases()  # named by tests/unmet.toml: not built, not signed off
@@ -100,7 +101,7 @@ def access_faults(cell):
         land = landing(x, y)
         if land.width * land.height < rules.met1_area_min - 1e-9:
             why.append(f"{pin.name}: landing under m1.6")
-        close = [m for m in met1 if _gap(land, m) < rules.met1_space - 1e-9]
+        close = [m for m in met1 if sq_gap(land, m) < rules.met1_space - 1e-9]
         if close:
             why.append(f"{pin.name}: landing at ({x}, {y}) within m1.2 of met1 {close[0]}")
     return why

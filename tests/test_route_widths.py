@@ -1,16 +1,16 @@
 """The width rule on the router's drawn shapes, corner to corner too (li.1, m1.1, poly.1a).
 
 A routing is drawn only if each net's pieces on each layer, joined, keep the layer's width
-(route._check_widths, reading geom.narrow_spots); the search then goes on with the next width or
+(route.draw.check_widths, reading geom.narrow_spots); the search then goes on with the next width or
 arrangement, so no cell is written with a piece narrower than the rule.  Here:
   - narrow_spots at its limit on each side, beside Magic, sky130A_mr.drc and the FEOL lydrc run on
     the same scenes (one GDS, one region per scene): a step whose inner corners are 0.17 um apart
     across the diagonal passes, one a grid step closer fails (li1; met1 at 0.14);
-  - the corner filler of route._fill: the block it drew over a diagonal gap met each shape corner
+  - the corner filler of route.draw.fill: the block it drew over a diagonal gap met each shape corner
     to corner, a step narrower than li.1 that Magic, sky130A_mr.drc and lydrc each count as four
     li.1 pieces (the kind of fault reported in the N row of a held-back 12-device clocked-CMOS
     latch; that latch's own drawing was not reproduced); it now reaches the width rule into both;
-  - _check_widths refuses one narrow net on one layer among clean ones, on each layer;
+  - check_widths refuses one narrow net on one layer among clean ones, on each layer;
   - fillers that open new slots beside each other are refused at rules.route_fill_limit.
 """
 
@@ -23,7 +23,9 @@ from conftest import REPO, fresh_run, signoff
 from obtrace import gds, rules
 from obtrace.cell import Cell
 from obtrace.geom import Rect, narrow_spots
-from obtrace.route import WIDTH, RouteError, _check_widths, _fill
+from obtrace.errors import RouteError
+from obtrace.route.draw import check_widths, fill
+from obtrace.route.shapes import WIDTH
 
 G = rules.grid
 LI, M1 = rules.li_width, rules.met1_width
@@ -142,7 +144,7 @@ def test_the_corner_filler_keeps_li1_wide(sense, upper):
     b = Rect("li1", LI + 0.08, 1.05, 2 * LI + 0.08, 2.0, "n")
     if sense < 0:
         a, b = (Rect("li1", -r.x1, r.y0, -r.x0, r.y1, "n") for r in (a, b))
-    out = _fill([b, a] if upper else [a, b])
+    out = fill([b, a] if upper else [a, b])
     assert len(out) == 3
     f = out[2]
     assert f.x0 <= min(a.x1, b.x1) and f.x1 >= max(a.x0, b.x0)  # across the gap
@@ -160,7 +162,7 @@ def test_the_corner_filler_keeps_the_block_a_slot_filler_covers():
     stairs = [Rect("li1", 0.0, 0.0, 0.41, 0.17, "n"), Rect("li1", 0.24, 0.0, 0.41, 0.54, "n"),
               Rect("li1", 0.24, 0.37, 0.65, 0.54, "n"), Rect("li1", 0.48, 0.37, 0.65, 0.91, "n"),
               Rect("li1", 0.72, 0.66, 0.89, 0.99, "n")]
-    out = _fill(stairs)
+    out = fill(stairs)
     assert out[len(stairs):] == [Rect("li1", 0.6, 0.515, 0.77, 0.685, "n"),  # the minimum block
                                  Rect("li1", 0.65, 0.66, 0.72, 0.91, "n")]  # the slot's filler
     assert narrow_spots(out, LI) == []
@@ -176,12 +178,12 @@ def test_check_widths_refuses_the_one_narrow_net(layer):
     for k, lay in enumerate(("li1", "met1", "poly")):
         for j, net in enumerate(("a", "b", "c")):
             clean += step(lay, WIDTH[lay], *_grid_pair(WIDTH[lay])[0], x=3.0 * j, y=3.0 * k, net=net)
-    _check_widths(clean, "scene")
+    check_widths(clean, "scene")
     row = ("li1", "met1", "poly").index(layer)
     bad = [r for r in clean if not (r.layer == layer and r.net == "b")]
     bad += step(layer, w, *past, x=3.0, y=3.0 * row, net="b")
     with pytest.raises(RouteError) as err:
-        _check_widths(bad, "scene")
+        check_widths(bad, "scene")
     rule = {"li1": "li.1", "met1": "m1.1", "poly": "poly.1a"}[layer]
     assert f"net b: {layer} narrower than {rule}" in str(err.value) and err.value.net == "b"
 
@@ -198,7 +200,7 @@ def test_fillers_that_do_not_settle_are_refused_at_the_limit():
     not end in 5 minutes).  The drawing is refused once rules.route_fill_limit fillers are drawn,
     naming the net; the build goes on at another width (tests/cases/ob_c2mos_fill_case.cdl)."""
     with pytest.raises(RouteError) as err:
-        _fill(UNSETTLED, "scene")
+        fill(UNSETTLED, "scene")
     assert f"net Q: the li1 fillers do not settle within {rules.route_fill_limit}" in str(err.value)
 
 
@@ -208,7 +210,7 @@ def test_the_fill_limit_at_its_limit(monkeypatch):
               Rect("li1", 0.24, 0.37, 0.65, 0.54, "n"), Rect("li1", 0.48, 0.37, 0.65, 0.91, "n"),
               Rect("li1", 0.72, 0.66, 0.89, 0.99, "n")]
     monkeypatch.setattr(rules, "route_fill_limit", 2)
-    assert len(_fill(stairs)) == len(stairs) + 2
+    assert len(fill(stairs)) == len(stairs) + 2
     monkeypatch.setattr(rules, "route_fill_limit", 1)
     with pytest.raises(RouteError, match="do not settle within 1"):
-        _fill(stairs)
+        fill(stairs)

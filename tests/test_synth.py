@@ -149,12 +149,12 @@ def test_committed_library_lef_is_regenerated(spine_cells, tmp_path):
 def test_split_columns_are_two_poly_pieces_with_their_own_contacts():
     """ob_mux2_case needs columns whose nfet and pfet gates differ (S / S_B): each is drawn as two
     poly pieces of their own nets, each with a licon, poly.2 apart, the P pad above the N pad."""
-    from obtrace import cell as cell_mod
+    from obtrace import search
 
     sub = cdl.parse(CASES / "ob_mux2_case.cdl")
     arr = order.arrange(fold.fold(sub))
     assert arr.split > 0
-    placement, routing, *_ = cell_mod._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
+    placement, routing, *_ = search._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
     gates = {}
     for g in placement.gates:
         gates.setdefault(g.x, {})[g.kind] = g.net
@@ -190,7 +190,7 @@ def test_folded_fingers_share_their_contacts():
 
 
 def test_router_failure_names_the_net_and_the_spot(monkeypatch):
-    from obtrace.route import RouteError
+    from obtrace.errors import RouteError
 
     # no widening and one round: the flip-flop cannot route, and the message says where
     monkeypatch.setattr(rules, "route_widen_tries", 0)
@@ -432,13 +432,13 @@ def test_a_slot_between_shapes_that_barely_face_is_filled_at_full_width(turn):
     filler must be at least the width rule both ways, so that each point of the net lies in a
     0.15 um square of poly; turned by 90 degrees the same holds."""
     from obtrace.geom import Rect
-    from obtrace.route import _fill
+    from obtrace.route.draw import fill
 
     def r(x0, y0, x1, y1):
         return Rect("poly", y0, x0, y1, x1, "M") if turn else Rect("poly", x0, y0, x1, y1, "M")
 
     a, b = r(0.825, 1.5, 1.095, 1.83), r(1.065, 1.87, 1.515, 2.2)
-    out = _fill([a, b])
+    out = fill([a, b])
     added = [f for f in out if f not in (a, b)]
     assert added, "the slot was left open"
     for f in added:

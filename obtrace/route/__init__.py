@@ -1,0 +1,71 @@
+"""In-cell routing: a grid router on li1 and met1 with negotiated congestion (PathFinder).
+
+The placement (place.py) gives every x; the grid is built from it and rules.py.  By concern:
+  fixed.py      what every routing keeps: gate poly, diffusion contacts and their li1, rail contacts;
+  grid.py       li1 and met1 nodes on the li1 tracks (site centres), the gate columns and the gaps'
+                middles, on every routing level (the met1 tracks inside the rails), joined along
+                columns and rows, an mcon between the two; the contacts, joined to the levels of
+                their track; the pin access spots on the tracks (an mcon and a minimal met1
+                landing); and the relations below;
+  pads.py       for every gate piece, every licon-on-poly pad on a routing level that keeps its
+                rules to the diffusion and the cell edge: on the gate (li1 tall or wide) or jogged
+                to the middle of the gap beside it;
+  negotiate.py  every net routed, ripped up and rerouted for a fixed number of rounds, in a fixed
+                order (Router._order_key);
+  draw.py       the shapes of the routing, its fillers, and the width check;
+  shapes.py     the wire kinds and each layer's spacing and width, which the others share.
+Every node and edge is a resource with its shapes.  Two resources whose shapes on one layer are
+closer than the layer's spacing rule may not carry two nets; two cuts (licon, mcon) that close, or a
+landing spot and any met1, may not be used together at all; two shapes of one net that close are
+joined by a filler when the cell is drawn (draw.fill).  A net pays for a resource its length or via
+cost plus its history, times one plus the present sharing (weighted more every round).  li1 costs
+less than met1, so met1 appears only where li1 is blocked.  The rules the shapes obey are the
+router's own bookkeeping; once drawn, each net's joined pieces are held to the width rule of their
+layer, corner to corner too (draw.check_widths), and a routing that fails it is not kept.  Magic
+and the KLayout decks check the result.
+"""
+
+from collections import defaultdict
+
+from ..errors import RouteError
+from .draw import Routing, draw
+from .fixed import RAILS, fixed_shapes, pieces
+from .grid import Grid
+from .negotiate import Router
+
+__all__ = ["Routing", "RouteError", "Router", "draw", "problem", "route"]
+
+
+def problem(placement, sub):
+    """The grid of a placement, its fixed shapes and each net's terminals (lists of alternatives)."""
+    cell = placement.name
+    gate_pieces = pieces(placement)
+    for pc in gate_pieces:
+        if pc.net in RAILS.values():
+            raise RouteError(cell, f"gate on {pc.net}: the template ties no gate to a rail", pc.net,
+                             (pc.x, pc.gap_lo))
+    fixed, contacts = fixed_shapes(placement, gate_pieces, cell)
+    pins = [p for p in sub.pins if p not in ("VPWR", "VGND", "VPB", "VNB")]
+    grid = Grid(placement, gate_pieces, fixed, contacts)
+
+    nets = defaultdict(list)
+    for net, v in grid.contact_v:
+        nets[net].append([v])
+    for pc in gate_pieces:
+        alts = [v for v in grid.pad_v[pc.column, pc.half] if grid.res[v].allowed is not False]
+        if not alts:
+            raise RouteError(cell, f"gate {pc.net} in column {pc.column} ({pc.half}) has no legal "
+                                   "contact pad", pc.net, (pc.x, (pc.gap_lo + pc.gap_hi) / 2))
+        nets[pc.net].append(alts)
+    for pin in pins:
+        spots = [v for v in grid.access.values() if grid.res[v].allowed is not False]
+        nets[pin].append(spots)
+    nets = {n: t for n, t in nets.items() if len(t) > 1}
+    return grid, fixed, nets
+
+
+def route(placement, sub) -> Routing:
+    """The placement routed and drawn, or a RouteError naming the net and the spot."""
+    grid, fixed, nets = problem(placement, sub)
+    trees = Router(grid, nets, placement.name).run()
+    return draw(grid, fixed, trees, placement.name)

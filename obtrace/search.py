@@ -1,0 +1,126 @@
+"""The search for the narrowest routed cell: each arrangement placed and routed, widened by an empty
+column where the router fails (at the gaps it names), then shrunk while it still routes, every
+routing counted against one budget (rules.route_attempts, rules.route_widen_tries)."""
+
+from . import place, route, rules
+from .errors import RouteError
+
+
+class Budget:
+    """Routings left to a build (rules.route_attempts): each one spends one, none is routed after the
+    last."""
+
+    def __init__(self, count):
+        self.left = count
+
+    def spend(self):
+        if self.left <= 0:
+            return False
+        self.left -= 1
+        return True
+
+
+def narrowest(sub, arrangements):
+    """The narrowest cell among the best arrangements (the first of equal width), every routing
+    counted against one budget: a later arrangement is only routed at widths below the best so far.
+    If none routes, the first arrangement's last failure is raised."""
+    budget = Budget(rules.route_attempts)
+    best, first_failure = None, None
+    for arrangement in arrangements:
+        limit = rules.route_widen_tries
+        if best is not None:
+            limit = best[0].columns - arrangement.columns - 1
+            if limit < 0:
+                continue
+        try:
+            found = _place_and_route(sub, arrangement, limit, budget)
+        except RouteError as err:
+            first_failure = first_failure or err
+            continue
+        if best is None or found[0].columns < best[0].columns:
+            best = found
+    if best is None:
+        raise first_failure
+    return _shrink(sub, *best, budget)[:2]
+
+
+def _shrink(sub, placement, routing, arrangement, cols, budget):
+    """Take empty columns out of a routed cell while it still routes, leftmost first, each try
+    spending one of `budget`: where the router widened a cell at a spot that was not the one in the
+    way, the column it added there is given back."""
+    found = (placement, routing, arrangement, cols)
+    again = True
+    while again:
+        again = False
+        for at in range(max(cols["N"] + cols["P"]) + 1):
+            narrower = place.narrow(arrangement.stacks, cols, at)
+            if narrower is None:
+                continue
+            if not budget.spend():
+                return found
+            try:
+                placement = place.place(sub, arrangement.stacks, narrower)
+                found = (placement, route.route(placement, sub), arrangement, narrower)
+            except RouteError:
+                continue
+            cols = narrower
+            again = True
+            break
+    return found
+
+
+def _place_and_route(sub, arrangement, limit=None, budget=None):
+    """Place at the arrangement's columns; where the router fails, insert one empty column and
+    retry, up to `limit` columns (rules.route_widen_tries).  At each width the places tried are the
+    li1 tracks holding most of the spots still shared after the last round, then those where the
+    rounds left most history (rules.route_widen_places of each, best first); the first of them is
+    kept for the next column.  Each routing spends one of `budget` (a Budget); none is routed
+    once it is spent.  The last failure names the net and the spot."""
+    limit = rules.route_widen_tries if limit is None else limit
+    budget = Budget(rules.route_attempts) if budget is None else budget
+    failure = None
+
+    def attempt(cols):
+        if not budget.spend():
+            raise failure or RouteError(sub.name, "no routing left in the build's budget")
+        placement = place.place(sub, arrangement.stacks, cols)
+        return placement, route.route(placement, sub), arrangement, cols
+
+    cols = arrangement.cols
+    try:
+        return attempt(cols)
+    except RouteError as err:
+        failure = err
+    for added in range(1, limit + 1):
+        if budget.left <= 0:
+            break
+        failed = place.place(sub, arrangement.stacks, cols)  # where `failure` was met
+        places = _widen_places(dict.fromkeys(failure.hot, 1), failed)
+        places += [at for at in _widen_places(failure.heat, failed) if at not in places]
+        tried = []
+        for at in places:
+            if budget.left <= 0:
+                break
+            wider = place.widen(cols, at)
+            try:
+                return attempt(wider)
+            except RouteError as err:
+                tried.append((wider, err))
+        if not tried:
+            break
+        cols, failure = tried[0]
+    raise failure
+
+
+def _widen_places(heat, placement):
+    """Columns before which an empty one may go, best first: the gaps of `placement` (gap k lies
+    left of column k) with most weight (`heat`: x -> weight, each x counted for its nearest gap and
+    half for the gaps either side), inside the cell where it has room."""
+    columns = placement.columns
+    count = {}
+    for x, h in heat.items():
+        k = placement.gap_at(x)
+        for j in (k - 1, k, k + 1):
+            count[j] = count.get(j, 0) + (2 * h if j == k else h)
+    inner = [k for k in count if 1 <= k <= columns - 1] or ([columns] if heat else [])
+    return sorted(inner, key=lambda k: (-round(count.get(k, 0), 6), k))[:rules.route_widen_places]

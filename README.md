@@ -360,8 +360,15 @@ specific to a cell.
    (`tests/cases/order_above_minimum.patch`) fails it.  A column whose N and P gates
    differ is a split column, legal only where its pfet and the pfets sharing its diffusion are at most
    `pfet_split_width` (0.605 um) wide: its P gate is contacted one routing level above the N gate's pad.
-3. **Place**: gate columns on the site edges, diffusion contacts on the li1 tracks between them.
-4. **Route** (`obtrace/route.py`): a networkx grid of li1 (on the tracks and over the gate columns),
+3. **Place** (`obtrace/place.py`, `obtrace place CDL` prints it as JSON): the one place the
+   ordering's integer columns become micrometres.  Each gap between two columns (or a column and the
+   cell edge) holds, per row, a contacted node, an uncontacted series node or nothing, and the rule
+   table gives the pitch of each kind (`gap_pitch`, `edge_pitch`: one site each today, so gate
+   columns fall on the site edges and shared contacts on the li1 tracks); a test keeps every other
+   module from reading a pitch.
+4. **Route** (`obtrace/route/`, a module per concern: `fixed`, `grid`, `pads`, `negotiate`, `draw`,
+   `shapes`; the search for the narrowest cell in `obtrace/search.py`): a networkx grid of li1 (on
+   the tracks, over the gate columns and the gaps' middles, every x from the placement),
    met1 and mcon at the met1 track levels, the diffusion contacts and every legal gate pad (on the gate
    or jogged beside it, tall or wide li1).  Every node and edge carries its shapes; shapes closer than
    their layer's rule conflict.  Negotiated congestion (PathFinder: present sharing and history, a
