@@ -7,7 +7,6 @@ from . import rules
 from .geom import Rect, x_gap, y_gap
 from .rails import rail_shapes
 from .errors import RouteError
-from .rules import T
 
 
 @dataclass

@@ -38,7 +38,7 @@ HOME, pinned to 2 cores with nothing else running, timed from outside as a whole
 at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
 workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
 case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
-bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 46 min 13 s and 44 min 32 s at 78caabe on 2026-12-19's host, two runs side by side with timed builds and a `make` on the host, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
 test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
 the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
@@ -91,6 +91,13 @@ This session: 41.7 min of CPU on 2 workers in 20.9 min of wall time (0.1 min mor
 
 Projection on 2 cores: 75.1 min of CPU / 2 + the same 0.1 min of waiting = **37.6 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 1.8 min): **39.4 min**, the virtual environment's set-up aside.
 <!-- /budget -->
+
+Two fresh-clone runs of 78caabe (2026-12-19, an 8-core host; each pinned to 2 cores, side by side; builds
+were timed on six cores, two of them the second run's, for their first 7 to 20 minutes, and a `make` ran
+on four other cores after that): both green, 1694 passed and 48 xfailed, 46 min 13 s and 44 min 32 s
+(pytest 41 min 48 s and 41 min 16 s).  Every kind's CPU was 1.7 to 2.1 times 04c7b9f's, the characterisation and the
+blocks, whose code did not change, among them; their durations would project 73.8 min, so the table keeps
+04c7b9f's until a run with nothing else on the host.
 
 The table is `make budget` on the first of two fresh-clone runs of 04c7b9f (`python3 tests/budget.py
 --durations` on its `build/tests/durations`): `HOME=$(mktemp -d) CI=true bash .ci/run`, each pinned to
@@ -434,27 +441,60 @@ compares it with what `make cases` built, so a change that moves a layout shows 
 A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 
-Build times, `obtrace build` of one CDL (farm-bench: median of 3 runs, each pinned to one core, on
-the code of commit b99828a, 2026-12-18, but for the two cases whose layout moved when each row was
-kept at its minimum of breaks: those on the code of ec1a989, with bc37a5d's in brackets, measured the
-same way the same day); the aim of 2 s for the largest case is in the unmet list:
+Build times, `obtrace build` of one CDL at commit 78caabe, the placement and router split, beside the
+same builds at 1a05bb1, the commit before it (layouts identical): the median wall time of 3 runs after
+one warm-up, each run pinned to one core (`taskset -c K /usr/bin/time -f %e .venv/bin/obtrace build
+CDL --out DIR`), the two commits taking turns; the ratio is the median of the three pairs' ratios.
+Measured 2026-12-19 on 8 cores while a CI run held two of them and these builds the other six, so
+single figures vary by up to a quarter between runs; the ratios sit at 0.92-1.26, median 1.00.  The
+last table's figures (b99828a, another host, the same method) are beside them; the aim of 2 s for
+the largest case is in the unmet list:
 
-| cell or case | devices | sites | build s |
-|---|---|---|---|
-| ob_dfbbp_case | 26 | 23 | 31.8 |
-| ob_dff_case | 22 | 20 | 28.4 |
-| ob_dlrbp_case | 22 | 18 (20) | 14.8 (17.4) |
-| ob_dlclkp4_case | 18 | 17 | 23.7 |
-| ob_sdlclkp_case | 20 | 16 (17) | 5.1 (15.2) |
-| ob_dlxtp_1 | 16 | 13 | 14.9 |
-| ob_dlxtn_1 | 16 | 12 | 14.2 |
-| ob_dlclkp_1 | 18 | 12 | 10.4 |
-| ob_mux2_case | 12 | 9 | 7.0 |
-| ob_dlclkn_case | 20 | 14 | 5.3 |
-| ob_c2mos_latch_case | 12 | 8 | 2.3 |
-| ob_break_case | 4 | 6 | 1.5 |
-| the other cases and ob_inv_1 | 2-8 | 2-8 | 0.37-0.60 |
-| ob_sdff_case (does not route) | 28 | - | 48.0 |
+| cell or case | devices | sites | build s | at 1a05bb1 | ratio | last table |
+|---|---|---|---|---|---|---|
+| ob_sdff_case (does not route) | 28 | - | 40.34 | 48.06 | 0.992 | 48.0 |
+| ob_gen11_case | 16 | 24 | 34.73 | 28.45 | 1.259 | - |
+| ob_dfbbp_case | 26 | 23 | 32.58 | 33.87 | 0.962 | 31.8 |
+| ob_dff_case | 22 | 20 | 30.40 | 33.37 | 0.988 | 28.4 |
+| ob_muxlat_case | 22 | 23 | 30.28 | 31.09 | 0.984 | - |
+| ob_dlrbp_case | 22 | 18 | 26.84 | 24.72 | 1.166 | 14.8 |
+| ob_gen13_case | 18 | 20 | 25.27 | 23.48 | 0.983 | - |
+| ob_dlclkp4_case | 18 | 17 | 25.16 | 28.45 | 0.997 | 23.7 |
+| ob_gen14_case | 18 | 18 | 23.32 | 23.94 | 1.036 | - |
+| ob_dlxtn_1 | 16 | 12 | 23.08 | 22.80 | 1.012 | 14.2 |
+| ob_sdlclkp_post_case | 20 | 16 | 18.34 | 18.87 | 0.959 | - |
+| ob_dlrtn_case | 20 | 16 | 18.18 | 18.11 | 1.000 | - |
+| ob_dlxtp_1 | 16 | 13 | 14.52 | 14.20 | 1.022 | 14.9 |
+| ob_dlclkp_1 | 18 | 12 | 13.23 | 12.23 | 0.986 | 10.4 |
+| ob_sdlclkp_case | 20 | 16 | 8.06 | 8.28 | 0.974 | 5.1 |
+| ob_gen03_case | 8 | 9 | 7.11 | 6.43 | 0.945 | - |
+| ob_mux2_case | 12 | 9 | 6.59 | 6.56 | 0.995 | 7.0 |
+| ob_gen12_case | 16 | 14 | 6.45 | 6.33 | 1.017 | - |
+| ob_dlclkn_case | 20 | 14 | 6.26 | 6.29 | 1.010 | 5.3 |
+| ob_gen09_case | 14 | 13 | 5.84 | 5.53 | 1.057 | - |
+| ob_gen15_case | 20 | 15 | 5.51 | 7.25 | 1.012 | - |
+| ob_gen07_case | 12 | 12 | 2.92 | 2.86 | 1.022 | - |
+| ob_c2mos_fill_case | 12 | 12 | 2.88 | 2.86 | 1.006 | - |
+| ob_gen08_case | 12 | 11 | 2.40 | 2.41 | 0.992 | - |
+| ob_gen10_case | 14 | 13 | 2.37 | 2.36 | 1.007 | - |
+| ob_c2mos_latch_case | 12 | 8 | 2.28 | 2.26 | 1.008 | 2.3 |
+| ob_gen06_case | 10 | 11 | 1.76 | 1.75 | 1.002 | - |
+| ob_break_case | 4 | 6 | 1.49 | 1.47 | 1.010 | 1.5 |
+| ob_c2mos_keeper_case | 12 | 12 | 0.86 | 0.85 | 1.015 | - |
+| ob_and2_4_case | 6 | 8 | 0.83 | 0.81 | 1.034 | 0.37-0.60 (range) |
+| ob_two_inv_case | 4 | 4 | 0.83 | 0.81 | 1.028 | 0.37-0.60 (range) |
+| ob_gen01_case | 6 | 6 | 0.79 | 0.78 | 1.001 | - |
+| ob_gen05_case | 10 | 9 | 0.77 | 0.75 | 1.027 | - |
+| ob_gen02_case | 6 | 6 | 0.76 | 0.76 | 0.996 | - |
+| ob_oai22_case | 8 | 5 | 0.67 | 0.71 | 0.953 | 0.37-0.60 (range) |
+| ob_gen00_case | 6 | 7 | 0.66 | 0.60 | 0.999 | - |
+| ob_nand2_case | 4 | 3 | 0.64 | 0.62 | 1.008 | 0.37-0.60 (range) |
+| ob_gen04_case | 8 | 8 | 0.56 | 0.56 | 0.999 | - |
+| ob_aoi21_case | 6 | 4 | 0.50 | 0.55 | 0.918 | 0.37-0.60 (range) |
+| ob_nand3_case | 6 | 4 | 0.47 | 0.48 | 0.992 | 0.37-0.60 (range) |
+| ob_wide_case | 2 | 3 | 0.46 | 0.44 | 1.027 | 0.37-0.60 (range) |
+| ob_nor2_case | 4 | 3 | 0.45 | 0.46 | 0.975 | 0.37-0.60 (range) |
+| ob_inv_1 | 2 | 2 | 0.44 | 0.44 | 1.015 | 0.37-0.60 (range) |
 
 Each routing of a sequential cell takes 0.5-1.5 s (40 rounds of Python Dijkstra searches); a build of
 the larger cells spends most of its 32 routings on widths that do not route.
