@@ -174,14 +174,14 @@ def run_sta(steps, sp, corner, netlist: Path, sdc_path: Path, out: Path, spef: P
     return parse_sta(log), check_setup_problems(log), log
 
 
-def timing_ok(checks, words, latches=("ob_dlxtp_1", "ob_dlxtn_1"), limits=True) -> list:
+def timing_ok(checks, gates, latches=("ob_dlxtp_1", "ob_dlxtn_1"), limits=True) -> list:
     """Reasons the checks of one STA run fail (empty = met): a gating check per clock gate, setup and
     hold of each latch master given and of the outputs, the limits, every slack >= 0.  limits=False
     leaves the limits' slack out of the verdict (a netlist before the flow repairs loads and slews)."""
     why = []
     gating = [c for c in checks if c[0] == "gating"]
-    if len({c[1] for c in gating}) != words or len(gating) != 2 * words:
-        why.append(f"{len(gating)} gating checks for {words} clock gates")
+    if len({c[1] for c in gating}) != gates or len(gating) != 2 * gates:
+        why.append(f"{len(gating)} gating checks for {gates} clock gates")
     kinds = {(c[0], c[1], c[2]) for c in checks}
     needs = [("latch", ref, check) for ref in latches for check in ("setup", "hold")]
     for need in needs + [("output", "outputs", "setup"), ("output", "outputs", "hold"),

@@ -4,8 +4,9 @@
 // phi1 and a slave latch on phi2: the master is open while its word's gated phi1 is high, so a word is
 // written only in a phi1 phase where its enable we[i] is set; the slave follows the master while phi2
 // is high, so q changes only in phi2 and holds through phi1, as a rising-edge register on phi2 would.
-// One clock gate per word gates that word's write phase (phi1) with we[i], latched while phi1 is low
-// (the gate's own latch), so a change of we[i] in phi1 cannot cut a write short or glitch the clock.
+// Two clock gates per word, one per half word, gate that word's write phase (phi1) with we[i],
+// latched while phi1 is low (the gate's own latch), so a change of we[i] in phi1 cannot cut a write
+// short or glitch the clock.
 //
 // The library has no buffer: the clocks are spread by trees of inverters.  phi1 reaches the gates
 // through two levels (an inverter pair: the gates see phi1 itself); phi2 reaches the slaves through
@@ -14,7 +15,7 @@
 //
 // Library-neutral: Yosys (block/synth.tcl) maps the latches by dfflibmap, each bank_clkinv's
 // inversion and each clock_gate (block/clock_gate.sv, a black box there) by block/cells_map.v.  bank_clkinv stays a module until it is mapped, so no pass folds two inversions.
-// GROUP words share one inverter of each clock tree's last level.
+// GROUP words share one inverter of phi1's last level and of phi2's middle one.
 
 (* keep_hierarchy *)
 module bank_clkinv (input logic a, output logic y);
@@ -24,7 +25,7 @@ endmodule
 module regbank #(
   parameter int WORDS = 8,
   parameter int BITS = 16,
-  parameter int GROUP = 4
+  parameter int GROUP = 2
 ) (
   input  logic phi1,
   input  logic phi2,
@@ -42,21 +43,30 @@ module regbank #(
     bank_clkinv u (.a(phi1_n), .y(phi1_g[g]));
   end
 
-  // phi2: an inverter, one per group, then one per word (three inversions: phi2 low at the slaves)
+  // phi2: an inverter, one per group, then one per half word (three inversions: phi2 low at the
+  // slaves)
   logic phi2_n;
   logic [NGROUP-1:0] phi2_g;
-  logic [WORDS-1:0] phi2_w_n;
+  logic [2*WORDS-1:0] phi2_h_n;
   bank_clkinv u_phi2 (.a(phi2), .y(phi2_n));
   for (genvar g = 0; g < NGROUP; g++) begin : g_phi2
     bank_clkinv u (.a(phi2_n), .y(phi2_g[g]));
   end
 
+  // each half word has a clock gate and a phi2 leaf of its own: a 1x gate or inverter that drove a
+  // whole word's 16 latches came within 0.01 ns of the max transition limit at ss after route, and
+  // went past it once the latches grew a site
   for (genvar w = 0; w < WORDS; w++) begin : g_word
-    logic gclk;
+    logic gclk_lo, gclk_hi;
     logic [BITS-1:0] m;
-    clock_gate u_icg (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk));
-    bank_clkinv u_phi2 (.a(phi2_g[w / GROUP]), .y(phi2_w_n[w]));
-    always_latch if (gclk) m <= wdata;                             // master: phi1, gated
-    always_latch if (!phi2_w_n[w]) q[w*BITS +: BITS] <= m;         // slave: phi2
+    clock_gate u_icg_lo (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk_lo));
+    clock_gate u_icg_hi (.clk(phi1_g[w / GROUP]), .en(we[w]), .gclk(gclk_hi));
+    bank_clkinv u_phi2_lo (.a(phi2_g[w / GROUP]), .y(phi2_h_n[2*w]));
+    bank_clkinv u_phi2_hi (.a(phi2_g[w / GROUP]), .y(phi2_h_n[2*w+1]));
+    // masters: phi1, gated; slaves: phi2
+    always_latch if (gclk_lo) m[BITS/2-1:0] <= wdata[BITS/2-1:0];
+    always_latch if (gclk_hi) m[BITS-1:BITS/2] <= wdata[BITS-1:BITS/2];
+    always_latch if (!phi2_h_n[2*w]) q[w*BITS +: BITS/2] <= m[BITS/2-1:0];
+    always_latch if (!phi2_h_n[2*w+1]) q[w*BITS+BITS/2 +: BITS/2] <= m[BITS-1:BITS/2];
   end
 endmodule

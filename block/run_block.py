@@ -276,7 +276,8 @@ def main():
         sequential |= sequential_cells(Path(path))
     wrong_storage = storage_not_of(masters, v.storage, sequential)
     # where the flow buffers (hs cells at hand), the limits bind the routed netlist, not the mapped one
-    timing_why = {k: timing_ok(t, words, v.latches, limits=not (v.buffers and k[0] == "pre"))
+    gates = sp.gates(v.design)
+    timing_why = {k: timing_ok(t, gates, v.latches, limits=not (v.buffers and k[0] == "pre"))
                   + [f"check_setup: {p}" for p in setup_problems[k]] for k, t in timing.items()}
     drc_ok = all(n == 0 for n in totals.values()) and drt_final == 0
     unused = [c for c in v.must_use if masters.get(c, 0) == 0]

@@ -76,6 +76,10 @@ class Spec:
         sec = self.raw[design.section]
         return sec["top"], sec["words"], sec["bits"]
 
+    def gates(self, design: Design) -> int:
+        """The clock gates the design's netlist holds, each with its own gating checks."""
+        return self.raw[design.section]["gates"]
+
     @property
     def corners(self) -> list:
         return [Corner(c["name"], c["liberty"], c["rcx_rules"], c.get("hs_liberty", ""))
@@ -89,8 +93,8 @@ class Spec:
 
 
 REQUIRED = {
-    "design": {"top": str, "words": int, "bits": int},
-    "regfile": {"top": str, "words": int, "bits": int},
+    "design": {"top": str, "words": int, "bits": int, "gates": int},
+    "regfile": {"top": str, "words": int, "bits": int, "gates": int},
     "floorplan": {"utilization": (int, float), "aspect_ratio": (int, float),
                   "core_margin": (int, float), "place_density": (int, float)},
     "clocks": {"period": (int, float), "phi1": list, "phi2": list, "non_overlap": (int, float),

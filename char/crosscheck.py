@@ -28,7 +28,11 @@ both latches, tt and ss; the clock gate's below):
   rising: 17.3 and 29.1 ps, where the 2 ps bound rules);
 - min_pulse_width at enable slew MPW_SLEW for both data values: they differ by 41 ps or more, so the
   smaller one written for the larger fails;
-- input capacitance at 0.15 ns, 5 fF (the convention); input internal power at 0.15 ns;
+- input capacitance at 0.15 ns, 5 fF (the convention); input internal power at 0.15 ns, but a latch's
+  at LATCH_IN_SLEW 1.5 ns: its D's rising energy, while the latch is closed, is the small difference
+  of two larger charges and crosses zero between 0.15 and 0.5 ns at ss 125 C once the latches took
+  the lanes' pitch (0.0000027 pJ at 0.15 ns, where no relative bound can hold); at 1.5 ns it is
+  0.0003 pJ at ss and 0.0010 pJ at tt, so that halving or doubling it still fails;
 - leakage: every state of the Liberty, settled (gear integration, gmin LEAK_GMIN).
 Tolerance: timing within 5 % of the bench value or 2 ps; capacitance, power, leakage within 10 %.
 
@@ -95,6 +99,8 @@ RAMP_PER_SLEW = 1 / 0.6  # a linear ramp's full 0-100 % time is its 20-80 % time
 
 # ---- the one point of each table (ns, pF): see the module text for why
 SLEW = 0.15  # ns: delay / transition / output power point; capacitance and input power slew
+LATCH_IN_SLEW = 1.5  # ns: a latch's input internal power point (see the module text)
+LATCH_IN_STEP_NS = 4.0  # ns per input edge at that point: a 2.5 ns ramp, then the latch settles
 LOAD = 0.005  # pF: delay / transition / output power point; the convention load of the rest
 CON_D_SLEW = 0.15  # ns: setup / hold point, D (constrained pin) slew; also the slew of the D->Q reference
 CON_EN_SLEW = 0.15  # ns: setup / hold point, enable (related pin) slew
@@ -450,11 +456,14 @@ def latch_deck(cell, corner, netlist):
     d.events("eq", {D: 0, E: "on"},
              [(E, "off", SLEW, False), (D, 1, SLEW, False), (E, "on", SLEW, True),
               (E, "off", SLEW, False), (D, 0, SLEW, False), (E, "on", SLEW, True)], LOAD)
-    # 4. input internal power: the enable toggling with D = Q; D toggling while closed
+    # 4. input internal power at LATCH_IN_SLEW: the enable toggling with D = Q; D toggling while closed
+    s = LATCH_IN_SLEW
     for v in (0, 1):
-        d.events(f"en_q{v}", {D: v, E: "on"}, [(E, "off", SLEW, False), (E, "on", SLEW, False)], LOAD)
+        d.events(f"en_q{v}", {D: v, E: "on"}, [(E, "off", s, False), (E, "on", s, False)], LOAD,
+                 step=LATCH_IN_STEP_NS)
         d.events(f"d_q{v}", {D: v, E: "on"},
-                 [(E, "off", SLEW, False), (D, 1 - v, SLEW, False), (D, v, SLEW, False)], LOAD)
+                 [(E, "off", s, False), (D, 1 - v, s, False), (D, v, s, False)], LOAD,
+                 step=LATCH_IN_STEP_NS)
     # 5. setup, hold, min_pulse_width by bisection
     for new in (1, 0):
         _setup(d, cell, new)
@@ -978,7 +987,8 @@ def measure(cell, corner, run_root: Path) -> dict:
     slew, load = (GATE_SLEW, GATE_LOAD) if kind == "gate" else (SLEW, LOAD)
     m.update({"cell": cell.name, "corner": corner.__dict__, "netlist": described, "key": key,
               "session_s": round(time.monotonic() - t0, 1),
-              "point": {"slew": slew, "load": load, "in_slew": SLEW, "con_d_slew": CON_D_SLEW,
+              "point": {"slew": slew, "load": load,
+                        "in_slew": LATCH_IN_SLEW if kind == "latch" else SLEW, "con_d_slew": CON_D_SLEW,
                         "con_en_slew": CON_EN_SLEW, "mpw_slew": MPW_SLEW}})
     cached.write_text(json.dumps(m, indent=1) + "\n")
     m["reused"] = False

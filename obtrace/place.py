@@ -3,32 +3,42 @@
 The ordering (order.py) gives each finger an integer column; here alone they become micrometres.
 Gap k lies left of column k (gap 0 at the left edge, gap `columns` at the right one).  What a gap
 holds in each row is its kind, and the rule table gives the gate pitch across each kind
-(rules.gap_pitch, rules.edge_pitch); a gap is as wide as the wider of its two rows needs.  Column k
-sits at the left edge plus the pitches of gaps 0..k, and the cell ends one edge pitch past the last
-column.  A contact shared by two gates sits in the middle of their gap, a row's end contact
-licon.11 from its gate.  One row of three gates sharing diffusion, a break, and a gate alone:
+(rules.gap_pitch, rules.edge_pitch, each from the kit rules it is named after); a gap is as wide as
+the wider of its two rows needs.  Column k sits at the left edge plus the pitches of gaps 0..k; the
+cell is then rounded up to whole sites, the slack going to its last gap.  A contact shared by two
+gates sits in the middle of their gap, a row's end contact licon.11 from its gate.  One row of three
+gates sharing diffusion, a break, and a gate alone (pitches in um):
 
-      gap 0     gap 1     gap 2     gap 3     gap 4     gap 5
-    |<------->|<------->|<------->|<------->|<------->|<------->|   each gap its pitch: 0.48 um
-  edge      col 0     col 1     col 2     col 3     col 4      edge   for every kind today
-        o     |    o    |    ~    |    o         o    |    o          (one site: a shared contact
-    [=========|=========|=========|====]    [====|=========]           lies on a li1 track)
-     contact   contact    series   contact   contact   contact        the row's kind of each gap
+      gap 0   gap 1  gap 2   gap 3   gap 4     gap 5
+    |<----->|<---->|<--->|<------>|<----->|<-------->|
+  edge    col 0  col 1 col 2    col 3   col 4       edge
+       o    |   o   |  ~  |   o         o   |    o
+    [=======|=======|=====|=====]     [=====|======]
+     end    contact series  end        end    end       the row's kind of each gap
+     0.48    0.43   0.42   0.48        0.48   0.48+
 
   (o a contact, ~ a node left uncontacted, | a gate, [===] diffusion; column 3 is the empty
   column that keeps difftap.3 across the break, so gaps 3 and 4 each hold an end contact)
 
-  contact  a diffusion node shared by the gates either side, contacted (licon.1, licon.11 to each
-           gate), or a row's end contact beside an edge or an empty column;
-  series   a shared node left uncontacted (poly.2 and the diffusion rules between the gates);
+  end      a row's end contact beside an edge or an empty column (licon.11, licon.5a, half of
+           difftap.3 to the next run or the cell edge);
+  contact  a diffusion node shared by the gates either side, contacted (licon.1, licon.11);
+  series   a shared node left uncontacted (poly.2 from a gate's licon.8 pad to its neighbour);
+  step     a shared node between fingers of two widths (poly.7 past the wider gate, poly.4 to the
+           narrower one);
+  lane     a gap where both rows contact one net: the two contacts in its middle, joined by a
+           straight li1 wire (route/fixed.py), li.3 from a tall li1 pad on the gate each side;
   empty    no diffusion node in this row: past the row's ends where the other row has gates, or
            between two runs the router moved apart.
-A run of shared diffusion across inserted empty columns keeps its diffusion: its node spans them,
-contacted in the gaps beside each of its gates.  The N row is bottom-aligned on the template's ndiff
-edge and the P row top-aligned on its pdiff edge, so that the rails see the same diffusion edge in
-every cell.  Rails, pins and the router's access spots stay on the site tracks (spec T1).
+A gap at the cell edge where both rows contact one net is joined (Gap.joined) but keeps the edge's
+pitch; no gate pad is jogged onto a joined gap.  A run of shared diffusion across inserted empty
+columns keeps its diffusion: its node spans them, contacted in the gaps beside each of its gates.
+The N row is bottom-aligned on the template's ndiff edge and the P row top-aligned on its pdiff
+edge, so that the rails see the same diffusion edge in every cell.  Rails, pins and the router's
+access spots stay on the site tracks (spec T1).
 """
 
+import math
 from dataclasses import dataclass, field
 
 from . import rules
@@ -68,7 +78,8 @@ class Gap:
     index: int  # gap k lies left of column k
     x0: float  # the column (or edge) on its left ...
     x1: float  # ... and on its right
-    kinds: dict  # row ('N', 'P') -> what the gap holds in that row: 'contact', 'series' or 'empty'
+    kinds: dict  # row ('N', 'P') -> what the gap holds in that row (rules.gap_pitch's kinds)
+    joined: str = None  # the net both rows contact in this gap, if any (a lane inside the cell)
 
     @property
     def mid(self) -> float:
@@ -95,41 +106,74 @@ class Placement:
 
 def gap_kinds(stacks, cols, needs_contact):
     """What each gap holds in each row: {'N': [kind of gap 0, ...], 'P': [...]}, columns + 1 each.
-    needs_contact(net) says whether a node shared by two gates is contacted."""
+    needs_contact(net) says whether a node shared by two gates is contacted.  An inner gap where both
+    rows contact one net is a lane in both."""
     columns = max(cols["N"] + cols["P"], default=-1) + 1
-    out = {}
+    out, nets = {}, {}
     for kind in "NP":
         row = ["empty"] * (columns + 1)
+        net = [None] * (columns + 1)  # the contacted net in each gap
         items, kcols = stacks[kind].items, cols[kind]
         for idx, (item, col) in enumerate(zip(items, kcols)):
             prev = idx and items[idx - 1].right == item.left
             nxt = idx + 1 < len(items) and items[idx + 1].left == item.right
+            shared = "contact" if prev and needs_contact(item.left) else "series"
+            if prev and items[idx - 1].finger.w != item.finger.w:
+                shared = "step"  # the wider finger's diffusion ends beside the narrower's poly
             if not prev:
-                row[col] = "contact"  # the row's end contact, left of the gate
+                row[col], net[col] = "end", item.left  # the row's end contact, left of the gate
             elif kcols[idx - 1] + 1 < col:  # a widened node: contacted beside each gate
-                row[kcols[idx - 1] + 1] = row[col] = "contact" if needs_contact(item.left) else "series"
+                shared = "contact" if needs_contact(item.left) else "series"
+                row[kcols[idx - 1] + 1] = row[col] = shared
+                if shared == "contact":
+                    net[kcols[idx - 1] + 1] = net[col] = item.left
             else:
-                row[col] = "contact" if needs_contact(item.left) else "series"
+                row[col] = shared
+                if shared == "contact" or shared == "step" and needs_contact(item.left):
+                    net[col] = item.left
             if not nxt:
-                row[col + 1] = "contact"
-        out[kind] = row
-    return out
+                row[col + 1], net[col + 1] = "end", item.right
+        out[kind], nets[kind] = row, net
+    joined = [n if n is not None and n == nets["P"][k] else None for k, n in enumerate(nets["N"])]
+    for k in range(1, columns):
+        if joined[k] is not None:
+            out["N"][k] = out["P"][k] = "lane"
+    return out, joined
 
 
-def columns_x(kinds):
+def columns_x(kinds, joined=None):
     """Gate x of each column and the Gap list, from each gap's kinds in both rows and the rule
-    table's pitch for each kind (the wider row sets the gap): the one place micrometres are made."""
+    table's pitch for each kind (the wider row sets the gap), the cell rounded up to whole sites
+    with the slack in its last gap (so that the columns from the left edge keep the site grid where
+    their gaps do): the one place micrometres are made."""
     n = len(kinds["N"])
-    gaps, x, gate_x = [], rules.origin, []
+    pitches = []
     for k in range(n):
         table = rules.edge_pitch if k in (0, n - 1) else rules.gap_pitch
-        pitch = max(table[kinds[row][k]] for row in "NP")
-        x1 = rules.snap(x + pitch)
-        gaps.append(Gap(k, x, x1, {row: kinds[row][k] for row in "NP"}))
+        pitches.append(max(table[kinds[row][k]] for row in "NP"))
+    total = rules.snap(sum(pitches))
+    sites = math.ceil(total / T.site_width - 1e-6)
+    slack = rules.snap(sites * T.site_width - total)
+    pitches[-1] = rules.snap(pitches[-1] + slack)
+    gaps, x, gate_x = [], rules.origin, []
+    for k in range(n):
+        x1 = rules.snap(x + pitches[k])
+        gaps.append(Gap(k, x, x1, {row: kinds[row][k] for row in "NP"}, joined and joined[k]))
         if k < n - 1:
             gate_x.append(x1)
         x = x1
     return gate_x, gaps
+
+
+def least_width(fingers, breaks):
+    """um no row of `fingers` fingers and `breaks` diffusion breaks is narrower than: its gates at
+    the narrowest pitch the rule table allows between two that share diffusion, each break two end
+    contacts' gaps, an end contact's gap at each cell edge."""
+    if not fingers:
+        return 0.0
+    shared = min(rules.gap_pitch[k] for k in ("series", "contact", "step", "lane"))
+    return rules.snap(2 * rules.edge_pitch["end"] + 2 * breaks * rules.gap_pitch["end"]
+                      + (fingers - breaks - 1) * shared)
 
 
 def _row_y(kind, w):
@@ -149,7 +193,7 @@ def _diff_reach(wider: bool, contacted: bool, half_gap: float):
     if contacted:
         return rules.snap(_contact_offset() + rules.licon_size / 2 + rules.diff_enclose_licon)
     if wider:  # a wider finger keeps poly.7 across the step
-        return rules.snap(rules.poly_width / 2 + rules.diff_extend_gate)
+        return rules.snap(max(rules.poly_width / 2 + rules.diff_extend_gate, half_gap))
     return rules.snap(half_gap)
 
 
@@ -209,7 +253,7 @@ def place(sub, stacks, cols) -> Placement:
     def needs_contact(net):
         return net in sub.pins or net in gate_nets or node_count.get(net, 0) > 1
 
-    gate_x, gaps = columns_x(gap_kinds(stacks, cols, needs_contact))
+    gate_x, gaps = columns_x(*gap_kinds(stacks, cols, needs_contact))
     columns = len(gate_x)
     width = gaps[-1].x1
     gates, nodes, diff = [], [], []
@@ -223,13 +267,19 @@ def place(sub, stacks, cols) -> Placement:
             nxt = items[idx + 1] if idx + 1 < len(items) and items[idx + 1].left == item.right else None
             gap_l = col - kcols[idx - 1] if prev else 0
             gap_r = kcols[idx + 1] - col if nxt else 0
-            if prev is None:
+            lane_l = gaps[col].kinds[kind] == "lane"
+            lane_r = gaps[col + 1].kinds[kind] == "lane"
+            if prev is None and lane_l:  # a lane's end contact lies in the middle of its gap
+                reach_l = rules.snap(x - gaps[col].mid + rules.licon_size / 2 + rules.diff_enclose_licon)
+            elif prev is None:
                 reach_l = _diff_reach(False, True, 0)
             elif gap_l > 1:  # a widened node: the diffusion runs on to the middle of the empty
                 reach_l = rules.snap((x - gate_x[kcols[idx - 1]]) / 2)  # columns, to its neighbour's
             else:
                 reach_l = _diff_reach(item.finger.w > prev.finger.w, False, x - gaps[col].mid)
-            if nxt is None:
+            if nxt is None and lane_r:
+                reach_r = rules.snap(gaps[col + 1].mid - x + rules.licon_size / 2 + rules.diff_enclose_licon)
+            elif nxt is None:
                 reach_r = _diff_reach(False, True, 0)
             elif gap_r > 1:
                 reach_r = rules.snap((gate_x[kcols[idx + 1]] - x) / 2)
@@ -238,8 +288,8 @@ def place(sub, stacks, cols) -> Placement:
             diff.append(Rect("diff", x - reach_l, y0, x + reach_r, y1, ""))
             # the node(s) on the left of this gate (the right end node is added by the last gate)
             if prev is None:
-                nodes.append(Node(kind, item.left, rules.snap(x - _contact_offset()), y0, y1,
-                                  True))
+                nodes.append(Node(kind, item.left, gaps[col].mid if lane_l
+                                  else rules.snap(x - _contact_offset()), y0, y1, True))
             elif gap_l > 1:  # two contacts, one in the gap beside each gate, both if either is
                 py0, py1 = _row_y(kind, prev.finger.w)
                 contact = needs_contact(item.left)
@@ -250,8 +300,8 @@ def place(sub, stacks, cols) -> Placement:
                 nodes.append(Node(kind, item.left, gaps[col].mid, max(y0, py0), min(y1, py1),
                                   needs_contact(item.left)))
             if nxt is None:
-                nodes.append(Node(kind, item.right, rules.snap(x + _contact_offset()), y0, y1,
-                                  True))
+                nodes.append(Node(kind, item.right, gaps[col + 1].mid if lane_r
+                                  else rules.snap(x + _contact_offset()), y0, y1, True))
     for node in nodes:
         if node.contacted:
             node.licons = _licons(node.x, node.y0, node.y1)

@@ -286,11 +286,45 @@ T = _template()
 assert min(T.npc_top, hs_npc_edge_top_min) - max(T.npc_bottom, hs_npc_edge_bottom_max) >= npc_width - 1e-9
 assert T.npc_bottom - hs_npc_edge_low_top >= npc_space - 1e-9
 
-# The gate pitch across each kind of gap, what a gap between two gate columns (gap_pitch) or between
+# The gate pitch across each kind of gap: what a gap between two gate columns (gap_pitch) or between
 # a column and the cell edge (edge_pitch) holds in a row (obtrace/place.py draws the kinds); the wider
-# row sets the gap.  One site each: every shared contact then lies on a li1 track.
-gap_pitch = {"contact": T.gate_pitch, "series": T.gate_pitch, "empty": T.gate_pitch}
-edge_pitch = {"contact": T.gate_pitch, "series": T.gate_pitch, "empty": T.gate_pitch}
+# row sets the gap.  Gates sit on a sub-grid of the manufacturing grid (gate_grid), so that the middle
+# of every gap, where a shared contact goes, lies on the manufacturing grid; the cell's width is then
+# rounded up to whole sites.
+gate_grid = snap(2 * grid)
+
+
+def snap_gate(v: float) -> float:
+    """Up to the gate sub-grid."""
+    n = v / gate_grid
+    return round((math.floor(n) + (1 if n - math.floor(n) > 1e-6 else 0)) * gate_grid, 4)
+
+
+# a gate pad's poly is licon.8 wide across (see Gate contacts below)
+pad_poly_half_w = snap_up(licon_size / 2 + poly_enclose_licon)  # licon.8
+# end contact: a row's contact beside the cell edge or an empty column, licon.11 from its gate, its
+# diffusion licon.5a past it
+end_reach = snap(poly_width / 2 + licon_gate_space + licon_size + diff_enclose_licon)
+gap_pitch = {
+    # an uncontacted series node: poly.2 from a gate's licon.8 pad to the neighbouring gate
+    "series": snap_gate(poly_width / 2 + pad_poly_half_w + poly_space),
+    # a shared contact: licon.11 from each gate to its licon (licon.1)
+    "contact": snap_gate(poly_width + 2 * licon_gate_space + licon_size),
+    # a shared node between fingers of two widths, contacted or not: the wider finger's diffusion runs
+    # poly.7 past its gate and ends poly.4 from the narrower finger's gate
+    "step": snap_gate(poly_width + diff_extend_gate + poly_diff_space),
+    # a row's end contact beside an empty column: half of difftap.3 to the next run's diffusion
+    "end": snap_gate(end_reach + diff_space / 2),
+    # a lane: a straight li1 wire from the N contact to the P contact of one net, li.3 from a tall li1
+    # pad (li.1 wide) on the gate each side
+    "lane": snap_gate(2 * (li_width / 2 + li_space + li_width / 2)),
+    # nothing of this row between the columns: the other row's need, or poly.2 beside a pad
+    "empty": snap_gate(poly_width / 2 + pad_poly_half_w + poly_space),
+}
+edge_pitch = {
+    "end": snap_gate(end_reach + T.diff_edge_margin),  # difftap.3 halved at the cell edge
+    "empty": snap_gate(pad_poly_half_w + T.poly_edge_margin),  # poly.2 halved beside a pad
+}
 
 # Largest device widths that fit the template: the folding heights.
 nfet_fold_width = round(T.ndiff_top_max - T.ndiff_bottom, 4)
@@ -300,10 +334,13 @@ pfet_fold_width = round(T.pdiff_top - T.pdiff_bottom_min, 4)
 # Gate contacts.  A pad is a licon on poly with its li1, centred on a met1 track (a routing level)
 # either on its gate column or on the li1 track beside it.  Poly pads are licon.8 wide across and
 # licon.8a long, li1 pads li.5 long and tall enough for li.6.
-pad_poly_half_w = snap_up(licon_size / 2 + poly_enclose_licon)  # licon.8
 pad_poly_half_h = snap_up(licon_size / 2 + poly_enclose_licon_one_dir)  # licon.8a
 pad_li_half_h = snap_up(max(licon_size / 2 + li_enclose_licon_one_dir,
                             li_area_min / li_width / 2))  # li.5, li.6
+# a pad may slide this far off its level, where li.3 needs it: a tall li1 pad on the common contact
+# row then keeps li.3 from the li1 of a contact on the tallest N diffusion
+pad_slide = snap_up(T.ndiff_top_max - diff_enclose_licon_one_dir + li_enclose_licon_one_dir + li_space
+                    + pad_li_half_h - T.gate_contact_y)
 routing_levels = tuple(snap(T.met1_track_offset + k * T.met1_pitch)
                        for k in range(1, T.met1_tracks - 1))  # inside the rails
 # A split column (N and P gates on different nets) contacts its N gate on the common contact row
@@ -319,18 +356,24 @@ pfet_split_width = snap(T.pdiff_top - (split_pad_y + licon_size / 2 + poly_licon
 # wire and per via; met1 costs more than li1 so that it is used only where li1 is blocked.
 route_li_cost = 1.0
 route_met1_cost = 4.0
+# the narrowest cell's placement is routed again at each of these met1 costs, and the routing with
+# the least met1 kept: which nets end on met1 turns on the order the negotiation settles them in
+route_met1_costs_final = (3.0, 5.0, 6.0, 8.0)
 route_mcon_cost = 1.5
 route_step_cost = 0.05  # every node and edge: what present sharing and history multiply
 route_pad_jog_cost = 0.3  # a gate pad on the li1 track beside its gate rather than on the gate
 route_pad_level_cost = 1.0  # per um of pad height away from the common contact row
+# a contact this close to a li1 track joins the nodes on the track (its link covers the difference):
+# no two columns of nodes nearly on top of each other
+route_track_snap = 0.03
 route_iterations = 40  # rip-up and reroute rounds before a cell is widened
 route_present_first = 0.5  # cost of sharing a resource with one other net, first round
 route_present_growth = 1.3  # ... multiplied every round
 route_history_step = 0.5  # cost added to a resource for every round it stays shared
-route_widen_tries = 8  # columns added one at a time before the router gives up
+route_widen_tries = 11  # columns added one at a time before the router gives up
 route_widen_places = 2  # places tried for each added column, by each of the two measures (search.py)
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
-route_attempts = 32  # ... within this many routings in all, the shrinking of the routed cell included
+route_attempts = 40  # ... within this many routings in all, the shrinking of the routed cell included
 # fillers one drawing may add (route/draw.py fill): fillers that open new slots beside each other can go
 # on a grid step at a time (a 12-device latch's output net did); the most any library cell or
 # test case needs is 22 (ob_gen15_case)

@@ -1,6 +1,8 @@
 """The search for the narrowest routed cell: each arrangement placed and routed, widened by an empty
 column where the router fails (at the gaps it names), then shrunk while it still routes, every
-routing counted against one budget (rules.route_attempts, rules.route_widen_tries)."""
+routing counted against one budget (rules.route_attempts, rules.route_widen_tries); the narrowest
+placement is then routed again at each met1 cost of rules.route_met1_costs_final, and the routing
+with the least met1 between the rails kept."""
 
 from . import place, route, rules
 from .errors import RouteError
@@ -41,7 +43,22 @@ def narrowest(sub, arrangements):
             best = found
     if best is None:
         raise first_failure
-    return _shrink(sub, *best, budget)[:2]
+    return _least_met1(sub, *_shrink(sub, *best, budget)[:2], budget)
+
+
+def _least_met1(sub, placement, routing, budget):
+    """The placement routed again at each of rules.route_met1_costs_final while the budget lasts;
+    the routing with the least met1 is kept (the first of equal area)."""
+    for cost in rules.route_met1_costs_final:
+        if not budget.spend():
+            break
+        try:
+            other = route.route(placement, sub, cost)
+        except RouteError:
+            continue
+        if other.met1_area() < routing.met1_area() - 1e-9:
+            routing = other
+    return placement, routing
 
 
 def _shrink(sub, placement, routing, arrangement, cols, budget):

@@ -138,9 +138,9 @@ def script_mismatches(spec, run, top="regbank", hs=False):
     return bad
 
 
-def gating(checks, check, words):
+def gating(checks, check, gates):
     vals = [s for k, n, c, s, _ in checks if k == "gating" and c == check]
-    assert len(vals) == words, vals
+    assert len(vals) == gates, vals
     return min(vals)
 
 
@@ -151,8 +151,8 @@ def just_past_gating(tmp_path, run, corner, check, design="bank", hs=False):
     sp = block_spec.load(SPEC)
     c = sp.corner(corner)
     des = block_spec.DESIGNS[design]
-    top, words, _ = sp.size(des)
-    slack = gating(flow.parse_sta((run / "sta_pre" / f"sta_{corner}.log").read_text()), check, words)
+    top, gates = sp.size(des)[0], sp.gates(des)
+    slack = gating(flow.parse_sta((run / "sta_pre" / f"sta_{corner}.log").read_text()), check, gates)
     assert slack > PUSH
     steps = flow.Steps(tmp_path)
     for sign, name in ((1, "past"), (-1, "inside")):
@@ -162,9 +162,9 @@ def just_past_gating(tmp_path, run, corner, check, design="bank", hs=False):
                        else block_spec.sdc(sp, input_min_shift=-move, design=des))
         checks, _, log = flow.run_sta(steps, sp, c, run / f"{top}_syn.v", sdc, tmp_path / name,
                                       design=des, hs=hs)
-        got = gating(checks, check, words)
+        got = gating(checks, check, gates)
         assert abs(got + sign * PUSH) < TOL, (name, slack, got)
-        why = flow.timing_ok(checks, words, limits=False,
+        why = flow.timing_ok(checks, gates, limits=False,
                              latches=[n for k, n, ch, _, _ in checks if k == "latch" and ch == "setup"])
         assert any(w.startswith("gating") and check in w for w in why) == (sign == 1), why
         status = "VIOLATED" if sign == 1 else "MET"

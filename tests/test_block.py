@@ -100,8 +100,7 @@ def test_every_gate_checked_at_every_corner():
     """A gating check, setup and hold, for every ob_dlclkp_1 of the netlist, in every STA run."""
     flow()
     gates = re.findall(r"^\s*ob_dlclkp_1\s+(\S+)\s*\(", (RUN / f"{TOP}_syn.v").read_text(), re.M)
-    words = tomllib.loads(SPEC.read_text())["design"]["words"]
-    assert len(gates) == words, gates
+    assert len(gates) == tomllib.loads(SPEC.read_text())["design"]["gates"], gates
     gates = {g.lstrip("\\") for g in gates}
     logs = sorted(RUN.glob("sta_*/sta_*.log"))
     assert len(logs) == 2 * len(tomllib.loads(SPEC.read_text())["corner"]), logs
@@ -384,13 +383,14 @@ def test_taps_removed_fail_latchup(tmp_path):
 def test_synthesis_keeps_only_library_cells(tmp_path):
     """Our library has one combinational cell, so abc cannot map (block/cells_map.v): any logic
     beyond an inversion must stop synthesis rather than leave a generic gate.  A copy of the RTL with
-    each word's enable ANDed with a data bit fails at synth.tcl's select -assert-none, its cell count
-    showing the 8 $_AND_ left; the RTL itself maps (the flow's yosys step, test_report_figures)."""
+    the enable of each word's low-half gate ANDed with a data bit fails at synth.tcl's select
+    -assert-none, its cell count showing the 8 $_AND_ left; the RTL itself maps (the flow's yosys
+    step, test_report_figures)."""
     rtl = (REPO / "block" / "regbank.sv").read_text()
-    old = ".en(we[w])"
+    old = ".en(we[w]), .gclk(gclk_lo)"
     assert rtl.count(old) == 1
     bad = tmp_path / "regbank_and.sv"
-    bad.write_text(rtl.replace(old, ".en(we[w] & wdata[0])"))
+    bad.write_text(rtl.replace(old, ".en(we[w] & wdata[0]), .gclk(gclk_lo)"))
     bank = run_block.VARIANTS["bank"]
     env = dict(os.environ, **run_block.synth_env(bank, block_spec.load(SPEC), LIB, tmp_path / "out.v",
                                                  rtl=bad))
@@ -411,7 +411,7 @@ def test_timing_verdict_at_its_limit():
     base += [("latch", "ob_dlxtp_1", c, 1.0, "l/D") for c in ("setup", "hold")]
     base += [("output", "outputs", c, 1.0, "q") for c in ("setup", "hold")]
     base += [("limit", "max_transition", "limit", 1.0, "p"), ("limit", "max_capacitance", "limit", 1.0, "p")]
-    ok = functools.partial(block_flow.timing_ok, words=2, latches=("ob_dlxtp_1",))
+    ok = functools.partial(block_flow.timing_ok, gates=2, latches=("ob_dlxtp_1",))
     assert ok(base) == []
     for i, (kind, name, check, _, end) in enumerate(base):
         for slack, fails in ((-1e-4, True), (0.0, False)):

@@ -84,11 +84,11 @@ def results(text):
 
 def rewire(text, cell, pick, pin, net):
     """The netlist text with `pin` of the one `cell` instance whose pins satisfy pick(pins) moved onto
-    `net`: (text, description)."""
+    `net` (pick also sees the instance's name as pins['_name']): (text, description)."""
     hits = []
     for m in INSTANCE.finditer(text):
         pins = dict(re.findall(r"\.(\w+)\(([^()]*)\)", m.group(3)))
-        if m.group(1) == cell and pick(pins):
+        if m.group(1) == cell and pick({**pins, "_name": m.group(2).lstrip("\\")}):
             hits.append((m, pins))
     assert len(hits) == 1, f"{len(hits)} {cell} instances picked"
     m, pins = hits[0]
@@ -163,9 +163,13 @@ def test_slave_on_phi1_fails(netlist, run_dir):
 
 
 def test_gate_on_another_enable_fails(netlist, run_dir):
-    """Word 2's clock gate enabled by we[5]: word 2 is written in word 5's cycles, not in its own."""
-    mismatches, per_word, sim = _faulty(netlist, run_dir, "gate_we5", "ob_dlclkp_1",
-                                        lambda p: p.get("GATE") == "we[2]", "GATE", "we[5]")
+    """The clock gate of word 2's low half enabled by we[5]: word 2 is written in word 5's cycles, not
+    in its own."""
+    def low_half_of_word_2(p):
+        return p.get("GATE") == "we[2]" and p["_name"].endswith("u_icg_lo")
+
+    mismatches, per_word, sim = _faulty(netlist, run_dir, "gate_we5", "ob_dlclkp_1", low_half_of_word_2,
+                                        "GATE", "we[5]")
     assert mismatches > 0 and per_word == [0, 0, mismatches] + [0] * (WORDS - 3), sim
 
 

@@ -7,7 +7,9 @@ import pytest
 from conftest import REPO
 from obtrace import cdl, fold, order, place, route, rules
 from obtrace.errors import RouteError
+from obtrace.geom import Rect
 from obtrace.rails import li_tracks
+from obtrace.route import pads
 from obtrace.route.grid import Grid
 from obtrace.route.fixed import fixed_shapes, pieces
 from obtrace.rules import T
@@ -54,8 +56,9 @@ def test_a_net_from_between_two_gates_is_carried_in_li1():
 @pytest.mark.parametrize("pitch", (SITE, rules.snap(2 * SITE)))
 def test_the_grid_and_the_pads_follow_the_placement(monkeypatch, pitch):
     """At one site and at two sites a gap, the grid's li1 columns are the site tracks, the gate
-    columns and the gaps' middles, and each gate's pads sit on its gate or in the middle of a gap
-    beside it; the routing of the nand2 keeps its pads there."""
+    columns, the gaps' middles and the contacts (on the track where one lies within
+    rules.route_track_snap), and each gate's pads sit on its gate or in the middle of a gap beside
+    it that is not joined; the routing of the nand2 keeps its pads there."""
     monkeypatch.setattr(rules, "gap_pitch", dict.fromkeys(rules.gap_pitch, pitch))
     sub, p = placed(CASES / "ob_nand2_case.cdl")
     assert p.gate_x == [SITE, rules.snap(SITE + pitch)]
@@ -63,7 +66,10 @@ def test_the_grid_and_the_pads_follow_the_placement(monkeypatch, pitch):
     fixed, contacts = fixed_shapes(p, pcs, p.name)
     grid = Grid(p, pcs, fixed, contacts)
     mids = [g.mid for g in p.gaps]
-    assert grid.li_x == sorted(set(li_tracks(p.width)) | set(p.gate_x) | set(mids))
+    tracks = li_tracks(p.width)
+    at = {n.x: next((t for t in tracks if abs(t - n.x) <= rules.route_track_snap + 1e-9), n.x)
+          for n in p.nodes if n.contacted}
+    assert grid.li_x == sorted(set(tracks) | set(p.gate_x) | set(mids) | set(at.values()))
     for pc in pcs:
         beside = {pc.x, mids[pc.column], mids[pc.column + 1]}
         xs = {grid.res[v].where[0] for v in grid.pad_v[pc.column, pc.half]}
@@ -94,3 +100,46 @@ def test_route_error_is_the_synthesiser_s_error():
     assert isinstance(err, ObtraceError) and err.exit_code == 2
     assert str(err) == "c: cannot route: no path at x=1.000 y=2.000" and err.hot == [1.0]
     assert route.RouteError is RouteError
+
+
+def test_a_lane_is_one_straight_li1_wire_from_the_n_contact_to_the_p_contact():
+    """ob_break_case's lanes (Y and D): among the shapes every routing keeps (route.draw draws them
+    all), each net's li1 holds a straight wire li.1 wide in the middle of its lane, from below the
+    N contact's lowest licon to above the P contact's highest; the router joins it as one contact."""
+    sub, p = placed(CASES / "ob_break_case.cdl")
+    fixed, contacts = fixed_shapes(p, pieces(p), p.name)
+    lanes = [g for g in p.gaps if g.kinds["N"] == "lane"]
+    assert lanes
+    for g in lanes:
+        n = next(c for c in p.nodes if c.contacted and c.net == g.joined and c.kind == "N")
+        q = next(c for c in p.nodes if c.contacted and c.net == g.joined and c.kind == "P")
+        wire = Rect("li1", g.mid - rules.li_width / 2, min(c.y0 for c in n.licons),
+                    g.mid + rules.li_width / 2, max(c.y1 for c in q.licons))
+        assert any(s.contains(wire) for s in fixed if s.layer == "li1" and s.net == g.joined), g
+        assert [c for c in contacts if c[0] == g.joined] == [(g.joined, next(
+            s for s in fixed if s.layer == "li1" and s.net == g.joined and s.contains(wire)), g.mid)]
+
+
+def test_a_pad_slides_off_its_level_only_where_li3_needs_it(monkeypatch):
+    """ob_and2_4_case's output inverter gate n0 stands between contacts on full-height fingers: on
+    the common contact row its tall li1 pad would come closer than li.3 to a contact's li1, so it
+    slides rules.pad_slide up; no pad is off its level by anything else, and none slides where its
+    level is clear.  Without the slide the gate has no legal pad and the router says so."""
+    sub, p = placed(CASES / "ob_and2_4_case.cdl")
+    pcs = pieces(p)
+    fixed, contacts = fixed_shapes(p, pcs, p.name)
+    grid = Grid(p, pcs, fixed, contacts)
+    slid = 0
+    for pc in pcs:
+        for x, level, y, shapes, _ in pads.candidates(grid, pc):
+            off = rules.snap(y - level)
+            assert off in (0, rules.pad_slide, -rules.pad_slide)
+            if off:
+                slid += 1
+                on_level = pads.pad_shapes(grid, pc, x, level, shapes[-1].width > rules.li_width + 1e-9
+                                           if shapes[-1].layer == "li1" else False)
+                assert on_level is None or not pads._li_clear(grid, on_level, pc.net)
+    assert slid
+    monkeypatch.setattr(rules, "pad_slide", 0.0)
+    with pytest.raises(RouteError, match=r"gate n0 in column \d+ \(NP\) has no legal contact pad"):
+        route.route(p, sub)

@@ -227,6 +227,75 @@ def test_area_report_is_current(spine_cells):
         assert listed == (sites > target), f"{cell}: {sites} sites, target {target}, unmet row: {listed}"
 
 
+class _Drawn:
+    """A routing as the search sees it: its met1 area only."""
+
+    def __init__(self, area):
+        self.area = area
+
+    def met1_area(self):
+        return self.area
+
+
+@pytest.mark.parametrize("areas, kept", [((3.0, 2.0, 1.0, 4.0, 5.0), 2), ((1.0, 2.0, 3.0, 4.0, 5.0), 0),
+                                         ((5.0, 4.0, 3.0, 2.0, 1.0), 4), ((2.0, 2.0, 3.0, 2.0, 9.0), 0)])
+def test_the_least_met1_routing_of_the_narrowest_placement_is_kept(monkeypatch, areas, kept):
+    """The narrowest placement routed again at each of rules.route_met1_costs_final: the routing with
+    the least met1 is kept, wherever it comes (first, middle, last), the first of equal areas; a
+    search that kept the most would keep another."""
+    from obtrace import route, search
+
+    costs = (3.0, 5.0, 6.0, 8.0)
+    monkeypatch.setattr(rules, "route_met1_costs_final", costs)
+    made = iter(_Drawn(a) for a in areas[1:])
+    seen = []
+
+    def again(placement, sub, met1_cost=None):
+        seen.append(met1_cost)
+        return next(made)
+
+    monkeypatch.setattr(route, "route", again)
+    first = _Drawn(areas[0])
+    placement, routing = search._least_met1(None, "placement", first, search.Budget(10))
+    assert seen == list(costs) and placement == "placement"
+    assert routing.met1_area() == min(areas)
+    assert routing is first if kept == 0 else routing.met1_area() == areas[kept]
+    assert routing.met1_area() != max(areas)
+
+
+def test_the_met1_the_search_weighs_is_the_met1_the_gds_holds():
+    """Routing.met1_area, which the search minimises, is the met1 between the rails that
+    widths.met1_share reads from the cell's GDS (the in-cell met1 of the digests)."""
+    from obtrace import cell as cellmod, widths
+
+    sub = cdl.parse(CASES / "ob_mux2_case.cdl")
+    _, placement, routing = cellmod.synthesise(sub)
+    inner = placement.width * (rules.T.height - rules.T.rail_width)
+    share = widths.built_met1_share(build(CASES / "ob_mux2_case.cdl"))
+    assert routing.met1_area() > 0
+    assert routing.met1_area() / inner == pytest.approx(share, abs=1e-6)
+
+
+def test_the_least_met1_routings_spend_the_build_s_budget(monkeypatch):
+    """Each routing again spends one of the build's budget; none is made past it, and a cost that
+    does not route is passed over."""
+    from obtrace import route, search
+
+    monkeypatch.setattr(rules, "route_met1_costs_final", (3.0, 5.0, 6.0))
+    calls = []
+
+    def again(placement, sub, met1_cost=None):
+        calls.append(met1_cost)
+        if met1_cost == 3.0:
+            raise route.RouteError("x", "no routing (test)")
+        return _Drawn(0.5)
+
+    monkeypatch.setattr(route, "route", again)
+    budget = search.Budget(2)
+    _, routing = search._least_met1(None, "p", _Drawn(1.0), budget)
+    assert calls == [3.0, 5.0] and budget.left == 0 and routing.met1_area() == 0.5
+
+
 # each latch in 13 sites or fewer (hs dlxtp_1 16, dlxtn_1 14); the clock gate in 12
 # (hs dlclkp_1 14, hd 14 at 0.46 um)
 TARGET_SITES = {"ob_dlxtp_1": 13, "ob_dlxtn_1": 13, "ob_dlclkp_1": 12}
@@ -318,7 +387,7 @@ def test_a_build_routes_at_most_its_budget(monkeypatch, attempts):
 
     calls = []
 
-    def failing(placement, sub):
+    def failing(placement, sub, met1_cost=None):
         calls.append(placement.columns)
         raise route.RouteError(sub.name, "no routing (test)")
 
@@ -337,9 +406,9 @@ def test_a_routed_build_stays_within_its_budget(monkeypatch):
     calls = []
     real = route.route
 
-    def counted(placement, sub):
+    def counted(placement, sub, met1_cost=None):
         calls.append(placement.columns)
-        return real(placement, sub)
+        return real(placement, sub, met1_cost)
 
     monkeypatch.setattr(rules, "route_attempts", 6)
     monkeypatch.setattr(route, "route", counted)

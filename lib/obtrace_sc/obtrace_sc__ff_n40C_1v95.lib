@@ -207,30 +207,30 @@ library (obtrace_sc__ff_n40C_1v95) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.0306445;
+    cell_leakage_power : 0.030577533;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0231192;
+      value : 0.02305;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0418118;
+      value : 0.0417448;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0363454;
+      value : 0.0362853;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0232522;
+      value : 0.0231816;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0231157;
+      value : 0.0230465;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0362227;
+      value : 0.036157;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001861;
-      rise_capacitance : 0.0018622;
-      fall_capacitance : 0.0018598;
+      capacitance : 0.0018618;
+      rise_capacitance : 0.0018623;
+      fall_capacitance : 0.0018613;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000320758, 0.000134966, 0.000068001, 0.000868675, 0.00423453");
+            "-0.000069592, -0.000265291, -0.000287006, 0.00060487, 0.00409707");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00802811, 0.00779073, 0.00784054, 0.00859385, 0.0115492");
+            "0.00666412, 0.00645519, 0.00654055, 0.00734808, 0.0104616");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.030925, -0.028445, -0.335728", \
-            "0.066607, 0.005983, -0.305494", \
-            "0.127156, 0.067795, -0.24538");
+            "0.016724, -0.040443, -0.35507", \
+            "0.052535, -0.007939, -0.327056", \
+            "0.102589, 0.043216, -0.278724");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.135915, 0.090556, -0.100201", \
-            "0.194312, 0.14814, -0.059682", \
-            "0.588748, 0.537009, 0.286584");
+            "0.120931, 0.075652, -0.114695", \
+            "0.178984, 0.132745, -0.076626", \
+            "0.560564, 0.508325, 0.251025");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.01127, 0.068744, 0.364623", \
-            "-0.025937, 0.033055, 0.331048", \
-            "-0.065106, -0.006195, 0.289699");
+            "0.022028, 0.079797, 0.382568", \
+            "-0.01282, 0.045706, 0.351667", \
+            "-0.041686, 0.017341, 0.323036");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.084753, -0.031158, 0.218557", \
-            "-0.144267, -0.090425, 0.159642", \
-            "-0.512978, -0.457288, -0.206495");
+            "-0.071955, -0.018653, 0.237719", \
+            "-0.13124, -0.077467, 0.179129", \
+            "-0.485133, -0.429438, -0.172131");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019669;
-      rise_capacitance : 0.0019681;
-      fall_capacitance : 0.0019656;
+      capacitance : 0.0019757;
+      rise_capacitance : 0.0019782;
+      fall_capacitance : 0.0019733;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0108748, 0.0106776, 0.0104055, 0.0109378, 0.0142844");
+            "0.010737, 0.0105532, 0.0102762, 0.0107642, 0.0139938");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0204089, 0.020146, 0.0199924, 0.0206737, 0.0238906");
+            "0.0209909, 0.0207255, 0.0205589, 0.0212169, 0.0243523");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0106023, 0.0104189, 0.0101548, 0.0106654, 0.013971");
+            "0.0104799, 0.0103062, 0.0100336, 0.0105021, 0.0136932");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0202565, 0.0199877, 0.0198332, 0.020529, 0.0237842");
+            "0.0208376, 0.0205622, 0.0203968, 0.0210679, 0.024238");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.14252");
+          values ("0.134493");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02377925, 0.0238752, 0.0241159, 0.0244621, 0.024767, 0.02489", \
-            "0.02368235, 0.0237778, 0.0240085, 0.0243637, 0.024633, 0.02476", \
-            "0.02368625, 0.0237642, 0.0239343, 0.0242456, 0.024548, 0.024721", \
-            "0.02420365, 0.0242335, 0.0243211, 0.0245396, 0.024852, 0.025112", \
-            "0.02701485, 0.0269651, 0.0269204, 0.0269834, 0.027207, 0.027515");
+            "0.02290465, 0.0230084, 0.0232632, 0.0236092, 0.023925, 0.024042", \
+            "0.02281565, 0.0229184, 0.0231626, 0.023524, 0.023798, 0.023919", \
+            "0.02279265, 0.0229065, 0.0230829, 0.0234028, 0.023709, 0.02388", \
+            "0.02335485, 0.0233627, 0.0234621, 0.0236911, 0.024011, 0.024273", \
+            "0.02619445, 0.0261313, 0.0261015, 0.02617, 0.026404, 0.026719");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.035072, 0.035046, 0.0351657, 0.0355056, 0.0358082, 0.0359496", \
-            "0.0348983, 0.0348722, 0.0349899, 0.0353319, 0.0356223, 0.0357644", \
-            "0.0347879, 0.0347626, 0.034841, 0.0351535, 0.0354667, 0.0356303", \
-            "0.0354093, 0.0352941, 0.0352688, 0.0354641, 0.0358026, 0.0360449", \
-            "0.0387289, 0.0384388, 0.0381183, 0.038028, 0.0382382, 0.038512");
+            "0.0320496, 0.0320484, 0.0322055, 0.0325576, 0.0328427, 0.0329715", \
+            "0.0318777, 0.0318764, 0.0320302, 0.0323856, 0.03266, 0.0327894", \
+            "0.031782, 0.0317641, 0.0318882, 0.0322176, 0.0325247, 0.0326794", \
+            "0.032471, 0.0323813, 0.0323611, 0.0325903, 0.0329288, 0.0331599", \
+            "0.0357221, 0.0354473, 0.0351652, 0.0351091, 0.0353369, 0.0356034");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03428305, 0.0343626, 0.0345501, 0.03482, 0.035143, 0.035318", \
-            "0.03408895, 0.0341684, 0.0343504, 0.0346472, 0.034945, 0.03512", \
-            "0.03392795, 0.0340293, 0.0342022, 0.0344898, 0.034768, 0.034942", \
-            "0.03457005, 0.0346653, 0.0348423, 0.0351339, 0.035404, 0.035576", \
-            "0.03808355, 0.0381495, 0.0383363, 0.0386338, 0.038903, 0.039075");
+            "0.03365905, 0.0337446, 0.0339395, 0.034213, 0.034553, 0.034729", \
+            "0.03348105, 0.0335663, 0.0337578, 0.0340507, 0.034363, 0.034539", \
+            "0.03329495, 0.0334049, 0.0335868, 0.0338813, 0.034161, 0.034337", \
+            "0.03388105, 0.0339857, 0.0341716, 0.0344702, 0.034742, 0.034916", \
+            "0.03725265, 0.0373167, 0.0375175, 0.0378205, 0.038091, 0.038264");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0364293, 0.0364489, 0.0366371, 0.0369886, 0.0372803, 0.0373965", \
-            "0.0362092, 0.0362254, 0.0364079, 0.0367793, 0.0370566, 0.0371703", \
-            "0.0358658, 0.0358675, 0.0360459, 0.0364041, 0.036672, 0.0367892", \
-            "0.0363131, 0.0363145, 0.0364814, 0.0368282, 0.0371063, 0.0372357", \
-            "0.0396986, 0.0396905, 0.0398231, 0.0401425, 0.0404424, 0.0405929");
+            "0.0343876, 0.0344189, 0.0346199, 0.034957, 0.0352536, 0.0353662", \
+            "0.0342105, 0.0342373, 0.0344345, 0.0347986, 0.0350669, 0.0351777", \
+            "0.0339506, 0.0339648, 0.0341547, 0.0345098, 0.0347687, 0.034883", \
+            "0.034403, 0.0344184, 0.0345974, 0.0349469, 0.0352174, 0.0353436", \
+            "0.0377, 0.0377057, 0.0378478, 0.0381667, 0.0384552, 0.0386011");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.096358, 0.107416, 0.136401, 0.216222, 0.447036, 1.25708", \
-            "0.105716, 0.116772, 0.14574, 0.225609, 0.45639, 1.26645", \
-            "0.133999, 0.145106, 0.173988, 0.2537, 0.484577, 1.29477", \
-            "0.17573, 0.188314, 0.219054, 0.299851, 0.53103, 1.34143", \
-            "0.18003, 0.196784, 0.234856, 0.320732, 0.552104, 1.36285");
+            "0.090366, 0.101379, 0.130311, 0.210319, 0.441936, 1.25512", \
+            "0.099626, 0.110636, 0.139547, 0.219553, 0.451197, 1.26439", \
+            "0.12666, 0.137726, 0.1666, 0.246469, 0.478223, 1.29157", \
+            "0.164276, 0.176788, 0.20742, 0.28827, 0.520362, 1.33393", \
+            "0.161696, 0.17833, 0.216022, 0.301488, 0.533616, 1.34756");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031154, 0.042379, 0.074262, 0.176035, 0.500614, 1.66124", \
-            "0.031204, 0.042454, 0.074287, 0.176054, 0.500616, 1.66124", \
-            "0.032451, 0.043389, 0.074925, 0.176221, 0.500646, 1.66124", \
-            "0.039721, 0.050175, 0.079576, 0.178139, 0.501007, 1.66124", \
-            "0.055432, 0.067679, 0.095823, 0.185653, 0.50204, 1.66169");
+            "0.030206, 0.041527, 0.073702, 0.176598, 0.503867, 1.67325", \
+            "0.030241, 0.041599, 0.073736, 0.176595, 0.503864, 1.67325", \
+            "0.032026, 0.042575, 0.07441, 0.176836, 0.503903, 1.67326", \
+            "0.03896, 0.049217, 0.078668, 0.178605, 0.504275, 1.67325", \
+            "0.054173, 0.066224, 0.094442, 0.185457, 0.505211, 1.67371");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.16521, 0.178239, 0.208107, 0.268785, 0.397935, 0.780314", \
-            "0.177345, 0.190371, 0.220239, 0.281006, 0.410228, 0.79261", \
-            "0.224756, 0.237757, 0.267523, 0.328322, 0.457636, 0.840044", \
-            "0.36179, 0.375603, 0.406837, 0.469226, 0.599514, 0.98222", \
-            "0.617413, 0.635182, 0.67435, 0.748413, 0.889751, 1.2775");
+            "0.154086, 0.166709, 0.195554, 0.254104, 0.380415, 0.76016", \
+            "0.166182, 0.178803, 0.207645, 0.266289, 0.39268, 0.772428", \
+            "0.21346, 0.226011, 0.254749, 0.31346, 0.439958, 0.819736", \
+            "0.34621, 0.359641, 0.390037, 0.450672, 0.57831, 0.958383", \
+            "0.592637, 0.609807, 0.6478, 0.719687, 0.858048, 1.24277");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045297, 0.054105, 0.073432, 0.119136, 0.25241, 0.744683", \
-            "0.045334, 0.054129, 0.07347, 0.119138, 0.252409, 0.744689", \
-            "0.04561, 0.054549, 0.073863, 0.119579, 0.252543, 0.744714", \
-            "0.051691, 0.059986, 0.078823, 0.122738, 0.253727, 0.744887", \
-            "0.074175, 0.0839, 0.103389, 0.145283, 0.26947, 0.749568");
+            "0.042339, 0.050985, 0.069862, 0.114845, 0.24728, 0.7384", \
+            "0.04238, 0.051004, 0.069908, 0.11483, 0.247279, 0.738404", \
+            "0.042823, 0.051225, 0.070411, 0.115204, 0.247379, 0.738413", \
+            "0.04872, 0.057495, 0.075459, 0.118827, 0.248803, 0.738599", \
+            "0.070078, 0.079638, 0.099047, 0.140564, 0.263978, 0.742999");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.153334, 0.164357, 0.193195, 0.272814, 0.503714, 1.31392", \
-            "0.162891, 0.173912, 0.202749, 0.282417, 0.513301, 1.32351", \
-            "0.18898, 0.200004, 0.228819, 0.308444, 0.539241, 1.34944", \
-            "0.213098, 0.224113, 0.252926, 0.332556, 0.563336, 1.37352", \
-            "0.193013, 0.20405, 0.232901, 0.312552, 0.543323, 1.35354");
+            "0.151342, 0.162326, 0.191108, 0.270884, 0.502651, 1.31602", \
+            "0.160916, 0.171899, 0.200681, 0.280494, 0.512252, 1.32562", \
+            "0.187989, 0.198977, 0.227738, 0.307498, 0.53917, 1.35253", \
+            "0.214146, 0.225128, 0.253889, 0.333662, 0.565321, 1.37867", \
+            "0.196265, 0.207246, 0.235972, 0.315762, 0.547418, 1.36079");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031332, 0.042553, 0.074417, 0.176121, 0.500618, 1.66124", \
-            "0.031431, 0.042635, 0.074441, 0.176124, 0.500616, 1.66124", \
-            "0.0328, 0.043278, 0.074679, 0.176231, 0.500643, 1.66124", \
-            "0.032233, 0.043291, 0.074773, 0.176222, 0.500668, 1.66124", \
-            "0.032795, 0.043311, 0.074763, 0.176258, 0.500651, 1.66127");
+            "0.030398, 0.041743, 0.073883, 0.176685, 0.503875, 1.67325", \
+            "0.030545, 0.041797, 0.073913, 0.176689, 0.503874, 1.67325", \
+            "0.031894, 0.042342, 0.074211, 0.1768, 0.503908, 1.67325", \
+            "0.031497, 0.042343, 0.07426, 0.176745, 0.503894, 1.67326", \
+            "0.031775, 0.042725, 0.074143, 0.176752, 0.503908, 1.67329");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.181579, 0.194408, 0.223914, 0.284134, 0.413093, 0.795374", \
-            "0.190968, 0.203784, 0.233276, 0.293563, 0.422498, 0.804781", \
-            "0.216664, 0.229486, 0.258903, 0.319199, 0.448135, 0.830412", \
-            "0.241602, 0.254347, 0.283732, 0.344049, 0.473046, 0.855361", \
-            "0.225633, 0.238315, 0.267624, 0.327911, 0.456984, 0.839332");
+            "0.177221, 0.189699, 0.218279, 0.27652, 0.402743, 0.78243", \
+            "0.186764, 0.199233, 0.227806, 0.286109, 0.412312, 0.791999", \
+            "0.213784, 0.226208, 0.254717, 0.313074, 0.439298, 0.818979", \
+            "0.241092, 0.253493, 0.281983, 0.340349, 0.466625, 0.846343", \
+            "0.228129, 0.240518, 0.268972, 0.327362, 0.453737, 0.833492");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.043322, 0.052283, 0.071983, 0.118326, 0.252107, 0.744638", \
-            "0.043311, 0.052294, 0.072006, 0.118321, 0.252103, 0.744641", \
-            "0.043696, 0.052672, 0.072273, 0.118672, 0.252213, 0.744668", \
-            "0.043628, 0.052527, 0.072317, 0.11868, 0.252209, 0.744671", \
-            "0.043729, 0.052602, 0.07247, 0.118602, 0.252257, 0.744669");
+            "0.04102, 0.049757, 0.068913, 0.114314, 0.247092, 0.738379", \
+            "0.041045, 0.049802, 0.06895, 0.114332, 0.247095, 0.73838", \
+            "0.041574, 0.049876, 0.069362, 0.11464, 0.247193, 0.73838", \
+            "0.041495, 0.05002, 0.069461, 0.114709, 0.247241, 0.738421", \
+            "0.041706, 0.050164, 0.069621, 0.114846, 0.247332, 0.738406");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.0306191;
+    area : 20.7792;
+    cell_leakage_power : 0.0305799;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0230914;
+      value : 0.023057;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417841;
+      value : 0.0417449;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0363246;
+      value : 0.0362854;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0232211;
+      value : 0.0231817;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230949;
+      value : 0.0230534;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0361985;
+      value : 0.036157;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018553;
-      rise_capacitance : 0.0018564;
-      fall_capacitance : 0.0018543;
+      capacitance : 0.001849;
+      rise_capacitance : 0.0018494;
+      fall_capacitance : 0.0018485;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000321344, 0.000136223, 0.000071719, 0.000873173, 0.00424127");
+            "-0.000081407, -0.00027844, -0.000299236, 0.000590886, 0.00408276");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00796252, 0.00772363, 0.0077746, 0.00853106, 0.0114953");
+            "0.00664092, 0.00643246, 0.00651978, 0.00733142, 0.0104537");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.071523, 0.057148, 0.215307", \
-            "0.107813, 0.092613, 0.228344", \
-            "0.165646, 0.141448, 0.24649");
+            "0.066435, 0.0523, 0.210953", \
+            "0.10169, 0.08631, 0.220607", \
+            "0.149788, 0.124872, 0.228901");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.127548, 0.10791, 0.241038", \
-            "0.185417, 0.1644, 0.272495", \
-            "0.589597, 0.565904, 0.604135");
+            "0.117757, 0.097801, 0.224276", \
+            "0.175331, 0.153695, 0.254587", \
+            "0.568887, 0.543544, 0.576408");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.047693, -0.034448, -0.12247", \
-            "-0.08451, -0.069562, -0.153122", \
-            "-0.115132, -0.098205, -0.178666");
+            "-0.042991, -0.030185, -0.118854", \
+            "-0.078421, -0.063518, -0.14743", \
+            "-0.09931, -0.080787, -0.161131");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.096938, -0.074213, -0.10815", \
-            "-0.156711, -0.133795, -0.168278", \
-            "-0.54693, -0.527877, -0.561483");
+            "-0.087205, -0.063314, -0.093603", \
+            "-0.146844, -0.122773, -0.153445", \
+            "-0.526125, -0.504372, -0.533086");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019856;
-      rise_capacitance : 0.0019871;
-      fall_capacitance : 0.001984;
+      capacitance : 0.0019958;
+      rise_capacitance : 0.0019964;
+      fall_capacitance : 0.0019951;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0103052, 0.0100988, 0.0098153, 0.0103436, 0.0136735");
+            "0.0117305, 0.0115176, 0.0112253, 0.0117505, 0.015084");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0198041, 0.0195331, 0.019382, 0.0200663, 0.023256");
+            "0.0193279, 0.0190499, 0.0188833, 0.019547, 0.0227158");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0101415, 0.00995148, 0.00967331, 0.0101773, 0.013459");
+            "0.0115747, 0.0113776, 0.011087, 0.0115852, 0.0148682");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0195478, 0.0192745, 0.0191252, 0.0198241, 0.0230528");
+            "0.01907, 0.0187885, 0.0186251, 0.0193066, 0.0225152");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.160673");
+          values ("0.159013");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02296305, 0.0230578, 0.0232976, 0.02364, 0.02395, 0.024074", \
-            "0.02286535, 0.0229595, 0.0231879, 0.0235493, 0.023818, 0.023946", \
-            "0.02288825, 0.0229643, 0.0231343, 0.0234465, 0.023749, 0.023923", \
-            "0.02336725, 0.0233998, 0.023486, 0.0237045, 0.024017, 0.024277", \
-            "0.02624865, 0.0261963, 0.0261494, 0.0262112, 0.026434, 0.026742");
+            "0.02279665, 0.0228983, 0.0231506, 0.0234961, 0.023819, 0.023937", \
+            "0.02270675, 0.0228075, 0.0230487, 0.0234145, 0.023686, 0.023808", \
+            "0.02269115, 0.0228035, 0.0229773, 0.0232978, 0.023605, 0.023777", \
+            "0.02325355, 0.0232586, 0.0233593, 0.0235865, 0.023906, 0.024169", \
+            "0.02611095, 0.0260476, 0.0260129, 0.0260791, 0.026312, 0.026626");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0347772, 0.0347556, 0.0348828, 0.0352139, 0.0355272, 0.0356664", \
-            "0.0346066, 0.0345847, 0.0347111, 0.0350555, 0.0353441, 0.0354843", \
-            "0.0344915, 0.034465, 0.0345551, 0.0348755, 0.0351929, 0.0353574", \
-            "0.0351264, 0.0350145, 0.0349994, 0.0352001, 0.0355437, 0.0357877", \
-            "0.0384495, 0.0381604, 0.0378442, 0.0377576, 0.0379704, 0.038245");
+            "0.0323749, 0.0323747, 0.0325343, 0.0328837, 0.0331699, 0.0332982", \
+            "0.0322075, 0.0322078, 0.0323631, 0.0327185, 0.0329911, 0.0331194", \
+            "0.0321131, 0.0320968, 0.0322228, 0.0325537, 0.032859, 0.0330128", \
+            "0.0327922, 0.0326981, 0.0326856, 0.0329144, 0.0332547, 0.033486", \
+            "0.0360446, 0.0357698, 0.0354807, 0.0354264, 0.0356565, 0.0359249");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04137375, 0.0414515, 0.0416516, 0.04201, 0.042318, 0.042455", \
-            "0.04111015, 0.0411878, 0.0413865, 0.041744, 0.042034, 0.042171", \
-            "0.04096765, 0.0410453, 0.0412334, 0.041578, 0.04187, 0.04201", \
-            "0.04163635, 0.0417141, 0.0418662, 0.042182, 0.042498, 0.042672", \
-            "0.04489565, 0.0449104, 0.0450247, 0.045289, 0.045621, 0.045842");
+            "0.04110145, 0.041185, 0.0413952, 0.041761, 0.042065, 0.0422", \
+            "0.04083195, 0.0409155, 0.0411254, 0.041485, 0.04178, 0.041915", \
+            "0.04064645, 0.0407513, 0.0409474, 0.041301, 0.041594, 0.041732", \
+            "0.04130525, 0.0413964, 0.04156, 0.041879, 0.0422, 0.042374", \
+            "0.04454445, 0.0445943, 0.0447032, 0.044978, 0.045316, 0.04554");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0482347, 0.0482278, 0.0483788, 0.0487154, 0.0490283, 0.0491685", \
-            "0.0479548, 0.0479501, 0.0480951, 0.0484347, 0.0487209, 0.048863", \
-            "0.0477887, 0.0477966, 0.0479457, 0.0482852, 0.048568, 0.0487085", \
-            "0.0486939, 0.0486763, 0.0488237, 0.0491625, 0.0494562, 0.0496082", \
-            "0.0522483, 0.0521997, 0.0523339, 0.0526351, 0.0529554, 0.0531336");
+            "0.0469338, 0.0469371, 0.0470994, 0.0474412, 0.0477395, 0.0478764", \
+            "0.0466467, 0.0466517, 0.0468092, 0.0471489, 0.0474284, 0.0475666", \
+            "0.0464371, 0.0464624, 0.0466194, 0.0469599, 0.0472363, 0.0473728", \
+            "0.0473827, 0.0473693, 0.0475288, 0.0478697, 0.048155, 0.0483013", \
+            "0.0509263, 0.0508889, 0.0510499, 0.05135, 0.0516624, 0.0518331");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.09673, 0.107815, 0.136829, 0.216381, 0.44711, 1.25715", \
-            "0.106026, 0.117109, 0.146109, 0.22571, 0.456401, 1.26645", \
-            "0.134153, 0.145285, 0.174195, 0.253647, 0.484429, 1.29461", \
-            "0.175913, 0.18852, 0.219287, 0.299833, 0.530918, 1.34131", \
-            "0.18038, 0.197169, 0.235276, 0.320952, 0.55223, 1.36296");
+            "0.091409, 0.102489, 0.131534, 0.211536, 0.443217, 1.2564", \
+            "0.100606, 0.111681, 0.140709, 0.220756, 0.452417, 1.26562", \
+            "0.127589, 0.13872, 0.167703, 0.247614, 0.479385, 1.29274", \
+            "0.165643, 0.178236, 0.208961, 0.289874, 0.521968, 1.33554", \
+            "0.163951, 0.180609, 0.218435, 0.30403, 0.536213, 1.35015");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03123, 0.042485, 0.074085, 0.175646, 0.500487, 1.66115", \
-            "0.031311, 0.042558, 0.07411, 0.175644, 0.50049, 1.66115", \
-            "0.032556, 0.043436, 0.074726, 0.175819, 0.50052, 1.66116", \
-            "0.039733, 0.050234, 0.079382, 0.177758, 0.500877, 1.66116", \
-            "0.055566, 0.067764, 0.095681, 0.185288, 0.501911, 1.6616");
+            "0.030322, 0.041721, 0.073819, 0.176609, 0.503848, 1.67323", \
+            "0.030468, 0.041782, 0.073851, 0.176609, 0.503849, 1.67323", \
+            "0.032304, 0.042903, 0.074472, 0.176835, 0.503886, 1.67323", \
+            "0.038918, 0.049432, 0.078968, 0.178609, 0.504259, 1.67323", \
+            "0.054311, 0.066271, 0.094521, 0.185564, 0.505212, 1.67369");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.162699, 0.175898, 0.206138, 0.26699, 0.396559, 0.779108", \
-            "0.174863, 0.188056, 0.218299, 0.279268, 0.408874, 0.791423", \
-            "0.22238, 0.235501, 0.265622, 0.326645, 0.456349, 0.838928", \
-            "0.360463, 0.374441, 0.40601, 0.468686, 0.599381, 0.982263", \
-            "0.617133, 0.63503, 0.674649, 0.749197, 0.891023, 1.27901");
+            "0.153021, 0.165838, 0.195164, 0.25443, 0.38148, 0.761636", \
+            "0.165161, 0.177972, 0.207289, 0.266658, 0.393774, 0.773933", \
+            "0.212575, 0.225304, 0.254507, 0.313932, 0.441155, 0.821342", \
+            "0.346726, 0.360329, 0.391162, 0.452535, 0.580886, 0.961376", \
+            "0.594998, 0.612299, 0.650784, 0.723578, 0.862741, 1.24799");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045437, 0.054476, 0.073778, 0.119493, 0.252797, 0.744738", \
-            "0.045466, 0.054505, 0.073787, 0.119502, 0.252808, 0.744736", \
-            "0.04591, 0.054874, 0.074163, 0.119932, 0.252946, 0.744763", \
-            "0.051822, 0.060476, 0.079214, 0.12318, 0.254144, 0.744942", \
-            "0.073779, 0.083969, 0.10391, 0.145973, 0.269957, 0.749653");
+            "0.042642, 0.051564, 0.070814, 0.115943, 0.248222, 0.738719", \
+            "0.042673, 0.051589, 0.070841, 0.11593, 0.248213, 0.738715", \
+            "0.043014, 0.051829, 0.071322, 0.116251, 0.248292, 0.73874", \
+            "0.049097, 0.05802, 0.076505, 0.119879, 0.249723, 0.738912", \
+            "0.070156, 0.080173, 0.099979, 0.14185, 0.265055, 0.743423");
         }
       }
       timing () {
@@ -768,72 +768,72 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.165582, 0.176692, 0.20571, 0.285294, 0.516017, 1.32609", \
-            "0.177255, 0.188364, 0.217384, 0.29704, 0.527797, 1.33787", \
-            "0.224008, 0.235111, 0.264079, 0.343668, 0.574411, 1.38448", \
-            "0.339983, 0.351149, 0.380157, 0.459772, 0.690619, 1.5008", \
-            "0.552118, 0.563658, 0.593061, 0.672946, 0.903917, 1.71424");
+            "0.161664, 0.172784, 0.201847, 0.281905, 0.513575, 1.32681", \
+            "0.173303, 0.184423, 0.213486, 0.293598, 0.525333, 1.33857", \
+            "0.21996, 0.231095, 0.260082, 0.340133, 0.571878, 1.38512", \
+            "0.334962, 0.346158, 0.375245, 0.455319, 0.687156, 1.5005", \
+            "0.54527, 0.556808, 0.586247, 0.666605, 0.898587, 1.71208");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031746, 0.042903, 0.074397, 0.175751, 0.500497, 1.66115", \
-            "0.031835, 0.042956, 0.074431, 0.175761, 0.500491, 1.66115", \
-            "0.032646, 0.043744, 0.074775, 0.175842, 0.500523, 1.66116", \
-            "0.033555, 0.044397, 0.075022, 0.176094, 0.50054, 1.66116", \
-            "0.035997, 0.046381, 0.076429, 0.176736, 0.500645, 1.66117");
+            "0.030891, 0.042197, 0.074164, 0.176728, 0.503855, 1.67323", \
+            "0.030981, 0.042281, 0.074202, 0.176722, 0.503847, 1.67323", \
+            "0.032416, 0.043096, 0.074343, 0.176806, 0.50388, 1.67323", \
+            "0.032851, 0.043414, 0.074835, 0.177026, 0.503888, 1.67324", \
+            "0.035213, 0.045571, 0.076306, 0.17763, 0.503999, 1.67325");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.207047, 0.219908, 0.249543, 0.309842, 0.439128, 0.821598", \
-            "0.21866, 0.231519, 0.261151, 0.321526, 0.450841, 0.833313", \
-            "0.265072, 0.27792, 0.307502, 0.367917, 0.497244, 0.879704", \
-            "0.379997, 0.392651, 0.422002, 0.482113, 0.611305, 0.993753", \
-            "0.590931, 0.603265, 0.631931, 0.691639, 0.820725, 1.20321");
+            "0.204435, 0.217007, 0.245888, 0.304794, 0.431684, 0.811804", \
+            "0.216009, 0.22858, 0.257457, 0.316423, 0.443381, 0.8235", \
+            "0.262291, 0.274811, 0.303651, 0.362659, 0.489619, 0.869726", \
+            "0.376283, 0.388744, 0.417374, 0.476116, 0.602991, 0.983091", \
+            "0.585796, 0.597878, 0.626007, 0.684426, 0.8112, 1.19135");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.043694, 0.052764, 0.07235, 0.118709, 0.252494, 0.744687", \
-            "0.043722, 0.052798, 0.072362, 0.11869, 0.252488, 0.74469", \
-            "0.044093, 0.053066, 0.072631, 0.119082, 0.252618, 0.744714", \
-            "0.04373, 0.052511, 0.072321, 0.118593, 0.252407, 0.744684", \
-            "0.04309, 0.051797, 0.071239, 0.118223, 0.252283, 0.744695");
+            "0.041615, 0.050527, 0.06996, 0.115459, 0.248037, 0.738692", \
+            "0.041644, 0.050541, 0.069997, 0.115468, 0.248026, 0.738689", \
+            "0.042009, 0.050805, 0.070429, 0.115763, 0.248137, 0.738701", \
+            "0.041794, 0.050582, 0.069913, 0.115386, 0.247982, 0.738696", \
+            "0.041069, 0.050003, 0.069424, 0.115145, 0.247918, 0.738708");
         }
       }
     }
   }
   cell (ob_dlclkp_1) {
-    area : 19.1808;
+    area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.034555283;
+    cell_leakage_power : 0.034570967;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.0157125;
+      value : 0.0157297;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0435313;
+      value : 0.0435451;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0509781;
+      value : 0.0509946;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0378745;
+      value : 0.037891;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.0230664;
+      value : 0.0230808;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0361689;
+      value : 0.0361846;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0066243;
-      rise_capacitance : 0.0066308;
-      fall_capacitance : 0.0066177;
+      capacitance : 0.0067873;
+      rise_capacitance : 0.0067915;
+      fall_capacitance : 0.0067831;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00439009, -0.00463761, -0.00473258, -0.00390242, -0.000163231");
+            "-0.00439223, -0.00461119, -0.00477077, -0.00408629, -0.000576585");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0158554, 0.015615, 0.0156911, 0.0165911, 0.0200762");
+            "0.0189555, 0.018666, 0.0186565, 0.0194514, 0.0226772");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.118097");
+          values ("0.109296");
         }
         fall_constraint (scalar) {
-          values ("0.1279");
+          values ("0.124866");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0020507;
-      rise_capacitance : 0.0020507;
-      fall_capacitance : 0.0020507;
+      capacitance : 0.0020069;
+      rise_capacitance : 0.002007;
+      fall_capacitance : 0.0020069;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0194766, 0.019367, 0.0192849, 0.0197549, 0.0224606");
+            "0.0189412, 0.0188318, 0.0187345, 0.0191997, 0.0219468");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0301087, 0.0299061, 0.0297873, 0.0303457, 0.0329646");
+            "0.0266008, 0.0263912, 0.0262659, 0.0268275, 0.0294432");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000515593, -0.000714383, -0.000725803, 0.000176503, 0.00367031");
+            "-0.000293206, -0.000493442, -0.000518602, 0.000368831, 0.00385671");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00698272, 0.00678783, 0.0068854, 0.00771497, 0.0108767");
+            "0.00692244, 0.00671645, 0.00680345, 0.0076122, 0.0107255");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.143819, 0.12231, 0.318363", \
-            "0.178552, 0.156625, 0.350718", \
-            "0.207457, 0.183821, 0.379645");
+            "0.139849, 0.121872, 0.323203", \
+            "0.173928, 0.155605, 0.355563", \
+            "0.195254, 0.175787, 0.377924");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139844, 0.171509, 0.437367", \
-            "0.199573, 0.231238, 0.497096", \
-            "0.559164, 0.580147, 0.854751");
+            "0.132974, 0.165193, 0.421755", \
+            "0.19241, 0.224629, 0.482441", \
+            "0.544581, 0.565594, 0.837992");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.079874, -0.054419, -0.159119", \
-            "-0.114607, -0.088065, -0.185882", \
-            "-0.146012, -0.110716, -0.205991");
+            "-0.071057, -0.046613, -0.137564", \
+            "-0.105596, -0.08002, -0.165714", \
+            "-0.129564, -0.094606, -0.178675");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.110716, -0.154659, -0.422205", \
-            "-0.17034, -0.21413, -0.481768", \
-            "-0.505082, -0.547103, -0.83857");
+            "-0.107703, -0.148308, -0.400545", \
+            "-0.167033, -0.207538, -0.46119", \
+            "-0.495256, -0.532509, -0.816639");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00761615, 0.0076714, 0.0077439, 0.0077534, 0.007672, 0.007763", \
-            "0.00717899, 0.0072283, 0.0073027, 0.0073403, 0.007321, 0.007318", \
-            "0.00690405, 0.0068843, 0.0069553, 0.0070334, 0.00706, 0.007046", \
-            "0.00815455, 0.008177, 0.008203, 0.0082634, 0.008302, 0.008294", \
-            "0.01508045, 0.0150319, 0.0149748, 0.0149521, 0.014936, 0.014861");
+            "0.00564066, 0.0057363, 0.0058717, 0.0059029, 0.00581, 0.005894", \
+            "0.00522451, 0.0052984, 0.0054123, 0.0054854, 0.005472, 0.005458", \
+            "0.00488872, 0.0049497, 0.0049932, 0.0051091, 0.005162, 0.00516", \
+            "0.00615812, 0.0061315, 0.0061728, 0.0062551, 0.006316, 0.006325", \
+            "0.01294845, 0.0128854, 0.0128233, 0.0128078, 0.012811, 0.012752");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0284666, 0.0286241, 0.0288893, 0.0291232, 0.0292357, 0.0293209", \
-            "0.0279156, 0.0280553, 0.0283176, 0.0285703, 0.0286805, 0.0287136", \
-            "0.0276739, 0.0278344, 0.0280398, 0.0283533, 0.0285601, 0.0286455", \
-            "0.0292693, 0.0292669, 0.0294438, 0.0297243, 0.03002, 0.0301797", \
-            "0.0359204, 0.0358518, 0.035844, 0.0360032, 0.0362948, 0.036532");
+            "0.030111, 0.0303067, 0.0306269, 0.0308654, 0.0309607, 0.0310419", \
+            "0.0295066, 0.0296778, 0.0299793, 0.030241, 0.0303427, 0.0303688", \
+            "0.0292218, 0.029353, 0.0296226, 0.0299608, 0.0301735, 0.0302541", \
+            "0.0307789, 0.0308277, 0.0309662, 0.0312731, 0.0315652, 0.031719", \
+            "0.0373188, 0.037237, 0.0371982, 0.037354, 0.0376465, 0.0378775");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.066677, 0.075038, 0.098279, 0.168831, 0.385111, 1.14898", \
-            "0.075509, 0.083852, 0.107094, 0.177728, 0.394139, 1.15797", \
-            "0.101035, 0.109603, 0.133306, 0.204199, 0.420695, 1.18456", \
-            "0.123917, 0.133868, 0.158977, 0.230426, 0.447687, 1.21146", \
-            "0.100988, 0.114559, 0.14606, 0.220859, 0.437273, 1.20163");
+            "0.058558, 0.067339, 0.091054, 0.162116, 0.379431, 1.14695", \
+            "0.067542, 0.076248, 0.09988, 0.17107, 0.388577, 1.15609", \
+            "0.091581, 0.100528, 0.124547, 0.196101, 0.413747, 1.18131", \
+            "0.11057, 0.121237, 0.146857, 0.218709, 0.437198, 1.2047", \
+            "0.081574, 0.096212, 0.128918, 0.204363, 0.422022, 1.19017");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.028372, 0.037762, 0.067158, 0.16577, 0.475945, 1.57205", \
-            "0.028462, 0.037838, 0.067183, 0.165767, 0.475944, 1.57205", \
-            "0.031657, 0.039807, 0.068555, 0.16612, 0.475954, 1.57206", \
-            "0.039466, 0.046911, 0.072784, 0.16768, 0.476906, 1.57206", \
-            "0.055818, 0.064744, 0.088659, 0.173294, 0.477453, 1.57324");
+            "0.023451, 0.033027, 0.062906, 0.162631, 0.47532, 1.58021", \
+            "0.023554, 0.033079, 0.0629, 0.162638, 0.47532, 1.58021", \
+            "0.027247, 0.035639, 0.064412, 0.16306, 0.475354, 1.58022", \
+            "0.034957, 0.043, 0.068793, 0.164433, 0.476356, 1.58022", \
+            "0.049979, 0.059933, 0.084326, 0.169968, 0.476916, 1.58145");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.073325, 0.079247, 0.09411, 0.132504, 0.239565, 0.614321", \
-            "0.084757, 0.090656, 0.10552, 0.143933, 0.251133, 0.625823", \
-            "0.129689, 0.135675, 0.150807, 0.189448, 0.296762, 0.671495", \
-            "0.225774, 0.233885, 0.252536, 0.295264, 0.404339, 0.779044", \
-            "0.400864, 0.411622, 0.436836, 0.489698, 0.603844, 0.978843");
+            "0.065469, 0.071608, 0.086441, 0.124395, 0.231164, 0.605369", \
+            "0.077008, 0.083108, 0.097918, 0.135894, 0.242789, 0.616933", \
+            "0.121669, 0.128008, 0.143103, 0.181364, 0.28835, 0.662541", \
+            "0.213732, 0.222321, 0.241297, 0.283511, 0.392113, 0.766314", \
+            "0.38431, 0.395583, 0.421042, 0.47312, 0.585907, 0.960291");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.020235, 0.025071, 0.039058, 0.083089, 0.225189, 0.739052", \
-            "0.020345, 0.025218, 0.039107, 0.083105, 0.225194, 0.739049", \
-            "0.022376, 0.027105, 0.040473, 0.083728, 0.225234, 0.739076", \
-            "0.032612, 0.03755, 0.050738, 0.090574, 0.227682, 0.739132", \
-            "0.047258, 0.054371, 0.070289, 0.108522, 0.234517, 0.741045");
+            "0.017453, 0.02222, 0.036057, 0.080132, 0.222012, 0.732811", \
+            "0.017551, 0.022316, 0.036163, 0.080135, 0.221999, 0.732817", \
+            "0.01987, 0.024826, 0.037907, 0.080924, 0.222072, 0.732842", \
+            "0.029609, 0.035307, 0.048182, 0.087317, 0.224485, 0.732925", \
+            "0.04389, 0.051101, 0.066735, 0.104265, 0.230361, 0.734997");
         }
       }
     }

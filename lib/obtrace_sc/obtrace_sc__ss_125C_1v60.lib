@@ -207,30 +207,30 @@ library (obtrace_sc__ss_125C_1v60) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.126069;
+    cell_leakage_power : 0.123027333;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.131269;
+      value : 0.127366;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.119468;
+      value : 0.11688;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.119096;
+      value : 0.116812;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.120772;
+      value : 0.117798;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.131263;
+      value : 0.127667;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.134546;
+      value : 0.131641;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017876;
-      rise_capacitance : 0.0017879;
-      fall_capacitance : 0.0017872;
+      capacitance : 0.001789;
+      rise_capacitance : 0.0017894;
+      fall_capacitance : 0.0017886;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000584821, 0.00049585, 0.00034598, 0.000294516, 0.000576496");
+            "0.000261393, 0.000154464, 0.000002701, -0.00002133, 0.000298358");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00596122, 0.00581604, 0.00568621, 0.00568618, 0.00595177");
+            "0.00491705, 0.00476097, 0.00464752, 0.00466645, 0.00495965");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.081867, 0.014252, -0.404077", \
-            "0.136411, 0.069364, -0.350196", \
-            "0.500096, 0.434525, -0.008839");
+            "0.049844, -0.013867, -0.441714", \
+            "0.104359, 0.039573, -0.38964", \
+            "0.451657, 0.386447, -0.066405");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.362687, 0.305616, 0.167214", \
-            "0.426037, 0.369162, 0.220689", \
-            "0.994006, 0.936753, 0.717598");
+            "0.319443, 0.263219, 0.123572", \
+            "0.382529, 0.32645, 0.175289", \
+            "0.932613, 0.875524, 0.64468");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.014647, 0.047173, 0.466392", \
-            "-0.073838, -0.00983, 0.407938", \
-            "-0.423307, -0.358256, 0.073721");
+            "0.009192, 0.071622, 0.502085", \
+            "-0.047408, 0.015585, 0.444952", \
+            "-0.37665, -0.311742, 0.130849");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.274789, -0.221918, 0.054223", \
-            "-0.339736, -0.286724, -0.010616", \
-            "-0.902054, -0.847974, -0.56328");
+            "-0.2359, -0.183341, 0.108723", \
+            "-0.300709, -0.248007, 0.044193", \
+            "-0.842952, -0.788612, -0.48689");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019011;
-      rise_capacitance : 0.0019006;
-      fall_capacitance : 0.0019015;
+      capacitance : 0.0019083;
+      rise_capacitance : 0.0019078;
+      fall_capacitance : 0.0019088;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00757991, 0.00749944, 0.00729291, 0.0071301, 0.00740236");
+            "0.00751869, 0.00744439, 0.00724544, 0.00707575, 0.00733486");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0138609, 0.0137632, 0.0135954, 0.0134753, 0.0137409");
+            "0.0143002, 0.0142055, 0.0140411, 0.0139224, 0.0141828");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0074286, 0.007352, 0.00715534, 0.00699278, 0.00725705");
+            "0.00737024, 0.00729947, 0.00710939, 0.00694023, 0.00719167");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0136407, 0.0135372, 0.0133624, 0.013242, 0.0135141");
+            "0.0140796, 0.0139796, 0.0138085, 0.0136884, 0.013955");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.373687");
+          values ("0.352968");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0167141, 0.016759, 0.0168775, 0.0170983, 0.017255, 0.017334", \
-            "0.016654, 0.0167048, 0.0168267, 0.017026, 0.017184, 0.017262", \
-            "0.0165778, 0.0166289, 0.0167467, 0.0169394, 0.017102, 0.017186", \
-            "0.0165062, 0.0165433, 0.0166361, 0.0167957, 0.016971, 0.017089", \
-            "0.0166368, 0.0166498, 0.016695, 0.0167987, 0.016961, 0.017124");
+            "0.016102, 0.0161534, 0.0162822, 0.0165039, 0.016654, 0.016725", \
+            "0.016037, 0.0160921, 0.0162252, 0.0164295, 0.01658, 0.016651", \
+            "0.0159603, 0.0160143, 0.0161434, 0.0163393, 0.016496, 0.016574", \
+            "0.0158812, 0.0159244, 0.0160231, 0.0161872, 0.016362, 0.016477", \
+            "0.016029, 0.0160413, 0.0160886, 0.0161974, 0.016363, 0.016525");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0241455, 0.0241895, 0.0242976, 0.0245387, 0.0247972, 0.0249407", \
-            "0.0240849, 0.0241194, 0.0242178, 0.0244599, 0.0247184, 0.0248617", \
-            "0.0240164, 0.0240348, 0.0241168, 0.0243549, 0.0246168, 0.0247626", \
-            "0.023952, 0.0239586, 0.0240194, 0.024221, 0.0244869, 0.024662", \
-            "0.0241811, 0.0241566, 0.0241483, 0.0242487, 0.0244872, 0.0247198");
+            "0.0220533, 0.0220901, 0.0222044, 0.0224585, 0.0227034, 0.0228318", \
+            "0.0219813, 0.0220134, 0.022123, 0.0223797, 0.0226246, 0.0227526", \
+            "0.0218946, 0.0219207, 0.022021, 0.0222737, 0.0225224, 0.0226534", \
+            "0.0218248, 0.0218389, 0.0219156, 0.02213, 0.0223906, 0.0225547", \
+            "0.0220569, 0.0220373, 0.0220401, 0.0221554, 0.022398, 0.0226221");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0236296, 0.0236711, 0.0237713, 0.0239587, 0.024117, 0.024217", \
-            "0.0235473, 0.0235946, 0.0237025, 0.0238682, 0.024027, 0.024126", \
-            "0.0233512, 0.0233964, 0.0235038, 0.0236696, 0.023828, 0.023927", \
-            "0.0232367, 0.0232856, 0.0233946, 0.0235624, 0.023717, 0.023815", \
-            "0.0235951, 0.0236431, 0.0237546, 0.0239249, 0.024077, 0.024174");
+            "0.0232856, 0.0233291, 0.0234389, 0.0236233, 0.02378, 0.023879", \
+            "0.0232105, 0.0232606, 0.0233728, 0.0235406, 0.023697, 0.023796", \
+            "0.0230196, 0.0230711, 0.0231841, 0.0233511, 0.023507, 0.023606", \
+            "0.0228957, 0.0229474, 0.023061, 0.0232315, 0.023385, 0.023482", \
+            "0.0232369, 0.0232876, 0.0234053, 0.0235768, 0.023727, 0.023823");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0251324, 0.0251957, 0.0253345, 0.0256314, 0.0258587, 0.0259723", \
-            "0.0250806, 0.0251355, 0.0252733, 0.0255422, 0.0257787, 0.0258905", \
-            "0.0248913, 0.0249237, 0.0250432, 0.0253113, 0.0255464, 0.0256587", \
-            "0.0246595, 0.0246833, 0.0247907, 0.0250522, 0.0252912, 0.0254081", \
-            "0.0248511, 0.0248747, 0.0249792, 0.0252257, 0.0254693, 0.0255962");
+            "0.0239541, 0.0240076, 0.0241463, 0.0244428, 0.0246624, 0.024769", \
+            "0.0238986, 0.0239481, 0.0240879, 0.0243615, 0.0245878, 0.0246929", \
+            "0.0237078, 0.0237439, 0.0238758, 0.0241477, 0.0243735, 0.0244787", \
+            "0.0234694, 0.0235033, 0.0236254, 0.0238931, 0.0241223, 0.0242323", \
+            "0.0236616, 0.023693, 0.0238093, 0.0240626, 0.0242982, 0.024419");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.236912, 0.256693, 0.305593, 0.430329, 0.771983, 1.95791", \
-            "0.249434, 0.269272, 0.318222, 0.443041, 0.784698, 1.97063", \
-            "0.294307, 0.31416, 0.363103, 0.487887, 0.829562, 2.01553", \
-            "0.418994, 0.439116, 0.488326, 0.613176, 0.95501, 2.14121", \
-            "0.652458, 0.676714, 0.733035, 0.865266, 1.20984, 2.39637");
+            "0.218071, 0.237398, 0.285292, 0.40883, 0.750734, 1.93926", \
+            "0.230506, 0.24988, 0.297823, 0.421446, 0.763357, 1.95187", \
+            "0.274795, 0.294186, 0.342103, 0.465697, 0.807633, 1.99619", \
+            "0.394666, 0.414568, 0.463039, 0.586858, 0.928989, 2.11781", \
+            "0.614513, 0.638513, 0.694087, 0.825049, 1.16973, 2.35892");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060918, 0.077598, 0.125127, 0.269247, 0.731681, 2.40743", \
-            "0.060958, 0.0776, 0.125136, 0.269257, 0.731677, 2.40742", \
-            "0.06178, 0.07819, 0.125386, 0.269374, 0.731684, 2.40743", \
-            "0.063468, 0.079718, 0.126472, 0.26978, 0.73175, 2.40743", \
-            "0.079748, 0.096287, 0.142329, 0.280083, 0.734507, 2.40747");
+            "0.058051, 0.074634, 0.122313, 0.268018, 0.73438, 2.41923", \
+            "0.058099, 0.07465, 0.122332, 0.268025, 0.734377, 2.41923", \
+            "0.058961, 0.075141, 0.122657, 0.268114, 0.734388, 2.41923", \
+            "0.061129, 0.077436, 0.124337, 0.268685, 0.734433, 2.41923", \
+            "0.077816, 0.094195, 0.139863, 0.27861, 0.737082, 2.41928");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.42444, 0.450419, 0.510867, 0.63804, 0.911279, 1.73251", \
-            "0.437628, 0.463679, 0.524184, 0.651505, 0.924745, 1.74597", \
-            "0.489005, 0.515022, 0.575527, 0.702905, 0.976175, 1.79741", \
-            "0.654498, 0.68053, 0.740893, 0.868118, 1.14154, 1.96295", \
-            "1.0608, 1.08875, 1.15269, 1.28446, 1.56068, 2.3829");
+            "0.387132, 0.412272, 0.470692, 0.593498, 0.860799, 1.67832", \
+            "0.400236, 0.425464, 0.483958, 0.606912, 0.874214, 1.69174", \
+            "0.451528, 0.476727, 0.535212, 0.658231, 0.925565, 1.7431", \
+            "0.615814, 0.641016, 0.699309, 0.822235, 1.08977, 1.90749", \
+            "1.00477, 1.03223, 1.09499, 1.22373, 1.49523, 2.31384");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087835, 0.104736, 0.145317, 0.242817, 0.526258, 1.58394", \
-            "0.087865, 0.10475, 0.145317, 0.242812, 0.52625, 1.58394", \
-            "0.088025, 0.105059, 0.145552, 0.242971, 0.526304, 1.58395", \
-            "0.088264, 0.105085, 0.145745, 0.243205, 0.526389, 1.58396", \
-            "0.098373, 0.115732, 0.156203, 0.25132, 0.529644, 1.58432");
+            "0.082633, 0.09912, 0.138785, 0.234438, 0.51725, 1.5768", \
+            "0.082667, 0.099143, 0.13878, 0.234459, 0.517247, 1.5768", \
+            "0.08298, 0.099412, 0.139, 0.234568, 0.517311, 1.57681", \
+            "0.083021, 0.09965, 0.139221, 0.234915, 0.517386, 1.57681", \
+            "0.094854, 0.111905, 0.151749, 0.245095, 0.52174, 1.57722");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.350755, 0.370508, 0.41928, 0.54381, 0.885486, 2.07156", \
-            "0.363251, 0.383055, 0.431878, 0.556475, 0.898156, 2.08423", \
-            "0.409892, 0.429697, 0.478525, 0.603136, 0.944792, 2.13086", \
-            "0.528237, 0.548066, 0.59693, 0.72154, 1.06318, 2.24925", \
-            "0.716132, 0.735961, 0.784832, 0.909488, 1.25114, 2.4372");
+            "0.343917, 0.363221, 0.410987, 0.534331, 0.876302, 2.06501", \
+            "0.356412, 0.375761, 0.423571, 0.546992, 0.888966, 2.07768", \
+            "0.403028, 0.422396, 0.470216, 0.593649, 0.935597, 2.1243", \
+            "0.524105, 0.543475, 0.591304, 0.714752, 1.05668, 2.24537", \
+            "0.717535, 0.736917, 0.784775, 0.90825, 1.25019, 2.43888");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060947, 0.077621, 0.125204, 0.269354, 0.731695, 2.40743", \
-            "0.061005, 0.077622, 0.12521, 0.269363, 0.7317, 2.40742", \
-            "0.061312, 0.07798, 0.125488, 0.269384, 0.731724, 2.40743", \
-            "0.06178, 0.078239, 0.125364, 0.269448, 0.731716, 2.40743", \
-            "0.061428, 0.077942, 0.125496, 0.269402, 0.73176, 2.40743");
+            "0.058186, 0.074776, 0.1225, 0.268143, 0.734398, 2.41923", \
+            "0.058201, 0.074784, 0.122477, 0.268156, 0.734399, 2.41923", \
+            "0.058901, 0.075079, 0.122768, 0.268165, 0.734409, 2.41923", \
+            "0.058797, 0.075145, 0.122742, 0.268171, 0.734413, 2.41923", \
+            "0.058863, 0.07517, 0.122779, 0.26819, 0.734444, 2.41923");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.464398, 0.490475, 0.551086, 0.678258, 0.951228, 1.77229", \
-            "0.476928, 0.50308, 0.563747, 0.690996, 0.963964, 1.78503", \
-            "0.522787, 0.548958, 0.609624, 0.736891, 1.00988, 1.83094", \
-            "0.640156, 0.666269, 0.726898, 0.854172, 1.12719, 1.94827", \
-            "0.829464, 0.855643, 0.916223, 1.04347, 1.31664, 2.13782");
+            "0.44809, 0.473326, 0.531893, 0.654708, 0.921824, 1.73924", \
+            "0.460642, 0.485946, 0.544564, 0.66746, 0.934578, 1.75199", \
+            "0.506663, 0.531984, 0.590609, 0.713531, 0.98066, 1.79807", \
+            "0.62689, 0.652227, 0.710787, 0.833694, 1.10085, 1.91828", \
+            "0.822495, 0.847784, 0.906339, 1.02926, 1.29658, 2.11412");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087375, 0.1042, 0.144705, 0.242384, 0.52614, 1.58393", \
-            "0.087396, 0.104218, 0.1447, 0.242375, 0.526137, 1.58394", \
-            "0.087755, 0.104499, 0.144926, 0.242485, 0.526183, 1.58395", \
-            "0.087553, 0.104476, 0.144911, 0.242551, 0.526185, 1.58394", \
-            "0.087798, 0.10453, 0.145055, 0.242716, 0.52634, 1.58398");
+            "0.082311, 0.098747, 0.138362, 0.23416, 0.517176, 1.57679", \
+            "0.082327, 0.098745, 0.138338, 0.234165, 0.517176, 1.57679", \
+            "0.082667, 0.099079, 0.138663, 0.23431, 0.517209, 1.5768", \
+            "0.082578, 0.099116, 0.138625, 0.234318, 0.517216, 1.57681", \
+            "0.082754, 0.099113, 0.138831, 0.234537, 0.51735, 1.57683");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.126056;
+    area : 20.7792;
+    cell_leakage_power : 0.122918167;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.131252;
+      value : 0.127664;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.119452;
+      value : 0.117173;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.119082;
+      value : 0.116499;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.120758;
+      value : 0.117482;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.131254;
+      value : 0.12736;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.134538;
+      value : 0.131331;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001782;
-      rise_capacitance : 0.0017824;
-      fall_capacitance : 0.0017817;
+      capacitance : 0.0017761;
+      rise_capacitance : 0.0017765;
+      fall_capacitance : 0.0017758;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000580236, 0.00049124, 0.000341522, 0.000290931, 0.000573813");
+            "0.00024772, 0.000140601, -0.00001115, -0.000034751, 0.000285269");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00591622, 0.00577048, 0.00564091, 0.00564086, 0.00590789");
+            "0.00490106, 0.0047449, 0.00463184, 0.00465142, 0.00494519");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.189703, 0.141027, 0.121194", \
-            "0.245224, 0.196908, 0.16411", \
-            "0.60487, 0.554269, 0.449543");
+            "0.17197, 0.124514, 0.106764", \
+            "0.226808, 0.179486, 0.147651", \
+            "0.570294, 0.51911, 0.411014");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.329833, 0.265185, 0.044864", \
-            "0.392229, 0.327741, 0.103542", \
-            "0.958512, 0.897437, 0.644375");
+            "0.295678, 0.230268, 0.01307", \
+            "0.357713, 0.292552, 0.070481", \
+            "0.90844, 0.84739, 0.589338");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.133991, -0.090797, 0.027504", \
-            "-0.191495, -0.148096, -0.028227", \
-            "-0.534442, -0.487249, -0.348465");
+            "-0.119001, -0.076316, 0.042646", \
+            "-0.175767, -0.132875, -0.011941", \
+            "-0.500371, -0.452192, -0.310103");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.24122, -0.182593, 0.05082", \
-            "-0.306203, -0.247447, -0.014774", \
-            "-0.875848, -0.817412, -0.567685");
+            "-0.208096, -0.150034, 0.086807", \
+            "-0.272967, -0.214946, 0.021109", \
+            "-0.82539, -0.767039, -0.511873");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019215;
-      rise_capacitance : 0.0019209;
-      fall_capacitance : 0.001922;
+      capacitance : 0.0019321;
+      rise_capacitance : 0.0019317;
+      fall_capacitance : 0.0019326;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00725985, 0.00717614, 0.00696087, 0.00679741, 0.00707581");
+            "0.0082568, 0.00817335, 0.00795348, 0.00778668, 0.00806166");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0133812, 0.0132791, 0.0131093, 0.0129927, 0.0132665");
+            "0.0131248, 0.0130222, 0.0128486, 0.0127252, 0.0129905");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00700098, 0.00692283, 0.00672013, 0.00655581, 0.00682399");
+            "0.00800147, 0.00792355, 0.00771524, 0.00754637, 0.00781003");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132604, 0.0131531, 0.0129777, 0.0128626, 0.0131433");
+            "0.0130024, 0.0128946, 0.0127155, 0.0125942, 0.0128673");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.361348");
+          values ("0.350678");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0161722, 0.0162179, 0.0163351, 0.0165563, 0.016715, 0.016793", \
-            "0.0161107, 0.0161613, 0.0162854, 0.0164842, 0.016643, 0.016721", \
-            "0.016035, 0.0160862, 0.016204, 0.0163969, 0.01656, 0.016644", \
-            "0.0159686, 0.016006, 0.0160984, 0.0162574, 0.016433, 0.016551", \
-            "0.0161009, 0.0161138, 0.0161599, 0.0162636, 0.016426, 0.016589");
+            "0.0160352, 0.0160859, 0.016212, 0.0164346, 0.016586, 0.016659", \
+            "0.0159695, 0.0160237, 0.0161541, 0.01636, 0.016512, 0.016584", \
+            "0.0158938, 0.0159456, 0.0160732, 0.0162689, 0.016427, 0.016506", \
+            "0.0158168, 0.0158615, 0.0159589, 0.0161224, 0.016298, 0.016412", \
+            "0.0159662, 0.0159787, 0.0160256, 0.0161332, 0.016298, 0.01646");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0239575, 0.0240015, 0.0241105, 0.0243521, 0.0246088, 0.0247514", \
-            "0.0238977, 0.0239319, 0.0240304, 0.024273, 0.0245303, 0.0246724", \
-            "0.0238303, 0.0238487, 0.0239308, 0.0241684, 0.0244289, 0.0245735", \
-            "0.0237683, 0.0237742, 0.0238337, 0.0240353, 0.0242999, 0.0244741", \
-            "0.0240024, 0.0239771, 0.0239677, 0.0240671, 0.0243044, 0.0245361");
+            "0.0222736, 0.0223116, 0.0224265, 0.022679, 0.0229234, 0.0230515", \
+            "0.0222036, 0.022236, 0.0223452, 0.0226004, 0.0228446, 0.0229724", \
+            "0.0221198, 0.0221451, 0.0222443, 0.0224962, 0.022744, 0.0228748", \
+            "0.0220507, 0.0220642, 0.0221399, 0.0223529, 0.0226128, 0.0227764", \
+            "0.0222845, 0.022264, 0.0222654, 0.0223784, 0.0226193, 0.0228432");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0283876, 0.0284375, 0.0285607, 0.0287652, 0.028925, 0.028995", \
-            "0.0282878, 0.0283361, 0.0284575, 0.0286631, 0.028823, 0.028893", \
-            "0.0281034, 0.0281535, 0.0282753, 0.0284821, 0.028642, 0.028713", \
-            "0.0279414, 0.0279895, 0.0281049, 0.0283051, 0.02847, 0.028547", \
-            "0.028151, 0.0281909, 0.0282885, 0.0284691, 0.028647, 0.028745");
+            "0.0283125, 0.028364, 0.028494, 0.0287042, 0.02886, 0.028927", \
+            "0.0282106, 0.0282619, 0.028391, 0.0286008, 0.028757, 0.028824", \
+            "0.0280267, 0.0280757, 0.0282048, 0.0284152, 0.028571, 0.028639", \
+            "0.0278508, 0.0278992, 0.0280247, 0.0282278, 0.02839, 0.028464", \
+            "0.0280475, 0.0280857, 0.0281913, 0.0283765, 0.028554, 0.02865");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0317977, 0.0318646, 0.032009, 0.0322437, 0.0324908, 0.0326239", \
-            "0.0317183, 0.0317737, 0.0318999, 0.0321407, 0.0323792, 0.032514", \
-            "0.0315828, 0.0316142, 0.0317167, 0.0319577, 0.0321978, 0.0323322", \
-            "0.0315304, 0.0315502, 0.0316481, 0.0318855, 0.0321253, 0.0322578", \
-            "0.031962, 0.0319823, 0.0320769, 0.0323081, 0.03255, 0.032692");
+            "0.0309661, 0.0310213, 0.0311555, 0.0313926, 0.0316336, 0.0317626", \
+            "0.030875, 0.0309229, 0.0310451, 0.0312883, 0.0315212, 0.0316516", \
+            "0.0307132, 0.0307483, 0.0308574, 0.031101, 0.0313352, 0.0314647", \
+            "0.0306501, 0.0306756, 0.0307823, 0.0310242, 0.0312583, 0.0313868", \
+            "0.0310849, 0.0311108, 0.031215, 0.0314495, 0.0316859, 0.0318228");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238137, 0.257981, 0.30701, 0.431475, 0.77292, 1.95883", \
-            "0.250633, 0.270533, 0.319615, 0.444159, 0.785604, 1.97151", \
-            "0.295369, 0.315287, 0.364365, 0.488871, 0.830344, 2.01629", \
-            "0.419773, 0.439959, 0.489289, 0.613869, 0.955491, 2.14167", \
-            "0.653358, 0.677656, 0.734136, 0.866137, 1.2105, 2.39701");
+            "0.220892, 0.240378, 0.288568, 0.412352, 0.754373, 1.94291", \
+            "0.233292, 0.252827, 0.30106, 0.424934, 0.76696, 1.95549", \
+            "0.277449, 0.296996, 0.34521, 0.469046, 0.811107, 1.99968", \
+            "0.397373, 0.417402, 0.466115, 0.590158, 0.932405, 2.12124", \
+            "0.618304, 0.642494, 0.698341, 0.829608, 1.17443, 2.36363");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06108, 0.07777, 0.12518, 0.26876, 0.731327, 2.40729", \
-            "0.061145, 0.077784, 0.125198, 0.26875, 0.731321, 2.40729", \
-            "0.061965, 0.078414, 0.125411, 0.26888, 0.731338, 2.40729", \
-            "0.06346, 0.079854, 0.126552, 0.269265, 0.7314, 2.4073", \
-            "0.07985, 0.096411, 0.142325, 0.279596, 0.734161, 2.40733");
+            "0.058443, 0.075075, 0.122808, 0.268266, 0.734401, 2.41919", \
+            "0.058494, 0.075099, 0.122798, 0.268257, 0.734399, 2.41919", \
+            "0.05929, 0.075622, 0.123018, 0.268381, 0.73443, 2.41919", \
+            "0.061605, 0.077859, 0.124612, 0.268948, 0.734477, 2.4192", \
+            "0.077776, 0.094491, 0.140355, 0.278967, 0.737144, 2.41924");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.423477, 0.449686, 0.510572, 0.637681, 0.911445, 1.73288", \
-            "0.436677, 0.462949, 0.523896, 0.651155, 0.924918, 1.74635", \
-            "0.488048, 0.514304, 0.57525, 0.702563, 0.976357, 1.7978", \
-            "0.653902, 0.680136, 0.740945, 0.868102, 1.14205, 1.96366", \
-            "1.06169, 1.08986, 1.15426, 1.28594, 1.56268, 2.3851");
+            "0.389087, 0.41459, 0.473701, 0.597583, 0.866106, 1.6842", \
+            "0.402245, 0.427806, 0.486989, 0.61102, 0.879542, 1.69763", \
+            "0.453531, 0.479124, 0.538285, 0.66236, 0.930918, 1.74902", \
+            "0.618302, 0.643816, 0.702828, 0.826802, 1.09557, 1.91386", \
+            "1.00967, 1.03751, 1.10085, 1.23059, 1.5032, 2.32239");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088511, 0.105528, 0.145611, 0.242964, 0.526721, 1.58393", \
-            "0.088537, 0.105534, 0.145611, 0.242956, 0.526716, 1.58393", \
-            "0.088779, 0.105839, 0.145823, 0.243123, 0.526765, 1.58394", \
-            "0.088889, 0.105832, 0.146062, 0.243362, 0.526861, 1.58395", \
-            "0.099089, 0.116528, 0.156516, 0.251429, 0.530063, 1.58431");
+            "0.083722, 0.100345, 0.140212, 0.236098, 0.518677, 1.57714", \
+            "0.083748, 0.100359, 0.140211, 0.236102, 0.518681, 1.57714", \
+            "0.084049, 0.100732, 0.140442, 0.236271, 0.518704, 1.57715", \
+            "0.084071, 0.100789, 0.140782, 0.236536, 0.518818, 1.57715", \
+            "0.095759, 0.11292, 0.152987, 0.246529, 0.523062, 1.57757");
         }
       }
       timing () {
@@ -768,72 +768,72 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.360579, 0.380474, 0.429612, 0.554164, 0.895627, 2.08148", \
-            "0.373518, 0.393473, 0.442655, 0.567325, 0.90879, 2.09464", \
-            "0.423535, 0.44351, 0.492719, 0.6174, 0.958854, 2.1447", \
-            "0.580113, 0.60008, 0.649265, 0.773923, 1.11543, 2.30131", \
-            "0.885072, 0.905259, 0.954751, 1.07971, 1.42146, 2.6075");
+            "0.350079, 0.369646, 0.417956, 0.541869, 0.883945, 2.07244", \
+            "0.362993, 0.382612, 0.430975, 0.555005, 0.897081, 2.08558", \
+            "0.412998, 0.432637, 0.481018, 0.605068, 0.947124, 2.13562", \
+            "0.569304, 0.588941, 0.637315, 0.761325, 1.10345, 2.29198", \
+            "0.872272, 0.892189, 0.94095, 1.06531, 1.40769, 2.59639");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061442, 0.078093, 0.125389, 0.268822, 0.731327, 2.40729", \
-            "0.061498, 0.0781, 0.125397, 0.268834, 0.73133, 2.40729", \
-            "0.062235, 0.078644, 0.125648, 0.268922, 0.731338, 2.40729", \
-            "0.062121, 0.078616, 0.125733, 0.268919, 0.731361, 2.4073", \
-            "0.063523, 0.079734, 0.126868, 0.269504, 0.731505, 2.4073");
+            "0.058952, 0.075517, 0.123107, 0.26838, 0.734407, 2.41919", \
+            "0.058984, 0.075536, 0.123118, 0.26837, 0.734404, 2.41919", \
+            "0.059692, 0.075905, 0.123408, 0.268431, 0.734412, 2.41919", \
+            "0.059842, 0.076136, 0.123341, 0.268501, 0.734437, 2.41919", \
+            "0.061529, 0.077711, 0.124609, 0.269153, 0.734582, 2.4192");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.4959, 0.522118, 0.582967, 0.709844, 0.983401, 1.80477", \
-            "0.508746, 0.535025, 0.595915, 0.722909, 0.996468, 1.81784", \
-            "0.558713, 0.58497, 0.645882, 0.772931, 1.0465, 1.86786", \
-            "0.714231, 0.740532, 0.801447, 0.928451, 1.20201, 2.02338", \
-            "1.01117, 1.03741, 1.0982, 1.22518, 1.49871, 2.32011");
+            "0.48146, 0.506946, 0.56597, 0.689644, 0.958061, 1.77615", \
+            "0.494273, 0.519811, 0.578891, 0.702679, 0.971096, 1.78919", \
+            "0.544179, 0.569774, 0.628842, 0.752673, 1.02109, 1.83918", \
+            "0.699759, 0.725295, 0.78439, 0.908221, 1.17664, 1.99472", \
+            "0.996481, 1.02195, 1.08095, 1.20475, 1.47316, 2.29128");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088012, 0.104999, 0.145127, 0.242705, 0.526652, 1.58393", \
-            "0.088038, 0.105013, 0.14512, 0.242708, 0.526654, 1.58393", \
-            "0.088216, 0.105328, 0.145348, 0.242844, 0.526694, 1.58393", \
-            "0.088349, 0.105242, 0.145324, 0.242807, 0.526703, 1.58394", \
-            "0.087987, 0.10492, 0.145157, 0.242817, 0.52663, 1.58392");
+            "0.083373, 0.099988, 0.13992, 0.23599, 0.518651, 1.57714", \
+            "0.083385, 0.099991, 0.139937, 0.235996, 0.518651, 1.57714", \
+            "0.083714, 0.100388, 0.140173, 0.236141, 0.518674, 1.57715", \
+            "0.083719, 0.100207, 0.140206, 0.236101, 0.518714, 1.57715", \
+            "0.083393, 0.100042, 0.139931, 0.236121, 0.518654, 1.57714");
         }
       }
     }
   }
   cell (ob_dlclkp_1) {
-    area : 19.1808;
+    area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.116538167;
+    cell_leakage_power : 0.122244333;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.108979;
+      value : 0.115524;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.105442;
+      value : 0.112119;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.113135;
+      value : 0.11851;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.113622;
+      value : 0.119498;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.126792;
+      value : 0.131919;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.131259;
+      value : 0.135896;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_125C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0064077;
-      rise_capacitance : 0.0064086;
-      fall_capacitance : 0.0064069;
+      capacitance : 0.0065754;
+      rise_capacitance : 0.0065746;
+      fall_capacitance : 0.0065762;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00250892, -0.00265472, -0.00283685, -0.00284961, -0.0024154");
+            "-0.00254155, -0.00265367, -0.00283948, -0.00289763, -0.00252035");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0107641, 0.0106104, 0.0104844, 0.0105173, 0.0109099");
+            "0.0128055, 0.0126706, 0.0125171, 0.0125175, 0.0128676");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.241089");
+          values ("0.22185");
         }
         fall_constraint (scalar) {
-          values ("0.294501");
+          values ("0.273064");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.001978;
-      rise_capacitance : 0.001978;
-      fall_capacitance : 0.0019779;
+      capacitance : 0.0019342;
+      rise_capacitance : 0.0019343;
+      fall_capacitance : 0.0019342;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0133988, 0.0133311, 0.0132396, 0.013144, 0.0132581");
+            "0.0131068, 0.0130428, 0.0129443, 0.0128376, 0.0129543");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0208299, 0.0207403, 0.0206282, 0.0205375, 0.0206693");
+            "0.0185524, 0.0184627, 0.0183418, 0.0182465, 0.018382");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000089527, -0.000204848, -0.000353272, -0.000369212, -0.000041375");
+            "0.000112812, 0.000005504, -0.000146813, -0.000172218, 0.000146298");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00502738, 0.0048685, 0.00476386, 0.00479155, 0.00509283");
+            "0.00508693, 0.00493119, 0.00481763, 0.00483683, 0.00512941");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.343101, 0.285303, 0.219454", \
-            "0.399867, 0.342069, 0.275639", \
-            "0.729794, 0.671384, 0.596924");
+            "0.332902, 0.274983, 0.219698", \
+            "0.389648, 0.331729, 0.276623", \
+            "0.711228, 0.652778, 0.593216");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.328257, 0.350012, 0.616408", \
-            "0.392857, 0.414612, 0.680558", \
-            "0.923102, 0.941332, 1.196822");
+            "0.3075, 0.332089, 0.586685", \
+            "0.3721, 0.39647, 0.650824", \
+            "0.89595, 0.917308, 1.165959");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.18781, -0.130938, -0.054358", \
-            "-0.244576, -0.18742, -0.109706", \
-            "-0.573574, -0.513234, -0.40249");
+            "-0.172528, -0.115786, -0.006379", \
+            "-0.229274, -0.172348, -0.063504", \
+            "-0.549022, -0.487245, -0.351262");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.270907, -0.307613, -0.562344", \
-            "-0.335458, -0.372195, -0.626567", \
-            "-0.850014, -0.885538, -1.138155");
+            "-0.259182, -0.296857, -0.534744", \
+            "-0.323624, -0.36127, -0.598946", \
+            "-0.83297, -0.869615, -1.109464");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00590241, 0.0059521, 0.0060456, 0.0061122, 0.006187, 0.006196", \
-            "0.00567443, 0.0057242, 0.0058194, 0.0059089, 0.00594, 0.005946", \
-            "0.00531207, 0.00536102, 0.0054424, 0.0055434, 0.005593, 0.005605", \
-            "0.00514065, 0.00517287, 0.0052273, 0.005333, 0.005423, 0.005463", \
-            "0.00586657, 0.00587336, 0.0058963, 0.0059669, 0.006063, 0.006131");
+            "0.00454225, 0.00461299, 0.0047463, 0.0048609, 0.004897, 0.004899", \
+            "0.00432989, 0.00439888, 0.0045292, 0.004641, 0.00467, 0.00467", \
+            "0.00398338, 0.00403507, 0.0041397, 0.0042603, 0.004318, 0.00433", \
+            "0.00379073, 0.00382489, 0.003897, 0.0040119, 0.004114, 0.004159", \
+            "0.00450626, 0.00450934, 0.0045346, 0.0046135, 0.004719, 0.004794");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0195908, 0.019696, 0.0198809, 0.0200584, 0.0201349, 0.0201659", \
-            "0.0193381, 0.0194435, 0.0196342, 0.0198133, 0.0198838, 0.0199117", \
-            "0.0189833, 0.0190809, 0.0192486, 0.0194484, 0.0195579, 0.0195961", \
-            "0.0188511, 0.018906, 0.0190421, 0.0192647, 0.0194523, 0.0195444", \
-            "0.0195349, 0.0195555, 0.0196306, 0.0198085, 0.0200344, 0.0201945");
+            "0.02067, 0.0208031, 0.0210279, 0.0211939, 0.021285, 0.0213107", \
+            "0.0204182, 0.0205506, 0.0207773, 0.0209666, 0.021033, 0.0210562", \
+            "0.020054, 0.0201567, 0.020348, 0.0205621, 0.0206727, 0.0207093", \
+            "0.0199071, 0.0199738, 0.0201225, 0.0203571, 0.0205485, 0.0206396", \
+            "0.0205947, 0.0206117, 0.0206892, 0.0208761, 0.0211047, 0.0212637");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.159441, 0.173916, 0.211995, 0.318884, 0.636971, 1.75741", \
-            "0.170232, 0.184711, 0.222834, 0.329864, 0.648036, 1.76845", \
-            "0.212157, 0.226568, 0.264624, 0.371706, 0.690023, 1.81048", \
-            "0.326632, 0.34208, 0.381798, 0.490541, 0.809188, 1.9298", \
-            "0.50265, 0.522578, 0.568922, 0.682379, 1.00303, 2.12487");
+            "0.141608, 0.15687, 0.195703, 0.303066, 0.622088, 1.74609", \
+            "0.152417, 0.167665, 0.206501, 0.314015, 0.633165, 1.75716", \
+            "0.194769, 0.209874, 0.248475, 0.356042, 0.675418, 1.79949", \
+            "0.304538, 0.320933, 0.361394, 0.470826, 0.790574, 1.91485", \
+            "0.468185, 0.489932, 0.537836, 0.651696, 0.973411, 2.09909");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.052885, 0.066752, 0.108671, 0.248226, 0.696224, 2.28836", \
-            "0.052956, 0.066792, 0.108676, 0.248229, 0.696221, 2.28836", \
-            "0.053484, 0.067262, 0.109021, 0.248253, 0.696244, 2.28836", \
-            "0.059812, 0.072747, 0.113371, 0.250344, 0.696325, 2.28836", \
-            "0.083108, 0.094863, 0.13041, 0.258319, 0.700173, 2.28923");
+            "0.045594, 0.059701, 0.102156, 0.243146, 0.694078, 2.29558", \
+            "0.045657, 0.059727, 0.102167, 0.24315, 0.694074, 2.29558", \
+            "0.046194, 0.060032, 0.102479, 0.243213, 0.694092, 2.29559", \
+            "0.053088, 0.066414, 0.10707, 0.245512, 0.6942, 2.29558", \
+            "0.076376, 0.088795, 0.124018, 0.252834, 0.69815, 2.29659");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.148639, 0.160367, 0.190367, 0.270369, 0.50068, 1.30919", \
-            "0.161725, 0.173453, 0.203508, 0.283617, 0.513982, 1.32247", \
-            "0.211405, 0.223048, 0.253069, 0.333313, 0.56382, 1.37236", \
-            "0.357421, 0.370176, 0.402202, 0.484346, 0.71535, 1.52408", \
-            "0.610399, 0.628058, 0.669001, 0.761838, 0.99764, 1.80733");
+            "0.133188, 0.145391, 0.175588, 0.255198, 0.485402, 1.29409", \
+            "0.146154, 0.158352, 0.188586, 0.268335, 0.498605, 1.30729", \
+            "0.195993, 0.208101, 0.238247, 0.318139, 0.548591, 1.35734", \
+            "0.338135, 0.351579, 0.384063, 0.466265, 0.697195, 1.50612", \
+            "0.578536, 0.597425, 0.639283, 0.731638, 0.966979, 1.77702");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039901, 0.049876, 0.079202, 0.173916, 0.479891, 1.5762", \
-            "0.039962, 0.04991, 0.079217, 0.17391, 0.479885, 1.5762", \
-            "0.04063, 0.050711, 0.079797, 0.17409, 0.479925, 1.57622", \
-            "0.047593, 0.057307, 0.084979, 0.176469, 0.480117, 1.57622", \
-            "0.071616, 0.081636, 0.108738, 0.193506, 0.486494, 1.57725");
+            "0.034428, 0.044452, 0.073856, 0.169012, 0.475065, 1.56869", \
+            "0.034518, 0.044545, 0.073891, 0.169013, 0.475068, 1.5687", \
+            "0.035611, 0.045142, 0.074447, 0.169114, 0.475091, 1.56871", \
+            "0.04284, 0.05249, 0.080266, 0.171982, 0.475301, 1.5687", \
+            "0.066453, 0.076774, 0.103457, 0.187991, 0.481535, 1.56995");
         }
       }
     }

@@ -207,30 +207,30 @@ library (obtrace_sc__ss_n40C_1v60) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.002845842;
+    cell_leakage_power : 0.002803947;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00174448;
+      value : 0.00169892;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00419662;
+      value : 0.00415534;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.00382402;
+      value : 0.00378577;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00229731;
+      value : 0.00225607;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0017415;
+      value : 0.00169893;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.00327112;
+      value : 0.00322865;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017123;
-      rise_capacitance : 0.001712;
-      fall_capacitance : 0.0017125;
+      capacitance : 0.0017145;
+      rise_capacitance : 0.0017151;
+      fall_capacitance : 0.0017138;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000550161, 0.000507355, 0.00040575, 0.000298662, 0.00023297");
+            "0.000258207, 0.000204798, 0.000093855, -0.000005079, -0.000063107");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00569691, 0.00557197, 0.00547105, 0.00541751, 0.00538333");
+            "0.00468031, 0.00455231, 0.00446293, 0.00441457, 0.00438327");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.05129, -0.034206, -0.787515", \
-            "0.113768, 0.027083, -0.725979", \
-            "0.588475, 0.503617, -0.281845");
+            "0.010884, -0.067522, -0.822789", \
+            "0.075031, -0.007213, -0.763393", \
+            "0.535559, 0.451238, -0.336197");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.496806, 0.414173, -0.034292", \
-            "0.576037, 0.493549, 0.033908", \
-            "1.367931, 1.286487, 0.763843");
+            "0.434997, 0.35365, -0.100545", \
+            "0.513474, 0.432391, -0.033578", \
+            "1.300245, 1.220746, 0.688867");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.038053, 0.118435, 0.87377", \
-            "-0.025886, 0.054074, 0.806087", \
-            "-0.488647, -0.404854, 0.35923");
+            "0.067247, 0.147299, 0.91093", \
+            "0.004266, 0.083457, 0.844015", \
+            "-0.439817, -0.355841, 0.411347");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.398381, -0.323569, 0.242664", \
-            "-0.479042, -0.404075, 0.161965", \
-            "-1.276892, -1.202453, -0.634285");
+            "-0.341446, -0.269011, 0.310972", \
+            "-0.422052, -0.34946, 0.230361", \
+            "-1.214906, -1.142159, -0.559961");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0018031;
-      rise_capacitance : 0.0018029;
-      fall_capacitance : 0.0018033;
+      capacitance : 0.0018102;
+      rise_capacitance : 0.0018107;
+      fall_capacitance : 0.0018096;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00724698, 0.0072102, 0.00707365, 0.00689085, 0.00675505");
+            "0.00716765, 0.0071343, 0.00700764, 0.00682498, 0.00668611");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.013349, 0.0132602, 0.0131328, 0.0130061, 0.0128947");
+            "0.0137822, 0.0136948, 0.0135663, 0.0134435, 0.0133331");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00725021, 0.00721617, 0.00708973, 0.0069105, 0.00677334");
+            "0.0071754, 0.00714389, 0.00702569, 0.00684594, 0.0067051");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0132373, 0.0131445, 0.0130151, 0.0128837, 0.0127706");
+            "0.013671, 0.0135799, 0.0134492, 0.0133214, 0.0132093");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.501491");
+          values ("0.467263");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0159218, 0.0159767, 0.0160819, 0.0162531, 0.016388, 0.016456", \
-            "0.0158895, 0.0159409, 0.0160449, 0.0162105, 0.016346, 0.016413", \
-            "0.0158348, 0.0158858, 0.0159885, 0.0161466, 0.016287, 0.01636", \
-            "0.0157458, 0.0157914, 0.0158767, 0.0160054, 0.016151, 0.016257", \
-            "0.0156047, 0.0156414, 0.0157098, 0.0158131, 0.015945, 0.016088");
+            "0.0153368, 0.0153922, 0.0155008, 0.015678, 0.015807, 0.015869", \
+            "0.0153017, 0.0153569, 0.0154687, 0.0156362, 0.015766, 0.015827", \
+            "0.0152508, 0.0153057, 0.015413, 0.0155734, 0.01571, 0.015778", \
+            "0.0151508, 0.015198, 0.0152858, 0.0154181, 0.015565, 0.015669", \
+            "0.0150015, 0.0150392, 0.0151097, 0.0152158, 0.015351, 0.015496");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0228339, 0.0229867, 0.0232003, 0.0234531, 0.0236232, 0.0237009", \
-            "0.022812, 0.0229406, 0.023146, 0.0233873, 0.0235575, 0.0236342", \
-            "0.0228018, 0.0228896, 0.0230561, 0.0232949, 0.0234693, 0.0235456", \
-            "0.0227571, 0.0228214, 0.0229601, 0.0231809, 0.0233638, 0.0234533", \
-            "0.0226549, 0.0227071, 0.022817, 0.0230033, 0.0232079, 0.0233451");
+            "0.0208695, 0.0209776, 0.0211645, 0.0214038, 0.0215584, 0.0216261", \
+            "0.0208233, 0.0209248, 0.0211063, 0.0213394, 0.0214936, 0.0215603", \
+            "0.0207687, 0.0208491, 0.0210131, 0.0212472, 0.0214054, 0.0214716", \
+            "0.0206996, 0.0207675, 0.0209112, 0.0211286, 0.0212999, 0.0213809", \
+            "0.0205872, 0.0206412, 0.0207552, 0.0209421, 0.0211416, 0.0212712");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0226352, 0.0226902, 0.0227969, 0.0228983, 0.023023, 0.023122", \
-            "0.022597, 0.0226445, 0.0227299, 0.0228529, 0.022978, 0.023077", \
-            "0.0224563, 0.0225038, 0.0225924, 0.022714, 0.022838, 0.022938", \
-            "0.022319, 0.0223676, 0.0224563, 0.0225796, 0.022703, 0.022799", \
-            "0.0222631, 0.0223116, 0.0224006, 0.0225255, 0.02265, 0.022743");
+            "0.0222663, 0.0223185, 0.0224148, 0.0225356, 0.02266, 0.022759", \
+            "0.0222314, 0.0222812, 0.0223713, 0.0224934, 0.022618, 0.022717", \
+            "0.0221036, 0.0221535, 0.0222445, 0.0223672, 0.022491, 0.02259", \
+            "0.0219535, 0.0220037, 0.0220959, 0.0222212, 0.022344, 0.02244", \
+            "0.0219004, 0.0219515, 0.0220434, 0.02217, 0.022294, 0.022386");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0240001, 0.0241824, 0.0244375, 0.024659, 0.0248002, 0.0248602", \
-            "0.0240185, 0.0241618, 0.0243757, 0.0246117, 0.0247626, 0.0248206", \
-            "0.0239351, 0.0240272, 0.0242014, 0.0244303, 0.0245808, 0.0246396", \
-            "0.0237278, 0.0237995, 0.0239504, 0.0241746, 0.0243292, 0.024391", \
-            "0.0235343, 0.023605, 0.0237514, 0.0239699, 0.0241291, 0.0241952");
+            "0.0228658, 0.0230033, 0.0232082, 0.0234352, 0.0235703, 0.0236265", \
+            "0.0228673, 0.0229821, 0.0231707, 0.0233952, 0.0235372, 0.0235919", \
+            "0.0227635, 0.0228486, 0.0230164, 0.0232391, 0.0233807, 0.0234359", \
+            "0.0225525, 0.0226271, 0.0227814, 0.0230016, 0.0231471, 0.0232049", \
+            "0.0223681, 0.0224431, 0.0225928, 0.0228087, 0.0229596, 0.0230215");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.235212, 0.256517, 0.314084, 0.479903, 0.964172, 2.66351", \
-            "0.249459, 0.270823, 0.328448, 0.494421, 0.978701, 2.67803", \
-            "0.300396, 0.32176, 0.379344, 0.54523, 1.02955, 2.72894", \
-            "0.445761, 0.467168, 0.524683, 0.690297, 1.17468, 2.87441", \
-            "0.771677, 0.79531, 0.856041, 1.0236, 1.50833, 3.20829");
+            "0.21711, 0.238154, 0.295275, 0.46118, 0.946218, 2.64823", \
+            "0.231305, 0.252399, 0.309584, 0.47566, 0.960709, 2.66272", \
+            "0.281555, 0.302645, 0.359757, 0.525742, 1.01086, 2.71293", \
+            "0.423697, 0.444931, 0.502037, 0.667785, 1.15302, 2.85546", \
+            "0.7379, 0.761296, 0.821557, 0.989088, 1.47475, 3.17745");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060772, 0.082249, 0.147136, 0.351387, 0.99396, 3.29114", \
-            "0.060826, 0.082281, 0.147118, 0.351384, 0.993959, 3.29114", \
-            "0.061109, 0.082652, 0.147285, 0.351438, 0.99397, 3.29115", \
-            "0.061956, 0.083055, 0.147451, 0.351531, 0.993979, 3.29115", \
-            "0.07065, 0.091905, 0.154487, 0.354691, 0.994635, 3.29115");
+            "0.05846, 0.079968, 0.145388, 0.351213, 0.995764, 3.29922", \
+            "0.058496, 0.079996, 0.14539, 0.351211, 0.995763, 3.29922", \
+            "0.058907, 0.080411, 0.145544, 0.351268, 0.995777, 3.29922", \
+            "0.060081, 0.081279, 0.145981, 0.35137, 0.995784, 3.29922", \
+            "0.068818, 0.089513, 0.15281, 0.354418, 0.996507, 3.29922");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.571477, 0.597737, 0.656659, 0.774185, 1.01254, 1.69679", \
-            "0.587869, 0.614191, 0.673295, 0.790915, 1.02926, 1.71352", \
-            "0.651592, 0.677905, 0.737023, 0.854713, 1.09309, 1.77734", \
-            "0.859442, 0.885721, 0.944741, 1.0624, 1.30088, 1.98519", \
-            "1.45057, 1.47681, 1.53571, 1.65344, 1.89224, 2.5768");
+            "0.51578, 0.540929, 0.597533, 0.710463, 0.942734, 1.62243", \
+            "0.532132, 0.557393, 0.614101, 0.727151, 0.959422, 1.63911", \
+            "0.59581, 0.621103, 0.677811, 0.790951, 1.02324, 1.70292", \
+            "0.80366, 0.828859, 0.885445, 0.998572, 1.231, 1.91076", \
+            "1.38984, 1.41505, 1.47154, 1.58487, 1.81764, 2.49765");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0919, 0.107019, 0.142753, 0.220504, 0.443128, 1.27129", \
-            "0.091917, 0.10702, 0.142755, 0.22047, 0.443131, 1.27129", \
-            "0.092065, 0.107189, 0.142885, 0.220653, 0.443177, 1.2713", \
-            "0.092097, 0.107272, 0.143033, 0.220692, 0.443224, 1.27131", \
-            "0.092521, 0.10764, 0.143551, 0.221209, 0.443365, 1.27132");
+            "0.085977, 0.100728, 0.135697, 0.21195, 0.433825, 1.26469", \
+            "0.085983, 0.100728, 0.135702, 0.211946, 0.433814, 1.26469", \
+            "0.086192, 0.100962, 0.135862, 0.212092, 0.433873, 1.2647", \
+            "0.086226, 0.100965, 0.13603, 0.212237, 0.433907, 1.26471", \
+            "0.086814, 0.101612, 0.136624, 0.212745, 0.434037, 1.26471");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.390245, 0.411512, 0.468865, 0.634278, 1.11846, 2.81811", \
-            "0.404475, 0.4258, 0.483238, 0.648757, 1.13294, 2.83259", \
-            "0.456822, 0.47815, 0.535597, 0.701107, 1.18529, 2.88494", \
-            "0.599168, 0.620497, 0.677951, 0.843485, 1.32765, 3.02727", \
-            "0.874386, 0.895717, 0.953174, 1.11876, 1.60296, 3.30255");
+            "0.380584, 0.401591, 0.45851, 0.623971, 1.10898, 2.81138", \
+            "0.394819, 0.415872, 0.472844, 0.638452, 1.12346, 2.82586", \
+            "0.447177, 0.468231, 0.525207, 0.690803, 1.17581, 2.8782", \
+            "0.592134, 0.613187, 0.670156, 0.83579, 1.32078, 3.02314", \
+            "0.873063, 0.89412, 0.951113, 1.11678, 1.6018, 3.30413");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060803, 0.082294, 0.147201, 0.351471, 0.993976, 3.29114", \
-            "0.060814, 0.082305, 0.147211, 0.351467, 0.993975, 3.29114", \
-            "0.061322, 0.082484, 0.14737, 0.351504, 0.993994, 3.29114", \
-            "0.061255, 0.082542, 0.14738, 0.351489, 0.993994, 3.29115", \
-            "0.061035, 0.08264, 0.147396, 0.351546, 0.994013, 3.29115");
+            "0.058553, 0.080075, 0.145491, 0.351301, 0.995783, 3.29922", \
+            "0.058582, 0.080096, 0.145502, 0.351297, 0.995784, 3.29922", \
+            "0.059097, 0.080259, 0.145636, 0.351335, 0.9958, 3.29922", \
+            "0.058797, 0.080453, 0.145652, 0.351329, 0.995787, 3.29922", \
+            "0.059002, 0.080198, 0.14567, 0.35136, 0.995815, 3.29922");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.590837, 0.617046, 0.675889, 0.793164, 1.03134, 1.71552", \
-            "0.605086, 0.631356, 0.690294, 0.807687, 1.04587, 1.73005", \
-            "0.656365, 0.682627, 0.74157, 0.859013, 1.09722, 1.7814", \
-            "0.797614, 0.823867, 0.882775, 1.00021, 1.23845, 1.92264", \
-            "1.07313, 1.09936, 1.15829, 1.2758, 1.51414, 2.19837");
+            "0.562331, 0.587484, 0.643981, 0.756737, 0.988915, 1.66856", \
+            "0.576631, 0.601837, 0.65839, 0.771314, 1.00349, 1.68314", \
+            "0.628268, 0.653438, 0.710022, 0.822963, 1.05517, 1.73482", \
+            "0.772459, 0.797591, 0.854122, 0.967089, 1.19933, 1.87898", \
+            "1.05389, 1.07905, 1.13561, 1.24863, 1.48098, 2.16067");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091178, 0.106362, 0.142284, 0.220314, 0.443094, 1.27129", \
-            "0.091185, 0.106363, 0.142279, 0.220309, 0.443095, 1.27129", \
-            "0.091399, 0.106539, 0.14246, 0.220395, 0.443171, 1.27131", \
-            "0.091405, 0.10653, 0.142482, 0.220433, 0.44317, 1.2713", \
-            "0.091444, 0.106705, 0.14264, 0.22056, 0.443249, 1.27132");
+            "0.085415, 0.100235, 0.135406, 0.211843, 0.433801, 1.26469", \
+            "0.085435, 0.100242, 0.135398, 0.211836, 0.433802, 1.26469", \
+            "0.085594, 0.10039, 0.135562, 0.211931, 0.43384, 1.26471", \
+            "0.08563, 0.100379, 0.135617, 0.211955, 0.433859, 1.26471", \
+            "0.085708, 0.100492, 0.135759, 0.212097, 0.433942, 1.26472");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.002833667;
+    area : 20.7792;
+    cell_leakage_power : 0.00279638;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0017303;
+      value : 0.0016933;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.00418248;
+      value : 0.0041469;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00381286;
+      value : 0.00377722;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00228615;
+      value : 0.00224468;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0017303;
+      value : 0.00169323;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.00325991;
+      value : 0.00322295;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017068;
-      rise_capacitance : 0.0017066;
-      fall_capacitance : 0.001707;
+      capacitance : 0.0017017;
+      rise_capacitance : 0.0017023;
+      fall_capacitance : 0.001701;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000548053, 0.000504761, 0.000403216, 0.000296404, 0.00023104");
+            "0.000246724, 0.000192577, 0.00008168, -0.000017084, -0.000074923");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0056522, 0.00552678, 0.00542589, 0.00537216, 0.00533836");
+            "0.00466484, 0.00453669, 0.00444719, 0.004399, 0.00436772");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.18621, 0.128893, -0.033344", \
-            "0.249551, 0.192385, 0.02174", \
-            "0.717148, 0.657874, 0.441359");
+            "0.169326, 0.1133, -0.047476", \
+            "0.232067, 0.17582, 0.006243", \
+            "0.686473, 0.62718, 0.409004");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.478574, 0.410304, 0.03232", \
-            "0.557093, 0.488823, 0.110002", \
-            "1.344999, 1.276232, 0.889584");
+            "0.426357, 0.356383, -0.011703", \
+            "0.50448, 0.434319, 0.064538", \
+            "1.287575, 1.217788, 0.833401");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.136522, -0.087114, 0.123577", \
-            "-0.201847, -0.152074, 0.059208", \
-            "-0.66166, -0.605959, -0.37758");
+            "-0.12209, -0.073149, 0.13696", \
+            "-0.186646, -0.137448, 0.073588", \
+            "-0.632111, -0.575861, -0.345584");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.379511, -0.304106, 0.051642", \
-            "-0.460189, -0.384637, -0.029301", \
-            "-1.258751, -1.185477, -0.817704");
+            "-0.330016, -0.253585, 0.097966", \
+            "-0.41068, -0.334096, 0.016691", \
+            "-1.204768, -1.131742, -0.763782");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018238;
-      rise_capacitance : 0.0018234;
-      fall_capacitance : 0.0018242;
+      capacitance : 0.0018343;
+      rise_capacitance : 0.0018341;
+      fall_capacitance : 0.0018346;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0069591, 0.00692058, 0.00677848, 0.00659251, 0.00645706");
+            "0.00793866, 0.00789928, 0.00775363, 0.00756521, 0.00742835");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0128345, 0.0127416, 0.0126125, 0.0124854, 0.0123747");
+            "0.0125599, 0.0124673, 0.0123371, 0.0122065, 0.0120933");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00681348, 0.00677877, 0.00664826, 0.00646503, 0.00632636");
+            "0.00779694, 0.00776083, 0.00762568, 0.00743917, 0.00729872");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0128691, 0.0127728, 0.0126421, 0.0125115, 0.0123994");
+            "0.012593, 0.0124966, 0.0123649, 0.0122318, 0.0121175");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.535504");
+          values ("0.517229");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0153817, 0.0154383, 0.0155439, 0.015712, 0.015848, 0.015916", \
-            "0.0153493, 0.0154006, 0.0155036, 0.0156697, 0.015806, 0.015874", \
-            "0.0152988, 0.0153484, 0.0154494, 0.0156072, 0.015748, 0.015821", \
-            "0.015209, 0.0152527, 0.0153369, 0.0154658, 0.015611, 0.015717", \
-            "0.0150737, 0.0151111, 0.0151791, 0.0152819, 0.015413, 0.015557");
+            "0.0152696, 0.0153266, 0.0154358, 0.0156115, 0.015741, 0.015804", \
+            "0.0152338, 0.0152885, 0.0153993, 0.0155681, 0.015699, 0.015761", \
+            "0.015185, 0.0152393, 0.0153465, 0.0155074, 0.015644, 0.015713", \
+            "0.0150849, 0.0151319, 0.0152199, 0.0153527, 0.0155, 0.015604", \
+            "0.014935, 0.014973, 0.0150434, 0.0151499, 0.015286, 0.015431");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0226417, 0.0227907, 0.0230122, 0.0232644, 0.0234324, 0.023509", \
-            "0.0226201, 0.0227513, 0.0229589, 0.0231989, 0.0233669, 0.0234426", \
-            "0.0226116, 0.0227023, 0.0228704, 0.0231074, 0.0232794, 0.0233546", \
-            "0.0225676, 0.0226342, 0.0227751, 0.0229945, 0.023175, 0.0232635", \
-            "0.0224657, 0.0225195, 0.0226305, 0.0228157, 0.0230184, 0.0231557");
+            "0.0210807, 0.0211932, 0.0213847, 0.0216238, 0.0217773, 0.021845", \
+            "0.0210364, 0.021142, 0.0213274, 0.0215596, 0.021713, 0.0217795", \
+            "0.0209883, 0.0210713, 0.0212354, 0.0214689, 0.0216263, 0.0216923", \
+            "0.0209222, 0.0209908, 0.0211347, 0.0213507, 0.021521, 0.0216018", \
+            "0.0208085, 0.0208631, 0.0209756, 0.0211625, 0.0213613, 0.0214911");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0272463, 0.0272871, 0.0273782, 0.0275581, 0.027709, 0.027778", \
-            "0.0271555, 0.0272032, 0.027301, 0.0274685, 0.02762, 0.027688", \
-            "0.0270198, 0.0270696, 0.0271703, 0.0273393, 0.027491, 0.027559", \
-            "0.0268723, 0.0269186, 0.0270168, 0.0271851, 0.027337, 0.027407", \
-            "0.0266988, 0.0267434, 0.0268348, 0.0269909, 0.027149, 0.027235");
+            "0.0271477, 0.0271928, 0.0272901, 0.0274733, 0.027623, 0.027688", \
+            "0.0270572, 0.0271085, 0.0272112, 0.0273826, 0.027532, 0.027597", \
+            "0.0269204, 0.0269731, 0.0270782, 0.0272509, 0.027401, 0.027466", \
+            "0.0267667, 0.0268174, 0.0269216, 0.0270934, 0.027243, 0.02731", \
+            "0.0265898, 0.0266369, 0.0267326, 0.0268923, 0.02705, 0.027133");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0304766, 0.0306783, 0.0309496, 0.0311843, 0.031344, 0.0314163", \
-            "0.0304556, 0.0306307, 0.0308709, 0.0310933, 0.0312445, 0.0313184", \
-            "0.0304562, 0.0305631, 0.0307419, 0.0309574, 0.0311107, 0.031184", \
-            "0.0303786, 0.0304488, 0.0305999, 0.0308135, 0.0309664, 0.0310374", \
-            "0.030346, 0.0304126, 0.0305573, 0.0307655, 0.0309223, 0.030998");
+            "0.0297175, 0.029872, 0.0300913, 0.0303137, 0.030468, 0.0305385", \
+            "0.0296705, 0.029808, 0.0300091, 0.030222, 0.0303684, 0.0304404", \
+            "0.0296175, 0.0297095, 0.029874, 0.0300851, 0.030233, 0.0303045", \
+            "0.029504, 0.0295754, 0.0297255, 0.0299346, 0.0300828, 0.030152", \
+            "0.029476, 0.0295469, 0.0296897, 0.0298939, 0.0300457, 0.030119");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.236329, 0.257681, 0.315342, 0.480619, 0.964507, 2.66382", \
-            "0.250542, 0.271952, 0.329674, 0.495103, 0.979001, 2.6783", \
-            "0.301361, 0.322772, 0.380455, 0.545804, 1.02974, 2.7291", \
-            "0.446577, 0.46803, 0.525652, 0.690734, 1.17473, 2.87442", \
-            "0.772695, 0.796371, 0.857226, 1.02427, 1.50862, 3.20854");
+            "0.219853, 0.241007, 0.298302, 0.464215, 0.949258, 2.65128", \
+            "0.234003, 0.255208, 0.312564, 0.478652, 0.963707, 2.66572", \
+            "0.28416, 0.305365, 0.362669, 0.528647, 1.01377, 2.71585", \
+            "0.426437, 0.447765, 0.505051, 0.670791, 1.15603, 2.85847", \
+            "0.741853, 0.765375, 0.825806, 0.993377, 1.47904, 3.18174");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060903, 0.082399, 0.146893, 0.350375, 0.993573, 3.29096", \
-            "0.060937, 0.082413, 0.14688, 0.350371, 0.993573, 3.29096", \
-            "0.061381, 0.082821, 0.147018, 0.350427, 0.993583, 3.29097", \
-            "0.062012, 0.083128, 0.147242, 0.350521, 0.993591, 3.29096", \
-            "0.07088, 0.091997, 0.154267, 0.353697, 0.994242, 3.29096");
+            "0.058726, 0.080271, 0.145593, 0.351129, 0.995702, 3.29916", \
+            "0.058775, 0.080288, 0.145588, 0.351123, 0.995702, 3.29916", \
+            "0.059408, 0.080682, 0.14569, 0.351195, 0.995722, 3.29917", \
+            "0.060336, 0.081354, 0.146076, 0.35129, 0.995728, 3.29916", \
+            "0.068705, 0.090018, 0.152927, 0.354368, 0.996451, 3.29916");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.571548, 0.598003, 0.657587, 0.774762, 1.01384, 1.6984", \
-            "0.587944, 0.614534, 0.674242, 0.791506, 1.03058, 1.71514", \
-            "0.651666, 0.678252, 0.737978, 0.855317, 1.09442, 1.77898", \
-            "0.859518, 0.886062, 0.945682, 1.063, 1.30221, 1.98682", \
-            "1.45147, 1.47796, 1.53747, 1.6549, 1.89442, 2.57929");
+            "0.520251, 0.545779, 0.603158, 0.717184, 0.950865, 1.63138", \
+            "0.536615, 0.562276, 0.619763, 0.733917, 0.967596, 1.64811", \
+            "0.60036, 0.62597, 0.683481, 0.797725, 1.03143, 1.71194", \
+            "0.808165, 0.833787, 0.891173, 1.00538, 1.23921, 1.91979", \
+            "1.39559, 1.4211, 1.47842, 1.59285, 1.82705, 2.50788");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.092591, 0.107925, 0.143135, 0.220536, 0.443871, 1.27138", \
-            "0.092609, 0.107922, 0.143133, 0.220526, 0.443863, 1.27138", \
-            "0.092742, 0.10808, 0.14328, 0.220702, 0.44392, 1.27138", \
-            "0.092791, 0.108176, 0.143417, 0.220786, 0.443941, 1.2714", \
-            "0.093223, 0.108617, 0.143988, 0.221232, 0.444091, 1.27141");
+            "0.087212, 0.102125, 0.137343, 0.213798, 0.43561, 1.26529", \
+            "0.087222, 0.102127, 0.137343, 0.213789, 0.435617, 1.26528", \
+            "0.087384, 0.102263, 0.137541, 0.213938, 0.43567, 1.26529", \
+            "0.087426, 0.102375, 0.137645, 0.214072, 0.43571, 1.2653", \
+            "0.08795, 0.102935, 0.138354, 0.214582, 0.435829, 1.2653");
         }
       }
       timing () {
@@ -768,72 +768,72 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.428836, 0.450177, 0.507839, 0.673268, 1.15731, 2.85662", \
-            "0.445123, 0.466569, 0.524327, 0.689818, 1.17386, 2.87317", \
-            "0.508621, 0.530072, 0.587847, 0.753354, 1.23739, 2.9367", \
-            "0.716721, 0.738173, 0.795949, 0.961437, 1.44548, 3.14481", \
-            "1.28584, 1.30733, 1.3651, 1.53053, 2.01464, 3.71412");
+            "0.416623, 0.437799, 0.495125, 0.661208, 1.14644, 2.84849", \
+            "0.432867, 0.454136, 0.51154, 0.677694, 1.16293, 2.86498", \
+            "0.49636, 0.517632, 0.575056, 0.741212, 1.22645, 2.9285", \
+            "0.704459, 0.72573, 0.783138, 0.949292, 1.43453, 3.13659", \
+            "1.27248, 1.2938, 1.35124, 1.51732, 2.00264, 3.70487");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061241, 0.082737, 0.147113, 0.350419, 0.993567, 3.29096", \
-            "0.061284, 0.082724, 0.147113, 0.350418, 0.99357, 3.29096", \
-            "0.061565, 0.083044, 0.147288, 0.350424, 0.993586, 3.29096", \
-            "0.061875, 0.083025, 0.147218, 0.350471, 0.993584, 3.29096", \
-            "0.061953, 0.083396, 0.147448, 0.350539, 0.993582, 3.29097");
+            "0.059175, 0.080683, 0.145868, 0.351196, 0.995694, 3.29916", \
+            "0.059225, 0.080671, 0.145867, 0.35119, 0.995696, 3.29916", \
+            "0.059793, 0.080925, 0.146012, 0.351218, 0.995711, 3.29916", \
+            "0.059788, 0.081127, 0.145997, 0.351246, 0.995712, 3.29917", \
+            "0.059975, 0.081108, 0.146288, 0.351285, 0.995711, 3.29917");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.663314, 0.689702, 0.749074, 0.865944, 1.10488, 1.78941", \
-            "0.679493, 0.705993, 0.765467, 0.882402, 1.12135, 1.80588", \
-            "0.742854, 0.769385, 0.828876, 0.945856, 1.18481, 1.86934", \
-            "0.95091, 0.977379, 1.03688, 1.15389, 1.39283, 2.07736", \
-            "1.51556, 1.542, 1.60145, 1.71847, 1.95746, 2.642");
+            "0.638423, 0.663878, 0.721037, 0.834879, 1.0685, 1.74902", \
+            "0.65456, 0.680108, 0.737353, 0.85127, 1.08489, 1.76541", \
+            "0.71791, 0.743454, 0.800749, 0.914706, 1.14835, 1.82886", \
+            "0.925903, 0.951505, 1.00874, 1.12272, 1.35635, 2.03686", \
+            "1.48999, 1.51556, 1.57276, 1.68676, 1.92042, 2.60095");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.09208, 0.107475, 0.142839, 0.220474, 0.44387, 1.27138", \
-            "0.092088, 0.10748, 0.142838, 0.220497, 0.443863, 1.27138", \
-            "0.092287, 0.107564, 0.142977, 0.220656, 0.443927, 1.27138", \
-            "0.092242, 0.10769, 0.142999, 0.220629, 0.443906, 1.2714", \
-            "0.09216, 0.107642, 0.143017, 0.220699, 0.443931, 1.27139");
+            "0.086858, 0.101837, 0.137226, 0.213844, 0.435632, 1.26529", \
+            "0.086878, 0.101847, 0.137209, 0.213844, 0.435623, 1.26529", \
+            "0.086976, 0.10201, 0.137413, 0.213969, 0.435699, 1.2653", \
+            "0.087124, 0.102063, 0.137327, 0.213967, 0.435672, 1.2653", \
+            "0.087058, 0.102043, 0.13737, 0.213993, 0.435694, 1.2653");
         }
       }
     }
   }
   cell (ob_dlclkp_1) {
-    area : 19.1808;
+    area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.003059633;
+    cell_leakage_power : 0.003064302;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00116061;
+      value : 0.00116899;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.00400944;
+      value : 0.00401515;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.00487707;
+      value : 0.0048813;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.00334743;
+      value : 0.00335443;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00171877;
+      value : 0.00172159;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.00324448;
+      value : 0.00324435;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.006219;
-      rise_capacitance : 0.0062211;
-      fall_capacitance : 0.0062169;
+      capacitance : 0.006386;
+      rise_capacitance : 0.0063854;
+      fall_capacitance : 0.0063866;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00234306, -0.00241279, -0.0025405, -0.00265317, -0.00271073");
+            "-0.0023775, -0.00242949, -0.00254335, -0.00267035, -0.00274177");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0101286, 0.00999795, 0.00990406, 0.00985776, 0.00982589");
+            "0.0121682, 0.01205, 0.0119299, 0.0118711, 0.0118352");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.260989");
+          values ("0.240146");
         }
         fall_constraint (scalar) {
-          values ("0.388705");
+          values ("0.360018");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0019038;
-      rise_capacitance : 0.0019039;
-      fall_capacitance : 0.0019036;
+      capacitance : 0.0018599;
+      rise_capacitance : 0.0018599;
+      fall_capacitance : 0.0018599;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0129288, 0.01289, 0.0128279, 0.0127283, 0.012613");
+            "0.0126201, 0.0125847, 0.0125195, 0.0124123, 0.0122954");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0198648, 0.0197861, 0.0196893, 0.0195917, 0.0194953");
+            "0.0175715, 0.0174942, 0.01739, 0.0172902, 0.0171946");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000072351, -0.000130813, -0.000243383, -0.000338935, -0.000394868");
+            "0.000109353, 0.000055489, -0.000055629, -0.000155206, -0.000213464");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00481131, 0.00468197, 0.00459855, 0.00455309, 0.00452234");
+            "0.00485035, 0.00472237, 0.00463259, 0.00458493, 0.00455307");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.380375, 0.310598, 0.053602", \
-            "0.444872, 0.375095, 0.118099", \
-            "0.883475, 0.813974, 0.559103");
+            "0.367576, 0.297663, 0.047168", \
+            "0.432086, 0.362173, 0.112104", \
+            "0.861499, 0.791994, 0.548821");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.427255, 0.45809, 1.084065", \
-            "0.507705, 0.53854, 1.163998", \
-            "1.294761, 1.325821, 1.946213");
+            "0.402635, 0.437029, 1.049538", \
+            "0.48286, 0.517254, 1.129242", \
+            "1.26911, 1.303504, 1.911496");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.230254, -0.167502, 0.079109", \
-            "-0.294751, -0.232223, 0.016225", \
-            "-0.731627, -0.669884, -0.413612");
+            "-0.188814, -0.131034, 0.125236", \
+            "-0.253324, -0.195239, 0.060786", \
+            "-0.683412, -0.622773, -0.357077");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.373942, -0.420911, -1.037712", \
-            "-0.454288, -0.501391, -1.117505", \
-            "-1.239678, -1.286644, -1.898723");
+            "-0.357184, -0.405485, -1.009331", \
+            "-0.437308, -0.485683, -1.08891", \
+            "-1.221538, -1.269752, -1.870464");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00559646, 0.00562943, 0.0056847, 0.005751, 0.00574, 0.005731", \
-            "0.00549772, 0.00553059, 0.0055874, 0.0056284, 0.005625, 0.005609", \
-            "0.00527482, 0.00530061, 0.00535, 0.005408, 0.005426, 0.005411", \
-            "0.0049599, 0.00497746, 0.0050254, 0.0050921, 0.005146, 0.005156", \
-            "0.00474644, 0.00476758, 0.0048094, 0.0048726, 0.004942, 0.004987");
+            "0.00425122, 0.00430627, 0.0043965, 0.004466, 0.00445, 0.004431", \
+            "0.00415654, 0.0042085, 0.0042968, 0.0043581, 0.00435, 0.004326", \
+            "0.00393194, 0.00397271, 0.0040393, 0.0041186, 0.00415, 0.004135", \
+            "0.00362723, 0.00365946, 0.0037098, 0.0037898, 0.003857, 0.003875", \
+            "0.00341383, 0.00344027, 0.0034881, 0.0035594, 0.00364, 0.003693");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0188502, 0.0189297, 0.0190532, 0.0191487, 0.0191881, 0.0192005", \
-            "0.0186208, 0.0187015, 0.0188364, 0.0189428, 0.018971, 0.0189792", \
-            "0.0183377, 0.0184249, 0.0185456, 0.0186663, 0.018716, 0.0187223", \
-            "0.0181084, 0.0181697, 0.0182797, 0.0184324, 0.0185308, 0.0185623", \
-            "0.0179298, 0.0179769, 0.0180685, 0.0182243, 0.0183757, 0.018458");
+            "0.0199418, 0.0200466, 0.0202052, 0.0203088, 0.0203402, 0.020347", \
+            "0.0197084, 0.0198118, 0.0199768, 0.0200919, 0.0201128, 0.0201161", \
+            "0.0194171, 0.0195087, 0.0196546, 0.0197849, 0.0198329, 0.0198363", \
+            "0.0191893, 0.0192508, 0.0193796, 0.0195429, 0.0196433, 0.0196738", \
+            "0.0190113, 0.0190658, 0.0191675, 0.0193318, 0.0194857, 0.019567");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.156094, 0.172751, 0.220422, 0.368143, 0.821991, 2.42399", \
-            "0.169476, 0.186133, 0.233859, 0.381798, 0.835785, 2.43773", \
-            "0.218849, 0.235449, 0.283066, 0.431134, 0.885397, 2.48734", \
-            "0.35898, 0.376085, 0.424656, 0.573125, 1.0277, 2.62989", \
-            "0.627479, 0.64604, 0.696075, 0.845518, 1.30218, 2.90441");
+            "0.138425, 0.155822, 0.204397, 0.352766, 0.807671, 2.41391", \
+            "0.151899, 0.169274, 0.217839, 0.36648, 0.821617, 2.42781", \
+            "0.201557, 0.218741, 0.26706, 0.415854, 0.871425, 2.47771", \
+            "0.33767, 0.355448, 0.40471, 0.554066, 1.00995, 2.61655", \
+            "0.596054, 0.615555, 0.666353, 0.81636, 1.27448, 2.88114");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.056579, 0.075423, 0.134568, 0.331849, 0.948157, 3.1244", \
-            "0.056613, 0.075449, 0.134578, 0.331847, 0.948155, 3.1244", \
-            "0.056975, 0.07581, 0.134744, 0.331879, 0.948164, 3.1244", \
-            "0.059656, 0.078129, 0.136735, 0.33233, 0.948167, 3.1244", \
-            "0.069172, 0.086273, 0.141623, 0.335219, 0.950507, 3.1244");
+            "0.048285, 0.067291, 0.126737, 0.324677, 0.943138, 3.12736", \
+            "0.048361, 0.067337, 0.126761, 0.324676, 0.943139, 3.12736", \
+            "0.04888, 0.067801, 0.126966, 0.324722, 0.943158, 3.12736", \
+            "0.051892, 0.07048, 0.12917, 0.325366, 0.943154, 3.12736", \
+            "0.061431, 0.078452, 0.13377, 0.328054, 0.945739, 3.12736");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.189501, 0.20043, 0.227591, 0.296674, 0.487387, 1.15289", \
-            "0.205762, 0.216702, 0.24392, 0.313129, 0.503889, 1.16938", \
-            "0.268544, 0.279485, 0.306669, 0.375974, 0.56681, 1.23229", \
-            "0.476264, 0.487154, 0.514424, 0.583922, 0.774977, 1.44055", \
-            "1.011, 1.02507, 1.0577, 1.13308, 1.32654, 1.99194");
+            "0.170474, 0.181777, 0.208909, 0.277282, 0.467633, 1.1335", \
+            "0.186618, 0.197919, 0.225099, 0.29361, 0.484058, 1.14992", \
+            "0.249645, 0.26087, 0.287985, 0.356584, 0.547126, 1.21298", \
+            "0.45757, 0.468776, 0.49595, 0.564776, 0.755555, 1.42151", \
+            "0.981643, 0.996537, 1.02976, 1.1047, 1.29793, 1.96364");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038494, 0.046844, 0.070601, 0.144538, 0.384434, 1.25633", \
-            "0.038554, 0.046866, 0.070598, 0.144539, 0.384439, 1.25633", \
-            "0.039339, 0.047623, 0.070939, 0.14467, 0.384459, 1.25635", \
-            "0.039857, 0.047756, 0.071447, 0.144833, 0.384481, 1.25634", \
-            "0.055159, 0.063511, 0.085713, 0.154236, 0.3871, 1.25636");
+            "0.033949, 0.042249, 0.065991, 0.140327, 0.380932, 1.25177", \
+            "0.034011, 0.042308, 0.066028, 0.140311, 0.380924, 1.25177", \
+            "0.034843, 0.042933, 0.06643, 0.14049, 0.380947, 1.25177", \
+            "0.035311, 0.043466, 0.066772, 0.140643, 0.380981, 1.25178", \
+            "0.051451, 0.059955, 0.081917, 0.150374, 0.383775, 1.2518");
         }
       }
     }

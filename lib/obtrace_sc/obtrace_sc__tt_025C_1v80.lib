@@ -207,30 +207,30 @@ library (obtrace_sc__tt_025C_1v80) {
   }
   cell (ob_dlxtp_1) {
     area : 20.7792;
-    cell_leakage_power : 0.012763768;
+    cell_leakage_power : 0.012712718;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00858904;
+      value : 0.00853194;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0181406;
+      value : 0.0180926;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0162783;
+      value : 0.016227;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0101529;
+      value : 0.0101021;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00858907;
+      value : 0.00853817;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0148327;
+      value : 0.0147845;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018206;
-      rise_capacitance : 0.0018204;
-      fall_capacitance : 0.0018208;
+      capacitance : 0.0018218;
+      rise_capacitance : 0.0018217;
+      fall_capacitance : 0.0018219;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000502889, 0.000356336, 0.000185748, 0.000300009, 0.00125405");
+            "0.000132844, -0.000031938, -0.000186729, -0.000026062, 0.00099985");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.007176, 0.00695372, 0.00685764, 0.00703008, 0.00789795");
+            "0.00593227, 0.00571869, 0.00564964, 0.00584984, 0.00677244");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.046819, -0.018159, -0.397829", \
-            "0.091905, 0.026731, -0.356989", \
-            "0.283499, 0.218902, -0.175638");
+            "0.025819, -0.035665, -0.423764", \
+            "0.07102, 0.006901, -0.385123", \
+            "0.248154, 0.183864, -0.219488");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.218669, 0.168243, -0.00299", \
-            "0.280112, 0.229349, 0.044891", \
-            "0.773338, 0.720198, 0.463074");
+            "0.193474, 0.143694, -0.029854", \
+            "0.254727, 0.204472, 0.016158", \
+            "0.730634, 0.676829, 0.408125");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.006346, 0.068177, 0.436526", \
-            "-0.041546, 0.021807, 0.390911", \
-            "-0.214084, -0.14998, 0.225891");
+            "0.021727, 0.083675, 0.460891", \
+            "-0.023516, 0.038855, 0.41748", \
+            "-0.180762, -0.116983, 0.269497");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.155812, -0.102152, 0.197058", \
-            "-0.218745, -0.165111, 0.134507", \
-            "-0.68861, -0.630565, -0.312122");
+            "-0.133246, -0.079331, 0.229058", \
+            "-0.196021, -0.14214, 0.166749", \
+            "-0.647302, -0.589266, -0.263141");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019302;
-      rise_capacitance : 0.0019303;
-      fall_capacitance : 0.00193;
+      capacitance : 0.0019376;
+      rise_capacitance : 0.0019387;
+      fall_capacitance : 0.0019366;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00939327, 0.00925885, 0.0089641, 0.00891813, 0.0098066");
+            "0.00929382, 0.00916842, 0.00887904, 0.00881725, 0.00967573");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0174369, 0.0172478, 0.0170273, 0.0170522, 0.0179426");
+            "0.0179597, 0.0177719, 0.0175523, 0.0175715, 0.0184482");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00920695, 0.00908073, 0.00879899, 0.00874655, 0.00961561");
+            "0.00911578, 0.0089969, 0.00871823, 0.0086497, 0.00948985");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0172447, 0.0170473, 0.0168208, 0.0168502, 0.0177553");
+            "0.0177668, 0.017571, 0.0173456, 0.0173682, 0.0182564");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.22161");
+          values ("0.208912");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0205987, 0.0206777, 0.0208583, 0.0211231, 0.021375, 0.021476", \
-            "0.0205097, 0.0205889, 0.020773, 0.0210587, 0.021278, 0.02138", \
-            "0.0204517, 0.020533, 0.0206961, 0.0209579, 0.021189, 0.021312", \
-            "0.0204243, 0.0204793, 0.02059, 0.0207906, 0.02104, 0.021227", \
-            "0.0210439, 0.0210447, 0.0210888, 0.0212116, 0.021427, 0.021668");
+            "0.0198422, 0.0199281, 0.0201293, 0.0203863, 0.020639, 0.020733", \
+            "0.0197505, 0.0198363, 0.0200319, 0.0203184, 0.020539, 0.020634", \
+            "0.0196705, 0.0197523, 0.0199281, 0.0201953, 0.020423, 0.020542", \
+            "0.019658, 0.0196984, 0.0198212, 0.0200294, 0.020283, 0.020468", \
+            "0.020316, 0.0203167, 0.0203612, 0.020489, 0.02071, 0.020953");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0299937, 0.0300127, 0.0301405, 0.0304819, 0.0307703, 0.0309233", \
-            "0.0298661, 0.0298848, 0.0300125, 0.0303391, 0.0306394, 0.0307925", \
-            "0.0297212, 0.0297361, 0.029854, 0.0301682, 0.0304776, 0.0306404", \
-            "0.0297556, 0.0297517, 0.0298168, 0.0300593, 0.0303901, 0.0306136", \
-            "0.0307397, 0.0306626, 0.0305921, 0.0306579, 0.0309215, 0.0312045");
+            "0.0273796, 0.0274135, 0.0275655, 0.0279237, 0.0281911, 0.0283279", \
+            "0.0272508, 0.0272849, 0.0274415, 0.0277803, 0.0280622, 0.0281988", \
+            "0.0271198, 0.0271485, 0.0272873, 0.0276139, 0.0279071, 0.028054", \
+            "0.0271476, 0.0271558, 0.0272395, 0.027496, 0.0278234, 0.0280345", \
+            "0.0281307, 0.02806, 0.0280029, 0.0280891, 0.0283625, 0.028636");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0294366, 0.0295076, 0.0296528, 0.0298666, 0.030124, 0.030262", \
-            "0.0293041, 0.029375, 0.0295283, 0.0297562, 0.029982, 0.03012", \
-            "0.0290318, 0.0291049, 0.0292581, 0.0294869, 0.029706, 0.029843", \
-            "0.0290637, 0.0291469, 0.0292934, 0.0295259, 0.02974, 0.029876", \
-            "0.030112, 0.0301882, 0.0303424, 0.030579, 0.03079, 0.030924");
+            "0.0289522, 0.029028, 0.0291814, 0.0293927, 0.029649, 0.029786", \
+            "0.0288266, 0.0289017, 0.0290621, 0.0292957, 0.029515, 0.029653", \
+            "0.0285483, 0.0286197, 0.0287828, 0.0290151, 0.029233, 0.02937", \
+            "0.028565, 0.028653, 0.0288073, 0.029043, 0.029256, 0.029391", \
+            "0.0295861, 0.0296604, 0.0298234, 0.0300636, 0.030273, 0.030407");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0312397, 0.0312902, 0.0314582, 0.0318007, 0.0320918, 0.0322127", \
-            "0.0311027, 0.0311521, 0.0313306, 0.0316812, 0.0319503, 0.0320689", \
-            "0.0307338, 0.0307719, 0.0309406, 0.0312855, 0.0315543, 0.0316741", \
-            "0.0305713, 0.0306216, 0.030792, 0.0311356, 0.0314122, 0.0315408", \
-            "0.0313895, 0.0314202, 0.0315808, 0.0319045, 0.0321915, 0.0323358");
+            "0.0296071, 0.0296652, 0.0298493, 0.0301799, 0.0304692, 0.030584", \
+            "0.0294873, 0.0295432, 0.029735, 0.0300853, 0.0303428, 0.0304557", \
+            "0.0291504, 0.029202, 0.0293892, 0.0297333, 0.0299922, 0.0301068", \
+            "0.0290239, 0.0290842, 0.0292612, 0.0296019, 0.0298651, 0.0299867", \
+            "0.0298362, 0.0298771, 0.0300454, 0.0303667, 0.0306438, 0.0307826");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.140324, 0.153952, 0.1887, 0.281653, 0.544958, 1.46545", \
-            "0.151228, 0.164855, 0.199623, 0.292664, 0.555973, 1.47647", \
-            "0.18815, 0.201789, 0.236453, 0.329349, 0.592732, 1.51332", \
-            "0.268641, 0.28328, 0.319514, 0.413588, 0.677226, 1.59805", \
-            "0.369261, 0.388249, 0.431212, 0.530783, 0.795721, 1.71706");
+            "0.130403, 0.143856, 0.178262, 0.270971, 0.53502, 1.45837", \
+            "0.141247, 0.154699, 0.189114, 0.281947, 0.545958, 1.46931", \
+            "0.177002, 0.190444, 0.224742, 0.317437, 0.581531, 1.50499", \
+            "0.25271, 0.267285, 0.303222, 0.39711, 0.661523, 1.58523", \
+            "0.342866, 0.361705, 0.404193, 0.503104, 0.768593, 1.69284");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039886, 0.052636, 0.089512, 0.203845, 0.568872, 1.88109", \
-            "0.039895, 0.052684, 0.089534, 0.203847, 0.568877, 1.88109", \
-            "0.040627, 0.053191, 0.089956, 0.203949, 0.568911, 1.8811", \
-            "0.045687, 0.058092, 0.093473, 0.205766, 0.569082, 1.8811", \
-            "0.062442, 0.074983, 0.108173, 0.213516, 0.57099, 1.88154");
+            "0.038368, 0.051163, 0.088342, 0.204001, 0.572048, 1.89315", \
+            "0.038445, 0.051202, 0.088371, 0.204003, 0.572046, 1.89315", \
+            "0.039422, 0.051961, 0.088736, 0.204067, 0.572082, 1.89316", \
+            "0.044499, 0.056613, 0.092552, 0.205922, 0.572284, 1.89316", \
+            "0.061185, 0.073294, 0.10668, 0.213058, 0.573998, 1.89362");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.259213, 0.277348, 0.318516, 0.402346, 0.581437, 1.11501", \
-            "0.272012, 0.290142, 0.331357, 0.415279, 0.594471, 1.12805", \
-            "0.321876, 0.340045, 0.381173, 0.465123, 0.644384, 1.17798", \
-            "0.48007, 0.498178, 0.539307, 0.623369, 0.80291, 1.33671", \
-            "0.814673, 0.836381, 0.884219, 0.977421, 1.16529, 1.70199");
+            "0.238594, 0.256141, 0.295937, 0.376845, 0.552031, 1.08275", \
+            "0.251359, 0.268904, 0.308732, 0.389731, 0.565037, 1.09576", \
+            "0.301172, 0.318693, 0.358453, 0.439508, 0.614884, 1.14563", \
+            "0.456639, 0.474289, 0.514119, 0.595389, 0.771133, 1.30209", \
+            "0.776171, 0.797466, 0.844343, 0.935284, 1.11978, 1.65374");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060818, 0.07197, 0.097411, 0.159572, 0.342588, 1.02123", \
-            "0.060835, 0.072008, 0.097425, 0.159561, 0.342591, 1.02123", \
-            "0.0611, 0.072271, 0.097874, 0.159726, 0.342655, 1.02123", \
-            "0.062286, 0.073236, 0.098607, 0.160455, 0.342895, 1.02126", \
-            "0.081622, 0.092762, 0.117488, 0.177071, 0.353548, 1.02329");
+            "0.05699, 0.067938, 0.092861, 0.15397, 0.33624, 1.01492", \
+            "0.057031, 0.067959, 0.092885, 0.153961, 0.336234, 1.01492", \
+            "0.057275, 0.06817, 0.093177, 0.154242, 0.336318, 1.01494", \
+            "0.058871, 0.069882, 0.094391, 0.154985, 0.33656, 1.01495", \
+            "0.077928, 0.08909, 0.113741, 0.172236, 0.347685, 1.0171");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.218214, 0.231808, 0.266423, 0.35917, 0.622528, 1.54318", \
-            "0.229247, 0.242842, 0.277474, 0.370296, 0.633651, 1.5543", \
-            "0.267552, 0.281183, 0.315805, 0.40858, 0.671909, 1.59255", \
-            "0.33146, 0.345052, 0.379699, 0.472506, 0.735816, 1.65645", \
-            "0.393644, 0.407285, 0.441939, 0.534752, 0.798077, 1.71875");
+            "0.214652, 0.22808, 0.262349, 0.354907, 0.619003, 1.54254", \
+            "0.225691, 0.239119, 0.273403, 0.366036, 0.630126, 1.55366", \
+            "0.26461, 0.278036, 0.312319, 0.404913, 0.668966, 1.5925", \
+            "0.331155, 0.344575, 0.378856, 0.471472, 0.735523, 1.65904", \
+            "0.397291, 0.410721, 0.445014, 0.537667, 0.801712, 1.72525");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039991, 0.052741, 0.089642, 0.203927, 0.56889, 1.88109", \
-            "0.040077, 0.052813, 0.089639, 0.203931, 0.568888, 1.88109", \
-            "0.040882, 0.053375, 0.090021, 0.203982, 0.568917, 1.8811", \
-            "0.041173, 0.053514, 0.089912, 0.204037, 0.568921, 1.8811", \
-            "0.040657, 0.053244, 0.090068, 0.204023, 0.568964, 1.88113");
+            "0.03854, 0.051324, 0.088514, 0.204102, 0.572059, 1.89316", \
+            "0.038589, 0.051376, 0.088536, 0.204094, 0.57206, 1.89315", \
+            "0.039823, 0.052194, 0.088661, 0.204182, 0.572084, 1.89317", \
+            "0.039702, 0.052076, 0.088781, 0.204192, 0.572083, 1.89316", \
+            "0.039642, 0.052036, 0.088833, 0.204214, 0.572096, 1.89319");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.280545, 0.298635, 0.339718, 0.423266, 0.602179, 1.13563", \
-            "0.291501, 0.309578, 0.350681, 0.434315, 0.613223, 1.14668", \
-            "0.328914, 0.346956, 0.388035, 0.471713, 0.650646, 1.1841", \
-            "0.392972, 0.411067, 0.452138, 0.535799, 0.714786, 1.24826", \
-            "0.457633, 0.47568, 0.516595, 0.600217, 0.779318, 1.31287");
+            "0.271958, 0.289478, 0.329202, 0.409896, 0.585027, 1.11567", \
+            "0.282989, 0.300505, 0.340247, 0.421034, 0.596156, 1.1268", \
+            "0.321309, 0.33881, 0.378511, 0.459345, 0.634487, 1.16513", \
+            "0.388408, 0.405852, 0.445536, 0.526414, 0.701614, 1.23228", \
+            "0.457621, 0.475141, 0.514732, 0.595539, 0.770853, 1.30159");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059547, 0.070791, 0.096445, 0.159022, 0.342417, 1.02121", \
-            "0.059559, 0.070812, 0.096466, 0.159024, 0.342416, 1.02121", \
-            "0.06001, 0.071059, 0.096799, 0.15927, 0.342512, 1.02123", \
-            "0.059723, 0.071185, 0.096846, 0.159206, 0.342512, 1.02122", \
-            "0.059539, 0.071085, 0.096871, 0.159288, 0.342567, 1.02125");
+            "0.056122, 0.067129, 0.092214, 0.153605, 0.33613, 1.01491", \
+            "0.056139, 0.067161, 0.092218, 0.153616, 0.336136, 1.01491", \
+            "0.056415, 0.06739, 0.092479, 0.153839, 0.336203, 1.01493", \
+            "0.05643, 0.06752, 0.092765, 0.153952, 0.336237, 1.01492", \
+            "0.056427, 0.067486, 0.092643, 0.154008, 0.33631, 1.01497");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 19.1808;
-    cell_leakage_power : 0.012752675;
+    area : 20.7792;
+    cell_leakage_power : 0.012705387;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00857634;
+      value : 0.0085318;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.018128;
+      value : 0.0180797;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162656;
+      value : 0.0162177;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0101466;
+      value : 0.0100927;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00857631;
+      value : 0.00852882;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0148232;
+      value : 0.0147816;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018149;
-      rise_capacitance : 0.0018146;
-      fall_capacitance : 0.0018153;
+      capacitance : 0.0018091;
+      rise_capacitance : 0.001809;
+      fall_capacitance : 0.0018093;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000503473, 0.000357015, 0.000187957, 0.000303417, 0.00125876");
+            "0.000122546, -0.000042969, -0.000196688, -0.000035711, 0.000990267");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00711943, 0.00689625, 0.00680067, 0.00697393, 0.00784429");
+            "0.00591215, 0.0056986, 0.00563038, 0.00583182, 0.00675657");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.108102, 0.078335, 0.163724", \
-            "0.154041, 0.124275, 0.192119", \
-            "0.343258, 0.305545, 0.314498");
+            "0.099022, 0.069774, 0.156454", \
+            "0.143862, 0.114614, 0.181859", \
+            "0.319581, 0.281202, 0.288361");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.201246, 0.15568, 0.137791", \
-            "0.261807, 0.216606, 0.18289", \
-            "0.757314, 0.711943, 0.633026");
+            "0.183085, 0.137577, 0.120867", \
+            "0.243354, 0.198226, 0.163894", \
+            "0.72453, 0.678741, 0.59452");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.074732, -0.047922, -0.052918", \
-            "-0.122094, -0.095147, -0.096634", \
-            "-0.287015, -0.254734, -0.242761");
+            "-0.066834, -0.040492, -0.04575", \
+            "-0.113169, -0.086274, -0.087493", \
+            "-0.263619, -0.229889, -0.216606");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.149771, -0.110457, -0.03624", \
-            "-0.212752, -0.173289, -0.100015", \
-            "-0.701301, -0.661086, -0.57931");
+            "-0.131973, -0.09218, -0.013982", \
+            "-0.194894, -0.154942, -0.077716", \
+            "-0.66801, -0.626784, -0.539571");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019501;
-      rise_capacitance : 0.0019501;
-      fall_capacitance : 0.0019501;
+      capacitance : 0.0019601;
+      rise_capacitance : 0.0019601;
+      fall_capacitance : 0.0019601;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00896248, 0.00882227, 0.00851684, 0.00847061, 0.00936609");
+            "0.0102002, 0.0100578, 0.00974474, 0.00969458, 0.0105879");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0168607, 0.0166643, 0.0164438, 0.0164748, 0.0173735");
+            "0.0164958, 0.0162971, 0.0160683, 0.0160881, 0.0169748");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00873582, 0.00860567, 0.00831321, 0.00825792, 0.00913068");
+            "0.00997905, 0.00984672, 0.00954452, 0.00948333, 0.0103521");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0167056, 0.0165027, 0.0162786, 0.0163156, 0.0172272");
+            "0.0163388, 0.0161327, 0.0159012, 0.0159284, 0.0168294");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.231503");
+          values ("0.226984");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0199099, 0.0199886, 0.0201677, 0.0204319, 0.020687, 0.020789", \
-            "0.0198206, 0.0198993, 0.0200816, 0.0203657, 0.020587, 0.02069", \
-            "0.0197595, 0.0198403, 0.0200046, 0.0202673, 0.020499, 0.020623", \
-            "0.0197236, 0.0197798, 0.0198913, 0.0200926, 0.020342, 0.020529", \
-            "0.0203832, 0.0203847, 0.0204279, 0.0205498, 0.020765, 0.021006");
+            "0.0197542, 0.0198385, 0.0200312, 0.0202877, 0.020548, 0.020644", \
+            "0.0196611, 0.0197457, 0.0199394, 0.0202266, 0.02045, 0.020546", \
+            "0.0195839, 0.0196686, 0.0198416, 0.0201096, 0.020339, 0.020458", \
+            "0.0195715, 0.0196109, 0.0197335, 0.0199417, 0.020195, 0.02038", \
+            "0.0202417, 0.0202429, 0.0202835, 0.0204098, 0.02063, 0.020873");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0297613, 0.0297817, 0.0299123, 0.0302517, 0.0305369, 0.030687", \
-            "0.029635, 0.0296547, 0.0297854, 0.030111, 0.0304069, 0.0305571", \
-            "0.0294868, 0.0295054, 0.0296281, 0.0299449, 0.0302511, 0.0304116", \
-            "0.0295318, 0.0295258, 0.0295898, 0.0298307, 0.0301586, 0.0303802", \
-            "0.0305175, 0.0304408, 0.0303691, 0.030433, 0.0306949, 0.0309763");
+            "0.0276668, 0.0277009, 0.0278574, 0.0282087, 0.0284738, 0.028609", \
+            "0.0275404, 0.0275741, 0.0277304, 0.0280671, 0.0283463, 0.0284815", \
+            "0.0274093, 0.0274402, 0.0275789, 0.0279027, 0.0281932, 0.0283386", \
+            "0.027435, 0.0274425, 0.0275253, 0.0277803, 0.0281058, 0.0283162", \
+            "0.028411, 0.0283425, 0.0282873, 0.0283725, 0.0286446, 0.0289179");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0354509, 0.0355212, 0.0356933, 0.0359913, 0.036208, 0.03631", \
-            "0.0352574, 0.0353289, 0.0354991, 0.0357836, 0.036004, 0.036107", \
-            "0.0350349, 0.0350998, 0.0352677, 0.0355498, 0.035776, 0.035879", \
-            "0.0349676, 0.0350307, 0.0351861, 0.0354544, 0.035696, 0.035816", \
-            "0.0358433, 0.0358822, 0.0360072, 0.0362425, 0.036502, 0.036661");
+            "0.0352837, 0.03536, 0.0355404, 0.0358467, 0.036058, 0.036156", \
+            "0.0350884, 0.0351641, 0.0353441, 0.0356357, 0.035855, 0.035953", \
+            "0.0348636, 0.0349282, 0.0351101, 0.0353963, 0.035619, 0.035718", \
+            "0.0347801, 0.0348391, 0.0350055, 0.0352798, 0.03552, 0.035638", \
+            "0.0356265, 0.0356849, 0.0358093, 0.0360509, 0.036313, 0.036471");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0405423, 0.040576, 0.0407306, 0.0410587, 0.0413437, 0.0414885", \
-            "0.0403383, 0.0403737, 0.0405242, 0.0408441, 0.0411248, 0.0412712", \
-            "0.0400966, 0.0401354, 0.0402874, 0.0406088, 0.0408918, 0.0410366", \
-            "0.0402595, 0.0402963, 0.0404461, 0.0407645, 0.0410493, 0.0411983", \
-            "0.0413938, 0.0414255, 0.0415565, 0.0418747, 0.0421734, 0.0423412");
+            "0.039459, 0.0394987, 0.0396622, 0.0399969, 0.0402667, 0.0404067", \
+            "0.039251, 0.0392923, 0.0394521, 0.0397735, 0.0400473, 0.0401887", \
+            "0.0390112, 0.0390542, 0.0392097, 0.0395333, 0.0398086, 0.0399485", \
+            "0.0391639, 0.0392042, 0.0393588, 0.0396795, 0.0399562, 0.0400998", \
+            "0.0403137, 0.0403394, 0.0404872, 0.0408064, 0.0410948, 0.0412552");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.140978, 0.154642, 0.189475, 0.282155, 0.54525, 1.46573", \
-            "0.151835, 0.165498, 0.200349, 0.293121, 0.55622, 1.47671", \
-            "0.188569, 0.202245, 0.23699, 0.329631, 0.5928, 1.51337", \
-            "0.268977, 0.28365, 0.31997, 0.41379, 0.677215, 1.59802", \
-            "0.369814, 0.388845, 0.431905, 0.531267, 0.795999, 1.71732");
+            "0.132007, 0.145554, 0.18013, 0.272967, 0.537012, 1.46037", \
+            "0.142796, 0.156344, 0.19093, 0.283857, 0.547901, 1.47126", \
+            "0.178434, 0.191979, 0.226439, 0.319223, 0.583362, 1.50682", \
+            "0.254458, 0.269146, 0.305228, 0.399214, 0.663665, 1.58737", \
+            "0.345792, 0.364739, 0.407358, 0.506435, 0.771995, 1.69624");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039963, 0.05279, 0.089223, 0.20332, 0.568627, 1.88098", \
-            "0.040029, 0.052862, 0.089241, 0.20333, 0.568632, 1.88098", \
-            "0.040624, 0.053248, 0.089725, 0.203439, 0.568665, 1.88099", \
-            "0.045777, 0.058214, 0.093185, 0.205267, 0.56884, 1.88099", \
-            "0.062568, 0.075062, 0.107869, 0.213044, 0.57075, 1.88143");
+            "0.038588, 0.051436, 0.088562, 0.204055, 0.572025, 1.89313", \
+            "0.038681, 0.051482, 0.088569, 0.204061, 0.572028, 1.89313", \
+            "0.039303, 0.052007, 0.089016, 0.204171, 0.572063, 1.89313", \
+            "0.044553, 0.056696, 0.092808, 0.205954, 0.57227, 1.89313", \
+            "0.06102, 0.073671, 0.106945, 0.213259, 0.574002, 1.8936");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.25727, 0.275654, 0.317235, 0.40114, 0.580643, 1.1144", \
-            "0.270077, 0.28847, 0.330084, 0.414084, 0.593689, 1.12744", \
-            "0.320023, 0.338349, 0.379937, 0.463946, 0.643623, 1.1774", \
-            "0.478806, 0.497182, 0.538706, 0.622867, 0.802833, 1.33681", \
-            "0.814723, 0.836753, 0.885111, 0.978488, 1.16682, 1.70372");
+            "0.238568, 0.256424, 0.296813, 0.378568, 0.554655, 1.08584", \
+            "0.25136, 0.269212, 0.309633, 0.391479, 0.567685, 1.09888", \
+            "0.301211, 0.319056, 0.359413, 0.441292, 0.617567, 1.14878", \
+            "0.457622, 0.475545, 0.515948, 0.598072, 0.774715, 1.30614", \
+            "0.779389, 0.801052, 0.848525, 0.940358, 1.12578, 1.66024");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061592, 0.072795, 0.097736, 0.159823, 0.342993, 1.02125", \
-            "0.06162, 0.072814, 0.097759, 0.159805, 0.342999, 1.02125", \
-            "0.061988, 0.073115, 0.098215, 0.159986, 0.343081, 1.02125", \
-            "0.063026, 0.074082, 0.09888, 0.160732, 0.343306, 1.02129", \
-            "0.082805, 0.094021, 0.118051, 0.177463, 0.353969, 1.02333");
+            "0.057927, 0.068982, 0.094032, 0.155242, 0.337338, 1.01524", \
+            "0.057955, 0.069013, 0.094046, 0.155214, 0.337333, 1.01524", \
+            "0.05821, 0.069164, 0.094445, 0.155522, 0.337387, 1.01526", \
+            "0.059842, 0.070859, 0.095554, 0.156168, 0.33767, 1.01528", \
+            "0.078852, 0.090431, 0.115036, 0.173574, 0.348849, 1.01744");
         }
       }
       timing () {
@@ -768,72 +768,72 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.231145, 0.244848, 0.279725, 0.372487, 0.63555, 1.55603", \
-            "0.243721, 0.257425, 0.292333, 0.385174, 0.648314, 1.5688", \
-            "0.293696, 0.307396, 0.342301, 0.435127, 0.698257, 1.61874", \
-            "0.436168, 0.449938, 0.484892, 0.577727, 0.840928, 1.76148", \
-            "0.699611, 0.713628, 0.748903, 0.842036, 1.10543, 2.02616");
+            "0.225084, 0.238694, 0.273337, 0.366282, 0.630301, 1.55368", \
+            "0.237631, 0.251241, 0.28591, 0.378937, 0.643043, 1.56642", \
+            "0.287562, 0.301212, 0.335862, 0.428846, 0.69296, 1.61633", \
+            "0.429371, 0.443081, 0.477795, 0.5708, 0.834998, 1.75844", \
+            "0.690644, 0.704624, 0.739705, 0.833042, 1.09744, 2.02107");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040372, 0.053151, 0.089492, 0.203422, 0.568635, 1.88098", \
-            "0.040474, 0.053161, 0.089513, 0.203424, 0.568638, 1.88098", \
-            "0.041619, 0.053954, 0.089646, 0.203536, 0.568646, 1.88099", \
-            "0.041719, 0.054167, 0.08998, 0.203631, 0.568649, 1.88099", \
-            "0.04358, 0.055682, 0.091192, 0.204238, 0.568788, 1.88101");
+            "0.039094, 0.051873, 0.08887, 0.204176, 0.572036, 1.89313", \
+            "0.039152, 0.05191, 0.0889, 0.204173, 0.572034, 1.89313", \
+            "0.040063, 0.052573, 0.089285, 0.204246, 0.572066, 1.89313", \
+            "0.040234, 0.052649, 0.089587, 0.204375, 0.572073, 1.89313", \
+            "0.042472, 0.054584, 0.090731, 0.20502, 0.572203, 1.89315");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.310077, 0.328268, 0.369517, 0.45302, 0.632317, 1.16601", \
-            "0.32256, 0.340749, 0.382034, 0.465614, 0.644987, 1.17868", \
-            "0.372362, 0.390589, 0.431821, 0.51546, 0.694859, 1.22854", \
-            "0.512961, 0.531087, 0.572232, 0.655768, 0.835145, 1.36884", \
-            "0.770971, 0.788837, 0.829615, 0.912979, 1.09235, 1.62608");
+            "0.303307, 0.321001, 0.361104, 0.442568, 0.61856, 1.14973", \
+            "0.315754, 0.333447, 0.373579, 0.455125, 0.631204, 1.16238", \
+            "0.365543, 0.383263, 0.423384, 0.504997, 0.681098, 1.21226", \
+            "0.505703, 0.523377, 0.563403, 0.644936, 0.821021, 1.35219", \
+            "0.762636, 0.780042, 0.819782, 0.901161, 1.07726, 1.60848");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060158, 0.071517, 0.096814, 0.159347, 0.342836, 1.02123", \
-            "0.060193, 0.07154, 0.096813, 0.159344, 0.342832, 1.02122", \
-            "0.060363, 0.071875, 0.097224, 0.159515, 0.342876, 1.02123", \
-            "0.060055, 0.07143, 0.097031, 0.159362, 0.342867, 1.02122", \
-            "0.059391, 0.070834, 0.096382, 0.1593, 0.34281, 1.02122");
+            "0.056999, 0.068165, 0.093492, 0.154988, 0.337239, 1.01523", \
+            "0.057017, 0.068198, 0.093487, 0.154969, 0.337247, 1.01522", \
+            "0.057487, 0.068683, 0.093879, 0.155211, 0.337342, 1.01524", \
+            "0.056993, 0.068398, 0.093658, 0.15516, 0.337297, 1.01523", \
+            "0.056581, 0.067732, 0.093336, 0.15493, 0.337227, 1.01523");
         }
       }
     }
   }
   cell (ob_dlclkp_1) {
-    area : 19.1808;
+    area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.013986562;
+    cell_leakage_power : 0.013998357;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00596649;
+      value : 0.00597598;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0180884;
+      value : 0.0180978;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0213373;
+      value : 0.021354;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0152159;
+      value : 0.015229;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00853358;
+      value : 0.00854546;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0147777;
+      value : 0.0147879;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0065088;
-      rise_capacitance : 0.0065108;
-      fall_capacitance : 0.0065068;
+      capacitance : 0.0066782;
+      rise_capacitance : 0.0066788;
+      fall_capacitance : 0.0066776;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00344172, -0.00365053, -0.00384452, -0.00369032, -0.00256974");
+            "-0.00346271, -0.00363338, -0.00385498, -0.00377225, -0.00275698");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0135195, 0.0132931, 0.0132078, 0.0134284, 0.0144766");
+            "0.0161377, 0.0159044, 0.015762, 0.0159345, 0.016896");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.153262");
+          values ("0.141297");
         }
         fall_constraint (scalar) {
-          values ("0.187871");
+          values ("0.17981");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0020121;
-      rise_capacitance : 0.0020121;
-      fall_capacitance : 0.0020121;
+      capacitance : 0.0019683;
+      rise_capacitance : 0.0019683;
+      fall_capacitance : 0.0019683;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0167315, 0.0166325, 0.016511, 0.0164826, 0.0171114");
+            "0.0163106, 0.0162139, 0.0160803, 0.0160436, 0.0166839");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0258859, 0.025737, 0.0255816, 0.0255976, 0.026302");
+            "0.0229473, 0.0227945, 0.0226279, 0.0226452, 0.0233534");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000276267, -0.000447654, -0.000595954, -0.000425336, 0.000610477");
+            "-0.000054454, -0.000220805, -0.000377278, -0.000218531, 0.000805052");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00613704, 0.00593047, 0.0058719, 0.00608317, 0.00702549");
+            "0.00614932, 0.00593682, 0.00586822, 0.00606875, 0.00699118");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.209561, 0.166691, 0.267454", \
-            "0.255401, 0.212684, 0.310694", \
-            "0.409543, 0.366189, 0.461941");
+            "0.203745, 0.163162, 0.271392", \
+            "0.249413, 0.208831, 0.315385", \
+            "0.394516, 0.353653, 0.459225");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.207797, 0.237847, 0.467847", \
-            "0.270557, 0.300764, 0.530459", \
-            "0.720281, 0.745163, 0.967583");
+            "0.19654, 0.228839, 0.451122", \
+            "0.259258, 0.291332, 0.513927", \
+            "0.701394, 0.729005, 0.948076");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.119837, -0.080522, -0.107151", \
-            "-0.165677, -0.125112, -0.147499", \
-            "-0.322544, -0.274761, -0.275873");
+            "-0.107018, -0.069377, -0.074586", \
+            "-0.152687, -0.114254, -0.116556", \
+            "-0.300635, -0.254231, -0.237436");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.169554, -0.215681, -0.444778", \
-            "-0.232265, -0.278549, -0.507375", \
-            "-0.661862, -0.70983, -0.940556");
+            "-0.16362, -0.208742, -0.425684", \
+            "-0.22626, -0.271344, -0.488605", \
+            "-0.649251, -0.696303, -0.918508");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00695248, 0.0070108, 0.0071033, 0.0071477, 0.007204, 0.007197", \
-            "0.00661252, 0.0066694, 0.0067646, 0.0068352, 0.00684, 0.006829", \
-            "0.0061503, 0.0061834, 0.0062695, 0.0063728, 0.006422, 0.006426", \
-            "0.00627628, 0.0062836, 0.0063509, 0.006452, 0.006539, 0.006572", \
-            "0.00827654, 0.0082609, 0.0082782, 0.0083357, 0.008416, 0.008459");
+            "0.00524826, 0.005339, 0.0054859, 0.0055625, 0.005594, 0.005578", \
+            "0.00493097, 0.0050142, 0.0051503, 0.0052478, 0.005255, 0.005239", \
+            "0.00443607, 0.00451124, 0.0046113, 0.0047399, 0.004807, 0.004817", \
+            "0.00455387, 0.00458976, 0.0046556, 0.0047757, 0.004881, 0.004927", \
+            "0.00652775, 0.0065194, 0.0065315, 0.006599, 0.006694, 0.006749");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0244912, 0.024625, 0.0248608, 0.0250736, 0.0251838, 0.0252178", \
-            "0.0240431, 0.0241746, 0.024414, 0.0246325, 0.0247187, 0.0247512", \
-            "0.0236218, 0.0237404, 0.0239374, 0.0241959, 0.0243574, 0.024417", \
-            "0.0238574, 0.0238909, 0.0240566, 0.024324, 0.0245766, 0.0247067", \
-            "0.0258064, 0.0258245, 0.0258928, 0.0260988, 0.026381, 0.0265898");
+            "0.0258744, 0.0260494, 0.0263321, 0.0265492, 0.0266538, 0.0266806", \
+            "0.025407, 0.0255666, 0.0258487, 0.0260785, 0.0261554, 0.026182", \
+            "0.0249477, 0.0250734, 0.0253011, 0.0255783, 0.0257421, 0.0257993", \
+            "0.0251708, 0.0252347, 0.0254063, 0.0256906, 0.025945, 0.0260722", \
+            "0.0271246, 0.0271245, 0.0271931, 0.0274066, 0.027692, 0.0278982");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.094938, 0.105033, 0.132428, 0.213009, 0.457557, 1.32056", \
-            "0.104869, 0.114957, 0.142365, 0.223035, 0.467712, 1.3307", \
-            "0.141503, 0.151663, 0.179104, 0.259885, 0.504764, 1.36781", \
-            "0.203203, 0.214563, 0.243745, 0.325847, 0.571642, 1.43473", \
-            "0.256273, 0.271567, 0.306808, 0.392052, 0.637543, 1.502");
+            "0.0838, 0.094447, 0.122427, 0.203549, 0.449115, 1.31576", \
+            "0.093804, 0.104412, 0.132344, 0.213581, 0.459321, 1.32597", \
+            "0.1298, 0.140537, 0.168479, 0.249814, 0.495836, 1.36258", \
+            "0.186599, 0.198745, 0.228436, 0.31104, 0.558106, 1.4249", \
+            "0.230485, 0.247252, 0.283791, 0.369508, 0.616138, 1.48445");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.035501, 0.046148, 0.079009, 0.189092, 0.538079, 1.77328", \
-            "0.035598, 0.046229, 0.079033, 0.189097, 0.53808, 1.77328", \
-            "0.036843, 0.0475, 0.079698, 0.189245, 0.538088, 1.77328", \
-            "0.044505, 0.053781, 0.084094, 0.191722, 0.538994, 1.77329", \
-            "0.0633, 0.072581, 0.098902, 0.19674, 0.540234, 1.77479");
+            "0.030015, 0.040892, 0.074251, 0.185581, 0.537228, 1.78164", \
+            "0.030119, 0.040944, 0.074296, 0.18558, 0.537227, 1.78164", \
+            "0.032547, 0.042532, 0.07488, 0.185736, 0.537229, 1.78164", \
+            "0.039821, 0.049354, 0.079524, 0.188035, 0.538237, 1.78165", \
+            "0.058177, 0.068046, 0.094363, 0.192742, 0.539435, 1.78325");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.101377, 0.109362, 0.129545, 0.182344, 0.331791, 0.855652", \
-            "0.113808, 0.121792, 0.141982, 0.194827, 0.344384, 0.868241", \
-            "0.163123, 0.171106, 0.191275, 0.244244, 0.393944, 0.917859", \
-            "0.28918, 0.298746, 0.321915, 0.378112, 0.529034, 1.05294", \
-            "0.507512, 0.521309, 0.552918, 0.619646, 0.775235, 1.30044");
+            "0.090644, 0.098946, 0.119186, 0.171592, 0.320885, 0.844729", \
+            "0.103079, 0.111353, 0.131583, 0.184043, 0.333446, 0.857287", \
+            "0.152702, 0.160936, 0.181101, 0.233698, 0.383261, 0.907171", \
+            "0.273896, 0.284301, 0.307752, 0.3636, 0.514458, 1.03832", \
+            "0.483541, 0.498247, 0.530484, 0.596586, 0.751306, 1.27657");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02661, 0.033137, 0.052196, 0.112926, 0.309072, 1.01496", \
-            "0.026753, 0.033214, 0.052237, 0.112935, 0.309075, 1.01495", \
-            "0.028051, 0.034416, 0.053056, 0.113226, 0.309115, 1.01496", \
-            "0.036994, 0.043442, 0.06085, 0.118132, 0.310264, 1.01498", \
-            "0.056804, 0.064636, 0.083302, 0.135096, 0.316446, 1.01673");
+            "0.022887, 0.029405, 0.048433, 0.109413, 0.305512, 1.00872", \
+            "0.023015, 0.029533, 0.048521, 0.109419, 0.305519, 1.00872", \
+            "0.024494, 0.031031, 0.049464, 0.109654, 0.305542, 1.00874", \
+            "0.033967, 0.039984, 0.057438, 0.114564, 0.306803, 1.00874", \
+            "0.052902, 0.06069, 0.079242, 0.130768, 0.312373, 1.0107");
         }
       }
     }

@@ -1,15 +1,19 @@
 """In-cell routing: a grid router on li1 and met1 with negotiated congestion (PathFinder).
 
 The placement (place.py) gives every x; the grid is built from it and rules.py.  By concern:
-  fixed.py      what every routing keeps: gate poly, diffusion contacts and their li1, rail contacts;
-  grid.py       li1 and met1 nodes on the li1 tracks (site centres), the gate columns and the gaps'
-                middles, on every routing level (the met1 tracks inside the rails), joined along
+  fixed.py      what every routing keeps: gate poly, diffusion contacts and their li1, rail contacts,
+                and in each lane (place.py) one straight li1 wire from the N contact to the P
+                contact, which the router joins as one contact;
+  grid.py       li1 and met1 nodes on the li1 tracks (site centres), the gate columns, the gaps'
+                middles and the contacts (a contact within rules.route_track_snap of a track on the
+                track), on every routing level (the met1 tracks inside the rails), joined along
                 columns and rows, an mcon between the two; the contacts, joined to the levels of
-                their track; the pin access spots on the tracks (an mcon and a minimal met1
+                their column; the pin access spots on the tracks (an mcon and a minimal met1
                 landing); and the relations below;
   pads.py       for every gate piece, every licon-on-poly pad on a routing level that keeps its
-                rules to the diffusion and the cell edge: on the gate (li1 tall or wide) or jogged
-                to the middle of the gap beside it;
+                rules to the diffusion, the cell edge and (li.3) the fixed li1: on the gate (li1
+                tall or wide) or jogged to the middle of a gap beside it that is not joined (never
+                onto a lane); a pad slides rules.pad_slide off its level only where li.3 needs it;
   negotiate.py  every net routed, ripped up and rerouted for a fixed number of rounds, in a fixed
                 order (Router._order_key);
   draw.py       the shapes of the routing, its fillers, and the width check;
@@ -36,7 +40,7 @@ from .negotiate import Router
 __all__ = ["Routing", "RouteError", "Router", "draw", "problem", "route"]
 
 
-def problem(placement, sub):
+def problem(placement, sub, met1_cost=None):
     """The grid of a placement, its fixed shapes and each net's terminals (lists of alternatives)."""
     cell = placement.name
     gate_pieces = pieces(placement)
@@ -46,7 +50,7 @@ def problem(placement, sub):
                              (pc.x, pc.gap_lo))
     fixed, contacts = fixed_shapes(placement, gate_pieces, cell)
     pins = [p for p in sub.pins if p not in ("VPWR", "VGND", "VPB", "VNB")]
-    grid = Grid(placement, gate_pieces, fixed, contacts)
+    grid = Grid(placement, gate_pieces, fixed, contacts, met1_cost)
 
     nets = defaultdict(list)
     for net, v in grid.contact_v:
@@ -64,8 +68,9 @@ def problem(placement, sub):
     return grid, fixed, nets
 
 
-def route(placement, sub) -> Routing:
-    """The placement routed and drawn, or a RouteError naming the net and the spot."""
-    grid, fixed, nets = problem(placement, sub)
+def route(placement, sub, met1_cost=None) -> Routing:
+    """The placement routed and drawn, or a RouteError naming the net and the spot; met1_cost, the
+    cost of a um of met1 (rules.route_met1_cost unless given)."""
+    grid, fixed, nets = problem(placement, sub, met1_cost)
     trees = Router(grid, nets, placement.name).run()
     return draw(grid, fixed, trees, placement.name)

@@ -4,7 +4,10 @@ grown to li.6, the pieces merged, and each net held to its layer's width rule be
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+import gdstk
+
 from .. import rules
+from ..rules import T
 from ..errors import RouteError
 from ..geom import Rect, centred, merge, narrow_spots, x_gap, y_gap
 from .shapes import SPACE, TOL, WIDTH, WIDTH_RULE, facing, half_li, slot, sq_gap
@@ -14,6 +17,13 @@ class Routing:
     shapes: list = field(default_factory=list)  # Rect with nets: poly, licon, li1, mcon, met1, npc
     access: dict = field(default_factory=dict)  # pin net -> (x, y) of its via spot
     pads: dict = field(default_factory=dict)  # (column, half) -> (x, y) of the chosen gate pad
+
+    def met1_area(self):
+        """um2 that the routing's met1 covers between the rails (as widths.met1_share measures it)."""
+        lo, hi = T.rail_width / 2, T.height - T.rail_width / 2
+        boxes = [gdstk.rectangle((r.x0, max(r.y0, lo)), (r.x1, min(r.y1, hi))) for r in self.on("met1")
+                 if min(r.y1, hi) > max(r.y0, lo)]
+        return round(sum(p.area() for p in gdstk.boolean(boxes, [], "or")), 6) if boxes else 0.0
 
     def on(self, layer, net=None):
         return [r for r in self.shapes if r.layer == layer and (net is None or r.net == net)]

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .. import rules
 from ..errors import RouteError
 from ..geom import Rect
-from ..rails import nearest_track, rail_contacts, rail_shapes
+from ..rails import rail_contacts, rail_shapes
 from ..rules import T
 from .shapes import RAILS, half_li, half_poly
 
@@ -58,6 +58,9 @@ def fixed_shapes(placement, pieces, cell):
     shapes += rail_contacts(placement.width)
     for pc in pieces:
         shapes.append(Rect("poly", pc.x - half_poly, pc.y0, pc.x + half_poly, pc.y1, pc.net))
+    lanes = {(g.mid, node.net) for g in placement.gaps if g.kinds["N"] == "lane"
+             for node in placement.nodes if node.contacted and abs(node.x - g.mid) < 1e-9}
+    lane_li = defaultdict(list)
     for node in placement.nodes:
         if not node.contacted:
             continue
@@ -72,6 +75,13 @@ def fixed_shapes(placement, pieces, cell):
             y_rail = rules.vgnd_rail_y if node.kind == "N" else T.height
             shapes.append(Rect("li1", li.x0, min(li.y0, y_rail), li.x1, max(li.y1, y_rail), rail))
             continue
+        if (node.x, node.net) in lanes:  # the lane: one straight li1 wire from N contact to P contact
+            lane_li[node.x, node.net].append(li)
+            continue
         shapes.append(li)
-        contacts.append((node.net, li, nearest_track(node.x)))
+        contacts.append((node.net, li, node.x))
+    for (x, net), lis in sorted(lane_li.items()):
+        li = Rect("li1", lis[0].x0, min(r.y0 for r in lis), lis[0].x1, max(r.y1 for r in lis), net)
+        shapes.append(li)
+        contacts.append((net, li, x))
     return shapes, contacts

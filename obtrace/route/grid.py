@@ -32,7 +32,8 @@ class Res:
 
 
 class Grid:
-    def __init__(self, placement, pieces, fixed, contacts):
+    def __init__(self, placement, pieces, fixed, contacts, met1_cost=None):
+        self.met1_cost = rules.route_met1_cost if met1_cost is None else met1_cost
         self.placement = placement
         self.width = placement.width
         self.res = []
@@ -45,8 +46,8 @@ class Grid:
         # each diffusion rectangle and its row, for the pads' rules to diffusion
         self.diffs = [(d, "N" if d.y1 <= T.well_edge else "P") for d in placement.diff]
         self._build_grid()
-        for net, strip, track in contacts:
-            self._contact(net, strip, track)
+        for net, strip, x in contacts:
+            self._contact(net, strip, self.column_x(x))
         for pc in pieces:
             self._pads(pc)
         self._constrain()
@@ -71,6 +72,7 @@ class Grid:
         # apart today: a wire on one blocks its neighbours, which the conflicts say); the access
         # spots are on the tracks only
         cols = set(self.placement.gate_x) | {g.mid for g in self.placement.gaps}
+        cols |= {self.column_x(n.x) for n in self.placement.nodes if n.contacted}
         self.li_x = sorted(set(self.tracks) | cols)
         for x in self.li_x:
             for y in self.levels:
@@ -82,7 +84,7 @@ class Grid:
         # wires between neighbouring nodes: (nodes, layer, half width, half width again at the ends
         # of a row wire (m1.5 on met1), cost per um)
         for nodes, layer, across, end, cost in ((self.li, "li1", half_li, half_li, rules.route_li_cost),
-                                                (self.m1, "met1", half_m1, end_m1, rules.route_met1_cost)):
+                                                (self.m1, "met1", half_m1, end_m1, self.met1_cost)):
             for i, x in enumerate(self.li_x):
                 for j, y in enumerate(self.levels):
                     if i + 1 < len(self.li_x):
@@ -102,6 +104,13 @@ class Grid:
                 self.access[x, y] = a
                 self._link(self.li[x, y], a)
 
+    def column_x(self, x):
+        """The x of the li1 and met1 nodes that a contact at x joins: the nearest li1 track where it
+        lies within rules.route_track_snap (a row's end contact beside a gate on the site grid), else
+        x itself."""
+        near = [t for t in self.tracks if abs(t - x) <= rules.route_track_snap + 1e-9]
+        return near[0] if near else x
+
     def _contact(self, net, strip, track):
         v = self._vertex([strip], 0.0, (strip.x0 + half_li, strip.y0), "contact")
         self.res[v].allowed = net
@@ -115,8 +124,8 @@ class Grid:
             self._link(v, self.li[track, y], [link], rules.route_li_cost * extra, "li1")
 
     def _pads(self, pc):
-        for x_pad, y, shapes, cost in pads.candidates(self, pc):
-            v = self._vertex(shapes, cost, (x_pad, y), "pad", leaf=True)
+        for x_pad, y, y_pad, shapes, cost in pads.candidates(self, pc):
+            v = self._vertex(shapes, cost, (x_pad, y_pad), "pad", leaf=True)
             self.res[v].allowed = pc.net
             self.pad_v[pc.column, pc.half].append(v)
             self._link(v, self.li[x_pad, y])

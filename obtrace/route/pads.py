@@ -37,18 +37,31 @@ def candidates(grid, pc):
     gaps = grid.placement.gaps
     for y in grid.levels:
         if not pc.gap_lo < y < pc.gap_hi:
-            continue
+            continue  # (a pad may slide rules.pad_slide off its level, see below)
         # li1 over the pad licon: tall (li.5 above and below) or wide (li.5 left and right; it
         # reaches the gaps beside a gate, but leaves the levels above and below free)
-        for x_pad, wide in ((pc.x, False), (pc.x, True), (gaps[pc.column].mid, False),
-                            (gaps[pc.column + 1].mid, False)):
-            shapes = pad_shapes(grid, pc, x_pad, y, wide)
-            if shapes is None:
-                continue
-            cost = rules.route_pad_level_cost * abs(y - T.gate_contact_y)
-            if x_pad != pc.x:
-                cost += rules.route_pad_jog_cost
-            yield x_pad, y, shapes, cost
+        jogs = [(g.mid, False) for g in (gaps[pc.column], gaps[pc.column + 1])
+                if g.joined is None]  # never onto a lane, nor a joined edge contact
+        for x_pad, wide in [(pc.x, False), (pc.x, True)] + jogs:
+            on_level = pad_shapes(grid, pc, x_pad, y, wide)
+            if on_level is not None and _li_clear(grid, on_level, pc.net):
+                tries = [(y, on_level)]
+            else:  # slid off its level only where li.3 to a fixed shape needs it
+                tries = [(y_pad, pad_shapes(grid, pc, x_pad, y_pad, wide))
+                         for y_pad in (rules.snap(y + rules.pad_slide), rules.snap(y - rules.pad_slide))]
+            for y_pad, shapes in tries:
+                if shapes is None or not _li_clear(grid, shapes, pc.net):
+                    continue
+                cost = rules.route_pad_level_cost * abs(y_pad - T.gate_contact_y)
+                if x_pad != pc.x:
+                    cost += rules.route_pad_jog_cost
+                yield x_pad, y, y_pad, shapes, cost
+
+
+def _li_clear(grid, shapes, net):
+    """The pad's li1 keeps li.3 from every fixed li1 of another net (diffusion contacts, lanes)."""
+    return all(sq_gap(s, f) >= rules.li_space - TOL for s in shapes if s.layer == "li1"
+               for f in grid.fixed if f.layer == "li1" and f.net != net)
 
 
 def pad_shapes(grid, pc, x_pad, y, wide):
@@ -70,7 +83,8 @@ def pad_shapes(grid, pc, x_pad, y, wide):
     else:
         li = centred("li1", x_pad, y, half_li, rules.pad_li_half_h, net)
     shapes = poly + [licon, li]
-    if abs(y - T.gate_contact_y) > TOL:  # the npc band covers the common row only
+    npc_half = rules.licon_size / 2 + rules.npc_enclose_poly_licon
+    if y - npc_half < T.npc_bottom - TOL or y + npc_half > T.npc_top + TOL:  # licon.15 past the band
         shapes.append(pad_npc(x_pad, y, net))
     # the cell edge: half the spacing rules
     for s in shapes:

@@ -6,8 +6,8 @@ layout, Verilog with specify blocks read from that Liberty, and sign-off reports
 `$PDK_ROOT` only.
 
 This release holds the six central cells with every view: `ob_inv_1`, the transmission-gate
-latches `ob_dlxtp_1` and `ob_dlxtn_1` (13 and 12 sites; hs 16 and 14), the integrated clock gate
-`ob_dlclkp_1` (12 sites; hs 14), `ob_tapvpwrvgnd_1` and `ob_fill_1`: GDS, LEF, Liberty at tt 25 C,
+latches `ob_dlxtp_1` and `ob_dlxtn_1` (13 and 13 sites; hs 16 and 14), the integrated clock gate
+`ob_dlclkp_1` (13 sites; hs 14), `ob_tapvpwrvgnd_1` and `ob_fill_1`: GDS, LEF, Liberty at tt 25 C,
 ss 125 C, ff -40 C and ss -40 C (the gate as an ICG that Yosys' `clockgate` and OpenSTA's gating checks
 take), Verilog, margins on the extracted latches and the gate's glitch test
 (`lib/obtrace_sc/margins.md`) and a datasheet beside the kit's hd cell (`docs/datasheet/`); and the
@@ -263,10 +263,14 @@ the clock gate's glitch test).  `tests/test_icg_tools.py` shows Yosys' `clockgat
 `block/regbank.sv` is a register bank of 8 words of 16 bits on two non-overlapping clocks.  Each bit
 is a master latch (`ob_dlxtp_1`) open while its word's gated phi1 is high and a slave latch
 (`ob_dlxtn_1`) open while phi2 is high, so a word is written in a phi1 phase where its enable is set
-and q changes only in phi2, as a register on phi2 would.  One `ob_dlclkp_1` per word gates phi1 with
-`we[w]`, latched while phi1 is low.  The library has no buffer, so the clocks are spread by trees
-of `ob_inv_1`: two levels for phi1 (the gates see phi1), three for phi2 (the slaves see its inverse,
-hence the GATE_N latch).  Taps and fills are placed by OpenROAD: every library cell is used, and
+and q changes only in phi2, as a register on phi2 would.  One `ob_dlclkp_1` per half word gates phi1
+with `we[w]`, latched while phi1 is low.  The library has no buffer, so the clocks are spread by
+trees of `ob_inv_1`: two levels for phi1 (the gates see phi1), three for phi2 (the slaves see its
+inverse, hence the GATE_N latch), the last one an inverter per half word; two words share each
+inverter of the level above.  (A gate or leaf inverter per whole word, driving 16 latches, came
+within 0.01 ns of the max transition limit at ss after route and went past it, by 0.044 and 0.115 ns,
+once the latches and the gate grew a site; the spec's `gates` counts the gates whose checks STA must
+report.)  Taps and fills are placed by OpenROAD: every library cell is used, and
 a test fails if the routed netlist lacks one.
 
 `block/spec.toml` is the one place for the block's numbers: size, floorplan, period 10 ns with phi1
@@ -293,22 +297,25 @@ the two limits, and `check_setup` (nothing unconstrained but the supply ports af
 the SDC with phi2 moved just past the worst gating setup slack, or the inputs' min delay cut just past
 the hold slack, is reported VIOLATED by 10 ps, 10 ps inside MET (tt and ss).
 
-Figures of `build/block/report.md` (2026-12-17):
+Figures of `build/block/report.md` (2026-12-19, this commit; the wire lengths at ca331e7, the commit
+before the gate pitch followed each gap, from `make block` on a fresh clone of it):
 
 | item | value |
 |---|---|
-| cells | 128 ob_dlxtp_1, 128 ob_dlxtn_1, 8 ob_dlclkp_1, 14 ob_inv_1, 119 taps, 3789 fills |
-| die, core, utilisation | 121.98 x 121.98 um, 108.48 x 106.56 um, 46.0 % |
-| detailed route, antenna | 0 violations; 1 net (no antenna diode in the library) |
+| cells | 128 ob_dlxtp_1, 128 ob_dlxtn_1, 16 ob_dlclkp_1, 26 ob_inv_1, 140 taps, 4027 fills |
+| die, core, utilisation | 126.21 x 126.21 um, 112.80 x 109.89 um, 46.3 % |
+| detailed route, antenna | 0 violations; 0 nets |
 | DRC Magic / mr / lydrc | 0 / 0 / 0 |
 | LVS | match (strict); a moved latch input fails |
-| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.877 / 2.961 / 2.836 / 2.951; gating hold 5.245 / 5.103 / 5.192 / 4.965; latch hold 0.790 / 0.544 / 0.520 / 0.085; outputs setup 2.994 / 2.684 / 2.537 / 2.030 |
-| limits (slack) | max transition 0.010 ns at ss after route (a phi2 leaf driving 16 slaves), max capacitance 0.033 pF |
-| time, peak memory | 255 s on one core (OpenROAD 47 s, DRC 199 s of which sky130A.lydrc 174 s), 546 MB |
+| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.925 / 3.034 / 2.912 / 3.085; gating hold 5.189 / 5.056 / 5.108 / 4.889; latch hold 0.826 / 0.555 / 0.578 / 0.155; outputs setup 3.090 / 2.770 / 2.696 / 2.173 |
+| limits (slack) | max transition 0.313 ns at ss after route, max capacitance 0.044 pF |
+| wire met1 / met2 / met3 / met4, this commit | 2296 / 5398 / 2373 / 1 um |
+| wire met1 / met2 / met3 / met4 at ca331e7 (one gate and one phi2 leaf per word) | 1438 / 5654 / 3118 / 0 um |
+| time, peak memory | 110 s on one core (OpenROAD 37 s, DRC 63 s), 545 MB |
 
-The thinnest margins are the masters' hold at ss after route (the gated phi1 falls about 1 ns after
-phi1, against inputs held 0.5 ns past phi2's rise) and the transition at the phi2 tree's leaves: a
-buffer in the library (spec C9, ob_buf_2) would widen both.  The mapped bank is also simulated with our
+The thinnest margin is the masters' hold at ss after route (the gated phi1 falls about 1 ns after
+phi1, against inputs held 0.5 ns past phi2's rise): a buffer in the library (spec C9, ob_buf_2) or
+the clock gate at twice the drive (spec C17) would widen it.  The mapped bank is also simulated with our
 Verilog models (`tests/test_block_sim.py`): every word written and held over 100 cycles.
 
 ## The register file with hs logic (`make mixed`)
@@ -329,20 +336,24 @@ runs the same RTL with hs's dlxtp_1 and dlclkp_1 (`--design regfile_hs`) and set
 CI runs the register file on one test worker while the other goes on with other tests
 (`tests/test_mixed.py`, `tests/schedule.py`).
 
-Figures (`build/mixed/report.md`, 2026-12-17, tt):
+Figures (`build/mixed/report.md`, 2026-12-19, tt, this commit; the last figures, 2026-12-17 at
+ca331e7's cells, beside ours):
 
-| item | ours + hs logic | hs alone |
-|---|---|---|
-| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 76 hs buffers | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
-| logic cell area | 6390 um2 (91.9 %) | 6956 um2 |
-| core | 108.96 x 106.56 um | 115.68 x 113.22 um |
-| wire met1 / met2 / met3 / met4 | 3419 / 6371 / 1659 / 54 um | 5339 / 5860 / 373 / 42 um |
-| detailed route, DRC Magic / mr / lydrc, LVS | 0; 0 / 0 / 0; match | 0; 0 / 0 / 0; match |
-| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.460 / 5.534, 3.393 / 0.778, 0.851 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
-| time (one core, beside other runs), peak memory | 561 s (OpenROAD 89 s, DRC 458 s), 602 MB | 528 s, 601 MB |
+| item | ours + hs logic | ours, last figures | hs alone |
+|---|---|---|---|
+| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 72 hs buffers | the same, 76 hs buffers | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
+| logic cell area | 6330 um2 (91.0 %) | 6390 um2 (91.9 %) | 6956 um2 |
+| core | 109.44 x 106.56 um | 108.96 x 106.56 um | 115.68 x 113.22 um |
+| wire met1 / met2 / met3 / met4 | 3521 / 5738 / 1875 / 83 um | 3419 / 6371 / 1659 / 54 um | 5339 / 5860 / 373 / 42 um |
+| detailed route, DRC Magic / mr / lydrc, LVS | 0; 0 / 0 / 0; match | the same | 0; 0 / 0 / 0; match |
+| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.369 / 5.526, 3.386 / 0.788, 0.969 ns | 2.460 / 5.534, 3.393 / 0.778, 0.851 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
+| time (one core, beside other runs), peak memory | 312 s (OpenROAD 224 s, DRC 67 s), 757 MB | 561 s, 602 MB | 217 s, 601 MB |
 
-Our register file is 8 % smaller in cell area but uses 3.5 times the met3 of the hs one: our
-latches' in-cell met1 (24-34 % of the area between the rails, `lib/obtrace_sc/area.md`) pushes the router up.
+Our register file is 9 % smaller in cell area but uses 5.0 times the met3 of the hs one (4.4 times
+with the last figures): our latches' in-cell met1, lower now (17.0 % of the area between the rails
+for ob_dlxtp_1, 22.5 % for the clock gate, `lib/obtrace_sc/area.md`, against 0.0 % in hs's), still
+holds 3.0 um2 of met1 per latch that the block router cannot use (4.2 before).  The lanes cut the met1 in the
+cells; the nets that cross lanes still take met1, which the ordering for lanes is to cut.
 
 ## The synthesiser
 
@@ -370,15 +381,22 @@ specific to a cell.
    `pfet_split_width` (0.605 um) wide: its P gate is contacted one routing level above the N gate's pad.
 3. **Place** (`obtrace/place.py`, `obtrace place CDL` prints it as JSON): the one place the
    ordering's integer columns become micrometres.  Each gap between two columns (or a column and the
-   cell edge) holds, per row, a contacted node, an uncontacted series node or nothing, and the rule
-   table gives the pitch of each kind (`gap_pitch`, `edge_pitch`: one site each today, so gate
-   columns fall on the site edges and shared contacts on the li1 tracks); a test keeps every other
-   module from reading a pitch.
+   cell edge) holds, per row, a row's end contact, a shared contacted node, an uncontacted series
+   node, a node between fingers of two widths, or nothing, and the rule table gives the gate pitch
+   each kind needs from its kit rules (`gap_pitch`, `edge_pitch`: 0.48 / 0.43 / 0.42 / 0.48 / 0.42 um;
+   licon.11, poly.2 beside a licon.8 pad, poly.7 and poly.4 at a width step, half of difftap.3 at a
+   break), the wider row setting the gap, gates on a 0.01 um sub-grid, the cell rounded up to whole
+   sites.  A gap where both rows contact one net is a lane (0.68 um: li.3 from a tall li1 pad on the
+   gate each side): both contacts sit in its middle and one straight li1 wire joins them, so that the
+   nets that join N and P do so in li1 (spec T2).  A test places each kind one sub-grid step under
+   its pitch and shows the rule it then breaks; another keeps every other module from reading a
+   pitch.
 4. **Route** (`obtrace/route/`, a module per concern: `fixed`, `grid`, `pads`, `negotiate`, `draw`,
    `shapes`; the search for the narrowest cell in `obtrace/search.py`): a networkx grid of li1 (on
-   the tracks, over the gate columns and the gaps' middles, every x from the placement),
-   met1 and mcon at the met1 track levels, the diffusion contacts and every legal gate pad (on the gate
-   or jogged beside it, tall or wide li1).  Every node and edge carries its shapes; shapes closer than
+   the tracks, over the gate columns, the gaps' middles and the contacts, every x from the placement),
+   met1 and mcon at the met1 track levels, the diffusion contacts (a lane's two as one) and every legal
+   gate pad (on the gate or jogged into a gap beside it that no lane holds, tall or wide li1, slid
+   `pad_slide` off its level only where li.3 to a contact needs it).  Every node and edge carries its shapes; shapes closer than
    their layer's rule conflict.  Negotiated congestion (PathFinder: present sharing and history, a
    fixed number of rounds); nets are taken with the most pieces first, then the shortest span of
    their contacts and gates, then the leftmost, so that the layout follows the placement and never
@@ -389,8 +407,10 @@ specific to a cell.
    where the rounds left most history are tried.  The `route_arrangements` best arrangements are
    routed this way (a later one only at a width below the best so far), the narrowest cell is kept,
    and its empty columns are taken out again one at a time while it still routes.  Every routing,
-   the shrinking included, spends one of `route_attempts` (32): a count kept exactly, which a test
-   shows.  The last failure names the net and the spot.
+   the shrinking included, spends one of `route_attempts` (40): a count kept exactly, which a test
+   shows.  The narrowest placement is then routed again at each met1 cost of
+   `route_met1_costs_final` while the count lasts, and the routing with the least met1 between the
+   rails is kept.  The last failure names the net and the spot.
 5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
    fit there without coming within m1.2 of any met1 of the cell.
 
@@ -427,78 +447,106 @@ met1 read from the GDS.  They are of three kinds:
   rule of each layer, corner to corner too, before it is kept (`tests/test_route_widths.py`, beside
   Magic and both kit decks at the limit).
 
-Of the 50 cases, 38 build and sign off clean; the 12 that do not route (the
-scan-mux flip-flop, three of the benches' six, the eight generated ones of 20-28 devices) stay in
-`tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
+Of the 50 cases, 41 build and sign off clean (38 before the gate pitch followed each gap: the
+scan-mux flip-flop and the benches' flip-flops with reset and with set now route; none that built
+before fails); the 9 that do not route (the benches' scan latch, the eight generated ones of 20-28
+devices) stay in `tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
 `build/cells` and names what it left out, `tests/test_cases_build.py` holds their builds as strict
 expected failures, and `make drc` / `make lvs CELL=<case>` take the rest.  Their widths beside the
 lower bound and the hs cells, and their in-cell met1: `tests/cases/widths.md` (`make widths`).  That
-table and `lib/obtrace_sc/area.md` hold the widths drawn by the code of commit 5dce280 beside
-those drawn at bc37a5d, before each row was kept at its minimum of breaks: the library cells are
-unchanged, byte for byte, and two cases are narrower (ob_dlrbp_case 20 to 18 sites, ob_sdlclkp_case 17
-to 16).  `tests/cases/digests.md` (`make digests`) holds each built cell's and case's GDS and LEF
+table and `lib/obtrace_sc/area.md` hold the widths drawn now beside those drawn at bc37a5d, before
+each row was kept at its minimum of breaks.  `tests/cases/digests.md` (`make digests`) holds each built cell's and case's GDS and LEF
 sha256, sites, in-cell met1, li1 crossings of the channel and nets on met1; `tests/test_digests.py`
 compares it with what `make cases` built, so a change that moves a layout shows which.
+
+Each gap at the pitch its node needs, with li1 lanes where both rows contact one net, moved every
+layout but ob_inv_1's and the tap's and fill's (`tests/cases/digests.md` against the commit before,
+ca331e7).  In-cell met1 fell in each library cell and sequential case, and the nets that join the rows
+now do so in li1 (li1 crossings of the channel up, nets on met1 down):
+
+| cell | sites, before / now | hs cell (sites) | in-cell met1, before / now | li1 crossings | nets on met1 |
+|---|---|---|---|---|---|
+| ob_dlxtp_1 | 13 / 13 | 16 | 23.8 / 17.0 % | 0 / 6 | 7 / 4 |
+| ob_dlxtn_1 | 12 / 13 | 14 | 24.4 / 17.0 % | 1 / 6 | 6 / 4 |
+| ob_dlclkp_1 | 12 / 13 | 14 | 33.5 / 22.5 % | 0 / 5 | 8 / 5 |
+
+The sequential cases, in-cell met1 before / now: ob_c2mos_fill_case 16.9 / 16.3 %, ob_c2mos_keeper_case
+19.1 / 14.0, ob_c2mos_latch_case 16.3 / 10.7, ob_dfbbp_case 23.7 / 17.9, ob_dff_case 30.3 / 21.2,
+ob_dlclkn_case 29.4 / 13.6, ob_dlclkp4_case 32.0 / 26.4, ob_dlrbp_case 35.8 / 30.6, ob_dlrtn_case
+36.1 / 23.8, ob_muxlat_case 35.4 / 32.1, ob_sdlclkp_case 39.0 / 28.2, ob_sdlclkp_post_case 32.8 / 22.3;
+three that did not route now do (ob_dfrtp_case 34.2 %, ob_dfsbp_case 28.9 %, ob_sdff_case 34.0 %).
+Five grew a site or more (ob_c2mos_latch_case 8 to 9, ob_dlclkn_case 14 to 17, ob_dlrbp_case 18 to 20,
+ob_muxlat_case 23 to 25, ob_sdlclkp_case 16 to 17); two latches and the clock gate are one site wider
+than before, within the hs cells' widths (rows of `tests/unmet.toml`).  Three combinational cases
+rose (ob_mux2_case 31.9 to 37.7 %, ob_gen07_case 32.0 to 34.9, ob_gen11_case 32.6 to 33.4, the last
+five sites narrower).  A lane is a li1 wall no other net crosses: the nets that cross lanes still
+climb to met1, which the ordering for lanes is to cut (`tests/unmet.toml`, in-cell met1 at most 15 %).
 A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 
-Build times, `obtrace build` of one CDL at commit 78caabe, the placement and router split, beside the
-same builds at 1a05bb1, the commit before it (layouts identical): the median wall time of 3 runs after
-one warm-up, each run pinned to one core (`taskset -c K /usr/bin/time -f %e .venv/bin/obtrace build
-CDL --out DIR`), the two commits taking turns; the ratio is the median of the three pairs' ratios.
-Measured 2026-12-19 on 8 cores while a CI run held two of them and these builds the other six, so
-single figures vary by up to a quarter between runs; the ratios sit at 0.92-1.26, median 1.00.  The
-last table's figures (b99828a, another host, the same method) are beside them; the aim of 2 s for
-the largest case is in the unmet list:
+Build times, `obtrace build` of one CDL at this commit beside the same builds at ca331e7, the commit
+before it: the median wall time of 3 runs after one warm-up, each run pinned to one core (`taskset -c
+K /usr/bin/time -f %e .venv/bin/python -m obtrace.cli build CDL --out DIR`, run from outside the
+checkout with `PYTHONPATH` at each commit's `obtrace/`); the ratio is the median of the three runs'
+ratios.  Measured 2026-12-19 on 8 cores, four of them running `make test` beside; this commit's runs
+took turns with a first series of ca331e7's that ran this commit's package (the checkout's came first
+on the path) and was discarded, and ca331e7's were then run on the same four cores.  The last table's
+figures (78caabe) are beside them; the aim of 2 s for the largest case is in the unmet list.  The
+ratios run 0.17-9.98, median 1.89: every build that routes now routes its narrowest placement four
+times more (`route_met1_costs_final`); the cells that needed added columns before and route at their
+first width now (the latches, the clock gate, ob_dff_case) build 3-6 times faster, and those the
+lanes leave needing more columns (ob_gen10_case, ob_c2mos_latch_case) up to 10 times slower:
 
-| cell or case | devices | sites | build s | at 1a05bb1 | ratio | last table |
+| cell or case | devices | sites | build s | at ca331e7 | ratio | last table |
 |---|---|---|---|---|---|---|
-| ob_sdff_case (does not route) | 28 | - | 40.34 | 48.06 | 0.992 | 48.0 |
-| ob_gen11_case | 16 | 24 | 34.73 | 28.45 | 1.259 | - |
-| ob_dfbbp_case | 26 | 23 | 32.58 | 33.87 | 0.962 | 31.8 |
-| ob_dff_case | 22 | 20 | 30.40 | 33.37 | 0.988 | 28.4 |
-| ob_muxlat_case | 22 | 23 | 30.28 | 31.09 | 0.984 | - |
-| ob_dlrbp_case | 22 | 18 | 26.84 | 24.72 | 1.166 | 14.8 |
-| ob_gen13_case | 18 | 20 | 25.27 | 23.48 | 0.983 | - |
-| ob_dlclkp4_case | 18 | 17 | 25.16 | 28.45 | 0.997 | 23.7 |
-| ob_gen14_case | 18 | 18 | 23.32 | 23.94 | 1.036 | - |
-| ob_dlxtn_1 | 16 | 12 | 23.08 | 22.80 | 1.012 | 14.2 |
-| ob_sdlclkp_post_case | 20 | 16 | 18.34 | 18.87 | 0.959 | - |
-| ob_dlrtn_case | 20 | 16 | 18.18 | 18.11 | 1.000 | - |
-| ob_dlxtp_1 | 16 | 13 | 14.52 | 14.20 | 1.022 | 14.9 |
-| ob_dlclkp_1 | 18 | 12 | 13.23 | 12.23 | 0.986 | 10.4 |
-| ob_sdlclkp_case | 20 | 16 | 8.06 | 8.28 | 0.974 | 5.1 |
-| ob_gen03_case | 8 | 9 | 7.11 | 6.43 | 0.945 | - |
-| ob_mux2_case | 12 | 9 | 6.59 | 6.56 | 0.995 | 7.0 |
-| ob_gen12_case | 16 | 14 | 6.45 | 6.33 | 1.017 | - |
-| ob_dlclkn_case | 20 | 14 | 6.26 | 6.29 | 1.010 | 5.3 |
-| ob_gen09_case | 14 | 13 | 5.84 | 5.53 | 1.057 | - |
-| ob_gen15_case | 20 | 15 | 5.51 | 7.25 | 1.012 | - |
-| ob_gen07_case | 12 | 12 | 2.92 | 2.86 | 1.022 | - |
-| ob_c2mos_fill_case | 12 | 12 | 2.88 | 2.86 | 1.006 | - |
-| ob_gen08_case | 12 | 11 | 2.40 | 2.41 | 0.992 | - |
-| ob_gen10_case | 14 | 13 | 2.37 | 2.36 | 1.007 | - |
-| ob_c2mos_latch_case | 12 | 8 | 2.28 | 2.26 | 1.008 | 2.3 |
-| ob_gen06_case | 10 | 11 | 1.76 | 1.75 | 1.002 | - |
-| ob_break_case | 4 | 6 | 1.49 | 1.47 | 1.010 | 1.5 |
-| ob_c2mos_keeper_case | 12 | 12 | 0.86 | 0.85 | 1.015 | - |
-| ob_and2_4_case | 6 | 8 | 0.83 | 0.81 | 1.034 | 0.37-0.60 (range) |
-| ob_two_inv_case | 4 | 4 | 0.83 | 0.81 | 1.028 | 0.37-0.60 (range) |
-| ob_gen01_case | 6 | 6 | 0.79 | 0.78 | 1.001 | - |
-| ob_gen05_case | 10 | 9 | 0.77 | 0.75 | 1.027 | - |
-| ob_gen02_case | 6 | 6 | 0.76 | 0.76 | 0.996 | - |
-| ob_oai22_case | 8 | 5 | 0.67 | 0.71 | 0.953 | 0.37-0.60 (range) |
-| ob_gen00_case | 6 | 7 | 0.66 | 0.60 | 0.999 | - |
-| ob_nand2_case | 4 | 3 | 0.64 | 0.62 | 1.008 | 0.37-0.60 (range) |
-| ob_gen04_case | 8 | 8 | 0.56 | 0.56 | 0.999 | - |
-| ob_aoi21_case | 6 | 4 | 0.50 | 0.55 | 0.918 | 0.37-0.60 (range) |
-| ob_nand3_case | 6 | 4 | 0.47 | 0.48 | 0.992 | 0.37-0.60 (range) |
-| ob_wide_case | 2 | 3 | 0.46 | 0.44 | 1.027 | 0.37-0.60 (range) |
-| ob_nor2_case | 4 | 3 | 0.45 | 0.46 | 0.975 | 0.37-0.60 (range) |
-| ob_inv_1 | 2 | 2 | 0.44 | 0.44 | 1.015 | 0.37-0.60 (range) |
+| ob_dfrtp_case | 26 | 28 | 108.80 | 49.17 (does not route) | 2.186 | - |
+| ob_muxlat_case | 22 | 25 | 108.66 | 38.07 | 2.525 | 30.28 |
+| ob_sdff_case | 28 | 27 | 98.28 | 47.39 (does not route) | 2.114 | 40.34 |
+| ob_dfsbp_case | 28 | 22 | 93.99 | 43.52 (does not route) | 2.159 | - |
+| ob_gen11_case | 16 | 19 | 82.88 | 35.24 | 2.207 | 34.73 |
+| ob_dlrbp_case | 22 | 20 | 76.98 | 31.30 | 2.242 | 26.84 |
+| ob_dfbbp_case | 26 | 22 | 31.07 | 36.23 | 0.677 | 32.58 |
+| ob_dlclkp4_case | 18 | 17 | 28.83 | 31.99 | 0.887 | 25.16 |
+| ob_sdlclkp_case | 20 | 17 | 27.93 | 11.47 | 2.435 | 8.06 |
+| ob_gen10_case | 14 | 15 | 27.71 | 2.85 | 9.980 | 2.37 |
+| ob_gen15_case | 20 | 17 | 19.25 | 6.50 | 2.962 | 5.51 |
+| ob_dlclkn_case | 20 | 17 | 14.90 | 8.24 | 1.928 | 6.26 |
+| ob_c2mos_latch_case | 12 | 9 | 14.80 | 2.96 | 4.378 | 2.28 |
+| ob_gen13_case | 18 | 20 | 14.71 | 29.45 | 0.559 | 25.27 |
+| ob_gen14_case | 18 | 17 | 14.60 | 34.37 | 0.417 | 23.32 |
+| ob_gen12_case | 16 | 16 | 12.42 | 8.22 | 1.449 | 6.45 |
+| ob_gen07_case | 12 | 12 | 9.42 | 3.23 | 2.646 | 2.92 |
+| ob_dff_case | 22 | 18 | 7.92 | 37.49 | 0.179 | 30.40 |
+| ob_gen08_case | 12 | 13 | 7.90 | 2.58 | 3.062 | 2.40 |
+| ob_dlrtn_case | 20 | 16 | 7.70 | 23.71 | 0.305 | 18.18 |
+| ob_gen09_case | 14 | 13 | 7.65 | 8.95 | 0.911 | 5.84 |
+| ob_c2mos_fill_case | 12 | 12 | 6.94 | 3.65 | 1.548 | 2.88 |
+| ob_c2mos_keeper_case | 12 | 12 | 5.70 | 1.07 | 4.657 | 0.86 |
+| ob_sdlclkp_post_case | 20 | 15 | 5.61 | 22.33 | 0.261 | 18.34 |
+| ob_oai22_case | 8 | 6 | 4.17 | 0.56 | 7.446 | 0.67 |
+| ob_dlclkp_1 | 18 | 13 | 4.09 | 13.45 | 0.294 | 13.23 |
+| ob_gen06_case | 10 | 11 | 4.03 | 2.61 | 1.515 | 1.76 |
+| ob_gen05_case | 10 | 10 | 3.84 | 0.93 | 4.987 | 0.77 |
+| ob_gen03_case | 8 | 9 | 3.81 | 6.02 | 0.532 | 7.11 |
+| ob_mux2_case | 12 | 9 | 3.70 | 9.84 | 0.481 | 6.59 |
+| ob_dlxtp_1 | 16 | 13 | 3.05 | 18.35 | 0.169 | 14.52 |
+| ob_dlxtn_1 | 16 | 13 | 3.02 | 15.82 | 0.178 | 23.08 |
+| ob_break_case | 4 | 6 | 2.80 | 1.78 | 1.398 | 1.49 |
+| ob_gen04_case | 8 | 9 | 2.27 | 0.63 | 3.603 | 0.56 |
+| ob_and2_4_case | 6 | 9 | 2.16 | 0.62 | 3.387 | 0.83 |
+| ob_nand3_case | 6 | 4 | 2.00 | 0.59 | 3.390 | 0.47 |
+| ob_gen00_case | 6 | 8 | 1.92 | 0.97 | 1.979 | 0.66 |
+| ob_aoi21_case | 6 | 4 | 1.71 | 0.68 | 2.515 | 0.50 |
+| ob_gen02_case | 6 | 6 | 1.66 | 1.01 | 1.644 | 0.76 |
+| ob_gen01_case | 6 | 6 | 1.62 | 0.89 | 1.486 | 0.79 |
+| ob_two_inv_case | 4 | 4 | 1.27 | 0.98 | 1.505 | 0.83 |
+| ob_nor2_case | 4 | 3 | 1.22 | 0.63 | 1.889 | 0.45 |
+| ob_nand2_case | 4 | 3 | 1.07 | 0.56 | 2.054 | 0.64 |
+| ob_wide_case | 2 | 4 | 0.83 | 0.63 | 1.349 | 0.46 |
+| ob_inv_1 | 2 | 2 | 0.74 | 0.48 | 1.208 | 0.44 |
 
 Each routing of a sequential cell takes 0.5-1.5 s (40 rounds of Python Dijkstra searches); a build of
-the larger cells spends most of its 32 routings on widths that do not route.
+the larger cells spends most of its 40 routings on widths that do not route.
 
 ## Template (numbers in `obtrace/rules.py`)
 
