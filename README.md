@@ -38,7 +38,7 @@ HOME, pinned to 2 cores with nothing else running, timed from outside as a whole
 at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
 workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
 case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
-bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, and 70 min 6 s and 70 min 27 s at d1c2a10, the lanes, side by side with other runs, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
 test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
 the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
@@ -73,32 +73,37 @@ Four changes made each cell's tests cheaper without changing what they check:
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
 
 <!-- budget: written by `make budget`, do not edit -->
-This session: 83.0 min of CPU on 2 workers in 41.7 min of wall time (0.2 min more than half the CPU: a worker waiting for the other's last unit).
+This session: 118.9 min of CPU on 2 workers in 62.2 min of wall time (2.7 min more than half the CPU: a worker waiting for the other's last unit).
 
 | kind | per cell | CPU s now | of it fixed | per logic cell | per sequential cell | per physical cell | projected CPU s (22 cells, both blocks) |
 |---|---|---|---|---|---|---|---|
-| build | yes | 103 | 0 | 0 | 34 | 0 | 445 |
-| characterisation | yes | 536 | 69 | 0 | 156 | - | 2094 |
-| sign-off | yes | 231 | 97 | 4 | 42 | 2 | 667 |
-| model check | yes | 58 | 30 | 0 | 9 | - | 149 |
-| second bench | yes | 185 | 0 | - | 62 | - | 800 |
-| margins | yes | 223 | 63 | - | 53 | - | 756 |
-| datasheet | yes | 74 | 0 | 0 | 25 | - | 322 |
-| blocks | no | 421 | 421 | - | - | - | 421 |
-| synthesiser cases | no | 2913 | 2913 | - | - | - | 2913 |
-| tool limits and checkers | no | 234 | 234 | - | - | - | 234 |
-| all | | 4978 | 3828 | | | | 8801 |
+| build | yes | 64 | 0 | 0 | 21 | 0 | 276 |
+| characterisation | yes | 554 | 63 | 0 | 163 | - | 2190 |
+| sign-off | yes | 318 | 161 | 5 | 47 | 5 | 822 |
+| model check | yes | 53 | 21 | 0 | 11 | - | 160 |
+| second bench | yes | 183 | 0 | - | 61 | - | 792 |
+| margins | yes | 224 | 57 | - | 56 | - | 780 |
+| datasheet | yes | 87 | 0 | 0 | 29 | - | 379 |
+| blocks | no | 440 | 440 | - | - | - | 440 |
+| synthesiser cases | no | 4896 | 4896 | - | - | - | 4896 |
+| tool limits and checkers | no | 314 | 314 | - | - | - | 314 |
+| all | | 7132 | 5952 | | | | 11048 |
 
-Projection on 2 cores: 146.7 min of CPU / 2 + the same 0.2 min of waiting = **73.5 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 3.7 min): **77.2 min**, the virtual environment's set-up aside.
+Projection on 2 cores: 184.1 min of CPU / 2 + the same 2.7 min of waiting = **94.8 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 2.3 min): **97.1 min**, the virtual environment's set-up aside.
 <!-- /budget -->
 
-The table is `make budget` on a third fresh-clone run, of 018a578 (README and one import apart from
-78caabe), pinned to 2 cores of the same host with nothing else running: green, 1694 passed and 48
-xfailed, 45 min 9 s in all (pytest 41 min 45 s).  Two runs of 78caabe before it, side by side with
-timed builds and a `make` on the host, took 46 min 13 s and 44 min 32 s.  Every kind's CPU is 1.7 to
-2.1 times 04c7b9f's, the characterisation and the blocks, whose code did not change, among them: this
-host is slower than 04c7b9f's, and the projection above, 77.2 min, is past spec R2's 60 (the CI-budget
-row).
+The table is `make budget` on the first of two fresh-clone runs of d1c2a10 (the lanes), each
+pinned to 2 cores of the 8-core host, side by side, with a third run on four other cores and then a
+`make` there beside them: both green, 1728 passed and 40 xfailed, 70 min 6 s and 70 min 27 s in all
+(pytest 62 min 18 s and 62 min 40 s), past spec R2's 60 minutes.  The synthesiser cases' kind went
+from 2913 s to 4896 s of CPU: the nine cases that do not route each spend 40 routings now (32
+before) as strict expected failures, three more cases of 26-28 devices build and sign off, and every
+build routes its narrowest placement four more times.  The run before, of 018a578 on the same host
+with nothing else running, took 45 min 9 s (1694 passed, 48 xfailed); two runs of 78caabe, side by
+side with timed builds and a `make` on the host, took 46 min 13 s and 44 min 32 s.  This host is
+slower than 04c7b9f's (every kind's CPU 1.7 to 2.1 times that run's, the characterisation and the
+blocks, whose code did not change, among them), and the projection above, 97.1 min, is past spec
+R2's 60 (the CI-budget row).
 
 The table before it, on the faster host, was `make budget` on the first of two fresh-clone runs of 04c7b9f (`python3 tests/budget.py
 --durations` on its `build/tests/durations`): `HOME=$(mktemp -d) CI=true bash .ci/run`, each pinned to
