@@ -117,19 +117,18 @@ def gap_kinds(stacks, cols, needs_contact):
         for idx, (item, col) in enumerate(zip(items, kcols)):
             prev = idx and items[idx - 1].right == item.left
             nxt = idx + 1 < len(items) and items[idx + 1].left == item.right
-            shared = "contact" if prev and needs_contact(item.left) else "series"
-            if prev and items[idx - 1].finger.w != item.finger.w:
-                shared = "step"  # the wider finger's diffusion ends beside the narrower's poly
+            contacted = prev and needs_contact(item.left)
+            shared = "contact" if contacted else "series"
             if not prev:
                 row[col], net[col] = "end", item.left  # the row's end contact, left of the gate
             elif kcols[idx - 1] + 1 < col:  # a widened node: contacted beside each gate
-                shared = "contact" if needs_contact(item.left) else "series"
                 row[kcols[idx - 1] + 1] = row[col] = shared
-                if shared == "contact":
+                if contacted:
                     net[kcols[idx - 1] + 1] = net[col] = item.left
             else:
-                row[col] = shared
-                if shared == "contact" or shared == "step" and needs_contact(item.left):
+                # fingers of two widths: the wider finger's diffusion ends beside the narrower's poly
+                row[col] = "step" if items[idx - 1].finger.w != item.finger.w else shared
+                if contacted:
                     net[col] = item.left
             if not nxt:
                 row[col + 1], net[col + 1] = "end", item.right
@@ -191,10 +190,16 @@ def _diff_reach(wider: bool, contacted: bool, half_gap: float):
     """How far a finger's diffusion reaches past its gate centre on one side; `half_gap`, half the
     gap to a neighbour that shares the node."""
     if contacted:
-        return rules.snap(_contact_offset() + rules.licon_size / 2 + rules.diff_enclose_licon)
+        return _reach_past_contact(_contact_offset())
     if wider:  # a wider finger keeps poly.7 across the step
         return rules.snap(max(rules.poly_width / 2 + rules.diff_extend_gate, half_gap))
     return rules.snap(half_gap)
+
+
+def _reach_past_contact(offset):
+    """How far a finger's diffusion reaches past its gate centre to enclose (licon.5a) a contact
+    `offset` from it."""
+    return rules.snap(offset + rules.licon_size / 2 + rules.diff_enclose_licon)
 
 
 def _licons(x, y0, y1):
@@ -270,7 +275,7 @@ def place(sub, stacks, cols) -> Placement:
             lane_l = gaps[col].kinds[kind] == "lane"
             lane_r = gaps[col + 1].kinds[kind] == "lane"
             if prev is None and lane_l:  # a lane's end contact lies in the middle of its gap
-                reach_l = rules.snap(x - gaps[col].mid + rules.licon_size / 2 + rules.diff_enclose_licon)
+                reach_l = _reach_past_contact(x - gaps[col].mid)
             elif prev is None:
                 reach_l = _diff_reach(False, True, 0)
             elif gap_l > 1:  # a widened node: the diffusion runs on to the middle of the empty
@@ -278,7 +283,7 @@ def place(sub, stacks, cols) -> Placement:
             else:
                 reach_l = _diff_reach(item.finger.w > prev.finger.w, False, x - gaps[col].mid)
             if nxt is None and lane_r:
-                reach_r = rules.snap(gaps[col + 1].mid - x + rules.licon_size / 2 + rules.diff_enclose_licon)
+                reach_r = _reach_past_contact(gaps[col + 1].mid - x)
             elif nxt is None:
                 reach_r = _diff_reach(False, True, 0)
             elif gap_r > 1:

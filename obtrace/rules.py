@@ -128,9 +128,10 @@ def snap_down(v: float) -> float:
     return round(math.floor(v / grid + 1e-6) * grid, 4)
 
 
-def snap_up(v: float) -> float:
-    n = v / grid
-    return round((int(n) + (1 if n - int(n) > 1e-6 else 0)) * grid, 4)
+def snap_up(v: float, step: float = grid) -> float:
+    """Up to the manufacturing grid (or another step of it)."""
+    n = v / step
+    return round((int(n) + (1 if n - int(n) > 1e-6 else 0)) * step, 4)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -296,8 +297,7 @@ gate_grid = snap(2 * grid)
 
 def snap_gate(v: float) -> float:
     """Up to the gate sub-grid."""
-    n = v / gate_grid
-    return round((math.floor(n) + (1 if n - math.floor(n) > 1e-6 else 0)) * gate_grid, 4)
+    return snap_up(v, gate_grid)
 
 
 # a gate pad's poly is licon.8 wide across (see Gate contacts below)
@@ -305,9 +305,10 @@ pad_poly_half_w = snap_up(licon_size / 2 + poly_enclose_licon)  # licon.8
 # end contact: a row's contact beside the cell edge or an empty column, licon.11 from its gate, its
 # diffusion licon.5a past it
 end_reach = snap(poly_width / 2 + licon_gate_space + licon_size + diff_enclose_licon)
+# poly.2 from a gate's licon.8 pad to the neighbouring gate
+beside_pad = snap_gate(poly_width / 2 + pad_poly_half_w + poly_space)
 gap_pitch = {
-    # an uncontacted series node: poly.2 from a gate's licon.8 pad to the neighbouring gate
-    "series": snap_gate(poly_width / 2 + pad_poly_half_w + poly_space),
+    "series": beside_pad,  # an uncontacted series node
     # a shared contact: licon.11 from each gate to its licon (licon.1)
     "contact": snap_gate(poly_width + 2 * licon_gate_space + licon_size),
     # a shared node between fingers of two widths, contacted or not: the wider finger's diffusion runs
@@ -319,7 +320,7 @@ gap_pitch = {
     # pad (li.1 wide) on the gate each side
     "lane": snap_gate(2 * (li_width / 2 + li_space + li_width / 2)),
     # nothing of this row between the columns: the other row's need, or poly.2 beside a pad
-    "empty": snap_gate(poly_width / 2 + pad_poly_half_w + poly_space),
+    "empty": beside_pad,
 }
 edge_pitch = {
     "end": snap_gate(end_reach + T.diff_edge_margin),  # difftap.3 halved at the cell edge

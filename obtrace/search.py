@@ -49,6 +49,7 @@ def narrowest(sub, arrangements):
 def _least_met1(sub, placement, routing, budget):
     """The placement routed again at each of rules.route_met1_costs_final while the budget lasts;
     the routing with the least met1 is kept (the first of equal area)."""
+    area = routing.met1_area()
     for cost in rules.route_met1_costs_final:
         if not budget.spend():
             break
@@ -56,8 +57,9 @@ def _least_met1(sub, placement, routing, budget):
             other = route.route(placement, sub, cost)
         except RouteError:
             continue
-        if other.met1_area() < routing.met1_area() - 1e-9:
-            routing = other
+        other_area = other.met1_area()
+        if other_area < area - 1e-9:
+            routing, area = other, other_area
     return placement, routing
 
 

@@ -138,8 +138,24 @@ def test_a_pad_slides_off_its_level_only_where_li3_needs_it(monkeypatch):
                 slid += 1
                 on_level = pads.pad_shapes(grid, pc, x, level, shapes[-1].width > rules.li_width + 1e-9
                                            if shapes[-1].layer == "li1" else False)
-                assert on_level is None or not pads._li_clear(grid, on_level, pc.net)
+                others = [f for f in grid.fixed if f.layer == "li1" and f.net != pc.net]
+                assert on_level is None or not pads._li_clear(on_level, others)
     assert slid
     monkeypatch.setattr(rules, "pad_slide", 0.0)
     with pytest.raises(RouteError, match=r"gate n0 in column \d+ \(NP\) has no legal contact pad"):
         route.route(p, sub)
+
+
+def test_a_contact_joins_the_track_within_route_track_snap_and_its_own_column_past_it():
+    """Grid.column_x: a contact rules.route_track_snap from a li1 track, on either side, joins the
+    nodes on the track; one grid step further it keeps a column of its own."""
+    sub, p = placed(CASES / "ob_nand2_case.cdl")
+    pcs = pieces(p)
+    fixed, contacts = fixed_shapes(p, pcs, p.name)
+    grid = Grid(p, pcs, fixed, contacts)
+    track = grid.tracks[1]
+    for side in (1, -1):
+        at = rules.snap(track + side * rules.route_track_snap)
+        past = rules.snap(track + side * (rules.route_track_snap + rules.grid))
+        assert grid.column_x(at) == track
+        assert grid.column_x(past) == past

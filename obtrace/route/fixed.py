@@ -58,8 +58,7 @@ def fixed_shapes(placement, pieces, cell):
     shapes += rail_contacts(placement.width)
     for pc in pieces:
         shapes.append(Rect("poly", pc.x - half_poly, pc.y0, pc.x + half_poly, pc.y1, pc.net))
-    lanes = {(g.mid, node.net) for g in placement.gaps if g.kinds["N"] == "lane"
-             for node in placement.nodes if node.contacted and abs(node.x - g.mid) < 1e-9}
+    lanes = {(g.mid, g.joined) for g in placement.gaps if g.kinds["N"] == "lane"}
     lane_li = defaultdict(list)
     for node in placement.nodes:
         if not node.contacted:

@@ -127,8 +127,6 @@ class Router:
                     break
             found = self._search(sources, targets, net)
             if found is None:
-                for r in used:
-                    self._use(r, net, -1)  # what the net had taken is given back
                 return None, terminals
             _, path, edges = found
             for v in path:

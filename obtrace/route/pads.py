@@ -35,6 +35,7 @@ def candidates(grid, pc):
     """(x, y, shapes, cost) of every pad of gate piece `pc` that keeps the rules to its own diffusion,
     the diffusion around it and the cell edge."""
     gaps = grid.placement.gaps
+    fixed_li = [f for f in grid.fixed if f.layer == "li1" and f.net != pc.net]
     for y in grid.levels:
         if not pc.gap_lo < y < pc.gap_hi:
             continue  # (a pad may slide rules.pad_slide off its level, see below)
@@ -44,13 +45,13 @@ def candidates(grid, pc):
                 if g.joined is None]  # never onto a lane, nor a joined edge contact
         for x_pad, wide in [(pc.x, False), (pc.x, True)] + jogs:
             on_level = pad_shapes(grid, pc, x_pad, y, wide)
-            if on_level is not None and _li_clear(grid, on_level, pc.net):
+            if on_level is not None and _li_clear(on_level, fixed_li):
                 tries = [(y, on_level)]
             else:  # slid off its level only where li.3 to a fixed shape needs it
                 tries = [(y_pad, pad_shapes(grid, pc, x_pad, y_pad, wide))
                          for y_pad in (rules.snap(y + rules.pad_slide), rules.snap(y - rules.pad_slide))]
             for y_pad, shapes in tries:
-                if shapes is None or not _li_clear(grid, shapes, pc.net):
+                if shapes is None or not _li_clear(shapes, fixed_li):
                     continue
                 cost = rules.route_pad_level_cost * abs(y_pad - T.gate_contact_y)
                 if x_pad != pc.x:
@@ -58,10 +59,10 @@ def candidates(grid, pc):
                 yield x_pad, y, y_pad, shapes, cost
 
 
-def _li_clear(grid, shapes, net):
+def _li_clear(shapes, fixed_li):
     """The pad's li1 keeps li.3 from every fixed li1 of another net (diffusion contacts, lanes)."""
     return all(sq_gap(s, f) >= rules.li_space - TOL for s in shapes if s.layer == "li1"
-               for f in grid.fixed if f.layer == "li1" and f.net != net)
+               for f in fixed_li)
 
 
 def pad_shapes(grid, pc, x_pad, y, wide):
