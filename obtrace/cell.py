@@ -97,7 +97,10 @@ def synthesise(sub):
     """The folded fingers, and the placement and routing a logic cell's build keeps."""
     fingers = fold.fold(sub)
     fold.check_drawable(sub, fingers)
-    placement, routing = search.narrowest(sub, order.arrangements(fingers, rules.route_arrangements))
+    # ordered for lanes, then (made only where those do not route) for track density
+    groups = (order.arrangements(fingers, sub.pins, rules.route_arrangements, judge=judge)
+              for judge in (order.lanes_key, order.tracks_key))
+    placement, routing = search.narrowest(sub, groups)
     return fingers, placement, routing
 
 

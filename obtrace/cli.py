@@ -23,7 +23,7 @@ def _build(args):
 
 def _order(args):
     sub = cdl.parse(args.cdl)
-    print(json.dumps(order.as_json(order.arrange(fold.fold(sub)))))
+    print(json.dumps(order.as_json(order.arrange(fold.fold(sub), sub.pins))))
 
 
 def _place(args):

@@ -8,31 +8,41 @@ connected part); each cut is a diffusion break, which costs one empty gate colum
 The rows are then ordered together (`arrange`), in two steps, and every arrangement either step
 hands on has each row at its own minimum of breaks (spec T4): a break is never traded for a column.
 First a pairing search: each row is any sequence of its fingers with the row's minimum number of
-breaks (up to a count of them); the rows sit on one column grid with an integer offset; the pairs with
-the fewest columns, then the most columns whose N and P gates carry the same net (one poly strip, one
-contact), then the fewest nets crossing an li1 track, are kept (rules.order_starts of them).  Then the
-two rows are improved together from each of these (`_improve`): a hill-climb over moves of either row
-(a run reversed, or moved elsewhere either way round; the offset may move by up to two columns) that
-leave the moved row at its minimum, judged by `_key`: the fewest columns, then the fewest nets
-crossing one li1 track (each net spans from its leftmost to its rightmost gate or diffusion node: what
-the router must carry across), then the most aligned columns, the fewest crossings summed over the
-tracks, and the most li1 tracks where the N and P diffusion nodes carry the same net (a straight li1
-wire between the rows).  So devices that share nets stay in nearby columns: each row's own minimum
-alone scatters a latch across the cell where a NOR's breaks fall.  The climb is bounded by a count of
-evaluations (rules.order_improve_steps); a move off the minimum is refused before it is judged.  A
-column whose N and P gates carry different nets is a split column: legal only where its P finger and
-the P fingers sharing diffusion with it are at most rules.pfet_split_width wide (route/pads.py contacts
-its P gate above the N gate's pad).
+breaks (up to a count of them); the rows sit on one column grid with an integer offset; of the legal
+pairs with the fewest columns (the most aligned first, up to a count of them) the best by `lanes_key`
+are kept (rules.order_starts of them).  Then the two rows are improved together from each of these
+(`_improve`): a hill-climb over moves of either row (a run reversed, or moved elsewhere either way
+round; the offset may move by up to two columns) that leave the moved row at its minimum, judged by
+`lanes_key`, least first:
+  columns;
+  nets apart: nets contacted in both rows in no common inner gap.  Where both rows contact a net in
+    one gap the placement draws a lane there (gaps.py, place.py): one straight li1 wire from N to P;
+    apart, the router must join the two contacts round the gates between them;
+  lanes crossed: a lane is a li1 wall from N diffusion to P diffusion, so every net whose contacts
+    and gates reach past a lane of another net crosses it, on met1 (`lanes`);
+  width in um: the sum of the gaps' pitches (gaps.py);
+  the most nets crossing one li1 track (each net spans from its leftmost to its rightmost gate or
+    diffusion node: what the router must carry across), then the most aligned columns (one poly
+    strip, one pad), the crossings summed over the tracks, and the most li1 tracks where the N and P
+    diffusion nodes carry the same net.
+So devices that share nets stay in nearby columns, and nets that join the rows meet in one gap: each
+row's own minimum alone scatters a latch across the cell where a NOR's breaks fall.  `tracks_key`, the
+measure before lanes (columns, then the track density and aligned columns), orders the arrangements
+the search routes where none of those ordered for lanes routes (search.py).  The climb is
+bounded by a count of evaluations (rules.order_improve_steps); a move off the minimum is refused
+before it is judged.  A column whose N and P gates carry different nets is a split column: legal only
+where its P finger and the P fingers sharing diffusion with it are at most rules.pfet_split_width
+wide (route/pads.py contacts its P gate above the N gate's pad).
 """
 
 from dataclasses import dataclass
 
 import networkx as nx
 
-from . import rules
+from . import gaps, rules
+from .gaps import RAIL_NETS
 
 BREAK_NODE = "__break__"
-RAIL_NETS = ("VPWR", "VGND")
 TOL = 1e-9
 
 
@@ -221,7 +231,10 @@ class Arrangement:
     cols: dict  # 'N' / 'P' -> column of each item
     columns: int
     aligned: int
-    split: int
+    split: int  # columns whose N and P gates carry different nets
+    sites: int = 0  # the sites its gaps take (gaps.py)
+    apart: int = 0  # nets contacted in both rows in no lane
+    crossed: int = 0  # lanes crossed by the other nets (lanes())
 
 
 class _Row:
@@ -305,9 +318,13 @@ def _group(rows, key):
     return list(groups.values())
 
 
-def arrangements(fingers, count=1, improve=True):
-    """The `count` best arrangements, best first (see the module docstring for the order); with
-    improve=False, the pairing search's alone (each row at its own fewest breaks)."""
+def arrangements(fingers, pins, count=1, improve=True, judge=None):
+    """The `count` best arrangements, best first, by `judge` (lanes_key unless given: see the module
+    docstring; tracks_key the other measure); with improve=False, the pairing search's alone (each
+    row at its own fewest breaks).  pins: the cell's pins (a pin's diffusion node is contacted,
+    which sets its gap)."""
+    judge = judge or lanes_key
+    ctx = Nets(frozenset(pins), frozenset(f.gate for f in fingers))
     n_rows = [_Row(s) for s in row_sequences(fingers, "N")]
     p_rows = [_Row(s) for s in row_sequences(fingers, "P")]
     n_len, p_len = n_rows[0].length, p_rows[0].length  # every sequence of a row has its length
@@ -322,44 +339,39 @@ def arrangements(fingers, count=1, improve=True):
     n_groups = _group(n_rows, lambda r: tuple(sorted(r.gate.items())))
     p_groups = _group(p_rows, lambda r: (tuple(sorted(r.gate.items())), tuple(sorted(r.split_ok.items()))))
     for shifts in shift_sets:
-        best, tied = None, []
+        legal = []
         for ng in n_groups:
             for pg in p_groups:
                 for shift in shifts:
                     a = _aligned(ng[0], pg[0], shift)
-                    if a is None:
-                        continue
-                    if best is None or a > best:
-                        best, tied = a, []
-                    if a == best:
-                        tied.append((ng, pg, shift))
-        if best is not None:
+                    if a is not None:
+                        legal.append((-a, len(legal), ng, pg, shift))
+        if legal:
             break
-    # among those: the lowest net density across the cell (the horizontal tracks the router needs),
-    # then the most straight N-to-P tracks; a fixed count of pairs is looked at
+    # the most aligned first, each by `judge`; a fixed count of pairs is looked at
     scored, looked = [], 0
-    for ng, pg, shift in tied:
+    for _, _, ng, pg, shift in sorted(legal, key=lambda t: t[:2]):
         for n in ng:
             for p in pg:
                 if looked >= rules.order_pair_limit:
                     break
-                scored.append(((_density(n, p, shift), -_shared(n, p, shift), abs(shift), looked),
+                scored.append((judge(n.items, p.items, shift, ctx, n, p) + (abs(shift), looked),
                                n, p, shift))
                 looked += 1
     scored.sort(key=lambda t: t[0])
     if not improve:
-        return [_arrangement(n, p, shift, n_len and p_len, best) for _, n, p, shift in scored[:count]]
+        return [_arrangement(n, p, shift, n_len and p_len, ctx) for _, n, p, shift in scored[:count]]
     starts = [(n.items, p.items, shift) for _, n, p, shift in scored[:rules.order_starts]]
     # every sequence of the pairing search is at its row's minimum: the climb keeps it there
     least = {"N": n_rows[0].breaks, "P": p_rows[0].breaks}
     found = {}
     budget = [rules.order_improve_steps]
     for start in starts:
-        key, n_items, p_items, shift = _improve(*start, budget, least)
+        key, n_items, p_items, shift = _improve(*start, budget, least, ctx, judge)
         sig = (_signature(n_items), _signature(p_items), shift)
         found.setdefault(sig, (key, n_items, p_items, shift))
     best_found = sorted(found.values(), key=lambda t: t[0])[:count]
-    return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, -key[KEY_ALIGNED])
+    return [_arrangement(_Row(n), _Row(p), shift, n_len and p_len, ctx)
             for key, n, p, shift in best_found]
 
 
@@ -368,23 +380,80 @@ def arrangements(fingers, count=1, improve=True):
 
 
 
-KEY_ALIGNED = 2  # where _key holds minus the aligned columns
+@dataclass(frozen=True)
+class Nets:
+    """What the gaps of an arrangement depend on beyond its rows: the pins and the gate nets."""
+    pins: frozenset
+    gates: frozenset
 
 
-def _key(n_items, p_items, shift, n=None, p=None):
-    """What an arrangement of two rows at their minimum breaks is judged by, least first: its
-    columns, the most nets crossing one li1 track (the horizontal tracks the router needs), the most
-    aligned columns, the sum of the nets crossing each track, then the most straight N-to-P tracks.
-    None if a split column is illegal.  n, p: the rows' _Row, where already made."""
+def lanes(n, p, shift, ctx):
+    """The gaps of two rows at P offset `shift` (gaps.py): (width in um, nets apart, lanes crossed).
+    Nets apart: contacted in both rows (rails aside) in no lane.  Each net's pieces (its contacts
+    and gates) span from the leftmost to the rightmost, and every lane of another net inside that
+    span is a wall its route crosses (on met1: a lane is li1 from N contact to P contact).
+    n, p: _Row."""
+    lo = min(0, shift)
+    cols = {"N": [c - lo for c in n.cols], "P": [c + shift - lo for c in p.cols]}
+    rows = {"N": n.items, "P": p.items}
+    kinds, joined, nets = gaps.kinds(rows, cols, gaps.contact_rule(ctx.pins, ctx.gates, rows.values()))
+    width = sum(gaps.pitches(kinds))
+    span = {}  # net -> (leftmost, rightmost) in half columns: gap k at 2k, column c at 2c + 1
+    both = {}
+    for kind in "NP":
+        for k, net in enumerate(nets[kind]):
+            if net is not None and net not in RAIL_NETS:
+                a, b = span.get(net, (2 * k, 2 * k))
+                span[net] = (min(a, 2 * k), max(b, 2 * k))
+                both.setdefault(net, set()).add(kind)
+        for c, it in zip(cols[kind], rows[kind]):
+            net = it.finger.gate
+            a, b = span.get(net, (2 * c + 1, 2 * c + 1))
+            span[net] = (min(a, 2 * c + 1), max(b, 2 * c + 1))
+    walls = [(2 * k, net) for k, net in enumerate(joined) if net is not None and kinds["N"][k] == "lane"]
+    together = {net for _, net in walls}
+    apart = sum(1 for net, rows_of in both.items() if len(rows_of) == 2 and net not in together)
+    crossed = sum(1 for net, (a, b) in span.items() for pos, wall in walls if wall != net and a < pos < b)
+    return width, apart, crossed
+
+
+def _placed(n_items, p_items, shift, n=None, p=None):
+    """What both measures read of two rows at P offset `shift`: (n, p, shift, aligned, columns) with
+    the rows' _Row (made where not given), or None if a split column is illegal.  A row left empty
+    puts the other at offset 0, with no aligned column."""
     n = n or _Row(n_items)
     p = p or _Row(p_items)
-    if n_items and p_items:
-        aligned = _aligned(n, p, shift)
-        if aligned is None:
-            return None
-        columns = max(n.length, p.length + shift) - min(0, shift)
-    else:
-        aligned, columns, shift = 0, max(n.length, p.length), 0
+    if not (n_items and p_items):
+        return n, p, 0, 0, max(n.length, p.length)
+    aligned = _aligned(n, p, shift)
+    if aligned is None:
+        return None
+    return n, p, shift, aligned, max(n.length, p.length + shift) - min(0, shift)
+
+
+def lanes_key(n_items, p_items, shift, ctx, n=None, p=None):
+    """What an arrangement of two rows at their minimum breaks is judged by, least first: its
+    columns, the nets joined N to P in no lane, the lanes the other nets cross (lanes()), its width
+    in um, the most nets crossing one li1 track (the horizontal tracks the router needs), the most
+    aligned columns, the sum of the nets crossing each track, then the most straight N-to-P tracks.
+    None if a split column is illegal.  n, p: the rows' _Row, where already made."""
+    placed = _placed(n_items, p_items, shift, n, p)
+    if placed is None:
+        return None
+    n, p, shift, aligned, columns = placed
+    width, apart, crossed = lanes(n, p, shift, ctx)
+    dmax, dsum = _density(n, p, shift)
+    return (columns, apart, crossed, round(width, 6), dmax, -aligned, dsum, -_shared(n, p, shift))
+
+
+def tracks_key(n_items, p_items, shift, ctx, n=None, p=None):
+    """The other measure (the ordering before lanes), least first: columns, the most nets crossing
+    one li1 track, the most aligned columns, the crossings summed over the tracks, the most straight
+    N-to-P tracks.  None if a split column is illegal."""
+    placed = _placed(n_items, p_items, shift, n, p)
+    if placed is None:
+        return None
+    n, p, shift, aligned, columns = placed
     dmax, dsum = _density(n, p, shift)
     return (columns, dmax, -aligned, dsum, -_shared(n, p, shift))
 
@@ -408,13 +477,13 @@ def _moves(items):
                     yield rest[:k] + r + rest[k:]
 
 
-def _improve(n_items, p_items, shift, budget, least):
+def _improve(n_items, p_items, shift, budget, least, ctx, judge):
     """Hill-climb from an arrangement: take the first move of either row (at the same P offset or one
     or two columns either side) that keeps the row at its minimum breaks (least['N'], least['P']) and
-    lowers _key, until none does or `budget` (a one-item list of evaluations, shared by every start)
+    lowers `judge`, until none does or `budget` (a one-item list of evaluations, shared by every start)
     runs out."""
     n_items, p_items = tuple(n_items), tuple(p_items)
-    best = _key(n_items, p_items, shift)
+    best = judge(n_items, p_items, shift, ctx)
     improved = True
     while improved and budget[0] > 0:
         improved = False
@@ -429,9 +498,9 @@ def _improve(n_items, p_items, shift, budget, least):
                 for ds in (0, -1, 1, -2, 2):
                     budget[0] -= 1
                     if kind == "N":
-                        key = _key(row, p_items, shift + ds, moved, fixed)
+                        key = judge(row, p_items, shift + ds, ctx, moved, fixed)
                     else:
-                        key = _key(n_items, row, shift + ds, fixed, moved)
+                        key = judge(n_items, row, shift + ds, ctx, fixed, moved)
                     if key is not None and key < best:
                         best, shift = key, shift + ds
                         n_items, p_items = (row, p_items) if kind == "N" else (n_items, row)
@@ -444,23 +513,26 @@ def _improve(n_items, p_items, shift, budget, least):
     return best, n_items, p_items, shift
 
 
-def _arrangement(n, p, shift, both, aligned):
+def _arrangement(n, p, shift, both, ctx):
     lo = min(0, shift) if both else 0
+    aligned = _aligned(n, p, shift) if both else 0
     n_cols = [c - lo for c in n.cols]
     p_cols = [c + shift - lo for c in p.cols]
     stacks = {"N": Stack("N", list(n.items), _breaks(n.items)),
               "P": Stack("P", list(p.items), _breaks(p.items))}
     columns = max(n_cols + p_cols) + 1
     overlap = len(set(n_cols) & set(p_cols))
-    return Arrangement(stacks, {"N": n_cols, "P": p_cols}, columns, aligned, overlap - aligned)
+    width, apart, crossed = lanes(n, p, shift if both else 0, ctx)
+    return Arrangement(stacks, {"N": n_cols, "P": p_cols}, columns, aligned, overlap - aligned,
+                       gaps.sites(width), apart, crossed)
 
 
-def arrange(fingers) -> Arrangement:
-    return arrangements(fingers)[0]
+def arrange(fingers, pins) -> Arrangement:
+    return arrangements(fingers, pins)[0]
 
 
-def order(fingers):
-    return arrange(fingers).stacks
+def order(fingers, pins):
+    return arrange(fingers, pins).stacks
 
 
 def as_json(arr):
@@ -472,4 +544,7 @@ def as_json(arr):
                   "breaks": arr.stacks[kind].breaks} for kind in ("P", "N")}
     out["columns"] = arr.columns
     out["aligned"] = arr.aligned
+    out["sites"] = arr.sites
+    out["apart"] = arr.apart
+    out["crossed"] = arr.crossed
     return out

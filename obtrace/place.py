@@ -2,9 +2,9 @@
 
 The ordering (order.py) gives each finger an integer column; here alone they become micrometres.
 Gap k lies left of column k (gap 0 at the left edge, gap `columns` at the right one).  What a gap
-holds in each row is its kind, and the rule table gives the gate pitch across each kind
-(rules.gap_pitch, rules.edge_pitch, each from the kit rules it is named after); a gap is as wide as
-the wider of its two rows needs.  Column k sits at the left edge plus the pitches of gaps 0..k; the
+holds in each row is its kind (gaps.py), and the rule table gives the gate pitch across each kind,
+each from the kit rules it is named after (read in gaps.py alone); a gap is as wide as the wider of
+its two rows needs.  Column k sits at the left edge plus the pitches of gaps 0..k; the
 cell is then rounded up to whole sites, the slack going to its last gap.  A contact shared by two
 gates sits in the middle of their gap, a row's end contact licon.11 from its gate.  One row of three
 gates sharing diffusion, a break, and a gate alone (pitches in um):
@@ -38,9 +38,9 @@ edge, so that the rails see the same diffusion edge in every cell.  Rails, pins 
 access spots stay on the site tracks (spec T1).
 """
 
-import math
 from dataclasses import dataclass, field
 
+from . import gaps as gaps_of
 from . import rules
 from .geom import Rect
 from .rails import nearest_track
@@ -78,7 +78,7 @@ class Gap:
     index: int  # gap k lies left of column k
     x0: float  # the column (or edge) on its left ...
     x1: float  # ... and on its right
-    kinds: dict  # row ('N', 'P') -> what the gap holds in that row (rules.gap_pitch's kinds)
+    kinds: dict  # row ('N', 'P') -> what the gap holds in that row (a kind of gaps.py)
     joined: str = None  # the net both rows contact in this gap, if any (a lane inside the cell)
 
     @property
@@ -104,55 +104,15 @@ class Placement:
         return next((g.index for g in self.gaps if track < g.x1), self.gaps[-1].index)
 
 
-def gap_kinds(stacks, cols, needs_contact):
-    """What each gap holds in each row: {'N': [kind of gap 0, ...], 'P': [...]}, columns + 1 each.
-    needs_contact(net) says whether a node shared by two gates is contacted.  An inner gap where both
-    rows contact one net is a lane in both."""
-    columns = max(cols["N"] + cols["P"], default=-1) + 1
-    out, nets = {}, {}
-    for kind in "NP":
-        row = ["empty"] * (columns + 1)
-        net = [None] * (columns + 1)  # the contacted net in each gap
-        items, kcols = stacks[kind].items, cols[kind]
-        for idx, (item, col) in enumerate(zip(items, kcols)):
-            prev = idx and items[idx - 1].right == item.left
-            nxt = idx + 1 < len(items) and items[idx + 1].left == item.right
-            contacted = prev and needs_contact(item.left)
-            shared = "contact" if contacted else "series"
-            if not prev:
-                row[col], net[col] = "end", item.left  # the row's end contact, left of the gate
-            elif kcols[idx - 1] + 1 < col:  # a widened node: contacted beside each gate
-                row[kcols[idx - 1] + 1] = row[col] = shared
-                if contacted:
-                    net[kcols[idx - 1] + 1] = net[col] = item.left
-            else:
-                # fingers of two widths: the wider finger's diffusion ends beside the narrower's poly
-                row[col] = "step" if items[idx - 1].finger.w != item.finger.w else shared
-                if contacted:
-                    net[col] = item.left
-            if not nxt:
-                row[col + 1], net[col + 1] = "end", item.right
-        out[kind], nets[kind] = row, net
-    joined = [n if n is not None and n == nets["P"][k] else None for k, n in enumerate(nets["N"])]
-    for k in range(1, columns):
-        if joined[k] is not None:
-            out["N"][k] = out["P"][k] = "lane"
-    return out, joined
-
-
 def columns_x(kinds, joined=None):
     """Gate x of each column and the Gap list, from each gap's kinds in both rows and the rule
-    table's pitch for each kind (the wider row sets the gap), the cell rounded up to whole sites
-    with the slack in its last gap (so that the columns from the left edge keep the site grid where
-    their gaps do): the one place micrometres are made."""
+    table's pitch for each kind (gaps.pitches: the wider row sets the gap), the cell rounded up to
+    whole sites with the slack in its last gap (so that the columns from the left edge keep the site
+    grid where their gaps do): the one place micrometres are made."""
     n = len(kinds["N"])
-    pitches = []
-    for k in range(n):
-        table = rules.edge_pitch if k in (0, n - 1) else rules.gap_pitch
-        pitches.append(max(table[kinds[row][k]] for row in "NP"))
+    pitches = gaps_of.pitches(kinds)
     total = rules.snap(sum(pitches))
-    sites = math.ceil(total / T.site_width - 1e-6)
-    slack = rules.snap(sites * T.site_width - total)
+    slack = rules.snap(gaps_of.sites(total) * T.site_width - total)
     pitches[-1] = rules.snap(pitches[-1] + slack)
     gaps, x, gate_x = [], rules.origin, []
     for k in range(n):
@@ -162,17 +122,6 @@ def columns_x(kinds, joined=None):
             gate_x.append(x1)
         x = x1
     return gate_x, gaps
-
-
-def least_width(fingers, breaks):
-    """um no row of `fingers` fingers and `breaks` diffusion breaks is narrower than: its gates at
-    the narrowest pitch the rule table allows between two that share diffusion, each break two end
-    contacts' gaps, an end contact's gap at each cell edge."""
-    if not fingers:
-        return 0.0
-    shared = min(rules.gap_pitch[k] for k in ("series", "contact", "step", "lane"))
-    return rules.snap(2 * rules.edge_pitch["end"] + 2 * breaks * rules.gap_pitch["end"]
-                      + (fingers - breaks - 1) * shared)
 
 
 def _row_y(kind, w):
@@ -247,18 +196,11 @@ def narrow(stacks, cols, at):
 
 def place(sub, stacks, cols) -> Placement:
     """Gates, diffusion and diffusion contacts of the two rows, at the arrangement's columns."""
-    # nets that must leave the diffusion: pins, rails, gates, or more than one diffusion node
-    gate_nets = {f.finger.gate for k in "NP" for f in stacks[k].items}
-    node_count = {}
-    for kind in "NP":
-        for run in stacks[kind].segments():
-            for net in [run[0].left] + [it.right for it in run]:
-                node_count[net] = node_count.get(net, 0) + 1
-
-    def needs_contact(net):
-        return net in sub.pins or net in gate_nets or node_count.get(net, 0) > 1
-
-    gate_x, gaps = columns_x(*gap_kinds(stacks, cols, needs_contact))
+    rows = {k: stacks[k].items for k in "NP"}
+    gate_nets = {f.finger.gate for k in "NP" for f in rows[k]}
+    needs_contact = gaps_of.contact_rule(sub.pins, gate_nets, rows.values())
+    kinds, joined, _ = gaps_of.kinds(rows, cols, needs_contact)
+    gate_x, gaps = columns_x(kinds, joined)
     columns = len(gate_x)
     width = gaps[-1].x1
     gates, nodes, diff = [], [], []

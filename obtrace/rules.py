@@ -307,6 +307,9 @@ pad_poly_half_w = snap_up(licon_size / 2 + poly_enclose_licon)  # licon.8
 end_reach = snap(poly_width / 2 + licon_gate_space + licon_size + diff_enclose_licon)
 # poly.2 from a gate's licon.8 pad to the neighbouring gate
 beside_pad = snap_gate(poly_width / 2 + pad_poly_half_w + poly_space)
+# a lane's contact from the gate beside it: li.3 between its li1 wire and a tall li1 pad (li.1 wide)
+# on the gate
+lane_reach = snap_gate(li_width / 2 + li_space + li_width / 2)
 gap_pitch = {
     "series": beside_pad,  # an uncontacted series node
     # a shared contact: licon.11 from each gate to its licon (licon.1)
@@ -318,7 +321,7 @@ gap_pitch = {
     "end": snap_gate(end_reach + diff_space / 2),
     # a lane: a straight li1 wire from the N contact to the P contact of one net, li.3 from a tall li1
     # pad (li.1 wide) on the gate each side
-    "lane": snap_gate(2 * (li_width / 2 + li_space + li_width / 2)),
+    "lane": snap_gate(2 * lane_reach),
     # nothing of this row between the columns: the other row's need, or poly.2 beside a pad
     "empty": beside_pad,
 }
@@ -357,9 +360,11 @@ pfet_split_width = snap(T.pdiff_top - (split_pad_y + licon_size / 2 + poly_licon
 # wire and per via; met1 costs more than li1 so that it is used only where li1 is blocked.
 route_li_cost = 1.0
 route_met1_cost = 4.0
-# the narrowest cell's placement is routed again at each of these met1 costs, and the routing with
-# the least met1 kept: which nets end on met1 turns on the order the negotiation settles them in
-route_met1_costs_final = (3.0, 5.0, 6.0, 8.0)
+# the narrowest cell's placement is routed again at each of these (met1 cost over a lane, times that
+# elsewhere), and the routing with the least met1 kept: which nets end on met1 turns on the order the
+# negotiation settles them in, and met1 dear off the lanes brings a net that crosses one back to li1
+# past it (a short bridge)
+route_met1_costs_final = ((3.0, 1.0), (5.0, 1.0), (4.0, 4.0), (4.0, 8.0))
 route_mcon_cost = 1.5
 route_step_cost = 0.05  # every node and edge: what present sharing and history multiply
 route_pad_jog_cost = 0.3  # a gate pad on the li1 track beside its gate rather than on the gate
@@ -375,6 +380,9 @@ route_widen_tries = 11  # columns added one at a time before the router gives up
 route_widen_places = 2  # places tried for each added column, by each of the two measures (search.py)
 route_arrangements = 8  # arrangements of the rows routed (the narrowest cell is kept) ...
 route_attempts = 40  # ... within this many routings in all, the shrinking of the routed cell included
+# the arrangements ordered for lanes are routed within this many; where none routes, those ordered for
+# track density have the rest
+route_attempts_first = 20
 # fillers one drawing may add (route/draw.py fill): fillers that open new slots beside each other can go
 # on a grid step at a time (a 12-device latch's output net did); the most any library cell or
 # test case needs is 22 (ob_gen15_case)

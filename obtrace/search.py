@@ -1,60 +1,91 @@
 """The search for the narrowest routed cell: each arrangement placed and routed, widened by an empty
 column where the router fails (at the gaps it names), then shrunk while it still routes, every
-routing counted against one budget (rules.route_attempts, rules.route_widen_tries); the narrowest
-placement is then routed again at each met1 cost of rules.route_met1_costs_final, and the routing
+routing counted against one budget (rules.route_attempts, rules.route_widen_tries); the arrangements
+ordered for lanes first, within a share of the budget, those ordered for track density where none of
+them routes; of the arrangements that route at the narrowest width the one with least met1 is kept,
+its placement is then routed again at each met1 cost of rules.route_met1_costs_final, and the routing
 with the least met1 between the rails kept."""
 
 from . import place, route, rules
 from .errors import RouteError
+from .rules import T
 
 
 class Budget:
     """Routings left to a build (rules.route_attempts): each one spends one, none is routed after the
-    last."""
+    last.  A share of it (`share`) spends from both."""
 
-    def __init__(self, count):
+    def __init__(self, count, parent=None):
         self.left = count
+        self.parent = parent
 
     def spend(self):
-        if self.left <= 0:
+        if self.left <= 0 or (self.parent is not None and self.parent.left <= 0):
             return False
         self.left -= 1
+        if self.parent is not None:
+            self.parent.spend()
         return True
 
+    def share(self, count):
+        """At most `count` of what is left."""
+        return Budget(min(count, self.left), self)
 
-def narrowest(sub, arrangements):
-    """The narrowest cell among the best arrangements (the first of equal width), every routing
-    counted against one budget: a later arrangement is only routed at widths below the best so far.
-    If none routes, the first arrangement's last failure is raised."""
+
+def narrowest(sub, groups):
+    """The narrowest cell among the best arrangements.  groups: lists of arrangements, best first in
+    each (the ordering for lanes, then the ordering for track density): the first group's routings
+    are held to rules.route_attempts_first; where none of its arrangements routes, the next group
+    has what is left of the build's budget (rules.route_attempts), and so on.  In a group, a later
+    arrangement is routed only where its gaps take no more sites than the best so far, widened only
+    while it may still come out narrower; of equal widths the routing with less met1 is kept (the
+    first of equal area).  If no group routes, the first group's first failure is raised."""
     budget = Budget(rules.route_attempts)
-    best, first_failure = None, None
+    first_failure = None
+    for k, arrangements in enumerate(groups):
+        part = budget.share(rules.route_attempts_first) if k == 0 else budget
+        best, failure = _narrowest_of(sub, arrangements, part)
+        first_failure = first_failure or failure
+        if best is not None:
+            return _least_met1(sub, *_shrink(sub, *best, budget)[:2], budget)
+    raise first_failure
+
+
+def _narrowest_of(sub, arrangements, budget):
+    """(the narrowest routed (placement, routing, arrangement, cols) of one group or None, the
+    first failure or None)."""
+    best, best_measure, first_failure = None, None, None
     for arrangement in arrangements:
         limit = rules.route_widen_tries
         if best is not None:
-            limit = best[0].columns - arrangement.columns - 1
-            if limit < 0:
+            # each added column takes about a site; at the best's width it is routed as it is
+            limit = best_measure[0] - arrangement.sites - 1
+            if limit < -1:
                 continue
         try:
-            found = _place_and_route(sub, arrangement, limit, budget)
+            found = _place_and_route(sub, arrangement, max(limit, 0), budget)
         except RouteError as err:
             first_failure = first_failure or err
             continue
-        if best is None or found[0].columns < best[0].columns:
-            best = found
-    if best is None:
-        raise first_failure
-    return _least_met1(sub, *_shrink(sub, *best, budget)[:2], budget)
+        measure = (_sites(found[0]), found[1].met1_area())  # each routing's met1 measured once
+        if best is None or measure < best_measure:
+            best, best_measure = found, measure
+    return best, first_failure
+
+
+def _sites(placement):
+    return round(placement.width / T.site_width)
 
 
 def _least_met1(sub, placement, routing, budget):
     """The placement routed again at each of rules.route_met1_costs_final while the budget lasts;
     the routing with the least met1 is kept (the first of equal area)."""
     area = routing.met1_area()
-    for cost in rules.route_met1_costs_final:
+    for cost, off_lane in rules.route_met1_costs_final:
         if not budget.spend():
             break
         try:
-            other = route.route(placement, sub, cost)
+            other = route.route(placement, sub, cost, off_lane)
         except RouteError:
             continue
         other_area = other.met1_area()

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cdl, fold, gds, kit, order, place, rules
+from . import cdl, fold, gaps, gds, kit, order, rules
 from .cell import build
 from .rules import T
 
@@ -131,8 +131,8 @@ def lower_bound(fingers):
     """Sites no arrangement is narrower than: the row that needs most, its fingers at the narrowest
     pitch the rule table allows between two gates that share diffusion, each of its minimum
     diffusion breaks two end contacts' gaps, and an end contact's gap at each cell edge."""
-    need = max(place.least_width(sum(1 for x in fingers if x.kind == k),
-                                 order.order_stack(fingers, k).breaks) for k in "NP")
+    need = max(gaps.least_width(sum(1 for x in fingers if x.kind == k),
+                                order.order_stack(fingers, k).breaks) for k in "NP")
     return math.ceil(rules.snap(need) / T.site_width - 1e-9)
 
 
@@ -141,7 +141,7 @@ def row(path, hs, hs_gds, cell=None, missed=False):
     the unmet list names as not built (it is not built here)."""
     sub = cdl.parse(path)
     fingers = fold.fold(sub)
-    arr = order.arrange(fingers)
+    arr = order.arrange(fingers, sub.pins)
     if not missed:
         cell = cell or build(path)
         drawn = str(round(cell.width / T.site_width))

@@ -8,16 +8,13 @@ import pytest
 AIM = 0.15
 
 MET1_NOT_MET = {
-    # library cells
-    "ob_dlxtp_1", "ob_dlxtn_1", "ob_dlclkp_1",
     # test cases
-    "ob_dfbbp_case", "ob_dff_case", "ob_dlclkp4_case", "ob_dlrbp_case", "ob_mux2_case",
-    "ob_sdlclkp_case", "ob_sdff_case",
+    "ob_dff_case", "ob_dlclkn_case", "ob_dlclkp4_case", "ob_dlrbp_case", "ob_mux2_case", "ob_sdlclkp_case",
+    "ob_sdff_case",
     # the sequential cases checked by their benches (tests/cases/sim) and the generated corpus
-    "ob_dlrtn_case", "ob_muxlat_case", "ob_sdlclkp_post_case", "ob_c2mos_fill_case", "ob_dfrtp_case",
-    "ob_dfsbp_case",
-    "ob_gen01_case", "ob_gen03_case", "ob_gen06_case", "ob_gen07_case", "ob_gen09_case",
-    "ob_gen10_case", "ob_gen11_case", "ob_gen12_case", "ob_gen13_case", "ob_gen14_case", "ob_gen15_case",
+    "ob_dlrtn_case", "ob_muxlat_case", "ob_dfrtp_case", "ob_dfsbp_case",
+    "ob_gen07_case", "ob_gen10_case", "ob_gen11_case", "ob_gen12_case", "ob_gen13_case", "ob_gen14_case",
+    "ob_gen15_case", "ob_gen19_case",
 }
 
 

@@ -300,7 +300,7 @@ def test_sequences_spread_over_the_whole_row():
     assert len(kept) >= rules.order_sequence_limit
     assert {(s[0].finger.device, s[0].left, s[0].right) for s in kept} == starts
     assert len(starts) > 1
-    assert order.arrange(fingers).columns == len(row) + least == 12
+    assert order.arrange(fingers, cdl.parse(REPO / "tests" / "cases" / "ob_sdlclkp_case.cdl").pins).columns == len(row) + least == 12
 
 
 def test_corpus_generator_stops_at_its_redraw_count(tmp_path, monkeypatch):

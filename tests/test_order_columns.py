@@ -16,8 +16,14 @@ The model (what `obtrace order CDL` must report):
   only if its P finger is at most rules.pfet_split_width wide, and so is every P finger in an adjacent
   column that shares diffusion with it (in this model: every P finger in an adjacent column).  A column
   with a finger in one row only is no split column.
+* A diffusion node is contacted at a row's end, and between two fingers where its net is a pin, a
+  gate, or on another node of either row (a series node is not).  Gap k lies left of column k; an
+  inner gap where both rows contact one net (not a rail) is a lane, a straight li1 wall from N to P.
+  "apart" counts the nets contacted in both rows that have no lane; "crossed" counts, for each net,
+  the lanes of other nets strictly between its leftmost and rightmost contact or gate (in half
+  columns: gap k at 2k, column c at 2c + 1).
 * The optimum, over every legal arrangement whose rows each have their minimum number of breaks: the
-  fewest columns, then the most aligned columns.
+  fewest columns, then the fewest nets apart, then the fewest lanes crossed.
 
 How the search is exhaustive yet fast: a row's minimum breaks is the minimum over every distinct
 permutation of its fingers (itertools.permutations; fingers with the same nets are interchangeable)
@@ -25,7 +31,7 @@ of the minimum over orientations, found for a fixed permutation by a two-state w
 orientation of a finger only meets its two neighbours, so this is exact).  For the column search every
 distinct permutation is expanded into every orientation assignment that reaches the row minimum (depth
 first, cutting a prefix once it is over the minimum), and each such sequence is reduced to what a
-column sees: per column the P finger's (gate, width) or the N finger's gate, or nothing in a break.
+column sees: per column the finger's gate, width and left and right nets, or nothing in a break.
 Every pair of such P and N rows is then tried at every offset from "N wholly left of P" to "N wholly
 right of P" (further offsets only add columns).
 
@@ -58,6 +64,11 @@ def split_width():
 
 def case_files():
     return sorted(p for p in CASES.glob("*.cdl") if not p.name.startswith("bad_"))
+
+
+@functools.lru_cache(maxsize=None)
+def pins_of(name):
+    return frozenset(cdl.parse(CASES / name).pins)
 
 
 @functools.lru_cache(maxsize=None)
@@ -112,23 +123,20 @@ def row_min_breaks(fingers):
 
 
 def _min_sequences(perm, limit):
-    """Every orientation assignment of perm with at most `limit` breaks, as a tuple of break flags
-    between neighbours (True = break)."""
+    """Every orientation assignment of perm with at most `limit` breaks, as a tuple of orientations
+    (0: drain left)."""
     out = []
 
-    def walk(i, right, flags, breaks):
+    def walk(i, right, orient, breaks):
         if breaks > limit:
             return
         if i == len(perm):
-            out.append(tuple(flags))
+            out.append(tuple(orient))
             return
         for o in (0, 1):
             left, new_right = _ends(perm[i], o)
-            if i == 0:
-                walk(1, new_right, flags, 0)
-                continue
-            brk = left != right
-            walk(i + 1, new_right, flags + [brk], breaks + brk)
+            brk = i > 0 and left != right
+            walk(i + 1, new_right, orient + [o], breaks + brk)
 
     walk(0, None, [], 0)
     return out
@@ -136,25 +144,26 @@ def _min_sequences(perm, limit):
 
 def row_layouts(fingers, kind):
     """Every distinct column content of a row at its minimum breaks: a tuple with, per column, the
-    P finger's (gate, w) or the N finger's gate, or None for the empty column of a break."""
+    finger's (gate, w, left net, right net), or None for the empty column of a break."""
     keys = [_key(f) for f in fingers]
     if not keys:
         return {()}, 0
     limit = row_min_breaks(fingers)
     layouts = set()
     for perm in _perms(keys):
-        for flags in set(_min_sequences(perm, limit)):
+        for orient in set(_min_sequences(perm, limit)):
             cols = []
-            for i, k in enumerate(perm):
-                if i and flags[i - 1]:
+            for i, (k, o) in enumerate(zip(perm, orient)):
+                left, right = _ends(k, o)
+                if i and cols[-1][3] != left:
                     cols.append(None)
-                cols.append((k[2], k[3]) if kind == "P" else k[2])
+                cols.append((k[2], k[3], left, right))
             layouts.add(tuple(cols))
     return layouts, limit
 
 
 def _legal_and_aligned(p_row, n_row, off):
-    """P column c sits over N column c - off.  None if a split column is illegal, else aligned."""
+    """N column j sits under P column j + off.  None if a split column is illegal, else aligned."""
     wmax = split_width() + TOL
     aligned = 0
     for c, pf in enumerate(p_row):
@@ -164,7 +173,7 @@ def _legal_and_aligned(p_row, n_row, off):
         nf = n_row[j] if 0 <= j < len(n_row) else None
         if nf is None:
             continue
-        if nf == pf[0]:
+        if nf[0] == pf[0]:
             aligned += 1
             continue
         # split column: its P finger and every P finger in an adjacent column (which shares
@@ -175,24 +184,67 @@ def _legal_and_aligned(p_row, n_row, off):
     return aligned
 
 
-def optimum(fingers):
-    """(columns, aligned) of the best legal arrangement, and the per-row minimum breaks."""
+RAILS = ("VPWR", "VGND")
+
+
+def lane_terms(p_row, n_row, off, pins, gates):
+    """(nets contacted in both rows in no common gap, lanes crossed) with N column j under P
+    column j + off.  A node is contacted at a row's end, or between two fingers where its net is a
+    pin, a gate or on another node; an inner gap where both rows contact one net (not a rail) is a
+    lane, and every net whose contacts and gates reach past a lane of another net crosses it."""
+    rows = {"P": {c: f for c, f in enumerate(p_row) if f},
+            "N": {j + off: f for j, f in enumerate(n_row) if f}}
+    cols = [c for r in rows.values() for c in r]
+    first, last = min(cols), max(cols)
+    nodes = {}
+    for r in rows.values():
+        for c, f in r.items():
+            if c - 1 not in r:
+                nodes[f[2]] = nodes.get(f[2], 0) + 1
+            nodes[f[3]] = nodes.get(f[3], 0) + 1
+    contacted = {"P": {}, "N": {}}  # gap k (left of column k) -> net
+    for kind, r in rows.items():
+        for c, f in r.items():
+            if c - 1 not in r or f[2] in pins or f[2] in gates or nodes[f[2]] > 1:
+                contacted[kind][c] = f[2]
+            if c + 1 not in r:
+                contacted[kind][c + 1] = f[3]
+    lanes = {k: net for k, net in contacted["N"].items()
+             if first < k <= last and contacted["P"].get(k) == net and net not in RAILS}
+    span = {}
+    for kind, r in rows.items():
+        places = [(2 * k, net) for k, net in contacted[kind].items() if net not in RAILS]
+        places += [(2 * c + 1, f[0]) for c, f in r.items()]
+        for pos, net in places:
+            lo, hi = span.get(net, (pos, pos))
+            span[net] = (min(lo, pos), max(hi, pos))
+    both = set(contacted["N"].values()) & set(contacted["P"].values()) - set(RAILS)
+    apart = len(both - set(lanes.values()))
+    crossed = sum(1 for net, (lo, hi) in span.items() for k, wall in lanes.items()
+                  if wall != net and lo < 2 * k < hi)
+    return apart, crossed
+
+
+def optimum(fingers, pins):
+    """(columns, apart, crossed) of the best legal arrangement (least first), and the per-row
+    minimum breaks."""
     p_layouts, p_breaks = row_layouts(row(fingers, "P"), "P")
     n_layouts, n_breaks = row_layouts(row(fingers, "N"), "N")
+    gates = {f.gate for f in fingers}
     best = None
     for p_row in p_layouts:
         for n_row in n_layouts:
             if not p_row or not n_row:
-                cand = (max(len(p_row), len(n_row)), 0)
-                best = cand if best is None or (cand[0], -cand[1]) < (best[0], -best[1]) else best
-                continue
-            for off in range(-len(n_row), len(p_row) + 1):
-                aligned = _legal_and_aligned(p_row, n_row, off)
-                if aligned is None:
+                offs = [0]
+            else:
+                offs = range(-len(n_row), len(p_row) + 1)
+            for off in offs:
+                if p_row and n_row and _legal_and_aligned(p_row, n_row, off) is None:
                     continue
-                lo, hi = min(0, off), max(len(p_row), off + len(n_row))
-                cand = (hi - lo, aligned)
-                if best is None or (cand[0], -cand[1]) < (best[0], -best[1]):
+                lo, hi = (min(0, off), max(len(p_row), off + len(n_row))) if p_row and n_row else \
+                    (0, max(len(p_row), len(n_row)))
+                cand = (hi - lo,) + lane_terms(p_row, n_row, off, pins, gates)
+                if best is None or cand < best:
                     best = cand
     return best, {"P": p_breaks, "N": n_breaks}
 
@@ -252,16 +304,17 @@ def test_row_breaks(name, kind):
 
 @pytest.mark.parametrize("name", CELL_CASES)
 def test_columns(name):
-    """Breaks per row at their minimum, then the fewest columns, then the most aligned columns."""
+    """Breaks per row at their minimum, then the fewest columns, then the fewest nets joined N to P
+    in no lane, then the fewest lanes crossed."""
     _, fingers = fingers_of(name)
-    (columns, aligned), breaks = optimum(fingers)
+    best, breaks = optimum(fingers, pins_of(name))
     got = run_order(name)
     for kind in ("P", "N"):
         _check_order_list(got, fingers, kind)
         assert got[kind]["breaks"] == breaks[kind], f"{kind} breaks"
-    assert "columns" in got and "aligned" in got, \
-        f"obtrace order reports no 'columns'/'aligned' (brute force: {columns}, {aligned})"
-    assert (got["columns"], got["aligned"]) == (columns, aligned)
+    assert {"columns", "apart", "crossed"} <= set(got), \
+        f"obtrace order reports no 'columns'/'apart'/'crossed' (brute force: {best})"
+    assert (got["columns"], got["apart"], got["crossed"]) == best
 
 
 # ---------------------------------------------------------------- the search itself
@@ -273,34 +326,38 @@ class _F:
 
 
 def test_search_on_hand_worked_rows():
-    """Figures worked by hand, so that a wrong search cannot agree with a wrong order.py."""
-    # NAND2: N series Y-A-n1-B-VGND, P parallel: 0 breaks each, 2 columns, both aligned
+    """Figures worked by hand, so that a wrong search cannot agree with a wrong order.py: (columns,
+    nets joined N to P in no lane, lanes crossed)."""
+    # NAND2: N series Y-A-n1-B-VGND, P parallel: 0 breaks each, 2 columns; Y is contacted at an end
+    # of the N row, so it meets P's Y in no inner gap (no lane); n1 is a series node, uncontacted
     nand2 = [_F("N", "Y", "A", "n1", 0.54), _F("N", "n1", "B", "VGND", 0.54),
              _F("P", "Y", "A", "VPWR", 0.84), _F("P", "Y", "B", "VPWR", 0.84)]
-    assert optimum(nand2) == ((2, 2), {"P": 0, "N": 0})
+    assert optimum(nand2, {"Y", "A", "B"}) == ((2, 1, 0), {"P": 0, "N": 0})
     # two fingers with no common net: one break, three columns in that row
     apart = [_F("N", "a", "G", "b", 0.42), _F("N", "c", "H", "d", 0.42)]
     assert row_min_breaks(apart) == 1
-    assert optimum(apart) == ((3, 0), {"P": 0, "N": 1})
+    assert optimum(apart, set()) == ((3, 0, 0), {"P": 0, "N": 1})
     # a wide P over an N of another gate cannot share a column: the rows go side by side
     wide = [_F("N", "Y", "A", "VGND", 0.42), _F("P", "Z", "B", "VPWR", 1.0)]
-    assert optimum(wide) == ((2, 0), {"P": 0, "N": 0})
+    assert optimum(wide, set()) == ((2, 0, 0), {"P": 0, "N": 0})
     # the same with a narrow P: one split column
     narrow = [_F("N", "Y", "A", "VGND", 0.42), _F("P", "Z", "B", "VPWR", 0.42)]
-    assert optimum(narrow) == ((1, 0), {"P": 0, "N": 0})
+    assert optimum(narrow, set()) == ((1, 0, 0), {"P": 0, "N": 0})
     # a narrow split P whose diffusion neighbour is wide: the split is illegal next to it
     tg = [_F("N", "Q", "G", "D", 0.42), _F("N", "Y", "A", "VGND", 0.42),
           _F("P", "Q", "GB", "D", 0.42), _F("P", "D", "A", "VPWR", 1.0)]
     # P row [GB][A] (shared D, 0 breaks); N row [G][ ][A] (no common net, 1 break), 3 columns.
     # GB over G would be a split column beside the wide A finger: illegal.  GB over the empty column
-    # and A over A is legal: 3 columns, 1 aligned.
-    assert optimum(tg) == ((3, 1), {"P": 0, "N": 1})
+    # and A over A is legal: 3 columns.  Q ends the P row beside GB and can end N's G beside it, in
+    # gap 1: a lane; D is then contacted in gap 2 of P and gap 0 of N, apart, and crosses Q's lane.
+    # Either way round, the same (N [A][ ][G], P [A][GB]: the lane in gap 2, D from gap 1 to 3).
+    assert optimum(tg, set()) == ((3, 1, 1), {"P": 0, "N": 1})
     # orientation matters: three fingers on one net chain in a line, a star does not
     star = [_F("N", "c", "A", "x", 0.42), _F("N", "c", "B", "y", 0.42), _F("N", "c", "C", "z", 0.42)]
     assert row_min_breaks(star) == 1
 
 
-def _naive_optimum(fingers):
+def _naive_optimum(fingers, pins):
     """The plainest form of the model: every permutation times every orientation of each row, every
     offset, no sharing of identical fingers and no pruning (small cells only)."""
     def sequences(fs):
@@ -313,37 +370,39 @@ def _naive_optimum(fingers):
                     if i and ends[i - 1][1] != ends[i][0]:
                         cols.append(None)
                         brk += 1
-                    cols.append(f)
+                    cols.append((f, ends[i]))
                 yield brk, cols
 
     rows = {k: list(sequences(row(fingers, k))) for k in ("P", "N")}
     mins = {k: min(b for b, _ in rows[k]) for k in rows}
+    gates = {f.gate for f in fingers}
     best = None
     for pb, p_cols in rows["P"]:
         for nb, n_cols in rows["N"]:
             if (pb, nb) != (mins["P"], mins["N"]):
                 continue
-            for off in range(-len(n_cols), len(p_cols) + 1):
+            offs = range(-len(n_cols), len(p_cols) + 1) if p_cols and n_cols else [0]
+            for off in offs:
                 at = {}
                 for c, f in enumerate(p_cols):
                     if f is not None:
-                        at.setdefault(c, {})["P"] = f
+                        at.setdefault(c, {})["P"] = f[0]
                 for c, f in enumerate(n_cols):
                     if f is not None:
-                        at.setdefault(c + off, {})["N"] = f
-                legal, aligned = True, 0
+                        at.setdefault(c + off, {})["N"] = f[0]
+                legal = True
                 for c, here in at.items():
-                    if len(here) < 2:
-                        continue
-                    if here["P"].gate == here["N"].gate:
-                        aligned += 1
+                    if len(here) < 2 or here["P"].gate == here["N"].gate:
                         continue
                     for k in (c - 1, c, c + 1):
                         if "P" in at.get(k, {}) and at[k]["P"].w > split_width() + TOL:
                             legal = False
                 if legal:
-                    cand = (max(at) - min(at) + 1, aligned)
-                    if best is None or (cand[0], -cand[1]) < (best[0], -best[1]):
+                    as_row = lambda cols: tuple(None if f is None else (f[0].gate, f[0].w, *f[1])
+                                                for f in cols)
+                    cand = (max(at) - min(at) + 1,) + lane_terms(as_row(p_cols), as_row(n_cols), off,
+                                                                 pins, gates)
+                    if best is None or cand < best:
                         best = cand
     return best, mins
 
@@ -355,4 +414,4 @@ NAIVE_CASES = [n for n in CELL_CASES if len(fingers_of(n)[1]) <= 6]
 def test_search_agrees_with_naive(name):
     """The pruned search of test_columns gives what the unpruned one gives."""
     fingers = fingers_of(name)[1]
-    assert optimum(fingers) == _naive_optimum(fingers)
+    assert optimum(fingers, pins_of(name)) == _naive_optimum(fingers, pins_of(name))

@@ -24,7 +24,7 @@ SITE = T.site_width
 
 def placed(name):
     sub = cdl.parse(CASES / f"{name}.cdl")
-    arr = order.arrange(fold.fold(sub))
+    arr = order.arrange(fold.fold(sub), sub.pins)
     return sub, arr, place.place(sub, arr.stacks, arr.cols)
 
 
@@ -78,7 +78,7 @@ def test_a_pitch_one_step_under_the_table_breaks_its_rule(monkeypatch, kind, mea
     none of them wider than it) breaks the rule."""
     path = CASES / f"{name}.cdl" if name.endswith("_case") else REPO / "cells" / f"{name}.cdl"
     sub = cdl.parse(path)
-    arr = order.arrange(fold.fold(sub))
+    arr = order.arrange(fold.fold(sub), sub.pins)
     p = place.place(sub, arr.stacks, arr.cols)
     assert measure(p) >= rule - 1e-9
     narrower = rules.snap(rules.gap_pitch[kind] - rules.gate_grid)
@@ -116,7 +116,7 @@ def test_a_gap_where_both_rows_contact_one_net_is_a_lane():
         xs = {n.kind: n.x for n in p.nodes if n.contacted and n.net == g.joined}
         assert xs == {"N": g.mid, "P": g.mid}
     sub = cdl.parse(REPO / "cells" / "ob_inv_1.cdl")
-    arr = order.arrange(fold.fold(sub))
+    arr = order.arrange(fold.fold(sub), sub.pins)
     inv = place.place(sub, arr.stacks, arr.cols)
     assert inv.gaps[-1].joined == "Y" and inv.gaps[-1].kinds == {"N": "end", "P": "end"}
 
@@ -197,19 +197,20 @@ def test_obtrace_place_of_a_tap_cell_is_an_error_naming_the_file():
 
 
 # ---------------------------------------------------------------------------------------------
-# The pitch is place.py's: no other module of the synthesiser reads it
+# The pitch is read in gaps.py alone: the placement turns it into x, the ordering judges widths by it;
+# no other module of the synthesiser reads it
 
 PITCH = re.compile(r"\b(gate_pitch|gap_pitch|edge_pitch)\b")
-OWNERS = {"rules.py", "place.py"}  # the table, and the one function that reads it
+OWNERS = {"rules.py", "gaps.py"}  # the table, and the one module that reads it
 
 
 def pitch_readers(package: Path):
-    """Modules of the package, other than the rule table and place.py, that name a gate pitch."""
+    """Modules of the package, other than the rule table and gaps.py, that name a gate pitch."""
     return sorted(str(p.relative_to(package)) for p in package.rglob("*.py")
                   if p.name not in OWNERS and PITCH.search(p.read_text()))
 
 
-def test_the_gate_pitch_is_read_in_place_py_alone():
+def test_the_gate_pitch_is_read_in_gaps_py_alone():
     assert pitch_readers(REPO / "obtrace") == []
 
 

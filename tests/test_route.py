@@ -7,7 +7,7 @@ import pytest
 from conftest import REPO
 from obtrace import cdl, fold, order, place, route, rules
 from obtrace.errors import RouteError
-from obtrace.geom import Rect
+from obtrace.geom import Rect, narrow_spots
 from obtrace.rails import li_tracks
 from obtrace.route import pads
 from obtrace.route.grid import Grid
@@ -19,7 +19,7 @@ SITE = T.site_width
 
 def placed(path):
     sub = cdl.parse(path)
-    arr = order.arrange(fold.fold(sub))
+    arr = order.arrange(fold.fold(sub), sub.pins)
     return sub, place.place(sub, arr.stacks, arr.cols)
 
 
@@ -159,3 +159,116 @@ def test_a_contact_joins_the_track_within_route_track_snap_and_its_own_column_pa
         past = rules.snap(track + side * (rules.route_track_snap + rules.grid))
         assert grid.column_x(at) == track
         assert grid.column_x(past) == past
+
+
+def _met1_links(grid):
+    """(x0, x1, y0, y1, cost) of each met1 wire between two neighbouring met1 nodes."""
+    m1 = set(grid.m1.values())
+    out = []
+    for u, v, d in grid.graph.edges(data=True):
+        if u in m1 and v in m1 and d["res"] is not None:
+            (x0, y0), (x1, y1) = sorted((grid.res[u].where, grid.res[v].where))
+            out.append((x0, x1, y0, y1, grid.res[d["res"]].cost))
+    return out
+
+
+@pytest.mark.parametrize("off_lane", (1.0, 8.0))
+def test_met1_off_the_lanes_costs_off_lane_times_more(off_lane):
+    """The router's bridge: in ob_dlxtp_1's grid at met1 cost 4 and `off_lane`, a met1 wire along a
+    level that passes over a lane costs 4 a um, every other met1 wire (along levels beside the lanes,
+    and every one between levels) off_lane times that; li1 costs what it did."""
+    sub = cdl.parse(REPO / "cells" / "ob_dlxtp_1.cdl")
+    arr = order.arrange(fold.fold(sub), sub.pins)
+    p = place.place(sub, arr.stacks, arr.cols)
+    lanes = [(g.x0, g.x1) for g in p.gaps if g.kinds["N"] == "lane"]
+    assert len(lanes) >= 3
+    pcs = pieces(p)
+    fixed, contacts = fixed_shapes(p, pcs, p.name)
+    grid = Grid(p, pcs, fixed, contacts, 4.0, off_lane)
+    over = beside = 0
+    for x0, x1, y0, y1, cost in _met1_links(grid):
+        length = (x1 - x0) + (y1 - y0)
+        crosses = y0 == y1 and any(x0 < b - 1e-9 and x1 > a + 1e-9 for a, b in lanes)
+        assert cost == pytest.approx(4.0 * length * (1.0 if crosses else off_lane)), (x0, x1, y0, y1)
+        over += crosses
+        beside += not crosses
+    assert over and beside
+    li = [grid.res[d["res"]].cost for u, v, d in grid.graph.edges(data=True)
+          if d["res"] is not None and grid.res[d["res"]].kind == "li1" and u in set(grid.li.values())
+          and v in set(grid.li.values())]
+    assert li and all(c > 0 for c in li)
+
+
+def _met1_beside_lanes(p, r):
+    """um2 of the routing's met1 between the rails outside every lane's gap."""
+    import gdstk
+
+    lo, hi = T.rail_width / 2, T.height - T.rail_width / 2
+    met1 = [gdstk.rectangle((m.x0, max(m.y0, lo)), (m.x1, min(m.y1, hi))) for m in r.on("met1")
+            if m.net not in ("VPWR", "VGND") and min(m.y1, hi) > max(m.y0, lo)]
+    lanes = [gdstk.rectangle((g.x0, lo), (g.x1, hi)) for g in p.gaps if g.kinds["N"] == "lane"]
+    return sum(q.area() for q in gdstk.boolean(met1, lanes, "not"))
+
+
+@pytest.mark.parametrize("case", ("ob_gen06_case", "ob_gen09_case", "ob_sdlclkp_post_case"))
+def test_met1_dear_off_the_lanes_moves_it_onto_them(case):
+    """Two generated chains and a clock gate, each placed as ordered and routed at met1 cost 4 with
+    met1 off the lanes 8 times dearer: less met1 lies beside the lanes (outside every lane's gap)
+    than when met1 costs the same everywhere, the nets that cross a lane coming back to li1 past it.
+    It is a cost, not a rule: in ob_gen01_case and ob_dlxtn_1 the same costs leave more met1 beside
+    the lanes, which is why the search keeps whichever of rules.route_met1_costs_final draws the
+    least met1 in all."""
+    sub = cdl.parse(CASES / f"{case}.cdl")
+    arr = order.arrange(fold.fold(sub), sub.pins)
+    p = place.place(sub, arr.stacks, arr.cols)
+    assert any(g.kinds["N"] == "lane" for g in p.gaps)
+    flat, bridged = route.route(p, sub, 4.0, 1.0), route.route(p, sub, 4.0, 8.0)
+    assert _met1_beside_lanes(p, bridged) < _met1_beside_lanes(p, flat)
+
+
+def test_met1_is_drawn_m1_1_wide_with_a_landing_on_each_mcon(monkeypatch):
+    """The router draws met1 at m1.1 (0.14 um) between its vias, as the kit's cells do, and an mcon
+    always brings its landing: in ob_dlclkp_1's routing every mcon lies in one met1 rectangle that
+    encloses it by m1.4 on every side and m1.5 on two opposite sides; met1 wires are m1.1 wide; and a
+    copy of the grid whose mcon brings no landing leaves an mcon bare."""
+    from obtrace.route import grid as gridmod
+
+    sub = cdl.parse(REPO / "cells" / "ob_dlclkp_1.cdl")
+    arr = order.arrange(fold.fold(sub), sub.pins)
+    p = place.place(sub, arr.stacks, arr.cols)
+
+    def bare(r):
+        met1 = [m for m in r.on("met1") if m.net not in ("VPWR", "VGND")]
+        out = []
+        for c in r.on("mcon"):
+            if c.net in ("VPWR", "VGND"):
+                continue
+            ok = False
+            for m in met1:
+                x = min(c.x0 - m.x0, m.x1 - c.x1)
+                y = min(c.y0 - m.y0, m.y1 - c.y1)
+                if min(x, y) >= rules.met1_enclose_mcon - 1e-9 and \
+                        max(x, y) >= rules.met1_enclose_mcon_one_dir - 1e-9:
+                    ok = True
+            if not ok:
+                out.append(c)
+        return out, met1
+
+    r = route.route(p, sub)
+    missing, met1 = bare(r)
+    assert r.on("mcon") and not missing
+    # wires m1.1 wide; each net's met1, joined (fillers included), nowhere narrower
+    assert rules.met1_width in {round(min(m.x1 - m.x0, m.y1 - m.y0), 3) for m in met1}
+    for net in {m.net for m in met1}:
+        assert not narrow_spots([m for m in met1 if m.net == net], rules.met1_width), net
+
+    real = gridmod.centred
+
+    def no_landing(layer, x, y, hx, hy, *a):
+        # deliberate test bug: the mcon's landing drawn as a bare wire node
+        if layer == "met1" and (hx, hy) == (gridmod.end_m1, gridmod.half_m1):
+            return real(layer, x, y, gridmod.half_w1, gridmod.half_w1, *a)
+        return real(layer, x, y, hx, hy, *a)
+
+    monkeypatch.setattr(gridmod, "centred", no_landing)
+    assert bare(route.route(p, sub))[0]

@@ -28,7 +28,9 @@ def test_order_inverter():
     assert run_order(ROOT / "cells/ob_inv_1.cdl") == {
         "P": {"order": ["MMP0"], "sides": [["VPWR", "Y"]], "breaks": 0},
         "N": {"order": ["MMN0"], "sides": [["VGND", "Y"]], "breaks": 0},
-        "columns": 1, "aligned": 1}
+        "columns": 1, "aligned": 1,
+        # two end contacts' gaps (0.96 um); Y meets itself at the edge, where no lane is drawn
+        "sites": 2, "apart": 1, "crossed": 0}
 
 
 def test_order_nand2_shares_diffusion():
@@ -50,7 +52,7 @@ def test_order_counts_breaks():
 def test_break_definition_matches_output():
     """A break is two neighbours of a row that share no diffusion net."""
     sub = cdl.parse(CASES / "ob_break_case.cdl")
-    stacks = order.order(fold.fold(sub))
+    stacks = order.order(fold.fold(sub), sub.pins)
     for stack in stacks.values():
         nets = [{p.finger.drain, p.finger.source} for p in stack.items]
         assert stack.breaks == sum(1 for a, b in zip(nets, nets[1:]) if not a & b)
@@ -152,7 +154,7 @@ def test_split_columns_are_two_poly_pieces_with_their_own_contacts():
     from obtrace import search
 
     sub = cdl.parse(CASES / "ob_mux2_case.cdl")
-    arr = order.arrange(fold.fold(sub))
+    arr = order.arrange(fold.fold(sub), sub.pins)
     assert arr.split > 0
     placement, routing, *_ = search._place_and_route(sub, arr)  # the columns as drawn (maybe widened)
     gates = {}
@@ -177,12 +179,13 @@ def test_folded_fingers_share_their_contacts():
     """The AND2 x4 output devices are folded into the fewest fingers that fit the template (2.18 um of
     nfet and 4.96 um of pfet: 3 and 5 today); every neighbour in a row shares its diffusion node (no
     break), so n fingers of a device have n + 1 diffusion nodes, not 2n."""
-    fingers = fold.fold(cdl.parse(CASES / "ob_and2_4_case.cdl"))
+    sub = cdl.parse(CASES / "ob_and2_4_case.cdl")
+    fingers = fold.fold(sub)
     for dev, w, limit in (("MMN2", 2.18, rules.nfet_fold_width), ("MMP2", 4.96, rules.pfet_fold_width)):
         mine = [f.w for f in fingers if f.device == dev]
         assert len(mine) == math.ceil(w / limit - 1e-9) > 1, (dev, mine)
         assert abs(sum(mine) - w) < 1e-9 and max(mine) - min(mine) <= rules.grid + 1e-9, (dev, mine)
-    arr = order.arrange(fingers)
+    arr = order.arrange(fingers, sub.pins)
     for kind in "NP":
         items = arr.stacks[kind].items
         assert arr.stacks[kind].breaks == 0
@@ -208,7 +211,7 @@ def test_split_column_width_limit(w, columns):
     most pfet_split_width wide: at the limit they do, one grid wider they go side by side."""
     fingers = [fold.Finger("MN", "MN", "N", "Y", "A", "VGND", 0.42, rules.nfet_model),
                fold.Finger("MP", "MP", "P", "Z", "B", "VPWR", w, rules.pfet_model)]
-    arr = order.arrange(fingers)
+    arr = order.arrange(fingers, ("Y", "A", "Z", "B"))
     assert (arr.columns, arr.split) == (columns, 2 - columns)
 
 
@@ -245,13 +248,13 @@ def test_the_least_met1_routing_of_the_narrowest_placement_is_kept(monkeypatch, 
     search that kept the most would keep another."""
     from obtrace import route, search
 
-    costs = (3.0, 5.0, 6.0, 8.0)
+    costs = ((3.0, 1.0), (5.0, 1.0), (4.0, 4.0), (4.0, 8.0))
     monkeypatch.setattr(rules, "route_met1_costs_final", costs)
     made = iter(_Drawn(a) for a in areas[1:])
     seen = []
 
-    def again(placement, sub, met1_cost=None):
-        seen.append(met1_cost)
+    def again(placement, sub, met1_cost=None, off_lane=1.0):
+        seen.append((met1_cost, off_lane))
         return next(made)
 
     monkeypatch.setattr(route, "route", again)
@@ -281,10 +284,10 @@ def test_the_least_met1_routings_spend_the_build_s_budget(monkeypatch):
     does not route is passed over."""
     from obtrace import route, search
 
-    monkeypatch.setattr(rules, "route_met1_costs_final", (3.0, 5.0, 6.0))
+    monkeypatch.setattr(rules, "route_met1_costs_final", ((3.0, 1.0), (5.0, 1.0), (6.0, 1.0)))
     calls = []
 
-    def again(placement, sub, met1_cost=None):
+    def again(placement, sub, met1_cost=None, off_lane=1.0):
         calls.append(met1_cost)
         if met1_cost == 3.0:
             raise route.RouteError("x", "no routing (test)")
@@ -387,7 +390,7 @@ def test_a_build_routes_at_most_its_budget(monkeypatch, attempts):
 
     calls = []
 
-    def failing(placement, sub, met1_cost=None):
+    def failing(placement, sub, met1_cost=None, off_lane=1.0):
         calls.append(placement.columns)
         raise route.RouteError(sub.name, "no routing (test)")
 
@@ -406,9 +409,9 @@ def test_a_routed_build_stays_within_its_budget(monkeypatch):
     calls = []
     real = route.route
 
-    def counted(placement, sub, met1_cost=None):
+    def counted(placement, sub, met1_cost=None, off_lane=1.0):
         calls.append(placement.columns)
-        return real(placement, sub, met1_cost)
+        return real(placement, sub, met1_cost, off_lane)
 
     monkeypatch.setattr(rules, "route_attempts", 6)
     monkeypatch.setattr(route, "route", counted)
@@ -422,35 +425,55 @@ def test_a_routed_build_stays_within_its_budget(monkeypatch):
 # ---------------------------------------------------------------------------------------------
 # The rows ordered together
 
-def _rows_alone(fingers):
+def _rows_alone(sub, fingers):
     """The arrangement as the pairing search alone gives it (each row at its own fewest breaks,
-    paired by aligned gates), before the rows are improved together."""
-    return order.arrangements(fingers, 1, improve=False)[0]
+    paired at the fewest columns by order.lanes_key), before the rows are improved together."""
+    return order.arrangements(fingers, sub.pins, 1, improve=False)[0]
 
 
-def _crossing(arr):
+def _lane_terms(sub, arr):
+    """(columns, nets joined N to P in no lane, lanes crossed) of an arrangement: order.lanes_key's
+    first three."""
     n, p = order._Row(arr.stacks["N"].items), order._Row(arr.stacks["P"].items)
     shift = arr.cols["P"][0] - arr.cols["N"][0] + n.cols[0] - p.cols[0]
-    return order._density(n, p, shift)[0]
+    ctx = order.Nets(frozenset(sub.pins), frozenset(f.gate for f in fold.fold(sub)))
+    return order.lanes_key(n.items, p.items, shift, ctx)[:3]
 
 
-# tests/unmet.toml, the row "the rows ordered together lower the nets crossing one track of
-# ob_sdlclkp_case": with each row kept at its minimum of breaks, the climb finds nothing below what
-# the pairing search gives it
-CLIMB_ADDS_NOTHING = pytest.mark.xfail(strict=True, reason="tests/unmet.toml: the rows ordered together "
-                                       "lower the nets crossing one track of ob_sdlclkp_case")
+# tests/unmet.toml, the row "the rows improved together lower the lanes crossed": the pairing search,
+# which scores every legal pair at the fewest columns by order.lanes_key, hands the climb arrangements
+# it does not improve on the key's first three terms in any of the three
+CLIMB_ADDS_NOTHING = pytest.mark.xfail(strict=True, reason="tests/unmet.toml: the rows improved together "
+                                       "lower the lanes crossed")
 
 
-@pytest.mark.parametrize("case", [pytest.param("ob_sdlclkp_case", marks=CLIMB_ADDS_NOTHING),
-                                  "ob_dlrbp_case", "ob_dff_case"])
-def test_rows_ordered_together_keep_nets_near(case):
-    """A NOR before a latch, a latch with reset, a flip-flop: each row at its own fewest breaks
-    scatters the latch's devices, so that more nets cross one li1 track than the rows ordered
-    together need, at no more columns and breaks."""
-    fingers = fold.fold(cdl.parse(CASES / f"{case}.cdl"))
-    alone, together = _rows_alone(fingers), order.arrange(fingers)
-    assert together.columns <= alone.columns
-    assert _crossing(together) < _crossing(alone), (_crossing(together), _crossing(alone))
+@pytest.mark.parametrize("case", [pytest.param(c, marks=CLIMB_ADDS_NOTHING)
+                                  for c in ("ob_sdlclkp_case", "ob_dlrbp_case", "ob_dff_case")])
+def test_rows_ordered_together_cross_fewer_lanes(case):
+    """A NOR before a latch, a latch with reset, a flip-flop: the rows paired at their fewest columns
+    leave nets joined N to P without a lane or crossing other nets' lanes, which the rows improved
+    together lower, at no more columns."""
+    sub = cdl.parse(CASES / f"{case}.cdl")
+    fingers = fold.fold(sub)
+    alone, together = _rows_alone(sub, fingers), order.arrange(fingers, sub.pins)
+    assert _lane_terms(sub, together) < _lane_terms(sub, alone), (_lane_terms(sub, together),
+                                                                  _lane_terms(sub, alone))
+
+
+@pytest.mark.parametrize("case", ["ob_sdlclkp_case", "ob_dlrbp_case", "ob_dlclkp_1"])
+def test_the_ordering_for_lanes_joins_more_nets_in_one_gap(case):
+    """A NOR before a latch, a latch with reset, the clock gate: ordered for lanes (order.lanes_key),
+    fewer nets contacted in both rows lie apart (no gap where both rows contact them, so no lane)
+    than ordered as before lanes (order.tracks_key), at the same columns; and each arrangement's
+    count is what lanes() finds on it."""
+    sub = cdl.parse((CASES if case.endswith("_case") else ROOT / "cells") / f"{case}.cdl")
+    fingers = fold.fold(sub)
+    lanes = order.arrangements(fingers, sub.pins, 1, judge=order.lanes_key)[0]
+    tracks = order.arrangements(fingers, sub.pins, 1, judge=order.tracks_key)[0]
+    assert lanes.columns == tracks.columns
+    assert lanes.apart < tracks.apart, (lanes.apart, tracks.apart)
+    for arr in (lanes, tracks):
+        assert _lane_terms(sub, arr) == (arr.columns, arr.apart, arr.crossed)
 
 
 def test_an_empty_column_is_taken_out_only_where_legal():
@@ -458,7 +481,8 @@ def test_an_empty_column_is_taken_out_only_where_legal():
     one whose removal would put two fingers of a row side by side that share no diffusion (a break)."""
     from obtrace import place
 
-    arr = order.arrange(fold.fold(cdl.parse(CASES / "ob_break_case.cdl")))
+    sub = cdl.parse(CASES / "ob_break_case.cdl")
+    arr = order.arrange(fold.fold(sub), sub.pins)
     cols = arr.cols
     assert place.narrow(arr.stacks, place.widen(cols, 2), 2) == cols
     for at in range(arr.columns):
@@ -512,3 +536,84 @@ def test_a_slot_between_shapes_that_barely_face_is_filled_at_full_width(turn):
     assert added, "the slot was left open"
     for f in added:
         assert f.width >= rules.poly_width - 1e-9 and f.height >= rules.poly_width - 1e-9, f
+
+
+# ---------------------------------------------------------------------------------------------
+# The two groups of arrangements: the ordering for lanes within rules.route_attempts_first
+
+class _Arr:
+    def __init__(self, tag, needs):
+        self.tag, self.needs, self.sites = tag, needs, 1  # routings it takes to route
+
+
+class _Placed:
+    width = rules.T.site_width
+
+
+def _groups_search(monkeypatch, needs_first, needs_second=1):
+    """search.narrowest over one arrangement ordered for lanes that routes at its `needs_first`-th
+    routing and one ordered for track density that routes at its `needs_second`-th; (the routing
+    kept, the routings each spent, the budget's routings left)."""
+    from obtrace import search
+
+    spent = {"lanes": 0, "tracks": 0}
+
+    def place_and_route(sub, arrangement, limit, budget):
+        while budget.spend():
+            spent[arrangement.tag] += 1
+            if spent[arrangement.tag] == arrangement.needs:
+                return _Placed(), _Drawn(1.0), arrangement, {}
+        raise search.RouteError("x", "no routing left (test)")
+
+    kept = {}
+    monkeypatch.setattr(search, "_place_and_route", place_and_route)
+    monkeypatch.setattr(search, "_shrink", lambda sub, p, r, a, c, budget: (p, r, a, c))
+
+    def least(sub, placement, routing, budget):
+        kept["left"] = budget.left
+        return placement, routing
+
+    monkeypatch.setattr(search, "_least_met1", least)
+    groups = iter([[_Arr("lanes", needs_first)], [_Arr("tracks", needs_second)]])
+    try:
+        placement, routing = search.narrowest(None, groups)
+    except search.RouteError:
+        return None, spent, None
+    return routing, spent, kept["left"]
+
+
+@pytest.mark.parametrize("needs, group, spent_tracks", [
+    (rules.route_attempts_first, "lanes", 0),       # at the first group's last routing: kept
+    (rules.route_attempts_first + 1, "tracks", 1),  # one past it: the second group routes
+])
+def test_the_lanes_group_routes_within_its_share(monkeypatch, needs, group, spent_tracks):
+    """The arrangements ordered for lanes have rules.route_attempts_first routings; the one that routes
+    at the last of them is kept, the one that would need one more leaves the build to the arrangements
+    ordered for track density, with the rest of rules.route_attempts."""
+    _, spent, left = _groups_search(monkeypatch, needs)
+    assert spent["lanes"] == min(needs, rules.route_attempts_first)
+    assert spent["tracks"] == spent_tracks
+    assert left == rules.route_attempts - spent["lanes"] - spent["tracks"]
+    assert (spent_tracks == 0) == (group == "lanes")
+
+
+def test_a_share_of_the_budget_spends_from_both():
+    """Budget.share: at most its count and never past what its parent has left."""
+    from obtrace.search import Budget
+
+    whole = Budget(5)
+    part = whole.share(3)
+    assert [part.spend() for _ in range(4)] == [True, True, True, False]
+    assert whole.left == 2
+    small = Budget(2).share(3)
+    assert [small.spend() for _ in range(3)] == [True, True, False]
+
+
+def test_where_neither_group_routes_the_build_spends_its_whole_budget(monkeypatch):
+    """Neither ordering routes: the lanes' group spends its share, the other the rest, and the build
+    fails with no routing past rules.route_attempts."""
+    never = rules.route_attempts + 1
+    routing, spent, _ = _groups_search(monkeypatch, never, never)
+    assert routing is None
+    assert spent == {"lanes": rules.route_attempts_first,
+                     "tracks": rules.route_attempts - rules.route_attempts_first}

@@ -206,31 +206,31 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
   }
   cell (ob_dlxtp_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.030577533;
+    area : 19.1808;
+    cell_leakage_power : 0.030630767;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.02305;
+      value : 0.0230985;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0417448;
+      value : 0.0417969;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0362853;
+      value : 0.0363374;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0231816;
+      value : 0.0232339;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0230465;
+      value : 0.023102;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.036157;
+      value : 0.0362159;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018618;
-      rise_capacitance : 0.0018623;
-      fall_capacitance : 0.0018613;
+      capacitance : 0.0018462;
+      rise_capacitance : 0.0018469;
+      fall_capacitance : 0.0018456;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000069592, -0.000265291, -0.000287006, 0.00060487, 0.00409707");
+            "-0.000122424, -0.000318203, -0.000335859, 0.000558162, 0.00404421");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00666412, 0.00645519, 0.00654055, 0.00734808, 0.0104616");
+            "0.00667239, 0.00647463, 0.00656627, 0.00738872, 0.0105296");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.016724, -0.040443, -0.35507", \
-            "0.052535, -0.007939, -0.327056", \
-            "0.102589, 0.043216, -0.278724");
+            "0.024257, -0.034281, -0.330002", \
+            "0.059346, -0.001674, -0.302099", \
+            "0.108024, 0.048418, -0.258316");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.120931, 0.075652, -0.114695", \
-            "0.178984, 0.132745, -0.076626", \
-            "0.560564, 0.508325, 0.251025");
+            "0.11982, 0.075547, -0.110722", \
+            "0.178206, 0.132911, -0.071823", \
+            "0.55757, 0.504723, 0.263627");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.022028, 0.079797, 0.382568", \
-            "-0.01282, 0.045706, 0.351667", \
-            "-0.041686, 0.017341, 0.323036");
+            "0.012572, 0.070424, 0.357871", \
+            "-0.022972, 0.03635, 0.328208", \
+            "-0.051934, 0.007287, 0.300596");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.071955, -0.018653, 0.237719", \
-            "-0.13124, -0.077467, 0.179129", \
-            "-0.485133, -0.429438, -0.172131");
+            "-0.070456, -0.017507, 0.225768", \
+            "-0.130721, -0.077218, 0.16588", \
+            "-0.493187, -0.438224, -0.195056");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019757;
-      rise_capacitance : 0.0019782;
-      fall_capacitance : 0.0019733;
+      capacitance : 0.0019569;
+      rise_capacitance : 0.0019562;
+      fall_capacitance : 0.0019575;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.010737, 0.0105532, 0.0102762, 0.0107642, 0.0139938");
+            "0.0130052, 0.0128054, 0.0126133, 0.0132137, 0.0164961");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0209909, 0.0207255, 0.0205589, 0.0212169, 0.0243523");
+            "0.0185641, 0.0182948, 0.0181813, 0.0189173, 0.0221224");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0104799, 0.0103062, 0.0100336, 0.0105021, 0.0136932");
+            "0.0127443, 0.0125595, 0.0123705, 0.0129411, 0.0161759");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0208376, 0.0205622, 0.0203968, 0.0210679, 0.024238");
+            "0.0184109, 0.0181369, 0.0180321, 0.0187899, 0.0220369");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.134493");
+          values ("0.132945");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02290465, 0.0230084, 0.0232632, 0.0236092, 0.023925, 0.024042", \
-            "0.02281565, 0.0229184, 0.0231626, 0.023524, 0.023798, 0.023919", \
-            "0.02279265, 0.0229065, 0.0230829, 0.0234028, 0.023709, 0.02388", \
-            "0.02335485, 0.0233627, 0.0234621, 0.0236911, 0.024011, 0.024273", \
-            "0.02619445, 0.0261313, 0.0261015, 0.02617, 0.026404, 0.026719");
+            "0.02181355, 0.0218219, 0.0217736, 0.02149, 0.021245, 0.021075", \
+            "0.02172235, 0.02173, 0.0216834, 0.0214541, 0.021158, 0.020978", \
+            "0.02165535, 0.021701, 0.0216821, 0.0215422, 0.02128, 0.02107", \
+            "0.02238785, 0.0223527, 0.0223427, 0.0222684, 0.022046, 0.021785", \
+            "0.02519095, 0.0251028, 0.0249844, 0.0248482, 0.024636, 0.024283");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0320496, 0.0320484, 0.0322055, 0.0325576, 0.0328427, 0.0329715", \
-            "0.0318777, 0.0318764, 0.0320302, 0.0323856, 0.03266, 0.0327894", \
-            "0.031782, 0.0317641, 0.0318882, 0.0322176, 0.0325247, 0.0326794", \
-            "0.032471, 0.0323813, 0.0323611, 0.0325903, 0.0329288, 0.0331599", \
-            "0.0357221, 0.0354473, 0.0351652, 0.0351091, 0.0353369, 0.0356034");
+            "0.0322612, 0.0321972, 0.0321, 0.0319316, 0.0317881, 0.0317006", \
+            "0.0320955, 0.0320327, 0.031939, 0.0317881, 0.0316377, 0.0315528", \
+            "0.0320155, 0.0319385, 0.0318468, 0.0317103, 0.0315722, 0.0314801", \
+            "0.0327723, 0.0326787, 0.0325424, 0.0323875, 0.0322261, 0.0320892", \
+            "0.0360705, 0.0358135, 0.035484, 0.0351858, 0.0348913, 0.034572");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03365905, 0.0337446, 0.0339395, 0.034213, 0.034553, 0.034729", \
-            "0.03348105, 0.0335663, 0.0337578, 0.0340507, 0.034363, 0.034539", \
-            "0.03329495, 0.0334049, 0.0335868, 0.0338813, 0.034161, 0.034337", \
-            "0.03388105, 0.0339857, 0.0341716, 0.0344702, 0.034742, 0.034916", \
-            "0.03725265, 0.0373167, 0.0375175, 0.0378205, 0.038091, 0.038264");
+            "0.03497745, 0.0349993, 0.0350245, 0.0349691, 0.034963, 0.034822", \
+            "0.03479435, 0.0348163, 0.0348386, 0.0348072, 0.034774, 0.034647", \
+            "0.03462735, 0.034677, 0.0346948, 0.034658, 0.034604, 0.03451", \
+            "0.03545835, 0.0354853, 0.0355126, 0.0354843, 0.035419, 0.035363", \
+            "0.03886455, 0.0389075, 0.0389306, 0.038924, 0.03885, 0.038791");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0343876, 0.0344189, 0.0346199, 0.034957, 0.0352536, 0.0353662", \
-            "0.0342105, 0.0342373, 0.0344345, 0.0347986, 0.0350669, 0.0351777", \
-            "0.0339506, 0.0339648, 0.0341547, 0.0345098, 0.0347687, 0.034883", \
-            "0.034403, 0.0344184, 0.0345974, 0.0349469, 0.0352174, 0.0353436", \
-            "0.0377, 0.0377057, 0.0378478, 0.0381667, 0.0384552, 0.0386011");
+            "0.0373405, 0.0373418, 0.0374153, 0.0375356, 0.0376799, 0.037733", \
+            "0.0371014, 0.0370981, 0.0371687, 0.0373053, 0.0374523, 0.0375161", \
+            "0.0367746, 0.0367557, 0.0368195, 0.0369463, 0.0371069, 0.0372153", \
+            "0.0372399, 0.0372429, 0.0372912, 0.0374127, 0.0376007, 0.0378238", \
+            "0.0405304, 0.0405806, 0.0406031, 0.0406968, 0.0408946, 0.041282");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.090366, 0.101379, 0.130311, 0.210319, 0.441936, 1.25512", \
-            "0.099626, 0.110636, 0.139547, 0.219553, 0.451197, 1.26439", \
-            "0.12666, 0.137726, 0.1666, 0.246469, 0.478223, 1.29157", \
-            "0.164276, 0.176788, 0.20742, 0.28827, 0.520362, 1.33393", \
-            "0.161696, 0.17833, 0.216022, 0.301488, 0.533616, 1.34756");
+            "0.091978, 0.102061, 0.128593, 0.204949, 0.434953, 1.24847", \
+            "0.101227, 0.111309, 0.137865, 0.214368, 0.44436, 1.25784", \
+            "0.128653, 0.138865, 0.165689, 0.242485, 0.47255, 1.28591", \
+            "0.167747, 0.179407, 0.208262, 0.286711, 0.517208, 1.3303", \
+            "0.167138, 0.182726, 0.218575, 0.30255, 0.533495, 1.34646");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030206, 0.041527, 0.073702, 0.176598, 0.503867, 1.67325", \
-            "0.030241, 0.041599, 0.073736, 0.176595, 0.503864, 1.67325", \
-            "0.032026, 0.042575, 0.07441, 0.176836, 0.503903, 1.67326", \
-            "0.03896, 0.049217, 0.078668, 0.178605, 0.504275, 1.67325", \
-            "0.054173, 0.066224, 0.094442, 0.185457, 0.505211, 1.67371");
+            "0.031381, 0.04186, 0.073185, 0.177267, 0.506927, 1.6796", \
+            "0.031471, 0.04192, 0.07321, 0.17726, 0.506923, 1.6796", \
+            "0.033315, 0.043033, 0.073835, 0.177382, 0.50692, 1.67961", \
+            "0.039552, 0.049606, 0.078346, 0.179321, 0.507324, 1.6796", \
+            "0.05558, 0.066424, 0.094288, 0.186754, 0.508243, 1.68004");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.154086, 0.166709, 0.195554, 0.254104, 0.380415, 0.76016", \
-            "0.166182, 0.178803, 0.207645, 0.266289, 0.39268, 0.772428", \
-            "0.21346, 0.226011, 0.254749, 0.31346, 0.439958, 0.819736", \
-            "0.34621, 0.359641, 0.390037, 0.450672, 0.57831, 0.958383", \
-            "0.592637, 0.609807, 0.6478, 0.719687, 0.858048, 1.24277");
+            "0.151178, 0.163147, 0.190989, 0.250045, 0.377933, 0.759382", \
+            "0.163339, 0.17531, 0.203166, 0.26238, 0.39032, 0.771771", \
+            "0.21088, 0.222786, 0.250645, 0.309916, 0.437883, 0.81931", \
+            "0.345381, 0.358296, 0.388046, 0.449371, 0.578257, 0.959743", \
+            "0.593967, 0.610479, 0.647917, 0.72115, 0.860918, 1.24691");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042339, 0.050985, 0.069862, 0.114845, 0.24728, 0.7384", \
-            "0.04238, 0.051004, 0.069908, 0.11483, 0.247279, 0.738404", \
-            "0.042823, 0.051225, 0.070411, 0.115204, 0.247379, 0.738413", \
-            "0.04872, 0.057495, 0.075459, 0.118827, 0.248803, 0.738599", \
-            "0.070078, 0.079638, 0.099047, 0.140564, 0.263978, 0.742999");
+            "0.044588, 0.053246, 0.07293, 0.120002, 0.252132, 0.744487", \
+            "0.04462, 0.053275, 0.07295, 0.119956, 0.252121, 0.744484", \
+            "0.045111, 0.053582, 0.073245, 0.120235, 0.252214, 0.744505", \
+            "0.050959, 0.059655, 0.078488, 0.123773, 0.253543, 0.744692", \
+            "0.072195, 0.082039, 0.10277, 0.146461, 0.269361, 0.749398");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.151342, 0.162326, 0.191108, 0.270884, 0.502651, 1.31602", \
-            "0.160916, 0.171899, 0.200681, 0.280494, 0.512252, 1.32562", \
-            "0.187989, 0.198977, 0.227738, 0.307498, 0.53917, 1.35253", \
-            "0.214146, 0.225128, 0.253889, 0.333662, 0.565321, 1.37867", \
-            "0.196265, 0.207246, 0.235972, 0.315762, 0.547418, 1.36079");
+            "0.154177, 0.164344, 0.191168, 0.268286, 0.499156, 1.31278", \
+            "0.163848, 0.174015, 0.200839, 0.27801, 0.508872, 1.32255", \
+            "0.188798, 0.198966, 0.225789, 0.302899, 0.533665, 1.34743", \
+            "0.210056, 0.22021, 0.246992, 0.324164, 0.554909, 1.3688", \
+            "0.18605, 0.196218, 0.223055, 0.300289, 0.530995, 1.3449");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030398, 0.041743, 0.073883, 0.176685, 0.503875, 1.67325", \
-            "0.030545, 0.041797, 0.073913, 0.176689, 0.503874, 1.67325", \
-            "0.031894, 0.042342, 0.074211, 0.1768, 0.503908, 1.67325", \
-            "0.031497, 0.042343, 0.07426, 0.176745, 0.503894, 1.67326", \
-            "0.031775, 0.042725, 0.074143, 0.176752, 0.503908, 1.67329");
+            "0.031618, 0.042024, 0.073224, 0.177206, 0.506909, 1.6796", \
+            "0.031701, 0.042089, 0.073253, 0.177207, 0.506907, 1.6796", \
+            "0.033013, 0.042652, 0.07364, 0.177307, 0.506919, 1.67961", \
+            "0.032809, 0.042924, 0.073574, 0.177249, 0.506927, 1.67961", \
+            "0.032958, 0.042895, 0.073627, 0.177341, 0.506953, 1.67963");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.177221, 0.189699, 0.218279, 0.27652, 0.402743, 0.78243", \
-            "0.186764, 0.199233, 0.227806, 0.286109, 0.412312, 0.791999", \
-            "0.213784, 0.226208, 0.254717, 0.313074, 0.439298, 0.818979", \
-            "0.241092, 0.253493, 0.281983, 0.340349, 0.466625, 0.846343", \
-            "0.228129, 0.240518, 0.268972, 0.327362, 0.453737, 0.833492");
+            "0.176395, 0.188155, 0.215789, 0.274774, 0.402544, 0.783445", \
+            "0.185773, 0.197519, 0.225139, 0.284185, 0.411965, 0.792886", \
+            "0.21037, 0.222042, 0.249611, 0.308657, 0.436476, 0.817451", \
+            "0.232471, 0.244156, 0.271662, 0.330733, 0.458634, 0.839799", \
+            "0.212547, 0.22423, 0.251641, 0.310668, 0.438638, 0.820052");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04102, 0.049757, 0.068913, 0.114314, 0.247092, 0.738379", \
-            "0.041045, 0.049802, 0.06895, 0.114332, 0.247095, 0.73838", \
-            "0.041574, 0.049876, 0.069362, 0.11464, 0.247193, 0.73838", \
-            "0.041495, 0.05002, 0.069461, 0.114709, 0.247241, 0.738421", \
-            "0.041706, 0.050164, 0.069621, 0.114846, 0.247332, 0.738406");
+            "0.04231, 0.050923, 0.070682, 0.118331, 0.251413, 0.744412", \
+            "0.042331, 0.05093, 0.070697, 0.118321, 0.251396, 0.744409", \
+            "0.042602, 0.051312, 0.071005, 0.118653, 0.251515, 0.74442", \
+            "0.042655, 0.050999, 0.071072, 0.118495, 0.251536, 0.744428", \
+            "0.042636, 0.051275, 0.070859, 0.118702, 0.251561, 0.744402");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.0305799;
+    area : 19.1808;
+    cell_leakage_power : 0.030586367;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
       value : 0.023057;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417449;
+      value : 0.0417555;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0362854;
+      value : 0.0362959;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0231817;
+      value : 0.0231888;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230534;
+      value : 0.0230569;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.036157;
+      value : 0.0361641;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001849;
-      rise_capacitance : 0.0018494;
-      fall_capacitance : 0.0018485;
+      capacitance : 0.001881;
+      rise_capacitance : 0.0018816;
+      fall_capacitance : 0.0018805;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000081407, -0.00027844, -0.000299236, 0.000590886, 0.00408276");
+            "-0.000163573, -0.000359628, -0.00037717, 0.000516158, 0.00400049");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00664092, 0.00643246, 0.00651978, 0.00733142, 0.0104537");
+            "0.00672979, 0.00653266, 0.00662467, 0.00744542, 0.0105877");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.066435, 0.0523, 0.210953", \
-            "0.10169, 0.08631, 0.220607", \
-            "0.149788, 0.124872, 0.228901");
+            "0.061476, 0.048796, 0.21006", \
+            "0.097232, 0.082662, 0.216968", \
+            "0.141257, 0.11664, 0.222525");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.117757, 0.097801, 0.224276", \
-            "0.175331, 0.153695, 0.254587", \
-            "0.568887, 0.543544, 0.576408");
+            "0.110816, 0.091224, 0.218987", \
+            "0.168417, 0.146193, 0.249522", \
+            "0.556284, 0.530642, 0.55586");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.042991, -0.030185, -0.118854", \
-            "-0.078421, -0.063518, -0.14743", \
-            "-0.09931, -0.080787, -0.161131");
+            "-0.039841, -0.026389, -0.108425", \
+            "-0.075762, -0.059775, -0.137317", \
+            "-0.095471, -0.076465, -0.15109");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.087205, -0.063314, -0.093603", \
-            "-0.146844, -0.122773, -0.153445", \
-            "-0.526125, -0.504372, -0.533086");
+            "-0.081634, -0.055206, -0.078001", \
+            "-0.141548, -0.114943, -0.138005", \
+            "-0.517512, -0.494249, -0.514847");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019958;
-      rise_capacitance : 0.0019964;
-      fall_capacitance : 0.0019951;
+      capacitance : 0.0019994;
+      rise_capacitance : 0.0019998;
+      fall_capacitance : 0.001999;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0117305, 0.0115176, 0.0112253, 0.0117505, 0.015084");
+            "0.0111439, 0.010982, 0.0108017, 0.0113427, 0.0145175");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0193279, 0.0190499, 0.0188833, 0.019547, 0.0227158");
+            "0.0211646, 0.0208918, 0.0207483, 0.0214431, 0.0245853");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0115747, 0.0113776, 0.011087, 0.0115852, 0.0148682");
+            "0.0109861, 0.0108315, 0.0106527, 0.0111663, 0.0142911");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.01907, 0.0187885, 0.0186251, 0.0193066, 0.0225152");
+            "0.0209209, 0.0206395, 0.0205045, 0.0212128, 0.0243861");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.159013");
+          values ("0.154031");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02279665, 0.0228983, 0.0231506, 0.0234961, 0.023819, 0.023937", \
-            "0.02270675, 0.0228075, 0.0230487, 0.0234145, 0.023686, 0.023808", \
-            "0.02269115, 0.0228035, 0.0229773, 0.0232978, 0.023605, 0.023777", \
-            "0.02325355, 0.0232586, 0.0233593, 0.0235865, 0.023906, 0.024169", \
-            "0.02611095, 0.0260476, 0.0260129, 0.0260791, 0.026312, 0.026626");
+            "0.02161445, 0.0216289, 0.0215827, 0.0213093, 0.021088, 0.020934", \
+            "0.02151825, 0.0215316, 0.0214912, 0.021275, 0.021006, 0.020842", \
+            "0.02146335, 0.0215166, 0.0215064, 0.0213744, 0.021131, 0.020936", \
+            "0.02218535, 0.0221579, 0.0221504, 0.0220871, 0.021882, 0.021641", \
+            "0.02499965, 0.0249082, 0.0247997, 0.0246686, 0.024466, 0.024139");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0323749, 0.0323747, 0.0325343, 0.0328837, 0.0331699, 0.0332982", \
-            "0.0322075, 0.0322078, 0.0323631, 0.0327185, 0.0329911, 0.0331194", \
-            "0.0321131, 0.0320968, 0.0322228, 0.0325537, 0.032859, 0.0330128", \
-            "0.0327922, 0.0326981, 0.0326856, 0.0329144, 0.0332547, 0.033486", \
-            "0.0360446, 0.0357698, 0.0354807, 0.0354264, 0.0356565, 0.0359249");
+            "0.0318441, 0.0317855, 0.0316941, 0.0315239, 0.0313694, 0.0312778", \
+            "0.0316755, 0.0316162, 0.03153, 0.0313779, 0.0312195, 0.0311278", \
+            "0.0315784, 0.0315181, 0.0314332, 0.0313059, 0.0311589, 0.0310589", \
+            "0.032378, 0.03228, 0.0321429, 0.0319982, 0.0318337, 0.0316844", \
+            "0.0356946, 0.0354309, 0.0351075, 0.034815, 0.0345199, 0.0341892");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04110145, 0.041185, 0.0413952, 0.041761, 0.042065, 0.0422", \
-            "0.04083195, 0.0409155, 0.0411254, 0.041485, 0.04178, 0.041915", \
-            "0.04064645, 0.0407513, 0.0409474, 0.041301, 0.041594, 0.041732", \
-            "0.04130525, 0.0413964, 0.04156, 0.041879, 0.0422, 0.042374", \
-            "0.04454445, 0.0445943, 0.0447032, 0.044978, 0.045316, 0.04554");
+            "0.04211955, 0.0421524, 0.0422144, 0.042268, 0.0423, 0.042143", \
+            "0.04183895, 0.0418727, 0.0419353, 0.041995, 0.042004, 0.041863", \
+            "0.04163005, 0.0416806, 0.0417275, 0.041784, 0.041792, 0.041694", \
+            "0.04233745, 0.0423845, 0.0424226, 0.042471, 0.042486, 0.042447", \
+            "0.04563905, 0.0456259, 0.0456535, 0.045698, 0.045713, 0.045696");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0469338, 0.0469371, 0.0470994, 0.0474412, 0.0477395, 0.0478764", \
-            "0.0466467, 0.0466517, 0.0468092, 0.0471489, 0.0474284, 0.0475666", \
-            "0.0464371, 0.0464624, 0.0466194, 0.0469599, 0.0472363, 0.0473728", \
-            "0.0473827, 0.0473693, 0.0475288, 0.0478697, 0.048155, 0.0483013", \
-            "0.0509263, 0.0508889, 0.0510499, 0.05135, 0.0516624, 0.0518331");
+            "0.0479463, 0.0479128, 0.0479066, 0.047931, 0.0480421, 0.0481091", \
+            "0.0476697, 0.047639, 0.0476315, 0.047657, 0.0477503, 0.0478345", \
+            "0.0475045, 0.0474838, 0.0474616, 0.0474876, 0.0476048, 0.0477443", \
+            "0.0485253, 0.0484727, 0.0484635, 0.0484579, 0.0485549, 0.0488129", \
+            "0.0521941, 0.052136, 0.052139, 0.0520307, 0.0520636, 0.052438");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091409, 0.102489, 0.131534, 0.211536, 0.443217, 1.2564", \
-            "0.100606, 0.111681, 0.140709, 0.220756, 0.452417, 1.26562", \
-            "0.127589, 0.13872, 0.167703, 0.247614, 0.479385, 1.29274", \
-            "0.165643, 0.178236, 0.208961, 0.289874, 0.521968, 1.33554", \
-            "0.163951, 0.180609, 0.218435, 0.30403, 0.536213, 1.35015");
+            "0.08981, 0.099804, 0.12613, 0.201976, 0.431034, 1.24096", \
+            "0.099092, 0.109086, 0.135435, 0.211436, 0.44047, 1.25036", \
+            "0.126463, 0.136594, 0.163207, 0.239476, 0.468598, 1.27837", \
+            "0.164853, 0.176474, 0.205123, 0.282995, 0.512478, 1.322", \
+            "0.162978, 0.178529, 0.214065, 0.297296, 0.527187, 1.33653");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030322, 0.041721, 0.073819, 0.176609, 0.503848, 1.67323", \
-            "0.030468, 0.041782, 0.073851, 0.176609, 0.503849, 1.67323", \
-            "0.032304, 0.042903, 0.074472, 0.176835, 0.503886, 1.67323", \
-            "0.038918, 0.049432, 0.078968, 0.178609, 0.504259, 1.67323", \
-            "0.054311, 0.066271, 0.094521, 0.185564, 0.505212, 1.67369");
+            "0.030881, 0.041316, 0.072091, 0.175378, 0.502174, 1.66421", \
+            "0.03091, 0.041389, 0.072101, 0.175362, 0.502175, 1.66421", \
+            "0.03257, 0.042619, 0.072663, 0.175497, 0.502198, 1.66422", \
+            "0.039694, 0.048976, 0.077204, 0.177405, 0.502559, 1.66421", \
+            "0.055309, 0.066048, 0.092951, 0.18469, 0.50345, 1.6646");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.153021, 0.165838, 0.195164, 0.25443, 0.38148, 0.761636", \
-            "0.165161, 0.177972, 0.207289, 0.266658, 0.393774, 0.773933", \
-            "0.212575, 0.225304, 0.254507, 0.313932, 0.441155, 0.821342", \
-            "0.346726, 0.360329, 0.391162, 0.452535, 0.580886, 0.961376", \
-            "0.594998, 0.612299, 0.650784, 0.723578, 0.862741, 1.24799");
+            "0.148468, 0.160537, 0.188474, 0.246691, 0.374437, 0.75771", \
+            "0.160609, 0.172676, 0.200628, 0.259004, 0.386809, 0.770083", \
+            "0.208183, 0.220255, 0.248114, 0.306577, 0.434432, 0.81768", \
+            "0.342067, 0.355158, 0.384939, 0.445579, 0.574411, 0.957713", \
+            "0.588931, 0.605732, 0.643279, 0.715715, 0.855324, 1.24296");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042642, 0.051564, 0.070814, 0.115943, 0.248222, 0.738719", \
-            "0.042673, 0.051589, 0.070841, 0.11593, 0.248213, 0.738715", \
-            "0.043014, 0.051829, 0.071322, 0.116251, 0.248292, 0.73874", \
-            "0.049097, 0.05802, 0.076505, 0.119879, 0.249723, 0.738912", \
-            "0.070156, 0.080173, 0.099979, 0.14185, 0.265055, 0.743423");
+            "0.044144, 0.052897, 0.072097, 0.11893, 0.253685, 0.754091", \
+            "0.044173, 0.052916, 0.072108, 0.118883, 0.253684, 0.754096", \
+            "0.044492, 0.053252, 0.072335, 0.119203, 0.253763, 0.754098", \
+            "0.050957, 0.059234, 0.077758, 0.122733, 0.255141, 0.754285", \
+            "0.072026, 0.081878, 0.10173, 0.145256, 0.270797, 0.758836");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.161664, 0.172784, 0.201847, 0.281905, 0.513575, 1.32681", \
-            "0.173303, 0.184423, 0.213486, 0.293598, 0.525333, 1.33857", \
-            "0.21996, 0.231095, 0.260082, 0.340133, 0.571878, 1.38512", \
-            "0.334962, 0.346158, 0.375245, 0.455319, 0.687156, 1.5005", \
-            "0.54527, 0.556808, 0.586247, 0.666605, 0.898587, 1.71208");
+            "0.16335, 0.173508, 0.200318, 0.277264, 0.507165, 1.3171", \
+            "0.175005, 0.185161, 0.211972, 0.288982, 0.51895, 1.32893", \
+            "0.221762, 0.231911, 0.25867, 0.335645, 0.565603, 1.37572", \
+            "0.339621, 0.349868, 0.376762, 0.453837, 0.683843, 1.49414", \
+            "0.553405, 0.564126, 0.591564, 0.66903, 0.899134, 1.70948");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030891, 0.042197, 0.074164, 0.176728, 0.503855, 1.67323", \
-            "0.030981, 0.042281, 0.074202, 0.176722, 0.503847, 1.67323", \
-            "0.032416, 0.043096, 0.074343, 0.176806, 0.50388, 1.67323", \
-            "0.032851, 0.043414, 0.074835, 0.177026, 0.503888, 1.67324", \
-            "0.035213, 0.045571, 0.076306, 0.17763, 0.503999, 1.67325");
+            "0.031394, 0.041706, 0.072267, 0.175379, 0.50216, 1.66421", \
+            "0.031496, 0.041788, 0.072286, 0.175379, 0.502169, 1.66421", \
+            "0.032678, 0.042668, 0.072676, 0.175507, 0.502172, 1.66422", \
+            "0.033453, 0.04321, 0.072958, 0.175601, 0.502223, 1.66422", \
+            "0.036046, 0.04554, 0.074542, 0.176352, 0.502348, 1.66423");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.204435, 0.217007, 0.245888, 0.304794, 0.431684, 0.811804", \
-            "0.216009, 0.22858, 0.257457, 0.316423, 0.443381, 0.8235", \
-            "0.262291, 0.274811, 0.303651, 0.362659, 0.489619, 0.869726", \
-            "0.376283, 0.388744, 0.417374, 0.476116, 0.602991, 0.983091", \
-            "0.585796, 0.597878, 0.626007, 0.684426, 0.8112, 1.19135");
+            "0.204279, 0.216062, 0.243588, 0.30164, 0.429252, 0.811985", \
+            "0.215908, 0.22769, 0.255218, 0.313333, 0.441022, 0.823777", \
+            "0.262449, 0.274191, 0.301691, 0.359858, 0.487589, 0.870411", \
+            "0.37982, 0.391412, 0.418653, 0.476433, 0.604039, 0.987022", \
+            "0.593209, 0.60457, 0.63119, 0.688499, 0.815773, 1.1989");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.041615, 0.050527, 0.06996, 0.115459, 0.248037, 0.738692", \
-            "0.041644, 0.050541, 0.069997, 0.115468, 0.248026, 0.738689", \
-            "0.042009, 0.050805, 0.070429, 0.115763, 0.248137, 0.738701", \
-            "0.041794, 0.050582, 0.069913, 0.115386, 0.247982, 0.738696", \
-            "0.041069, 0.050003, 0.069424, 0.115145, 0.247918, 0.738708");
+            "0.042445, 0.051095, 0.070329, 0.117619, 0.25313, 0.754041", \
+            "0.042487, 0.051114, 0.070369, 0.117622, 0.25313, 0.754041", \
+            "0.042812, 0.05145, 0.07086, 0.117967, 0.253214, 0.754058", \
+            "0.042462, 0.050955, 0.070147, 0.117593, 0.253111, 0.754027", \
+            "0.041986, 0.050369, 0.069312, 0.117006, 0.252897, 0.754001");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ff_n40C_1v95) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.034570967;
+    cell_leakage_power : 0.034574117;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
       value : 0.0157297;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0435451;
+      value : 0.0435485;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0509946;
+      value : 0.0509987;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.037891;
+      value : 0.0378914;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.0230808;
+      value : 0.0230849;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0361846;
+      value : 0.0361915;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0067873;
-      rise_capacitance : 0.0067915;
-      fall_capacitance : 0.0067831;
+      capacitance : 0.0068237;
+      rise_capacitance : 0.0068293;
+      fall_capacitance : 0.0068181;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00439223, -0.00461119, -0.00477077, -0.00408629, -0.000576585");
+            "-0.00429011, -0.00453012, -0.0046566, -0.00387451, -0.00018833");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0189555, 0.018666, 0.0186565, 0.0194514, 0.0226772");
+            "0.0166057, 0.0163278, 0.016361, 0.0172132, 0.0205807");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.109296");
+          values ("0.11143");
         }
         fall_constraint (scalar) {
-          values ("0.124866");
+          values ("0.119405");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0020069;
-      rise_capacitance : 0.002007;
-      fall_capacitance : 0.0020069;
+      capacitance : 0.0020403;
+      rise_capacitance : 0.0020403;
+      fall_capacitance : 0.0020403;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0189412, 0.0188318, 0.0187345, 0.0191997, 0.0219468");
+            "0.0187405, 0.0186287, 0.018527, 0.0189947, 0.0217582");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0266008, 0.0263912, 0.0262659, 0.0268275, 0.0294432");
+            "0.0260013, 0.0257926, 0.0256693, 0.0262388, 0.0288633");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000293206, -0.000493442, -0.000518602, 0.000368831, 0.00385671");
+            "-0.000311685, -0.000513742, -0.000538107, 0.000351634, 0.00384338");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00692244, 0.00671645, 0.00680345, 0.0076122, 0.0107255");
+            "0.00687777, 0.00667572, 0.00676559, 0.0075778, 0.0106992");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139849, 0.121872, 0.323203", \
-            "0.173928, 0.155605, 0.355563", \
-            "0.195254, 0.175787, 0.377924");
+            "0.137756, 0.120388, 0.321997", \
+            "0.171495, 0.153813, 0.353824", \
+            "0.190334, 0.171521, 0.373425");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.132974, 0.165193, 0.421755", \
-            "0.19241, 0.224629, 0.482441", \
-            "0.544581, 0.565594, 0.837992");
+            "0.130585, 0.163015, 0.422442", \
+            "0.190062, 0.222492, 0.483081", \
+            "0.539476, 0.560678, 0.836084");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.071057, -0.046613, -0.137564", \
-            "-0.105596, -0.08002, -0.165714", \
-            "-0.129564, -0.094606, -0.178675");
+            "-0.070921, -0.048554, -0.152592", \
+            "-0.10505, -0.081599, -0.180461", \
+            "-0.126389, -0.093372, -0.189833");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.107703, -0.148308, -0.400545", \
-            "-0.167033, -0.207538, -0.46119", \
-            "-0.495256, -0.532509, -0.816639");
+            "-0.105992, -0.14696, -0.403592", \
+            "-0.165308, -0.206193, -0.464177", \
+            "-0.490773, -0.528788, -0.817061");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00564066, 0.0057363, 0.0058717, 0.0059029, 0.00581, 0.005894", \
-            "0.00522451, 0.0052984, 0.0054123, 0.0054854, 0.005472, 0.005458", \
-            "0.00488872, 0.0049497, 0.0049932, 0.0051091, 0.005162, 0.00516", \
-            "0.00615812, 0.0061315, 0.0061728, 0.0062551, 0.006316, 0.006325", \
-            "0.01294845, 0.0128854, 0.0128233, 0.0128078, 0.012811, 0.012752");
+            "0.0062573, 0.0063535, 0.0064836, 0.0064996, 0.006398, 0.006476", \
+            "0.00582437, 0.0058949, 0.0060042, 0.0060685, 0.006047, 0.006025", \
+            "0.00549344, 0.005546, 0.0055942, 0.0057089, 0.005758, 0.005749", \
+            "0.00684444, 0.0068227, 0.0068666, 0.006951, 0.007015, 0.007021", \
+            "0.01380205, 0.0137492, 0.0136933, 0.013684, 0.013693, 0.01364");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030111, 0.0303067, 0.0306269, 0.0308654, 0.0309607, 0.0310419", \
-            "0.0295066, 0.0296778, 0.0299793, 0.030241, 0.0303427, 0.0303688", \
-            "0.0292218, 0.029353, 0.0296226, 0.0299608, 0.0301735, 0.0302541", \
-            "0.0307789, 0.0308277, 0.0309662, 0.0312731, 0.0315652, 0.031719", \
-            "0.0373188, 0.037237, 0.0371982, 0.037354, 0.0376465, 0.0378775");
+            "0.0279308, 0.0281178, 0.0284151, 0.0286244, 0.0287046, 0.0287719", \
+            "0.0273361, 0.0274988, 0.0277796, 0.0280147, 0.0280984, 0.0281163", \
+            "0.0270776, 0.0272105, 0.0274687, 0.0277963, 0.027986, 0.0280555", \
+            "0.0286792, 0.0287283, 0.0288668, 0.0291664, 0.0294465, 0.0295863", \
+            "0.0353363, 0.0352731, 0.035245, 0.0354027, 0.0356905, 0.0359108");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058558, 0.067339, 0.091054, 0.162116, 0.379431, 1.14695", \
-            "0.067542, 0.076248, 0.09988, 0.17107, 0.388577, 1.15609", \
-            "0.091581, 0.100528, 0.124547, 0.196101, 0.413747, 1.18131", \
-            "0.11057, 0.121237, 0.146857, 0.218709, 0.437198, 1.2047", \
-            "0.081574, 0.096212, 0.128918, 0.204363, 0.422022, 1.19017");
+            "0.059233, 0.067882, 0.091467, 0.162486, 0.379843, 1.14757", \
+            "0.06824, 0.076802, 0.10031, 0.171472, 0.38902, 1.15674", \
+            "0.092116, 0.100888, 0.124735, 0.196285, 0.413995, 1.18177", \
+            "0.111142, 0.121449, 0.146735, 0.218527, 0.437051, 1.20478", \
+            "0.08243, 0.096494, 0.128491, 0.20363, 0.421399, 1.18976");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.023451, 0.033027, 0.062906, 0.162631, 0.47532, 1.58021", \
-            "0.023554, 0.033079, 0.0629, 0.162638, 0.47532, 1.58021", \
-            "0.027247, 0.035639, 0.064412, 0.16306, 0.475354, 1.58022", \
-            "0.034957, 0.043, 0.068793, 0.164433, 0.476356, 1.58022", \
-            "0.049979, 0.059933, 0.084326, 0.169968, 0.476916, 1.58145");
+            "0.025056, 0.034625, 0.064578, 0.164544, 0.477703, 1.58419", \
+            "0.025029, 0.034651, 0.064608, 0.164543, 0.477703, 1.58419", \
+            "0.028598, 0.036984, 0.066173, 0.164931, 0.477747, 1.5842", \
+            "0.036077, 0.044272, 0.070263, 0.166291, 0.478705, 1.58419", \
+            "0.051937, 0.06121, 0.085494, 0.171638, 0.479257, 1.58539");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.065469, 0.071608, 0.086441, 0.124395, 0.231164, 0.605369", \
-            "0.077008, 0.083108, 0.097918, 0.135894, 0.242789, 0.616933", \
-            "0.121669, 0.128008, 0.143103, 0.181364, 0.28835, 0.662541", \
-            "0.213732, 0.222321, 0.241297, 0.283511, 0.392113, 0.766314", \
-            "0.38431, 0.395583, 0.421042, 0.47312, 0.585907, 0.960291");
+            "0.066064, 0.072022, 0.086641, 0.124445, 0.23116, 0.605381", \
+            "0.077612, 0.083524, 0.098122, 0.13595, 0.24281, 0.616963", \
+            "0.122214, 0.128361, 0.143244, 0.18136, 0.288306, 0.662503", \
+            "0.214321, 0.222584, 0.241113, 0.283021, 0.391538, 0.765745", \
+            "0.384996, 0.395813, 0.420636, 0.472086, 0.584631, 0.95901");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.017453, 0.02222, 0.036057, 0.080132, 0.222012, 0.732811", \
-            "0.017551, 0.022316, 0.036163, 0.080135, 0.221999, 0.732817", \
-            "0.01987, 0.024826, 0.037907, 0.080924, 0.222072, 0.732842", \
-            "0.029609, 0.035307, 0.048182, 0.087317, 0.224485, 0.732925", \
-            "0.04389, 0.051101, 0.066735, 0.104265, 0.230361, 0.734997");
+            "0.018303, 0.022997, 0.03683, 0.081032, 0.223256, 0.735035", \
+            "0.018455, 0.023063, 0.036951, 0.081059, 0.223253, 0.735034", \
+            "0.020659, 0.025661, 0.038754, 0.081825, 0.223307, 0.735065", \
+            "0.030597, 0.0361, 0.048842, 0.088084, 0.225707, 0.735145", \
+            "0.045321, 0.052106, 0.067411, 0.104789, 0.231428, 0.737196");
         }
       }
     }

@@ -206,31 +206,31 @@ library (obtrace_sc__ss_125C_1v60) {
     }
   }
   cell (ob_dlxtp_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.123027333;
+    area : 19.1808;
+    cell_leakage_power : 0.123217167;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.127366;
+      value : 0.127722;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.11688;
+      value : 0.117707;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.116812;
+      value : 0.117036;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.117798;
+      value : 0.118022;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.127667;
+      value : 0.127421;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.131641;
+      value : 0.131395;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001789;
-      rise_capacitance : 0.0017894;
-      fall_capacitance : 0.0017886;
+      capacitance : 0.0017732;
+      rise_capacitance : 0.0017736;
+      fall_capacitance : 0.0017728;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000261393, 0.000154464, 0.000002701, -0.00002133, 0.000298358");
+            "0.000225418, 0.000116156, -0.000033558, -0.000055545, 0.000265161");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00491705, 0.00476097, 0.00464752, 0.00466645, 0.00495965");
+            "0.00492658, 0.00477107, 0.00466145, 0.00468419, 0.00497808");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.049844, -0.013867, -0.441714", \
-            "0.104359, 0.039573, -0.38964", \
-            "0.451657, 0.386447, -0.066405");
+            "0.077159, 0.008819, -0.400075", \
+            "0.130226, 0.062818, -0.348375", \
+            "0.476031, 0.410403, -0.024954");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.319443, 0.263219, 0.123572", \
-            "0.382529, 0.32645, 0.175289", \
-            "0.932613, 0.875524, 0.64468");
+            "0.327978, 0.271914, 0.15066", \
+            "0.391363, 0.335299, 0.203838", \
+            "0.945073, 0.888524, 0.684197");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.009192, 0.071622, 0.502085", \
-            "-0.047408, 0.015585, 0.444952", \
-            "-0.37665, -0.311742, 0.130849");
+            "-0.006729, 0.055053, 0.465357", \
+            "-0.064943, -0.000837, 0.408194", \
+            "-0.396219, -0.331022, 0.09216");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.2359, -0.183341, 0.108723", \
-            "-0.300709, -0.248007, 0.044193", \
-            "-0.842952, -0.788612, -0.48689");
+            "-0.243203, -0.191597, 0.070825", \
+            "-0.308232, -0.256495, 0.006057", \
+            "-0.85594, -0.8027, -0.530322");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019083;
-      rise_capacitance : 0.0019078;
-      fall_capacitance : 0.0019088;
+      capacitance : 0.001894;
+      rise_capacitance : 0.0018935;
+      fall_capacitance : 0.0018946;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00751869, 0.00744439, 0.00724544, 0.00707575, 0.00733486");
+            "0.00918029, 0.00908739, 0.00887879, 0.008745, 0.00904231");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0143002, 0.0142055, 0.0140411, 0.0139224, 0.0141828");
+            "0.0127339, 0.0126276, 0.0124599, 0.0123617, 0.012646");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00737024, 0.00729947, 0.00710939, 0.00694023, 0.00719167");
+            "0.00903373, 0.00894561, 0.00874622, 0.00861048, 0.00889727");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0140796, 0.0139796, 0.0138085, 0.0136884, 0.013955");
+            "0.0125111, 0.0123985, 0.0122251, 0.012131, 0.0124236");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.352968");
+          values ("0.352013");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.016102, 0.0161534, 0.0162822, 0.0165039, 0.016654, 0.016725", \
-            "0.016037, 0.0160921, 0.0162252, 0.0164295, 0.01658, 0.016651", \
-            "0.0159603, 0.0160143, 0.0161434, 0.0163393, 0.016496, 0.016574", \
-            "0.0158812, 0.0159244, 0.0160231, 0.0161872, 0.016362, 0.016477", \
-            "0.016029, 0.0160413, 0.0160886, 0.0161974, 0.016363, 0.016525");
+            "0.0155016, 0.015528, 0.0155705, 0.015596, 0.015558, 0.015528", \
+            "0.0154356, 0.0154652, 0.0155122, 0.0155247, 0.015489, 0.015459", \
+            "0.0153594, 0.0153861, 0.0154333, 0.0154559, 0.015432, 0.015403", \
+            "0.0152872, 0.0153154, 0.0153564, 0.0153946, 0.015398, 0.015379", \
+            "0.0154364, 0.0154435, 0.0154642, 0.015497, 0.01552, 0.015519");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0220533, 0.0220901, 0.0222044, 0.0224585, 0.0227034, 0.0228318", \
-            "0.0219813, 0.0220134, 0.022123, 0.0223797, 0.0226246, 0.0227526", \
-            "0.0218946, 0.0219207, 0.022021, 0.0222737, 0.0225224, 0.0226534", \
-            "0.0218248, 0.0218389, 0.0219156, 0.02213, 0.0223906, 0.0225547", \
-            "0.0220569, 0.0220373, 0.0220401, 0.0221554, 0.022398, 0.0226221");
+            "0.022431, 0.0224423, 0.022459, 0.0224581, 0.0224337, 0.0224121", \
+            "0.0223616, 0.0223677, 0.0223794, 0.0223845, 0.0223638, 0.0223433", \
+            "0.0222807, 0.0222782, 0.022283, 0.0222941, 0.0222836, 0.0222647", \
+            "0.0222158, 0.0222065, 0.0222036, 0.0222217, 0.0222311, 0.0222214", \
+            "0.0224647, 0.022434, 0.022394, 0.0223806, 0.0223954, 0.0223955");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0232856, 0.0233291, 0.0234389, 0.0236233, 0.02378, 0.023879", \
-            "0.0232105, 0.0232606, 0.0233728, 0.0235406, 0.023697, 0.023796", \
-            "0.0230196, 0.0230711, 0.0231841, 0.0233511, 0.023507, 0.023606", \
-            "0.0228957, 0.0229474, 0.023061, 0.0232315, 0.023385, 0.023482", \
-            "0.0232369, 0.0232876, 0.0234053, 0.0235768, 0.023727, 0.023823");
+            "0.0244355, 0.0244629, 0.0245194, 0.0246121, 0.024665, 0.024599", \
+            "0.0243415, 0.0243748, 0.0244387, 0.0245095, 0.024564, 0.024504", \
+            "0.0241405, 0.0241716, 0.0242358, 0.0243074, 0.024365, 0.024324", \
+            "0.0240732, 0.0241085, 0.0241711, 0.0242439, 0.0243, 0.024295", \
+            "0.0244698, 0.0245025, 0.0245652, 0.0246433, 0.024696, 0.024723");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0239541, 0.0240076, 0.0241463, 0.0244428, 0.0246624, 0.024769", \
-            "0.0238986, 0.0239481, 0.0240879, 0.0243615, 0.0245878, 0.0246929", \
-            "0.0237078, 0.0237439, 0.0238758, 0.0241477, 0.0243735, 0.0244787", \
-            "0.0234694, 0.0235033, 0.0236254, 0.0238931, 0.0241223, 0.0242323", \
-            "0.0236616, 0.023693, 0.0238093, 0.0240626, 0.0242982, 0.024419");
+            "0.0260642, 0.0261008, 0.0261753, 0.0263609, 0.0265333, 0.0265886", \
+            "0.0259913, 0.0260233, 0.0261016, 0.0262587, 0.0264474, 0.0265042", \
+            "0.0257746, 0.0257912, 0.0258617, 0.0260188, 0.0262274, 0.0263009", \
+            "0.0255601, 0.0255739, 0.0256371, 0.0257931, 0.0260341, 0.0261663", \
+            "0.0257715, 0.025786, 0.0258449, 0.0259931, 0.0262492, 0.0264835");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.218071, 0.237398, 0.285292, 0.40883, 0.750734, 1.93926", \
-            "0.230506, 0.24988, 0.297823, 0.421446, 0.763357, 1.95187", \
-            "0.274795, 0.294186, 0.342103, 0.465697, 0.807633, 1.99619", \
-            "0.394666, 0.414568, 0.463039, 0.586858, 0.928989, 2.11781", \
-            "0.614513, 0.638513, 0.694087, 0.825049, 1.16973, 2.35892");
+            "0.225194, 0.243259, 0.288798, 0.408822, 0.748923, 1.93795", \
+            "0.237651, 0.255771, 0.301367, 0.421491, 0.761613, 1.95063", \
+            "0.282014, 0.300149, 0.345751, 0.465967, 0.80616, 1.99518", \
+            "0.402866, 0.421503, 0.467777, 0.588519, 0.928955, 2.11805", \
+            "0.626386, 0.648847, 0.702134, 0.830604, 1.17393, 2.36322");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058051, 0.074634, 0.122313, 0.268018, 0.73438, 2.41923", \
-            "0.058099, 0.07465, 0.122332, 0.268025, 0.734377, 2.41923", \
-            "0.058961, 0.075141, 0.122657, 0.268114, 0.734388, 2.41923", \
-            "0.061129, 0.077436, 0.124337, 0.268685, 0.734433, 2.41923", \
-            "0.077816, 0.094195, 0.139863, 0.27861, 0.737082, 2.41928");
+            "0.06155, 0.077348, 0.123277, 0.269728, 0.738507, 2.42732", \
+            "0.061612, 0.077356, 0.123278, 0.269728, 0.738508, 2.42732", \
+            "0.06216, 0.077698, 0.123445, 0.26981, 0.73852, 2.42733", \
+            "0.064571, 0.079903, 0.124858, 0.270271, 0.738552, 2.42732", \
+            "0.081049, 0.096643, 0.140788, 0.280681, 0.741322, 2.42737");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.387132, 0.412272, 0.470692, 0.593498, 0.860799, 1.67832", \
-            "0.400236, 0.425464, 0.483958, 0.606912, 0.874214, 1.69174", \
-            "0.451528, 0.476727, 0.535212, 0.658231, 0.925565, 1.7431", \
-            "0.615814, 0.641016, 0.699309, 0.822235, 1.08977, 1.90749", \
-            "1.00477, 1.03223, 1.09499, 1.22373, 1.49523, 2.31384");
+            "0.392937, 0.416609, 0.472645, 0.594761, 0.863444, 1.68229", \
+            "0.406096, 0.429854, 0.485961, 0.608257, 0.87696, 1.69582", \
+            "0.45749, 0.481267, 0.537372, 0.65979, 0.928537, 1.7474", \
+            "0.622644, 0.646342, 0.702472, 0.824947, 1.09384, 1.91275", \
+            "1.01565, 1.04159, 1.10205, 1.23049, 1.50309, 2.32259");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.082633, 0.09912, 0.138785, 0.234438, 0.51725, 1.5768", \
-            "0.082667, 0.099143, 0.13878, 0.234459, 0.517247, 1.5768", \
-            "0.08298, 0.099412, 0.139, 0.234568, 0.517311, 1.57681", \
-            "0.083021, 0.09965, 0.139221, 0.234915, 0.517386, 1.57681", \
-            "0.094854, 0.111905, 0.151749, 0.245095, 0.52174, 1.57722");
+            "0.088099, 0.103903, 0.142898, 0.241868, 0.524437, 1.58458", \
+            "0.088122, 0.103906, 0.142889, 0.241848, 0.524428, 1.58458", \
+            "0.088429, 0.104207, 0.143098, 0.24198, 0.524433, 1.58458", \
+            "0.088384, 0.104273, 0.143251, 0.241959, 0.524417, 1.58458", \
+            "0.100496, 0.116466, 0.15529, 0.251653, 0.528474, 1.58499");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.343917, 0.363221, 0.410987, 0.534331, 0.876302, 2.06501", \
-            "0.356412, 0.375761, 0.423571, 0.546992, 0.888966, 2.07768", \
-            "0.403028, 0.422396, 0.470216, 0.593649, 0.935597, 2.1243", \
-            "0.524105, 0.543475, 0.591304, 0.714752, 1.05668, 2.24537", \
-            "0.717535, 0.736917, 0.784775, 0.90825, 1.25019, 2.43888");
+            "0.353172, 0.371289, 0.417, 0.537486, 0.878216, 2.06699", \
+            "0.365611, 0.383779, 0.429535, 0.550091, 0.890833, 2.07965", \
+            "0.412169, 0.43036, 0.476119, 0.596677, 0.937428, 2.12637", \
+            "0.52622, 0.544421, 0.590198, 0.710771, 1.05151, 2.24073", \
+            "0.704735, 0.722904, 0.768719, 0.889343, 1.2301, 2.41953");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058186, 0.074776, 0.1225, 0.268143, 0.734398, 2.41923", \
-            "0.058201, 0.074784, 0.122477, 0.268156, 0.734399, 2.41923", \
-            "0.058901, 0.075079, 0.122768, 0.268165, 0.734409, 2.41923", \
-            "0.058797, 0.075145, 0.122742, 0.268171, 0.734413, 2.41923", \
-            "0.058863, 0.07517, 0.122779, 0.26819, 0.734444, 2.41923");
+            "0.061606, 0.07736, 0.123213, 0.269605, 0.738461, 2.42732", \
+            "0.06167, 0.077359, 0.123222, 0.269623, 0.73846, 2.42732", \
+            "0.062221, 0.077688, 0.12336, 0.269714, 0.738483, 2.42732", \
+            "0.062441, 0.077817, 0.123422, 0.269694, 0.738483, 2.42732", \
+            "0.062028, 0.077893, 0.123497, 0.269698, 0.738503, 2.42733");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.44809, 0.473326, 0.531893, 0.654708, 0.921824, 1.73924", \
-            "0.460642, 0.485946, 0.544564, 0.66746, 0.934578, 1.75199", \
-            "0.506663, 0.531984, 0.590609, 0.713531, 0.98066, 1.79807", \
-            "0.62689, 0.652227, 0.710787, 0.833694, 1.10085, 1.91828", \
-            "0.822495, 0.847784, 0.906339, 1.02926, 1.29658, 2.11412");
+            "0.451475, 0.47532, 0.53178, 0.654616, 0.923361, 1.74135", \
+            "0.463961, 0.487864, 0.544372, 0.667292, 0.936072, 1.75407", \
+            "0.509659, 0.533511, 0.590052, 0.713002, 0.981911, 1.79998", \
+            "0.622634, 0.646481, 0.702982, 0.825935, 1.09502, 1.91336", \
+            "0.802231, 0.826152, 0.88261, 1.0056, 1.27485, 2.09376");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.082311, 0.098747, 0.138362, 0.23416, 0.517176, 1.57679", \
-            "0.082327, 0.098745, 0.138338, 0.234165, 0.517176, 1.57679", \
-            "0.082667, 0.099079, 0.138663, 0.23431, 0.517209, 1.5768", \
-            "0.082578, 0.099116, 0.138625, 0.234318, 0.517216, 1.57681", \
-            "0.082754, 0.099113, 0.138831, 0.234537, 0.51735, 1.57683");
+            "0.087327, 0.10305, 0.141865, 0.240704, 0.523888, 1.58455", \
+            "0.08735, 0.103058, 0.141862, 0.240691, 0.523879, 1.58455", \
+            "0.087554, 0.103281, 0.142135, 0.240823, 0.523886, 1.58455", \
+            "0.087521, 0.10328, 0.142134, 0.240773, 0.523835, 1.58454", \
+            "0.087656, 0.103398, 0.142109, 0.241009, 0.523946, 1.58455");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.122918167;
+    area : 19.1808;
+    cell_leakage_power : 0.123184333;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.127664;
+      value : 0.127691;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.117173;
+      value : 0.117673;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.116499;
+      value : 0.117;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.117482;
+      value : 0.117994;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.12736;
+      value : 0.127387;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.131331;
+      value : 0.131361;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017761;
-      rise_capacitance : 0.0017765;
-      fall_capacitance : 0.0017758;
+      capacitance : 0.0018083;
+      rise_capacitance : 0.0018087;
+      fall_capacitance : 0.0018079;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00024772, 0.000140601, -0.00001115, -0.000034751, 0.000285269");
+            "0.000192537, 0.000082923, -0.000066502, -0.000088544, 0.000231829");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00490106, 0.0047449, 0.00463184, 0.00465142, 0.00494519");
+            "0.00496501, 0.00480963, 0.0047005, 0.00472172, 0.00501715");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.17197, 0.124514, 0.106764", \
-            "0.226808, 0.179486, 0.147651", \
-            "0.570294, 0.51911, 0.411014");
+            "0.167347, 0.119837, 0.095635", \
+            "0.222304, 0.174968, 0.135775", \
+            "0.56471, 0.513072, 0.395874");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.295678, 0.230268, 0.01307", \
-            "0.357713, 0.292552, 0.070481", \
-            "0.90844, 0.84739, 0.589338");
+            "0.280636, 0.214586, -0.009632", \
+            "0.342747, 0.277057, 0.046961", \
+            "0.892401, 0.830745, 0.558887");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.119001, -0.076316, 0.042646", \
-            "-0.175767, -0.132875, -0.011941", \
-            "-0.500371, -0.452192, -0.310103");
+            "-0.114348, -0.070829, 0.061129", \
+            "-0.171306, -0.127609, 0.006361", \
+            "-0.495317, -0.446355, -0.291808");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.208096, -0.150034, 0.086807", \
-            "-0.272967, -0.214946, 0.021109", \
-            "-0.82539, -0.767039, -0.511873");
+            "-0.196071, -0.137827, 0.113337", \
+            "-0.26105, -0.202855, 0.047435", \
+            "-0.812515, -0.753517, -0.483648");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019321;
-      rise_capacitance : 0.0019317;
-      fall_capacitance : 0.0019326;
+      capacitance : 0.0019325;
+      rise_capacitance : 0.001931;
+      fall_capacitance : 0.001934;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0082568, 0.00817335, 0.00795348, 0.00778668, 0.00806166");
+            "0.00796467, 0.00789124, 0.0077087, 0.00756342, 0.00783168");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0131248, 0.0130222, 0.0128486, 0.0127252, 0.0129905");
+            "0.0144084, 0.014314, 0.0141485, 0.014044, 0.014314");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00800147, 0.00792355, 0.00771524, 0.00754637, 0.00781003");
+            "0.00770742, 0.00763784, 0.00746402, 0.00731779, 0.00757548");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130024, 0.0128946, 0.0127155, 0.0125942, 0.0128673");
+            "0.0142919, 0.0141931, 0.0140232, 0.01392, 0.0141957");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.350678");
+          values ("0.339345");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0160352, 0.0160859, 0.016212, 0.0164346, 0.016586, 0.016659", \
-            "0.0159695, 0.0160237, 0.0161541, 0.01636, 0.016512, 0.016584", \
-            "0.0158938, 0.0159456, 0.0160732, 0.0162689, 0.016427, 0.016506", \
-            "0.0158168, 0.0158615, 0.0159589, 0.0161224, 0.016298, 0.016412", \
-            "0.0159662, 0.0159787, 0.0160256, 0.0161332, 0.016298, 0.01646");
+            "0.0153645, 0.015398, 0.0154445, 0.0154674, 0.015424, 0.015392", \
+            "0.015299, 0.015333, 0.0153838, 0.0153959, 0.015355, 0.015321", \
+            "0.0152221, 0.0152527, 0.0153046, 0.0153276, 0.015299, 0.015265", \
+            "0.0151493, 0.0151811, 0.0152281, 0.0152705, 0.015274, 0.01525", \
+            "0.015309, 0.0153189, 0.0153415, 0.0153765, 0.015401, 0.015398");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0222736, 0.0223116, 0.0224265, 0.022679, 0.0229234, 0.0230515", \
-            "0.0222036, 0.022236, 0.0223452, 0.0226004, 0.0228446, 0.0229724", \
-            "0.0221198, 0.0221451, 0.0222443, 0.0224962, 0.022744, 0.0228748", \
-            "0.0220507, 0.0220642, 0.0221399, 0.0223529, 0.0226128, 0.0227764", \
-            "0.0222845, 0.022264, 0.0222654, 0.0223784, 0.0226193, 0.0228432");
+            "0.0221364, 0.0221481, 0.0221657, 0.0221649, 0.022135, 0.0221088", \
+            "0.0220637, 0.0220706, 0.0220854, 0.0220916, 0.0220654, 0.0220399", \
+            "0.0219786, 0.0219789, 0.0219871, 0.0220017, 0.0219865, 0.0219611", \
+            "0.0219162, 0.0219091, 0.0219088, 0.0219302, 0.0219386, 0.021923", \
+            "0.0221715, 0.0221423, 0.0221041, 0.0220937, 0.022111, 0.0221089");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0283125, 0.028364, 0.028494, 0.0287042, 0.02886, 0.028927", \
-            "0.0282106, 0.0282619, 0.028391, 0.0286008, 0.028757, 0.028824", \
-            "0.0280267, 0.0280757, 0.0282048, 0.0284152, 0.028571, 0.028639", \
-            "0.0278508, 0.0278992, 0.0280247, 0.0282278, 0.02839, 0.028464", \
-            "0.0280475, 0.0280857, 0.0281913, 0.0283765, 0.028554, 0.02865");
+            "0.0290601, 0.0291023, 0.0291875, 0.029306, 0.029374, 0.029284", \
+            "0.0289666, 0.0290054, 0.0290906, 0.029211, 0.02928, 0.029197", \
+            "0.0287852, 0.0288261, 0.0289092, 0.0290302, 0.029103, 0.02904", \
+            "0.028628, 0.028666, 0.0287479, 0.028868, 0.02895, 0.028933", \
+            "0.028824, 0.0288573, 0.02893, 0.0290422, 0.029133, 0.029166");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0309661, 0.0310213, 0.0311555, 0.0313926, 0.0316336, 0.0317626", \
-            "0.030875, 0.0309229, 0.0310451, 0.0312883, 0.0315212, 0.0316516", \
-            "0.0307132, 0.0307483, 0.0308574, 0.031101, 0.0313352, 0.0314647", \
-            "0.0306501, 0.0306756, 0.0307823, 0.0310242, 0.0312583, 0.0313868", \
-            "0.0310849, 0.0311108, 0.031215, 0.0314495, 0.0316859, 0.0318228");
+            "0.0319791, 0.03202, 0.0320902, 0.0322053, 0.0324005, 0.0324778", \
+            "0.0318967, 0.0319276, 0.0319897, 0.0321108, 0.032303, 0.0323862", \
+            "0.0317477, 0.031766, 0.0318162, 0.0319397, 0.0321535, 0.0322553", \
+            "0.0317065, 0.0317186, 0.031769, 0.0318874, 0.0321224, 0.0322869", \
+            "0.0321623, 0.0321751, 0.032224, 0.0323302, 0.0325532, 0.0328133");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.220892, 0.240378, 0.288568, 0.412352, 0.754373, 1.94291", \
-            "0.233292, 0.252827, 0.30106, 0.424934, 0.76696, 1.95549", \
-            "0.277449, 0.296996, 0.34521, 0.469046, 0.811107, 1.99968", \
-            "0.397373, 0.417402, 0.466115, 0.590158, 0.932405, 2.12124", \
-            "0.618304, 0.642494, 0.698341, 0.829608, 1.17443, 2.36363");
+            "0.221117, 0.239057, 0.284381, 0.403039, 0.742471, 1.92859", \
+            "0.233579, 0.251575, 0.296958, 0.415721, 0.755173, 1.94128", \
+            "0.277888, 0.295887, 0.341291, 0.460154, 0.799691, 1.98579", \
+            "0.398259, 0.416743, 0.462836, 0.582265, 0.922082, 2.10826", \
+            "0.619731, 0.642142, 0.695223, 0.822172, 1.16481, 2.3512");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058443, 0.075075, 0.122808, 0.268266, 0.734401, 2.41919", \
-            "0.058494, 0.075099, 0.122798, 0.268257, 0.734399, 2.41919", \
-            "0.05929, 0.075622, 0.123018, 0.268381, 0.73443, 2.41919", \
-            "0.061605, 0.077859, 0.124612, 0.268948, 0.734477, 2.4192", \
-            "0.077776, 0.094491, 0.140355, 0.278967, 0.737144, 2.41924");
+            "0.060669, 0.076404, 0.121969, 0.267034, 0.733842, 2.41198", \
+            "0.060736, 0.076447, 0.121942, 0.267025, 0.733843, 2.41198", \
+            "0.061376, 0.077032, 0.122267, 0.267081, 0.733856, 2.41199", \
+            "0.063779, 0.079244, 0.123821, 0.267561, 0.733891, 2.41199", \
+            "0.080206, 0.095906, 0.13925, 0.277776, 0.736611, 2.41204");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.389087, 0.41459, 0.473701, 0.597583, 0.866106, 1.6842", \
-            "0.402245, 0.427806, 0.486989, 0.61102, 0.879542, 1.69763", \
-            "0.453531, 0.479124, 0.538285, 0.66236, 0.930918, 1.74902", \
-            "0.618302, 0.643816, 0.702828, 0.826802, 1.09557, 1.91386", \
-            "1.00967, 1.03751, 1.10085, 1.23059, 1.5032, 2.32239");
+            "0.386384, 0.410041, 0.465997, 0.585918, 0.853542, 1.67331", \
+            "0.399519, 0.42325, 0.479289, 0.599393, 0.867041, 1.68681", \
+            "0.45093, 0.474619, 0.530693, 0.650919, 0.918622, 1.73839", \
+            "0.616012, 0.639734, 0.69573, 0.816069, 1.08394, 1.90376", \
+            "1.00694, 1.03296, 1.09343, 1.21982, 1.49164, 2.31208");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.083722, 0.100345, 0.140212, 0.236098, 0.518677, 1.57714", \
-            "0.083748, 0.100359, 0.140211, 0.236102, 0.518681, 1.57714", \
-            "0.084049, 0.100732, 0.140442, 0.236271, 0.518704, 1.57715", \
-            "0.084071, 0.100789, 0.140782, 0.236536, 0.518818, 1.57715", \
-            "0.095759, 0.11292, 0.152987, 0.246529, 0.523062, 1.57757");
+            "0.086847, 0.102794, 0.141018, 0.238879, 0.524997, 1.59351", \
+            "0.086861, 0.102812, 0.141022, 0.23887, 0.524988, 1.59351", \
+            "0.087101, 0.103048, 0.141318, 0.239009, 0.525004, 1.59351", \
+            "0.087353, 0.103197, 0.141397, 0.238922, 0.524974, 1.59351", \
+            "0.099451, 0.115623, 0.153632, 0.248958, 0.52924, 1.59392");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.350079, 0.369646, 0.417956, 0.541869, 0.883945, 2.07244", \
-            "0.362993, 0.382612, 0.430975, 0.555005, 0.897081, 2.08558", \
-            "0.412998, 0.432637, 0.481018, 0.605068, 0.947124, 2.13562", \
-            "0.569304, 0.588941, 0.637315, 0.761325, 1.10345, 2.29198", \
-            "0.872272, 0.892189, 0.94095, 1.06531, 1.40769, 2.59639");
+            "0.358404, 0.376498, 0.422271, 0.541828, 0.882058, 2.06779", \
+            "0.37146, 0.389611, 0.435424, 0.555099, 0.89534, 2.08111", \
+            "0.421708, 0.439881, 0.485699, 0.605393, 0.945652, 2.13156", \
+            "0.580452, 0.598616, 0.644457, 0.764148, 1.10447, 2.29071", \
+            "0.896012, 0.914463, 0.960713, 1.08083, 1.42138, 2.60797");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058952, 0.075517, 0.123107, 0.26838, 0.734407, 2.41919", \
-            "0.058984, 0.075536, 0.123118, 0.26837, 0.734404, 2.41919", \
-            "0.059692, 0.075905, 0.123408, 0.268431, 0.734412, 2.41919", \
-            "0.059842, 0.076136, 0.123341, 0.268501, 0.734437, 2.41919", \
-            "0.061529, 0.077711, 0.124609, 0.269153, 0.734582, 2.4192");
+            "0.061157, 0.076813, 0.122108, 0.266958, 0.733791, 2.41198", \
+            "0.061195, 0.076809, 0.122112, 0.266952, 0.733793, 2.41198", \
+            "0.061675, 0.077204, 0.122322, 0.267034, 0.73381, 2.41198", \
+            "0.061793, 0.077442, 0.122467, 0.267023, 0.73382, 2.41198", \
+            "0.063574, 0.078799, 0.123606, 0.267744, 0.733958, 2.41198");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.48146, 0.506946, 0.56597, 0.689644, 0.958061, 1.77615", \
-            "0.494273, 0.519811, 0.578891, 0.702679, 0.971096, 1.78919", \
-            "0.544179, 0.569774, 0.628842, 0.752673, 1.02109, 1.83918", \
-            "0.699759, 0.725295, 0.78439, 0.908221, 1.17664, 1.99472", \
-            "0.996481, 1.02195, 1.08095, 1.20475, 1.47316, 2.29128");
+            "0.488, 0.511712, 0.567861, 0.688224, 0.956, 1.77494", \
+            "0.500997, 0.524774, 0.58096, 0.701438, 0.969249, 1.78821", \
+            "0.551281, 0.575033, 0.631252, 0.751784, 1.0197, 1.83874", \
+            "0.709778, 0.733566, 0.789754, 0.910267, 1.1783, 1.99766", \
+            "1.01934, 1.04308, 1.09916, 1.21954, 1.48749, 2.30732");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.083373, 0.099988, 0.13992, 0.23599, 0.518651, 1.57714", \
-            "0.083385, 0.099991, 0.139937, 0.235996, 0.518651, 1.57714", \
-            "0.083714, 0.100388, 0.140173, 0.236141, 0.518674, 1.57715", \
-            "0.083719, 0.100207, 0.140206, 0.236101, 0.518714, 1.57715", \
-            "0.083393, 0.100042, 0.139931, 0.236121, 0.518654, 1.57714");
+            "0.086094, 0.102012, 0.140161, 0.237971, 0.524544, 1.59349", \
+            "0.086125, 0.102015, 0.140159, 0.237954, 0.52453, 1.59349", \
+            "0.08637, 0.102244, 0.14048, 0.23812, 0.524547, 1.59348", \
+            "0.086327, 0.102303, 0.140314, 0.238131, 0.524504, 1.59348", \
+            "0.086034, 0.101935, 0.140136, 0.237954, 0.524476, 1.59346");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ss_125C_1v60) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.122244333;
+    cell_leakage_power : 0.1257775;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.115524;
+      value : 0.118796;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.112119;
+      value : 0.115394;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.11851;
+      value : 0.122563;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.119498;
+      value : 0.123552;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.131919;
+      value : 0.135196;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.135896;
+      value : 0.139164;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_125C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0065754;
-      rise_capacitance : 0.0065746;
-      fall_capacitance : 0.0065762;
+      capacitance : 0.0066099;
+      rise_capacitance : 0.0066092;
+      fall_capacitance : 0.0066106;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00254155, -0.00265367, -0.00283948, -0.00289763, -0.00252035");
+            "-0.0024629, -0.0025925, -0.00278259, -0.00281473, -0.00239902");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0128055, 0.0126706, 0.0125171, 0.0125175, 0.0128676");
+            "0.011244, 0.0110957, 0.0109515, 0.0109708, 0.011347");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.22185");
+          values ("0.225635");
         }
         fall_constraint (scalar) {
-          values ("0.273064");
+          values ("0.26349");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0019342;
-      rise_capacitance : 0.0019343;
-      fall_capacitance : 0.0019342;
+      capacitance : 0.0019676;
+      rise_capacitance : 0.0019676;
+      fall_capacitance : 0.0019676;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0131068, 0.0130428, 0.0129443, 0.0128376, 0.0129543");
+            "0.0129711, 0.0129063, 0.0128061, 0.0126982, 0.0128157");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0185524, 0.0184627, 0.0183418, 0.0182465, 0.018382");
+            "0.0181519, 0.0180617, 0.0179405, 0.0178452, 0.0179833");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000112812, 0.000005504, -0.000146813, -0.000172218, 0.000146298");
+            "0.000101074, -0.000007122, -0.000159653, -0.000184297, 0.000135305");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00508693, 0.00493119, 0.00481763, 0.00483683, 0.00512941");
+            "0.00505832, 0.00490289, 0.00479026, 0.00481029, 0.00510381");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.332902, 0.274983, 0.219698", \
-            "0.389648, 0.331729, 0.276623", \
-            "0.711228, 0.652778, 0.593216");
+            "0.326881, 0.269407, 0.216803", \
+            "0.383592, 0.326117, 0.273514", \
+            "0.701942, 0.644045, 0.585457");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.3075, 0.332089, 0.586685", \
-            "0.3721, 0.39647, 0.650824", \
-            "0.89595, 0.917308, 1.165959");
+            "0.301654, 0.326559, 0.579368", \
+            "0.366029, 0.390934, 0.643606", \
+            "0.887129, 0.908513, 1.15599");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.172528, -0.115786, -0.006379", \
-            "-0.229274, -0.172348, -0.063504", \
-            "-0.549022, -0.487245, -0.351262");
+            "-0.171552, -0.116457, -0.031513", \
+            "-0.228263, -0.172816, -0.088274", \
+            "-0.544727, -0.484805, -0.37085");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.259182, -0.296857, -0.534744", \
-            "-0.323624, -0.36127, -0.598946", \
-            "-0.83297, -0.869615, -1.109464");
+            "-0.25444, -0.292323, -0.529358", \
+            "-0.318878, -0.356786, -0.593602", \
+            "-0.825123, -0.861886, -1.101622");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00454225, 0.00461299, 0.0047463, 0.0048609, 0.004897, 0.004899", \
-            "0.00432989, 0.00439888, 0.0045292, 0.004641, 0.00467, 0.00467", \
-            "0.00398338, 0.00403507, 0.0041397, 0.0042603, 0.004318, 0.00433", \
-            "0.00379073, 0.00382489, 0.003897, 0.0040119, 0.004114, 0.004159", \
-            "0.00450626, 0.00450934, 0.0045346, 0.0046135, 0.004719, 0.004794");
+            "0.00504727, 0.00511717, 0.0052463, 0.0053138, 0.005372, 0.005367", \
+            "0.00481931, 0.0048869, 0.0050127, 0.0051141, 0.005132, 0.005124", \
+            "0.0044709, 0.00451862, 0.0046184, 0.0047325, 0.004782, 0.004786", \
+            "0.00428573, 0.0043173, 0.0043882, 0.0045009, 0.004598, 0.004637", \
+            "0.00502673, 0.00503254, 0.005059, 0.0051382, 0.005243, 0.005314");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02067, 0.0208031, 0.0210279, 0.0211939, 0.021285, 0.0213107", \
-            "0.0204182, 0.0205506, 0.0207773, 0.0209666, 0.021033, 0.0210562", \
-            "0.020054, 0.0201567, 0.020348, 0.0205621, 0.0206727, 0.0207093", \
-            "0.0199071, 0.0199738, 0.0201225, 0.0203571, 0.0205485, 0.0206396", \
-            "0.0205947, 0.0206117, 0.0206892, 0.0208761, 0.0211047, 0.0212637");
+            "0.0192969, 0.0194231, 0.0196286, 0.0197969, 0.0198542, 0.0198742", \
+            "0.0190282, 0.019153, 0.0193643, 0.0195322, 0.0195863, 0.0196038", \
+            "0.0186677, 0.0187641, 0.018943, 0.0191425, 0.0192401, 0.0192692", \
+            "0.018529, 0.0185935, 0.0187355, 0.0189612, 0.0191429, 0.0192247", \
+            "0.0192308, 0.0192504, 0.0193272, 0.0195112, 0.0197338, 0.0198845");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.141608, 0.15687, 0.195703, 0.303066, 0.622088, 1.74609", \
-            "0.152417, 0.167665, 0.206501, 0.314015, 0.633165, 1.75716", \
-            "0.194769, 0.209874, 0.248475, 0.356042, 0.675418, 1.79949", \
-            "0.304538, 0.320933, 0.361394, 0.470826, 0.790574, 1.91485", \
-            "0.468185, 0.489932, 0.537836, 0.651696, 0.973411, 2.09909");
+            "0.143533, 0.15831, 0.196583, 0.303591, 0.622441, 1.74615", \
+            "0.154398, 0.169156, 0.207438, 0.314615, 0.633588, 1.75729", \
+            "0.196791, 0.211409, 0.249443, 0.35671, 0.675934, 1.7997", \
+            "0.306444, 0.32218, 0.361961, 0.471034, 0.790663, 1.91464", \
+            "0.470481, 0.491021, 0.53758, 0.650761, 0.972331, 2.09772");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.045594, 0.059701, 0.102156, 0.243146, 0.694078, 2.29558", \
-            "0.045657, 0.059727, 0.102167, 0.24315, 0.694074, 2.29558", \
-            "0.046194, 0.060032, 0.102479, 0.243213, 0.694092, 2.29559", \
-            "0.053088, 0.066414, 0.10707, 0.245512, 0.6942, 2.29558", \
-            "0.076376, 0.088795, 0.124018, 0.252834, 0.69815, 2.29659");
+            "0.0487, 0.062669, 0.105146, 0.246478, 0.697851, 2.30061", \
+            "0.048767, 0.062692, 0.105165, 0.246464, 0.697853, 2.30061", \
+            "0.049321, 0.063243, 0.105456, 0.246557, 0.697854, 2.30061", \
+            "0.056131, 0.069066, 0.109964, 0.248761, 0.697983, 2.30062", \
+            "0.078997, 0.091063, 0.126437, 0.255836, 0.70185, 2.30162");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.133188, 0.145391, 0.175588, 0.255198, 0.485402, 1.29409", \
-            "0.146154, 0.158352, 0.188586, 0.268335, 0.498605, 1.30729", \
-            "0.195993, 0.208101, 0.238247, 0.318139, 0.548591, 1.35734", \
-            "0.338135, 0.351579, 0.384063, 0.466265, 0.697195, 1.50612", \
-            "0.578536, 0.597425, 0.639283, 0.731638, 0.966979, 1.77702");
+            "0.135089, 0.146861, 0.176519, 0.255752, 0.485781, 1.29412", \
+            "0.148055, 0.159818, 0.189526, 0.268902, 0.498998, 1.30733", \
+            "0.197885, 0.209572, 0.239192, 0.318726, 0.549005, 1.35739", \
+            "0.339859, 0.352821, 0.384635, 0.466425, 0.697181, 1.50573", \
+            "0.580495, 0.598377, 0.638988, 0.73045, 0.965457, 1.77512");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.034428, 0.044452, 0.073856, 0.169012, 0.475065, 1.56869", \
-            "0.034518, 0.044545, 0.073891, 0.169013, 0.475068, 1.5687", \
-            "0.035611, 0.045142, 0.074447, 0.169114, 0.475091, 1.56871", \
-            "0.04284, 0.05249, 0.080266, 0.171982, 0.475301, 1.5687", \
-            "0.066453, 0.076774, 0.103457, 0.187991, 0.481535, 1.56995");
+            "0.036721, 0.04662, 0.075979, 0.17133, 0.477733, 1.57213", \
+            "0.036808, 0.046708, 0.075984, 0.171329, 0.477732, 1.57213", \
+            "0.037768, 0.047633, 0.076448, 0.171397, 0.477735, 1.57214", \
+            "0.045319, 0.054633, 0.082417, 0.174259, 0.477963, 1.57214", \
+            "0.068941, 0.078743, 0.105271, 0.189954, 0.484107, 1.57338");
         }
       }
     }

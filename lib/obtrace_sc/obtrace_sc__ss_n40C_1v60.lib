@@ -206,31 +206,31 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
   }
   cell (ob_dlxtp_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.002803947;
+    area : 19.1808;
+    cell_leakage_power : 0.002831485;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00169892;
+      value : 0.00172749;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00415534;
+      value : 0.00418097;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.00378577;
+      value : 0.00381133;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00225607;
+      value : 0.00228451;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00169893;
+      value : 0.00172745;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.00322865;
+      value : 0.00325716;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017145;
-      rise_capacitance : 0.0017151;
-      fall_capacitance : 0.0017138;
+      capacitance : 0.0016985;
+      rise_capacitance : 0.0016989;
+      fall_capacitance : 0.0016981;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000258207, 0.000204798, 0.000093855, -0.000005079, -0.000063107");
+            "0.000223047, 0.000168019, 0.000057164, -0.000040288, -0.000097765");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00468031, 0.00455231, 0.00446293, 0.00441457, 0.00438327");
+            "0.00469022, 0.00456307, 0.00447674, 0.0044309, 0.00439807");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.010884, -0.067522, -0.822789", \
-            "0.075031, -0.007213, -0.763393", \
-            "0.535559, 0.451238, -0.336197");
+            "0.053897, -0.033865, -0.783724", \
+            "0.114747, 0.026394, -0.723643", \
+            "0.576665, 0.491943, -0.288084");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.434997, 0.35365, -0.100545", \
-            "0.513474, 0.432391, -0.033578", \
-            "1.300245, 1.220746, 0.688867");
+            "0.448884, 0.366455, -0.056985", \
+            "0.528005, 0.445849, 0.008989", \
+            "1.317133, 1.236147, 0.729342");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.067247, 0.147299, 0.91093", \
-            "0.004266, 0.083457, 0.844015", \
-            "-0.439817, -0.355841, 0.411347");
+            "0.040092, 0.12041, 0.874035", \
+            "-0.022547, 0.057288, 0.806632", \
+            "-0.472841, -0.388804, 0.370149");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.341446, -0.269011, 0.310972", \
-            "-0.422052, -0.34946, 0.230361", \
-            "-1.214906, -1.142159, -0.559961");
+            "-0.352544, -0.279249, 0.275659", \
+            "-0.433393, -0.359943, 0.194965", \
+            "-1.229365, -1.155769, -0.598839");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0018102;
-      rise_capacitance : 0.0018107;
-      fall_capacitance : 0.0018096;
+      capacitance : 0.0017963;
+      rise_capacitance : 0.001796;
+      fall_capacitance : 0.0017965;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00716765, 0.0071343, 0.00700764, 0.00682498, 0.00668611");
+            "0.00881213, 0.00876609, 0.00863857, 0.00848233, 0.00836712");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0137822, 0.0136948, 0.0135663, 0.0134435, 0.0133331");
+            "0.0122259, 0.0121294, 0.0120028, 0.0118835, 0.0117849");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0071754, 0.00714389, 0.00702569, 0.00684594, 0.0067051");
+            "0.00881813, 0.00877582, 0.00865831, 0.00850489, 0.00838761");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.013671, 0.0135799, 0.0134492, 0.0133214, 0.0132093");
+            "0.0121103, 0.0120096, 0.0118826, 0.0117613, 0.0116608");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.467263");
+          values ("0.475459");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0153368, 0.0153922, 0.0155008, 0.015678, 0.015807, 0.015869", \
-            "0.0153017, 0.0153569, 0.0154687, 0.0156362, 0.015766, 0.015827", \
-            "0.0152508, 0.0153057, 0.015413, 0.0155734, 0.01571, 0.015778", \
-            "0.0151508, 0.015198, 0.0152858, 0.0154181, 0.015565, 0.015669", \
-            "0.0150015, 0.0150392, 0.0151097, 0.0152158, 0.015351, 0.015496");
+            "0.0147422, 0.0147655, 0.0147757, 0.0147019, 0.014572, 0.014486", \
+            "0.0147053, 0.0147245, 0.0147316, 0.0146601, 0.014534, 0.014447", \
+            "0.0146557, 0.014673, 0.014681, 0.0146247, 0.014512, 0.01442", \
+            "0.0145612, 0.0145813, 0.0146031, 0.0145861, 0.014506, 0.014412", \
+            "0.0144291, 0.0144532, 0.0144881, 0.0145068, 0.014467, 0.014387");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0208695, 0.0209776, 0.0211645, 0.0214038, 0.0215584, 0.0216261", \
-            "0.0208233, 0.0209248, 0.0211063, 0.0213394, 0.0214936, 0.0215603", \
-            "0.0207687, 0.0208491, 0.0210131, 0.0212472, 0.0214054, 0.0214716", \
-            "0.0206996, 0.0207675, 0.0209112, 0.0211286, 0.0212999, 0.0213809", \
-            "0.0205872, 0.0206412, 0.0207552, 0.0209421, 0.0211416, 0.0212712");
+            "0.0212697, 0.0213515, 0.0214502, 0.0215088, 0.0215105, 0.0215028", \
+            "0.0212275, 0.0213017, 0.0213958, 0.02145, 0.0214541, 0.0214465", \
+            "0.0211843, 0.0212338, 0.0213082, 0.0213702, 0.0213823, 0.0213737", \
+            "0.0211202, 0.0211582, 0.0212224, 0.0212897, 0.0213145, 0.0213088", \
+            "0.0210242, 0.0210574, 0.0211195, 0.0211982, 0.0212504, 0.0212628");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0222663, 0.0223185, 0.0224148, 0.0225356, 0.02266, 0.022759", \
-            "0.0222314, 0.0222812, 0.0223713, 0.0224934, 0.022618, 0.022717", \
-            "0.0221036, 0.0221535, 0.0222445, 0.0223672, 0.022491, 0.02259", \
-            "0.0219535, 0.0220037, 0.0220959, 0.0222212, 0.022344, 0.02244", \
-            "0.0219004, 0.0219515, 0.0220434, 0.02217, 0.022294, 0.022386");
+            "0.0233744, 0.0234136, 0.0234673, 0.0234799, 0.023477, 0.023393", \
+            "0.0233271, 0.0233544, 0.0233945, 0.0234248, 0.023422, 0.023346", \
+            "0.0231995, 0.0232287, 0.023273, 0.0233045, 0.023303, 0.023251", \
+            "0.0230936, 0.0231191, 0.0231589, 0.0231892, 0.023186, 0.023168", \
+            "0.0230611, 0.0230898, 0.0231338, 0.0231674, 0.023165, 0.02316");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0228658, 0.0230033, 0.0232082, 0.0234352, 0.0235703, 0.0236265", \
-            "0.0228673, 0.0229821, 0.0231707, 0.0233952, 0.0235372, 0.0235919", \
-            "0.0227635, 0.0228486, 0.0230164, 0.0232391, 0.0233807, 0.0234359", \
-            "0.0225525, 0.0226271, 0.0227814, 0.0230016, 0.0231471, 0.0232049", \
-            "0.0223681, 0.0224431, 0.0225928, 0.0228087, 0.0229596, 0.0230215");
+            "0.0249927, 0.0251228, 0.0252824, 0.0254258, 0.0255551, 0.0255798", \
+            "0.0249851, 0.0250797, 0.0252144, 0.0253671, 0.0255136, 0.025539", \
+            "0.024871, 0.0249294, 0.0250387, 0.0251902, 0.0253593, 0.0253997", \
+            "0.0246684, 0.0247142, 0.0248096, 0.0249612, 0.0251648, 0.0252606", \
+            "0.0244855, 0.0245296, 0.024626, 0.0247734, 0.0249915, 0.0251847");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.21711, 0.238154, 0.295275, 0.46118, 0.946218, 2.64823", \
-            "0.231305, 0.252399, 0.309584, 0.47566, 0.960709, 2.66272", \
-            "0.281555, 0.302645, 0.359757, 0.525742, 1.01086, 2.71293", \
-            "0.423697, 0.444931, 0.502037, 0.667785, 1.15302, 2.85546", \
-            "0.7379, 0.761296, 0.821557, 0.989088, 1.47475, 3.17745");
+            "0.223721, 0.243269, 0.297002, 0.456407, 0.938197, 2.64015", \
+            "0.237936, 0.257552, 0.31135, 0.470957, 0.952787, 2.65472", \
+            "0.288261, 0.307879, 0.3617, 0.521485, 1.00346, 2.70534", \
+            "0.431446, 0.451257, 0.505398, 0.665633, 1.14793, 2.84979", \
+            "0.749179, 0.771104, 0.828596, 0.99145, 1.47471, 3.17654");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.05846, 0.079968, 0.145388, 0.351213, 0.995764, 3.29922", \
-            "0.058496, 0.079996, 0.14539, 0.351211, 0.995763, 3.29922", \
-            "0.058907, 0.080411, 0.145544, 0.351268, 0.995777, 3.29922", \
-            "0.060081, 0.081279, 0.145981, 0.35137, 0.995784, 3.29922", \
-            "0.068818, 0.089513, 0.15281, 0.354418, 0.996507, 3.29922");
+            "0.061973, 0.082522, 0.144839, 0.351579, 1.00108, 3.30782", \
+            "0.062019, 0.082548, 0.144842, 0.351579, 1.00108, 3.30782", \
+            "0.062292, 0.082704, 0.14499, 0.351583, 1.0011, 3.30782", \
+            "0.063274, 0.083542, 0.14523, 0.351629, 1.00107, 3.30783", \
+            "0.07202, 0.092029, 0.152174, 0.354894, 1.0018, 3.30782");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.51578, 0.540929, 0.597533, 0.710463, 0.942734, 1.62243", \
-            "0.532132, 0.557393, 0.614101, 0.727151, 0.959422, 1.63911", \
-            "0.59581, 0.621103, 0.677811, 0.790951, 1.02324, 1.70292", \
-            "0.80366, 0.828859, 0.885445, 0.998572, 1.231, 1.91076", \
-            "1.38984, 1.41505, 1.47154, 1.58487, 1.81764, 2.49765");
+            "0.524554, 0.548221, 0.602722, 0.715665, 0.951032, 1.63293", \
+            "0.540963, 0.564764, 0.619422, 0.732485, 0.967869, 1.64976", \
+            "0.604754, 0.628575, 0.68325, 0.796437, 1.03187, 1.71375", \
+            "0.812814, 0.836556, 0.891249, 1.00446, 1.23996, 1.92185", \
+            "1.40098, 1.42484, 1.47955, 1.59298, 1.82866, 2.51065");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.085977, 0.100728, 0.135697, 0.21195, 0.433825, 1.26469", \
-            "0.085983, 0.100728, 0.135702, 0.211946, 0.433814, 1.26469", \
-            "0.086192, 0.100962, 0.135862, 0.212092, 0.433873, 1.2647", \
-            "0.086226, 0.100965, 0.13603, 0.212237, 0.433907, 1.26471", \
-            "0.086814, 0.101612, 0.136624, 0.212745, 0.434037, 1.26471");
+            "0.090522, 0.104864, 0.13907, 0.219236, 0.441065, 1.27114", \
+            "0.090533, 0.104876, 0.139062, 0.219233, 0.441041, 1.27113", \
+            "0.090785, 0.105013, 0.13926, 0.219334, 0.441056, 1.27115", \
+            "0.090699, 0.105099, 0.13922, 0.219321, 0.441068, 1.27114", \
+            "0.091119, 0.105357, 0.139473, 0.21931, 0.440993, 1.27113");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.380584, 0.401591, 0.45851, 0.623971, 1.10898, 2.81138", \
-            "0.394819, 0.415872, 0.472844, 0.638452, 1.12346, 2.82586", \
-            "0.447177, 0.468231, 0.525207, 0.690803, 1.17581, 2.8782", \
-            "0.592134, 0.613187, 0.670156, 0.83579, 1.32078, 3.02314", \
-            "0.873063, 0.89412, 0.951113, 1.11678, 1.6018, 3.30413");
+            "0.401476, 0.421136, 0.475261, 0.635794, 1.11891, 2.82089", \
+            "0.415647, 0.43537, 0.489545, 0.650205, 1.13332, 2.83539", \
+            "0.468263, 0.487988, 0.542162, 0.702825, 1.18594, 2.88825", \
+            "0.607096, 0.626824, 0.680989, 0.841666, 1.32477, 3.02742", \
+            "0.872897, 0.892624, 0.946801, 1.10751, 1.59063, 3.29343");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058553, 0.080075, 0.145491, 0.351301, 0.995783, 3.29922", \
-            "0.058582, 0.080096, 0.145502, 0.351297, 0.995784, 3.29922", \
-            "0.059097, 0.080259, 0.145636, 0.351335, 0.9958, 3.29922", \
-            "0.058797, 0.080453, 0.145652, 0.351329, 0.995787, 3.29922", \
-            "0.059002, 0.080198, 0.14567, 0.35136, 0.995815, 3.29922");
+            "0.062014, 0.082549, 0.144768, 0.351494, 1.00106, 3.30782", \
+            "0.06205, 0.082546, 0.144796, 0.351497, 1.00106, 3.30782", \
+            "0.062322, 0.082729, 0.144926, 0.351528, 1.00107, 3.30783", \
+            "0.062569, 0.082905, 0.14495, 0.351511, 1.00108, 3.30783", \
+            "0.062372, 0.08274, 0.144947, 0.351571, 1.00109, 3.30783");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.562331, 0.587484, 0.643981, 0.756737, 0.988915, 1.66856", \
-            "0.576631, 0.601837, 0.65839, 0.771314, 1.00349, 1.68314", \
-            "0.628268, 0.653438, 0.710022, 0.822963, 1.05517, 1.73482", \
-            "0.772459, 0.797591, 0.854122, 0.967089, 1.19933, 1.87898", \
-            "1.05389, 1.07905, 1.13561, 1.24863, 1.48098, 2.16067");
+            "0.576344, 0.600113, 0.654923, 0.768174, 1.00337, 1.68446", \
+            "0.590534, 0.614373, 0.669238, 0.782644, 1.01787, 1.69897", \
+            "0.641758, 0.665551, 0.720446, 0.833905, 1.06927, 1.75042", \
+            "0.778905, 0.802732, 0.857542, 0.971056, 1.20659, 1.88794", \
+            "1.04478, 1.06857, 1.12346, 1.23702, 1.47272, 2.1545");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.085415, 0.100235, 0.135406, 0.211843, 0.433801, 1.26469", \
-            "0.085435, 0.100242, 0.135398, 0.211836, 0.433802, 1.26469", \
-            "0.085594, 0.10039, 0.135562, 0.211931, 0.43384, 1.26471", \
-            "0.08563, 0.100379, 0.135617, 0.211955, 0.433859, 1.26471", \
-            "0.085708, 0.100492, 0.135759, 0.212097, 0.433942, 1.26472");
+            "0.089779, 0.104173, 0.138324, 0.218445, 0.44073, 1.27114", \
+            "0.089792, 0.104177, 0.138322, 0.218442, 0.440718, 1.27113", \
+            "0.090004, 0.10437, 0.138513, 0.218599, 0.440755, 1.27114", \
+            "0.089989, 0.104379, 0.138482, 0.218502, 0.440684, 1.27111", \
+            "0.089992, 0.104497, 0.138578, 0.218717, 0.440755, 1.27109");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.00279638;
+    area : 19.1808;
+    cell_leakage_power : 0.002802627;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0016933;
+      value : 0.00169905;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0041469;
+      value : 0.00415264;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00377722;
+      value : 0.00378302;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00224468;
+      value : 0.00225323;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00169323;
+      value : 0.00169902;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.00322295;
+      value : 0.0032288;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017017;
-      rise_capacitance : 0.0017023;
-      fall_capacitance : 0.001701;
+      capacitance : 0.0017336;
+      rise_capacitance : 0.001734;
+      fall_capacitance : 0.0017332;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000246724, 0.000192577, 0.00008168, -0.000017084, -0.000074923");
+            "0.00019205, 0.000136504, 0.000025815, -0.000071869, -0.000129256");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00466484, 0.00453669, 0.00444719, 0.004399, 0.00436772");
+            "0.0047287, 0.00460172, 0.00451573, 0.0044681, 0.00443755");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.169326, 0.1133, -0.047476", \
-            "0.232067, 0.17582, 0.006243", \
-            "0.686473, 0.62718, 0.409004");
+            "0.165404, 0.10921, -0.057751", \
+            "0.228319, 0.172124, -0.00459", \
+            "0.68246, 0.622922, 0.395548");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.426357, 0.356383, -0.011703", \
-            "0.50448, 0.434319, 0.064538", \
-            "1.287575, 1.217788, 0.833401");
+            "0.41522, 0.343248, -0.035228", \
+            "0.493458, 0.421486, 0.040537", \
+            "1.277337, 1.206042, 0.808353");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.12209, -0.073149, 0.13696", \
-            "-0.186646, -0.137448, 0.073588", \
-            "-0.632111, -0.575861, -0.345584");
+            "-0.118041, -0.068242, 0.151461", \
+            "-0.182898, -0.132977, 0.087857", \
+            "-0.628, -0.571476, -0.330531");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.330016, -0.253585, 0.097966", \
-            "-0.41068, -0.334096, 0.016691", \
-            "-1.204768, -1.131742, -0.763782");
+            "-0.318699, -0.241674, 0.124255", \
+            "-0.399459, -0.322438, 0.042787", \
+            "-1.195204, -1.121367, -0.738294");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018343;
-      rise_capacitance : 0.0018341;
-      fall_capacitance : 0.0018346;
+      capacitance : 0.0018347;
+      rise_capacitance : 0.0018337;
+      fall_capacitance : 0.0018356;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00793866, 0.00789928, 0.00775363, 0.00756521, 0.00742835");
+            "0.00762673, 0.0075971, 0.00749888, 0.00734547, 0.00722305");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0125599, 0.0124673, 0.0123371, 0.0122065, 0.0120933");
+            "0.0138728, 0.0137864, 0.0136555, 0.0135382, 0.0134396");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00779694, 0.00776083, 0.00762568, 0.00743917, 0.00729872");
+            "0.00748366, 0.00745587, 0.0073642, 0.00721339, 0.00708768");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.012593, 0.0124966, 0.0123649, 0.0122318, 0.0121175");
+            "0.0139111, 0.0138216, 0.0136896, 0.0135702, 0.0134699");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.517229");
+          values ("0.511603");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0152696, 0.0153266, 0.0154358, 0.0156115, 0.015741, 0.015804", \
-            "0.0152338, 0.0152885, 0.0153993, 0.0155681, 0.015699, 0.015761", \
-            "0.015185, 0.0152393, 0.0153465, 0.0155074, 0.015644, 0.015713", \
-            "0.0150849, 0.0151319, 0.0152199, 0.0153527, 0.0155, 0.015604", \
-            "0.014935, 0.014973, 0.0150434, 0.0151499, 0.015286, 0.015431");
+            "0.0146038, 0.014621, 0.0146476, 0.0145712, 0.014442, 0.014359", \
+            "0.0145659, 0.0145885, 0.0145992, 0.0145287, 0.014403, 0.014316", \
+            "0.0145138, 0.0145346, 0.0145471, 0.0144948, 0.014384, 0.014291", \
+            "0.0144292, 0.014452, 0.014478, 0.0144652, 0.014389, 0.014296", \
+            "0.0143022, 0.0143296, 0.0143679, 0.014388, 0.014351, 0.014275");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0210807, 0.0211932, 0.0213847, 0.0216238, 0.0217773, 0.021845", \
-            "0.0210364, 0.021142, 0.0213274, 0.0215596, 0.021713, 0.0217795", \
-            "0.0209883, 0.0210713, 0.0212354, 0.0214689, 0.0216263, 0.0216923", \
-            "0.0209222, 0.0209908, 0.0211347, 0.0213507, 0.021521, 0.0216018", \
-            "0.0208085, 0.0208631, 0.0209756, 0.0211625, 0.0213613, 0.0214911");
+            "0.0209878, 0.021064, 0.021158, 0.0212119, 0.0212056, 0.0211932", \
+            "0.0209388, 0.0210098, 0.021103, 0.0211531, 0.0211493, 0.0211362", \
+            "0.020884, 0.0209352, 0.0210134, 0.0210753, 0.0210801, 0.0210639", \
+            "0.0208187, 0.0208594, 0.020928, 0.0209976, 0.0210197, 0.0210053", \
+            "0.020723, 0.0207595, 0.0208258, 0.0209071, 0.0209597, 0.0209677");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0271477, 0.0271928, 0.0272901, 0.0274733, 0.027623, 0.027688", \
-            "0.0270572, 0.0271085, 0.0272112, 0.0273826, 0.027532, 0.027597", \
-            "0.0269204, 0.0269731, 0.0270782, 0.0272509, 0.027401, 0.027466", \
-            "0.0267667, 0.0268174, 0.0269216, 0.0270934, 0.027243, 0.02731", \
-            "0.0265898, 0.0266369, 0.0267326, 0.0268923, 0.02705, 0.027133");
+            "0.0279224, 0.0279474, 0.0279929, 0.0280742, 0.028111, 0.028024", \
+            "0.0278363, 0.0278677, 0.0279208, 0.0279863, 0.028024, 0.027945", \
+            "0.0277001, 0.0277321, 0.0277859, 0.0278527, 0.02789, 0.027835", \
+            "0.0275539, 0.027585, 0.0276394, 0.0277079, 0.027748, 0.027733", \
+            "0.0273932, 0.0274236, 0.0274747, 0.0275387, 0.027583, 0.027591");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0297175, 0.029872, 0.0300913, 0.0303137, 0.030468, 0.0305385", \
-            "0.0296705, 0.029808, 0.0300091, 0.030222, 0.0303684, 0.0304404", \
-            "0.0296175, 0.0297095, 0.029874, 0.0300851, 0.030233, 0.0303045", \
-            "0.029504, 0.0295754, 0.0297255, 0.0299346, 0.0300828, 0.030152", \
-            "0.029476, 0.0295469, 0.0296897, 0.0298939, 0.0300457, 0.030119");
+            "0.030813, 0.0309373, 0.0310926, 0.0312314, 0.0313974, 0.0314456", \
+            "0.0307688, 0.0308791, 0.0310178, 0.0311474, 0.0313103, 0.0313647", \
+            "0.0307112, 0.0307791, 0.0308821, 0.0310111, 0.0311957, 0.0312682", \
+            "0.0306135, 0.0306632, 0.0307559, 0.0308836, 0.0310938, 0.0312313", \
+            "0.0306064, 0.0306504, 0.0307405, 0.0308536, 0.0310594, 0.031298");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.219853, 0.241007, 0.298302, 0.464215, 0.949258, 2.65128", \
-            "0.234003, 0.255208, 0.312564, 0.478652, 0.963707, 2.66572", \
-            "0.28416, 0.305365, 0.362669, 0.528647, 1.01377, 2.71585", \
-            "0.426437, 0.447765, 0.505051, 0.670791, 1.15603, 2.85847", \
-            "0.741853, 0.765375, 0.825806, 0.993377, 1.47904, 3.18174");
+            "0.219297, 0.238844, 0.292607, 0.451017, 0.93215, 2.63138", \
+            "0.233528, 0.253131, 0.306976, 0.465607, 0.946775, 2.64598", \
+            "0.283881, 0.303483, 0.35734, 0.51617, 0.997492, 2.69662", \
+            "0.426721, 0.446535, 0.500711, 0.66001, 1.14168, 2.84082", \
+            "0.742629, 0.764555, 0.822054, 0.983816, 1.46643, 3.16555");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058726, 0.080271, 0.145593, 0.351129, 0.995702, 3.29916", \
-            "0.058775, 0.080288, 0.145588, 0.351123, 0.995702, 3.29916", \
-            "0.059408, 0.080682, 0.14569, 0.351195, 0.995722, 3.29917", \
-            "0.060336, 0.081354, 0.146076, 0.35129, 0.995728, 3.29916", \
-            "0.068705, 0.090018, 0.152927, 0.354368, 0.996451, 3.29916");
+            "0.061351, 0.08198, 0.143311, 0.349446, 0.997494, 3.29712", \
+            "0.061384, 0.081966, 0.143341, 0.349443, 0.997493, 3.29712", \
+            "0.061959, 0.08239, 0.143487, 0.349486, 0.997499, 3.29713", \
+            "0.062872, 0.083095, 0.143843, 0.349507, 0.997491, 3.29712", \
+            "0.071494, 0.091665, 0.150631, 0.352615, 0.998196, 3.29712");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.520251, 0.545779, 0.603158, 0.717184, 0.950865, 1.63138", \
-            "0.536615, 0.562276, 0.619763, 0.733917, 0.967596, 1.64811", \
-            "0.60036, 0.62597, 0.683481, 0.797725, 1.03143, 1.71194", \
-            "0.808165, 0.833787, 0.891173, 1.00538, 1.23921, 1.91979", \
-            "1.39559, 1.4211, 1.47842, 1.59285, 1.82705, 2.50788");
+            "0.51508, 0.538723, 0.59332, 0.703543, 0.937298, 1.6197", \
+            "0.531426, 0.555215, 0.60996, 0.720333, 0.954101, 1.6365", \
+            "0.595163, 0.618978, 0.673728, 0.784277, 1.01809, 1.70048", \
+            "0.803284, 0.827013, 0.881791, 0.992371, 1.22627, 1.90867", \
+            "1.39099, 1.41484, 1.46965, 1.58047, 1.8146, 2.4971");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087212, 0.102125, 0.137343, 0.213798, 0.43561, 1.26529", \
-            "0.087222, 0.102127, 0.137343, 0.213789, 0.435617, 1.26528", \
-            "0.087384, 0.102263, 0.137541, 0.213938, 0.43567, 1.26529", \
-            "0.087426, 0.102375, 0.137645, 0.214072, 0.43571, 1.2653", \
-            "0.08795, 0.102935, 0.138354, 0.214582, 0.435829, 1.2653");
+            "0.089113, 0.10374, 0.137131, 0.21506, 0.44018, 1.27711", \
+            "0.08912, 0.103732, 0.137117, 0.215025, 0.440177, 1.27711", \
+            "0.089378, 0.103913, 0.13733, 0.215121, 0.440218, 1.27711", \
+            "0.089338, 0.103942, 0.137283, 0.215056, 0.440175, 1.27711", \
+            "0.089792, 0.104319, 0.137612, 0.215158, 0.440137, 1.27709");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.416623, 0.437799, 0.495125, 0.661208, 1.14644, 2.84849", \
-            "0.432867, 0.454136, 0.51154, 0.677694, 1.16293, 2.86498", \
-            "0.49636, 0.517632, 0.575056, 0.741212, 1.22645, 2.9285", \
-            "0.704459, 0.72573, 0.783138, 0.949292, 1.43453, 3.13659", \
-            "1.27248, 1.2938, 1.35124, 1.51732, 2.00264, 3.70487");
+            "0.429646, 0.449356, 0.503676, 0.663783, 1.14664, 2.84586", \
+            "0.446007, 0.465807, 0.520228, 0.680371, 1.16323, 2.86254", \
+            "0.509619, 0.529418, 0.58385, 0.744016, 1.22688, 2.92642", \
+            "0.718087, 0.737896, 0.792318, 0.952485, 1.43537, 3.13532", \
+            "1.29348, 1.31333, 1.36782, 1.52801, 2.01094, 3.71113");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059175, 0.080683, 0.145868, 0.351196, 0.995694, 3.29916", \
-            "0.059225, 0.080671, 0.145867, 0.35119, 0.995696, 3.29916", \
-            "0.059793, 0.080925, 0.146012, 0.351218, 0.995711, 3.29916", \
-            "0.059788, 0.081127, 0.145997, 0.351246, 0.995712, 3.29917", \
-            "0.059975, 0.081108, 0.146288, 0.351285, 0.995711, 3.29917");
+            "0.061763, 0.082313, 0.143464, 0.349422, 0.997465, 3.29712", \
+            "0.0618, 0.08232, 0.143467, 0.349425, 0.997466, 3.29712", \
+            "0.062096, 0.082589, 0.143638, 0.349466, 0.997478, 3.29713", \
+            "0.062279, 0.082637, 0.143692, 0.349441, 0.997484, 3.29712", \
+            "0.062306, 0.08278, 0.143846, 0.349513, 0.997484, 3.29713");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.638423, 0.663878, 0.721037, 0.834879, 1.0685, 1.74902", \
-            "0.65456, 0.680108, 0.737353, 0.85127, 1.08489, 1.76541", \
-            "0.71791, 0.743454, 0.800749, 0.914706, 1.14835, 1.82886", \
-            "0.925903, 0.951505, 1.00874, 1.12272, 1.35635, 2.03686", \
-            "1.48999, 1.51556, 1.57276, 1.68676, 1.92042, 2.60095");
+            "0.647602, 0.67124, 0.725891, 0.836387, 1.07008, 1.75171", \
+            "0.663872, 0.687619, 0.742372, 0.852909, 1.08664, 1.76828", \
+            "0.727404, 0.751175, 0.805919, 0.916545, 1.15038, 1.83208", \
+            "0.935967, 0.959737, 1.0145, 1.12512, 1.35907, 2.04104", \
+            "1.50838, 1.53211, 1.58683, 1.69739, 1.93136, 2.61376");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.086858, 0.101837, 0.137226, 0.213844, 0.435632, 1.26529", \
-            "0.086878, 0.101847, 0.137209, 0.213844, 0.435623, 1.26529", \
-            "0.086976, 0.10201, 0.137413, 0.213969, 0.435699, 1.2653", \
-            "0.087124, 0.102063, 0.137327, 0.213967, 0.435672, 1.2653", \
-            "0.087058, 0.102043, 0.13737, 0.213993, 0.435694, 1.2653");
+            "0.088498, 0.103164, 0.136551, 0.214391, 0.439902, 1.27711", \
+            "0.088506, 0.103168, 0.136547, 0.214405, 0.439882, 1.2771", \
+            "0.088676, 0.103365, 0.136704, 0.214553, 0.439895, 1.2771", \
+            "0.088773, 0.103332, 0.136766, 0.214549, 0.439891, 1.27709", \
+            "0.088699, 0.103253, 0.136768, 0.214608, 0.439927, 1.27707");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ss_n40C_1v60) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.003064302;
+    cell_leakage_power : 0.003062775;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00116899;
+      value : 0.00116621;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.00401515;
+      value : 0.00401528;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0048813;
+      value : 0.00487929;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.00335443;
+      value : 0.00335261;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00172159;
+      value : 0.00172091;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.00324435;
+      value : 0.00324235;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.006386;
-      rise_capacitance : 0.0063854;
-      fall_capacitance : 0.0063866;
+      capacitance : 0.0064207;
+      rise_capacitance : 0.0064207;
+      fall_capacitance : 0.0064206;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.0023775, -0.00242949, -0.00254335, -0.00267035, -0.00274177");
+            "-0.00229299, -0.00235327, -0.00247841, -0.00259999, -0.00266338");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0121682, 0.01205, 0.0119299, 0.0118711, 0.0118352");
+            "0.0106081, 0.0104815, 0.0103695, 0.0103167, 0.0102832");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.240146");
+          values ("0.245604");
         }
         fall_constraint (scalar) {
-          values ("0.360018");
+          values ("0.347252");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0018599;
-      rise_capacitance : 0.0018599;
-      fall_capacitance : 0.0018599;
+      capacitance : 0.0018932;
+      rise_capacitance : 0.0018933;
+      fall_capacitance : 0.0018932;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0126201, 0.0125847, 0.0125195, 0.0124123, 0.0122954");
+            "0.0124845, 0.0124484, 0.0123822, 0.0122738, 0.0121556");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0175715, 0.0174942, 0.01739, 0.0172902, 0.0171946");
+            "0.0171712, 0.0170934, 0.0169891, 0.0168893, 0.0167939");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000109353, 0.000055489, -0.000055629, -0.000155206, -0.000213464");
+            "0.000097856, 0.000043278, -0.000068209, -0.000167544, -0.000225583");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00485035, 0.00472237, 0.00463259, 0.00458493, 0.00455307");
+            "0.00482217, 0.00469456, 0.00460525, 0.00455788, 0.00452601");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.367576, 0.297663, 0.047168", \
-            "0.432086, 0.362173, 0.112104", \
-            "0.861499, 0.791994, 0.548821");
+            "0.361093, 0.29195, 0.046396", \
+            "0.425493, 0.35635, 0.111188", \
+            "0.851828, 0.783107, 0.543013");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.402635, 0.437029, 1.049538", \
-            "0.48286, 0.517254, 1.129242", \
-            "1.26911, 1.303504, 1.911496");
+            "0.39392, 0.428965, 1.039081", \
+            "0.474145, 0.50919, 1.118816", \
+            "1.259598, 1.294303, 1.899858");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.188814, -0.131034, 0.125236", \
-            "-0.253324, -0.195239, 0.060786", \
-            "-0.683412, -0.622773, -0.357077");
+            "-0.187641, -0.131625, 0.101793", \
+            "-0.252041, -0.195631, 0.037394", \
+            "-0.67901, -0.61985, -0.377989");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.357184, -0.405485, -1.009331", \
-            "-0.437308, -0.485683, -1.08891", \
-            "-1.221538, -1.269752, -1.870464");
+            "-0.349777, -0.39835, -0.998701", \
+            "-0.429911, -0.478555, -1.078191", \
+            "-1.212941, -1.261336, -1.858777");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00425122, 0.00430627, 0.0043965, 0.004466, 0.00445, 0.004431", \
-            "0.00415654, 0.0042085, 0.0042968, 0.0043581, 0.00435, 0.004326", \
-            "0.00393194, 0.00397271, 0.0040393, 0.0041186, 0.00415, 0.004135", \
-            "0.00362723, 0.00365946, 0.0037098, 0.0037898, 0.003857, 0.003875", \
-            "0.00341383, 0.00344027, 0.0034881, 0.0035594, 0.00364, 0.003693");
+            "0.00474597, 0.0048009, 0.0048906, 0.0049463, 0.004919, 0.004894", \
+            "0.00464288, 0.00469407, 0.0047804, 0.0048333, 0.004814, 0.004782", \
+            "0.00440886, 0.00444709, 0.0045127, 0.0045897, 0.004615, 0.004592", \
+            "0.00409309, 0.0041241, 0.0041732, 0.0042525, 0.004319, 0.00433", \
+            "0.00388622, 0.00391058, 0.0039568, 0.0040275, 0.004109, 0.004159");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0199418, 0.0200466, 0.0202052, 0.0203088, 0.0203402, 0.020347", \
-            "0.0197084, 0.0198118, 0.0199768, 0.0200919, 0.0201128, 0.0201161", \
-            "0.0194171, 0.0195087, 0.0196546, 0.0197849, 0.0198329, 0.0198363", \
-            "0.0191893, 0.0192508, 0.0193796, 0.0195429, 0.0196433, 0.0196738", \
-            "0.0190113, 0.0190658, 0.0191675, 0.0193318, 0.0194857, 0.019567");
+            "0.0185378, 0.0186356, 0.0187769, 0.0188589, 0.0188834, 0.0188845", \
+            "0.018294, 0.0183911, 0.0185433, 0.0186409, 0.0186494, 0.0186465", \
+            "0.0180122, 0.0180955, 0.0182309, 0.0183489, 0.0183838, 0.0183789", \
+            "0.0177788, 0.0178371, 0.0179598, 0.0181157, 0.0182069, 0.0182267", \
+            "0.0175999, 0.0176515, 0.017749, 0.017909, 0.0180577, 0.0181303");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.138425, 0.155822, 0.204397, 0.352766, 0.807671, 2.41391", \
-            "0.151899, 0.169274, 0.217839, 0.36648, 0.821617, 2.42781", \
-            "0.201557, 0.218741, 0.26706, 0.415854, 0.871425, 2.47771", \
-            "0.33767, 0.355448, 0.40471, 0.554066, 1.00995, 2.61655", \
-            "0.596054, 0.615555, 0.666353, 0.81636, 1.27448, 2.88114");
+            "0.140691, 0.157821, 0.206142, 0.354269, 0.808842, 2.41428", \
+            "0.154214, 0.171307, 0.219635, 0.368081, 0.822885, 2.42826", \
+            "0.203865, 0.220749, 0.26882, 0.417497, 0.872796, 2.47826", \
+            "0.339713, 0.357111, 0.406063, 0.555276, 1.01093, 2.61672", \
+            "0.597611, 0.616489, 0.666731, 0.816531, 1.27438, 2.88027");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.048285, 0.067291, 0.126737, 0.324677, 0.943138, 3.12736", \
-            "0.048361, 0.067337, 0.126761, 0.324676, 0.943139, 3.12736", \
-            "0.04888, 0.067801, 0.126966, 0.324722, 0.943158, 3.12736", \
-            "0.051892, 0.07048, 0.12917, 0.325366, 0.943154, 3.12736", \
-            "0.061431, 0.078452, 0.13377, 0.328054, 0.945739, 3.12736");
+            "0.052316, 0.071298, 0.130864, 0.32891, 0.947362, 3.13152", \
+            "0.052352, 0.071346, 0.130894, 0.328916, 0.947365, 3.13152", \
+            "0.052707, 0.071642, 0.130987, 0.328968, 0.947372, 3.13152", \
+            "0.055486, 0.074351, 0.133286, 0.329623, 0.947384, 3.13152", \
+            "0.065205, 0.082071, 0.137701, 0.332227, 0.949914, 3.13152");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.170474, 0.181777, 0.208909, 0.277282, 0.467633, 1.1335", \
-            "0.186618, 0.197919, 0.225099, 0.29361, 0.484058, 1.14992", \
-            "0.249645, 0.26087, 0.287985, 0.356584, 0.547126, 1.21298", \
-            "0.45757, 0.468776, 0.49595, 0.564776, 0.755555, 1.42151", \
-            "0.981643, 0.996537, 1.02976, 1.1047, 1.29793, 1.96364");
+            "0.171524, 0.182372, 0.208935, 0.27686, 0.466953, 1.13237", \
+            "0.187672, 0.198525, 0.225152, 0.29322, 0.483427, 1.14883", \
+            "0.250718, 0.261489, 0.288071, 0.356239, 0.546536, 1.21193", \
+            "0.458632, 0.4694, 0.496039, 0.564452, 0.754999, 1.42048", \
+            "0.982508, 0.996636, 1.02895, 1.10323, 1.29619, 1.96142");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.033949, 0.042249, 0.065991, 0.140327, 0.380932, 1.25177", \
-            "0.034011, 0.042308, 0.066028, 0.140311, 0.380924, 1.25177", \
-            "0.034843, 0.042933, 0.06643, 0.14049, 0.380947, 1.25177", \
-            "0.035311, 0.043466, 0.066772, 0.140643, 0.380981, 1.25178", \
-            "0.051451, 0.059955, 0.081917, 0.150374, 0.383775, 1.2518");
+            "0.035743, 0.043899, 0.067527, 0.141956, 0.382782, 1.25385", \
+            "0.035786, 0.043977, 0.067553, 0.141925, 0.382782, 1.25385", \
+            "0.036431, 0.044745, 0.068039, 0.142088, 0.382792, 1.25385", \
+            "0.037185, 0.044973, 0.068284, 0.142237, 0.382829, 1.25386", \
+            "0.053578, 0.06159, 0.083365, 0.151848, 0.385618, 1.25388");
         }
       }
     }

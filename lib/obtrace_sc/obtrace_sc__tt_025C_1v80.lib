@@ -206,31 +206,31 @@ library (obtrace_sc__tt_025C_1v80) {
     }
   }
   cell (ob_dlxtp_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.012712718;
+    area : 19.1808;
+    cell_leakage_power : 0.01275755;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00853194;
+      value : 0.00857966;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0180926;
+      value : 0.0181341;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.016227;
+      value : 0.016272;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0101021;
+      value : 0.0101503;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00853817;
+      value : 0.00857984;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0147845;
+      value : 0.0148294;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018218;
-      rise_capacitance : 0.0018217;
-      fall_capacitance : 0.0018219;
+      capacitance : 0.0018065;
+      rise_capacitance : 0.0018067;
+      fall_capacitance : 0.0018063;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000132844, -0.000031938, -0.000186729, -0.000026062, 0.00099985");
+            "0.000088667, -0.000078179, -0.000229905, -0.000066692, 0.000959881");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00593227, 0.00571869, 0.00564964, 0.00584984, 0.00677244");
+            "0.00594076, 0.00573309, 0.00566869, 0.00587519, 0.00680486");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.025819, -0.035665, -0.423764", \
-            "0.07102, 0.006901, -0.385123", \
-            "0.248154, 0.183864, -0.219488");
+            "0.043625, -0.021693, -0.39115", \
+            "0.087133, 0.021556, -0.352636", \
+            "0.263896, 0.199266, -0.188854");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.193474, 0.143694, -0.029854", \
-            "0.254727, 0.204472, 0.016158", \
-            "0.730634, 0.676829, 0.408125");
+            "0.195394, 0.146537, -0.012239", \
+            "0.256949, 0.207608, 0.035454", \
+            "0.734275, 0.682078, 0.436649");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.021727, 0.083675, 0.460891", \
-            "-0.023516, 0.038855, 0.41748", \
-            "-0.180762, -0.116983, 0.269497");
+            "0.009401, 0.071696, 0.430705", \
+            "-0.036902, 0.026791, 0.387748", \
+            "-0.195092, -0.130663, 0.239383");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.133246, -0.079331, 0.229058", \
-            "-0.196021, -0.14214, 0.166749", \
-            "-0.647302, -0.589266, -0.263141");
+            "-0.13485, -0.080859, 0.211969", \
+            "-0.198052, -0.144172, 0.148872", \
+            "-0.656623, -0.59742, -0.290765");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019376;
-      rise_capacitance : 0.0019387;
-      fall_capacitance : 0.0019366;
+      capacitance : 0.0019221;
+      rise_capacitance : 0.0019202;
+      fall_capacitance : 0.001924;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00929382, 0.00916842, 0.00887904, 0.00881725, 0.00967573");
+            "0.0113119, 0.0111635, 0.0109043, 0.0109104, 0.0118322");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0179597, 0.0177719, 0.0175523, 0.0175715, 0.0184482");
+            "0.0159406, 0.0157416, 0.0155348, 0.0156023, 0.0165207");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00911578, 0.0089969, 0.00871823, 0.0086497, 0.00948985");
+            "0.0111333, 0.0109947, 0.010746, 0.0107415, 0.0116397");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0177668, 0.017571, 0.0173456, 0.0173682, 0.0182564");
+            "0.0157472, 0.0155392, 0.0153317, 0.0154076, 0.0163422");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.208912");
+          values ("0.208119");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0198422, 0.0199281, 0.0201293, 0.0203863, 0.020639, 0.020733", \
-            "0.0197505, 0.0198363, 0.0200319, 0.0203184, 0.020539, 0.020634", \
-            "0.0196705, 0.0197523, 0.0199281, 0.0201953, 0.020423, 0.020542", \
-            "0.019658, 0.0196984, 0.0198212, 0.0200294, 0.020283, 0.020468", \
-            "0.020316, 0.0203167, 0.0203612, 0.020489, 0.02071, 0.020953");
+            "0.0190159, 0.0190436, 0.019056, 0.0189319, 0.018808, 0.018711", \
+            "0.0189247, 0.0189522, 0.0189673, 0.0188749, 0.018729, 0.01863", \
+            "0.0188822, 0.0189183, 0.0189435, 0.018893, 0.018766, 0.01866", \
+            "0.0188668, 0.0188737, 0.018907, 0.0189016, 0.018818, 0.018706", \
+            "0.019556, 0.0195494, 0.0195433, 0.0195426, 0.019493, 0.019375");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0273796, 0.0274135, 0.0275655, 0.0279237, 0.0281911, 0.0283279", \
-            "0.0272508, 0.0272849, 0.0274415, 0.0277803, 0.0280622, 0.0281988", \
-            "0.0271198, 0.0271485, 0.0272873, 0.0276139, 0.0279071, 0.028054", \
-            "0.0271476, 0.0271558, 0.0272395, 0.027496, 0.0278234, 0.0280345", \
-            "0.0281307, 0.02806, 0.0280029, 0.0280891, 0.0283625, 0.028636");
+            "0.0277521, 0.0277363, 0.0277136, 0.027662, 0.0275596, 0.0275039", \
+            "0.0276284, 0.0276119, 0.0275919, 0.0275351, 0.0274511, 0.0273968", \
+            "0.0274909, 0.0274763, 0.0274554, 0.0274142, 0.0273471, 0.027293", \
+            "0.0275592, 0.0275325, 0.0275033, 0.0274706, 0.0274211, 0.0273654", \
+            "0.02856, 0.0284829, 0.0283774, 0.0282852, 0.0282054, 0.0281083");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0289522, 0.029028, 0.0291814, 0.0293927, 0.029649, 0.029786", \
-            "0.0288266, 0.0289017, 0.0290621, 0.0292957, 0.029515, 0.029653", \
-            "0.0285483, 0.0286197, 0.0287828, 0.0290151, 0.029233, 0.02937", \
-            "0.028565, 0.028653, 0.0288073, 0.029043, 0.029256, 0.029391", \
-            "0.0295861, 0.0296604, 0.0298234, 0.0300636, 0.030273, 0.030407");
+            "0.0302575, 0.0302948, 0.0303447, 0.0303684, 0.030413, 0.030302", \
+            "0.0301096, 0.0301472, 0.0302065, 0.0302407, 0.030254, 0.030154", \
+            "0.0299219, 0.0299605, 0.0300173, 0.0300469, 0.030061, 0.029992", \
+            "0.0300348, 0.0300784, 0.0301335, 0.0301681, 0.030176, 0.030152", \
+            "0.0311043, 0.0311439, 0.0312037, 0.0312519, 0.031254, 0.031249");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0296071, 0.0296652, 0.0298493, 0.0301799, 0.0304692, 0.030584", \
-            "0.0294873, 0.0295432, 0.029735, 0.0300853, 0.0303428, 0.0304557", \
-            "0.0291504, 0.029202, 0.0293892, 0.0297333, 0.0299922, 0.0301068", \
-            "0.0290239, 0.0290842, 0.0292612, 0.0296019, 0.0298651, 0.0299867", \
-            "0.0298362, 0.0298771, 0.0300454, 0.0303667, 0.0306438, 0.0307826");
+            "0.0322321, 0.0322582, 0.0323363, 0.0324943, 0.0326784, 0.0327407", \
+            "0.0320765, 0.0321006, 0.0321896, 0.0323539, 0.0325261, 0.0325947", \
+            "0.0317132, 0.0317315, 0.0318178, 0.0319769, 0.0321753, 0.0322784", \
+            "0.0315653, 0.0315883, 0.0316703, 0.0318318, 0.0320655, 0.0322639", \
+            "0.0324249, 0.0324499, 0.0325179, 0.0326658, 0.0329114, 0.0332516");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.130403, 0.143856, 0.178262, 0.270971, 0.53502, 1.45837", \
-            "0.141247, 0.154699, 0.189114, 0.281947, 0.545958, 1.46931", \
-            "0.177002, 0.190444, 0.224742, 0.317437, 0.581531, 1.50499", \
-            "0.25271, 0.267285, 0.303222, 0.39711, 0.661523, 1.58523", \
-            "0.342866, 0.361705, 0.404193, 0.503104, 0.768593, 1.69284");
+            "0.133733, 0.146163, 0.17828, 0.267324, 0.52954, 1.45332", \
+            "0.144567, 0.156998, 0.189145, 0.27833, 0.540561, 1.46433", \
+            "0.18056, 0.192986, 0.225164, 0.314497, 0.576817, 1.50054", \
+            "0.257758, 0.271321, 0.305347, 0.396395, 0.65915, 1.5828", \
+            "0.350964, 0.368584, 0.409168, 0.506106, 0.770387, 1.69431");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038368, 0.051163, 0.088342, 0.204001, 0.572048, 1.89315", \
-            "0.038445, 0.051202, 0.088371, 0.204003, 0.572046, 1.89315", \
-            "0.039422, 0.051961, 0.088736, 0.204067, 0.572082, 1.89316", \
-            "0.044499, 0.056613, 0.092552, 0.205922, 0.572284, 1.89316", \
-            "0.061185, 0.073294, 0.10668, 0.213058, 0.573998, 1.89362");
+            "0.040264, 0.052359, 0.087757, 0.204559, 0.575369, 1.90011", \
+            "0.040282, 0.052399, 0.087766, 0.204551, 0.57537, 1.90011", \
+            "0.040885, 0.052757, 0.088063, 0.204591, 0.57539, 1.90012", \
+            "0.046208, 0.057777, 0.091967, 0.206462, 0.575621, 1.90012", \
+            "0.063081, 0.074641, 0.106417, 0.214294, 0.577378, 1.90057");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238594, 0.256141, 0.295937, 0.376845, 0.552031, 1.08275", \
-            "0.251359, 0.268904, 0.308732, 0.389731, 0.565037, 1.09576", \
-            "0.301172, 0.318693, 0.358453, 0.439508, 0.614884, 1.14563", \
-            "0.456639, 0.474289, 0.514119, 0.595389, 0.771133, 1.30209", \
-            "0.776171, 0.797466, 0.844343, 0.935284, 1.11978, 1.65374");
+            "0.238748, 0.255307, 0.293464, 0.374602, 0.551242, 1.08341", \
+            "0.251577, 0.268136, 0.306343, 0.387602, 0.564379, 1.09655", \
+            "0.301509, 0.318051, 0.356238, 0.43763, 0.614471, 1.14664", \
+            "0.458494, 0.475221, 0.513695, 0.595363, 0.772366, 1.30454", \
+            "0.781488, 0.801864, 0.847338, 0.939014, 1.12474, 1.65969");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.05699, 0.067938, 0.092861, 0.15397, 0.33624, 1.01492", \
-            "0.057031, 0.067959, 0.092885, 0.153961, 0.336234, 1.01492", \
-            "0.057275, 0.06817, 0.093177, 0.154242, 0.336318, 1.01494", \
-            "0.058871, 0.069882, 0.094391, 0.154985, 0.33656, 1.01495", \
-            "0.077928, 0.08909, 0.113741, 0.172236, 0.347685, 1.0171");
+            "0.060916, 0.07138, 0.096406, 0.160073, 0.341829, 1.02136", \
+            "0.060936, 0.071397, 0.096424, 0.160051, 0.341828, 1.02136", \
+            "0.061245, 0.07161, 0.096672, 0.160267, 0.341856, 1.02136", \
+            "0.062725, 0.073047, 0.097585, 0.160491, 0.341993, 1.02139", \
+            "0.082516, 0.093071, 0.117363, 0.178151, 0.353322, 1.02362");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.214652, 0.22808, 0.262349, 0.354907, 0.619003, 1.54254", \
-            "0.225691, 0.239119, 0.273403, 0.366036, 0.630126, 1.55366", \
-            "0.26461, 0.278036, 0.312319, 0.404913, 0.668966, 1.5925", \
-            "0.331155, 0.344575, 0.378856, 0.471472, 0.735523, 1.65904", \
-            "0.397291, 0.410721, 0.445014, 0.537667, 0.801712, 1.72525");
+            "0.219946, 0.232441, 0.264791, 0.354464, 0.617437, 1.54116", \
+            "0.230981, 0.243479, 0.275845, 0.365591, 0.628569, 1.55235", \
+            "0.268656, 0.281183, 0.313539, 0.40325, 0.666194, 1.5901", \
+            "0.32856, 0.341063, 0.373431, 0.463169, 0.726093, 1.65019", \
+            "0.384107, 0.396641, 0.429035, 0.518831, 0.781743, 1.70596");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03854, 0.051324, 0.088514, 0.204102, 0.572059, 1.89316", \
-            "0.038589, 0.051376, 0.088536, 0.204094, 0.57206, 1.89315", \
-            "0.039823, 0.052194, 0.088661, 0.204182, 0.572084, 1.89317", \
-            "0.039702, 0.052076, 0.088781, 0.204192, 0.572083, 1.89316", \
-            "0.039642, 0.052036, 0.088833, 0.204214, 0.572096, 1.89319");
+            "0.040389, 0.052419, 0.087724, 0.204467, 0.575346, 1.90011", \
+            "0.040424, 0.052477, 0.087737, 0.204464, 0.575345, 1.90011", \
+            "0.041024, 0.053094, 0.087888, 0.204555, 0.575364, 1.90012", \
+            "0.040925, 0.052876, 0.087946, 0.204585, 0.575347, 1.90012", \
+            "0.040951, 0.053082, 0.087963, 0.204555, 0.575401, 1.90014");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.271958, 0.289478, 0.329202, 0.409896, 0.585027, 1.11567", \
-            "0.282989, 0.300505, 0.340247, 0.421034, 0.596156, 1.1268", \
-            "0.321309, 0.33881, 0.378511, 0.459345, 0.634487, 1.16513", \
-            "0.388408, 0.405852, 0.445536, 0.526414, 0.701614, 1.23228", \
-            "0.457621, 0.475141, 0.514732, 0.595539, 0.770853, 1.30159");
+            "0.27319, 0.289691, 0.327967, 0.409374, 0.586074, 1.11754", \
+            "0.284084, 0.30058, 0.338877, 0.420367, 0.597093, 1.12858", \
+            "0.320715, 0.337152, 0.375403, 0.456964, 0.633797, 1.16537", \
+            "0.380856, 0.397366, 0.435572, 0.517164, 0.69411, 1.22591", \
+            "0.438834, 0.455347, 0.49348, 0.574997, 0.752024, 1.28421");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.056122, 0.067129, 0.092214, 0.153605, 0.33613, 1.01491", \
-            "0.056139, 0.067161, 0.092218, 0.153616, 0.336136, 1.01491", \
-            "0.056415, 0.06739, 0.092479, 0.153839, 0.336203, 1.01493", \
-            "0.05643, 0.06752, 0.092765, 0.153952, 0.336237, 1.01492", \
-            "0.056427, 0.067486, 0.092643, 0.154008, 0.33631, 1.01497");
+            "0.059002, 0.069585, 0.094765, 0.158693, 0.341222, 1.02131", \
+            "0.059014, 0.069595, 0.094769, 0.158709, 0.341213, 1.02131", \
+            "0.059323, 0.069815, 0.095083, 0.158928, 0.341259, 1.02131", \
+            "0.059103, 0.069764, 0.095208, 0.158906, 0.341271, 1.02131", \
+            "0.059077, 0.069813, 0.095062, 0.15907, 0.341295, 1.02132");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
-    area : 20.7792;
-    cell_leakage_power : 0.012705387;
+    area : 19.1808;
+    cell_leakage_power : 0.012706397;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.0085318;
+      value : 0.00852852;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0180797;
+      value : 0.0180829;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162177;
+      value : 0.0162272;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0100927;
+      value : 0.0100959;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00852882;
+      value : 0.00852876;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0147816;
+      value : 0.0147751;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018091;
-      rise_capacitance : 0.001809;
-      fall_capacitance : 0.0018093;
+      capacitance : 0.0018416;
+      rise_capacitance : 0.001842;
+      fall_capacitance : 0.0018412;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000122546, -0.000042969, -0.000196688, -0.000035711, 0.000990267");
+            "0.000053225, -0.00011417, -0.000265417, -0.000102236, 0.000923565");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00591215, 0.0056986, 0.00563038, 0.00583182, 0.00675657");
+            "0.00598921, 0.00578239, 0.00571819, 0.00592236, 0.00685443");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.099022, 0.069774, 0.156454", \
-            "0.143862, 0.114614, 0.181859", \
-            "0.319581, 0.281202, 0.288361");
+            "0.094391, 0.065606, 0.151273", \
+            "0.139583, 0.110521, 0.175077", \
+            "0.312828, 0.273782, 0.277026");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.183085, 0.137577, 0.120867", \
-            "0.243354, 0.198226, 0.163894", \
-            "0.72453, 0.678741, 0.59452");
+            "0.172369, 0.127322, 0.110978", \
+            "0.232862, 0.187586, 0.151305", \
+            "0.710305, 0.663692, 0.568409");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.066834, -0.040492, -0.04575", \
-            "-0.113169, -0.086274, -0.087493", \
-            "-0.263619, -0.229889, -0.216606");
+            "-0.063204, -0.035975, -0.03175", \
+            "-0.10989, -0.081969, -0.07373", \
+            "-0.259464, -0.224843, -0.20288");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.131973, -0.09218, -0.013982", \
-            "-0.194894, -0.154942, -0.077716", \
-            "-0.66801, -0.626784, -0.539571");
+            "-0.124136, -0.082705, 0.006868", \
+            "-0.187282, -0.14569, -0.057033", \
+            "-0.658026, -0.615344, -0.516611");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019601;
-      rise_capacitance : 0.0019601;
-      fall_capacitance : 0.0019601;
+      capacitance : 0.0019622;
+      rise_capacitance : 0.0019624;
+      fall_capacitance : 0.0019621;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0102002, 0.0100578, 0.00974474, 0.00969458, 0.0105879");
+            "0.00976512, 0.00964494, 0.00941084, 0.00938954, 0.0102592");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0164958, 0.0162971, 0.0160683, 0.0160881, 0.0169748");
+            "0.0180944, 0.017905, 0.0176894, 0.017738, 0.0186261");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00997905, 0.00984672, 0.00954452, 0.00948333, 0.0103521");
+            "0.00954208, 0.00942821, 0.00920225, 0.00917154, 0.0100173");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0163388, 0.0161327, 0.0159012, 0.0159284, 0.0168294");
+            "0.0179462, 0.0177495, 0.0175322, 0.0175865, 0.0184858");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.226984");
+          values ("0.219552");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0197542, 0.0198385, 0.0200312, 0.0202877, 0.020548, 0.020644", \
-            "0.0196611, 0.0197457, 0.0199394, 0.0202266, 0.02045, 0.020546", \
-            "0.0195839, 0.0196686, 0.0198416, 0.0201096, 0.020339, 0.020458", \
-            "0.0195715, 0.0196109, 0.0197335, 0.0199417, 0.020195, 0.02038", \
-            "0.0202417, 0.0202429, 0.0202835, 0.0204098, 0.02063, 0.020873");
+            "0.0188396, 0.0188731, 0.0188886, 0.0187755, 0.018656, 0.018564", \
+            "0.0187465, 0.0187796, 0.0188014, 0.018711, 0.018569, 0.018473", \
+            "0.0187006, 0.018736, 0.0187709, 0.0187262, 0.018603, 0.018499", \
+            "0.0186964, 0.0187049, 0.0187452, 0.0187467, 0.018669, 0.018562", \
+            "0.0193964, 0.0193862, 0.0193859, 0.0193881, 0.019343, 0.019234");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0276668, 0.0277009, 0.0278574, 0.0282087, 0.0284738, 0.028609", \
-            "0.0275404, 0.0275741, 0.0277304, 0.0280671, 0.0283463, 0.0284815", \
-            "0.0274093, 0.0274402, 0.0275789, 0.0279027, 0.0281932, 0.0283386", \
-            "0.027435, 0.0274425, 0.0275253, 0.0277803, 0.0281058, 0.0283162", \
-            "0.028411, 0.0283425, 0.0282873, 0.0283725, 0.0286446, 0.0289179");
+            "0.0273778, 0.0273663, 0.0273491, 0.0272942, 0.0271858, 0.0271249", \
+            "0.0272504, 0.0272386, 0.0272244, 0.0271686, 0.0270777, 0.0270176", \
+            "0.027114, 0.027101, 0.0270896, 0.0270518, 0.0269792, 0.0269171", \
+            "0.0271925, 0.0271684, 0.0271394, 0.0271116, 0.0270626, 0.0269997", \
+            "0.028211, 0.0281343, 0.0280311, 0.0279421, 0.0278643, 0.0277628");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0352837, 0.03536, 0.0355404, 0.0358467, 0.036058, 0.036156", \
-            "0.0350884, 0.0351641, 0.0353441, 0.0356357, 0.035855, 0.035953", \
-            "0.0348636, 0.0349282, 0.0351101, 0.0353963, 0.035619, 0.035718", \
-            "0.0347801, 0.0348391, 0.0350055, 0.0352798, 0.03552, 0.035638", \
-            "0.0356265, 0.0356849, 0.0358093, 0.0360509, 0.036313, 0.036471");
+            "0.0362063, 0.0362507, 0.0363404, 0.0364599, 0.036498, 0.036367", \
+            "0.0360154, 0.0360601, 0.036148, 0.0362554, 0.036299, 0.03618", \
+            "0.035806, 0.0358362, 0.0359252, 0.0360301, 0.036083, 0.036", \
+            "0.0357554, 0.0357908, 0.0358752, 0.0359798, 0.036042, 0.036024", \
+            "0.0366018, 0.036619, 0.0366876, 0.0367824, 0.036855, 0.036878");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039459, 0.0394987, 0.0396622, 0.0399969, 0.0402667, 0.0404067", \
-            "0.039251, 0.0392923, 0.0394521, 0.0397735, 0.0400473, 0.0401887", \
-            "0.0390112, 0.0390542, 0.0392097, 0.0395333, 0.0398086, 0.0399485", \
-            "0.0391639, 0.0392042, 0.0393588, 0.0396795, 0.0399562, 0.0400998", \
-            "0.0403137, 0.0403394, 0.0404872, 0.0408064, 0.0410948, 0.0412552");
+            "0.0405575, 0.0405662, 0.0406169, 0.0407188, 0.0408738, 0.0409587", \
+            "0.0403597, 0.0403711, 0.0404182, 0.0405176, 0.040674, 0.0407716", \
+            "0.0401446, 0.0401542, 0.0401955, 0.0402971, 0.0404848, 0.040623", \
+            "0.0403468, 0.040357, 0.0404002, 0.040484, 0.0406738, 0.0409137", \
+            "0.0415414, 0.0415538, 0.0415943, 0.0416549, 0.0418053, 0.0421563");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.132007, 0.145554, 0.18013, 0.272967, 0.537012, 1.46037", \
-            "0.142796, 0.156344, 0.19093, 0.283857, 0.547901, 1.47126", \
-            "0.178434, 0.191979, 0.226439, 0.319223, 0.583362, 1.50682", \
-            "0.254458, 0.269146, 0.305228, 0.399214, 0.663665, 1.58737", \
-            "0.345792, 0.364739, 0.407358, 0.506435, 0.771995, 1.69624");
+            "0.130931, 0.143268, 0.175219, 0.263497, 0.524883, 1.44545", \
+            "0.141781, 0.154116, 0.186099, 0.274519, 0.535922, 1.45647", \
+            "0.177716, 0.190068, 0.222078, 0.310649, 0.572157, 1.49266", \
+            "0.25426, 0.267779, 0.301626, 0.391875, 0.653806, 1.57425", \
+            "0.34585, 0.363381, 0.403729, 0.499681, 0.763066, 1.68375");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.038588, 0.051436, 0.088562, 0.204055, 0.572025, 1.89313", \
-            "0.038681, 0.051482, 0.088569, 0.204061, 0.572028, 1.89313", \
-            "0.039303, 0.052007, 0.089016, 0.204171, 0.572063, 1.89313", \
-            "0.044553, 0.056696, 0.092808, 0.205954, 0.57227, 1.89313", \
-            "0.06102, 0.073671, 0.106945, 0.213259, 0.574002, 1.8936");
+            "0.039648, 0.051765, 0.086463, 0.202423, 0.570601, 1.88465", \
+            "0.039685, 0.051814, 0.086454, 0.202417, 0.570603, 1.88465", \
+            "0.040536, 0.052551, 0.086732, 0.20248, 0.570626, 1.88466", \
+            "0.045555, 0.057074, 0.090279, 0.204321, 0.570858, 1.88466", \
+            "0.062313, 0.074099, 0.10482, 0.211907, 0.572544, 1.88509");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238568, 0.256424, 0.296813, 0.378568, 0.554655, 1.08584", \
-            "0.25136, 0.269212, 0.309633, 0.391479, 0.567685, 1.09888", \
-            "0.301211, 0.319056, 0.359413, 0.441292, 0.617567, 1.14878", \
-            "0.457622, 0.475545, 0.515948, 0.598072, 0.774715, 1.30614", \
-            "0.779389, 0.801052, 0.848525, 0.940358, 1.12578, 1.66024");
+            "0.234815, 0.251427, 0.289561, 0.369225, 0.545296, 1.0786", \
+            "0.247605, 0.264217, 0.302405, 0.3822, 0.558415, 1.09172", \
+            "0.297543, 0.314134, 0.352311, 0.432253, 0.608537, 1.14183", \
+            "0.454316, 0.471146, 0.509535, 0.589806, 0.766283, 1.29959", \
+            "0.775202, 0.7957, 0.841115, 0.931373, 1.11664, 1.6527");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.057927, 0.068982, 0.094032, 0.155242, 0.337338, 1.01524", \
-            "0.057955, 0.069013, 0.094046, 0.155214, 0.337333, 1.01524", \
-            "0.05821, 0.069164, 0.094445, 0.155522, 0.337387, 1.01526", \
-            "0.059842, 0.070859, 0.095554, 0.156168, 0.33767, 1.01528", \
-            "0.078852, 0.090431, 0.115036, 0.173574, 0.348849, 1.01744");
+            "0.060264, 0.070801, 0.095059, 0.158217, 0.342936, 1.03023", \
+            "0.060299, 0.070815, 0.09506, 0.158177, 0.34292, 1.03023", \
+            "0.060787, 0.071265, 0.095428, 0.158349, 0.342984, 1.03024", \
+            "0.062039, 0.072452, 0.096202, 0.158812, 0.343055, 1.03025", \
+            "0.082305, 0.092658, 0.115876, 0.176219, 0.354361, 1.03246");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.225084, 0.238694, 0.273337, 0.366282, 0.630301, 1.55368", \
-            "0.237631, 0.251241, 0.28591, 0.378937, 0.643043, 1.56642", \
-            "0.287562, 0.301212, 0.335862, 0.428846, 0.69296, 1.61633", \
-            "0.429371, 0.443081, 0.477795, 0.5708, 0.834998, 1.75844", \
-            "0.690644, 0.704624, 0.739705, 0.833042, 1.09744, 2.02107");
+            "0.228862, 0.241354, 0.273749, 0.363058, 0.62524, 1.54566", \
+            "0.241507, 0.253998, 0.28642, 0.375807, 0.638085, 1.55855", \
+            "0.29158, 0.304074, 0.336482, 0.425851, 0.688134, 1.60875", \
+            "0.436608, 0.449186, 0.48168, 0.57111, 0.833459, 1.75435", \
+            "0.706304, 0.71917, 0.752114, 0.841986, 1.1045, 2.02557");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039094, 0.051873, 0.08887, 0.204176, 0.572036, 1.89313", \
-            "0.039152, 0.05191, 0.0889, 0.204173, 0.572034, 1.89313", \
-            "0.040063, 0.052573, 0.089285, 0.204246, 0.572066, 1.89313", \
-            "0.040234, 0.052649, 0.089587, 0.204375, 0.572073, 1.89313", \
-            "0.042472, 0.054584, 0.090731, 0.20502, 0.572203, 1.89315");
+            "0.040116, 0.052109, 0.086602, 0.202401, 0.570577, 1.88465", \
+            "0.040124, 0.052171, 0.086618, 0.202398, 0.570573, 1.88465", \
+            "0.04103, 0.052653, 0.086992, 0.202474, 0.57058, 1.88466", \
+            "0.041401, 0.053134, 0.087227, 0.202562, 0.570614, 1.88466", \
+            "0.043358, 0.054869, 0.088535, 0.203215, 0.57075, 1.88467");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.303307, 0.321001, 0.361104, 0.442568, 0.61856, 1.14973", \
-            "0.315754, 0.333447, 0.373579, 0.455125, 0.631204, 1.16238", \
-            "0.365543, 0.383263, 0.423384, 0.504997, 0.681098, 1.21226", \
-            "0.505703, 0.523377, 0.563403, 0.644936, 0.821021, 1.35219", \
-            "0.762636, 0.780042, 0.819782, 0.901161, 1.07726, 1.60848");
+            "0.305404, 0.321834, 0.35983, 0.43961, 0.615743, 1.14837", \
+            "0.317997, 0.334428, 0.372452, 0.452313, 0.628558, 1.16121", \
+            "0.36802, 0.384431, 0.422452, 0.502392, 0.678728, 1.21148", \
+            "0.511996, 0.528303, 0.566198, 0.646021, 0.822355, 1.35537", \
+            "0.777687, 0.793861, 0.831396, 0.910877, 1.08702, 1.6203");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.056999, 0.068165, 0.093492, 0.154988, 0.337239, 1.01523", \
-            "0.057017, 0.068198, 0.093487, 0.154969, 0.337247, 1.01522", \
-            "0.057487, 0.068683, 0.093879, 0.155211, 0.337342, 1.01524", \
-            "0.056993, 0.068398, 0.093658, 0.15516, 0.337297, 1.01523", \
-            "0.056581, 0.067732, 0.093336, 0.15493, 0.337227, 1.01523");
+            "0.058519, 0.069193, 0.093704, 0.157151, 0.342446, 1.03019", \
+            "0.058547, 0.069221, 0.093723, 0.157159, 0.342437, 1.03019", \
+            "0.059085, 0.069678, 0.094076, 0.157341, 0.342514, 1.0302", \
+            "0.058573, 0.06919, 0.093916, 0.157262, 0.342485, 1.03019", \
+            "0.057493, 0.068224, 0.093224, 0.156972, 0.342386, 1.03016");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__tt_025C_1v80) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.013998357;
+    cell_leakage_power : 0.013993533;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00597598;
+      value : 0.00596981;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0180978;
+      value : 0.0180948;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.021354;
+      value : 0.0213473;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.015229;
+      value : 0.0152223;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00854546;
+      value : 0.00854299;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0147879;
+      value : 0.014784;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0066782;
-      rise_capacitance : 0.0066788;
-      fall_capacitance : 0.0066776;
+      capacitance : 0.0067152;
+      rise_capacitance : 0.0067193;
+      fall_capacitance : 0.0067111;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00346271, -0.00363338, -0.00385498, -0.00377225, -0.00275698");
+            "-0.0033702, -0.00356229, -0.00377492, -0.00364805, -0.00255923");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0161377, 0.0159044, 0.015762, 0.0159345, 0.016896");
+            "0.014147, 0.0139077, 0.0137906, 0.0139918, 0.0150021");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.141297");
+          values ("0.144055");
         }
         fall_constraint (scalar) {
-          values ("0.17981");
+          values ("0.172619");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0019683;
-      rise_capacitance : 0.0019683;
-      fall_capacitance : 0.0019683;
+      capacitance : 0.0020016;
+      rise_capacitance : 0.0020017;
+      fall_capacitance : 0.0020016;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0163106, 0.0162139, 0.0160803, 0.0160436, 0.0166839");
+            "0.0161397, 0.0160423, 0.0159047, 0.0158683, 0.0165115");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0229473, 0.0227945, 0.0226279, 0.0226452, 0.0233534");
+            "0.0224394, 0.0222859, 0.0221198, 0.0221396, 0.0228527");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000054454, -0.000220805, -0.000377278, -0.000218531, 0.000805052");
+            "-0.00006961, -0.000237346, -0.000393501, -0.000233527, 0.000792151");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00614932, 0.00593682, 0.00586822, 0.00606875, 0.00699118");
+            "0.00611193, 0.00590125, 0.00583432, 0.00603623, 0.00696112");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.203745, 0.163162, 0.271392", \
-            "0.249413, 0.208831, 0.315385", \
-            "0.394516, 0.353653, 0.459225");
+            "0.200428, 0.160451, 0.269806", \
+            "0.245783, 0.206051, 0.313356", \
+            "0.387897, 0.347681, 0.453423");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.19654, 0.228839, 0.451122", \
-            "0.259258, 0.291332, 0.513927", \
-            "0.701394, 0.729005, 0.948076");
+            "0.192935, 0.22545, 0.448806", \
+            "0.255487, 0.288003, 0.511671", \
+            "0.694639, 0.722311, 0.943334");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.107018, -0.069377, -0.074586", \
-            "-0.152687, -0.114254, -0.116556", \
-            "-0.300635, -0.254231, -0.237436");
+            "-0.106542, -0.07084, -0.094513", \
+            "-0.152122, -0.115367, -0.13642", \
+            "-0.296696, -0.252158, -0.253225");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.16362, -0.208742, -0.425684", \
-            "-0.22626, -0.271344, -0.488605", \
-            "-0.649251, -0.696303, -0.918508");
+            "-0.160796, -0.205848, -0.425336", \
+            "-0.223437, -0.268561, -0.488211", \
+            "-0.64317, -0.690352, -0.916041");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00524826, 0.005339, 0.0054859, 0.0055625, 0.005594, 0.005578", \
-            "0.00493097, 0.0050142, 0.0051503, 0.0052478, 0.005255, 0.005239", \
-            "0.00443607, 0.00451124, 0.0046113, 0.0047399, 0.004807, 0.004817", \
-            "0.00455387, 0.00458976, 0.0046556, 0.0047757, 0.004881, 0.004927", \
-            "0.00652775, 0.0065194, 0.0065315, 0.006599, 0.006694, 0.006749");
+            "0.00582927, 0.0059196, 0.0060609, 0.0061197, 0.00614, 0.006116", \
+            "0.00549437, 0.0055748, 0.005705, 0.0057903, 0.005784, 0.00576", \
+            "0.00499086, 0.005058, 0.0051551, 0.00528, 0.00534, 0.005341", \
+            "0.00514113, 0.0051747, 0.0052405, 0.0053601, 0.005464, 0.005504", \
+            "0.00717448, 0.0071689, 0.0071846, 0.0072539, 0.00735, 0.007404");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0258744, 0.0260494, 0.0263321, 0.0265492, 0.0266538, 0.0266806", \
-            "0.025407, 0.0255666, 0.0258487, 0.0260785, 0.0261554, 0.026182", \
-            "0.0249477, 0.0250734, 0.0253011, 0.0255783, 0.0257421, 0.0257993", \
-            "0.0251708, 0.0252347, 0.0254063, 0.0256906, 0.025945, 0.0260722", \
-            "0.0271246, 0.0271245, 0.0271931, 0.0274066, 0.027692, 0.0278982");
+            "0.0240727, 0.0242393, 0.0245013, 0.0246907, 0.0247807, 0.0248005", \
+            "0.0235971, 0.0237491, 0.0240113, 0.024218, 0.0242785, 0.0242976", \
+            "0.0231524, 0.0232779, 0.0234923, 0.0237528, 0.0239013, 0.0239487", \
+            "0.0233945, 0.0234531, 0.0236215, 0.0238964, 0.0241393, 0.0242543", \
+            "0.0253853, 0.0253882, 0.0254588, 0.0256702, 0.0259489, 0.0261453");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0838, 0.094447, 0.122427, 0.203549, 0.449115, 1.31576", \
-            "0.093804, 0.104412, 0.132344, 0.213581, 0.459321, 1.32597", \
-            "0.1298, 0.140537, 0.168479, 0.249814, 0.495836, 1.36258", \
-            "0.186599, 0.198745, 0.228436, 0.31104, 0.558106, 1.4249", \
-            "0.230485, 0.247252, 0.283791, 0.369508, 0.616138, 1.48445");
+            "0.084853, 0.095261, 0.122992, 0.203978, 0.449493, 1.31607", \
+            "0.094897, 0.105258, 0.132942, 0.214055, 0.45973, 1.32631", \
+            "0.13082, 0.141296, 0.168964, 0.25021, 0.496183, 1.36286", \
+            "0.187542, 0.199213, 0.228487, 0.310929, 0.557958, 1.4247", \
+            "0.231737, 0.247666, 0.283245, 0.368558, 0.615179, 1.48342");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030015, 0.040892, 0.074251, 0.185581, 0.537228, 1.78164", \
-            "0.030119, 0.040944, 0.074296, 0.18558, 0.537227, 1.78164", \
-            "0.032547, 0.042532, 0.07488, 0.185736, 0.537229, 1.78164", \
-            "0.039821, 0.049354, 0.079524, 0.188035, 0.538237, 1.78165", \
-            "0.058177, 0.068046, 0.094363, 0.192742, 0.539435, 1.78325");
+            "0.032114, 0.042931, 0.07637, 0.187951, 0.54003, 1.78587", \
+            "0.032129, 0.042934, 0.076382, 0.187961, 0.540031, 1.78587", \
+            "0.034288, 0.044628, 0.07704, 0.188095, 0.540059, 1.78588", \
+            "0.041353, 0.051103, 0.081502, 0.190341, 0.541044, 1.78588", \
+            "0.060286, 0.069636, 0.095898, 0.194904, 0.542182, 1.78745");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.090644, 0.098946, 0.119186, 0.171592, 0.320885, 0.844729", \
-            "0.103079, 0.111353, 0.131583, 0.184043, 0.333446, 0.857287", \
-            "0.152702, 0.160936, 0.181101, 0.233698, 0.383261, 0.907171", \
-            "0.273896, 0.284301, 0.307752, 0.3636, 0.514458, 1.03832", \
-            "0.483541, 0.498247, 0.530484, 0.596586, 0.751306, 1.27657");
+            "0.091672, 0.099702, 0.119611, 0.171774, 0.320937, 0.844555", \
+            "0.104109, 0.112111, 0.132014, 0.184236, 0.333523, 0.857138", \
+            "0.153673, 0.161658, 0.181522, 0.233897, 0.383345, 0.907022", \
+            "0.274902, 0.284817, 0.307767, 0.363274, 0.513997, 1.03762", \
+            "0.484757, 0.498682, 0.529968, 0.595302, 0.749718, 1.27473");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.022887, 0.029405, 0.048433, 0.109413, 0.305512, 1.00872", \
-            "0.023015, 0.029533, 0.048521, 0.109419, 0.305519, 1.00872", \
-            "0.024494, 0.031031, 0.049464, 0.109654, 0.305542, 1.00874", \
-            "0.033967, 0.039984, 0.057438, 0.114564, 0.306803, 1.00874", \
-            "0.052902, 0.06069, 0.079242, 0.130768, 0.312373, 1.0107");
+            "0.024193, 0.030672, 0.049664, 0.110759, 0.307185, 1.01119", \
+            "0.024316, 0.030796, 0.049741, 0.11078, 0.307177, 1.01118", \
+            "0.025754, 0.032135, 0.050602, 0.111036, 0.307184, 1.0112", \
+            "0.035579, 0.041025, 0.058536, 0.115868, 0.308454, 1.01121", \
+            "0.054677, 0.062137, 0.080105, 0.131737, 0.313928, 1.01316");
         }
       }
     }

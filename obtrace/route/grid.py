@@ -14,7 +14,7 @@ from ..rules import T
 from . import pads
 from .pads import npc_clear
 from .shapes import (CUTS, INSULATOR, SPACE, TOL, Index, end_m1, half_landing, half_li, half_m1,
-                     slot, sq_gap)
+                     half_w1, slot, sq_gap)
 
 @dataclass
 class Res:
@@ -32,8 +32,9 @@ class Res:
 
 
 class Grid:
-    def __init__(self, placement, pieces, fixed, contacts, met1_cost=None):
+    def __init__(self, placement, pieces, fixed, contacts, met1_cost=None, off_lane=None):
         self.met1_cost = rules.route_met1_cost if met1_cost is None else met1_cost
+        self.off_lane = 1 if off_lane is None else off_lane  # unless given, as dear as over a lane
         self.placement = placement
         self.width = placement.width
         self.res = []
@@ -78,25 +79,37 @@ class Grid:
             for y in self.levels:
                 self.li[x, y] = self._vertex([centred("li1", x, y, half_li, half_li)], 0.0, (x, y), "li1")
                 # a via site carries m1.5 across and m1.4 along: no wire end needs more
-                self.m1[x, y] = self._vertex([centred("met1", x, y, end_m1, half_m1)], 0.0, (x, y), "met1")
-                self._link(self.li[x, y], self.m1[x, y], [square("mcon", x, y, rules.mcon_size)],
+                # met1 is drawn m1.1 wide; where an mcon joins it, a landing that encloses the mcon
+                # (m1.4 across the track, m1.5 along it) comes with the mcon
+                self.m1[x, y] = self._vertex([centred("met1", x, y, half_w1, half_w1)], 0.0, (x, y), "met1")
+                self._link(self.li[x, y], self.m1[x, y], [square("mcon", x, y, rules.mcon_size),
+                                                          centred("met1", x, y, end_m1, half_m1)],
                            rules.route_mcon_cost, "mcon")
         # wires between neighbouring nodes: (nodes, layer, half width, half width again at the ends
         # of a row wire (m1.5 on met1), cost per um)
+        # met1 over a lane is the bridge a net crossing it needs; anywhere else it costs
+        # `off_lane` times more, so that a crossing net comes back to li1 past the lane
+        lanes = [(g.x0, g.x1) for g in self.placement.gaps if g.kinds["N"] == "lane"]
+
+        def over_lane(x, x2):
+            return any(x < b - TOL and x2 > a + TOL for a, b in lanes)
+
         for nodes, layer, across, end, cost in ((self.li, "li1", half_li, half_li, rules.route_li_cost),
-                                                (self.m1, "met1", half_m1, end_m1, self.met1_cost)):
+                                                (self.m1, "met1", half_w1, half_w1, self.met1_cost)):
             for i, x in enumerate(self.li_x):
                 for j, y in enumerate(self.levels):
                     if i + 1 < len(self.li_x):
                         x2 = self.li_x[i + 1]
+                        k = self.off_lane if layer == "met1" and not over_lane(x, x2) else 1
                         self._link(nodes[x, y], nodes[x2, y],
                                    [Rect(layer, x - end, y - across, x2 + end, y + across)],
-                                   cost * (x2 - x), layer)
+                                   k * cost * (x2 - x), layer)
                     if j + 1 < len(self.levels):
                         y2 = self.levels[j + 1]
+                        k = self.off_lane if layer == "met1" else 1
                         self._link(nodes[x, y], nodes[x, y2],
                                    [Rect(layer, x - across, y - across, x + across, y2 + across)],
-                                   cost * (y2 - y), layer)
+                                   k * cost * (y2 - y), layer)
         for x in self.tracks:
             for y in self.levels:
                 a = self._vertex([centred("met1", x, y, half_landing, half_landing)], 0.0, (x, y),

@@ -19,6 +19,7 @@ half_li = rules.li_width / 2
 half_m1 = rules.mcon_size / 2 + rules.met1_enclose_mcon  # m1.4 across a met1 track
 end_m1 = rules.mcon_size / 2 + rules.met1_enclose_mcon_one_dir  # m1.5 at the ends
 half_landing = rules.mcon_size / 2 + rules.met1_enclose_mcon_one_dir  # m1.5 all round: m1.6 too
+half_w1 = rules.met1_width / 2  # a met1 wire, m1.1 wide
 half_poly = rules.poly_width / 2
 WIDTH = {"li1": rules.li_width, "met1": rules.met1_width, "poly": rules.poly_width}
 WIDTH_RULE = {"li1": "li.1", "met1": "m1.1", "poly": "poly.1a"}

@@ -38,7 +38,7 @@ HOME, pinned to 2 cores with nothing else running, timed from outside as a whole
 at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
 workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
 case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
-bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, and 70 min 6 s and 70 min 27 s at d1c2a10, the lanes, side by side with other runs, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, 70 min 6 s and 70 min 27 s at d1c2a10, the lanes, side by side with other runs, and 81 min 28 s at 3ab4b40, the ordering for lanes, beside two other CI runs, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
 test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
 the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
@@ -73,37 +73,46 @@ Four changes made each cell's tests cheaper without changing what they check:
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
 
 <!-- budget: written by `make budget`, do not edit -->
-This session: 118.9 min of CPU on 2 workers in 62.2 min of wall time (2.7 min more than half the CPU: a worker waiting for the other's last unit).
+This session: 140.3 min of CPU on 2 workers in 71.6 min of wall time (1.4 min more than half the CPU: a worker waiting for the other's last unit).
 
 | kind | per cell | CPU s now | of it fixed | per logic cell | per sequential cell | per physical cell | projected CPU s (22 cells, both blocks) |
 |---|---|---|---|---|---|---|---|
-| build | yes | 64 | 0 | 0 | 21 | 0 | 276 |
-| characterisation | yes | 554 | 63 | 0 | 163 | - | 2190 |
-| sign-off | yes | 318 | 161 | 5 | 47 | 5 | 822 |
-| model check | yes | 53 | 21 | 0 | 11 | - | 160 |
-| second bench | yes | 183 | 0 | - | 61 | - | 792 |
-| margins | yes | 224 | 57 | - | 56 | - | 780 |
-| datasheet | yes | 87 | 0 | 0 | 29 | - | 379 |
-| blocks | no | 440 | 440 | - | - | - | 440 |
-| synthesiser cases | no | 4896 | 4896 | - | - | - | 4896 |
-| tool limits and checkers | no | 314 | 314 | - | - | - | 314 |
-| all | | 7132 | 5952 | | | | 11048 |
+| build | yes | 112 | 0 | 0 | 37 | 0 | 487 |
+| characterisation | yes | 700 | 92 | 0 | 203 | - | 2727 |
+| sign-off | yes | 343 | 176 | 5 | 51 | 4 | 882 |
+| model check | yes | 71 | 30 | 0 | 14 | - | 207 |
+| second bench | yes | 268 | 0 | - | 89 | - | 1162 |
+| margins | yes | 277 | 64 | - | 71 | - | 988 |
+| datasheet | yes | 103 | 0 | 0 | 34 | - | 444 |
+| blocks | no | 491 | 491 | - | - | - | 491 |
+| synthesiser cases | no | 5684 | 5684 | - | - | - | 5684 |
+| tool limits and checkers | no | 371 | 371 | - | - | - | 371 |
+| all | | 8421 | 6909 | | | | 13444 |
 
-Projection on 2 cores: 184.1 min of CPU / 2 + the same 2.7 min of waiting = **94.8 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 2.3 min): **97.1 min**, the virtual environment's set-up aside.
+Projection on 2 cores: 224.1 min of CPU / 2 + the same 1.4 min of waiting = **113.5 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 4.1 min): **117.5 min**, the virtual environment's set-up aside.
 <!-- /budget -->
 
-The table is `make budget` on the first of two fresh-clone runs of d1c2a10 (the lanes), each
-pinned to 2 cores of the 8-core host, side by side, with a third run on four other cores and then a
-`make` there beside them: both green, 1728 passed and 40 xfailed, 70 min 6 s and 70 min 27 s in all
-(pytest 62 min 18 s and 62 min 40 s), past spec R2's 60 minutes.  The synthesiser cases' kind went
-from 2913 s to 4896 s of CPU: the nine cases that do not route each spend 40 routings now (32
-before) as strict expected failures, three more cases of 26-28 devices build and sign off, and every
-build routes its narrowest placement four more times.  The run before, of 018a578 on the same host
-with nothing else running, took 45 min 9 s (1694 passed, 48 xfailed); two runs of 78caabe, side by
-side with timed builds and a `make` on the host, took 46 min 13 s and 44 min 32 s.  This host is
-slower than 04c7b9f's (every kind's CPU 1.7 to 2.1 times that run's, the characterisation and the
-blocks, whose code did not change, among them), and the projection above, 97.1 min, is past spec
-R2's 60 (the CI-budget row).
+The table is `make budget` on a fresh-clone run of 3ab4b40 (the ordering for lanes), pinned to 2
+cores of the 8-core host, beside two other CI runs that shared the other six cores in turn: 81 min
+28 s in all (pytest 71 min 44 s), 1735 passed, 33 xfailed and 15 failed, past spec R2's 60 minutes.
+The 15 were the datasheet pages' comparisons, which `make datasheet` had written against the
+Liberty before `make lib` replaced it; the pages were written again in the commit after it, and the
+same tests pass there.  Every kind took more CPU than in the run before, the tool limits and
+checkers too (314 to 371 s), whose code and inputs did not change: the host was busier than in that
+run.  The characterisation took 554 to 700 s and the second bench 183 to 268 s; the
+synthesiser cases 4896 to 5684 s (the eight that do not route still spend 40 routings each, now 20
+ordered for lanes and 20 as before), and the build kind 64 to 112 s (a library cell now routes every
+arrangement whose gaps take its width, to keep the one with least met1).  The projection above is
+117.5 min.
+
+The table before it was `make budget` on the first of two fresh-clone runs of d1c2a10 (the lanes),
+each pinned to 2 cores, side by side, with a third run on four other cores and then a `make` there
+beside them: both green, 1728 passed and 40 xfailed, 70 min 6 s and 70 min 27 s in all (pytest 62
+min 18 s and 62 min 40 s), projection 97.1 min.  The run before, of 018a578 on the same host with
+nothing else running, took 45 min 9 s (1694 passed, 48 xfailed); two runs of 78caabe, side by side
+with timed builds and a `make` on the host, took 46 min 13 s and 44 min 32 s.  This host is slower
+than 04c7b9f's (every kind's CPU 1.7 to 2.1 times that run's, the characterisation and the blocks,
+whose code did not change, among them).
 
 The table before it, on the faster host, was `make budget` on the first of two fresh-clone runs of 04c7b9f (`python3 tests/budget.py
 --durations` on its `build/tests/durations`): `HOME=$(mktemp -d) CI=true bash .ci/run`, each pinned to
@@ -302,21 +311,21 @@ the two limits, and `check_setup` (nothing unconstrained but the supply ports af
 the SDC with phi2 moved just past the worst gating setup slack, or the inputs' min delay cut just past
 the hold slack, is reported VIOLATED by 10 ps, 10 ps inside MET (tt and ss).
 
-Figures of `build/block/report.md` (2026-12-19, this commit; the wire lengths at ca331e7, the commit
-before the gate pitch followed each gap, from `make block` on a fresh clone of it):
+Figures of `build/block/report.md` (2026-12-20, this commit; the wire lengths at 193e732, the commit
+before the ordering for lanes, from the README of that commit):
 
 | item | value |
 |---|---|
-| cells | 128 ob_dlxtp_1, 128 ob_dlxtn_1, 16 ob_dlclkp_1, 26 ob_inv_1, 140 taps, 4027 fills |
-| die, core, utilisation | 126.21 x 126.21 um, 112.80 x 109.89 um, 46.3 % |
+| cells | 128 ob_dlxtp_1, 128 ob_dlxtn_1, 16 ob_dlclkp_1, 26 ob_inv_1, 119 taps, 3781 fills |
+| die, core, utilisation | 122.11 x 122.11 um, 108.48 x 106.56 um, 46.1 % |
 | detailed route, antenna | 0 violations; 0 nets |
 | DRC Magic / mr / lydrc | 0 / 0 / 0 |
 | LVS | match (strict); a moved latch input fails |
-| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.925 / 3.034 / 2.912 / 3.085; gating hold 5.189 / 5.056 / 5.108 / 4.889; latch hold 0.826 / 0.555 / 0.578 / 0.155; outputs setup 3.090 / 2.770 / 2.696 / 2.173 |
-| limits (slack) | max transition 0.313 ns at ss after route, max capacitance 0.044 pF |
-| wire met1 / met2 / met3 / met4, this commit | 2296 / 5398 / 2373 / 1 um |
-| wire met1 / met2 / met3 / met4 at ca331e7 (one gate and one phi2 leaf per word) | 1438 / 5654 / 3118 / 0 um |
-| time, peak memory | 110 s on one core (OpenROAD 37 s, DRC 63 s), 545 MB |
+| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.929 / 3.031 / 2.918 / 3.085; gating hold 5.191 / 5.042 / 5.111 / 4.870; latch hold 0.837 / 0.551 / 0.593 / 0.148; outputs setup 3.091 / 2.754 / 2.693 / 2.136 |
+| limits (slack) | max transition 0.301 ns at ss after route, max capacitance 0.048 pF |
+| wire met1 / met2 / met3 / met4, this commit | 2744 / 5553 / 1849 / 10 um |
+| wire met1 / met2 / met3 / met4 at 193e732 | 2296 / 5398 / 2373 / 1 um |
+| time, peak memory | 133 s on one core (OpenROAD 56 s, DRC 63 s), 546 MB |
 
 The thinnest margin is the masters' hold at ss after route (the gated phi1 falls about 1 ns after
 phi1, against inputs held 0.5 ns past phi2's rise): a buffer in the library (spec C9, ob_buf_2) or
@@ -341,24 +350,26 @@ runs the same RTL with hs's dlxtp_1 and dlclkp_1 (`--design regfile_hs`) and set
 CI runs the register file on one test worker while the other goes on with other tests
 (`tests/test_mixed.py`, `tests/schedule.py`).
 
-Figures (`build/mixed/report.md`, 2026-12-19, tt, this commit; the last figures, 2026-12-17 at
-ca331e7's cells, beside ours):
+Figures (`build/mixed/report.md`, 2026-12-20, tt, this commit; the last figures, 2026-12-19 at
+d1c2a10's cells, beside ours):
 
 | item | ours + hs logic | ours, last figures | hs alone |
 |---|---|---|---|
-| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 72 hs buffers | the same, 76 hs buffers | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
-| logic cell area | 6330 um2 (91.0 %) | 6390 um2 (91.9 %) | 6956 um2 |
-| core | 109.44 x 106.56 um | 108.96 x 106.56 um | 115.68 x 113.22 um |
-| wire met1 / met2 / met3 / met4 | 3521 / 5738 / 1875 / 83 um | 3419 / 6371 / 1659 / 54 um | 5339 / 5860 / 373 / 42 um |
+| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 72 hs buffers | the same | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
+| logic cell area | 6159 um2 (88.5 %) | 6330 um2 (91.0 %) | 6956 um2 |
+| core | 107.04 x 106.56 um | 109.44 x 106.56 um | 115.68 x 113.22 um |
+| wire met1 / met2 / met3 / met4 | 4239 / 5956 / 1392 / 14 um | 3521 / 5738 / 1875 / 83 um | 5339 / 5860 / 373 / 42 um |
 | detailed route, DRC Magic / mr / lydrc, LVS | 0; 0 / 0 / 0; match | the same | 0; 0 / 0 / 0; match |
-| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.369 / 5.526, 3.386 / 0.788, 0.969 ns | 2.460 / 5.534, 3.393 / 0.778, 0.851 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
-| time (one core, beside other runs), peak memory | 312 s (OpenROAD 224 s, DRC 67 s), 757 MB | 561 s, 602 MB | 217 s, 601 MB |
+| antenna check (reported only: no diode in the library) | 1 net, 1 pin | not recorded | 0 |
+| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.453 / 5.528, 3.380 / 0.798, 0.695 ns | 2.369 / 5.526, 3.386 / 0.788, 0.969 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
+| time (one core, beside other runs), peak memory | 240 s (OpenROAD 144 s, DRC 75 s), 602 MB | 312 s, 757 MB | 217 s, 601 MB |
 
-Our register file is 9 % smaller in cell area but uses 5.0 times the met3 of the hs one (4.4 times
-with the last figures): our latches' in-cell met1, lower now (17.0 % of the area between the rails
-for ob_dlxtp_1, 22.5 % for the clock gate, `lib/obtrace_sc/area.md`, against 0.0 % in hs's), still
-holds 3.0 um2 of met1 per latch that the block router cannot use (4.2 before).  The lanes cut the met1 in the
-cells; the nets that cross lanes still take met1, which the ordering for lanes is to cut.
+Our register file is 11.5 % smaller in cell area but uses 3.7 times the met3 of the hs one (5.0
+times with the last figures): our latches' in-cell met1, lower now (12.4 % of the area between the
+rails for ob_dlxtp_1, 13.4 % for the clock gate, `lib/obtrace_sc/area.md`, against 0.0 % in hs's),
+still holds 2.0 um2 of met1 per latch that the block router cannot use (3.0 before, 4.2 before the
+lanes).  The router takes the met1 the cells leave: the block's met1 rose by 718 um and its met3 fell
+by 483 um.
 
 ## The synthesiser
 
@@ -367,16 +378,27 @@ specific to a cell.
 
 1. **Fold** devices taller than the template's diffusion into equal on-grid fingers.
 2. **Order** (`obtrace order CDL`, JSON with each row's fingers, their left and right diffusion nets
-   and breaks, and the cell's `columns` and `aligned`): each row keeps its minimum of diffusion breaks
-   (Euler paths), a constraint never traded for a column (spec T4).  Sequences of each row at that
-   minimum come from two searches by count, one keeping the first found and one sharing its count
-   over every branch, so that they begin with every finger that can begin one; they are paired for
-   the fewest gate columns, then the most columns with the same input on both halves (one poly
-   strip); then the two rows are improved together by a hill-climb over moves of either row that keep
-   it at its minimum (a run reversed or moved, the offset shifted), judged by the fewest columns, the
-   fewest nets crossing one li1 track, the most aligned columns: devices that share nets stay in
-   nearby columns, where each row's own minimum alone scatters a latch across the cell (a test shows
-   it on three cases).  `tests/test_euler_property.py` checks the breaks on 600 generated netlists
+   and breaks, and the cell's `columns`, `aligned`, `sites`, `apart` and `crossed`): each row keeps
+   its minimum of diffusion breaks (Euler paths), a constraint never traded for a column (spec T4).
+   Sequences of each row at that minimum come from two searches by count, one keeping the first found
+   and one sharing its count over every branch, so that they begin with every finger that can begin
+   one; they are paired at the fewest gate columns; then the two rows are improved together by a
+   hill-climb over moves of either row that keep it at its minimum (a run reversed or moved, the
+   offset shifted), judged for lanes (`order.lanes_key`): the fewest columns, then the fewest nets
+   contacted in both rows in no common gap (`apart`: where both rows contact a net in one gap, the
+   placement draws a lane), then the fewest lanes the other nets cross (`crossed`: a lane is a li1
+   wall from N to P, and every net whose contacts and gates reach past one crosses it on met1), then
+   the width in um (the sum of the gaps' pitches, `obtrace/gaps.py`, the account the placement reads
+   too), the fewest nets crossing one li1 track and the most aligned columns: devices that share nets
+   stay in nearby columns and joined nets meet in one gap, where each row's own minimum alone
+   scatters a latch across the cell.  `tests/test_order_columns.py` checks the first three terms
+   against a brute force on every case of 8 fingers or fewer; a test shows the ordering for lanes
+   leaving fewer nets apart than the ordering before lanes on three cells; on three cases the climb
+   finds nothing below what the pairing search hands it on the first three terms (`tests/unmet.toml`).  Where none of the arrangements
+   ordered for lanes routes within `route_attempts_first` (20) routings, the search routes those
+   ordered as before lanes (`order.tracks_key`: columns, then the fewest nets crossing one li1
+   track, then the most aligned columns) with what is left of the build's 40.
+   `tests/test_euler_property.py` checks the breaks on 600 generated netlists
    of 2-8 devices (`tests/cases/euler/`, `python3 tests/gen_netlists.py euler`, a fixed seed)
    against a brute force over every permutation and orientation of each row: 600 of 600 at the
    minimum at this commit, 484 at bc37a5d, whose climb let a row take a break more where that cost
@@ -406,16 +428,19 @@ specific to a cell.
    fixed number of rounds); nets are taken with the most pieces first, then the shortest span of
    their contacts and gates, then the leftmost, so that the layout follows the placement and never
    the nets' names (a test renames the nets of a case and compares the shapes); li1 costs less than
-   met1.  Slots of one net narrower than
+   met1; met1 is drawn m1.1 wide (0.14 um), and an mcon brings its landing (m1.4 across the track,
+   m1.5 along it).  Slots of one net narrower than
    the spacing rule are filled.  A cell that does not route gets one empty column and is routed
    again, up to `route_widen_tries`: at each width the tracks most shared in the last round and those
    where the rounds left most history are tried.  The `route_arrangements` best arrangements are
-   routed this way (a later one only at a width below the best so far), the narrowest cell is kept,
+   routed this way (a later one only where its gaps take no more sites than the best so far, and of
+   equal widths the one with less met1 kept), the narrowest cell is kept,
    and its empty columns are taken out again one at a time while it still routes.  Every routing,
    the shrinking included, spends one of `route_attempts` (40): a count kept exactly, which a test
-   shows.  The narrowest placement is then routed again at each met1 cost of
-   `route_met1_costs_final` while the count lasts, and the routing with the least met1 between the
-   rails is kept.  The last failure names the net and the spot.
+   shows.  The narrowest placement is then routed again at each pair of `route_met1_costs_final`
+   (a met1 cost over the lanes, and how many times that elsewhere: 3 and 1, 5 and 1, 4 and 4, 4 and 8)
+   while the count lasts, and the routing with the least met1 between the rails is kept: met1 dear
+   off the lanes makes a net that must cross a lane bridge it on met1 and come back to li1 past it.  The last failure names the net and the spot.
 5. **Pins** on li1, each with the via spot the router kept free: an mcon and a 0.29 um met1 landing
    fit there without coming within m1.2 of any met1 of the cell.
 
@@ -452,10 +477,10 @@ met1 read from the GDS.  They are of three kinds:
   rule of each layer, corner to corner too, before it is kept (`tests/test_route_widths.py`, beside
   Magic and both kit decks at the limit).
 
-Of the 50 cases, 41 build and sign off clean (38 before the gate pitch followed each gap: the
-scan-mux flip-flop and the benches' flip-flops with reset and with set now route; none that built
-before fails); the 9 that do not route (the benches' scan latch, the eight generated ones of 20-28
-devices) stay in `tests/cases/` with a row each of `tests/unmet.toml`: `make cases` builds the others into
+Of the 50 cases, 42 build and sign off clean (41 before the ordering for lanes: ob_gen19_case now
+routes; 38 before the gate pitch followed each gap; none that built before fails); the 8 that do not
+route (the benches' scan latch, seven generated ones of 20-28 devices) stay in `tests/cases/` with a
+row each of `tests/unmet.toml`: `make cases` builds the others into
 `build/cells` and names what it left out, `tests/test_cases_build.py` holds their builds as strict
 expected failures, and `make drc` / `make lvs CELL=<case>` take the rest.  Their widths beside the
 lower bound and the hs cells, and their in-cell met1: `tests/cases/widths.md` (`make widths`).  That
@@ -464,8 +489,8 @@ each row was kept at its minimum of breaks.  `tests/cases/digests.md` (`make dig
 sha256, sites, in-cell met1, li1 crossings of the channel and nets on met1; `tests/test_digests.py`
 compares it with what `make cases` built, so a change that moves a layout shows which.
 
-Each gap at the pitch its node needs, with li1 lanes where both rows contact one net, moved every
-layout but ob_inv_1's and the tap's and fill's (`tests/cases/digests.md` against the commit before,
+At d1c2a10, each gap at the pitch its node needs, with li1 lanes where both rows contact one net,
+moved every layout but ob_inv_1's and the tap's and fill's (`tests/cases/digests.md` against the commit before,
 ca331e7).  In-cell met1 fell in each library cell and sequential case, and the nets that join the rows
 now do so in li1 (li1 crossings of the channel up, nets on met1 down):
 
@@ -485,7 +510,42 @@ ob_muxlat_case 23 to 25, ob_sdlclkp_case 16 to 17); two latches and the clock ga
 than before, within the hs cells' widths (rows of `tests/unmet.toml`).  Three combinational cases
 rose (ob_mux2_case 31.9 to 37.7 %, ob_gen07_case 32.0 to 34.9, ob_gen11_case 32.6 to 33.4, the last
 five sites narrower).  A lane is a li1 wall no other net crosses: the nets that cross lanes still
-climb to met1, which the ordering for lanes is to cut (`tests/unmet.toml`, in-cell met1 at most 15 %).
+climb to met1, which the ordering for lanes (next) cuts in part (`tests/unmet.toml`, in-cell met1 at
+most 15 %).
+The ordering for lanes (each joined net's two contacts in one gap where the ordering can, the lanes
+other nets must cross counted, `order.lanes_key`), met1 dear off the lanes in two of the four final
+routings (a net that crosses a lane bridges it and comes back to li1), and met1 drawn m1.1 wide
+(0.14 um) with the mcon's landing only where an mcon is, moved every layout but those of ob_inv_1,
+the tap, the fill and the three cases that hold no met1 (`tests/cases/digests.md` against 193e732,
+the commit before, whose layouts are d1c2a10's).  Each library cell is now within spec T2's 15 % and no wider than at
+bc37a5d:
+
+| cell | sites, before / now | hs cell (sites) | in-cell met1, before / now | li1 crossings | nets on met1 |
+|---|---|---|---|---|---|
+| ob_dlxtp_1 | 13 / 12 | 16 | 17.0 / 12.4 % | 6 / 6 | 4 / 4 |
+| ob_dlxtn_1 | 13 / 12 | 14 | 17.0 / 13.9 % | 6 / 6 | 4 / 3 |
+| ob_dlclkp_1 | 13 / 13 | 14 | 22.5 / 13.4 % | 5 / 6 | 5 / 4 |
+
+How much of that is the ordering and the bridges, and how much the narrower met1: the same code with
+met1 drawn 0.23 um wide (every met1 node a via landing, as before) drew the three in 12, 12 and 13
+sites with 18.7, 18.7 and 18.0 % (builds from outside the checkout, not committed).  The cases, sites
+and in-cell met1 before / now: ob_c2mos_fill_case 12 / 12 and 16.3 / 9.8 %, ob_c2mos_keeper_case 12 / 12
+and 14.0 / 10.0, ob_c2mos_latch_case 9 / 10 and 10.7 / 5.5, ob_dfbbp_case 22 / 21 and 17.9 / 13.9,
+ob_dff_case 18 / 18 and 21.2 / 17.1, ob_dfrtp_case 28 / 23 and 34.2 / 22.7, ob_dfsbp_case 22 / 22 and
+28.9 / 19.6, ob_dlclkn_case 17 / 16 and 13.6 / 19.5, ob_dlclkp4_case 17 / 17 and 26.4 / 18.1,
+ob_dlrbp_case 20 / 18 and 30.6 / 21.9, ob_dlrtn_case 16 / 16 and 23.8 / 15.4, ob_muxlat_case 25 / 20
+and 32.1 / 21.3, ob_sdff_case 27 / 26 and 34.0 / 23.8, ob_sdlclkp_case 17 / 16 and 28.2 / 23.2,
+ob_sdlclkp_post_case 15 / 15 and 22.3 / 11.2; ob_mux2_case 9 / 9 and 37.7 / 20.0; the generated ones
+ob_gen00-15_case 6.6-34.9 % before, 3.4-26.8 % now, ob_gen01 6 to 7 sites, ob_gen07 12 to 13, ob_gen13
+20 to 23, ob_gen10, 11 and 15 a site narrower; ob_gen19_case (new) 23 sites, 22.6 %.  Two rose:
+ob_dlclkn_case (13.6 to 19.5 %, a site narrower) and ob_gen15_case (17.7 to 18.4 %, a site narrower).
+19 cases stay above 15 % (`tests/unmet.toml`): in ob_dff_case and ob_dlrbp_case the ordering still
+leaves 15 and 19 lanes to cross.  ob_dfrtp_case and ob_dfsbp_case route only with the arrangements ordered as before
+lanes (the search's second group): ordered for lanes they did not route within the build's routings.
+On the extracted latches, Q moves up to 1.7 % of the supply while D toggles with the enable stopped
+(`lib/obtrace_sc/margins.md`; 0.27 % before, the limit 10 %), and the smallest writability margin at
+-40 C rose from 7.8 to 10.7 ps.
+
 A test sweeps one device of two cases up by grid steps:
 the width grows by at most a site per step.
 

@@ -54,50 +54,50 @@ The kit Liberty of sky130_fd_sc_hd__dlclkp_1 states no CLK (min_pulse_width) ris
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK (combinational) | cell_rise | 5 fF | ps | 135.6 | 135.7 | 137.5 | 151.7 |
-| CLK -> GCLK (combinational) | cell_rise | 20 fF | ps | 245.8 | 246.0 | 240.9 | 280.3 |
-| CLK -> GCLK (combinational) | cell_fall | 5 fF | ps | 136.1 | 135.9 | 134.2 | 139.8 |
-| CLK -> GCLK (combinational) | cell_fall | 20 fF | ps | 206.1 | 206.3 | 190.5 | 199.8 |
-| CLK -> GCLK (combinational) | rise_transition | 5 fF | ps | 74.3 | 74.3 | 66.7 | 85.6 |
-| CLK -> GCLK (combinational) | rise_transition | 20 fF | ps | 227.0 | 226.7 | 208.8 | 265.1 |
-| CLK -> GCLK (combinational) | fall_transition | 5 fF | ps | 48.6 | 48.5 | 39.4 | 44.7 |
-| CLK -> GCLK (combinational) | fall_transition | 20 fF | ps | 132.5 | 132.0 | 102.4 | 111.4 |
+| CLK -> GCLK (combinational) | cell_rise | 5 fF | ps | 136.2 | 136.3 | 137.5 | 151.7 |
+| CLK -> GCLK (combinational) | cell_rise | 20 fF | ps | 246.2 | 246.5 | 240.9 | 280.3 |
+| CLK -> GCLK (combinational) | cell_fall | 5 fF | ps | 136.5 | 136.3 | 134.2 | 139.8 |
+| CLK -> GCLK (combinational) | cell_fall | 20 fF | ps | 206.3 | 206.4 | 190.5 | 199.8 |
+| CLK -> GCLK (combinational) | rise_transition | 5 fF | ps | 76.4 | 76.4 | 66.7 | 85.6 |
+| CLK -> GCLK (combinational) | rise_transition | 20 fF | ps | 229.4 | 229.1 | 208.8 | 265.1 |
+| CLK -> GCLK (combinational) | fall_transition | 5 fF | ps | 49.8 | 49.8 | 39.4 | 44.7 |
+| CLK -> GCLK (combinational) | fall_transition | 20 fF | ps | 133.9 | 133.4 | 102.4 | 111.4 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| GATE vs CLK (setup_rising) | rise_constraint | GATE rising | ps | 205.2 | 200.6 | 105.7 | 138.0 |
-| GATE vs CLK (setup_rising) | fall_constraint | GATE falling | ps | 223.7 | 216.8 | 129.8 | 177.1 |
-| GATE vs CLK (hold_rising) | rise_constraint | GATE rising | ps | -109.2 | -107.3 | -60.3 | -60.7 |
-| GATE vs CLK (hold_rising) | fall_constraint | GATE falling | ps | -194.4 | -188.8 | -124.7 | -159.6 |
-| CLK (min_pulse_width) | rise_constraint | high pulse | ps | 141.3 | 141.3 | - | 169.6 |
-| CLK (min_pulse_width) | fall_constraint | low pulse | ps | 179.8 | 179.7 | 132.8 | 248.6 |
+| GATE vs CLK (setup_rising) | rise_constraint | GATE rising | ps | 202.0 | 197.3 | 105.7 | 138.0 |
+| GATE vs CLK (setup_rising) | fall_constraint | GATE falling | ps | 220.1 | 213.3 | 129.8 | 177.1 |
+| GATE vs CLK (hold_rising) | rise_constraint | GATE rising | ps | -109.3 | -107.4 | -60.3 | -60.7 |
+| GATE vs CLK (hold_rising) | fall_constraint | GATE falling | ps | -191.6 | -186.1 | -124.7 | -159.6 |
+| CLK (min_pulse_width) | rise_constraint | high pulse | ps | 144.1 | 144.1 | - | 169.6 |
+| CLK (min_pulse_width) | fall_constraint | low pulse | ps | 172.6 | 172.6 | 132.8 | 248.6 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| CLK -> GCLK (combinational) | rise_power | GCLK rising, 5 fF | fJ | 5.10 | 5.06 | 19.26 | 16.72 |
-| CLK -> GCLK (combinational) | rise_power | GCLK rising, 20 fF | fJ | 5.20 | 5.17 | 43.35 | 16.84 |
-| CLK -> GCLK (combinational) | fall_power | GCLK falling, 5 fF | fJ | 25.80 | 25.75 | 0.63 | 26.66 |
-| CLK -> GCLK (combinational) | fall_power | GCLK falling, 20 fF | fJ | 26.04 | 26.01 | -23.21 | 26.76 |
+| CLK -> GCLK (combinational) | rise_power | GCLK rising, 5 fF | fJ | 5.66 | 5.61 | 19.26 | 16.72 |
+| CLK -> GCLK (combinational) | rise_power | GCLK rising, 20 fF | fJ | 5.74 | 5.71 | 43.35 | 16.84 |
+| CLK -> GCLK (combinational) | fall_power | GCLK falling, 5 fF | fJ | 23.96 | 23.92 | 0.63 | 26.66 |
+| CLK -> GCLK (combinational) | fall_power | GCLK falling, 20 fF | fJ | 24.18 | 24.15 | -23.21 | 26.76 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| CLK | capacitance | - | fF | 6.678 | - | 4.151 | - |
-| CLK | rise_capacitance | - | fF | 6.679 | - | 4.301 | - |
-| CLK | fall_capacitance | - | fF | 6.678 | - | 4.002 | - |
-| GATE | capacitance | - | fF | 1.968 | - | 1.778 | - |
-| GATE | rise_capacitance | - | fF | 1.968 | - | 1.725 | - |
-| GATE | fall_capacitance | - | fF | 1.968 | - | 1.830 | - |
-| cell | cell_leakage_power | mean of the states | pW | 13.9984 | 13.9984 | 8.8108 | 9.9023 |
-| cell | leakage_power | when !CLK&!GATE&!GCLK | pW | 5.9760 | 5.9760 | 10.9370 | 8.1632 |
-| cell | leakage_power | when !CLK&GATE&!GCLK | pW | 18.0978 | 18.0978 | 8.8174 | 9.8233 |
-| cell | leakage_power | when CLK&GATE&GCLK | pW | 21.3540 | 21.3540 | 4.8565 | 12.4719 |
-| cell | leakage_power | when CLK&!GATE&GCLK | pW | 15.2290 | 15.2290 | 5.0974 | 12.4713 |
-| cell | leakage_power | when CLK&!GATE&!GCLK | pW | 8.5455 | 8.5455 | 11.3947 | 8.2176 |
-| cell | leakage_power | when CLK&GATE&!GCLK | pW | 14.7879 | 14.7879 | 11.7618 | 8.2664 |
+| CLK | capacitance | - | fF | 6.715 | - | 4.151 | - |
+| CLK | rise_capacitance | - | fF | 6.719 | - | 4.301 | - |
+| CLK | fall_capacitance | - | fF | 6.711 | - | 4.002 | - |
+| GATE | capacitance | - | fF | 2.002 | - | 1.778 | - |
+| GATE | rise_capacitance | - | fF | 2.002 | - | 1.725 | - |
+| GATE | fall_capacitance | - | fF | 2.002 | - | 1.830 | - |
+| cell | cell_leakage_power | mean of the states | pW | 13.9935 | 13.9935 | 8.8108 | 9.9023 |
+| cell | leakage_power | when !CLK&!GATE&!GCLK | pW | 5.9698 | 5.9698 | 10.9370 | 8.1632 |
+| cell | leakage_power | when !CLK&GATE&!GCLK | pW | 18.0948 | 18.0948 | 8.8174 | 9.8233 |
+| cell | leakage_power | when CLK&GATE&GCLK | pW | 21.3473 | 21.3473 | 4.8565 | 12.4719 |
+| cell | leakage_power | when CLK&!GATE&GCLK | pW | 15.2223 | 15.2223 | 5.0974 | 12.4713 |
+| cell | leakage_power | when CLK&!GATE&!GCLK | pW | 8.5430 | 8.5430 | 11.3947 | 8.2176 |
+| cell | leakage_power | when CLK&GATE&!GCLK | pW | 14.7840 | 14.7840 | 11.7618 | 8.2664 |
 

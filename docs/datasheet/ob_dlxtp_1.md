@@ -17,7 +17,7 @@ Layout: `build/cells/ob_dlxtp_1.gds`, layers nwell, diff, tap, poly, licon, li1,
 
 | cell | from | width um | height um | area um2 |
 |---|---|---|---|---|
-| ob_dlxtp_1 | LEF SIZE, `build/cells/ob_dlxtp_1.lef` | 6.240 | 3.330 | 20.7792 |
+| ob_dlxtp_1 | LEF SIZE, `build/cells/ob_dlxtp_1.lef` | 5.760 | 3.330 | 19.1808 |
 | sky130_fd_sc_hd__dlxtp_1 | area of the kit Liberty | - | - | 15.0144 |
 
 ## Pins
@@ -50,54 +50,54 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
 | D -> Q (combinational) | cell_rise | 5 fF | ps | 192.4 | 192.7 | 337.1 | 361.3 |
-| D -> Q (combinational) | cell_rise | 20 fF | ps | 316.2 | 317.3 | 435.2 | 482.5 |
-| D -> Q (combinational) | cell_fall | 5 fF | ps | 313.3 | 313.1 | 234.6 | 254.3 |
-| D -> Q (combinational) | cell_fall | 20 fF | ps | 414.9 | 417.9 | 288.8 | 312.7 |
-| D -> Q (combinational) | rise_transition | 5 fF | ps | 88.4 | 88.4 | 61.6 | 78.2 |
-| D -> Q (combinational) | rise_transition | 20 fF | ps | 247.3 | 246.5 | 197.9 | 249.4 |
-| D -> Q (combinational) | fall_transition | 5 fF | ps | 92.9 | 92.9 | 36.4 | 41.5 |
-| D -> Q (combinational) | fall_transition | 20 fF | ps | 175.4 | 175.2 | 98.9 | 108.7 |
-| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 276.9 | 277.1 | 319.7 | 340.9 |
-| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 400.6 | 401.6 | 417.9 | 462.1 |
-| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 343.7 | 343.9 | 277.7 | 293.4 |
-| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 445.1 | 448.4 | 332.0 | 351.8 |
-| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 88.5 | 88.6 | 61.7 | 78.3 |
-| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 247.4 | 246.6 | 197.9 | 249.4 |
-| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 92.2 | 92.2 | 36.6 | 41.6 |
-| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 175.1 | 174.9 | 99.2 | 108.7 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 312.5 | 313.1 | 435.2 | 482.5 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 310.9 | 310.8 | 234.6 | 254.3 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 412.9 | 416.1 | 288.8 | 312.7 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 87.8 | 87.8 | 61.6 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 248.2 | 247.6 | 197.9 | 249.4 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 96.4 | 96.4 | 36.4 | 41.5 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 181.5 | 181.6 | 98.9 | 108.7 |
+| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 279.3 | 279.6 | 319.7 | 340.9 |
+| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 400.0 | 400.7 | 417.9 | 462.1 |
+| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 342.2 | 342.5 | 277.7 | 293.4 |
+| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 444.5 | 448.1 | 332.0 | 351.8 |
+| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 87.8 | 87.8 | 61.7 | 78.3 |
+| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 248.1 | 247.5 | 197.9 | 249.4 |
+| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 94.8 | 94.8 | 36.6 | 41.6 |
+| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 180.2 | 180.4 | 99.2 | 108.7 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 21.0 | 21.0 | 194.6 | 199.1 |
-| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 196.7 | 194.0 | 36.2 | 44.0 |
-| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 26.5 | 24.4 | -182.5 | -188.7 |
-| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -135.8 | -135.3 | -25.0 | -33.1 |
-| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 208.9 | 208.8 | 177.5 | 172.3 |
+| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 37.4 | 36.9 | 194.6 | 199.1 |
+| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 199.0 | 196.0 | 36.2 | 44.0 |
+| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 14.1 | 12.4 | -182.5 | -188.7 |
+| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -137.5 | -136.9 | -25.0 | -33.1 |
+| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 208.1 | 208.0 | 177.5 | 172.3 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 20.02 | 20.02 | 28.25 | 21.20 |
-| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 20.33 | 20.36 | 52.46 | 21.33 |
-| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 27.43 | 27.42 | 12.32 | 27.97 |
-| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 27.80 | 27.82 | -11.56 | 28.13 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 29.04 | 29.03 | 26.88 | 27.91 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 29.30 | 29.31 | 51.14 | 28.04 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 29.70 | 29.70 | 12.07 | 28.51 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 30.08 | 30.11 | -11.79 | 28.66 |
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 18.97 | 18.95 | 28.25 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 18.86 | 18.84 | 52.46 | 21.33 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 27.58 | 27.57 | 12.32 | 27.97 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 27.51 | 27.50 | -11.56 | 28.13 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 30.19 | 30.17 | 26.88 | 27.91 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 30.22 | 30.20 | 51.14 | 28.04 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 32.16 | 32.14 | 12.07 | 28.51 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 32.34 | 32.34 | -11.79 | 28.66 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D | capacitance | - | fF | 1.822 | - | 1.774 | - |
-| D | rise_capacitance | - | fF | 1.822 | - | 1.850 | - |
-| D | fall_capacitance | - | fF | 1.822 | - | 1.698 | - |
-| GATE | capacitance | - | fF | 1.938 | - | 1.751 | - |
-| GATE | rise_capacitance | - | fF | 1.939 | - | 1.822 | - |
-| GATE | fall_capacitance | - | fF | 1.937 | - | 1.680 | - |
-| cell | cell_leakage_power | mean of the states | pW | 12.7127 | 12.7127 | 7.9282 | 9.0525 |
+| D | capacitance | - | fF | 1.806 | - | 1.774 | - |
+| D | rise_capacitance | - | fF | 1.807 | - | 1.850 | - |
+| D | fall_capacitance | - | fF | 1.806 | - | 1.698 | - |
+| GATE | capacitance | - | fF | 1.922 | - | 1.751 | - |
+| GATE | rise_capacitance | - | fF | 1.920 | - | 1.822 | - |
+| GATE | fall_capacitance | - | fF | 1.924 | - | 1.680 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.7576 | 12.7576 | 7.9282 | 9.0525 |
 
