@@ -14,9 +14,19 @@
 *   feedback inverter MMN5/MMP5 and feedback gate MMN6/MMP6 at the minimum 0.36/0.42: hold at 125 C
 *     only has to beat the leakage of the off input gate into X (nA against the uA of a minimum
 *     device), and a small loop keeps X light for the write
-*   GATE buffer MMN2/MMP2 and input gate MMN3/MMP3 0.42/0.50: writability at -40 C, where the hvt
-*     pfet is weakest, as in ob_dlxtp_1 (0.50 fits a split gate column, rules.pfet_split_width)
-*   forward inverter MMN4/MMP4 0.42/0.50 drives the feedback inverter and one NAND input
+*   GATE buffer MMN2/MMP2 0.60/0.80, input gate MMN3/MMP3 0.42/0.50, forward inverter MMN4/MMP4
+*     0.42/0.50 (drives the feedback inverter and one NAND input): GATE falling (M falling, the gate
+*     to block) sets the worst setup at every corner, and the buffer's hvt pfet charging GATEB, and
+*     through the input gate X, is its lever (the sizing study on the extracted cell,
+*     lib/obtrace_sc/sizing.md: the buffer at 0.42/0.50 288 / 391 / 510 / 222 ps at tt / ss 125 C /
+*     ss -40 C / ff -40 C, at 0.60/0.80 250 / 325 / 425 / 200, at the folding widths 0.745/1.12
+*     (1.87 um of gate on GATE, the kit's cell 1.06) 234 / 300 / 385 / 190; a larger forward inverter
+*     speeds GATE rising but slows GATE falling, the worse edge).  It stays above the kit's hd
+*     dlclkp_1 at every corner on the same bench (189 / 269 / 394 / 146 ps): the feedback gate's nfet
+*     MMN6 turns on with CLK itself while the input gate's nfet turns off one inverter later, so near
+*     the edge the stale FB fights the write, where hd's latch closes on delayed clocks; what is over
+*     is a row of tests/unmet.toml.  The input gate's pfet is held to rules.pfet_split_width by its
+*     split column
 *   NAND MMN7/MMN8/MMP8/MMP9 0.42/0.64 (the kit's hd dlclkp_1 NAND): the series nfets (CLK next to
 *     GCLKN, the late input nearest the output) pull GCLKN down about as fast as one 0.64 hvt pfet
 *     pulls it up, into the output inverter's 1.66 um of gate
@@ -25,15 +35,14 @@
 * Glitch-free clock gating: at the rising CLK edge M is already settled (GATE setup); while CLK is
 * high the input gate is off; at the falling edge the latch opens while the NAND still sees CLK, but
 * its CLK pfet is then on hard and the CLK nfet barely on, so a rising M cannot pull GCLKN down.
-* Schematic check (ngspice, tt 25 C, ss 125 C, ff -40 C, ss -40 C; CLK at 1.5 ns 20-80 %, GATE
-* toggled six times while CLK is high, once after a disabled and once after an enabled edge): GCLK
-* stays within 0.07 % of the supply of its rail at every corner, the latch opening with GATE high
-* at the falling CLK edge included.
+* Checked on the RC-extracted layout at the four corners: hold with CLK stopped, writability and the
+* glitch test (GATE toggled while CLK is high, the latch re-opening with GATE high at the falling
+* edge; lib/obtrace_sc/margins.md), setup, hold and CLK->GCLK beside the hd cell (the datasheet page).
 .SUBCKT ob_dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
 MMN0 CLKN CLK VGND VNB nfet_01v8 W=0.42 L=0.15
 MMP0 CLKN CLK VPWR VPB pfet_01v8_hvt W=0.64 L=0.15
-MMN2 GATEB GATE VGND VNB nfet_01v8 W=0.42 L=0.15
-MMP2 GATEB GATE VPWR VPB pfet_01v8_hvt W=0.50 L=0.15
+MMN2 GATEB GATE VGND VNB nfet_01v8 W=0.60 L=0.15
+MMP2 GATEB GATE VPWR VPB pfet_01v8_hvt W=0.80 L=0.15
 MMN3 X CLKN GATEB VNB nfet_01v8 W=0.42 L=0.15
 MMP3 X CLK GATEB VPB pfet_01v8_hvt W=0.50 L=0.15
 MMN4 M X VGND VNB nfet_01v8 W=0.42 L=0.15

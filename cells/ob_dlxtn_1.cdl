@@ -11,22 +11,26 @@
 *   feedback inverter MMN5/MMP5 and feedback gate MMN6/MMP6 at the minimum 0.36/0.42: hold at 125 C
 *     only has to beat the leakage of the off input gate into X (nA against the uA of a minimum
 *     device), and a small loop keeps X light for the write
-*   D buffer MMN2/MMP2 and input gate MMN3/MMP3 0.42/0.50: writability at -40 C, where the hvt
-*     pfet is weakest; D falling (X rising) is the slow edge and the buffer's pfet MMP2 sets it;
-*     0.50 fits a split gate column (rules.pfet_split_width, 0.605 on the template shared with hs)
+*   D buffer MMN2/MMP2 0.42/0.80 and input gate MMN3/MMP3 0.42/0.50: D falling (X rising) is the
+*     slow edge at every corner and sets the setup time, and the buffer's hvt pfet MMP2, charging DB
+*     and through the input gate X, is its strongest lever (the sizing study on ob_dlxtp_1 extracted,
+*     lib/obtrace_sc/sizing.md, worst setup at ss -40 C: the buffer at 0.36/0.50 442 ps, at 0.42/0.80
+*     315, at 0.54/1.00 291, the kit's hd dlxtp_1 384 on the same bench; at 0.80 every corner's setup
+*     and D->Q is under hd's, and D's capacitance stays near hd's, 2.1 fF against 1.8; the input gate's
+*     pfet is held to rules.pfet_split_width by its split column and gains little).  MMP2 sits a
+*     split step from the input gate's column (obtrace/gaps.py) in the same 12 sites
 *   forward inverter MMN4/MMP4 0.42/0.50 drives the feedback inverter only
 *   output inverter MMN7/MMP7 0.54/1.12, the drive of ob_inv_1
 *   clock inverters 0.42/0.64: G and GN each drive two transmission gates
-* Schematic check (ngspice, tt 25 C, ss 125 C, ss -40 C, ff -40 C; 0.36 nfets as special_nfet_01v8):
-*   enable stopped 1 us while D toggles: X moves at most 0.21 % of the supply (ss 125 C), Q 0.5 %
-*   at the closing edge; smallest setup that still writes: 216 ps (ss -40 C, D falling); D->Q 100-398 ps
+* Checked on the RC-extracted layout at the four corners: hold with the enable stopped and
+* writability (lib/obtrace_sc/margins.md), setup, hold and D->Q beside the hd cell (the datasheet page).
 .SUBCKT ob_dlxtn_1 D GATE_N VGND VNB VPB VPWR Q
 MMN0 G GATE_N VGND VNB nfet_01v8 W=0.42 L=0.15
 MMP0 G GATE_N VPWR VPB pfet_01v8_hvt W=0.64 L=0.15
 MMN1 GN G VGND VNB nfet_01v8 W=0.42 L=0.15
 MMP1 GN G VPWR VPB pfet_01v8_hvt W=0.64 L=0.15
 MMN2 DB D VGND VNB nfet_01v8 W=0.42 L=0.15
-MMP2 DB D VPWR VPB pfet_01v8_hvt W=0.50 L=0.15
+MMP2 DB D VPWR VPB pfet_01v8_hvt W=0.80 L=0.15
 MMN3 X G DB VNB nfet_01v8 W=0.42 L=0.15
 MMP3 X GN DB VPB pfet_01v8_hvt W=0.50 L=0.15
 MMN4 XB X VGND VNB nfet_01v8 W=0.42 L=0.15

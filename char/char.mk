@@ -81,3 +81,13 @@ settlecheck: cells
 
 update-settle: cells
 	$(CHAR_PY) -m char.settle --run build/char/settle --out lib/obtrace_sc/settle.md
+
+# make sizing: the latch and the clock gate with one group of devices resized at a time, each variant drawn,
+# RC-extracted and timed by the second bench at the four corners beside the kit's hd cell
+# (char/sizing.py; ob_dlxtn_1 follows ob_dlxtp_1's sizes).  26 points, each a build, an extraction and four
+# timing sessions (about 2.5 min): half an hour on 2 CHAR_JOBS.  Writes lib/obtrace_sc/sizing.md.
+SIZING_CELLS := ob_dlxtp_1 ob_dlclkp_1
+.PHONY: sizing
+sizing: env
+	$(CHAR_PY) -m char.sizing $(SIZING_CELLS) --run build/char/sizing --out lib/obtrace_sc/sizing.md \
+	  --jobs $(CHAR_JOBS)

@@ -21,11 +21,16 @@ simulating again.
 One point per table type, chosen so that every damage of the tests is caught (figures of the bench,
 both latches, tt and ss; the clock gate's below):
 - delays, transitions and output internal power at SLEW 0.15 ns, LOAD 5 fF (the middle slew, the
-  convention load): cell_rise and cell_fall differ by 26-38 ps (ob_inv_1), 137-216 ps (D->Q) and
-  82-147 ps (enable->Q), several times the 5 % or 2 ps a swap must exceed;
-- setup and hold at D slew CON_D_SLEW, enable slew CON_EN_SLEW (the middle of the 3 x 3 table): rise
-  and fall constraints differ by 72 ps or more, setup and hold by 12 ps or more (ob_dlxtp_1 tt, D
-  rising: 17.3 and 29.1 ps, where the 2 ps bound rules);
+  convention load): cell_rise and cell_fall differ by 26-38 ps (ob_inv_1), 71-87 ps (D->Q) and
+  28-87 ps (enable->Q), 1.6 times the 5 % or 2 ps a swap must exceed or more (the latches' D buffer
+  sized; before it 137-216 and 82-147 ps);
+- a latch's setup and hold at D slew CON_D_SLEW and two enable slews, CON_EN_SLEW (the middle of the
+  3 x 3 table) and CON_EN_SLEW_2 (its first column): at one point a pair of rise and fall constraints
+  may meet (ob_dlxtn_1 at ss 125 C, its D buffer sized for setup: setup 178.1 / 178.7 ps at the
+  middle, 225.2 / 244.1 at the first column; hold -131.4 / -120.5 at the middle, -175.1 / -175.7 at
+  the first column), so a swap is judged where the pair lies apart, and each pair lies apart past
+  its bound at one of the two points at least (tests/test_char_crosscheck.py); setup and hold differ
+  by 12 ps or more;
 - min_pulse_width at enable slew MPW_SLEW for both data values: they differ by 41 ps or more, so the
   smaller one written for the larger fails;
 - input capacitance at 0.15 ns, 5 fF (the convention); input internal power at 0.15 ns, but a latch's
@@ -42,19 +47,19 @@ it is high, GCLK = CLK & M.  That is a latch_posedge gate, the one kind the deck
 an error); clock_gating_integrated_cell, the statetable (next M per CLK, GATE) and GCLK's
 state_function are judged against it, and the constraints are against CLK rising.  Its points:
 - CLK->GCLK and its output internal power at GATE_SLEW 1.5 ns, GATE_LOAD 5 fF, its own point: at
-  0.15 ns, 5 fF its rise and fall delays differ by 12 ps at both corners (179 / 191 ps tt, 265 / 253
-  ss; the NAND's series pull-down against the output's hvt pull-up), 1.3 x the 5 % bound at tt and
-  0.9 x at ss, where a swap would pass; at 1.5 ns they differ by 246 ps (307 / 553) and 100 ps
-  (569 / 669; 3.0 x the bound), the transitions by 16 ps (99 / 83; 3.2 x) and 22 ps (130 / 108;
-  3.3 x).  A heavier load (50 fF) separates them as well but leaves the rising output's internal
+  0.15 ns, 5 fF its rise and fall delays differ by 12 and 10 ps (169 / 181 ps tt, 249 / 239 ss; the
+  NAND's series pull-down against the output's hvt pull-up), 1.4 x the 5 % bound at tt and 0.8 x at
+  ss, where a swap would pass; at 1.5 ns they differ by 247 ps (283 / 530) and 101 ps (537 / 638;
+  3.2 x the bound), the transitions by 16 ps (96 / 80; 3.2 x) and 21 ps (126 / 105; 3.4 x).  A heavier load (50 fF) separates them as well but leaves the rising output's internal
   energy 6 % of the supply's, C VDD^2 the rest;
 - setup and hold at GATE slew CON_D_SLEW, CLK slew CON_EN_SLEW: rise and fall constraints differ by
-  89 ps (setup 212 / 301 ps) and 154 ps (hold -125 / -279) at tt, 75 ps (339 / 415) and 186 ps
-  (-187 / -373) at ss; setup and hold by 337 ps or more; every value 125 ps or more from zero, so
-  halving one moves it 10 x its bound or more;
-- min_pulse_width of CLK at MPW_SLEW: high (rise_constraint) 153 / 241 ps, low (fall_constraint)
-  188 / 295 ps, 35 and 54 ps apart, so a swap fails; the low pulse is the larger of the two enable
-  values, 152 / 188 ps (tt) and 224 / 295 ps (ss), so the smaller written for it fails too;
+  57 ps (setup 192 / 250 ps) and 131 ps (hold -102 / -233) at tt, 26 ps (298 / 325) and 151 ps
+  (-146 / -297) at ss; setup and hold by 294 ps or more; every value 100 ps or more from zero, so
+  halving one moves it 10 x its bound or more (figures since the GATE buffer was sized);
+- min_pulse_width of CLK at MPW_SLEW: high (rise_constraint) 144 / 225 ps, low (fall_constraint)
+  145 / 216 ps: within the bound of each other at both corners, so a swap is no fault there (before
+  the GATE buffer was sized, 153 / 241 and 188 / 295); the low pulse is the larger of the two enable
+  values, 134 / 145 ps (tt) and 198 / 216 ps (ss), so the smaller written for it fails;
 - capacitance at SLEW, LOAD: CLK from the enabled gate's two edges, GATE from its edges with CLK low
   and high (they agree within 0.1 %); input internal power at SLEW, GCLK still: CLK with GATE low,
   GATE with CLK low and with CLK high (M = 0 and 1, GATE_DWELL_NS after CLK rose);
@@ -104,6 +109,7 @@ LATCH_IN_STEP_NS = 4.0  # ns per input edge at that point: a 2.5 ns ramp, then t
 LOAD = 0.005  # pF: delay / transition / output power point; the convention load of the rest
 CON_D_SLEW = 0.15  # ns: setup / hold point, D (constrained pin) slew; also the slew of the D->Q reference
 CON_EN_SLEW = 0.15  # ns: setup / hold point, enable (related pin) slew
+CON_EN_SLEW_2 = 0.01  # ns: a latch's second setup / hold point, enable slew (see the module text)
 # ns: the enable slew of min_pulse_width.  The common conventions say 0.15 ns; the characteriser measures at
 # 0.01 ns (a full-swing pulse at every width that writes: at 0.15 ns the narrowest writing pulses are
 # triangles) and its Liberty header says so.  The bench follows the convention of the file it checks.
@@ -432,26 +438,32 @@ def comb_deck(cell, corner, netlist):
     return _header(corner, netlist, cell) + d.lines + ["quit", ".endc", ".end"], d
 
 
-def latch_deck(cell, corner, netlist):
-    if CON_D_SLEW != SLEW:
-        raise ObtraceError("the setup reference D->Q delay is the dq run's, at SLEW: keep CON_D_SLEW = SLEW")
-    vdd, D, E = corner.vdd, cell.data, cell.enable
-    d = Deck(vdd, cell)
-    # 1. which enable level is transparent: D toggles with the enable held high, then held low.  The
-    # session sets $von / $voff from the second probe (its plot still live); Python checks both.
+def _probe_and_dq(d, cell):
+    """A latch's first two runs.  1. which enable level is transparent: D toggles with the enable held
+    high, then held low; the session sets $von / $voff from the second probe (its plot still live),
+    Python checks both.  2. D->Q while transparent: delays, transitions, D capacitance, output power,
+    and the setup criterion's reference delay ($lim_rise / $lim_fall: SETUP_PUSH x D->Q at
+    CON_D_SLEW, 5 fF)."""
+    vdd, D, E = d.vdd, cell.data, cell.enable
     d.events("probe_hi", {D: 0, E: 1}, [(D, 1, SLEW, False), (D, 0, SLEW, False)], LOAD)
     d.events("probe_lo", {D: 0, E: 0}, [(D, 1, SLEW, False), (D, 0, SLEW, False)], LOAD, keep=True)
     d.lines += [f"let xfollow = abs(xc_probe_lo_0_q1 - xc_probe_lo_1_q1) / {vdd:g}",
                 "if xfollow > 0.5", "set von = 0", f"set voff = {vdd:g}", "else",
                 f"set von = {vdd:g}", "set voff = 0", "end", "destroy all"]
-    # 2. D->Q while transparent: delays, transitions, D capacitance, output power, and the setup
-    # criterion's reference delay ($lim_rise / $lim_fall: SETUP_PUSH x D->Q at CON_D_SLEW, 5 fF)
     dq = d.events("dq", {D: 0, E: "on"}, [(D, 1, SLEW, True), (D, 0, SLEW, True)], LOAD, keep=True)
     for k, new in enumerate(("rise", "fall")):
         t50d = dq[k]["a"] + dq[k]["ramp"] / 2
         d.lines += [f"let xlim = {SETUP_PUSH} * (xc_dq_{k}_t{DELAY_PCT} - {_s(t50d)})",
                     f'set lim_{new} = "$&xlim"']
     d.lines.append("destroy all")
+
+
+def latch_deck(cell, corner, netlist):
+    if CON_D_SLEW != SLEW:
+        raise ObtraceError("the setup reference D->Q delay is the dq run's, at SLEW: keep CON_D_SLEW = SLEW")
+    vdd, D, E = corner.vdd, cell.data, cell.enable
+    d = Deck(vdd, cell)
+    _probe_and_dq(d, cell)
     # 3. enable->Q at the opening edge, D set while closed; enable capacitance
     d.events("eq", {D: 0, E: "on"},
              [(E, "off", SLEW, False), (D, 1, SLEW, False), (E, "on", SLEW, True),
@@ -464,10 +476,12 @@ def latch_deck(cell, corner, netlist):
         d.events(f"d_q{v}", {D: v, E: "on"},
                  [(E, "off", s, False), (D, 1 - v, s, False), (D, v, s, False)], LOAD,
                  step=LATCH_IN_STEP_NS)
-    # 5. setup, hold, min_pulse_width by bisection
+    # 5. setup, hold (at both enable slews), min_pulse_width by bisection
     for new in (1, 0):
         _setup(d, cell, new)
         _hold(d, cell, new)
+        _setup(d, cell, new, CON_EN_SLEW_2, "2")
+        _hold(d, cell, new, CON_EN_SLEW_2, "2")
         _mpw(d, cell, new)
     # 6. leakage in each state: transparent 0 and 1, then closed with every D / Q pair
     _leak_run(d, {D: 0, E: "on"}, [((D, 1), True), ((E, "off"), True), ((D, 0), True),
@@ -610,11 +624,12 @@ def _edge(edge_ns, ramp, lvl_from, lvl_to):
     return [(edge_ns - ramp / 2, lvl_from), (edge_ns + ramp / 2, lvl_to)]
 
 
-def _setup(d, cell, new):
+def _setup(d, cell, new, en_slew=CON_EN_SLEW, tag=""):
     """D changes to `new` setup = $mid before the closing edge's 50 %; pass: Q crosses 50 % within
-    SETUP_PUSH x the transparent D->Q delay after D's 50 %, and ends at the new rail."""
+    SETUP_PUSH x the transparent D->Q delay after D's 50 %, and ends at the new rail.  The enable
+    ramps at en_slew; tag names the point's results (setup<tag>_rise / _fall)."""
     D, E, vdd, q = cell.data, cell.enable, d.vdd, _node(cell.output)
-    rd, re_ = CON_D_SLEW * RAMP_PER_SLEW, CON_EN_SLEW * RAMP_PER_SLEW
+    rd, re_ = CON_D_SLEW * RAMP_PER_SLEW, en_slew * RAMP_PER_SLEW
     tc = T0 + SETUP_RANGE[1] + rd / 2  # the closing edge: D's earliest ramp starts at T0
     tstop = tc - SETUP_RANGE[0] + rd / 2 + STEP_NS
     lim = f"$lim_{'rise' if new else 'fall'}"
@@ -631,14 +646,14 @@ def _setup(d, cell, new):
                 f"meas tran xa find v({q}) at=$chk", f"meas tran xe find v({q}) at={_s(tstop)}",
                 (f"let xpass = (xa ge {vdd / 2:g}) * (xe ge {(1 - CAPTURED) * vdd:g})" if new else
                  f"let xpass = (xa le {vdd / 2:g}) * (xe le {CAPTURED * vdd:g})")]
-    d.bisect(f"setup_{'rise' if new else 'fall'}", *SETUP_RANGE, trial)
+    d.bisect(f"setup{tag}_{'rise' if new else 'fall'}", *SETUP_RANGE, trial)
 
 
-def _hold(d, cell, new):
+def _hold(d, cell, new, en_slew=CON_EN_SLEW, tag=""):
     """D changes to `new` hold = $mid after the closing edge's 50 %; pass: Q never leaves the old rail
-    by more than HOLD_EXCURSION x VDD."""
+    by more than HOLD_EXCURSION x VDD.  en_slew, tag: as for _setup."""
     D, E, vdd, q = cell.data, cell.enable, d.vdd, _node(cell.output)
-    rd, re_ = CON_D_SLEW * RAMP_PER_SLEW, CON_EN_SLEW * RAMP_PER_SLEW
+    rd, re_ = CON_D_SLEW * RAMP_PER_SLEW, en_slew * RAMP_PER_SLEW
     tc = T0 - HOLD_RANGE[0] + rd / 2
     tstop = tc + HOLD_RANGE[1] + rd / 2 + STEP_NS
     d.pwl(E, [(0, "on"), *_edge(tc, re_, "on", "off")])
@@ -653,7 +668,7 @@ def _hold(d, cell, new):
                 f"alter @{_src(D)}[pwl] = [ 0 {old * vdd:g} $t1 {old * vdd:g} $t2 {new * vdd:g} ]",
                 f"tran {_s(TMAX_NS)} {_s(tstop + TSTOP_PAD_NS)} 0 {_s(TMAX_NS)}",
                 f"meas tran xw {worst} v({q}) from=0 to={_s(tstop)}", f"let xpass = 1 * ({ok})"]
-    d.bisect(f"hold_{'rise' if new else 'fall'}", *HOLD_RANGE, trial)
+    d.bisect(f"hold{tag}_{'rise' if new else 'fall'}", *HOLD_RANGE, trial)
 
 
 def _pulse(src, head, t_up, r, rest, peak):
@@ -891,9 +906,10 @@ def read_latch(cell, corner, deck, res):
         m["input_power"].append({"pin": D, "state": {E: inactive, cell.output: v},
                                  **r.toggles(f"d_q{v}", (1, 2))})
     for what, rng in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
-        m[what] = {"timing_type": f"{what}_{closing}",
-                   "rise_constraint": r.bisected(f"{what}_rise", rng),
-                   "fall_constraint": r.bisected(f"{what}_fall", rng)}
+        for tag in ("", "2"):  # the two enable slews
+            m[what + tag] = {"timing_type": f"{what}_{closing}",
+                             "rise_constraint": r.bisected(f"{what}{tag}_rise", rng),
+                             "fall_constraint": r.bisected(f"{what}{tag}_fall", rng)}
     widths = {f"new_{v}": r.bisected(f"mpw_{v}", MPW_RANGE) for v in (1, 0)}
     m["min_pulse_width"] = {"pin": E, **widths,
                             "tables": {"rise_constraint" if act else "fall_constraint": max(widths.values())}}
@@ -947,7 +963,7 @@ def read_gate(cell, corner, deck, res):
 # Measure once per cell and corner
 
 _EXTRACTED = {}
-BENCH_FORMAT = "bench.json 2"  # part of the cache key: a kept bench.json of another layout is measured anew
+BENCH_FORMAT = "bench.json 3"  # part of the cache key: a kept bench.json of another layout is measured anew
 
 
 def _canonical(netlist):
@@ -963,13 +979,22 @@ def _canonical(netlist):
     return "\n".join(sorted(lines))
 
 
-def measure(cell, corner, run_root: Path) -> dict:
-    """Bench values of one cell at one corner: run_root/<corner>/<cell>/bench.json, reused when the
-    deck and the netlist are unchanged."""
+def _netlist(cell, run_root, netlist):
+    """(path, description) of the netlist a cell is measured on: `netlist` as given, else the Magic RC
+    extraction of build/cells/<cell>.gds, once per cell and run folder (every corner uses it)."""
+    if netlist is not None:
+        return Path(netlist[0]), netlist[1]
     where = (str(Path(run_root).resolve()), cell.name)
-    if where not in _EXTRACTED:  # Magic once per cell and run folder: both corners use the layout
+    if where not in _EXTRACTED:
         _EXTRACTED[where] = netlists.netlist_for(cell.name, "RC", run_root / "pex" / cell.name)
-    netlist, described = _EXTRACTED[where]
+    return _EXTRACTED[where]
+
+
+def measure(cell, corner, run_root: Path, netlist=None) -> dict:
+    """Bench values of one cell at one corner: run_root/<corner>/<cell>/bench.json, reused when the
+    deck and the netlist are unchanged.  netlist: (path, description) of another netlist to measure
+    (a drawn variant, a kit cell's extraction) instead of build/cells/<cell>.gds extracted."""
+    netlist, described = _netlist(cell, run_root, netlist)
     netlists.check_floating(netlist)
     kind = "gate" if cell.clock else "latch" if cell.enable else "comb"
     lines, deck = {"gate": gate_deck, "latch": latch_deck, "comb": comb_deck}[kind](cell, corner, netlist)
@@ -989,9 +1014,78 @@ def measure(cell, corner, run_root: Path) -> dict:
               "session_s": round(time.monotonic() - t0, 1),
               "point": {"slew": slew, "load": load,
                         "in_slew": LATCH_IN_SLEW if kind == "latch" else SLEW, "con_d_slew": CON_D_SLEW,
-                        "con_en_slew": CON_EN_SLEW, "mpw_slew": MPW_SLEW}})
+                        "con_en_slew": CON_EN_SLEW, "mpw_slew": MPW_SLEW,
+                        **({"con_en_slew_2": CON_EN_SLEW_2} if kind == "latch" else {})}})
     cached.write_text(json.dumps(m, indent=1) + "\n")
     m["reused"] = False
+    return m
+
+
+# =============================================================================================
+# Timing alone: delay, setup and hold of a latch or a clock gate at the bench's points, the runs of
+# latch_deck / gate_deck that give them and nothing else (the sizing study and the datasheet's table
+# at every corner compare many cells and corners: a third of a full session each)
+
+def timing_deck(cell, corner, netlist):
+    """Lines and Deck of the timing runs: a latch's enable probe, D->Q at SLEW, LOAD and the setup and
+    hold bisections; a clock gate's behaviour probe, CLK->GCLK at SLEW, LOAD and its setup and hold."""
+    if not (cell.clock or cell.enable):
+        raise ObtraceError(f"{cell.name}: timing runs are a latch's or a clock gate's")
+    vdd = corner.vdd
+    d = Deck(vdd, cell)
+    if cell.clock:
+        C, G = cell.clock, cell.gate
+        d.events("probe", {C: 0, G: 0}, [({"clock": C, "gate": G}[p], v, SLEW, False) for p, v in GATE_PROBE],
+                 LOAD)
+        ref = d.events("ref", {C: 0, G: 1}, [(C, 1, SLEW, True), (C, 0, SLEW, True)], LOAD, keep=True)
+        d.lines += [f"let xlim = {SETUP_PUSH} * (xc_ref_0_t{DELAY_PCT} - {_s(ref[0]['a'] + ref[0]['ramp'] / 2)})",
+                    'set glim = "$&xlim"', "destroy all"]
+        for new in (1, 0):
+            _gate_constraint(d, cell, "setup", new)
+            _gate_constraint(d, cell, "hold", new)
+    else:
+        _probe_and_dq(d, cell)
+        for new in (1, 0):
+            _setup(d, cell, new)
+            _hold(d, cell, new)
+    return _header(corner, netlist, cell) + d.lines + ["quit", ".endc", ".end"], d
+
+
+def read_timing(cell, corner, deck, res):
+    """{'arc': (from pin, to pin), 'delay': {rise, fall}, 'setup': {rise, fall}, 'hold': {rise, fall}}
+    in ns; rise / fall: of the output (delay) or of the constrained pin (setup, hold)."""
+    if cell.clock:
+        seen = [int(res.get(f"probe_{k}_q1", -1) > corner.vdd / 2) for k in range(len(GATE_PROBE))]
+        if tuple(seen) != POSEDGE_GCLK:
+            raise ObtraceError(f"{cell.name}: {cell.output} after the probe events {GATE_PROBE} is {seen}, a "
+                               f"latch_posedge gate's is {list(POSEDGE_GCLK)}")
+        r, run, arc = Reader(cell, corner, deck, res), "ref", (cell.clock, cell.output)
+    else:
+        follow = abs(res.get("probe_lo_0_q1", 0) - res.get("probe_lo_1_q1", 0)) > corner.vdd / 2
+        r, run, arc = Reader(cell, corner, deck, res, 0 if follow else 1), "dq", (cell.data, cell.output)
+    a = r.arc(run, (0, 1), "combinational")
+    out = {"arc": arc, "delay": {"rise": a["cell_rise"], "fall": a["cell_fall"]}}
+    for what, rng in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
+        out[what] = {e: r.bisected(f"{what}_{e}", rng) for e in ("rise", "fall")}
+    return out
+
+
+def measure_timing(cell, corner, run_root: Path, netlist=None) -> dict:
+    """read_timing's values of one cell at one corner, kept as run_root/<corner>/<cell>/timing.json and
+    reused while the deck and the netlist are unchanged (netlist as for measure)."""
+    netlist, described = _netlist(cell, run_root, netlist)
+    netlists.check_floating(netlist)
+    lines, deck = timing_deck(cell, corner, netlist)
+    key = hashlib.sha256(("\n".join(lines) + _canonical(netlist) + BENCH_FORMAT).encode()).hexdigest()[:16]
+    run_dir = Path(run_root) / corner.name / cell.name
+    cached = run_dir / "timing.json"
+    if cached.exists():
+        old = json.loads(cached.read_text())
+        if old.get("key") == key:
+            return old
+    m = read_timing(cell, corner, deck, run_session(run_dir, f"{cell.name}_timing", lines))
+    m.update({"cell": cell.name, "corner": corner.name, "netlist": described, "key": key})
+    cached.write_text(json.dumps(m, indent=1) + "\n")
     return m
 
 
@@ -1179,6 +1273,11 @@ def compare_cell(lib, m) -> list:
                         continue
                     table(f"{where} {g.name} ns", g, "time", bench[g.name])
                     seen.add((kind, g.name))
+                    if kind + "2" in m:  # a latch's second enable slew
+                        second = {**point, "related_pin_transition": m["point"]["con_en_slew_2"]}
+                        table(f"{where} {g.name} ns at {rel} slew {m['point']['con_en_slew_2']:g}", g, "time",
+                              m[kind + "2"][g.name], second)
+                        seen.add((kind + "2", g.name))
             elif ttype == "min_pulse_width" and "min_pulse_width" in m and rel == m["min_pulse_width"]["pin"]:
                 mpw = m["min_pulse_width"]["tables"]
                 for g in tables:
@@ -1238,9 +1337,9 @@ def compare_cell(lib, m) -> list:
                  if has_power]
     for p, _ in m["caps"].items():
         want += [(("cap", p, a), f"{name} {p} {a}") for a in ("rise_capacitance", "fall_capacitance")]
-    for kind in ("setup", "hold"):
+    for kind in ("setup", "hold", "setup2", "hold2"):
         if kind in m:
-            want += [((kind, t), f"{name} {m[kind]['timing_type']} {t}")
+            want += [((kind, t), f"{name} {m[kind]['timing_type']} {t}" + (" (second point)" if kind[-1] == "2" else ""))
                      for t in ("rise_constraint", "fall_constraint")]
     if "min_pulse_width" in m:
         want += [(("mpw", t), f"{name} min_pulse_width {t}") for t in m["min_pulse_width"]["tables"]]

@@ -17,11 +17,16 @@ Per cell, OUT/<cell>.md and OUT/<cell>.svg:
     hd, bench       the same characteriser on the Magic RC extraction of the hd cell, taken out of the
                     kit GDS into the run folder (signoff/kit_cells.py, signoff/pex.py): the kit cell is
                     simulated only, never copied into the repository.
+A latch's and a clock gate's page also holds, per corner of the committed Liberty files
+(lib/obtrace_sc/obtrace_sc__<corner>.lib), the worst setup and the worst delay (D->Q; CLK->GCLK) of
+ours and of the hd cell from the second bench (char/crosscheck.py measure_timing) at its own points,
+on the same two extractions as the bench columns.
 The page holds no time stamp and no machine path, so a regenerated page can be compared with the
 committed one (compare(): every figure within 1 % or its unit's absolute bound, all text identical).
 """
 
 import argparse
+import dataclasses
 import inspect
 import re
 import sys
@@ -31,7 +36,7 @@ from pathlib import Path
 
 import gdstk
 
-from char import cellspec, charlib, gatechar, latchchar, libfile, netlists
+from char import cellspec, charlib, crosscheck, gatechar, latchchar, libfile, netlists
 from char.bench import CON_LOAD, DEGRADE, RAIL
 from obtrace import kit
 from obtrace.errors import ObtraceError
@@ -42,17 +47,21 @@ from signoff.lef_vs_gds import parse_lef
 REPO = netlists.REPO
 OUT = REPO / "docs" / "datasheet"
 RUN = REPO / "build" / "char" / "datasheet"
-OUR_LIB = charlib.lib_path(REPO / "lib" / charlib.LIB_NAME, "tt_025C_1v80")
+LIB_DIR = REPO / "lib" / charlib.LIB_NAME
+OUR_LIB = charlib.lib_path(LIB_DIR, "tt_025C_1v80")
 
-CORNER = "tt_025C_1v80"  # the corner of the page (issue 8 item 7)
-SLEW = 0.05  # ns 20-80 %: input slew of every delay and transition row (issue 8 item 7)
-LOADS = (0.005, 0.020)  # pF: the two output loads of every delay and transition row (issue 8 item 7)
-CON_SLEW = 0.05  # ns: D slew and enable slew of every setup / hold row (issue 8 item 7)
+CORNER = "tt_025C_1v80"  # the corner of the page (spec V6)
+SLEW = 0.05  # ns 20-80 %: input slew of every delay and transition row (spec V6)
+LOADS = (0.005, 0.020)  # pF: the two output loads of every delay and transition row (spec V6)
+CON_SLEW = 0.05  # ns: D slew and enable slew of every setup / hold row (spec V6)
 # ns: the enable slew the characteriser measures min_pulse_width at; the kit's table (over the enable
 # slew) is read at the same slew, so that the columns compare like with like
 MPW_SLEW = latchchar.MPW_SLEW
+# the corners of the second bench's table, in the page's order: exactly those of the committed Liberty
+CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ss_n40C_1v60", "ff_n40C_1v95")
+CORNER_TITLE = "Worst setup and delay at every corner (second bench)"
 EXTRACT = "RC"  # both benches run on Magic extractions with resistance and capacitance
-NEAREST = {  # our cell -> the hd cell of the same function and drive (issue 8 item 7)
+NEAREST = {  # our cell -> the hd cell of the same function and drive (spec V6)
     "ob_inv_1": "sky130_fd_sc_hd__inv_1",
     "ob_dlxtp_1": "sky130_fd_sc_hd__dlxtp_1",
     "ob_dlxtn_1": "sky130_fd_sc_hd__dlxtn_1",
@@ -466,6 +475,88 @@ def kit_netlist(hd, run_dir):
 
 
 # ------------------------------------------------------------------------------------------------
+# The second bench at every corner: worst setup and delay of ours and of the hd cell
+def committed_corners():
+    """crosscheck Corners of the committed Liberty files, in CORNERS order (any other set is an error:
+    the table would silently miss or add a corner)."""
+    found = {}
+    for path in sorted(LIB_DIR.glob(f"{charlib.LIB_NAME}__*.lib")):
+        corner = crosscheck.corner_of(read_liberty(path, []))  # the header holds operating_conditions
+        found[corner.name] = corner
+    if set(found) != set(CORNERS):
+        raise ObtraceError(f"committed Liberty corners {sorted(found)} are not the datasheet's "
+                           f"{list(CORNERS)}")
+    return [found[c] for c in CORNERS]
+
+
+def corner_timing(cell, hd, our_net, hd_net, run_root, our_lib):
+    """[(corner name, ours, hd)] of crosscheck.measure_timing at each committed corner, ours on our_net
+    and the hd cell (same pins) on hd_net."""
+    views = {v.name: v for v in crosscheck.logic_cells(our_lib)}
+    if cell.name not in views:
+        raise ObtraceError(f"{cell.name} is not in {show(OUR_LIB)}: the second bench takes its pins "
+                           "from there")
+    view = views[cell.name]
+    nets = {view.name: (our_net, f"Magic {EXTRACT} extraction of build/cells/{cell.name}.gds"),
+            hd: (hd_net, f"Magic {EXTRACT} extraction of {hd} from the kit GDS")}
+    out = []
+    for corner in committed_corners():
+        m = [crosscheck.measure_timing(dataclasses.replace(view, name=n), corner, run_root, netlist=nets[n])
+             for n in (view.name, hd)]
+        out.append((corner.name, *m))
+    return out
+
+
+def worst(pair):
+    """(edge, value) of the larger of {'rise': v, 'fall': v}: the worst setup or delay."""
+    edge = "rise" if pair["rise"] >= pair["fall"] else "fall"
+    return edge, pair[edge]
+
+
+EDGE_WORD = {"rise": "rising", "fall": "falling"}
+
+
+def corner_lines(cell, hd, corners):
+    """The section of the second bench's worst setup and delay per corner (corner_timing's list)."""
+    con, rel, closing = constrained(cell)
+    src, out, _ = timing_arcs(cell)[0]  # D -> Q of a latch, CLK -> GCLK of a clock gate
+    if not crosscheck.SLEW == crosscheck.CON_D_SLEW == crosscheck.CON_EN_SLEW:  # the text names one slew
+        raise ObtraceError("crosscheck's delay and constraint slews differ: the corner table's text is wrong")
+    push, cap, mid = f"{crosscheck.SETUP_PUSH:g}", round(crosscheck.CAPTURED * 100), crosscheck.DELAY_PCT
+    if cell.clock_gate:
+        setup = (f"setup of {con}, the smallest lead of its {mid} % over {rel}'s rising {mid} % for which "
+                 f"{out}, where the gate must pass that {rel} pulse, stays at or above {mid} % of VDD from "
+                 f"{rel}'s {mid} % + {push} x the enabled {src} -> {out} rising delay to the end of the high "
+                 f"phase and ends within {cap} % of VDD of VDD, and where it must block it never rises "
+                 f"above {cap} % of VDD; delay {src} -> {out} enabled")
+    else:
+        setup = (f"setup of {con}, the smallest lead of its {mid} % over {rel}'s {EDGE_WORD[closing]} "
+                 f"{mid} % for which {out} crosses {mid} % within {push} x the transparent {src} -> {out} "
+                 f"delay after it and ends within {cap} % of VDD of the new rail; delay {src} -> {out} "
+                 "transparent")
+    L = [f"### {CORNER_TITLE}", "",
+         f"The larger of the two edges' figures at each corner of the committed Liberty files "
+         f"(`{show(LIB_DIR)}/{charlib.LIB_NAME}__<corner>.lib`), from the second bench (char/crosscheck.py) "
+         f"at slews {crosscheck.SLEW:g} ns and {crosscheck.LOAD * 1e3:g} fF: {setup}, {mid} % to {mid} %.  "
+         f"Both cells on the same bench and on the same Magic {EXTRACT} extractions as the bench columns "
+         "above.", "",
+         "| corner | unit | ours worst setup | hd worst setup | ours worst delay | hd worst delay |",
+         "|---|---|---|---|---|---|"]
+    for name, ours, theirs in corners:
+        for m in (ours, theirs):
+            if tuple(m["arc"]) != (src, out):
+                raise ObtraceError(f"{m['cell']} {name}: the second bench timed {m['arc']}, "
+                                   f"not {src} -> {out}")
+        cells = [name, "ps"]
+        # the figure alone: which edge is worse may turn where the two lie within the page's bound
+        for what in ("setup", "delay"):
+            for m in (ours, theirs):
+                cells.append(fmt(worst(m[what])[1], "ps"))
+        L.append("| " + " | ".join(cells) + " |")
+    return L
+
+
+# ------------------------------------------------------------------------------------------------
 # The picture
 def lyp_colours():
     """{(layer, datatype): '#rrggbb'} fill colours of the kit's KLayout layer properties."""
@@ -538,7 +629,7 @@ def fmt(value, unit):
     return f"{value * scale:.{digits}f}"
 
 
-def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes):
+def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes, corners=None):
     ours, theirs = LibertySource(our_lib, cell.name), LibertySource(kit_lib, hd)
     sources = [ours, BenchSource(our_bench), theirs, BenchSource(hd_bench)]
     L = [f"# {cell.name}", "",
@@ -616,6 +707,8 @@ def page(cell, hd, lef, our_lib, kit_lib, our_bench, hd_bench, notes):
             vals = " | ".join(fmt(s.value(r.key), r.unit) for s in sources)
             L.append(f"| {r.what} | {r.quantity} | {r.condition} | {r.unit} | {vals} |")
         L.append("")
+    if corners is not None:
+        L += corner_lines(cell, hd, corners) + [""]
     return "\n".join(L)
 
 
@@ -630,14 +723,17 @@ def write_cell(name, out_dir, run_dir, our_lib, kit_lib):
             raise ObtraceError(f"{show(f)} not found: run 'make cells' first")
     run_dir.mkdir(parents=True, exist_ok=True)
     notes = []
-    ours = hds = None
+    ours = hds = corners = None
     if bench_ready(cell):
-        ours = bench(cell, our_netlist(cell, run_dir / "ours"), run_dir / "ours" / "bench")
-        hds = bench(cell, kit_netlist(hd, run_dir / "hd"), run_dir / "hd" / "bench", subckt=hd)
+        our_net, hd_net = our_netlist(cell, run_dir / "ours"), kit_netlist(hd, run_dir / "hd")
+        ours = bench(cell, our_net, run_dir / "ours" / "bench")
+        hds = bench(cell, hd_net, run_dir / "hd" / "bench", subckt=hd)
+        if cell.latch or cell.clock_gate:
+            corners = corner_timing(cell, hd, our_net, hd_net, run_dir / "corners", our_lib)
     else:
         notes.append("the bench columns are empty: the characteriser cannot yet run at these points.")
     picture(gds, name, out_dir / f"{name}.svg")
-    text = page(cell, hd, lef_info(lef, name), our_lib, kit_lib, ours, hds, notes)
+    text = page(cell, hd, lef_info(lef, name), our_lib, kit_lib, ours, hds, notes, corners)
     md = out_dir / f"{name}.md"
     md.write_text(text + "\n")
     return md, time.monotonic() - t0, notes

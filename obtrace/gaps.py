@@ -3,7 +3,7 @@
 The ordering (order.py) judges arrangements by it and the placement (place.py) turns it into
 micrometres, so both read one account of the gaps.  Gap k lies left of column k (gap 0 at the left
 edge, gap `columns` at the right one).  A row's gap is one of rules.gap_pitch's kinds (end, contact,
-series, step, empty; see place.py's drawing); an inner gap where both rows contact one net is a lane
+series, step, split, empty; see place.py's drawing); an inner gap where both rows contact one net is a lane
 in both (a straight li1 wire joins the two contacts); a gap at the edge where both do is joined but
 keeps the end contacts' pitch (no lane is drawn there).
 """
@@ -58,12 +58,28 @@ def kinds(rows, cols, needs_contact):
             if not nxt:
                 row[col + 1], net[col + 1] = "end", item.right
         out[kind], nets[kind] = row, net
+    _split_steps(out["P"], rows, cols)
     joined = [n if n is not None and n == nets["P"][k] and n not in RAIL_NETS else None
               for k, n in enumerate(nets["N"])]
     for k in range(1, columns):
         if joined[k] is not None:
             out["N"][k] = out["P"][k] = "lane"
     return out, joined, nets
+
+
+def _split_steps(p_row, rows, cols):
+    """A P gap between a split column (its N and P gates on different nets) and a P finger wider
+    than rules.pfet_split_width that shares diffusion with it is a split step: the wider diffusion
+    stays clear of the split gate's P pad (route/pads.py), which lies below the narrower finger."""
+    gate = {kind: {c: it.finger.gate for it, c in zip(rows[kind], cols[kind])} for kind in "NP"}
+    split = {c for c, g in gate["P"].items() if c in gate["N"] and gate["N"][c] != g}
+    width = {c: it.finger.w for it, c in zip(rows["P"], cols["P"])}
+    wide = {c for c, w in width.items() if w > rules.pfet_split_width + 1e-9}
+    for k in range(1, len(p_row) - 1):
+        a, b = k - 1, k  # the columns either side of gap k
+        if p_row[k] in ("contact", "series", "step") and a in width and b in width and (
+                (a in split and b in wide) or (b in split and a in wide)):
+            p_row[k] = "split"
 
 
 def pitches(kinds):

@@ -31,8 +31,8 @@ measure before lanes (columns, then the track density and aligned columns), orde
 the search routes where none of those ordered for lanes routes (search.py).  The climb is
 bounded by a count of evaluations (rules.order_improve_steps); a move off the minimum is refused
 before it is judged.  A column whose N and P gates carry different nets is a split column: legal only
-where its P finger and the P fingers sharing diffusion with it are at most rules.pfet_split_width
-wide (route/pads.py contacts its P gate above the N gate's pad).
+where its P finger is at most rules.pfet_split_width wide (route/pads.py contacts its P gate above
+the N gate's pad); a wider P finger sharing its diffusion is a split step away (gaps.py).
 """
 
 from dataclasses import dataclass
@@ -259,15 +259,8 @@ class _Row:
                     continue
                 lo, hi = self.span.get(net, (pos, pos))
                 self.span[net] = (min(lo, pos), max(hi, pos))
-        narrow = {c: it.finger.w <= rules.pfet_split_width + TOL for c, it in zip(self.cols, items)}
-        self.split_ok = {}
-        for i, c in enumerate(self.cols):
-            ok = narrow[c]
-            if i and self.cols[i - 1] == c - 1:
-                ok = ok and narrow[c - 1]
-            if i + 1 < len(items) and self.cols[i + 1] == c + 1:
-                ok = ok and narrow[c + 1]
-            self.split_ok[c] = ok
+        # a split column's own P finger must fit above the pad; a wider neighbour takes a split step
+        self.split_ok = {c: it.finger.w <= rules.pfet_split_width + TOL for c, it in zip(self.cols, items)}
 
 
 def _aligned(n, p, shift):

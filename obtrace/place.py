@@ -26,6 +26,8 @@ gates sharing diffusion, a break, and a gate alone (pitches in um):
   series   a shared node left uncontacted (poly.2 from a gate's licon.8 pad to its neighbour);
   step     a shared node between fingers of two widths (poly.7 past the wider gate, poly.4 to the
            narrower one);
+  split    a P step beside a split column whose neighbour is wider than rules.pfet_split_width:
+           the wider diffusion keeps licon.9 + psdm.5a from the split gate's P pad;
   lane     a gap where both rows contact one net: the two contacts in its middle, joined by a
            straight li1 wire (route/fixed.py), li.3 from a tall li1 pad on the gate each side;
   empty    no diffusion node in this row: past the row's ends where the other row has gates, or

@@ -324,6 +324,12 @@ gap_pitch = {
     "lane": snap_gate(2 * lane_reach),
     # nothing of this row between the columns: the other row's need, or poly.2 beside a pad
     "empty": beside_pad,
+    # a P finger wider than pfet_split_width sharing diffusion with a split column's P finger: the
+    # wider diffusion reaches poly.7 past its own gate and ends licon.9 + psdm.5a from the split
+    # gate's P pad licon (below the narrower diffusion, level with the wider one) and poly.4 from its
+    # pad poly
+    "split": snap_gate(poly_width / 2 + diff_extend_gate
+                       + max(licon_size / 2 + poly_licon_pdiff_space, pad_poly_half_w + poly_diff_space)),
 }
 edge_pitch = {
     "end": snap_gate(end_reach + T.diff_edge_margin),  # difftap.3 halved at the cell edge

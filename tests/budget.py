@@ -65,7 +65,8 @@ KINDS = {
                                              "test_signoff_lvs", "test_signoff_xor", "test_signoff_lef",
                                              "test_kit", "test_char_units", "test_char_search",
                                              "test_char_verdicts", "test_char_session", "test_char_settle",
-                                             "test_char_models", "test_brief", "test_budget", "test_schedule")),
+                                             "test_char_models", "test_brief", "test_budget", "test_schedule",
+                                             "test_sizing")),
 }
 
 

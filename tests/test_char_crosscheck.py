@@ -3,13 +3,14 @@ CI corners (every logic cell; one ngspice session per cell and corner, measured 
 
 - the committed files pass;
 - damaged copies fail, each naming the damaged entry: a value halved, a value doubled, cell_rise and
-  cell_fall swapped, rise_constraint and fall_constraint swapped (setup and hold), positive and
+  cell_fall swapped, rise_constraint and fall_constraint swapped (setup and hold; a latch's at each
+  of its two enable slews where the pair lies apart, and every pair apart at one), positive and
   negative unate swapped, setup in place of hold (the two timing_types exchanged), min_pulse_width
   written as the smaller of the two data values (min taken for max); halving and doubling are also
   swept over every compared number, each alone;
 - the clock gate ob_dlclkp_1 as well: its four constraints halved, setup and hold exchanged, rise and
   fall swapped in its constraints and in its CLK->GCLK delays and transitions, the CLK pulse widths
-  high and low swapped or halved, the low one written as the smaller of its two enable values, the
+  high and low swapped (caught where the two lie apart past the bound) or halved, the low one written as the smaller of its two enable values, the
   CLK->GCLK arc made negative_unate or an edge arc, its constraints made falling-edge ones, and its
   kind and latch (clock_gating_integrated_cell, statetable) changed;
 - the gates: an entry moved from the bench value by 1.1 x its bound either way fails, by 0.9 x
@@ -145,9 +146,9 @@ def test_committed_liberty_passes(bench):
 
 
 def test_every_entry_type_is_compared(bench):
-    """Per latch and corner: 8 delay/transition tables, 2 senses, 2 edge types, 4 constraints, 1 pulse
-    width, 6 capacitances, 10 internal-power values (Q from D and from the enable, D closed, the
-    enable in two states), 6 leakage states and the cell leakage."""
+    """Per latch and corner: 8 delay/transition tables, 2 senses, 2 edge types, 4 constraints at each
+    of two enable slews, 1 pulse width, 6 capacitances, 10 internal-power values (Q from D and from the
+    enable, D closed, the enable in two states), 6 leakage states and the cell leakage."""
     for corner in crosscheck.CI_CORNERS:
         rows = rows_of(bench, corner)
         for cell in LATCHES:
@@ -155,7 +156,8 @@ def test_every_entry_type_is_compared(bench):
             count = lambda pat: sum(bool(re.search(pat, r.entry)) for r in mine)
             assert count(r"<-\S+ (cell|rise_transition|fall_transition)") == 8
             assert count(r"timing_sense$") == 2 and count(r"<-\S+ timing_type$") == 2
-            assert count(r" (setup|hold)_\w+ (rise|fall)_constraint") == 4
+            assert count(r" (setup|hold)_\w+ (rise|fall)_constraint ns$") == 4
+            assert count(r" (setup|hold)_\w+ (rise|fall)_constraint ns at \w+ slew 0.01$") == 4
             assert count(r"min_pulse_width") == 1
             assert count(r"capacitance pF") == 6
             assert count(r"internal.* (rise|fall)_power") == 10
@@ -242,10 +244,21 @@ def test_every_number_halved_or_doubled_alone(bench):
     assert len(spared) <= 4
 
 
+def _apart(bench, corner, entry, other):
+    """The bench values of two entries (a rise and a fall) lie apart past the bound of either."""
+    rows = {r.entry: r for r in rows_of(bench, corner)}
+    a, b = rows[entry].values[1], rows[other].values[1]
+    return abs(a - b) > max(crosscheck.bound("time", a), crosscheck.bound("time", b))
+
+
 @pytest.mark.parametrize("corner", crosscheck.CI_CORNERS)
 def test_rise_and_fall_swapped_fail(bench, run_dir, corner):
     """cell_rise <-> cell_fall in every output timing group; rise_constraint <-> fall_constraint in
-    every setup and hold group.  Each swapped pair fails on both its entries."""
+    every setup and hold group.  Each swapped pair fails on both its entries at every point where the
+    bench's two values lie apart past the bound, and every pair lies apart at one point at least (a
+    latch's constraints are benched at two enable slews, as a pair may meet at one)."""
+    pairs = []
+
     def edit(lib):
         expect = []
         for cell, pin, t in timing_groups(lib):
@@ -256,13 +269,23 @@ def test_rise_and_fall_swapped_fail(bench, run_dir, corner):
             a, b = t.groups(pair[0])[0], t.groups(pair[1])[0]
             a.name, b.name = pair[1], pair[0]
             where = f"{cell} {pin}<-{t.attr('related_pin')}" if pair[0] == "cell_rise" else f"{cell} {pin} {ttype}"
-            expect += [f"{where} {pair[0]} ns", f"{where} {pair[1]} ns"]
+            points = [""]
+            if cell in LATCHES and pair[0] == "rise_constraint":
+                points.append(f" at {t.attr('related_pin')} slew {crosscheck.CON_EN_SLEW_2:g}")
+            apart = []
+            for at in points:
+                e = [f"{where} {pair[0]} ns{at}", f"{where} {pair[1]} ns{at}"]
+                if _apart(bench, corner, *e):
+                    expect += e
+                    apart.append(at)
+            pairs.append((where, apart))
         return sorted(expect)
     expect, lib = damaged(run_dir, corner, "rise_fall_swapped", edit)
     got = missed(lib, bench, corner)
     assert caught(got, expect, bench, corner), (expect, got)
     # inverter arc; 2 arcs and setup + hold per latch; the gate's arc, setup and hold
-    assert len(expect) == 2 * (1 + 2 * 2 + 2 * 2 + 3)
+    assert len(pairs) == 1 + 2 * 2 + 2 * 2 + 3
+    assert all(apart for _, apart in pairs), [w for w, apart in pairs if not apart]
 
 
 @pytest.mark.parametrize("corner", crosscheck.CI_CORNERS)
@@ -294,7 +317,10 @@ def test_setup_in_place_of_hold_fails(bench, run_dir, corner):
             ta, tb = a.attr("timing_type"), b.attr("timing_type")
             set_simple(a, "timing_type", tb)
             set_simple(b, "timing_type", ta)
-            expect += [f"{cell} {pin} {t} {c}_constraint ns" for t in (ta, tb) for c in ("rise", "fall")]
+            points = [""] + ([f" at {a.attr('related_pin')} slew {crosscheck.CON_EN_SLEW_2:g}"]
+                             if cell in LATCHES else [])
+            expect += [f"{cell} {pin} {t} {c}_constraint ns{at}" for t in (ta, tb) for c in ("rise", "fall")
+                       for at in points]
         return sorted(expect)
     expect, lib = damaged(run_dir, corner, "setup_for_hold", edit)
     got = missed(lib, bench, corner)
@@ -386,7 +412,14 @@ def _delay_rise_fall_swapped(lib, m):
 
 
 def _mpw_high_low_swapped(lib, m):
+    """Caught where the bench's high and low pulses lie apart past the bound; where they do not, the
+    swapped file is as right as the committed one at the only point a scalar has, and nothing may
+    miss (ob_dlclkp_1 since its GATE buffer was sized: high 143.8 / low 144.9 ps at tt, 225.2 / 215.9
+    at ss 125 C; before, 153 / 188 and 241 / 295)."""
     _swap(_gate_group(lib, "CLK", "min_pulse_width"), "rise_constraint", "fall_constraint")
+    high, low = m["min_pulse_width"]["tables"]["rise_constraint"], m["min_pulse_width"]["tables"]["fall_constraint"]
+    if abs(high - low) <= max(crosscheck.bound("time", high), crosscheck.bound("time", low)):
+        return []
     return [f"{GATE} CLK min_pulse_width {c}_constraint ns" for c in ("rise", "fall")]
 
 

@@ -5,9 +5,14 @@ not just past it, relative and absolute, up and down; the hd figures stand besid
 row (the kit Liberty's one gap, dlclkp_1's high-pulse min_pulse_width, shown empty and said so); the
 clock gate's page states its latch and lists every leakage state of the kit cell; every picture exists,
 names its cell and stays small; table lookup is bilinear as STA's, honours each template's variable
-order and extrapolates past the ends.  Needs the kit: without it, 'nokit'."""
+order and extrapolates past the ends.  The latch and clock-gate pages hold the second bench's worst
+setup and delay of ours and of the hd cell at the four corners in order (ob_inv_1's none); the worst
+is the larger edge whichever edge that is; doubling one of those figures fails the comparison; each of
+ours is at most the hd cell's, or tests/unmet.toml holds a row naming the cell, figure and corner with
+both values (and no row where ours is not over).  Needs the kit: without it, 'nokit'."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -28,11 +33,15 @@ COLUMNS = ("ours, Liberty", "ours, bench", "hd, Liberty", "hd, bench")
 TIMING_ROWS = {"ob_inv_1": 8, "ob_dlxtp_1": 16 + 5, "ob_dlxtn_1": 16 + 5, "ob_dlclkp_1": 8 + 4 + 2}
 # rows the kit Liberty has no table for: its dlclkp_1 states only the low pulse of CLK (fall_constraint)
 KIT_GAPS = {"ob_dlclkp_1": {("CLK (min_pulse_width)", "rise_constraint", "high pulse")}}
+# the pages with the second bench's table at every corner; its figure columns (index in a row's cells)
+TIMED = [c for c in CELLS if cellspec.CELLS[c].latch or cellspec.CELLS[c].clock_gate]
+CORNER_FIGURES = {"ours worst setup": 2, "hd worst setup": 3, "ours worst delay": 4, "hd worst delay": 5}
 
 
 @pytest.fixture(scope="module")
 def regen():
-    """Every page regenerated once (one bench session per cell and netlist)."""
+    """Every page regenerated once (one bench session per cell and netlist; for a latch or the clock
+    gate also the second bench's, one per corner and netlist)."""
     run = fresh_run(RUN)
     datasheet.generate(CELLS, run / "pages", run / "run")
     return run / "pages"
@@ -60,6 +69,21 @@ def damaged(text, row_key, column, how):
             lines[n] = "|".join(cells)
             return "\n".join(lines) + "\n", lines[n]
     raise AssertionError(f"no row {row_key}")
+
+
+def corner_rows(text):
+    """Cells of each row of the second bench's corner table (none if the page has no such section)."""
+    lines = text.splitlines()
+    title = f"### {datasheet.CORNER_TITLE}"
+    if title not in lines:
+        return []
+    rows = []
+    for line in lines[lines.index(title) + 1:]:
+        if line.startswith("#"):
+            break
+        if line.startswith("|") and not line.startswith("|---"):
+            rows.append([c.strip() for c in line.strip().strip("|").split("|")])
+    return rows[1:]  # past the header
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -151,6 +175,58 @@ def test_damaged_committed_copy_fails(regen, cell, column, how):
     bad, line = damaged(text, key, column, how)
     misses = datasheet.compare(bad, (regen / f"{cell}.md").read_text())
     assert len(misses) == 1 and line in misses[0], misses
+
+
+def test_worst_is_the_larger_edge_in_both_orders():
+    # unequal rise and fall, each order: the larger and its edge, never the smaller
+    assert datasheet.worst({"rise": 0.010, "fall": 0.200}) == ("fall", 0.200)
+    assert datasheet.worst({"rise": 0.200, "fall": 0.010}) == ("rise", 0.200)
+    assert datasheet.worst({"rise": -0.030, "fall": -0.020}) == ("fall", -0.020)  # a negative setup
+    # and the table shows it so, for each figure
+    cell, hd = cellspec.CELLS["ob_dlxtp_1"], datasheet.NEAREST["ob_dlxtp_1"]
+    for flip in (False, True):
+        def pair(small, big):
+            return {"rise": big, "fall": small} if flip else {"rise": small, "fall": big}
+
+        ours = {"cell": cell.name, "arc": ["D", "Q"], "setup": pair(0.010, 0.200), "delay": pair(0.100, 0.300)}
+        theirs = {"cell": hd, "arc": ["D", "Q"], "setup": pair(0.020, 0.150), "delay": pair(0.050, 0.250)}
+        rows = corner_rows("\n".join(datasheet.corner_lines(cell, hd, [("tt_025C_1v80", ours, theirs)])))
+        assert rows == [["tt_025C_1v80", "ps", "200.0", "150.0", "300.0", "250.0"]], (flip, rows)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_corner_table_has_every_corner_in_order(cell):
+    # latch and clock-gate pages: the four corners in order, the four figures on each row, in ps;
+    # ob_inv_1's page: no such section and no such row
+    text = (DOCS / f"{cell}.md").read_text()
+    rows = corner_rows(text)
+    if cell not in TIMED:
+        assert rows == [] and datasheet.CORNER_TITLE not in text
+        assert not any(f"| {c} |" in text for c in datasheet.CORNERS)
+        return
+    assert [r[0] for r in rows] == list(datasheet.CORNERS), rows
+    for r in rows:
+        assert len(r) == 6 and r[1] == "ps", r
+        for k in CORNER_FIGURES.values():
+            assert datasheet.NUMBER.fullmatch(r[k]), r
+    assert "second bench (char/crosscheck.py)" in text and "same Magic RC extractions" in text
+
+
+@pytest.mark.parametrize("column, corner", zip(CORNER_FIGURES, datasheet.CORNERS))
+@pytest.mark.parametrize("cell", TIMED)
+def test_damaged_corner_figure_fails(regen, cell, column, corner):
+    # one figure of the corner table doubled in a committed copy: exactly that line fails
+    text = (DOCS / f"{cell}.md").read_text()
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.startswith(f"| {corner} | ps |")]
+    assert len(found) == 1, f"{cell}.md: {len(found)} rows of {corner} in the corner table"
+    n = found[0]
+    cells = lines[n].split("|")
+    k = CORNER_FIGURES[column] + 1  # split keeps the empty text before the first bar
+    cells[k] = f" {2 * float(cells[k]):.1f} "
+    lines[n] = "|".join(cells)
+    misses = datasheet.compare("\n".join(lines) + "\n", (regen / f"{cell}.md").read_text())
+    assert len(misses) == 1 and lines[n] in misses[0], misses
 
 
 def test_changed_text_fails():
@@ -277,3 +353,74 @@ def test_lookup_agrees_with_opensta():
             assert value == pytest.approx(sta_value, abs=0.6 * 10 ** -STA_DIGITS), (table, load)
             seen += 1
     assert seen == 4 * len(datasheet.LOADS)
+
+
+# the corner table's figures judged against the hd cell's: over it is a row of tests/unmet.toml
+OVER_HD = re.compile(r"^(ob_\w+) worst (setup|delay) at (\w+) at most the hd cell's$")
+
+
+def over_hd(pages):
+    """{(cell, 'setup' | 'delay', corner): (ours, hd)} of every corner-table figure of ours over the hd
+    cell's, from the pages' text ({cell: text})."""
+    out = {}
+    for cell, text in pages.items():
+        for r in corner_rows(text):
+            for what in ("setup", "delay"):
+                ours, hd = float(r[CORNER_FIGURES[f"ours worst {what}"]]), float(r[CORNER_FIGURES[f"hd worst {what}"]])
+                if ours > hd:
+                    out[(cell, what, r[0])] = (r[CORNER_FIGURES[f"ours worst {what}"]],
+                                               r[CORNER_FIGURES[f"hd worst {what}"]])
+    return out
+
+
+def unmet_over_hd(text):
+    """{(cell, figure, corner): measured} of the unmet rows that name a corner-table figure."""
+    rows = tomllib.loads(text).get("unmet", [])
+    return {m.groups(): row.get("measured", "") for row in rows
+            if (m := OVER_HD.match(row.get("figure", "")))}
+
+
+def judged(pages, unmet_text):
+    """What disagrees between the pages and the unmet list: a figure over hd with no row (or a row
+    without both values), a row for a figure that is not over."""
+    over, rows = over_hd(pages), unmet_over_hd(unmet_text)
+    faults = [f"{k}: ours {v[0]} ps over hd {v[1]} ps and no row in tests/unmet.toml"
+              for k, v in over.items() if k not in rows]
+    faults += [f"{k}: the row's measured lacks ours {v[0]} or hd {v[1]}" for k, v in over.items()
+               if k in rows and not (v[0] in rows[k] and v[1] in rows[k])]
+    faults += [f"{k}: a row in tests/unmet.toml, but ours is not over hd" for k in rows if k not in over]
+    return faults
+
+
+UNMET = Path(__file__).resolve().parent / "unmet.toml"
+
+
+def test_every_figure_over_hd_is_a_row_of_the_unmet_list():
+    pages = {c: (DOCS / f"{c}.md").read_text() for c in TIMED}
+    assert judged(pages, UNMET.read_text()) == []
+
+
+@pytest.mark.parametrize("side", ("over", "under"))
+def test_one_figure_moved_past_the_hd_figure_is_caught(side):
+    # one latch figure moved just past the hd cell's (a row missing) or a gate figure moved just under
+    # it (a row left over), the rest as committed
+    pages = {c: (DOCS / f"{c}.md").read_text() for c in TIMED}
+    cell = "ob_dlxtp_1" if side == "over" else "ob_dlclkp_1"
+    lines = pages[cell].splitlines()
+    n = next(i for i, line in enumerate(lines) if line.startswith("| ss_n40C_1v60 | ps |"))
+    cells = [c.strip() for c in lines[n].strip().strip("|").split("|")]
+    hd = float(cells[CORNER_FIGURES["hd worst setup"]])
+    cells[CORNER_FIGURES["ours worst setup"]] = f"{hd + 0.1:.1f}" if side == "over" else f"{hd:.1f}"
+    lines[n] = "| " + " | ".join(cells) + " |"
+    pages[cell] = "\n".join(lines) + "\n"
+    faults = judged(pages, UNMET.read_text())
+    assert len(faults) == 1 and f"'{cell}', 'setup', 'ss_n40C_1v60'" in faults[0], faults
+
+
+def test_a_row_without_both_values_is_caught():
+    pages = {c: (DOCS / f"{c}.md").read_text() for c in TIMED}
+    over = over_hd(pages)
+    assert over, "no figure over hd: take a row of this test from another cell"
+    (cell, what, corner), (ours, hd) = next(iter(over.items()))
+    text = UNMET.read_text().replace(f"ours {ours} ps", "ours ? ps", 1)
+    assert any("lacks" in f for f in judged(pages, text))

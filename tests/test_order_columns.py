@@ -13,9 +13,9 @@ The model (what `obtrace order CDL` must report):
   columns from the leftmost to the rightmost finger of either row; "aligned" is the number of columns
   holding an N finger and a P finger with the same gate net.
 * A column holding an N finger and a P finger with different gate nets is a split column.  It is legal
-  only if its P finger is at most rules.pfet_split_width wide, and so is every P finger in an adjacent
-  column that shares diffusion with it (in this model: every P finger in an adjacent column).  A column
-  with a finger in one row only is no split column.
+  only if its P finger is at most rules.pfet_split_width wide (a wider P finger beside it costs width,
+  a split step, which this model does not count).  A column with a finger in one row only is no split
+  column.
 * A diffusion node is contacted at a row's end, and between two fingers where its net is a pin, a
   gate, or on another node of either row (a series node is not).  Gap k lies left of column k; an
   inner gap where both rows contact one net (not a rail) is a lane, a straight li1 wall from N to P.
@@ -176,11 +176,9 @@ def _legal_and_aligned(p_row, n_row, off):
         if nf[0] == pf[0]:
             aligned += 1
             continue
-        # split column: its P finger and every P finger in an adjacent column (which shares
-        # diffusion with it, since a break leaves an empty column) must be narrow enough
-        for k in (c - 1, c, c + 1):
-            if 0 <= k < len(p_row) and p_row[k] is not None and p_row[k][1] > wmax:
-                return None
+        # split column: its own P finger must be narrow enough for the P pad below it
+        if pf[1] > wmax:
+            return None
     return aligned
 
 
@@ -343,15 +341,14 @@ def test_search_on_hand_worked_rows():
     # the same with a narrow P: one split column
     narrow = [_F("N", "Y", "A", "VGND", 0.42), _F("P", "Z", "B", "VPWR", 0.42)]
     assert optimum(narrow, set()) == ((1, 0, 0), {"P": 0, "N": 0})
-    # a narrow split P whose diffusion neighbour is wide: the split is illegal next to it
+    # a narrow split P whose diffusion neighbour is wide: legal, a split step away
     tg = [_F("N", "Q", "G", "D", 0.42), _F("N", "Y", "A", "VGND", 0.42),
           _F("P", "Q", "GB", "D", 0.42), _F("P", "D", "A", "VPWR", 1.0)]
     # P row [GB][A] (shared D, 0 breaks); N row [G][ ][A] (no common net, 1 break), 3 columns.
-    # GB over G would be a split column beside the wide A finger: illegal.  GB over the empty column
-    # and A over A is legal: 3 columns.  Q ends the P row beside GB and can end N's G beside it, in
-    # gap 1: a lane; D is then contacted in gap 2 of P and gap 0 of N, apart, and crosses Q's lane.
-    # Either way round, the same (N [A][ ][G], P [A][GB]: the lane in gap 2, D from gap 1 to 3).
-    assert optimum(tg, set()) == ((3, 1, 1), {"P": 0, "N": 1})
+    # GB over G is a split column beside the wide A finger: D is then shared in P's gap 1 and ends
+    # N's G there, a lane; Q ends both rows at the cell edge (gap 0), joined but no lane: one apart,
+    # and nothing crosses D's lane (A's gates lie right of it).  Either way round, the same.
+    assert optimum(tg, set()) == ((3, 1, 0), {"P": 0, "N": 1})
     # orientation matters: three fingers on one net chain in a line, a star does not
     star = [_F("N", "c", "A", "x", 0.42), _F("N", "c", "B", "y", 0.42), _F("N", "c", "C", "z", 0.42)]
     assert row_min_breaks(star) == 1

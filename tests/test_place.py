@@ -40,12 +40,15 @@ def test_each_kind_of_gap_has_the_pitch_its_rules_need():
         "end": up(rules.end_reach + rules.diff_space / 2),  # half of difftap.3 across a break
         "lane": up(2 * rules.li_width + 2 * rules.li_space),  # li.3 from a tall pad each side
         "empty": up(half_gate + pad + rules.poly_space),
+        # poly.7 past the wider gate, then licon.9 + psdm.5a (or poly.4) to the split gate's P pad
+        "split": up(half_gate + rules.diff_extend_gate + max(rules.licon_size / 2 + rules.poly_licon_pdiff_space,
+                                                              pad + rules.poly_diff_space)),
     }
     assert rules.edge_pitch == {"end": up(rules.end_reach + T.diff_edge_margin),
                                 "empty": up(pad + T.poly_edge_margin)}
     assert rules.snap(rules.gate_grid / 2) == rules.grid
-    assert [rules.gap_pitch[k] for k in ("series", "contact", "step", "end", "lane")] == \
-        [0.42, 0.43, 0.48, 0.48, 0.68]
+    assert [rules.gap_pitch[k] for k in ("series", "contact", "step", "end", "lane", "split")] == \
+        [0.42, 0.43, 0.48, 0.48, 0.68, 0.65]
 
 
 def _licon_to_gate(p):
@@ -88,6 +91,51 @@ def test_a_pitch_one_step_under_the_table_breaks_its_rule(monkeypatch, kind, mea
     monkeypatch.setattr(rules, "gap_pitch", table)
     q = place.place(sub, arr.stacks, arr.cols)
     assert measure(q) < rule - 1e-9
+
+
+class _Finger:
+    def __init__(self, gate, w):
+        self.gate, self.w = gate, w
+
+
+class _Sub:
+    name, pins = "split_scene", ()
+
+
+def _split_scene(p_left_w):
+    """Two columns: the P row a buffer's pfet (gate A, `p_left_w` wide) sharing its uncontacted node AB
+    with a transmission gate's pfet (gate S, 0.50); the N row A's nfet and an nfet of SN, so column 1
+    is split (S above, SN below) and its P gate takes its pad below its diffusion (route/pads.py)."""
+    stacks = {
+        "P": order.Stack("P", [order.Placed(_Finger("A", p_left_w), "VPWR", "AB"),
+                               order.Placed(_Finger("S", 0.5), "AB", "YB")], 0),
+        "N": order.Stack("N", [order.Placed(_Finger("A", 0.42), "VGND", "X1"),
+                               order.Placed(_Finger("SN", 0.42), "X1", "YB")], 0),
+    }
+    return place.place(_Sub(), stacks, {"P": [0, 1], "N": [0, 1]})
+
+
+def _wide_to_split_pad(p):
+    """x from the split column's P pad licon (on its gate column) to the diffusion of the wider P
+    finger beside it, which reaches below the pad's licon.9 + psdm.5a reach."""
+    split = next(g for g in p.gates if g.kind == "P" and g.net == "S")
+    wide = next(d for d in p.diff if d.y1 > T.well_edge and d.x1 < split.x)
+    assert wide.y0 < rules.split_pad_y + rules.licon_size / 2 + rules.poly_licon_pdiff_space
+    return split.x - rules.licon_size / 2 - wide.x1
+
+
+def test_a_wider_p_finger_beside_a_split_column_is_a_split_step(monkeypatch):
+    """A P finger wider than rules.pfet_split_width sharing diffusion with a split column's P finger:
+    the gap is a split step (gaps.py), its diffusion ends licon.9 + psdm.5a from the split gate's P
+    pad licon; one gate sub-grid less breaks that.  At the split width itself it is a plain step."""
+    assert [g.kinds["P"] for g in _split_scene(rules.pfet_split_width).gaps][1] == "step"
+    p = _split_scene(0.80)
+    assert p.gaps[1].kinds == {"N": "series", "P": "split"}
+    assert rules.snap(p.gaps[1].x1 - p.gaps[1].x0) == rules.gap_pitch["split"]
+    assert _wide_to_split_pad(p) >= rules.poly_licon_pdiff_space - 1e-9
+    monkeypatch.setattr(rules, "gap_pitch", {**rules.gap_pitch,
+                                             "split": rules.snap(rules.gap_pitch["split"] - rules.gate_grid)})
+    assert _wide_to_split_pad(_split_scene(0.80)) < rules.poly_licon_pdiff_space - 1e-9
 
 
 def test_the_nand2_gaps_hold_a_series_node_below_and_a_contact_above():

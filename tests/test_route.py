@@ -210,14 +210,17 @@ def _met1_beside_lanes(p, r):
     return sum(q.area() for q in gdstk.boolean(met1, lanes, "not"))
 
 
-@pytest.mark.parametrize("case", ("ob_gen06_case", "ob_gen09_case", "ob_sdlclkp_post_case"))
+@pytest.mark.parametrize("case", ("ob_gen04_case", "ob_gen09_case", "ob_wide_case"))
 def test_met1_dear_off_the_lanes_moves_it_onto_them(case):
-    """Two generated chains and a clock gate, each placed as ordered and routed at met1 cost 4 with
-    met1 off the lanes 8 times dearer: less met1 lies beside the lanes (outside every lane's gap)
-    than when met1 costs the same everywhere, the nets that cross a lane coming back to li1 past it.
-    It is a cost, not a rule: in ob_gen01_case and ob_dlxtn_1 the same costs leave more met1 beside
-    the lanes, which is why the search keeps whichever of rules.route_met1_costs_final draws the
-    least met1 in all."""
+    """Two generated chains and a wide inverter chain, each placed as ordered and routed at met1 cost
+    4 with met1 off the lanes 8 times dearer: less met1 lies beside the lanes (outside every lane's
+    gap) than when met1 costs the same everywhere, the nets that cross a lane coming back to li1 past
+    it.  It is a cost, not a rule: of the test cases whose first arrangement holds a lane and routes
+    at both costs, these three move met1 onto the lanes and five leave more beside them (ob_gen00,
+    01 and 02, ob_dfbbp and ob_dlclkp4), which is why the search keeps whichever of
+    rules.route_met1_costs_final draws the least met1 in all.  (ob_gen06_case and
+    ob_sdlclkp_post_case showed it before the split steps changed their first arrangements: the
+    first now holds no lane, the second does not route at these costs.)"""
     sub = cdl.parse(CASES / f"{case}.cdl")
     arr = order.arrange(fold.fold(sub), sub.pins)
     p = place.place(sub, arr.stacks, arr.cols)

@@ -89,13 +89,14 @@ MACRO ob_dlxtp_1
   SYMMETRY X Y ;
   SITE obcore ;
   PIN D
-    ANTENNAGATEAREA 0.1380 ;
+    ANTENNAGATEAREA 0.1830 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
         RECT 2.915 1.130 3.085 1.460 ;
         RECT 2.915 1.210 3.205 1.380 ;
+        RECT 3.035 1.210 3.205 1.750 ;
     END
   END D
   PIN GATE
@@ -113,7 +114,7 @@ MACRO ob_dlxtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.515 0.470 3.905 0.640 ;
+        RECT 3.515 2.320 3.905 2.490 ;
         RECT 3.735 0.380 3.905 2.905 ;
     END
   END Q
@@ -157,25 +158,25 @@ MACRO ob_dlxtp_1
         RECT 0.000 3.245 5.760 3.415 ;
         RECT 0.155 0.320 0.350 1.010 ;
         RECT 0.155 0.840 1.045 1.010 ;
+        RECT 0.155 1.580 0.325 2.490 ;
         RECT 0.155 1.580 1.045 1.750 ;
         RECT 0.155 2.320 0.350 2.875 ;
-        RECT 0.315 1.950 1.045 2.120 ;
+        RECT 0.315 1.210 0.645 1.380 ;
         RECT 0.635 0.000 0.805 0.620 ;
         RECT 0.635 2.585 0.805 3.330 ;
         RECT 0.875 0.840 1.045 1.750 ;
         RECT 1.215 0.290 1.385 2.915 ;
         RECT 1.555 1.130 1.725 1.460 ;
-        RECT 1.555 1.870 1.725 2.490 ;
+        RECT 1.555 1.870 1.725 2.860 ;
         RECT 1.895 0.290 2.065 2.915 ;
-        RECT 2.235 0.840 2.405 1.170 ;
-        RECT 2.235 1.500 2.405 1.830 ;
+        RECT 2.235 0.470 2.405 1.170 ;
+        RECT 2.235 1.870 2.405 2.200 ;
         RECT 2.575 0.320 2.745 2.875 ;
-        RECT 2.915 1.950 3.565 2.120 ;
         RECT 3.155 0.000 3.325 0.650 ;
-        RECT 3.155 2.545 3.325 3.330 ;
-        RECT 3.395 1.130 3.565 2.120 ;
-        RECT 4.075 0.840 4.585 1.010 ;
-        RECT 4.075 2.320 4.585 2.490 ;
+        RECT 3.155 2.225 3.325 3.330 ;
+        RECT 3.395 0.840 3.565 1.460 ;
+        RECT 4.075 0.470 4.585 0.640 ;
+        RECT 4.075 2.690 4.585 2.860 ;
         RECT 4.415 0.320 4.585 2.975 ;
         RECT 4.755 0.840 4.925 2.120 ;
         RECT 4.755 0.840 5.570 1.010 ;
@@ -185,24 +186,22 @@ MACRO ob_dlxtp_1
         RECT 5.400 0.320 5.570 1.010 ;
         RECT 5.400 1.950 5.570 2.975 ;
       LAYER met1 ;
-        RECT 0.095 1.550 0.385 1.780 ;
-        RECT 0.095 2.290 0.385 2.520 ;
-        RECT 0.170 1.595 0.310 2.475 ;
-        RECT 0.815 1.920 1.105 2.150 ;
-        RECT 0.890 1.965 3.070 2.105 ;
+        RECT 0.335 1.180 0.625 1.410 ;
+        RECT 0.410 0.855 0.550 1.365 ;
+        RECT 0.410 0.855 3.550 0.995 ;
         RECT 1.495 1.180 1.785 1.410 ;
-        RECT 1.495 2.290 1.785 2.520 ;
-        RECT 1.570 1.225 1.710 1.735 ;
-        RECT 1.570 1.595 4.910 1.735 ;
-        RECT 1.610 2.335 4.230 2.475 ;
-        RECT 1.835 1.920 2.125 2.150 ;
-        RECT 2.175 0.810 2.465 1.040 ;
-        RECT 2.175 1.550 2.465 1.780 ;
-        RECT 2.250 0.855 4.230 0.995 ;
-        RECT 2.855 1.920 3.145 2.150 ;
-        RECT 4.015 0.810 4.305 1.040 ;
-        RECT 4.015 2.290 4.305 2.520 ;
-        RECT 4.695 1.550 4.985 1.780 ;
+        RECT 1.495 2.660 1.785 2.890 ;
+        RECT 1.570 1.225 1.710 2.105 ;
+        RECT 1.570 1.965 4.910 2.105 ;
+        RECT 1.610 2.705 4.230 2.845 ;
+        RECT 1.835 0.810 2.125 1.040 ;
+        RECT 2.175 0.440 2.465 0.670 ;
+        RECT 2.175 1.920 2.465 2.150 ;
+        RECT 2.250 0.485 4.230 0.625 ;
+        RECT 3.335 0.810 3.625 1.040 ;
+        RECT 4.015 0.440 4.305 0.670 ;
+        RECT 4.015 2.660 4.305 2.890 ;
+        RECT 4.695 1.920 4.985 2.150 ;
   END
 END ob_dlxtp_1
 
@@ -214,7 +213,7 @@ MACRO ob_dlxtn_1
   SYMMETRY X Y ;
   SITE obcore ;
   PIN D
-    ANTENNAGATEAREA 0.1380 ;
+    ANTENNAGATEAREA 0.1830 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -294,7 +293,7 @@ MACRO ob_dlxtn_1
         RECT 1.165 2.690 1.675 2.860 ;
         RECT 2.185 0.840 2.355 1.460 ;
         RECT 2.425 0.000 2.595 0.650 ;
-        RECT 2.425 2.545 2.595 3.330 ;
+        RECT 2.425 2.225 2.595 3.330 ;
         RECT 3.005 0.320 3.175 2.875 ;
         RECT 3.345 0.470 3.515 1.170 ;
         RECT 3.345 1.870 3.515 2.200 ;
@@ -348,19 +347,19 @@ MACRO ob_dlclkp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.210 6.080 1.380 ;
-        RECT 5.910 1.130 6.080 2.120 ;
-        RECT 5.910 1.950 6.085 2.120 ;
+        RECT 5.665 1.210 6.085 1.380 ;
+        RECT 5.910 1.130 6.080 1.460 ;
+        RECT 5.915 1.210 6.085 2.120 ;
     END
   END CLK
   PIN GATE
-    ANTENNAGATEAREA 0.1380 ;
+    ANTENNAGATEAREA 0.2100 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.950 1.045 2.120 ;
-        RECT 0.875 1.790 1.045 2.120 ;
+        RECT 0.635 1.210 1.045 1.380 ;
+        RECT 0.875 1.130 1.045 1.460 ;
     END
   END GATE
   PIN GCLK
@@ -412,13 +411,13 @@ MACRO ob_dlclkp_1
         RECT 0.000 -0.085 6.240 0.085 ;
         RECT 0.000 3.245 6.240 3.415 ;
         RECT 0.155 0.320 0.350 0.650 ;
-        RECT 0.155 1.580 0.325 2.120 ;
-        RECT 0.155 1.950 0.350 2.975 ;
-        RECT 0.315 0.920 0.645 1.090 ;
-        RECT 0.395 0.840 1.045 1.010 ;
+        RECT 0.155 0.470 0.325 1.010 ;
+        RECT 0.155 2.305 0.350 2.975 ;
+        RECT 0.315 1.580 0.645 1.750 ;
+        RECT 0.395 1.580 0.565 2.120 ;
+        RECT 0.395 1.950 1.045 2.120 ;
         RECT 0.635 0.000 0.805 0.650 ;
-        RECT 0.635 2.545 0.805 3.330 ;
-        RECT 0.875 0.840 1.045 1.380 ;
+        RECT 0.635 2.305 0.805 3.330 ;
         RECT 1.215 0.320 1.385 2.875 ;
         RECT 1.555 0.840 1.725 1.170 ;
         RECT 1.555 1.500 1.725 1.830 ;
@@ -447,30 +446,29 @@ MACRO ob_dlclkp_1
         RECT 5.880 0.320 6.050 0.650 ;
         RECT 5.880 2.305 6.050 3.330 ;
       LAYER met1 ;
-        RECT 0.095 0.440 0.385 0.670 ;
-        RECT 0.095 1.550 0.385 1.780 ;
+        RECT 0.095 0.810 0.385 1.040 ;
         RECT 0.095 2.290 0.385 2.520 ;
-        RECT 0.170 0.485 0.310 1.735 ;
+        RECT 0.170 0.855 0.310 2.475 ;
         RECT 0.170 0.855 1.710 0.995 ;
         RECT 0.170 2.335 2.390 2.475 ;
-        RECT 0.815 1.180 1.105 1.410 ;
-        RECT 0.890 1.225 2.730 1.365 ;
+        RECT 0.815 1.920 1.105 2.150 ;
+        RECT 0.890 1.965 1.370 2.105 ;
+        RECT 1.105 1.920 1.230 2.105 ;
+        RECT 1.230 1.595 1.370 2.105 ;
+        RECT 1.230 1.595 2.390 1.735 ;
+        RECT 1.370 1.595 1.495 1.780 ;
         RECT 1.495 0.810 1.785 1.040 ;
         RECT 1.495 1.550 1.785 1.780 ;
-        RECT 1.570 1.225 1.710 1.735 ;
         RECT 1.835 1.920 2.125 2.150 ;
         RECT 1.910 1.965 3.190 2.105 ;
         RECT 2.175 1.180 2.465 1.410 ;
         RECT 2.175 2.290 2.465 2.520 ;
-        RECT 2.465 1.180 2.590 1.365 ;
-        RECT 2.590 0.855 2.730 1.365 ;
-        RECT 2.590 0.855 5.605 0.995 ;
+        RECT 2.250 1.225 2.390 1.735 ;
+        RECT 2.250 1.225 5.820 1.365 ;
         RECT 2.975 1.920 3.265 2.150 ;
         RECT 4.015 1.550 4.305 1.780 ;
         RECT 4.090 1.595 5.390 1.735 ;
         RECT 5.175 1.550 5.465 1.780 ;
-        RECT 5.465 0.855 5.605 1.365 ;
-        RECT 5.465 1.225 5.820 1.365 ;
         RECT 5.605 1.180 5.895 1.410 ;
   END
 END ob_dlclkp_1

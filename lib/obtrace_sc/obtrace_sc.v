@@ -41,11 +41,11 @@ module ob_dlxtp_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.225, DQ_FALL = 0.356;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.314, EQ_FALL = 0.375;  // GATE opening -> Q
-  parameter real SETUP_RISE = 0.022, HOLD_RISE = 0.027;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.208, HOLD_FALL = -0.144;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.208;
+  parameter real DQ_RISE = 0.221, DQ_FALL = 0.292;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.311, EQ_FALL = 0.339;  // GATE opening -> Q
+  parameter real SETUP_RISE = 0.021, HOLD_RISE = 0.026;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.153, HOLD_FALL = -0.099;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.179;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.
@@ -86,11 +86,11 @@ module ob_dlxtn_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real DQ_RISE = 0.222, DQ_FALL = 0.352;  // D -> Q while transparent
-  parameter real EQ_RISE = 0.336, EQ_FALL = 0.422;  // GATE_N opening -> Q
-  parameter real SETUP_RISE = 0.111, HOLD_RISE = -0.082;  // D rising against the closing edge
-  parameter real SETUP_FALL = 0.188, HOLD_FALL = -0.146;  // D falling
-  parameter real MIN_PULSE_WIDTH = 0.220;
+  parameter real DQ_RISE = 0.221, DQ_FALL = 0.293;  // D -> Q while transparent
+  parameter real EQ_RISE = 0.333, EQ_FALL = 0.386;  // GATE_N opening -> Q
+  parameter real SETUP_RISE = 0.112, HOLD_RISE = -0.084;  // D rising against the closing edge
+  parameter real SETUP_FALL = 0.134, HOLD_FALL = -0.098;  // D falling
+  parameter real MIN_PULSE_WIDTH = 0.188;
   // The latch keeps D as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): DC is D that much later than the enable
   // EC, so data changing outside the window is taken or not as by the cell.
@@ -131,10 +131,10 @@ module ob_dlclkp_1 (
 `endif
 );
   // ns, from obtrace_sc__tt_025C_1v80.lib; a testbench of another corner sets them from that corner's Liberty
-  parameter real CQ_RISE = 0.169, CQ_FALL = 0.182;  // CLK -> GCLK, the gate enabled
-  parameter real SETUP_RISE = 0.206, HOLD_RISE = -0.115;  // GATE rising, against CLK rising
-  parameter real SETUP_FALL = 0.288, HOLD_FALL = -0.269;  // GATE falling
-  parameter real MIN_PULSE_WIDTH_HIGH = 0.144, MIN_PULSE_WIDTH_LOW = 0.173;  // CLK pulses
+  parameter real CQ_RISE = 0.169, CQ_FALL = 0.181;  // CLK -> GCLK, the gate enabled
+  parameter real SETUP_RISE = 0.192, HOLD_RISE = -0.102;  // GATE rising, against CLK rising
+  parameter real SETUP_FALL = 0.250, HOLD_FALL = -0.232;  // GATE falling
+  parameter real MIN_PULSE_WIDTH_HIGH = 0.144, MIN_PULSE_WIDTH_LOW = 0.145;  // CLK pulses
   // The latch keeps GATE as it was in the middle of the setup/hold window (C_* after the closing
   // edge; negative when the window lies before it): EC is GATE that much later than the clock
   // CC that opens and closes the latch, so an enable changing outside the window is taken or not

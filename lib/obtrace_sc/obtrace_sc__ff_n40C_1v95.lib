@@ -207,30 +207,30 @@ library (obtrace_sc__ff_n40C_1v95) {
   }
   cell (ob_dlxtp_1) {
     area : 19.1808;
-    cell_leakage_power : 0.030630767;
+    cell_leakage_power : 0.03155935;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0230985;
+      value : 0.0230707;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0417969;
+      value : 0.0436864;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0363374;
+      value : 0.038227;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0232339;
+      value : 0.0232026;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.023102;
+      value : 0.0230708;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0362159;
+      value : 0.0380986;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018462;
-      rise_capacitance : 0.0018469;
-      fall_capacitance : 0.0018456;
+      capacitance : 0.0021262;
+      rise_capacitance : 0.0021274;
+      fall_capacitance : 0.002125;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000122424, -0.000318203, -0.000335859, 0.000558162, 0.00404421");
+            "-0.000445351, -0.000756029, -0.000823297, 0.000243749, 0.00482916");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00667239, 0.00647463, 0.00656627, 0.00738872, 0.0105296");
+            "0.00780858, 0.00760607, 0.00777575, 0.00900834, 0.0135798");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.024257, -0.034281, -0.330002", \
-            "0.059346, -0.001674, -0.302099", \
-            "0.108024, 0.048418, -0.258316");
+            "0.024472, -0.034097, -0.329829", \
+            "0.05955, -0.001419, -0.301492", \
+            "0.112428, 0.052915, -0.253672");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.11982, 0.075547, -0.110722", \
-            "0.178206, 0.132911, -0.071823", \
-            "0.55757, 0.504723, 0.263627");
+            "0.091052, 0.050012, -0.116077", \
+            "0.146003, 0.103347, -0.0857", \
+            "0.457991, 0.406838, 0.167375");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.012572, 0.070424, 0.357871", \
-            "-0.022972, 0.03635, 0.328208", \
-            "-0.051934, 0.007287, 0.300596");
+            "0.012317, 0.070341, 0.357254", \
+            "-0.023208, 0.036049, 0.327368", \
+            "-0.055907, 0.003151, 0.29513");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.070456, -0.017507, 0.225768", \
-            "-0.130721, -0.077218, 0.16588", \
-            "-0.493187, -0.438224, -0.195056");
+            "-0.049979, 0.001941, 0.243818", \
+            "-0.106654, -0.053739, 0.187801", \
+            "-0.396145, -0.341437, -0.099986");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019569;
-      rise_capacitance : 0.0019562;
-      fall_capacitance : 0.0019575;
+      capacitance : 0.0019521;
+      rise_capacitance : 0.001951;
+      fall_capacitance : 0.0019532;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0130052, 0.0128054, 0.0126133, 0.0132137, 0.0164961");
+            "0.0140859, 0.0138817, 0.0136877, 0.0142912, 0.0175759");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0185641, 0.0182948, 0.0181813, 0.0189173, 0.0221224");
+            "0.0182544, 0.017985, 0.0178712, 0.0186025, 0.0218005");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0127443, 0.0125595, 0.0123705, 0.0129411, 0.0161759");
+            "0.0138231, 0.0136338, 0.0134432, 0.0140167, 0.017253");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0184109, 0.0181369, 0.0180321, 0.0187899, 0.0220369");
+            "0.0180976, 0.0178234, 0.0177192, 0.0184751, 0.0217178");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.132945");
+          values ("0.11952");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02181355, 0.0218219, 0.0217736, 0.02149, 0.021245, 0.021075", \
-            "0.02172235, 0.02173, 0.0216834, 0.0214541, 0.021158, 0.020978", \
-            "0.02165535, 0.021701, 0.0216821, 0.0215422, 0.02128, 0.02107", \
-            "0.02238785, 0.0223527, 0.0223427, 0.0222684, 0.022046, 0.021785", \
-            "0.02519095, 0.0251028, 0.0249844, 0.0248482, 0.024636, 0.024283");
+            "0.02139145, 0.0213997, 0.0213423, 0.0210612, 0.020804, 0.020634", \
+            "0.02120865, 0.0212164, 0.0211665, 0.0209223, 0.020638, 0.02046", \
+            "0.02105395, 0.0211054, 0.021085, 0.0209379, 0.020675, 0.020468", \
+            "0.02180675, 0.0217705, 0.0217599, 0.0216845, 0.021462, 0.021206", \
+            "0.02508925, 0.0250181, 0.0249044, 0.0247626, 0.024542, 0.024186");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0322612, 0.0321972, 0.0321, 0.0319316, 0.0317881, 0.0317006", \
-            "0.0320955, 0.0320327, 0.031939, 0.0317881, 0.0316377, 0.0315528", \
-            "0.0320155, 0.0319385, 0.0318468, 0.0317103, 0.0315722, 0.0314801", \
-            "0.0327723, 0.0326787, 0.0325424, 0.0323875, 0.0322261, 0.0320892", \
-            "0.0360705, 0.0358135, 0.035484, 0.0351858, 0.0348913, 0.034572");
+            "0.032977, 0.0329789, 0.0330077, 0.0330152, 0.0329932, 0.0329677", \
+            "0.0328029, 0.0328044, 0.0328348, 0.0328518, 0.0328224, 0.0327988", \
+            "0.0327172, 0.0327175, 0.032726, 0.0327533, 0.0327589, 0.0327414", \
+            "0.0337496, 0.0337071, 0.0336687, 0.0336301, 0.0336271, 0.0335987", \
+            "0.038035, 0.0378145, 0.0375454, 0.0373728, 0.0372521, 0.0371069");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.03497745, 0.0349993, 0.0350245, 0.0349691, 0.034963, 0.034822", \
-            "0.03479435, 0.0348163, 0.0348386, 0.0348072, 0.034774, 0.034647", \
-            "0.03462735, 0.034677, 0.0346948, 0.034658, 0.034604, 0.03451", \
-            "0.03545835, 0.0354853, 0.0355126, 0.0354843, 0.035419, 0.035363", \
-            "0.03886455, 0.0389075, 0.0389306, 0.038924, 0.03885, 0.038791");
+            "0.03600865, 0.0360308, 0.0360567, 0.0360178, 0.036017, 0.035856", \
+            "0.03582025, 0.0358434, 0.0358684, 0.0358413, 0.035823, 0.035678", \
+            "0.03564075, 0.0356924, 0.0357101, 0.0356807, 0.03564, 0.035533", \
+            "0.03649025, 0.0365111, 0.0365445, 0.0365259, 0.036474, 0.036419", \
+            "0.03990065, 0.0399512, 0.0399758, 0.039974, 0.039914, 0.039866");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0373405, 0.0373418, 0.0374153, 0.0375356, 0.0376799, 0.037733", \
-            "0.0371014, 0.0370981, 0.0371687, 0.0373053, 0.0374523, 0.0375161", \
-            "0.0367746, 0.0367557, 0.0368195, 0.0369463, 0.0371069, 0.0372153", \
-            "0.0372399, 0.0372429, 0.0372912, 0.0374127, 0.0376007, 0.0378238", \
-            "0.0405304, 0.0405806, 0.0406031, 0.0406968, 0.0408946, 0.041282");
+            "0.0379553, 0.0379956, 0.0381346, 0.0383392, 0.0385352, 0.0386139", \
+            "0.0377092, 0.037746, 0.0378834, 0.0381034, 0.0382928, 0.0383806", \
+            "0.0373748, 0.0374031, 0.0375498, 0.0377776, 0.0379619, 0.0380917", \
+            "0.0379038, 0.0379181, 0.0380436, 0.0382631, 0.0384759, 0.0386975", \
+            "0.0412287, 0.0411904, 0.0413127, 0.0415318, 0.0417539, 0.0421009");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091978, 0.102061, 0.128593, 0.204949, 0.434953, 1.24847", \
-            "0.101227, 0.111309, 0.137865, 0.214368, 0.44436, 1.25784", \
-            "0.128653, 0.138865, 0.165689, 0.242485, 0.47255, 1.28591", \
-            "0.167747, 0.179407, 0.208262, 0.286711, 0.517208, 1.3303", \
-            "0.167138, 0.182726, 0.218575, 0.30255, 0.533495, 1.34646");
+            "0.090625, 0.10019, 0.1253, 0.197323, 0.41393, 1.18002", \
+            "0.09975, 0.109316, 0.134447, 0.206589, 0.423225, 1.1893", \
+            "0.127318, 0.137026, 0.162428, 0.234862, 0.451563, 1.21753", \
+            "0.166589, 0.177798, 0.205315, 0.279439, 0.496607, 1.26232", \
+            "0.169229, 0.184329, 0.218851, 0.298792, 0.51649, 1.28207");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031381, 0.04186, 0.073185, 0.177267, 0.506927, 1.6796", \
-            "0.031471, 0.04192, 0.07321, 0.17726, 0.506923, 1.6796", \
-            "0.033315, 0.043033, 0.073835, 0.177382, 0.50692, 1.67961", \
-            "0.039552, 0.049606, 0.078346, 0.179321, 0.507324, 1.6796", \
-            "0.05558, 0.066424, 0.094288, 0.186754, 0.508243, 1.68004");
+            "0.029732, 0.03955, 0.068868, 0.16646, 0.475711, 1.57644", \
+            "0.029734, 0.039644, 0.068872, 0.166451, 0.475708, 1.57644", \
+            "0.031621, 0.040946, 0.069333, 0.166576, 0.475706, 1.57645", \
+            "0.038362, 0.047435, 0.074353, 0.168687, 0.476148, 1.57645", \
+            "0.05381, 0.064251, 0.090492, 0.17651, 0.477144, 1.5769");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.151178, 0.163147, 0.190989, 0.250045, 0.377933, 0.759382", \
-            "0.163339, 0.17531, 0.203166, 0.26238, 0.39032, 0.771771", \
-            "0.21088, 0.222786, 0.250645, 0.309916, 0.437883, 0.81931", \
-            "0.345381, 0.358296, 0.388046, 0.449371, 0.578257, 0.959743", \
-            "0.593967, 0.610479, 0.647917, 0.72115, 0.860918, 1.24691");
+            "0.122439, 0.133201, 0.158254, 0.21225, 0.333869, 0.714323", \
+            "0.134126, 0.144882, 0.169932, 0.223997, 0.345726, 0.726181", \
+            "0.179149, 0.189862, 0.214811, 0.269001, 0.390804, 0.771259", \
+            "0.29117, 0.303322, 0.330871, 0.388171, 0.511868, 0.89249", \
+            "0.491982, 0.507749, 0.543361, 0.612537, 0.746172, 1.13014");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.044588, 0.053246, 0.07293, 0.120002, 0.252132, 0.744487", \
-            "0.04462, 0.053275, 0.07295, 0.119956, 0.252121, 0.744484", \
-            "0.045111, 0.053582, 0.073245, 0.120235, 0.252214, 0.744505", \
-            "0.050959, 0.059655, 0.078488, 0.123773, 0.253543, 0.744692", \
-            "0.072195, 0.082039, 0.10277, 0.146461, 0.269361, 0.749398");
+            "0.037991, 0.045802, 0.063963, 0.109864, 0.245209, 0.753181", \
+            "0.038013, 0.04584, 0.06399, 0.109855, 0.245195, 0.753174", \
+            "0.038413, 0.046381, 0.06444, 0.110155, 0.245224, 0.753201", \
+            "0.046907, 0.054415, 0.07203, 0.11549, 0.247617, 0.753429", \
+            "0.067012, 0.07633, 0.095754, 0.137383, 0.26152, 0.757086");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.154177, 0.164344, 0.191168, 0.268286, 0.499156, 1.31278", \
-            "0.163848, 0.174015, 0.200839, 0.27801, 0.508872, 1.32255", \
-            "0.188798, 0.198966, 0.225789, 0.302899, 0.533665, 1.34743", \
-            "0.210056, 0.22021, 0.246992, 0.324164, 0.554909, 1.3688", \
-            "0.18605, 0.196218, 0.223055, 0.300289, 0.530995, 1.3449");
+            "0.154182, 0.163845, 0.189279, 0.262105, 0.479583, 1.24573", \
+            "0.163844, 0.173508, 0.198939, 0.271775, 0.48929, 1.25548", \
+            "0.188428, 0.19811, 0.22355, 0.296325, 0.513736, 1.28003", \
+            "0.209056, 0.218698, 0.24413, 0.316929, 0.534338, 1.30079", \
+            "0.1845, 0.194176, 0.219664, 0.292525, 0.509887, 1.27639");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031618, 0.042024, 0.073224, 0.177206, 0.506909, 1.6796", \
-            "0.031701, 0.042089, 0.073253, 0.177207, 0.506907, 1.6796", \
-            "0.033013, 0.042652, 0.07364, 0.177307, 0.506919, 1.67961", \
-            "0.032809, 0.042924, 0.073574, 0.177249, 0.506927, 1.67961", \
-            "0.032958, 0.042895, 0.073627, 0.177341, 0.506953, 1.67963");
+            "0.030044, 0.039812, 0.068956, 0.166412, 0.475696, 1.57644", \
+            "0.030169, 0.039867, 0.068993, 0.166412, 0.475696, 1.57644", \
+            "0.031598, 0.040433, 0.069178, 0.166468, 0.475718, 1.57644", \
+            "0.03161, 0.040463, 0.069412, 0.166507, 0.475723, 1.57645", \
+            "0.031701, 0.040182, 0.069332, 0.16647, 0.475739, 1.57647");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.176395, 0.188155, 0.215789, 0.274774, 0.402544, 0.783445", \
-            "0.185773, 0.197519, 0.225139, 0.284185, 0.411965, 0.792886", \
-            "0.21037, 0.222042, 0.249611, 0.308657, 0.436476, 0.817451", \
-            "0.232471, 0.244156, 0.271662, 0.330733, 0.458634, 0.839799", \
-            "0.212547, 0.22423, 0.251641, 0.310668, 0.438638, 0.820052");
+            "0.163082, 0.173544, 0.198224, 0.252004, 0.373586, 0.753654", \
+            "0.172456, 0.182902, 0.207567, 0.261377, 0.383002, 0.763088", \
+            "0.196838, 0.207254, 0.231874, 0.285712, 0.407366, 0.787501", \
+            "0.218725, 0.229106, 0.25362, 0.307499, 0.429207, 0.80951", \
+            "0.198802, 0.209187, 0.233769, 0.28763, 0.409453, 0.789938");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04231, 0.050923, 0.070682, 0.118331, 0.251413, 0.744412", \
-            "0.042331, 0.05093, 0.070697, 0.118321, 0.251396, 0.744409", \
-            "0.042602, 0.051312, 0.071005, 0.118653, 0.251515, 0.74442", \
-            "0.042655, 0.050999, 0.071072, 0.118495, 0.251536, 0.744428", \
-            "0.042636, 0.051275, 0.070859, 0.118702, 0.251561, 0.744402");
+            "0.036317, 0.04401, 0.062208, 0.108648, 0.244742, 0.753146", \
+            "0.036363, 0.044045, 0.062254, 0.108655, 0.244729, 0.753144", \
+            "0.037063, 0.044431, 0.062596, 0.108849, 0.244824, 0.753156", \
+            "0.036646, 0.044564, 0.062802, 0.109057, 0.244887, 0.753171", \
+            "0.03716, 0.044679, 0.062901, 0.109258, 0.244952, 0.753155");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.030586367;
+    cell_leakage_power : 0.0315756;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.023057;
+      value : 0.0230916;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0417555;
+      value : 0.0436969;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0362959;
+      value : 0.0382376;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0231888;
+      value : 0.0232165;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.0230569;
+      value : 0.0230916;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0361641;
+      value : 0.0381194;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001881;
-      rise_capacitance : 0.0018816;
-      fall_capacitance : 0.0018805;
+      capacitance : 0.0021276;
+      rise_capacitance : 0.0021283;
+      fall_capacitance : 0.0021269;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000163573, -0.000359628, -0.00037717, 0.000516158, 0.00400049");
+            "-0.000444253, -0.000754954, -0.000821209, 0.00024598, 0.00483036");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00672979, 0.00653266, 0.00662467, 0.00744542, 0.0105877");
+            "0.00780616, 0.00760565, 0.0077762, 0.00901007, 0.013583");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.061476, 0.048796, 0.21006", \
-            "0.097232, 0.082662, 0.216968", \
-            "0.141257, 0.11664, 0.222525");
+            "0.062455, 0.050177, 0.212466", \
+            "0.098388, 0.084081, 0.219767", \
+            "0.14826, 0.123888, 0.231615");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.110816, 0.091224, 0.218987", \
-            "0.168417, 0.146193, 0.249522", \
-            "0.556284, 0.530642, 0.55586");
+            "0.082402, 0.065065, 0.20024", \
+            "0.136644, 0.115882, 0.22286", \
+            "0.457676, 0.432134, 0.462139");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.039841, -0.026389, -0.108425", \
-            "-0.075762, -0.059775, -0.137317", \
-            "-0.095471, -0.076465, -0.15109");
+            "-0.041163, -0.027765, -0.109856", \
+            "-0.077249, -0.06143, -0.139154", \
+            "-0.10259, -0.084499, -0.160738");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.081634, -0.055206, -0.078001", \
-            "-0.141548, -0.114943, -0.138005", \
-            "-0.517512, -0.494249, -0.514847");
+            "-0.056843, -0.029897, -0.051785", \
+            "-0.113611, -0.086177, -0.106617", \
+            "-0.421866, -0.398252, -0.421125");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019994;
-      rise_capacitance : 0.0019998;
-      fall_capacitance : 0.001999;
+      capacitance : 0.0019985;
+      rise_capacitance : 0.0019989;
+      fall_capacitance : 0.0019981;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0111439, 0.010982, 0.0108017, 0.0113427, 0.0145175");
+            "0.0111532, 0.0109914, 0.0108119, 0.0113527, 0.0145259");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0211646, 0.0208918, 0.0207483, 0.0214431, 0.0245853");
+            "0.0211763, 0.0209034, 0.0207595, 0.021454, 0.0245955");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0109861, 0.0108315, 0.0106527, 0.0111663, 0.0142911");
+            "0.0109915, 0.010837, 0.0106582, 0.0111716, 0.0142958");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0209209, 0.0206395, 0.0205045, 0.0212128, 0.0243861");
+            "0.020932, 0.0206506, 0.0205155, 0.0212236, 0.0243966");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.154031");
+          values ("0.135976");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.02161445, 0.0216289, 0.0215827, 0.0213093, 0.021088, 0.020934", \
-            "0.02151825, 0.0215316, 0.0214912, 0.021275, 0.021006, 0.020842", \
-            "0.02146335, 0.0215166, 0.0215064, 0.0213744, 0.021131, 0.020936", \
-            "0.02218535, 0.0221579, 0.0221504, 0.0220871, 0.021882, 0.021641", \
-            "0.02499965, 0.0249082, 0.0247997, 0.0246686, 0.024466, 0.024139");
+            "0.02137835, 0.021391, 0.0213384, 0.0210673, 0.020796, 0.020626", \
+            "0.02119695, 0.0212094, 0.0211644, 0.0209248, 0.020636, 0.020458", \
+            "0.02106025, 0.0211139, 0.0210969, 0.0209522, 0.02069, 0.020481", \
+            "0.02181915, 0.0217873, 0.0217827, 0.0217126, 0.021492, 0.021235", \
+            "0.02509305, 0.0250204, 0.0249093, 0.0247696, 0.02455, 0.024192");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0318441, 0.0317855, 0.0316941, 0.0315239, 0.0313694, 0.0312778", \
-            "0.0316755, 0.0316162, 0.03153, 0.0313779, 0.0312195, 0.0311278", \
-            "0.0315784, 0.0315181, 0.0314332, 0.0313059, 0.0311589, 0.0310589", \
-            "0.032378, 0.03228, 0.0321429, 0.0319982, 0.0318337, 0.0316844", \
-            "0.0356946, 0.0354309, 0.0351075, 0.034815, 0.0345199, 0.0341892");
+            "0.0329475, 0.0329514, 0.0329818, 0.0329926, 0.0329706, 0.0329476", \
+            "0.0327722, 0.0327746, 0.0328077, 0.0328264, 0.0327991, 0.0327767", \
+            "0.0327008, 0.0327061, 0.032718, 0.0327472, 0.0327519, 0.0327359", \
+            "0.0337454, 0.0337166, 0.0336621, 0.033631, 0.0336286, 0.0336004", \
+            "0.0380585, 0.0378397, 0.0375704, 0.0373963, 0.0372723, 0.0371258");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.04211955, 0.0421524, 0.0422144, 0.042268, 0.0423, 0.042143", \
-            "0.04183895, 0.0418727, 0.0419353, 0.041995, 0.042004, 0.041863", \
-            "0.04163005, 0.0416806, 0.0417275, 0.041784, 0.041792, 0.041694", \
-            "0.04233745, 0.0423845, 0.0424226, 0.042471, 0.042486, 0.042447", \
-            "0.04563905, 0.0456259, 0.0456535, 0.045698, 0.045713, 0.045696");
+            "0.04215335, 0.0421856, 0.0422478, 0.042316, 0.042336, 0.042168", \
+            "0.04187275, 0.041906, 0.0419682, 0.042031, 0.042039, 0.041888", \
+            "0.04166345, 0.0417185, 0.0417651, 0.041821, 0.041831, 0.041727", \
+            "0.04237165, 0.0424221, 0.0424629, 0.042507, 0.042524, 0.042483", \
+            "0.04567515, 0.0456634, 0.045687, 0.045731, 0.045747, 0.04573");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0479463, 0.0479128, 0.0479066, 0.047931, 0.0480421, 0.0481091", \
-            "0.0476697, 0.047639, 0.0476315, 0.047657, 0.0477503, 0.0478345", \
-            "0.0475045, 0.0474838, 0.0474616, 0.0474876, 0.0476048, 0.0477443", \
-            "0.0485253, 0.0484727, 0.0484635, 0.0484579, 0.0485549, 0.0488129", \
-            "0.0521941, 0.052136, 0.052139, 0.0520307, 0.0520636, 0.052438");
+            "0.048066, 0.0480836, 0.048172, 0.048306, 0.0484616, 0.0485507", \
+            "0.0477872, 0.0478083, 0.0478944, 0.0480316, 0.0481657, 0.048269", \
+            "0.0476927, 0.0477129, 0.0477985, 0.0479305, 0.0480876, 0.0482286", \
+            "0.0487656, 0.0487891, 0.0488449, 0.0489521, 0.049097, 0.0493278", \
+            "0.0522478, 0.0523237, 0.052338, 0.0524201, 0.0525329, 0.0528532");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.08981, 0.099804, 0.12613, 0.201976, 0.431034, 1.24096", \
-            "0.099092, 0.109086, 0.135435, 0.211436, 0.44047, 1.25036", \
-            "0.126463, 0.136594, 0.163207, 0.239476, 0.468598, 1.27837", \
-            "0.164853, 0.176474, 0.205123, 0.282995, 0.512478, 1.322", \
-            "0.162978, 0.178529, 0.214065, 0.297296, 0.527187, 1.33653");
+            "0.090421, 0.099989, 0.125127, 0.197024, 0.413515, 1.17903", \
+            "0.09957, 0.109138, 0.134299, 0.206317, 0.422836, 1.18833", \
+            "0.127208, 0.13691, 0.162331, 0.234643, 0.451228, 1.21661", \
+            "0.166572, 0.177764, 0.20525, 0.27922, 0.496275, 1.2614", \
+            "0.169349, 0.184428, 0.218763, 0.298433, 0.516023, 1.281");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030881, 0.041316, 0.072091, 0.175378, 0.502174, 1.66421", \
-            "0.03091, 0.041389, 0.072101, 0.175362, 0.502175, 1.66421", \
-            "0.03257, 0.042619, 0.072663, 0.175497, 0.502198, 1.66422", \
-            "0.039694, 0.048976, 0.077204, 0.177405, 0.502559, 1.66421", \
-            "0.055309, 0.066048, 0.092951, 0.18469, 0.50345, 1.6646");
+            "0.029914, 0.039804, 0.068802, 0.166291, 0.475098, 1.57417", \
+            "0.029918, 0.039891, 0.068813, 0.166283, 0.475093, 1.57417", \
+            "0.031762, 0.041174, 0.069261, 0.166416, 0.475099, 1.57418", \
+            "0.038523, 0.047628, 0.074171, 0.168501, 0.475537, 1.57417", \
+            "0.053989, 0.064364, 0.090109, 0.176248, 0.476567, 1.57462");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.148468, 0.160537, 0.188474, 0.246691, 0.374437, 0.75771", \
-            "0.160609, 0.172676, 0.200628, 0.259004, 0.386809, 0.770083", \
-            "0.208183, 0.220255, 0.248114, 0.306577, 0.434432, 0.81768", \
-            "0.342067, 0.355158, 0.384939, 0.445579, 0.574411, 0.957713", \
-            "0.588931, 0.605732, 0.643279, 0.715715, 0.855324, 1.24296");
+            "0.122415, 0.133231, 0.158396, 0.211833, 0.33332, 0.713341", \
+            "0.134096, 0.144906, 0.170067, 0.223574, 0.345171, 0.725192", \
+            "0.179135, 0.189901, 0.214932, 0.268593, 0.390258, 0.770278", \
+            "0.291143, 0.303353, 0.330954, 0.387669, 0.511248, 0.891434", \
+            "0.492105, 0.507945, 0.543531, 0.611936, 0.74544, 1.12896");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.044144, 0.052897, 0.072097, 0.11893, 0.253685, 0.754091", \
-            "0.044173, 0.052916, 0.072108, 0.118883, 0.253684, 0.754096", \
-            "0.044492, 0.053252, 0.072335, 0.119203, 0.253763, 0.754098", \
-            "0.050957, 0.059234, 0.077758, 0.122733, 0.255141, 0.754285", \
-            "0.072026, 0.081878, 0.10173, 0.145256, 0.270797, 0.758836");
+            "0.038131, 0.046018, 0.063763, 0.109063, 0.24452, 0.750927", \
+            "0.038155, 0.046054, 0.063792, 0.10906, 0.244522, 0.750931", \
+            "0.038557, 0.04659, 0.064267, 0.109354, 0.244573, 0.750948", \
+            "0.047047, 0.054568, 0.07174, 0.114618, 0.246975, 0.751174", \
+            "0.067115, 0.076374, 0.095086, 0.136399, 0.260801, 0.754847");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.16335, 0.173508, 0.200318, 0.277264, 0.507165, 1.3171", \
-            "0.175005, 0.185161, 0.211972, 0.288982, 0.51895, 1.32893", \
-            "0.221762, 0.231911, 0.25867, 0.335645, 0.565603, 1.37572", \
-            "0.339621, 0.349868, 0.376762, 0.453837, 0.683843, 1.49414", \
-            "0.553405, 0.564126, 0.591564, 0.66903, 0.899134, 1.70948");
+            "0.16237, 0.172099, 0.19772, 0.270732, 0.488095, 1.25365", \
+            "0.174023, 0.183754, 0.209373, 0.282407, 0.499877, 1.26548", \
+            "0.220771, 0.230485, 0.25609, 0.329055, 0.546532, 1.31227", \
+            "0.338652, 0.348465, 0.374206, 0.447298, 0.664803, 1.43072", \
+            "0.552452, 0.562766, 0.589049, 0.662537, 0.880163, 1.64614");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.031394, 0.041706, 0.072267, 0.175379, 0.50216, 1.66421", \
-            "0.031496, 0.041788, 0.072286, 0.175379, 0.502169, 1.66421", \
-            "0.032678, 0.042668, 0.072676, 0.175507, 0.502172, 1.66422", \
-            "0.033453, 0.04321, 0.072958, 0.175601, 0.502223, 1.66422", \
-            "0.036046, 0.04554, 0.074542, 0.176352, 0.502348, 1.66423");
+            "0.030427, 0.040193, 0.068965, 0.166295, 0.475084, 1.57417", \
+            "0.03055, 0.040234, 0.06901, 0.16629, 0.475089, 1.57417", \
+            "0.031973, 0.040913, 0.069435, 0.166403, 0.475124, 1.57417", \
+            "0.032713, 0.041434, 0.06978, 0.166577, 0.475131, 1.57418", \
+            "0.035173, 0.043864, 0.071132, 0.167246, 0.475299, 1.57418");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.204279, 0.216062, 0.243588, 0.30164, 0.429252, 0.811985", \
-            "0.215908, 0.22769, 0.255218, 0.313333, 0.441022, 0.823777", \
-            "0.262449, 0.274191, 0.301691, 0.359858, 0.487589, 0.870411", \
-            "0.37982, 0.391412, 0.418653, 0.476433, 0.604039, 0.987022", \
-            "0.593209, 0.60457, 0.63119, 0.688499, 0.815773, 1.1989");
+            "0.189225, 0.19975, 0.224466, 0.277607, 0.398969, 0.778617", \
+            "0.200854, 0.211381, 0.236085, 0.289264, 0.410735, 0.790402", \
+            "0.247451, 0.257967, 0.282631, 0.335865, 0.457371, 0.837086", \
+            "0.364888, 0.375293, 0.399796, 0.452819, 0.574235, 0.954078", \
+            "0.57547, 0.585663, 0.609747, 0.662499, 0.783742, 1.16371");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.042445, 0.051095, 0.070329, 0.117619, 0.25313, 0.754041", \
-            "0.042487, 0.051114, 0.070369, 0.117622, 0.25313, 0.754041", \
-            "0.042812, 0.05145, 0.07086, 0.117967, 0.253214, 0.754058", \
-            "0.042462, 0.050955, 0.070147, 0.117593, 0.253111, 0.754027", \
-            "0.041986, 0.050369, 0.069312, 0.117006, 0.252897, 0.754001");
+            "0.036894, 0.044634, 0.062406, 0.108119, 0.24415, 0.7509", \
+            "0.036901, 0.044665, 0.062426, 0.108122, 0.244148, 0.750904", \
+            "0.037594, 0.045016, 0.062863, 0.108365, 0.24425, 0.7509", \
+            "0.037588, 0.044861, 0.062553, 0.108336, 0.244144, 0.750916", \
+            "0.036794, 0.04452, 0.062208, 0.107844, 0.244045, 0.750888");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ff_n40C_1v95) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.034574117;
+    cell_leakage_power : 0.035547633;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.0157297;
+      value : 0.0157437;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0435485;
+      value : 0.0454866;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0509987;
+      value : 0.0529246;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0378914;
+      value : 0.0379072;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.0230849;
+      value : 0.023102;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0361915;
+      value : 0.0381217;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ff_n40C_1v95) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0068237;
-      rise_capacitance : 0.0068293;
-      fall_capacitance : 0.0068181;
+      capacitance : 0.0067637;
+      rise_capacitance : 0.0067688;
+      fall_capacitance : 0.0067587;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00429011, -0.00453012, -0.0046566, -0.00387451, -0.00018833");
+            "-0.0045382, -0.00478684, -0.00490545, -0.00410305, -0.000358484");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0166057, 0.0163278, 0.016361, 0.0172132, 0.0205807");
+            "0.0167014, 0.0164335, 0.0164765, 0.0173491, 0.0207815");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.11143");
+          values ("0.11123");
         }
         fall_constraint (scalar) {
-          values ("0.119405");
+          values ("0.103126");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0020403;
-      rise_capacitance : 0.0020403;
-      fall_capacitance : 0.0020403;
+      capacitance : 0.0025085;
+      rise_capacitance : 0.0025086;
+      fall_capacitance : 0.0025084;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0187405, 0.0186287, 0.018527, 0.0189947, 0.0217582");
+            "0.0188042, 0.0185975, 0.0184299, 0.0190739, 0.0230788");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0260013, 0.0257926, 0.0256693, 0.0262388, 0.0288633");
+            "0.02777, 0.0274751, 0.0273862, 0.0283603, 0.0325808");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ff_n40C_1v95) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.000311685, -0.000513742, -0.000538107, 0.000351634, 0.00384338");
+            "-0.000529514, -0.00085023, -0.000901196, 0.00037231, 0.00562063");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00687777, 0.00667572, 0.00676559, 0.0075778, 0.0106992");
+            "0.00841495, 0.0081662, 0.00835155, 0.00969934, 0.0147717");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.137756, 0.120388, 0.321997", \
-            "0.171495, 0.153813, 0.353824", \
-            "0.190334, 0.171521, 0.373425");
+            "0.13236, 0.114728, 0.317079", \
+            "0.161218, 0.14336, 0.344086", \
+            "0.156659, 0.137701, 0.341573");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.130585, 0.163015, 0.422442", \
-            "0.190062, 0.222492, 0.483081", \
-            "0.539476, 0.560678, 0.836084");
+            "0.110685, 0.143636, 0.392476", \
+            "0.166499, 0.199451, 0.449774", \
+            "0.468604, 0.492243, 0.760747");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.070921, -0.048554, -0.152592", \
-            "-0.10505, -0.081599, -0.180461", \
-            "-0.126389, -0.093372, -0.189833");
+            "-0.063578, -0.042913, -0.145472", \
+            "-0.092698, -0.070773, -0.169752", \
+            "-0.091663, -0.060199, -0.162325");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.105992, -0.14696, -0.403592", \
-            "-0.165308, -0.206193, -0.464177", \
-            "-0.490773, -0.528788, -0.817061");
+            "-0.089412, -0.129224, -0.373373", \
+            "-0.144864, -0.184395, -0.430697", \
+            "-0.422972, -0.461651, -0.740968");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0062573, 0.0063535, 0.0064836, 0.0064996, 0.006398, 0.006476", \
-            "0.00582437, 0.0058949, 0.0060042, 0.0060685, 0.006047, 0.006025", \
-            "0.00549344, 0.005546, 0.0055942, 0.0057089, 0.005758, 0.005749", \
-            "0.00684444, 0.0068227, 0.0068666, 0.006951, 0.007015, 0.007021", \
-            "0.01380205, 0.0137492, 0.0136933, 0.013684, 0.013693, 0.01364");
+            "0.0059872, 0.0060841, 0.0062157, 0.0062351, 0.006141, 0.006219", \
+            "0.0055471, 0.0056184, 0.0057293, 0.0057963, 0.005777, 0.005761", \
+            "0.00522774, 0.0052816, 0.0053302, 0.0054463, 0.005498, 0.005491", \
+            "0.00659871, 0.0065771, 0.0066211, 0.0067065, 0.006771, 0.00678", \
+            "0.01361295, 0.0135587, 0.0135033, 0.0134945, 0.013504, 0.013453");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0279308, 0.0281178, 0.0284151, 0.0286244, 0.0287046, 0.0287719", \
-            "0.0273361, 0.0274988, 0.0277796, 0.0280147, 0.0280984, 0.0281163", \
-            "0.0270776, 0.0272105, 0.0274687, 0.0277963, 0.027986, 0.0280555", \
-            "0.0286792, 0.0287283, 0.0288668, 0.0291664, 0.0294465, 0.0295863", \
-            "0.0353363, 0.0352731, 0.035245, 0.0354027, 0.0356905, 0.0359108");
+            "0.0279832, 0.0281711, 0.0284708, 0.0286839, 0.0287669, 0.0288432", \
+            "0.0273968, 0.0275608, 0.0278433, 0.028082, 0.0281681, 0.0281876", \
+            "0.0271509, 0.0272843, 0.0275424, 0.0278743, 0.0280663, 0.028138", \
+            "0.0287745, 0.0288254, 0.0289635, 0.0292641, 0.0295461, 0.0296884", \
+            "0.0355028, 0.0354386, 0.0354107, 0.0355689, 0.0358574, 0.0360795");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ff_n40C_1v95) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059233, 0.067882, 0.091467, 0.162486, 0.379843, 1.14757", \
-            "0.06824, 0.076802, 0.10031, 0.171472, 0.38902, 1.15674", \
-            "0.092116, 0.100888, 0.124735, 0.196285, 0.413995, 1.18177", \
-            "0.111142, 0.121449, 0.146735, 0.218527, 0.437051, 1.20478", \
-            "0.08243, 0.096494, 0.128491, 0.20363, 0.421399, 1.18976");
+            "0.059113, 0.067764, 0.091351, 0.162379, 0.37975, 1.14748", \
+            "0.06812, 0.076684, 0.100195, 0.171364, 0.388922, 1.15665", \
+            "0.091955, 0.100727, 0.124585, 0.196138, 0.413855, 1.18164", \
+            "0.110901, 0.121212, 0.1465, 0.21829, 0.436829, 1.20456", \
+            "0.082056, 0.096144, 0.128145, 0.20328, 0.421053, 1.18943");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.025056, 0.034625, 0.064578, 0.164544, 0.477703, 1.58419", \
-            "0.025029, 0.034651, 0.064608, 0.164543, 0.477703, 1.58419", \
-            "0.028598, 0.036984, 0.066173, 0.164931, 0.477747, 1.5842", \
-            "0.036077, 0.044272, 0.070263, 0.166291, 0.478705, 1.58419", \
-            "0.051937, 0.06121, 0.085494, 0.171638, 0.479257, 1.58539");
+            "0.024982, 0.034554, 0.064507, 0.164482, 0.477646, 1.58413", \
+            "0.024972, 0.03457, 0.064537, 0.164483, 0.477647, 1.58413", \
+            "0.028576, 0.036891, 0.066094, 0.164879, 0.477689, 1.58414", \
+            "0.03606, 0.044189, 0.070202, 0.166235, 0.478658, 1.58413", \
+            "0.051836, 0.061205, 0.085439, 0.171556, 0.479211, 1.58534");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.066064, 0.072022, 0.086641, 0.124445, 0.23116, 0.605381", \
-            "0.077612, 0.083524, 0.098122, 0.13595, 0.24281, 0.616963", \
-            "0.122214, 0.128361, 0.143244, 0.18136, 0.288306, 0.662503", \
-            "0.214321, 0.222584, 0.241113, 0.283021, 0.391538, 0.765745", \
-            "0.384996, 0.395813, 0.420636, 0.472086, 0.584631, 0.95901");
+            "0.065952, 0.071912, 0.086531, 0.124328, 0.23104, 0.605265", \
+            "0.077497, 0.083413, 0.09801, 0.135831, 0.242686, 0.616844", \
+            "0.122088, 0.128238, 0.143121, 0.181227, 0.288171, 0.662371", \
+            "0.214103, 0.222362, 0.240904, 0.282796, 0.391307, 0.76552", \
+            "0.384651, 0.395494, 0.420307, 0.471733, 0.584254, 0.958635");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.018303, 0.022997, 0.03683, 0.081032, 0.223256, 0.735035", \
-            "0.018455, 0.023063, 0.036951, 0.081059, 0.223253, 0.735034", \
-            "0.020659, 0.025661, 0.038754, 0.081825, 0.223307, 0.735065", \
-            "0.030597, 0.0361, 0.048842, 0.088084, 0.225707, 0.735145", \
-            "0.045321, 0.052106, 0.067411, 0.104789, 0.231428, 0.737196");
+            "0.018266, 0.022959, 0.036787, 0.080981, 0.22322, 0.735007", \
+            "0.018416, 0.023028, 0.036903, 0.081006, 0.223218, 0.735008", \
+            "0.020619, 0.025565, 0.038701, 0.081774, 0.223266, 0.735038", \
+            "0.030571, 0.036095, 0.048801, 0.088041, 0.22567, 0.73512", \
+            "0.04519, 0.052032, 0.067366, 0.104707, 0.231359, 0.737176");
         }
       }
     }

@@ -207,30 +207,30 @@ library (obtrace_sc__ss_125C_1v60) {
   }
   cell (ob_dlxtp_1) {
     area : 19.1808;
-    cell_leakage_power : 0.123217167;
+    cell_leakage_power : 0.126268;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.127722;
+      value : 0.127708;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.117707;
+      value : 0.123825;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.117036;
+      value : 0.123154;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.118022;
+      value : 0.118002;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.127421;
+      value : 0.127407;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.131395;
+      value : 0.137512;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017732;
-      rise_capacitance : 0.0017736;
-      fall_capacitance : 0.0017728;
+      capacitance : 0.0020693;
+      rise_capacitance : 0.0020705;
+      fall_capacitance : 0.0020681;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000225418, 0.000116156, -0.000033558, -0.000055545, 0.000265161");
+            "0.000094032, -0.000108987, -0.000319818, -0.000302771, 0.000223181");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00492658, 0.00477107, 0.00466145, 0.00468419, 0.00497808");
+            "0.00574547, 0.00557913, 0.00546666, 0.00553666, 0.00603947");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.077159, 0.008819, -0.400075", \
-            "0.130226, 0.062818, -0.348375", \
-            "0.476031, 0.410403, -0.024954");
+            "0.077201, 0.009416, -0.398841", \
+            "0.129835, 0.062722, -0.347049", \
+            "0.480099, 0.414472, -0.018832");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.327978, 0.271914, 0.15066", \
-            "0.391363, 0.335299, 0.203838", \
-            "0.945073, 0.888524, 0.684197");
+            "0.229087, 0.176074, 0.089969", \
+            "0.291439, 0.238567, 0.137699", \
+            "0.743949, 0.688829, 0.50265");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.006729, 0.055053, 0.465357", \
-            "-0.064943, -0.000837, 0.408194", \
-            "-0.396219, -0.331022, 0.09216");
+            "-0.008396, 0.053315, 0.463284", \
+            "-0.066103, -0.0022, 0.406257", \
+            "-0.402473, -0.337317, 0.08373");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.243203, -0.191597, 0.070825", \
-            "-0.308232, -0.256495, 0.006057", \
-            "-0.85594, -0.8027, -0.530322");
+            "-0.158449, -0.109435, 0.151385", \
+            "-0.222884, -0.173994, 0.08714", \
+            "-0.666994, -0.6145, -0.343692");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.001894;
-      rise_capacitance : 0.0018935;
-      fall_capacitance : 0.0018946;
+      capacitance : 0.0018895;
+      rise_capacitance : 0.0018889;
+      fall_capacitance : 0.0018901;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00918029, 0.00908739, 0.00887879, 0.008745, 0.00904231");
+            "0.00991241, 0.00981812, 0.00960502, 0.00947073, 0.00976876");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0127339, 0.0126276, 0.0124599, 0.0123617, 0.012646");
+            "0.0125302, 0.0124233, 0.0122537, 0.0121548, 0.0124363");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00903373, 0.00894561, 0.00874622, 0.00861048, 0.00889727");
+            "0.00976572, 0.00967609, 0.00947226, 0.00933577, 0.00962308");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0125111, 0.0123985, 0.0122251, 0.012131, 0.0124236");
+            "0.0123052, 0.0121913, 0.0120169, 0.0119216, 0.0122132");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.352013");
+          values ("0.292396");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0155016, 0.015528, 0.0155705, 0.015596, 0.015558, 0.015528", \
-            "0.0154356, 0.0154652, 0.0155122, 0.0155247, 0.015489, 0.015459", \
-            "0.0153594, 0.0153861, 0.0154333, 0.0154559, 0.015432, 0.015403", \
-            "0.0152872, 0.0153154, 0.0153564, 0.0153946, 0.015398, 0.015379", \
-            "0.0154364, 0.0154435, 0.0154642, 0.015497, 0.01552, 0.015519");
+            "0.0152976, 0.0153231, 0.0153622, 0.0153819, 0.015326, 0.015286", \
+            "0.0151648, 0.0151948, 0.0152365, 0.015237, 0.015185, 0.015145", \
+            "0.0150286, 0.0150552, 0.0151011, 0.0151159, 0.015079, 0.015039", \
+            "0.0149449, 0.0149741, 0.0150145, 0.015048, 0.015043, 0.015014", \
+            "0.0152336, 0.01524, 0.0152605, 0.0152918, 0.015309, 0.015296");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.022431, 0.0224423, 0.022459, 0.0224581, 0.0224337, 0.0224121", \
-            "0.0223616, 0.0223677, 0.0223794, 0.0223845, 0.0223638, 0.0223433", \
-            "0.0222807, 0.0222782, 0.022283, 0.0222941, 0.0222836, 0.0222647", \
-            "0.0222158, 0.0222065, 0.0222036, 0.0222217, 0.0222311, 0.0222214", \
-            "0.0224647, 0.022434, 0.022394, 0.0223806, 0.0223954, 0.0223955");
+            "0.0230256, 0.0230509, 0.023115, 0.0231982, 0.023239, 0.0232532", \
+            "0.02294, 0.0229633, 0.0230291, 0.0231169, 0.02316, 0.0231738", \
+            "0.0228333, 0.0228551, 0.0229145, 0.0230139, 0.0230697, 0.0230863", \
+            "0.0227678, 0.0227799, 0.0228231, 0.0229239, 0.0230164, 0.0230563", \
+            "0.0231182, 0.0231044, 0.0231021, 0.0231593, 0.0232622, 0.0233318");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0244355, 0.0244629, 0.0245194, 0.0246121, 0.024665, 0.024599", \
-            "0.0243415, 0.0243748, 0.0244387, 0.0245095, 0.024564, 0.024504", \
-            "0.0241405, 0.0241716, 0.0242358, 0.0243074, 0.024365, 0.024324", \
-            "0.0240732, 0.0241085, 0.0241711, 0.0242439, 0.0243, 0.024295", \
-            "0.0244698, 0.0245025, 0.0245652, 0.0246433, 0.024696, 0.024723");
+            "0.025122, 0.0251479, 0.0252051, 0.0252969, 0.025349, 0.025266", \
+            "0.025026, 0.0250593, 0.0251222, 0.025193, 0.025247, 0.02517", \
+            "0.0248203, 0.0248501, 0.0249137, 0.0249852, 0.025044, 0.024988", \
+            "0.0247546, 0.0247896, 0.0248513, 0.0249243, 0.024982, 0.024969", \
+            "0.0251553, 0.0251863, 0.0252492, 0.0253267, 0.025382, 0.025407");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0260642, 0.0261008, 0.0261753, 0.0263609, 0.0265333, 0.0265886", \
-            "0.0259913, 0.0260233, 0.0261016, 0.0262587, 0.0264474, 0.0265042", \
-            "0.0257746, 0.0257912, 0.0258617, 0.0260188, 0.0262274, 0.0263009", \
-            "0.0255601, 0.0255739, 0.0256371, 0.0257931, 0.0260341, 0.0261663", \
-            "0.0257715, 0.025786, 0.0258449, 0.0259931, 0.0262492, 0.0264835");
+            "0.026551, 0.0265888, 0.0266932, 0.0269256, 0.0271018, 0.0271719", \
+            "0.0264642, 0.0265035, 0.0266163, 0.0268211, 0.0270119, 0.0270829", \
+            "0.0262184, 0.0262526, 0.0263669, 0.0265715, 0.0267764, 0.0268615", \
+            "0.0259941, 0.0260292, 0.0261382, 0.0263396, 0.0265685, 0.026702", \
+            "0.0262035, 0.0262382, 0.0263404, 0.0265323, 0.0267735, 0.0269879");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.225194, 0.243259, 0.288798, 0.408822, 0.748923, 1.93795", \
-            "0.237651, 0.255771, 0.301367, 0.421491, 0.761613, 1.95063", \
-            "0.282014, 0.300149, 0.345751, 0.465967, 0.80616, 1.99518", \
-            "0.402866, 0.421503, 0.467777, 0.588519, 0.928955, 2.11805", \
-            "0.626386, 0.648847, 0.702134, 0.830604, 1.17393, 2.36322");
+            "0.22424, 0.241612, 0.285196, 0.399256, 0.721079, 1.84473", \
+            "0.236282, 0.2537, 0.297339, 0.411515, 0.733369, 1.85701", \
+            "0.280551, 0.29795, 0.34161, 0.455892, 0.777826, 1.90147", \
+            "0.402505, 0.420441, 0.464769, 0.5796, 0.901802, 2.02552", \
+            "0.629991, 0.651711, 0.702977, 0.825633, 1.15098, 2.27494");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.06155, 0.077348, 0.123277, 0.269728, 0.738507, 2.42732", \
-            "0.061612, 0.077356, 0.123278, 0.269728, 0.738508, 2.42732", \
-            "0.06216, 0.077698, 0.123445, 0.26981, 0.73852, 2.42733", \
-            "0.064571, 0.079903, 0.124858, 0.270271, 0.738552, 2.42732", \
-            "0.081049, 0.096643, 0.140788, 0.280681, 0.741322, 2.42737");
+            "0.059258, 0.07425, 0.117777, 0.256022, 0.698349, 2.29395", \
+            "0.059295, 0.074268, 0.117753, 0.255999, 0.698343, 2.29395", \
+            "0.059585, 0.074779, 0.118085, 0.256071, 0.698347, 2.29396", \
+            "0.062107, 0.077021, 0.119555, 0.256526, 0.698391, 2.29396", \
+            "0.078313, 0.093182, 0.135166, 0.267202, 0.701416, 2.29405");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.392937, 0.416609, 0.472645, 0.594761, 0.863444, 1.68229", \
-            "0.406096, 0.429854, 0.485961, 0.608257, 0.87696, 1.69582", \
-            "0.45749, 0.481267, 0.537372, 0.65979, 0.928537, 1.7474", \
-            "0.622644, 0.646342, 0.702472, 0.824947, 1.09384, 1.91275", \
-            "1.01565, 1.04159, 1.10205, 1.23049, 1.50309, 2.32259");
+            "0.294395, 0.314883, 0.363771, 0.472901, 0.726288, 1.5407", \
+            "0.307811, 0.328361, 0.377339, 0.486618, 0.740011, 1.55442", \
+            "0.3584, 0.378951, 0.42792, 0.537344, 0.790803, 1.60522", \
+            "0.509961, 0.530507, 0.579502, 0.68915, 0.942896, 1.75744", \
+            "0.814702, 0.83794, 0.892476, 1.01029, 1.2708, 2.08652");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088099, 0.103903, 0.142898, 0.241868, 0.524437, 1.58458", \
-            "0.088122, 0.103906, 0.142889, 0.241848, 0.524428, 1.58458", \
-            "0.088429, 0.104207, 0.143098, 0.24198, 0.524433, 1.58458", \
-            "0.088384, 0.104273, 0.143251, 0.241959, 0.524417, 1.58458", \
-            "0.100496, 0.116466, 0.15529, 0.251653, 0.528474, 1.58499");
+            "0.073125, 0.087266, 0.123245, 0.218933, 0.507136, 1.5909", \
+            "0.073165, 0.087272, 0.123234, 0.218928, 0.507129, 1.5909", \
+            "0.073553, 0.087558, 0.123567, 0.219091, 0.507132, 1.59091", \
+            "0.074227, 0.088132, 0.124043, 0.21932, 0.507155, 1.5909", \
+            "0.087572, 0.102474, 0.138744, 0.232829, 0.514639, 1.59152");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.353172, 0.371289, 0.417, 0.537486, 0.878216, 2.06699", \
-            "0.365611, 0.383779, 0.429535, 0.550091, 0.890833, 2.07965", \
-            "0.412169, 0.43036, 0.476119, 0.596677, 0.937428, 2.12637", \
-            "0.52622, 0.544421, 0.590198, 0.710771, 1.05151, 2.24073", \
-            "0.704735, 0.722904, 0.768719, 0.889343, 1.2301, 2.41953");
+            "0.353205, 0.370636, 0.414418, 0.529019, 0.851549, 1.97492", \
+            "0.365634, 0.383112, 0.426935, 0.541615, 0.864163, 1.98757", \
+            "0.412126, 0.429624, 0.473455, 0.588134, 0.910694, 2.03424", \
+            "0.525217, 0.542731, 0.58657, 0.701259, 1.02383, 2.14766", \
+            "0.701941, 0.719452, 0.763328, 0.87807, 1.20064, 2.32474");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061606, 0.07736, 0.123213, 0.269605, 0.738461, 2.42732", \
-            "0.06167, 0.077359, 0.123222, 0.269623, 0.73846, 2.42732", \
-            "0.062221, 0.077688, 0.12336, 0.269714, 0.738483, 2.42732", \
-            "0.062441, 0.077817, 0.123422, 0.269694, 0.738483, 2.42732", \
-            "0.062028, 0.077893, 0.123497, 0.269698, 0.738503, 2.42733");
+            "0.059442, 0.074363, 0.117783, 0.255922, 0.698291, 2.29395", \
+            "0.059461, 0.07439, 0.117784, 0.255908, 0.698292, 2.29395", \
+            "0.05999, 0.074913, 0.118121, 0.255982, 0.698316, 2.29395", \
+            "0.060216, 0.074863, 0.118086, 0.255951, 0.698317, 2.29395", \
+            "0.06032, 0.074883, 0.117959, 0.256017, 0.698337, 2.29396");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.451475, 0.47532, 0.53178, 0.654616, 0.923361, 1.74135", \
-            "0.463961, 0.487864, 0.544372, 0.667292, 0.936072, 1.75407", \
-            "0.509659, 0.533511, 0.590052, 0.713002, 0.981911, 1.79998", \
-            "0.622634, 0.646481, 0.702982, 0.825935, 1.09502, 1.91336", \
-            "0.802231, 0.826152, 0.88261, 1.0056, 1.27485, 2.09376");
+            "0.390538, 0.41112, 0.460351, 0.57009, 0.823632, 1.63742", \
+            "0.403032, 0.42366, 0.47294, 0.582768, 0.836336, 1.65014", \
+            "0.448756, 0.46939, 0.518648, 0.628528, 0.882183, 1.69605", \
+            "0.561573, 0.58217, 0.6314, 0.741255, 0.99504, 1.80914", \
+            "0.740872, 0.76151, 0.810753, 0.920673, 1.17466, 1.98921");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.087327, 0.10305, 0.141865, 0.240704, 0.523888, 1.58455", \
-            "0.08735, 0.103058, 0.141862, 0.240691, 0.523879, 1.58455", \
-            "0.087554, 0.103281, 0.142135, 0.240823, 0.523886, 1.58455", \
-            "0.087521, 0.10328, 0.142134, 0.240773, 0.523835, 1.58454", \
-            "0.087656, 0.103398, 0.142109, 0.241009, 0.523946, 1.58455");
+            "0.072462, 0.086608, 0.122527, 0.218197, 0.506836, 1.59089", \
+            "0.072502, 0.086631, 0.122506, 0.218189, 0.506831, 1.59089", \
+            "0.072854, 0.086907, 0.122862, 0.218365, 0.506846, 1.59089", \
+            "0.072821, 0.086864, 0.122869, 0.218352, 0.506838, 1.59089", \
+            "0.073019, 0.087142, 0.122973, 0.218587, 0.506964, 1.59093");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.123184333;
+    cell_leakage_power : 0.126270333;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.127691;
+      value : 0.127714;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.117673;
+      value : 0.12383;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.117;
+      value : 0.123151;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.117994;
+      value : 0.118005;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.127387;
+      value : 0.127404;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.131361;
+      value : 0.137518;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_125C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018083;
-      rise_capacitance : 0.0018087;
-      fall_capacitance : 0.0018079;
+      capacitance : 0.0020709;
+      rise_capacitance : 0.002072;
+      fall_capacitance : 0.0020697;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000192537, 0.000082923, -0.000066502, -0.000088544, 0.000231829");
+            "0.000089007, -0.000114357, -0.000324411, -0.00030737, 0.000218596");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00496501, 0.00480963, 0.0047005, 0.00472172, 0.00501715");
+            "0.00574427, 0.00557813, 0.00546649, 0.00553574, 0.00603997");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.167347, 0.119837, 0.095635", \
-            "0.222304, 0.174968, 0.135775", \
-            "0.56471, 0.513072, 0.395874");
+            "0.170669, 0.123625, 0.10001", \
+            "0.225164, 0.17812, 0.139925", \
+            "0.574747, 0.523399, 0.408119");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.280636, 0.214586, -0.009632", \
-            "0.342747, 0.277057, 0.046961", \
-            "0.892401, 0.830745, 0.558887");
+            "0.183357, 0.116811, -0.064189", \
+            "0.24409, 0.178687, -0.022004", \
+            "0.695795, 0.634273, 0.363546");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.114348, -0.070829, 0.061129", \
-            "-0.171306, -0.127609, 0.006361", \
-            "-0.495317, -0.446355, -0.291808");
+            "-0.118588, -0.075142, 0.05665", \
+            "-0.175063, -0.131394, 0.002289", \
+            "-0.50712, -0.458607, -0.305613");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.196071, -0.137827, 0.113337", \
-            "-0.26105, -0.202855, 0.047435", \
-            "-0.812515, -0.753517, -0.483648");
+            "-0.111347, -0.056048, 0.191858", \
+            "-0.175711, -0.120464, 0.128633", \
+            "-0.625033, -0.566475, -0.294795");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019325;
-      rise_capacitance : 0.001931;
-      fall_capacitance : 0.001934;
+      capacitance : 0.0019315;
+      rise_capacitance : 0.00193;
+      fall_capacitance : 0.0019331;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00796467, 0.00789124, 0.0077087, 0.00756342, 0.00783168");
+            "0.00797046, 0.00789721, 0.00771502, 0.00757009, 0.00783808");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0144084, 0.014314, 0.0141485, 0.014044, 0.014314");
+            "0.0144161, 0.0143219, 0.0141563, 0.0140516, 0.0143215");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00770742, 0.00763784, 0.00746402, 0.00731779, 0.00757548");
+            "0.00771106, 0.00764161, 0.00746781, 0.00732155, 0.00757914");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0142919, 0.0141931, 0.0140232, 0.01392, 0.0141957");
+            "0.0142993, 0.0142007, 0.0140308, 0.0139274, 0.0142031");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.339345");
+          values ("0.285959");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0153645, 0.015398, 0.0154445, 0.0154674, 0.015424, 0.015392", \
-            "0.015299, 0.015333, 0.0153838, 0.0153959, 0.015355, 0.015321", \
-            "0.0152221, 0.0152527, 0.0153046, 0.0153276, 0.015299, 0.015265", \
-            "0.0151493, 0.0151811, 0.0152281, 0.0152705, 0.015274, 0.01525", \
-            "0.015309, 0.0153189, 0.0153415, 0.0153765, 0.015401, 0.015398");
+            "0.0152851, 0.0153153, 0.0153589, 0.0153831, 0.015329, 0.015289", \
+            "0.0151517, 0.0151847, 0.0152309, 0.0152368, 0.015187, 0.015147", \
+            "0.015019, 0.0150482, 0.0150977, 0.0151154, 0.01508, 0.01504", \
+            "0.0149412, 0.0149741, 0.0150186, 0.0150558, 0.015053, 0.015023", \
+            "0.0152437, 0.0152518, 0.0152747, 0.0153079, 0.015326, 0.015314");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0221364, 0.0221481, 0.0221657, 0.0221649, 0.022135, 0.0221088", \
-            "0.0220637, 0.0220706, 0.0220854, 0.0220916, 0.0220654, 0.0220399", \
-            "0.0219786, 0.0219789, 0.0219871, 0.0220017, 0.0219865, 0.0219611", \
-            "0.0219162, 0.0219091, 0.0219088, 0.0219302, 0.0219386, 0.021923", \
-            "0.0221715, 0.0221423, 0.0221041, 0.0220937, 0.022111, 0.0221089");
+            "0.0229875, 0.0230145, 0.0230808, 0.0231656, 0.0232084, 0.0232238", \
+            "0.0229001, 0.0229259, 0.0229943, 0.0230842, 0.0231289, 0.0231439", \
+            "0.0227952, 0.0228193, 0.0228808, 0.0229815, 0.0230389, 0.0230567", \
+            "0.022736, 0.0227509, 0.0227969, 0.0228995, 0.0229933, 0.0230348", \
+            "0.0230972, 0.0230854, 0.0230853, 0.0231435, 0.0232472, 0.023318");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0290601, 0.0291023, 0.0291875, 0.029306, 0.029374, 0.029284", \
-            "0.0289666, 0.0290054, 0.0290906, 0.029211, 0.02928, 0.029197", \
-            "0.0287852, 0.0288261, 0.0289092, 0.0290302, 0.029103, 0.02904", \
-            "0.028628, 0.028666, 0.0287479, 0.028868, 0.02895, 0.028933", \
-            "0.028824, 0.0288573, 0.02893, 0.0290422, 0.029133, 0.029166");
+            "0.0290822, 0.0291212, 0.0292094, 0.0293286, 0.029396, 0.029298", \
+            "0.0289891, 0.0290276, 0.0291132, 0.0292336, 0.029302, 0.02921", \
+            "0.0288079, 0.0288479, 0.0289312, 0.0290529, 0.029126, 0.029055", \
+            "0.028651, 0.0286879, 0.0287698, 0.0288904, 0.028973, 0.028953", \
+            "0.0288458, 0.0288794, 0.0289512, 0.0290637, 0.029155, 0.029188");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0319791, 0.03202, 0.0320902, 0.0322053, 0.0324005, 0.0324778", \
-            "0.0318967, 0.0319276, 0.0319897, 0.0321108, 0.032303, 0.0323862", \
-            "0.0317477, 0.031766, 0.0318162, 0.0319397, 0.0321535, 0.0322553", \
-            "0.0317065, 0.0317186, 0.031769, 0.0318874, 0.0321224, 0.0322869", \
-            "0.0321623, 0.0321751, 0.032224, 0.0323302, 0.0325532, 0.0328133");
+            "0.0321027, 0.0321404, 0.0322448, 0.032404, 0.0325973, 0.0326841", \
+            "0.0320069, 0.0320475, 0.0321437, 0.0323098, 0.0324972, 0.0325892", \
+            "0.0318355, 0.0318745, 0.0319691, 0.0321386, 0.0323407, 0.0324472", \
+            "0.0317857, 0.0318248, 0.031922, 0.0320868, 0.032303, 0.0324545", \
+            "0.0322392, 0.0322779, 0.0323675, 0.0325247, 0.0327364, 0.0329586");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.221117, 0.239057, 0.284381, 0.403039, 0.742471, 1.92859", \
-            "0.233579, 0.251575, 0.296958, 0.415721, 0.755173, 1.94128", \
-            "0.277888, 0.295887, 0.341291, 0.460154, 0.799691, 1.98579", \
-            "0.398259, 0.416743, 0.462836, 0.582265, 0.922082, 2.10826", \
-            "0.619731, 0.642142, 0.695223, 0.822172, 1.16481, 2.3512");
+            "0.224433, 0.241823, 0.285553, 0.398936, 0.721002, 1.84419", \
+            "0.23648, 0.253915, 0.297702, 0.411196, 0.733293, 1.85648", \
+            "0.280693, 0.298111, 0.341915, 0.455522, 0.777696, 1.90088", \
+            "0.402536, 0.420473, 0.464918, 0.579068, 0.901518, 2.02478", \
+            "0.630002, 0.651704, 0.703033, 0.82482, 1.15044, 2.27394");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060669, 0.076404, 0.121969, 0.267034, 0.733842, 2.41198", \
-            "0.060736, 0.076447, 0.121942, 0.267025, 0.733843, 2.41198", \
-            "0.061376, 0.077032, 0.122267, 0.267081, 0.733856, 2.41199", \
-            "0.063779, 0.079244, 0.123821, 0.267561, 0.733891, 2.41199", \
-            "0.080206, 0.095906, 0.13925, 0.277776, 0.736611, 2.41204");
+            "0.059543, 0.074617, 0.11806, 0.255514, 0.698023, 2.29162", \
+            "0.059599, 0.074627, 0.118059, 0.255486, 0.698015, 2.29162", \
+            "0.059826, 0.075137, 0.118386, 0.255563, 0.698015, 2.29163", \
+            "0.062363, 0.077327, 0.119811, 0.256025, 0.698067, 2.29163", \
+            "0.078549, 0.09349, 0.135279, 0.266553, 0.701129, 2.29172");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.386384, 0.410041, 0.465997, 0.585918, 0.853542, 1.67331", \
-            "0.399519, 0.42325, 0.479289, 0.599393, 0.867041, 1.68681", \
-            "0.45093, 0.474619, 0.530693, 0.650919, 0.918622, 1.73839", \
-            "0.616012, 0.639734, 0.69573, 0.816069, 1.08394, 1.90376", \
-            "1.00694, 1.03296, 1.09343, 1.21982, 1.49164, 2.31208");
+            "0.294578, 0.315154, 0.364362, 0.47239, 0.725638, 1.53974", \
+            "0.307971, 0.328614, 0.377902, 0.486076, 0.73933, 1.55343", \
+            "0.358524, 0.379172, 0.428439, 0.536761, 0.790082, 1.60419", \
+            "0.509868, 0.530507, 0.579801, 0.688349, 0.94196, 1.75621", \
+            "0.814419, 0.83777, 0.892593, 1.00918, 1.26959, 2.085");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.086847, 0.102794, 0.141018, 0.238879, 0.524997, 1.59351", \
-            "0.086861, 0.102812, 0.141022, 0.23887, 0.524988, 1.59351", \
-            "0.087101, 0.103048, 0.141318, 0.239009, 0.525004, 1.59351", \
-            "0.087353, 0.103197, 0.141397, 0.238922, 0.524974, 1.59351", \
-            "0.099451, 0.115623, 0.153632, 0.248958, 0.52924, 1.59392");
+            "0.073449, 0.087753, 0.123115, 0.217441, 0.506389, 1.58861", \
+            "0.073485, 0.087753, 0.123116, 0.217416, 0.506376, 1.58861", \
+            "0.073894, 0.088017, 0.123478, 0.217585, 0.506395, 1.58862", \
+            "0.074537, 0.088576, 0.123947, 0.21782, 0.506426, 1.58862", \
+            "0.087856, 0.102946, 0.138521, 0.231253, 0.513902, 1.58922");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.358404, 0.376498, 0.422271, 0.541828, 0.882058, 2.06779", \
-            "0.37146, 0.389611, 0.435424, 0.555099, 0.89534, 2.08111", \
-            "0.421708, 0.439881, 0.485699, 0.605393, 0.945652, 2.13156", \
-            "0.580452, 0.598616, 0.644457, 0.764148, 1.10447, 2.29071", \
-            "0.896012, 0.914463, 0.960713, 1.08083, 1.42138, 2.60797");
+            "0.357092, 0.374627, 0.418795, 0.533082, 0.855973, 1.97879", \
+            "0.370142, 0.387737, 0.43195, 0.54635, 0.869256, 1.99211", \
+            "0.420403, 0.437985, 0.482224, 0.596645, 0.91956, 2.04256", \
+            "0.579131, 0.596749, 0.640989, 0.755417, 1.07839, 2.20173", \
+            "0.894806, 0.912669, 0.957341, 1.0722, 1.39542, 2.51911");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061157, 0.076813, 0.122108, 0.266958, 0.733791, 2.41198", \
-            "0.061195, 0.076809, 0.122112, 0.266952, 0.733793, 2.41198", \
-            "0.061675, 0.077204, 0.122322, 0.267034, 0.73381, 2.41198", \
-            "0.061793, 0.077442, 0.122467, 0.267023, 0.73382, 2.41198", \
-            "0.063574, 0.078799, 0.123606, 0.267744, 0.733958, 2.41198");
+            "0.060028, 0.074958, 0.1182, 0.255419, 0.697963, 2.29162", \
+            "0.060083, 0.074974, 0.11819, 0.255401, 0.697959, 2.29162", \
+            "0.060356, 0.075473, 0.118519, 0.255496, 0.697979, 2.29163", \
+            "0.060888, 0.075593, 0.118396, 0.25553, 0.697971, 2.29163", \
+            "0.062291, 0.077189, 0.119828, 0.256216, 0.698155, 2.29163");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.488, 0.511712, 0.567861, 0.688224, 0.956, 1.77494", \
-            "0.500997, 0.524774, 0.58096, 0.701438, 0.969249, 1.78821", \
-            "0.551281, 0.575033, 0.631252, 0.751784, 1.0197, 1.83874", \
-            "0.709778, 0.733566, 0.789754, 0.910267, 1.1783, 1.99766", \
-            "1.01934, 1.04308, 1.09916, 1.21954, 1.48749, 2.30732");
+            "0.435577, 0.456151, 0.505422, 0.613679, 0.867039, 1.68057", \
+            "0.448575, 0.469205, 0.518523, 0.626891, 0.880274, 1.69382", \
+            "0.498865, 0.519513, 0.568817, 0.67724, 0.930691, 1.7443", \
+            "0.65773, 0.678383, 0.727698, 0.836127, 1.08965, 1.90349", \
+            "0.967404, 0.987988, 1.03723, 1.14558, 1.39909, 2.21328");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.086094, 0.102012, 0.140161, 0.237971, 0.524544, 1.59349", \
-            "0.086125, 0.102015, 0.140159, 0.237954, 0.52453, 1.59349", \
-            "0.08637, 0.102244, 0.14048, 0.23812, 0.524547, 1.59348", \
-            "0.086327, 0.102303, 0.140314, 0.238131, 0.524504, 1.59348", \
-            "0.086034, 0.101935, 0.140136, 0.237954, 0.524476, 1.59346");
+            "0.072739, 0.087051, 0.122467, 0.216831, 0.506132, 1.5886", \
+            "0.072754, 0.087056, 0.122469, 0.216837, 0.506132, 1.5886", \
+            "0.073143, 0.08733, 0.122816, 0.217014, 0.506148, 1.58861", \
+            "0.073114, 0.087394, 0.122705, 0.216965, 0.506145, 1.58861", \
+            "0.072984, 0.087291, 0.122609, 0.216844, 0.506122, 1.58859");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ss_125C_1v60) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.1257775;
+    cell_leakage_power : 0.137081;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.118796;
+      value : 0.135252;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.115394;
+      value : 0.121543;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.122563;
+      value : 0.128716;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.123552;
+      value : 0.140004;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.135196;
+      value : 0.151651;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.139164;
+      value : 0.14532;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_125C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0066099;
-      rise_capacitance : 0.0066092;
-      fall_capacitance : 0.0066106;
+      capacitance : 0.0065497;
+      rise_capacitance : 0.0065488;
+      fall_capacitance : 0.0065506;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.0024629, -0.0025925, -0.00278259, -0.00281473, -0.00239902");
+            "-0.00262263, -0.00275674, -0.00294516, -0.00297249, -0.00255272");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.011244, 0.0110957, 0.0109515, 0.0109708, 0.011347");
+            "0.0113129, 0.0111652, 0.0110227, 0.0110442, 0.0114234");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.225635");
+          values ("0.225238");
         }
         fall_constraint (scalar) {
-          values ("0.26349");
+          values ("0.215897");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0019676;
-      rise_capacitance : 0.0019676;
-      fall_capacitance : 0.0019676;
+      capacitance : 0.0024388;
+      rise_capacitance : 0.0024389;
+      fall_capacitance : 0.0024388;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0129711, 0.0129063, 0.0128061, 0.0126982, 0.0128157");
+            "0.0130995, 0.0129609, 0.0127945, 0.0127297, 0.0132402");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0181519, 0.0180617, 0.0179405, 0.0178452, 0.0179833");
+            "0.019545, 0.019389, 0.0192151, 0.0191747, 0.0196932");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_125C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000101074, -0.000007122, -0.000159653, -0.000184297, 0.000135305");
+            "0.000043643, -0.00016436, -0.000375943, -0.000294074, 0.000516992");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00505832, 0.00490289, 0.00479026, 0.00481029, 0.00510381");
+            "0.00627399, 0.00603802, 0.00591566, 0.00605434, 0.00682657");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.326881, 0.269407, 0.216803", \
-            "0.383592, 0.326117, 0.273514", \
-            "0.701942, 0.644045, 0.585457");
+            "0.305133, 0.247232, 0.196352", \
+            "0.35623, 0.298329, 0.247216", \
+            "0.588701, 0.530587, 0.471588");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.301654, 0.326559, 0.579368", \
-            "0.366029, 0.390934, 0.643606", \
-            "0.887129, 0.908513, 1.15599");
+            "0.231707, 0.261182, 0.504853", \
+            "0.295069, 0.324544, 0.568215", \
+            "0.730597, 0.755471, 0.998922");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.171552, -0.116457, -0.031513", \
-            "-0.228263, -0.172816, -0.088274", \
-            "-0.544727, -0.484805, -0.37085");
+            "-0.147528, -0.095291, -0.011633", \
+            "-0.198625, -0.145902, -0.062811", \
+            "-0.430314, -0.371434, -0.264088");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.25444, -0.292323, -0.529358", \
-            "-0.318878, -0.356786, -0.593602", \
-            "-0.825123, -0.861886, -1.101622");
+            "-0.193319, -0.233456, -0.457593", \
+            "-0.256604, -0.296727, -0.520962", \
+            "-0.677691, -0.71579, -0.947211");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00504727, 0.00511717, 0.0052463, 0.0053138, 0.005372, 0.005367", \
-            "0.00481931, 0.0048869, 0.0050127, 0.0051141, 0.005132, 0.005124", \
-            "0.0044709, 0.00451862, 0.0046184, 0.0047325, 0.004782, 0.004786", \
-            "0.00428573, 0.0043173, 0.0043882, 0.0045009, 0.004598, 0.004637", \
-            "0.00502673, 0.00503254, 0.005059, 0.0051382, 0.005243, 0.005314");
+            "0.00487172, 0.00494195, 0.0050721, 0.0051439, 0.005204, 0.005201", \
+            "0.00464028, 0.00470816, 0.0048348, 0.0049378, 0.004958, 0.004952", \
+            "0.00429352, 0.00434185, 0.0044423, 0.0045579, 0.004609, 0.004615", \
+            "0.00411298, 0.00414502, 0.0042163, 0.0043297, 0.004428, 0.004469", \
+            "0.00485993, 0.00486514, 0.0048917, 0.0049713, 0.005077, 0.005149");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0192969, 0.0194231, 0.0196286, 0.0197969, 0.0198542, 0.0198742", \
-            "0.0190282, 0.019153, 0.0193643, 0.0195322, 0.0195863, 0.0196038", \
-            "0.0186677, 0.0187641, 0.018943, 0.0191425, 0.0192401, 0.0192692", \
-            "0.018529, 0.0185935, 0.0187355, 0.0189612, 0.0191429, 0.0192247", \
-            "0.0192308, 0.0192504, 0.0193272, 0.0195112, 0.0197338, 0.0198845");
+            "0.0193365, 0.0194637, 0.0196703, 0.0198402, 0.0199016, 0.019922", \
+            "0.019068, 0.0191929, 0.0194058, 0.0195763, 0.0196321, 0.0196505", \
+            "0.0187082, 0.0188061, 0.0189851, 0.0191868, 0.019287, 0.0193177", \
+            "0.0185745, 0.018639, 0.0187814, 0.019008, 0.0191913, 0.0192751", \
+            "0.0192816, 0.0193008, 0.0193776, 0.0195623, 0.0197855, 0.0199378");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_125C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.143533, 0.15831, 0.196583, 0.303591, 0.622441, 1.74615", \
-            "0.154398, 0.169156, 0.207438, 0.314615, 0.633588, 1.75729", \
-            "0.196791, 0.211409, 0.249443, 0.35671, 0.675934, 1.7997", \
-            "0.306444, 0.32218, 0.361961, 0.471034, 0.790663, 1.91464", \
-            "0.470481, 0.491021, 0.53758, 0.650761, 0.972331, 2.09772");
+            "0.143238, 0.158017, 0.196291, 0.303306, 0.622169, 1.7459", \
+            "0.154092, 0.168854, 0.207135, 0.314315, 0.633298, 1.75701", \
+            "0.196486, 0.211106, 0.249142, 0.356408, 0.675644, 1.79943", \
+            "0.30603, 0.32178, 0.361561, 0.47064, 0.790273, 1.91426", \
+            "0.469817, 0.490371, 0.536939, 0.650105, 0.971679, 2.09709");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0487, 0.062669, 0.105146, 0.246478, 0.697851, 2.30061", \
-            "0.048767, 0.062692, 0.105165, 0.246464, 0.697853, 2.30061", \
-            "0.049321, 0.063243, 0.105456, 0.246557, 0.697854, 2.30061", \
-            "0.056131, 0.069066, 0.109964, 0.248761, 0.697983, 2.30062", \
-            "0.078997, 0.091063, 0.126437, 0.255836, 0.70185, 2.30162");
+            "0.048572, 0.062552, 0.105028, 0.246377, 0.697765, 2.30053", \
+            "0.048632, 0.062577, 0.105051, 0.246365, 0.697767, 2.30053", \
+            "0.049135, 0.063103, 0.105339, 0.246458, 0.697766, 2.30053", \
+            "0.056068, 0.069026, 0.109839, 0.248675, 0.697896, 2.30053", \
+            "0.078759, 0.091002, 0.126335, 0.255744, 0.701777, 2.30155");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.135089, 0.146861, 0.176519, 0.255752, 0.485781, 1.29412", \
-            "0.148055, 0.159818, 0.189526, 0.268902, 0.498998, 1.30733", \
-            "0.197885, 0.209572, 0.239192, 0.318726, 0.549005, 1.35739", \
-            "0.339859, 0.352821, 0.384635, 0.466425, 0.697181, 1.50573", \
-            "0.580495, 0.598377, 0.638988, 0.73045, 0.965457, 1.77512");
+            "0.134843, 0.146621, 0.176281, 0.255505, 0.485535, 1.29388", \
+            "0.147809, 0.159576, 0.189284, 0.26865, 0.498748, 1.30708", \
+            "0.197636, 0.209326, 0.238948, 0.318471, 0.548751, 1.35715", \
+            "0.339528, 0.352476, 0.384301, 0.466081, 0.696837, 1.5054", \
+            "0.579872, 0.597773, 0.638379, 0.729813, 0.964807, 1.77448");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.036721, 0.04662, 0.075979, 0.17133, 0.477733, 1.57213", \
-            "0.036808, 0.046708, 0.075984, 0.171329, 0.477732, 1.57213", \
-            "0.037768, 0.047633, 0.076448, 0.171397, 0.477735, 1.57214", \
-            "0.045319, 0.054633, 0.082417, 0.174259, 0.477963, 1.57214", \
-            "0.068941, 0.078743, 0.105271, 0.189954, 0.484107, 1.57338");
+            "0.036638, 0.046527, 0.075885, 0.171235, 0.477666, 1.57207", \
+            "0.036703, 0.04661, 0.075896, 0.171236, 0.477667, 1.57207", \
+            "0.037716, 0.047525, 0.076366, 0.171292, 0.47767, 1.57208", \
+            "0.045215, 0.054537, 0.08231, 0.174181, 0.477899, 1.57208", \
+            "0.068874, 0.078711, 0.105135, 0.18981, 0.484039, 1.57333");
         }
       }
     }

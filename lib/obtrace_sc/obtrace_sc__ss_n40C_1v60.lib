@@ -207,30 +207,30 @@ library (obtrace_sc__ss_n40C_1v60) {
   }
   cell (ob_dlxtp_1) {
     area : 19.1808;
-    cell_leakage_power : 0.002831485;
+    cell_leakage_power : 0.002675018;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00172749;
+      value : 0.0017132;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00418097;
+      value : 0.0038833;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.00381133;
+      value : 0.00351366;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00228451;
+      value : 0.00226738;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00172745;
+      value : 0.00171316;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.00325716;
+      value : 0.00295941;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0016985;
-      rise_capacitance : 0.0016989;
-      fall_capacitance : 0.0016981;
+      capacitance : 0.0019506;
+      rise_capacitance : 0.0019505;
+      fall_capacitance : 0.0019508;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000223047, 0.000168019, 0.000057164, -0.000040288, -0.000097765");
+            "0.00012732, 0.000024218, -0.000142111, -0.000263113, -0.000333397");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00469022, 0.00456307, 0.00447674, 0.0044309, 0.00439807");
+            "0.00540258, 0.00526971, 0.005177, 0.00512586, 0.00509111");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.053897, -0.033865, -0.783724", \
-            "0.114747, 0.026394, -0.723643", \
-            "0.576665, 0.491943, -0.288084");
+            "0.051869, -0.034782, -0.785698", \
+            "0.112949, 0.025247, -0.724505", \
+            "0.576777, 0.491973, -0.28682");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.448884, 0.366455, -0.056985", \
-            "0.528005, 0.445849, 0.008989", \
-            "1.317133, 1.236147, 0.729342");
+            "0.314822, 0.235217, -0.15004", \
+            "0.39437, 0.315224, -0.093186", \
+            "1.157211, 1.079064, 0.581526");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.040092, 0.12041, 0.874035", \
-            "-0.022547, 0.057288, 0.806632", \
-            "-0.472841, -0.388804, 0.370149");
+            "0.038734, 0.119104, 0.87366", \
+            "-0.023873, 0.05581, 0.805697", \
+            "-0.47488, -0.390879, 0.366763");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.352544, -0.279249, 0.275659", \
-            "-0.433393, -0.359943, 0.194965", \
-            "-1.229365, -1.155769, -0.598839");
+            "-0.234333, -0.165642, 0.389828", \
+            "-0.316456, -0.247778, 0.307883", \
+            "-1.083938, -1.01341, -0.456073");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0017963;
-      rise_capacitance : 0.001796;
-      fall_capacitance : 0.0017965;
+      capacitance : 0.0017917;
+      rise_capacitance : 0.0017913;
+      fall_capacitance : 0.001792;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00881213, 0.00876609, 0.00863857, 0.00848233, 0.00836712");
+            "0.00954036, 0.00949386, 0.00936252, 0.00920472, 0.00908927");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0122259, 0.0121294, 0.0120028, 0.0118835, 0.0117849");
+            "0.0120177, 0.0119209, 0.0117941, 0.0116738, 0.0115739");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00881813, 0.00877582, 0.00865831, 0.00850489, 0.00838761");
+            "0.00954615, 0.00950297, 0.00938183, 0.00922715, 0.00910989");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0121103, 0.0120096, 0.0118826, 0.0117613, 0.0116608");
+            "0.0118998, 0.0117987, 0.0116714, 0.0115498, 0.0114484");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.475459");
+          values ("0.384521");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0147422, 0.0147655, 0.0147757, 0.0147019, 0.014572, 0.014486", \
-            "0.0147053, 0.0147245, 0.0147316, 0.0146601, 0.014534, 0.014447", \
-            "0.0146557, 0.014673, 0.014681, 0.0146247, 0.014512, 0.01442", \
-            "0.0145612, 0.0145813, 0.0146031, 0.0145861, 0.014506, 0.014412", \
-            "0.0144291, 0.0144532, 0.0144881, 0.0145068, 0.014467, 0.014387");
+            "0.0145678, 0.0145981, 0.0146116, 0.0145201, 0.014375, 0.01428", \
+            "0.0144969, 0.014516, 0.0145207, 0.0144411, 0.014301, 0.014203", \
+            "0.0144062, 0.0144235, 0.0144285, 0.0143652, 0.014242, 0.01414", \
+            "0.0142711, 0.0142916, 0.0143114, 0.0142895, 0.014203, 0.014102", \
+            "0.0141124, 0.0141368, 0.0141722, 0.0141881, 0.014144, 0.014059");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0212697, 0.0213515, 0.0214502, 0.0215088, 0.0215105, 0.0215028", \
-            "0.0212275, 0.0213017, 0.0213958, 0.02145, 0.0214541, 0.0214465", \
-            "0.0211843, 0.0212338, 0.0213082, 0.0213702, 0.0213823, 0.0213737", \
-            "0.0211202, 0.0211582, 0.0212224, 0.0212897, 0.0213145, 0.0213088", \
-            "0.0210242, 0.0210574, 0.0211195, 0.0211982, 0.0212504, 0.0212628");
+            "0.0218895, 0.0219392, 0.0220316, 0.0221243, 0.0221482, 0.0221524", \
+            "0.0218178, 0.0218767, 0.0219788, 0.022062, 0.0220863, 0.0220889", \
+            "0.0217238, 0.0217785, 0.0218767, 0.0219746, 0.0220073, 0.0220073", \
+            "0.0216157, 0.0216651, 0.0217538, 0.0218606, 0.0219193, 0.0219281", \
+            "0.0214855, 0.0215292, 0.0216092, 0.0217222, 0.0218175, 0.0218595");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0233744, 0.0234136, 0.0234673, 0.0234799, 0.023477, 0.023393", \
-            "0.0233271, 0.0233544, 0.0233945, 0.0234248, 0.023422, 0.023346", \
-            "0.0231995, 0.0232287, 0.023273, 0.0233045, 0.023303, 0.023251", \
-            "0.0230936, 0.0231191, 0.0231589, 0.0231892, 0.023186, 0.023168", \
-            "0.0230611, 0.0230898, 0.0231338, 0.0231674, 0.023165, 0.02316");
+            "0.0240456, 0.0240815, 0.0241296, 0.0241544, 0.024155, 0.024058", \
+            "0.0239971, 0.0240242, 0.0240646, 0.0240963, 0.024098, 0.024009", \
+            "0.0238695, 0.0238952, 0.0239347, 0.0239659, 0.023968, 0.023907", \
+            "0.0237668, 0.0237933, 0.0238323, 0.0238621, 0.023862, 0.02384", \
+            "0.0237272, 0.023754, 0.0237964, 0.023831, 0.023832, 0.023831");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0249927, 0.0251228, 0.0252824, 0.0254258, 0.0255551, 0.0255798", \
-            "0.0249851, 0.0250797, 0.0252144, 0.0253671, 0.0255136, 0.025539", \
-            "0.024871, 0.0249294, 0.0250387, 0.0251902, 0.0253593, 0.0253997", \
-            "0.0246684, 0.0247142, 0.0248096, 0.0249612, 0.0251648, 0.0252606", \
-            "0.0244855, 0.0245296, 0.024626, 0.0247734, 0.0249915, 0.0251847");
+            "0.0255876, 0.025666, 0.0257919, 0.0259573, 0.0260768, 0.026112", \
+            "0.0255482, 0.0256097, 0.0257302, 0.0258969, 0.0260315, 0.0260673", \
+            "0.0253712, 0.0254268, 0.0255483, 0.0257171, 0.0258665, 0.0259151", \
+            "0.0251451, 0.0252012, 0.0253165, 0.0254828, 0.0256549, 0.0257474", \
+            "0.0249617, 0.0250174, 0.0251308, 0.0252942, 0.0254783, 0.0256428");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.223721, 0.243269, 0.297002, 0.456407, 0.938197, 2.64015", \
-            "0.237936, 0.257552, 0.31135, 0.470957, 0.952787, 2.65472", \
-            "0.288261, 0.307879, 0.3617, 0.521485, 1.00346, 2.70534", \
-            "0.431446, 0.451257, 0.505398, 0.665633, 1.14793, 2.84979", \
-            "0.749179, 0.771104, 0.828596, 0.99145, 1.47471, 3.17654");
+            "0.220847, 0.239506, 0.290511, 0.441134, 0.895848, 2.50189", \
+            "0.234915, 0.253626, 0.3047, 0.455554, 0.910315, 2.51634", \
+            "0.285299, 0.304016, 0.355107, 0.506145, 0.961076, 2.56705", \
+            "0.428965, 0.447888, 0.4993, 0.650795, 1.10608, 2.71205", \
+            "0.746887, 0.767932, 0.822789, 0.977057, 1.4334, 3.03936");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061973, 0.082522, 0.144839, 0.351579, 1.00108, 3.30782", \
-            "0.062019, 0.082548, 0.144842, 0.351579, 1.00108, 3.30782", \
-            "0.062292, 0.082704, 0.14499, 0.351583, 1.0011, 3.30782", \
-            "0.063274, 0.083542, 0.14523, 0.351629, 1.00107, 3.30783", \
-            "0.07202, 0.092029, 0.152174, 0.354894, 1.0018, 3.30782");
+            "0.059366, 0.078816, 0.137866, 0.333199, 0.947411, 3.13011", \
+            "0.059384, 0.078832, 0.137864, 0.333198, 0.94741, 3.13011", \
+            "0.060014, 0.079281, 0.138001, 0.333239, 0.947426, 3.13011", \
+            "0.060707, 0.079887, 0.138251, 0.333234, 0.947401, 3.13011", \
+            "0.069759, 0.088629, 0.1455, 0.33673, 0.948235, 3.13011");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.524554, 0.548221, 0.602722, 0.715665, 0.951032, 1.63293", \
-            "0.540963, 0.564764, 0.619422, 0.732485, 0.967869, 1.64976", \
-            "0.604754, 0.628575, 0.68325, 0.796437, 1.03187, 1.71375", \
-            "0.812814, 0.836556, 0.891249, 1.00446, 1.23996, 1.92185", \
-            "1.40098, 1.42484, 1.47955, 1.59298, 1.82866, 2.51065");
+            "0.389887, 0.410122, 0.457269, 0.557277, 0.77653, 1.451", \
+            "0.406872, 0.427243, 0.474493, 0.574652, 0.793903, 1.46836", \
+            "0.471436, 0.491786, 0.539065, 0.639375, 0.858649, 1.53309", \
+            "0.679616, 0.69992, 0.74714, 0.847616, 1.06706, 1.74154", \
+            "1.2421, 1.26296, 1.31098, 1.41221, 1.63215, 2.30682");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.090522, 0.104864, 0.13907, 0.219236, 0.441065, 1.27114", \
-            "0.090533, 0.104876, 0.139062, 0.219233, 0.441041, 1.27113", \
-            "0.090785, 0.105013, 0.13926, 0.219334, 0.441056, 1.27115", \
-            "0.090699, 0.105099, 0.13922, 0.219321, 0.441068, 1.27114", \
-            "0.091119, 0.105357, 0.139473, 0.21931, 0.440993, 1.27113");
+            "0.074492, 0.087306, 0.118646, 0.195592, 0.420106, 1.27148", \
+            "0.074518, 0.087317, 0.11863, 0.195529, 0.420088, 1.27148", \
+            "0.07472, 0.087589, 0.1189, 0.195644, 0.420115, 1.27148", \
+            "0.074908, 0.087582, 0.118899, 0.195693, 0.420098, 1.27149", \
+            "0.077853, 0.090351, 0.120943, 0.196643, 0.420337, 1.2715");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.401476, 0.421136, 0.475261, 0.635794, 1.11891, 2.82089", \
-            "0.415647, 0.43537, 0.489545, 0.650205, 1.13332, 2.83539", \
-            "0.468263, 0.487988, 0.542162, 0.702825, 1.18594, 2.88825", \
-            "0.607096, 0.626824, 0.680989, 0.841666, 1.32477, 3.02742", \
-            "0.872897, 0.892624, 0.946801, 1.10751, 1.59063, 3.29343");
+            "0.405306, 0.424087, 0.47552, 0.627347, 1.08348, 2.68952", \
+            "0.419467, 0.4383, 0.489779, 0.641751, 1.09789, 2.70402", \
+            "0.472043, 0.490871, 0.542346, 0.694322, 1.15046, 2.75684", \
+            "0.60994, 0.628777, 0.68025, 0.832234, 1.28836, 2.89514", \
+            "0.873718, 0.892554, 0.944029, 1.09605, 1.5522, 3.15916");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.062014, 0.082549, 0.144768, 0.351494, 1.00106, 3.30782", \
-            "0.06205, 0.082546, 0.144796, 0.351497, 1.00106, 3.30782", \
-            "0.062322, 0.082729, 0.144926, 0.351528, 1.00107, 3.30783", \
-            "0.062569, 0.082905, 0.14495, 0.351511, 1.00108, 3.30783", \
-            "0.062372, 0.08274, 0.144947, 0.351571, 1.00109, 3.30783");
+            "0.059478, 0.078913, 0.13784, 0.333123, 0.947384, 3.13011", \
+            "0.059534, 0.078912, 0.137851, 0.333118, 0.947384, 3.13011", \
+            "0.06, 0.07919, 0.138061, 0.333172, 0.947401, 3.13011", \
+            "0.059886, 0.079248, 0.13796, 0.333126, 0.947394, 3.13011", \
+            "0.059832, 0.079218, 0.137996, 0.333187, 0.947418, 3.13011");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.576344, 0.600113, 0.654923, 0.768174, 1.00337, 1.68446", \
-            "0.590534, 0.614373, 0.669238, 0.782644, 1.01787, 1.69897", \
-            "0.641758, 0.665551, 0.720446, 0.833905, 1.06927, 1.75042", \
-            "0.778905, 0.802732, 0.857542, 0.971056, 1.20659, 1.88794", \
-            "1.04478, 1.06857, 1.12346, 1.23702, 1.47272, 2.1545");
+            "0.485528, 0.505924, 0.553479, 0.654126, 0.873524, 1.5475", \
+            "0.499751, 0.5202, 0.567817, 0.668631, 0.888059, 1.56205", \
+            "0.550732, 0.571148, 0.618735, 0.719627, 0.939142, 1.61318", \
+            "0.686622, 0.707042, 0.754614, 0.855504, 1.07514, 1.74935", \
+            "0.950545, 0.970996, 1.01859, 1.11954, 1.33933, 2.01385");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.089779, 0.104173, 0.138324, 0.218445, 0.44073, 1.27114", \
-            "0.089792, 0.104177, 0.138322, 0.218442, 0.440718, 1.27113", \
-            "0.090004, 0.10437, 0.138513, 0.218599, 0.440755, 1.27114", \
-            "0.089989, 0.104379, 0.138482, 0.218502, 0.440684, 1.27111", \
-            "0.089992, 0.104497, 0.138578, 0.218717, 0.440755, 1.27109");
+            "0.074084, 0.086974, 0.118289, 0.195074, 0.419899, 1.27148", \
+            "0.074107, 0.086988, 0.118305, 0.195082, 0.419888, 1.27148", \
+            "0.074298, 0.087211, 0.118545, 0.195217, 0.419932, 1.27148", \
+            "0.074369, 0.087274, 0.118556, 0.195235, 0.419928, 1.27148", \
+            "0.074464, 0.087361, 0.118667, 0.195384, 0.420022, 1.27149");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.002802627;
+    cell_leakage_power : 0.002680862;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00169905;
+      value : 0.00172173;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.00415264;
+      value : 0.00389194;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.00378302;
+      value : 0.00351676;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.00225323;
+      value : 0.00227032;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00169902;
+      value : 0.00171615;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0032288;
+      value : 0.00296827;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0017336;
-      rise_capacitance : 0.001734;
-      fall_capacitance : 0.0017332;
+      capacitance : 0.0019523;
+      rise_capacitance : 0.0019522;
+      fall_capacitance : 0.0019524;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00019205, 0.000136504, 0.000025815, -0.000071869, -0.000129256");
+            "0.000124741, 0.000020915, -0.000144983, -0.000266237, -0.00033644");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0047287, 0.00460172, 0.00451573, 0.0044681, 0.00443755");
+            "0.00540137, 0.00526888, 0.00517681, 0.00512472, 0.00509107");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.165404, 0.10921, -0.057751", \
-            "0.228319, 0.172124, -0.00459", \
-            "0.68246, 0.622922, 0.395548");
+            "0.167398, 0.111358, -0.053894", \
+            "0.2301, 0.174247, -0.000983", \
+            "0.687244, 0.627846, 0.401926");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.41522, 0.343248, -0.035228", \
-            "0.493458, 0.421486, 0.040537", \
-            "1.277337, 1.206042, 0.808353");
+            "0.283013, 0.201329, -0.135159", \
+            "0.361554, 0.280332, -0.061804", \
+            "1.120163, 1.046585, 0.656687");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.118041, -0.068242, 0.151461", \
-            "-0.182898, -0.132977, 0.087857", \
-            "-0.628, -0.571476, -0.330531");
+            "-0.121253, -0.071533, 0.148113", \
+            "-0.185698, -0.136144, 0.084628", \
+            "-0.633949, -0.577737, -0.337815");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.318699, -0.241674, 0.124255", \
-            "-0.399459, -0.322438, 0.042787", \
-            "-1.195204, -1.121367, -0.738294");
+            "-0.198055, -0.123957, 0.229499", \
+            "-0.280116, -0.20584, 0.146094", \
+            "-1.050384, -0.97813, -0.597979");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0018347;
-      rise_capacitance : 0.0018337;
-      fall_capacitance : 0.0018356;
+      capacitance : 0.0018337;
+      rise_capacitance : 0.0018328;
+      fall_capacitance : 0.0018346;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00762673, 0.0075971, 0.00749888, 0.00734547, 0.00722305");
+            "0.00763204, 0.00760252, 0.00750459, 0.00735164, 0.00722926");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0138728, 0.0137864, 0.0136555, 0.0135382, 0.0134396");
+            "0.0138803, 0.0137941, 0.0136632, 0.0135458, 0.013447");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00748366, 0.00745587, 0.0073642, 0.00721339, 0.00708768");
+            "0.00748732, 0.00745958, 0.00736792, 0.0072172, 0.00709138");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0139111, 0.0138216, 0.0136896, 0.0135702, 0.0134699");
+            "0.0139185, 0.0138291, 0.013697, 0.0135777, 0.0134773");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.511603");
+          values ("0.42524");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0146038, 0.014621, 0.0146476, 0.0145712, 0.014442, 0.014359", \
-            "0.0145659, 0.0145885, 0.0145992, 0.0145287, 0.014403, 0.014316", \
-            "0.0145138, 0.0145346, 0.0145471, 0.0144948, 0.014384, 0.014291", \
-            "0.0144292, 0.014452, 0.014478, 0.0144652, 0.014389, 0.014296", \
-            "0.0143022, 0.0143296, 0.0143679, 0.014388, 0.014351, 0.014275");
+            "0.014554, 0.014589, 0.0146087, 0.0145173, 0.014373, 0.014279", \
+            "0.0144822, 0.0145043, 0.0145134, 0.0144363, 0.014296, 0.0142", \
+            "0.0143926, 0.0144141, 0.0144248, 0.0143649, 0.014242, 0.01414", \
+            "0.0142709, 0.0142955, 0.0143213, 0.0143036, 0.014218, 0.014117", \
+            "0.0141182, 0.014145, 0.0141839, 0.014203, 0.014161, 0.014076");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0209878, 0.021064, 0.021158, 0.0212119, 0.0212056, 0.0211932", \
-            "0.0209388, 0.0210098, 0.021103, 0.0211531, 0.0211493, 0.0211362", \
-            "0.020884, 0.0209352, 0.0210134, 0.0210753, 0.0210801, 0.0210639", \
-            "0.0208187, 0.0208594, 0.020928, 0.0209976, 0.0210197, 0.0210053", \
-            "0.020723, 0.0207595, 0.0208258, 0.0209071, 0.0209597, 0.0209677");
+            "0.0218487, 0.0219001, 0.021994, 0.0220894, 0.0221148, 0.022121", \
+            "0.021775, 0.021836, 0.0219393, 0.0220259, 0.022052, 0.022056", \
+            "0.0216814, 0.0217392, 0.0218395, 0.0219385, 0.0219723, 0.0219732", \
+            "0.0215772, 0.0216294, 0.0217219, 0.021831, 0.0218909, 0.0219004", \
+            "0.0214546, 0.0215009, 0.0215848, 0.0216999, 0.0217962, 0.021839");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0279224, 0.0279474, 0.0279929, 0.0280742, 0.028111, 0.028024", \
-            "0.0278363, 0.0278677, 0.0279208, 0.0279863, 0.028024, 0.027945", \
-            "0.0277001, 0.0277321, 0.0277859, 0.0278527, 0.02789, 0.027835", \
-            "0.0275539, 0.027585, 0.0276394, 0.0277079, 0.027748, 0.027733", \
-            "0.0273932, 0.0274236, 0.0274747, 0.0275387, 0.027583, 0.027591");
+            "0.0279441, 0.0279674, 0.0280164, 0.0280966, 0.028134, 0.02804", \
+            "0.027858, 0.0278894, 0.0279423, 0.0280086, 0.028046, 0.027961", \
+            "0.0277219, 0.0277541, 0.027808, 0.0278753, 0.027914, 0.027854", \
+            "0.0275759, 0.0276065, 0.0276609, 0.02773, 0.027771, 0.027754", \
+            "0.027415, 0.0274456, 0.0274964, 0.027561, 0.027606, 0.027614");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.030813, 0.0309373, 0.0310926, 0.0312314, 0.0313974, 0.0314456", \
-            "0.0307688, 0.0308791, 0.0310178, 0.0311474, 0.0313103, 0.0313647", \
-            "0.0307112, 0.0307791, 0.0308821, 0.0310111, 0.0311957, 0.0312682", \
-            "0.0306135, 0.0306632, 0.0307559, 0.0308836, 0.0310938, 0.0312313", \
-            "0.0306064, 0.0306504, 0.0307405, 0.0308536, 0.0310594, 0.031298");
+            "0.0310924, 0.0311551, 0.0312682, 0.031405, 0.0315467, 0.0315986", \
+            "0.031012, 0.0310806, 0.0311905, 0.0313211, 0.0314568, 0.0315139", \
+            "0.0308865, 0.0309462, 0.0310497, 0.0311826, 0.0313329, 0.0314039", \
+            "0.0307607, 0.0308194, 0.0309238, 0.031055, 0.0312195, 0.0313358", \
+            "0.0307458, 0.0307993, 0.0309059, 0.0310311, 0.0311963, 0.0313811");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.219297, 0.238844, 0.292607, 0.451017, 0.93215, 2.63138", \
-            "0.233528, 0.253131, 0.306976, 0.465607, 0.946775, 2.64598", \
-            "0.283881, 0.303483, 0.35734, 0.51617, 0.997492, 2.69662", \
-            "0.426721, 0.446535, 0.500711, 0.66001, 1.14168, 2.84082", \
-            "0.742629, 0.764555, 0.822054, 0.983816, 1.46643, 3.16555");
+            "0.221085, 0.239841, 0.291154, 0.441134, 0.895931, 2.50154", \
+            "0.235166, 0.253977, 0.305356, 0.45557, 0.910412, 2.516", \
+            "0.285543, 0.304359, 0.355754, 0.506157, 0.961167, 2.5667", \
+            "0.429149, 0.448156, 0.499854, 0.650725, 1.10609, 2.71163", \
+            "0.747086, 0.768202, 0.823317, 0.976858, 1.4333, 3.03882");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061351, 0.08198, 0.143311, 0.349446, 0.997494, 3.29712", \
-            "0.061384, 0.081966, 0.143341, 0.349443, 0.997493, 3.29712", \
-            "0.061959, 0.08239, 0.143487, 0.349486, 0.997499, 3.29713", \
-            "0.062872, 0.083095, 0.143843, 0.349507, 0.997491, 3.29712", \
-            "0.071494, 0.091665, 0.150631, 0.352615, 0.998196, 3.29712");
+            "0.05986, 0.079459, 0.137814, 0.332704, 0.947029, 3.12849", \
+            "0.059885, 0.079452, 0.137801, 0.332703, 0.94703, 3.12849", \
+            "0.06049, 0.079906, 0.137966, 0.332749, 0.947045, 3.1285", \
+            "0.061129, 0.080448, 0.138203, 0.332748, 0.947022, 3.1285", \
+            "0.070187, 0.089176, 0.14533, 0.336166, 0.947858, 3.1285");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.51508, 0.538723, 0.59332, 0.703543, 0.937298, 1.6197", \
-            "0.531426, 0.555215, 0.60996, 0.720333, 0.954101, 1.6365", \
-            "0.595163, 0.618978, 0.673728, 0.784277, 1.01809, 1.70048", \
-            "0.803284, 0.827013, 0.881791, 0.992371, 1.22627, 1.90867", \
-            "1.39099, 1.41484, 1.46965, 1.58047, 1.8146, 2.4971");
+            "0.390104, 0.410494, 0.458175, 0.556889, 0.775695, 1.44993", \
+            "0.407049, 0.427584, 0.475372, 0.574226, 0.793031, 1.46726", \
+            "0.471604, 0.492118, 0.539947, 0.638945, 0.857772, 1.53199", \
+            "0.679779, 0.70025, 0.747998, 0.847185, 1.06618, 1.74043", \
+            "1.24188, 1.2629, 1.31146, 1.41141, 1.63091, 2.30536");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.089113, 0.10374, 0.137131, 0.21506, 0.44018, 1.27711", \
-            "0.08912, 0.103732, 0.137117, 0.215025, 0.440177, 1.27711", \
-            "0.089378, 0.103913, 0.13733, 0.215121, 0.440218, 1.27711", \
-            "0.089338, 0.103942, 0.137283, 0.215056, 0.440175, 1.27711", \
-            "0.089792, 0.104319, 0.137612, 0.215158, 0.440137, 1.27709");
+            "0.074934, 0.088013, 0.118769, 0.193552, 0.419263, 1.26974", \
+            "0.074954, 0.08802, 0.118751, 0.193504, 0.419241, 1.26974", \
+            "0.075146, 0.088306, 0.119044, 0.193606, 0.419245, 1.26975", \
+            "0.075359, 0.08827, 0.119034, 0.193697, 0.419272, 1.26976", \
+            "0.078284, 0.091062, 0.121097, 0.194674, 0.419546, 1.26978");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.429646, 0.449356, 0.503676, 0.663783, 1.14664, 2.84586", \
-            "0.446007, 0.465807, 0.520228, 0.680371, 1.16323, 2.86254", \
-            "0.509619, 0.529418, 0.58385, 0.744016, 1.22688, 2.92642", \
-            "0.718087, 0.737896, 0.792318, 0.952485, 1.43537, 3.13532", \
-            "1.29348, 1.31333, 1.36782, 1.52801, 2.01094, 3.71113");
+            "0.428014, 0.446924, 0.498813, 0.650482, 1.10705, 2.7127", \
+            "0.444375, 0.463383, 0.515338, 0.667072, 1.12365, 2.72937", \
+            "0.507981, 0.526997, 0.578952, 0.730709, 1.18729, 2.79326", \
+            "0.716455, 0.735472, 0.787432, 0.939184, 1.39578, 3.00216", \
+            "1.29188, 1.31095, 1.36297, 1.51474, 1.97139, 3.57802");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.061763, 0.082313, 0.143464, 0.349422, 0.997465, 3.29712", \
-            "0.0618, 0.08232, 0.143467, 0.349425, 0.997466, 3.29712", \
-            "0.062096, 0.082589, 0.143638, 0.349466, 0.997478, 3.29713", \
-            "0.062279, 0.082637, 0.143692, 0.349441, 0.997484, 3.29712", \
-            "0.062306, 0.08278, 0.143846, 0.349513, 0.997484, 3.29713");
+            "0.060279, 0.079793, 0.137955, 0.332678, 0.946992, 3.12849", \
+            "0.0603, 0.079808, 0.137953, 0.332678, 0.946994, 3.12849", \
+            "0.060706, 0.080136, 0.138079, 0.332692, 0.947006, 3.1285", \
+            "0.060919, 0.080251, 0.138113, 0.332733, 0.947, 3.1285", \
+            "0.061041, 0.080453, 0.138225, 0.332771, 0.947005, 3.1285");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.647602, 0.67124, 0.725891, 0.836387, 1.07008, 1.75171", \
-            "0.663872, 0.687619, 0.742372, 0.852909, 1.08664, 1.76828", \
-            "0.727404, 0.751175, 0.805919, 0.916545, 1.15038, 1.83208", \
-            "0.935967, 0.959737, 1.0145, 1.12512, 1.35907, 2.04104", \
-            "1.50838, 1.53211, 1.58683, 1.69739, 1.93136, 2.61376");
+            "0.570404, 0.590717, 0.638319, 0.737205, 0.956014, 1.62974", \
+            "0.586683, 0.607102, 0.654772, 0.753724, 0.972553, 1.64629", \
+            "0.650254, 0.670666, 0.718328, 0.817362, 1.03625, 1.71004", \
+            "0.858864, 0.879297, 0.926967, 1.02602, 1.24498, 1.91896", \
+            "1.43342, 1.45385, 1.5015, 1.60056, 1.81955, 2.49382");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.088498, 0.103164, 0.136551, 0.214391, 0.439902, 1.27711", \
-            "0.088506, 0.103168, 0.136547, 0.214405, 0.439882, 1.2771", \
-            "0.088676, 0.103365, 0.136704, 0.214553, 0.439895, 1.2771", \
-            "0.088773, 0.103332, 0.136766, 0.214549, 0.439891, 1.27709", \
-            "0.088699, 0.103253, 0.136768, 0.214608, 0.439927, 1.27707");
+            "0.074361, 0.087544, 0.118409, 0.193173, 0.419104, 1.26974", \
+            "0.074385, 0.087547, 0.118415, 0.193161, 0.41909, 1.26974", \
+            "0.074607, 0.087733, 0.118607, 0.193349, 0.419118, 1.26976", \
+            "0.074658, 0.08769, 0.118569, 0.19335, 0.419137, 1.26975", \
+            "0.074655, 0.087682, 0.11856, 0.193399, 0.41914, 1.26974");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__ss_n40C_1v60) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.003062775;
+    cell_leakage_power : 0.002937657;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00116621;
+      value : 0.0011804;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.00401528;
+      value : 0.00374589;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.00487929;
+      value : 0.00461427;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.00335261;
+      value : 0.0033681;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00172091;
+      value : 0.00173895;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.00324235;
+      value : 0.00297833;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__ss_n40C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0064207;
-      rise_capacitance : 0.0064207;
-      fall_capacitance : 0.0064206;
+      capacitance : 0.0063604;
+      rise_capacitance : 0.0063602;
+      fall_capacitance : 0.0063605;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00229299, -0.00235327, -0.00247841, -0.00259999, -0.00266338");
+            "-0.00244996, -0.00251374, -0.00263872, -0.00275782, -0.00281972");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0106081, 0.0104815, 0.0103695, 0.0103167, 0.0102832");
+            "0.0106781, 0.0105515, 0.0104401, 0.0103879, 0.0103542");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.245604");
+          values ("0.245167");
         }
         fall_constraint (scalar) {
-          values ("0.347252");
+          values ("0.282644");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0018932;
-      rise_capacitance : 0.0018933;
-      fall_capacitance : 0.0018932;
+      capacitance : 0.0023135;
+      rise_capacitance : 0.0023135;
+      fall_capacitance : 0.0023135;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0124845, 0.0124484, 0.0123822, 0.0122738, 0.0121556");
+            "0.0126376, 0.0125647, 0.0124439, 0.012289, 0.0121471");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0171712, 0.0170934, 0.0169891, 0.0168893, 0.0167939");
+            "0.0184209, 0.0182864, 0.0181316, 0.0179957, 0.0178801");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__ss_n40C_1v60) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000097856, 0.000043278, -0.000068209, -0.000167544, -0.000225583");
+            "0.000080878, -0.000025089, -0.00020264, -0.000335167, -0.000410208");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00482217, 0.00469456, 0.00460525, 0.00455788, 0.00452601");
+            "0.00590119, 0.00571131, 0.00559229, 0.00552737, 0.00548544");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.361093, 0.29195, 0.046396", \
-            "0.425493, 0.35635, 0.111188", \
-            "0.851828, 0.783107, 0.543013");
+            "0.344303, 0.274386, 0.030182", \
+            "0.402679, 0.332763, 0.088842", \
+            "0.732042, 0.662555, 0.421152");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.39392, 0.428965, 1.039081", \
-            "0.474145, 0.50919, 1.118816", \
-            "1.259598, 1.294303, 1.899858");
+            "0.304428, 0.344186, 0.948297", \
+            "0.384878, 0.424636, 1.028661", \
+            "1.141081, 1.179454, 1.782494");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.187641, -0.131625, 0.101793", \
-            "-0.252041, -0.195631, 0.037394", \
-            "-0.67901, -0.61985, -0.377989");
+            "-0.166224, -0.11317, 0.118746", \
+            "-0.224601, -0.170721, 0.060585", \
+            "-0.554673, -0.495988, -0.257393");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.349777, -0.39835, -0.998701", \
-            "-0.429911, -0.478555, -1.078191", \
-            "-1.212941, -1.261336, -1.858777");
+            "-0.267414, -0.319431, -0.910521", \
+            "-0.347811, -0.399982, -0.990679", \
+            "-1.100041, -1.151184, -1.743941");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00474597, 0.0048009, 0.0048906, 0.0049463, 0.004919, 0.004894", \
-            "0.00464288, 0.00469407, 0.0047804, 0.0048333, 0.004814, 0.004782", \
-            "0.00440886, 0.00444709, 0.0045127, 0.0045897, 0.004615, 0.004592", \
-            "0.00409309, 0.0041241, 0.0041732, 0.0042525, 0.004319, 0.00433", \
-            "0.00388622, 0.00391058, 0.0039568, 0.0040275, 0.004109, 0.004159");
+            "0.00457322, 0.00462836, 0.0047195, 0.0047803, 0.004756, 0.004731", \
+            "0.00446747, 0.00451902, 0.0046059, 0.0046605, 0.004644, 0.004614", \
+            "0.00423394, 0.00427259, 0.0043388, 0.0044167, 0.004443, 0.004422", \
+            "0.00392025, 0.0039515, 0.0040009, 0.0040808, 0.004148, 0.004161", \
+            "0.00371586, 0.00373991, 0.0037864, 0.0038574, 0.003939, 0.00399");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0185378, 0.0186356, 0.0187769, 0.0188589, 0.0188834, 0.0188845", \
-            "0.018294, 0.0183911, 0.0185433, 0.0186409, 0.0186494, 0.0186465", \
-            "0.0180122, 0.0180955, 0.0182309, 0.0183489, 0.0183838, 0.0183789", \
-            "0.0177788, 0.0178371, 0.0179598, 0.0181157, 0.0182069, 0.0182267", \
-            "0.0175999, 0.0176515, 0.017749, 0.017909, 0.0180577, 0.0181303");
+            "0.0185789, 0.0186774, 0.01882, 0.0189028, 0.0189301, 0.0189318", \
+            "0.0183347, 0.0184322, 0.0185857, 0.0186857, 0.0186958, 0.0186939", \
+            "0.0180524, 0.0181371, 0.0182726, 0.0183927, 0.0184303, 0.018427", \
+            "0.0178215, 0.0178797, 0.0180031, 0.0181598, 0.0182527, 0.0182747", \
+            "0.0176436, 0.0176952, 0.0177929, 0.0179533, 0.0181026, 0.0181769");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.140691, 0.157821, 0.206142, 0.354269, 0.808842, 2.41428", \
-            "0.154214, 0.171307, 0.219635, 0.368081, 0.822885, 2.42826", \
-            "0.203865, 0.220749, 0.26882, 0.417497, 0.872796, 2.47826", \
-            "0.339713, 0.357111, 0.406063, 0.555276, 1.01093, 2.61672", \
-            "0.597611, 0.616489, 0.666731, 0.816531, 1.27438, 2.88027");
+            "0.14039, 0.157523, 0.20585, 0.354004, 0.808597, 2.41405", \
+            "0.153903, 0.171001, 0.219331, 0.367795, 0.822621, 2.42801", \
+            "0.203562, 0.220446, 0.268527, 0.417213, 0.87253, 2.47801", \
+            "0.339317, 0.356725, 0.405679, 0.554903, 1.01057, 2.61638", \
+            "0.596977, 0.615859, 0.6661, 0.815904, 1.27378, 2.87968");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.052316, 0.071298, 0.130864, 0.32891, 0.947362, 3.13152", \
-            "0.052352, 0.071346, 0.130894, 0.328916, 0.947365, 3.13152", \
-            "0.052707, 0.071642, 0.130987, 0.328968, 0.947372, 3.13152", \
-            "0.055486, 0.074351, 0.133286, 0.329623, 0.947384, 3.13152", \
-            "0.065205, 0.082071, 0.137701, 0.332227, 0.949914, 3.13152");
+            "0.052172, 0.071172, 0.130737, 0.328794, 0.947248, 3.1314", \
+            "0.05223, 0.071203, 0.130767, 0.328798, 0.947249, 3.1314", \
+            "0.052524, 0.071536, 0.130877, 0.328853, 0.947258, 3.1314", \
+            "0.055405, 0.074246, 0.133174, 0.329507, 0.947268, 3.1314", \
+            "0.065104, 0.081923, 0.137568, 0.33211, 0.949815, 3.1314");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.171524, 0.182372, 0.208935, 0.27686, 0.466953, 1.13237", \
-            "0.187672, 0.198525, 0.225152, 0.29322, 0.483427, 1.14883", \
-            "0.250718, 0.261489, 0.288071, 0.356239, 0.546536, 1.21193", \
-            "0.458632, 0.4694, 0.496039, 0.564452, 0.754999, 1.42048", \
-            "0.982508, 0.996636, 1.02895, 1.10323, 1.29619, 1.96142");
+            "0.171189, 0.182039, 0.2086, 0.276508, 0.466594, 1.13201", \
+            "0.187334, 0.198192, 0.224813, 0.292863, 0.483063, 1.14847", \
+            "0.25039, 0.261157, 0.287727, 0.355876, 0.546169, 1.21156", \
+            "0.458293, 0.469061, 0.495696, 0.564083, 0.754623, 1.42012", \
+            "0.981901, 0.996063, 1.02837, 1.10263, 1.29557, 1.96081");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.035743, 0.043899, 0.067527, 0.141956, 0.382782, 1.25385", \
-            "0.035786, 0.043977, 0.067553, 0.141925, 0.382782, 1.25385", \
-            "0.036431, 0.044745, 0.068039, 0.142088, 0.382792, 1.25385", \
-            "0.037185, 0.044973, 0.068284, 0.142237, 0.382829, 1.25386", \
-            "0.053578, 0.06159, 0.083365, 0.151848, 0.385618, 1.25388");
+            "0.035658, 0.043823, 0.067432, 0.141861, 0.382725, 1.2538", \
+            "0.035706, 0.043873, 0.067468, 0.141829, 0.382719, 1.2538", \
+            "0.03637, 0.044642, 0.067898, 0.142011, 0.382739, 1.25381", \
+            "0.037115, 0.044915, 0.068224, 0.142144, 0.382772, 1.25382", \
+            "0.053442, 0.06156, 0.083266, 0.151738, 0.385563, 1.25383");
         }
       }
     }

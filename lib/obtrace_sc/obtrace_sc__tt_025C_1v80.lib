@@ -207,30 +207,30 @@ library (obtrace_sc__tt_025C_1v80) {
   }
   cell (ob_dlxtp_1) {
     area : 19.1808;
-    cell_leakage_power : 0.01275755;
+    cell_leakage_power : 0.01248236;
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00857966;
+      value : 0.00854759;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0181341;
+      value : 0.0176168;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.016272;
+      value : 0.0157547;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0101503;
+      value : 0.010115;
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00857984;
+      value : 0.00855097;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0148294;
+      value : 0.0143091;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -258,9 +258,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018065;
-      rise_capacitance : 0.0018067;
-      fall_capacitance : 0.0018063;
+      capacitance : 0.0020932;
+      rise_capacitance : 0.0020927;
+      fall_capacitance : 0.0020937;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,12 +269,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000088667, -0.000078179, -0.000229905, -0.000066692, 0.000959881");
+            "-0.000136778, -0.000416607, -0.000611977, -0.000391941, 0.000937192");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00594076, 0.00573309, 0.00566869, 0.00587519, 0.00680486");
+            "0.00693897, 0.00671804, 0.00666246, 0.00696701, 0.00829071");
         }
       }
       timing () {
@@ -284,17 +284,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.043625, -0.021693, -0.39115", \
-            "0.087133, 0.021556, -0.352636", \
-            "0.263896, 0.199266, -0.188854");
+            "0.042733, -0.022159, -0.390784", \
+            "0.086577, 0.021162, -0.351667", \
+            "0.267675, 0.202886, -0.184613");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.195394, 0.146537, -0.012239", \
-            "0.256949, 0.207608, 0.035454", \
-            "0.734275, 0.682078, 0.436649");
+            "0.138115, 0.092653, -0.044487", \
+            "0.199016, 0.15303, -0.001845", \
+            "0.602792, 0.550916, 0.315735");
         }
       }
       timing () {
@@ -304,26 +304,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.009401, 0.071696, 0.430705", \
-            "-0.036902, 0.026791, 0.387748", \
-            "-0.195092, -0.130663, 0.239383");
+            "0.008618, 0.071147, 0.429548", \
+            "-0.03753, 0.026237, 0.386135", \
+            "-0.199329, -0.134929, 0.233527");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.13485, -0.080859, 0.211969", \
-            "-0.198052, -0.144172, 0.148872", \
-            "-0.656623, -0.59742, -0.290765");
+            "-0.088257, -0.036439, 0.250896", \
+            "-0.151273, -0.099008, 0.187796", \
+            "-0.534386, -0.476681, -0.174489");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0019221;
-      rise_capacitance : 0.0019202;
-      fall_capacitance : 0.001924;
+      capacitance : 0.0019172;
+      rise_capacitance : 0.0019151;
+      fall_capacitance : 0.0019194;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -332,12 +332,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0113119, 0.0111635, 0.0109043, 0.0109104, 0.0118322");
+            "0.0122366, 0.0120847, 0.0118217, 0.0118284, 0.0127519");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0159406, 0.0157416, 0.0155348, 0.0156023, 0.0165207");
+            "0.0156809, 0.0154811, 0.0152729, 0.0153386, 0.0162527");
         }
       }
       internal_power () {
@@ -345,19 +345,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0111333, 0.0109947, 0.010746, 0.0107415, 0.0116397");
+            "0.0120568, 0.0119149, 0.0116625, 0.0116586, 0.0125583");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0157472, 0.0155392, 0.0153317, 0.0154076, 0.0163422");
+            "0.0154829, 0.0152741, 0.0150662, 0.0151416, 0.0160744");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.208119");
+          values ("0.178783");
         }
       }
     }
@@ -374,21 +374,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0190159, 0.0190436, 0.019056, 0.0189319, 0.018808, 0.018711", \
-            "0.0189247, 0.0189522, 0.0189673, 0.0188749, 0.018729, 0.01863", \
-            "0.0188822, 0.0189183, 0.0189435, 0.018893, 0.018766, 0.01866", \
-            "0.0188668, 0.0188737, 0.018907, 0.0189016, 0.018818, 0.018706", \
-            "0.019556, 0.0195494, 0.0195433, 0.0195426, 0.019493, 0.019375");
+            "0.0187022, 0.0187302, 0.018733, 0.0186138, 0.018465, 0.01836", \
+            "0.0185323, 0.0185598, 0.0185722, 0.0184715, 0.018301, 0.018194", \
+            "0.0184354, 0.0184683, 0.0184931, 0.0184339, 0.018296, 0.018182", \
+            "0.0184157, 0.0184213, 0.0184554, 0.0184454, 0.018354, 0.018235", \
+            "0.0192994, 0.0192993, 0.0192964, 0.0192953, 0.019239, 0.019111");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0277521, 0.0277363, 0.0277136, 0.027662, 0.0275596, 0.0275039", \
-            "0.0276284, 0.0276119, 0.0275919, 0.0275351, 0.0274511, 0.0273968", \
-            "0.0274909, 0.0274763, 0.0274554, 0.0274142, 0.0273471, 0.027293", \
-            "0.0275592, 0.0275325, 0.0275033, 0.0274706, 0.0274211, 0.0273654", \
-            "0.02856, 0.0284829, 0.0283774, 0.0282852, 0.0282054, 0.0281083");
+            "0.0284296, 0.0284578, 0.0285247, 0.0285919, 0.0285948, 0.0285891", \
+            "0.0282945, 0.0283215, 0.0283925, 0.0284607, 0.0284703, 0.0284651", \
+            "0.0281419, 0.0281615, 0.0282307, 0.0283167, 0.0283511, 0.0283525", \
+            "0.0282312, 0.0282342, 0.0282703, 0.0283521, 0.0284284, 0.0284511", \
+            "0.0294615, 0.0294083, 0.0293509, 0.0293499, 0.0294003, 0.0294201");
         }
       }
       internal_power () {
@@ -397,21 +397,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0302575, 0.0302948, 0.0303447, 0.0303684, 0.030413, 0.030302", \
-            "0.0301096, 0.0301472, 0.0302065, 0.0302407, 0.030254, 0.030154", \
-            "0.0299219, 0.0299605, 0.0300173, 0.0300469, 0.030061, 0.029992", \
-            "0.0300348, 0.0300784, 0.0301335, 0.0301681, 0.030176, 0.030152", \
-            "0.0311043, 0.0311439, 0.0312037, 0.0312519, 0.031254, 0.031249");
+            "0.0311319, 0.031169, 0.0312274, 0.0312409, 0.031295, 0.031164", \
+            "0.0309804, 0.0310173, 0.0310761, 0.0311145, 0.031135, 0.031016", \
+            "0.0307899, 0.0308284, 0.0308888, 0.0309216, 0.030942, 0.030858", \
+            "0.0309056, 0.0309471, 0.0310068, 0.0310421, 0.031056, 0.031027", \
+            "0.0319847, 0.0320182, 0.0320812, 0.0321309, 0.032139, 0.032137");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0322321, 0.0322582, 0.0323363, 0.0324943, 0.0326784, 0.0327407", \
-            "0.0320765, 0.0321006, 0.0321896, 0.0323539, 0.0325261, 0.0325947", \
-            "0.0317132, 0.0317315, 0.0318178, 0.0319769, 0.0321753, 0.0322784", \
-            "0.0315653, 0.0315883, 0.0316703, 0.0318318, 0.0320655, 0.0322639", \
-            "0.0324249, 0.0324499, 0.0325179, 0.0326658, 0.0329114, 0.0332516");
+            "0.0327954, 0.0328492, 0.0329909, 0.0332032, 0.0334126, 0.0334935", \
+            "0.0326341, 0.0326876, 0.032831, 0.0330627, 0.033251, 0.0333374", \
+            "0.0322579, 0.0323047, 0.032436, 0.0326697, 0.032876, 0.0329925", \
+            "0.0321319, 0.0321827, 0.0323026, 0.032532, 0.0327633, 0.0329578", \
+            "0.0329799, 0.0330191, 0.0331476, 0.0333456, 0.0335944, 0.0338965");
         }
       }
       timing () {
@@ -422,41 +422,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.133733, 0.146163, 0.17828, 0.267324, 0.52954, 1.45332", \
-            "0.144567, 0.156998, 0.189145, 0.27833, 0.540561, 1.46433", \
-            "0.18056, 0.192986, 0.225164, 0.314497, 0.576817, 1.50054", \
-            "0.257758, 0.271321, 0.305347, 0.396395, 0.65915, 1.5828", \
-            "0.350964, 0.368584, 0.409168, 0.506106, 0.770387, 1.69431");
+            "0.132334, 0.14416, 0.174565, 0.258302, 0.504209, 1.36998", \
+            "0.142936, 0.154762, 0.18519, 0.269086, 0.515023, 1.38079", \
+            "0.179149, 0.190988, 0.221439, 0.305482, 0.551508, 1.41724", \
+            "0.256939, 0.269932, 0.302268, 0.388073, 0.634606, 1.50027", \
+            "0.353051, 0.369996, 0.408933, 0.500823, 0.749002, 1.61497");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040264, 0.052359, 0.087757, 0.204559, 0.575369, 1.90011", \
-            "0.040282, 0.052399, 0.087766, 0.204551, 0.57537, 1.90011", \
-            "0.040885, 0.052757, 0.088063, 0.204591, 0.57539, 1.90012", \
-            "0.046208, 0.057777, 0.091967, 0.206462, 0.575621, 1.90012", \
-            "0.063081, 0.074641, 0.106417, 0.214294, 0.577378, 1.90057");
+            "0.038329, 0.049659, 0.082811, 0.191969, 0.538687, 1.77865", \
+            "0.038419, 0.04974, 0.082836, 0.191952, 0.538683, 1.77865", \
+            "0.038922, 0.050515, 0.083241, 0.191995, 0.538707, 1.77866", \
+            "0.044009, 0.055072, 0.086957, 0.194047, 0.538982, 1.77866", \
+            "0.061042, 0.071914, 0.101713, 0.202148, 0.540883, 1.77917");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.238748, 0.255307, 0.293464, 0.374602, 0.551242, 1.08341", \
-            "0.251577, 0.268136, 0.306343, 0.387602, 0.564379, 1.09655", \
-            "0.301509, 0.318051, 0.356238, 0.43763, 0.614471, 1.14664", \
-            "0.458494, 0.475221, 0.513695, 0.595363, 0.772366, 1.30454", \
-            "0.781488, 0.801864, 0.847338, 0.939014, 1.12474, 1.65969");
+            "0.18191, 0.196337, 0.229892, 0.302797, 0.469652, 0.998989", \
+            "0.194984, 0.209401, 0.242995, 0.316045, 0.482997, 1.01233", \
+            "0.244452, 0.258909, 0.292456, 0.365652, 0.532702, 1.06204", \
+            "0.384562, 0.399648, 0.434395, 0.508697, 0.676297, 1.20574", \
+            "0.648717, 0.667148, 0.708249, 0.792016, 0.968032, 1.50024");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060916, 0.07138, 0.096406, 0.160073, 0.341829, 1.02136", \
-            "0.060936, 0.071397, 0.096424, 0.160051, 0.341828, 1.02136", \
-            "0.061245, 0.07161, 0.096672, 0.160267, 0.341856, 1.02136", \
-            "0.062725, 0.073047, 0.097585, 0.160491, 0.341993, 1.02139", \
-            "0.082516, 0.093071, 0.117363, 0.178151, 0.353322, 1.02362");
+            "0.050564, 0.059973, 0.083262, 0.145255, 0.330934, 1.02859", \
+            "0.0506, 0.060033, 0.083283, 0.145227, 0.330911, 1.02859", \
+            "0.051113, 0.060609, 0.083643, 0.145443, 0.33099, 1.02861", \
+            "0.05497, 0.064107, 0.086751, 0.146987, 0.331423, 1.02864", \
+            "0.072734, 0.082235, 0.104598, 0.163385, 0.341911, 1.03082");
         }
       }
       timing () {
@@ -467,71 +467,71 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.219946, 0.232441, 0.264791, 0.354464, 0.617437, 1.54116", \
-            "0.230981, 0.243479, 0.275845, 0.365591, 0.628569, 1.55235", \
-            "0.268656, 0.281183, 0.313539, 0.40325, 0.666194, 1.5901", \
-            "0.32856, 0.341063, 0.373431, 0.463169, 0.726093, 1.65019", \
-            "0.384107, 0.396641, 0.429035, 0.518831, 0.781743, 1.70596");
+            "0.220074, 0.231979, 0.262646, 0.347066, 0.59377, 1.45946", \
+            "0.231098, 0.243004, 0.273683, 0.358184, 0.604893, 1.47063", \
+            "0.268509, 0.280445, 0.311111, 0.395586, 0.642262, 1.50814", \
+            "0.327529, 0.33946, 0.370139, 0.454637, 0.701285, 1.56739", \
+            "0.381892, 0.393831, 0.424537, 0.509091, 0.755735, 1.62198");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040389, 0.052419, 0.087724, 0.204467, 0.575346, 1.90011", \
-            "0.040424, 0.052477, 0.087737, 0.204464, 0.575345, 1.90011", \
-            "0.041024, 0.053094, 0.087888, 0.204555, 0.575364, 1.90012", \
-            "0.040925, 0.052876, 0.087946, 0.204585, 0.575347, 1.90012", \
-            "0.040951, 0.053082, 0.087963, 0.204555, 0.575401, 1.90014");
+            "0.038547, 0.049813, 0.082837, 0.191876, 0.538652, 1.77865", \
+            "0.03864, 0.049842, 0.082856, 0.191892, 0.538651, 1.77865", \
+            "0.039363, 0.050728, 0.083278, 0.19196, 0.538678, 1.77866", \
+            "0.03917, 0.050683, 0.083198, 0.191922, 0.538681, 1.77865", \
+            "0.039738, 0.050791, 0.083217, 0.191936, 0.538716, 1.77869");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.27319, 0.289691, 0.327967, 0.409374, 0.586074, 1.11754", \
-            "0.284084, 0.30058, 0.338877, 0.420367, 0.597093, 1.12858", \
-            "0.320715, 0.337152, 0.375403, 0.456964, 0.633797, 1.16537", \
-            "0.380856, 0.397366, 0.435572, 0.517164, 0.69411, 1.22591", \
-            "0.438834, 0.455347, 0.49348, 0.574997, 0.752024, 1.28421");
+            "0.243605, 0.257884, 0.291426, 0.364548, 0.531521, 1.06036", \
+            "0.254498, 0.268773, 0.302323, 0.375536, 0.542527, 1.07139", \
+            "0.290998, 0.305204, 0.338762, 0.412023, 0.57909, 1.10803", \
+            "0.350677, 0.364926, 0.3985, 0.471784, 0.638955, 1.16809", \
+            "0.408283, 0.422539, 0.45603, 0.529295, 0.696594, 1.22602");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.059002, 0.069585, 0.094765, 0.158693, 0.341222, 1.02131", \
-            "0.059014, 0.069595, 0.094769, 0.158709, 0.341213, 1.02131", \
-            "0.059323, 0.069815, 0.095083, 0.158928, 0.341259, 1.02131", \
-            "0.059103, 0.069764, 0.095208, 0.158906, 0.341271, 1.02131", \
-            "0.059077, 0.069813, 0.095062, 0.15907, 0.341295, 1.02132");
+            "0.049029, 0.058598, 0.082082, 0.144346, 0.330575, 1.02858", \
+            "0.049071, 0.05863, 0.082113, 0.144334, 0.33056, 1.02858", \
+            "0.049749, 0.059149, 0.082602, 0.144591, 0.330632, 1.02857", \
+            "0.049786, 0.059293, 0.082672, 0.144559, 0.330614, 1.02858", \
+            "0.049762, 0.059342, 0.082625, 0.144756, 0.330756, 1.02861");
         }
       }
     }
   }
   cell (ob_dlxtn_1) {
     area : 19.1808;
-    cell_leakage_power : 0.012706397;
+    cell_leakage_power : 0.012485328;
     leakage_power () {
       when : "!D&!GATE_N&!Q";
-      value : 0.00852852;
+      value : 0.00855421;
     }
     leakage_power () {
       when : "D&!GATE_N&Q";
-      value : 0.0180829;
+      value : 0.0176172;
     }
     leakage_power () {
       when : "D&GATE_N&Q";
-      value : 0.0162272;
+      value : 0.0157551;
     }
     leakage_power () {
       when : "!D&GATE_N&Q";
-      value : 0.0100959;
+      value : 0.0101216;
     }
     leakage_power () {
       when : "!D&GATE_N&!Q";
-      value : 0.00852876;
+      value : 0.00855446;
     }
     leakage_power () {
       when : "D&GATE_N&!Q";
-      value : 0.0147751;
+      value : 0.0143094;
     }
     latch ("IQ","IQ_N") {
       data_in : "D";
@@ -559,9 +559,9 @@ library (obtrace_sc__tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018416;
-      rise_capacitance : 0.001842;
-      fall_capacitance : 0.0018412;
+      capacitance : 0.0020951;
+      rise_capacitance : 0.002095;
+      fall_capacitance : 0.0020953;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -570,12 +570,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.000053225, -0.00011417, -0.000265417, -0.000102236, 0.000923565");
+            "-0.000136374, -0.000416401, -0.00061087, -0.000390485, 0.000938459");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00598921, 0.00578239, 0.00571819, 0.00592236, 0.00685443");
+            "0.00693692, 0.00671722, 0.00666271, 0.00696581, 0.00829195");
         }
       }
       timing () {
@@ -585,17 +585,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.094391, 0.065606, 0.151273", \
-            "0.139583, 0.110521, 0.175077", \
-            "0.312828, 0.273782, 0.277026");
+            "0.095869, 0.067535, 0.154284", \
+            "0.141211, 0.112457, 0.178359", \
+            "0.320271, 0.281632, 0.28605");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.172369, 0.127322, 0.110978", \
-            "0.232862, 0.187586, 0.151305", \
-            "0.710305, 0.663692, 0.568409");
+            "0.116148, 0.074122, 0.088975", \
+            "0.175874, 0.133849, 0.120938", \
+            "0.581104, 0.534417, 0.438547");
         }
       }
       timing () {
@@ -605,26 +605,26 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.063204, -0.035975, -0.03175", \
-            "-0.10989, -0.081969, -0.07373", \
-            "-0.259464, -0.224843, -0.20288");
+            "-0.065392, -0.038226, -0.034121", \
+            "-0.1121, -0.0843, -0.076358", \
+            "-0.267896, -0.233966, -0.213118");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.124136, -0.082705, 0.006868", \
-            "-0.187282, -0.14569, -0.057033", \
-            "-0.658026, -0.615344, -0.516611");
+            "-0.075508, -0.035014, 0.054023", \
+            "-0.138528, -0.097743, -0.007447", \
+            "-0.534401, -0.491067, -0.390964");
         }
       }
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.0019622;
-      rise_capacitance : 0.0019624;
-      fall_capacitance : 0.0019621;
+      capacitance : 0.0019613;
+      rise_capacitance : 0.0019614;
+      fall_capacitance : 0.0019611;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -633,12 +633,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00976512, 0.00964494, 0.00941084, 0.00938954, 0.0102592");
+            "0.00977279, 0.00965292, 0.00941939, 0.00939831, 0.0102669");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0180944, 0.017905, 0.0176894, 0.017738, 0.0186261");
+            "0.0181043, 0.0179149, 0.0176991, 0.0177474, 0.0186356");
         }
       }
       internal_power () {
@@ -646,19 +646,19 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00954208, 0.00942821, 0.00920225, 0.00917154, 0.0100173");
+            "0.00954671, 0.00943296, 0.009207, 0.0091762, 0.0100217");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0179462, 0.0177495, 0.0175322, 0.0175865, 0.0184858");
+            "0.0179556, 0.017759, 0.0175417, 0.0175959, 0.018495");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.219552");
+          values ("0.18768");
         }
       }
     }
@@ -675,21 +675,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0188396, 0.0188731, 0.0188886, 0.0187755, 0.018656, 0.018564", \
-            "0.0187465, 0.0187796, 0.0188014, 0.018711, 0.018569, 0.018473", \
-            "0.0187006, 0.018736, 0.0187709, 0.0187262, 0.018603, 0.018499", \
-            "0.0186964, 0.0187049, 0.0187452, 0.0187467, 0.018669, 0.018562", \
-            "0.0193964, 0.0193862, 0.0193859, 0.0193881, 0.019343, 0.019234");
+            "0.0186845, 0.0187172, 0.0187242, 0.018614, 0.018469, 0.018364", \
+            "0.0185123, 0.0185448, 0.0185636, 0.0184632, 0.018296, 0.01819", \
+            "0.018405, 0.0184433, 0.0184751, 0.0184205, 0.018285, 0.018171", \
+            "0.0184269, 0.0184363, 0.0184774, 0.0184729, 0.018385, 0.018266", \
+            "0.0192987, 0.0193038, 0.0193075, 0.0193117, 0.019258, 0.01913");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0273778, 0.0273663, 0.0273491, 0.0272942, 0.0271858, 0.0271249", \
-            "0.0272504, 0.0272386, 0.0272244, 0.0271686, 0.0270777, 0.0270176", \
-            "0.027114, 0.027101, 0.0270896, 0.0270518, 0.0269792, 0.0269171", \
-            "0.0271925, 0.0271684, 0.0271394, 0.0271116, 0.0270626, 0.0269997", \
-            "0.028211, 0.0281343, 0.0280311, 0.0279421, 0.0278643, 0.0277628");
+            "0.0283831, 0.0284136, 0.0284829, 0.0285503, 0.0285589, 0.0285553", \
+            "0.0282462, 0.0282755, 0.0283491, 0.0284194, 0.0284326, 0.0284292", \
+            "0.0280911, 0.0281128, 0.0281842, 0.0282742, 0.0283115, 0.0283142", \
+            "0.0282001, 0.028204, 0.0282409, 0.0283245, 0.0284022, 0.028426", \
+            "0.0294492, 0.0294, 0.0293453, 0.029345, 0.0293953, 0.0294156");
         }
       }
       internal_power () {
@@ -698,21 +698,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0362063, 0.0362507, 0.0363404, 0.0364599, 0.036498, 0.036367", \
-            "0.0360154, 0.0360601, 0.036148, 0.0362554, 0.036299, 0.03618", \
-            "0.035806, 0.0358362, 0.0359252, 0.0360301, 0.036083, 0.036", \
-            "0.0357554, 0.0357908, 0.0358752, 0.0359798, 0.036042, 0.036024", \
-            "0.0366018, 0.036619, 0.0366876, 0.0367824, 0.036855, 0.036878");
+            "0.0362343, 0.0362791, 0.0363652, 0.036482, 0.036527, 0.036386", \
+            "0.0360437, 0.036088, 0.0361761, 0.0362826, 0.036329, 0.0362", \
+            "0.0358349, 0.0358636, 0.0359538, 0.0360596, 0.036113, 0.036024", \
+            "0.0357834, 0.0358152, 0.0359017, 0.0360072, 0.036071, 0.03605", \
+            "0.0366302, 0.0366461, 0.0367152, 0.0368108, 0.036884, 0.036907");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0405575, 0.0405662, 0.0406169, 0.0407188, 0.0408738, 0.0409587", \
-            "0.0403597, 0.0403711, 0.0404182, 0.0405176, 0.040674, 0.0407716", \
-            "0.0401446, 0.0401542, 0.0401955, 0.0402971, 0.0404848, 0.040623", \
-            "0.0403468, 0.040357, 0.0404002, 0.040484, 0.0406738, 0.0409137", \
-            "0.0415414, 0.0415538, 0.0415943, 0.0416549, 0.0418053, 0.0421563");
+            "0.0406837, 0.0407266, 0.0408408, 0.0410124, 0.0411879, 0.041284", \
+            "0.0404866, 0.0405321, 0.0406454, 0.0408144, 0.0409865, 0.041093", \
+            "0.0402686, 0.0403146, 0.0404323, 0.0406033, 0.040796, 0.0409325", \
+            "0.0404737, 0.0405186, 0.040633, 0.0407926, 0.04099, 0.0412028", \
+            "0.0416655, 0.0417053, 0.0418131, 0.0419505, 0.0421285, 0.0424235");
         }
       }
       timing () {
@@ -723,41 +723,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.130931, 0.143268, 0.175219, 0.263497, 0.524883, 1.44545", \
-            "0.141781, 0.154116, 0.186099, 0.274519, 0.535922, 1.45647", \
-            "0.177716, 0.190068, 0.222078, 0.310649, 0.572157, 1.49266", \
-            "0.25426, 0.267779, 0.301626, 0.391875, 0.653806, 1.57425", \
-            "0.34585, 0.363381, 0.403729, 0.499681, 0.763066, 1.68375");
+            "0.132242, 0.144078, 0.174584, 0.258012, 0.50394, 1.3692", \
+            "0.142852, 0.154689, 0.185222, 0.268805, 0.514757, 1.38001", \
+            "0.179066, 0.190915, 0.221465, 0.305203, 0.551245, 1.41646", \
+            "0.256893, 0.269881, 0.302276, 0.387743, 0.634288, 1.49943", \
+            "0.353123, 0.370044, 0.408938, 0.500334, 0.748553, 1.61399");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.039648, 0.051765, 0.086463, 0.202423, 0.570601, 1.88465", \
-            "0.039685, 0.051814, 0.086454, 0.202417, 0.570603, 1.88465", \
-            "0.040536, 0.052551, 0.086732, 0.20248, 0.570626, 1.88466", \
-            "0.045555, 0.057074, 0.090279, 0.204321, 0.570858, 1.88466", \
-            "0.062313, 0.074099, 0.10482, 0.211907, 0.572544, 1.88509");
+            "0.038554, 0.049982, 0.082764, 0.191695, 0.538128, 1.77631", \
+            "0.038641, 0.050061, 0.082769, 0.191677, 0.538126, 1.77631", \
+            "0.039155, 0.050814, 0.0832, 0.191714, 0.538151, 1.77632", \
+            "0.044181, 0.05532, 0.086843, 0.193734, 0.538428, 1.77632", \
+            "0.061235, 0.072139, 0.101309, 0.20174, 0.540375, 1.77683");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.234815, 0.251427, 0.289561, 0.369225, 0.545296, 1.0786", \
-            "0.247605, 0.264217, 0.302405, 0.3822, 0.558415, 1.09172", \
-            "0.297543, 0.314134, 0.352311, 0.432253, 0.608537, 1.14183", \
-            "0.454316, 0.471146, 0.509535, 0.589806, 0.766283, 1.29959", \
-            "0.775202, 0.7957, 0.841115, 0.931373, 1.11664, 1.6527");
+            "0.182019, 0.19653, 0.230266, 0.302363, 0.469119, 0.998143", \
+            "0.195075, 0.209577, 0.243353, 0.315593, 0.482447, 1.01147", \
+            "0.244533, 0.259083, 0.292788, 0.365196, 0.532145, 1.06117", \
+            "0.38452, 0.399683, 0.434567, 0.508071, 0.675586, 1.20471", \
+            "0.648644, 0.667166, 0.708356, 0.791167, 0.967112, 1.49899");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.060264, 0.070801, 0.095059, 0.158217, 0.342936, 1.03023", \
-            "0.060299, 0.070815, 0.09506, 0.158177, 0.34292, 1.03023", \
-            "0.060787, 0.071265, 0.095428, 0.158349, 0.342984, 1.03024", \
-            "0.062039, 0.072452, 0.096202, 0.158812, 0.343055, 1.03025", \
-            "0.082305, 0.092658, 0.115876, 0.176219, 0.354361, 1.03246");
+            "0.050862, 0.060374, 0.083053, 0.144169, 0.330261, 1.02643", \
+            "0.050895, 0.060426, 0.083076, 0.14414, 0.330242, 1.02643", \
+            "0.051382, 0.060966, 0.083429, 0.144387, 0.330326, 1.02643", \
+            "0.05522, 0.06442, 0.086476, 0.145943, 0.330786, 1.02648", \
+            "0.072985, 0.082535, 0.104106, 0.16213, 0.341279, 1.02865");
         }
       }
       timing () {
@@ -768,41 +768,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.228862, 0.241354, 0.273749, 0.363058, 0.62524, 1.54566", \
-            "0.241507, 0.253998, 0.28642, 0.375807, 0.638085, 1.55855", \
-            "0.29158, 0.304074, 0.336482, 0.425851, 0.688134, 1.60875", \
-            "0.436608, 0.449186, 0.48168, 0.57111, 0.833459, 1.75435", \
-            "0.706304, 0.71917, 0.752114, 0.841986, 1.1045, 2.02557");
+            "0.227676, 0.239665, 0.270614, 0.35508, 0.601818, 1.46696", \
+            "0.240318, 0.25231, 0.283279, 0.36782, 0.614661, 1.47985", \
+            "0.290391, 0.302387, 0.333343, 0.41786, 0.664714, 1.53005", \
+            "0.435448, 0.447518, 0.478569, 0.563158, 0.810061, 1.67568", \
+            "0.705211, 0.717578, 0.749076, 0.834107, 1.08121, 1.947");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.040116, 0.052109, 0.086602, 0.202401, 0.570577, 1.88465", \
-            "0.040124, 0.052171, 0.086618, 0.202398, 0.570573, 1.88465", \
-            "0.04103, 0.052653, 0.086992, 0.202474, 0.57058, 1.88466", \
-            "0.041401, 0.053134, 0.087227, 0.202562, 0.570614, 1.88466", \
-            "0.043358, 0.054869, 0.088535, 0.203215, 0.57075, 1.88467");
+            "0.039006, 0.050326, 0.08288, 0.191643, 0.538086, 1.77631", \
+            "0.039116, 0.05037, 0.08292, 0.191642, 0.538094, 1.77631", \
+            "0.039482, 0.051013, 0.083347, 0.191785, 0.538107, 1.77632", \
+            "0.040402, 0.051238, 0.083422, 0.191858, 0.538126, 1.77632", \
+            "0.042072, 0.053031, 0.084796, 0.192609, 0.538274, 1.77634");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.305404, 0.321834, 0.35983, 0.43961, 0.615743, 1.14837", \
-            "0.317997, 0.334428, 0.372452, 0.452313, 0.628558, 1.16121", \
-            "0.36802, 0.384431, 0.422452, 0.502392, 0.678728, 1.21148", \
-            "0.511996, 0.528303, 0.566198, 0.646021, 0.822355, 1.35537", \
-            "0.777687, 0.793861, 0.831396, 0.910877, 1.08702, 1.6203");
+            "0.276033, 0.290337, 0.323851, 0.395942, 0.562686, 1.09124", \
+            "0.28863, 0.302929, 0.336462, 0.408639, 0.575492, 1.10407", \
+            "0.338674, 0.352966, 0.386469, 0.458741, 0.625654, 1.1543", \
+            "0.483258, 0.497479, 0.53098, 0.603135, 0.770053, 1.29889", \
+            "0.747607, 0.761721, 0.795044, 0.867018, 1.03386, 1.56291");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.058519, 0.069193, 0.093704, 0.157151, 0.342446, 1.03019", \
-            "0.058547, 0.069221, 0.093723, 0.157159, 0.342437, 1.03019", \
-            "0.059085, 0.069678, 0.094076, 0.157341, 0.342514, 1.0302", \
-            "0.058573, 0.06919, 0.093916, 0.157262, 0.342485, 1.03019", \
-            "0.057493, 0.068224, 0.093224, 0.156972, 0.342386, 1.03016");
+            "0.049458, 0.059089, 0.082022, 0.143402, 0.329954, 1.02641", \
+            "0.049477, 0.059139, 0.082049, 0.143398, 0.329969, 1.02641", \
+            "0.049923, 0.059302, 0.082525, 0.143686, 0.330004, 1.02643", \
+            "0.050004, 0.05953, 0.082448, 0.143621, 0.329991, 1.02642", \
+            "0.049556, 0.059156, 0.082092, 0.143438, 0.329952, 1.02641");
         }
       }
     }
@@ -810,30 +810,30 @@ library (obtrace_sc__tt_025C_1v80) {
   cell (ob_dlclkp_1) {
     area : 20.7792;
     clock_gating_integrated_cell : latch_posedge;
-    cell_leakage_power : 0.013993533;
+    cell_leakage_power : 0.01382634;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00596981;
+      value : 0.00610719;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.0180948;
+      value : 0.0176226;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0213473;
+      value : 0.0208794;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0152223;
+      value : 0.015361;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00854299;
+      value : 0.00867785;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.014784;
+      value : 0.01431;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -865,9 +865,9 @@ library (obtrace_sc__tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0067152;
-      rise_capacitance : 0.0067193;
-      fall_capacitance : 0.0067111;
+      capacitance : 0.0066543;
+      rise_capacitance : 0.0066579;
+      fall_capacitance : 0.0066508;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -877,30 +877,30 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.0033702, -0.00356229, -0.00377492, -0.00364805, -0.00255923");
+            "-0.00357656, -0.0037749, -0.00398275, -0.00384828, -0.00274767");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.014147, 0.0139077, 0.0137906, 0.0139918, 0.0150021");
+            "0.0142307, 0.0139958, 0.0138825, 0.0140887, 0.0151106");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.144055");
+          values ("0.143816");
         }
         fall_constraint (scalar) {
-          values ("0.172619");
+          values ("0.144888");
         }
       }
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0020016;
-      rise_capacitance : 0.0020017;
-      fall_capacitance : 0.0020016;
+      capacitance : 0.0024695;
+      rise_capacitance : 0.0024695;
+      fall_capacitance : 0.0024695;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -910,12 +910,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0161397, 0.0160423, 0.0159047, 0.0158683, 0.0165115");
+            "0.016241, 0.0160554, 0.0158494, 0.0158791, 0.017011");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.0224394, 0.0222859, 0.0221198, 0.0221396, 0.0228527");
+            "0.0240773, 0.023843, 0.023627, 0.0237553, 0.0249904");
         }
       }
       internal_power () {
@@ -923,12 +923,12 @@ library (obtrace_sc__tt_025C_1v80) {
         rise_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "-0.00006961, -0.000237346, -0.000393501, -0.000233527, 0.000792151");
+            "-0.000204653, -0.000485925, -0.000690466, -0.000397016, 0.00125033");
         }
         fall_power (obtrace_pwr_5) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           values ( \
-            "0.00611193, 0.00590125, 0.00583432, 0.00603623, 0.00696112");
+            "0.00752645, 0.00724279, 0.00718352, 0.0075536, 0.00914");
         }
       }
       timing () {
@@ -938,17 +938,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.200428, 0.160451, 0.269806", \
-            "0.245783, 0.206051, 0.313356", \
-            "0.387897, 0.347681, 0.453423");
+            "0.191543, 0.151286, 0.261634", \
+            "0.232591, 0.192335, 0.300863", \
+            "0.335855, 0.295453, 0.402348");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.192935, 0.22545, 0.448806", \
-            "0.255487, 0.288003, 0.511671", \
-            "0.694639, 0.722311, 0.943334");
+            "0.152766, 0.187477, 0.401755", \
+            "0.214753, 0.249621, 0.464436", \
+            "0.595962, 0.625582, 0.842545");
         }
       }
       timing () {
@@ -958,17 +958,17 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.106542, -0.07084, -0.094513", \
-            "-0.152122, -0.115367, -0.13642", \
-            "-0.296696, -0.252158, -0.253225");
+            "-0.095321, -0.061573, -0.085437", \
+            "-0.13637, -0.101641, -0.123508", \
+            "-0.242933, -0.200208, -0.206263");
         }
         fall_constraint (obtrace_con_3x3) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.160796, -0.205848, -0.425336", \
-            "-0.223437, -0.268561, -0.488211", \
-            "-0.64317, -0.690352, -0.916041");
+            "-0.125987, -0.170228, -0.378991", \
+            "-0.187977, -0.232256, -0.441658", \
+            "-0.550854, -0.597316, -0.816378");
         }
       }
     }
@@ -986,21 +986,21 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.00582927, 0.0059196, 0.0060609, 0.0061197, 0.00614, 0.006116", \
-            "0.00549437, 0.0055748, 0.005705, 0.0057903, 0.005784, 0.00576", \
-            "0.00499086, 0.005058, 0.0051551, 0.00528, 0.00534, 0.005341", \
-            "0.00514113, 0.0051747, 0.0052405, 0.0053601, 0.005464, 0.005504", \
-            "0.00717448, 0.0071689, 0.0071846, 0.0072539, 0.00735, 0.007404");
+            "0.00560346, 0.0056942, 0.0058368, 0.0058976, 0.005923, 0.005901", \
+            "0.00526386, 0.0053448, 0.0054761, 0.0055638, 0.005561, 0.005538", \
+            "0.00476506, 0.0048329, 0.0049309, 0.0050571, 0.005119, 0.005122", \
+            "0.00492388, 0.0049582, 0.0050244, 0.0051446, 0.00525, 0.005292", \
+            "0.00697031, 0.0069644, 0.0069803, 0.0070499, 0.007147, 0.007202");
         }
         fall_power (obtrace_pwr_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.0240727, 0.0242393, 0.0245013, 0.0246907, 0.0247807, 0.0248005", \
-            "0.0235971, 0.0237491, 0.0240113, 0.024218, 0.0242785, 0.0242976", \
-            "0.0231524, 0.0232779, 0.0234923, 0.0237528, 0.0239013, 0.0239487", \
-            "0.0233945, 0.0234531, 0.0236215, 0.0238964, 0.0241393, 0.0242543", \
-            "0.0253853, 0.0253882, 0.0254588, 0.0256702, 0.0259489, 0.0261453");
+            "0.02412, 0.0242871, 0.0245513, 0.024744, 0.0248404, 0.024861", \
+            "0.0236469, 0.0237996, 0.0240634, 0.0242734, 0.0243361, 0.0243563", \
+            "0.0232086, 0.0233353, 0.0235495, 0.0238123, 0.0239642, 0.0240136", \
+            "0.0234561, 0.023516, 0.0236841, 0.0239604, 0.024205, 0.0243223", \
+            "0.0254616, 0.0254648, 0.0255353, 0.0257473, 0.0260267, 0.0262248");
         }
       }
       timing () {
@@ -1011,41 +1011,41 @@ library (obtrace_sc__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.084853, 0.095261, 0.122992, 0.203978, 0.449493, 1.31607", \
-            "0.094897, 0.105258, 0.132942, 0.214055, 0.45973, 1.32631", \
-            "0.13082, 0.141296, 0.168964, 0.25021, 0.496183, 1.36286", \
-            "0.187542, 0.199213, 0.228487, 0.310929, 0.557958, 1.4247", \
-            "0.231737, 0.247666, 0.283245, 0.368558, 0.615179, 1.48342");
+            "0.084678, 0.095088, 0.122821, 0.203816, 0.449344, 1.31593", \
+            "0.094717, 0.105079, 0.132766, 0.213886, 0.459573, 1.32616", \
+            "0.13062, 0.141099, 0.168776, 0.250019, 0.496004, 1.36269", \
+            "0.187219, 0.198909, 0.228183, 0.310627, 0.557669, 1.42441", \
+            "0.231235, 0.24719, 0.282765, 0.36807, 0.614697, 1.48295");
         }
         rise_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.032114, 0.042931, 0.07637, 0.187951, 0.54003, 1.78587", \
-            "0.032129, 0.042934, 0.076382, 0.187961, 0.540031, 1.78587", \
-            "0.034288, 0.044628, 0.07704, 0.188095, 0.540059, 1.78588", \
-            "0.041353, 0.051103, 0.081502, 0.190341, 0.541044, 1.78588", \
-            "0.060286, 0.069636, 0.095898, 0.194904, 0.542182, 1.78745");
+            "0.032015, 0.042846, 0.076292, 0.187881, 0.539964, 1.7858", \
+            "0.032037, 0.042858, 0.0763, 0.18789, 0.539965, 1.7858", \
+            "0.034244, 0.044541, 0.076941, 0.188027, 0.539992, 1.78581", \
+            "0.041359, 0.051044, 0.081405, 0.190278, 0.540983, 1.78581", \
+            "0.060175, 0.069555, 0.095836, 0.194809, 0.542131, 1.78739");
         }
         cell_fall (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.091672, 0.099702, 0.119611, 0.171774, 0.320937, 0.844555", \
-            "0.104109, 0.112111, 0.132014, 0.184236, 0.333523, 0.857138", \
-            "0.153673, 0.161658, 0.181522, 0.233897, 0.383345, 0.907022", \
-            "0.274902, 0.284817, 0.307767, 0.363274, 0.513997, 1.03762", \
-            "0.484757, 0.498682, 0.529968, 0.595302, 0.749718, 1.27473");
+            "0.091513, 0.099545, 0.119454, 0.17161, 0.32077, 0.844391", \
+            "0.103946, 0.111953, 0.131855, 0.184068, 0.333353, 0.856972", \
+            "0.153513, 0.161506, 0.181359, 0.233723, 0.383169, 0.906851", \
+            "0.274621, 0.284559, 0.307494, 0.362995, 0.513716, 1.03734", \
+            "0.484268, 0.498223, 0.529504, 0.594813, 0.749208, 1.27423");
         }
         fall_transition (obtrace_del_5x6) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.0016, 0.005, 0.016, 0.05, 0.17");
           values ( \
-            "0.024193, 0.030672, 0.049664, 0.110759, 0.307185, 1.01119", \
-            "0.024316, 0.030796, 0.049741, 0.11078, 0.307177, 1.01118", \
-            "0.025754, 0.032135, 0.050602, 0.111036, 0.307184, 1.0112", \
-            "0.035579, 0.041025, 0.058536, 0.115868, 0.308454, 1.01121", \
-            "0.054677, 0.062137, 0.080105, 0.131737, 0.313928, 1.01316");
+            "0.024148, 0.030615, 0.049603, 0.110693, 0.307139, 1.01115", \
+            "0.024252, 0.03074, 0.04968, 0.110713, 0.307133, 1.01115", \
+            "0.0257, 0.032095, 0.050555, 0.110961, 0.30714, 1.01117", \
+            "0.035495, 0.041014, 0.05851, 0.115819, 0.308418, 1.01117", \
+            "0.054624, 0.062019, 0.079969, 0.131631, 0.313867, 1.01313");
         }
       }
     }

@@ -38,7 +38,7 @@ HOME, pinned to 2 cores with nothing else running, timed from outside as a whole
 at bb99fe5 (`make test`: the cells and the test cases built side by side, then 846 tests on two
 workers, 23 min 2 s of them) and 25 min 16 s at d4af955 just before it (the same tests, and every
 case, not only the sequential ones, between hs cells).  That is CI's time on two cores, which spec R2
-bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, 70 min 6 s and 70 min 27 s at d1c2a10, the lanes, side by side with other runs, and 81 min 28 s at 3ab4b40, the ordering for lanes, beside two other CI runs, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
+bounds at 60 minutes (later runs on a faster host: 15 min 12 s at b140810, 22 min 48 s and 22 min 46 s at 04c7b9f with 31 more test cases, below; 45 min 9 s at 018a578 on 2026-12-19's slower host with nothing else running, 70 min 6 s and 70 min 27 s at d1c2a10, the lanes, side by side with other runs, and 97 min 23 s at b7b713a, the ordering for lanes, beside characterisation and sizing runs on the other six cores, below); the CI-budget figure of 25 minutes is missed (`tests/unmet.toml`).  Before the
 test cases of 18-28 devices, at 0b9b55c, two runs took 17 min 56 s and 18 min 13 s; cc2466f, before
 the changes below, took 31 min 10 s.  `make` on a fresh clone of 0b9b55c took 10 min 10 s pinned to 2 cores (the cells, the test
 cases, the Liberty at the four corners, the Verilog and the datasheets; a CI run on two other cores
@@ -73,37 +73,34 @@ Four changes made each cell's tests cheaper without changing what they check:
 | every cell between taps in one run of each DRC tool (`signoff/arrays.py --batch`, `signoff/drc.py --regions`) | one run of Magic and both decks per cell, 12 s, most of it the tools' start | the tapped cells in one column, 20 um apart (`rules.drc_batch_gap`, past every rule's reach), one run of each tool, each violation counted in its cell's region: 14 s for the six central cells | `test_batch_gives_each_cell_its_own_verdict` (a met1 square planted in one cell fails that cell's region alone; one beside the column is counted outside every region), `test_garbled_regions_file_is_refused` |
 
 <!-- budget: written by `make budget`, do not edit -->
-This session: 140.3 min of CPU on 2 workers in 71.6 min of wall time (1.4 min more than half the CPU: a worker waiting for the other's last unit).
+This session: 154.6 min of CPU on 2 workers in 86.3 min of wall time (9.0 min more than half the CPU: a worker waiting for the other's last unit).
 
 | kind | per cell | CPU s now | of it fixed | per logic cell | per sequential cell | per physical cell | projected CPU s (22 cells, both blocks) |
 |---|---|---|---|---|---|---|---|
-| build | yes | 112 | 0 | 0 | 37 | 0 | 487 |
-| characterisation | yes | 700 | 92 | 0 | 203 | - | 2727 |
-| sign-off | yes | 343 | 176 | 5 | 51 | 4 | 882 |
-| model check | yes | 71 | 30 | 0 | 14 | - | 207 |
-| second bench | yes | 268 | 0 | - | 89 | - | 1162 |
-| margins | yes | 277 | 64 | - | 71 | - | 988 |
-| datasheet | yes | 103 | 0 | 0 | 34 | - | 444 |
-| blocks | no | 491 | 491 | - | - | - | 491 |
-| synthesiser cases | no | 5684 | 5684 | - | - | - | 5684 |
-| tool limits and checkers | no | 371 | 371 | - | - | - | 371 |
-| all | | 8421 | 6909 | | | | 13444 |
+| build | yes | 143 | 0 | 0 | 48 | 0 | 618 |
+| characterisation | yes | 793 | 105 | 0 | 229 | - | 3085 |
+| sign-off | yes | 372 | 179 | 6 | 59 | 5 | 996 |
+| model check | yes | 69 | 29 | 0 | 13 | - | 202 |
+| second bench | yes | 264 | 0 | - | 88 | - | 1144 |
+| margins | yes | 286 | 75 | - | 70 | - | 987 |
+| datasheet | yes | 95 | 0 | 0 | 32 | - | 410 |
+| blocks | no | 528 | 528 | - | - | - | 528 |
+| synthesiser cases | no | 6363 | 6363 | - | - | - | 6363 |
+| tool limits and checkers | no | 366 | 366 | - | - | - | 366 |
+| all | | 9277 | 7645 | | | | 14699 |
 
-Projection on 2 cores: 224.1 min of CPU / 2 + the same 1.4 min of waiting = **113.5 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 4.1 min): **117.5 min**, the virtual environment's set-up aside.
+Projection on 2 cores: 245.0 min of CPU / 2 + the same 9.0 min of waiting = **131.5 min** of tests, and `make cells` before them (one build of each of the 22 cells, as the build kind's test rebuilds the central ones, on both cores: 5.1 min): **136.7 min**, the virtual environment's set-up aside.
 <!-- /budget -->
 
-The table is `make budget` on a fresh-clone run of 3ab4b40 (the ordering for lanes), pinned to 2
-cores of the 8-core host, beside two other CI runs that shared the other six cores in turn: 81 min
-28 s in all (pytest 71 min 44 s), 1735 passed, 33 xfailed and 15 failed, past spec R2's 60 minutes.
-The 15 were the datasheet pages' comparisons, which `make datasheet` had written against the
-Liberty before `make lib` replaced it; the pages were written again in the commit after it, and the
-same tests pass there.  Every kind took more CPU than in the run before, the tool limits and
-checkers too (314 to 371 s), whose code and inputs did not change: the host was busier than in that
-run.  The characterisation took 554 to 700 s and the second bench 183 to 268 s; the
-synthesiser cases 4896 to 5684 s (the eight that do not route still spend 40 routings each, now 20
-ordered for lanes and 20 as before), and the build kind 64 to 112 s (a library cell now routes every
-arrangement whose gaps take its width, to keep the one with least met1).  The projection above is
-117.5 min.
+The table is `make budget` (`python3 tests/budget.py --durations` on the run's `build/tests/durations`)
+on a fresh-clone run of b7b713a (the ordering for lanes, the commit this section was last measured
+at), pinned to 2 cores of the 8-core host while characterisation, sizing and block runs shared the
+other six: green, 1754 passed and 33 xfailed, 97 min 23 s in all (pytest 86 min 26 s), past spec
+R2's 60 minutes.  Every kind took more CPU than in the run before it (the tool limits and checkers,
+whose code did not change, 371 -> 366 s, about the same; the synthesiser cases 5684 -> 6363 s, the
+characterisation 700 -> 793 s): the host was busier still.  An earlier run of the same work, before
+it was one commit, took 81 min 28 s beside two other CI runs (projection 117.5 min).  The projection
+above is 136.7 min.
 
 The table before it was `make budget` on the first of two fresh-clone runs of d1c2a10 (the lanes),
 each pinned to 2 cores, side by side, with a third run on four other cores and then a `make` there
@@ -176,7 +173,12 @@ make modelcheck CELL=ob_dlxtp_1 # Verilog model vs ngspice on the RC-extracted c
                               # window (latches, the clock gate), and the A->Y / D->Q / CLK->GCLK arc at
                               # 0.15 ns, 5 fF
 make datasheet                # docs/datasheet/: each cell's page (layout, pins, arcs) beside the nearest
-                              # hd cell at tt, the hd cell simulated on its own Magic extraction
+                              # hd cell at tt, the hd cell simulated on its own Magic extraction, and a
+                              # latch's or clock gate's worst setup and delay at every corner beside hd's
+make sizing                   # the latch and the clock gate with one group of devices resized at a
+                              # time, each drawn, extracted and timed by the second bench at the four
+                              # corners beside the hd cell: lib/obtrace_sc/sizing.md (about 20 minutes on
+                              # 3 jobs; not run in CI)
 make crosscheck               # every Liberty entry type of tt and ss re-simulated by a second bench
 make settlecheck              # what keeps a characterisation run short, each set the long way at
                               # ss -40 C: no value moves by more than 0.1 ps or 0.1 % (make update-settle
@@ -256,9 +258,9 @@ runs, the time they simulated and their time points.  At this commit (`make lib`
 
 | cell | transient runs tt / ss 125 C / ff -40 C / ss -40 C | at e2dabc2 | time points at tt (e2dabc2) |
 |---|---|---|---|
-| ob_dlxtp_1 | 200 / 200 / 205 / 205 | 525 | 266 574 (801 676) |
-| ob_dlxtn_1 | 210 / 206 / 215 / 224 | 525 | 271 531 (804 748) |
-| ob_dlclkp_1 | 280 / 288 / 272 / 272 | 507 | 269 778 (707 749) |
+| ob_dlxtp_1 | 201 / 208 / 213 / 215 | 525 | 267 820 (801 676) |
+| ob_dlxtn_1 | 213 / 217 / 211 / 223 | 525 | 276 753 (804 748) |
+| ob_dlclkp_1 | 292 / 285 / 279 / 277 | 507 | 276 603 (707 749) |
 
 A third of e2dabc2's count, the cost at which all 22 cells would fit CI's hour (spec R2), is not reached
 (`tests/unmet.toml`): `tests/test_char_cost.py` holds it as an expected failure and bounds each count
@@ -267,10 +269,41 @@ at what it reached (210, 230, 310 at the CI corners); a copy with the old 12-ste
 
 Three checks stand beside the characteriser:
 `char/crosscheck.py`, a second bench with its own decks that re-simulates one point of every entry type
-(timing 5 % or 2 ps, the rest 10 %); `char/model_vs_spice.py` (the Verilog model against the extracted
+(a latch's setup and hold at two enable slews, 0.15 and 0.01 ns: at one of them a rise and fall pair
+can meet, as ob_dlxtn_1's setup does at ss 125 C once its D buffer was sized, 178.1 / 178.7 ps, where a
+swap would pass; timing 5 % or 2 ps, the rest 10 %); `char/model_vs_spice.py` (the Verilog model against the extracted
 cell); `char/margins.py` (hold with the enable stopped, writability at -40 C, the cut-feedback fault,
 the clock gate's glitch test).  `tests/test_icg_tools.py` shows Yosys' `clockgate -liberty` picking
 `ob_dlclkp_1` and OpenSTA reporting its GATE setup and hold checks with the Liberty's values.
+
+### The latches and the clock gate sized (`make sizing`, `lib/obtrace_sc/sizing.md`)
+
+Spec T3 sizes the keepers and feedback inverters for hold at 125 C and writing at -40 C; the library
+cells are also to be no slower to set up, and no slower from D (CLK) to Q (GCLK), than the kit's hd
+cells at every corner.  `char/sizing.py` draws a cell with one group of devices resized at a time
+(the input buffer, the input gate, the forward inverter, the feedback inverter, the feedback gate, a
+latch's output inverter), each point built by the synthesiser, Magic RC-extracted and timed by the
+second bench's timing runs (delay at 0.15 ns and 5 fF, setup and hold at 0.15 ns on both pins) at the
+four corners, the hd cell extracted from the kit GDS and timed on the same bench beside it.  A latch's
+setup is set by D falling (X rising through the input gate) at every corner, and the D buffer's hvt
+pfet is its lever: 0.50 -> 0.80 um took ob_dlxtp_1's worst setup at ss -40 C from 446 ps (the cell
+before, timed the same way on its layout) to 315 (hd 384), and at every corner both latches' worst setup and D->Q are now under hd's.  The wider pfet
+shares its node with the input gate's split column, which the ordering used to refuse (a split step,
+below).  The clock gate's GATE buffer went 0.42/0.50 -> 0.60/0.80: worst setup 288 / 391 / 510 / 222
+-> 250 / 325 / 425 / 200 ps at tt / ss 125 C / ss -40 C / ff -40 C, still over hd's 189 / 269 / 394 /
+146 (four rows of `tests/unmet.toml`; its feedback gate's nfet turns on with CLK itself, while hd's
+latch closes on delayed clocks); CLK->GCLK is under hd's everywhere.  Each size is argued in its CDL;
+no cell got wider (12, 12, 13 sites).  Hold with the enable stopped, writability and the glitch test
+pass at the four corners (`lib/obtrace_sc/margins.md`).  Every latch and clock-gate datasheet page
+(`docs/datasheet/`) ends with the worst setup and delay at every corner beside the hd cell's, from
+the second bench; `tests/test_datasheet.py` holds each of ours at most hd's, or a row of
+`tests/unmet.toml` with both values.  Figures of this commit (`make sizing`, `make datasheet`):
+
+| cell | worst setup tt / ss 125 C / ss -40 C / ff -40 C, ps | hd | worst delay, ps | hd |
+|---|---|---|---|---|
+| ob_dlxtp_1 | 153.1 / 238.5 / 315.2 / 103.5 | 191.2 / 326.2 / 384.0 / 120.4 | 292.6 / 428.0 / 539.2 / 214.9 | 387.3 / 593.6 / 716.2 / 274.2 |
+| ob_dlxtn_1 | 133.8 / 178.7 / 280.5 / 116.0 | 163.6 / 267.1 / 356.4 / 126.5 | 292.9 / 428.6 / 540.1 / 215.0 | 388.9 / 596.0 / 718.8 / 275.3 |
+| ob_dlclkp_1 | 249.8 / 324.5 / 425.3 / 199.5 | 189.2 / 268.8 / 393.8 / 146.2 | 181.3 / 249.1 / 287.8 / 143.1 | 185.8 / 272.0 / 301.3 / 148.1 |
 
 ## The block (`block/`)
 
@@ -311,8 +344,8 @@ the two limits, and `check_setup` (nothing unconstrained but the supply ports af
 the SDC with phi2 moved just past the worst gating setup slack, or the inputs' min delay cut just past
 the hold slack, is reported VIOLATED by 10 ps, 10 ps inside MET (tt and ss).
 
-Figures of `build/block/report.md` (2026-12-20, this commit; the wire lengths at 193e732, the commit
-before the ordering for lanes, from the README of that commit):
+Figures of `build/block/report.md` (2026-12-20, this commit, the latches and the clock gate sized;
+the wire lengths at b7b713a, the commit before, and at 193e732, from the README of each):
 
 | item | value |
 |---|---|
@@ -321,11 +354,12 @@ before the ordering for lanes, from the README of that commit):
 | detailed route, antenna | 0 violations; 0 nets |
 | DRC Magic / mr / lydrc | 0 / 0 / 0 |
 | LVS | match (strict); a moved latch input fails |
-| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.929 / 3.031 / 2.918 / 3.085; gating hold 5.191 / 5.042 / 5.111 / 4.870; latch hold 0.837 / 0.551 / 0.593 / 0.148; outputs setup 3.091 / 2.754 / 2.693 / 2.136 |
-| limits (slack) | max transition 0.301 ns at ss after route, max capacitance 0.048 pF |
-| wire met1 / met2 / met3 / met4, this commit | 2744 / 5553 / 1849 / 10 um |
+| worst slack, ns (tt before / after route, ss before / after) | gating setup 2.967 / 3.061 / 2.985 / 3.136; gating hold 5.179 / 5.060 / 5.087 / 4.892; latch hold 0.840 / 0.581 / 0.598 / 0.193; outputs setup 3.128 / 2.816 / 2.759 / 2.243 |
+| limits (slack) | max transition 0.310 ns at ss after route, max capacitance 0.047 pF |
+| wire met1 / met2 / met3 / met4, this commit | 2665 / 5503 / 2042 / 17 um |
+| wire met1 / met2 / met3 / met4 at b7b713a | 2744 / 5553 / 1849 / 10 um |
 | wire met1 / met2 / met3 / met4 at 193e732 | 2296 / 5398 / 2373 / 1 um |
-| time, peak memory | 133 s on one core (OpenROAD 56 s, DRC 63 s), 546 MB |
+| time, peak memory | 122 s on one core (OpenROAD 59 s, DRC 52 s), 545 MB |
 
 The thinnest margin is the masters' hold at ss after route (the gated phi1 falls about 1 ns after
 phi1, against inputs held 0.5 ns past phi2's rise): a buffer in the library (spec C9, ob_buf_2) or
@@ -350,26 +384,25 @@ runs the same RTL with hs's dlxtp_1 and dlclkp_1 (`--design regfile_hs`) and set
 CI runs the register file on one test worker while the other goes on with other tests
 (`tests/test_mixed.py`, `tests/schedule.py`).
 
-Figures (`build/mixed/report.md`, 2026-12-20, tt, this commit; the last figures, 2026-12-19 at
-d1c2a10's cells, beside ours):
+Figures (`build/mixed/report.md`, 2026-12-20, tt, this commit; the last figures, at b7b713a's cells
+(the commit before the latches and the clock gate were sized), beside ours):
 
 | item | ours + hs logic | ours, last figures | hs alone |
 |---|---|---|---|
-| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 72 hs buffers | the same | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
-| logic cell area | 6159 um2 (88.5 %) | 6330 um2 (91.0 %) | 6956 um2 |
-| core | 107.04 x 106.56 um | 109.44 x 106.56 um | 115.68 x 113.22 um |
-| wire met1 / met2 / met3 / met4 | 4239 / 5956 / 1392 / 14 um | 3521 / 5738 / 1875 / 83 um | 5339 / 5860 / 373 / 42 um |
+| cells | 128 ob_dlxtp_1, 8 ob_dlclkp_1, 109 hs logic, 76 hs buffers | the same, 72 hs buffers | 128 dlxtp_1, 8 dlclkp_1, the same 109 logic, 71 buffers |
+| logic cell area | 6135 um2 (88.2 %) | 6159 um2 (88.5 %) | 6956 um2 |
+| core | 107.04 x 106.56 um | the same | 115.68 x 113.22 um |
+| wire met1 / met2 / met3 / met4 | 4376 / 5846 / 1343 / 0 um | 4239 / 5956 / 1392 / 14 um | 5339 / 5860 / 373 / 42 um |
 | detailed route, DRC Magic / mr / lydrc, LVS | 0; 0 / 0 / 0; match | the same | 0; 0 / 0 / 0; match |
-| antenna check (reported only: no diode in the library) | 1 net, 1 pin | not recorded | 0 |
-| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.453 / 5.528, 3.380 / 0.798, 0.695 ns | 2.369 / 5.526, 3.386 / 0.788, 0.969 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
-| time (one core, beside other runs), peak memory | 240 s (OpenROAD 144 s, DRC 75 s), 602 MB | 312 s, 757 MB | 217 s, 601 MB |
+| antenna check (reported only: no diode in the library) | 1 net | 1 net, 1 pin | 0 |
+| worst slack after route: gating setup / hold, latch setup / hold, outputs setup | 2.409 / 5.509, 3.373 / 0.828, 0.821 ns | 2.453 / 5.528, 3.380 / 0.798, 0.695 ns | 2.606 / 5.290, 3.370 / 0.789, 0.740 ns |
+| time (one core, beside other runs), peak memory | 148 s (OpenROAD 93 s, DRC 40 s), 601 MB | 240 s, 602 MB | 217 s, 601 MB |
 
-Our register file is 11.5 % smaller in cell area but uses 3.7 times the met3 of the hs one (5.0
-times with the last figures): our latches' in-cell met1, lower now (12.4 % of the area between the
-rails for ob_dlxtp_1, 13.4 % for the clock gate, `lib/obtrace_sc/area.md`, against 0.0 % in hs's),
-still holds 2.0 um2 of met1 per latch that the block router cannot use (3.0 before, 4.2 before the
-lanes).  The router takes the met1 the cells leave: the block's met1 rose by 718 um and its met3 fell
-by 483 um.
+Our register file is 11.8 % smaller in cell area but uses 3.6 times the met3 of the hs one (3.7
+times with the last figures): our latches' in-cell met1 (12.6 % of the area between the rails for
+ob_dlxtp_1, 12.9 % for the clock gate, `lib/obtrace_sc/area.md`, against 0.0 % in hs's) still holds
+about 2 um2 of met1 per latch that the block router cannot use.  Sizing the latches' D buffer and the
+gate's GATE buffer moved the routing little: met1 rose by 137 um, met3 fell by 49 um.
 
 ## The synthesiser
 
@@ -404,8 +437,9 @@ specific to a cell.
    minimum at this commit, 484 at bc37a5d, whose climb let a row take a break more where that cost
    the cell no column.  A deliberate test bug that brings that back
    (`tests/cases/order_above_minimum.patch`) fails it.  A column whose N and P gates
-   differ is a split column, legal only where its pfet and the pfets sharing its diffusion are at most
-   `pfet_split_width` (0.605 um) wide: its P gate is contacted one routing level above the N gate's pad.
+   differ is a split column, legal only where its pfet is at most `pfet_split_width` (0.605 um) wide:
+   its P gate is contacted one routing level above the N gate's pad, below its P diffusion.  A wider
+   pfet may share diffusion with it a split step away (below), which the latches' D buffer takes.
 3. **Place** (`obtrace/place.py`, `obtrace place CDL` prints it as JSON): the one place the
    ordering's integer columns become micrometres.  Each gap between two columns (or a column and the
    cell edge) holds, per row, a row's end contact, a shared contacted node, an uncontacted series
@@ -415,9 +449,15 @@ specific to a cell.
    break), the wider row setting the gap, gates on a 0.01 um sub-grid, the cell rounded up to whole
    sites.  A gap where both rows contact one net is a lane (0.68 um: li.3 from a tall li1 pad on the
    gate each side): both contacts sit in its middle and one straight li1 wire joins them, so that the
-   nets that join N and P do so in li1 (spec T2).  A test places each kind one sub-grid step under
-   its pitch and shows the rule it then breaks; another keeps every other module from reading a
-   pitch.
+   nets that join N and P do so in li1 (spec T2).  A P gap between a split column and a pfet wider
+   than `pfet_split_width` sharing its diffusion is a split step (0.65 um: poly.7 past the wider gate,
+   then licon.9 + psdm.5a to the split gate's P pad licon, which lies level with the wider
+   diffusion); a lane is wide enough for it already.  Before, the ordering refused a wider neighbour
+   outright, so a latch whose D buffer pfet passed 0.605 um was drawn five sites wider or not at all;
+   with the split step the ordering's width in um weighs it, eight test cases came out narrower (one
+   to three sites), three wider (one or two), and ob_sdlxtp_case routes (21 sites; it did not within
+   the build's 40 routings before).  A test places each kind one sub-grid step under its pitch and
+   shows the rule it then breaks; another keeps every other module from reading a pitch.
 4. **Route** (`obtrace/route/`, a module per concern: `fixed`, `grid`, `pads`, `negotiate`, `draw`,
    `shapes`; the search for the narrowest cell in `obtrace/search.py`): a networkx grid of li1 (on
    the tracks, over the gate columns, the gaps' middles and the contacts, every x from the placement),

@@ -49,55 +49,66 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | cell_rise | 5 fF | ps | 189.4 | 189.7 | 339.2 | 362.9 |
-| D -> Q (combinational) | cell_rise | 20 fF | ps | 308.6 | 309.3 | 435.9 | 484.1 |
-| D -> Q (combinational) | cell_fall | 5 fF | ps | 306.9 | 306.8 | 237.1 | 255.5 |
-| D -> Q (combinational) | cell_fall | 20 fF | ps | 407.5 | 410.5 | 291.7 | 314.1 |
-| D -> Q (combinational) | rise_transition | 5 fF | ps | 86.5 | 86.5 | 60.9 | 78.2 |
-| D -> Q (combinational) | rise_transition | 20 fF | ps | 245.7 | 245.2 | 195.0 | 249.5 |
-| D -> Q (combinational) | fall_transition | 5 fF | ps | 95.1 | 95.1 | 36.8 | 41.7 |
-| D -> Q (combinational) | fall_transition | 20 fF | ps | 179.9 | 180.0 | 99.3 | 108.7 |
-| GATE_N -> Q (falling_edge) | cell_rise | 5 fF | ps | 291.0 | 290.8 | 404.7 | 434.2 |
-| GATE_N -> Q (falling_edge) | cell_rise | 20 fF | ps | 411.2 | 411.6 | 501.7 | 555.3 |
-| GATE_N -> Q (falling_edge) | cell_fall | 5 fF | ps | 377.0 | 376.8 | 262.7 | 283.9 |
-| GATE_N -> Q (falling_edge) | cell_fall | 20 fF | ps | 477.6 | 480.6 | 317.4 | 342.5 |
-| GATE_N -> Q (falling_edge) | rise_transition | 5 fF | ps | 86.7 | 86.7 | 61.0 | 78.3 |
-| GATE_N -> Q (falling_edge) | rise_transition | 20 fF | ps | 245.7 | 245.2 | 195.4 | 249.5 |
-| GATE_N -> Q (falling_edge) | fall_transition | 5 fF | ps | 93.8 | 93.7 | 37.1 | 42.1 |
-| GATE_N -> Q (falling_edge) | fall_transition | 20 fF | ps | 179.0 | 179.1 | 99.4 | 108.8 |
+| D -> Q (combinational) | cell_rise | 5 fF | ps | 188.5 | 188.8 | 339.2 | 362.9 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 301.1 | 301.8 | 435.9 | 484.1 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 247.8 | 247.8 | 237.1 | 255.5 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 339.7 | 342.1 | 291.7 | 314.1 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 82.8 | 82.8 | 60.9 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 232.4 | 231.8 | 195.0 | 249.5 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 83.1 | 83.1 | 36.8 | 41.7 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 166.1 | 165.7 | 99.3 | 108.7 |
+| GATE_N -> Q (falling_edge) | cell_rise | 5 fF | ps | 287.8 | 287.7 | 404.7 | 434.2 |
+| GATE_N -> Q (falling_edge) | cell_rise | 20 fF | ps | 401.4 | 401.8 | 501.7 | 555.3 |
+| GATE_N -> Q (falling_edge) | cell_fall | 5 fF | ps | 341.0 | 340.9 | 262.7 | 283.9 |
+| GATE_N -> Q (falling_edge) | cell_fall | 20 fF | ps | 432.8 | 435.1 | 317.4 | 342.5 |
+| GATE_N -> Q (falling_edge) | rise_transition | 5 fF | ps | 83.0 | 82.9 | 61.0 | 78.3 |
+| GATE_N -> Q (falling_edge) | rise_transition | 20 fF | ps | 232.4 | 231.8 | 195.4 | 249.5 |
+| GATE_N -> Q (falling_edge) | fall_transition | 5 fF | ps | 82.1 | 82.1 | 37.1 | 42.1 |
+| GATE_N -> Q (falling_edge) | fall_transition | 20 fF | ps | 165.4 | 165.1 | 99.4 | 108.8 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE_N (setup_rising) | rise_constraint | D rising | ps | 99.1 | 94.0 | 156.9 | 173.1 |
-| D vs GATE_N (setup_rising) | fall_constraint | D falling | ps | 176.8 | 172.2 | 119.7 | 127.1 |
-| D vs GATE_N (hold_rising) | rise_constraint | D rising | ps | -68.7 | -65.5 | -146.9 | -162.4 |
-| D vs GATE_N (hold_rising) | fall_constraint | D falling | ps | -130.3 | -127.5 | -106.4 | -117.7 |
-| GATE_N (min_pulse_width) | fall_constraint | low pulse | ps | 219.6 | 219.7 | 139.0 | 237.5 |
+| D vs GATE_N (setup_rising) | rise_constraint | D rising | ps | 100.7 | 95.4 | 156.9 | 173.1 |
+| D vs GATE_N (setup_rising) | fall_constraint | D falling | ps | 121.2 | 116.2 | 119.7 | 127.1 |
+| D vs GATE_N (hold_rising) | rise_constraint | D rising | ps | -70.9 | -67.5 | -146.9 | -162.4 |
+| D vs GATE_N (hold_rising) | fall_constraint | D falling | ps | -81.9 | -79.3 | -106.4 | -117.7 |
+| GATE_N (min_pulse_width) | fall_constraint | low pulse | ps | 187.7 | 187.7 | 139.0 | 237.5 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 18.80 | 18.78 | 27.76 | 21.20 |
-| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 18.70 | 18.68 | 51.99 | 21.32 |
-| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 27.21 | 27.20 | 13.32 | 28.33 |
-| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 27.15 | 27.13 | -10.52 | 28.49 |
-| GATE_N -> Q (falling_edge) | rise_power | Q rising, 5 fF | fJ | 36.13 | 36.10 | 27.32 | 34.32 |
-| GATE_N -> Q (falling_edge) | rise_power | Q rising, 20 fF | fJ | 36.24 | 36.23 | 51.60 | 34.44 |
-| GATE_N -> Q (falling_edge) | fall_power | Q falling, 5 fF | fJ | 40.40 | 40.38 | 11.94 | 34.14 |
-| GATE_N -> Q (falling_edge) | fall_power | Q falling, 20 fF | fJ | 40.52 | 40.50 | -11.86 | 34.30 |
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 18.56 | 18.53 | 27.76 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 18.44 | 18.41 | 51.99 | 21.32 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 28.33 | 28.32 | 13.32 | 28.33 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 28.41 | 28.41 | -10.52 | 28.49 |
+| GATE_N -> Q (falling_edge) | rise_power | Q rising, 5 fF | fJ | 36.16 | 36.13 | 27.32 | 34.32 |
+| GATE_N -> Q (falling_edge) | rise_power | Q rising, 20 fF | fJ | 36.27 | 36.26 | 51.60 | 34.44 |
+| GATE_N -> Q (falling_edge) | fall_power | Q falling, 5 fF | fJ | 40.63 | 40.60 | 11.94 | 34.14 |
+| GATE_N -> Q (falling_edge) | fall_power | Q falling, 20 fF | fJ | 40.82 | 40.81 | -11.86 | 34.30 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D | capacitance | - | fF | 1.842 | - | 1.797 | - |
-| D | rise_capacitance | - | fF | 1.842 | - | 1.889 | - |
-| D | fall_capacitance | - | fF | 1.841 | - | 1.705 | - |
-| GATE_N | capacitance | - | fF | 1.962 | - | 1.745 | - |
-| GATE_N | rise_capacitance | - | fF | 1.962 | - | 1.824 | - |
-| GATE_N | fall_capacitance | - | fF | 1.962 | - | 1.665 | - |
-| cell | cell_leakage_power | mean of the states | pW | 12.7064 | 12.7064 | 8.1245 | 9.0106 |
+| D | capacitance | - | fF | 2.095 | - | 1.797 | - |
+| D | rise_capacitance | - | fF | 2.095 | - | 1.889 | - |
+| D | fall_capacitance | - | fF | 2.095 | - | 1.705 | - |
+| GATE_N | capacitance | - | fF | 1.961 | - | 1.745 | - |
+| GATE_N | rise_capacitance | - | fF | 1.961 | - | 1.824 | - |
+| GATE_N | fall_capacitance | - | fF | 1.961 | - | 1.665 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.4853 | 12.4853 | 8.1245 | 9.0104 |
+
+### Worst setup and delay at every corner (second bench)
+
+The larger of the two edges' figures at each corner of the committed Liberty files (`lib/obtrace_sc/obtrace_sc__<corner>.lib`), from the second bench (char/crosscheck.py) at slews 0.15 ns and 5 fF: setup of D, the smallest lead of its 50 % over GATE_N's rising 50 % for which Q crosses 50 % within 1.1 x the transparent D -> Q delay after it and ends within 10 % of VDD of the new rail; delay D -> Q transparent, 50 % to 50 %.  Both cells on the same bench and on the same Magic RC extractions as the bench columns above.
+
+| corner | unit | ours worst setup | hd worst setup | ours worst delay | hd worst delay |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | ps | 133.8 | 163.6 | 292.9 | 388.9 |
+| ss_125C_1v60 | ps | 178.7 | 267.1 | 428.6 | 596.0 |
+| ss_n40C_1v60 | ps | 280.5 | 356.4 | 540.1 | 718.8 |
+| ff_n40C_1v95 | ps | 116.0 | 126.5 | 215.0 | 275.3 |
 

@@ -49,55 +49,66 @@ Internal energy: ours is, output rising, the supply energy less C V^2, and outpu
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | cell_rise | 5 fF | ps | 192.4 | 192.7 | 337.1 | 361.3 |
-| D -> Q (combinational) | cell_rise | 20 fF | ps | 312.5 | 313.1 | 435.2 | 482.5 |
-| D -> Q (combinational) | cell_fall | 5 fF | ps | 310.9 | 310.8 | 234.6 | 254.3 |
-| D -> Q (combinational) | cell_fall | 20 fF | ps | 412.9 | 416.1 | 288.8 | 312.7 |
-| D -> Q (combinational) | rise_transition | 5 fF | ps | 87.8 | 87.8 | 61.6 | 78.2 |
-| D -> Q (combinational) | rise_transition | 20 fF | ps | 248.2 | 247.6 | 197.9 | 249.4 |
-| D -> Q (combinational) | fall_transition | 5 fF | ps | 96.4 | 96.4 | 36.4 | 41.5 |
-| D -> Q (combinational) | fall_transition | 20 fF | ps | 181.5 | 181.6 | 98.9 | 108.7 |
-| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 279.3 | 279.6 | 319.7 | 340.9 |
-| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 400.0 | 400.7 | 417.9 | 462.1 |
-| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 342.2 | 342.5 | 277.7 | 293.4 |
-| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 444.5 | 448.1 | 332.0 | 351.8 |
-| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 87.8 | 87.8 | 61.7 | 78.3 |
-| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 248.1 | 247.5 | 197.9 | 249.4 |
-| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 94.8 | 94.8 | 36.6 | 41.6 |
-| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 180.2 | 180.4 | 99.2 | 108.7 |
+| D -> Q (combinational) | cell_rise | 5 fF | ps | 188.5 | 188.7 | 337.1 | 361.3 |
+| D -> Q (combinational) | cell_rise | 20 fF | ps | 301.3 | 302.0 | 435.2 | 482.5 |
+| D -> Q (combinational) | cell_fall | 5 fF | ps | 247.5 | 247.5 | 234.6 | 254.3 |
+| D -> Q (combinational) | cell_fall | 20 fF | ps | 340.2 | 342.6 | 288.8 | 312.7 |
+| D -> Q (combinational) | rise_transition | 5 fF | ps | 82.9 | 82.9 | 61.6 | 78.2 |
+| D -> Q (combinational) | rise_transition | 20 fF | ps | 232.7 | 232.1 | 197.9 | 249.4 |
+| D -> Q (combinational) | fall_transition | 5 fF | ps | 83.3 | 83.3 | 36.4 | 41.5 |
+| D -> Q (combinational) | fall_transition | 20 fF | ps | 167.1 | 166.8 | 98.9 | 108.7 |
+| GATE -> Q (rising_edge) | cell_rise | 5 fF | ps | 277.1 | 277.4 | 319.7 | 340.9 |
+| GATE -> Q (rising_edge) | cell_rise | 20 fF | ps | 390.6 | 391.4 | 417.9 | 462.1 |
+| GATE -> Q (rising_edge) | cell_fall | 5 fF | ps | 305.6 | 305.9 | 277.7 | 293.4 |
+| GATE -> Q (rising_edge) | cell_fall | 20 fF | ps | 398.5 | 401.3 | 332.0 | 351.8 |
+| GATE -> Q (rising_edge) | rise_transition | 5 fF | ps | 82.9 | 82.9 | 61.7 | 78.3 |
+| GATE -> Q (rising_edge) | rise_transition | 20 fF | ps | 232.7 | 232.1 | 197.9 | 249.4 |
+| GATE -> Q (rising_edge) | fall_transition | 5 fF | ps | 82.2 | 82.1 | 36.6 | 41.6 |
+| GATE -> Q (rising_edge) | fall_transition | 20 fF | ps | 166.3 | 166.0 | 99.2 | 108.7 |
 
 ### Setup, hold, pulse width
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 37.4 | 36.9 | 194.6 | 199.1 |
-| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 199.0 | 196.0 | 36.2 | 44.0 |
-| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 14.1 | 12.4 | -182.5 | -188.7 |
-| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -137.5 | -136.9 | -25.0 | -33.1 |
-| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 208.1 | 208.0 | 177.5 | 172.3 |
+| D vs GATE (setup_falling) | rise_constraint | D rising | ps | 36.7 | 36.0 | 194.6 | 199.1 |
+| D vs GATE (setup_falling) | fall_constraint | D falling | ps | 142.5 | 139.2 | 36.2 | 44.0 |
+| D vs GATE (hold_falling) | rise_constraint | D rising | ps | 13.4 | 12.0 | -182.5 | -188.7 |
+| D vs GATE (hold_falling) | fall_constraint | D falling | ps | -91.4 | -91.1 | -25.0 | -33.1 |
+| GATE (min_pulse_width) | rise_constraint | high pulse | ps | 178.8 | 178.7 | 177.5 | 172.3 |
 
 ### Internal energy of the output (per transition, load energy excluded)
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 18.97 | 18.95 | 28.25 | 21.20 |
-| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 18.86 | 18.84 | 52.46 | 21.33 |
-| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 27.58 | 27.57 | 12.32 | 27.97 |
-| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 27.51 | 27.50 | -11.56 | 28.13 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 30.19 | 30.17 | 26.88 | 27.91 |
-| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 30.22 | 30.20 | 51.14 | 28.04 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 32.16 | 32.14 | 12.07 | 28.51 |
-| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 32.34 | 32.34 | -11.79 | 28.66 |
+| D -> Q (combinational) | rise_power | Q rising, 5 fF | fJ | 18.57 | 18.54 | 28.25 | 21.20 |
+| D -> Q (combinational) | rise_power | Q rising, 20 fF | fJ | 18.45 | 18.41 | 52.46 | 21.33 |
+| D -> Q (combinational) | fall_power | Q falling, 5 fF | fJ | 28.38 | 28.37 | 12.32 | 27.97 |
+| D -> Q (combinational) | fall_power | Q falling, 20 fF | fJ | 28.45 | 28.44 | -11.56 | 28.13 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 5 fF | fJ | 31.06 | 31.04 | 26.88 | 27.91 |
+| GATE -> Q (rising_edge) | rise_power | Q rising, 20 fF | fJ | 31.10 | 31.08 | 51.14 | 28.04 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 5 fF | fJ | 32.80 | 32.78 | 12.07 | 28.51 |
+| GATE -> Q (rising_edge) | fall_power | Q falling, 20 fF | fJ | 33.05 | 33.05 | -11.79 | 28.66 |
 
 ### Input capacitance and leakage
 
 | arc | quantity | condition | unit | ours, Liberty | ours, bench | hd, Liberty | hd, bench |
 |---|---|---|---|---|---|---|---|
-| D | capacitance | - | fF | 1.806 | - | 1.774 | - |
-| D | rise_capacitance | - | fF | 1.807 | - | 1.850 | - |
-| D | fall_capacitance | - | fF | 1.806 | - | 1.698 | - |
-| GATE | capacitance | - | fF | 1.922 | - | 1.751 | - |
-| GATE | rise_capacitance | - | fF | 1.920 | - | 1.822 | - |
-| GATE | fall_capacitance | - | fF | 1.924 | - | 1.680 | - |
-| cell | cell_leakage_power | mean of the states | pW | 12.7576 | 12.7576 | 7.9282 | 9.0525 |
+| D | capacitance | - | fF | 2.093 | - | 1.774 | - |
+| D | rise_capacitance | - | fF | 2.093 | - | 1.850 | - |
+| D | fall_capacitance | - | fF | 2.094 | - | 1.698 | - |
+| GATE | capacitance | - | fF | 1.917 | - | 1.751 | - |
+| GATE | rise_capacitance | - | fF | 1.915 | - | 1.822 | - |
+| GATE | fall_capacitance | - | fF | 1.919 | - | 1.680 | - |
+| cell | cell_leakage_power | mean of the states | pW | 12.4824 | 12.4824 | 7.9282 | 9.0525 |
+
+### Worst setup and delay at every corner (second bench)
+
+The larger of the two edges' figures at each corner of the committed Liberty files (`lib/obtrace_sc/obtrace_sc__<corner>.lib`), from the second bench (char/crosscheck.py) at slews 0.15 ns and 5 fF: setup of D, the smallest lead of its 50 % over GATE's falling 50 % for which Q crosses 50 % within 1.1 x the transparent D -> Q delay after it and ends within 10 % of VDD of the new rail; delay D -> Q transparent, 50 % to 50 %.  Both cells on the same bench and on the same Magic RC extractions as the bench columns above.
+
+| corner | unit | ours worst setup | hd worst setup | ours worst delay | hd worst delay |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | ps | 153.1 | 191.2 | 292.6 | 387.3 |
+| ss_125C_1v60 | ps | 238.5 | 326.2 | 428.0 | 593.6 |
+| ss_n40C_1v60 | ps | 315.2 | 384.0 | 539.2 | 716.2 |
+| ff_n40C_1v95 | ps | 103.5 | 120.4 | 214.9 | 274.2 |
 
