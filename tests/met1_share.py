@@ -12,7 +12,7 @@ MET1_NOT_MET = {
     "ob_dff_case", "ob_dlclkn_case", "ob_dlclkp4_case", "ob_dlrbp_case", "ob_mux2_case", "ob_sdlclkp_case",
     "ob_sdff_case",
     # the sequential cases checked by their benches (tests/cases/sim) and the generated corpus
-    "ob_dlrtn_case", "ob_muxlat_case", "ob_dfrtp_case", "ob_dfsbp_case",
+    "ob_dlrtn_case", "ob_muxlat_case", "ob_dfrtp_case", "ob_dfsbp_case", "ob_dfbbp_case", "ob_sdlxtp_case",
     "ob_gen07_case", "ob_gen10_case", "ob_gen11_case", "ob_gen12_case", "ob_gen13_case", "ob_gen14_case",
     "ob_gen15_case", "ob_gen19_case",
 }

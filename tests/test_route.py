@@ -275,3 +275,38 @@ def test_met1_is_drawn_m1_1_wide_with_a_landing_on_each_mcon(monkeypatch):
 
     monkeypatch.setattr(gridmod, "centred", no_landing)
     assert bare(route.route(p, sub))[0]
+
+
+NPC_1 = rules.npc_width  # npc.1, as the table has it before a test changes it
+
+
+def _npc_necks(shapes):
+    """Pairs of npc boxes that touch or overlap sharing less than npc.1 across both ways, with no
+    npc box drawn over both: the one shape they draw has a neck narrower than npc.1 where they meet."""
+    npc = [s for s in shapes if s.layer == "npc"]
+
+    def over(r, a, b):
+        return (r.x0 <= min(a.x0, b.x0) + 1e-9 and r.y0 <= min(a.y0, b.y0) + 1e-9
+                and r.x1 >= max(a.x1, b.x1) - 1e-9 and r.y1 >= max(a.y1, b.y1) - 1e-9)
+    out = []
+    for i, a in enumerate(npc):
+        for b in npc[i + 1:]:
+            xg, yg = max(a.x0, b.x0) - min(a.x1, b.x1), max(a.y0, b.y0) - min(a.y1, b.y1)
+            if (max(xg, yg) <= 1e-9 and max(-xg, -yg) < NPC_1 - 1e-9
+                    and not any(over(r, a, b) for r in npc)):
+                out.append((a, b))
+    return out
+
+
+def test_two_npc_boxes_never_meet_in_a_neck(monkeypatch):
+    """ob_gen07_case, whose arrangement puts two pads of B on neighbouring gates one level apart:
+    their npc boxes never meet in a junction narrower than npc.1 unless a filler covers both (the
+    grid's neck conflict where the filler would break npc.4 or licon.13, draw.tidy's filler where
+    it keeps them), and with npc.1 taken as nothing (no junction too narrow) the same build draws
+    them touching along 0.155 um, the npc.1 error both kit decks reported."""
+    from obtrace.cell import build
+
+    path = REPO / "tests" / "cases" / "ob_gen07_case.cdl"
+    assert _npc_necks(build(path).shapes) == []
+    monkeypatch.setattr(rules, "npc_width", 0.0)
+    assert _npc_necks(build(path).shapes) != []

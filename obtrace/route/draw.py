@@ -10,7 +10,7 @@ from .. import rules
 from ..rules import T
 from ..errors import RouteError
 from ..geom import Rect, centred, merge, narrow_spots, x_gap, y_gap
-from .shapes import SPACE, TOL, WIDTH, WIDTH_RULE, facing, half_li, slot, sq_gap
+from .shapes import SPACE, TOL, WIDTH, WIDTH_RULE, bounding, facing, half_li, npc_neck, slot, sq_gap
 
 @dataclass
 class Routing:
@@ -225,7 +225,8 @@ def _grow_small(shapes, cell):
 
 def tidy(shapes, cell=""):
     """Fill the slots of each net, merge its pieces per layer, grow li1 landings to li.6, and fill
-    the slots between npc boxes closer than npc.2 (the router kept only slots whose filler is legal)."""
+    the slots between npc boxes closer than npc.2 and the necks where two meet sharing less than
+    npc.1 (the router kept only slots and necks whose filler is legal)."""
     out = merge(fill(_grow_small(merge([s for s in shapes if s.layer != "npc"]), cell), cell))
     npc = sorted({s.on("npc", "") for s in shapes if s.layer == "npc"}, key=lambda r: (r.y0, r.x0))
     fillers = set()
@@ -234,4 +235,6 @@ def tidy(shapes, cell=""):
             g = sq_gap(a, b)
             if TOL < g < rules.npc_space - TOL and facing(a, b):
                 fillers.add(slot(a, b))
+            elif npc_neck(a, b):
+                fillers.add(bounding(a, b))
     return out + sorted(set(npc) | fillers, key=lambda r: (r.x0, r.y0, r.x1, r.y1))

@@ -13,8 +13,8 @@ from ..rails import li_tracks
 from ..rules import T
 from . import pads
 from .pads import npc_clear
-from .shapes import (CUTS, INSULATOR, SPACE, TOL, Index, end_m1, half_landing, half_li, half_m1,
-                     half_w1, slot, sq_gap)
+from .shapes import (CUTS, INSULATOR, SPACE, TOL, Index, bounding, end_m1, half_landing, half_li, half_m1,
+                     half_w1, npc_neck, slot, sq_gap)
 
 @dataclass
 class Res:
@@ -197,12 +197,17 @@ class Grid:
                         continue
                     landing = kind[rid] == "access" or kind[other] == "access"
                     corner = g > TOL and not (xg < -TOL or yg < -TOL)
+                    # npc boxes that meet in a neck narrower than npc.1 are filled to their
+                    # bounding box when drawn (draw.tidy) where that box keeps its rules; else,
+                    # like a corner, they are no one's
+                    neck = (layer in INSULATOR and npc_neck(s, t)
+                            and not npc_clear(bounding(s, t), self.placement))
                     # a straight npc slot is filled when drawn (draw.tidy) where the filler keeps
                     # its rules; else, like a corner, it is no one's
                     unfilled = (g > TOL and layer in INSULATOR and not corner
                                 and not npc_clear(slot(s, t), self.placement))
-                    if layer in CUTS or landing or corner and layer in INSULATOR or unfilled:
-                        # cuts, a pin's landing spot (no met1 of the cell, any net), npc corners
+                    if layer in CUTS or landing or corner and layer in INSULATOR or unfilled or neck:
+                        # cuts, a pin's landing spot (no met1 of the cell, any net), npc corners and necks
                         self.notch[rid].add(other)
                         self.notch[other].add(rid)
                     elif layer not in INSULATOR:

@@ -37,6 +37,17 @@ def slot(a, b):
     return Rect(a.layer, min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1), a.net)
 
 
+def npc_neck(a, b):
+    """Two npc boxes that touch or overlap sharing less than npc.1 across both ways: the one shape
+    they draw has a neck narrower than npc.1 where they meet."""
+    return sq_gap(a, b) <= TOL and max(-x_gap(a, b), -y_gap(a, b)) < rules.npc_width - TOL
+
+
+def bounding(a, b):
+    """The smallest rectangle holding both: the filler of an npc neck."""
+    return Rect(a.layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1), a.net)
+
+
 def facing(a, b):
     """Two rectangles whose projections overlap on one axis: a gap between them is a straight
     slot that a filler closes."""

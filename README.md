@@ -455,7 +455,7 @@ specific to a cell.
    diffusion); a lane is wide enough for it already.  Before, the ordering refused a wider neighbour
    outright, so a latch whose D buffer pfet passed 0.605 um was drawn five sites wider or not at all;
    with the split step the ordering's width in um weighs it, eight test cases came out narrower (one
-   to three sites), three wider (one or two), and ob_sdlxtp_case routes (21 sites; it did not within
+   to three sites), three wider (one to three), and ob_sdlxtp_case routes (21 sites; it did not within
    the build's 40 routings before).  A test places each kind one sub-grid step under its pitch and
    shows the rule it then breaks; another keeps every other module from reading a pitch.
 4. **Route** (`obtrace/route/`, a module per concern: `fixed`, `grid`, `pads`, `negotiate`, `draw`,
@@ -470,7 +470,10 @@ specific to a cell.
    the nets' names (a test renames the nets of a case and compares the shapes); li1 costs less than
    met1; met1 is drawn m1.1 wide (0.14 um), and an mcon brings its landing (m1.4 across the track,
    m1.5 along it).  Slots of one net narrower than
-   the spacing rule are filled.  A cell that does not route gets one empty column and is routed
+   the spacing rule are filled.  Two pads' npc boxes that meet sharing less than npc.1 across both
+   ways would draw a neck narrower than npc.1 (the split steps' new arrangements showed it in
+   ob_gen07_case, npc.1 in both kit decks): their bounding box fills it where that keeps npc.4 and
+   licon.13, else the two conflict like npc corners.  A cell that does not route gets one empty column and is routed
    again, up to `route_widen_tries`: at each width the tracks most shared in the last round and those
    where the rounds left most history are tried.  The `route_arrangements` best arrangements are
    routed this way (a later one only where its gaps take no more sites than the best so far, and of
