@@ -444,6 +444,8 @@ def _probe_and_dq(d, cell):
     Python checks both.  2. D->Q while transparent: delays, transitions, D capacitance, output power,
     and the setup criterion's reference delay ($lim_rise / $lim_fall: SETUP_PUSH x D->Q at
     CON_D_SLEW, 5 fF)."""
+    if CON_D_SLEW != SLEW:
+        raise ObtraceError("the setup reference D->Q delay is the dq run's, at SLEW: keep CON_D_SLEW = SLEW")
     vdd, D, E = d.vdd, cell.data, cell.enable
     d.events("probe_hi", {D: 0, E: 1}, [(D, 1, SLEW, False), (D, 0, SLEW, False)], LOAD)
     d.events("probe_lo", {D: 0, E: 0}, [(D, 1, SLEW, False), (D, 0, SLEW, False)], LOAD, keep=True)
@@ -459,8 +461,6 @@ def _probe_and_dq(d, cell):
 
 
 def latch_deck(cell, corner, netlist):
-    if CON_D_SLEW != SLEW:
-        raise ObtraceError("the setup reference D->Q delay is the dq run's, at SLEW: keep CON_D_SLEW = SLEW")
     vdd, D, E = corner.vdd, cell.data, cell.enable
     d = Deck(vdd, cell)
     _probe_and_dq(d, cell)
@@ -496,23 +496,36 @@ GATE_PROBE = (("gate", 1), ("clock", 1), ("gate", 0), ("clock", 0), ("clock", 1)
 POSEDGE_GCLK = (0, 1, 1, 0, 0, 0, 0)
 
 
-def gate_deck(cell, corner, netlist):
+def _gate_probe(d, cell):
+    """A clock gate's behaviour run: GATE and CLK moved in turn, GCLK read after each (read_gate and
+    read_timing judge it)."""
+    C, G = cell.clock, cell.gate
+    d.events("probe", {C: 0, G: 0}, [({"clock": C, "gate": G}[p], v, SLEW, False) for p, v in GATE_PROBE],
+             LOAD)
+
+
+def _gate_ref(d, cell):
+    """CLK->GCLK at SLEW, LOAD, the gate enabled: CLK capacitance, and the setup criterion's reference
+    delay ($glim: SETUP_PUSH x CLK->GCLK rising at the constraints' CLK slew, 5 fF)."""
     if CON_EN_SLEW != SLEW:
         raise ObtraceError("the gate's setup reference CLK->GCLK delay is the ref run's, at SLEW: keep "
                            "CON_EN_SLEW = SLEW")
     C, G = cell.clock, cell.gate
-    d = Deck(corner.vdd, cell)
-    # 1. behaviour: GATE and CLK moved in turn, GCLK read after each (read_gate judges it)
-    d.events("probe", {C: 0, G: 0}, [({"clock": C, "gate": G}[p], v, SLEW, False) for p, v in GATE_PROBE],
-             LOAD)
-    # 2. CLK->GCLK, the gate enabled, at the arc's point: delays, transitions, output power
-    d.events("arc", {C: 0, G: 1}, [(C, 1, GATE_SLEW, True), (C, 0, GATE_SLEW, True)], GATE_LOAD,
-             step=GATE_ARC_STEP_NS)
-    # 3. the same at SLEW, LOAD: CLK capacitance, and the setup criterion's reference delay ($glim:
-    # SETUP_PUSH x CLK->GCLK rising at the constraints' CLK slew, 5 fF)
     ref = d.events("ref", {C: 0, G: 1}, [(C, 1, SLEW, True), (C, 0, SLEW, True)], LOAD, keep=True)
     d.lines += [f"let xlim = {SETUP_PUSH} * (xc_ref_0_t{DELAY_PCT} - {_s(ref[0]['a'] + ref[0]['ramp'] / 2)})",
                 'set glim = "$&xlim"', "destroy all"]
+
+
+def gate_deck(cell, corner, netlist):
+    C, G = cell.clock, cell.gate
+    d = Deck(corner.vdd, cell)
+    # 1. behaviour
+    _gate_probe(d, cell)
+    # 2. CLK->GCLK, the gate enabled, at the arc's point: delays, transitions, output power
+    d.events("arc", {C: 0, G: 1}, [(C, 1, GATE_SLEW, True), (C, 0, GATE_SLEW, True)], GATE_LOAD,
+             step=GATE_ARC_STEP_NS)
+    # 3. the same at SLEW, LOAD: CLK capacitance and the setup criterion's reference delay
+    _gate_ref(d, cell)
     # 4. input internal power and GATE capacitance at SLEW, LOAD, GCLK still: CLK with GATE low; GATE
     # with CLK low (transparent) and high (closed on M = 0 and on M = 1, GATE_DWELL_NS after CLK rose)
     d.events("clk_off", {C: 0, G: 0}, [(C, 1, SLEW, False), (C, 0, SLEW, False)], LOAD)
@@ -979,6 +992,11 @@ def _canonical(netlist):
     return "\n".join(sorted(lines))
 
 
+def _key(lines, netlist):
+    """The cache key of a session: its deck, the netlist's content and the bench's format."""
+    return hashlib.sha256(("\n".join(lines) + _canonical(netlist) + BENCH_FORMAT).encode()).hexdigest()[:16]
+
+
 def _netlist(cell, run_root, netlist):
     """(path, description) of the netlist a cell is measured on: `netlist` as given, else the Magic RC
     extraction of build/cells/<cell>.gds, once per cell and run folder (every corner uses it)."""
@@ -998,7 +1016,7 @@ def measure(cell, corner, run_root: Path, netlist=None) -> dict:
     netlists.check_floating(netlist)
     kind = "gate" if cell.clock else "latch" if cell.enable else "comb"
     lines, deck = {"gate": gate_deck, "latch": latch_deck, "comb": comb_deck}[kind](cell, corner, netlist)
-    key = hashlib.sha256(("\n".join(lines) + _canonical(netlist) + BENCH_FORMAT).encode()).hexdigest()[:16]
+    key = _key(lines, netlist)
     run_dir = run_root / corner.name / cell.name
     cached = run_dir / "bench.json"
     if cached.exists():
@@ -1031,15 +1049,10 @@ def timing_deck(cell, corner, netlist):
     hold bisections; a clock gate's behaviour probe, CLK->GCLK at SLEW, LOAD and its setup and hold."""
     if not (cell.clock or cell.enable):
         raise ObtraceError(f"{cell.name}: timing runs are a latch's or a clock gate's")
-    vdd = corner.vdd
-    d = Deck(vdd, cell)
+    d = Deck(corner.vdd, cell)
     if cell.clock:
-        C, G = cell.clock, cell.gate
-        d.events("probe", {C: 0, G: 0}, [({"clock": C, "gate": G}[p], v, SLEW, False) for p, v in GATE_PROBE],
-                 LOAD)
-        ref = d.events("ref", {C: 0, G: 1}, [(C, 1, SLEW, True), (C, 0, SLEW, True)], LOAD, keep=True)
-        d.lines += [f"let xlim = {SETUP_PUSH} * (xc_ref_0_t{DELAY_PCT} - {_s(ref[0]['a'] + ref[0]['ramp'] / 2)})",
-                    'set glim = "$&xlim"', "destroy all"]
+        _gate_probe(d, cell)
+        _gate_ref(d, cell)
         for new in (1, 0):
             _gate_constraint(d, cell, "setup", new)
             _gate_constraint(d, cell, "hold", new)
@@ -1076,7 +1089,7 @@ def measure_timing(cell, corner, run_root: Path, netlist=None) -> dict:
     netlist, described = _netlist(cell, run_root, netlist)
     netlists.check_floating(netlist)
     lines, deck = timing_deck(cell, corner, netlist)
-    key = hashlib.sha256(("\n".join(lines) + _canonical(netlist) + BENCH_FORMAT).encode()).hexdigest()[:16]
+    key = _key(lines, netlist)
     run_dir = Path(run_root) / corner.name / cell.name
     cached = run_dir / "timing.json"
     if cached.exists():
